@@ -1,0 +1,239 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    faults found in the plan and their fixes
+.. ---------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1  First review
+===============
+
+The plan was reviewed before any design work. The reviewers had no part in
+it and got only the specification and the architecture, with the
+measurements that the architecture quotes. They worked concrete cases through
+it at the worst corners, with real loads and parasitics, recomputed its
+budgets, and reported only faults that they could show with a failing case.
+The architecture was then fixed. Sections cited below are those of the
+architecture.
+
+Table 1 lists every fault (R1 to R11) and the one finding that was not taken
+(N1), as the repository stands now. A part that is not built yet stands on
+``signoff/pending`` under the key given in the last column.
+
+.. list-table:: Table 1. Faults of the first review
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - Shipped-corner tables kept the kit's 7 by 7 grid. a2111oi_2 D1 to Y
+       fall at tt_025C_1v80 and 0.5 fF reads 47.8, 40.3 and -16.0 ps at input
+       slews of 0.28, 0.65 and 1.5 ns. The table gives 12.2 ps at 1.08 ns
+       where a direct run gives about 19 ps, a 7 ps miss at the between point
+       that ``signoff`` checks.
+     - High
+     - Every written table is refined from the kit index, which stays a
+       subset of the refined one (section 7). Refinement is not built yet.
+       Until it is, an arc that misses the between-point check of
+       ``signoff`` is left out of the Liberty and listed on the pending list.
+     - ``signoff run`` between points at both CI corners. The refinement and
+       its unit test are unbuilt (``unbuilt:refinement``).
+   * - R2
+     - Shipped load axes differ between corners, so an entry-by-entry
+       comparison mixes grid and supply. The clkbuf_8 A to X load axis ends
+       at 0.936 pF at ss_n40C_1v44 and at 1.453 pF at ss_n40C_1v60, which
+       puts a 20% grid error into a supply error.
+     - High
+     - Findings are computed at named evaluation points, every table is read
+       with the lookup rule of OpenSTA, and extrapolated points are kept out
+       (sections 2 and 8). The lookup is built. The supply finding is not.
+     - ``tests/test_table.py`` for the lookup rule. The test on two corner
+       tables with different load axes comes with the supply finding
+       (``unbuilt:finding-supply``).
+   * - R3
+     - The CI budget counted 2,000 edge runs per corner against 4,214, and
+       3 ns windows against 6.3 ns at ss. The operating point alone needed
+       about 2,300 to 3,900 core-s.
+     - High
+     - Cost is counted as edge runs times window. CI signs off the two locked
+       corners tt_025C_1v80 and ss_085C_1v52, and the other shipped corners
+       go to the full run (section 11).
+     - The CI run. ``.ci/run`` prints the wall time of every stage, and the
+       times are recorded in ``reports/ci_stage_times.md``.
+   * - R4
+     - The ebufn_4 disable arc could not be measured. With a resistor to the
+       opposite rail and a 50% threshold the delay grows by 0.16 ns per kohm
+       into 0.225 pF, and a window sized from the kit's 48 ps never reaches
+       it, so every entry is a hole.
+     - High
+     - The disable delay is taken from the current that the cell drives into
+       the load, the window is sized from the resistor and capacitor, and one
+       point is compared with a second simulation (section 5). Not built. S3
+       changes the sensor.
+     - Disable unit test and second-simulation comparison, both unbuilt
+       (``unbuilt:cell-ebufn_4``).
+   * - R5
+     - sdfxtp_1 CLK to Q started from no defined state. With CLK low at the
+       operating point the slave latch holds whatever the DC solution found,
+       so the D level equal to it gives no Q edge and half of the tables are
+       holes.
+     - High
+     - Each transient clocks in the opposite level first and measures only
+       the second clock edge. A run whose Q does not change is a failed point
+       (section 5). Not built, because no flip-flop is characterised yet.
+     - Unit test that refuses a run without a Q edge, and CLK to Q tables at
+       both corners. Unbuilt (``unbuilt:cell-sdfxtp_1``,
+       ``unbuilt:cell-dfxtp_1``).
+   * - R6
+     - Yosys cannot map a design with the six audited cells alone. ABC stops
+       with "Cannot find inverter gate", and ``dfflibmap`` does not use
+       sdfxtp_1.
+     - High
+     - inv_1, nand2_1 and dfxtp_1 join every written library, and the timed
+       path is a structural design through the audited cells (sections 1
+       and 9). inv_1 and nand2_1 are characterised and written now.
+     - Yosys mapping check in CI, unbuilt (``unbuilt:yosys-mapping``).
+       dfxtp_1 stands as ``unbuilt:cell-dfxtp_1``.
+   * - R7
+     - Near-zero entries were judged by sign and percentage. A kit entry of
+       +0.35 ps against a direct -0.4 ps was refuted although the two are
+       0.75 ps apart, and -207.6 ps against -120 ps was confirmed.
+     - Medium
+     - An entry is judged against the larger of 2 ps and 5% of the direct
+       run, shown in ps below 40 ps, with the sign in a column of its own
+       (section 8). Not built.
+     - Unit tests at 1.9 and 2.1 ps apart, with opposite signs, in both
+       orders. Unbuilt (``unbuilt:finding-near-zero``).
+   * - R8
+     - The ebufn_4 load axis counts the capacitance of Z. The kit axis starts
+       at 0.0057039 pF, which is 0.0005 pF plus the 0.0052039 pF of Z, so a
+       deck loaded with the index value counts Z twice and its first entry is
+       about 30 ps slow.
+     - Medium
+     - The load capacitor of the deck is the index value minus the written
+       pin capacitance (section 5). Not built.
+     - Unit test that deck load plus pin capacitance equals the index.
+       Unbuilt (``unbuilt:cell-ebufn_4``).
+   * - R9
+     - Refinement to half the bound per axis left no room for measurement
+       error. At a cell centre the two axis errors add, and a 0.5 ps crossing
+       resolution can add up to 2 ps to a slew.
+     - Medium
+     - Refinement works to a quarter of the bound per axis, with checks along
+       the middle lines too (section 7), and crossings are resolved to 0.1 ps
+       where the transition is under 40 ps (section 5). The maximum step of
+       the deck is built. It is 0.1 ps where the shipped output slew at the
+       point is under 40 ps and 0.5 ps elsewhere
+       (``scaling_audit/characterise.py``). The quarter bound comes with
+       refinement (R1).
+     - Unseen-point check in CI, unbuilt (``unbuilt:unseen-points``).
+   * - R10
+     - The timed path compared worst-state tables with one arbitrary side
+       state. a2111oi_2 B1 with A1 = A2 = 0 has a pull-up about 14% stronger
+       than in the recorded worst state.
+     - Medium
+     - The side inputs of each stage are set to the state recorded for the
+       entries that OpenSTA used (section 9). Not built.
+     - Timed-path check, unbuilt (``unbuilt:timed-paths``).
+   * - R11
+     - The slew formula had the wrong sign and an inverted derate. Upper
+       minus lower crossing is negative on a falling edge, and with a derate
+       of 0.5 the ramp would be off by a factor of 4.
+     - Low
+     - Fixed. The ramp lasts S x D / (U - L) (``characterise.Bench.ramps``),
+       and the slew is the absolute time between the slew crossings divided
+       by the derate (``measure.measure_edge``).
+     - ``tests/test_measure.py::test_header_40pct`` (40% delay, 30/70% slew,
+       derate 0.5), the fault ``fixed_half_threshold`` in
+       ``signoff/audit.toml``, and
+       ``tests/test_characterise.py::test_ramp_length``.
+   * - N1
+     - Not taken. The finding held that a temperature set inside a deck does
+       not take effect without a ``reset``, and rested on an ambiguous
+       wording in the quoted measurements. A run on fa_1 with ``option temp``
+       and no ``reset`` gave thermometer currents of 1.0718, 1.0020 and
+       0.9107 mA at -40, 25 and 125 C, as predicted, and delays that moved
+       with temperature.
+     - None
+     - No fix, because ``option temp`` takes effect without a ``reset`` and a
+       later ``reset`` undoes it. Decks set ``option temp`` with no
+       ``reset``, the temperature of every plot is read back from the
+       thermometer, and a plot more than 0.1 C off is refused.
+     - ``tests/test_characterise.py::test_reset_after_option_temp_is_refused``
+
+
+2  Second review
+================
+
+A second review worked four cases from the specification and the
+architecture by reading alone, and none of them was simulated. Each holds for
+the plan as written. Table 2 lists them in the same form as table 1, with
+the rule that a part not yet built must follow.
+
+.. list-table:: Table 2. Cases of the second review
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - S1
+     - The written Liberty gives dfxtp_1 and sdfxtp_1 CLK to Q only, with no
+       setup or hold arcs, and the CI budget has no runs for them. A
+       register-to-register path of 12 ns under a 10 ns clock then shows no
+       violation in OpenSTA, because D is not a constrained endpoint, and
+       hold violations vanish in the same way. The file still reads, maps
+       and passes every delay check.
+     - High
+     - Setup and hold of D, SCD and SCE of both flip-flops are characterised
+       as constraint arcs at every written corner, with their runs in the CI
+       budget. Not built, because the flip-flops are not characterised at
+       all yet.
+     - Unbuilt (``unbuilt:constraints-setup-hold``).
+   * - S2
+     - The unseen-point check proves the library at the cell centres that
+       refinement already ran, possibly from the same cache entries. Where
+       the delay has an inflection inside an interval, the bilinear error is
+       0% at the centre and 6% at the quarter points. Refinement adds
+       nothing and the check passes while the library misses 5% at points
+       that no fit used.
+     - High
+     - The unseen-point check uses fixed unequal fractions of each interval
+       in both axes, away from every midpoint that refinement uses, and runs
+       without the cache. Not built.
+     - Unbuilt (``unbuilt:unseen-points``).
+   * - S3
+     - Z of ebufn_4 is high with 10 kohm to ground, 5 fF of the cell's own Z
+       capacitance and 20 fF in total. When the driver turns off the
+       resistor still draws V/R, and a quarter of it comes from the Z
+       capacitance through the 0 V sensor. The reading starts at 25% and
+       reaches 10% only after RC ln 2.5, about 183 ps late. Every total below
+       ten times the Z capacitance is affected, and a comparison point at a
+       large load does not show it.
+     - High
+     - The disable delay is taken from the channel current of the output
+       transistors, or from the sensed current less the displacement current
+       of Z, and the second-simulation comparison is made at the smallest
+       load. Not built.
+     - Unbuilt (``unbuilt:cell-ebufn_4``).
+   * - S4
+     - The cache key covered the deck, models, ngspice version, thresholds
+       and derate, but not the code that turns a waveform into a measured
+       point. After a fault in ``measure.py`` is corrected, every key still
+       matches and the old delays return into the findings, the Liberty and
+       the full-run report. CI starts from an empty cache and does not show
+       it.
+     - Medium
+     - Fixed. The key includes the SHA-256 of ``rawfile.py``,
+       ``measure.py``, ``cache.py``, ``characterise.py``, ``decks.py`` and
+       the deck template (``characterise.CODE_FILES``,
+       ``cache.deck_key``).
+     - ``tests/test_cache.py::test_code_file_changes_key`` and
+       ``tests/test_cache.py::test_default_code_files_are_in_key``

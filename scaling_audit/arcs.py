@@ -1,0 +1,325 @@
+# ---------------------------------------------------------------------------
+# arcs.py    timing arcs and their sensitising side states
+# ---------------------------------------------------------------------------
+
+import itertools
+import math
+import numbers
+import re
+from dataclasses import dataclass
+
+from scaling_audit.liberty.read import Cell
+
+
+class ArcError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Boolean functions
+# ---------------------------------------------------------------------------
+
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]]*)|([01])(?![A-Za-z0-9_])|([!'&*|+^()]))")
+
+
+@dataclass(frozen=True)
+class Function:
+    text: str
+    tree: tuple
+
+    @property
+    def inputs(self) -> tuple[str, ...]:
+        names = set()
+        _collect(self.tree, names)
+        return tuple(sorted(names))
+
+    def evaluate(self, assignment: dict[str, int]) -> int:
+        return _evaluate(self.tree, assignment, self.text)
+
+
+def _collect(node: tuple, names: set):
+    if node[0] == "pin":
+        names.add(node[1])
+    for child in node[1:]:
+        if isinstance(child, tuple):
+            _collect(child, names)
+
+
+def _evaluate(node: tuple, assignment: dict[str, int], text: str) -> int:
+    kind = node[0]
+    if kind == "const":
+        return node[1]
+    if kind == "pin":
+        if node[1] not in assignment:
+            raise ArcError(f"function '{text}' needs a value for {node[1]}")
+        return assignment[node[1]]
+    if kind == "not":
+        return 1 - _evaluate(node[1], assignment, text)
+    left = _evaluate(node[1], assignment, text)
+    right = _evaluate(node[2], assignment, text)
+    if kind == "and":
+        return left & right
+    if kind == "or":
+        return left | right
+    return left ^ right
+
+
+def _tokens(text: str) -> list[tuple[str, str]]:
+    tokens = []
+    position = 0
+    stripped = text.rstrip()
+    while position < len(stripped):
+        match = _TOKEN.match(stripped, position)
+        if not match:
+            raise ArcError(f"function '{text}': unexpected '{stripped[position:].strip()[:10]}'")
+        name, constant, operator = match.groups()
+        if name is not None:
+            tokens.append(("pin", name))
+        elif constant is not None:
+            tokens.append(("const", constant))
+        else:
+            tokens.append(("op", operator))
+        position = match.end()
+    return tokens
+
+
+class _Parser:
+    # Precedence from the Liberty function syntax: inversion, then XOR, then
+    # AND (including juxtaposition), then OR.
+
+    def __init__(self, text: str):
+        self.text = text
+        self.tokens = _tokens(text)
+        self.position = 0
+
+    def peek(self):
+        return self.tokens[self.position] if self.position < len(self.tokens) else None
+
+    def take(self):
+        token = self.peek()
+        self.position += 1
+        return token
+
+    def fail(self, what: str):
+        raise ArcError(f"function '{self.text}': {what}")
+
+    def parse(self) -> tuple:
+        if not self.tokens:
+            self.fail("empty")
+        tree = self.alternation()
+        if self.peek() is not None:
+            self.fail(f"unexpected '{self.peek()[1]}'")
+        return tree
+
+    def alternation(self) -> tuple:
+        tree = self.conjunction()
+        while self.peek() in (("op", "|"), ("op", "+")):
+            self.take()
+            tree = ("or", tree, self.conjunction())
+        return tree
+
+    def conjunction(self) -> tuple:
+        tree = self.exclusive()
+        while True:
+            token = self.peek()
+            if token in (("op", "&"), ("op", "*")):
+                self.take()
+            elif token is None or not (token[0] in ("pin", "const") or token in (("op", "("), ("op", "!"))):
+                return tree
+            tree = ("and", tree, self.exclusive())
+
+    def exclusive(self) -> tuple:
+        tree = self.inversion()
+        while self.peek() == ("op", "^"):
+            self.take()
+            tree = ("xor", tree, self.inversion())
+        return tree
+
+    def inversion(self) -> tuple:
+        if self.peek() == ("op", "!"):
+            self.take()
+            return ("not", self.inversion())
+        tree = self.primary()
+        while self.peek() == ("op", "'"):
+            self.take()
+            tree = ("not", tree)
+        return tree
+
+    def primary(self) -> tuple:
+        token = self.take()
+        if token is None:
+            self.fail("ends early")
+        if token[0] == "pin":
+            return ("pin", token[1])
+        if token[0] == "const":
+            return ("const", int(token[1]))
+        if token == ("op", "("):
+            tree = self.alternation()
+            if self.take() != ("op", ")"):
+                self.fail("missing ')'")
+            return tree
+        self.fail(f"unexpected '{token[1]}'")
+
+
+def parse_function(text: str) -> Function:
+    if not isinstance(text, str):
+        raise ArcError(f"function is not text: {text!r}")
+    return Function(text, _Parser(text).parse())
+
+
+# ---------------------------------------------------------------------------
+# Side states
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class SideState:
+    assignment: dict[str, int]
+    sense:      str
+
+    @property
+    def key(self) -> tuple[tuple[str, int], ...]:
+        return tuple(sorted(self.assignment.items()))
+
+    @property
+    def label(self) -> str:
+        return " ".join(f"{pin}={value}" for pin, value in self.key) or "-"
+
+    def __hash__(self):
+        return hash((self.key, self.sense))
+
+
+@dataclass(frozen=True)
+class Arc:
+    cell:         str
+    related_pin:  str
+    output_pin:   str
+    timing_sense: str
+    timing_type:  str
+    side_states:  tuple[SideState, ...]
+    when:         str | None = None
+
+
+SENSES = {"positive_unate": ("positive",), "negative_unate": ("negative",), "non_unate": ("positive", "negative")}
+
+
+def side_states(function: Function, related_pin: str, when: Function | None = None) -> list[SideState]:
+    """Assignments of the other inputs under which the output follows related_pin."""
+    if related_pin not in function.inputs:
+        raise ArcError(f"function '{function.text}' does not depend on {related_pin}")
+    others = [pin for pin in function.inputs if pin != related_pin]
+    if when is not None:
+        if related_pin in when.inputs:
+            raise ArcError(f"when '{when.text}' names the related pin {related_pin}")
+        stray = set(when.inputs) - set(others)
+        if stray:
+            raise ArcError(f"when '{when.text}' names {sorted(stray)}, which the function does not use")
+
+    states = []
+    for values in itertools.product((0, 1), repeat=len(others)):
+        assignment = dict(zip(others, values))
+        if when is not None and not when.evaluate(assignment):
+            continue
+        low = function.evaluate({**assignment, related_pin: 0})
+        high = function.evaluate({**assignment, related_pin: 1})
+        if low != high:
+            states.append(SideState(assignment, "positive" if high else "negative"))
+    return sorted(states, key=lambda state: state.key)
+
+
+def build_arcs(cell: Cell) -> list[Arc]:
+    """Combinational arcs of a cell, each with the side states its timing_sense admits."""
+    inputs = {name for name, pin in cell.pins.items() if pin.direction in ("input", "inout")}
+    functions = {}
+    for name, pin in cell.pins.items():
+        if pin.function is None or pin.direction not in ("output", "inout"):
+            continue
+        try:
+            function = parse_function(pin.function)
+        except ArcError as error:
+            raise ArcError(f"{cell.name}: pin {name}: {error}") from None
+        unknown = set(function.inputs) - inputs
+        if unknown:
+            raise ArcError(f"{cell.name}: pin {name}: function '{pin.function}' uses {sorted(unknown)}, "
+                           "which are not input pins")
+        functions[name] = function
+
+    arcs = []
+    covered = {}
+    for timing in cell.timings:
+        where = f"{cell.name}: timing {timing.related_pin} -> {timing.output_pin}"
+        timing_type = timing.timing_type or "combinational"
+        if timing_type != "combinational":
+            raise ArcError(f"{where}: timing_type {timing_type} is not handled")
+        if timing.output_pin not in functions:
+            raise ArcError(f"{where}: output pin has no function")
+        if timing.timing_sense not in SENSES:
+            raise ArcError(f"{where}: timing_sense '{timing.timing_sense}' is not one of {sorted(SENSES)}")
+        allowed = SENSES[timing.timing_sense]
+        function = functions[timing.output_pin]
+        when = None
+        if timing.when is not None:
+            try:
+                when = parse_function(timing.when)
+            except ArcError as error:
+                raise ArcError(f"{where}: {error}") from None
+
+        for related in timing.related_pin.split():
+            at = f"{cell.name}: timing {related} -> {timing.output_pin}"
+            try:
+                states = side_states(function, related, when)
+            except ArcError as error:
+                raise ArcError(f"{at}: {error}") from None
+            kept = [state for state in states if state.sense in allowed]
+            if not kept:
+                raise ArcError(f"{at}: timing_sense {timing.timing_sense} but function "
+                               f"'{function.text}' has no {' or '.join(allowed)} side state")
+            seen = covered.setdefault((timing.output_pin, related, timing.when), set())
+            for state in kept:
+                if state.key in seen:
+                    raise ArcError(f"{at}: side state {state.label} is claimed by two timing groups")
+                seen.add(state.key)
+            arcs.append(Arc(cell.name, related, timing.output_pin, timing.timing_sense,
+                            timing_type, tuple(kept), timing.when))
+
+    # Every sensitising state of every function input needs a timing group
+    for output, function in sorted(functions.items()):
+        for related in function.inputs:
+            seen = set()
+            for (pin, source, _), keys in covered.items():
+                if (pin, source) == (output, related):
+                    seen |= keys
+            missing = [state for state in side_states(function, related) if state.key not in seen]
+            if missing:
+                raise ArcError(f"{cell.name}: timing {related} -> {output}: function '{function.text}' "
+                               f"has {missing[0].sense} side state {missing[0].label} "
+                               "that no timing group's timing_sense admits")
+    return arcs
+
+
+def edge_count(arcs: list[Arc]) -> int:
+    """Side-state edges to characterise, each state rising and falling."""
+    return sum(2 * len(arc.side_states) for arc in arcs)
+
+
+# ---------------------------------------------------------------------------
+# Worst state
+# ---------------------------------------------------------------------------
+
+def worst_over_states(values: dict, expected=None) -> tuple[float, object]:
+    """Largest value and its state; ties go to the state whose repr sorts first."""
+    if not values:
+        raise ArcError("no values to pick the worst state from")
+    if expected is not None:
+        missing = [key for key in expected if key not in values]
+        extra = [key for key in values if key not in set(expected)]
+        if missing or extra:
+            raise ArcError(f"states missing {missing} or unexpected {extra}")
+
+    worst = None
+    for key in sorted(values, key=repr):
+        value = values[key]
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise ArcError(f"state {key!r} has no finite value: {value!r}")
+        if worst is None or value > worst[0]:
+            worst = (float(value), key)
+    return worst

@@ -1,0 +1,495 @@
+# ---------------------------------------------------------------------------
+# characterise.py    arc tables of one corner from ngspice runs
+# ---------------------------------------------------------------------------
+
+import math
+import re
+import shutil
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import cache as result_cache
+from . import decks
+from .arcs import Arc, SideState, build_arcs
+from .corners import Corner, bracketing, index_source, is_shipped, parse_corner
+from .kit import Kit
+from .liberty.read import Cell, Header, Thresholds, read_cells, read_header
+from .measure import MeasureError, measure_edge, settled
+from .rawfile import RawFileError, read_raw
+from .simulate import RunResult, run_all, run_deck
+from .table import Table, lookup
+
+# ---------------------------------------------------------------------------
+# Bench settings
+# ---------------------------------------------------------------------------
+
+EDGES          = ("rise", "fall")
+START          = 50e-12     # first input edge begins here (s)
+TAIL           = 5e-12      # simulated past the last window (s)
+WINDOW_MIN     = 100e-12    # shortest settling time after a ramp (s)
+WINDOW_DELAY   = 1.5        # window multiple of the expected delay
+WINDOW_SLEW    = 3.5        # window multiple of the expected output slew
+FINE_SLEW      = 40e-12     # output slews below this are resolved finer (s)
+FINE_RESOLUTION   = 0.1e-12
+COARSE_RESOLUTION = 0.5e-12
+STEP_LIMIT     = 50e-12     # largest time step anywhere (s)
+EDGE_SAMPLES   = 25         # least steps across an output slew
+RERUN_FACTOR   = 2.0        # window multiple of the one re-run
+CAPACITANCE_SLEW_INDEX = None   # middle of the slew axis
+
+# Code between the raw file and a stored point, part of every cache key
+CODE_FILES = [Path(__file__).with_name(name) for name in
+              ("rawfile.py", "measure.py", "cache.py", "characterise.py", "decks.py")] + \
+             [Path(__file__).resolve().parent.parent / "decks" / "combinational.sp"]
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass
+class ArcPlan:
+    cell:    str
+    arc:     Arc
+    slews:   np.ndarray         # library time units
+    loads:   np.ndarray         # library capacitance units
+    expected: dict[str, Table]  # shipped tables that size the windows
+
+    @property
+    def name(self) -> str:
+        return arc_name(self.arc)
+
+
+@dataclass
+class ArcResult:
+    plan:      ArcPlan
+    # [state, input edge, slew, load], seconds and coulombs
+    delay:      np.ndarray
+    transition: np.ndarray
+    charge:     np.ndarray
+    holes:      list[str] = field(default_factory=list)
+    from_cache: bool = False
+    runs:       int = 0
+
+
+@dataclass
+class ArcTables:
+    """Worst-over-state tables of one arc in library units, with the state of each entry."""
+    plan:   ArcPlan
+    tables: dict[str, np.ndarray]
+    states: dict[str, np.ndarray]
+
+
+def arc_name(arc: Arc) -> str:
+    return f"{arc.related_pin}_{arc.output_pin}_{arc.timing_sense}"
+
+
+def output_edge(state: SideState, input_edge: str) -> str:
+    if state.sense == "positive":
+        return input_edge
+    return "fall" if input_edge == "rise" else "rise"
+
+
+# ---------------------------------------------------------------------------
+# Index grids
+# ---------------------------------------------------------------------------
+
+def clipped_index(index: np.ndarray, others: list[np.ndarray]) -> np.ndarray:
+    """Index clipped to the range that every other index shares."""
+    low = max(float(np.min(axis)) for axis in others)
+    high = min(float(np.max(axis)) for axis in others)
+    if not low < high:
+        raise CharacteriseError(f"bracketing indices share no range ({low:g} to {high:g})")
+    points = np.unique(np.clip(np.asarray(index, dtype=float), low, high))
+    if len(points) < 2:
+        raise CharacteriseError("clipped index keeps fewer than two points")
+    return points
+
+
+def corner_library(kit: Kit, corner_name: str, cells: list[str]) -> tuple[Header, dict[str, Cell]]:
+    path = kit.liberty(corner_name)
+    return read_header(path), read_cells(path, [kit.cell_name(cell) for cell in cells])
+
+
+def matching_timing(cell: Cell, arc: Arc):
+    for timing in cell.timings:
+        if (timing.output_pin == arc.output_pin and arc.related_pin in timing.related_pin.split()
+                and timing.timing_sense == arc.timing_sense and timing.when == arc.when):
+            return timing
+    raise CharacteriseError(f"{cell.name}: no shipped timing group for {arc_name(arc)}")
+
+
+def plan_corner(kit: Kit, corner: Corner, cells: list[str]) -> tuple[Header, dict[str, Cell], list[ArcPlan]]:
+    """Arcs of every cell at a corner, with the index grid each table is written on."""
+    source = index_source(corner)
+    header, library = corner_library(kit, source, cells)
+    brackets = []
+    if not is_shipped(corner.name):
+        brackets = [corner_library(kit, name, cells)[1] for name in bracketing(corner)]
+
+    plans = []
+    for short in cells:
+        cell = library[kit.cell_name(short)]
+        for arc in build_arcs(cell):
+            timing = matching_timing(cell, arc)
+            expected = {kind: timing.table(kind) for kind in
+                        ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+            slews = expected["cell_rise"].index_1
+            loads = expected["cell_rise"].index_2
+            if brackets:
+                others = [matching_timing(bracket[cell.name], arc).table("cell_rise") for bracket in brackets]
+                slews = clipped_index(slews, [table.index_1 for table in others])
+                loads = clipped_index(loads, [table.index_2 for table in others])
+            plans.append(ArcPlan(cell.name, arc, np.asarray(slews), np.asarray(loads), expected))
+    return header, library, plans
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+def subckt_ports(netlist: Path, cell: str) -> list[str]:
+    pattern = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
+    for line in netlist.read_text().splitlines():
+        match = pattern.match(line)
+        if match and match.group(1) == cell:
+            return match.group(2).split()
+    raise CharacteriseError(f"{netlist}: no .subckt {cell}")
+
+
+SUPPLY_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+
+
+def net(pin: str) -> str:
+    return SUPPLY_NETS.get(pin, "n_" + pin.lower())
+
+
+@dataclass
+class Bench:
+    plan:     ArcPlan
+    corner:   Corner
+    header:   Header
+    netlist:  Path
+    model:    Path
+    folder:   Path
+    windows:  np.ndarray   # [state, slew, load], s
+    steps:    np.ndarray   # [state, slew, load], s
+    wanted:   np.ndarray   # [state, slew, load], bool
+
+    @property
+    def shape(self) -> tuple[int, int, int]:
+        return self.windows.shape
+
+    def flat(self, state: int, slew: int, load: int) -> int:
+        _, nslews, nloads = self.shape
+        return (state * nloads + load) * nslews + slew
+
+    def ramps(self) -> tuple[np.ndarray, np.ndarray]:
+        """0 to 100% ramp lengths in seconds for the input rise and fall."""
+        thresholds = self.header.thresholds
+        seconds = self.plan.slews * self.header.time_unit * thresholds.derate
+        rise = seconds / (thresholds.slew_upper_rise - thresholds.slew_lower_rise)
+        fall = seconds / (thresholds.slew_upper_fall - thresholds.slew_lower_fall)
+        return rise, fall
+
+
+def time_step(slew: float) -> float:
+    """Largest step that resolves a threshold crossing of an output edge of this slew.
+
+    Linear interpolation between samples h apart on an exponential edge of time
+    constant tau misses its crossing by h^2 / (8 tau), and tau is about 0.72 of
+    the 20 to 80% slew, so h = sqrt(8 x resolution x tau). The integration error
+    of the edge itself needs EDGE_SAMPLES steps across the slew, which is the
+    tighter limit on every edge slower than a few picoseconds.
+    """
+    resolution = FINE_RESOLUTION if slew < FINE_SLEW else COARSE_RESOLUTION
+    slew = max(slew, 1e-12)
+    return min(STEP_LIMIT, slew / EDGE_SAMPLES, math.sqrt(8.0 * resolution * 0.72 * slew))
+
+
+def expected_windows(plan: ArcPlan, header: Header, nstates: int) -> tuple[np.ndarray, np.ndarray]:
+    """Settling window after each ramp and maximum step, from the shipped tables."""
+    windows = np.zeros((nstates, len(plan.slews), len(plan.loads)))
+    steps = np.zeros_like(windows)
+    unit = header.time_unit
+    for i, slew in enumerate(plan.slews):
+        for j, load in enumerate(plan.loads):
+            delay = max(lookup(plan.expected[kind], slew, load) for kind in ("cell_rise", "cell_fall")) * unit
+            slews = [lookup(plan.expected[kind], slew, load) * unit for kind in ("rise_transition", "fall_transition")]
+            windows[:, i, j] = max(WINDOW_MIN, WINDOW_DELAY * max(delay, 0.0) + WINDOW_SLEW * max(slews))
+            steps[:, i, j] = time_step(min(slews))
+    return windows, steps
+
+
+def padded(values) -> str:
+    values = list(values)
+    return decks.spice_list(values + [values[-1]])
+
+
+def render_bench(bench: Bench) -> Path:
+    plan = bench.plan
+    arc = plan.arc
+    ports = subckt_ports(bench.netlist, plan.cell)
+    side_pins = [pin for pin, _ in arc.side_states[0].key]
+    rise, fall = bench.ramps()
+    nstates, nslews, nloads = bench.shape
+
+    # Flat vectors in the deck's loop order: state, load, slew
+    order = [(s, i, j) for s in range(nstates) for j in range(nloads) for i in range(nslews)]
+    windows = [bench.windows[s, i, j] for s, i, j in order]
+    steps = [bench.steps[s, i, j] for s, i, j in order]
+    wanted = [1 if bench.wanted[s, i, j] else 0 for s, i, j in order]
+
+    side_sources = "\n".join(f"vside_{pin.lower()} {net(pin)} 0 0" for pin in side_pins)
+    state_vectors = "\n".join(
+        f"compose state_{pin.lower()} values {padded([state.assignment[pin] for state in arc.side_states])}"
+        for pin in side_pins)
+    side_alters = "\n".join(
+        f"      let level = state_{pin.lower()}[ist] * vnow\n      alter vside_{pin.lower()} dc = $&level"
+        for pin in side_pins)
+    saved = f"v({net(arc.related_pin)}) v({net(arc.output_pin)}) i(vtherm) i(vin)"
+
+    values = dict(
+        title=f"scaling-audit arc bench {plan.cell} {plan.name} {bench.corner.name}",
+        model_library=bench.model, section=bench.corner.process, netlist=bench.netlist,
+        vdd=decks.spice_number(bench.corner.vdd),
+        related_net=net(arc.related_pin), side_sources=side_sources,
+        ports=" ".join(net(port) for port in ports), cell=plan.cell, output_net=net(arc.output_pin),
+        temps=padded([bench.corner.temp]), supplies=padded([bench.corner.vdd]),
+        loads=padded(plan.loads * bench.header.capacitance_unit),
+        rises=padded(rise), falls=padded(fall),
+        windows=padded(windows), steps=padded(steps), wanted=padded(wanted),
+        state_vectors=state_vectors, side_alters=side_alters,
+        start=decks.spice_number(START), tail=decks.spice_number(TAIL), ntemps=1, nsupplies=1, nstates=nstates,
+        nloads=nloads, nslews=nslews, saved=saved,
+    )
+    text = decks.render(decks.template("combinational"), values)
+    decks.check_control(text)
+    bench.folder.mkdir(parents=True, exist_ok=True)
+    deck = bench.folder / "deck.sp"
+    deck.write_text(text)
+    return deck
+
+
+# ---------------------------------------------------------------------------
+# Measurement of one point
+# ---------------------------------------------------------------------------
+
+@dataclass
+class PointResult:
+    delay:      tuple[float, float]   # input rise, input fall
+    transition: tuple[float, float]
+    charge:     tuple[float, float]
+
+
+class UnsettledError(MeasureError):
+    pass
+
+
+def measure_point(raw: Path, bench: Bench, state_index: int, slew_index: int, load_index: int) -> PointResult:
+    plan = bench.plan
+    arc = plan.arc
+    state = arc.side_states[state_index]
+    thresholds = bench.header.thresholds
+    vdd = bench.corner.vdd
+
+    plots = read_raw(raw)
+    if len(plots) != 1:
+        raise MeasureError(f"{raw.name}: {len(plots)} plots, one was written")
+    plot = plots[0]
+    try:
+        time = np.real(plot["time"])
+        v_in = np.real(plot[f"v({net(arc.related_pin)})"])
+        v_out = np.real(plot[f"v({net(arc.output_pin)})"])
+        i_therm = np.real(plot["i(vtherm)"])
+        i_in = np.real(plot["i(vin)"])
+    except KeyError as error:
+        raise MeasureError(f"{raw.name}: vector {error} missing") from None
+
+    decks.check_temperature(float(i_therm[0]), bench.corner.temp)
+
+    rise, fall = bench.ramps()
+    window = bench.windows[state_index, slew_index, load_index]
+    edge_starts = (START, START + rise[slew_index] + window)
+    edge_stops = (edge_starts[1], edge_starts[1] + fall[slew_index] + window)
+    if time[-1] < edge_stops[1]:
+        raise MeasureError(f"{raw.name}: transient ends at {time[-1]:.4g} s before {edge_stops[1]:.4g} s")
+
+    # Output starts at the rail opposite to its first edge
+    first_out = output_edge(state, "rise")
+    initial = 0.0 if first_out == "rise" else vdd
+    if not settled(time, v_out, initial, vdd, time[0]):
+        raise MeasureError(f"{raw.name}: output starts at {v_out[0]:.3f} V, not at {initial:.3f} V")
+
+    delays, transitions, charges = [], [], []
+    for number, input_edge in enumerate(EDGES):
+        out_edge = output_edge(state, input_edge)
+        start, stop = edge_starts[number], edge_stops[number]
+        target = vdd if out_edge == "rise" else 0.0
+        if not settled(time, v_out, target, vdd, stop):
+            raise UnsettledError(f"output not within 1% of its rail {stop:.4g} s after the {input_edge} input edge")
+        edge = measure_edge(time, v_in, v_out, vdd, thresholds, input_edge, out_edge, start, stop)
+        delays.append(edge.delay)
+        transitions.append(edge.slew)
+
+        # Charge into the related pin over the edge, positive for both edges
+        inside = (time >= start) & (time <= stop)
+        charge = -np.trapezoid(i_in[inside], time[inside])
+        charges.append(charge if input_edge == "rise" else -charge)
+    return PointResult(tuple(delays), tuple(transitions), tuple(charges))
+
+
+# ---------------------------------------------------------------------------
+# One arc at one corner
+# ---------------------------------------------------------------------------
+
+def measurement_settings(header: Header, corner: Corner) -> dict:
+    thresholds = header.thresholds
+    return {
+        "thresholds": {name: getattr(thresholds, name) for name in Thresholds.__dataclass_fields__},
+        "time_unit": header.time_unit,
+        "capacitance_unit": header.capacitance_unit,
+        "corner": corner.name,
+    }
+
+
+def run_bench(bench: Bench, result: ArcResult) -> list[tuple[int, int, int]]:
+    """Run the wanted points of a bench; returns the points to run again."""
+    deck = render_bench(bench)
+    nstates, nslews, nloads = bench.shape
+    points = [(s, i, j) for s in range(nstates) for i in range(nslews) for j in range(nloads) if bench.wanted[s, i, j]]
+    run = run_deck(deck, [bench.flat(*point) for point in points])
+    result.runs += 1
+    again = []
+    for s, i, j in points:
+        index = bench.flat(s, i, j)
+        reason = run.failure(index)
+        if reason is None:
+            try:
+                point = measure_point(run.points[index], bench, s, i, j)
+            except (MeasureError, RawFileError, decks.DeckError) as error:
+                reason = str(error)
+                if isinstance(error, UnsettledError):
+                    again.append((s, i, j))
+            else:
+                result.delay[s, :, i, j] = point.delay
+                result.transition[s, :, i, j] = point.transition
+                result.charge[s, :, i, j] = point.charge
+                run.points[index].unlink()
+                continue
+        result.holes.append(f"{bench.plan.cell} {bench.plan.name} state {bench.plan.arc.side_states[s].label} "
+                            f"slew {bench.plan.slews[i]:.5g} load {bench.plan.loads[j]:.5g}: {reason}")
+    return again
+
+
+def characterise_arc(task) -> ArcResult:
+    plan, corner, header, netlist, model, folder, store, version = task
+    nstates = len(plan.arc.side_states)
+    shape = (nstates, 2, len(plan.slews), len(plan.loads))
+    result = ArcResult(plan, np.full(shape, np.nan), np.full(shape, np.nan), np.full(shape, np.nan))
+
+    windows, steps = expected_windows(plan, header, nstates)
+    bench = Bench(plan, corner, header, netlist, model, folder, windows, steps, np.ones(windows.shape, dtype=bool))
+    deck = render_bench(bench)
+    key = result_cache.deck_key(deck, version, measurement_settings(header, corner), code_files=CODE_FILES)
+    stored = store.load(key)
+    if stored is not None:
+        result.delay, result.transition, result.charge = stored["delay"], stored["transition"], stored["charge"]
+        result.from_cache = True
+        return result
+
+    again = run_bench(bench, result)
+    if again:
+        # One re-run of the unsettled points with twice the window
+        result.holes = [hole for hole in result.holes if "not within 1%" not in hole]
+        wanted = np.zeros(windows.shape, dtype=bool)
+        for s, i, j in again:
+            wanted[s, i, j] = True
+        rerun = Bench(plan, corner, header, netlist, model, folder / "rerun",
+                      windows * RERUN_FACTOR, steps, wanted)
+        run_bench(rerun, result)
+
+    if not result.holes:
+        store.store(key, {"delay": result.delay, "transition": result.transition, "charge": result.charge})
+        shutil.rmtree(folder, ignore_errors=True)
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Tables
+# ---------------------------------------------------------------------------
+
+TABLE_EDGE = {"cell_rise": "rise", "cell_fall": "fall", "rise_transition": "rise", "fall_transition": "fall"}
+
+
+def worst_tables(result: ArcResult, header: Header) -> ArcTables:
+    """Each entry the largest over side states, delay and slew apart, in library time units."""
+    plan = result.plan
+    states = plan.arc.side_states
+    tables, chosen = {}, {}
+    for kind, edge in TABLE_EDGE.items():
+        source = result.delay if kind.startswith("cell_") else result.transition
+        rows = []
+        for s, state in enumerate(states):
+            input_edge = next(e for e in EDGES if output_edge(state, e) == edge)
+            rows.append(source[s, EDGES.index(input_edge)])
+        stack = np.stack(rows)
+        if not np.all(np.isfinite(stack)):
+            raise CharacteriseError(f"{plan.cell} {plan.name}: {kind} has holes")
+        index = np.argmax(stack, axis=0)
+        tables[kind] = np.take_along_axis(stack, index[None], axis=0)[0] / header.time_unit
+        chosen[kind] = index
+    return ArcTables(plan, tables, chosen)
+
+
+def pin_capacitance(results: list[ArcResult], pin: str, vdd: float, header: Header) -> tuple[float, float]:
+    """Rise and fall capacitance of an input, charge over swing at the middle slew and least load."""
+    rise, fall = [], []
+    for result in results:
+        if result.plan.arc.related_pin != pin:
+            continue
+        middle = len(result.plan.slews) // 2
+        charge = result.charge[:, :, middle, 0]
+        if not np.all(np.isfinite(charge)):
+            raise CharacteriseError(f"{result.plan.cell} pin {pin}: capacitance run has holes")
+        rise.append(float(np.max(charge[:, 0])))
+        fall.append(float(np.max(charge[:, 1])))
+    if not rise:
+        raise CharacteriseError(f"pin {pin} is the related pin of no arc")
+    return max(rise) / vdd / header.capacitance_unit, max(fall) / vdd / header.capacitance_unit
+
+
+# ---------------------------------------------------------------------------
+# Corner
+# ---------------------------------------------------------------------------
+
+@dataclass
+class CornerResult:
+    corner:  Corner
+    header:  Header
+    library: dict[str, Cell]
+    results: list[ArcResult]
+
+    @property
+    def holes(self) -> list[str]:
+        return [hole for result in self.results for hole in result.holes]
+
+
+def characterise_corner(kit: Kit, corner_name: str, cells: list[str], netlists: Path, build: Path,
+                        workers: int | None = None) -> CornerResult:
+    corner = parse_corner(corner_name)
+    header, library, plans = plan_corner(kit, corner, cells)
+    model = kit.model_library()
+    store = result_cache.Cache(build / "cache")
+    version = result_cache.ngspice_version()
+    tasks = []
+    for plan in plans:
+        netlist = (netlists / f"{plan.cell}.spice").resolve()
+        if not netlist.is_file():
+            raise CharacteriseError(f"netlist missing: {netlist}")
+        folder = build / "runs" / corner.name / f"{plan.cell}__{plan.name}"
+        tasks.append((plan, corner, header, netlist, model, folder, store, version))
+    results = run_all(tasks, characterise_arc, workers)
+    return CornerResult(corner, header, library, results)

@@ -1,0 +1,56 @@
+# ---------------------------------------------------------------------------
+# cli.py    the scaling-audit command
+# ---------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import extract
+from .cells import CELLS
+from .kit import open_kit
+from .library import REPOSITORY, build_library, report_text
+
+DEFAULT_POINT = "ss_085C_1v52"
+
+
+def liberty_command(args) -> int:
+    kit = open_kit(args.kit)
+    build = Path(args.build)
+    run = build_library(kit, args.name, build, Path(args.netlists), args.jobs, tuple(args.cells))
+    report = build / "reports" / f"{args.name}.md"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(report_text(run, f"scaling-audit liberty {args.name}"))
+    print(report.read_text())
+    print(f"wrote {run.path}")
+    if run.unlisted:
+        print("left out but not on the pending list:")
+        for key in run.unlisted:
+            print(f"  {key}")
+        return 1
+    return 0
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="scaling-audit")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    liberty = commands.add_parser("liberty", help="characterise a corner or operating point and write its Liberty")
+    liberty.add_argument("name", nargs="?", default=DEFAULT_POINT, help=f"corner name (default {DEFAULT_POINT})")
+    liberty.add_argument("--kit", default="sky130hd")
+    liberty.add_argument("--cells", nargs="+", default=list(CELLS))
+    liberty.add_argument("--build", default=str(REPOSITORY / "build"))
+    liberty.add_argument("--netlists", default=str(REPOSITORY / "netlists" / "extracted"))
+    liberty.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
+    liberty.set_defaults(handler=liberty_command)
+
+    extracting = commands.add_parser("extract", help="extract the cells from layout and compare with the kit")
+    extract.add_arguments(extracting)
+    extracting.set_defaults(handler=extract.run)
+
+    args = parser.parse_args(argv)
+    return args.handler(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,90 @@
+# ---------------------------------------------------------------------------
+# decks.py    SPICE deck rendering from the templates in decks/
+# ---------------------------------------------------------------------------
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+DECK_DIR = Path(__file__).resolve().parent.parent / "decks"
+TOKEN = re.compile(r"\{\{(\w+)\}\}")
+
+
+class DeckError(Exception):
+    pass
+
+
+def render(template: str, values: dict) -> str:
+    """Fill every {{name}} of a template; a missing or unused value is an error."""
+    used = set()
+
+    def fill(match):
+        name = match.group(1)
+        if name not in values:
+            raise DeckError(f"deck template needs '{name}', which was not given")
+        used.add(name)
+        return str(values[name])
+
+    text = TOKEN.sub(fill, template)
+    unused = set(values) - used
+    if unused:
+        raise DeckError(f"values not used by the template: {', '.join(sorted(unused))}")
+    return text
+
+
+def template(name: str) -> str:
+    path = DECK_DIR / f"{name}.sp"
+    if not path.is_file():
+        raise DeckError(f"deck template missing: {path}")
+    return path.read_text()
+
+
+def spice_number(value: float) -> str:
+    return f"{value:.12g}"
+
+
+def spice_list(values) -> str:
+    return " ".join(spice_number(v) for v in values)
+
+
+# ---------------------------------------------------------------------------
+# Thermometer
+# ---------------------------------------------------------------------------
+
+THERMOMETER_OHMS = 1000.0
+THERMOMETER_TC1  = 0.001
+THERMOMETER_TNOM = 27.0
+THERMOMETER_TOLERANCE = 0.1
+
+
+def thermometer_temperature(current: float) -> float:
+    """Temperature of the 1 V thermometer from the current through its source."""
+    if current == 0.0:
+        raise DeckError("thermometer carries no current")
+    resistance = 1.0 / abs(current)
+    return THERMOMETER_TNOM + (resistance / THERMOMETER_OHMS - 1.0) / THERMOMETER_TC1
+
+
+def check_temperature(current: float, wanted: float) -> float:
+    measured = thermometer_temperature(current)
+    if abs(measured - wanted) > THERMOMETER_TOLERANCE:
+        raise DeckError(f"thermometer reads {measured:.2f} C, {wanted:.2f} C was asked for")
+    return measured
+
+
+# ---------------------------------------------------------------------------
+# Deck text checks
+# ---------------------------------------------------------------------------
+
+def check_control(text: str) -> None:
+    """Refuse a control block that resets after setting the temperature."""
+    lines = [line.strip().lower() for line in text.splitlines()]
+    temp_seen = False
+    for line in lines:
+        if line.startswith("option temp") or line.startswith(".option temp"):
+            temp_seen = True
+        elif re.match(r"^reset\b", line) and temp_seen:
+            raise DeckError("deck issues reset after option temp, which restores the netlist temperature")
+    model_loads = [line for line in lines if line.startswith(".lib ")]
+    if len(model_loads) != 1:
+        raise DeckError(f"deck must load the model library exactly once, found {len(model_loads)} .lib lines")

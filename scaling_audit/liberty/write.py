@@ -1,0 +1,210 @@
+# ---------------------------------------------------------------------------
+# write.py    Liberty text of a characterised corner
+# ---------------------------------------------------------------------------
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..corners import Corner
+from .read import Cell, Header
+
+
+class WriteError(Exception):
+    pass
+
+
+# Supply pins of every sky130_fd_sc_hd cell
+PG_PINS = (
+    ("VGND", "primary_ground", "VGND"),
+    ("VNB",  "pwell",          "VNB"),
+    ("VPB",  "nwell",          "VPB"),
+    ("VPWR", "primary_power",  "VPWR"),
+)
+
+UNITS = {1e-9: '"1ns"', 1e-12: '"1ps"'}
+
+
+@dataclass
+class WrittenArc:
+    related_pin:  str
+    output_pin:   str
+    timing_sense: str
+    slews:        np.ndarray
+    loads:        np.ndarray
+    tables:       dict[str, np.ndarray]   # cell_rise, cell_fall, rise_transition, fall_transition
+
+
+@dataclass
+class WrittenCell:
+    cell:         Cell                    # shipped structure: pins, directions, functions
+    area:         float                   # from the LEF
+    capacitances: dict[str, tuple[float, float]]   # input pin: rise, fall
+    arcs:         list[WrittenArc]
+
+
+# ---------------------------------------------------------------------------
+# LEF area
+# ---------------------------------------------------------------------------
+
+def lef_areas(lef: Path) -> dict[str, float]:
+    areas, macro = {}, None
+    for line in lef.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0] == "MACRO":
+            macro = words[1]
+        elif macro and len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":
+            areas[macro] = float(words[1]) * float(words[3].rstrip(";"))
+        elif macro and len(words) >= 2 and words[0] == "END" and words[1] == macro:
+            macro = None
+    return areas
+
+
+# ---------------------------------------------------------------------------
+# Text
+# ---------------------------------------------------------------------------
+
+def number(value: float) -> str:
+    if not np.isfinite(value):
+        raise WriteError(f"non-finite value {value}")
+    return f"{value:.7g}"
+
+
+def index_text(values) -> str:
+    return '"' + ", ".join(number(v) for v in values) + '"'
+
+
+def unit_text(seconds: float) -> str:
+    if seconds not in UNITS:
+        raise WriteError(f"time unit {seconds} s has no Liberty spelling here")
+    return UNITS[seconds]
+
+
+class Writer:
+    def __init__(self):
+        self.lines: list[str] = []
+        self.depth = 0
+
+    def line(self, text: str = "") -> None:
+        self.lines.append("  " * self.depth + text if text else "")
+
+    def open(self, text: str) -> None:
+        self.line(text + " {")
+        self.depth += 1
+
+    def close(self) -> None:
+        self.depth -= 1
+        self.line("}")
+
+    def text(self) -> str:
+        return "\n".join(self.lines) + "\n"
+
+
+def library_text(name: str, corner: Corner, header: Header, cells: list[WrittenCell],
+                 comments: list[str]) -> str:
+    threshold = header.thresholds
+    out = Writer()
+    out.line("/*")
+    for comment in comments:
+        out.line(f"   {comment}")
+    out.line("*/")
+    out.open(f'library ("{name}")')
+
+    # Units and thresholds
+    out.line('delay_model : "table_lookup";')
+    out.line(f"time_unit : {unit_text(header.time_unit)};")
+    out.line('voltage_unit : "1V";')
+    out.line('current_unit : "1mA";')
+    out.line('pulling_resistance_unit : "1kohm";')
+    out.line('leakage_power_unit : "1nW";')
+    if abs(header.capacitance_unit - 1e-12) > 1e-18:
+        raise WriteError(f"capacitance unit {header.capacitance_unit} F is not 1 pF")
+    out.line('capacitive_load_unit (1, "pf");')
+    for edge in ("rise", "fall"):
+        out.line(f"input_threshold_pct_{edge} : {number(getattr(threshold, 'input_' + edge) * 100)};")
+        out.line(f"output_threshold_pct_{edge} : {number(getattr(threshold, 'output_' + edge) * 100)};")
+        out.line(f"slew_lower_threshold_pct_{edge} : {number(getattr(threshold, 'slew_lower_' + edge) * 100)};")
+        out.line(f"slew_upper_threshold_pct_{edge} : {number(getattr(threshold, 'slew_upper_' + edge) * 100)};")
+    out.line(f"slew_derate_from_library : {number(threshold.derate)};")
+
+    # Operating point
+    out.line(f"nom_process : 1;")
+    out.line(f"nom_temperature : {number(corner.temp)};")
+    out.line(f"nom_voltage : {number(corner.vdd)};")
+    out.open(f'operating_conditions ("{corner.name}")')
+    out.line("process : 1;")
+    out.line(f"temperature : {number(corner.temp)};")
+    out.line(f"voltage : {number(corner.vdd)};")
+    out.close()
+    out.line(f'default_operating_conditions : "{corner.name}";')
+    for pin, _, _ in PG_PINS:
+        level = 0.0 if pin in ("VGND", "VNB") else corner.vdd
+        out.line(f'voltage_map ("{pin}", {number(level)});')
+
+    # Table templates
+    templates = {}
+    for cell in cells:
+        for arc in cell.arcs:
+            key = (tuple(arc.slews), tuple(arc.loads))
+            if key not in templates:
+                templates[key] = f"delay_template_{len(templates) + 1}"
+    for (slews, loads), template in templates.items():
+        out.open(f'lu_table_template ("{template}")')
+        out.line('variable_1 : "input_net_transition";')
+        out.line('variable_2 : "total_output_net_capacitance";')
+        out.line(f"index_1 ({index_text(slews)});")
+        out.line(f"index_2 ({index_text(loads)});")
+        out.close()
+
+    for cell in cells:
+        cell_text(out, cell, templates)
+    out.close()
+    return out.text()
+
+
+def cell_text(out: Writer, written: WrittenCell, templates: dict) -> None:
+    cell = written.cell
+    out.open(f'cell ("{cell.name}")')
+    out.line(f"area : {number(written.area)};")
+    for pin, kind, voltage in PG_PINS:
+        out.open(f'pg_pin ("{pin}")')
+        out.line(f'pg_type : "{kind}";')
+        out.line(f'voltage_name : "{voltage}";')
+        out.close()
+
+    for name in sorted(cell.pins):
+        pin = cell.pins[name]
+        out.open(f'pin ("{name}")')
+        out.line(f'direction : "{pin.direction}";')
+        out.line('related_power_pin : "VPWR";')
+        out.line('related_ground_pin : "VGND";')
+        if pin.direction == "input":
+            if name not in written.capacitances:
+                raise WriteError(f"{cell.name}: input {name} has no measured capacitance")
+            rise, fall = written.capacitances[name]
+            out.line(f"capacitance : {number((rise + fall) / 2)};")
+            out.line(f"rise_capacitance : {number(rise)};")
+            out.line(f"fall_capacitance : {number(fall)};")
+        if pin.function is not None and pin.direction == "output":
+            out.line(f'function : "{pin.function}";')
+        for arc in written.arcs:
+            if arc.output_pin != name:
+                continue
+            out.open("timing ()")
+            out.line(f'related_pin : "{arc.related_pin}";')
+            out.line(f'timing_sense : "{arc.timing_sense}";')
+            out.line('timing_type : "combinational";')
+            template = templates[(tuple(arc.slews), tuple(arc.loads))]
+            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                values = arc.tables[kind]
+                out.open(f'{kind} ("{template}")')
+                out.line(f"index_1 ({index_text(arc.slews)});")
+                out.line(f"index_2 ({index_text(arc.loads)});")
+                rows = [index_text(row) for row in values]
+                out.line("values (" + ", \\\n" .join(rows) + ");")
+                out.close()
+            out.close()
+        out.close()
+    out.close()

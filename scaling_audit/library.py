@@ -1,0 +1,203 @@
+# ---------------------------------------------------------------------------
+# library.py    one corner from characterisation to Liberty file
+# ---------------------------------------------------------------------------
+
+import statistics
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .cells import CELLS
+from .characterise import (CharacteriseError, CornerResult, arc_name, characterise_corner, pin_capacitance,
+                           worst_tables)
+from .corners import is_shipped
+from .kit import Kit
+from .liberty.write import WrittenArc, WrittenCell, lef_areas, library_text
+from .table import lookup
+
+REPOSITORY = Path(__file__).resolve().parent.parent
+PENDING = REPOSITORY / "signoff" / "pending"
+
+# Pending keys of arcs and cells left out of a written library
+ARC_KEY  = "left-out-arc"
+CELL_KEY = "left-out-cell"
+
+
+class PendingError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Pending list
+# ---------------------------------------------------------------------------
+
+def read_pending(path: Path = PENDING) -> list[tuple[str, str]]:
+    """Rows of the pending list as (key, reason); a row without a reason is an error."""
+    if not path.is_file():
+        raise PendingError(f"pending list missing: {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        parts = text.split(None, 1)
+        if len(parts) < 2:
+            raise PendingError(f"{path}:{number}: row '{text}' has no reason")
+        rows.append((parts[0], parts[1]))
+    return rows
+
+
+def left_out(rows, corner: str) -> tuple[set[tuple[str, str]], set[str]]:
+    """Arcs (cell, arc name) and cells that the pending list leaves out at a corner."""
+    arcs, cells = set(), set()
+    for key, _ in rows:
+        parts = key.split(":")
+        if parts[0] == ARC_KEY:
+            if len(parts) != 4:
+                raise PendingError(f"pending key '{key}' is not {ARC_KEY}:CORNER:CELL:ARC")
+            if parts[1] == corner:
+                arcs.add((parts[2], parts[3]))
+        elif parts[0] == CELL_KEY:
+            if len(parts) != 3:
+                raise PendingError(f"pending key '{key}' is not {CELL_KEY}:CORNER:CELL")
+            if parts[1] == corner:
+                cells.add(parts[2])
+    return arcs, cells
+
+
+# ---------------------------------------------------------------------------
+# Kit comparison
+# ---------------------------------------------------------------------------
+
+def kit_errors(result: CornerResult) -> dict[str, list[float]]:
+    """Relative error of every written entry against the shipped table of the same corner."""
+    errors = {"delay": [], "slew": []}
+    if not is_shipped(result.corner.name):
+        return errors
+    for arc in result.results:
+        if arc.holes:
+            continue
+        tables = worst_tables(arc, result.header)
+        for kind, values in tables.tables.items():
+            shipped = arc.plan.expected[kind]
+            for i, slew in enumerate(arc.plan.slews):
+                for j, load in enumerate(arc.plan.loads):
+                    reference = lookup(shipped, slew, load)
+                    if abs(reference) > 0:
+                        group = "delay" if kind.startswith("cell_") else "slew"
+                        errors[group].append((values[i, j] - reference) / abs(reference))
+    return errors
+
+
+# ---------------------------------------------------------------------------
+# Library
+# ---------------------------------------------------------------------------
+
+@dataclass
+class LibraryRun:
+    name:      str
+    path:      Path
+    result:    CornerResult
+    written:   list[str] = field(default_factory=list)
+    omitted:   list[str] = field(default_factory=list)
+    unlisted:  list[str] = field(default_factory=list)
+    seconds:   float = 0.0
+
+
+def build_library(kit: Kit, name: str, build: Path, netlists: Path, workers: int | None = None,
+                  cells=CELLS, pending: Path = PENDING) -> LibraryRun:
+    began = time.monotonic()
+    rows = read_pending(pending)
+    omitted_arcs, omitted_cells = left_out(rows, name)
+    result = characterise_corner(kit, name, list(cells), netlists, build, workers)
+    areas = lef_areas(kit.lef())
+    run = LibraryRun(name, build / "liberty" / f"{name}.lib", result)
+
+    written_cells = []
+    for short in cells:
+        full = kit.cell_name(short)
+        cell = result.library[full]
+        results = [arc for arc in result.results if arc.plan.cell == full]
+        if full in omitted_cells:
+            run.omitted.append(f"{full}: left out by the pending list")
+            continue
+        holes = [hole for arc in results for hole in arc.holes]
+        if holes:
+            run.omitted.append(f"{full}: {len(holes)} failed points, first: {holes[0]}")
+            run.unlisted.append(f"{CELL_KEY}:{name}:{full}")
+            continue
+
+        arcs = []
+        for arc in results:
+            label = arc_name(arc.plan.arc)
+            if (full, label) in omitted_arcs:
+                run.omitted.append(f"{full} {label}: left out by the pending list")
+                continue
+            tables = worst_tables(arc, result.header)
+            arcs.append(WrittenArc(arc.plan.arc.related_pin, arc.plan.arc.output_pin, arc.plan.arc.timing_sense,
+                                   arc.plan.slews, arc.plan.loads, tables.tables))
+        capacitances = {pin: pin_capacitance(results, pin, result.corner.vdd, result.header)
+                        for pin, data in cell.pins.items() if data.direction == "input"}
+        if full not in areas:
+            raise CharacteriseError(f"{full} has no MACRO in {kit.lef()}")
+        written_cells.append(WrittenCell(cell, areas[full], capacitances, arcs))
+        run.written.append(full)
+
+    comments = [
+        f"{name}: generated by scaling-audit liberty {name}; do not edit.",
+        f"Thresholds and derate read from {result.header.name}.",
+        "Tables measured in ngspice on layout-extracted netlists, each entry the worst side state.",
+    ]
+    if result.corner.extrapolated:
+        comments.append(f"{name} lies outside -40 to 125 C: extrapolated.")
+    text = library_text(f"scaling_audit_{name}", result.corner, result.header, written_cells, comments)
+    run.path.parent.mkdir(parents=True, exist_ok=True)
+    run.path.write_text(text)
+    run.seconds = time.monotonic() - began
+    return run
+
+
+# ---------------------------------------------------------------------------
+# Report
+# ---------------------------------------------------------------------------
+
+def report_text(run: LibraryRun, command: str) -> str:
+    result = run.result
+    lines = [
+        f"# Library {run.name}",
+        "",
+        f"Made by `{command}` in {run.seconds:.0f} s of wall time.",
+        "",
+        "## 1 Arcs",
+        "",
+        "Each arc's cost is given in edge runs (side states times grid points times two edges).",
+        "",
+        "| cell | arc | states | grid | edge runs | ngspice decks | from cache | holes |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for arc in result.results:
+        plan = arc.plan
+        states = len(plan.arc.side_states)
+        edges = states * len(plan.slews) * len(plan.loads) * 2
+        lines.append(f"| {plan.cell} | {plan.name} | {states} | {len(plan.slews)}x{len(plan.loads)} | "
+                     f"{edges} | {arc.runs} | {'yes' if arc.from_cache else 'no'} | {len(arc.holes)} |")
+    lines += ["", "## 2 Written and left out", ""]
+    lines += [f"- written: {cell}" for cell in run.written]
+    lines += [f"- left out: {entry}" for entry in run.omitted] or ["- nothing left out"]
+
+    errors = kit_errors(result)
+    lines += ["", "## 3 Against the shipped tables", ""]
+    if errors["delay"]:
+        lines.append("Relative error of every written entry against the shipped table of this corner, "
+                     "read at the same index point.")
+        lines += ["", "| group | entries | median abs % | worst % |", "|---|---|---|---|"]
+        for group, values in errors.items():
+            magnitudes = [abs(v) * 100 for v in values]
+            worst = max(values, key=abs) * 100
+            lines.append(f"| {group} | {len(values)} | {statistics.median(magnitudes):.1f} | {worst:+.1f} |")
+    else:
+        lines.append(f"{run.name} is not a shipped corner, so there is no table to compare with.")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,97 @@
+# ---------------------------------------------------------------------------
+# simulate.py    ngspice runs, one process a worker
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ERROR_LINE = re.compile(r"(\berror\b|\bfatal\b|timestep too small|singular matrix|no such vector)", re.IGNORECASE)
+
+
+class SimulationError(Exception):
+    pass
+
+
+POINT_MARK = re.compile(r"^point (\d+)\s*$")
+
+
+@dataclass
+class RunResult:
+    deck: Path
+    folder: Path
+    status: int
+    errors: list[str] = field(default_factory=list)
+    point_errors: dict[int, list[str]] = field(default_factory=dict)
+    points: dict[int, Path] = field(default_factory=dict)
+    missing: list[int] = field(default_factory=list)
+
+    @property
+    def ok(self) -> bool:
+        return self.status == 0 and not self.errors
+
+    def failure(self, index: int) -> str | None:
+        """Reason why one point has no usable raw file, or None."""
+        if not self.ok:
+            return f"ngspice exit {self.status}: {'; '.join(self.errors[:3]) or 'no error line'}"
+        if index in self.point_errors:
+            return "; ".join(self.point_errors[index][:3])
+        if index in self.missing:
+            return "no raw file written"
+        return None
+
+
+def ngspice() -> str:
+    path = shutil.which("ngspice")
+    if path is None:
+        raise SimulationError("ngspice is not on PATH")
+    return path
+
+
+def run_deck(deck: Path, expected: list[int]) -> RunResult:
+    """Run one deck in its own folder and collect the raw file of every wanted point."""
+    folder = deck.parent
+    for stale in folder.glob("point_*"):
+        stale.unlink()
+    log = folder / "ngspice.out"
+    with open(log, "w") as stream:
+        status = subprocess.run(
+            [ngspice(), "-b", deck.name],
+            cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+            env={**os.environ, "OMP_NUM_THREADS": "1"},
+        ).returncode
+    result = RunResult(deck, folder, status)
+
+    # Error lines after a point mark belong to that point, earlier ones to the deck
+    current = None
+    for line in log.read_text(errors="replace").splitlines():
+        mark = POINT_MARK.match(line.strip())
+        if mark:
+            current = int(mark.group(1))
+        elif ERROR_LINE.search(line):
+            if current is None:
+                result.errors.append(line.strip())
+            else:
+                result.point_errors.setdefault(current, []).append(line.strip())
+    for index in expected:
+        raw = folder / f"point_{index}"
+        if raw.is_file() and raw.stat().st_size > 0:
+            result.points[index] = raw
+        else:
+            result.missing.append(index)
+    return result
+
+
+def default_workers() -> int:
+    return max(1, os.cpu_count() or 1)
+
+
+def run_all(tasks, function, workers: int | None = None):
+    """Map function over tasks, one ngspice process a worker thread."""
+    workers = workers or default_workers()
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(function, tasks))

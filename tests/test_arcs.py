@@ -1,0 +1,221 @@
+# ---------------------------------------------------------------------------
+# test_arcs.py    Liberty functions, side states and worst state
+# ---------------------------------------------------------------------------
+
+import itertools
+import math
+
+import pytest
+
+from scaling_audit.arcs import (ArcError, build_arcs, edge_count, parse_function, side_states,
+                                worst_over_states)
+from scaling_audit.cells import CELLS
+from scaling_audit.kit import open_kit
+from scaling_audit.liberty.read import Cell, Pin, Timing, read_library
+
+
+@pytest.fixture(scope="module")
+def typical():
+    kit = open_kit()
+    _, cells = read_library(kit, "tt_025C_1v80", CELLS)
+    return {name.removeprefix(kit.library + "__"): cell for name, cell in cells.items()}
+
+
+def truth(text: str, pins: str) -> list[int]:
+    function = parse_function(text)
+    return [function.evaluate(dict(zip(pins, values))) for values in itertools.product((0, 1), repeat=len(pins))]
+
+
+def small_cell(function: str, timings: list[tuple[str, str | None]], inputs=("A", "B")) -> Cell:
+    pins = {name: Pin(name, "input", None, None, None, None, None, None, None, False) for name in inputs}
+    pins["Y"] = Pin("Y", "output", function, None, None, None, None, None, None, False)
+    groups = [Timing("small", "Y", related, sense, "combinational", None, {}) for related, sense in timings]
+    return Cell("small", 1.0, None, pins, groups)
+
+
+# ---------------------------------------------------------------------------
+# Functions
+# ---------------------------------------------------------------------------
+
+def test_and_spellings():
+    for text in ("A&B", "A*B", "A B", "(A)(B)", "A&(B)"):
+        assert truth(text, "AB") == [0, 0, 0, 1], text
+
+
+def test_or_xor_and_constants():
+    assert truth("A|B", "AB") == [0, 1, 1, 1]
+    assert truth("A+B", "AB") == [0, 1, 1, 1]
+    assert truth("A^B", "AB") == [0, 1, 1, 0]
+    assert truth("A&1", "A") == [0, 1]
+    assert truth("A|0", "A") == [0, 1]
+    assert truth("1", "") == [1]
+
+
+def test_inversions():
+    assert truth("!A", "A") == [1, 0]
+    assert truth("A'", "A") == [1, 0]
+    assert truth("A''", "A") == [0, 1]
+    assert truth("!(A&B)", "AB") == [1, 1, 1, 0]
+    assert truth("(A B)'", "AB") == [1, 1, 1, 0]
+
+
+def test_precedence():
+    # Inversion, then XOR, then AND, then OR
+    assert truth("A|B&C", "ABC") == truth("A|(B&C)", "ABC")
+    assert truth("A^B&C", "ABC") == truth("(A^B)&C", "ABC")
+    assert truth("!A B", "AB") == truth("(!A)&B", "AB")
+    assert truth("A B|C", "ABC") == truth("(A&B)|C", "ABC")
+
+
+def test_shipped_spelling():
+    function = parse_function("(!A0&!S) | (!A1&S)")
+    assert function.inputs == ("A0", "A1", "S")
+    assert function.evaluate({"A0": 0, "A1": 1, "S": 0}) == 1
+    assert function.evaluate({"A0": 0, "A1": 1, "S": 1}) == 0
+
+
+@pytest.mark.parametrize("text", ["", "  ", "A &", "& A", "(A", "A)", "A $ B", "2A", "A!", "A | | B", "()"])
+def test_garbled_function(text):
+    with pytest.raises(ArcError, match="function"):
+        parse_function(text)
+
+
+def test_missing_input_value():
+    with pytest.raises(ArcError, match="needs a value for B"):
+        parse_function("A&B").evaluate({"A": 1})
+
+
+# ---------------------------------------------------------------------------
+# Side states of the shipped cells
+# ---------------------------------------------------------------------------
+
+def test_inverter(typical):
+    (arc,) = build_arcs(typical["inv_1"])
+    assert (arc.related_pin, arc.output_pin, arc.timing_sense) == ("A", "Y", "negative_unate")
+    assert [(state.assignment, state.sense) for state in arc.side_states] == [({}, "negative")]
+
+
+def test_nand_input_a(typical):
+    arcs = {arc.related_pin: arc for arc in build_arcs(typical["nand2_1"])}
+    assert [(state.assignment, state.sense) for state in arcs["A"].side_states] == [({"B": 1}, "negative")]
+    assert [(state.assignment, state.sense) for state in arcs["B"].side_states] == [({"A": 1}, "negative")]
+
+
+def test_mux_states(typical):
+    cell = typical["mux2i_1"]
+    states = {}
+    for arc in build_arcs(cell):
+        states.setdefault(arc.related_pin, []).extend((state.assignment, state.sense) for state in arc.side_states)
+
+    # Y = !A0 !S + !A1 S read from the file, so A0 passes when S=0 and A1 when S=1
+    assert states["A0"] == [({"A1": 0, "S": 0}, "negative"), ({"A1": 1, "S": 0}, "negative")]
+    assert states["A1"] == [({"A0": 0, "S": 1}, "negative"), ({"A0": 1, "S": 1}, "negative")]
+    assert sorted(states["S"], key=lambda item: item[1]) == [
+        ({"A0": 0, "A1": 1}, "negative"),
+        ({"A0": 1, "A1": 0}, "positive"),
+    ]
+
+
+def test_edge_counts(typical):
+    counts = {name: edge_count(build_arcs(cell)) for name, cell in typical.items()}
+    assert counts == {"inv_1": 2, "nand2_1": 4, "clkbuf_8": 2, "mux2i_1": 12}
+
+
+def test_states_sorted():
+    function = parse_function("A^B^C")
+    keys = [state.key for state in side_states(function, "B")]
+    assert keys == [(("A", 0), ("C", 0)), (("A", 0), ("C", 1)), (("A", 1), ("C", 0)), (("A", 1), ("C", 1))]
+
+
+# ---------------------------------------------------------------------------
+# Sense checks
+# ---------------------------------------------------------------------------
+
+def test_sense_matches():
+    arcs = build_arcs(small_cell("A&B", [("A", "positive_unate"), ("B", "positive_unate")]))
+    assert [len(arc.side_states) for arc in arcs] == [1, 1]
+
+
+def test_sense_contradicts_function():
+    with pytest.raises(ArcError, match="timing_sense negative_unate but function 'A&B' has no negative"):
+        build_arcs(small_cell("A&B", [("A", "negative_unate"), ("B", "positive_unate")]))
+
+
+def test_unate_group_on_binate_input():
+    # S of a mux needs both senses, and one unate group covers only one
+    mux = "(!A0&!S) | (!A1&S)"
+    inputs = ("A0", "A1", "S")
+    unate = [("A0", "negative_unate"), ("A1", "negative_unate")]
+    with pytest.raises(ArcError, match="has positive side state A0=1 A1=0 that no timing group"):
+        build_arcs(small_cell(mux, unate + [("S", "negative_unate")], inputs))
+
+    (arc,) = [arc for arc in build_arcs(small_cell(mux, unate + [("S", "non_unate")], inputs)) if arc.related_pin == "S"]
+    assert [state.sense for state in arc.side_states] == ["negative", "positive"]
+
+
+def test_sense_missing_or_unknown():
+    with pytest.raises(ArcError, match="timing_sense 'None'"):
+        build_arcs(small_cell("!A", [("A", None)], ("A",)))
+    with pytest.raises(ArcError, match="timing_sense 'negative'"):
+        build_arcs(small_cell("!A", [("A", "negative")], ("A",)))
+
+
+def test_input_without_timing_group():
+    with pytest.raises(ArcError, match="timing B -> Y: .* no timing group"):
+        build_arcs(small_cell("!(A&B)", [("A", "negative_unate")]))
+
+
+def test_related_pin_outside_function():
+    with pytest.raises(ArcError, match="does not depend on B"):
+        build_arcs(small_cell("!A", [("A", "negative_unate"), ("B", "negative_unate")]))
+
+
+def test_duplicate_group():
+    with pytest.raises(ArcError, match="claimed by two timing groups"):
+        build_arcs(small_cell("!A", [("A", "negative_unate"), ("A", "negative_unate")], ("A",)))
+
+
+def test_garbled_cell_function():
+    with pytest.raises(ArcError, match=r"small: pin Y: function '\(A &'"):
+        build_arcs(small_cell("(A &", [("A", "positive_unate")], ("A",)))
+
+
+def test_sequential_timing_refused():
+    cell = small_cell("!A", [("A", "negative_unate")], ("A",))
+    rising = Timing("small", "Y", "A", "non_unate", "rising_edge", None, {})
+    with pytest.raises(ArcError, match="timing_type rising_edge is not handled"):
+        build_arcs(Cell(cell.name, cell.area, None, cell.pins, [rising]))
+
+
+# ---------------------------------------------------------------------------
+# Worst state
+# ---------------------------------------------------------------------------
+
+LOW = (("B", 0),)
+HIGH = (("B", 1),)
+
+
+def test_worst_larger_second():
+    assert worst_over_states({LOW: 1.0, HIGH: 2.0}) == (2.0, HIGH)
+
+
+def test_worst_larger_first():
+    assert worst_over_states({LOW: 2.0, HIGH: 1.0}) == (2.0, LOW)
+    assert worst_over_states({HIGH: 1.0, LOW: 2.0}) == (2.0, LOW)
+
+
+def test_worst_negative_values():
+    assert worst_over_states({LOW: -3.0, HIGH: -1.0}) == (-1.0, HIGH)
+
+
+@pytest.mark.parametrize("bad", [math.nan, None, "1.0", math.inf])
+def test_worst_bad_value(bad):
+    with pytest.raises(ArcError, match="no finite value"):
+        worst_over_states({LOW: 1.0, HIGH: bad})
+
+
+def test_worst_missing_state():
+    with pytest.raises(ArcError, match="missing"):
+        worst_over_states({LOW: 1.0}, expected=[LOW, HIGH])
+    with pytest.raises(ArcError, match="no values"):
+        worst_over_states({})

@@ -1,0 +1,184 @@
+# ---------------------------------------------------------------------------
+# test_characterise.py    benches, worst states and a second simulation
+# ---------------------------------------------------------------------------
+
+import re
+import subprocess
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from scaling_audit import decks
+from scaling_audit.arcs import Arc, SideState
+from scaling_audit.cache import Cache, ngspice_version
+from scaling_audit.characterise import (ArcPlan, ArcResult, Bench, CharacteriseError, characterise_arc,
+                                        clipped_index, expected_windows, plan_corner, render_bench,
+                                        worst_tables)
+from scaling_audit.corners import parse_corner
+from scaling_audit.kit import open_kit
+from scaling_audit.liberty.read import Header, Thresholds, read_header
+from scaling_audit.table import Table
+
+REPOSITORY = Path(__file__).resolve().parent.parent
+NETLISTS = REPOSITORY / "netlists" / "extracted"
+HEADER_40PCT = REPOSITORY / "tests" / "cases" / "header_40pct.lib"
+
+
+def small_plan(cell="inv_1", corner="tt_025C_1v80", slews=(0.1,), loads=(0.005,)):
+    kit = open_kit()
+    header, _, plans = plan_corner(kit, parse_corner(corner), [cell])
+    plan = plans[0]
+    return kit, header, ArcPlan(plan.cell, plan.arc, np.array(slews), np.array(loads), plan.expected)
+
+
+# ---------------------------------------------------------------------------
+# Ramp and index
+# ---------------------------------------------------------------------------
+
+def test_ramp_length():
+    # 40% delay, 30/70% slew, derate 0.5: a 0.2 ns table slew spans
+    # 0.2 x 0.5 = 0.1 ns between thresholds, so the ramp lasts 0.1 / (0.7 - 0.3) = 0.25 ns
+    header = read_header(HEADER_40PCT)
+    _, _, plan = small_plan(slews=(0.2,))
+    bench = Bench(plan, parse_corner("tt_025C_1v80"), header, Path("x"), Path("y"), Path("z"),
+                  np.zeros((1, 1, 1)), np.zeros((1, 1, 1)), np.ones((1, 1, 1), dtype=bool))
+    rise, fall = bench.ramps()
+    assert rise[0] == pytest.approx(0.25e-9 * header.time_unit / 1e-9, rel=1e-12)
+    assert fall[0] == pytest.approx(rise[0], rel=1e-12)
+
+
+def test_clipped_index_keeps_the_shared_range():
+    # Shared range is 0.02 to 1.2: 0.01 clips up, 1.5 clips down
+    index = np.array([0.01, 0.05, 0.5, 1.5])
+    others = [np.array([0.02, 0.4, 1.5]), np.array([0.01, 0.3, 1.2])]
+    assert list(clipped_index(index, others)) == [0.02, 0.05, 0.5, 1.2]
+
+
+def test_clipped_index_with_no_shared_range_fails():
+    with pytest.raises(CharacteriseError):
+        clipped_index(np.array([0.1, 1.0]), [np.array([0.1, 0.2]), np.array([0.3, 0.4])])
+
+
+# ---------------------------------------------------------------------------
+# Worst side state
+# ---------------------------------------------------------------------------
+
+def two_state_result(first: float, second: float) -> ArcResult:
+    states = (SideState({"S": 0}, "negative"), SideState({"S": 1}, "negative"))
+    arc = Arc("cell", "A", "Y", "negative_unate", "combinational", states)
+    plan = ArcPlan("cell", arc, np.array([0.1]), np.array([0.01]), {})
+    shape = (2, 2, 1, 1)
+    delay = np.ones(shape) * 1e-11
+    delay[0, 0, 0, 0] = first
+    delay[1, 0, 0, 0] = second
+    return ArcResult(plan, delay, np.ones(shape) * 2e-11, np.ones(shape))
+
+
+@pytest.mark.parametrize("first, second, state", [(30e-12, 20e-12, 0), (20e-12, 30e-12, 1)])
+def test_worst_state_picks_the_larger_in_both_orders(first, second, state):
+    header = read_header(HEADER_40PCT)
+    tables = worst_tables(two_state_result(first, second), header)
+    # Input rise of a negative arc is the output fall
+    assert tables.tables["cell_fall"][0, 0] == pytest.approx(30e-12 / header.time_unit)
+    assert tables.states["cell_fall"][0, 0] == state
+
+
+def test_worst_state_with_a_hole_fails():
+    header = read_header(HEADER_40PCT)
+    result = two_state_result(30e-12, np.nan)
+    with pytest.raises(CharacteriseError):
+        worst_tables(result, header)
+
+
+# ---------------------------------------------------------------------------
+# Thermometer
+# ---------------------------------------------------------------------------
+
+def test_thermometer_reading():
+    # 1 V over 1 kohm x (1 + 0.001 x (125 - 27)) = 1.098 kohm gives 0.91075 mA
+    assert decks.thermometer_temperature(-1.0 / 1098.0) == pytest.approx(125.0, abs=1e-9)
+    with pytest.raises(decks.DeckError):
+        decks.check_temperature(-1.0 / 1098.0, 124.8)
+    decks.check_temperature(-1.0 / 1098.0, 124.95)
+
+
+def test_reset_after_option_temp_is_refused(tmp_path):
+    kit = open_kit()
+    text = "\n".join([
+        "* thermometer with a reset after option temp",
+        f'.lib "{kit.model_library()}" tt',
+        "vtherm therm 0 1",
+        "rtherm therm 0 1k tc1=0.001",
+        ".control",
+        "option temp=85",
+        "reset",
+        "op",
+        "print i(vtherm)",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+    # Refused as text
+    with pytest.raises(decks.DeckError, match="reset"):
+        decks.check_control(text)
+
+    # Refused by the thermometer when run
+    deck = tmp_path / "reset.sp"
+    deck.write_text(text)
+    output = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True).stdout
+    match = re.search(r"i\(vtherm\)\s*=\s*(\S+)", output)
+    assert match, output[-2000:]
+    with pytest.raises(decks.DeckError, match="thermometer"):
+        decks.check_temperature(float(match.group(1)), 85.0)
+
+
+def test_deck_loads_the_model_library_once():
+    with pytest.raises(decks.DeckError, match="exactly once"):
+        decks.check_control('.lib "a" tt\n.lib "a" ss\n')
+
+
+def test_template_value_missing_or_unused_fails():
+    with pytest.raises(decks.DeckError, match="needs 'b'"):
+        decks.render("{{a}} {{b}}", {"a": 1})
+    with pytest.raises(decks.DeckError, match="not used"):
+        decks.render("{{a}}", {"a": 1, "c": 2})
+
+
+# ---------------------------------------------------------------------------
+# Second simulation
+# ---------------------------------------------------------------------------
+
+def test_delay_against_ngspice_meas(tmp_path):
+    """One inv_1 point measured from the raw file and by ngspice's own meas on the same deck."""
+    kit, header, plan = small_plan()
+    corner = parse_corner("tt_025C_1v80")
+    netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
+    task = (plan, corner, header, netlist, kit.model_library(), tmp_path / "run",
+            Cache(tmp_path / "cache"), ngspice_version())
+    result = characterise_arc(task)
+    assert not result.holes, result.holes
+
+    # Same deck, with meas lines after the transient
+    windows, steps = expected_windows(plan, header, 1)
+    bench = Bench(plan, corner, header, netlist, kit.model_library(), tmp_path / "meas",
+                  windows, steps, np.ones(windows.shape, dtype=bool))
+    deck = render_bench(bench)
+    half = 0.5 * corner.vdd
+    meas = (f"            meas tran rise_in_fall_out trig v(n_a) val={half} rise=1 targ v(n_y) val={half} fall=1\n"
+            f"            meas tran fall_in_rise_out trig v(n_a) val={half} fall=1 targ v(n_y) val={half} rise=1\n")
+    text = deck.read_text().replace("            write point_", meas + "            write point_")
+    deck.write_text(text)
+    output = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True).stdout
+    found = dict(re.findall(r"^(rise_in_fall_out|fall_in_rise_out)\s*=\s*(\S+)", output, re.MULTILINE))
+    assert len(found) == 2, output[-2000:]
+
+    # Tables thresholds are 50%, so meas and the raw-file measurement must agree to 0.05 ps
+    assert header.thresholds.input_rise == header.thresholds.output_fall == 0.5
+    assert result.delay[0, 0, 0, 0] == pytest.approx(float(found["rise_in_fall_out"]), abs=0.05e-12)
+    assert result.delay[0, 1, 0, 0] == pytest.approx(float(found["fall_in_rise_out"]), abs=0.05e-12)
+
+    # A swapped edge would differ by far more than that
+    assert abs(float(found["rise_in_fall_out"]) - float(found["fall_in_rise_out"])) > 1e-12

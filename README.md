@@ -1,0 +1,77 @@
+# scaling-audit
+
+## 1 Design
+
+scaling-audit audits how the shipped sky130_fd_sc_hd Liberty corners follow supply and temperature, against ngspice runs on cells extracted from layout. Magic extracts each cell from the kit's layout, and netgen compares the result with the kit's schematic. Generated ngspice decks sweep side state, load and input slew for every arc with one model load per deck, and the measurements use the delay and slew thresholds, slew derate and units read from the shipped Liberty header of the same process. Measured points are cached under a SHA-256 key over the expanded deck, the model library, the ngspice version, the thresholds and the code that measures them. From these points the tool writes a Liberty file for a shipped corner or for an operating point that the user names, and the machine's sign-off command judges that file against the kit's tables and fresh transistor-level runs.
+
+The cells built so far are inv_1, nand2_1, clkbuf_8 and mux2i_1. Every other part of the audit stands on the pending list (section 7).
+
+## 2 Set-up
+
+On a fresh machine with the tools of section 3 in place, the first command below installs the package and runs the main job on its built-in default, and the second runs every check.
+
+```
+pip install -e '.[test]' && scaling-audit liberty
+bash .ci/run
+```
+
+The default characterises inv_1, nand2_1, clkbuf_8 and mux2i_1 at the operating point ss_085C_1v52, and writes `build/liberty/ss_085C_1v52.lib` and the short report `build/reports/ss_085C_1v52.md`. `.ci/run` installs what it uses, runs the unit tests with `python3 -m pytest -q`, runs the sign-off and prints the pending list. Everything under `build/` is generated and never committed.
+
+## 3 Tools
+
+The tools below must be on the PATH, and the PDK must be installed under `$PDK_ROOT`.
+
+| tool                   | version        | used for                                                       |
+|------------------------|----------------|----------------------------------------------------------------|
+| ngspice                | 45             | transistor-level runs of every deck                            |
+| Magic                  | 8.3            | extraction from the kit's layout                               |
+| netgen                 | 1.5            | comparison of each extracted netlist with the kit's schematic  |
+| OpenSTA (`sta`)        | 3.1            | reading every written Liberty                                  |
+| Yosys                  | 0.69           | mapping a design with a written library                        |
+| sky130A PDK            | `$PDK_ROOT`    | `sky130_fd_sc_hd` cells and `libs.tech/combined` models        |
+| Python                 | 3.11           | the package, with numpy and liberty-parser                     |
+| `signoff`              | as installed   | the machine's sign-off command                                 |
+
+A build is signed off only when the last line of `signoff run signoff/audit.toml` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, and such a build is not signed off.
+
+## 4 Commands
+
+The command line has two subcommands.
+
+| command                           | action                                                                                                                        |
+|-----------------------------------|-------------------------------------------------------------------------------------------------------------------------------|
+| `scaling-audit liberty [NAME]`    | characterises the cells at corner or operating point NAME (default ss_085C_1v52) and writes `build/liberty/NAME.lib` and `build/reports/NAME.md` |
+| `scaling-audit extract [--check]` | extracts the cells into `netlists/extracted/` and compares each with the kit's schematic, or with `--check` re-extracts into `build/extract/` and fails on any difference from the committed netlists |
+
+Both take `--kit` (default sky130hd) and `--cells`. `liberty` also takes `--jobs`, the number of ngspice processes run at once, which defaults to the number of cores.
+
+## 5 Repository layout
+
+Each folder holds one kind of file.
+
+| path                  | contents                                                                 |
+|-----------------------|--------------------------------------------------------------------------|
+| `scaling_audit/`      | the package and its command line                                         |
+| `decks/`              | SPICE deck templates, one per bench kind                                 |
+| `extract/`            | Magic and netgen Tcl scripts                                             |
+| `netlists/extracted/` | extracted netlists, committed with a header naming their generator       |
+| `sta/`                | OpenSTA Tcl that reads every written Liberty                             |
+| `signoff/`            | `audit.toml`, the locked `audit.limits.toml` and `pending`               |
+| `liberty/`            | small committed Liberty samples, each naming the run that made it        |
+| `reports/`            | short committed reports, each naming the run that made it                |
+| `doc/`                | the design review                                                        |
+| `tests/`              | unit tests, with `cases/` for inputs written here, `fixtures/` for files taken from elsewhere and `faults/` for deliberate-bug patches |
+| `.ci/`                | `run`, the CI script                                                     |
+
+## 6 Corners
+
+A corner name follows the kit as `PROCESS_TEMPC_VOLTvMILLI`, and a user's operating point is named the same way (ss_085C_1v52 is ss devices at 85 C and 1.52 V). CI signs off the two corners below, which are locked in `signoff/audit.limits.toml`.
+
+| corner       | role            | table index                                                                                                   |
+|--------------|-----------------|---------------------------------------------------------------------------------------------------------------|
+| tt_025C_1v80 | shipped corner  | its own kit index                                                                                             |
+| ss_085C_1v52 | operating point | the index of ss_100C_1v60, clipped to the range shared by ss_n40C_1v40, ss_n40C_1v60, ss_100C_1v40 and ss_100C_1v60 |
+
+## 7 Pending list
+
+`signoff/pending` holds every part of the specification not yet built and every figure not yet met, one row each with its reason. Parts that no `signoff` check names use the key `unbuilt:PART`. CI prints the list.
