@@ -9,7 +9,7 @@ from pathlib import Path
 from . import extract
 from .cells import CELLS
 from .kit import open_kit
-from .library import REPOSITORY, build_library, report_text
+from .library import PENDING, REPOSITORY, accuracy_rows, build_library, read_pending, report_text
 
 DEFAULT_POINT = "ss_085C_1v52"
 
@@ -31,6 +31,21 @@ def liberty_command(args) -> int:
     return 0
 
 
+def pending_command(args) -> int:
+    path = Path(args.file)
+    rows = read_pending(path)
+    print(f"{path}: {len(rows)} rows")
+    for key, reason in rows:
+        print(f"  {key:40s} {reason}")
+    held = accuracy_rows(rows)
+    if held:
+        print("accuracy checks may never stand on the pending list:")
+        for key in held:
+            print(f"  {key}")
+        return 1
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="scaling-audit")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -47,6 +62,10 @@ def main(argv=None) -> int:
     extracting = commands.add_parser("extract", help="extract the cells from layout and compare with the kit")
     extract.add_arguments(extracting)
     extracting.set_defaults(handler=extract.run)
+
+    pending = commands.add_parser("pending", help="print the pending list and fail if an accuracy check stands on it")
+    pending.add_argument("--file", default=str(PENDING))
+    pending.set_defaults(handler=pending_command)
 
     args = parser.parse_args(argv)
     return args.handler(args)

@@ -50,6 +50,24 @@ def read_pending(path: Path = PENDING) -> list[tuple[str, str]]:
     return rows
 
 
+# signoff checks that judge accuracy, and the project's own accuracy gates
+ACCURACY_CHECKS = ("reference", "arcs", "unseen-points", "timed-paths", "kit-median")
+
+
+def accuracy_rows(rows) -> list[str]:
+    """Rows that hold an accuracy check open, which the pending list must never do."""
+    found = []
+    for key, _ in rows:
+        parts = key.split(":")
+        if parts[0] in ("unbuilt", ARC_KEY, CELL_KEY):
+            continue
+        if len(parts) >= 2 and (parts[1] in ACCURACY_CHECKS or parts[0] in ACCURACY_CHECKS):
+            found.append(key)
+        elif parts[0] == "gate":
+            found.append(key)
+    return found
+
+
 def left_out(rows, corner: str) -> tuple[set[tuple[str, str]], set[str]]:
     """Arcs (cell, arc name) and cells that the pending list leaves out at a corner."""
     arcs, cells = set(), set()

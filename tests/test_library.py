@@ -1,0 +1,140 @@
+# ---------------------------------------------------------------------------
+# test_library.py    pending list, Liberty text and pin capacitance
+# ---------------------------------------------------------------------------
+
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from scaling_audit.cache import Cache, ngspice_version
+from scaling_audit.characterise import characterise_arc, pin_capacitance
+from scaling_audit.corners import parse_corner
+from scaling_audit.kit import open_kit
+from scaling_audit.liberty.read import read_cells, read_header
+from scaling_audit.liberty.write import WrittenArc, WrittenCell, lef_areas, library_text
+from scaling_audit.library import PendingError, accuracy_rows, left_out, read_pending
+from test_characterise import NETLISTS, small_plan
+
+# ---------------------------------------------------------------------------
+# Pending list
+# ---------------------------------------------------------------------------
+
+def test_pending_rows_and_left_out_parts(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# comment\n"
+                    "unbuilt:cell-fa_1   not built\n"
+                    "left-out-arc:tt_025C_1v80:sky130_fd_sc_hd__nand2_1:B_Y_negative_unate  6.1% between points\n"
+                    "left-out-cell:ss_085C_1v52:sky130_fd_sc_hd__inv_1  holes\n")
+    rows = read_pending(path)
+    assert len(rows) == 3
+    arcs, cells = left_out(rows, "tt_025C_1v80")
+    assert arcs == {("sky130_fd_sc_hd__nand2_1", "B_Y_negative_unate")} and cells == set()
+    arcs, cells = left_out(rows, "ss_085C_1v52")
+    assert arcs == set() and cells == {"sky130_fd_sc_hd__inv_1"}
+    assert accuracy_rows(rows) == []
+
+
+def test_pending_row_without_reason_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("unbuilt:cell-fa_1\n")
+    with pytest.raises(PendingError, match="no reason"):
+        read_pending(path)
+
+
+def test_pending_missing_or_garbled_key_fails(tmp_path):
+    with pytest.raises(PendingError, match="missing"):
+        read_pending(tmp_path / "absent")
+    path = tmp_path / "pending"
+    path.write_text("left-out-arc:tt_025C_1v80:cell  no arc named\n")
+    with pytest.raises(PendingError):
+        left_out(read_pending(path), "tt_025C_1v80")
+
+
+@pytest.mark.parametrize("key", ["audit:reference", "audit:arcs:sky130_fd_sc_hd__inv_1/tt_025C_1v80/delay/A-Y/rise",
+                                 "gate:unseen", "audit:unseen-points"])
+def test_accuracy_rows_are_found(key):
+    assert accuracy_rows([("unbuilt:timed-paths", "not built"), (key, "missed")]) == [key]
+
+
+# ---------------------------------------------------------------------------
+# Liberty text
+# ---------------------------------------------------------------------------
+
+def test_written_library_reads_back(tmp_path):
+    kit = open_kit()
+    header = read_header(kit.liberty("tt_025C_1v80"))
+    cell = read_cells(kit.liberty("tt_025C_1v80"), ["sky130_fd_sc_hd__inv_1"])["sky130_fd_sc_hd__inv_1"]
+    slews, loads = np.array([0.01, 0.1, 1.0]), np.array([0.001, 0.01, 0.1])
+    values = np.arange(9, dtype=float).reshape(3, 3) / 100 + 0.01
+    tables = {"cell_rise": values, "cell_fall": values * 2, "rise_transition": values * 3, "fall_transition": values * 4}
+    arc = WrittenArc("A", "Y", "negative_unate", slews, loads, tables)
+    area = lef_areas(kit.lef())["sky130_fd_sc_hd__inv_1"]
+    written = WrittenCell(cell, area, {"A": (0.0021, 0.0023)}, [arc])
+    text = library_text("sample", parse_corner("ss_085C_1v52"), header, [written], ["test library"])
+    path = tmp_path / "sample.lib"
+    path.write_text(text)
+
+    back = read_cells(path, ["sky130_fd_sc_hd__inv_1"])["sky130_fd_sc_hd__inv_1"]
+    assert back.area == pytest.approx(1.38 * 2.72)
+    assert back.pins["A"].rise_capacitance == pytest.approx(0.0021)
+    assert back.pins["A"].fall_capacitance == pytest.approx(0.0023)
+    timing = back.timings[0]
+    assert np.allclose(timing.tables["cell_fall"].values, values * 2)
+    assert np.allclose(timing.tables["fall_transition"].index_2, loads)
+    assert read_header(path).thresholds == header.thresholds
+
+    # OpenSTA reads it without a word
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nexit 0\n")
+    output = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True)
+    assert output.returncode == 0
+    assert not re.search(r"warning|error", output.stdout + output.stderr, re.IGNORECASE), output.stdout
+
+
+# ---------------------------------------------------------------------------
+# Pin capacitance against a second simulation
+# ---------------------------------------------------------------------------
+
+def test_capacitance_against_ngspice_integral(tmp_path):
+    """inv_1 input charge at one point, from the bench and from ngspice's own integral."""
+    kit, header, plan = small_plan(slews=(0.1,), loads=(0.005,))
+    corner = parse_corner("tt_025C_1v80")
+    netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
+    result = characterise_arc((plan, corner, header, netlist, kit.model_library(), tmp_path / "run",
+                               Cache(tmp_path / "cache"), ngspice_version()))
+    rise, fall = pin_capacitance([result], "A", corner.vdd, header)
+
+    # Separate deck: a 0.1 ns ramp (20 to 80%) is 1/6 ns from 0 to 100%
+    ramp = 0.1e-9 / 0.6
+    deck = tmp_path / "cap.sp"
+    deck.write_text("\n".join([
+        "* inv_1 input charge",
+        f'.lib "{kit.model_library()}" tt',
+        f'.include "{netlist}"',
+        "vpwr vpwr 0 1.8",
+        f"vin a 0 pwl(0 0 50p 0 {50e-12 + ramp} 1.8 3n 1.8 {3e-9 + ramp} 0 6n 0)",
+        "xdut a 0 0 vpwr vpwr y sky130_fd_sc_hd__inv_1",
+        "cload y 0 5f",
+        ".control",
+        "option temp=25",
+        "tran 0.2p 6n",
+        "meas tran qrise integ i(vin) from=50p to=3n",
+        "meas tran qfall integ i(vin) from=3n to=6n",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    output = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True).stdout
+    found = dict(re.findall(r"^(qrise|qfall)\s*=\s*(\S+)", output, re.MULTILINE))
+    assert len(found) == 2, output[-2000:]
+    rise_pf = -float(found["qrise"]) / 1.8 / 1e-12
+    fall_pf = float(found["qfall"]) / 1.8 / 1e-12
+
+    # A factor of 2 or a swapped edge is far outside 2%
+    assert rise == pytest.approx(rise_pf, rel=0.02)
+    assert fall == pytest.approx(fall_pf, rel=0.02)
+    assert 0.001 < rise < 0.005
