@@ -5,6 +5,7 @@
 import math
 import re
 import shutil
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -34,8 +35,8 @@ WINDOW_SLEW    = 3.5        # window multiple of the expected output slew
 FINE_SLEW      = 40e-12     # output slews below this are resolved finer (s)
 FINE_RESOLUTION   = 0.1e-12
 COARSE_RESOLUTION = 0.5e-12
-STEP_LIMIT     = 50e-12     # largest time step anywhere (s)
-EDGE_SAMPLES   = 25         # least steps across an output slew
+STEP_LIMIT     = 10e-12     # largest time step anywhere (s)
+EDGE_SAMPLES   = 50         # least steps across an output slew
 RERUN_FACTOR   = 2.0        # window multiple of the one re-run
 CAPACITANCE_SLEW_INDEX = None   # middle of the slew axis
 
@@ -72,6 +73,7 @@ class ArcResult:
     holes:      list[str] = field(default_factory=list)
     from_cache: bool = False
     runs:       int = 0
+    seconds:    float = 0.0     # wall time of the arc's ngspice runs and measurement
 
 
 @dataclass
@@ -400,6 +402,7 @@ def characterise_arc(task) -> ArcResult:
         result.from_cache = True
         return result
 
+    began = time.monotonic()
     again = run_bench(bench, result)
     if again:
         # One re-run of the unsettled points with twice the window
@@ -410,6 +413,7 @@ def characterise_arc(task) -> ArcResult:
         rerun = Bench(plan, corner, header, netlist, model, folder / "rerun",
                       windows * RERUN_FACTOR, steps, wanted)
         run_bench(rerun, result)
+    result.seconds = time.monotonic() - began
 
     if not result.holes:
         store.store(key, {"delay": result.delay, "transition": result.transition, "charge": result.charge})

@@ -182,3 +182,36 @@ def test_delay_against_ngspice_meas(tmp_path):
 
     # A swapped edge would differ by far more than that
     assert abs(float(found["rise_in_fall_out"]) - float(found["fall_in_rise_out"])) > 1e-12
+
+
+# ---------------------------------------------------------------------------
+# Time step
+# ---------------------------------------------------------------------------
+
+def test_time_step_limits():
+    from scaling_audit.characterise import EDGE_SAMPLES, STEP_LIMIT, time_step
+    # 20 ps edge: sqrt(8 x 0.1 ps x 14.4 ps) = 3.39 ps, 20 / 50 = 0.4 ps, so 0.4 ps
+    assert time_step(20e-12) == pytest.approx(20e-12 / EDGE_SAMPLES)
+    # Just past 40 ps the coarse resolution applies, and the edge limit still binds
+    assert time_step(41e-12) == pytest.approx(41e-12 / EDGE_SAMPLES)
+    assert time_step(5e-9) == STEP_LIMIT
+
+
+def test_fast_edge_resolved_to_a_tenth_of_a_picosecond(tmp_path, monkeypatch):
+    """inv_1 at the least slew and load, with the chosen step and with a 0.02 ps step."""
+    import scaling_audit.characterise as characterise
+    kit, header, plan = small_plan(slews=(0.01,), loads=(0.0005,))
+    corner = parse_corner("tt_025C_1v80")
+    netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
+
+    def run(folder):
+        return characterise_arc((plan, corner, header, netlist, kit.model_library(), tmp_path / folder,
+                                 Cache(tmp_path / f"{folder}_cache"), ngspice_version()))
+
+    chosen = run("chosen")
+    monkeypatch.setattr(characterise, "time_step", lambda slew: 0.02e-12)
+    fine = run("fine")
+    assert not chosen.holes and not fine.holes
+    assert np.max(chosen.transition) < 40e-12
+    assert np.max(np.abs(chosen.delay - fine.delay)) < 0.1e-12
+    assert np.max(np.abs(chosen.transition - fine.transition)) < 0.1e-12

@@ -8,14 +8,14 @@ The cells built so far are inv_1, nand2_1, clkbuf_8 and mux2i_1. Every other par
 
 ## 2 Set-up
 
-On a fresh machine with the tools of section 3 in place, the first command below installs the package and runs the main job on its built-in default, and the second runs every check.
+On a fresh machine with the tools of section 3 in place, the first command below installs the package and runs the main job on its built-in default, and the second installs the test dependencies and runs the tests.
 
 ```
-pip install -e '.[test]' && scaling-audit liberty
-bash .ci/run
+python3 -m pip install -e . && scaling-audit liberty
+python3 -m pip install -e '.[test]' && python3 -m pytest -q
 ```
 
-The default characterises inv_1, nand2_1, clkbuf_8 and mux2i_1 at the operating point ss_085C_1v52, and writes `build/liberty/ss_085C_1v52.lib` and the short report `build/reports/ss_085C_1v52.md`. `.ci/run` installs what it uses, runs the unit tests with `python3 -m pytest -q`, runs the sign-off and prints the pending list. Everything under `build/` is generated and never committed.
+The default characterises inv_1, nand2_1, clkbuf_8 and mux2i_1 at the operating point ss_085C_1v52, and writes `build/liberty/ss_085C_1v52.lib` and the short report `build/reports/ss_085C_1v52.md`. CI runs `.ci/run`, which installs the Debian packages it uses, runs the second command, re-extracts the cells, writes the Liberty of both corners, has OpenSTA read them, prints the pending list and runs `signoff run signoff/audit.toml`. Everything under `build/` is generated and never committed.
 
 ## 3 Tools
 
