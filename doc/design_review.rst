@@ -126,12 +126,16 @@ Table 1 lists every fault (R1 to R11) and the one finding that was not taken
      - Medium
      - Refinement works to a quarter of the bound per axis, with checks along
        the middle lines too (section 7), and crossings are resolved to 0.1 ps
-       where the transition is under 40 ps (section 5). The maximum step of
-       the deck is built. It is 0.1 ps where the shipped output slew at the
-       point is under 40 ps and 0.5 ps elsewhere
-       (``scaling_audit/characterise.py``). The quarter bound comes with
-       refinement (R1).
-     - Unseen-point check in CI, unbuilt (``unbuilt:unseen-points``).
+       where the transition is under 40 ps (section 5). The time step is
+       built. It comes from the shipped output slew S at the point: the
+       smaller of S / 50, 10 ps and the step whose interpolation error on an
+       exponential edge is 0.1 ps (S under 40 ps) or 0.5 ps
+       (``characterise.time_step``). The quarter bound comes with refinement
+       (R1).
+     - ``tests/test_characterise.py::test_fast_edge_resolved_to_a_tenth_of_a_picosecond``
+       (inv_1 at the least slew and load against a 0.02 ps step), and the
+       whole-library comparison in ``reports/first_cells.md``. The
+       unseen-point check is unbuilt (``unbuilt:unseen-points``).
    * - R10
      - The timed path compared worst-state tables with one arbitrary side
        state. a2111oi_2 B1 with A1 = A2 = 0 has a pull-up about 14% stronger
@@ -171,8 +175,10 @@ Table 1 lists every fault (R1 to R11) and the one finding that was not taken
 ================
 
 A second review worked four cases from the specification and the
-architecture by reading alone, and none of them was simulated. Each holds for
-the plan as written. Table 2 lists them in the same form as table 1, with
+architecture by reading alone. All four hold for the plan as written. S4 is
+fixed and tested. The other three concern parts that are not built yet, so
+no simulation could show them, and their rules are written into the pending
+rows of those parts. Table 2 lists them in the same form as table 1, with
 the rule that a part not yet built must follow.
 
 .. list-table:: Table 2. Cases of the second review

@@ -1,0 +1,46 @@
+<!-- ---------------------------------------------------------------------------
+  first_cells.md    first four cells against the kit and ngspice
+---------------------------------------------------------------------------- -->
+
+# First cells
+
+## 1 Runs
+
+inv_1, nand2_1, clkbuf_8 and mux2i_1 were extracted from layout and characterised at tt_025C_1v80 and at the operating point ss_085C_1v52. Unless a line says otherwise, every figure below comes from the CI run of commit 3cbbc30 recorded in `reports/ci_stage_times.md`. No arc or cell was left out of either written library.
+
+## 2 Sign-off
+
+`signoff run signoff/audit.toml` ended with `SIGNOFF PASS`. Its items are summarised below.
+
+| check     | items passed | figure                                                                            |
+|-----------|-------------:|-----------------------------------------------------------------------------------|
+| liberty   |      32 of 32 | OpenSTA and Yosys read both files; pins, conditions and senses agree              |
+| logic     |        8 of 8 | every cell's extracted netlist follows its function at both corners              |
+| arcs      |   142 of 142 | delay and slew at one grid point and one point between, capacitance roughly      |
+| reference |        1 of 1 | median error 6.51% over 1,568 entries at tt_025C_1v80 (at most 10); nand2_1 furthest at 8.9% |
+| rebuilt   |        1 of 1 | `liberty/ss_085C_1v52.lib` agrees with the rebuilt file                          |
+| faults    |        1 of 1 | `fixed_half_threshold` fails `test_header_40pct` on a value                      |
+
+The kit comparison is made at tt_025C_1v80 only, because the kit ships no corner at ss, 1.52 V and 85 C.
+
+## 3 Against the shipped tables
+
+The report of `scaling-audit liberty tt_025C_1v80` compares every written entry with the shipped table of the same corner at the same index point. The median is of the absolute relative error.
+
+| group | entries | median abs % | worst %  |
+|-------|--------:|-------------:|---------:|
+| delay |     784 |          5.7 |   -170.5 |
+| slew  |     784 |          7.1 |    +42.9 |
+
+The worst delay entry is inv_1 A to Y fall at 1.5 ns input slew and 0.5 fF. The shipped table gives +31.7 ps, and the extracted netlist gives -22.4 ps in ngspice, so the kit entry and the direct run differ in sign as well as size. The negative and near-zero finding will take up such entries.
+
+## 4 Time step
+
+The maximum time step of each transient follows from the output slew S that the shipped table gives at the point. It is the smallest of S / 50, 10 ps and the step whose interpolation error on an exponential edge is 0.1 ps (S under 40 ps) or 0.5 ps (elsewhere). The tt_025C_1v80 tables of the CI run of commit 3cbbc30, built with this rule, were compared with the same tables built with the fixed step of commit b50209b (0.1 ps where S is under 40 ps, 0.5 ps elsewhere).
+
+| entries                 | count | largest difference | median difference |
+|-------------------------|------:|-------------------:|------------------:|
+| under 40 ps             |   159 |           0.026 ps |          0.005 ps |
+| 40 ps and over          | 1,409 |              0.68% |            0.009% |
+
+The rule cut the two corners from about 150 s and several minutes of wall time on six processes to about 30 s each. `tests/test_characterise.py::test_fast_edge_resolved_to_a_tenth_of_a_picosecond` checks the fastest inv_1 edge against a 0.02 ps step on every CI run.
