@@ -357,8 +357,8 @@ def measurement_settings(header: Header, corner: Corner) -> dict:
     }
 
 
-def run_bench(bench: Bench, result: ArcResult) -> list[tuple[int, int, int]]:
-    """Run the wanted points of a bench; returns the points to run again."""
+def run_bench(bench: Bench, result: ArcResult, final: bool) -> list[tuple[int, int, int]]:
+    """Run the wanted points of a bench; returns the unsettled points when another run may follow."""
     deck = render_bench(bench)
     nstates, nslews, nloads = bench.shape
     points = [(s, i, j) for s in range(nstates) for i in range(nslews) for j in range(nloads) if bench.wanted[s, i, j]]
@@ -373,8 +373,9 @@ def run_bench(bench: Bench, result: ArcResult) -> list[tuple[int, int, int]]:
                 point = measure_point(run.points[index], bench, s, i, j)
             except (MeasureError, RawFileError, decks.DeckError) as error:
                 reason = str(error)
-                if isinstance(error, UnsettledError):
+                if isinstance(error, UnsettledError) and not final:
                     again.append((s, i, j))
+                    continue
             else:
                 result.delay[s, :, i, j] = point.delay
                 result.transition[s, :, i, j] = point.transition
@@ -403,16 +404,15 @@ def characterise_arc(task) -> ArcResult:
         return result
 
     began = time.monotonic()
-    again = run_bench(bench, result)
+    again = run_bench(bench, result, final=False)
     if again:
         # One re-run of the unsettled points with twice the window
-        result.holes = [hole for hole in result.holes if "not within 1%" not in hole]
         wanted = np.zeros(windows.shape, dtype=bool)
         for s, i, j in again:
             wanted[s, i, j] = True
         rerun = Bench(plan, corner, header, netlist, model, folder / "rerun",
                       windows * RERUN_FACTOR, steps, wanted)
-        run_bench(rerun, result)
+        run_bench(rerun, result, final=True)
     result.seconds = time.monotonic() - began
 
     if not result.holes:

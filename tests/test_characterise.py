@@ -215,3 +215,39 @@ def test_fast_edge_resolved_to_a_tenth_of_a_picosecond(tmp_path, monkeypatch):
     assert np.max(chosen.transition) < 40e-12
     assert np.max(np.abs(chosen.delay - fine.delay)) < 0.1e-12
     assert np.max(np.abs(chosen.transition - fine.transition)) < 0.1e-12
+
+
+# ---------------------------------------------------------------------------
+# Re-run of unsettled points
+# ---------------------------------------------------------------------------
+
+def run_with_window(tmp_path, monkeypatch, window):
+    import scaling_audit.characterise as characterise
+    kit, header, plan = small_plan(slews=(0.01,), loads=(0.02,))
+    corner = parse_corner("tt_025C_1v80")
+    netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
+    original = characterise.expected_windows
+
+    def fixed(plan, header, nstates):
+        windows, steps = original(plan, header, nstates)
+        return np.full(windows.shape, window), steps
+
+    monkeypatch.setattr(characterise, "expected_windows", fixed)
+    return characterise_arc((plan, corner, header, netlist, kit.model_library(), tmp_path / "run",
+                             Cache(tmp_path / "cache"), ngspice_version()))
+
+
+def test_unsettled_point_is_run_again_with_twice_the_window(tmp_path, monkeypatch):
+    # inv_1 into 20 fF has a rise slew near 200 ps and needs about 2.8 slews past
+    # its 50% crossing to come within 1% of the rail, so 500 ps is short and 1 ns is not
+    result = run_with_window(tmp_path, monkeypatch, 500e-12)
+    assert result.runs == 2
+    assert not result.holes, result.holes
+    assert np.all(np.isfinite(result.delay))
+
+
+def test_point_still_unsettled_after_the_rerun_is_a_hole(tmp_path, monkeypatch):
+    result = run_with_window(tmp_path, monkeypatch, 30e-12)
+    assert result.runs == 2
+    assert len(result.holes) == 1 and "not within 1%" in result.holes[0]
+    assert np.all(np.isnan(result.delay))
