@@ -27,17 +27,10 @@ set num_threads=1
 set filetype=binary
 
 * sweep values
-* compose makes a scalar of a single value, which can't be indexed, so every
-* vector carries one spare value at its end and the counts are given apart
-compose temps    values {{temps}}
-compose supplies values {{supplies}}
-compose loads    values {{loads}}
-compose rises    values {{rises}}
-compose falls    values {{falls}}
-compose windows  values {{windows}}
-compose steps    values {{steps}}
-compose wanted   values {{wanted}}
-{{state_vectors}}
+* compose takes a short list only, and indexed let assigns one element, so
+* every vector is built element by element with one spare entry at its end
+* (a single value would make a scalar, which can't be indexed)
+{{vectors}}
 let start     = {{start}}
 let tail      = {{tail}}
 let ntemps    = {{ntemps}}

@@ -6,7 +6,7 @@ import math
 import re
 import shutil
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +19,7 @@ from .kit import Kit
 from .liberty.read import Cell, Header, Thresholds, read_cells, read_header
 from .measure import MeasureError, measure_edge, settled
 from .rawfile import RawFileError, read_raw
+from .refine import Refined, refine
 from .simulate import RunResult, run_all, run_deck
 from .table import Table, lookup
 
@@ -225,11 +226,6 @@ def expected_windows(plan: ArcPlan, header: Header, nstates: int) -> tuple[np.nd
     return windows, steps
 
 
-def padded(values) -> str:
-    values = list(values)
-    return decks.spice_list(values + [values[-1]])
-
-
 def render_bench(bench: Bench) -> Path:
     plan = bench.plan
     arc = plan.arc
@@ -245,9 +241,12 @@ def render_bench(bench: Bench) -> Path:
     wanted = [1 if bench.wanted[s, i, j] else 0 for s, i, j in order]
 
     side_sources = "\n".join(f"vside_{pin.lower()} {net(pin)} 0 0" for pin in side_pins)
-    state_vectors = "\n".join(
-        f"compose state_{pin.lower()} values {padded([state.assignment[pin] for state in arc.side_states])}"
-        for pin in side_pins)
+    vectors = [
+        ("temps", [bench.corner.temp]), ("supplies", [bench.corner.vdd]),
+        ("loads", plan.loads * bench.header.capacitance_unit), ("rises", rise), ("falls", fall),
+        ("windows", windows), ("steps", steps), ("wanted", wanted),
+    ]
+    vectors += [(f"state_{pin.lower()}", [state.assignment[pin] for state in arc.side_states]) for pin in side_pins]
     side_alters = "\n".join(
         f"      let level = state_{pin.lower()}[ist] * vnow\n      alter vside_{pin.lower()} dc = $&level"
         for pin in side_pins)
@@ -259,11 +258,8 @@ def render_bench(bench: Bench) -> Path:
         vdd=decks.spice_number(bench.corner.vdd),
         related_net=net(arc.related_pin), side_sources=side_sources,
         ports=" ".join(net(port) for port in ports), cell=plan.cell, output_net=net(arc.output_pin),
-        temps=padded([bench.corner.temp]), supplies=padded([bench.corner.vdd]),
-        loads=padded(plan.loads * bench.header.capacitance_unit),
-        rises=padded(rise), falls=padded(fall),
-        windows=padded(windows), steps=padded(steps), wanted=padded(wanted),
-        state_vectors=state_vectors, side_alters=side_alters,
+        vectors="\n".join(decks.vector_lines(name, data) for name, data in vectors),
+        side_alters=side_alters,
         start=decks.spice_number(START), tail=decks.spice_number(TAIL), ntemps=1, nsupplies=1, nstates=nstates,
         nloads=nloads, nslews=nslews, saved=saved,
     )
@@ -387,37 +383,56 @@ def run_bench(bench: Bench, result: ArcResult, final: bool) -> list[tuple[int, i
     return again
 
 
-def characterise_arc(task) -> ArcResult:
-    plan, corner, header, netlist, model, folder, store, version = task
+@dataclass
+class ArcTask:
+    plan:    ArcPlan
+    corner:  Corner
+    header:  Header
+    netlist: Path
+    model:   Path
+    folder:  Path
+    store:   result_cache.Cache | None    # None runs without the cache
+    version: str
+    wanted:  np.ndarray | None = None    # [slew, load]; None runs the whole grid
+
+
+def characterise_arc(task: ArcTask) -> ArcResult:
+    plan, corner, header = task.plan, task.corner, task.header
     nstates = len(plan.arc.side_states)
     shape = (nstates, 2, len(plan.slews), len(plan.loads))
     result = ArcResult(plan, np.full(shape, np.nan), np.full(shape, np.nan), np.full(shape, np.nan))
 
     windows, steps = expected_windows(plan, header, nstates)
-    bench = Bench(plan, corner, header, netlist, model, folder, windows, steps, np.ones(windows.shape, dtype=bool))
+    wanted = np.ones(windows.shape, dtype=bool)
+    if task.wanted is not None:
+        wanted[:] = np.asarray(task.wanted, dtype=bool)[None, :, :]
+    bench = Bench(plan, corner, header, task.netlist, task.model, task.folder, windows, steps, wanted)
     deck = render_bench(bench)
-    key = result_cache.deck_key(deck, version, measurement_settings(header, corner), code_files=CODE_FILES)
-    stored = store.load(key)
-    if stored is not None:
-        result.delay, result.transition, result.charge = stored["delay"], stored["transition"], stored["charge"]
-        result.from_cache = True
-        return result
+    key = None
+    if task.store is not None:
+        key = result_cache.deck_key(deck, task.version, measurement_settings(header, corner), code_files=CODE_FILES)
+        stored = task.store.load(key)
+        if stored is not None:
+            result.delay, result.transition, result.charge = stored["delay"], stored["transition"], stored["charge"]
+            result.from_cache = True
+            return result
 
     began = time.monotonic()
     again = run_bench(bench, result, final=False)
     if again:
         # One re-run of the unsettled points with twice the window
-        wanted = np.zeros(windows.shape, dtype=bool)
+        rerun_wanted = np.zeros(windows.shape, dtype=bool)
         for s, i, j in again:
-            wanted[s, i, j] = True
-        rerun = Bench(plan, corner, header, netlist, model, folder / "rerun",
-                      windows * RERUN_FACTOR, steps, wanted)
+            rerun_wanted[s, i, j] = True
+        rerun = Bench(plan, corner, header, task.netlist, task.model, task.folder / "rerun",
+                      windows * RERUN_FACTOR, steps, rerun_wanted)
         run_bench(rerun, result, final=True)
     result.seconds = time.monotonic() - began
 
     if not result.holes:
-        store.store(key, {"delay": result.delay, "transition": result.transition, "charge": result.charge})
-        shutil.rmtree(folder, ignore_errors=True)
+        if key is not None:
+            task.store.store(key, {"delay": result.delay, "transition": result.transition, "charge": result.charge})
+        shutil.rmtree(task.folder, ignore_errors=True)
     return result
 
 
@@ -428,8 +443,11 @@ def characterise_arc(task) -> ArcResult:
 TABLE_EDGE = {"cell_rise": "rise", "cell_fall": "fall", "rise_transition": "rise", "fall_transition": "fall"}
 
 
-def worst_tables(result: ArcResult, header: Header) -> ArcTables:
-    """Each entry the largest over side states, delay and slew apart, in library time units."""
+def worst_tables(result: ArcResult, header: Header, wanted: np.ndarray | None = None) -> ArcTables:
+    """Each entry the largest over side states, delay and slew apart, in library time units.
+
+    Points outside wanted stay NaN; a hole inside it is an error.
+    """
     plan = result.plan
     states = plan.arc.side_states
     tables, chosen = {}, {}
@@ -440,26 +458,46 @@ def worst_tables(result: ArcResult, header: Header) -> ArcTables:
             input_edge = next(e for e in EDGES if output_edge(state, e) == edge)
             rows.append(source[s, EDGES.index(input_edge)])
         stack = np.stack(rows)
-        if not np.all(np.isfinite(stack)):
+        inside = np.ones(stack.shape[1:], dtype=bool) if wanted is None else np.asarray(wanted, dtype=bool)
+        if not np.all(np.isfinite(stack[:, inside])):
             raise CharacteriseError(f"{plan.cell} {plan.name}: {kind} has holes")
-        index = np.argmax(stack, axis=0)
-        tables[kind] = np.take_along_axis(stack, index[None], axis=0)[0] / header.time_unit
+        index = np.argmax(np.where(np.isfinite(stack), stack, -np.inf), axis=0)
+        values = np.take_along_axis(stack, index[None], axis=0)[0] / header.time_unit
+        tables[kind] = np.where(inside, values, np.nan)
         chosen[kind] = index
     return ArcTables(plan, tables, chosen)
 
 
-def pin_capacitance(results: list[ArcResult], pin: str, vdd: float, header: Header) -> tuple[float, float]:
-    """Rise and fall capacitance of an input, charge over swing at the middle slew and least load."""
+def point_values(result: ArcResult, header: Header, wanted: np.ndarray) -> dict:
+    """Worst-state values of every wanted point, keyed by (slew, load) in library units."""
+    tables = worst_tables(result, header, wanted)
+    charge = result.charge
+    points = {}
+    for i, slew in enumerate(result.plan.slews):
+        for j, load in enumerate(result.plan.loads):
+            if not wanted[i, j]:
+                continue
+            values = {kind: float(tables.tables[kind][i, j]) for kind in TABLE_EDGE}
+            values.update({f"{kind}_state": int(tables.states[kind][i, j]) for kind in TABLE_EDGE})
+            values["charge_rise"] = float(np.max(charge[:, 0, i, j]))
+            values["charge_fall"] = float(np.max(charge[:, 1, i, j]))
+            points[(float(slew), float(load))] = values
+    return points
+
+
+def pin_capacitance(outcomes: list, pin: str, vdd: float, header: Header) -> tuple[float, float]:
+    """Rise and fall capacitance of an input, charge over swing at the middle kit slew and least load."""
     rise, fall = [], []
-    for result in results:
-        if result.plan.arc.related_pin != pin:
+    for outcome in outcomes:
+        plan = outcome.plan
+        if plan.arc.related_pin != pin:
             continue
-        middle = len(result.plan.slews) // 2
-        charge = result.charge[:, :, middle, 0]
-        if not np.all(np.isfinite(charge)):
-            raise CharacteriseError(f"{result.plan.cell} pin {pin}: capacitance run has holes")
-        rise.append(float(np.max(charge[:, 0])))
-        fall.append(float(np.max(charge[:, 1])))
+        point = (float(plan.slews[len(plan.slews) // 2]), float(plan.loads[0]))
+        values = outcome.known.get(point)
+        if values is None or not (np.isfinite(values["charge_rise"]) and np.isfinite(values["charge_fall"])):
+            raise CharacteriseError(f"{plan.cell} pin {pin}: no capacitance run at slew {point[0]:g}, load {point[1]:g}")
+        rise.append(values["charge_rise"])
+        fall.append(values["charge_fall"])
     if not rise:
         raise CharacteriseError(f"pin {pin} is the related pin of no arc")
     return max(rise) / vdd / header.capacitance_unit, max(fall) / vdd / header.capacitance_unit
@@ -470,23 +508,72 @@ def pin_capacitance(results: list[ArcResult], pin: str, vdd: float, header: Head
 # ---------------------------------------------------------------------------
 
 @dataclass
+class ArcOutcome:
+    plan:       ArcPlan
+    refined:    Refined | None = None
+    holes:      list[str] = field(default_factory=list)
+    runs:       int = 0
+    cached:     int = 0
+    seconds:    float = 0.0
+    edge_runs:  int = 0
+
+    @property
+    def known(self) -> dict:
+        return {} if self.refined is None else self.refined.known
+
+
+class HolesError(Exception):
+    pass
+
+
+def refine_arc(task: ArcTask) -> ArcOutcome:
+    """Characterise one arc on its kit index and refine every axis."""
+    outcome = ArcOutcome(task.plan)
+    plan = task.plan
+    rounds = 0
+
+    def measure(points):
+        nonlocal rounds
+        rounds += 1
+        slews = np.array(sorted({s for s, _ in points}))
+        loads = np.array(sorted({l for _, l in points}))
+        wanted = np.zeros((len(slews), len(loads)), dtype=bool)
+        for slew, load in points:
+            wanted[np.searchsorted(slews, slew), np.searchsorted(loads, load)] = True
+        sub = ArcPlan(plan.cell, plan.arc, slews, loads, plan.expected)
+        result = characterise_arc(replace(task, plan=sub, wanted=wanted, folder=task.folder / f"round_{rounds}"))
+        outcome.runs += result.runs
+        outcome.cached += int(result.from_cache)
+        outcome.seconds += result.seconds
+        outcome.edge_runs += 0 if result.from_cache else int(wanted.sum()) * len(plan.arc.side_states) * 2
+        if result.holes:
+            outcome.holes += result.holes
+            raise HolesError(result.holes[0])
+        return point_values(result, task.header, wanted)
+
+    try:
+        outcome.refined = refine(plan.slews, plan.loads, measure, task.header.time_unit)
+    except HolesError:
+        outcome.refined = None
+    return outcome
+
+
+@dataclass
 class CornerResult:
-    corner:  Corner
-    header:  Header
-    library: dict[str, Cell]
-    results: list[ArcResult]
+    corner:   Corner
+    header:   Header
+    library:  dict[str, Cell]
+    outcomes: list[ArcOutcome]
 
     @property
     def holes(self) -> list[str]:
-        return [hole for result in self.results for hole in result.holes]
+        return [hole for outcome in self.outcomes for hole in outcome.holes]
 
 
-def characterise_corner(kit: Kit, corner_name: str, cells: list[str], netlists: Path, build: Path,
-                        workers: int | None = None) -> CornerResult:
-    corner = parse_corner(corner_name)
-    header, library, plans = plan_corner(kit, corner, cells)
+def arc_tasks(kit: Kit, corner: Corner, plans: list[ArcPlan], header: Header, netlists: Path, build: Path,
+              use_cache: bool = True) -> list[ArcTask]:
     model = kit.model_library()
-    store = result_cache.Cache(build / "cache")
+    store = result_cache.Cache(build / "cache") if use_cache else None
     version = result_cache.ngspice_version()
     tasks = []
     for plan in plans:
@@ -494,6 +581,14 @@ def characterise_corner(kit: Kit, corner_name: str, cells: list[str], netlists: 
         if not netlist.is_file():
             raise CharacteriseError(f"netlist missing: {netlist}")
         folder = build / "runs" / corner.name / f"{plan.cell}__{plan.name}"
-        tasks.append((plan, corner, header, netlist, model, folder, store, version))
-    results = run_all(tasks, characterise_arc, workers)
-    return CornerResult(corner, header, library, results)
+        tasks.append(ArcTask(plan, corner, header, netlist, model, folder, store, version))
+    return tasks
+
+
+def characterise_corner(kit: Kit, corner_name: str, cells: list[str], netlists: Path, build: Path,
+                        workers: int | None = None) -> CornerResult:
+    corner = parse_corner(corner_name)
+    header, library, plans = plan_corner(kit, corner, cells)
+    tasks = arc_tasks(kit, corner, plans, header, netlists, build)
+    outcomes = run_all(tasks, refine_arc, workers)
+    return CornerResult(corner, header, library, outcomes)

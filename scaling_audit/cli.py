@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import extract
+from . import extract, synth, unseen
 from .cells import CELLS
 from .kit import open_kit
 from .library import PENDING, REPOSITORY, accuracy_rows, build_library, read_pending, report_text
@@ -29,6 +29,18 @@ def liberty_command(args) -> int:
             print(f"  {key}")
         return 1
     return 0
+
+
+def unseen_command(args) -> int:
+    kit = open_kit(args.kit)
+    build = Path(args.build)
+    result = unseen.run_gate(kit, args.name, build, Path(args.netlists), args.jobs)
+    lines = unseen.report_lines(result)
+    report = build / "reports" / f"{args.name}_unseen.txt"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0 if result.passed else 1
 
 
 def pending_command(args) -> int:
@@ -62,6 +74,18 @@ def main(argv=None) -> int:
     extracting = commands.add_parser("extract", help="extract the cells from layout and compare with the kit")
     extract.add_arguments(extracting)
     extracting.set_defaults(handler=extract.run)
+
+    gate = commands.add_parser("unseen", help="check a written library at points no fit used")
+    gate.add_argument("name", nargs="?", default=DEFAULT_POINT, help=f"corner name (default {DEFAULT_POINT})")
+    gate.add_argument("--kit", default="sky130hd")
+    gate.add_argument("--build", default=str(REPOSITORY / "build"))
+    gate.add_argument("--netlists", default=str(REPOSITORY / "netlists" / "extracted"))
+    gate.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
+    gate.set_defaults(handler=unseen_command)
+
+    mapping = commands.add_parser("map", help="map the RTL design with a written library and prove it equal")
+    synth.add_arguments(mapping)
+    mapping.set_defaults(handler=synth.run)
 
     pending = commands.add_parser("pending", help="print the pending list and fail if an accuracy check stands on it")
     pending.add_argument("--file", default=str(PENDING))

@@ -47,6 +47,17 @@ def spice_list(values) -> str:
     return " ".join(spice_number(v) for v in values)
 
 
+def vector_lines(name: str, values) -> str:
+    """Control-block lines that build a vector, padded with a copy of its last value."""
+    values = list(values)
+    if not values:
+        raise DeckError(f"vector {name} has no values")
+    values.append(values[-1])
+    lines = [f"let {name} = vector({len(values)}) * 0"]
+    lines += [f"let {name}[{index}] = {spice_number(value)}" for index, value in enumerate(values) if value != 0]
+    return "\n".join(lines)
+
+
 # ---------------------------------------------------------------------------
 # Thermometer
 # ---------------------------------------------------------------------------

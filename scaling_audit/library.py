@@ -11,8 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from .cells import CELLS
-from .characterise import (CharacteriseError, CornerResult, arc_name, characterise_corner, pin_capacitance,
-                           worst_tables)
+from .characterise import CharacteriseError, CornerResult, arc_name, characterise_corner, pin_capacitance
 from .corners import is_shipped
 from .kit import Kit
 from .liberty.write import WrittenArc, WrittenCell, lef_areas, library_text
@@ -91,22 +90,22 @@ def left_out(rows, corner: str) -> tuple[set[tuple[str, str]], set[str]]:
 # ---------------------------------------------------------------------------
 
 def kit_errors(result: CornerResult) -> dict[str, list[float]]:
-    """Relative error of every written entry against the shipped table of the same corner."""
+    """Relative error of every entry at a kit index point against the shipped table of the same corner."""
     errors = {"delay": [], "slew": []}
     if not is_shipped(result.corner.name):
         return errors
-    for arc in result.results:
-        if arc.holes:
+    for outcome in result.outcomes:
+        if outcome.refined is None:
             continue
-        tables = worst_tables(arc, result.header)
-        for kind, values in tables.tables.items():
-            shipped = arc.plan.expected[kind]
-            for i, slew in enumerate(arc.plan.slews):
-                for j, load in enumerate(arc.plan.loads):
+        plan = outcome.plan
+        for kind, shipped in plan.expected.items():
+            group = "delay" if kind.startswith("cell_") else "slew"
+            for slew in plan.slews:
+                for load in plan.loads:
                     reference = lookup(shipped, slew, load)
                     if abs(reference) > 0:
-                        group = "delay" if kind.startswith("cell_") else "slew"
-                        errors[group].append((values[i, j] - reference) / abs(reference))
+                        value = outcome.known[(float(slew), float(load))][kind]
+                        errors[group].append((value - reference) / abs(reference))
     return errors
 
 
@@ -150,26 +149,33 @@ def build_library(kit: Kit, name: str, build: Path, netlists: Path, workers: int
     for short in cells:
         full = kit.cell_name(short)
         cell = result.library[full]
-        results = [arc for arc in result.results if arc.plan.cell == full]
+        outcomes = [outcome for outcome in result.outcomes if outcome.plan.cell == full]
         if full in omitted_cells:
             run.omitted.append(f"{full}: left out by the pending list")
             continue
-        holes = [hole for arc in results for hole in arc.holes]
+        holes = [hole for outcome in outcomes for hole in outcome.holes]
         if holes:
             run.omitted.append(f"{full}: {len(holes)} failed points, first: {holes[0]}")
             run.unlisted.append(f"{CELL_KEY}:{name}:{full}")
             continue
 
         arcs = []
-        for arc in results:
-            label = arc_name(arc.plan.arc)
+        for outcome in outcomes:
+            label = arc_name(outcome.plan.arc)
+            refined = outcome.refined
             if (full, label) in omitted_arcs:
                 run.omitted.append(f"{full} {label}: left out by the pending list")
                 continue
-            tables = worst_tables(arc, result.header)
-            arcs.append(WrittenArc(arc.plan.arc.related_pin, arc.plan.arc.output_pin, arc.plan.arc.timing_sense,
-                                   arc.plan.slews, arc.plan.loads, tables.tables))
-        capacitances = {pin: pin_capacitance(results, pin, result.corner.vdd, result.header)
+            if not refined.ok:
+                worst = refined.worst()
+                run.omitted.append(f"{full} {label}: {worst.kind} misses by {worst.error / worst.limit:.2f} "
+                                   f"of the quarter bound at slew {worst.slew:.5g}, load {worst.load:.5g} "
+                                   f"after {len(refined.added_slews)} + {len(refined.added_loads)} added points")
+                run.unlisted.append(f"{ARC_KEY}:{name}:{full}:{label}")
+                continue
+            arcs.append(WrittenArc(outcome.plan.arc.related_pin, outcome.plan.arc.output_pin,
+                                   outcome.plan.arc.timing_sense, refined.slews, refined.loads, refined.tables))
+        capacitances = {pin: pin_capacitance(outcomes, pin, result.corner.vdd, result.header)
                         for pin, data in cell.pins.items() if data.direction == "input"}
         if full not in areas:
             raise CharacteriseError(f"{full} has no MACRO in {kit.lef()}")
@@ -203,24 +209,27 @@ def report_text(run: LibraryRun, command: str) -> str:
         "",
         "## 1 Arcs",
         "",
-        "Each arc's cost is given in edge runs (side states times grid points times two edges).",
+        "Each arc's cost is given in edge runs (side states times simulated points times two edges), "
+        "with the points that refinement added to each axis.",
         "",
-        "| cell | arc | states | grid | edge runs | ngspice decks | from cache | core-s | core-ms per edge | holes |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| cell | arc | states | kit grid | written grid | added slews | added loads | check points | edge runs | "
+        "decks | cached | core-s | core-ms per edge |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     total_edges, total_seconds = 0, 0.0
-    for arc in result.results:
-        plan = arc.plan
+    for outcome in result.outcomes:
+        plan = outcome.plan
+        refined = outcome.refined
         states = len(plan.arc.side_states)
-        edges = states * len(plan.slews) * len(plan.loads) * 2
-        cost = "-" if arc.from_cache else f"{arc.seconds:.1f}"
-        per_edge = "-" if arc.from_cache else f"{1000 * arc.seconds / edges:.0f}"
-        if not arc.from_cache:
-            total_edges += edges
-            total_seconds += arc.seconds
-        lines.append(f"| {plan.cell} | {plan.name} | {states} | {len(plan.slews)}x{len(plan.loads)} | "
-                     f"{edges} | {arc.runs} | {'yes' if arc.from_cache else 'no'} | {cost} | {per_edge} | "
-                     f"{len(arc.holes)} |")
+        written = "-" if refined is None else f"{len(refined.slews)}x{len(refined.loads)}"
+        added = ("-", "-", "-") if refined is None else (len(refined.added_slews), len(refined.added_loads),
+                                                         refined.checked)
+        per_edge = f"{1000 * outcome.seconds / outcome.edge_runs:.0f}" if outcome.edge_runs else "-"
+        total_edges += outcome.edge_runs
+        total_seconds += outcome.seconds
+        lines.append(f"| {plan.cell} | {plan.name} | {states} | {len(plan.slews)}x{len(plan.loads)} | {written} | "
+                     f"{added[0]} | {added[1]} | {added[2]} | {outcome.edge_runs} | {outcome.runs} | "
+                     f"{outcome.cached} | {outcome.seconds:.1f} | {per_edge} |")
     if total_edges:
         lines += ["", f"Simulated {total_edges} edge runs in {total_seconds:.0f} core-s, "
                       f"{1000 * total_seconds / total_edges:.0f} core-ms per edge run, model loads included."]

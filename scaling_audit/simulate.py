@@ -10,7 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-ERROR_LINE = re.compile(r"(\berror\b|\bfatal\b|timestep too small|singular matrix|no such vector)", re.IGNORECASE)
+ERROR_LINE = re.compile(r"(\berror\b|\bfatal\b|timestep too small|singular matrix|no such vector|"
+                        r"not available|too many args|must fit exactly|can't|cannot)", re.IGNORECASE)
 
 
 class SimulationError(Exception):

@@ -13,7 +13,7 @@ import pytest
 from scaling_audit import decks
 from scaling_audit.arcs import Arc, SideState
 from scaling_audit.cache import Cache, ngspice_version
-from scaling_audit.characterise import (ArcPlan, ArcResult, Bench, CharacteriseError, characterise_arc,
+from scaling_audit.characterise import (ArcPlan, ArcResult, ArcTask, Bench, CharacteriseError, characterise_arc,
                                         clipped_index, expected_windows, plan_corner, render_bench,
                                         worst_tables)
 from scaling_audit.corners import parse_corner
@@ -156,9 +156,8 @@ def test_delay_against_ngspice_meas(tmp_path):
     kit, header, plan = small_plan()
     corner = parse_corner("tt_025C_1v80")
     netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
-    task = (plan, corner, header, netlist, kit.model_library(), tmp_path / "run",
-            Cache(tmp_path / "cache"), ngspice_version())
-    result = characterise_arc(task)
+    result = characterise_arc(ArcTask(plan, corner, header, netlist, kit.model_library(), tmp_path / "run",
+                                      Cache(tmp_path / "cache"), ngspice_version()))
     assert not result.holes, result.holes
 
     # Same deck, with meas lines after the transient
@@ -205,8 +204,8 @@ def test_fast_edge_resolved_to_a_tenth_of_a_picosecond(tmp_path, monkeypatch):
     netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
 
     def run(folder):
-        return characterise_arc((plan, corner, header, netlist, kit.model_library(), tmp_path / folder,
-                                 Cache(tmp_path / f"{folder}_cache"), ngspice_version()))
+        return characterise_arc(ArcTask(plan, corner, header, netlist, kit.model_library(), tmp_path / folder,
+                                        Cache(tmp_path / f"{folder}_cache"), ngspice_version()))
 
     chosen = run("chosen")
     monkeypatch.setattr(characterise, "time_step", lambda slew: 0.02e-12)
@@ -233,8 +232,8 @@ def run_with_window(tmp_path, monkeypatch, window):
         return np.full(windows.shape, window), steps
 
     monkeypatch.setattr(characterise, "expected_windows", fixed)
-    return characterise_arc((plan, corner, header, netlist, kit.model_library(), tmp_path / "run",
-                             Cache(tmp_path / "cache"), ngspice_version()))
+    return characterise_arc(ArcTask(plan, corner, header, netlist, kit.model_library(), tmp_path / "run",
+                                    Cache(tmp_path / "cache"), ngspice_version()))
 
 
 def test_unsettled_point_is_run_again_with_twice_the_window(tmp_path, monkeypatch):

@@ -10,7 +10,8 @@ import numpy as np
 import pytest
 
 from scaling_audit.cache import Cache, ngspice_version
-from scaling_audit.characterise import characterise_arc, pin_capacitance
+from scaling_audit.characterise import ArcOutcome, ArcTask, characterise_arc, pin_capacitance, point_values
+from scaling_audit.refine import Refined
 from scaling_audit.corners import parse_corner
 from scaling_audit.kit import open_kit
 from scaling_audit.liberty.read import read_cells, read_header
@@ -104,9 +105,11 @@ def test_capacitance_against_ngspice_integral(tmp_path):
     kit, header, plan = small_plan(slews=(0.1,), loads=(0.005,))
     corner = parse_corner("tt_025C_1v80")
     netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
-    result = characterise_arc((plan, corner, header, netlist, kit.model_library(), tmp_path / "run",
-                               Cache(tmp_path / "cache"), ngspice_version()))
-    rise, fall = pin_capacitance([result], "A", corner.vdd, header)
+    result = characterise_arc(ArcTask(plan, corner, header, netlist, kit.model_library(), tmp_path / "run",
+                                      Cache(tmp_path / "cache"), ngspice_version()))
+    known = point_values(result, header, np.ones((1, 1), dtype=bool))
+    outcome = ArcOutcome(plan, Refined(plan.slews, plan.loads, {}, known))
+    rise, fall = pin_capacitance([outcome], "A", corner.vdd, header)
 
     # Separate deck: a 0.1 ns ramp (20 to 80%) is 1/6 ns from 0 to 100%
     ramp = 0.1e-9 / 0.6

@@ -1,0 +1,69 @@
+# ---------------------------------------------------------------------------
+# test_unseen.py    gate points, worst points and the bound
+# ---------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from scaling_audit.unseen import GateError, GatePoint, GateResult, gate_axis, report_lines, worst_points
+
+NS = 1e-9
+
+
+def point(table, fresh, kind="cell_rise", cell="cell"):
+    return GatePoint(cell, "A_Y_negative_unate", kind, 0.1, 0.01, table, fresh, NS)
+
+
+def test_gate_axis_fractions():
+    # 0.01 + 0.3 x (0.11 - 0.01) = 0.04, 0.11 + 0.3 x (0.51 - 0.11) = 0.23
+    assert np.allclose(gate_axis([0.01, 0.11, 0.51], 0.3), [0.04, 0.23])
+    with pytest.raises(GateError):
+        gate_axis([0.1], 0.3)
+    with pytest.raises(GateError):
+        gate_axis([0.2, 0.1], 0.3)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_point_in_both_orders(order):
+    # Near zero: 1.5 ps off a 1 ps delay is 0.75 of the 2 ps bound.
+    # Large: 30 ps off 1 ns is 0.6 of the 50 ps bound, larger in ps but smaller as a share
+    near_zero = point(0.0025, 0.001, cell="near_zero")
+    large = point(1.03, 1.0, cell="large")
+    points = [near_zero, large] if order == 0 else [large, near_zero]
+    worst = worst_points(points)
+    assert worst[0].cell == "near_zero"
+    assert worst[0].ratio == pytest.approx(0.75)
+    assert worst[1].ratio == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("error_ps, passed", [(1.9, True), (2.1, False)])
+def test_near_zero_delay_judged_on_two_picoseconds(error_ps, passed):
+    # A 0.5 ps delay: 5% is 0.025 ps, so 2 ps alone decides
+    fresh = 0.0005
+    result = GateResult("corner", [point(fresh + error_ps * 1e-3, fresh)])
+    assert result.passed is passed
+
+
+def test_negative_error_counts_by_its_size():
+    assert point(0.95, 1.0).ratio == pytest.approx(1.0)
+    assert point(-0.003, -0.001).ratio == pytest.approx(1.0)
+
+
+def test_garbled_point_fails():
+    with pytest.raises(GateError):
+        point(float("nan"), 1.0)
+    with pytest.raises(GateError):
+        point(1.0, "1.0")
+
+
+def test_missing_points_or_holes_fail_the_gate():
+    assert not GateResult("corner").passed
+    assert not GateResult("corner", [point(1.0, 1.0)], ["cell A: no raw file written"]).passed
+    with pytest.raises(GateError):
+        worst_points([])
+
+
+def test_report_names_the_worst_point():
+    lines = report_lines(GateResult("corner", [point(1.0, 1.0), point(1.2, 1.0, cell="far")]))
+    assert any(line.strip().startswith("far") for line in lines)
+    assert lines[-1].endswith("FAIL")
