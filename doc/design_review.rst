@@ -38,11 +38,15 @@ Table 1 lists every fault (R1 to R11) and the one finding that was not taken
        that ``signoff`` checks.
      - High
      - Every written table is refined from the kit index, which stays a
-       subset of the refined one (section 7). Refinement is not built yet.
-       Until it is, an arc that misses the between-point check of
-       ``signoff`` is left out of the Liberty and listed on the pending list.
-     - ``signoff run`` between points at both CI corners. The refinement and
-       its unit test are unbuilt (``unbuilt:refinement``).
+       subset of the refined one (section 7). Fixed: an axis gains points
+       wherever its interpolation misses a fresh run by more than a quarter
+       of the bound, at the midpoints of every interval on the grid lines and
+       on the middle lines (``refine.refine``). An interval that misses by a
+       ratio r is cut into ceil(sqrt(r)) pieces at once. An arc that still
+       misses after 16 added points on an axis is left out and listed.
+     - ``tests/test_refine.py`` (a bend gains points in its interval only, a
+       flat table gains none, just past and just inside the quarter bound),
+       and ``signoff run`` between points at both CI corners.
    * - R2
      - Shipped load axes differ between corners, so an entry-by-entry
        comparison mixes grid and supply. The clkbuf_8 A to X load axis ends
@@ -96,9 +100,12 @@ Table 1 lists every fault (R1 to R11) and the one finding that was not taken
      - High
      - inv_1, nand2_1 and dfxtp_1 join every written library, and the timed
        path is a structural design through the audited cells (sections 1
-       and 9). inv_1 and nand2_1 are characterised and written now.
-     - Yosys mapping check in CI, unbuilt (``unbuilt:yosys-mapping``).
-       dfxtp_1 stands as ``unbuilt:cell-dfxtp_1``.
+       and 9). inv_1 and nand2_1 are written now, and ``scaling-audit map``
+       maps ``synth/audit_logic.v`` with each written library and proves the
+       mapped netlist equal to the RTL.
+     - ``tests/test_synth.py`` and the CI stages ``map-tt`` and ``map-ss``.
+       dfxtp_1 stands as ``unbuilt:cell-dfxtp_1``, so no register is mapped
+       yet.
    * - R7
      - Near-zero entries were judged by sign and percentage. A kit entry of
        +0.35 ps against a direct -0.4 ps was refuted although the two are
@@ -125,17 +132,20 @@ Table 1 lists every fault (R1 to R11) and the one finding that was not taken
        resolution can add up to 2 ps to a slew.
      - Medium
      - Refinement works to a quarter of the bound per axis, with checks along
-       the middle lines too (section 7), and crossings are resolved to 0.1 ps
-       where the transition is under 40 ps (section 5). The time step is
-       built. It comes from the shipped output slew S at the point: the
+       the middle lines too (section 7). At a point on a middle line the axis
+       is judged alone: the two fresh neighbours along the axis are averaged
+       and compared with the fresh run there, so the two axis errors, which
+       add at a cell centre, are each held to a quarter. Crossings are
+       resolved to 0.1 ps where the transition is under 40 ps (section 5).
+       The time step comes from the shipped output slew S at the point: the
        smaller of S / 50, 10 ps and the step whose interpolation error on an
        exponential edge is 0.1 ps (S under 40 ps) or 0.5 ps
-       (``characterise.time_step``). The quarter bound comes with refinement
-       (R1).
+       (``characterise.time_step``).
      - ``tests/test_characterise.py::test_fast_edge_resolved_to_a_tenth_of_a_picosecond``
-       (inv_1 at the least slew and load against a 0.02 ps step), and the
-       whole-library comparison in ``reports/first_cells.md``. The
-       unseen-point check is unbuilt (``unbuilt:unseen-points``).
+       (inv_1 at the least slew and load against a 0.02 ps step), the
+       time-step comparison in ``reports/first_cells.md``, and the
+       unseen-point gate in CI (``scaling-audit unseen``,
+       ``tests/test_unseen.py``).
    * - R10
      - The timed path compared worst-state tables with one arbitrary side
        state. a2111oi_2 B1 with A1 = A2 = 0 has a pull-up about 14% stronger
@@ -176,10 +186,11 @@ Table 1 lists every fault (R1 to R11) and the one finding that was not taken
 
 A second review worked four cases from the specification and the
 architecture by reading alone. All four hold for the plan as written. S4 is
-fixed and tested. The other three concern parts that are not built yet, so
-no simulation could show them, and their rules are written into the pending
-rows of those parts. Table 2 lists them in the same form as table 1, with
-the rule that a part not yet built must follow.
+fixed and tested, and S2 is fixed with the unseen-point gate. S1 and S3
+concern parts that are not built yet, so no simulation could show them, and
+their rules are written into the pending rows of those parts. Table 2 lists
+them in the same form as table 1, with the rule that a part not yet built
+must follow.
 
 .. list-table:: Table 2. Cases of the second review
    :header-rows: 1
@@ -211,10 +222,12 @@ the rule that a part not yet built must follow.
        nothing and the check passes while the library misses 5% at points
        that no fit used.
      - High
-     - The unseen-point check uses fixed unequal fractions of each interval
-       in both axes, away from every midpoint that refinement uses, and runs
-       without the cache. Not built.
-     - Unbuilt (``unbuilt:unseen-points``).
+     - Fixed. The unseen-point gate runs at 0.3 of every slew interval and
+       0.7 of every load interval of the written grid, where no grid point
+       and no refinement check lies, and runs without the cache
+       (``unseen.SLEW_FRACTION``, ``unseen.LOAD_FRACTION``).
+     - ``tests/test_unseen.py`` and the CI stages ``unseen-tt`` and
+       ``unseen-ss``.
    * - S3
      - Z of ebufn_4 is high with 10 kohm to ground, 5 fF of the cell's own Z
        capacitance and 20 fF in total. When the driver turns off the

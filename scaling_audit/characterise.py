@@ -14,7 +14,7 @@ import numpy as np
 from . import cache as result_cache
 from . import decks
 from .arcs import Arc, SideState, build_arcs
-from .corners import Corner, bracketing, index_source, is_shipped, parse_corner
+from .corners import SHIPPED, Corner, bracketing, index_source, is_shipped, parse_corner
 from .kit import Kit
 from .liberty.read import Cell, Header, Thresholds, read_cells, read_header
 from .measure import MeasureError, measure_edge, settled
@@ -180,14 +180,19 @@ class Bench:
     windows:  np.ndarray   # [state, slew, load], s
     steps:    np.ndarray   # [state, slew, load], s
     wanted:   np.ndarray   # [state, slew, load], bool
+    supplies: tuple[float, ...] = ()    # swept in one deck; empty means the corner's own
 
     @property
     def shape(self) -> tuple[int, int, int]:
         return self.windows.shape
 
-    def flat(self, state: int, slew: int, load: int) -> int:
-        _, nslews, nloads = self.shape
-        return (state * nloads + load) * nslews + slew
+    @property
+    def swept(self) -> tuple[float, ...]:
+        return self.supplies or (self.corner.vdd,)
+
+    def flat(self, state: int, slew: int, load: int, supply: int = 0) -> int:
+        nstates, nslews, nloads = self.shape
+        return ((supply * nstates + state) * nloads + load) * nslews + slew
 
     def ramps(self) -> tuple[np.ndarray, np.ndarray]:
         """0 to 100% ramp lengths in seconds for the input rise and fall."""
@@ -234,15 +239,15 @@ def render_bench(bench: Bench) -> Path:
     rise, fall = bench.ramps()
     nstates, nslews, nloads = bench.shape
 
-    # Flat vectors in the deck's loop order: state, load, slew
-    order = [(s, i, j) for s in range(nstates) for j in range(nloads) for i in range(nslews)]
+    # Flat vectors in the deck's loop order: supply, state, load, slew
+    order = [(s, i, j) for _ in bench.swept for s in range(nstates) for j in range(nloads) for i in range(nslews)]
     windows = [bench.windows[s, i, j] for s, i, j in order]
     steps = [bench.steps[s, i, j] for s, i, j in order]
     wanted = [1 if bench.wanted[s, i, j] else 0 for s, i, j in order]
 
     side_sources = "\n".join(f"vside_{pin.lower()} {net(pin)} 0 0" for pin in side_pins)
     vectors = [
-        ("temps", [bench.corner.temp]), ("supplies", [bench.corner.vdd]),
+        ("temps", [bench.corner.temp]), ("supplies", list(bench.swept)),
         ("loads", plan.loads * bench.header.capacitance_unit), ("rises", rise), ("falls", fall),
         ("windows", windows), ("steps", steps), ("wanted", wanted),
     ]
@@ -260,7 +265,7 @@ def render_bench(bench: Bench) -> Path:
         ports=" ".join(net(port) for port in ports), cell=plan.cell, output_net=net(arc.output_pin),
         vectors="\n".join(decks.vector_lines(name, data) for name, data in vectors),
         side_alters=side_alters,
-        start=decks.spice_number(START), tail=decks.spice_number(TAIL), ntemps=1, nsupplies=1, nstates=nstates,
+        start=decks.spice_number(START), tail=decks.spice_number(TAIL), ntemps=1, nsupplies=len(bench.swept), nstates=nstates,
         nloads=nloads, nslews=nslews, saved=saved,
     )
     text = decks.render(decks.template("combinational"), values)
@@ -286,12 +291,12 @@ class UnsettledError(MeasureError):
     pass
 
 
-def measure_point(raw: Path, bench: Bench, state_index: int, slew_index: int, load_index: int) -> PointResult:
+def measure_point(raw: Path, bench: Bench, state_index: int, slew_index: int, load_index: int,
+                  vdd: float) -> PointResult:
     plan = bench.plan
     arc = plan.arc
     state = arc.side_states[state_index]
     thresholds = bench.header.thresholds
-    vdd = bench.corner.vdd
 
     plots = read_raw(raw)
     if len(plots) != 1:
@@ -353,24 +358,33 @@ def measurement_settings(header: Header, corner: Corner) -> dict:
     }
 
 
-def run_bench(bench: Bench, result: ArcResult, final: bool) -> list[tuple[int, int, int]]:
-    """Run the wanted points of a bench; returns the unsettled points when another run may follow."""
+def run_bench(bench: Bench, results: list[ArcResult], final: bool, only=None) -> list[tuple[int, int, int, int]]:
+    """Run the wanted points of a bench, one result a supply.
+
+    Returns the unsettled points (supply, state, slew, load) when another run may
+    follow. With only given, just those points are taken from the run.
+    """
     deck = render_bench(bench)
     nstates, nslews, nloads = bench.shape
-    points = [(s, i, j) for s in range(nstates) for i in range(nslews) for j in range(nloads) if bench.wanted[s, i, j]]
-    run = run_deck(deck, [bench.flat(*point) for point in points])
-    result.runs += 1
+    points = [(v, s, i, j) for v in range(len(bench.swept)) for s in range(nstates)
+              for i in range(nslews) for j in range(nloads) if bench.wanted[s, i, j]]
+    if only is not None:
+        points = [point for point in points if point in only]
+    run = run_deck(deck, [bench.flat(s, i, j, v) for v, s, i, j in points])
+    for result in results:
+        result.runs += 1
     again = []
-    for s, i, j in points:
-        index = bench.flat(s, i, j)
+    for v, s, i, j in points:
+        result = results[v]
+        index = bench.flat(s, i, j, v)
         reason = run.failure(index)
         if reason is None:
             try:
-                point = measure_point(run.points[index], bench, s, i, j)
+                point = measure_point(run.points[index], bench, s, i, j, bench.swept[v])
             except (MeasureError, RawFileError, decks.DeckError) as error:
                 reason = str(error)
                 if isinstance(error, UnsettledError) and not final:
-                    again.append((s, i, j))
+                    again.append((v, s, i, j))
                     continue
             else:
                 result.delay[s, :, i, j] = point.delay
@@ -378,9 +392,21 @@ def run_bench(bench: Bench, result: ArcResult, final: bool) -> list[tuple[int, i
                 result.charge[s, :, i, j] = point.charge
                 run.points[index].unlink()
                 continue
-        result.holes.append(f"{bench.plan.cell} {bench.plan.name} state {bench.plan.arc.side_states[s].label} "
+        result.holes.append(f"{bench.plan.cell} {bench.plan.name} {bench.swept[v]:.3f} V "
+                            f"state {bench.plan.arc.side_states[s].label} "
                             f"slew {bench.plan.slews[i]:.5g} load {bench.plan.loads[j]:.5g}: {reason}")
     return again
+
+
+def run_with_rerun(bench: Bench, results: list[ArcResult]) -> None:
+    """One run, then one more of the unsettled points with twice the window."""
+    again = run_bench(bench, results, final=False)
+    if again:
+        wanted = np.zeros(bench.windows.shape, dtype=bool)
+        for _, s, i, j in again:
+            wanted[s, i, j] = True
+        rerun = replace(bench, folder=bench.folder / "rerun", windows=bench.windows * RERUN_FACTOR, wanted=wanted)
+        run_bench(rerun, results, final=True, only=set(again))
 
 
 @dataclass
@@ -418,15 +444,7 @@ def characterise_arc(task: ArcTask) -> ArcResult:
             return result
 
     began = time.monotonic()
-    again = run_bench(bench, result, final=False)
-    if again:
-        # One re-run of the unsettled points with twice the window
-        rerun_wanted = np.zeros(windows.shape, dtype=bool)
-        for s, i, j in again:
-            rerun_wanted[s, i, j] = True
-        rerun = Bench(plan, corner, header, task.netlist, task.model, task.folder / "rerun",
-                      windows * RERUN_FACTOR, steps, rerun_wanted)
-        run_bench(rerun, result, final=True)
+    run_with_rerun(bench, [result])
     result.seconds = time.monotonic() - began
 
     if not result.holes:
@@ -592,3 +610,75 @@ def characterise_corner(kit: Kit, corner_name: str, cells: list[str], netlists: 
     tasks = arc_tasks(kit, corner, plans, header, netlists, build)
     outcomes = run_all(tasks, refine_arc, workers)
     return CornerResult(corner, header, library, outcomes)
+
+
+# ---------------------------------------------------------------------------
+# Direct runs over a supply sweep
+# ---------------------------------------------------------------------------
+
+@dataclass
+class DirectResult:
+    supplies: list[float]
+    slews:    np.ndarray
+    loads:    np.ndarray
+    values:   dict[str, np.ndarray]   # kind -> [supply, slew, load], library time units
+    states:   dict[str, np.ndarray]
+    holes:    list[str] = field(default_factory=list)
+    seconds:  float = 0.0
+
+
+def window_corner(process: str, temp: float, supply: float) -> str:
+    """Shipped corner of the same process and temperature whose tables size the windows of a sweep.
+
+    The highest shipped supply at or below the sweep's lowest is the slowest
+    table that still bounds it; below every shipped supply the lowest is taken.
+    """
+    family = [parse_corner(name) for name in SHIPPED if name.startswith(process + "_")]
+    family = [corner for corner in family if corner.temp == temp]
+    if not family:
+        raise CharacteriseError(f"no shipped {process} corner at {temp:g} C")
+    below = [corner for corner in family if corner.vdd <= supply + 1e-9]
+    chosen = max(below, key=lambda c: c.vdd) if below else min(family, key=lambda c: c.vdd)
+    return chosen.name
+
+
+def direct_runs(kit: Kit, process: str, temp: float, supplies: list[float], cell: str, arc: Arc,
+                slews: np.ndarray, loads: np.ndarray, netlists: Path, build: Path) -> DirectResult:
+    """Worst-state tables of one arc at every supply of a sweep, from one deck."""
+    if not supplies:
+        raise CharacteriseError("no supply to run")
+    source = window_corner(process, temp, min(supplies))
+    header, library = corner_library(kit, source, [cell])
+    shipped = library[kit.cell_name(cell)]
+    timing = matching_timing(shipped, arc)
+    expected = {kind: timing.table(kind) for kind in TABLE_EDGE}
+    plan = ArcPlan(shipped.name, arc, np.asarray(slews, dtype=float), np.asarray(loads, dtype=float), expected)
+
+    name = f"{process}_{temp:g}C_{min(supplies):.2f}V_to_{max(supplies):.2f}V"
+    corner = Corner(name, process, float(temp), float(min(supplies)))
+    netlist = (netlists / f"{shipped.name}.spice").resolve()
+    if not netlist.is_file():
+        raise CharacteriseError(f"netlist missing: {netlist}")
+    nstates = len(arc.side_states)
+    windows, steps = expected_windows(plan, header, nstates)
+    folder = build / "runs" / name / f"{shipped.name}__{plan.name}"
+    bench = Bench(plan, corner, header, netlist, kit.model_library(), folder, windows, steps,
+                  np.ones(windows.shape, dtype=bool), tuple(float(v) for v in supplies))
+
+    shape = (nstates, 2, len(plan.slews), len(plan.loads))
+    results = [ArcResult(plan, np.full(shape, np.nan), np.full(shape, np.nan), np.full(shape, np.nan))
+               for _ in supplies]
+    began = time.monotonic()
+    run_with_rerun(bench, results)
+    direct = DirectResult(list(bench.swept), plan.slews, plan.loads, {}, {}, seconds=time.monotonic() - began)
+    for result in results:
+        direct.holes += result.holes
+    if direct.holes:
+        return direct
+
+    tables = [worst_tables(result, header) for result in results]
+    for kind in TABLE_EDGE:
+        direct.values[kind] = np.stack([table.tables[kind] for table in tables])
+        direct.states[kind] = np.stack([table.states[kind] for table in tables])
+    shutil.rmtree(folder, ignore_errors=True)
+    return direct

@@ -4,7 +4,7 @@
 
 scaling-audit audits how the shipped sky130_fd_sc_hd Liberty corners follow supply and temperature, against ngspice runs on cells extracted from layout. Magic extracts each cell from the kit's layout, and netgen compares the result with the kit's schematic. Generated ngspice decks sweep side state, load and input slew for every arc with one model load per deck, and the measurements use the delay and slew thresholds, slew derate and units read from the shipped Liberty header of the same process. Measured points are cached under a SHA-256 key over the expanded deck, the model library, the ngspice version, the thresholds and the code that measures them. From these points the tool writes a Liberty file for a shipped corner or for an operating point that the user names, and the machine's sign-off command judges that file against the kit's tables and fresh transistor-level runs.
 
-The cells built so far are inv_1, nand2_1, clkbuf_8 and mux2i_1. Every other part of the audit stands on the pending list (section 7).
+The cells built so far are inv_1, nand2_1, clkbuf_8 and mux2i_1. Every other part of the audit stands on the pending list (section 8).
 
 ## 2 Set-up
 
@@ -15,7 +15,7 @@ python3 -m pip install -e . && scaling-audit liberty
 python3 -m pip install -e '.[test]' && python3 -m pytest -q
 ```
 
-The default characterises inv_1, nand2_1, clkbuf_8 and mux2i_1 at the operating point ss_085C_1v52, and writes `build/liberty/ss_085C_1v52.lib` and the short report `build/reports/ss_085C_1v52.md`. CI runs `.ci/run`, which installs the Debian packages it uses, runs the second command, re-extracts the cells, writes the Liberty of both corners, has OpenSTA read them, prints the pending list and runs `signoff run signoff/audit.toml`. Everything under `build/` is generated and never committed.
+The default characterises inv_1, nand2_1, clkbuf_8 and mux2i_1 at the operating point ss_085C_1v52, and writes `build/liberty/ss_085C_1v52.lib` and the short report `build/reports/ss_085C_1v52.md`. CI runs `.ci/run`, which installs the Debian packages it uses, runs the second command, re-extracts the cells, writes the Liberty of both corners, has OpenSTA read them, maps the RTL design with each and proves it, runs the unseen-point gate at both corners, prints the pending list and runs `signoff run signoff/audit.toml`. Everything under `build/` is generated and never committed.
 
 ## 3 Tools
 
@@ -36,16 +36,23 @@ A build is signed off only when the last line of `signoff run signoff/audit.toml
 
 ## 4 Commands
 
-The command line has two subcommands.
+The command line has five subcommands. Each check fails with a non-zero exit status.
 
 | command                           | action                                                                                                                        |
 |-----------------------------------|-------------------------------------------------------------------------------------------------------------------------------|
-| `scaling-audit liberty [NAME]`    | characterises the cells at corner or operating point NAME (default ss_085C_1v52) and writes `build/liberty/NAME.lib` and `build/reports/NAME.md` |
+| `scaling-audit liberty [NAME]`    | characterises the cells at corner or operating point NAME (default ss_085C_1v52) on refined grids and writes `build/liberty/NAME.lib` and `build/reports/NAME.md` |
+| `scaling-audit unseen [NAME]`     | runs every written table of NAME afresh at 0.3 of each slew interval and 0.7 of each load interval, without the cache, and fails when an entry misses the larger of 5% and 2 ps |
+| `scaling-audit map [NAME]`        | maps `synth/audit_logic.v` with Yosys onto the written library of NAME and proves the mapped netlist equal to the RTL          |
 | `scaling-audit extract [--check]` | extracts the cells into `netlists/extracted/` and compares each with the kit's schematic, or with `--check` re-extracts into `build/extract/` and fails on any difference from the committed netlists |
+| `scaling-audit pending`           | prints `signoff/pending` and fails when an accuracy check stands on it                                                        |
 
-Both take `--kit` (default sky130hd) and `--cells`. `liberty` also takes `--jobs`, the number of ngspice processes run at once, which defaults to the number of cores.
+`liberty` and `unseen` take `--jobs`, the number of ngspice processes run at once, which defaults to the number of cores.
 
-## 5 Repository layout
+## 5 Table grids
+
+Each written table starts from a kit index (section 7). An axis gains points wherever its interpolation misses a fresh run by more than a quarter of the bound (1.25% or 0.5 ps, whichever is larger). The fresh runs lie at the midpoints of every interval, on the grid lines and on the middle lines between them. On a middle line the axis is judged alone, against the average of its two fresh neighbours, because the two axis errors add at a cell centre. An interval that misses by a ratio r is cut into ceil(sqrt(r)) pieces in one step. An arc that still misses after 16 added points on either axis is left out of the Liberty and listed on the pending list with its measured error.
+
+## 6 Repository layout
 
 Each folder holds one kind of file.
 
@@ -56,6 +63,7 @@ Each folder holds one kind of file.
 | `extract/`            | Magic and netgen Tcl scripts                                             |
 | `netlists/extracted/` | extracted netlists, committed with a header naming their generator       |
 | `sta/`                | OpenSTA Tcl that reads every written Liberty                             |
+| `synth/`              | the RTL design that Yosys maps, and the mapping and proof scripts        |
 | `signoff/`            | `audit.toml`, the locked `audit.limits.toml` and `pending`               |
 | `liberty/`            | small committed Liberty samples, each naming the run that made it        |
 | `reports/`            | short committed reports, each naming the run that made it                |
@@ -63,7 +71,7 @@ Each folder holds one kind of file.
 | `tests/`              | unit tests, with `cases/` for inputs written here, `fixtures/` for files taken from elsewhere and `faults/` for deliberate-bug patches |
 | `.ci/`                | `run`, the CI script                                                     |
 
-## 6 Corners
+## 7 Corners
 
 A corner name follows the kit as `PROCESS_TEMPC_VOLTvMILLI`, and a user's operating point is named the same way (ss_085C_1v52 is ss devices at 85 C and 1.52 V). CI signs off the two corners below, which are locked in `signoff/audit.limits.toml`.
 
@@ -72,6 +80,6 @@ A corner name follows the kit as `PROCESS_TEMPC_VOLTvMILLI`, and a user's operat
 | tt_025C_1v80 | shipped corner  | its own kit index                                                                                             |
 | ss_085C_1v52 | operating point | the index of ss_100C_1v60, clipped to the range shared by ss_n40C_1v40, ss_n40C_1v60, ss_100C_1v40 and ss_100C_1v60 |
 
-## 7 Pending list
+## 8 Pending list
 
 `signoff/pending` holds every part of the specification not yet built and every figure not yet met, one row each with its reason. Parts that no `signoff` check names use the key `unbuilt:PART`. CI prints the list.
