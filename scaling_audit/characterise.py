@@ -20,7 +20,7 @@ from .liberty.read import Cell, Header, Thresholds, read_cells, read_header
 from .measure import MeasureError, measure_edge, settled
 from .rawfile import RawFileError, read_raw
 from .refine import Refined, refine
-from .simulate import RunResult, run_all, run_deck
+from .simulate import run_all, run_deck
 from .table import Table, lookup
 
 # ---------------------------------------------------------------------------
@@ -39,7 +39,6 @@ COARSE_RESOLUTION = 0.5e-12
 STEP_LIMIT     = 10e-12     # largest time step anywhere (s)
 EDGE_SAMPLES   = 50         # least steps across an output slew
 RERUN_FACTOR   = 2.0        # window multiple of the one re-run
-CAPACITANCE_SLEW_INDEX = None   # middle of the slew axis
 
 # Code between the raw file and a stored point, part of every cache key
 CODE_FILES = [Path(__file__).with_name(name) for name in

@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import re
-from dataclasses import dataclass, field
 from pathlib import Path
 
 DECK_DIR = Path(__file__).resolve().parent.parent / "decks"

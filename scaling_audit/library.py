@@ -8,7 +8,6 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
 
 from .cells import CELLS
 from .characterise import CharacteriseError, CornerResult, arc_name, characterise_corner, pin_capacitance

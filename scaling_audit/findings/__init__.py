@@ -1,0 +1,22 @@
+# ---------------------------------------------------------------------------
+# __init__.py    findings against direct ngspice runs
+# ---------------------------------------------------------------------------
+
+import argparse
+
+from . import supply
+
+# Findings that the audit command can run
+FINDINGS = {
+    "supply": supply,
+}
+
+
+def add_arguments(parser: argparse.ArgumentParser) -> None:
+    parser.add_argument("--finding", required=True, choices=sorted(FINDINGS),
+                        help="finding to compute and report")
+    supply.add_arguments(parser)
+
+
+def run(args) -> int:
+    return FINDINGS[args.finding].run(args)
