@@ -164,7 +164,6 @@ def refine(slews, loads, measure, time_unit: float, max_added: int = MAX_ADDED) 
                 raise RefineError(f"measurement returned no value at {missing[0]}")
             known.update(found)
 
-    run([(float(s), float(l)) for s in slews for l in loads])
     base = len(slews) * len(loads)
     result = Refined(slews, loads, {}, known)
     while True:

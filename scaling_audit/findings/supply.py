@@ -1,0 +1,709 @@
+# ---------------------------------------------------------------------------
+# supply.py    supply interpolation between shipped corners
+# ---------------------------------------------------------------------------
+
+import argparse
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import characterise
+from ..arcs import Arc, ArcError, build_arcs
+from ..cells import CELLS
+from ..characterise import CharacteriseError, arc_name, matching_timing
+from ..corners import SHIPPED, Corner, parse_corner
+from ..kit import KitError, open_kit
+from ..liberty.read import TABLE_KINDS, Header, LibertyError, read_cells, read_header
+from ..library import REPOSITORY, source_revision
+from ..simulate import run_all
+from ..table import Table, TableError, lookup_many
+from . import report
+
+STEP_MV = 20       # direct-run supply step (mV)
+WORST   = 5        # worst points listed per arc and method
+
+# Audited cells of the specification, in kit short names
+AUDITED = ("a2111oi_2", "mux2i_1", "fa_1", "ebufn_4", "sdfxtp_1", "clkbuf_8")
+
+METHODS = {
+    "flow":      "shipped tables read at the point, linear in supply",
+    "nonlinear": "direct runs at the corner supplies, linear in supply",
+    "kit":       "shipped table against the direct run at its own supply",
+    "factor":    "one scaling factor per family from its end corners",
+}
+
+
+class FindingError(Exception):
+    pass
+
+
+def default_cells() -> list[str]:
+    return [cell for cell in AUDITED if cell in CELLS]
+
+
+# ---------------------------------------------------------------------------
+# Families and supply pairs
+# ---------------------------------------------------------------------------
+
+def millivolts(corner: Corner) -> int:
+    return round(corner.vdd * 1000)
+
+
+@dataclass(frozen=True)
+class Family:
+    process: str
+    temp:    float
+    corners: tuple[Corner, ...]    # rising supply
+
+    @property
+    def label(self) -> str:
+        return f"{self.process} {self.temp:g} C"
+
+    @property
+    def lowest(self) -> Corner:
+        return self.corners[0]
+
+    @property
+    def highest(self) -> Corner:
+        return self.corners[-1]
+
+
+@dataclass(frozen=True)
+class Pair:
+    family: Family
+    low:    Corner
+    high:   Corner
+
+    @property
+    def low_mv(self) -> int:
+        return millivolts(self.low)
+
+    @property
+    def high_mv(self) -> int:
+        return millivolts(self.high)
+
+    @property
+    def supplies_mv(self) -> list[int]:
+        return supply_steps(self.low_mv, self.high_mv)
+
+    @property
+    def label(self) -> str:
+        return f"{self.family.label} {self.low_mv / 1000:.2f} to {self.high_mv / 1000:.2f} V"
+
+
+def families() -> list[Family]:
+    """Shipped process and temperature groups with more than one supply."""
+    groups: dict[tuple[str, float], list[Corner]] = {}
+    for name in SHIPPED:
+        corner = parse_corner(name)
+        groups.setdefault((corner.process, corner.temp), []).append(corner)
+    return [Family(process, temp, tuple(sorted(corners, key=millivolts)))
+            for (process, temp), corners in groups.items() if len(corners) > 1]
+
+
+def supply_pairs(family: Family) -> list[Pair]:
+    return [Pair(family, low, high) for low, high in zip(family.corners, family.corners[1:])]
+
+
+def supply_steps(low_mv: int, high_mv: int, step: int = STEP_MV) -> list[int]:
+    """Both corner supplies and every multiple of the step between them, in mV."""
+    if not (isinstance(low_mv, int) and isinstance(high_mv, int)) or low_mv >= high_mv:
+        raise FindingError(f"supply pair {low_mv} to {high_mv} mV is not two rising whole millivolts")
+    first = (low_mv // step + 1) * step
+    return [low_mv] + list(range(first, high_mv, step)) + [high_mv]
+
+
+# ---------------------------------------------------------------------------
+# Shipped tables
+# ---------------------------------------------------------------------------
+
+@dataclass
+class ShippedArc:
+    cell:   str
+    name:   str
+    arc:    Arc
+    tables: dict[str, Table]
+
+
+@dataclass
+class ShippedCorner:
+    corner: Corner
+    path:   Path
+    header: Header
+    arcs:   dict[tuple[str, str], ShippedArc]
+
+
+def _named(path: Path, error: Exception, cell: str | None = None) -> str:
+    message = str(error)
+    if str(path) in message:
+        return message
+    return f"{path}: cell {cell}: {message}" if cell else f"{path}: {message}"
+
+
+def arc_label(arc: Arc) -> str:
+    return arc_name(arc) + (f" when {arc.when}" if arc.when else "")
+
+
+def read_corner(path, corner_name: str, cells: list[str]) -> ShippedCorner:
+    """Header, arcs and the four tables of every arc of the named cells in one shipped file."""
+    path = Path(path)
+    corner = parse_corner(corner_name)
+    try:
+        header = read_header(path)
+        library = read_cells(path, cells)
+    except LibertyError as error:
+        raise FindingError(_named(path, error)) from None
+
+    if abs(header.nom_voltage - corner.vdd) > 1e-6 or abs(header.nom_temperature - corner.temp) > 1e-6:
+        raise FindingError(f"{path}: nom_voltage {header.nom_voltage:g} and nom_temperature "
+                           f"{header.nom_temperature:g} are not those of {corner.name}")
+
+    arcs = {}
+    for name in cells:
+        cell = library[name]
+        try:
+            for arc in build_arcs(cell):
+                timing = matching_timing(cell, arc)
+                shipped = ShippedArc(cell.name, arc_label(arc), arc,
+                                     {kind: timing.table(kind) for kind in TABLE_KINDS})
+                key = (cell.name, shipped.name)
+                if key in arcs:
+                    raise FindingError(f"arc {shipped.name} is found twice")
+                arcs[key] = shipped
+        except (ArcError, CharacteriseError, LibertyError, FindingError) as error:
+            raise FindingError(_named(path, error, cell.name)) from None
+    return ShippedCorner(corner, path, header, arcs)
+
+
+def arc_in(corner: ShippedCorner, key: tuple[str, str]) -> ShippedArc:
+    if key not in corner.arcs:
+        raise FindingError(f"{corner.path}: cell {key[0]}: no arc {key[1]}")
+    return corner.arcs[key]
+
+
+# ---------------------------------------------------------------------------
+# Evaluation points
+# ---------------------------------------------------------------------------
+
+def evaluation_axis(lower, upper) -> np.ndarray:
+    """Lower index points inside the upper index's range, with the geometric midpoints between them."""
+    lower = np.asarray(lower, dtype=float)
+    upper = np.asarray(upper, dtype=float)
+    kept = lower[(lower >= upper[0]) & (lower <= upper[-1])]
+    if len(kept) == 0:
+        raise FindingError(f"no index point of {lower.tolist()} lies inside {upper[0]:g} to {upper[-1]:g}")
+    if np.any(kept <= 0):
+        raise FindingError(f"index {kept.tolist()} has a point at or below zero, so it has no geometric midpoint")
+    axis = np.empty(2 * len(kept) - 1)
+    axis[0::2] = kept
+    axis[1::2] = np.sqrt(kept[:-1] * kept[1:])
+    return axis
+
+
+def evaluation_points(lower: Table, upper: Table) -> tuple[np.ndarray, np.ndarray]:
+    """Slew and load axes of the product grid on which both corner tables are compared."""
+    if lower.index_2 is None or upper.index_2 is None:
+        raise FindingError("evaluation points need tables over slew and load")
+    return evaluation_axis(lower.index_1, upper.index_1), evaluation_axis(lower.index_2, upper.index_2)
+
+
+def sample_positions(count: int) -> list[int]:
+    """First and last point and the geometric midpoint nearest the middle."""
+    if count < 3:
+        return list(range(count))
+    middle = count // 2
+    if middle % 2 == 0:
+        middle -= 1
+    return [0, middle, count - 1]
+
+
+def read_at(table: Table, slews, loads) -> np.ndarray:
+    """Table read with OpenSTA's rule on the product grid, [slew, load]."""
+    return lookup_many(table, np.asarray(slews, dtype=float)[:, None], np.asarray(loads, dtype=float)[None, :])
+
+
+def outside(table: Table, slews, loads) -> np.ndarray:
+    """Grid points outside the table's own index, [slew, load]."""
+    slews = np.asarray(slews, dtype=float)[:, None]
+    loads = np.asarray(loads, dtype=float)[None, :]
+    shape = (slews.shape[0], loads.shape[1])
+    if table.index_2 is None:
+        points = slews if table.axis == "slew" else loads
+        return np.broadcast_to((points < table.index_1[0]) | (points > table.index_1[-1]), shape)
+    slew_out = (slews < table.index_1[0]) | (slews > table.index_1[-1])
+    load_out = (loads < table.index_2[0]) | (loads > table.index_2[-1])
+    return slew_out | load_out
+
+
+# ---------------------------------------------------------------------------
+# Predictions
+# ---------------------------------------------------------------------------
+
+def interpolate_supply(low, high, low_mv: int, high_mv: int, supply_mv):
+    """Linear in supply between the values at the two corner supplies."""
+    fraction = (np.asarray(supply_mv, dtype=float) - low_mv) / (high_mv - low_mv)
+    return low + fraction * (np.asarray(high) - np.asarray(low))
+
+
+def flow_prediction(lower: Table, upper: Table, low_mv: int, high_mv: int, slews, loads,
+                    supplies_mv) -> np.ndarray:
+    """Both corner tables read at the points, then linear in supply, [supply, slew, load]."""
+    low = read_at(lower, slews, loads)[None]
+    high = read_at(upper, slews, loads)[None]
+    return interpolate_supply(low, high, low_mv, high_mv, np.asarray(supplies_mv)[:, None, None])
+
+
+@dataclass(frozen=True)
+class Factor:
+    """K per volt: the median over every entry of (t_high / t_low - 1) / (V_high - V_low)."""
+    family:  str
+    low:     Corner
+    high:    Corner
+    value:   float
+    entries: int
+
+    def predict(self, t_low, supplies_mv) -> np.ndarray:
+        volts = (np.asarray(supplies_mv, dtype=float) - millivolts(self.low)) / 1000.0
+        return np.asarray(t_low)[None] * (1.0 + self.value * volts[:, None, None])
+
+
+def scaling_factor(family: Family, lowest: ShippedCorner, highest: ShippedCorner) -> Factor:
+    """One factor per family from its end corners.
+
+    Entries are every entry of the lowest-supply table whose index point lies
+    inside the highest-supply table's range, of every kind and audited arc,
+    with t_high read there with OpenSTA's rule. Entries with t_low at or below
+    zero have no ratio and are left out.
+    """
+    span = (millivolts(highest.corner) - millivolts(lowest.corner)) / 1000.0
+    ratios = []
+    for key in sorted(lowest.arcs):
+        low_arc = lowest.arcs[key]
+        high_arc = arc_in(highest, key)
+        for kind in TABLE_KINDS:
+            low_table = low_arc.tables[kind]
+            high_table = high_arc.tables[kind]
+            if low_table.index_2 is None or high_table.index_2 is None:
+                raise FindingError(f"{lowest.path}: cell {key[0]}: {key[1]} {kind} is not over slew and load")
+            rows = (low_table.index_1 >= high_table.index_1[0]) & (low_table.index_1 <= high_table.index_1[-1])
+            columns = (low_table.index_2 >= high_table.index_2[0]) & (low_table.index_2 <= high_table.index_2[-1])
+            t_low = low_table.values[np.ix_(rows, columns)]
+            t_high = read_at(high_table, low_table.index_1[rows], low_table.index_2[columns])
+            usable = t_low > 0
+            ratios.extend(((t_high[usable] / t_low[usable] - 1.0) / span).tolist())
+    if not ratios:
+        raise FindingError(f"{family.label}: no positive entry of {lowest.corner.name} inside "
+                           f"{highest.corner.name}'s index, so there is no scaling factor")
+    return Factor(family.label, lowest.corner, highest.corner, float(np.median(ratios)), len(ratios))
+
+
+# ---------------------------------------------------------------------------
+# Comparison blocks
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Block:
+    """Predictions of one method for one arc, table kind and pair, in seconds, [supply, slew, load]."""
+    method:       str
+    cell:         str
+    arc:          str
+    kind:         str
+    pair:         Pair
+    supplies_mv:  np.ndarray
+    slews:        np.ndarray
+    loads:        np.ndarray
+    predicted:    np.ndarray
+    direct:       np.ndarray
+    extrapolated: np.ndarray
+
+    @property
+    def missing(self) -> np.ndarray:
+        return ~(np.isfinite(self.direct) & np.isfinite(self.predicted))
+
+    @property
+    def usable(self) -> np.ndarray:
+        return ~self.extrapolated & ~self.missing
+
+    def shares(self) -> np.ndarray:
+        usable = self.usable
+        return report.share(self.predicted[usable], self.direct[usable])
+
+    def rows(self, count: int) -> list[report.Row]:
+        """Usable points of largest error share, ties to the lower supply, slew and load."""
+        usable = self.usable
+        magnitude = np.full(self.predicted.shape, -1.0)
+        magnitude[usable] = np.abs(self.shares())
+        flat = magnitude.ravel()
+        order = np.argsort(-flat, kind="stable")[:count]
+        rows = []
+        for position in order:
+            if flat[position] < 0:
+                break
+            s, i, j = np.unravel_index(position, self.predicted.shape)
+            rows.append(report.Row(
+                cell=self.cell, arc=self.arc, kind=self.kind, process=self.pair.family.process,
+                temp=self.pair.family.temp, supply_mv=int(self.supplies_mv[s]),
+                slew=float(self.slews[i]), load=float(self.loads[j]),
+                predicted=float(self.predicted[s, i, j]), direct=float(self.direct[s, i, j]),
+                pair=f"{self.pair.low.name} to {self.pair.high.name}"))
+        return rows
+
+
+def _direct_values(outcome, kind: str, shape: tuple, where: str) -> np.ndarray:
+    values = getattr(outcome, "values", None)
+    if not isinstance(values, dict) or kind not in values:
+        raise FindingError(f"{where}: direct runs gave no {kind} values")
+    array = np.asarray(values[kind], dtype=float)
+    if array.shape != shape:
+        raise FindingError(f"{where}: direct {kind} values have shape {array.shape}, not {shape}")
+    return array
+
+
+def compare_arc(pair: Pair, key: tuple[str, str], lower: ShippedCorner, upper: ShippedCorner,
+                lowest: ShippedCorner, factor: Factor, direct, kit, netlists: Path, build: Path,
+                reduced: bool) -> tuple[list[Block], list[str]]:
+    """Direct runs of one arc over a pair's supplies and the four methods' predictions."""
+    low_arc = arc_in(lower, key)
+    high_arc = arc_in(upper, key)
+    lowest_arc = arc_in(lowest, key)
+    where = f"{pair.label}: {key[0]} {key[1]}"
+    try:
+        slews, loads = evaluation_points(low_arc.tables["cell_rise"], high_arc.tables["cell_rise"])
+    except FindingError as error:
+        raise FindingError(f"{where}: {error}") from None
+    if reduced:
+        slews = slews[sample_positions(len(slews))]
+        loads = loads[sample_positions(len(loads))]
+
+    supplies = np.array(pair.supplies_mv)
+    outcome = direct(kit, pair.family.process, pair.family.temp, [int(mv) / 1000.0 for mv in supplies],
+                     low_arc.cell, low_arc.arc, slews, loads, netlists, build)
+    holes = [f"{where}: {hole}" for hole in getattr(outcome, "holes", [])]
+    swept = getattr(outcome, "supplies", None)
+    if swept is not None and not np.allclose(swept, supplies / 1000.0, rtol=0, atol=1e-9):
+        raise FindingError(f"{where}: direct runs swept {list(swept)} V, not the requested supplies")
+
+    # A run with holes may return no tables at all, and then the arc drops out of this pair
+    if holes and not getattr(outcome, "values", None):
+        return [], holes
+    shape = (len(supplies), len(slews), len(loads))
+    unit = lower.header.time_unit
+
+    measured = {kind: _direct_values(outcome, kind, shape, where) for kind in TABLE_KINDS}
+    finite = all(np.all(np.isfinite(values)) for values in measured.values())
+    if not holes and not finite:
+        raise FindingError(f"{where}: direct runs gave a non-finite value but named no hole")
+    if holes and finite:
+        raise FindingError(f"{where}: direct runs named {len(holes)} holes but left no value out, "
+                           "so the failed points can't be told apart")
+
+    blocks = []
+    corners = np.array([0, len(supplies) - 1])
+    for kind in TABLE_KINDS:
+        truth = measured[kind] * unit
+        lower_table = low_arc.tables[kind]
+        upper_table = high_arc.tables[kind]
+        lowest_table = lowest_arc.tables[kind]
+        lower_out = outside(lower_table, slews, loads)
+        upper_out = outside(upper_table, slews, loads)
+
+        def block(method, chosen, predicted, extrapolated):
+            full = np.broadcast_to(extrapolated, predicted.shape).copy()
+            return Block(method, low_arc.cell, low_arc.name, kind, pair, supplies[chosen], slews, loads,
+                         predicted, truth[chosen], full)
+
+        everywhere = np.arange(len(supplies))
+        flow = flow_prediction(lower_table, upper_table, pair.low_mv, pair.high_mv, slews, loads, supplies) * unit
+        blocks.append(block("flow", everywhere, flow, (lower_out | upper_out)[None]))
+
+        # Both ends equal the direct runs by construction, so only the supplies between are judged
+        inner = np.arange(1, len(supplies) - 1)
+        if len(inner):
+            nonlinear = interpolate_supply(truth[0][None], truth[-1][None], pair.low_mv, pair.high_mv,
+                                           supplies[inner][:, None, None])
+            blocks.append(block("nonlinear", inner, nonlinear, np.zeros((1,) + shape[1:], dtype=bool)))
+
+        kit_values = np.stack([read_at(lower_table, slews, loads), read_at(upper_table, slews, loads)]) * unit
+        blocks.append(block("kit", corners, kit_values, np.stack([lower_out, upper_out])))
+
+        scaled = factor.predict(read_at(lowest_table, slews, loads), supplies) * unit
+        blocks.append(block("factor", everywhere, scaled, outside(lowest_table, slews, loads)[None]))
+    return blocks, holes
+
+
+# ---------------------------------------------------------------------------
+# Samples and the whole finding
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Sample:
+    name:     str
+    families: tuple[tuple[str, float], ...] | None    # None takes every family
+    pairs:    tuple[tuple[int, int], ...] | None      # supply pairs in mV; None takes every pair
+    reduced:  bool                                    # first, middle and last point on each axis
+
+
+SAMPLES = {
+    "ci":   Sample("ci", (("ss", -40.0),), ((1440, 1600),), True),
+    "full": Sample("full", None, None, False),
+}
+
+
+@dataclass
+class FindingResult:
+    sample:  str
+    cells:   list[str]
+    pairs:   list[Pair]
+    factors: dict[str, Factor]
+    blocks:  list[Block] = field(default_factory=list)
+    holes:   list[str] = field(default_factory=list)
+    calls:   int = 0
+
+
+def chosen_pairs(sample: Sample) -> list[Pair]:
+    pairs = []
+    for family in families():
+        if sample.families is not None and (family.process, family.temp) not in sample.families:
+            continue
+        for pair in supply_pairs(family):
+            if sample.pairs is None or (pair.low_mv, pair.high_mv) in sample.pairs:
+                pairs.append(pair)
+    found = {(pair.low_mv, pair.high_mv) for pair in pairs}
+    for low_mv, high_mv in sample.pairs or ():
+        if (low_mv, high_mv) not in found:
+            raise FindingError(f"sample {sample.name} names the supply pair {low_mv} to {high_mv} mV, "
+                               "which no chosen family ships")
+    if not pairs:
+        raise FindingError(f"sample {sample.name} holds no shipped supply pair")
+    return pairs
+
+
+def run_finding(kit, sample: str, build: Path, netlists: Path, direct=None, cells=None,
+                workers: int | None = None) -> FindingResult:
+    if sample not in SAMPLES:
+        raise FindingError(f"unknown sample '{sample}' (known: {', '.join(SAMPLES)})")
+    if direct is None:
+        direct = getattr(characterise, "direct_runs", None)
+        if direct is None:
+            raise FindingError("scaling_audit.characterise has no direct_runs, so no direct run can be made")
+    cells = default_cells() if cells is None else list(cells)
+    if not cells:
+        raise FindingError("no cells to audit")
+    names = [kit.cell_name(cell) for cell in cells]
+    pairs = chosen_pairs(SAMPLES[sample])
+
+    shipped: dict[str, ShippedCorner] = {}
+
+    def corner(name: str) -> ShippedCorner:
+        if name not in shipped:
+            try:
+                path = kit.liberty(name)
+            except KitError as error:
+                raise FindingError(f"shipped corner {name}: {error}") from None
+            shipped[name] = read_corner(path, name, names)
+        return shipped[name]
+
+    result = FindingResult(sample, names, pairs, {})
+    tasks = []
+    for pair in pairs:
+        family = pair.family
+        lowest, highest = corner(family.lowest.name), corner(family.highest.name)
+        lower, upper = corner(pair.low.name), corner(pair.high.name)
+        for other in (upper, lowest, highest):
+            if (other.header.time_unit, other.header.capacitance_unit) != \
+                    (lower.header.time_unit, lower.header.capacitance_unit):
+                raise FindingError(f"{other.path}: time or capacitance unit differs from {lower.path}")
+        if family.label not in result.factors:
+            result.factors[family.label] = scaling_factor(family, lowest, highest)
+
+        for key in sorted(lower.arcs):
+            tasks.append((pair, key, lower, upper, lowest, result.factors[family.label], direct,
+                          kit, Path(netlists), Path(build), SAMPLES[sample].reduced))
+
+    # One deck per call, so calls run side by side like the characterisation's decks
+    for blocks, holes in run_all(tasks, lambda task: compare_arc(*task), workers):
+        result.calls += 1
+        result.blocks += blocks
+        result.holes += holes
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Report
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Tally:
+    counts:       np.ndarray
+    extrapolated: int = 0
+    missing:      int = 0
+    rows:         list = field(default_factory=list)
+
+    @property
+    def judged(self) -> int:
+        return int(self.counts.sum())
+
+    @property
+    def over(self) -> int:
+        return int(self.counts[0] + self.counts[-1])
+
+
+def tallies(result: FindingResult) -> dict[tuple[str, str, str], Tally]:
+    """Histogram, left-out counts and worst points per cell, arc and method."""
+    found: dict[tuple[str, str, str], Tally] = {}
+    for block in result.blocks:
+        key = (block.cell, block.arc, block.method)
+        tally = found.setdefault(key, Tally(np.zeros(len(report.BIN_LABELS), dtype=int)))
+        tally.counts += report.histogram(block.shares())
+        tally.extrapolated += int(np.sum(block.extrapolated & ~block.missing))
+        tally.missing += int(np.sum(block.missing))
+        tally.rows = report.worst(tally.rows + block.rows(WORST), WORST)
+    order = {method: number for number, method in enumerate(METHODS)}
+    return dict(sorted(found.items(), key=lambda item: (item[0][0], item[0][1], order[item[0][2]])))
+
+
+def short(cell: str) -> str:
+    return cell.split("__", 1)[-1]
+
+
+def report_lines(result: FindingResult) -> list[str]:
+    lines = [f"supply interpolation, sample {result.sample}: {len(result.pairs)} supply pairs, "
+             f"{len(result.cells)} cells, {result.calls} direct-run calls, {len(result.holes)} holes",
+             "error = predicted - direct, as a share of the larger of 2 ps and 5% of the direct run; "
+             "shown in ps where the direct value is under 40 ps, else in %",
+             ""]
+    for pair in result.pairs:
+        lines.append(f"pair {pair.label}: supplies {', '.join(f'{mv / 1000:.2f}' for mv in pair.supplies_mv)} V")
+    for factor in result.factors.values():
+        lines.append(f"factor {factor.family}: K = {factor.value:.4f} /V from {factor.low.name} and "
+                     f"{factor.high.name}, median of {factor.entries} entries")
+
+    current = None
+    for (cell, arc, method), tally in tallies(result).items():
+        if (cell, arc) != current:
+            current = (cell, arc)
+            lines += ["", f"{short(cell)} {arc}"]
+        lines += ["", f"  {method}: {METHODS[method]}",
+                  f"    {tally.judged} points judged, {tally.over} over the bound, "
+                  f"{tally.extrapolated} extrapolated and {tally.missing} without a direct value left out"]
+        lines += report.histogram_lines(tally.counts, "    ")
+        if tally.rows:
+            lines += ["", f"    worst {len(tally.rows)}"] + report.worst_lines(tally.rows, "    ")
+
+    if result.holes:
+        lines += ["", f"holes ({len(result.holes)}), left out of every column:"]
+        lines += [f"  {hole}" for hole in result.holes]
+    return lines
+
+
+def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
+    rule = "-" * 76
+    lines = [
+        f"<!-- {rule}",
+        "  supply_interpolation.md    shipped supply corners against direct runs",
+        f"{rule} -->",
+        "",
+        "# Supply interpolation",
+        "",
+        "## 1 Run",
+        "",
+        f"The figures below were made by `{command}` at commit {revision}. "
+        f"It covered {', '.join(short(cell) for cell in result.cells)} on "
+        f"{', '.join(pair.label for pair in result.pairs)}, with direct runs at both corner supplies "
+        f"and every {STEP_MV} mV between, in {result.calls} calls and with {len(result.holes)} holes.",
+        "",
+        "An error is the predicted value minus the direct ngspice run. It is judged against the larger of "
+        "2 ps and 5% of the direct run, so a share above 1 misses. Points outside a shipped table's own "
+        "index are extrapolated and are left out.",
+        "",
+        "## 2 Single scaling factor",
+        "",
+        "The factor K of a family is the median over every entry of (t_high / t_low - 1) / (V_high - V_low) "
+        "between its end corners, and predicts t(V) = t_low (1 + K (V - V_low)). The table gives each family's factor.",
+        "",
+        "| family | end corners | K (1/V) | entries |",
+        "|---|---|---:|---:|",
+    ]
+    for factor in result.factors.values():
+        lines.append(f"| {factor.family} | {factor.low.name}, {factor.high.name} | {factor.value:.4f} | {factor.entries} |")
+    lines += [
+        "",
+        "## 3 Errors",
+        "",
+        "The methods are the user's flow (`flow`), the direct runs at the corners interpolated the same way "
+        "(`nonlinear`), each shipped table at its own supply (`kit`) and the single factor (`factor`). "
+        "The table gives, per arc and method, the judged points, those over the bound and the worst one.",
+        "",
+        "| cell | arc | method | points | over bound | extrapolated | worst share | worst point |",
+        "|---|---|---|---:|---:|---:|---:|---|",
+    ]
+    for (cell, arc, method), tally in tallies(result).items():
+        if tally.rows:
+            row = tally.rows[0]
+            judged = row.judgement
+            point = (f"{row.edge} {row.quantity}, slew {row.slew:.4g} ns, load {row.load:.4g} pF, "
+                     f"{row.supply_mv / 1000:.2f} V, {row.temp:g} C, {judged.shown}")
+            share = f"{judged.share:+.2f}"
+        else:
+            point, share = "-", "-"
+        lines.append(f"| {short(cell)} | {arc} | {method} | {tally.judged} | {tally.over} | "
+                     f"{tally.extrapolated} | {share} | {point} |")
+    return "\n".join(lines) + "\n"
+
+
+def write_outputs(result: FindingResult, folder: Path, command: str, revision: str) -> list[Path]:
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    text = folder / "report.txt"
+    text.write_text("\n".join(report_lines(result)) + "\n")
+    written.append(text)
+    summary = folder / "supply_interpolation.md"
+    summary.write_text(summary_markdown(result, command, revision))
+    written.append(summary)
+
+    found = tallies(result)
+    for method, description in METHODS.items():
+        series = {f"{short(cell)} {arc}": tally.counts for (cell, arc, name), tally in found.items() if name == method}
+        written.append(report.write_histogram_png(folder / f"{method}.png",
+                                                  f"supply interpolation, {method}: {description}", series))
+    return written
+
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+def add_arguments(parser: argparse.ArgumentParser) -> None:
+    parser.add_argument("--sample", choices=sorted(SAMPLES), default="ci",
+                        help="ci: one family, one pair, 3 by 3 points; full: every family and pair")
+    parser.add_argument("--kit", default="sky130hd")
+    parser.add_argument("--cells", nargs="+", default=default_cells())
+    parser.add_argument("--build", default=str(REPOSITORY / "build"))
+    parser.add_argument("--netlists", default=str(REPOSITORY / "netlists" / "extracted"))
+    parser.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
+
+
+def run(args) -> int:
+    command = f"scaling-audit audit --finding supply --sample {args.sample}"
+    if list(args.cells) != default_cells():
+        command += " --cells " + " ".join(args.cells)
+    build = Path(args.build)
+    try:
+        kit = open_kit(args.kit)
+        result = run_finding(kit, args.sample, build, Path(args.netlists), cells=args.cells, workers=args.jobs)
+    except (KitError, FindingError, CharacteriseError, TableError) as error:
+        print(f"supply finding: {error}")
+        return 1
+
+    folder = build / "findings" / "supply"
+    written = write_outputs(result, folder, command, source_revision())
+    print("\n".join(report_lines(result)))
+    print("")
+    for path in written:
+        print(f"wrote {path}")
+    if result.holes:
+        print(f"supply finding: {len(result.holes)} holes, named above")
+        return 1
+    return 0

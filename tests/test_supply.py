@@ -1,0 +1,474 @@
+# ---------------------------------------------------------------------------
+# test_supply.py    supply-interpolation finding
+# ---------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from scaling_audit import characterise
+from scaling_audit.corners import parse_corner
+from scaling_audit.findings import report, supply
+from scaling_audit.findings.supply import FindingError
+from scaling_audit.kit import KitError
+from scaling_audit.liberty.read import TABLE_KINDS
+from scaling_audit.table import Table, lookup
+
+REPOSITORY = Path(__file__).resolve().parent.parent
+CASES = REPOSITORY / "tests" / "cases"
+GARBLED = CASES / "supply_garbled.lib"
+FAULT = REPOSITORY / "tests" / "faults" / "swapped_supply_corners.patch"
+
+PS = 1e-12
+CORNERS = ("ss_n40C_1v28", "ss_n40C_1v44", "ss_n40C_1v60", "ss_n40C_1v76")
+
+
+# ---------------------------------------------------------------------------
+# Fakes
+# ---------------------------------------------------------------------------
+
+class CaseKit:
+    """Kit whose shipped corners are the small Liberty files in tests/cases."""
+
+    def __init__(self, files: dict[str, Path]):
+        self.files = files
+
+    def liberty(self, corner: str) -> Path:
+        if corner not in self.files:
+            raise KitError(f"kit file missing: {CASES / f'supply_{corner}.lib'}")
+        return self.files[corner]
+
+    def cell_name(self, cell: str) -> str:
+        return cell
+
+
+def case_kit(**replaced) -> CaseKit:
+    files = {name: CASES / f"supply_{name}.lib" for name in CORNERS}
+    files.update(replaced)
+    return CaseKit({name: path for name, path in files.items() if path is not None})
+
+
+@dataclass
+class Direct:
+    values:   dict
+    holes:    list
+    supplies: list | None = None
+
+
+# Per-kind factor of the made-up direct runs
+SCALE = {"cell_rise": 1.0, "cell_fall": 0.8, "rise_transition": 1.5, "fall_transition": 1.3}
+
+
+def made_up_delay(supply, slew, load):
+    """A delay in ns that bends with supply, so linear interpolation misses a little."""
+    return (0.03 + 0.5 * slew + 4.0 * load) * (1.6 / supply) ** 2
+
+
+class FakeDirect:
+    def __init__(self, hole=None, named=True, tables=True):
+        self.calls = []
+        self.hole = hole
+        self.named = named
+        self.tables = tables
+
+    def __call__(self, kit, process, temp, supplies, cell, arc, slews, loads, netlists, build):
+        self.calls.append(dict(process=process, temp=temp, supplies=list(supplies), cell=cell, arc=arc,
+                               slews=np.array(slews), loads=np.array(loads)))
+        grid = made_up_delay(np.asarray(supplies)[:, None, None], np.asarray(slews)[None, :, None],
+                             np.asarray(loads)[None, None, :])
+        values = {kind: grid * factor for kind, factor in SCALE.items()}
+        holes = []
+        if self.hole is not None:
+            for kind in values:
+                values[kind][self.hole] = np.nan
+            if self.named:
+                holes.append(f"{cell} supply {supplies[self.hole[0]]:.2f} V: output did not settle")
+        return Direct(values if self.tables else {}, holes)
+
+
+def finding(tmp_path: Path, kit=None, direct=None):
+    return supply.run_finding(kit or case_kit(), "ci", tmp_path / "build", tmp_path / "netlists",
+                              direct=direct or FakeDirect(), cells=["small_buf"])
+
+
+def blocks_of(result, method, kind="cell_rise"):
+    return [block for block in result.blocks if block.method == method and block.kind == kind]
+
+
+# ---------------------------------------------------------------------------
+# Families, supplies and points
+# ---------------------------------------------------------------------------
+
+def test_supply_steps_every_20_mV():
+    steps = supply.supply_steps(1440, 1600)
+    assert steps == [1440, 1460, 1480, 1500, 1520, 1540, 1560, 1580, 1600]
+    assert len(steps) == 9
+    assert supply.supply_steps(1650, 1760) == [1650, 1660, 1680, 1700, 1720, 1740, 1760]
+    with pytest.raises(FindingError, match="rising"):
+        supply.supply_steps(1600, 1440)
+
+
+def test_families_and_neighbouring_pairs():
+    found = {family.label: family for family in supply.families()}
+    assert sorted(found) == ["ff -40 C", "ff 100 C", "ss -40 C", "ss 100 C"]
+    pairs = [(pair.low.name, pair.high.name) for pair in supply.supply_pairs(found["ss -40 C"])]
+    assert pairs == [("ss_n40C_1v28", "ss_n40C_1v35"), ("ss_n40C_1v35", "ss_n40C_1v40"),
+                     ("ss_n40C_1v40", "ss_n40C_1v44"), ("ss_n40C_1v44", "ss_n40C_1v60"),
+                     ("ss_n40C_1v60", "ss_n40C_1v76")]
+    assert [len(supply.supply_pairs(found[label])) for label in ("ss 100 C", "ff -40 C", "ff 100 C")] == [1, 3, 1]
+    assert (found["ff -40 C"].lowest.name, found["ff -40 C"].highest.name) == ("ff_n40C_1v56", "ff_n40C_1v95")
+
+
+def test_evaluation_points_from_lower_index_inside_upper():
+    lower = Table([0.01, 0.1, 1.0], [0.001, 0.01, 0.1], np.ones((3, 3)))
+    upper = Table([0.01, 0.2, 0.8], [0.001, 0.02, 0.06], np.ones((3, 3)))
+    slews, loads = supply.evaluation_points(lower, upper)
+    assert slews == pytest.approx([0.01, math.sqrt(0.01 * 0.1), 0.1], rel=1e-12)
+    assert loads == pytest.approx([0.001, math.sqrt(0.001 * 0.01), 0.01], rel=1e-12)
+
+
+def test_evaluation_points_need_an_overlap():
+    lower = Table([0.01, 0.1], [0.5, 0.9], np.ones((2, 2)))
+    upper = Table([0.01, 0.1], [0.001, 0.2], np.ones((2, 2)))
+    with pytest.raises(FindingError, match="lies inside"):
+        supply.evaluation_points(lower, upper)
+
+
+def test_outside_flags_each_axis():
+    table = Table([0.1, 1.0], [0.01, 0.1], np.ones((2, 2)))
+    flags = supply.outside(table, [0.05, 0.1, 1.0, 1.01], [0.01, 0.1, 0.2])
+    assert flags.tolist() == [[True, True, True], [False, False, True], [False, False, True], [True, True, True]]
+
+
+def test_sample_positions_first_middle_last():
+    assert supply.sample_positions(13) == [0, 5, 12]
+    assert supply.sample_positions(5) == [0, 1, 4]
+    assert supply.sample_positions(3) == [0, 1, 2]
+    assert supply.sample_positions(1) == [0]
+
+
+# ---------------------------------------------------------------------------
+# Interpolation
+# ---------------------------------------------------------------------------
+
+LOWER = Table([0.1, 0.4, 1.0], [0.01, 0.03, 0.09],
+              [[0.10, 0.14, 0.26],
+               [0.18, 0.30, 0.50],
+               [0.27, 0.45, 0.80]])
+UPPER = Table([0.1, 0.4, 1.0], [0.01, 0.03, 0.09],
+              [[0.07, 0.10, 0.18],
+               [0.12, 0.20, 0.34],
+               [0.18, 0.31, 0.55]])
+
+
+def test_flow_interpolation_off_grid():
+    # Last interval of both axes: slew 0.55 is u = 0.25 past 0.4, load 0.075 is v = 0.75 past 0.03.
+    # Lower: 0.1875 x 0.30 + 0.5625 x 0.50 + 0.0625 x 0.45 + 0.1875 x 0.80 = 0.515625
+    # Upper: 0.1875 x 0.20 + 0.5625 x 0.34 + 0.0625 x 0.31 + 0.1875 x 0.55 = 0.35125
+    # At 1.50 V, 60 of 160 mV up: 0.515625 + 0.375 x (0.35125 - 0.515625) = 0.453984375
+    values = supply.flow_prediction(LOWER, UPPER, 1440, 1600, [0.55], [0.075], [1440, 1500, 1600])
+    assert values.shape == (3, 1, 1)
+    assert values[:, 0, 0] == pytest.approx([0.515625, 0.453984375, 0.35125], rel=1e-12)
+
+
+def test_flow_reads_both_tables_at_the_same_points_when_load_axes_differ(tmp_path):
+    result = finding(tmp_path)
+    lower = supply.read_corner(CASES / "supply_ss_n40C_1v44.lib", "ss_n40C_1v44", ["small_buf"])
+    upper = supply.read_corner(CASES / "supply_ss_n40C_1v60.lib", "ss_n40C_1v60", ["small_buf"])
+    key = ("small_buf", "A_X_positive_unate")
+    assert lower.arcs[key].tables["cell_rise"].index_2.tolist() != upper.arcs[key].tables["cell_rise"].index_2.tolist()
+
+    [flow] = blocks_of(result, "flow")
+    assert flow.slews == pytest.approx([0.01, math.sqrt(0.001), 0.1], rel=1e-12)
+    assert flow.loads == pytest.approx([0.001, math.sqrt(1e-5), 0.01], rel=1e-12)
+    for kind in TABLE_KINDS:
+        [flow] = blocks_of(result, "flow", kind)
+        for i, slew in enumerate(flow.slews):
+            for j, load in enumerate(flow.loads):
+                low = lookup(lower.arcs[key].tables[kind], slew, load) * 1e-9
+                high = lookup(upper.arcs[key].tables[kind], slew, load) * 1e-9
+                assert flow.predicted[0, i, j] == pytest.approx(low, rel=1e-12)
+                assert flow.predicted[-1, i, j] == pytest.approx(high, rel=1e-12)
+                assert flow.predicted[4, i, j] == pytest.approx(low + 0.5 * (high - low), rel=1e-12)
+        assert not flow.extrapolated.any()
+
+
+def test_nonlinear_column_is_direct_runs_between_their_ends(tmp_path):
+    direct = FakeDirect()
+    result = finding(tmp_path, direct=direct)
+    [nonlinear] = blocks_of(result, "nonlinear", "cell_fall")
+    assert nonlinear.supplies_mv.tolist() == [1460, 1480, 1500, 1520, 1540, 1560, 1580]
+    slew, load = nonlinear.slews[2], nonlinear.loads[1]
+    low, high = made_up_delay(1.44, slew, load), made_up_delay(1.60, slew, load)
+    expected = (low + (1500 - 1440) / 160 * (high - low)) * SCALE["cell_fall"] * 1e-9
+    assert nonlinear.predicted[2, 2, 1] == pytest.approx(expected, rel=1e-12)
+    assert nonlinear.direct[2, 2, 1] == pytest.approx(made_up_delay(1.50, slew, load) * 0.8e-9, rel=1e-12)
+
+
+def test_kit_column_only_at_corner_supplies(tmp_path):
+    result = finding(tmp_path)
+    [kit] = blocks_of(result, "kit", "rise_transition")
+    assert kit.supplies_mv.tolist() == [1440, 1600]
+    [flow] = blocks_of(result, "flow", "rise_transition")
+    assert kit.predicted == pytest.approx(flow.predicted[[0, -1]], rel=1e-12)
+
+
+def scaled_corner(name: str, factor: float, first=0.2) -> supply.ShippedCorner:
+    values = np.array([[first, 0.3], [0.4, 0.5]])
+    tables = {kind: Table([0.1, 1.0], [0.01, 0.1], values * factor) for kind in TABLE_KINDS}
+    arc = supply.ShippedArc("cell", "A_X_positive_unate", None, tables)
+    return supply.ShippedCorner(parse_corner(name), Path(f"{name}.lib"), None, {("cell", arc.name): arc})
+
+
+def test_scaling_factor_definition():
+    family = next(family for family in supply.families() if family.label == "ss -40 C")
+    # Every entry halves from 1.28 to 1.76 V: K = (0.5 - 1) / 0.48 per volt
+    factor = supply.scaling_factor(family, scaled_corner("ss_n40C_1v28", 1.0), scaled_corner("ss_n40C_1v76", 0.5))
+    assert factor.value == pytest.approx(-0.5 / 0.48, rel=1e-12)
+    assert factor.entries == 16
+    t = factor.predict(np.array([[0.2]]), [1280, 1520])
+    assert t[:, 0, 0] == pytest.approx([0.2, 0.2 * (1 - 0.5 / 0.48 * 0.24)], rel=1e-12)
+
+    # An entry at or below zero has no ratio
+    low = scaled_corner("ss_n40C_1v28", 1.0, first=-0.01)
+    factor = supply.scaling_factor(family, low, scaled_corner("ss_n40C_1v76", 0.5))
+    assert factor.entries == 12
+
+
+def test_factor_column_flags_points_outside_the_lowest_table(tmp_path):
+    result = finding(tmp_path)
+    [factor] = blocks_of(result, "factor")
+    # The 1.28 V case table starts its load axis at 0.002 pF, above the first point
+    assert factor.loads[0] == pytest.approx(0.001)
+    assert factor.extrapolated[:, :, 0].all()
+    assert not factor.extrapolated[:, :, 1:].any()
+    tally = supply.tallies(result)[("small_buf", "A_X_positive_unate", "factor")]
+    assert tally.extrapolated == 4 * 9 * 3
+    assert tally.judged == 4 * 9 * 6
+
+
+# ---------------------------------------------------------------------------
+# Judging and reporting
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("apart, within", [(1.9, True), (2.1, False)])
+def test_judging_near_zero_both_orders(apart, within):
+    # Opposite signs on a near-zero delay: +0.4 ps against 0.4 - apart
+    first, second = 0.4 * PS, (0.4 - apart) * PS
+    for predicted, direct in ((first, second), (second, first)):
+        judged = report.judge(predicted, direct)
+        assert judged.bound == pytest.approx(2 * PS)
+        assert abs(judged.error) == pytest.approx(apart * PS, rel=1e-9)
+        assert judged.within is within
+        assert judged.shown.endswith(" ps")
+        assert (abs(judged.share) > 1.0) is not within
+
+
+def test_judging_above_the_floor_in_percent():
+    assert report.judge(104.9 * PS, 100 * PS).within
+    assert not report.judge(105.1 * PS, 100 * PS).within
+    assert report.judge(105.1 * PS, 100 * PS).shown == "+5.10 %"
+    assert report.judge(39.0 * PS, 39.9 * PS).shown == "-0.90 ps"
+    with pytest.raises(ValueError):
+        report.judge(float("nan"), 1 * PS)
+
+
+def row(share_ps: float, slew: float, direct: float = 0.0) -> report.Row:
+    return report.Row("cell", "A_X", "cell_rise", "ss", -40.0, 1500, slew, 0.01, direct + share_ps * PS, direct)
+
+
+def test_worst_picks_largest_magnitude_both_orders():
+    # Errors of +1.6 ps, -2.4 ps and +2.2 ps on a zero delay: -2.4 ps is the worst
+    rows = [row(1.6, 0.1), row(-2.4, 0.2), row(2.2, 0.3)]
+    for order in (rows, rows[::-1]):
+        picked = report.worst(order, 2)
+        assert [r.slew for r in picked] == [0.2, 0.3]
+        assert picked[0].judgement.share == pytest.approx(-1.2)
+
+
+def test_worst_tie_is_deterministic():
+    rows = [row(2.0, 0.3), row(-2.0, 0.1)]
+    assert report.worst(rows, 1)[0].slew == 0.1
+    assert report.worst(rows[::-1], 1)[0].slew == 0.1
+
+
+def test_histogram_bins_at_the_bound():
+    counts = report.histogram([1.0, 1.0001, -1.0, -1.0001, 0.0, -0.1, 0.25, 0.2501])
+    assert dict(zip(report.BIN_LABELS, counts.tolist())) == {
+        "below -1": 1, "-1 to -0.5": 1, "-0.5 to -0.25": 0, "-0.25 to 0": 1,
+        "0 to 0.25": 2, "0.25 to 0.5": 1, "0.5 to 1": 1, "above 1": 1}
+    with pytest.raises(ValueError):
+        report.histogram([np.nan])
+
+
+def test_report_and_png(tmp_path):
+    result = finding(tmp_path)
+    text = "\n".join(supply.report_lines(result))
+    for method in supply.METHODS:
+        assert f"  {method}: " in text
+    assert "worst 5" in text
+    written = supply.write_outputs(result, tmp_path / "out", "scaling-audit audit --finding supply", "abc123")
+    names = sorted(path.name for path in written)
+    assert names == ["factor.png", "flow.png", "kit.png", "nonlinear.png", "report.txt", "supply_interpolation.md"]
+    assert (tmp_path / "out" / "flow.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert "at commit abc123" in (tmp_path / "out" / "supply_interpolation.md").read_text()
+
+
+# ---------------------------------------------------------------------------
+# Whole finding and failures
+# ---------------------------------------------------------------------------
+
+def test_ci_sample_calls(tmp_path):
+    direct = FakeDirect()
+    result = finding(tmp_path, direct=direct)
+    assert len(direct.calls) == 1 == result.calls
+    call = direct.calls[0]
+    assert (call["process"], call["temp"], call["cell"]) == ("ss", -40.0, "small_buf")
+    assert call["supplies"] == [1.44, 1.46, 1.48, 1.50, 1.52, 1.54, 1.56, 1.58, 1.60]
+    assert call["arc"].related_pin == "A" and call["arc"].output_pin == "X"
+    assert len(call["slews"]) == 3 and len(call["loads"]) == 3
+    assert result.holes == []
+    assert sorted(result.factors) == ["ss -40 C"]
+
+
+def test_garbled_table_names_file_and_cell(tmp_path):
+    with pytest.raises(FindingError) as caught:
+        supply.read_corner(GARBLED, "ss_n40C_1v44", ["small_buf"])
+    assert str(GARBLED) in str(caught.value)
+    assert "cell small_buf" in str(caught.value)
+    assert "value row 2 has 2 entries" in str(caught.value)
+
+    with pytest.raises(FindingError) as caught:
+        finding(tmp_path, kit=case_kit(ss_n40C_1v44=GARBLED))
+    assert str(GARBLED) in str(caught.value) and "cell small_buf" in str(caught.value)
+
+
+def test_missing_shipped_file_fails(tmp_path):
+    with pytest.raises(FindingError, match=r"ss_n40C_1v60: kit file missing: .*supply_ss_n40C_1v60\.lib"):
+        finding(tmp_path, kit=case_kit(ss_n40C_1v60=None))
+
+
+def test_wrong_corner_file_fails(tmp_path):
+    with pytest.raises(FindingError, match="are not those of ss_n40C_1v60"):
+        finding(tmp_path, kit=case_kit(ss_n40C_1v60=CASES / "supply_ss_n40C_1v44.lib"))
+
+
+def test_hole_is_named_and_left_out(tmp_path):
+    result = finding(tmp_path, direct=FakeDirect(hole=(3, 1, 2)))
+    assert len(result.holes) == 1 and "output did not settle" in result.holes[0]
+    assert "ss -40 C 1.44 to 1.60 V" in result.holes[0]
+    [flow] = blocks_of(result, "flow")
+    assert flow.missing.sum() == 1 and flow.missing[3, 1, 2]
+    tally = supply.tallies(result)[("small_buf", "A_X_positive_unate", "flow")]
+    assert tally.missing == 4 and tally.judged == 4 * 9 * 9 - 4
+
+
+def test_hole_without_tables_drops_the_arc(tmp_path):
+    result = finding(tmp_path, direct=FakeDirect(hole=(3, 1, 2), tables=False))
+    assert len(result.holes) == 1 and "output did not settle" in result.holes[0]
+    assert result.blocks == []
+    assert "output did not settle" in "\n".join(supply.report_lines(result))
+
+
+def test_unnamed_hole_fails(tmp_path):
+    with pytest.raises(FindingError, match="named no hole"):
+        finding(tmp_path, direct=FakeDirect(hole=(0, 0, 0), named=False))
+
+
+def test_direct_shape_mismatch_fails(tmp_path):
+    def short(*args):
+        values = FakeDirect()(*args).values
+        return Direct({kind: array[:-1] for kind, array in values.items()}, [])
+
+    with pytest.raises(FindingError, match=r"have shape \(8, 3, 3\), not \(9, 3, 3\)"):
+        finding(tmp_path, direct=short)
+
+
+def test_direct_supplies_must_match(tmp_path):
+    def shifted(*args):
+        outcome = FakeDirect()(*args)
+        outcome.supplies = [volts + 0.001 for volts in args[3]]
+        return outcome
+
+    with pytest.raises(FindingError, match="not the requested supplies"):
+        finding(tmp_path, direct=shifted)
+
+
+def test_unknown_sample_fails(tmp_path):
+    with pytest.raises(FindingError, match="unknown sample"):
+        supply.run_finding(case_kit(), "most", tmp_path, tmp_path, direct=FakeDirect())
+
+
+def command_args(tmp_path, **changed):
+    parser = argparse.ArgumentParser()
+    supply.add_arguments(parser)
+    args = parser.parse_args(["--cells", "small_buf", "--build", str(tmp_path / "build")])
+    for name, value in changed.items():
+        setattr(args, name, value)
+    return args
+
+
+def test_command_fails_on_a_hole_and_takes_direct_runs_at_call_time(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(supply, "open_kit", lambda name: case_kit())
+    monkeypatch.setattr(characterise, "direct_runs", FakeDirect(hole=(0, 0, 0)), raising=False)
+    assert supply.run(command_args(tmp_path)) == 1
+    printed = capsys.readouterr().out
+    assert "output did not settle" in printed and "1 holes" in printed
+    assert (tmp_path / "build" / "findings" / "supply" / "flow.png").is_file()
+
+    monkeypatch.setattr(characterise, "direct_runs", FakeDirect(), raising=False)
+    assert supply.run(command_args(tmp_path)) == 0
+
+
+def test_command_fails_on_a_missing_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(supply, "open_kit", lambda name: case_kit(ss_n40C_1v76=None))
+    monkeypatch.setattr(characterise, "direct_runs", FakeDirect(), raising=False)
+    assert supply.run(command_args(tmp_path)) == 1
+    assert "supply_ss_n40C_1v76.lib" in capsys.readouterr().out
+
+
+def test_command_fails_on_an_unknown_kit(tmp_path, capsys):
+    assert supply.run(command_args(tmp_path, kit="nokit")) == 1
+    assert "unknown kit 'nokit'" in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------------------
+# Planted fault: supply corners swapped in the interpolator
+# ---------------------------------------------------------------------------
+
+def _run_flow_test(folder: Path) -> subprocess.CompletedProcess:
+    environment = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
+    return subprocess.run(
+        [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_supply.py",
+         "-k", "test_flow_interpolation_off_grid"],
+        cwd=folder, env=environment, capture_output=True, text=True,
+    )
+
+
+def test_swapped_supply_corners_fault_fails_on_value(tmp_path):
+    ignore = shutil.ignore_patterns("__pycache__", ".pytest_cache")
+    shutil.copytree(REPOSITORY / "scaling_audit", tmp_path / "scaling_audit", ignore=ignore)
+    shutil.copytree(REPOSITORY / "tests", tmp_path / "tests", ignore=ignore)
+
+    clean = _run_flow_test(tmp_path)
+    assert clean.returncode == 0, clean.stdout + clean.stderr
+    assert "1 passed" in clean.stdout
+
+    patched = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(FAULT)],
+                             cwd=tmp_path, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+
+    faulty = _run_flow_test(tmp_path)
+    assert faulty.returncode == 1, faulty.stdout + faulty.stderr
+    assert "FAILED tests/test_supply.py::test_flow_interpolation_off_grid - assert" in faulty.stdout
+
+    # Swapped, 1.50 V reads 0.35125 + 0.375 x 0.164375 = 0.412890625
+    assert "0.412890625" in faulty.stdout
