@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import extract, synth, unseen
+from . import extract, findings, synth, unseen
 from .cells import CELLS
 from .kit import open_kit
 from .library import PENDING, REPOSITORY, accuracy_rows, build_library, read_pending, report_text
@@ -82,6 +82,10 @@ def main(argv=None) -> int:
     gate.add_argument("--netlists", default=str(REPOSITORY / "netlists" / "extracted"))
     gate.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
     gate.set_defaults(handler=unseen_command)
+
+    auditing = commands.add_parser("audit", help="compute a finding against direct ngspice runs")
+    findings.add_arguments(auditing)
+    auditing.set_defaults(handler=findings.run)
 
     mapping = commands.add_parser("map", help="map the RTL design with a written library and prove it equal")
     synth.add_arguments(mapping)

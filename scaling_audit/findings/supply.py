@@ -10,7 +10,7 @@ import numpy as np
 
 from .. import characterise
 from ..arcs import Arc, ArcError, build_arcs
-from ..cells import CELLS
+from ..cells import AUDITED, CELLS
 from ..characterise import CharacteriseError, arc_name, matching_timing
 from ..corners import SHIPPED, Corner, parse_corner
 from ..kit import KitError, open_kit
@@ -22,9 +22,6 @@ from . import report
 
 STEP_MV = 20       # direct-run supply step (mV)
 WORST   = 5        # worst points listed per arc and method
-
-# Audited cells of the specification, in kit short names
-AUDITED = ("a2111oi_2", "mux2i_1", "fa_1", "ebufn_4", "sdfxtp_1", "clkbuf_8")
 
 METHODS = {
     "flow":      "shipped tables read at the point, linear in supply",
