@@ -175,6 +175,7 @@ def parse_function(text: str) -> Function:
 class SideState:
     assignment: dict[str, int]
     sense:      str
+    toggled:    str | None = None    # data pin toggled before a clock edge; None for combinational arcs
 
     @property
     def key(self) -> tuple[tuple[str, int], ...]:
@@ -182,10 +183,11 @@ class SideState:
 
     @property
     def label(self) -> str:
-        return " ".join(f"{pin}={value}" for pin, value in self.key) or "-"
+        text = " ".join(f"{pin}={value}" for pin, value in self.key) or "-"
+        return text if self.toggled is None else f"{self.toggled} toggled, {text}"
 
     def __hash__(self):
-        return hash((self.key, self.sense))
+        return hash((self.key, self.sense, self.toggled))
 
 
 @dataclass(frozen=True)
@@ -226,9 +228,63 @@ def side_states(function: Function, related_pin: str, when: Function | None = No
     return sorted(states, key=lambda state: state.key)
 
 
+# Timing types of constraint groups, which are not characterised yet
+CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling", "recovery_rising",
+                    "recovery_falling", "removal_rising", "removal_falling", "min_pulse_width",
+                    "minimum_period", "skew_rising", "skew_falling", "non_seq_setup_rising",
+                    "non_seq_hold_rising")
+EDGE_TYPES = ("rising_edge", "falling_edge")
+
+
+def clocked_states(next_state: Function) -> list[SideState]:
+    """Side states of a clock-to-output arc, each with the data pin that is toggled.
+
+    Every input on which next_state depends positively in all states is a data
+    pin and is toggled in turn, with the other inputs held in each assignment
+    under which the captured value follows it. An input seen in both senses
+    (a scan enable) is only ever held.
+    """
+    data = []
+    for pin in next_state.inputs:
+        senses = {state.sense for state in side_states(next_state, pin)}
+        if senses == {"positive"}:
+            data.append(pin)
+    if not data:
+        raise ArcError(f"next_state '{next_state.text}' has no data input")
+    states = []
+    for pin in data:
+        for state in side_states(next_state, pin):
+            states.append(SideState(state.assignment, "positive", pin))
+    return states
+
+
+def _clocked_arc(cell: Cell, timing, function: Function) -> Arc:
+    where = f"{cell.name}: timing {timing.related_pin} -> {timing.output_pin}"
+    if not cell.ff:
+        raise ArcError(f"{where}: {timing.timing_type} arc on a cell without an ff group")
+    names = [name.strip() for name in cell.ff.get("names", "").split(",")]
+    if len(names) != 2 or function.text.strip("() ") not in names:
+        raise ArcError(f"{where}: output function '{function.text}' is not the state {names}")
+    clock = cell.ff.get("clocked_on", "").strip()
+    if timing.related_pin != clock or (timing.timing_type == "rising_edge") != (not clock.startswith("!")):
+        raise ArcError(f"{where}: {timing.timing_type} from {timing.related_pin} does not match clocked_on '{clock}'")
+    states = clocked_states(parse_function(cell.ff["next_state"]))
+    if function.text.strip("() ") == names[1]:
+        states = [SideState(state.assignment, "negative", state.toggled) for state in states]
+    return Arc(cell.name, timing.related_pin, timing.output_pin, timing.timing_sense or "non_unate",
+               timing.timing_type, tuple(states), timing.when)
+
+
 def build_arcs(cell: Cell) -> list[Arc]:
-    """Combinational arcs of a cell, each with the side states its timing_sense admits."""
+    """Delay arcs of a cell, each with the side states its timing_sense admits.
+
+    Constraint groups (setup, hold, pulse width) carry no delay arc and are left
+    to the constraint characterisation.
+    """
     inputs = {name for name, pin in cell.pins.items() if pin.direction in ("input", "inout")}
+    internal = set()
+    if cell.ff:
+        internal = {name.strip() for name in cell.ff.get("names", "").split(",")}
     functions = {}
     for name, pin in cell.pins.items():
         if pin.function is None or pin.direction not in ("output", "inout"):
@@ -237,25 +293,35 @@ def build_arcs(cell: Cell) -> list[Arc]:
             function = parse_function(pin.function)
         except ArcError as error:
             raise ArcError(f"{cell.name}: pin {name}: {error}") from None
-        unknown = set(function.inputs) - inputs
+        unknown = set(function.inputs) - inputs - internal
         if unknown:
             raise ArcError(f"{cell.name}: pin {name}: function '{pin.function}' uses {sorted(unknown)}, "
                            "which are not input pins")
         functions[name] = function
+    clocked = {name for name, function in functions.items() if set(function.inputs) & internal}
 
     arcs = []
     covered = {}
     for timing in cell.timings:
         where = f"{cell.name}: timing {timing.related_pin} -> {timing.output_pin}"
         timing_type = timing.timing_type or "combinational"
-        if timing_type != "combinational":
-            raise ArcError(f"{where}: timing_type {timing_type} is not handled")
+        if timing_type in CONSTRAINT_TYPES:
+            continue
         if timing.output_pin not in functions:
             raise ArcError(f"{where}: output pin has no function")
+        function = functions[timing.output_pin]
+        if timing_type in EDGE_TYPES:
+            if timing.output_pin not in clocked:
+                raise ArcError(f"{where}: {timing_type} arc on an output that is no state")
+            arcs.append(_clocked_arc(cell, timing, function))
+            continue
+        if timing_type != "combinational":
+            raise ArcError(f"{where}: timing_type {timing_type} is not handled")
+        if timing.output_pin in clocked:
+            raise ArcError(f"{where}: combinational arc on an output that is a state")
         if timing.timing_sense not in SENSES:
             raise ArcError(f"{where}: timing_sense '{timing.timing_sense}' is not one of {sorted(SENSES)}")
         allowed = SENSES[timing.timing_sense]
-        function = functions[timing.output_pin]
         when = None
         if timing.when is not None:
             try:
@@ -281,8 +347,10 @@ def build_arcs(cell: Cell) -> list[Arc]:
             arcs.append(Arc(cell.name, related, timing.output_pin, timing.timing_sense,
                             timing_type, tuple(kept), timing.when))
 
-    # Every sensitising state of every function input needs a timing group
+    # Every sensitising state of every combinational function input needs a timing group
     for output, function in sorted(functions.items()):
+        if output in clocked:
+            continue
         for related in function.inputs:
             seen = set()
             for (pin, source, _), keys in covered.items():
@@ -293,6 +361,9 @@ def build_arcs(cell: Cell) -> list[Arc]:
                 raise ArcError(f"{cell.name}: timing {related} -> {output}: function '{function.text}' "
                                f"has {missing[0].sense} side state {missing[0].label} "
                                "that no timing group's timing_sense admits")
+    for output in sorted(clocked):
+        if not any(arc.output_pin == output for arc in arcs):
+            raise ArcError(f"{cell.name}: state output {output} has no clock arc")
     return arcs
 
 

@@ -13,7 +13,7 @@ import numpy as np
 
 from . import cache as result_cache
 from . import decks
-from .arcs import Arc, SideState, build_arcs
+from .arcs import EDGE_TYPES, Arc, SideState, build_arcs
 from .corners import SHIPPED, Corner, bracketing, index_source, is_shipped, parse_corner
 from .kit import Kit
 from .liberty.read import Cell, Header, Thresholds, read_cells, read_header
@@ -43,7 +43,7 @@ RERUN_FACTOR   = 2.0        # window multiple of the one re-run
 # Code between the raw file and a stored point, part of every cache key
 CODE_FILES = [Path(__file__).with_name(name) for name in
               ("rawfile.py", "measure.py", "cache.py", "characterise.py", "decks.py")] + \
-             [Path(__file__).resolve().parent.parent / "decks" / "combinational.sp"]
+             [Path(__file__).resolve().parent.parent / "decks" / name for name in ("combinational.sp", "sequential.sp")]
 
 
 class CharacteriseError(Exception):
@@ -230,13 +230,23 @@ def expected_windows(plan: ArcPlan, header: Header, nstates: int) -> tuple[np.nd
     return windows, steps
 
 
+DATA_STEP = 50e-12    # 0 to 100% ramp of a toggled data pin (s)
+
+
+def clocked(arc: Arc) -> bool:
+    return arc.timing_type in EDGE_TYPES
+
+
 def render_bench(bench: Bench) -> Path:
     plan = bench.plan
     arc = plan.arc
     ports = subckt_ports(bench.netlist, plan.cell)
-    side_pins = [pin for pin, _ in arc.side_states[0].key]
     rise, fall = bench.ramps()
     nstates, nslews, nloads = bench.shape
+
+    # Held pins are DC sources; toggled data pins of a flip-flop are PWL sources
+    data_pins = sorted({state.toggled for state in arc.side_states if state.toggled})
+    held = sorted({pin for state in arc.side_states for pin in state.assignment} - set(data_pins))
 
     # Flat vectors in the deck's loop order: supply, state, load, slew
     order = [(s, i, j) for _ in bench.swept for s in range(nstates) for j in range(nloads) for i in range(nslews)]
@@ -244,16 +254,19 @@ def render_bench(bench: Bench) -> Path:
     steps = [bench.steps[s, i, j] for s, i, j in order]
     wanted = [1 if bench.wanted[s, i, j] else 0 for s, i, j in order]
 
-    side_sources = "\n".join(f"vside_{pin.lower()} {net(pin)} 0 0" for pin in side_pins)
+    side_sources = "\n".join(f"vside_{pin.lower()} {net(pin)} 0 0" for pin in held)
     vectors = [
         ("temps", [bench.corner.temp]), ("supplies", list(bench.swept)),
         ("loads", plan.loads * bench.header.capacitance_unit), ("rises", rise), ("falls", fall),
         ("windows", windows), ("steps", steps), ("wanted", wanted),
     ]
-    vectors += [(f"state_{pin.lower()}", [state.assignment[pin] for state in arc.side_states]) for pin in side_pins]
+    vectors += [(f"state_{pin.lower()}", [state.assignment.get(pin, 0) for state in arc.side_states])
+                for pin in held + data_pins]
+    vectors += [(f"toggle_{pin.lower()}", [int(state.toggled == pin) for state in arc.side_states])
+                for pin in data_pins]
     side_alters = "\n".join(
         f"      let level = state_{pin.lower()}[ist] * vnow\n      alter vside_{pin.lower()} dc = $&level"
-        for pin in side_pins)
+        for pin in held)
     saved = f"v({net(arc.related_pin)}) v({net(arc.output_pin)}) i(vtherm) i(vin)"
 
     values = dict(
@@ -264,10 +277,26 @@ def render_bench(bench: Bench) -> Path:
         ports=" ".join(net(port) for port in ports), cell=plan.cell, output_net=net(arc.output_pin),
         vectors="\n".join(decks.vector_lines(name, data) for name, data in vectors),
         side_alters=side_alters,
-        start=decks.spice_number(START), tail=decks.spice_number(TAIL), ntemps=1, nsupplies=len(bench.swept), nstates=nstates,
-        nloads=nloads, nslews=nslews, saved=saved,
+        start=decks.spice_number(START), tail=decks.spice_number(TAIL), ntemps=1, nsupplies=len(bench.swept),
+        nstates=nstates, nloads=nloads, nslews=nslews, saved=saved,
     )
-    text = decks.render(decks.template("combinational"), values)
+    if clocked(arc):
+        values["data_step"] = decks.spice_number(DATA_STEP)
+        values["data_sources"] = "\n".join(f"vdata_{pin.lower()} {net(pin)} 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0)"
+                                            for pin in data_pins)
+        values["data_alters"] = "\n".join(
+            f"            if toggle_{pin.lower()}[ist] > 0\n"
+            f"              alter @vdata_{pin.lower()}[pwl] = [ 0 0 $&toggle1 0 $&toggle1e $&vnow "
+            f"$&toggle2 $&vnow $&toggle2e 0 ]\n"
+            f"            else\n"
+            f"              let level = state_{pin.lower()}[ist] * vnow\n"
+            f"              alter @vdata_{pin.lower()}[pwl] = [ 0 $&level $&toggle1 $&level $&toggle1e $&level "
+            f"$&toggle2 $&level $&toggle2e $&level ]\n"
+            f"            end" for pin in data_pins)
+        template = "sequential"
+    else:
+        template = "combinational"
+    text = decks.render(decks.template(template), values)
     decks.check_control(text)
     bench.folder.mkdir(parents=True, exist_ok=True)
     deck = bench.folder / "deck.sp"
@@ -314,20 +343,34 @@ def measure_point(raw: Path, bench: Bench, state_index: int, slew_index: int, lo
 
     rise, fall = bench.ramps()
     window = bench.windows[state_index, slew_index, load_index]
-    edge_starts = (START, START + rise[slew_index] + window)
-    edge_stops = (edge_starts[1], edge_starts[1] + fall[slew_index] + window)
+    if clocked(arc):
+        # Second and third rising clock edges; the first set the opposite level
+        period = rise[slew_index] + fall[slew_index] + 2 * window
+        edge_starts = (START + period, START + 2 * period)
+        edge_stops = tuple(start + rise[slew_index] + window for start in edge_starts)
+        input_edges = ("rise", "rise")
+        # Clock fall between the two measured edges, for the fall capacitance
+        charge_windows = ((edge_starts[0], edge_stops[0]), (edge_stops[0], edge_starts[1]))
+        initial_at = edge_starts[0]
+    else:
+        edge_starts = (START, START + rise[slew_index] + window)
+        edge_stops = (edge_starts[1], edge_starts[1] + fall[slew_index] + window)
+        input_edges = EDGES
+        charge_windows = tuple(zip(edge_starts, edge_stops))
+        initial_at = float(time[0])
     if time[-1] < edge_stops[1]:
         raise MeasureError(f"{raw.name}: transient ends at {time[-1]:.4g} s before {edge_stops[1]:.4g} s")
 
-    # Output starts at the rail opposite to its first edge
+    # Output starts at the rail opposite to its first measured edge
     first_out = output_edge(state, "rise")
     initial = 0.0 if first_out == "rise" else vdd
-    if not settled(time, v_out, initial, vdd, time[0]):
-        raise MeasureError(f"{raw.name}: output starts at {v_out[0]:.3f} V, not at {initial:.3f} V")
+    if not settled(time, v_out, initial, vdd, initial_at):
+        raise MeasureError(f"{raw.name}: output is at {np.interp(initial_at, time, v_out):.3f} V before its first "
+                           f"measured edge, not at {initial:.3f} V")
 
     delays, transitions, charges = [], [], []
-    for number, input_edge in enumerate(EDGES):
-        out_edge = output_edge(state, input_edge)
+    for number, input_edge in enumerate(input_edges):
+        out_edge = output_edge(state, EDGES[number])
         start, stop = edge_starts[number], edge_stops[number]
         target = vdd if out_edge == "rise" else 0.0
         if not settled(time, v_out, target, vdd, stop):
@@ -336,10 +379,11 @@ def measure_point(raw: Path, bench: Bench, state_index: int, slew_index: int, lo
         delays.append(edge.delay)
         transitions.append(edge.slew)
 
-        # Charge into the related pin over the edge, positive for both edges
-        inside = (time >= start) & (time <= stop)
+        # Charge into the related pin, positive for both directions
+        low, high = charge_windows[number]
+        inside = (time >= low) & (time <= high)
         charge = -np.trapezoid(i_in[inside], time[inside])
-        charges.append(charge if input_edge == "rise" else -charge)
+        charges.append(charge if number == 0 else -charge)
     return PointResult(tuple(delays), tuple(transitions), tuple(charges))
 
 
@@ -581,6 +625,8 @@ class CornerResult:
     header:   Header
     library:  dict[str, Cell]
     outcomes: list[ArcOutcome]
+    # Pins with no delay arc: cell -> pin -> (rise, fall) in library units
+    capacitances: dict[str, dict[str, tuple[float, float]]] = field(default_factory=dict)
 
     @property
     def holes(self) -> list[str]:
@@ -608,7 +654,27 @@ def characterise_corner(kit: Kit, corner_name: str, cells: list[str], netlists: 
     header, library, plans = plan_corner(kit, corner, cells)
     tasks = arc_tasks(kit, corner, plans, header, netlists, build)
     outcomes = run_all(tasks, refine_arc, workers)
-    return CornerResult(corner, header, library, outcomes)
+    result = CornerResult(corner, header, library, outcomes)
+
+    # Inputs that relate to no delay arc get a bench of their own
+    jobs = []
+    for cell in library.values():
+        related = {plan.arc.related_pin for plan in plans if plan.cell == cell.name}
+        pins = sorted(name for name, pin in cell.pins.items() if pin.direction == "input" and name not in related)
+        if pins:
+            cell_plans = [plan for plan in plans if plan.cell == cell.name]
+            slew = float(cell_plans[0].slews[len(cell_plans[0].slews) // 2])
+            netlist = (netlists / f"{cell.name}.spice").resolve()
+            jobs.append((cell, pins, slew, netlist))
+
+    def bench(job):
+        cell, pins, slew, netlist = job
+        return cell.name, capacitance_bench(kit, corner, header, cell, pins, slew, netlist,
+                                            build / "runs" / corner.name / f"{cell.name}__capacitance")
+
+    for name, found in run_all(jobs, bench, workers):
+        result.capacitances[name] = found
+    return result
 
 
 # ---------------------------------------------------------------------------
@@ -681,3 +747,75 @@ def direct_runs(kit: Kit, process: str, temp: float, supplies: list[float], cell
         direct.states[kind] = np.stack([table.states[kind] for table in tables])
     shutil.rmtree(folder, ignore_errors=True)
     return direct
+
+
+# ---------------------------------------------------------------------------
+# Capacitance of pins with no delay arc
+# ---------------------------------------------------------------------------
+
+CAPACITANCE_SETTLE = 2e-9    # hold after each ramp (s)
+
+
+def capacitance_bench(kit: Kit, corner: Corner, header: Header, cell: Cell, pins: list[str], slew: float,
+                      netlist: Path, folder: Path) -> dict[str, tuple[float, float]]:
+    """Rise and fall capacitance of each pin, charge over swing on a ramp of the given table slew.
+
+    Every other input is held low, so a clock stays low and a latch behind a
+    data pin is open, as when the pin is set up ahead of a clock edge.
+    """
+    thresholds = header.thresholds
+    ramp = slew * header.time_unit * thresholds.derate / (thresholds.slew_upper_rise - thresholds.slew_lower_rise)
+    inputs = sorted(name for name, pin in cell.pins.items() if pin.direction == "input")
+    ports = subckt_ports(netlist, cell.name)
+    rise_at, fall_at = START, START + ramp + CAPACITANCE_SETTLE
+    stop = fall_at + ramp + CAPACITANCE_SETTLE
+    step = time_step(ramp)
+
+    runs = []
+    for index, pin in enumerate(pins):
+        source = f"vpin_{pin.lower()}"
+        runs += [
+            f"alter @{source}[pwl] = [ 0 0 {decks.spice_number(rise_at)} 0 {decks.spice_number(rise_at + ramp)} "
+            f"{decks.spice_number(corner.vdd)} {decks.spice_number(fall_at)} {decks.spice_number(corner.vdd)} "
+            f"{decks.spice_number(fall_at + ramp)} 0 ]",
+            f"echo point {index}",
+            f"save v({net(pin)}) i({source}) i(vtherm)",
+            f"tran {decks.spice_number(step)} {decks.spice_number(stop)} 0 {decks.spice_number(step)}",
+            f"write point_{index} v({net(pin)}) i({source}) i(vtherm)",
+            "setplot const",
+            "destroy all",
+            f"alter @{source}[pwl] = [ 0 0 1n 0 2n 0 3n 0 4n 0 ]",
+        ]
+    values = dict(
+        title=f"scaling-audit capacitance bench {cell.name} {corner.name}",
+        model_library=kit.model_library(), section=corner.process, netlist=netlist,
+        vdd=decks.spice_number(corner.vdd), temp=decks.spice_number(corner.temp),
+        sources="\n".join(f"vpin_{pin.lower()} {net(pin)} 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0)" for pin in inputs),
+        ports=" ".join(net(port) for port in ports), cell=cell.name, runs="\n".join(runs),
+    )
+    text = decks.render(decks.template("capacitance"), values)
+    decks.check_control(text)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "deck.sp"
+    deck.write_text(text)
+    run = run_deck(deck, list(range(len(pins))))
+
+    found = {}
+    for index, pin in enumerate(pins):
+        reason = run.failure(index)
+        if reason:
+            raise CharacteriseError(f"{cell.name} pin {pin} capacitance: {reason}")
+        plot = read_raw(run.points[index])[0]
+        time_axis = np.real(plot["time"])
+        decks.check_temperature(float(np.real(plot["i(vtherm)"])[0]), corner.temp)
+        current = np.real(plot[f"i(vpin_{pin.lower()})"])
+        rising = (time_axis >= rise_at) & (time_axis <= fall_at)
+        falling = (time_axis >= fall_at) & (time_axis <= stop)
+        charge_rise = -np.trapezoid(current[rising], time_axis[rising])
+        charge_fall = np.trapezoid(current[falling], time_axis[falling])
+        scale = corner.vdd * header.capacitance_unit
+        found[pin] = (charge_rise / scale, charge_fall / scale)
+        if not all(np.isfinite(value) and value > 0 for value in found[pin]):
+            raise CharacteriseError(f"{cell.name} pin {pin}: charge over swing {found[pin]} is not positive")
+    shutil.rmtree(folder, ignore_errors=True)
+    return found

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from . import extract, findings, synth, unseen
+from .extract import peer
 from .cells import CELLS
 from .kit import open_kit
 from .library import PENDING, REPOSITORY, accuracy_rows, build_library, read_pending, report_text
@@ -90,6 +91,10 @@ def main(argv=None) -> int:
     mapping = commands.add_parser("map", help="map the RTL design with a written library and prove it equal")
     synth.add_arguments(mapping)
     mapping.set_defaults(handler=synth.run)
+
+    peering = commands.add_parser("peer", help="compare Magic's extracted capacitance with klayout-pex's")
+    peer.add_arguments(peering)
+    peering.set_defaults(handler=peer.run)
 
     pending = commands.add_parser("pending", help="print the pending list and fail if an accuracy check stands on it")
     pending.add_argument("--file", default=str(PENDING))

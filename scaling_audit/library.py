@@ -173,8 +173,10 @@ def build_library(kit: Kit, name: str, build: Path, netlists: Path, workers: int
                 run.unlisted.append(f"{ARC_KEY}:{name}:{full}:{label}")
                 continue
             arcs.append(WrittenArc(outcome.plan.arc.related_pin, outcome.plan.arc.output_pin,
-                                   outcome.plan.arc.timing_sense, refined.slews, refined.loads, refined.tables))
-        capacitances = {pin: pin_capacitance(outcomes, pin, result.corner.vdd, result.header)
+                                   outcome.plan.arc.timing_sense, refined.slews, refined.loads, refined.tables,
+                                   outcome.plan.arc.timing_type))
+        own = result.capacitances.get(full, {})
+        capacitances = {pin: own[pin] if pin in own else pin_capacitance(outcomes, pin, result.corner.vdd, result.header)
                         for pin, data in cell.pins.items() if data.direction == "input"}
         if full not in areas:
             raise CharacteriseError(f"{full} has no MACRO in {kit.lef()}")

@@ -180,11 +180,53 @@ def test_garbled_cell_function():
         build_arcs(small_cell("(A &", [("A", "positive_unate")], ("A",)))
 
 
-def test_sequential_timing_refused():
+def test_clock_arc_on_a_combinational_output_refused():
     cell = small_cell("!A", [("A", "negative_unate")], ("A",))
     rising = Timing("small", "Y", "A", "non_unate", "rising_edge", None, {})
-    with pytest.raises(ArcError, match="timing_type rising_edge is not handled"):
+    with pytest.raises(ArcError, match="no state"):
         build_arcs(Cell(cell.name, cell.area, None, cell.pins, [rising]))
+
+
+def test_unknown_timing_type_refused():
+    cell = small_cell("!A", [("A", "negative_unate")], ("A",))
+    odd = Timing("small", "Y", "A", "non_unate", "three_state_wobble", None, {})
+    with pytest.raises(ArcError, match="not handled"):
+        build_arcs(Cell(cell.name, cell.area, None, cell.pins, [odd]))
+
+
+def flip_flop(next_state, output="IQ", clocked_on="CLK", inputs=("CLK", "D")):
+    pins = {name: Pin(name, "input", None, 0.002, None, None, None, None, None, name == "CLK") for name in inputs}
+    pins["Q"] = Pin("Q", "output", output, None, None, None, None, None, None, False)
+    timings = [Timing("ff", "Q", "CLK", "non_unate", "rising_edge", None, {}),
+               Timing("ff", "D", "CLK", None, "setup_rising", None, {})]
+    return Cell("ff", 1.0, None, pins, timings, {"names": "IQ, IQ_N", "clocked_on": clocked_on,
+                                                  "next_state": next_state})
+
+
+def test_plain_flip_flop_toggles_d():
+    arcs = build_arcs(flip_flop("D"))
+    assert len(arcs) == 1
+    (state,) = arcs[0].side_states
+    assert state.toggled == "D" and state.assignment == {} and state.sense == "positive"
+
+
+def test_scan_flip_flop_holds_the_enable():
+    arcs = build_arcs(flip_flop("(D&!SCE) | (SCD&SCE)", inputs=("CLK", "D", "SCD", "SCE")))
+    states = arcs[0].side_states
+    assert [(state.toggled, state.assignment) for state in states] == [
+        ("D", {"SCD": 0, "SCE": 0}), ("D", {"SCD": 1, "SCE": 0}),
+        ("SCD", {"D": 0, "SCE": 1}), ("SCD", {"D": 1, "SCE": 1})]
+    assert edge_count(arcs) == 8
+
+
+def test_inverted_state_output_is_negative():
+    arcs = build_arcs(flip_flop("D", output="IQ_N"))
+    assert arcs[0].side_states[0].sense == "negative"
+
+
+def test_clock_arc_against_clocked_on_refused():
+    with pytest.raises(ArcError, match="clocked_on"):
+        build_arcs(flip_flop("D", clocked_on="!CLK"))
 
 
 # ---------------------------------------------------------------------------

@@ -9,14 +9,15 @@ from pathlib import Path
 
 import pytest
 
-from scaling_audit.cells import CELLS
-from scaling_audit.extract import (COMMITTED_DIR, ExtractError, _json_findings, check_committed,
+from scaling_audit import extract
+from scaling_audit.extract import (COMMITTED_DIR, EXTRACTED, ExtractError, _json_findings, check_committed,
                                    compare_cell, extract_cell, main, read_netlist)
 from scaling_audit.kit import open_kit
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 CASES = REPOSITORY / "tests" / "cases"
 FAULT = REPOSITORY / "tests" / "faults" / "extract_inv_1_long_pulldown.patch"
+FA_FAULT = REPOSITORY / "tests" / "faults" / "fa_1_long_pulldown.patch"
 INV = "sky130_fd_sc_hd__inv_1"
 PULLDOWN = re.compile(r"^(X\d+ \S+ \S+ \S+ \S+ sky130_fd_pr__nfet_01v8 .*?w=)([\d.]+)( l=)([\d.]+)$", re.M)
 
@@ -97,7 +98,12 @@ def test_extract_leaves_no_files_in_kit_or_repository(kit, tmp_path):
 
 
 def test_committed_netlists_match_reextraction(kit, tmp_path):
-    assert check_committed(kit, CELLS, COMMITTED_DIR, tmp_path) == []
+    assert check_committed(kit, EXTRACTED, COMMITTED_DIR, tmp_path) == []
+
+
+def test_every_extracted_cell_is_committed(kit):
+    committed = sorted(path.name for path in COMMITTED_DIR.glob("*.spice"))
+    assert committed == sorted(f"{kit.cell_name(cell)}.spice" for cell in EXTRACTED)
 
 
 def test_check_committed_reports_changed_and_missing(kit, tmp_path):
@@ -163,11 +169,70 @@ meas tran fall trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1
     assert 0 < float(values["fall"]) < 200e-12
 
 
+# One deck for the five later cells. STEP rises at 1.8 ns, between the two
+# rising clock edges at 1 ns and 3 ns, so every flip-flop first clocks in 0
+# and then 1, and every combinational output is settled at 1.7 ns and 2.5 ns.
+SWITCHING = {
+    # cell: (instance pins, output, sample before, sample after, level before, level after)
+    "a2111oi_2":     ("step one zero zero zero vgnd vgnd vpwr vpwr y_aoi {cell}", "y_aoi", 1.7e-9, 2.5e-9, 1, 0),
+    "fa_1 SUM":      ("step one zero vgnd vgnd vpwr vpwr cout_fa sum_fa {cell}", "sum_fa", 1.7e-9, 2.5e-9, 1, 0),
+    "fa_1 COUT":     (None, "cout_fa", 1.7e-9, 2.5e-9, 0, 1),
+    "ebufn_4":       ("step zero vgnd vgnd vpwr vpwr z_ebuf {cell}", "z_ebuf", 1.7e-9, 2.5e-9, 0, 1),
+    "dfxtp_1":       ("clk step vgnd vgnd vpwr vpwr q_dff {cell}", "q_dff", 2.5e-9, 4e-9, 0, 1),
+    "sdfxtp_1 D":    ("clk step zero zero vgnd vgnd vpwr vpwr q_data {cell}", "q_data", 2.5e-9, 4e-9, 0, 1),
+    "sdfxtp_1 SCD":  ("clk zero step one vgnd vgnd vpwr vpwr q_scan {cell}", "q_scan", 2.5e-9, 4e-9, 0, 1),
+}
+
+
+@pytest.fixture(scope="module")
+def switching_run(kit, tmp_path_factory):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    folder = tmp_path_factory.mktemp("switching")
+    includes, instances, loads, measures = [], [], [], []
+    for index, (case, (pins, output, before, after, _, _)) in enumerate(SWITCHING.items()):
+        cell = kit.cell_name(case.split()[0])
+        if pins is not None:
+            includes.append(f'.include "{COMMITTED_DIR / (cell + ".spice")}"')
+            instances.append(f"X{index} {pins.format(cell=cell)}")
+        loads.append(f"C{index} {output} 0 5f")
+        measures.append(f"meas tran before{index} find v({output}) at={before}")
+        measures.append(f"meas tran after{index} find v({output}) at={after}")
+    deck = folder / "switching.sp"
+    deck.write_text("\n".join([
+        "later extracted cells switching in the tt section of the combined library",
+        f'.lib "{kit.model_library()}" tt',
+        *includes,
+        "VPWR vpwr 0 1.8",
+        "VGND vgnd 0 0",
+        "VONE one 0 1.8",
+        "VZERO zero 0 0",
+        "VCLK clk 0 pulse(0 1.8 1n 50p 50p 950p 2n)",
+        "VSTEP step 0 pwl(0 0 1.8n 0 1.85n 1.8)",
+        *instances, *loads,
+        ".tran 5p 4n",
+        ".control", "run", *measures, ".endc", ".end", ""]))
+    process = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    assert process.returncode == 0, process.stdout + process.stderr
+    values = {name: float(value)
+              for name, value in re.findall(r"^((?:before|after)\d+)\s*=\s*(\S+)", process.stdout, re.M)}
+    assert len(values) == 2 * len(SWITCHING), process.stdout + process.stderr
+    return values
+
+
+@pytest.mark.parametrize("case", SWITCHING)
+def test_later_cells_switch_in_ngspice(switching_run, case):
+    index = list(SWITCHING).index(case)
+    *_, level_before, level_after = SWITCHING[case]
+    for when, level in ((f"before{index}", level_before), (f"after{index}", level_after)):
+        value = switching_run[when]
+        assert (value > 1.7) if level else (value < 0.1), f"{case}: {when} = {value}"
+
+
 # ---------------------------------------------------------------------------
 # Comparison
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", EXTRACTED)
 def test_clean_copy_matches(kit, cell, tmp_path):
     copy = Path(shutil.copy(COMMITTED_DIR / f"{kit.cell_name(cell)}.spice", tmp_path))
     result = compare_cell(kit, cell, copy, tmp_path / "netgen")
@@ -305,3 +370,62 @@ def test_check_command_passes_on_committed(capsys):
 def test_unknown_kit_fails(capsys):
     assert main(["--kit", "nokit", "--check"]) == 1
     assert "nokit" in capsys.readouterr().err
+
+
+def test_compare_only_passes_on_committed(capsys):
+    assert main(["--cells", "inv_1", "fa_1", "--compare-only"]) == 0
+    out = capsys.readouterr().out
+    assert "sky130_fd_sc_hd__inv_1 matches" in out and "sky130_fd_sc_hd__fa_1 matches" in out
+
+
+def test_compare_only_fails_on_missing_netlist(tmp_path, monkeypatch, capsys):
+    shutil.copy(COMMITTED_DIR / f"{INV}.spice", tmp_path)
+    monkeypatch.setattr(extract, "COMMITTED_DIR", tmp_path)
+    monkeypatch.setattr(extract, "REPORT_DIR", tmp_path / "netgen")
+    assert main(["--cells", "inv_1", "nand2_1", "--compare-only"]) == 1
+    captured = capsys.readouterr()
+    assert "sky130_fd_sc_hd__inv_1 matches" in captured.out
+    assert "sky130_fd_sc_hd__nand2_1: netlist missing" in captured.err
+
+
+def test_compare_only_excludes_check():
+    with pytest.raises(SystemExit):
+        main(["--check", "--compare-only"])
+
+
+def test_default_cells_are_the_extracted_ones(capsys, monkeypatch):
+    seen = []
+    monkeypatch.setattr(extract, "compare_cell", lambda kit, cell, netlist: seen.append(cell) or
+                        extract.CompareResult(kit.cell_name(cell), netlist, {}))
+    assert main(["--compare-only"]) == 0
+    assert seen == list(EXTRACTED)
+
+
+def copy_tree(destination: Path) -> Path:
+    for folder in ("scaling_audit", "extract", "netlists", "tests/faults"):
+        shutil.copytree(REPOSITORY / folder, destination / folder,
+                        ignore=shutil.ignore_patterns("__pycache__"))
+    return destination
+
+
+def compare_fa_1(tree: Path) -> subprocess.CompletedProcess:
+    return subprocess.run(["python3", "-m", "scaling_audit.cli", "extract", "--compare-only", "--cells", "fa_1"],
+                          cwd=tree, capture_output=True, text=True)
+
+
+def test_fa_1_fault_fails_on_l_and_clean_copy_passes(tmp_path):
+    assert shutil.which("patch"), "patch is not on PATH"
+    clean = copy_tree(tmp_path / "clean")
+    process = compare_fa_1(clean)
+    assert process.returncode == 0, process.stdout + process.stderr
+    assert "sky130_fd_sc_hd__fa_1 matches the kit schematic" in process.stdout
+
+    faulty = copy_tree(tmp_path / "faulty")
+    subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(FA_FAULT)],
+                   cwd=faulty, check=True, capture_output=True)
+    assert "w=0.65 l=0.3" in (faulty / "netlists" / "extracted" / "sky130_fd_sc_hd__fa_1.spice").read_text()
+    process = compare_fa_1(faulty)
+    assert process.returncode == 1, process.stdout + process.stderr
+    assert "sky130_fd_sc_hd__fa_1: layout does not match" in process.stderr
+    assert "L of sky130_fd_pr__nfet_01v8" in process.stderr
+    assert "(layout 0.3, kit 0.15)" in process.stderr

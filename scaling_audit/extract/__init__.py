@@ -23,6 +23,9 @@ COMMITTED_DIR = ROOT / "netlists" / "extracted"
 SCRATCH_DIR   = ROOT / "build" / "extract"
 REPORT_DIR    = SCRATCH_DIR / "netgen"
 
+# Cells with a committed extracted netlist
+EXTRACTED = CELLS + ("a2111oi_2", "fa_1", "ebufn_4", "sdfxtp_1", "dfxtp_1")
+
 # Largest relative W and L difference accepted by the comparison
 TOLERANCE = 0.01
 
@@ -360,10 +363,13 @@ def check_committed(kit, cells, committed_dir: Path, scratch_dir: Path) -> list[
 
 def add_arguments(parser: argparse.ArgumentParser) -> None:
     parser.add_argument("--kit", default="sky130hd", help="kit name (default sky130hd)")
-    parser.add_argument("--cells", nargs="+", default=list(CELLS), metavar="CELL",
-                        help="cells to extract (default: the built cells)")
-    parser.add_argument("--check", action="store_true",
-                        help="re-extract into build/extract/ and fail on any difference from netlists/extracted/")
+    parser.add_argument("--cells", nargs="+", default=list(EXTRACTED), metavar="CELL",
+                        help="cells to extract (default: every cell in netlists/extracted/)")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--check", action="store_true",
+                      help="re-extract into build/extract/ and fail on any difference from netlists/extracted/")
+    mode.add_argument("--compare-only", action="store_true",
+                      help="compare the committed netlists with the kit without extracting")
 
 
 def run(args: argparse.Namespace) -> int:
@@ -379,6 +385,8 @@ def run(args: argparse.Namespace) -> int:
         try:
             if args.check:
                 failures.extend(check_committed(kit, [cell], COMMITTED_DIR, SCRATCH_DIR))
+                netlists[cell] = COMMITTED_DIR / f"{kit.cell_name(cell)}.spice"
+            elif args.compare_only:
                 netlists[cell] = COMMITTED_DIR / f"{kit.cell_name(cell)}.spice"
             else:
                 netlists[cell] = extract_cell(kit, cell, COMMITTED_DIR)

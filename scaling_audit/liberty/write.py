@@ -35,6 +35,7 @@ class WrittenArc:
     slews:        np.ndarray
     loads:        np.ndarray
     tables:       dict[str, np.ndarray]   # cell_rise, cell_fall, rise_transition, fall_transition
+    timing_type:  str = "combinational"
 
 
 @dataclass
@@ -174,10 +175,19 @@ def cell_text(out: Writer, written: WrittenCell, templates: dict) -> None:
         out.line(f'voltage_name : "{voltage}";')
         out.close()
 
+    if cell.ff:
+        names = ", ".join(f'"{name.strip()}"' for name in cell.ff["names"].split(","))
+        out.open(f"ff ({names})")
+        out.line(f'clocked_on : "{cell.ff["clocked_on"]}";')
+        out.line(f'next_state : "{cell.ff["next_state"]}";')
+        out.close()
+
     for name in sorted(cell.pins):
         pin = cell.pins[name]
         out.open(f'pin ("{name}")')
         out.line(f'direction : "{pin.direction}";')
+        if pin.clock:
+            out.line('clock : "true";')
         out.line('related_power_pin : "VPWR";')
         out.line('related_ground_pin : "VGND";')
         if pin.direction == "input":
@@ -195,7 +205,7 @@ def cell_text(out: Writer, written: WrittenCell, templates: dict) -> None:
             out.open("timing ()")
             out.line(f'related_pin : "{arc.related_pin}";')
             out.line(f'timing_sense : "{arc.timing_sense}";')
-            out.line('timing_type : "combinational";')
+            out.line(f'timing_type : "{arc.timing_type}";')
             template = templates[(tuple(arc.slews), tuple(arc.loads))]
             for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 values = arc.tables[kind]

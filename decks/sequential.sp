@@ -1,0 +1,103 @@
+* {{title}}
+* ---------------------------------------------------------------------------
+* sequential.sp    clock-to-output bench of one flip-flop arc
+* ---------------------------------------------------------------------------
+
+.lib "{{model_library}}" {{section}}
+.include "{{netlist}}"
+
+* supplies
+vpwr vpwr 0 {{vdd}}
+vgnd vgnd 0 0
+
+* thermometer: 1 V across 1 kohm, tc1 0.001 from 27 C
+vtherm therm 0 1
+rtherm therm 0 1k tc1=0.001
+
+* clock, toggled data pins and held side pins
+vin {{related_net}} 0 pulse(0 {{vdd}} 0 1p 1p 1n 2n)
+{{data_sources}}
+{{side_sources}}
+
+* cell and load
+xdut {{ports}} {{cell}}
+cload {{output_net}} 0 1f
+
+.control
+set num_threads=1
+set filetype=binary
+
+* sweep values
+* compose takes a short list only, and indexed let assigns one element, so
+* every vector is built element by element with one spare entry at its end
+* (a single value would make a scalar, which can't be indexed)
+{{vectors}}
+let start     = {{start}}
+let dstep     = {{data_step}}
+let tail      = {{tail}}
+let ntemps    = {{ntemps}}
+let nsupplies = {{nsupplies}}
+let nstates   = {{nstates}}
+let nloads    = {{nloads}}
+let nslews    = {{nslews}}
+
+* sweep
+let it = 0
+while it < ntemps
+  let tnow = temps[it]
+  option temp=$&tnow
+  let iv = 0
+  while iv < nsupplies
+    let vnow = supplies[iv]
+    alter vpwr dc = $&vnow
+    let ist = 0
+    while ist < nstates
+{{side_alters}}
+      let il = 0
+      while il < nloads
+        let cnow = loads[il]
+        alter cload c = $&cnow
+        let ir = 0
+        while ir < nslews
+          let k = ((it * nsupplies + iv) * nstates + ist) * nloads * nslews + il * nslews + ir
+          if wanted[k] > 0
+            let rise = rises[ir]
+            let fall = falls[ir]
+            let wnow = windows[k]
+            let hnow = steps[k]
+
+            * Three rising clock edges a period apart: the first clocks in the
+            * level opposite to the measured one, and the data pin toggles as
+            * the clock falls, far from either rising edge
+            let period = rise + fall + 2 * wnow
+            let toggle1 = start + rise + wnow
+            let toggle1e = toggle1 + dstep
+            let toggle2 = toggle1 + period
+            let toggle2e = toggle2 + dstep
+            alter @vin[pulse] = [ 0 $&vnow $&start $&rise $&fall $&wnow $&period ]
+{{data_alters}}
+
+            * ngspice steps on a grid of the maximum step once the output has
+            * settled, and a stop time on that grid can end in 'timestep too
+            * small' at its last step, so the stop is placed half a step off it
+            let stop = (ceil((start + 2 * period + rise + wnow + tail) / hnow) + 0.5) * hnow
+            echo point $&k
+            save {{saved}}
+            tran $&hnow $&stop 0 $&hnow
+            write point_$&k {{saved}}
+            setplot const
+            destroy all
+          end
+          let ir = ir + 1
+        end
+        let il = il + 1
+      end
+      let ist = ist + 1
+    end
+    let iv = iv + 1
+  end
+  let it = it + 1
+end
+quit
+.endc
+.end
