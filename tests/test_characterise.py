@@ -250,3 +250,59 @@ def test_point_still_unsettled_after_the_rerun_is_a_hole(tmp_path, monkeypatch):
     assert result.runs == 2
     assert len(result.holes) == 1 and "not within 1%" in result.holes[0]
     assert np.all(np.isnan(result.delay))
+
+
+# ---------------------------------------------------------------------------
+# Flip-flop clock arcs
+# ---------------------------------------------------------------------------
+
+def test_clock_to_q_at_one_point(tmp_path):
+    """dfxtp_1 CLK to Q: both Q edges come from one transient and land near the kit's table."""
+    kit, header, plan = small_plan(cell="dfxtp_1", slews=(0.1,), loads=(0.005,))
+    corner = parse_corner("tt_025C_1v80")
+    netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
+    result = characterise_arc(ArcTask(plan, corner, header, netlist, kit.model_library(), tmp_path / "run",
+                                      None, ngspice_version()))
+    assert not result.holes, result.holes
+    tables = worst_tables(result, header)
+    for kind in ("cell_rise", "cell_fall"):
+        shipped = plan.expected[kind]
+        from scaling_audit.table import lookup
+        assert tables.tables[kind][0, 0] == pytest.approx(lookup(shipped, 0.1, 0.005), rel=0.25)
+
+
+def test_clock_to_q_without_a_q_edge_is_refused(tmp_path):
+    """D held low instead of toggled: Q never changes at the measured edges, so the point is a hole."""
+    kit, header, plan = small_plan(cell="dfxtp_1", slews=(0.1,), loads=(0.005,))
+    held = SideState({"D": 0}, "positive", None)
+    arc = replace(plan.arc, side_states=(held,))
+    plan = ArcPlan(plan.cell, arc, plan.slews, plan.loads, plan.expected)
+    corner = parse_corner("tt_025C_1v80")
+    netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
+    result = characterise_arc(ArcTask(plan, corner, header, netlist, kit.model_library(), tmp_path / "run",
+                                      None, ngspice_version()))
+    assert len(result.holes) == 1
+    assert np.all(np.isnan(result.delay))
+
+
+@pytest.mark.parametrize("cell, related, output", [("fa_1", "A", "SUM"), ("a2111oi_2", "B1", "Y")])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_state_of_the_kit_arcs(cell, related, output, reverse):
+    """Unequal delays over the real side states of fa_1 and a2111oi_2 pick the larger, in both orders."""
+    kit = open_kit()
+    header, _, plans = plan_corner(kit, parse_corner("tt_025C_1v80"), [cell])
+    plan = next(p for p in plans if p.arc.related_pin == related and p.arc.output_pin == output)
+    states = len(plan.arc.side_states)
+    assert states >= 2
+    small = ArcPlan(plan.cell, plan.arc, np.array([0.1]), np.array([0.01]), plan.expected)
+    delays = np.arange(1, states + 1, dtype=float) * 10e-12
+    if reverse:
+        delays = delays[::-1]
+    shape = (states, 2, 1, 1)
+    delay = np.broadcast_to(delays[:, None, None, None], shape).copy()
+    result = ArcResult(small, delay, np.full(shape, 5e-12), np.ones(shape))
+    tables = worst_tables(result, header)
+    worst = int(np.argmax(delays))
+    edge = "cell_rise" if plan.arc.side_states[worst].sense == "positive" else "cell_fall"
+    assert tables.tables[edge][0, 0] == pytest.approx(delays.max() / header.time_unit)
+    assert tables.states[edge][0, 0] == worst
