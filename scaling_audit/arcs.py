@@ -234,6 +234,7 @@ CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_fallin
                     "minimum_period", "skew_rising", "skew_falling", "non_seq_setup_rising",
                     "non_seq_hold_rising")
 EDGE_TYPES = ("rising_edge", "falling_edge")
+THREE_STATE_TYPES = ("three_state_enable", "three_state_disable")
 
 
 def clocked_states(next_state: Function) -> list[SideState]:
@@ -275,6 +276,128 @@ def _clocked_arc(cell: Cell, timing, function: Function) -> Arc:
                timing.timing_type, tuple(states), timing.when)
 
 
+# ---------------------------------------------------------------------------
+# Three-state outputs
+# ---------------------------------------------------------------------------
+
+def _other(edge: str) -> str:
+    return "fall" if edge == "rise" else "rise"
+
+
+def enabling_states(three_state: Function) -> list[dict[str, int]]:
+    """Assignments of the three_state inputs under which the output is driven."""
+    pins = three_state.inputs
+    found = []
+    for values in itertools.product((0, 1), repeat=len(pins)):
+        assignment = dict(zip(pins, values))
+        if not three_state.evaluate(assignment):
+            found.append(assignment)
+    if not found:
+        raise ArcError(f"three_state '{three_state.text}' never drives the output")
+    return found
+
+
+def enabling_edge(three_state: Function, related_pin: str) -> tuple[str, list[dict[str, int]]]:
+    """Edge of related_pin that drives the output, and the other enable pins' states that allow it.
+
+    The opposite edge releases the output. A pin that enables on one edge in
+    some states and on the other in others is refused.
+    """
+    if related_pin not in three_state.inputs:
+        raise ArcError(f"three_state '{three_state.text}' does not depend on {related_pin}")
+    others = [pin for pin in three_state.inputs if pin != related_pin]
+    edges, held = set(), []
+    for values in itertools.product((0, 1), repeat=len(others)):
+        assignment = dict(zip(others, values))
+        low = three_state.evaluate({**assignment, related_pin: 0})
+        high = three_state.evaluate({**assignment, related_pin: 1})
+        if low != high:
+            edges.add("fall" if high else "rise")
+            held.append(assignment)
+    if len(edges) != 1:
+        raise ArcError(f"three_state '{three_state.text}': {related_pin} enables on both edges")
+    return edges.pop(), held
+
+
+def three_state_states(function: Function, three_state: Function, related_pin: str,
+                       when: Function | None = None) -> list[SideState]:
+    """Side states of an enable or disable arc, one for each driven level.
+
+    The related pin drives the output on its enabling edge and releases it on
+    the other. Each state's sense is set so that the related pin's edge maps to
+    the output edge of the Liberty three-state convention: Z to 1 and 0 to Z are
+    rises, Z to 0 and 1 to Z are falls. A state that drives the output high so
+    rises on the enabling edge, and falls on the releasing edge.
+    """
+    edge, held = enabling_edge(three_state, related_pin)
+    if related_pin in function.inputs:
+        raise ArcError(f"function '{function.text}' depends on the enable pin {related_pin}")
+    shared = set(function.inputs) & set(three_state.inputs)
+    if shared:
+        raise ArcError(f"function '{function.text}' and three_state '{three_state.text}' "
+                       f"share {sorted(shared)}")
+    if when is not None:
+        stray = set(when.inputs) - set(function.inputs) - set(three_state.inputs)
+        if related_pin in when.inputs or stray:
+            raise ArcError(f"when '{when.text}' names pins outside the arc's side inputs")
+
+    states = []
+    for enables in held:
+        for values in itertools.product((0, 1), repeat=len(function.inputs)):
+            assignment = {**dict(zip(function.inputs, values)), **enables}
+            if when is not None and not when.evaluate(assignment):
+                continue
+            driven_high = function.evaluate(assignment) == 1
+            sense = "positive" if (edge == "rise") == driven_high else "negative"
+            states.append(SideState(assignment, sense))
+    if not states:
+        raise ArcError(f"three_state '{three_state.text}': no side state for {related_pin}")
+    return sorted(states, key=lambda state: state.key)
+
+
+def three_state_edge(arc: Arc) -> str:
+    """Edge of the related pin that an enable or disable arc describes."""
+    if arc.timing_type not in THREE_STATE_TYPES:
+        raise ArcError(f"{arc.cell}: {arc.timing_type} arc is not a three-state arc")
+    if arc.timing_sense == "positive_unate":
+        return "rise"
+    if arc.timing_sense == "negative_unate":
+        return "fall"
+    raise ArcError(f"{arc.cell}: {arc.timing_type} arc with timing_sense {arc.timing_sense} is not handled")
+
+
+def _three_state_arc(cell: Cell, timing, function: Function, three_state: Function | None) -> Arc:
+    where = f"{cell.name}: timing {timing.related_pin} -> {timing.output_pin}"
+    if three_state is None:
+        raise ArcError(f"{where}: {timing.timing_type} arc on an output without three_state")
+    if timing.timing_sense not in ("positive_unate", "negative_unate"):
+        raise ArcError(f"{where}: {timing.timing_type} with timing_sense '{timing.timing_sense}' is not handled")
+    if len(timing.related_pin.split()) != 1:
+        raise ArcError(f"{where}: a three-state group must name one related pin")
+    when = None
+    if timing.when is not None:
+        try:
+            when = parse_function(timing.when)
+        except ArcError as error:
+            raise ArcError(f"{where}: {error}") from None
+    try:
+        edge, _ = enabling_edge(three_state, timing.related_pin)
+        states = three_state_states(function, three_state, timing.related_pin, when)
+    except ArcError as error:
+        raise ArcError(f"{where}: {error}") from None
+
+    # Enabling on a fall is negative_unate, and the release on the rise is positive_unate
+    enable = timing.timing_type == "three_state_enable"
+    wanted = edge if enable else _other(edge)
+    arc = Arc(cell.name, timing.related_pin, timing.output_pin, timing.timing_sense, timing.timing_type,
+              tuple(states), timing.when)
+    if three_state_edge(arc) != wanted:
+        action = "drives" if enable else "releases"
+        raise ArcError(f"{where}: {timing.timing_type} is {timing.timing_sense}, but three_state "
+                       f"'{three_state.text}' {action} the output on a {wanted} of {timing.related_pin}")
+    return arc
+
+
 def build_arcs(cell: Cell) -> list[Arc]:
     """Delay arcs of a cell, each with the side states its timing_sense admits.
 
@@ -300,6 +423,24 @@ def build_arcs(cell: Cell) -> list[Arc]:
         functions[name] = function
     clocked = {name for name, function in functions.items() if set(function.inputs) & internal}
 
+    # Three-state outputs and the enable pin states that drive them
+    enables = {}
+    for name, pin in cell.pins.items():
+        if pin.three_state is None:
+            continue
+        if name not in functions:
+            raise ArcError(f"{cell.name}: pin {name}: three_state without a function")
+        try:
+            three_state = parse_function(pin.three_state)
+            unknown = set(three_state.inputs) - inputs
+            if unknown:
+                raise ArcError(f"three_state '{pin.three_state}' uses {sorted(unknown)}, which are not input pins")
+            enables[name] = (three_state, enabling_states(three_state))
+        except ArcError as error:
+            raise ArcError(f"{cell.name}: pin {name}: {error}") from None
+        if name in clocked:
+            raise ArcError(f"{cell.name}: pin {name}: three-state state outputs are not handled")
+
     arcs = []
     covered = {}
     for timing in cell.timings:
@@ -314,6 +455,10 @@ def build_arcs(cell: Cell) -> list[Arc]:
             if timing.output_pin not in clocked:
                 raise ArcError(f"{where}: {timing_type} arc on an output that is no state")
             arcs.append(_clocked_arc(cell, timing, function))
+            continue
+        if timing_type in THREE_STATE_TYPES:
+            three_state = enables.get(timing.output_pin, (None, None))[0]
+            arcs.append(_three_state_arc(cell, timing, function, three_state))
             continue
         if timing_type != "combinational":
             raise ArcError(f"{where}: timing_type {timing_type} is not handled")
@@ -344,8 +489,13 @@ def build_arcs(cell: Cell) -> list[Arc]:
                 if state.key in seen:
                     raise ArcError(f"{at}: side state {state.label} is claimed by two timing groups")
                 seen.add(state.key)
+
+            # A three-state output follows its function only while an enable state holds
+            if timing.output_pin in enables:
+                kept = [SideState({**state.assignment, **enabled}, state.sense)
+                        for state in kept for enabled in enables[timing.output_pin][1]]
             arcs.append(Arc(cell.name, related, timing.output_pin, timing.timing_sense,
-                            timing_type, tuple(kept), timing.when))
+                            timing_type, tuple(sorted(kept, key=lambda state: state.key)), timing.when))
 
     # Every sensitising state of every combinational function input needs a timing group
     for output, function in sorted(functions.items()):
@@ -364,12 +514,24 @@ def build_arcs(cell: Cell) -> list[Arc]:
     for output in sorted(clocked):
         if not any(arc.output_pin == output for arc in arcs):
             raise ArcError(f"{cell.name}: state output {output} has no clock arc")
+
+    # Every enable pin of a three-state output needs an enable and a disable group
+    for output, (three_state, _) in sorted(enables.items()):
+        for pin in three_state.inputs:
+            for kind in THREE_STATE_TYPES:
+                if not any(arc.output_pin == output and arc.related_pin == pin and arc.timing_type == kind
+                           for arc in arcs):
+                    raise ArcError(f"{cell.name}: timing {pin} -> {output}: no {kind} group")
     return arcs
 
 
 def edge_count(arcs: list[Arc]) -> int:
-    """Side-state edges to characterise, each state rising and falling."""
-    return sum(2 * len(arc.side_states) for arc in arcs)
+    """Side-state edges to characterise, counted per output edge.
+
+    A state of a combinational or clock arc gives a rise and a fall; a state of
+    an enable or disable arc gives the one output edge of its related pin's edge.
+    """
+    return sum((1 if arc.timing_type in THREE_STATE_TYPES else 2) * len(arc.side_states) for arc in arcs)
 
 
 # ---------------------------------------------------------------------------

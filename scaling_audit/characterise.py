@@ -36,8 +36,8 @@ WINDOW_SLEW    = 3.5        # window multiple of the expected output slew
 FINE_SLEW      = 40e-12     # output slews below this are resolved finer (s)
 FINE_RESOLUTION   = 0.1e-12
 COARSE_RESOLUTION = 0.5e-12
-STEP_LIMIT     = 10e-12     # largest time step anywhere (s)
-EDGE_SAMPLES   = 50         # least steps across an output slew
+STEP_LIMIT     = 20e-12     # largest time step anywhere (s)
+EDGE_SAMPLES   = 25         # least steps across an output slew
 RERUN_FACTOR   = 2.0        # window multiple of the one re-run
 
 # Code between the raw file and a stored point, part of every cache key

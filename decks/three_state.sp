@@ -1,0 +1,115 @@
+* {{title}}
+* ---------------------------------------------------------------------------
+* three_state.sp    disable and enable bench of one three-state output
+* ---------------------------------------------------------------------------
+
+.lib "{{model_library}}" {{section}}
+.include "{{netlist}}"
+
+* supplies
+vpwr vpwr 0 {{vdd}}
+vgnd vgnd 0 0
+
+* thermometer: 1 V across 1 kohm, tc1 0.001 from 27 C
+vtherm therm 0 1
+rtherm therm 0 1k tc1=0.001
+
+* enable pin and held data pins
+vin {{related_net}} 0 pulse(0 {{vdd}} 0 1p 1p 1n 2)
+{{side_sources}}
+
+* cell, load and the resistor to the rail opposite the driven level
+xdut {{ports}} {{cell}}
+cload {{output_net}} 0 1f
+rpull {{output_net}} pull 1k
+vpull pull 0 0
+
+.control
+set num_threads=1
+set filetype=binary
+
+* sweep values
+* compose takes a short list only, and indexed let assigns one element, so
+* every vector is built element by element with one spare entry at its end
+* (a single value would make a scalar, which can't be indexed)
+{{vectors}}
+let start     = {{start}}
+let tail      = {{tail}}
+let ntemps    = {{ntemps}}
+let nsupplies = {{nsupplies}}
+let nstates   = {{nstates}}
+let nloads    = {{nloads}}
+let nslews    = {{nslews}}
+
+* sweep
+let it = 0
+while it < ntemps
+  let tnow = temps[it]
+  option temp=$&tnow
+  let iv = 0
+  while iv < nsupplies
+    let vnow = supplies[iv]
+    alter vpwr dc = $&vnow
+    let ist = 0
+    while ist < nstates
+{{side_alters}}
+      let level = pulls[ist] * vnow
+      alter vpull dc = $&level
+      let il = 0
+      while il < nloads
+        let cnow = loads[il]
+        alter cload c = $&cnow
+        let ir = 0
+        while ir < nslews
+          let k = ((it * nsupplies + iv) * nstates + ist) * nloads * nslews + il * nslews + ir
+          if wanted[k] > 0
+            let rise = rises[ir]
+            let fall = falls[ir]
+            echo point $&k
+
+            * Disable: the driver holds the output against the small resistor
+            * and the enable pin releases it. ngspice steps on a grid of the
+            * maximum step once the output has settled, and a stop time on that
+            * grid can end in 'timestep too small' at its last step, so the stop
+            * is placed half a step off it
+            let rnow = disable_ohms[ist]
+            alter rpull r = $&rnow
+            let wnow = disable_windows[k]
+            let hnow = disable_steps[k]
+            let stop = (ceil((start + {{first_ramp}} + wnow + tail) / hnow) + 0.5) * hnow
+            alter @vin[pulse] = [ {{first_from}} {{first_to}} $&start $&{{first_ramp}} $&{{first_other}} 1 2 ]
+            save {{saved}}
+            tran $&hnow $&stop 0 $&hnow
+            write point_$&k {{saved}}
+            setplot const
+            destroy all
+
+            * Enable: the large resistor holds the output at the far rail and
+            * the enable pin drives it; the plot is appended to the point's file
+            let rnow = enable_ohms[ist]
+            alter rpull r = $&rnow
+            let wnow = windows[k]
+            let hnow = steps[k]
+            let stop = (ceil((start + {{second_ramp}} + wnow + tail) / hnow) + 0.5) * hnow
+            alter @vin[pulse] = [ {{second_from}} {{second_to}} $&start $&{{second_ramp}} $&{{second_other}} 1 2 ]
+            save {{saved}}
+            tran $&hnow $&stop 0 $&hnow
+            set appendwrite
+            write point_$&k {{saved}}
+            unset appendwrite
+            setplot const
+            destroy all
+          end
+          let ir = ir + 1
+        end
+        let il = il + 1
+      end
+      let ist = ist + 1
+    end
+    let iv = iv + 1
+  end
+  let it = it + 1
+end
+quit
+.endc
+.end

@@ -1,0 +1,437 @@
+# ---------------------------------------------------------------------------
+# three_state.py    enable, disable and released-output capacitance benches
+# ---------------------------------------------------------------------------
+
+import math
+import re
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import characterise
+from . import decks
+from .arcs import THREE_STATE_TYPES, Arc, ArcError, parse_function, three_state_edge
+from .corners import Corner
+from .kit import Kit
+from .liberty.read import Cell, Header
+from .measure import MeasureError, crossings, measure_edge, settled
+from .rawfile import read_raw
+from .simulate import run_deck
+from .table import Table
+
+# ---------------------------------------------------------------------------
+# Fixture settings
+# ---------------------------------------------------------------------------
+
+DISABLE_RATIO    = 1.0      # disable resistor over the driver's own resistance
+ENABLE_RATIO     = 100.0    # enable resistor over the driver's own resistance
+CURRENT_FRACTION = 0.1      # the driver is off once its current falls to this share
+RELEASE          = math.log(10.0)   # disable window in R C: Z's own discharge falls to 10%
+RELEASED_SHARE   = 0.5      # Z must cover this share of the way to the resistor's rail
+FIXTURE_MATCH    = 0.02     # driver and resistor currents before the disable edge
+
+RAILS = ("VPWR", "VGND")
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+class ThreeStateError(characterise.CharacteriseError):
+    pass
+
+
+def is_three_state(arc: Arc) -> bool:
+    return arc.timing_type in THREE_STATE_TYPES
+
+
+# ---------------------------------------------------------------------------
+# Output stack of the cell
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Device:
+    name:     str    # instance in the cell's subcircuit
+    drain:    str
+    source:   str
+    model:    str
+    polarity: int    # +1 n-channel, -1 p-channel
+    rail:     str    # the supply port that one of drain and source sits on
+
+    @property
+    def vector(self) -> str:
+        """ngspice path of the transistor inside the kit's model subcircuit."""
+        return f"@m.xdut.{self.name.lower()}.m{self.model.lower()}"
+
+    @property
+    def saved(self) -> list[str]:
+        return [f"{self.vector}[id]", f"{self.vector}[vds]"]
+
+
+def subckt_body(netlist: Path, cell: str) -> list[str]:
+    """Lines of one subcircuit, continuation lines joined."""
+    lines, inside = [], False
+    for raw in netlist.read_text().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if inside and lines:
+                lines[-1] += " " + line[1:].strip()
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = True
+            continue
+        if inside and words[0].lower() == ".ends":
+            return lines
+        if inside:
+            lines.append(line)
+    raise ThreeStateError(f"{netlist}: no complete .subckt {cell}")
+
+
+def output_stack(netlist: Path, cell: str, output: str) -> list[Device]:
+    """Transistors of the output's channel-connected stack that sit on a supply rail.
+
+    Their channel current is what the stack draws from the supplies, and holds
+    no displacement current of the output or of the stack's inner nodes.
+    """
+    transistors = []
+    for line in subckt_body(netlist, cell):
+        words = line.split()
+        kind = words[0][0].upper()
+        if kind == "C":
+            continue
+        if kind not in ("X", "M") or len(words) < 6:
+            raise ThreeStateError(f"{netlist}: {cell}: line '{line[:60]}' is not a transistor or capacitor")
+        model = words[5]
+        if "pfet" in model:
+            polarity = -1
+        elif "nfet" in model:
+            polarity = 1
+        else:
+            raise ThreeStateError(f"{netlist}: {cell}: {words[0]} of model {model} is not a transistor")
+        transistors.append((words[0], words[1], words[3], model, polarity))
+
+    nets, members = {output}, set()
+    grown = True
+    while grown:
+        grown = False
+        for name, drain, source, _, _ in transistors:
+            if name not in members and (drain in nets or source in nets):
+                members.add(name)
+                nets |= {net for net in (drain, source) if net not in RAILS}
+                grown = True
+
+    devices = []
+    for name, drain, source, model, polarity in transistors:
+        if name not in members:
+            continue
+        rails = [net for net in (drain, source) if net in RAILS]
+        if len(rails) == 2:
+            raise ThreeStateError(f"{netlist}: {cell}: {name} connects both rails")
+        if rails:
+            devices.append(Device(name, drain, source, model, polarity, rails[0]))
+    for rail, polarity in (("VPWR", -1), ("VGND", 1)):
+        if not any(device.rail == rail and device.polarity == polarity for device in devices):
+            raise ThreeStateError(f"{netlist}: {cell}: output {output} has no stack transistor on {rail}")
+    return devices
+
+
+def drive_current(plot, devices: list[Device], driven_high: bool, label: str) -> np.ndarray:
+    """Net channel current that the output stack draws from the rails, toward the driven level.
+
+    ngspice gives each transistor's channel current as a magnitude ([id]) and
+    its drain-source voltage with the device's polarity applied ([vds]), so the
+    current into the listed drain is polarity x id x sign(vds).
+    """
+    total = 0.0
+    for device in devices:
+        try:
+            current = np.real(plot[f"i({device.vector}[id])"])
+            voltage = np.real(plot[f"v({device.vector}[vds])"])
+        except KeyError as error:
+            raise MeasureError(f"{label}: vector {error} missing") from None
+        into_drain = device.polarity * current * np.sign(voltage)
+        total = total + (into_drain if device.drain == device.rail else -into_drain)
+    return total if driven_high else -total
+
+
+# ---------------------------------------------------------------------------
+# Fixture of each state and point
+# ---------------------------------------------------------------------------
+
+def expected_tables(cell: Cell, arc: Arc) -> dict[str, Table]:
+    """Shipped enable tables of a three-state arc's pin pair, for both its enable and disable arcs.
+
+    They size the windows and the fixture resistors, so the enable and disable
+    benches of one pin pair are the same deck.
+    """
+    if not is_three_state(arc):
+        raise ThreeStateError(f"{cell.name}: {arc.timing_type} arc is not a three-state arc")
+    for timing in cell.timings:
+        if (timing.output_pin == arc.output_pin and timing.related_pin == arc.related_pin
+                and timing.timing_type == "three_state_enable" and timing.when == arc.when):
+            return {kind: timing.table(kind) for kind in TABLE_KINDS}
+    raise ThreeStateError(f"{cell.name}: no three_state_enable group {arc.related_pin} -> {arc.output_pin}")
+
+
+def driver_ohms(table: Table, header: Header) -> float:
+    """Driver resistance from the delay slope over the two largest loads at the smallest slew."""
+    if table.dimensions != 2 or len(table.index_2) < 2:
+        raise ThreeStateError("the driver resistance needs a delay table over slew and load")
+    slope = (table.values[0, -1] - table.values[0, -2]) / (table.index_2[-1] - table.index_2[-2])
+    ohms = slope * header.time_unit / header.capacitance_unit
+    if not (math.isfinite(ohms) and ohms > 0):
+        raise ThreeStateError(f"delay does not grow with load (slope {slope:g}), so the driver has no resistance")
+    return ohms
+
+
+def enabling_input(arc: Arc) -> str:
+    """Edge of the related pin that drives the output."""
+    edge = three_state_edge(arc)
+    if arc.timing_type == "three_state_enable":
+        return edge
+    return "fall" if edge == "rise" else "rise"
+
+
+def driven_high(arc: Arc, state_index: int) -> bool:
+    """Whether a state drives the output high, from the output edge of the enabling edge."""
+    return characterise.output_edge(arc.side_states[state_index], enabling_input(arc)) == "rise"
+
+
+@dataclass
+class Fixture:
+    high:            np.ndarray   # [state], driven level is the supply
+    disable_ohms:    np.ndarray   # [state]
+    enable_ohms:     np.ndarray   # [state]
+    deck_loads:      np.ndarray   # [load], F, the index less the output's own capacitance
+    total_loads:     np.ndarray   # [load], F, the index value
+    disable_windows: np.ndarray   # [state, slew, load], s
+    disable_steps:   np.ndarray   # [state, slew, load], s
+    first:           str          # edge of the related pin in the first transient
+    second:          str
+
+
+def fixture(bench) -> Fixture:
+    """Resistors, loads, windows and steps of a three-state bench.
+
+    The disable resistor equals the driver's own resistance, so the driver
+    carries about half its short-circuit current before the release and the
+    enable pin's coupling into the stack is small beside it. The enable resistor
+    is a hundred times larger, so the driven output settles within 1% of its
+    rail against it.
+    """
+    plan, header = bench.plan, bench.header
+    arc = plan.arc
+    if not is_three_state(arc):
+        raise ThreeStateError(f"{plan.cell} {plan.name}: {arc.timing_type} arc is not a three-state arc")
+    nstates = len(arc.side_states)
+    if bench.shape[0] != nstates:
+        raise ThreeStateError(f"{plan.cell} {plan.name}: bench has {bench.shape[0]} states, the arc {nstates}")
+
+    high = np.array([driven_high(arc, s) for s in range(nstates)])
+    ohms = {kind: driver_ohms(plan.expected[kind], header) for kind in ("cell_rise", "cell_fall")}
+    driver = np.array([ohms["cell_rise"] if up else ohms["cell_fall"] for up in high])
+
+    offset = getattr(bench, "load_offset", 0.0)
+    if not (math.isfinite(offset) and offset >= 0):
+        raise ThreeStateError(f"{plan.cell}: output capacitance {offset!r} is not a capacitance")
+    total = np.asarray(plan.loads, dtype=float) * header.capacitance_unit
+    deck = (np.asarray(plan.loads, dtype=float) - offset) * header.capacitance_unit
+    if np.any(deck < 0):
+        least = float(np.min(plan.loads))
+        raise ThreeStateError(f"{plan.cell} {plan.name}: load index {least:g} is below the output's own "
+                              f"capacitance {offset:g}, so the deck load would be negative")
+
+    disable_ohms = DISABLE_RATIO * driver
+    rise, _ = bench.ramps()
+    release = RELEASE * disable_ohms[:, None, None] * total[None, None, :]
+    windows = np.maximum(bench.windows, release)
+    steps = np.minimum(bench.steps, np.array([characterise.time_step(ramp) for ramp in rise])[None, :, None])
+
+    # Disable first, enable second
+    second = enabling_input(arc)
+    first = "fall" if second == "rise" else "rise"
+    return Fixture(high, disable_ohms, ENABLE_RATIO * driver, deck, total, windows, steps, first, second)
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+def saved_vectors(bench, devices: list[Device]) -> str:
+    arc = bench.plan.arc
+    names = [f"v({characterise.net(arc.related_pin)})", f"v({characterise.net(arc.output_pin)})",
+             "i(vtherm)", "i(vin)"]
+    for device in devices:
+        names += device.saved
+    return " ".join(names)
+
+
+def render_three_state(bench) -> Path:
+    """Deck of a three-state arc: per point a disable transient, then an enable transient.
+
+    The two transients use different resistors, which one analysis can't, and
+    their plots are written into the point's one raw file in that order.
+    """
+    plan, header = bench.plan, bench.header
+    arc = plan.arc
+    fixed = fixture(bench)
+    devices = output_stack(bench.netlist, plan.cell, arc.output_pin)
+    ports = characterise.subckt_ports(bench.netlist, plan.cell)
+    rise, fall = bench.ramps()
+    nstates, nslews, nloads = bench.shape
+
+    held = sorted({pin for state in arc.side_states for pin in state.assignment})
+    order = [(s, i, j) for _ in bench.swept for s in range(nstates) for j in range(nloads) for i in range(nslews)]
+
+    vectors = [
+        ("temps", [bench.corner.temp]), ("supplies", list(bench.swept)), ("loads", fixed.deck_loads),
+        ("rises", rise), ("falls", fall),
+        ("windows", [bench.windows[s, i, j] for s, i, j in order]),
+        ("steps", [bench.steps[s, i, j] for s, i, j in order]),
+        ("disable_windows", [fixed.disable_windows[s, i, j] for s, i, j in order]),
+        ("disable_steps", [fixed.disable_steps[s, i, j] for s, i, j in order]),
+        ("wanted", [1 if bench.wanted[s, i, j] else 0 for s, i, j in order]),
+        ("pulls", [0 if up else 1 for up in fixed.high]),
+        ("disable_ohms", fixed.disable_ohms), ("enable_ohms", fixed.enable_ohms),
+    ]
+    vectors += [(f"state_{pin.lower()}", [state.assignment[pin] for state in arc.side_states]) for pin in held]
+    side_alters = "\n".join(
+        f"      let level = state_{pin.lower()}[ist] * vnow\n      alter vside_{pin.lower()} dc = $&level"
+        for pin in held)
+
+    # Pulse levels and ramps of the two transients
+    levels = {"rise": ("0", "$&vnow", "rise", "fall"), "fall": ("$&vnow", "0", "fall", "rise")}
+    first, second = levels[fixed.first], levels[fixed.second]
+    values = dict(
+        title=f"scaling-audit three-state bench {plan.cell} {arc.related_pin} to {arc.output_pin} "
+              f"{bench.corner.name}",
+        model_library=bench.model, section=bench.corner.process, netlist=bench.netlist,
+        vdd=decks.spice_number(bench.corner.vdd), related_net=characterise.net(arc.related_pin),
+        side_sources="\n".join(f"vside_{pin.lower()} {characterise.net(pin)} 0 0" for pin in held),
+        ports=" ".join(characterise.net(port) for port in ports), cell=plan.cell,
+        output_net=characterise.net(arc.output_pin),
+        vectors="\n".join(decks.vector_lines(name, data) for name, data in vectors),
+        side_alters=side_alters,
+        start=decks.spice_number(characterise.START), tail=decks.spice_number(characterise.TAIL),
+        ntemps=1, nsupplies=len(bench.swept), nstates=nstates, nloads=nloads, nslews=nslews,
+        saved=saved_vectors(bench, devices),
+        first_from=first[0], first_to=first[1], first_ramp=first[2], first_other=first[3],
+        second_from=second[0], second_to=second[1], second_ramp=second[2], second_other=second[3],
+    )
+    text = decks.render(decks.template("three_state"), values)
+    decks.check_control(text)
+    bench.folder.mkdir(parents=True, exist_ok=True)
+    deck = bench.folder / "deck.sp"
+    deck.write_text(text)
+    return deck
+
+
+# ---------------------------------------------------------------------------
+# Measurement of one point
+# ---------------------------------------------------------------------------
+
+def _waves(plot, arc: Arc, label: str):
+    try:
+        return (np.real(plot["time"]), np.real(plot[f"v({characterise.net(arc.related_pin)})"]),
+                np.real(plot[f"v({characterise.net(arc.output_pin)})"]), np.real(plot["i(vtherm)"]),
+                np.real(plot["i(vin)"]))
+    except KeyError as error:
+        raise MeasureError(f"{label}: vector {error} missing") from None
+
+
+def _stop(time: np.ndarray, ramp: float, window: float, label: str) -> float:
+    stop = characterise.START + ramp + window
+    if time[-1] < stop:
+        raise MeasureError(f"{label}: transient ends at {time[-1]:.4g} s before {stop:.4g} s")
+    return stop
+
+
+def _charge(time, current, start, stop, rising: bool) -> float:
+    inside = (time >= start) & (time <= stop)
+    charge = -np.trapezoid(current[inside], time[inside])
+    return charge if rising else -charge
+
+
+def release_time(time, current, start: float, stop: float, label: str) -> tuple[float, float]:
+    """Time after which the driver current stays below its share of the value at start."""
+    before = float(np.interp(start, time, current))
+    if not before > 0:
+        raise MeasureError(f"{label}: driver carries {before:.4g} A toward its level before the edge")
+    level = CURRENT_FRACTION * before
+    at_stop = float(np.interp(stop, time, current))
+    if at_stop >= level:
+        raise characterise.UnsettledError(f"{label}: driver current is still {at_stop / before:.1%} of its value "
+                                          f"before the edge at {stop:.4g} s")
+    falls = [t for t, edge in crossings(time, current, level) if start <= t <= stop and edge == "fall"]
+    if not falls:
+        raise MeasureError(f"{label}: driver current never falls through {level:.4g} A")
+    return falls[-1], before
+
+
+def measure_three_state(raw: Path, bench, state_index: int, slew_index: int, load_index: int,
+                        vdd: float):
+    """Disable delay (no transition) in slot 0 and enable delay and slew in slot 1.
+
+    The disable delay runs from the related pin's threshold to the time after
+    which the stack's channel current stays below a tenth of its value before the
+    edge. The charge is into the related pin, positive for both edges.
+    """
+    plan, header = bench.plan, bench.header
+    arc = plan.arc
+    thresholds = header.thresholds
+    state = arc.side_states[state_index]
+    fixed = fixture(bench)
+    devices = output_stack(bench.netlist, plan.cell, arc.output_pin)
+    high = bool(fixed.high[state_index])
+    rail, far = (vdd, 0.0) if high else (0.0, vdd)
+    rise, fall = bench.ramps()
+    ramps = {"rise": rise[slew_index], "fall": fall[slew_index]}
+    start = characterise.START
+
+    plots = read_raw(raw)
+    if len(plots) != 2:
+        raise MeasureError(f"{raw.name}: {len(plots)} plots, a disable and an enable transient were written")
+
+    # Disable: the driver holds Z against the resistor and the related pin releases it
+    label = f"{raw.name} disable"
+    time, v_in, v_out, i_therm, i_in = _waves(plots[0], arc, label)
+    decks.check_temperature(float(i_therm[0]), bench.corner.temp)
+    stop = _stop(time, ramps[fixed.first], fixed.disable_windows[state_index, slew_index, load_index], label)
+    current = drive_current(plots[0], devices, high, label)
+    before_level = float(np.interp(start, time, v_out))
+    resistor = abs(before_level - far) / fixed.disable_ohms[state_index]
+    t_off, before = release_time(time, current, start, stop, label)
+    if abs(before - resistor) > FIXTURE_MATCH * resistor:
+        raise MeasureError(f"{label}: stack current {before:.4g} A before the edge is not the resistor's "
+                           f"{resistor:.4g} A")
+    if abs(float(np.interp(stop, time, v_out)) - far) > RELEASED_SHARE * abs(before_level - far):
+        raise characterise.UnsettledError(f"{label}: output has not been released toward {far:.3f} V by {stop:.4g} s")
+    level = getattr(thresholds, f"input_{fixed.first}") * vdd
+    passes = [(t, edge) for t, edge in crossings(time, v_in, level) if start <= t <= stop]
+    if [edge for _, edge in passes] != [fixed.first]:
+        raise MeasureError(f"{label}: input crosses {level:.4g} V as {[edge for _, edge in passes]}, "
+                           f"one {fixed.first} was expected")
+    disable_delay = t_off - passes[0][0]
+    disable_charge = _charge(time, i_in, start, stop, fixed.first == "rise")
+
+    # Enable: the resistor holds Z at the far rail and the related pin drives it
+    label = f"{raw.name} enable"
+    time, v_in, v_out, i_therm, i_in = _waves(plots[1], arc, label)
+    decks.check_temperature(float(i_therm[0]), bench.corner.temp)
+    stop = _stop(time, ramps[fixed.second], bench.windows[state_index, slew_index, load_index], label)
+    if not settled(time, v_out, far, vdd, start):
+        raise MeasureError(f"{label}: output is at {np.interp(start, time, v_out):.3f} V before the edge, "
+                           f"not at {far:.3f} V")
+    if not settled(time, v_out, rail, vdd, stop):
+        raise characterise.UnsettledError(f"{label}: output not within 1% of {rail:.3f} V at {stop:.4g} s")
+    out_edge = characterise.output_edge(state, fixed.second)
+    edge = measure_edge(time, v_in, v_out, vdd, thresholds, fixed.second, out_edge, start, stop)
+    enable_charge = _charge(time, i_in, start, stop, fixed.second == "rise")
+
+    # Slots follow the related pin's edge, rise then fall. A released output has
+    # no transition, which Liberty writes as a scalar zero
+    slots = {fixed.first: (disable_delay, 0.0, disable_charge), fixed.second: (edge.delay, edge.slew, enable_charge)}
+    rising, falling = slots["rise"], slots["fall"]
+    return characterise.PointResult((rising[0], falling[0]), (rising[1], falling[1]), (rising[2], falling[2]))
