@@ -138,7 +138,7 @@ Table 1 lists every fault (R1 to R11) and the one finding that was not taken
        add at a cell centre, are each held to a quarter. Crossings are
        resolved to 0.1 ps where the transition is under 40 ps (section 5).
        The time step comes from the shipped output slew S at the point: the
-       smaller of S / 50, 10 ps and the step whose interpolation error on an
+       smaller of S / 25, 20 ps and the step whose interpolation error on an
        exponential edge is 0.1 ps (S under 40 ps) or 0.5 ps
        (``characterise.time_step``).
      - ``tests/test_characterise.py::test_fast_edge_resolved_to_a_tenth_of_a_picosecond``

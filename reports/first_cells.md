@@ -36,11 +36,11 @@ The worst delay entry is inv_1 A to Y fall at 1.5 ns input slew and 0.5 fF. The 
 
 ## 4 Time step
 
-The maximum time step of each transient follows from the output slew S that the shipped table gives at the point. It is the smallest of S / 50, 10 ps and the step whose interpolation error on an exponential edge is 0.1 ps (S under 40 ps) or 0.5 ps (elsewhere). The tt_025C_1v80 tables of the CI run of commit 3cbbc30, built with this rule, were compared with the same tables built with the fixed step of commit b50209b (0.1 ps where S is under 40 ps, 0.5 ps elsewhere).
+The maximum time step of each transient follows from the output slew S that the shipped table gives at the point. It is the smallest of S / 25, 20 ps and the step whose interpolation error on an exponential edge is 0.1 ps (S under 40 ps) or 0.5 ps (elsewhere). The tt_025C_1v80 tables built at commit 9ca2732 with this rule (`scaling-audit liberty tt_025C_1v80 --jobs 4 --build build/step25`) were read at every kit index point and compared with the same tables built with the fixed step of commit b50209b (0.1 ps where S is under 40 ps, 0.5 ps elsewhere).
 
 | entries                 | count | largest difference | median difference |
 |-------------------------|------:|-------------------:|------------------:|
-| under 40 ps             |   159 |           0.026 ps |          0.005 ps |
-| 40 ps and over          | 1,409 |              0.68% |            0.009% |
+| under 40 ps             |   159 |           0.038 ps |          0.011 ps |
+| 40 ps and over          | 1,409 |              0.68% |             0.02% |
 
-The rule cut the two corners from about 150 s and several minutes of wall time on six processes to about 30 s each. `tests/test_characterise.py::test_fast_edge_resolved_to_a_tenth_of_a_picosecond` checks the fastest inv_1 edge against a 0.02 ps step on every CI run.
+The rule cut the first build of the two corners from several minutes of wall time on six processes to about 30 s each. `tests/test_characterise.py::test_fast_edge_resolved_to_a_tenth_of_a_picosecond` checks the fastest inv_1 edge against a 0.02 ps step on every CI run.
