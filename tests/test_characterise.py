@@ -189,7 +189,7 @@ def test_delay_against_ngspice_meas(tmp_path):
 
 def test_time_step_limits():
     from scaling_audit.characterise import EDGE_SAMPLES, STEP_LIMIT, time_step
-    # 20 ps edge: sqrt(8 x 0.1 ps x 14.4 ps) = 3.39 ps, 20 / 50 = 0.4 ps, so 0.4 ps
+    # 20 ps edge: sqrt(8 x 0.1 ps x 14.4 ps) = 3.39 ps, 20 / 25 = 0.8 ps, so 0.8 ps
     assert time_step(20e-12) == pytest.approx(20e-12 / EDGE_SAMPLES)
     # Just past 40 ps the coarse resolution applies, and the edge limit still binds
     assert time_step(41e-12) == pytest.approx(41e-12 / EDGE_SAMPLES)
