@@ -65,7 +65,6 @@ while it < ntemps
           if wanted[k] > 0
             let rise = rises[ir]
             let fall = falls[ir]
-            echo point $&k
 
             * Disable: the driver holds the output against the small resistor
             * and the enable pin releases it. ngspice steps on a grid of the
@@ -78,6 +77,7 @@ while it < ntemps
             let hnow = disable_steps[k]
             let stop = (ceil((start + {{first_ramp}} + wnow + tail) / hnow) + 0.5) * hnow
             alter @vin[pulse] = [ {{first_from}} {{first_to}} $&start $&{{first_ramp}} $&{{first_other}} 1 2 ]
+            echo point $&k
             save {{saved}}
             tran $&hnow $&stop 0 $&hnow
             write point_$&k {{saved}}
@@ -85,13 +85,14 @@ while it < ntemps
             destroy all
 
             * Enable: the large resistor holds the output at the far rail and
-            * the enable pin drives it; the plot is appended to the point's file
+            * the enable pin drives it. The plot is appended to the point's file
             let rnow = enable_ohms[ist]
             alter rpull r = $&rnow
             let wnow = windows[k]
             let hnow = steps[k]
             let stop = (ceil((start + {{second_ramp}} + wnow + tail) / hnow) + 0.5) * hnow
             alter @vin[pulse] = [ {{second_from}} {{second_to}} $&start $&{{second_ramp}} $&{{second_other}} 1 2 ]
+            echo point $&k
             save {{saved}}
             tran $&hnow $&stop 0 $&hnow
             set appendwrite

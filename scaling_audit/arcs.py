@@ -434,10 +434,10 @@ def build_arcs(cell: Cell) -> list[Arc]:
             three_state = parse_function(pin.three_state)
             unknown = set(three_state.inputs) - inputs
             if unknown:
-                raise ArcError(f"three_state '{pin.three_state}' uses {sorted(unknown)}, which are not input pins")
+                raise ArcError(f"uses {sorted(unknown)}, which are not input pins")
             enables[name] = (three_state, enabling_states(three_state))
         except ArcError as error:
-            raise ArcError(f"{cell.name}: pin {name}: {error}") from None
+            raise ArcError(f"{cell.name}: pin {name}: three_state: {error}") from None
         if name in clocked:
             raise ArcError(f"{cell.name}: pin {name}: three-state state outputs are not handled")
 

@@ -241,8 +241,9 @@ def prove(liberty: Path, netlist: Path, folder: Path) -> Path:
         raise SynthError(f"{netlist}: mapped netlist missing")
     log = run_script("prove", {"liberty": liberty, "rtl": RTL, "netlist": netlist}, folder)
 
-    # sat -verify already fails an unproved miter, the log line is read as well
-    if "SAT proof finished - no model found: SUCCESS!" not in log.read_text(errors="replace"):
+    # sat -verify already fails an unproved miter, and the induction's two lines are read as well
+    text = log.read_text(errors="replace")
+    if "Induction step proven: SUCCESS!" not in text or not re.search(r"Base case for induction length \d+ proven", text):
         raise SynthError(f"proof log {log} does not report a finished proof:\n{_tail(log, '')}")
     return log
 

@@ -2,8 +2,8 @@
 # three_state.py    enable, disable and released-output capacitance benches
 # ---------------------------------------------------------------------------
 
+import itertools
 import math
-import re
 import shutil
 from dataclasses import dataclass
 from pathlib import Path
@@ -59,7 +59,7 @@ class Device:
 
     @property
     def vector(self) -> str:
-        """ngspice path of the transistor inside the kit's model subcircuit."""
+        """ngspice path of the transistor, which the kit's model subcircuit names M and the model."""
         return f"@m.xdut.{self.name.lower()}.m{self.model.lower()}"
 
     @property
@@ -101,7 +101,7 @@ def output_stack(netlist: Path, cell: str, output: str) -> list[Device]:
         kind = words[0][0].upper()
         if kind == "C":
             continue
-        if kind not in ("X", "M") or len(words) < 6:
+        if kind != "X" or len(words) < 6:
             raise ThreeStateError(f"{netlist}: {cell}: line '{line[:60]}' is not a transistor or capacitor")
         model = words[5]
         if "pfet" in model:
@@ -138,14 +138,21 @@ def output_stack(netlist: Path, cell: str, output: str) -> list[Device]:
 
 
 def drive_current(plot, devices: list[Device], driven_high: bool, label: str) -> np.ndarray:
-    """Net channel current that the output stack draws from the rails, toward the driven level.
+    """Channel current that the output stack draws from the driving rail, toward the driven level.
 
-    ngspice gives each transistor's channel current as a magnitude ([id]) and
-    its drain-source voltage with the device's polarity applied ([vds]), so the
-    current into the listed drain is polarity x id x sign(vds).
+    Only the driving rail's transistors count. The other rail's enable
+    transistors recharge their inner node after the enable pin's edge couples
+    into it, and that current never reaches the output, whose data transistor on
+    that side is off. ngspice gives each transistor's channel current as a
+    magnitude ([id]) and its drain-source voltage with the device's polarity
+    applied ([vds]), so the current into the listed drain is
+    polarity x id x sign(vds).
     """
+    rail = "VPWR" if driven_high else "VGND"
     total = 0.0
     for device in devices:
+        if device.rail != rail:
+            continue
         try:
             current = np.real(plot[f"i({device.vector}[id])"])
             voltage = np.real(plot[f"v({device.vector}[vds])"])
@@ -215,11 +222,11 @@ class Fixture:
 def fixture(bench) -> Fixture:
     """Resistors, loads, windows and steps of a three-state bench.
 
-    The disable resistor equals the driver's own resistance, so the driver
-    carries about half its short-circuit current before the release and the
-    enable pin's coupling into the stack is small beside it. The enable resistor
-    is a hundred times larger, so the driven output settles within 1% of its
-    rail against it.
+    The disable resistor equals the driver's own resistance, taken from the
+    shipped enable table, so the current before the release is of the driver's
+    own size and the enable pin's coupling into the stack stays small beside it.
+    The enable resistor is a hundred times larger, so the driven output settles
+    within 1% of its rail against it.
     """
     plan, header = bench.plan, bench.header
     arc = plan.arc
@@ -243,15 +250,16 @@ def fixture(bench) -> Fixture:
         raise ThreeStateError(f"{plan.cell} {plan.name}: load index {least:g} is below the output's own "
                               f"capacitance {offset:g}, so the deck load would be negative")
 
-    disable_ohms = DISABLE_RATIO * driver
-    rise, _ = bench.ramps()
-    release = RELEASE * disable_ohms[:, None, None] * total[None, None, :]
-    windows = np.maximum(bench.windows, release)
-    steps = np.minimum(bench.steps, np.array([characterise.time_step(ramp) for ramp in rise])[None, :, None])
-
     # Disable first, enable second
     second = enabling_input(arc)
     first = "fall" if second == "rise" else "rise"
+
+    # The release window covers the output's own discharge through the resistor
+    disable_ohms = DISABLE_RATIO * driver
+    ramps = dict(zip(("rise", "fall"), bench.ramps()))[first]
+    release = RELEASE * disable_ohms[:, None, None] * total[None, None, :]
+    windows = np.maximum(bench.windows, release)
+    steps = np.minimum(bench.steps, np.array([characterise.time_step(ramp) for ramp in ramps])[None, :, None])
     return Fixture(high, disable_ohms, ENABLE_RATIO * driver, deck, total, windows, steps, first, second)
 
 
@@ -370,13 +378,31 @@ def release_time(time, current, start: float, stop: float, label: str) -> tuple[
     return falls[-1], before
 
 
+def check_fixture(driver: float, resistor: float, label: str) -> None:
+    """Before the edge the stack's current is the resistor's; a stack transistor left out breaks that."""
+    if not resistor > 0:
+        raise MeasureError(f"{label}: resistor carries {resistor:.4g} A before the edge")
+    if abs(driver - resistor) > FIXTURE_MATCH * resistor:
+        raise MeasureError(f"{label}: stack current {driver:.4g} A before the edge is not the resistor's "
+                           f"{resistor:.4g} A")
+
+
+def check_released(before: float, after: float, far: float, label: str) -> None:
+    """The released output must have moved its share of the way to the resistor's rail."""
+    if abs(after - far) > (1.0 - RELEASED_SHARE) * abs(before - far):
+        raise characterise.UnsettledError(f"{label}: output at {after:.3f} V has not been released toward "
+                                          f"{far:.3f} V from {before:.3f} V")
+
+
 def measure_three_state(raw: Path, bench, state_index: int, slew_index: int, load_index: int,
                         vdd: float):
-    """Disable delay (no transition) in slot 0 and enable delay and slew in slot 1.
+    """Disable and enable values of one point, each in the slot of its related pin edge (rise, fall).
 
-    The disable delay runs from the related pin's threshold to the time after
-    which the stack's channel current stays below a tenth of its value before the
-    edge. The charge is into the related pin, positive for both edges.
+    For TE_B the disable is slot 0 and the enable slot 1. The disable delay
+    runs from the related pin's threshold to the time after which the stack's
+    channel current stays below a tenth of its value before the edge, and its
+    transition is zero. The charge is into the related pin, positive for both
+    edges.
     """
     plan, header = bench.plan, bench.header
     arc = plan.arc
@@ -401,13 +427,9 @@ def measure_three_state(raw: Path, bench, state_index: int, slew_index: int, loa
     stop = _stop(time, ramps[fixed.first], fixed.disable_windows[state_index, slew_index, load_index], label)
     current = drive_current(plots[0], devices, high, label)
     before_level = float(np.interp(start, time, v_out))
-    resistor = abs(before_level - far) / fixed.disable_ohms[state_index]
     t_off, before = release_time(time, current, start, stop, label)
-    if abs(before - resistor) > FIXTURE_MATCH * resistor:
-        raise MeasureError(f"{label}: stack current {before:.4g} A before the edge is not the resistor's "
-                           f"{resistor:.4g} A")
-    if abs(float(np.interp(stop, time, v_out)) - far) > RELEASED_SHARE * abs(before_level - far):
-        raise characterise.UnsettledError(f"{label}: output has not been released toward {far:.3f} V by {stop:.4g} s")
+    check_fixture(before, abs(before_level - far) / fixed.disable_ohms[state_index], label)
+    check_released(before_level, float(np.interp(stop, time, v_out)), far, label)
     level = getattr(thresholds, f"input_{fixed.first}") * vdd
     passes = [(t, edge) for t, edge in crossings(time, v_in, level) if start <= t <= stop]
     if [edge for _, edge in passes] != [fixed.first]:
@@ -435,3 +457,126 @@ def measure_three_state(raw: Path, bench, state_index: int, slew_index: int, loa
     slots = {fixed.first: (disable_delay, 0.0, disable_charge), fixed.second: (edge.delay, edge.slew, enable_charge)}
     rising, falling = slots["rise"], slots["fall"]
     return characterise.PointResult((rising[0], falling[0]), (rising[1], falling[1]), (rising[2], falling[2]))
+
+
+# ---------------------------------------------------------------------------
+# Capacitance of the released output
+# ---------------------------------------------------------------------------
+
+def released_states(cell: Cell, output: str) -> list[dict[str, int]]:
+    """Input states with the output released: every level of the function's inputs, enable pins releasing."""
+    pin = cell.pins[output]
+    try:
+        function = parse_function(pin.function)
+        three_state = parse_function(pin.three_state)
+    except (ArcError, TypeError) as error:
+        raise ThreeStateError(f"{cell.name} pin {output}: {error}") from None
+    releasing = [dict(zip(three_state.inputs, values))
+                 for values in itertools.product((0, 1), repeat=len(three_state.inputs))]
+    releasing = [assignment for assignment in releasing if three_state.evaluate(assignment)]
+    if not releasing:
+        raise ThreeStateError(f"{cell.name} pin {output}: three_state '{pin.three_state}' never releases")
+    return [{**dict(zip(function.inputs, values)), **assignment} for assignment in releasing
+            for values in itertools.product((0, 1), repeat=len(function.inputs))]
+
+
+def pick_capacitance(found: dict[str, tuple[float, float]]) -> float:
+    """Largest mean of rise and fall capacitance over the states."""
+    if not found:
+        raise ThreeStateError("no state was measured")
+    for label, values in found.items():
+        if len(values) != 2 or not all(isinstance(value, float) and math.isfinite(value) and value > 0
+                                       for value in values):
+            raise ThreeStateError(f"state {label}: charge over swing {values} is not a positive capacitance")
+    return max((rise + fall) / 2.0 for rise, fall in found.values())
+
+
+def middle_slew(cell: Cell, output: str) -> float:
+    for timing in cell.timings:
+        table = timing.tables.get("cell_rise")
+        if timing.output_pin == output and table is not None and table.dimensions == 2:
+            return float(table.index_1[len(table.index_1) // 2])
+    raise ThreeStateError(f"{cell.name}: pin {output} has no delay table to take the middle slew from")
+
+
+def z_capacitance(kit: Kit, corner: Corner, header: Header, cell: Cell, netlist: Path, folder: Path) -> float:
+    """Capacitance of the three-state output with the driver off, in library units.
+
+    Charge over swing on a ramp of the middle table slew, the largest mean of
+    rise and fall over the states of the function's inputs.
+    """
+    outputs = [name for name, pin in cell.pins.items() if pin.three_state is not None]
+    if len(outputs) != 1:
+        raise ThreeStateError(f"{cell.name}: {len(outputs)} three-state outputs, one is measured")
+    output = outputs[0]
+    states = released_states(cell, output)
+    inputs = sorted(name for name, pin in cell.pins.items() if pin.direction == "input")
+    stray = {pin for state in states for pin in state} - set(inputs)
+    if stray:
+        raise ThreeStateError(f"{cell.name}: pins {sorted(stray)} of pin {output}'s functions are not inputs")
+
+    thresholds = header.thresholds
+    ramp = middle_slew(cell, output) * header.time_unit * thresholds.derate / \
+        (thresholds.slew_upper_rise - thresholds.slew_lower_rise)
+    rise_at = characterise.START
+    fall_at = rise_at + ramp + characterise.CAPACITANCE_SETTLE
+    stop = fall_at + ramp + characterise.CAPACITANCE_SETTLE
+    step = characterise.time_step(ramp)
+    number = decks.spice_number
+    saved = f"v({characterise.net(output)}) i(vout) i(vtherm)"
+
+    runs = []
+    for index, state in enumerate(states):
+        runs += [f"alter vpin_{pin.lower()} dc = {number(state.get(pin, 0) * corner.vdd)}" for pin in inputs]
+        runs += [
+            f"alter @vout[pwl] = [ 0 0 {number(rise_at)} 0 {number(rise_at + ramp)} {number(corner.vdd)} "
+            f"{number(fall_at)} {number(corner.vdd)} {number(fall_at + ramp)} 0 ]",
+            f"echo point {index}",
+            f"save {saved}",
+            f"tran {number(step)} {number(stop)} 0 {number(step)}",
+            f"write point_{index} {saved}",
+            "setplot const",
+            "destroy all",
+        ]
+    values = dict(
+        title=f"scaling-audit output capacitance bench {cell.name} {output} {corner.name}",
+        model_library=kit.model_library(), section=corner.process, netlist=netlist,
+        vdd=number(corner.vdd), temp=number(corner.temp),
+        sources="\n".join(f"vpin_{pin.lower()} {characterise.net(pin)} 0 0" for pin in inputs),
+        output_net=characterise.net(output),
+        ports=" ".join(characterise.net(port) for port in characterise.subckt_ports(netlist, cell.name)),
+        cell=cell.name, runs="\n".join(runs),
+    )
+    text = decks.render(decks.template("output_capacitance"), values)
+    decks.check_control(text)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "deck.sp"
+    deck.write_text(text)
+    run = run_deck(deck, list(range(len(states))))
+
+    found = {}
+    scale = corner.vdd * header.capacitance_unit
+    for index, state in enumerate(states):
+        label = " ".join(f"{pin}={value}" for pin, value in sorted(state.items()))
+        reason = run.failure(index)
+        if reason:
+            raise ThreeStateError(f"{cell.name} pin {output} capacitance, {label}: {reason}")
+        plots = read_raw(run.points[index])
+        if len(plots) != 1:
+            raise ThreeStateError(f"{cell.name} pin {output} capacitance, {label}: {len(plots)} plots, one was written")
+        plot = plots[0]
+        try:
+            time = np.real(plot["time"])
+            current = np.real(plot["i(vout)"])
+            decks.check_temperature(float(np.real(plot["i(vtherm)"])[0]), corner.temp)
+        except KeyError as error:
+            raise ThreeStateError(f"{cell.name} pin {output} capacitance, {label}: vector {error} missing") from None
+        if time[-1] < stop * (1 - 1e-9):
+            raise ThreeStateError(f"{cell.name} pin {output} capacitance, {label}: transient ends at {time[-1]:.4g} s")
+        rising = (time >= rise_at) & (time <= fall_at)
+        falling = (time >= fall_at) & (time <= stop)
+        found[label] = (float(-np.trapezoid(current[rising], time[rising]) / scale),
+                        float(np.trapezoid(current[falling], time[falling]) / scale))
+    capacitance = pick_capacitance(found)
+    shutil.rmtree(folder, ignore_errors=True)
+    return capacitance

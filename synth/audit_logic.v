@@ -1,15 +1,16 @@
 // ---------------------------------------------------------------------------
-// audit_logic.v    operand select, parity and compare
+// audit_logic.v    operand select, parity and compare, registered
 // ---------------------------------------------------------------------------
 
 module audit_logic (
+    input  wire       clk,
     input  wire [3:0] a,
     input  wire [3:0] b,
     input  wire       select,
     input  wire       enable,
-    output wire [3:0] result,
-    output wire       parity,
-    output wire       equal
+    output reg  [3:0] result,
+    output reg        parity,
+    output reg        equal
 );
 
     wire [3:0] chosen;
@@ -17,11 +18,11 @@ module audit_logic (
     // operand select
     assign chosen = select ? b : a;
 
-    // inverted result, forced low when disabled
-    assign result = enable ? ~chosen : 4'b0000;
-
-    // parity and compare
-    assign parity = ^chosen;
-    assign equal  = (a == b) & enable;
+    // output registers: inverted result forced low when disabled, parity and compare
+    always @(posedge clk) begin
+        result <= enable ? ~chosen : 4'b0000;
+        parity <= ^chosen;
+        equal  <= (a == b) & enable;
+    end
 
 endmodule

@@ -8,7 +8,8 @@ import math
 import pytest
 
 from scaling_audit.arcs import (ArcError, build_arcs, edge_count, parse_function, side_states,
-                                worst_over_states)
+                                three_state_edge, worst_over_states)
+from scaling_audit.characterise import output_edge
 from scaling_audit.cells import CELLS
 from scaling_audit.kit import open_kit
 from scaling_audit.liberty.read import Cell, Pin, Timing, read_library
@@ -118,7 +119,7 @@ def test_mux_states(typical):
 
 def test_edge_counts(typical):
     counts = {name: edge_count(build_arcs(cell)) for name, cell in typical.items()}
-    assert counts == {"inv_1": 2, "nand2_1": 4, "clkbuf_8": 2, "mux2i_1": 12}
+    assert counts == {"inv_1": 2, "nand2_1": 4, "clkbuf_8": 2, "mux2i_1": 12, "dfxtp_1": 2}
 
 
 def test_states_sorted():
@@ -227,6 +228,86 @@ def test_inverted_state_output_is_negative():
 def test_clock_arc_against_clocked_on_refused():
     with pytest.raises(ArcError, match="clocked_on"):
         build_arcs(flip_flop("D", clocked_on="!CLK"))
+
+
+# ---------------------------------------------------------------------------
+# Three-state outputs
+# ---------------------------------------------------------------------------
+
+def three_state_cell(three_state="(TE_B)", enable="negative_unate", disable="positive_unate", groups=None,
+                     enable_pin="TE_B"):
+    def pin(name, direction, function=None, three=None):
+        return Pin(name, direction, function, None, None, None, three, None, None, False)
+
+    pins = {"A": pin("A", "input"), enable_pin: pin(enable_pin, "input"), "Z": pin("Z", "output", "(A)", three_state)}
+    timings = [Timing("buffer", "Z", "A", "positive_unate", "combinational", None, {}),
+               Timing("buffer", "Z", enable_pin, enable, "three_state_enable", None, {}),
+               Timing("buffer", "Z", enable_pin, disable, "three_state_disable", None, {})]
+    return Cell("buffer", 1.0, None, pins, timings if groups is None else timings[:groups])
+
+
+def arcs_by_type(cell):
+    return {arc.timing_type: arc for arc in build_arcs(cell)}
+
+
+def test_ebufn_arcs_and_states():
+    arcs = arcs_by_type(three_state_cell())
+    assert [(state.assignment, state.sense) for state in arcs["combinational"].side_states] == [
+        ({"TE_B": 0}, "positive")]
+    for kind in ("three_state_enable", "three_state_disable"):
+        assert [(state.assignment, state.sense) for state in arcs[kind].side_states] == [
+            ({"A": 0}, "positive"), ({"A": 1}, "negative")]
+    assert edge_count(list(arcs.values())) == 6
+
+
+def test_ebufn_output_edges():
+    # Z to 1 and 0 to Z are rises, Z to 0 and 1 to Z falls
+    arcs = arcs_by_type(three_state_cell())
+    low, high = arcs["three_state_enable"].side_states
+    assert (output_edge(high, "fall"), output_edge(low, "fall")) == ("rise", "fall")
+    assert (output_edge(high, "rise"), output_edge(low, "rise")) == ("fall", "rise")
+    assert three_state_edge(arcs["three_state_enable"]) == "fall"
+    assert three_state_edge(arcs["three_state_disable"]) == "rise"
+
+
+def test_active_high_enable_flips_the_senses():
+    arcs = arcs_by_type(three_state_cell("!EN", "positive_unate", "negative_unate", enable_pin="EN"))
+    assert [(state.assignment, state.sense) for state in arcs["three_state_enable"].side_states] == [
+        ({"A": 0}, "negative"), ({"A": 1}, "positive")]
+    assert arcs["combinational"].side_states[0].assignment == {"EN": 1}
+
+
+def test_enable_sense_against_three_state_refused():
+    with pytest.raises(ArcError, match="drives the output on a fall of TE_B"):
+        build_arcs(three_state_cell(enable="positive_unate"))
+    with pytest.raises(ArcError, match="releases the output on a rise of TE_B"):
+        build_arcs(three_state_cell(disable="negative_unate"))
+
+
+def test_three_state_group_on_a_plain_output_refused():
+    cell = three_state_cell()
+    pins = dict(cell.pins)
+    pins["Z"] = Pin("Z", "output", "(A)", None, None, None, None, None, None, False)
+    with pytest.raises(ArcError, match="output without three_state"):
+        build_arcs(Cell(cell.name, cell.area, None, pins, cell.timings))
+
+
+def test_missing_disable_group_refused():
+    with pytest.raises(ArcError, match="no three_state_disable group"):
+        build_arcs(three_state_cell(groups=2))
+
+
+def test_garbled_three_state_refused():
+    with pytest.raises(ArcError, match="three_state"):
+        build_arcs(three_state_cell("(TE_B &"))
+
+
+@pytest.mark.xfail(strict=True, reason="the Liberty reader refuses the scalar template of the shipped "
+                                       "disable transitions")
+def test_shipped_ebufn_edge_count():
+    _, cells = read_library(open_kit(), "tt_025C_1v80", ["ebufn_4"])
+    (cell,) = cells.values()
+    assert edge_count(build_arcs(cell)) == 6
 
 
 # ---------------------------------------------------------------------------

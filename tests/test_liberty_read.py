@@ -60,6 +60,10 @@ def test_shipped_slow_cells_load():
         assert outputs and all(pin.function for pin in outputs)
         assert cell.timings
         for timing in cell.timings:
+            # Constraint groups (setup, hold, pulse width) carry no delay table
+            if timing.timing_type not in (None, "combinational", "rising_edge"):
+                assert not timing.tables
+                continue
             assert sorted(timing.tables) == sorted(TABLE_KINDS)
             for table in timing.tables.values():
                 assert table.dimensions == 2

@@ -14,7 +14,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from scaling_audit.cells import CELLS
+from scaling_audit.cells import CELLS, UNBUILT
 from scaling_audit.kit import KitError, open_kit
 
 ROOT          = Path(__file__).resolve().parents[2]
@@ -24,7 +24,7 @@ SCRATCH_DIR   = ROOT / "build" / "extract"
 REPORT_DIR    = SCRATCH_DIR / "netgen"
 
 # Cells with a committed extracted netlist
-EXTRACTED = CELLS + ("a2111oi_2", "fa_1", "ebufn_4", "sdfxtp_1", "dfxtp_1")
+EXTRACTED = CELLS + UNBUILT
 
 # Largest relative W and L difference accepted by the comparison
 TOLERANCE = 0.01
