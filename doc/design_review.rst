@@ -89,10 +89,15 @@ Table 1 lists every fault (R1 to R11) and the one finding that was not taken
      - High
      - Each transient clocks in the opposite level first and measures only
        the second clock edge. A run whose Q does not change is a failed point
-       (section 5). Not built, because no flip-flop is characterised yet.
-     - Unit test that refuses a run without a Q edge, and CLK to Q tables at
-       both corners. Unbuilt (``unbuilt:cell-sdfxtp_1``,
-       ``unbuilt:cell-dfxtp_1``).
+       (section 5). Fixed: a transient has three rising clock edges a period
+       apart, the toggled data pin changes as the clock falls, and the second
+       and third edges give Q rising and falling (``decks/sequential.sp``).
+       dfxtp_1 is written at both CI corners. sdfxtp_1 uses the same bench
+       with SCE held and D or SCD toggled, and is not in the CI sample yet.
+     - ``tests/test_characterise.py::test_clock_to_q_without_a_q_edge_is_refused``,
+       ``tests/test_characterise.py::test_clock_to_q_at_one_point``, and the
+       dfxtp_1 CLK to Q tables that ``signoff run`` checks at both corners.
+       sdfxtp_1 stands as ``unbuilt:cell-sdfxtp_1``.
    * - R6
      - Yosys cannot map a design with the six audited cells alone. ABC stops
        with "Cannot find inverter gate", and ``dfflibmap`` does not use
@@ -100,12 +105,12 @@ Table 1 lists every fault (R1 to R11) and the one finding that was not taken
      - High
      - inv_1, nand2_1 and dfxtp_1 join every written library, and the timed
        path is a structural design through the audited cells (sections 1
-       and 9). inv_1 and nand2_1 are written now, and ``scaling-audit map``
-       maps ``synth/audit_logic.v`` with each written library and proves the
-       mapped netlist equal to the RTL.
+       and 9). Fixed for mapping: all three are written, and
+       ``scaling-audit map`` maps ``synth/audit_logic.v``, whose outputs are
+       registered, onto each written library (``dfflibmap`` and ``abc``) and
+       proves the mapped netlist equal to the RTL by induction from all-zero
+       registers.
      - ``tests/test_synth.py`` and the CI stages ``map-tt`` and ``map-ss``.
-       dfxtp_1 stands as ``unbuilt:cell-dfxtp_1``, so no register is mapped
-       yet.
    * - R7
      - Near-zero entries were judged by sign and percentage. A kit entry of
        +0.35 ps against a direct -0.4 ps was refuted although the two are

@@ -4,7 +4,7 @@
 
 scaling-audit audits how the shipped sky130_fd_sc_hd Liberty corners follow supply and temperature, against ngspice runs on cells extracted from layout. Magic extracts each cell from the kit's layout, and netgen compares the result with the kit's schematic. Generated ngspice decks sweep side state, load and input slew for every arc with one model load per deck, and the measurements use the delay and slew thresholds, slew derate and units read from the shipped Liberty header of the same process. Measured points are cached under a SHA-256 key over the expanded deck, the model library, the ngspice version, the thresholds and the code that measures them. From these points the tool writes a Liberty file for a shipped corner or for an operating point that the user names, and the machine's sign-off command judges that file against the kit's tables and fresh transistor-level runs.
 
-The cells built so far are inv_1, nand2_1, clkbuf_8 and mux2i_1. Every other part of the audit stands on the pending list (section 8).
+The written library holds inv_1, nand2_1, clkbuf_8, mux2i_1 and dfxtp_1. All nine cells of the audit are extracted and compared with the kit's schematics. Every other part of the audit stands on the pending list (section 8).
 
 ## 2 Set-up
 
@@ -15,7 +15,7 @@ python3 -m pip install -e . && scaling-audit liberty
 python3 -m pip install -e '.[test]' && python3 -m pytest -q
 ```
 
-The default characterises inv_1, nand2_1, clkbuf_8 and mux2i_1 at the operating point ss_085C_1v52, and writes `build/liberty/ss_085C_1v52.lib` and the short report `build/reports/ss_085C_1v52.md`. CI runs `.ci/run`, which installs the Debian packages it uses, runs the second command, re-extracts the cells, writes the Liberty of both corners, has OpenSTA read them, maps the RTL design with each and proves it, runs the unseen-point gate at both corners, prints the pending list and runs `signoff run signoff/audit.toml`. Everything under `build/` is generated and never committed.
+The default characterises inv_1, nand2_1, clkbuf_8, mux2i_1 and dfxtp_1 at the operating point ss_085C_1v52, and writes `build/liberty/ss_085C_1v52.lib` and the short report `build/reports/ss_085C_1v52.md`. CI runs `.ci/run`, which installs the Debian packages it uses, runs the second command, re-extracts the cells, compares their capacitance with klayout-pex in its own Python 3.12 environment, writes the Liberty of both corners, has OpenSTA read them, maps the RTL design with each and proves it, runs the unseen-point gate at both corners, prints the pending list and runs `signoff run signoff/audit.toml`. Everything under `build/` is generated and never committed.
 
 ## 3 Tools
 
@@ -36,7 +36,7 @@ A build is signed off only when the last line of `signoff run signoff/audit.toml
 
 ## 4 Commands
 
-The command line has five subcommands. Each check fails with a non-zero exit status.
+The command line has seven subcommands. Each check fails with a non-zero exit status.
 
 | command                           | action                                                                                                                        |
 |-----------------------------------|-------------------------------------------------------------------------------------------------------------------------------|
@@ -44,9 +44,11 @@ The command line has five subcommands. Each check fails with a non-zero exit sta
 | `scaling-audit unseen [NAME]`     | runs every written table of NAME afresh at 0.3 of each slew interval and 0.7 of each load interval, without the cache, and fails when an entry misses the larger of 5% and 2 ps |
 | `scaling-audit map [NAME]`        | maps `synth/audit_logic.v` with Yosys onto the written library of NAME and proves the mapped netlist equal to the RTL          |
 | `scaling-audit extract [--check]` | extracts the cells into `netlists/extracted/` and compares each with the kit's schematic, or with `--check` re-extracts into `build/extract/` and fails on any difference from the committed netlists |
+| `scaling-audit audit --finding supply [--sample ci\|full]` | compares linear interpolation between shipped supply corners, and the other three columns of the supply finding, with direct runs every 20 mV, and writes text and PNG histograms under `build/findings/supply/` |
+| `scaling-audit peer`              | extracts the nine cells with klayout-pex (after `bash extract/peer_env.sh`) and writes the capacitance per net of both extractors to `build/reports/extraction_peer.md`; it gates nothing |
 | `scaling-audit pending`           | prints `signoff/pending` and fails when an accuracy check stands on it                                                        |
 
-`liberty` and `unseen` take `--jobs`, the number of ngspice processes run at once, which defaults to the number of cores.
+`liberty` and `unseen` take `--jobs`, the number of ngspice processes run at once, which defaults to the number of cores, and `liberty` takes `--cells`. Cells that CI does not characterise are run by the same command with their names, for example `scaling-audit liberty tt_025C_1v80 --cells sdfxtp_1 --build build/extra`, and stay on the pending list until a full run covers them.
 
 ## 5 Table grids
 
