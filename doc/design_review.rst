@@ -77,10 +77,12 @@ Table 1 lists every fault (R1 to R11) and the one finding that was not taken
      - High
      - The disable delay is taken from the current that the cell drives into
        the load, the window is sized from the resistor and capacitor, and one
-       point is compared with a second simulation (section 5). Not built. S3
-       changes the sensor.
-     - Disable unit test and second-simulation comparison, both unbuilt
-       (``unbuilt:cell-ebufn_4``).
+       point is compared with a second simulation (section 5). The bench is
+       built in ``scaling_audit/three_state.py`` with the sensor of S3, and
+       is not wired into the written library yet.
+     - ``tests/test_three_state.py`` (disable delay at the smallest load
+       against a second simulation that reads the rail currents). ebufn_4
+       stands as ``unbuilt:cell-ebufn_4``.
    * - R5
      - sdfxtp_1 CLK to Q started from no defined state. With CLK low at the
        operating point the slave latch holds whatever the DC solution found,
@@ -128,9 +130,10 @@ Table 1 lists every fault (R1 to R11) and the one finding that was not taken
        about 30 ps slow.
      - Medium
      - The load capacitor of the deck is the index value minus the written
-       pin capacitance (section 5). Not built.
-     - Unit test that deck load plus pin capacitance equals the index.
-       Unbuilt (``unbuilt:cell-ebufn_4``).
+       pin capacitance (section 5). Built in the three-state bench, which is
+       not wired into the written library yet.
+     - ``tests/test_three_state.py::test_deck_load_plus_z_capacitance_is_the_index``.
+       ebufn_4 stands as ``unbuilt:cell-ebufn_4``.
    * - R9
      - Refinement to half the bound per axis left no room for measurement
        error. At a cell centre the two axis errors add, and a 0.5 ps crossing

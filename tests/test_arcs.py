@@ -302,8 +302,6 @@ def test_garbled_three_state_refused():
         build_arcs(three_state_cell("(TE_B &"))
 
 
-@pytest.mark.xfail(strict=True, reason="the Liberty reader refuses the scalar template of the shipped "
-                                       "disable transitions")
 def test_shipped_ebufn_edge_count():
     _, cells = read_library(open_kit(), "tt_025C_1v80", ["ebufn_4"])
     (cell,) = cells.values()

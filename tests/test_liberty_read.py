@@ -276,3 +276,41 @@ def test_cell_parse_error_names_line(tmp_path):
 def test_unterminated_comment(tmp_path):
     with pytest.raises(LibertyError, match="unterminated string or comment"):
         read_header(variant(tmp_path, "nom_process : 1.0;", "nom_process : 1.0; /* left open"))
+
+
+def scalar_cell(values: str) -> str:
+    """The small library with one more cell whose timing holds a scalar transition."""
+    text = SMALL.read_text().rstrip()
+    assert text.endswith("}")
+    cell = f"""
+    cell ("small_scalar") {{
+        area : 1.0;
+        pin ("A") {{ direction : "input"; capacitance : 0.002; }}
+        pin ("Z") {{
+            direction : "output";
+            function : "A";
+            timing () {{
+                related_pin : "A";
+                timing_type : "combinational";
+                timing_sense : "positive_unate";
+                rise_transition ("scalar") {{ values ({values}); }}
+            }}
+        }}
+    }}
+"""
+    return text[:-1] + cell + "}\n"
+
+
+def test_scalar_table_is_read_as_one_value(tmp_path):
+    path = tmp_path / "scalar.lib"
+    path.write_text(scalar_cell('"0.25"'))
+    (timing,) = read_cells(path, ["small_scalar"])["small_scalar"].timings
+    assert timing.scalars == {"rise_transition": 0.25}
+    assert timing.tables == {}
+
+
+def test_scalar_table_with_two_values_fails(tmp_path):
+    path = tmp_path / "scalar.lib"
+    path.write_text(scalar_cell('"0.25, 0.5"'))
+    with pytest.raises(LibertyError, match="rise_transition"):
+        read_cells(path, ["small_scalar"])

@@ -83,6 +83,7 @@ class Timing:
     timing_type:  str | None
     when:         str | None
     tables:       dict[str, Table]
+    scalars:      dict[str, float] = field(default_factory=dict)   # tables on the predefined scalar template
 
     def table(self, kind: str) -> Table:
         if kind not in self.tables:
@@ -430,6 +431,17 @@ def _table(group: Group, header: Header, where: str) -> Table:
         raise LibertyError(f"{where}: {error}") from None
 
 
+def _scalar(group: Group, where: str) -> float:
+    """The one value of a table on Liberty's predefined scalar template."""
+    raw = _one(group, "values", where)
+    if raw is None:
+        raise LibertyError(f"{where}: values are missing")
+    rows = _rows(raw, "values", where)
+    if len(rows) != 1 or len(rows[0]) != 1:
+        raise LibertyError(f"{where}: a scalar table holds {sum(len(row) for row in rows)} values, not one")
+    return float(rows[0][0])
+
+
 def _pin(group: Group, name: str, where: str) -> Pin:
     direction = _optional_string(group, "direction", where)
     if direction is None:
@@ -457,12 +469,14 @@ def _timing(group: Group, cell: str, pin: str, header: Header, where: str) -> Ti
     if related is None:
         raise LibertyError(f"{where}: timing group has no related_pin")
     where = f"{where}: timing from {related}"
-    tables = {}
+    tables, scalars = {}, {}
     for kind in TABLE_KINDS:
         found = group.get_groups(kind)
         if len(found) > 1:
             raise LibertyError(f"{where}: {kind} is given {len(found)} times")
-        if found:
+        if found and found[0].args and _plain(found[0].args[0]) == "scalar":
+            scalars[kind] = _scalar(found[0], f"{where}: {kind}")
+        elif found:
             tables[kind] = _table(found[0], header, f"{where}: {kind}")
     return Timing(
         cell=cell,
@@ -472,6 +486,7 @@ def _timing(group: Group, cell: str, pin: str, header: Header, where: str) -> Ti
         timing_type=_optional_string(group, "timing_type", where),
         when=_optional_string(group, "when", where),
         tables=tables,
+        scalars=scalars,
     )
 
 
