@@ -118,6 +118,7 @@ def corner_library(kit: Kit, corner_name: str, cells: list[str]) -> tuple[Header
 def matching_timing(cell: Cell, arc: Arc):
     for timing in cell.timings:
         if (timing.output_pin == arc.output_pin and arc.related_pin in timing.related_pin.split()
+                and (timing.timing_type or "combinational") == arc.timing_type
                 and timing.timing_sense == arc.timing_sense and timing.when == arc.when):
             return timing
     raise CharacteriseError(f"{cell.name}: no shipped timing group for {arc_name(arc)}")
