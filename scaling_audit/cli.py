@@ -59,17 +59,21 @@ def pending_command(args) -> int:
     return 0
 
 
+def simulation_arguments(parser) -> None:
+    parser.add_argument("name", nargs="?", default=DEFAULT_POINT, help=f"corner name (default {DEFAULT_POINT})")
+    parser.add_argument("--kit", default="sky130hd")
+    parser.add_argument("--build", default=str(REPOSITORY / "build"))
+    parser.add_argument("--netlists", default=str(REPOSITORY / "netlists" / "extracted"))
+    parser.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="scaling-audit")
     commands = parser.add_subparsers(dest="command", required=True)
 
     liberty = commands.add_parser("liberty", help="characterise a corner or operating point and write its Liberty")
-    liberty.add_argument("name", nargs="?", default=DEFAULT_POINT, help=f"corner name (default {DEFAULT_POINT})")
-    liberty.add_argument("--kit", default="sky130hd")
+    simulation_arguments(liberty)
     liberty.add_argument("--cells", nargs="+", default=list(CELLS))
-    liberty.add_argument("--build", default=str(REPOSITORY / "build"))
-    liberty.add_argument("--netlists", default=str(REPOSITORY / "netlists" / "extracted"))
-    liberty.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
     liberty.set_defaults(handler=liberty_command)
 
     extracting = commands.add_parser("extract", help="extract the cells from layout and compare with the kit")
@@ -77,11 +81,7 @@ def main(argv=None) -> int:
     extracting.set_defaults(handler=extract.run)
 
     gate = commands.add_parser("unseen", help="check a written library at points no fit used")
-    gate.add_argument("name", nargs="?", default=DEFAULT_POINT, help=f"corner name (default {DEFAULT_POINT})")
-    gate.add_argument("--kit", default="sky130hd")
-    gate.add_argument("--build", default=str(REPOSITORY / "build"))
-    gate.add_argument("--netlists", default=str(REPOSITORY / "netlists" / "extracted"))
-    gate.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
+    simulation_arguments(gate)
     gate.set_defaults(handler=unseen_command)
 
     auditing = commands.add_parser("audit", help="compute a finding against direct ngspice runs")
