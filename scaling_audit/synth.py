@@ -276,7 +276,7 @@ def report_text(result: MapResult) -> str:
 
 
 def run(args) -> int:
-    build = Path(args.build)
+    build = Path(args.build).resolve()
     liberty = build / "liberty" / f"{args.name}.lib"
     folder = build / "synth" / args.name
     try:
