@@ -6,33 +6,33 @@
 
 ## 1 Runs
 
-inv_1, nand2_1, clkbuf_8 and mux2i_1 were extracted from layout and characterised at tt_025C_1v80 and at the operating point ss_085C_1v52. Unless a line says otherwise, every figure below comes from the CI run of commit 3cbbc30 recorded in `reports/ci_stage_times.md`. No arc or cell was left out of either written library.
+inv_1, nand2_1, clkbuf_8, mux2i_1 and dfxtp_1 were extracted from layout, characterised at tt_025C_1v80 and at the operating point ss_085C_1v52 on refined grids, and written to Liberty. Unless a line says otherwise, every figure below comes from the CI run of commit 0a809ca recorded in `reports/ci_stage_times.md`. No arc or cell was left out of either written library.
 
 ## 2 Sign-off
 
 `signoff run signoff/audit.toml` ended with `SIGNOFF PASS`. Its items are summarised below.
 
-| check     | items passed | figure                                                                            |
-|-----------|-------------:|-----------------------------------------------------------------------------------|
-| liberty   |      32 of 32 | OpenSTA and Yosys read both files; pins, conditions and senses agree              |
-| logic     |        8 of 8 | every cell's extracted netlist follows its function at both corners              |
-| arcs      |   142 of 142 | delay and slew at one grid point and one point between, capacitance roughly      |
-| reference |        1 of 1 | median error 6.51% over 1,568 entries at tt_025C_1v80 (at most 10); nand2_1 furthest at 8.9% |
-| rebuilt   |        1 of 1 | `liberty/ss_085C_1v52.lib` agrees with the rebuilt file                          |
-| faults    |        1 of 1 | `fixed_half_threshold` fails `test_header_40pct` on a value                      |
+| check     | items passed | figure                                                                                     |
+|-----------|-------------:|--------------------------------------------------------------------------------------------|
+| liberty   |     38 of 38 | OpenSTA and Yosys read both files; pins, conditions and senses agree                       |
+| logic     |     10 of 10 | every cell's extracted netlist follows its function at both corners                       |
+| arcs      |   162 of 162 | delay and slew at one grid point and one point between, capacitance roughly               |
+| reference |       1 of 1 | median error 6.81% over 4,980 entries at tt_025C_1v80 (at most 10); inv_1 furthest at 9.31% |
+| rebuilt   |       1 of 1 | `liberty/ss_085C_1v52.lib` agrees with the rebuilt file                                   |
+| faults    |       3 of 3 | `fixed_half_threshold`, `swapped_supply_corners` and `fa_1_long_pulldown` each fail on a value |
 
 The kit comparison is made at tt_025C_1v80 only, because the kit ships no corner at ss, 1.52 V and 85 C.
 
 ## 3 Against the shipped tables
 
-The report of `scaling-audit liberty tt_025C_1v80` compares every written entry with the shipped table of the same corner at the same index point. The median is of the absolute relative error.
+The report of `scaling-audit liberty tt_025C_1v80` compares every entry at a kit index point with the shipped table of the same corner. The median is of the absolute relative error.
 
 | group | entries | median abs % | worst %  |
 |-------|--------:|-------------:|---------:|
-| delay |     784 |          5.7 |   -170.5 |
-| slew  |     784 |          7.1 |    +42.9 |
+| delay |     882 |          5.5 |   -170.6 |
+| slew  |     882 |          7.2 |    +42.9 |
 
-The worst delay entry is inv_1 A to Y fall at 1.5 ns input slew and 0.5 fF. The shipped table gives +31.7 ps, and the extracted netlist gives -22.4 ps in ngspice, so the kit entry and the direct run differ in sign as well as size. The negative and near-zero finding will take up such entries.
+The worst delay entry is inv_1 A to Y fall at 1.5 ns input slew and 0.5 fF. The shipped table gives +31.7 ps, and the extracted netlist gives about -22 ps in ngspice, so the kit entry and the direct run differ in sign as well as size. The negative and near-zero finding will take up such entries.
 
 ## 4 Time step
 
