@@ -1,6 +1,6 @@
 * {{title}}
 * ---------------------------------------------------------------------------
-* three_state.sp    disable and enable bench of one three-state output
+* three_state.sp    disable or enable bench of one three-state output
 * ---------------------------------------------------------------------------
 
 .lib "{{model_library}}" {{section}}
@@ -55,6 +55,8 @@ while it < ntemps
 {{side_alters}}
       let level = pulls[ist] * vnow
       alter vpull dc = $&level
+      let rnow = pull_ohms[ist]
+      alter rpull r = $&rnow
       let il = 0
       while il < nloads
         let cnow = loads[il]
@@ -66,38 +68,17 @@ while it < ntemps
             let rise = rises[ir]
             let fall = falls[ir]
 
-            * Disable: the driver holds the output against the small resistor
-            * and the enable pin releases it. ngspice steps on a grid of the
-            * maximum step once the output has settled, and a stop time on that
-            * grid can end in 'timestep too small' at its last step, so the stop
-            * is placed half a step off it
-            let rnow = disable_ohms[ist]
-            alter rpull r = $&rnow
-            let wnow = disable_windows[k]
-            let hnow = disable_steps[k]
-            let stop = (ceil((start + {{first_ramp}} + wnow + tail) / hnow) + 0.5) * hnow
-            alter @vin[pulse] = [ {{first_from}} {{first_to}} $&start $&{{first_ramp}} $&{{first_other}} 1 2 ]
-            echo point $&k
-            save {{saved}}
-            tran $&hnow $&stop 0 $&hnow
-            write point_$&k {{saved}}
-            setplot const
-            destroy all
-
-            * Enable: the large resistor holds the output at the far rail and
-            * the enable pin drives it. The plot is appended to the point's file
-            let rnow = enable_ohms[ist]
-            alter rpull r = $&rnow
+            * ngspice steps on a grid of the maximum step once the output has
+            * settled, and a stop time on that grid can end in 'timestep too
+            * small' at its last step, so the stop is placed half a step off it
             let wnow = windows[k]
             let hnow = steps[k]
-            let stop = (ceil((start + {{second_ramp}} + wnow + tail) / hnow) + 0.5) * hnow
-            alter @vin[pulse] = [ {{second_from}} {{second_to}} $&start $&{{second_ramp}} $&{{second_other}} 1 2 ]
+            let stop = (ceil((start + {{edge_ramp}} + wnow + tail) / hnow) + 0.5) * hnow
+            alter @vin[pulse] = [ {{edge_from}} {{edge_to}} $&start $&{{edge_ramp}} $&{{edge_other}} 1 2 ]
             echo point $&k
             save {{saved}}
             tran $&hnow $&stop 0 $&hnow
-            set appendwrite
             write point_$&k {{saved}}
-            unset appendwrite
             setplot const
             destroy all
           end

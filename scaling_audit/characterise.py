@@ -13,7 +13,7 @@ import numpy as np
 
 from . import cache as result_cache
 from . import decks
-from .arcs import EDGE_TYPES, Arc, SideState, build_arcs
+from .arcs import EDGE_TYPES, THREE_STATE_TYPES, Arc, SideState, build_arcs, three_state_edge
 from .corners import SHIPPED, Corner, bracketing, index_source, is_shipped, parse_corner
 from .kit import Kit
 from .liberty.read import Cell, Header, Thresholds, read_cells, read_header
@@ -42,8 +42,9 @@ RERUN_FACTOR   = 2.0        # window multiple of the one re-run
 
 # Code between the raw file and a stored point, part of every cache key
 CODE_FILES = [Path(__file__).with_name(name) for name in
-              ("rawfile.py", "measure.py", "cache.py", "characterise.py", "decks.py")] + \
-             [Path(__file__).resolve().parent.parent / "decks" / name for name in ("combinational.sp", "sequential.sp")]
+              ("rawfile.py", "measure.py", "cache.py", "characterise.py", "decks.py", "three_state.py")] + \
+             [Path(__file__).resolve().parent.parent / "decks" / name for name in
+              ("combinational.sp", "sequential.sp", "three_state.sp")]
 
 
 class CharacteriseError(Exception):
@@ -57,10 +58,22 @@ class ArcPlan:
     slews:   np.ndarray         # library time units
     loads:   np.ndarray         # library capacitance units
     expected: dict[str, Table]  # shipped tables that size the windows
+    load_offset: float = 0.0    # written capacitance of the output pin, part of every load index value
 
     @property
     def name(self) -> str:
         return arc_name(self.arc)
+
+    def deck_loads(self, unit: float) -> np.ndarray:
+        """Load capacitors of the deck in farads: the index less the output pin's own capacitance."""
+        offset = self.load_offset
+        if not (math.isfinite(offset) and offset >= 0):
+            raise CharacteriseError(f"{self.cell}: output capacitance {offset!r} is not a capacitance")
+        loads = np.asarray(self.loads, dtype=float) - offset
+        if np.any(loads < 0):
+            raise CharacteriseError(f"{self.cell} {self.name}: load index {float(np.min(self.loads)):g} is below "
+                                    f"the output's own capacitance {offset:g}, so the deck load would be negative")
+        return loads * unit
 
 
 @dataclass
@@ -124,29 +137,67 @@ def matching_timing(cell: Cell, arc: Arc):
     raise CharacteriseError(f"{cell.name}: no shipped timing group for {arc_name(arc)}")
 
 
-def plan_corner(kit: Kit, corner: Corner, cells: list[str]) -> tuple[Header, dict[str, Cell], list[ArcPlan]]:
-    """Arcs of every cell at a corner, with the index grid each table is written on."""
-    source = index_source(corner)
-    header, library = corner_library(kit, source, cells)
+def three_state_outputs(cell: Cell) -> list[str]:
+    return sorted(name for name, pin in cell.pins.items() if pin.three_state is not None)
+
+
+def liberty_pin_capacitance(cell: Cell, pin: str) -> float:
+    capacitance = cell.pins[pin].capacitance
+    if capacitance is None or not (math.isfinite(capacitance) and capacitance >= 0):
+        raise CharacteriseError(f"{cell.name}: three-state pin {pin} has no shipped capacitance")
+    return capacitance
+
+
+def external_loads(cell: Cell, arc: Arc, loads) -> np.ndarray:
+    """Load index less the shipped capacitance of a three-state output, which the kit's index holds."""
+    loads = np.asarray(loads, dtype=float)
+    if arc.output_pin in three_state_outputs(cell):
+        return loads - liberty_pin_capacitance(cell, arc.output_pin)
+    return loads
+
+
+def arc_expected(cell: Cell, arc: Arc) -> dict[str, Table]:
+    """Shipped tables that size an arc's windows; a three-state pin pair takes its enable tables."""
+    from . import three_state
+    if three_state.is_three_state(arc):
+        return three_state.expected_tables(cell, arc)
+    timing = matching_timing(cell, arc)
+    return {kind: timing.table(kind) for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+
+
+def plan_corner(kit: Kit, corner: Corner, cells: list[str], offsets: dict[str, dict[str, float]] | None = None,
+                library: tuple[Header, dict[str, Cell]] | None = None) -> tuple[Header, dict[str, Cell], list[ArcPlan]]:
+    """Arcs of every cell at a corner, with the index grid each table is written on.
+
+    A three-state output's index keeps the kit's external loads: each point is
+    the kit's index value less the kit's pin capacitance plus the written one
+    (offsets, cell to pin to capacitance in library units).
+    """
+    offsets = offsets or {}
+    header, shipped = library or corner_library(kit, index_source(corner), cells)
     brackets = []
     if not is_shipped(corner.name):
         brackets = [corner_library(kit, name, cells)[1] for name in bracketing(corner)]
 
     plans = []
     for short in cells:
-        cell = library[kit.cell_name(short)]
+        cell = shipped[kit.cell_name(short)]
         for arc in build_arcs(cell):
-            timing = matching_timing(cell, arc)
-            expected = {kind: timing.table(kind) for kind in
-                        ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+            expected = arc_expected(cell, arc)
             slews = expected["cell_rise"].index_1
-            loads = expected["cell_rise"].index_2
+            loads = external_loads(cell, arc, expected["cell_rise"].index_2)
             if brackets:
-                others = [matching_timing(bracket[cell.name], arc).table("cell_rise") for bracket in brackets]
-                slews = clipped_index(slews, [table.index_1 for table in others])
-                loads = clipped_index(loads, [table.index_2 for table in others])
-            plans.append(ArcPlan(cell.name, arc, np.asarray(slews), np.asarray(loads), expected))
-    return header, library, plans
+                others = [(bracket[cell.name], arc_expected(bracket[cell.name], arc)["cell_rise"])
+                          for bracket in brackets]
+                slews = clipped_index(slews, [table.index_1 for _, table in others])
+                loads = clipped_index(loads, [external_loads(other, arc, table.index_2) for other, table in others])
+            offset = 0.0
+            if arc.output_pin in three_state_outputs(cell):
+                if arc.output_pin not in offsets.get(cell.name, {}):
+                    raise CharacteriseError(f"{cell.name}: three-state pin {arc.output_pin} has no written capacitance")
+                offset = offsets[cell.name][arc.output_pin]
+            plans.append(ArcPlan(cell.name, arc, np.asarray(slews), np.asarray(loads) + offset, expected, offset))
+    return header, shipped, plans
 
 
 # ---------------------------------------------------------------------------
@@ -185,6 +236,10 @@ class Bench:
     @property
     def shape(self) -> tuple[int, int, int]:
         return self.windows.shape
+
+    @property
+    def load_offset(self) -> float:
+        return self.plan.load_offset
 
     @property
     def swept(self) -> tuple[float, ...]:
@@ -258,7 +313,7 @@ def render_bench(bench: Bench) -> Path:
     side_sources = "\n".join(f"vside_{pin.lower()} {net(pin)} 0 0" for pin in held)
     vectors = [
         ("temps", [bench.corner.temp]), ("supplies", list(bench.swept)),
-        ("loads", plan.loads * bench.header.capacitance_unit), ("rises", rise), ("falls", fall),
+        ("loads", plan.deck_loads(bench.header.capacitance_unit)), ("rises", rise), ("falls", fall),
         ("windows", windows), ("steps", steps), ("wanted", wanted),
     ]
     vectors += [(f"state_{pin.lower()}", [state.assignment.get(pin, 0) for state in arc.side_states])
@@ -402,13 +457,23 @@ def measurement_settings(header: Header, corner: Corner) -> dict:
     }
 
 
+def bench_kind(arc: Arc):
+    """Deck renderer and point measurement of an arc's bench."""
+    # Imported here because three_state builds on this module
+    from . import three_state
+    if three_state.is_three_state(arc):
+        return three_state.render_three_state, three_state.measure_three_state
+    return render_bench, measure_point
+
+
 def run_bench(bench: Bench, results: list[ArcResult], final: bool, only=None) -> list[tuple[int, int, int, int]]:
     """Run the wanted points of a bench, one result a supply.
 
     Returns the unsettled points (supply, state, slew, load) when another run may
     follow. With only given, just those points are taken from the run.
     """
-    deck = render_bench(bench)
+    render, measure = bench_kind(bench.plan.arc)
+    deck = render(bench)
     nstates, nslews, nloads = bench.shape
     points = [(v, s, i, j) for v in range(len(bench.swept)) for s in range(nstates)
               for i in range(nslews) for j in range(nloads) if bench.wanted[s, i, j]]
@@ -424,7 +489,7 @@ def run_bench(bench: Bench, results: list[ArcResult], final: bool, only=None) ->
         reason = run.failure(index)
         if reason is None:
             try:
-                point = measure_point(run.points[index], bench, s, i, j, bench.swept[v])
+                point = measure(run.points[index], bench, s, i, j, bench.swept[v])
             except (MeasureError, RawFileError, decks.DeckError) as error:
                 reason = str(error)
                 if isinstance(error, UnsettledError) and not final:
@@ -477,7 +542,7 @@ def characterise_arc(task: ArcTask) -> ArcResult:
     if task.wanted is not None:
         wanted[:] = np.asarray(task.wanted, dtype=bool)[None, :, :]
     bench = Bench(plan, corner, header, task.netlist, task.model, task.folder, windows, steps, wanted)
-    deck = render_bench(bench)
+    deck = bench_kind(plan.arc)[0](bench)
     key = None
     if task.store is not None:
         key = result_cache.deck_key(deck, task.version, measurement_settings(header, corner), code_files=CODE_FILES)
@@ -512,13 +577,21 @@ def worst_tables(result: ArcResult, header: Header, wanted: np.ndarray | None = 
     """
     plan = result.plan
     states = plan.arc.side_states
+    edges = EDGES
+    if plan.arc.timing_type in THREE_STATE_TYPES:
+        # An enable or disable arc holds only its own edge of the related pin
+        edges = (three_state_edge(plan.arc),)
     tables, chosen = {}, {}
     for kind, edge in TABLE_EDGE.items():
         source = result.delay if kind.startswith("cell_") else result.transition
-        rows = []
+        members, rows = [], []
         for s, state in enumerate(states):
-            input_edge = next(e for e in EDGES if output_edge(state, e) == edge)
-            rows.append(source[s, EDGES.index(input_edge)])
+            input_edge = next((e for e in edges if output_edge(state, e) == edge), None)
+            if input_edge is not None:
+                members.append(s)
+                rows.append(source[s, EDGES.index(input_edge)])
+        if not rows:
+            raise CharacteriseError(f"{plan.cell} {plan.name}: no side state gives {kind}")
         stack = np.stack(rows)
         inside = np.ones(stack.shape[1:], dtype=bool) if wanted is None else np.asarray(wanted, dtype=bool)
         if not np.all(np.isfinite(stack[:, inside])):
@@ -526,8 +599,14 @@ def worst_tables(result: ArcResult, header: Header, wanted: np.ndarray | None = 
         index = np.argmax(np.where(np.isfinite(stack), stack, -np.inf), axis=0)
         values = np.take_along_axis(stack, index[None], axis=0)[0] / header.time_unit
         tables[kind] = np.where(inside, values, np.nan)
-        chosen[kind] = index
+        chosen[kind] = np.asarray(members)[index]
     return ArcTables(plan, tables, chosen)
+
+
+def largest(values: np.ndarray) -> float:
+    """Largest finite value, NaN where an arc measures no such edge (a three-state arc's other edge)."""
+    finite = values[np.isfinite(values)]
+    return float(np.max(finite)) if finite.size else math.nan
 
 
 def point_values(result: ArcResult, header: Header, wanted: np.ndarray) -> dict:
@@ -541,27 +620,34 @@ def point_values(result: ArcResult, header: Header, wanted: np.ndarray) -> dict:
                 continue
             values = {kind: float(tables.tables[kind][i, j]) for kind in TABLE_EDGE}
             values.update({f"{kind}_state": int(tables.states[kind][i, j]) for kind in TABLE_EDGE})
-            values["charge_rise"] = float(np.max(charge[:, 0, i, j]))
-            values["charge_fall"] = float(np.max(charge[:, 1, i, j]))
+            values["charge_rise"] = largest(charge[:, 0, i, j])
+            values["charge_fall"] = largest(charge[:, 1, i, j])
             points[(float(slew), float(load))] = values
     return points
 
 
 def pin_capacitance(outcomes: list, pin: str, vdd: float, header: Header) -> tuple[float, float]:
-    """Rise and fall capacitance of an input, charge over swing at the middle kit slew and least load."""
-    rise, fall = [], []
+    """Rise and fall capacitance of an input, charge over swing at the middle kit slew and least load.
+
+    A three-state arc measures one edge of its related pin, so each edge is
+    taken from the arcs that ran it.
+    """
+    rise, fall, related = [], [], False
     for outcome in outcomes:
         plan = outcome.plan
         if plan.arc.related_pin != pin:
             continue
+        related = True
         point = (float(plan.slews[len(plan.slews) // 2]), float(plan.loads[0]))
         values = outcome.known.get(point)
-        if values is None or not (np.isfinite(values["charge_rise"]) and np.isfinite(values["charge_fall"])):
+        if values is None:
             raise CharacteriseError(f"{plan.cell} pin {pin}: no capacitance run at slew {point[0]:g}, load {point[1]:g}")
-        rise.append(values["charge_rise"])
-        fall.append(values["charge_fall"])
-    if not rise:
+        rise += [values["charge_rise"]] if np.isfinite(values["charge_rise"]) else []
+        fall += [values["charge_fall"]] if np.isfinite(values["charge_fall"]) else []
+    if not related:
         raise CharacteriseError(f"pin {pin} is the related pin of no arc")
+    if not (rise and fall):
+        raise CharacteriseError(f"pin {pin}: no arc measured its {'rise' if not rise else 'fall'} charge")
     return max(rise) / vdd / header.capacitance_unit, max(fall) / vdd / header.capacitance_unit
 
 
@@ -602,12 +688,13 @@ def refine_arc(task: ArcTask) -> ArcOutcome:
         wanted = np.zeros((len(slews), len(loads)), dtype=bool)
         for slew, load in points:
             wanted[np.searchsorted(slews, slew), np.searchsorted(loads, load)] = True
-        sub = ArcPlan(plan.cell, plan.arc, slews, loads, plan.expected)
+        sub = replace(plan, slews=slews, loads=loads)
         result = characterise_arc(replace(task, plan=sub, wanted=wanted, folder=task.folder / f"round_{rounds}"))
         outcome.runs += result.runs
         outcome.cached += int(result.from_cache)
         outcome.seconds += result.seconds
-        outcome.edge_runs += 0 if result.from_cache else int(wanted.sum()) * len(plan.arc.side_states) * 2
+        edges = 1 if plan.arc.timing_type in THREE_STATE_TYPES else 2
+        outcome.edge_runs += 0 if result.from_cache else int(wanted.sum()) * len(plan.arc.side_states) * edges
         if result.holes:
             outcome.holes += result.holes
             raise HolesError(result.holes[0])
@@ -628,6 +715,8 @@ class CornerResult:
     outcomes: list[ArcOutcome]
     # Pins with no delay arc: cell -> pin -> (rise, fall) in library units
     capacitances: dict[str, dict[str, tuple[float, float]]] = field(default_factory=dict)
+    # Three-state outputs with the driver off: cell -> pin -> capacitance in library units
+    outputs: dict[str, dict[str, float]] = field(default_factory=dict)
 
     @property
     def holes(self) -> list[str]:
@@ -649,13 +738,35 @@ def arc_tasks(kit: Kit, corner: Corner, plans: list[ArcPlan], header: Header, ne
     return tasks
 
 
+def output_capacitances(kit: Kit, corner: Corner, header: Header, library: dict[str, Cell], netlists: Path,
+                        build: Path, workers: int | None = None) -> dict[str, dict[str, float]]:
+    """Capacitance of every three-state output with its driver off, cell to pin, in library units."""
+    from . import three_state
+    cells = [cell for cell in library.values() if three_state_outputs(cell)]
+
+    def bench(cell):
+        netlist = (netlists / f"{cell.name}.spice").resolve()
+        if not netlist.is_file():
+            raise CharacteriseError(f"netlist missing: {netlist}")
+        pin = three_state_outputs(cell)[0]
+        folder = build / "runs" / corner.name / f"{cell.name}__{pin}_capacitance"
+        return cell.name, pin, three_state.z_capacitance(kit, corner, header, cell, netlist, folder)
+
+    found = {}
+    for name, pin, capacitance in run_all(cells, bench, workers, f"{corner.name} three-state capacitance benches"):
+        found[name] = {pin: capacitance}
+    return found
+
+
 def characterise_corner(kit: Kit, corner_name: str, cells: list[str], netlists: Path, build: Path,
                         workers: int | None = None) -> CornerResult:
     corner = parse_corner(corner_name)
-    header, library, plans = plan_corner(kit, corner, cells)
+    header, library = corner_library(kit, index_source(corner), cells)
+    outputs = output_capacitances(kit, corner, header, library, netlists, build, workers)
+    header, library, plans = plan_corner(kit, corner, cells, outputs, (header, library))
     tasks = arc_tasks(kit, corner, plans, header, netlists, build)
-    outcomes = run_all(tasks, refine_arc, workers)
-    result = CornerResult(corner, header, library, outcomes)
+    outcomes = run_all(tasks, refine_arc, workers, f"{corner.name} arcs")
+    result = CornerResult(corner, header, library, outcomes, outputs=outputs)
 
     # Inputs that relate to no delay arc get a bench of their own
     jobs = []
@@ -673,7 +784,7 @@ def characterise_corner(kit: Kit, corner_name: str, cells: list[str], netlists: 
         return cell.name, capacitance_bench(kit, corner, header, cell, pins, slew, netlist,
                                             build / "runs" / corner.name / f"{cell.name}__capacitance")
 
-    for name, found in run_all(jobs, bench, workers):
+    for name, found in run_all(jobs, bench, workers, f"{corner.name} capacitance benches"):
         result.capacitances[name] = found
     return result
 
@@ -716,6 +827,9 @@ def direct_runs(kit: Kit, process: str, temp: float, supplies: list[float], cell
     source = window_corner(process, temp, min(supplies))
     header, library = corner_library(kit, source, [cell])
     shipped = library[kit.cell_name(cell)]
+    if arc.output_pin in three_state_outputs(shipped):
+        raise CharacteriseError(f"{shipped.name}: direct runs of three-state pin {arc.output_pin} need its own "
+                                "capacitance at every supply, which they do not measure yet")
     timing = matching_timing(shipped, arc)
     expected = {kind: timing.table(kind) for kind in TABLE_EDGE}
     plan = ArcPlan(shipped.name, arc, np.asarray(slews, dtype=float), np.asarray(loads, dtype=float), expected)

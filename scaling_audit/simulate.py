@@ -6,7 +6,7 @@ import os
 import re
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -91,8 +91,16 @@ def default_workers() -> int:
     return max(1, os.cpu_count() or 1)
 
 
-def run_all(tasks, function, workers: int | None = None):
-    """Map function over tasks, one ngspice process a worker thread."""
+def run_all(tasks, function, workers: int | None = None, label: str | None = None):
+    """Map function over tasks, one ngspice process a worker thread, in the order of the tasks.
+
+    With a label, every finished task is counted on standard output.
+    """
+    tasks = list(tasks)
     workers = workers or default_workers()
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(function, tasks))
+        futures = [pool.submit(function, task) for task in tasks]
+        if label:
+            for done, _ in enumerate(as_completed(futures), 1):
+                print(f"{label}: {done} of {len(tasks)} done", flush=True)
+        return [future.result() for future in futures]

@@ -240,15 +240,8 @@ def fixture(bench) -> Fixture:
     ohms = {kind: driver_ohms(plan.expected[kind], header) for kind in ("cell_rise", "cell_fall")}
     driver = np.array([ohms["cell_rise"] if up else ohms["cell_fall"] for up in high])
 
-    offset = getattr(bench, "load_offset", 0.0)
-    if not (math.isfinite(offset) and offset >= 0):
-        raise ThreeStateError(f"{plan.cell}: output capacitance {offset!r} is not a capacitance")
     total = np.asarray(plan.loads, dtype=float) * header.capacitance_unit
-    deck = (np.asarray(plan.loads, dtype=float) - offset) * header.capacitance_unit
-    if np.any(deck < 0):
-        least = float(np.min(plan.loads))
-        raise ThreeStateError(f"{plan.cell} {plan.name}: load index {least:g} is below the output's own "
-                              f"capacitance {offset:g}, so the deck load would be negative")
+    deck = plan.deck_loads(header.capacitance_unit)
 
     # Disable first, enable second
     second = enabling_input(arc)
@@ -276,11 +269,16 @@ def saved_vectors(bench, devices: list[Device]) -> str:
     return " ".join(names)
 
 
-def render_three_state(bench) -> Path:
-    """Deck of a three-state arc: per point a disable transient, then an enable transient.
+def disables(arc: Arc) -> bool:
+    return arc.timing_type == "three_state_disable"
 
-    The two transients use different resistors, which one analysis can't, and
-    their plots are written into the point's one raw file in that order.
+
+def render_three_state(bench) -> Path:
+    """Deck of a three-state arc, one transient a point from the DC solution.
+
+    A disable transient starts with the output driven against the small
+    resistor, an enable transient with the output released against the large
+    one.
     """
     plan, header = bench.plan, bench.header
     arc = plan.arc
@@ -292,28 +290,30 @@ def render_three_state(bench) -> Path:
 
     held = sorted({pin for state in arc.side_states for pin in state.assignment})
     order = [(s, i, j) for _ in bench.swept for s in range(nstates) for j in range(nloads) for i in range(nslews)]
+    if disables(arc):
+        windows, steps, ohms, edge = fixed.disable_windows, fixed.disable_steps, fixed.disable_ohms, fixed.first
+    else:
+        windows, steps, ohms, edge = bench.windows, bench.steps, fixed.enable_ohms, fixed.second
 
     vectors = [
         ("temps", [bench.corner.temp]), ("supplies", list(bench.swept)), ("loads", fixed.deck_loads),
         ("rises", rise), ("falls", fall),
-        ("windows", [bench.windows[s, i, j] for s, i, j in order]),
-        ("steps", [bench.steps[s, i, j] for s, i, j in order]),
-        ("disable_windows", [fixed.disable_windows[s, i, j] for s, i, j in order]),
-        ("disable_steps", [fixed.disable_steps[s, i, j] for s, i, j in order]),
+        ("windows", [windows[s, i, j] for s, i, j in order]),
+        ("steps", [steps[s, i, j] for s, i, j in order]),
         ("wanted", [1 if bench.wanted[s, i, j] else 0 for s, i, j in order]),
         ("pulls", [0 if up else 1 for up in fixed.high]),
-        ("disable_ohms", fixed.disable_ohms), ("enable_ohms", fixed.enable_ohms),
+        ("pull_ohms", ohms),
     ]
     vectors += [(f"state_{pin.lower()}", [state.assignment[pin] for state in arc.side_states]) for pin in held]
     side_alters = "\n".join(
         f"      let level = state_{pin.lower()}[ist] * vnow\n      alter vside_{pin.lower()} dc = $&level"
         for pin in held)
 
-    # Pulse levels and ramps of the two transients
-    levels = {"rise": ("0", "$&vnow", "rise", "fall"), "fall": ("$&vnow", "0", "fall", "rise")}
-    first, second = levels[fixed.first], levels[fixed.second]
+    # Pulse levels and ramps of the related pin
+    levels = {"rise": ("0", "$&vnow", "rise", "fall"), "fall": ("$&vnow", "0", "fall", "rise")}[edge]
+    action = "disable" if disables(arc) else "enable"
     values = dict(
-        title=f"scaling-audit three-state bench {plan.cell} {arc.related_pin} to {arc.output_pin} "
+        title=f"scaling-audit three-state {action} bench {plan.cell} {arc.related_pin} to {arc.output_pin} "
               f"{bench.corner.name}",
         model_library=bench.model, section=bench.corner.process, netlist=bench.netlist,
         vdd=decks.spice_number(bench.corner.vdd), related_net=characterise.net(arc.related_pin),
@@ -325,8 +325,7 @@ def render_three_state(bench) -> Path:
         start=decks.spice_number(characterise.START), tail=decks.spice_number(characterise.TAIL),
         ntemps=1, nsupplies=len(bench.swept), nstates=nstates, nloads=nloads, nslews=nslews,
         saved=saved_vectors(bench, devices),
-        first_from=first[0], first_to=first[1], first_ramp=first[2], first_other=first[3],
-        second_from=second[0], second_to=second[1], second_ramp=second[2], second_other=second[3],
+        edge_from=levels[0], edge_to=levels[1], edge_ramp=levels[2], edge_other=levels[3],
     )
     text = decks.render(decks.template("three_state"), values)
     decks.check_control(text)
@@ -396,7 +395,7 @@ def check_released(before: float, after: float, far: float, label: str) -> None:
 
 def measure_three_state(raw: Path, bench, state_index: int, slew_index: int, load_index: int,
                         vdd: float):
-    """Disable and enable values of one point, each in the slot of its related pin edge (rise, fall).
+    """Value of one point, in the slot of its related pin edge (rise, fall); the other slot is NaN.
 
     For TE_B the disable is slot 0 and the enable slot 1. The disable delay
     runs from the related pin's threshold to the time after which the stack's
@@ -409,7 +408,6 @@ def measure_three_state(raw: Path, bench, state_index: int, slew_index: int, loa
     thresholds = header.thresholds
     state = arc.side_states[state_index]
     fixed = fixture(bench)
-    devices = output_stack(bench.netlist, plan.cell, arc.output_pin)
     high = bool(fixed.high[state_index])
     rail, far = (vdd, 0.0) if high else (0.0, vdd)
     rise, fall = bench.ramps()
@@ -417,45 +415,46 @@ def measure_three_state(raw: Path, bench, state_index: int, slew_index: int, loa
     start = characterise.START
 
     plots = read_raw(raw)
-    if len(plots) != 2:
-        raise MeasureError(f"{raw.name}: {len(plots)} plots, a disable and an enable transient were written")
-
-    # Disable: the driver holds Z against the resistor and the related pin releases it
-    label = f"{raw.name} disable"
-    time, v_in, v_out, i_therm, i_in = _waves(plots[0], arc, label)
+    if len(plots) != 1:
+        raise MeasureError(f"{raw.name}: {len(plots)} plots, one transient was written")
+    plot = plots[0]
+    action = "disable" if disables(arc) else "enable"
+    label = f"{raw.name} {action}"
+    time, v_in, v_out, i_therm, i_in = _waves(plot, arc, label)
     decks.check_temperature(float(i_therm[0]), bench.corner.temp)
-    stop = _stop(time, ramps[fixed.first], fixed.disable_windows[state_index, slew_index, load_index], label)
-    current = drive_current(plots[0], devices, high, label)
-    before_level = float(np.interp(start, time, v_out))
-    t_off, before = release_time(time, current, start, stop, label)
-    check_fixture(before, abs(before_level - far) / fixed.disable_ohms[state_index], label)
-    check_released(before_level, float(np.interp(stop, time, v_out)), far, label)
-    level = getattr(thresholds, f"input_{fixed.first}") * vdd
-    passes = [(t, edge) for t, edge in crossings(time, v_in, level) if start <= t <= stop]
-    if [edge for _, edge in passes] != [fixed.first]:
-        raise MeasureError(f"{label}: input crosses {level:.4g} V as {[edge for _, edge in passes]}, "
-                           f"one {fixed.first} was expected")
-    disable_delay = t_off - passes[0][0]
-    disable_charge = _charge(time, i_in, start, stop, fixed.first == "rise")
 
-    # Enable: the resistor holds Z at the far rail and the related pin drives it
-    label = f"{raw.name} enable"
-    time, v_in, v_out, i_therm, i_in = _waves(plots[1], arc, label)
-    decks.check_temperature(float(i_therm[0]), bench.corner.temp)
-    stop = _stop(time, ramps[fixed.second], bench.windows[state_index, slew_index, load_index], label)
-    if not settled(time, v_out, far, vdd, start):
-        raise MeasureError(f"{label}: output is at {np.interp(start, time, v_out):.3f} V before the edge, "
-                           f"not at {far:.3f} V")
-    if not settled(time, v_out, rail, vdd, stop):
-        raise characterise.UnsettledError(f"{label}: output not within 1% of {rail:.3f} V at {stop:.4g} s")
-    out_edge = characterise.output_edge(state, fixed.second)
-    edge = measure_edge(time, v_in, v_out, vdd, thresholds, fixed.second, out_edge, start, stop)
-    enable_charge = _charge(time, i_in, start, stop, fixed.second == "rise")
+    if disables(arc):
+        # The driver holds Z against the resistor and the related pin releases it
+        devices = output_stack(bench.netlist, plan.cell, arc.output_pin)
+        stop = _stop(time, ramps[fixed.first], fixed.disable_windows[state_index, slew_index, load_index], label)
+        current = drive_current(plot, devices, high, label)
+        before_level = float(np.interp(start, time, v_out))
+        t_off, before = release_time(time, current, start, stop, label)
+        check_fixture(before, abs(before_level - far) / fixed.disable_ohms[state_index], label)
+        check_released(before_level, float(np.interp(stop, time, v_out)), far, label)
+        level = getattr(thresholds, f"input_{fixed.first}") * vdd
+        passes = [(t, edge) for t, edge in crossings(time, v_in, level) if start <= t <= stop]
+        if [edge for _, edge in passes] != [fixed.first]:
+            raise MeasureError(f"{label}: input crosses {level:.4g} V as {[edge for _, edge in passes]}, "
+                               f"one {fixed.first} was expected")
+        # A released output has no transition, which Liberty writes as a scalar zero
+        value = (t_off - passes[0][0], 0.0, _charge(time, i_in, start, stop, fixed.first == "rise"))
+        edge_name = fixed.first
+    else:
+        # The resistor holds Z at the far rail and the related pin drives it
+        stop = _stop(time, ramps[fixed.second], bench.windows[state_index, slew_index, load_index], label)
+        if not settled(time, v_out, far, vdd, start):
+            raise MeasureError(f"{label}: output is at {np.interp(start, time, v_out):.3f} V before the edge, "
+                               f"not at {far:.3f} V")
+        if not settled(time, v_out, rail, vdd, stop):
+            raise characterise.UnsettledError(f"{label}: output not within 1% of {rail:.3f} V at {stop:.4g} s")
+        out_edge = characterise.output_edge(state, fixed.second)
+        edge = measure_edge(time, v_in, v_out, vdd, thresholds, fixed.second, out_edge, start, stop)
+        value = (edge.delay, edge.slew, _charge(time, i_in, start, stop, fixed.second == "rise"))
+        edge_name = fixed.second
 
-    # Slots follow the related pin's edge, rise then fall. A released output has
-    # no transition, which Liberty writes as a scalar zero
-    slots = {fixed.first: (disable_delay, 0.0, disable_charge), fixed.second: (edge.delay, edge.slew, enable_charge)}
-    rising, falling = slots["rise"], slots["fall"]
+    empty = (math.nan, math.nan, math.nan)
+    rising, falling = (value, empty) if edge_name == "rise" else (empty, value)
     return characterise.PointResult((rising[0], falling[0]), (rising[1], falling[1]), (rising[2], falling[2]))
 
 

@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from .arcs import build_arcs
-from .characterise import (ArcPlan, ArcTask, CharacteriseError, arc_name, characterise_arc, worst_tables)
+from .characterise import (ArcPlan, ArcTask, CharacteriseError, arc_expected, arc_name, characterise_arc,
+                           liberty_pin_capacitance, three_state_outputs, worst_tables)
 from .corners import parse_corner
 from .kit import Kit
 from .liberty.read import read_cells, read_header
@@ -133,6 +134,33 @@ def report_lines(result: GateResult) -> list[str]:
 # Fresh runs
 # ---------------------------------------------------------------------------
 
+def gate_plans(library: dict, path: Path) -> list[tuple[ArcPlan, dict]]:
+    """Gate points of every written arc, with the written tables they are compared with.
+
+    A three-state output's written capacitance is part of every load index
+    value, so its deck loads are the index less that capacitance. Disable arcs
+    are compared on their delays alone.
+    """
+    plans = []
+    for cell in library.values():
+        outputs = three_state_outputs(cell)
+        for arc in build_arcs(cell):
+            kinds = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+            if arc.timing_type == "three_state_disable":
+                kinds = kinds[:2]
+            timing = next((t for t in cell.timings if t.related_pin == arc.related_pin
+                           and t.output_pin == arc.output_pin and t.timing_sense == arc.timing_sense
+                           and (t.timing_type or "combinational") == arc.timing_type), None)
+            if timing is None:
+                raise GateError(f"{path}: {cell.name} has no timing group for {arc_name(arc)}")
+            written = {kind: timing.table(kind) for kind in kinds}
+            offset = liberty_pin_capacitance(cell, arc.output_pin) if arc.output_pin in outputs else 0.0
+            slews = gate_axis(written["cell_rise"].index_1, SLEW_FRACTION)
+            loads = gate_axis(written["cell_rise"].index_2, LOAD_FRACTION)
+            plans.append((ArcPlan(cell.name, arc, slews, loads, arc_expected(cell, arc), offset), written))
+    return plans
+
+
 def run_gate(kit: Kit, name: str, build: Path, netlists: Path, workers: int | None = None) -> GateResult:
     """Run every written table of build/liberty/NAME.lib at its gate points, without the cache."""
     path = build / "liberty" / f"{name}.lib"
@@ -144,32 +172,25 @@ def run_gate(kit: Kit, name: str, build: Path, netlists: Path, workers: int | No
     model = kit.model_library()
     version = ngspice_version()
 
-    tasks = []
-    for cell in library.values():
-        for arc in build_arcs(cell):
-            timing = next(t for t in cell.timings if t.related_pin == arc.related_pin
-                          and t.output_pin == arc.output_pin and t.timing_sense == arc.timing_sense)
-            written = {kind: timing.table(kind) for kind in ("cell_rise", "cell_fall", "rise_transition",
-                                                              "fall_transition")}
-            slews = gate_axis(written["cell_rise"].index_1, SLEW_FRACTION)
-            loads = gate_axis(written["cell_rise"].index_2, LOAD_FRACTION)
-            plan = ArcPlan(cell.name, arc, slews, loads, written)
-            netlist = (netlists / f"{cell.name}.spice").resolve()
-            if not netlist.is_file():
-                raise CharacteriseError(f"netlist missing: {netlist}")
-            folder = build / "unseen" / name / f"{cell.name}__{arc_name(arc)}"
-            tasks.append(ArcTask(plan, corner, header, netlist, model, folder, None, version))
+    tasks, compared = [], []
+    for plan, written in gate_plans(library, path):
+        netlist = (netlists / f"{plan.cell}.spice").resolve()
+        if not netlist.is_file():
+            raise CharacteriseError(f"netlist missing: {netlist}")
+        folder = build / "unseen" / name / f"{plan.cell}__{plan.name}"
+        tasks.append(ArcTask(plan, corner, header, netlist, model, folder, None, version))
+        compared.append(written)
     if not tasks:
         raise GateError(f"{path}: no arc to check")
 
     result = GateResult(name)
-    for task, fresh in zip(tasks, run_all(tasks, characterise_arc, workers)):
+    for task, written_tables, fresh in zip(tasks, compared, run_all(tasks, characterise_arc, workers, f"unseen {name} arcs")):
         plan = task.plan
         if fresh.holes:
             result.holes += fresh.holes
             continue
         tables = worst_tables(fresh, header)
-        for kind, written in plan.expected.items():
+        for kind, written in written_tables.items():
             for i, slew in enumerate(plan.slews):
                 for j, load in enumerate(plan.loads):
                     result.points.append(GatePoint(plan.cell, plan.name, kind, float(slew), float(load),

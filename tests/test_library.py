@@ -15,7 +15,7 @@ from scaling_audit.refine import Refined
 from scaling_audit.corners import parse_corner
 from scaling_audit.kit import open_kit
 from scaling_audit.liberty.read import read_cells, read_header
-from scaling_audit.liberty.write import WrittenArc, WrittenCell, lef_areas, library_text
+from scaling_audit.liberty.write import WriteError, WrittenArc, WrittenCell, lef_areas, library_text
 from scaling_audit.library import PendingError, accuracy_rows, left_out, read_pending
 from test_characterise import NETLISTS, small_plan
 
@@ -58,6 +58,24 @@ def test_pending_missing_or_garbled_key_fails(tmp_path):
                                  "gate:unseen", "audit:unseen-points"])
 def test_accuracy_rows_are_found(key):
     assert accuracy_rows([("unbuilt:timed-paths", "not built"), (key, "missed")]) == [key]
+
+
+EBUFN_ARCS = "audit:arcs:sky130_fd_sc_hd__ebufn_4/tt_025C_1v80/delay/A-Z/rise"
+
+
+def test_tool_row_of_an_arcs_item_is_accepted():
+    rows = [(EBUFN_ARCS, "tool: the deck loads Z with 9.9 fF where OpenSTA counts 0.5 fF beside Z")]
+    assert accuracy_rows(rows) == []
+
+
+@pytest.mark.parametrize("key, reason", [
+    (EBUFN_ARCS, "misses by 17% at the first load"),
+    (EBUFN_ARCS, "see tool: the deck"),
+    ("audit:reference", "tool: the kit median"),
+    ("audit:arcs", "tool: no item named"),
+])
+def test_other_accuracy_rows_are_refused(key, reason):
+    assert accuracy_rows([(key, reason)]) == [key]
 
 
 # ---------------------------------------------------------------------------
@@ -141,3 +159,47 @@ def test_capacitance_against_ngspice_integral(tmp_path):
     assert rise == pytest.approx(rise_pf, rel=0.02)
     assert fall == pytest.approx(fall_pf, rel=0.02)
     assert 0.001 < rise < 0.005
+
+
+def write_ebufn(folder, capacitances=None):
+    """A written ebufn_4 on a small grid, its Z at 9.4 fF."""
+    kit = open_kit()
+    header = read_header(kit.liberty("tt_025C_1v80"))
+    cell = read_cells(kit.liberty("tt_025C_1v80"), ["sky130_fd_sc_hd__ebufn_4"])["sky130_fd_sc_hd__ebufn_4"]
+    slews, loads = np.array([0.01, 0.1, 1.0]), np.array([0.01, 0.05, 0.2])
+    values = np.arange(9, dtype=float).reshape(3, 3) / 100 + 0.01
+    tables = {"cell_rise": values, "cell_fall": values * 2, "rise_transition": values * 3, "fall_transition": values * 4}
+    arcs = [WrittenArc("A", "Z", "positive_unate", slews, loads, tables),
+            WrittenArc("TE_B", "Z", "negative_unate", slews, loads, tables, "three_state_enable"),
+            WrittenArc("TE_B", "Z", "positive_unate", slews, loads,
+                       {kind: tables[kind] for kind in ("cell_rise", "cell_fall")}, "three_state_disable")]
+    if capacitances is None:
+        capacitances = {"A": (0.0025, 0.0024), "TE_B": (0.0075, 0.0063), "Z": (0.0094, 0.0094)}
+    written = WrittenCell(cell, lef_areas(kit.lef())[cell.name], capacitances, arcs)
+    path = folder / "ebufn.lib"
+    path.write_text(library_text("sample", parse_corner("tt_025C_1v80"), header, [written], ["test library"]))
+    return path
+
+
+def test_three_state_pin_is_written(tmp_path):
+    path = write_ebufn(tmp_path)
+    cell = read_cells(path, ["sky130_fd_sc_hd__ebufn_4"])["sky130_fd_sc_hd__ebufn_4"]
+    values = np.arange(9, dtype=float).reshape(3, 3) / 100 + 0.01
+
+    back = cell
+    assert back.pins["Z"].three_state == "(TE_B)"
+    assert back.pins["Z"].capacitance == pytest.approx(0.0094)
+    disable = next(timing for timing in back.timings if timing.timing_type == "three_state_disable")
+    assert sorted(disable.tables) == ["cell_fall", "cell_rise"]
+    assert disable.scalars == {"rise_transition": 0.0, "fall_transition": 0.0}
+    assert np.allclose(disable.tables["cell_fall"].values, values * 2)
+
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nexit 0\n")
+    output = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    assert output.returncode == 0
+    assert not re.search(r"warning|error", output.stdout + output.stderr, re.IGNORECASE), output.stdout
+
+    # A three-state pin with no measured capacitance is refused
+    with pytest.raises(WriteError, match="three-state pin Z"):
+        write_ebufn(tmp_path, {"A": (0.0025, 0.0024), "TE_B": (0.0075, 0.0063)})

@@ -70,12 +70,10 @@ def shipped_ebufn():
 def make_bench(kit, header, cell, timing_type, slews, loads, folder, offset):
     arc = next(arc for arc in build_arcs(cell) if arc.timing_type == timing_type)
     plan = ArcPlan(cell.name, arc, np.asarray(slews, dtype=float), np.asarray(loads, dtype=float),
-                   three_state.expected_tables(cell, arc))
+                   three_state.expected_tables(cell, arc), offset)
     windows, steps = expected_windows(plan, header, len(arc.side_states))
-    bench = Bench(plan, parse_corner(CORNER), header, NETLIST, kit.model_library(), folder, windows, steps,
-                  np.ones(windows.shape, dtype=bool))
-    bench.load_offset = offset
-    return bench
+    return Bench(plan, parse_corner(CORNER), header, NETLIST, kit.model_library(), folder, windows, steps,
+                 np.ones(windows.shape, dtype=bool))
 
 
 def run_points(bench):
@@ -103,8 +101,10 @@ def measured(tmp_path_factory):
     loads = [capacitance + SMALLEST_OUTSIDE, float(enable.index_2[-1])]
     bench = make_bench(kit, header, cell, "three_state_disable", [slew], loads, folder / "bench", capacitance)
     deck, run, results = run_points(bench)
+    enable = make_bench(kit, header, cell, "three_state_enable", [slew], loads, folder / "enable", capacitance)
+    _, _, enabled = run_points(enable)
     return dict(kit=kit, header=header, cell=cell, capacitance=capacitance, bench=bench, deck=deck, run=run,
-                results=results, folder=folder)
+                results=results, enabled=enabled, folder=folder)
 
 
 def state_index(bench, level):
@@ -261,18 +261,16 @@ def ebufn_cell():
 def synthetic_bench(loads, offset):
     cell = ebufn_cell()
     arc = next(arc for arc in build_arcs(cell) if arc.timing_type == "three_state_disable")
-    plan = ArcPlan("ebufn", arc, np.array([0.1]), np.asarray(loads), three_state.expected_tables(cell, arc))
+    plan = ArcPlan("ebufn", arc, np.array([0.1]), np.asarray(loads), three_state.expected_tables(cell, arc), offset)
     shape = (2, 1, len(loads))
-    bench = Bench(plan, parse_corner(CORNER), read_header(HEADER_40PCT), Path("n"), Path("m"), Path("f"),
-                  np.full(shape, 1e-9), np.full(shape, 1e-12), np.ones(shape, dtype=bool))
-    bench.load_offset = offset
-    return bench
+    return Bench(plan, parse_corner(CORNER), read_header(HEADER_40PCT), Path("n"), Path("m"), Path("f"),
+                 np.full(shape, 1e-9), np.full(shape, 1e-12), np.ones(shape, dtype=bool))
 
 
 def test_deck_load_just_either_side_of_the_output_capacitance():
     fixed = three_state.fixture(synthetic_bench([0.0051, 0.1], 0.005))
     assert fixed.deck_loads[0] == pytest.approx(0.0001e-12, rel=1e-6)
-    with pytest.raises(three_state.ThreeStateError, match="below the output's own capacitance"):
+    with pytest.raises(characterise.CharacteriseError, match="below the output's own capacitance"):
         three_state.fixture(synthetic_bench([0.0049, 0.1], 0.005))
 
 
@@ -415,6 +413,15 @@ def test_deck_load_plus_z_capacitance_is_the_index(measured):
     assert deck_load + measured["capacitance"] * unit == pytest.approx(bench.plan.loads[0] * unit, rel=1e-9)
     assert deck_load == pytest.approx(SMALLEST_OUTSIDE * unit, rel=1e-6)
 
+    # The A to Z bench loads Z the same way
+    arc = next(arc for arc in build_arcs(measured["cell"]) if arc.related_pin == "A")
+    plan = replace(bench.plan, arc=arc, expected=characterise.arc_expected(measured["cell"], arc))
+    windows, steps = expected_windows(plan, bench.header, len(arc.side_states))
+    combinational = replace(bench, plan=plan, folder=measured["folder"] / "a_to_z", windows=windows, steps=steps,
+                            wanted=np.ones(windows.shape, dtype=bool))
+    text = characterise.render_bench(combinational).read_text()
+    assert float(re.search(r"^let loads\[0\] = (\S+)$", text, re.MULTILINE).group(1)) == pytest.approx(deck_load)
+
 
 def test_disable_does_not_grow_with_the_output_capacitance_share(measured):
     # Z's own capacitance is about nine tenths of the smallest load and a small
@@ -425,16 +432,25 @@ def test_disable_does_not_grow_with_the_output_capacitance_share(measured):
         small = measured["results"][state, 0, 0]
         large = measured["results"][state, 0, 1]
         assert abs(small.delay[0] - large.delay[0]) <= max(2e-12, 0.1 * abs(large.delay[0]))
-        # The enable delay does grow with the load
-        assert large.delay[1] > 2 * small.delay[1]
         assert small.transition[0] == 0.0 and large.transition[0] == 0.0
+
+        # The enable delay does grow with the load
+        assert measured["enabled"][state, 0, 1].delay[1] > 2 * measured["enabled"][state, 0, 0].delay[1]
+
+
+def test_each_bench_measures_its_own_edge(measured):
+    # TE_B rises to disable and falls to enable; the other slot stays empty
+    for state in range(2):
+        disabled, enabled = measured["results"][state, 0, 0], measured["enabled"][state, 0, 0]
+        assert np.isfinite(disabled.delay[0]) and np.isnan(disabled.delay[1])
+        assert np.isnan(enabled.delay[0]) and np.isfinite(enabled.delay[1])
+        assert enabled.transition[1] > 0 and enabled.charge[1] > 0
 
 
 def test_a_missing_vector_fails(measured, tmp_path):
     wanted = np.zeros(measured["bench"].shape, dtype=bool)
     wanted[0, 0, 0] = True
     bench = replace(measured["bench"], folder=tmp_path, wanted=wanted)
-    bench.load_offset = measured["bench"].load_offset
     deck = three_state.render_three_state(bench)
     device = three_state.output_stack(NETLIST, bench.plan.cell, "Z")[0]
     text = deck.read_text()
@@ -454,16 +470,15 @@ def test_a_garbled_raw_file_fails(measured, tmp_path):
     source = measured["run"].points.get(index)
     assert source is not None and source.is_file()
     content = source.read_bytes()
-    second = content.index(b"Title:", 10)
 
-    # Cut inside the disable plot's data
+    # Cut inside the plot's data
     cut = tmp_path / "cut"
-    cut.write_bytes(content[: second // 2])
+    cut.write_bytes(content[: len(content) // 2])
     with pytest.raises(RawFileError, match="binary data holds"):
         three_state.measure_three_state(cut, bench, 0, 0, 0, bench.corner.vdd)
 
-    # The disable plot alone
-    alone = tmp_path / "alone"
-    alone.write_bytes(content[:second])
-    with pytest.raises(MeasureError, match="1 plots"):
-        three_state.measure_three_state(alone, bench, 0, 0, 0, bench.corner.vdd)
+    # The plot written twice
+    twice = tmp_path / "twice"
+    twice.write_bytes(content + content)
+    with pytest.raises(MeasureError, match="2 plots"):
+        three_state.measure_three_state(twice, bench, 0, 0, 0, bench.corner.vdd)

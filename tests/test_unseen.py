@@ -5,7 +5,10 @@
 import numpy as np
 import pytest
 
-from scaling_audit.unseen import GateError, GatePoint, GateResult, gate_axis, report_lines, worst_points
+from scaling_audit.liberty.read import read_cells
+from scaling_audit.unseen import (GateError, GatePoint, GateResult, gate_axis, gate_plans, report_lines,
+                                  worst_points)
+from test_library import write_ebufn
 
 NS = 1e-9
 
@@ -67,3 +70,24 @@ def test_report_names_the_worst_point():
     lines = report_lines(GateResult("corner", [point(1.0, 1.0), point(1.2, 1.0, cell="far")]))
     assert any(line.strip().startswith("far") for line in lines)
     assert lines[-1].endswith("FAIL")
+
+
+def test_three_state_gate_plans(tmp_path):
+    # Written Z of 9.4 fF: the deck load at the first gate point is 0.7 of the
+    # way from 0.01 to 0.05 pF, less Z
+    path = write_ebufn(tmp_path)
+    library = read_cells(path, ["sky130_fd_sc_hd__ebufn_4"])
+    plans = {(plan.arc.timing_type, plan.arc.related_pin): (plan, written) for plan, written in
+             gate_plans(library, path)}
+    assert sorted(plans) == [("combinational", "A"), ("three_state_disable", "TE_B"),
+                             ("three_state_enable", "TE_B")]
+    for plan, _ in plans.values():
+        assert plan.load_offset == pytest.approx(0.0094)
+        assert plan.deck_loads(1e-12)[0] == pytest.approx((0.038 - 0.0094) * 1e-12)
+    assert sorted(plans["three_state_disable", "TE_B"][1]) == ["cell_fall", "cell_rise"]
+    assert len(plans["three_state_enable", "TE_B"][1]) == 4
+
+    # The disable arc's windows come from the enable tables
+    disable = plans["three_state_disable", "TE_B"][0]
+    assert np.allclose(disable.expected["rise_transition"].values,
+                       plans["three_state_enable", "TE_B"][1]["rise_transition"].values)

@@ -35,8 +35,13 @@ class FindingError(Exception):
     pass
 
 
+# Direct runs of a three-state output need its own capacitance at every supply
+# of the sweep, which they do not measure yet
+NO_DIRECT_RUNS = ("ebufn_4",)
+
+
 def default_cells() -> list[str]:
-    return [cell for cell in AUDITED if cell in CELLS]
+    return [cell for cell in AUDITED if cell in CELLS and cell not in NO_DIRECT_RUNS]
 
 
 # ---------------------------------------------------------------------------
@@ -519,7 +524,7 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, direct=None, cell
                           kit, Path(netlists), Path(build), SAMPLES[sample].reduced))
 
     # One deck per call, so calls run side by side like the characterisation's decks
-    for blocks, holes in run_all(tasks, lambda task: compare_arc(*task), workers):
+    for blocks, holes in run_all(tasks, lambda task: compare_arc(*task), workers, "supply decks"):
         result.calls += 1
         result.blocks += blocks
         result.holes += holes

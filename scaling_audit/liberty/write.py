@@ -42,7 +42,7 @@ class WrittenArc:
 class WrittenCell:
     cell:         Cell                    # shipped structure: pins, directions, functions
     area:         float                   # from the LEF
-    capacitances: dict[str, tuple[float, float]]   # input pin: rise, fall
+    capacitances: dict[str, tuple[float, float]]   # input and three-state pins: rise, fall
     arcs:         list[WrittenArc]
 
 
@@ -199,6 +199,11 @@ def cell_text(out: Writer, written: WrittenCell, templates: dict) -> None:
             out.line(f"fall_capacitance : {number(fall)};")
         if pin.function is not None and pin.direction == "output":
             out.line(f'function : "{pin.function}";')
+        if pin.three_state is not None:
+            if name not in written.capacitances:
+                raise WriteError(f"{cell.name}: three-state pin {name} has no measured capacitance")
+            out.line(f'three_state : "{pin.three_state}";')
+            out.line(f"capacitance : {number(sum(written.capacitances[name]) / 2)};")
         for arc in written.arcs:
             if arc.output_pin != name:
                 continue
@@ -207,7 +212,12 @@ def cell_text(out: Writer, written: WrittenCell, templates: dict) -> None:
             out.line(f'timing_sense : "{arc.timing_sense}";')
             out.line(f'timing_type : "{arc.timing_type}";')
             template = templates[(tuple(arc.slews), tuple(arc.loads))]
-            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            kinds = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+            if arc.timing_type == "three_state_disable":
+                kinds = kinds[:2]
+            for kind in kinds:
+                if kind not in arc.tables:
+                    raise WriteError(f"{cell.name}: {arc.related_pin} to {name} has no {kind} table")
                 values = arc.tables[kind]
                 out.open(f'{kind} ("{template}")')
                 out.line(f"index_1 ({index_text(arc.slews)});")
@@ -215,6 +225,13 @@ def cell_text(out: Writer, written: WrittenCell, templates: dict) -> None:
                 rows = [index_text(row) for row in values]
                 out.line("values (" + ", \\\n" .join(rows) + ");")
                 out.close()
+            if arc.timing_type == "three_state_disable":
+                # A released output has no transition. OpenSTA warns on a
+                # disable arc without one, so it is written as a scalar zero
+                for kind in ("rise_transition", "fall_transition"):
+                    out.open(f'{kind} ("scalar")')
+                    out.line('values ("0");')
+                    out.close()
             out.close()
         out.close()
     out.close()

@@ -4,7 +4,7 @@
 
 scaling-audit audits how the shipped sky130_fd_sc_hd Liberty corners follow supply and temperature, against ngspice runs on cells extracted from layout. Magic extracts each cell from the kit's layout, and netgen compares the result with the kit's schematic. Generated ngspice decks sweep side state, load and input slew for every arc with one model load per deck, and the measurements use the delay and slew thresholds, slew derate and units read from the shipped Liberty header of the same process. Measured points are cached under a SHA-256 key over the expanded deck, the model library, the ngspice version, the thresholds and the code that measures them. From these points the tool writes a Liberty file for a shipped corner or for an operating point that the user names, and the machine's sign-off command judges that file against the kit's tables and fresh transistor-level runs.
 
-The written library holds inv_1, nand2_1, clkbuf_8, mux2i_1 and dfxtp_1. All nine cells of the audit are extracted and compared with the kit's schematics. Every other part of the audit stands on the pending list (section 8).
+The written library holds inv_1, nand2_1, clkbuf_8, mux2i_1, dfxtp_1 and ebufn_4. All nine cells of the audit are extracted and compared with the kit's schematics. Every other part of the audit stands on the pending list (section 8).
 
 ## 2 Set-up
 
@@ -15,7 +15,7 @@ python3 -m pip install -e . && scaling-audit liberty
 python3 -m pip install -e '.[test]' && python3 -m pytest -q
 ```
 
-The default characterises inv_1, nand2_1, clkbuf_8, mux2i_1 and dfxtp_1 at the operating point ss_085C_1v52, and writes `build/liberty/ss_085C_1v52.lib` and the short report `build/reports/ss_085C_1v52.md`. CI runs `.ci/run`, which installs the Debian packages it uses, runs the second command, re-extracts the cells, compares their capacitance with klayout-pex in its own Python 3.12 environment, writes the Liberty of both corners, has OpenSTA read them, maps the RTL design with each and proves it, runs the unseen-point gate at both corners, prints the pending list and runs `signoff run signoff/audit.toml`. Everything under `build/` is generated and never committed.
+The default characterises inv_1, nand2_1, clkbuf_8, mux2i_1, dfxtp_1 and ebufn_4 at the operating point ss_085C_1v52, and writes `build/liberty/ss_085C_1v52.lib` and the short report `build/reports/ss_085C_1v52.md`. CI runs `.ci/run`, which installs the Debian packages it uses, runs the second command, re-extracts the cells, compares their capacitance with klayout-pex in its own Python 3.12 environment, writes the Liberty of both corners, has OpenSTA read them, maps the RTL design with each and proves it, runs the unseen-point gate at both corners, prints the pending list and runs `signoff run signoff/audit.toml`. Everything under `build/` is generated and never committed.
 
 ## 3 Tools
 
@@ -53,6 +53,10 @@ The command line has seven subcommands. Each check fails with a non-zero exit st
 ## 5 Table grids
 
 Each written table starts from a kit index (section 7). An axis gains points wherever its interpolation misses a fresh run by more than a quarter of the bound (1.25% or 0.5 ps, whichever is larger). The fresh runs lie at the midpoints of every interval, on the grid lines and on the middle lines between them. On a middle line the axis is judged alone, against the average of its two fresh neighbours, because the two axis errors add at a cell centre. An interval that misses by a ratio r is cut into ceil(sqrt(r)) pieces in one step. An arc that still misses after 16 added points on either axis is left out of the Liberty and listed on the pending list with its measured error.
+
+The load axis is the total net capacitance, as OpenSTA counts it, so a three-state output's own capacitance is part of every load index value. ebufn_4's Z is measured with the driver off (9.4 fF at tt_025C_1v80 against the kit's 5.2 fF) and written on the pin. Its written index keeps the kit's external loads: each point is the kit's index value less the kit's Z capacitance plus the written one, and the deck's load capacitor is the index value less the written Z capacitance. The kit comparison reads the shipped tables at the written points, and leaves the disable arcs out because the kit does not state its definition of that delay.
+
+A three-state bench runs one transient a point from the DC solution. The enable transient starts with Z released and held at the far rail by a resistor a hundred times the driver's own resistance. The disable transient starts with Z driven against a resistor equal to the driver's resistance, and the disable delay ends when the channel current of the output stack toward the driven level falls to 10% of its value before the edge. The window of a disable point covers ln 10 times the resistor and the total load. A disable arc carries delay tables and scalar zero transitions.
 
 ## 6 Repository layout
 
