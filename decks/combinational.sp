@@ -63,15 +63,29 @@ while it < ntemps
             let fall = falls[ir]
             let wnow = windows[k]
             let hnow = steps[k]
-            * ngspice steps on a grid of the maximum step once the output has
-            * settled, and a stop time on that grid can end in 'timestep too
-            * small' at its last step, so the stop is placed half a step off it
-            let stop = (ceil((start + rise + fall + 2 * wnow + tail) / hnow) + 0.5) * hnow
-            alter @vin[pulse] = [ 0 $&vnow $&start $&rise $&fall $&wnow 1 ]
+
+            * Input rise from the DC solution at the low level. ngspice steps
+            * on a grid of the maximum step once the output has settled, and a
+            * stop time on that grid can end in 'timestep too small' at its last
+            * step, so the stop is placed half a step off it
+            let stop = (ceil((start + rise + wnow + tail) / hnow) + 0.5) * hnow
+            alter @vin[pulse] = [ 0 $&vnow $&start $&rise $&fall 1 2 ]
             echo point $&k
             save {{saved}}
             tran $&hnow $&stop 0 $&hnow
             write point_$&k {{saved}}
+            setplot const
+            destroy all
+
+            * Input fall from the DC solution at the high level, appended as
+            * the point's second plot
+            let stop = (ceil((start + fall + wnow + tail) / hnow) + 0.5) * hnow
+            alter @vin[pulse] = [ $&vnow 0 $&start $&fall $&rise 1 2 ]
+            save {{saved}}
+            tran $&hnow $&stop 0 $&hnow
+            set appendwrite
+            write point_$&k {{saved}}
+            unset appendwrite
             setplot const
             destroy all
           end

@@ -65,26 +65,36 @@ while it < ntemps
             let fall = falls[ir]
             let wnow = windows[k]
             let hnow = steps[k]
+            let period = periods[k]
 
-            * Three rising clock edges a period apart: the first clocks in the
-            * level opposite to the measured one, and the data pin toggles as
-            * the clock falls, far from either rising edge
-            let period = rise + fall + 2 * wnow
-            let toggle1 = start + rise + wnow
-            let toggle1e = toggle1 + dstep
-            let toggle2 = toggle1 + period
-            let toggle2e = toggle2 + dstep
+            * Two rising clock edges a period apart in each transient. The first
+            * clocks in the level opposite to the measured one, and the data pin
+            * toggles as the clock falls, far from either rising edge. ngspice
+            * steps on a grid of the maximum step once the output has settled,
+            * and a stop time on that grid can end in 'timestep too small' at
+            * its last step, so the stop is placed half a step off it
+            let toggle = start + rise + wnow
+            let toggled = toggle + dstep
+            let stop = (ceil((start + period + rise + wnow + tail) / hnow) + 0.5) * hnow
             alter @vin[pulse] = [ 0 $&vnow $&start $&rise $&fall $&wnow $&period ]
-{{data_alters}}
 
-            * ngspice steps on a grid of the maximum step once the output has
-            * settled, and a stop time on that grid can end in 'timestep too
-            * small' at its last step, so the stop is placed half a step off it
-            let stop = (ceil((start + 2 * period + rise + wnow + tail) / hnow) + 0.5) * hnow
+            * Data toggled up from the DC solution
+{{data_up}}
             echo point $&k
             save {{saved}}
             tran $&hnow $&stop 0 $&hnow
             write point_$&k {{saved}}
+            setplot const
+            destroy all
+
+            * Data toggled down from the DC solution, appended as the point's
+            * second plot
+{{data_down}}
+            save {{saved}}
+            tran $&hnow $&stop 0 $&hnow
+            set appendwrite
+            write point_$&k {{saved}}
+            unset appendwrite
             setplot const
             destroy all
           end

@@ -231,11 +231,38 @@ def expected_windows(plan: ArcPlan, header: Header, nstates: int) -> tuple[np.nd
     return windows, steps
 
 
-DATA_STEP = 50e-12    # 0 to 100% ramp of a toggled data pin (s)
+DATA_STEP    = 50e-12    # 0 to 100% ramp of a toggled data pin (s)
+CLOCK_SETTLE = 5e-9      # least clock low time before the measured edge (s)
 
 
 def clocked(arc: Arc) -> bool:
     return arc.timing_type in EDGE_TYPES
+
+
+def clock_period(rise: float, fall: float, window: float) -> float:
+    """Clock period of a flip-flop bench, from the first rising edge to the measured one.
+
+    Nodes that float inside the latches after the first edge drift for
+    nanoseconds, so the clock stays low for at least CLOCK_SETTLE before the
+    measured edge.
+    """
+    return rise + window + fall + max(window, CLOCK_SETTLE)
+
+
+def data_alters(pins: list[str], before: str, after: str) -> str:
+    """Control lines that toggle the state's data pin and hold every other one."""
+    lines = []
+    for pin in pins:
+        source = f"@vdata_{pin.lower()}[pwl]"
+        lines += [
+            f"            if toggle_{pin.lower()}[ist] > 0",
+            f"              alter {source} = [ 0 {before} $&toggle {before} $&toggled {after} ]",
+            "            else",
+            f"              let level = state_{pin.lower()}[ist] * vnow",
+            f"              alter {source} = [ 0 $&level $&toggle $&level $&toggled $&level ]",
+            "            end",
+        ]
+    return "\n".join(lines)
 
 
 def render_bench(bench: Bench) -> Path:
@@ -261,6 +288,8 @@ def render_bench(bench: Bench) -> Path:
         ("loads", plan.loads * bench.header.capacitance_unit), ("rises", rise), ("falls", fall),
         ("windows", windows), ("steps", steps), ("wanted", wanted),
     ]
+    if clocked(arc):
+        vectors.append(("periods", [clock_period(rise[i], fall[i], bench.windows[s, i, j]) for s, i, j in order]))
     vectors += [(f"state_{pin.lower()}", [state.assignment.get(pin, 0) for state in arc.side_states])
                 for pin in held + data_pins]
     vectors += [(f"toggle_{pin.lower()}", [int(state.toggled == pin) for state in arc.side_states])
@@ -283,17 +312,10 @@ def render_bench(bench: Bench) -> Path:
     )
     if clocked(arc):
         values["data_step"] = decks.spice_number(DATA_STEP)
-        values["data_sources"] = "\n".join(f"vdata_{pin.lower()} {net(pin)} 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0)"
+        values["data_sources"] = "\n".join(f"vdata_{pin.lower()} {net(pin)} 0 pwl(0 0 1n 0 2n 0)"
                                             for pin in data_pins)
-        values["data_alters"] = "\n".join(
-            f"            if toggle_{pin.lower()}[ist] > 0\n"
-            f"              alter @vdata_{pin.lower()}[pwl] = [ 0 0 $&toggle1 0 $&toggle1e $&vnow "
-            f"$&toggle2 $&vnow $&toggle2e 0 ]\n"
-            f"            else\n"
-            f"              let level = state_{pin.lower()}[ist] * vnow\n"
-            f"              alter @vdata_{pin.lower()}[pwl] = [ 0 $&level $&toggle1 $&level $&toggle1e $&level "
-            f"$&toggle2 $&level $&toggle2e $&level ]\n"
-            f"            end" for pin in data_pins)
+        values["data_up"] = data_alters(data_pins, "0", "$&vnow")
+        values["data_down"] = data_alters(data_pins, "$&vnow", "0")
         template = "sequential"
     else:
         template = "combinational"
@@ -322,58 +344,53 @@ class UnsettledError(MeasureError):
 
 def measure_point(raw: Path, bench: Bench, state_index: int, slew_index: int, load_index: int,
                   vdd: float) -> PointResult:
+    """Both edges of one point, each from its own transient that starts at the DC solution."""
     plan = bench.plan
     arc = plan.arc
     state = arc.side_states[state_index]
     thresholds = bench.header.thresholds
 
     plots = read_raw(raw)
-    if len(plots) != 1:
-        raise MeasureError(f"{raw.name}: {len(plots)} plots, one was written")
-    plot = plots[0]
-    try:
-        time = np.real(plot["time"])
-        v_in = np.real(plot[f"v({net(arc.related_pin)})"])
-        v_out = np.real(plot[f"v({net(arc.output_pin)})"])
-        i_therm = np.real(plot["i(vtherm)"])
-        i_in = np.real(plot["i(vin)"])
-    except KeyError as error:
-        raise MeasureError(f"{raw.name}: vector {error} missing") from None
-
-    decks.check_temperature(float(i_therm[0]), bench.corner.temp)
+    if len(plots) != 2:
+        raise MeasureError(f"{raw.name}: {len(plots)} plots, an input rise and an input fall transient were written")
 
     rise, fall = bench.ramps()
     window = bench.windows[state_index, slew_index, load_index]
-    if clocked(arc):
-        # Second and third rising clock edges; the first set the opposite level
-        period = rise[slew_index] + fall[slew_index] + 2 * window
-        edge_starts = (START + period, START + 2 * period)
-        edge_stops = tuple(start + rise[slew_index] + window for start in edge_starts)
-        input_edges = ("rise", "rise")
-        # Clock fall between the two measured edges, for the fall capacitance
-        charge_windows = ((edge_starts[0], edge_stops[0]), (edge_stops[0], edge_starts[1]))
-        initial_at = edge_starts[0]
-    else:
-        edge_starts = (START, START + rise[slew_index] + window)
-        edge_stops = (edge_starts[1], edge_starts[1] + fall[slew_index] + window)
-        input_edges = EDGES
-        charge_windows = tuple(zip(edge_starts, edge_stops))
-        initial_at = float(time[0])
-    if time[-1] < edge_stops[1]:
-        raise MeasureError(f"{raw.name}: transient ends at {time[-1]:.4g} s before {edge_stops[1]:.4g} s")
-
-    # Output starts at the rail opposite to its first measured edge
-    first_out = output_edge(state, "rise")
-    initial = 0.0 if first_out == "rise" else vdd
-    if not settled(time, v_out, initial, vdd, initial_at):
-        raise MeasureError(f"{raw.name}: output is at {np.interp(initial_at, time, v_out):.3f} V before its first "
-                           f"measured edge, not at {initial:.3f} V")
-
     delays, transitions, charges = [], [], []
-    for number, input_edge in enumerate(input_edges):
+    for number, plot in enumerate(plots):
+        try:
+            time = np.real(plot["time"])
+            v_in = np.real(plot[f"v({net(arc.related_pin)})"])
+            v_out = np.real(plot[f"v({net(arc.output_pin)})"])
+            i_therm = np.real(plot["i(vtherm)"])
+            i_in = np.real(plot["i(vin)"])
+        except KeyError as error:
+            raise MeasureError(f"{raw.name}: vector {error} missing in plot {number + 1}") from None
+        decks.check_temperature(float(i_therm[0]), bench.corner.temp)
+
+        if clocked(arc):
+            # Second rising clock edge; the first set the opposite level. The
+            # clock fall before it gives the fall capacitance
+            input_edge = "rise"
+            period = clock_period(rise[slew_index], fall[slew_index], window)
+            start = START + period
+            stop = start + rise[slew_index] + window
+            charge_window = (start, stop) if number == 0 else (START + rise[slew_index] + window, start)
+        else:
+            input_edge = EDGES[number]
+            ramp = rise[slew_index] if input_edge == "rise" else fall[slew_index]
+            start, stop = START, START + ramp + window
+            charge_window = (start, stop)
+        if time[-1] < stop:
+            raise MeasureError(f"{raw.name}: transient {number + 1} ends at {time[-1]:.4g} s before {stop:.4g} s")
+
+        # Output at the opposite rail before the edge, and at its own after it
         out_edge = output_edge(state, EDGES[number])
-        start, stop = edge_starts[number], edge_stops[number]
-        target = vdd if out_edge == "rise" else 0.0
+        initial = 0.0 if out_edge == "rise" else vdd
+        target = vdd - initial
+        if not settled(time, v_out, initial, vdd, start):
+            raise MeasureError(f"{raw.name}: output is at {np.interp(start, time, v_out):.3f} V before the "
+                               f"{out_edge} edge, not at {initial:.3f} V")
         if not settled(time, v_out, target, vdd, stop):
             raise UnsettledError(f"output not within 1% of its rail {stop:.4g} s after the {input_edge} input edge")
         edge = measure_edge(time, v_in, v_out, vdd, thresholds, input_edge, out_edge, start, stop)
@@ -381,7 +398,7 @@ def measure_point(raw: Path, bench: Bench, state_index: int, slew_index: int, lo
         transitions.append(edge.slew)
 
         # Charge into the related pin, positive for both directions
-        low, high = charge_windows[number]
+        low, high = charge_window
         inside = (time >= low) & (time <= high)
         charge = -np.trapezoid(i_in[inside], time[inside])
         charges.append(charge if number == 0 else -charge)

@@ -42,10 +42,6 @@ def spice_number(value: float) -> str:
     return f"{value:.12g}"
 
 
-def spice_list(values) -> str:
-    return " ".join(spice_number(v) for v in values)
-
-
 def vector_lines(name: str, values) -> str:
     """Control-block lines that build a vector, padded with a copy of its last value."""
     values = list(values)

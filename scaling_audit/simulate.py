@@ -58,18 +58,27 @@ def run_deck(deck: Path, expected: list[int]) -> RunResult:
     folder = deck.parent
     for stale in folder.glob("point_*"):
         stale.unlink()
+    # ngspice writes its own log with -o, so that error lines on stderr land
+    # next to the point mark they follow. Redirected by the shell instead,
+    # stdout is block-buffered and its marks fall behind the error lines.
     log = folder / "ngspice.out"
-    with open(log, "w") as stream:
+    console = folder / "ngspice.console"
+    log.unlink(missing_ok=True)
+    with open(console, "w") as stream:
         status = subprocess.run(
-            [ngspice(), "-b", deck.name],
+            [ngspice(), "-b", "-o", log.name, deck.name],
             cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
             env={**os.environ, "OMP_NUM_THREADS": "1"},
         ).returncode
     result = RunResult(deck, folder, status)
+    if not log.is_file():
+        result.errors.append("ngspice wrote no log")
 
-    # Error lines after a point mark belong to that point, earlier ones to the deck
+    # Error lines after a point mark belong to that point, earlier ones and
+    # those of the console to the deck
     current = None
-    for line in log.read_text(errors="replace").splitlines():
+    lines = log.read_text(errors="replace").splitlines() if log.is_file() else []
+    for line in lines:
         mark = POINT_MARK.match(line.strip())
         if mark:
             current = int(mark.group(1))
@@ -78,6 +87,8 @@ def run_deck(deck: Path, expected: list[int]) -> RunResult:
                 result.errors.append(line.strip())
             else:
                 result.point_errors.setdefault(current, []).append(line.strip())
+    result.errors += [line.strip() for line in console.read_text(errors="replace").splitlines()
+                      if ERROR_LINE.search(line)]
     for index in expected:
         raw = folder / f"point_{index}"
         if raw.is_file() and raw.stat().st_size > 0:

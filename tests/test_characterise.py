@@ -160,15 +160,20 @@ def test_delay_against_ngspice_meas(tmp_path):
                                       Cache(tmp_path / "cache"), ngspice_version()))
     assert not result.holes, result.holes
 
-    # Same deck, with meas lines after the transient
+    # Same deck, with a meas line after each of the two transients
     windows, steps = expected_windows(plan, header, 1)
     bench = Bench(plan, corner, header, netlist, kit.model_library(), tmp_path / "meas",
                   windows, steps, np.ones(windows.shape, dtype=bool))
     deck = render_bench(bench)
     half = 0.5 * corner.vdd
-    meas = (f"            meas tran rise_in_fall_out trig v(n_a) val={half} rise=1 targ v(n_y) val={half} fall=1\n"
-            f"            meas tran fall_in_rise_out trig v(n_a) val={half} fall=1 targ v(n_y) val={half} rise=1\n")
-    text = deck.read_text().replace("            write point_", meas + "            write point_")
+    rise_meas = f"            meas tran rise_in_fall_out trig v(n_a) val={half} rise=1 targ v(n_y) val={half} fall=1\n"
+    fall_meas = f"            meas tran fall_in_rise_out trig v(n_a) val={half} fall=1 targ v(n_y) val={half} rise=1\n"
+    text = deck.read_text()
+    first = "            write point_"
+    second = "            set appendwrite\n"
+    assert text.count(first) == 2 and text.count(second) == 1
+    text = text.replace(second, fall_meas + second)
+    text = text.replace(first, rise_meas + first, 1)
     deck.write_text(text)
     output = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True).stdout
     found = dict(re.findall(r"^(rise_in_fall_out|fall_in_rise_out)\s*=\s*(\S+)", output, re.MULTILINE))
@@ -257,7 +262,7 @@ def test_point_still_unsettled_after_the_rerun_is_a_hole(tmp_path, monkeypatch):
 # ---------------------------------------------------------------------------
 
 def test_clock_to_q_at_one_point(tmp_path):
-    """dfxtp_1 CLK to Q: both Q edges come from one transient and land near the kit's table."""
+    """dfxtp_1 CLK to Q: each Q edge comes from its own transient and lands near the kit's table."""
     kit, header, plan = small_plan(cell="dfxtp_1", slews=(0.1,), loads=(0.005,))
     corner = parse_corner("tt_025C_1v80")
     netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
@@ -272,7 +277,7 @@ def test_clock_to_q_at_one_point(tmp_path):
 
 
 def test_clock_to_q_without_a_q_edge_is_refused(tmp_path):
-    """D held low instead of toggled: Q never changes at the measured edges, so the point is a hole."""
+    """D held low instead of toggled: Q never rises at the measured edge, so the point is a hole."""
     kit, header, plan = small_plan(cell="dfxtp_1", slews=(0.1,), loads=(0.005,))
     held = SideState({"D": 0}, "positive", None)
     arc = replace(plan.arc, side_states=(held,))
