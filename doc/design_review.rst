@@ -55,10 +55,12 @@ Table 1 lists every fault (R1 to R11) and the one finding that was not taken
      - High
      - Findings are computed at named evaluation points, every table is read
        with the lookup rule of OpenSTA, and extrapolated points are kept out
-       (sections 2 and 8). The lookup is built. The supply finding is not.
-     - ``tests/test_table.py`` for the lookup rule. The test on two corner
-       tables with different load axes comes with the supply finding
-       (``unbuilt:finding-supply``).
+       (sections 2 and 8). Fixed in the supply finding, which reads each
+       shipped table at the lower corner's index points inside the upper
+       corner's range and at the geometric midpoints between them.
+     - ``tests/test_table.py`` for the lookup rule,
+       ``tests/test_supply.py::test_flow_reads_both_tables_at_the_same_points_when_load_axes_differ``
+       and the fault ``swapped_supply_corners`` in ``signoff/audit.toml``.
    * - R3
      - The CI budget counted 2,000 edge runs per corner against 4,214, and
        3 ns windows against 6.3 ns at ss. The operating point alone needed
@@ -77,12 +79,15 @@ Table 1 lists every fault (R1 to R11) and the one finding that was not taken
      - High
      - The disable delay is taken from the current that the cell drives into
        the load, the window is sized from the resistor and capacitor, and one
-       point is compared with a second simulation (section 5). The bench is
-       built in ``scaling_audit/three_state.py`` with the sensor of S3, and
-       is not wired into the written library yet.
-     - ``tests/test_three_state.py`` (disable delay at the smallest load
-       against a second simulation that reads the rail currents). ebufn_4
-       stands as ``unbuilt:cell-ebufn_4``.
+       point is compared with a second simulation (section 5). Fixed with the
+       sensor of S3 in ``scaling_audit/three_state.py``. ebufn_4 is written
+       at both CI corners, its disable arcs with delay tables and scalar zero
+       transitions.
+     - ``tests/test_three_state.py::test_disable_against_the_direct_current_at_the_smallest_load``
+       (a second simulation that reads the rail currents in 0 V sources),
+       ``test_disable_does_not_grow_with_the_output_capacitance_share``, and
+       the unseen-point gate on the disable tables at both CI corners.
+       ``signoff`` does not simulate disable arcs.
    * - R5
      - sdfxtp_1 CLK to Q started from no defined state. With CLK low at the
        operating point the slave latch holds whatever the DC solution found,
@@ -94,8 +99,10 @@ Table 1 lists every fault (R1 to R11) and the one finding that was not taken
        (section 5). Fixed: a transient has three rising clock edges a period
        apart, the toggled data pin changes as the clock falls, and the second
        and third edges give Q rising and falling (``decks/sequential.sp``).
+       Since F1 each measured edge has a transient of its own, in which the
+       first clock edge stores the opposite level and the second is measured.
        dfxtp_1 is written at both CI corners. sdfxtp_1 uses the same bench
-       with SCE held and D or SCD toggled, and is not in the CI sample yet.
+       with SCE held and D or SCD toggled, and is not in the CI sample.
      - ``tests/test_characterise.py::test_clock_to_q_without_a_q_edge_is_refused``,
        ``tests/test_characterise.py::test_clock_to_q_at_one_point``, and the
        dfxtp_1 CLK to Q tables that ``signoff run`` checks at both corners.
@@ -130,10 +137,14 @@ Table 1 lists every fault (R1 to R11) and the one finding that was not taken
        about 30 ps slow.
      - Medium
      - The load capacitor of the deck is the index value minus the written
-       pin capacitance (section 5). Built in the three-state bench, which is
-       not wired into the written library yet.
-     - ``tests/test_three_state.py::test_deck_load_plus_z_capacitance_is_the_index``.
-       ebufn_4 stands as ``unbuilt:cell-ebufn_4``.
+       pin capacitance (section 5). Fixed for every ebufn_4 bench
+       (``characterise.ArcPlan.deck_loads``). The written index keeps the
+       kit's external loads, each point being the kit's index value less the
+       kit's Z capacitance plus the written one, because the written Z
+       (9.4 fF at tt_025C_1v80) is larger than the kit's first index point.
+     - ``tests/test_three_state.py::test_deck_load_plus_z_capacitance_is_the_index``
+       (three-state and A to Z decks), ``tests/test_unseen.py::test_three_state_gate_plans``,
+       ``tests/test_three_state.py::test_deck_load_just_either_side_of_the_output_capacitance``.
    * - R9
      - Refinement to half the bound per axis left no room for measurement
        error. At a cell centre the two axis errors add, and a 0.5 ps crossing
@@ -248,8 +259,11 @@ must follow.
      - The disable delay is taken from the channel current of the output
        transistors, or from the sensed current less the displacement current
        of Z, and the second-simulation comparison is made at the smallest
-       load. Not built.
-     - Unbuilt (``unbuilt:cell-ebufn_4``).
+       load. Fixed with the channel current of the stack transistors on the
+       driving rail (``three_state.drive_current``).
+     - ``tests/test_three_state.py::test_disable_against_the_direct_current_at_the_smallest_load``,
+       which also shows a sensor between Z and the load missing the bound
+       at that load.
    * - S4
      - The cache key covered the deck, models, ngspice version, thresholds
        and derate, but not the code that turns a waveform into a measured
@@ -264,3 +278,116 @@ must follow.
        ``cache.deck_key``).
      - ``tests/test_cache.py::test_code_file_changes_key`` and
        ``tests/test_cache.py::test_default_code_files_are_in_key``
+
+
+3  Review of the first results
+==============================
+
+After the first cells had landed, the plan was changed in four places and
+reviewed again by one reviewer with no part in the changes. Table 3 lists its
+faults. R13, R15, R16 and R17 concern parts that are not built yet, and their
+rules are written into the pending rows of those parts.
+
+.. list-table:: Table 3. Faults of the review of the first results
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R12
+     - An ebufn_4 row on the pending list would break the pending rule. The
+       first written load point is 9.9 fF in total. The project's deck places
+       0.5 fF beside Z's own 9.4 fF, ``signoff``'s deck places 9.9 fF beside
+       it, and the two differ by 17% at six of seven load points.
+     - High
+     - A ``signoff`` arcs item may stand on the pending list only with a
+       reason that starts with 'tool:', gives the deck load that ``signoff``
+       used and the load that OpenSTA counts, and names the own checks that
+       stand in. ``scaling-audit pending`` accepts exactly those rows
+       (``library.accuracy_rows``). Such a run ends SIGNOFF OPEN.
+     - ``tests/test_library.py::test_tool_row_of_an_arcs_item_is_accepted``
+       and ``test_other_accuracy_rows_are_refused``. The stand-in checks are
+       the unseen-point gate at both CI corners and the timed path through
+       ebufn_4, which is not built (``unbuilt:timed-paths``).
+   * - R13
+     - The full run could not fit its time. The temperature finding over 8
+       temperatures, 11 supplies and 49 points needs about 89,000 core-s, and
+       one deck for fa_1 at ss would hold about 106,000 transients.
+     - High
+     - Decks are split at 1,000 transients, each finding's full sample has a
+       core-s allowance, and the temperature finding runs the slowest side
+       state of each point on a 4 by 4 subset (section 11). Not built.
+     - Unbuilt (``unbuilt:full-run``, ``unbuilt:finding-temperature``).
+   * - R14
+     - The CI budget table was out of date. Weighted by the measured costs per
+       cell, the tt row was about 3,000 core-s rather than 620, and the
+       constraints of dfxtp_1 alone would add about 2,200 core-s.
+     - Medium
+     - Section 11 gives the measured run and an allowance for each coming
+       part, and every landing that adds a stage records its time.
+     - ``reports/ci_stage_times.md``, renewed with the run of this landing.
+   * - R15
+     - A setup and hold bisection to 0.5 ps would be as coarse as the
+       refinement threshold of dfxtp_1's constraints, which are all under
+       40 ps, and could drive refinement to its cap.
+     - Medium
+     - Bisection to 0.05 ps, and refinement of constraint tables only where
+       a miss exceeds four times that resolution. Not built.
+     - Unbuilt (``unbuilt:constraints-setup-hold``).
+   * - R16
+     - The near-zero finding would measure the model library, and its CI
+       sample would be empty at ss.
+     - Medium
+     - Each listed entry is also run with ``libs.tech/ngspice`` for
+       attribution, with its sensitivity in ps per 10 mV of switching point,
+       and the CI sample is taken at ff_n40C_1v95 plus a2111oi_2 D1 at tt.
+       Not built.
+     - Unbuilt (``unbuilt:finding-near-zero``).
+   * - R17
+     - SDF with four decimal digits could fail a 0.1 ps check on rounding
+       alone.
+     - Low
+     - SDF is written with six digits. Not built.
+     - Unbuilt (``unbuilt:timed-paths``).
+
+
+4  Faults found in the landed work
+==================================
+
+Table 4 lists faults that were shown in the landed work itself, with the
+failing case as it was measured.
+
+.. list-table:: Table 4. Faults found after landing
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - F1
+     - The benches measured the second edge of a transient after a hold of a
+       few output slews, while the internal nodes of series stacks were still
+       moving. mux2i_1 at tt_025C_1v80 with S high and A0 low, A1 falling on
+       a 15.8 ps ramp into 1.14 fF, gave a Y rise slew of 97.1 ps after a
+       0.35 ns hold, 101.7 ps after 1.8 ns and 115.9 ps from the DC solution,
+       and the written table gave 97.7 ps. DC-started runs at 60 random
+       points per corner put 8 of 192 values at tt_025C_1v80 and 10 of 192
+       at ss_085C_1v52 outside 5% or 2 ps of the written tables.
+     - High
+     - Every measured edge starts from the DC solution of its own starting
+       level, one edge a transient (``decks/combinational.sp``,
+       ``decks/sequential.sp``, ``decks/three_state.sp``). A flip-flop
+       transient stores the opposite level, holds the clock low for at least
+       5 ns and measures the next clock edge, because CLK to Q still moved
+       by 0.3 to 0.56 ps when a shorter period was doubled. A point whose
+       operating point fails is a failed point with its reason.
+     - ``tests/test_settled_start.py``: the case above on mux2i_1, a nand2_1
+       edge and an a2111oi_2 edge against a hand-written DC-started deck
+       within 0.5% and independent of the hold within 0.1 ps; CLK to Q of
+       dfxtp_1 within 0.1 ps when the period is doubled; a failed operating
+       point. Both CI libraries were rebuilt and passed the unseen-point gate.

@@ -10,8 +10,8 @@ import numpy as np
 
 from .arcs import build_arcs
 from .characterise import (ArcPlan, ArcTask, CharacteriseError, arc_expected, arc_name, characterise_arc,
-                           liberty_pin_capacitance, three_state_outputs, worst_tables)
-from .corners import parse_corner
+                           corner_library, liberty_pin_capacitance, three_state_outputs, worst_tables)
+from .corners import index_source, parse_corner
 from .kit import Kit
 from .liberty.read import read_cells, read_header
 from .refine import BOUND_PERCENT, BOUND_PS
@@ -134,12 +134,14 @@ def report_lines(result: GateResult) -> list[str]:
 # Fresh runs
 # ---------------------------------------------------------------------------
 
-def gate_plans(library: dict, path: Path) -> list[tuple[ArcPlan, dict]]:
+def gate_plans(library: dict, path: Path, shipped: dict | None = None) -> list[tuple[ArcPlan, dict]]:
     """Gate points of every written arc, with the written tables they are compared with.
 
     A three-state output's written capacitance is part of every load index
     value, so its deck loads are the index less that capacitance. Disable arcs
-    are compared on their delays alone.
+    are compared on their delays alone. The fixture resistors of a three-state
+    bench come from the shipped tables that characterisation used (shipped,
+    cell name to cell), because the disable delay depends on them.
     """
     plans = []
     for cell in library.values():
@@ -157,7 +159,12 @@ def gate_plans(library: dict, path: Path) -> list[tuple[ArcPlan, dict]]:
             offset = liberty_pin_capacitance(cell, arc.output_pin) if arc.output_pin in outputs else 0.0
             slews = gate_axis(written["cell_rise"].index_1, SLEW_FRACTION)
             loads = gate_axis(written["cell_rise"].index_2, LOAD_FRACTION)
-            plans.append((ArcPlan(cell.name, arc, slews, loads, arc_expected(cell, arc), offset), written))
+            source = cell
+            if arc.output_pin in outputs:
+                if shipped is None or cell.name not in shipped:
+                    raise GateError(f"{cell.name}: three-state arcs need the shipped tables of their fixture")
+                source = shipped[cell.name]
+            plans.append((ArcPlan(cell.name, arc, slews, loads, arc_expected(source, arc), offset), written))
     return plans
 
 
@@ -173,7 +180,9 @@ def run_gate(kit: Kit, name: str, build: Path, netlists: Path, workers: int | No
     version = ngspice_version()
 
     tasks, compared = [], []
-    for plan, written in gate_plans(library, path):
+    three_state = [cell.name for cell in library.values() if three_state_outputs(cell)]
+    shipped = corner_library(kit, index_source(corner), three_state)[1] if three_state else {}
+    for plan, written in gate_plans(library, path, shipped):
         netlist = (netlists / f"{plan.cell}.spice").resolve()
         if not netlist.is_file():
             raise CharacteriseError(f"netlist missing: {netlist}")

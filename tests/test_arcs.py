@@ -119,7 +119,7 @@ def test_mux_states(typical):
 
 def test_edge_counts(typical):
     counts = {name: edge_count(build_arcs(cell)) for name, cell in typical.items()}
-    assert counts == {"inv_1": 2, "nand2_1": 4, "clkbuf_8": 2, "mux2i_1": 12, "dfxtp_1": 2}
+    assert counts == {"inv_1": 2, "nand2_1": 4, "clkbuf_8": 2, "mux2i_1": 12, "dfxtp_1": 2, "ebufn_4": 6}
 
 
 def test_states_sorted():

@@ -61,10 +61,16 @@ def test_shipped_slow_cells_load():
         assert cell.timings
         for timing in cell.timings:
             # Constraint groups (setup, hold, pulse width) carry no delay table
-            if timing.timing_type not in (None, "combinational", "rising_edge"):
+            if timing.timing_type not in (None, "combinational", "rising_edge", "three_state_enable",
+                                          "three_state_disable"):
                 assert not timing.tables
                 continue
-            assert sorted(timing.tables) == sorted(TABLE_KINDS)
+            if timing.timing_type == "three_state_disable":
+                # A released output's transitions are scalar
+                assert sorted(timing.tables) == ["cell_fall", "cell_rise"]
+                assert sorted(timing.scalars) == ["fall_transition", "rise_transition"]
+            else:
+                assert sorted(timing.tables) == sorted(TABLE_KINDS)
             for table in timing.tables.values():
                 assert table.dimensions == 2
                 assert len(table.index_1) >= 2 and len(table.index_2) >= 2

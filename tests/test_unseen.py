@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from scaling_audit.kit import open_kit
 from scaling_audit.liberty.read import read_cells
 from scaling_audit.unseen import (GateError, GatePoint, GateResult, gate_axis, gate_plans, report_lines,
                                   worst_points)
@@ -77,8 +78,10 @@ def test_three_state_gate_plans(tmp_path):
     # way from 0.01 to 0.05 pF, less Z
     path = write_ebufn(tmp_path)
     library = read_cells(path, ["sky130_fd_sc_hd__ebufn_4"])
+    kit = open_kit()
+    shipped = read_cells(kit.liberty("tt_025C_1v80"), ["sky130_fd_sc_hd__ebufn_4"])
     plans = {(plan.arc.timing_type, plan.arc.related_pin): (plan, written) for plan, written in
-             gate_plans(library, path)}
+             gate_plans(library, path, shipped)}
     assert sorted(plans) == [("combinational", "A"), ("three_state_disable", "TE_B"),
                              ("three_state_enable", "TE_B")]
     for plan, _ in plans.values():
@@ -87,7 +90,16 @@ def test_three_state_gate_plans(tmp_path):
     assert sorted(plans["three_state_disable", "TE_B"][1]) == ["cell_fall", "cell_rise"]
     assert len(plans["three_state_enable", "TE_B"][1]) == 4
 
-    # The disable arc's windows come from the enable tables
-    disable = plans["three_state_disable", "TE_B"][0]
-    assert np.allclose(disable.expected["rise_transition"].values,
-                       plans["three_state_enable", "TE_B"][1]["rise_transition"].values)
+    # The fixture of both three-state arcs comes from the shipped enable
+    # tables, as in characterisation, and not from the written ones
+    enable = next(timing for timing in shipped["sky130_fd_sc_hd__ebufn_4"].timings
+                  if timing.timing_type == "three_state_enable")
+    for timing_type in ("three_state_disable", "three_state_enable"):
+        expected = plans[timing_type, "TE_B"][0].expected
+        assert np.allclose(expected["cell_rise"].values, enable.tables["cell_rise"].values)
+        assert not np.allclose(expected["cell_rise"].values[:3, :3],
+                               plans["three_state_enable", "TE_B"][1]["cell_rise"].values)
+
+    # Without the shipped tables the gate can't build the fixture
+    with pytest.raises(GateError, match="shipped tables"):
+        gate_plans(library, path)

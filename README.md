@@ -56,6 +56,8 @@ Each written table starts from a kit index (section 7). An axis gains points whe
 
 The load axis is the total net capacitance, as OpenSTA counts it, so a three-state output's own capacitance is part of every load index value. ebufn_4's Z is measured with the driver off (9.4 fF at tt_025C_1v80 against the kit's 5.2 fF) and written on the pin. Its written index keeps the kit's external loads: each point is the kit's index value less the kit's Z capacitance plus the written one, and the deck's load capacitor is the index value less the written Z capacitance. The kit comparison reads the shipped tables at the written points, and leaves the disable arcs out because the kit does not state its definition of that delay.
 
+Every measured edge starts from the DC solution of its own starting level, one edge a transient, because the internal nodes of series stacks keep moving for nanoseconds after the output has settled. A delay bench runs an input rise and an input fall as two transients of one point. A flip-flop transient first stores the opposite level, holds the clock low for at least 5 ns and measures the next rising clock edge, so that CLK to Q moves by less than 0.1 ps when that period is doubled. A point whose operating point fails is a failed point with its reason.
+
 A three-state bench runs one transient a point from the DC solution. The enable transient starts with Z released and held at the far rail by a resistor a hundred times the driver's own resistance. The disable transient starts with Z driven against a resistor equal to the driver's resistance, and the disable delay ends when the channel current of the output stack toward the driven level falls to 10% of its value before the edge. The window of a disable point covers ln 10 times the resistor and the total load. A disable arc carries delay tables and scalar zero transitions.
 
 ## 6 Repository layout
@@ -89,3 +91,5 @@ A corner name follows the kit as `PROCESS_TEMPC_VOLTvMILLI`, and a user's operat
 ## 8 Pending list
 
 `signoff/pending` holds every part of the specification not yet built and every figure not yet met, one row each with its reason. Parts that no `signoff` check names use the key `unbuilt:PART`. CI prints the list.
+
+No accuracy check may stand on the list, and `scaling-audit pending` fails when one does. The one exception is a `signoff` arcs item that fails because `signoff`'s own deck is wrong for the design. Its reason starts with 'tool:', states what was seen in `signoff`'s deck and names the own checks that stand in. `signoff`'s ebufn_4 decks load Z with the index value beside Z's own capacitance, so they count Z twice against OpenSTA, and the 25 ebufn_4 items that fail for that reason stand on the list in this form. Each row gives the written table read at the deck's load plus Z, which lies within the bound of `signoff`'s ngspice value. With such rows `signoff run` ends `SIGNOFF OPEN`, and the build is not signed off.
