@@ -11,6 +11,11 @@ PACKAGE=klayout-pex==0.6.12
 # Python 3.12
 find_python() {
     if command -v pyenv >/dev/null; then
+        # Without PYENV_ROOT, pyenv looks under HOME, which CI leaves empty
+        if [ -z "${PYENV_ROOT:-}" ]; then
+            PYENV_ROOT=$(cd "$(dirname "$(readlink -f "$(command -v pyenv)")")/.." && pwd)
+            export PYENV_ROOT
+        fi
         local version
         # pyenv knows versions that are not selected, so the newest 3.12 is named explicitly
         version=$(pyenv versions --bare 2>/dev/null | grep -E '^3\.12(\.[0-9]+)?$' | sort -V | tail -n 1 || true)
