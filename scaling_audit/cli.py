@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import extract, findings, synth, unseen
+from . import extract, findings, paths, synth, unseen
 from .extract import peer
 from .cells import CELLS
 from .kit import open_kit
@@ -91,6 +91,10 @@ def main(argv=None) -> int:
     mapping = commands.add_parser("map", help="map the RTL design with a written library and prove it equal")
     synth.add_arguments(mapping)
     mapping.set_defaults(handler=synth.run)
+
+    timing = commands.add_parser("paths", help="time whole paths in OpenSTA, with SDF read back, against ngspice")
+    paths.add_arguments(timing)
+    timing.set_defaults(handler=paths.run)
 
     peering = commands.add_parser("peer", help="compare Magic's extracted capacitance with klayout-pex's")
     peer.add_arguments(peering)

@@ -2,6 +2,7 @@
 # library.py    one corner from characterisation to Liberty file
 # ---------------------------------------------------------------------------
 
+import json
 import statistics
 import subprocess
 import time
@@ -214,8 +215,57 @@ def build_library(kit: Kit, name: str, build: Path, netlists: Path, workers: int
     text = library_text(f"scaling_audit_{name}", result.corner, result.header, written_cells, comments)
     run.path.parent.mkdir(parents=True, exist_ok=True)
     run.path.write_text(text)
+    states_path(run.path).write_text(states_text(run.path.name, written_cells, result.outcomes))
     run.seconds = time.monotonic() - began
     return run
+
+
+# ---------------------------------------------------------------------------
+# Side states of the written entries
+# ---------------------------------------------------------------------------
+
+STATES_SUFFIX = ".states.json"
+
+
+def states_path(liberty: Path) -> Path:
+    """Sidecar that names the side state of every written table entry."""
+    return liberty.with_name(liberty.name.removesuffix(".lib") + STATES_SUFFIX)
+
+
+def states_text(liberty_name: str, written_cells: list[WrittenCell], outcomes) -> str:
+    """Side state label of every entry of every written table, on the written axes."""
+    chosen = {(outcome.plan.cell, arc_name(outcome.plan.arc)): outcome for outcome in outcomes}
+    cells = {}
+    for written in written_cells:
+        arcs = {}
+        for arc in written.arcs:
+            label = f"{arc.related_pin}_{arc.output_pin}_{arc.timing_sense}"
+            outcome = chosen.get((written.cell.name, label))
+            if outcome is None or outcome.refined is None:
+                raise CharacteriseError(f"{written.cell.name} {label}: written without a refined outcome")
+            states = outcome.plan.arc.side_states
+            known = outcome.known
+            tables = {kind: [[states[known[(float(slew), float(load))][f"{kind}_state"]].label
+                              for load in arc.loads] for slew in arc.slews]
+                      for kind in arc.tables}
+            arcs[label] = {
+                "related_pin": arc.related_pin,
+                "output_pin":  arc.output_pin,
+                "timing_sense": arc.timing_sense,
+                "timing_type": arc.timing_type,
+                "states": {state.label: {"assignment": dict(sorted(state.assignment.items())),
+                                         "toggled": state.toggled} for state in states},
+                "slews": [float(value) for value in arc.slews],
+                "loads": [float(value) for value in arc.loads],
+                "tables": tables,
+            }
+        cells[written.cell.name] = arcs
+    document = {
+        "generator": f"scaling-audit liberty, written beside {liberty_name}; do not edit",
+        "liberty": liberty_name,
+        "cells": cells,
+    }
+    return json.dumps(document, indent=1) + "\n"
 
 
 # ---------------------------------------------------------------------------
