@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from . import decks
-from .characterise import (CLOCK_SETTLE, DATA_STEP, START, TAIL, WINDOW_DELAY, WINDOW_MIN, WINDOW_SLEW,
+from .characterise import (DATA_STEP, START, TAIL, WINDOW_DELAY, WINDOW_MIN, WINDOW_SLEW,
                            clock_period, subckt_ports, time_step)
 from .corners import parse_corner
 from .kit import Kit
@@ -628,8 +628,12 @@ def render_deck(group: str, paths: list[TimedPath], plans: dict, netlist: Netlis
                              f"{number(plan.ramp)} {number(other)} 1 2 ]")
                 begin = START
             transient.windows[timed.name] = (begin, begin + plan.ramp + plan.window)
-        for port, level in sorted(held.items()):
-            lines.append(f"alter v{port.lower()} dc = {number(level * vdd)}")
+        # Held ports that no stage of this edge names go back to ground
+        for port in sorted(port for port in circuit.ports if drive.get(port, "held") == "held"):
+            lines.append(f"alter v{port.lower()} dc = {number(held.get(port, 0) * vdd)}")
+        unheld = set(held) - {port for port in circuit.ports if drive.get(port, "held") == "held"}
+        if unheld:
+            raise PathsError(f"side states need ports {', '.join(sorted(unheld))}, which the deck drives otherwise")
         last = max(stop for _, stop in transient.windows.values())
         transient.stop = (math.ceil((last + TAIL) / step) + 0.5) * step
         runs += lines + [
@@ -875,7 +879,7 @@ def run_gate(kit: Kit, name: str, build: Path, netlists: Path, workers: int | No
 
 def report_lines(result: GateResult) -> list[str]:
     lines = [f"# Timed paths at {result.corner}", ""]
-    lines.append(f"Each path of `sta/paths/timed_paths.v` was timed by OpenSTA on the written Liberty with the "
+    lines.append(f"Made by `scaling-audit paths {result.corner}`. Each path of `sta/paths/timed_paths.v` was timed by OpenSTA on the written Liberty with the "
                  f"SPEF wires ({result.layer}), timed again in a fresh OpenSTA process from the SDF it wrote, "
                  f"and run in ngspice on the extracted netlists with the same wires. {result.decks} decks and "
                  f"two OpenSTA runs took {result.seconds:.1f} core-s.")

@@ -480,3 +480,34 @@ def test_sidecar_names_the_state_of_every_written_entry():
     assert entry["tables"]["fall_transition"] == [["B=0"] * 3, ["B=1"] * 3]
     assert entry["states"]["B=1"]["assignment"] == {"B": 1}
     assert document["liberty"] == "corner.lib"
+
+
+# ---------------------------------------------------------------------------
+# Gate inputs
+# ---------------------------------------------------------------------------
+
+def sample_build(tmp_path, states=None):
+    (tmp_path / "liberty").mkdir(parents=True)
+    liberty = tmp_path / "liberty" / "ss_085C_1v52.lib"
+    liberty.write_text(SAMPLE.read_text())
+    if states is not None:
+        states_path(liberty).write_text(states)
+    return tmp_path
+
+
+def test_gate_without_sidecar_spef_or_liberty_fails(tmp_path):
+    kit, netlists = open_kit(), ROOT / "netlists" / "extracted"
+    with pytest.raises(PathsError, match="written Liberty missing"):
+        paths.run_gate(kit, "ss_085C_1v52", tmp_path, netlists)
+    build = sample_build(tmp_path / "no_sidecar")
+    with pytest.raises(PathsError, match="sidecar missing"):
+        paths.run_gate(kit, "ss_085C_1v52", build, netlists)
+    build = sample_build(tmp_path / "no_spef", json.dumps({"cells": {}}))
+    with pytest.raises(PathsError, match="SPEF file missing"):
+        paths.run_gate(kit, "ss_085C_1v52", build, netlists, spef=tmp_path / "absent.spef")
+
+
+def test_command_fails_when_the_gate_cannot_run(tmp_path, capsys):
+    from scaling_audit.cli import main
+    assert main(["paths", "ss_085C_1v52", "--build", str(tmp_path)]) == 1
+    assert "written Liberty missing" in capsys.readouterr().out
