@@ -259,7 +259,6 @@ PLAIN_LINES = (
     re.compile(rf"^\s*(?:{NUMBER}\s+)+[\^v]\s+input external delay\s*$"),
     re.compile(rf"^\s*(?:{NUMBER}\s+)+clock \S+ \((?:rise|fall) edge\)\s*$"),
     re.compile(rf"^\s*(?:{NUMBER}\s+)+clock network delay \((?:ideal|propagated)\)\s*$"),
-    re.compile(rf"^\s*(?:{NUMBER}\s+)+data arrival time\s*$"),
 )
 
 
