@@ -171,8 +171,13 @@ Table 1 lists every fault (R1 to R11) and the one finding that was not taken
        than in the recorded worst state.
      - Medium
      - The side inputs of each stage are set to the state recorded for the
-       entries that OpenSTA used (section 9). Not built.
-     - Timed-path check, unbuilt (``unbuilt:timed-paths``).
+       entries that OpenSTA used (section 9). Fixed. ``scaling-audit
+       liberty`` writes the side state of every table entry beside each
+       Liberty (``NAME.states.json``), and each path deck takes the state of
+       the entry nearest to the slew and load that OpenSTA reports.
+     - The timed-path gate ``scaling-audit paths`` in the CI stages
+       ``paths-tt`` and ``paths-ss`` (every path within 10% of ngspice), and
+       ``tests/test_paths.py``.
    * - R11
      - The slew formula had the wrong sign and an inverted derate. Upper
        minus lower crossing is negative on a falling edge, and with a derate
@@ -285,7 +290,7 @@ must follow.
 
 After the first cells had landed, the plan was changed in four places and
 reviewed again by one reviewer with no part in the changes. Table 3 lists its
-faults. R13, R15, R16 and R17 concern parts that are not built yet, and their
+faults. R13, R15 and R16 concern parts that are not built yet, and their
 rules are written into the pending rows of those parts.
 
 .. list-table:: Table 3. Faults of the review of the first results
@@ -310,8 +315,8 @@ rules are written into the pending rows of those parts.
        (``library.accuracy_rows``). Such a run ends SIGNOFF OPEN.
      - ``tests/test_library.py::test_tool_row_of_an_arcs_item_is_accepted``
        and ``test_other_accuracy_rows_are_refused``. The stand-in checks are
-       the unseen-point gate at both CI corners and the timed path through
-       ebufn_4, which is not built (``unbuilt:timed-paths``).
+       the unseen-point gate and the timed path ``three_state`` through
+       ebufn_4 A to Z into 3.2 fF outside Z, both at both CI corners.
    * - R13
      - The full run could not fit its time. The temperature finding over 8
        temperatures, 11 supplies and 49 points needs about 89,000 core-s, and
@@ -350,8 +355,14 @@ rules are written into the pending rows of those parts.
      - SDF with four decimal digits could fail a 0.1 ps check on rounding
        alone.
      - Low
-     - SDF is written with six digits. Not built.
-     - Unbuilt (``unbuilt:timed-paths``).
+     - SDF is written with six digits (``write_sdf -digits 6``) and read
+       back in a fresh OpenSTA process. mux2i_1's two S to Y arcs carry their
+       side states as ``when`` and ``sdf_cond``, because without a condition
+       the read-back gave both arcs the last IOPATH and the S path came back
+       up to 54 ps short at tt_025C_1v80.
+     - The timed-path gate (SDF delay within 0.1 ps of OpenSTA on every
+       path), ``tests/test_paths.py::test_sdf_read_back_matches_every_path``
+       and ``tests/test_library.py::test_conditions_of_side_states``.
 
 
 4  Faults found in the landed work

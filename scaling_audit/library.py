@@ -14,7 +14,7 @@ from .cells import CELLS
 from .characterise import CharacteriseError, CornerResult, arc_name, characterise_corner, pin_capacitance
 from .corners import is_shipped
 from .kit import Kit
-from .liberty.write import WrittenArc, WrittenCell, lef_areas, library_text
+from .liberty.write import WrittenArc, WrittenCell, conditions, lef_areas, library_text
 from .table import lookup
 
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -195,6 +195,18 @@ def build_library(kit: Kit, name: str, build: Path, netlists: Path, workers: int
             arcs.append(WrittenArc(outcome.plan.arc.related_pin, outcome.plan.arc.output_pin,
                                    outcome.plan.arc.timing_sense, refined.slews, refined.loads, tables,
                                    outcome.plan.arc.timing_type))
+        # Two arcs of one pin pair, such as mux2i_1 S to Y in both senses, are
+        # told apart by their side states. Without a condition an SDF file holds
+        # two IOPATH lines alike, and OpenSTA's read_sdf gives both arcs the last
+        pairs = {}
+        for written in arcs:
+            pairs.setdefault((written.related_pin, written.output_pin, written.timing_type), []).append(written)
+        for outcome in outcomes:
+            arc = outcome.plan.arc
+            group = pairs.get((arc.related_pin, arc.output_pin, arc.timing_type), [])
+            if len(group) > 1 and arc.when is None:
+                written = next(item for item in group if item.timing_sense == arc.timing_sense)
+                written.when, written.sdf_cond = conditions([state.assignment for state in arc.side_states])
         own = result.capacitances.get(full, {})
         capacitances = {pin: own[pin] if pin in own else pin_capacitance(outcomes, pin, result.corner.vdd, result.header)
                         for pin, data in cell.pins.items() if data.direction == "input"}

@@ -15,7 +15,7 @@ from scaling_audit.refine import Refined
 from scaling_audit.corners import parse_corner
 from scaling_audit.kit import open_kit
 from scaling_audit.liberty.read import read_cells, read_header
-from scaling_audit.liberty.write import WriteError, WrittenArc, WrittenCell, lef_areas, library_text
+from scaling_audit.liberty.write import WriteError, WrittenArc, WrittenCell, conditions, lef_areas, library_text
 from scaling_audit.library import PendingError, accuracy_rows, left_out, read_pending
 from test_characterise import NETLISTS, small_plan
 
@@ -203,3 +203,21 @@ def test_three_state_pin_is_written(tmp_path):
     # A three-state pin with no measured capacitance is refused
     with pytest.raises(WriteError, match="three-state pin Z"):
         write_ebufn(tmp_path, {"A": (0.0025, 0.0024), "TE_B": (0.0075, 0.0063)})
+
+
+def test_conditions_of_side_states():
+    assert conditions([{"A1": 0, "A0": 1}]) == ("(A0&!A1)", "(A0 == 1'b1 && A1 == 1'b0)")
+    when, sdf = conditions([{"A": 1, "B": 0}, {"A": 0, "B": 1}])
+    assert when == "(A&!B) | (!A&B)"
+    assert sdf == "(A == 1'b1 && B == 1'b0) || (A == 1'b0 && B == 1'b1)"
+    for bad in ([], [{}]):
+        with pytest.raises(WriteError, match="side-input states"):
+            conditions(bad)
+
+
+def test_select_arcs_of_the_sample_carry_their_states():
+    sample = Path(__file__).resolve().parent.parent / "liberty" / "ss_085C_1v52.lib"
+    cell = read_cells(sample, ["sky130_fd_sc_hd__mux2i_1"])["sky130_fd_sc_hd__mux2i_1"]
+    select = {timing.timing_sense: timing.when for timing in cell.timings if timing.related_pin == "S"}
+    assert select == {"positive_unate": "(A0&!A1)", "negative_unate": "(!A0&A1)"}
+    assert all(timing.when is None for timing in cell.timings if timing.related_pin != "S")

@@ -194,18 +194,11 @@ def sdf_round_trip(folder):
     return gaps
 
 
-def test_sdf_read_back_matches_except_mux_select(tmp_path):
+def test_sdf_read_back_matches_every_path(tmp_path):
+    # mux2i_1's two S to Y arcs carry conditions, so the SDF holds two COND
+    # IOPATH lines and the read-back keeps them apart
     gaps = sdf_round_trip(tmp_path)
-    others = {key: gap for key, gap in gaps.items() if key[0] != "chain_s"}
-    assert all(abs(gap) <= 0.1 for gap in others.values()), others
-
-
-@pytest.mark.xfail(strict=True, reason="OpenSTA writes mux2i_1's two S to Y arcs as two IOPATH S Y entries and "
-                   "the read-back gives the last to both: chain_s is 44.9 ps (rise) and 93.2 ps (fall) short "
-                   "at ss_085C_1v52, 25.7 and 53.8 ps at tt_025C_1v80")
-def test_sdf_read_back_of_mux_select_path(tmp_path):
-    gaps = sdf_round_trip(tmp_path)
-    assert abs(gaps[("chain_s", "rise")]) <= 0.1 and abs(gaps[("chain_s", "fall")]) <= 0.1
+    assert all(abs(gap) <= 0.1 for gap in gaps.values()), gaps
 
 
 # ---------------------------------------------------------------------------

@@ -36,6 +36,8 @@ class WrittenArc:
     loads:        np.ndarray
     tables:       dict[str, np.ndarray]   # cell_rise, cell_fall, rise_transition, fall_transition
     timing_type:  str = "combinational"
+    when:         str | None = None       # Liberty condition, with sdf_cond its SDF form
+    sdf_cond:     str | None = None
 
 
 @dataclass
@@ -44,6 +46,21 @@ class WrittenCell:
     area:         float                   # from the LEF
     capacitances: dict[str, tuple[float, float]]   # input and three-state pins: rise, fall
     arcs:         list[WrittenArc]
+
+
+# ---------------------------------------------------------------------------
+# Conditions
+# ---------------------------------------------------------------------------
+
+def conditions(states: list[dict[str, int]]) -> tuple[str, str]:
+    """Liberty when and SDF condition that hold in exactly the given side-input states."""
+    if not states or any(not state for state in states):
+        raise WriteError("a condition needs side-input states, each naming a pin")
+    when = " | ".join("(" + "&".join(pin if level else f"!{pin}" for pin, level in sorted(state.items())) + ")"
+                      for state in states)
+    sdf = " || ".join("(" + " && ".join(f"{pin} == 1'b{level}" for pin, level in sorted(state.items())) + ")"
+                      for state in states)
+    return when, sdf
 
 
 # ---------------------------------------------------------------------------
@@ -211,6 +228,11 @@ def cell_text(out: Writer, written: WrittenCell, templates: dict) -> None:
             out.line(f'related_pin : "{arc.related_pin}";')
             out.line(f'timing_sense : "{arc.timing_sense}";')
             out.line(f'timing_type : "{arc.timing_type}";')
+            if (arc.when is None) != (arc.sdf_cond is None):
+                raise WriteError(f"{cell.name}: {arc.related_pin} to {name} has a when without an sdf_cond")
+            if arc.when is not None:
+                out.line(f'when : "{arc.when}";')
+                out.line(f'sdf_cond : "{arc.sdf_cond}";')
             template = templates[(tuple(arc.slews), tuple(arc.loads))]
             kinds = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
             if arc.timing_type == "three_state_disable":

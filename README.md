@@ -15,7 +15,7 @@ python3 -m pip install -e . && scaling-audit liberty
 python3 -m pip install -e '.[test]' && python3 -m pytest -q
 ```
 
-The default characterises inv_1, nand2_1, clkbuf_8, mux2i_1, dfxtp_1 and ebufn_4 at the operating point ss_085C_1v52, and writes `build/liberty/ss_085C_1v52.lib` and the short report `build/reports/ss_085C_1v52.md`. CI runs `.ci/run`, which installs the Debian packages it uses, runs the second command, re-extracts the cells, compares their capacitance with klayout-pex in its own Python 3.12 environment, writes the Liberty of both corners, has OpenSTA read them, maps the RTL design with each and proves it, runs the unseen-point gate at both corners, prints the pending list and runs `signoff run signoff/audit.toml`. Everything under `build/` is generated and never committed.
+The default characterises inv_1, nand2_1, clkbuf_8, mux2i_1, dfxtp_1 and ebufn_4 at the operating point ss_085C_1v52, and writes `build/liberty/ss_085C_1v52.lib` and the short report `build/reports/ss_085C_1v52.md`. CI runs `.ci/run`, which installs the Debian packages it uses, makes a virtual environment `build/venv` inside its clone (an editable install into the shared interpreter would repoint every other clone on the machine), runs the second command in it, re-extracts the cells, compares their capacitance with klayout-pex in its own Python 3.12 environment, writes the Liberty of both corners, has OpenSTA read them, maps the RTL design with each and proves it, runs the unseen-point gate and the timed-path gate at both corners, prints the pending list and runs `signoff run signoff/audit.toml`. Everything under `build/` is generated and never committed.
 
 ## 3 Tools
 
@@ -36,12 +36,13 @@ A build is signed off only when the last line of `signoff run signoff/audit.toml
 
 ## 4 Commands
 
-The command line has seven subcommands. Each check fails with a non-zero exit status.
+The command line has eight subcommands. Each check fails with a non-zero exit status.
 
 | command                           | action                                                                                                                        |
 |-----------------------------------|-------------------------------------------------------------------------------------------------------------------------------|
 | `scaling-audit liberty [NAME]`    | characterises the cells at corner or operating point NAME (default ss_085C_1v52) on refined grids and writes `build/liberty/NAME.lib` and `build/reports/NAME.md` |
 | `scaling-audit unseen [NAME]`     | runs every written table of NAME afresh at 0.3 of each slew interval and 0.7 of each load interval, without the cache, and fails when an entry misses the larger of 5% and 2 ps |
+| `scaling-audit paths [NAME]`      | times the paths of `sta/paths/timed_paths.v` in OpenSTA on the written Liberty of NAME with the SPEF wires, again in a fresh process from the SDF it wrote, and in ngspice on the extracted netlists, writes `build/reports/NAME_paths.md`, and fails when a path misses ngspice by more than 10% or the SDF delay misses OpenSTA by more than 0.1 ps |
 | `scaling-audit map [NAME]`        | maps `synth/audit_logic.v` with Yosys onto the written library of NAME and proves the mapped netlist equal to the RTL          |
 | `scaling-audit extract [--check]` | extracts the cells into `netlists/extracted/` and compares each with the kit's schematic, or with `--check` re-extracts into `build/extract/` and fails on any difference from the committed netlists |
 | `scaling-audit audit --finding supply [--sample ci\|full]` | compares linear interpolation between shipped supply corners, and the other three columns of the supply finding, with direct runs every 20 mV, and writes text and PNG histograms under `build/findings/supply/` |
@@ -60,6 +61,8 @@ Every measured edge starts from the DC solution of its own starting level, one e
 
 A three-state bench runs one transient a point from the DC solution. The enable transient starts with Z released and held at the far rail by a resistor a hundred times the driver's own resistance. The disable transient starts with Z driven against a resistor equal to the driver's resistance, and the disable delay ends when the channel current of the output stack toward the driven level falls to 10% of its value before the edge. The window of a disable point covers ln 10 times the resistor and the total load. A disable arc carries delay tables and scalar zero transitions.
 
+The timed-path design holds five paths, each timed from both edges at its start: two inv_1, nand2_1, mux2i_1 and clkbuf_8 chains (through A0 and through S) into four inv_1 inputs, dfxtp_1 CLK to Q through inv_1 and mux2i_1 to a second D, clkbuf_8 into 2 mm of met2 in 20 sections, and ebufn_4 A to Z into about 3.2 fF outside Z. The wire figures come from the kit's technology LEF, and `scaling-audit paths --write-spef` regenerates the SPEF. `scaling-audit liberty` writes `NAME.states.json` beside each Liberty with the side state of every table entry, and each path deck sets a stage's side inputs to the state of the entry nearest to the slew and load that OpenSTA reports. Where two arcs share a pin pair, as mux2i_1's S to Y in both senses, each is written with its side states as `when` and `sdf_cond`, so that the SDF holds two COND lines and OpenSTA's read-back keeps the arcs apart.
+
 ## 6 Repository layout
 
 Each folder holds one kind of file.
@@ -70,7 +73,7 @@ Each folder holds one kind of file.
 | `decks/`              | SPICE deck templates, one per bench kind                                 |
 | `extract/`            | Magic and netgen Tcl scripts                                             |
 | `netlists/extracted/` | extracted netlists, committed with a header naming their generator       |
-| `sta/`                | OpenSTA Tcl that reads every written Liberty                             |
+| `sta/`                | OpenSTA Tcl that reads every written Liberty, and the timed-path design in `sta/paths/` |
 | `synth/`              | the RTL design that Yosys maps, and the mapping and proof scripts        |
 | `signoff/`            | `audit.toml`, the locked `audit.limits.toml` and `pending`               |
 | `liberty/`            | small committed Liberty samples, each naming the run that made it        |
