@@ -4,7 +4,7 @@
 
 scaling-audit audits how the shipped sky130_fd_sc_hd Liberty corners follow supply and temperature, against ngspice runs on cells extracted from layout. Magic extracts each cell from the kit's layout, and netgen compares the result with the kit's schematic. Generated ngspice decks sweep side state, load and input slew for every arc with one model load per deck, and the measurements use the delay and slew thresholds, slew derate and units read from the shipped Liberty header of the same process. Measured points are cached under a SHA-256 key over the expanded deck, the model library, the ngspice version, the thresholds and the code that measures them. From these points the tool writes a Liberty file for a shipped corner or for an operating point that the user names, and the machine's sign-off command judges that file against the kit's tables and fresh transistor-level runs.
 
-The written library holds inv_1, nand2_1, clkbuf_8, mux2i_1, dfxtp_1 and ebufn_4. All nine cells of the audit are extracted and compared with the kit's schematics. Every other part of the audit stands on the pending list (section 8).
+The written library holds inv_1, nand2_1, clkbuf_8, mux2i_1, dfxtp_1 and ebufn_4, and sdfxtp_1, a2111oi_2 and fa_1 are characterised by the same flow outside CI. All nine cells of the audit are extracted and compared with the kit's schematics. Every other part of the audit stands on the pending list (section 8).
 
 ## 2 Set-up
 
@@ -26,7 +26,7 @@ The tools below must be on the PATH, and the PDK must be installed under `$PDK_R
 | ngspice                | 45             | transistor-level runs of every deck                            |
 | Magic                  | 8.3            | extraction from the kit's layout                               |
 | netgen                 | 1.5            | comparison of each extracted netlist with the kit's schematic  |
-| OpenSTA (`sta`)        | 3.1            | reading every written Liberty                                  |
+| OpenSTA (`sta`)        | 3.1            | reading every written Liberty, timing paths, SPEF and SDF      |
 | Yosys                  | 0.69           | mapping a design with a written library                        |
 | sky130A PDK            | `$PDK_ROOT`    | `sky130_fd_sc_hd` cells and `libs.tech/combined` models        |
 | Python                 | 3.11           | the package, with numpy and liberty-parser                     |
@@ -49,7 +49,7 @@ The command line has eight subcommands. Each check fails with a non-zero exit st
 | `scaling-audit peer`              | extracts the nine cells with klayout-pex (after `bash extract/peer_env.sh`) and writes the capacitance per net of both extractors to `build/reports/extraction_peer.md`; it gates nothing |
 | `scaling-audit pending`           | prints `signoff/pending` and fails when an accuracy check stands on it                                                        |
 
-`liberty` and `unseen` take `--jobs`, the number of ngspice processes run at once, which defaults to the number of cores, and `liberty` takes `--cells`. Cells that CI does not characterise are run by the same command with their names, for example `scaling-audit liberty tt_025C_1v80 --cells sdfxtp_1 --build build/extra`, and stay on the pending list until a full run covers them.
+`liberty` and `unseen` take `--jobs`, the number of ngspice processes run at once, which defaults to the number of cores, and `liberty` takes `--cells`. Cells that CI does not characterise are run by the same command with their names, for example `scaling-audit liberty tt_025C_1v80 --cells sdfxtp_1 --build build/extra`, and `signoff run signoff/extra.toml` judges them from `build/extra`. They stay on the pending list until a full run covers them.
 
 ## 5 Table grids
 

@@ -6,36 +6,53 @@
 
 ## 1 Run
 
-The times below come from one run of `.ci/run` on a clean clone of commit 0a809ca, started with an empty HOME and held to two cores by `taskset -c 0,1`, on a machine with eight whose other cores were lightly used. The run ended with `SIGNOFF PASS`. The table gives each stage's wall time as the script printed it.
+The times below come from one run of `.ci/run` on a clean clone of commit d5e78a8, started with an empty HOME and no PYENV_ROOT and held to two cores by `taskset -c 0,1`, on a machine with eight. The other six cores ran the cells outside the CI sample (`reports/extra_cells.md`) for the first half of the run and other work later, so the figures are somewhat high. The run ended with `SIGNOFF OPEN`, whose only open items are the 25 ebufn_4 arcs items that stand on the pending list as 'tool:' rows. The table gives each stage's wall time as the script printed it.
 
 | stage        | wall time (s) | what runs                                                                 |
 |--------------|--------------:|---------------------------------------------------------------------------|
 | install      |             0 | Debian packages already present                                           |
-| unit-tests   |           241 | `pip install -e '.[test]'` and 451 tests                                  |
-| extract      |            10 | Magic re-extraction and netgen comparison of nine cells                   |
-| peer-venv    |            18 | klayout-pex into its own Python 3.12 environment                          |
-| peer         |            71 | klayout-pex on nine cells and the capacitance comparison                  |
-| tt_025C_1v80 |           492 | five cells, refined grids, 11,252 edge runs                               |
-| ss_085C_1v52 |           696 | five cells, refined grids, 13,938 edge runs                               |
-| opensta      |             1 | `sta/read_models.tcl` on both written files                               |
+| venv         |             6 | `build/venv` with the system site packages                                |
+| unit-tests   |           334 | `pip install -e '.[test]'` into the venv and 515 tests                    |
+| extract      |            11 | Magic re-extraction and netgen comparison of nine cells                   |
+| peer-venv    |            19 | klayout-pex into its own Python 3.12 environment                          |
+| peer         |            73 | klayout-pex on nine cells and the capacitance comparison                  |
+| tt_025C_1v80 |           728 | six cells, refined grids, 13,654 edge runs                                |
+| ss_085C_1v52 |           901 | six cells, refined grids, 16,868 edge runs                                |
+| opensta      |             0 | `sta/read_models.tcl` on both written files                               |
 | map-tt       |             2 | Yosys mapping and proof on the tt_025C_1v80 library                       |
-| map-ss       |             2 | Yosys mapping and proof on the ss_085C_1v52 library                       |
-| unseen-tt    |           104 | 4,188 table entries run afresh                                            |
-| unseen-ss    |           177 | 5,200 table entries run afresh                                            |
-| supply       |           109 | supply finding on its CI sample                                           |
+| map-ss       |             3 | Yosys mapping and proof on the ss_085C_1v52 library                       |
+| unseen-tt    |           164 | 5,040 table entries run afresh                                            |
+| unseen-ss    |           206 | 6,260 table entries run afresh                                            |
+| paths-tt     |            17 | five paths in both edges, OpenSTA, SDF read-back and ngspice              |
+| paths-ss     |            17 | the same at the operating point                                           |
+| supply       |            79 | supply finding on its CI sample                                           |
 | pending      |             2 | pending list printed and checked                                          |
-| signoff      |            25 | `signoff run signoff/audit.toml`                                          |
-| total        |         1,950 |                                                                           |
+| signoff      |            27 | `signoff run signoff/audit.toml`                                          |
+| total        |         2,589 |                                                                           |
 
 ## 2 Cost per edge run
 
-An edge run is one side state at one simulated point for one input edge, so one transient carries two. The figures include the model load of each deck (about 10 s).
+An edge run is one side state at one simulated point for one input edge. Since every measured edge starts from the DC solution of its starting level, each edge is a transient of its own. The table sets the characterisation of this run beside that of the CI run of commit 0a809ca, whose transients carried two edges. The figures include the model load of each deck (about 10 s).
 
-| corner       | edge runs | core-s | core-ms per edge run | dfxtp_1 core-ms per edge run |
-|--------------|----------:|-------:|---------------------:|-----------------------------:|
-| tt_025C_1v80 |    11,252 |    770 |                   68 |                          557 |
-| ss_085C_1v52 |    13,938 |  1,063 |                   76 |                          777 |
+| corner       | cells                             | edge runs before | core-s before | core-ms per edge before | edge runs after | core-s after | core-ms per edge after |
+|--------------|-----------------------------------|-----------------:|--------------:|------------------------:|----------------:|-------------:|-----------------------:|
+| tt_025C_1v80 | inv_1, nand2_1, clkbuf_8, mux2i_1 |           10,862 |           553 |                      51 |          11,014 |          653 |                     59 |
+| tt_025C_1v80 | dfxtp_1                           |              390 |           217 |                     557 |             390 |          402 |                  1,030 |
+| tt_025C_1v80 | ebufn_4                           |                - |             - |                       - |           2,250 |          342 |                    152 |
+| ss_085C_1v52 | inv_1, nand2_1, clkbuf_8, mux2i_1 |           13,496 |           720 |                      53 |          13,840 |          694 |                     50 |
+| ss_085C_1v52 | dfxtp_1                           |              442 |           343 |                     777 |             442 |          470 |                  1,063 |
+| ss_085C_1v52 | ebufn_4                           |                - |             - |                       - |           2,586 |          505 |                    195 |
+
+The two runs shared their machines with different loads. A controlled comparison on one machine at one time, with the same commands before and after the change at tt_025C_1v80, gave 55 core-ms per edge run both times for inv_1, nand2_1 and mux2i_1 (10,216 and 10,368 edge runs) and 727 against 1,368 core-ms for dfxtp_1 (390 edge runs). The settled start is therefore cost-neutral for the gates. It is not for the flip-flops, whose transients now hold the clock low for at least 5 ns at the step of the fastest output edge before the measured edge, because CLK to Q still moved by 0.3 to 0.56 ps when a shorter period was doubled.
 
 ## 3 Budget
 
-The run used 1,950 s of the 3,600 s that CI allows on two cores. A flip-flop edge costs about ten times a gate edge, because each transient carries three clock periods at the step of its fastest output edge. The CI sample is therefore the five written cells. sdfxtp_1 (four side states), a2111oi_2 (22 side-state edges) and fa_1 (36) would each add more than the remaining margin at two corners, so they are run by `scaling-audit liberty NAME --cells ...` outside CI and stay on the pending list.
+The run used 2,589 s of the 3,600 s that CI allows on two cores. The table sets each part added since commit 0a809ca against its allowance in core-s, counted from the characterisation and gate reports of this run.
+
+| part                                      | allowance | measured | source of the measured figure                                  |
+|-------------------------------------------|----------:|---------:|----------------------------------------------------------------|
+| ebufn_4 at both corners                   |       600 |      847 | characterisation core-s of its three arcs, without its unseen points and Z benches |
+| settled start of every edge               |         0 |      311 | dfxtp_1 characterisation core-s, after less before             |
+| timed paths, SPEF and SDF                 |       200 |       54 | `scaling-audit paths` reports, both corners                    |
+
+ebufn_4 and the settled start of the flip-flops together take about 560 core-s more than their allowances, and the timed paths about 150 core-s less. At 2,589 s the run leaves 1,011 s of wall time, about 2,000 core-s, for the parts not built yet (temperature 300, near-zero 200, slew tail and article figures 300, setup and hold of dfxtp_1 1,000), so the margin of the allowance table shrinks from 700 to about 200 core-s. sdfxtp_1, a2111oi_2 and fa_1 cost 6,784 core-s at tt_025C_1v80 and 8,043 core-s at ss_085C_1v52 (`reports/extra_cells.md`), far beyond that margin, so they are run outside CI and stay on the pending list.
