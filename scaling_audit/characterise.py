@@ -2,6 +2,7 @@
 # characterise.py    arc tables of one corner from ngspice runs
 # ---------------------------------------------------------------------------
 
+import hashlib
 import math
 import re
 import shutil
@@ -39,6 +40,7 @@ COARSE_RESOLUTION = 0.5e-12
 STEP_LIMIT     = 20e-12     # largest time step anywhere (s)
 EDGE_SAMPLES   = 25         # least steps across an output slew
 RERUN_FACTOR   = 2.0        # window multiple of the one re-run
+DECK_TRANSIENTS = 1000      # most transients in one deck
 
 # Code between the raw file and a stored point, part of every cache key
 CODE_FILES = [Path(__file__).with_name(name) for name in
@@ -232,10 +234,34 @@ class Bench:
     steps:    np.ndarray   # [state, slew, load], s
     wanted:   np.ndarray   # [state, slew, load], bool
     supplies: tuple[float, ...] = ()    # swept in one deck; empty means the corner's own
+    temps:    tuple[float, ...] = ()    # swept outside the supplies; empty means the corner's own
 
     @property
     def shape(self) -> tuple[int, int, int]:
         return self.windows.shape
+
+    @property
+    def temperatures(self) -> tuple[float, ...]:
+        return self.temps or (self.corner.temp,)
+
+    @property
+    def sweeps(self) -> int:
+        return len(self.temperatures) * len(self.swept)
+
+    def sweep(self, number: int) -> tuple[float, float]:
+        """Temperature and supply of one sweep, temperature outermost as in the deck."""
+        return self.temperatures[number // len(self.swept)], self.swept[number % len(self.swept)]
+
+    def at(self, number: int) -> "Bench":
+        """The bench as its measurement sees one sweep, with that sweep's temperature."""
+        temp = self.sweep(number)[0]
+        if temp == self.corner.temp:
+            return self
+        return replace(self, corner=replace(self.corner, temp=temp))
+
+    @property
+    def transients(self) -> int:
+        return 2 * self.sweeps * int(np.count_nonzero(self.wanted))
 
     @property
     def load_offset(self) -> float:
@@ -245,9 +271,9 @@ class Bench:
     def swept(self) -> tuple[float, ...]:
         return self.supplies or (self.corner.vdd,)
 
-    def flat(self, state: int, slew: int, load: int, supply: int = 0) -> int:
+    def flat(self, state: int, slew: int, load: int, sweep: int = 0) -> int:
         nstates, nslews, nloads = self.shape
-        return ((supply * nstates + state) * nloads + load) * nslews + slew
+        return ((sweep * nstates + state) * nloads + load) * nslews + slew
 
     def ramps(self) -> tuple[np.ndarray, np.ndarray]:
         """0 to 100% ramp lengths in seconds for the input rise and fall."""
@@ -331,15 +357,15 @@ def render_bench(bench: Bench) -> Path:
     data_pins = sorted({state.toggled for state in arc.side_states if state.toggled})
     held = sorted({pin for state in arc.side_states for pin in state.assignment} - set(data_pins))
 
-    # Flat vectors in the deck's loop order: supply, state, load, slew
-    order = [(s, i, j) for _ in bench.swept for s in range(nstates) for j in range(nloads) for i in range(nslews)]
+    # Flat vectors in the deck's loop order: temperature, supply, state, load, slew
+    order = [(s, i, j) for _ in range(bench.sweeps) for s in range(nstates) for j in range(nloads) for i in range(nslews)]
     windows = [bench.windows[s, i, j] for s, i, j in order]
     steps = [bench.steps[s, i, j] for s, i, j in order]
     wanted = [1 if bench.wanted[s, i, j] else 0 for s, i, j in order]
 
     side_sources = "\n".join(f"vside_{pin.lower()} {net(pin)} 0 0" for pin in held)
     vectors = [
-        ("temps", [bench.corner.temp]), ("supplies", list(bench.swept)),
+        ("temps", list(bench.temperatures)), ("supplies", list(bench.swept)),
         ("loads", plan.deck_loads(bench.header.capacitance_unit)), ("rises", rise), ("falls", fall),
         ("windows", windows), ("steps", steps), ("wanted", wanted),
     ]
@@ -362,7 +388,8 @@ def render_bench(bench: Bench) -> Path:
         ports=" ".join(net(port) for port in ports), cell=plan.cell, output_net=net(arc.output_pin),
         vectors="\n".join(decks.vector_lines(name, data) for name, data in vectors),
         side_alters=side_alters,
-        start=decks.spice_number(START), tail=decks.spice_number(TAIL), ntemps=1, nsupplies=len(bench.swept),
+        start=decks.spice_number(START), tail=decks.spice_number(TAIL), ntemps=len(bench.temperatures),
+        nsupplies=len(bench.swept),
         nstates=nstates, nloads=nloads, nslews=nslews, saved=saved,
     )
     if clocked(arc):
@@ -484,15 +511,15 @@ def bench_kind(arc: Arc):
 
 
 def run_bench(bench: Bench, results: list[ArcResult], final: bool, only=None) -> list[tuple[int, int, int, int]]:
-    """Run the wanted points of a bench, one result a supply.
+    """Run the wanted points of a bench, one result a sweep (temperature, then supply).
 
-    Returns the unsettled points (supply, state, slew, load) when another run may
+    Returns the unsettled points (sweep, state, slew, load) when another run may
     follow. With only given, just those points are taken from the run.
     """
     render, measure = bench_kind(bench.plan.arc)
     deck = render(bench)
     nstates, nslews, nloads = bench.shape
-    points = [(v, s, i, j) for v in range(len(bench.swept)) for s in range(nstates)
+    points = [(v, s, i, j) for v in range(bench.sweeps) for s in range(nstates)
               for i in range(nslews) for j in range(nloads) if bench.wanted[s, i, j]]
     if only is not None:
         points = [point for point in points if point in only]
@@ -506,7 +533,7 @@ def run_bench(bench: Bench, results: list[ArcResult], final: bool, only=None) ->
         reason = run.failure(index)
         if reason is None:
             try:
-                point = measure(run.points[index], bench, s, i, j, bench.swept[v])
+                point = measure(run.points[index], bench.at(v), s, i, j, bench.sweep(v)[1])
             except (MeasureError, RawFileError, decks.DeckError) as error:
                 reason = str(error)
                 if isinstance(error, UnsettledError) and not final:
@@ -518,7 +545,9 @@ def run_bench(bench: Bench, results: list[ArcResult], final: bool, only=None) ->
                 result.charge[s, :, i, j] = point.charge
                 run.points[index].unlink()
                 continue
-        result.holes.append(f"{bench.plan.cell} {bench.plan.name} {bench.swept[v]:.3f} V "
+        temp, vdd = bench.sweep(v)
+        where = f"{temp:g} C {vdd:.3f} V" if len(bench.temperatures) > 1 else f"{vdd:.3f} V"
+        result.holes.append(f"{bench.plan.cell} {bench.plan.name} {where} "
                             f"state {bench.plan.arc.side_states[s].label} "
                             f"slew {bench.plan.slews[i]:.5g} load {bench.plan.loads[j]:.5g}: {reason}")
     return again
@@ -836,48 +865,153 @@ def window_corner(process: str, temp: float, supply: float) -> str:
     return chosen.name
 
 
-def direct_runs(kit: Kit, process: str, temp: float, supplies: list[float], cell: str, arc: Arc,
-                slews: np.ndarray, loads: np.ndarray, netlists: Path, build: Path) -> DirectResult:
-    """Worst-state tables of one arc at every supply of a sweep, from one deck."""
-    if not supplies:
-        raise CharacteriseError("no supply to run")
-    source = window_corner(process, temp, min(supplies))
-    header, library = corner_library(kit, source, [cell])
-    shipped = library[kit.cell_name(cell)]
+def process_temperatures(process: str) -> list[float]:
+    temps = sorted({parse_corner(name).temp for name in SHIPPED if name.startswith(process + "_")})
+    if not temps:
+        raise CharacteriseError(f"no shipped {process} corner")
+    return temps
+
+
+_sizing: dict[tuple[str, str], tuple[Header, Cell]] = {}
+
+
+def sizing_cells(kit: Kit, process: str, temps, supply: float, cell: str) -> list[tuple[Header, Cell]]:
+    """Shipped header and cell of every corner whose tables size the windows of a sweep.
+
+    One shipped temperature sizes its own sweep. Any other sweep takes the
+    largest window and the finest step over every shipped temperature of the
+    process at the sweep's lowest supply, because a run between or beyond the
+    shipped temperatures has no table of its own.
+    """
+    shipped = process_temperatures(process)
+    chosen = [temps[0]] if len(temps) == 1 and temps[0] in shipped else shipped
+    found = []
+    for temp in chosen:
+        name = window_corner(process, temp, supply)
+        path = str(kit.liberty(name))
+        if (path, cell) not in _sizing:
+            header, library = corner_library(kit, name, [cell])
+            _sizing[(path, cell)] = header, library[kit.cell_name(cell)]
+        found.append(_sizing[(path, cell)])
+    return found
+
+
+def deck_groups(temps, supplies, per_sweep: int, limit: int = DECK_TRANSIENTS) -> list[tuple[tuple, tuple]]:
+    """Temperatures and supplies of each deck, so that no deck holds more than limit transients.
+
+    A deck sweeps every supply of its group at every temperature of it, so
+    whole temperatures are grouped while all supplies fit, and the supplies are
+    split otherwise.
+    """
+    temps, supplies = tuple(temps), tuple(supplies)
+    if not temps or not supplies:
+        raise CharacteriseError("a sweep needs a temperature and a supply")
+    if per_sweep > limit:
+        raise CharacteriseError(f"one temperature and supply take {per_sweep} transients, more than {limit}")
+    fit = max(1, limit // max(per_sweep, 1))
+    if fit >= len(supplies):
+        count = fit // len(supplies)
+        return [(temps[n:n + count], supplies) for n in range(0, len(temps), count)]
+    return [((temp,), supplies[n:n + fit]) for temp in temps for n in range(0, len(supplies), fit)]
+
+
+@dataclass
+class DeckResult:
+    plan:       ArcPlan
+    header:     Header
+    temps:      tuple[float, ...]
+    supplies:   tuple[float, ...]
+    # [temperature, supply, state, input edge, slew, load], seconds
+    delay:      np.ndarray
+    transition: np.ndarray
+    holes:      list[str] = field(default_factory=list)
+    transients: int = 0
+    seconds:    float = 0.0
+
+
+def direct_deck(kit: Kit, process: str, temps, supplies, cell: str, arc: Arc, slews, loads, netlists: Path,
+                build: Path, wanted: np.ndarray | None = None) -> DeckResult:
+    """One deck of an arc over temperatures and supplies, with the wanted [state, slew, load] points."""
+    temps = tuple(float(temp) for temp in temps)
+    supplies = tuple(float(volts) for volts in supplies)
+    if not temps or not supplies:
+        raise CharacteriseError("no temperature or supply to run")
+    sizing = sizing_cells(kit, process, temps, min(supplies), cell)
+    header, shipped = sizing[0]
     if arc.output_pin in three_state_outputs(shipped):
         raise CharacteriseError(f"{shipped.name}: direct runs of three-state pin {arc.output_pin} need its own "
                                 "capacitance at every supply, which they do not measure yet")
-    timing = matching_timing(shipped, arc)
-    expected = {kind: timing.table(kind) for kind in TABLE_EDGE}
-    plan = ArcPlan(shipped.name, arc, np.asarray(slews, dtype=float), np.asarray(loads, dtype=float), expected)
+    nstates = len(arc.side_states)
+    slews, loads = np.asarray(slews, dtype=float), np.asarray(loads, dtype=float)
+    plans = []
+    for _, other in sizing:
+        timing = matching_timing(other, arc)
+        plans.append(ArcPlan(other.name, arc, slews, loads, {kind: timing.table(kind) for kind in TABLE_EDGE}))
+    windows, steps = expected_windows(plans[0], header, nstates)
+    for other_plan, (other_header, _) in zip(plans[1:], sizing[1:]):
+        more, finer = expected_windows(other_plan, other_header, nstates)
+        windows, steps = np.maximum(windows, more), np.minimum(steps, finer)
+    plan = plans[0]
 
-    name = f"{process}_{temp:g}C_{min(supplies):.2f}V_to_{max(supplies):.2f}V"
-    corner = Corner(name, process, float(temp), float(min(supplies)))
+    shape = (nstates, len(slews), len(loads))
+    wanted = np.ones(shape, dtype=bool) if wanted is None else np.asarray(wanted, dtype=bool)
+    if wanted.shape != shape:
+        raise CharacteriseError(f"wanted points have shape {wanted.shape}, not {shape}")
+
+    label = "_".join(f"{temp:g}" for temp in temps)
+    name = f"{process}_{min(supplies):.3f}V_to_{max(supplies):.3f}V_{len(supplies)}_at_{label}C"
+    corner = Corner(name, process, temps[0], min(supplies))
     netlist = (netlists / f"{shipped.name}.spice").resolve()
     if not netlist.is_file():
         raise CharacteriseError(f"netlist missing: {netlist}")
-    nstates = len(arc.side_states)
-    windows, steps = expected_windows(plan, header, nstates)
-    folder = build / "runs" / name / f"{shipped.name}__{plan.name}"
-    bench = Bench(plan, corner, header, netlist, kit.model_library(), folder, windows, steps,
-                  np.ones(windows.shape, dtype=bool), tuple(float(v) for v in supplies))
+    marks = hashlib.sha256(wanted.tobytes() + repr((slews.tolist(), loads.tolist())).encode()).hexdigest()[:10]
+    folder = build / "runs" / "direct" / f"{shipped.name}__{plan.name}" / f"{name}_{marks}"
+    bench = Bench(plan, corner, header, netlist, kit.model_library(), folder, windows, steps, wanted, supplies, temps)
+    if bench.transients > DECK_TRANSIENTS:
+        raise CharacteriseError(f"{shipped.name} {plan.name}: one deck of {bench.transients} transients, "
+                                f"more than {DECK_TRANSIENTS}")
 
-    shape = (nstates, 2, len(plan.slews), len(plan.loads))
-    results = [ArcResult(plan, np.full(shape, np.nan), np.full(shape, np.nan), np.full(shape, np.nan))
-               for _ in supplies]
+    edges = (nstates, 2, len(slews), len(loads))
+    results = [ArcResult(plan, np.full(edges, np.nan), np.full(edges, np.nan), np.full(edges, np.nan))
+               for _ in range(bench.sweeps)]
     began = time.monotonic()
     run_with_rerun(bench, results)
-    direct = DirectResult(list(bench.swept), plan.slews, plan.loads, {}, {}, seconds=time.monotonic() - began)
+    found = DeckResult(plan, header, temps, supplies,
+                       np.stack([result.delay for result in results]).reshape((len(temps), len(supplies)) + edges),
+                       np.stack([result.transition for result in results]).reshape((len(temps), len(supplies)) + edges),
+                       transients=bench.transients, seconds=time.monotonic() - began)
     for result in results:
-        direct.holes += result.holes
+        found.holes += result.holes
+    if not found.holes:
+        shutil.rmtree(folder, ignore_errors=True)
+    return found
+
+
+def direct_runs(kit: Kit, process: str, temp: float, supplies: list[float], cell: str, arc: Arc,
+                slews: np.ndarray, loads: np.ndarray, netlists: Path, build: Path) -> DirectResult:
+    """Worst-state tables of one arc at every supply of a sweep, in decks of at most DECK_TRANSIENTS transients."""
+    if not supplies:
+        raise CharacteriseError("no supply to run")
+    per_sweep = 2 * len(arc.side_states) * len(slews) * len(loads)
+    decks_run = [direct_deck(kit, process, group_temps, group_supplies, cell, arc, slews, loads, netlists, build)
+                 for group_temps, group_supplies in deck_groups((temp,), supplies, per_sweep)]
+    first = decks_run[0]
+    plan, header = first.plan, first.header
+    direct = DirectResult([volts for deck in decks_run for volts in deck.supplies], plan.slews, plan.loads, {}, {},
+                          seconds=sum(deck.seconds for deck in decks_run))
+    for deck in decks_run:
+        direct.holes += deck.holes
     if direct.holes:
         return direct
 
-    tables = [worst_tables(result, header) for result in results]
+    tables = []
+    for deck in decks_run:
+        for v in range(len(deck.supplies)):
+            result = ArcResult(plan, deck.delay[0, v], deck.transition[0, v], np.full(deck.delay.shape[2:], np.nan))
+            tables.append(worst_tables(result, header))
     for kind in TABLE_EDGE:
         direct.values[kind] = np.stack([table.tables[kind] for table in tables])
         direct.states[kind] = np.stack([table.states[kind] for table in tables])
-    shutil.rmtree(folder, ignore_errors=True)
     return direct
 
 

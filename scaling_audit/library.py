@@ -291,6 +291,11 @@ def report_text(run: LibraryRun, command: str) -> str:
         "",
         f"Made by `{command}` in {run.seconds:.0f} s of wall time.",
         "",
+    ]
+    if result.corner.extrapolated:
+        lines += [f"{run.name} lies outside -40 to 125 C, so every table in it is extrapolated beyond the kit's "
+                  "characterised temperatures.", ""]
+    lines += [
         "## 1 Arcs",
         "",
         "Each arc's cost is given in edge runs (side states times simulated points times the edges of each "

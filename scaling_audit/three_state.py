@@ -289,14 +289,14 @@ def render_three_state(bench) -> Path:
     nstates, nslews, nloads = bench.shape
 
     held = sorted({pin for state in arc.side_states for pin in state.assignment})
-    order = [(s, i, j) for _ in bench.swept for s in range(nstates) for j in range(nloads) for i in range(nslews)]
+    order = [(s, i, j) for _ in range(bench.sweeps) for s in range(nstates) for j in range(nloads) for i in range(nslews)]
     if disables(arc):
         windows, steps, ohms, edge = fixed.disable_windows, fixed.disable_steps, fixed.disable_ohms, fixed.first
     else:
         windows, steps, ohms, edge = bench.windows, bench.steps, fixed.enable_ohms, fixed.second
 
     vectors = [
-        ("temps", [bench.corner.temp]), ("supplies", list(bench.swept)), ("loads", fixed.deck_loads),
+        ("temps", list(bench.temperatures)), ("supplies", list(bench.swept)), ("loads", fixed.deck_loads),
         ("rises", rise), ("falls", fall),
         ("windows", [windows[s, i, j] for s, i, j in order]),
         ("steps", [steps[s, i, j] for s, i, j in order]),
@@ -323,7 +323,7 @@ def render_three_state(bench) -> Path:
         vectors="\n".join(decks.vector_lines(name, data) for name, data in vectors),
         side_alters=side_alters,
         start=decks.spice_number(characterise.START), tail=decks.spice_number(characterise.TAIL),
-        ntemps=1, nsupplies=len(bench.swept), nstates=nstates, nloads=nloads, nslews=nslews,
+        ntemps=len(bench.temperatures), nsupplies=len(bench.swept), nstates=nstates, nloads=nloads, nslews=nslews,
         saved=saved_vectors(bench, devices),
         edge_from=levels[0], edge_to=levels[1], edge_ramp=levels[2], edge_other=levels[3],
     )

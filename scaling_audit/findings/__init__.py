@@ -4,11 +4,12 @@
 
 import argparse
 
-from . import supply
+from . import supply, temperature
 
 # Findings that the audit command can run
 FINDINGS = {
-    "supply": supply,
+    "supply":      supply,
+    "temperature": temperature,
 }
 
 

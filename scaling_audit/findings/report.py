@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ..corners import TEMP_HIGH, TEMP_LOW
+
 # ---------------------------------------------------------------------------
 # Judging
 # ---------------------------------------------------------------------------
@@ -88,34 +90,50 @@ def histogram(shares) -> np.ndarray:
     return np.bincount(bins, minlength=len(BIN_LABELS))
 
 
-def histogram_lines(counts, indent: str = "") -> list[str]:
+def binned(values, edges) -> np.ndarray:
+    """Counts below the first edge, between each pair of edges and above the last; a bin holds its upper edge."""
+    values = np.asarray(values, dtype=float).ravel()
+    if not np.all(np.isfinite(values)):
+        raise ValueError("histogram of a non-finite value")
+    return np.bincount(np.searchsorted(np.asarray(edges, dtype=float), values, side="left"),
+                       minlength=len(edges) + 1)
+
+
+def bin_labels(edges, unit: str) -> tuple[str, ...]:
+    edges = [f"{edge:g}" for edge in edges]
+    inner = [f"{low} to {high}" for low, high in zip(edges, edges[1:])]
+    return (f"below {edges[0]} {unit}",) + tuple(inner) + (f"above {edges[-1]} {unit}",)
+
+
+def histogram_lines(counts, indent: str = "", labels=BIN_LABELS, heading: str = "share of bound") -> list[str]:
     counts = [int(count) for count in counts]
-    if len(counts) != len(BIN_LABELS):
-        raise ValueError(f"{len(counts)} counts for {len(BIN_LABELS)} bins")
+    if len(counts) != len(labels):
+        raise ValueError(f"{len(counts)} counts for {len(labels)} bins")
     largest = max(counts) if counts else 0
-    width = max(len(label) for label in BIN_LABELS)
-    lines = [f"{indent}{'share of bound':<{width}}  {'points':>7}"]
-    for label, count in zip(BIN_LABELS, counts):
+    width = max(len(label) for label in labels + (heading,))
+    lines = [f"{indent}{heading:<{width}}  {'points':>7}"]
+    for label, count in zip(labels, counts):
         bar = "#" * (0 if largest == 0 else math.ceil(BAR_WIDTH * count / largest))
         lines.append(f"{indent}{label:<{width}}  {count:7d}  {bar}")
     return lines
 
 
-def write_histogram_png(path: Path, title: str, series: dict[str, np.ndarray]) -> Path:
+def write_histogram_png(path: Path, title: str, series: dict[str, np.ndarray], labels=BIN_LABELS,
+                        xlabel: str = "error as a share of the bound (larger of 2 ps and 5% of the direct run)") -> Path:
     """Bar chart of the bins, one stacked colour per series."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(9, 4.5))
-    positions = np.arange(len(BIN_LABELS))
-    base = np.zeros(len(BIN_LABELS))
+    positions = np.arange(len(labels))
+    base = np.zeros(len(labels))
     for label in sorted(series):
         counts = np.asarray(series[label], dtype=float)
         axes.bar(positions, counts, bottom=base, label=label)
         base += counts
-    axes.set_xticks(positions, BIN_LABELS, rotation=30, ha="right")
-    axes.set_xlabel("error as a share of the bound (larger of 2 ps and 5% of the direct run)")
+    axes.set_xticks(positions, labels, rotation=30, ha="right")
+    axes.set_xlabel(xlabel)
     axes.set_ylabel("points")
     axes.set_title(title)
     if series:
@@ -126,6 +144,16 @@ def write_histogram_png(path: Path, title: str, series: dict[str, np.ndarray]) -
     figure.savefig(path, dpi=100)
     plt.close(figure)
     return path
+
+
+# ---------------------------------------------------------------------------
+# Temperatures
+# ---------------------------------------------------------------------------
+
+def celsius(temp: float) -> str:
+    """A temperature as printed, flagged where it lies outside the kit's -40 to 125 C."""
+    text = f"{temp:g} C"
+    return text if TEMP_LOW <= temp <= TEMP_HIGH else f"{text} extrapolated"
 
 
 # ---------------------------------------------------------------------------
@@ -181,5 +209,6 @@ def worst_lines(rows: list[Row], indent: str = "") -> list[str]:
         lines.append(
             f"{indent}{row.edge:<5} {row.quantity:<6} {row.slew:9.5g} {row.load:9.5g} "
             f"{row.supply_mv / 1000:7.3f} {row.temp:6.1f} {row.predicted * 1e12:10.2f} {row.direct * 1e12:10.2f} "
-            f"{judged.shown:>11} {judged.share:+7.2f}  {row.pair}")
+            f"{judged.shown:>11} {judged.share:+7.2f}  {row.pair}"
+            + ("" if TEMP_LOW <= row.temp <= TEMP_HIGH else "  extrapolated"))
     return lines

@@ -60,7 +60,7 @@ class Family:
 
     @property
     def label(self) -> str:
-        return f"{self.process} {self.temp:g} C"
+        return f"{self.process} {report.celsius(self.temp)}"
 
     @property
     def lowest(self) -> Corner:
@@ -645,7 +645,7 @@ def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
             row = tally.rows[0]
             judged = row.judgement
             point = (f"{row.edge} {row.quantity}, slew {row.slew:.4g} ns, load {row.load:.4g} pF, "
-                     f"{row.supply_mv / 1000:.2f} V, {row.temp:g} C, {judged.shown}")
+                     f"{row.supply_mv / 1000:.2f} V, {report.celsius(row.temp)}, {judged.shown}")
             share = f"{judged.share:+.2f}"
         else:
             point, share = "-", "-"
@@ -679,9 +679,9 @@ def write_outputs(result: FindingResult, folder: Path, command: str, revision: s
 
 def add_arguments(parser: argparse.ArgumentParser) -> None:
     parser.add_argument("--sample", choices=sorted(SAMPLES), default="ci",
-                        help="ci: one family, one pair, 3 by 3 points; full: every family and pair")
+                        help="ci: the finding's fixed CI sample; full: its full sample")
     parser.add_argument("--kit", default="sky130hd")
-    parser.add_argument("--cells", nargs="+", default=default_cells())
+    parser.add_argument("--cells", nargs="+", default=None, help="cells to run (default: the finding's own)")
     parser.add_argument("--build", default=str(REPOSITORY / "build"))
     parser.add_argument("--netlists", default=str(REPOSITORY / "netlists" / "extracted"))
     parser.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
@@ -689,12 +689,13 @@ def add_arguments(parser: argparse.ArgumentParser) -> None:
 
 def run(args) -> int:
     command = f"scaling-audit audit --finding supply --sample {args.sample}"
-    if list(args.cells) != default_cells():
-        command += " --cells " + " ".join(args.cells)
+    cells = list(args.cells) if args.cells else default_cells()
+    if cells != default_cells():
+        command += " --cells " + " ".join(cells)
     build = Path(args.build)
     try:
         kit = open_kit(args.kit)
-        result = run_finding(kit, args.sample, build, Path(args.netlists), cells=args.cells, workers=args.jobs)
+        result = run_finding(kit, args.sample, build, Path(args.netlists), cells=cells, workers=args.jobs)
     except (KitError, FindingError, CharacteriseError, TableError) as error:
         print(f"supply finding: {error}")
         return 1

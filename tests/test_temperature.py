@@ -1,0 +1,383 @@
+# ---------------------------------------------------------------------------
+# test_temperature.py    temperature slope and inversion finding
+# ---------------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, replace
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from scaling_audit import characterise, library
+from scaling_audit.arcs import SideState
+from scaling_audit.corners import parse_corner
+from scaling_audit.findings import temperature
+from scaling_audit.findings.supply import FindingError
+from scaling_audit.kit import KitError, open_kit
+from scaling_audit.table import lookup
+
+REPOSITORY = Path(__file__).resolve().parent.parent
+CASES = REPOSITORY / "tests" / "cases"
+FAULT = REPOSITORY / "tests" / "faults" / "flipped_temperature_slope.patch"
+
+PS = 1e-12
+KEY = ("small_buf", "A_X_positive_unate")
+
+
+# ---------------------------------------------------------------------------
+# Fakes
+# ---------------------------------------------------------------------------
+
+class CaseKit:
+    """Kit whose shipped ss corners are the small Liberty files in tests/cases."""
+
+    def __init__(self, **replaced):
+        self.files = {name: CASES / f"supply_{name}.lib"
+                      for name in ("ss_n40C_1v28", "ss_n40C_1v44", "ss_n40C_1v60", "ss_n40C_1v76")}
+        self.files["ss_100C_1v60"] = CASES / "temperature_ss_100C_1v60.lib"
+        self.files.update(replaced)
+
+    def liberty(self, corner: str) -> Path:
+        if corner not in self.files:
+            raise KitError(f"kit file missing for {corner}")
+        return self.files[corner]
+
+    def cell_name(self, cell: str) -> str:
+        return cell
+
+
+@dataclass
+class Deck:
+    temps:      tuple
+    supplies:   tuple
+    delay:      np.ndarray
+    transition: np.ndarray
+    holes:      list
+    transients: int = 0
+    seconds:    float = 0.0
+
+
+def made_up_delay(temp, supply, slew, load):
+    """Delay in seconds, linear in temperature, with a slope that turns sign at 1.52 V."""
+    base = (30 + 500 * slew + 4000 * load) * PS * (1.6 / supply) ** 2
+    return base * (1 + 0.004 * (supply - 1.52) * (temp - 25))
+
+
+class FakeDeck:
+    def __init__(self, drop=None, beyond=0.0, states=(1.0,)):
+        self.calls = []
+        self.drop = drop
+        self.beyond = beyond
+        self.states = states
+
+    def __call__(self, kit, process, temps, supplies, cell, arc, slews, loads, netlists, build, wanted):
+        self.calls.append(dict(process=process, temps=tuple(temps), supplies=tuple(supplies), wanted=wanted.copy()))
+        t = np.asarray(temps)[:, None, None, None, None, None]
+        v = np.asarray(supplies)[None, :, None, None, None, None]
+        s = np.asarray(slews)[None, None, None, None, :, None]
+        c = np.asarray(loads)[None, None, None, None, None, :]
+        factor = np.asarray(self.states)[None, None, :, None, None, None]
+        delay = made_up_delay(t, v, s, c) * factor * np.ones((1, 1, 1, 2, 1, 1))
+        # Runs beyond the kit's range get an offset, which no slope may see
+        delay = delay + np.where((t < -40) | (t > 125), self.beyond, 0.0)
+        delay = np.where(np.moveaxis(wanted[None, None, :, None], 3, 3), delay, np.nan)
+        kept = [n for n, temp in enumerate(temps) if temp != self.drop]
+        return Deck(tuple(temps[n] for n in kept), tuple(supplies), delay[kept], 1.5 * delay[kept], [],
+                    2 * len(kept) * len(supplies) * int(wanted.sum()), 1.0)
+
+
+TEST_SAMPLE = temperature.Sample("test", ("small_buf",), (("ss", 1.44), ("ss", 1.60)), "diagonal", False, False)
+BEYOND_SAMPLE = temperature.Sample("beyond", ("small_buf",), (("ss", 1.44), ("ss", 1.60)), "diagonal", True, False)
+
+
+@pytest.fixture(autouse=True)
+def test_samples(monkeypatch):
+    monkeypatch.setitem(temperature.SAMPLES, "test", TEST_SAMPLE)
+    monkeypatch.setitem(temperature.SAMPLES, "beyond", BEYOND_SAMPLE)
+
+
+def finding(tmp_path, kit=None, deck=None, sample="test"):
+    return temperature.run_finding(kit or CaseKit(), sample, tmp_path / "build", tmp_path / "netlists",
+                                   deck=deck or FakeDeck(), announce=lambda text: None)
+
+
+def figures(result, kind="cell_rise"):
+    [found] = [found for found in result.figures if found.kind == kind]
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Inversion and worst points
+# ---------------------------------------------------------------------------
+
+def test_inversion_on_a_falling_and_a_rising_pair():
+    assert temperature.inverts(311 * PS, 298 * PS)
+    assert not temperature.inverts(298 * PS, 311 * PS)
+
+
+@pytest.mark.parametrize("cold, hot, inverted", [
+    (150.0, 147.9, True),     # 2.1 ps, 1.4%
+    (150.0, 148.1, False),    # 1.9 ps, 1.3%
+    (400.0, 395.9, True),     # 4.1 ps, 1.025%
+    (400.0, 396.1, False),    # 3.9 ps, 0.975%
+])
+def test_inversion_limits(cold, hot, inverted):
+    assert temperature.inverts(cold * PS, hot * PS) is inverted
+
+
+def slope_row(kit_percent, slew):
+    return temperature.SlopeRow("cell", "A_X", "cell_rise", "ss", 1.60, slew, 0.01, "-", 0.0, 0.0,
+                                kit_percent, 0.10, (-40.0, 100.0))
+
+
+def test_worst_slopes_both_orders():
+    # Kit minus direct of +0.02, -0.05 and +0.04 %/C: -0.05 is the worst
+    rows = [slope_row(0.12, 0.1), slope_row(0.05, 0.2), slope_row(0.14, 0.3)]
+    for order in (rows, rows[::-1]):
+        picked = temperature.worst_slopes(order, 2)
+        assert [row.slew for row in picked] == [0.2, 0.3]
+        assert picked[0].difference == pytest.approx(-0.05)
+
+
+def test_slowest_state_both_orders():
+    # [temperature, supply, state, edge, slew, load]: state 1 is slower at one point, state 0 at the other
+    delay = np.zeros((2, 1, 2, 2, 1, 2))
+    delay[:, :, 0, :, 0, 0], delay[:, :, 1, :, 0, 0] = 100 * PS, 120 * PS
+    delay[:, :, 0, :, 0, 1], delay[:, :, 1, :, 0, 1] = 130 * PS, 110 * PS
+    mask = np.ones((1, 2), dtype=bool)
+    assert temperature.slowest_states(delay, mask).tolist() == [[1, 0]]
+    assert temperature.slowest_states(delay[:, :, ::-1], mask).tolist() == [[0, 1]]
+
+
+def two_state_corners(monkeypatch):
+    """Shipped corners whose buffer arc carries a second, made-up side state."""
+    original = temperature.read_corner
+
+    def read(path, name, cells):
+        corner = original(path, name, cells)
+        for shipped in corner.arcs.values():
+            extra = SideState({"B": 1}, "positive")
+            shipped.arc = replace(shipped.arc, side_states=shipped.arc.side_states + (extra,))
+        return corner
+
+    monkeypatch.setattr(temperature, "read_corner", read)
+
+
+@pytest.mark.parametrize("factors, slowest", [((1.0, 1.2), 1), ((1.2, 1.0), 0)])
+def test_first_pass_picks_the_slower_state(tmp_path, monkeypatch, factors, slowest):
+    two_state_corners(monkeypatch)
+    deck = FakeDeck(states=factors)
+    result = finding(tmp_path, deck=deck)
+    first = [call for call in deck.calls if call["temps"] == temperature.ENDS]
+    assert len(first) == 1 and first[0]["wanted"].sum(axis=0)[first[0]["wanted"][0]].tolist() == [2, 2, 2]
+    later = [call for call in deck.calls if call is not first[0]]
+    assert later and all(call["wanted"][slowest].sum() == 3 and not call["wanted"][1 - slowest].any()
+                         for call in later)
+    assert {temp for call in later for temp in call["temps"]} == set(temperature.TEMPS) - set(temperature.ENDS)
+    [run] = result.runs
+    assert run.states[run.mask].tolist() == [slowest] * 3
+    found = figures(result)
+    assert set(found.states) == {run.shipped.arc.side_states[slowest].label}
+    assert found.values[0, 1, 0, 0] == pytest.approx(made_up_delay(-40.0, 1.60, found.slews[0], found.loads[0])
+                                                     * max(factors), rel=1e-12)
+
+
+# ---------------------------------------------------------------------------
+# Slopes against hand calculations
+# ---------------------------------------------------------------------------
+
+def test_slope_by_hand(tmp_path):
+    found = figures(finding(tmp_path))
+    v, i, j = 1, 0, 0
+    slew, load = found.slews[i], found.loads[j]
+
+    # Two direct runs of the made-up cell at 1.60 V: the delay is linear in temperature
+    cold = made_up_delay(-40.0, 1.60, slew, load)
+    hot = made_up_delay(125.0, 1.60, slew, load)
+    by_hand = (hot - cold) / 165.0
+    assert by_hand > 0
+    assert found.slope[v, i, j] == pytest.approx(by_hand, rel=1e-9)
+    assert found.values[found.temps.index(-40.0), v, i, j] == pytest.approx(cold, rel=1e-12)
+
+    # At 1.44 V the made-up slope is negative, and the point inverts where the drop passes both limits
+    cold = made_up_delay(-40.0, 1.44, slew, load)
+    hot = made_up_delay(125.0, 1.44, slew, load)
+    assert found.slope[0, i, j] == pytest.approx((hot - cold) / 165.0, rel=1e-9)
+    assert found.slope[0, i, j] < 0
+    assert found.inverted[0, i, j] == (cold - hot > 2 * PS and cold - hot > 0.01 * cold)
+
+
+def test_fitted_slope_of_two_runs():
+    assert temperature.fitted_slope([-40.0, 125.0], [311 * PS, 298 * PS]) == pytest.approx(-13 * PS / 165, rel=1e-12)
+
+
+def test_kit_slope_matches_hand_calculation(tmp_path):
+    found = figures(finding(tmp_path))
+    v = found.supplies.index(1.60)
+    i, j = 0, 0
+    assert (found.slews[i], found.loads[j]) == (pytest.approx(0.01), pytest.approx(0.002))
+    # Both shipped tables hold slew 0.01 ns; the load 0.002 pF lies 0.001 / 0.019 into the first interval:
+    # cold 0.05707 + (0.1154 - 0.05707) x 0.001 / 0.019, hot 0.06106 + (0.1235 - 0.06106) x 0.001 / 0.019
+    cold = 0.05707 + (0.1154 - 0.05707) * 0.001 / 0.019
+    hot = 0.06106 + (0.1235 - 0.06106) * 0.001 / 0.019
+    by_hand = (hot - cold) * 1e-9 / 140.0
+    assert found.kit[v, i, j] == pytest.approx(by_hand, rel=1e-9)
+    assert found.kit_percent[v, i, j] == pytest.approx(100 * (hot - cold) / 140.0 / ((hot + cold) / 2), rel=1e-9)
+    assert found.kit_temps[1.60] == (-40.0, 100.0)
+
+    direct = (made_up_delay(100.0, 1.60, 0.01, 0.002) - made_up_delay(-40.0, 1.60, 0.01, 0.002)) / 140.0
+    assert found.direct[v, i, j] == pytest.approx(direct, rel=1e-9)
+
+    # 1.44 V ships one temperature, so there is no kit slope there
+    assert np.isnan(found.kit[found.supplies.index(1.44)]).all()
+    cold_table = temperature.read_corner(CASES / "supply_ss_n40C_1v60.lib", "ss_n40C_1v60", ["small_buf"])
+    assert lookup(cold_table.arcs[KEY].tables["cell_rise"], 0.01, 0.002) == pytest.approx(cold, rel=1e-12)
+
+
+# ---------------------------------------------------------------------------
+# Runs beyond the kit's range
+# ---------------------------------------------------------------------------
+
+def test_beyond_temperatures_are_flagged_and_left_out_of_slopes(tmp_path):
+    plain = figures(finding(tmp_path / "plain"))
+    flagged = figures(finding(tmp_path / "flagged", deck=FakeDeck(beyond=500 * PS), sample="beyond"))
+    assert flagged.temps[0] == -55.0 and flagged.temps[-1] == 150.0
+    assert flagged.slope[flagged.fitted] == pytest.approx(plain.slope[plain.fitted], rel=1e-12)
+    text = "\n".join(temperature.report_lines(temperature.run_finding(
+        CaseKit(), "beyond", tmp_path, tmp_path, deck=FakeDeck(beyond=500 * PS), announce=lambda text: None)))
+    assert "-55 C extrapolated" in text and "150 C extrapolated" in text
+    assert "are left out of every slope" in text
+    assert " -55 C " not in text.replace("-55 C extrapolated", "")
+
+
+def test_extrapolated_operating_point_is_said_in_the_liberty_report():
+    corner = parse_corner("ss_150C_1v60")
+    run = library.LibraryRun("ss_150C_1v60", Path("x.lib"), SimpleNamespace(corner=corner, outcomes=[]))
+    assert "ss_150C_1v60 lies outside -40 to 125 C, so every table in it is extrapolated" in \
+        library.report_text(run, "scaling-audit liberty ss_150C_1v60")
+    inside = library.LibraryRun("ss_085C_1v52", Path("x.lib"),
+                                SimpleNamespace(corner=parse_corner("ss_085C_1v52"), outcomes=[]))
+    assert "extrapolated" not in library.report_text(inside, "scaling-audit liberty ss_085C_1v52")
+
+
+# ---------------------------------------------------------------------------
+# Failures
+# ---------------------------------------------------------------------------
+
+def test_missing_temperature_run_fails(tmp_path):
+    with pytest.raises(FindingError, match="no run at 125 C"):
+        finding(tmp_path, deck=FakeDeck(drop=125.0))
+
+
+def test_garbled_shipped_table_fails(tmp_path):
+    garbled = CASES / "supply_garbled.lib"
+    with pytest.raises(FindingError) as caught:
+        finding(tmp_path, kit=CaseKit(ss_n40C_1v60=garbled))
+    assert str(garbled) in str(caught.value) and "value row 2 has 2 entries" in str(caught.value)
+
+
+def test_temperature_that_parses_badly_fails(tmp_path):
+    bad = CASES / "temperature_bad_nom_temperature.lib"
+    with pytest.raises(FindingError) as caught:
+        finding(tmp_path, kit=CaseKit(ss_100C_1v60=bad))
+    assert str(bad) in str(caught.value) and "nom_temperature" in str(caught.value)
+
+
+def test_unnamed_hole_fails(tmp_path):
+    def holed(*args):
+        outcome = FakeDeck()(*args)
+        outcome.delay[0, 0, 0, 0, 0, 0] = np.nan
+        return outcome
+
+    with pytest.raises(FindingError, match="named no hole"):
+        finding(tmp_path, deck=holed)
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+def test_large_sweep_is_split_into_decks():
+    supplies = (1.28, 1.35, 1.40, 1.44, 1.60, 1.76)
+    groups = characterise.deck_groups(temperature.TEMPS, supplies, 200)
+    # 9,600 transients in all: each temperature takes two decks, five supplies and one
+    assert [(len(temps), len(volts)) for temps, volts in groups] == [(1, 5), (1, 1)] * 8
+    covered = sorted((temp, vdd) for temps, volts in groups for temp in temps for vdd in volts)
+    assert covered == sorted((temp, vdd) for temp in temperature.TEMPS for vdd in supplies)
+
+    groups = characterise.deck_groups(temperature.TEMPS, supplies, 50)
+    assert [len(temps) for temps, _ in groups] == [3, 3, 2]
+    assert all(50 * len(temps) * len(volts) <= 1000 for temps, volts in groups)
+
+    with pytest.raises(characterise.CharacteriseError, match="more than 1000"):
+        characterise.deck_groups(temperature.TEMPS, supplies, 1002)
+
+
+def test_direct_deck_sweeps_temperatures_in_one_deck(tmp_path):
+    kit = open_kit("sky130hd")
+    cell = kit.cell_name("inv_1")
+    _, shipped = characterise.corner_library(kit, "tt_025C_1v80", ["inv_1"])
+    [arc] = characterise.build_arcs(shipped[cell])
+    found = characterise.direct_deck(kit, "tt", (-40.0, 125.0), (1.80,), "inv_1", arc, [0.05], [0.005],
+                                     REPOSITORY / "netlists" / "extracted", tmp_path)
+    assert found.holes == []
+    assert found.delay.shape == (2, 1, 1, 2, 1, 1) and found.transients == 4
+    cold, hot = found.delay[0, 0, 0, :, 0, 0], found.delay[1, 0, 0, :, 0, 0]
+    assert np.all(np.isfinite(cold)) and np.all(np.isfinite(hot))
+    # The shipped tt tables move the same ways from 25 to 100 C at this point: the output fall
+    # (input rise) from 44.8 to 47.5 ps, the output rise from 63.4 to 59.1 ps
+    assert hot[0] > cold[0] and hot[1] < cold[1]
+
+
+# ---------------------------------------------------------------------------
+# Report
+# ---------------------------------------------------------------------------
+
+def test_report_and_png(tmp_path):
+    result = finding(tmp_path)
+    text = "\n".join(temperature.report_lines(result))
+    assert "worst 3 against the kit" in text
+    assert "inverts at: ss 1.44 V" in text
+    assert "median slope changes sign: ss between 1.440 and 1.600 V" in text
+    written = temperature.write_outputs(result, tmp_path / "out", "scaling-audit audit --finding temperature", "abc")
+    assert sorted(path.name for path in written) == ["kit_difference.png", "report.txt", "slope.png",
+                                                      "temperature_slope.md"]
+    assert (tmp_path / "out" / "slope.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert "at commit abc" in (tmp_path / "out" / "temperature_slope.md").read_text()
+
+
+# ---------------------------------------------------------------------------
+# Planted fault: slope sign flipped
+# ---------------------------------------------------------------------------
+
+def _run_slope_test(folder: Path) -> subprocess.CompletedProcess:
+    environment = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
+    return subprocess.run(
+        [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_temperature.py",
+         "-k", "test_slope_by_hand"],
+        cwd=folder, env=environment, capture_output=True, text=True,
+    )
+
+
+def test_flipped_temperature_slope_fault_fails_on_value(tmp_path):
+    ignore = shutil.ignore_patterns("__pycache__", ".pytest_cache")
+    shutil.copytree(REPOSITORY / "scaling_audit", tmp_path / "scaling_audit", ignore=ignore)
+    shutil.copytree(REPOSITORY / "tests", tmp_path / "tests", ignore=ignore)
+    shutil.copytree(REPOSITORY / "decks", tmp_path / "decks", ignore=ignore)
+
+    clean = _run_slope_test(tmp_path)
+    assert clean.returncode == 0, clean.stdout + clean.stderr
+    assert "1 passed" in clean.stdout
+
+    patched = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(FAULT)],
+                             cwd=tmp_path, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+
+    faulty = _run_slope_test(tmp_path)
+    assert faulty.returncode == 1, faulty.stdout + faulty.stderr
+    assert "FAILED tests/test_temperature.py::test_slope_by_hand - assert" in faulty.stdout
