@@ -290,7 +290,7 @@ must follow.
 
 After the first cells had landed, the plan was changed in four places and
 reviewed again by one reviewer with no part in the changes. Table 3 lists its
-faults. R13, R15 and R16 concern parts that are not built yet, and their
+faults. R15 and R16 concern parts that are not built yet, and R13 is built in part. Their
 rules are written into the pending rows of those parts.
 
 .. list-table:: Table 3. Faults of the review of the first results
@@ -324,8 +324,16 @@ rules are written into the pending rows of those parts.
      - High
      - Decks are split at 1,000 transients, each finding's full sample has a
        core-s allowance, and the temperature finding runs the slowest side
-       state of each point on a 4 by 4 subset (section 11). Not built.
-     - Unbuilt (``unbuilt:full-run``, ``unbuilt:finding-temperature``).
+       state of each point on a 4 by 4 subset (section 11). Built for the
+       direct runs of the findings (``characterise.deck_groups``) and for the
+       temperature finding. The fix does not reach its allowance: the full
+       temperature sample is estimated at about 30,650 core-s against 10,000,
+       because the arcs have one to four side states, so choosing one saves
+       little, and it has not been run. Decks of ``scaling-audit liberty`` are
+       not split yet.
+     - ``tests/test_temperature.py::test_large_sweep_is_split_into_decks``
+       and ``test_first_pass_picks_the_slower_state``. The full sample stands
+       as ``unbuilt:finding-temperature`` and ``unbuilt:full-run``.
    * - R14
      - The CI budget table was out of date. Weighted by the measured costs per
        cell, the tt row was about 3,000 core-s rather than 620, and the

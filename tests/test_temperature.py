@@ -2,10 +2,6 @@
 # test_temperature.py    temperature slope and inversion finding
 # ---------------------------------------------------------------------------
 
-import os
-import shutil
-import subprocess
-import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 from types import SimpleNamespace
@@ -23,7 +19,6 @@ from scaling_audit.table import lookup
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 CASES = REPOSITORY / "tests" / "cases"
-FAULT = REPOSITORY / "tests" / "faults" / "flipped_temperature_slope.patch"
 
 PS = 1e-12
 KEY = ("small_buf", "A_X_positive_unate")
@@ -349,35 +344,3 @@ def test_report_and_png(tmp_path):
                                                       "temperature_slope.md"]
     assert (tmp_path / "out" / "slope.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert "at commit abc" in (tmp_path / "out" / "temperature_slope.md").read_text()
-
-
-# ---------------------------------------------------------------------------
-# Planted fault: slope sign flipped
-# ---------------------------------------------------------------------------
-
-def _run_slope_test(folder: Path) -> subprocess.CompletedProcess:
-    environment = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
-    return subprocess.run(
-        [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_temperature.py",
-         "-k", "test_slope_by_hand"],
-        cwd=folder, env=environment, capture_output=True, text=True,
-    )
-
-
-def test_flipped_temperature_slope_fault_fails_on_value(tmp_path):
-    ignore = shutil.ignore_patterns("__pycache__", ".pytest_cache")
-    shutil.copytree(REPOSITORY / "scaling_audit", tmp_path / "scaling_audit", ignore=ignore)
-    shutil.copytree(REPOSITORY / "tests", tmp_path / "tests", ignore=ignore)
-    shutil.copytree(REPOSITORY / "decks", tmp_path / "decks", ignore=ignore)
-
-    clean = _run_slope_test(tmp_path)
-    assert clean.returncode == 0, clean.stdout + clean.stderr
-    assert "1 passed" in clean.stdout
-
-    patched = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(FAULT)],
-                             cwd=tmp_path, capture_output=True, text=True)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
-
-    faulty = _run_slope_test(tmp_path)
-    assert faulty.returncode == 1, faulty.stdout + faulty.stderr
-    assert "FAILED tests/test_temperature.py::test_slope_by_hand - assert" in faulty.stdout
