@@ -4,12 +4,13 @@
 
 import argparse
 
-from . import supply, temperature
+from . import near_zero, supply, temperature
 
 # Findings that the audit command can run
 FINDINGS = {
     "supply":      supply,
     "temperature": temperature,
+    "near-zero":   near_zero,
 }
 
 

@@ -1,0 +1,277 @@
+# ---------------------------------------------------------------------------
+# test_near_zero.py    negative and near-zero entry finding
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from scaling_audit import characterise
+from scaling_audit.findings import near_zero
+from scaling_audit.findings.supply import FindingError
+from scaling_audit.kit import KitError, open_kit
+from scaling_audit.liberty.read import read_header
+
+REPOSITORY = Path(__file__).resolve().parent.parent
+CASES = REPOSITORY / "tests" / "cases"
+NETLISTS = REPOSITORY / "netlists" / "extracted"
+
+PS = 1e-12
+CORNER = "ff_n40C_1v95"
+CELLS = ["small_inv", "small_tbuf"]
+
+
+# ---------------------------------------------------------------------------
+# Fakes
+# ---------------------------------------------------------------------------
+
+class CaseKit:
+    """Kit whose one shipped corner is a small Liberty file in tests/cases."""
+
+    def __init__(self, **files):
+        self.files = {CORNER: CASES / "near_zero_ff_n40C_1v95.lib", **files}
+
+    def liberty(self, corner: str) -> Path:
+        if corner not in self.files:
+            raise KitError(f"kit file missing for {corner}")
+        return self.files[corner]
+
+    def cell_name(self, cell: str) -> str:
+        return cell
+
+
+OLDER = CaseKit()
+
+
+@dataclass
+class Deck:
+    temps:      tuple
+    supplies:   tuple
+    delay:      np.ndarray
+    holes:      list
+    transients: int = 0
+
+
+# Direct cell_fall of small_inv (input rise) at chosen points, in ps; every other point gives 100 ps
+FALLS = {
+    (0.1, 0.0005): 1.0,       # shipped +15.0: missed
+    (0.6, 0.0005): -9.0,      # shipped -10.0: confirmed, 1.0 ps apart
+    (0.6, 0.005): 4.0,        # shipped +1.5: refuted, 2.5 ps apart
+    (1.5, 0.0005): -100.0,    # shipped -120.0: refuted
+    (1.5, 0.005): -58.5,      # shipped -60.0: confirmed
+}
+
+
+class FakeDeck:
+    def __init__(self, hole_at=None, silent_nan=False):
+        self.calls = []
+        self.hole_at = hole_at
+        self.silent_nan = silent_nan
+
+    def __call__(self, kit, process, temps, supplies, cell, arc, slews, loads, netlists, build, wanted):
+        self.calls.append(dict(kit=kit, cell=cell, slews=list(slews), loads=list(loads), wanted=wanted.copy()))
+        delay = np.full((1, 1, len(arc.side_states), 2, len(slews), len(loads)), 100 * PS)
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                delay[0, 0, :, 0, i, j] = FALLS.get((slew, load), 100.0) * PS
+        if kit is OLDER:
+            delay -= 50 * PS
+        delay[0, 0][:, :, ~wanted[0]] = np.nan
+        holes = []
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                if (slew, load) == self.hole_at:
+                    delay[0, 0, :, :, i, j] = np.nan
+                    if not self.silent_nan:
+                        holes.append(f"{cell} slew {slew} load {load}: made-up failure")
+        return Deck(tuple(temps), tuple(supplies), delay, holes, int(2 * wanted.sum()))
+
+
+def run_case(deck=None, kit=None, corners=(CORNER,)):
+    return near_zero.run_finding(kit or CaseKit(), "full", Path("/nonexistent"), NETLISTS, deck=deck or FakeDeck(),
+                                 older=OLDER, cells=CELLS, corners=list(corners), announce=lambda text: None)
+
+
+def entry(result, kind, slew, load, cell="small_inv", timing_type="combinational"):
+    found = [e for e in result.entries + result.misses
+             if (e.cell, e.kind, e.slew, e.load, e.timing_type) == (cell, kind, slew, load, timing_type)]
+    assert len(found) == 1, found
+    return found[0]
+
+
+# ---------------------------------------------------------------------------
+# Judging
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("shipped, direct, verdict", [
+    (0.35, -0.4, "confirmed"),         # opposite signs, 0.75 ps apart
+    (-0.4, 0.35, "confirmed"),
+    (-207.6, -120.0, "refuted"),       # far below zero, so no percentage may save it
+    (-120.0, -207.6, "refuted"),
+    (1.0, 2.9, "confirmed"),           # 1.9 ps apart, both orders
+    (2.9, 1.0, "confirmed"),
+    (1.0, 3.1, "refuted"),             # 2.1 ps apart, both orders
+    (3.1, 1.0, "refuted"),
+    (-10.0, -8.1, "confirmed"),
+    (-8.1, -10.0, "confirmed"),
+    (-10.0, -7.9, "refuted"),
+    (-7.9, -10.0, "refuted"),
+    (0.9, -1.0, "confirmed"),          # across zero, 1.9 ps
+    (-1.0, 1.1, "refuted"),            # across zero, 2.1 ps
+])
+def test_classify_just_inside_and_past_two_ps(shipped, direct, verdict):
+    assert near_zero.classify(shipped * PS, direct * PS) == verdict
+
+
+def test_near_zero_and_missed_at_two_ps():
+    assert near_zero.near_zero(1.9 * PS) and near_zero.near_zero(-300 * PS)
+    assert not near_zero.near_zero(2.1 * PS)
+    assert near_zero.missed(2.1 * PS, 1.9 * PS)
+    assert near_zero.missed(31.7 * PS, -22.0 * PS)
+    assert not near_zero.missed(1.9 * PS, -5.0 * PS)
+    assert not near_zero.missed(2.1 * PS, 2.1 * PS)
+
+
+@pytest.mark.parametrize("values", [(float("nan"), 1 * PS), (1 * PS, float("inf"))])
+def test_classify_refuses_a_missing_value(values):
+    with pytest.raises(FindingError):
+        near_zero.classify(*values)
+    with pytest.raises(FindingError):
+        near_zero.missed(*values)
+
+
+def test_slowest_state_in_both_orders():
+    assert near_zero.slowest({0: -5 * PS, 1: 3 * PS}) == (3 * PS, 1)
+    assert near_zero.slowest({0: 3 * PS, 1: -5 * PS}) == (3 * PS, 0)
+    assert near_zero.slowest({0: -40 * PS, 1: -12 * PS, 2: -30 * PS}) == (-12 * PS, 1)
+    with pytest.raises(FindingError):
+        near_zero.slowest({0: 1 * PS, 1: float("nan")})
+
+
+def made_up(shipped, direct, load):
+    return near_zero.Entry(CORNER, "small_inv", "A_Y_negative_unate", "cell_fall", 1.5, load,
+                           shipped * PS, status="refuted", direct=direct * PS)
+
+
+def test_worst_five_in_both_orders():
+    entries = [made_up(-10, -10 + gap, 0.001 * n) for n, gap in enumerate((3, -45, 7, 12, -2.5, 60, 0.5), 1)]
+    for order in (entries, entries[::-1]):
+        worst = near_zero.worst_entries(order)
+        assert [round(e.difference / PS, 3) for e in worst] == [-60, 45, -12, -7, -3]
+    tied = [made_up(0, 5, 0.002), made_up(0, -5, 0.001)]
+    assert [e.load for e in near_zero.worst_entries(tied)] == [0.001, 0.002]
+    assert [e.load for e in near_zero.worst_entries(tied[::-1])] == [0.001, 0.002]
+
+
+# ---------------------------------------------------------------------------
+# Sensitivity
+# ---------------------------------------------------------------------------
+
+def test_sensitivity_against_hand_calculation():
+    # 0.650743 ns between 20 and 80% is a 1.084572 ns ramp; 10 mV of 1.95 V is 5.5619 ps of it
+    header = read_header(CASES / "near_zero_ff_n40C_1v95.lib")
+    value = near_zero.sensitivity(header, 0.650743, "rise", 1.95)
+    assert value == pytest.approx(0.650743e-9 / 0.6 * 0.010 / 1.95, rel=1e-12)
+    assert value == pytest.approx(5.5619e-12, abs=0.0001e-12)
+    with pytest.raises(FindingError):
+        near_zero.sensitivity(header, 0.65, "rise", 0.0)
+
+
+# ---------------------------------------------------------------------------
+# Whole finding on made-up tables
+# ---------------------------------------------------------------------------
+
+def test_listing_verdicts_and_missed_entries():
+    deck = FakeDeck()
+    result = run_case(deck)
+    assert result.holes == []
+
+    assert entry(result, "cell_fall", 0.6, 0.0005).status == "confirmed"
+    assert entry(result, "cell_fall", 1.5, 0.005).status == "confirmed"
+    assert entry(result, "cell_fall", 0.6, 0.005).status == "refuted"
+    refuted = entry(result, "cell_fall", 1.5, 0.0005)
+    assert refuted.status == "refuted"
+    assert refuted.direct == pytest.approx(-100 * PS) and refuted.older == pytest.approx(-150 * PS)
+    assert refuted.input_edge == "rise" and refuted.difference == pytest.approx(-20 * PS)
+    assert refuted.sensitivity == pytest.approx(1.5e-9 / 0.6 * 0.010 / 1.95)
+
+    assert [(e.slew, e.load, e.status) for e in result.misses] == [(0.1, 0.0005, "missed")]
+    assert result.misses[0].shipped == pytest.approx(15 * PS)
+    assert {(e.slew, e.load) for e in result.negative_direct} == {(0.6, 0.0005), (1.5, 0.0005), (1.5, 0.005)}
+
+    # Three-state entries: disable apart with its reason, enable listed but not run
+    disable = [e for e in result.entries if e.timing_type == "three_state_disable"]
+    assert len(disable) == 9 and all(e.status == near_zero.DISABLE_REASON for e in disable)
+    assert "does not state its definition" in near_zero.DISABLE_REASON
+    enable = entry(result, "cell_rise", 1.5, 0.0055, "small_tbuf", "three_state_enable")
+    assert enable.status == near_zero.NOT_RUN_REASON and not np.isfinite(enable.direct)
+    assert all(call["cell"] == "small_inv" for call in deck.calls)
+
+    # One grid run with the combined library, one run of the listed points with the older one
+    assert [call["kit"] is OLDER for call in deck.calls] == [False, True]
+    assert deck.calls[1]["slews"] == [0.6, 1.5] and deck.calls[1]["loads"] == [0.0005, 0.005]
+
+    count = near_zero.counts(result)[("small_inv", CORNER)]
+    assert (count.listed, count.confirmed, count.refuted, count.missed) == (4, 2, 2, 1)
+    assert near_zero.counts(result)[("small_tbuf", CORNER)].apart == 9
+
+    lines = near_zero.report_lines(result)
+    assert any("worst 2 confirmed" in line for line in lines)
+    assert any(re.search(r"small_inv\s+ff_n40C_1v95\s+4\s+2\s+2\s+1", line) for line in lines)
+
+
+def test_outputs_are_written(tmp_path):
+    written = near_zero.write_outputs(run_case(), tmp_path, "scaling-audit audit --finding near-zero", "abc1234")
+    assert {path.name for path in written} == {"report.txt", "near_zero.md", "judged.png", "missed.png"}
+    assert "abc1234" in (tmp_path / "near_zero.md").read_text()
+    assert all(path.stat().st_size > 0 for path in written)
+
+
+# ---------------------------------------------------------------------------
+# Missing and garbled inputs
+# ---------------------------------------------------------------------------
+
+def test_missing_corner_fails():
+    with pytest.raises(FindingError, match="shipped corner ff_n40C_1v76"):
+        run_case(corners=(CORNER, "ff_n40C_1v76"))
+
+
+def test_garbled_corner_fails():
+    # The file holds nom_voltage 1.95, so it can't be the 1.76 V corner
+    kit = CaseKit(ff_n40C_1v76=CASES / "near_zero_ff_n40C_1v95.lib")
+    with pytest.raises(FindingError, match="nom_voltage 1.95"):
+        run_case(kit=kit, corners=("ff_n40C_1v76",))
+    kit = CaseKit(ff_n40C_1v95=CASES / "supply_garbled.lib")
+    with pytest.raises(FindingError, match="shipped corner ff_n40C_1v95"):
+        run_case(kit=kit)
+
+
+def test_table_without_index_fails():
+    kit = CaseKit(ff_n40C_1v95=CASES / "near_zero_no_index.lib")
+    with pytest.raises(FindingError, match="index_1 is neither in the table nor in template"):
+        run_case(kit=kit)
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(KitError, match="nokit"):
+        open_kit("nokit")
+
+
+def test_failed_direct_run_gives_no_verdict():
+    result = run_case(FakeDeck(hole_at=(1.5, 0.0005)))
+    assert result.holes and "made-up failure" in result.holes[0]
+    failed = entry(result, "cell_fall", 1.5, 0.0005)
+    assert failed.status.startswith("hole") and not np.isfinite(failed.direct)
+    assert all(e.status.startswith("hole") for e in result.entries if e.cell == "small_inv")
+    assert near_zero.counts(result)[("small_inv", CORNER)].holes == 4
+
+
+def test_unnamed_failure_fails():
+    with pytest.raises(FindingError, match="non-finite delay but named no hole"):
+        run_case(FakeDeck(hole_at=(1.5, 0.0005), silent_nan=True))
