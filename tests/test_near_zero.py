@@ -275,3 +275,86 @@ def test_failed_direct_run_gives_no_verdict():
 def test_unnamed_failure_fails():
     with pytest.raises(FindingError, match="non-finite delay but named no hole"):
         run_case(FakeDeck(hole_at=(1.5, 0.0005), silent_nan=True))
+
+
+# ---------------------------------------------------------------------------
+# Second simulation
+# ---------------------------------------------------------------------------
+
+# The negative entry nearest to confirmation among those run: shipped -4.72 ps
+MEASURED = ("ff_100C_1v95", "inv_1", 0.650743, 0.0005)
+
+
+@pytest.fixture(scope="module")
+def negative_entry(tmp_path_factory):
+    """Shipped entry, its direct run through the project's decks and the kit's header."""
+    kit = open_kit()
+    corner_name, cell, slew, load = MEASURED
+    corner = near_zero.read_delays(kit.liberty(corner_name), corner_name, [kit.cell_name(cell)])
+    listed = [e for e in near_zero.listed_entries(corner) if (e.kind, e.slew, e.load) == ("cell_fall", slew, load)]
+    assert len(listed) == 1 and listed[0].shipped < 0
+    shipped = corner.arcs[(listed[0].cell, listed[0].arc)]
+    group = near_zero.Group(corner, shipped, "combined", np.array([slew]), np.array([load]),
+                            np.ones((1, 1), dtype=bool))
+    outcome = characterise.direct_deck(kit, "ff", (100.0,), (1.95,), cell, shipped.arc, group.slews, group.loads,
+                                       NETLISTS, tmp_path_factory.mktemp("direct"),
+                                       np.ones((group.nstates, 1, 1), dtype=bool))
+    near_zero.take_outcome(group, outcome)
+    assert group.holes == []
+    direct, _, edge = near_zero.slowest_at(group, "cell_fall", 0, 0)
+    return kit, corner, listed[0], direct, edge
+
+
+def test_negative_entry_by_hand_written_meas_deck(negative_entry, tmp_path):
+    kit, corner, entry_found, direct, edge = negative_entry
+    assert direct < 0 and edge == "rise"
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+
+    vdd = 1.95
+    ramp = near_zero.ramp_seconds(corner.header, entry_found.slew, edge)
+    fields = {
+        "MODELS": str(kit.model_library()),
+        "NETLIST": str(NETLISTS / "sky130_fd_sc_hd__inv_1.spice"),
+        "RAMP_END": f"{100e-12 + ramp:.6e}",
+        "SHIFTED": f"{vdd / 2 + near_zero.SWITCH_STEP:.4f}",
+        "HALF": f"{vdd / 2:.4f}",
+        "VDD": f"{vdd:.2f}",
+        "TEMP": "100",
+        "LOAD": f"{entry_found.load * 1e-12:.6e}",
+        "STOP": f"{100e-12 + ramp + 1e-9:.6e}",
+    }
+    text = (CASES / "near_zero_inv_1_meas.sp").read_text()
+    for name, value in fields.items():
+        text = text.replace(name, value)
+    (tmp_path / "deck.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         env={**os.environ, "OMP_NUM_THREADS": "1"})
+    found = re.search(r"^result\s+(\S+)\s+(\S+)\s*$", run.stdout, re.MULTILINE)
+    assert run.returncode == 0 and found, run.stdout[-2000:] + run.stderr[-2000:]
+    hand, shifted = float(found.group(1)), float(found.group(2))
+
+    assert abs(hand - direct) <= 0.5 * PS, f"hand {hand / PS:.3f} ps, project {direct / PS:.3f} ps"
+
+    # Moving the input threshold 10 mV up on a rising ramp shortens the delay by the sensitivity
+    figure = near_zero.sensitivity(corner.header, entry_found.slew, edge, vdd)
+    assert hand - shifted == pytest.approx(figure, abs=0.02 * PS)
+    assert figure == pytest.approx(5.56 * PS, abs=0.01 * PS)
+
+
+@pytest.mark.xfail(strict=True, reason="no negative entry run so far is confirmed: the nearest, inv_1 A to Y fall at "
+                                       "ff_100C_1v95, 0.6507 ns and 0.5 fF, is -4.72 ps shipped against -7.72 ps direct")
+def test_negative_entry_is_confirmed(negative_entry):
+    _, _, entry_found, direct, _ = negative_entry
+    assert near_zero.classify(entry_found.shipped, direct) == "confirmed"
+
+
+def test_ci_sample_plan():
+    result, groups, _ = near_zero.plan_finding(open_kit(), "ci")
+    run = {(e.corner, near_zero.short(e.cell), e.arc.split("_")[0])
+           for e in result.entries if e.status == "not run in this sample"
+           and near_zero.runs_here(near_zero.SAMPLES["ci"], e.corner, e.cell)}
+    assert run == {("ff_n40C_1v95", "inv_1", "A"), ("ff_n40C_1v95", "nand2_1", "A"),
+                   ("ff_n40C_1v95", "nand2_1", "B"), ("tt_025C_1v80", "a2111oi_2", "D1")}
+    assert len(groups) == 8 and result.estimate < 200
+    assert sum(group.models == near_zero.OLDER_MODELS for group in groups) == 4

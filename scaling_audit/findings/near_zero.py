@@ -220,20 +220,25 @@ def slowest(values: dict[int, float]) -> tuple[float, int]:
 
 @dataclass(frozen=True)
 class Sample:
-    name: str
-    runs: tuple[tuple[str, str], ...] | None    # (corner, cell) run directly; None runs every one
-    search: str                                  # arcs searched for missed entries: listed or all
+    name:   str
+    runs:   tuple[tuple[str, str], ...] | None    # (corner, cell) whose listed entries run; None runs all
+    search: tuple[tuple[str, str], ...] | None    # (corner, cell) whose whole grids run; None searches all
 
 
+# a2111oi_2's D1 grid at tt would take about 60 core-s more, so CI runs its two entries alone
 SAMPLES = {
-    "ci":   Sample("ci", (("ff_n40C_1v95", "inv_1"), ("ff_n40C_1v95", "nand2_1"),
-                          ("tt_025C_1v80", "a2111oi_2")), "listed"),
-    "full": Sample("full", None, "all"),
+    "ci":   Sample("ci", (("ff_n40C_1v95", "inv_1"), ("ff_n40C_1v95", "nand2_1"), ("tt_025C_1v80", "a2111oi_2")),
+                   (("ff_n40C_1v95", "inv_1"), ("ff_n40C_1v95", "nand2_1"))),
+    "full": Sample("full", None, None),
 }
 
 
 def runs_here(sample: Sample, corner: str, cell: str) -> bool:
     return sample.runs is None or (corner, short(cell)) in sample.runs
+
+
+def searched_here(sample: Sample, corner: str, cell: str) -> bool:
+    return sample.search is None or (corner, short(cell)) in sample.search
 
 
 # ---------------------------------------------------------------------------
@@ -378,16 +383,11 @@ def estimate_seconds(groups: list[Group]) -> tuple[int, int, float]:
     return decks, transients, seconds
 
 
-def run_finding(kit, sample: str, build: Path, netlists: Path, deck=None, older=None, cells=None,
-                corners=None, workers: int | None = None, announce=print) -> FindingResult:
+def plan_finding(kit, sample: str, cells=None, corners=None) -> tuple[FindingResult, list[Group], dict]:
+    """Listed entries of every corner read, and the groups a sample runs, with its estimate."""
     if sample not in SAMPLES:
         raise FindingError(f"unknown sample '{sample}' (known: {', '.join(SAMPLES)})")
     chosen = SAMPLES[sample]
-    if deck is None:
-        deck = getattr(characterise, "direct_deck", None)
-        if deck is None:
-            raise FindingError("scaling_audit.characterise has no direct_deck, so no direct run can be made")
-    older = older_kit(kit) if older is None else older
     cells = default_cells() if cells is None else list(cells)
     corners = list(SHIPPED) if corners is None else list(corners)
     if not cells or not corners:
@@ -413,18 +413,33 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, deck=None, older=
             listed.setdefault((entry.corner, entry.cell, entry.arc), []).append(entry)
     for name, corner in shipped.items():
         for (cell, label), arc in sorted(corner.arcs.items()):
-            if arc.three_state or not runs_here(chosen, name, cell):
+            if arc.three_state:
                 continue
             key = (name, cell, label)
+
             # The grid holds every listed point of the arc, so its combined run judges them too
-            if chosen.search == "all" or key in listed:
+            if searched_here(chosen, name, cell):
                 groups += split_rows(grid_group(corner, arc))
                 result.searched.add(key)
+            elif key in listed:
+                groups += split_rows(entry_group(corner, arc, "combined", listed[key]))
             if key in listed:
                 groups += split_rows(entry_group(corner, arc, OLDER_MODELS, listed[key]))
 
+    result.estimate = estimate_seconds(groups)[2]
+    return result, groups, shipped
+
+
+def run_finding(kit, sample: str, build: Path, netlists: Path, deck=None, older=None, cells=None,
+                corners=None, workers: int | None = None, announce=print) -> FindingResult:
+    if deck is None:
+        deck = getattr(characterise, "direct_deck", None)
+        if deck is None:
+            raise FindingError("scaling_audit.characterise has no direct_deck, so no direct run can be made")
+    older = older_kit(kit) if older is None else older
+    result, groups, shipped = plan_finding(kit, sample, cells, corners)
+    corners = result.corners
     decks, transients, seconds = estimate_seconds(groups)
-    result.estimate = seconds
     announce(f"near-zero finding, sample {sample}: {len(result.entries)} entries listed in {len(corners)} corners, "
              f"about {decks} decks, {transients} transients and {seconds:.0f} core-s estimated before the run")
     if sample == "full" and seconds > FULL_ALLOWANCE:
