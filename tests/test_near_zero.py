@@ -218,12 +218,13 @@ def test_listing_verdicts_and_missed_entries():
     assert deck.calls[1]["slews"] == [0.6, 1.5] and deck.calls[1]["loads"] == [0.0005, 0.005]
 
     count = near_zero.counts(result)[("small_inv", CORNER)]
-    assert (count.listed, count.confirmed, count.refuted, count.missed) == (4, 2, 2, 1)
+    assert (count.listed, count.confirmed, count.refuted, count.missed, count.waiting) == (4, 2, 2, 1, 0)
     assert near_zero.counts(result)[("small_tbuf", CORNER)].apart == 9
+    assert near_zero.counts(result)[("small_tbuf", CORNER)].not_run == 1
 
     lines = near_zero.report_lines(result)
     assert any("worst 2 confirmed" in line for line in lines)
-    assert any(re.search(r"small_inv\s+ff_n40C_1v95\s+4\s+2\s+2\s+1", line) for line in lines)
+    assert any(re.search(r"small_inv\s+ff_n40C_1v95\s+4\s+2\s+2\s+1\s+0", line) for line in lines)
 
 
 def test_outputs_are_written(tmp_path):
@@ -358,3 +359,15 @@ def test_ci_sample_plan():
                    ("ff_n40C_1v95", "nand2_1", "B"), ("tt_025C_1v80", "a2111oi_2", "D1")}
     assert len(groups) == 8 and result.estimate < 200
     assert sum(group.models == near_zero.OLDER_MODELS for group in groups) == 4
+
+
+def test_decks_are_cut_at_the_transient_limit():
+    corner = near_zero.read_delays(CASES / "near_zero_ff_n40C_1v95.lib", CORNER, ["small_inv"])
+    arc = corner.arcs[("small_inv", "A_Y_negative_unate")]
+    group = near_zero.grid_group(corner, arc)
+    assert group.transients == 18
+    pieces = near_zero.split_rows(group, limit=12)
+    assert [list(piece.slews) for piece in pieces] == [[0.1, 0.6], [1.5]]
+    assert all(piece.transients <= 12 for piece in pieces)
+    with pytest.raises(FindingError, match="one slew row takes 6 transients"):
+        near_zero.split_rows(group, limit=5)

@@ -544,6 +544,21 @@ def region(entries: list[Entry]) -> str:
             f"load {min(loads) * 1e3:.4g} to {max(loads) * 1e3:.4g} fF")
 
 
+def negative_regions(result: FindingResult) -> list[tuple[str, str, str, str]]:
+    """Cell, corner and the region of its negative shipped entries and negative direct points."""
+    found = []
+    order = {name: number for number, name in enumerate(SHIPPED)}
+    pairs = {(short(entry.cell), entry.corner) for entry in result.entries + result.negative_direct}
+    for cell, corner in sorted(pairs, key=lambda pair: (pair[0], order.get(pair[1], len(order)))):
+        shipped = [entry for entry in result.entries if (short(entry.cell), entry.corner) == (cell, corner)
+                   and entry.shipped < 0 and entry.status != DISABLE_REASON]
+        direct = [entry for entry in result.negative_direct if (short(entry.cell), entry.corner) == (cell, corner)]
+        searched = any(name == corner and short(full) == cell for name, full, _ in result.searched)
+        if shipped or searched:
+            found.append((cell, corner, region(shipped), region(direct) if searched else "not searched"))
+    return found
+
+
 @dataclass
 class Count:
     listed:    int = 0
@@ -551,7 +566,8 @@ class Count:
     refuted:   int = 0
     missed:    int = 0
     apart:     int = 0     # three-state disable, not comparable
-    not_run:   int = 0
+    not_run:   int = 0     # three-state outputs, which direct runs can't drive yet
+    waiting:   int = 0     # outside the sample
     holes:     int = 0
 
 
@@ -567,8 +583,10 @@ def counts(result: FindingResult) -> dict[tuple[str, str], Count]:
             setattr(count, entry.status, getattr(count, entry.status) + 1)
         elif entry.status.startswith("hole"):
             count.holes += 1
-        else:
+        elif entry.status == NOT_RUN_REASON:
             count.not_run += 1
+        else:
+            count.waiting += 1
     for entry in result.misses:
         found.setdefault((short(entry.cell), entry.corner), Count()).missed += 1
     order = {name: number for number, name in enumerate(SHIPPED)}
@@ -636,10 +654,11 @@ def report_lines(result: FindingResult) -> list[str]:
 
     lines += ["", "counts per cell and corner",
               f"  {'cell':<10} {'corner':<13} {'listed':>6} {'confirmed':>9} {'refuted':>7} {'missed':>6} "
-              f"{'not run':>7} {'holes':>5} {'disable':>7}"]
+              f"{'no sample':>9} {'not run':>7} {'holes':>5} {'disable':>7}"]
     for (cell, corner), count in counts(result).items():
         lines.append(f"  {cell:<10} {corner:<13} {count.listed:6d} {count.confirmed:9d} {count.refuted:7d} "
-                     f"{count.missed:6d} {count.not_run:7d} {count.holes:5d} {count.apart:7d}")
+                     f"{count.missed:6d} {count.waiting:9d} {count.not_run:7d} {count.holes:5d} {count.apart:7d}")
+    lines.append("  no sample: outside this sample; not run: three-state output; disable: listed apart")
     searched = sorted({(corner, short(cell)) for corner, cell, _ in result.searched})
     lines.append("  missed entries were searched at: " +
                  (", ".join(f"{cell} {corner}" for corner, cell in searched) or "no corner in this sample"))
@@ -647,16 +666,8 @@ def report_lines(result: FindingResult) -> list[str]:
         lines.append("  every other listed entry was not run in this sample")
 
     lines += ["", "negative delays, per cell and corner"]
-    cells_corners = sorted({(short(entry.cell), entry.corner) for entry in result.entries + result.negative_direct})
-    for cell, corner in cells_corners:
-        shipped = [entry for entry in result.entries if (short(entry.cell), entry.corner) == (cell, corner)
-                   and entry.shipped < 0 and entry.status != DISABLE_REASON]
-        direct = [entry for entry in result.negative_direct if (short(entry.cell), entry.corner) == (cell, corner)]
-        searched = any(name == corner and short(full) == cell for name, full, _ in result.searched)
-        if not shipped and not searched:
-            continue
-        text = region(direct) if searched else "not searched"
-        lines.append(f"  {cell:<10} {corner:<13} shipped {region(shipped)}; direct {text}")
+    for cell, corner, shipped, direct in negative_regions(result):
+        lines.append(f"  {cell:<10} {corner:<13} shipped {shipped}; direct {direct}")
 
     judged, missing = differences(result)
     for title, series in (("shipped - direct of the judged entries", judged),
@@ -724,12 +735,18 @@ def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
         "",
         "The table gives the entries of each cell and corner.",
         "",
-        "| cell | corner | listed | confirmed | refuted | missed | not run | holes | disable, apart |",
-        "|---|---|---:|---:|---:|---:|---:|---:|---:|",
+        "| cell | corner | listed | confirmed | refuted | missed | outside the sample | three-state, not run | "
+        "holes | disable, apart |",
+        "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|",
     ]
     for (cell, corner), count in counts(result).items():
         lines.append(f"| {cell} | {corner} | {count.listed} | {count.confirmed} | {count.refuted} | {count.missed} | "
-                     f"{count.not_run} | {count.holes} | {count.apart} |")
+                     f"{count.waiting} | {count.not_run} | {count.holes} | {count.apart} |")
+    lines += ["", "The table gives, per cell and corner, the slew and load region of the negative shipped entries "
+              "and of the negative direct delays on the searched grids.", "",
+              "| cell | corner | shipped negative | direct negative |", "|---|---|---|---|"]
+    for cell, corner, shipped, direct in negative_regions(result):
+        lines.append(f"| {cell} | {corner} | {shipped} | {direct} |")
     lines += [
         "",
         "## 3 Judged entries",
