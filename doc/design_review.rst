@@ -125,11 +125,13 @@ Table 1 lists every fault (R1 to R11) and the one finding that was not taken
        +0.35 ps against a direct -0.4 ps was refuted although the two are
        0.75 ps apart, and -207.6 ps against -120 ps was confirmed.
      - Medium
-     - An entry is judged against the larger of 2 ps and 5% of the direct
-       run, shown in ps below 40 ps, with the sign in a column of its own
-       (section 8). Not built.
-     - Unit tests at 1.9 and 2.1 ps apart, with opposite signs, in both
-       orders. Unbuilt (``unbuilt:finding-near-zero``).
+     - An entry below 2 ps is confirmed where the direct run lies within
+       2 ps of it and refuted otherwise, because the specification judges
+       near-zero delays on the 2 ps figure alone. Both values and their signs
+       are reported, in ps. Fixed in the near-zero finding.
+     - ``tests/test_near_zero.py::test_classify_just_inside_and_past_two_ps``
+       (both signs, both directions of the difference, the two cases above)
+       and the finding's CI sample.
    * - R8
      - The ebufn_4 load axis counts the capacitance of Z. The kit axis starts
        at 0.0057039 pF, which is 0.0005 pF plus the 0.0052039 pF of Z, so a
@@ -290,7 +292,7 @@ must follow.
 
 After the first cells had landed, the plan was changed in four places and
 reviewed again by one reviewer with no part in the changes. Table 3 lists its
-faults. R15 and R16 concern parts that are not built yet, and R13 is built in part. Their
+faults. R15 concerns a part that is not built yet, and R13 and R16 are built in part. Their
 rules are written into the pending rows of those parts.
 
 .. list-table:: Table 3. Faults of the review of the first results
@@ -357,8 +359,12 @@ rules are written into the pending rows of those parts.
      - Each listed entry is also run with ``libs.tech/ngspice`` for
        attribution, with its sensitivity in ps per 10 mV of switching point,
        and the CI sample is taken at ff_n40C_1v95 plus a2111oi_2 D1 at tt.
-       Not built.
-     - Unbuilt (``unbuilt:finding-near-zero``).
+       Fixed in the near-zero finding. Its full sample is estimated at about
+       20,700 core-s and has not been run.
+     - ``tests/test_near_zero.py::test_sensitivity_against_hand_calculation``,
+       ``test_negative_entry_by_hand_written_meas_deck`` and the CI stage
+       ``near-zero``. The full sample stands as
+       ``unbuilt:finding-near-zero``.
    * - R17
      - SDF with four decimal digits could fail a 0.1 ps check on rounding
        alone.
