@@ -4,13 +4,14 @@
 
 import argparse
 
-from . import near_zero, supply, temperature
+from . import near_zero, slew_tail, supply, temperature
 
 # Findings that the audit command can run
 FINDINGS = {
     "supply":      supply,
     "temperature": temperature,
     "near-zero":   near_zero,
+    "slew-tail":   slew_tail,
 }
 
 
