@@ -908,8 +908,15 @@ def explanation() -> list[str]:
     ]
 
 
+def figure_sweep(result: FindingResult) -> tuple[tuple, tuple]:
+    """Supplies and temperatures that the article runs used."""
+    if result.figures:
+        return result.figures[0].supplies, result.figures[0].temps
+    return figure_supplies(), figure_temps()
+
+
 def figure_lines(result: FindingResult) -> list[str]:
-    supplies, temps = figure_supplies(), figure_temps()
+    supplies, temps = figure_sweep(result)
     lines = [f"article figures at {CORNER}, lumped load {FIGURE_LOAD:g} pF, input slew {FIGURE_SLEW:g} ns; "
              f"supplies {', '.join(f'{v:.3f}' for v in supplies)} V, "
              f"temperatures {', '.join(report.celsius(t) for t in temps)}; they gate nothing",
@@ -1026,7 +1033,7 @@ def header_pair(result: FindingResult, edge: str) -> str:
 
 
 def article_markdown(result: FindingResult, command: str, revision: str) -> str:
-    supplies, temps = figure_supplies(), figure_temps()
+    supplies, temps = figure_sweep(result)
     lines = banner("article_figures.md", "the reference article's figures on our cells") + [
         "# Article figures on the audited cells",
         "",
@@ -1073,7 +1080,7 @@ def article_markdown(result: FindingResult, command: str, revision: str) -> str:
         lines += [f"The waveform is the far end of {short(point.cell)} {point.arc} on {point.length:g} um into "
                   f"{point.receiver}, with an input slew of {point.slew:g} ns and a far-end {point.tail.edge}.", "",
                   "| pair | slew (ps) |", "|---|---:|",
-                  "| header, 20% to 80% | " + ps(point.tail.slew) + " |",
+                  f"| header, {header_pair(result, point.tail.edge)} | {ps(point.tail.slew)} |",
                   f"| article, {ARTICLE_PAIR[0]:.0%} to {ARTICLE_PAIR[1]:.0%}, scaled | {ps(point.tail.narrow)} |",
                   f"| difference | {ps(point.tail.narrow - point.tail.slew)} |"]
     lines += ["", "## 5 The article's values", "", "The table quotes the article beside the place it is read from.",
