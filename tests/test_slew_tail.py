@@ -256,3 +256,12 @@ def test_receiver_delay_difference_against_a_meas_deck(tmp_path):
     assert chosen.ramp_delay == pytest.approx(found["d_ramp"], abs=0.5 * PS)
     assert chosen.difference == pytest.approx(found["d_wire"] - found["d_ramp"], abs=0.5 * PS)
     assert abs(chosen.difference) > 5 * PS
+
+
+def test_wire_deck_over_the_transient_limit_is_refused():
+    windows = np.ones((3, 3, 56))
+    plan = slew_tail.ArcPlan("sky130_fd_sc_hd__a2111oi_2", None, "B1_Y_negative_unate", tuple(range(56)),
+                             windows, windows)
+    slew_tail.check_deck_size(plan, 1008)
+    with pytest.raises(FindingError, match="1008 transients in one deck, more than 1007"):
+        slew_tail.check_deck_size(plan, 1007)

@@ -2,7 +2,6 @@
 # slew_tail.py    far-end slew tail of cells on RC wires
 # ---------------------------------------------------------------------------
 
-import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -10,8 +9,8 @@ import numpy as np
 
 from .. import characterise, decks
 from ..arcs import build_arcs
-from ..characterise import (EDGES, START, output_edge, TAIL, WINDOW_DELAY, WINDOW_MIN, WINDOW_SLEW, CharacteriseError,
-                            corner_library, matching_timing, subckt_ports, time_step)
+from ..characterise import (EDGES, START, TAIL, WINDOW_DELAY, WINDOW_MIN, WINDOW_SLEW, CharacteriseError,
+                            corner_library, matching_timing, output_edge, subckt_ports, time_step)
 from ..corners import CornerError, parse_corner
 from ..kit import KitError, open_kit
 from ..liberty.read import Header, LibertyError
@@ -24,7 +23,7 @@ from ..spef import SpefError, Wire, wire_elements
 from ..table import TableError, lookup
 from . import report
 from .supply import FindingError, arc_label, short
-from .temperature import MODEL_LOAD, TRANSIENT_COST, children_seconds
+from .temperature import MODEL_LOAD, TRANSIENT_COST, children_seconds, kind_sources
 
 CORNER         = "tt_025C_1v80"
 LENGTHS        = (500.0, 1000.0, 2000.0)    # um of met2 at minimum width
@@ -37,7 +36,7 @@ RECEIVER_TIME  = 300e-12                    # window added for the receiver (s)
 WORST          = 5
 FULL_ALLOWANCE = 10000.0                    # core-s of the full sample
 
-# Measured per transient with two drivers, two ladders and two receivers in one deck
+# Cost per wire transient, two drivers, ladders and receivers in one deck (s)
 WIRE_COST = {"clkbuf_8": 0.15, "mux2i_1": 0.15, "a2111oi_2": 0.35, "fa_1": 0.35}
 RAMP_COST = 0.08
 
@@ -63,8 +62,12 @@ TEMP_SPREAD    = 30.0                       # C above the corner's own
 FIGURE_SLEW    = 0.1                        # ns
 FIGURE_LOAD    = 0.01                       # pF
 
+# The threshold pair is read on clkbuf_8's far end, because with the strongest
+# driver the wire rather than the cell shapes the waveform, as in the article
+PAIR_DRIVER    = "clkbuf_8"
+
 # Histogram bins
-TAIL_EDGES      = (0.0, 2.0, 5.0, 10.0, 20.0, 50.0, 100.0)
+TAIL_EDGES      = (10.0, 20.0, 50.0, 100.0, 200.0, 500.0, 1000.0, 2000.0)
 DELAY_EDGES     = (-10.0, -5.0, -2.0, -1.0, 0.0, 1.0, 2.0, 5.0, 10.0)
 TAIL_LABELS     = report.bin_labels(TAIL_EDGES, "ps")
 DELAY_LABELS    = report.bin_labels(DELAY_EDGES, "ps")
@@ -246,6 +249,13 @@ def plan_arc(cell, arc, slews, wires: list[Ladder], header: Header, receivers: d
                                    + WIRE_SETTLE * elmore + RECEIVER_TIME)
             steps[:, l, s] = time_step(min(slews_out))
     return ArcPlan(cell.name, arc, arc_label(arc), tuple(slews), windows, steps)
+
+
+def check_deck_size(plan: ArcPlan, limit: int = characterise.DECK_TRANSIENTS) -> None:
+    """Refuse an arc whose wire deck would hold more than limit transients."""
+    if plan.transients > limit:
+        raise FindingError(f"{short(plan.cell)} {plan.label}: {plan.transients} transients in one deck, "
+                           f"more than {limit}")
 
 
 def ramp_seconds(header: Header, slews) -> tuple[np.ndarray, np.ndarray]:
@@ -677,7 +687,6 @@ def figure_temps() -> tuple[float, ...]:
 
 def slew_figures(outcome, cell: str, arc, kit) -> list[SlewFigures]:
     """Per output edge, the slews of the side state with the largest delay at the corner itself."""
-    from .temperature import kind_sources
     if outcome.holes:
         raise FindingError(f"{short(cell)} {arc_label(arc)} article run: {'; '.join(outcome.holes[:3])}")
     found = []
@@ -764,9 +773,7 @@ def plan_finding(kit, sample: str) -> tuple[FindingResult, Header, list[ArcPlan]
     plans = [plan_arc(cell, arc, chosen.slews, wires, header, receivers)
              for cell, arc in chosen_arcs(kit, chosen, library)]
     for plan in plans:
-        if plan.transients > characterise.DECK_TRANSIENTS:
-            raise FindingError(f"{short(plan.cell)} {plan.label}: {plan.transients} transients in one deck, "
-                               f"more than {characterise.DECK_TRANSIENTS}")
+        check_deck_size(plan)
     figures = figure_arcs(kit, library)
     result = FindingResult(sample, wires, chosen.slews, [(short(plan.cell), plan.label) for plan in plans],
                            thresholds=header.thresholds)
@@ -805,7 +812,7 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, workers: int | No
             result.holes += outcome.holes
             points, holes = slowest_points(item, outcome)
             result.holes += holes
-            chosen[item.label + item.cell] = points
+            chosen[(item.cell, item.label)] = points
         else:
             try:
                 result.figures += slew_figures(outcome, item[0].name, item[1], kit)
@@ -813,8 +820,8 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, workers: int | No
                 result.holes.append(str(error))
 
     # Ramps of the measured slews replace the wire at each receiver
-    ramp_tasks = [(plan, ramp_groups(chosen[plan.label + plan.cell])) for plan in plans
-                  if chosen[plan.label + plan.cell]]
+    ramp_tasks = [(plan, ramp_groups(chosen[(plan.cell, plan.label)])) for plan in plans
+                  if chosen[(plan.cell, plan.label)]]
 
     def ramp(task):
         plan, groups = task
@@ -827,17 +834,17 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, workers: int | No
         result.transients += len(groups)
         result.holes += holes
     for plan in plans:
-        for point in chosen[plan.label + plan.cell]:
+        for point in chosen[(plan.cell, plan.label)]:
             if np.isfinite(point.ramp_delay):
                 result.points.append(point)
     result.core_seconds = children_seconds() - began
 
-    # One far-end waveform for the article's threshold pair: the longest wire, slowest input, far-end rise
-    candidates = [point for point in result.points if point.receiver == "inv_1" and point.tail.edge == "rise"
-                  and point.length == max(LENGTHS) and point.slew == max(result.slews)]
+    # One far-end waveform for the article's threshold pair
+    candidates = [point for point in result.points if short(point.cell) == PAIR_DRIVER and point.receiver == "inv_1"
+                  and point.tail.edge == "rise" and point.length == max(LENGTHS) and point.slew == max(result.slews)]
     result.pair_point = min(candidates, key=lambda point: point.key) if candidates else None
     if result.pair_point is None:
-        result.holes.append("no far-end rise into inv_1 on the longest wire at the slowest input, "
+        result.holes.append(f"no far-end rise of {PAIR_DRIVER} into inv_1 on the longest wire at the slowest input, "
                             "so the article's threshold pair has no waveform")
     for point in result.points:
         if point is not result.pair_point:
