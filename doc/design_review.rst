@@ -343,7 +343,10 @@ rules are written into the pending rows of those parts.
      - Medium
      - Section 11 gives the measured run and an allowance for each coming
        part, and every landing that adds a stage records its time.
-     - ``reports/ci_stage_times.md``, renewed with the run of this landing.
+     - ``reports/ci_stage_times.md``, renewed with the runs of this landing,
+       which set ebufn_4, the settled start, the timed paths and the CI
+       samples of the temperature, near-zero and slew-tail findings against
+       their allowances.
    * - R15
      - A setup and hold bisection to 0.5 ps would be as coarse as the
        refinement threshold of dfxtp_1's constraints, which are all under

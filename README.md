@@ -15,7 +15,7 @@ python3 -m pip install -e . && scaling-audit liberty
 python3 -m pip install -e '.[test]' && python3 -m pytest -q
 ```
 
-The default characterises inv_1, nand2_1, clkbuf_8, mux2i_1, dfxtp_1 and ebufn_4 at the operating point ss_085C_1v52, and writes `build/liberty/ss_085C_1v52.lib` and the short report `build/reports/ss_085C_1v52.md`. CI runs `.ci/run`, which installs the Debian packages it uses, makes a virtual environment `build/venv` inside its clone (an editable install into the shared interpreter would repoint every other clone on the machine), runs the second command in it, re-extracts the cells, compares their capacitance with klayout-pex in its own Python 3.12 environment, writes the Liberty of both corners, has OpenSTA read them, maps the RTL design with each and proves it, runs the unseen-point gate and the timed-path gate at both corners, runs the CI samples of the supply, temperature and near-zero findings, prints the pending list and runs `signoff run signoff/audit.toml`. Everything under `build/` is generated and never committed.
+The default characterises inv_1, nand2_1, clkbuf_8, mux2i_1, dfxtp_1 and ebufn_4 at the operating point ss_085C_1v52, and writes `build/liberty/ss_085C_1v52.lib` and the short report `build/reports/ss_085C_1v52.md`. CI runs `.ci/run`, which installs the Debian packages it uses, makes a virtual environment `build/venv` inside its clone (an editable install into the shared interpreter would repoint every other clone on the machine), runs the second command in it, re-extracts the cells, compares their capacitance with klayout-pex in its own Python 3.12 environment, writes the Liberty of both corners, has OpenSTA read them, maps the RTL design with each and proves it, runs the unseen-point gate and the timed-path gate at both corners, runs the CI samples of the supply, temperature, near-zero and slew-tail findings, prints the pending list and runs `signoff run signoff/audit.toml`. Everything under `build/` is generated and never committed.
 
 ## 3 Tools
 
@@ -48,6 +48,7 @@ The command line has eight subcommands, and `audit` computes one finding at a ti
 | `scaling-audit audit --finding supply [--sample ci\|full]` | compares linear interpolation between shipped supply corners, and the other three columns of the supply finding, with direct runs every 20 mV, and writes text and PNG histograms under `build/findings/supply/` |
 | `scaling-audit audit --finding temperature [--sample ci\|full]` | runs every arc at -40, -20, 0, 25, 55, 85, 100 and 125 C at the shipped supplies, fits the delay slope of each point, sets the kit's two-temperature slope beside it, reports inversion and the supply where the median slope changes sign, and writes text and PNG histograms under `build/findings/temperature/` |
 | `scaling-audit audit --finding near-zero [--sample ci\|full]` | lists every cell_rise and cell_fall entry below 2 ps of the nine cells in the sixteen shipped corners, runs each at its own corner, slew and load on the slowest side state, confirms it within 2 ps or refutes it, runs it again with `libs.tech/ngspice` for attribution, searches the grids for entries that the direct run puts below 2 ps, and writes text and PNG histograms under `build/findings/near_zero/` |
+| `scaling-audit audit --finding slew-tail [--sample ci\|full]` | drives the combinational arcs of a2111oi_2, mux2i_1, fa_1 and clkbuf_8 through ten-section met2 wires of 500, 1000 and 2000 um into inv_1 and clkbuf_8 at tt_025C_1v80, reports the far end's tail past the upper slew threshold against a straight ramp of the same slew and the receivers' delay on the real waveform against that ramp, recomputes the reference article's figures beside its values, and writes text and PNG histograms under `build/findings/slew_tail/` |
 | `scaling-audit peer`              | extracts the nine cells with klayout-pex (after `bash extract/peer_env.sh`) and writes the capacitance per net of both extractors to `build/reports/extraction_peer.md`; it gates nothing |
 | `scaling-audit pending`           | prints `signoff/pending` and fails when an accuracy check stands on it                                                        |
 
@@ -68,6 +69,8 @@ The timed-path design holds five paths, each timed from both edges at its start:
 The temperature finding sweeps the temperatures inside each deck, and no deck holds more than 1,000 transients. A first pass runs every side state at -40 and 125 C, and each evaluation point then runs the state with the largest mean delay over both edges, which the report names. A slope is the least-squares fit over -40 to 125 C, in ps/C and in %/C of the mean delay. Where the kit ships two temperatures at one supply (ss 1.40 and 1.60 V, tt 1.80 V, ff 1.65 and 1.95 V), both shipped tables are read at the point with OpenSTA's rule, and the kit slope is set beside the direct slope over the same two temperatures. A point inverts where its delay at 125 C lies below that at -40 C by more than 2 ps and 1%. Every temperature outside -40 to 125 C is printed with the flag `extrapolated` and left out of every slope. The CI sample covers inv_1, mux2i_1 and clkbuf_8 at ss 1.40 and 1.60 V and tt 1.80 V on three points per arc. The full sample covers a 4 by 4 subset of points of the other cells too, adds -55 and 150 C and narrows each sign change of the median slope with up to three bisection decks. It is estimated at about 30,650 core-s, three times its allowance, and has not been run. ebufn_4 is left out of both findings because direct runs do not yet measure Z's own capacitance at each supply and temperature.
 
 The near-zero finding reads every cell_rise and cell_fall entry, three-state enable entries included, of the six audited cells and of inv_1, nand2_1 and dfxtp_1 in the sixteen shipped corners, and lists every entry below 2 ps. Each listed entry is run at its own corner, slew and load over every side state of its arc, and the slowest state is taken as in the written tables. An entry is confirmed where the direct run lies within 2 ps of it and refuted otherwise, and a missed entry is a grid point that the direct run puts below 2 ps while the shipped table does not. Each listed entry is run once more with the older `libs.tech/ngspice` model library, for attribution only. Its sensitivity is the delay change when the input's switching point moves by 10 mV, which on the deck's straight ramp is the 0 to 100% ramp time times 10 mV over the supply (5.56 ps for a 0.65 ns table slew at 1.95 V). Three-state disable entries are listed apart as not comparable, because the kit does not state its definition of that delay, and ebufn_4's enable entries are listed but not run. The CI sample runs the inv_1 and nand2_1 entries at ff_n40C_1v95, whose whole grids are searched for missed entries, and the two a2111oi_2 D1 entries at tt_025C_1v80. The full sample runs every entry and searches every grid. It is estimated at about 20,700 core-s, twice its allowance, and has not been run.
+
+The slew-tail finding runs at tt_025C_1v80. Each arc drives a met2 line at minimum width, built as ten pi sections from the kit's technology LEF (0.893 ohm and 0.0779 fF per um, so 446, 893 and 1786 ohm and 38.9, 77.9 and 155.8 fF at 500, 1000 and 2000 um). The line ends at inv_1, and a second branch of the same deck ends at clkbuf_8, each receiver loaded with 5 fF. Every side state runs, and each point keeps the state whose far end crosses the delay threshold last. The hidden tail is the time from the upper slew threshold to 98% of the swing, less the same time on a straight ramp of the measured slew. A second deck drives each receiver with that ramp in place of the wire, and the delay difference is the receiver's delay on the real waveform less its delay on the ramp. ebufn_4 and sdfxtp_1 are left out and stand on the pending list. The CI sample runs one arc of each cell at input slews of 0.05 and 0.5 ns, and the full sample runs all 19 arcs at 0.05, 0.2 and 0.8 ns. The reference article's figures are recomputed on the CI arcs with a 0.1 ns input slew into 10 fF and printed beside the article's values. They gate nothing.
 
 ## 6 Repository layout
 
