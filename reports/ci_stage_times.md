@@ -56,3 +56,15 @@ The run used 2,589 s of the 3,600 s that CI allows on two cores. The table sets 
 | timed paths, SPEF and SDF                 |       200 |       54 | `scaling-audit paths` reports, both corners                    |
 
 ebufn_4 and the settled start of the flip-flops together take about 560 core-s more than their allowances, and the timed paths about 150 core-s less. At 2,589 s the run leaves 1,011 s of wall time, about 2,000 core-s, for the parts not built yet (temperature 300, near-zero 200, slew tail and article figures 300, setup and hold of dfxtp_1 1,000), so the margin of the allowance table shrinks from 700 to about 200 core-s. sdfxtp_1, a2111oi_2 and fa_1 cost 6,784 core-s at tt_025C_1v80 and 8,043 core-s at ss_085C_1v52 (`reports/extra_cells.md`), far beyond that margin, so they are run outside CI and stay on the pending list.
+
+## 4 Findings added later
+
+The temperature, near-zero and slew-tail findings joined CI after that run. Their CI samples were timed on one machine with other runs beside them, as ngspice CPU time of the command, and two of them again as wall time in the CI run of commit d4ef378 on eight cores, which took 1,855 s in all and ended with `SIGNOFF OPEN` on the same 25 'tool:' items.
+
+| stage       | allowance (core-s) | measured (core-s) | wall time at d4ef378 on 8 cores (s) |
+|-------------|-------------------:|------------------:|------------------------------------:|
+| temperature |                300 |               197 |                                  44 |
+| near-zero   |                200 |        145 to 172 |                                  44 |
+| slew-tail   |                300 |               131 |                     not in that run |
+
+Together they add about 500 core-s, about 250 s of wall time on two cores, which brings the two-core run to about 2,850 s of the 3,600 s that CI allows. That leaves about 1,500 core-s, beside the 1,000 core-s allowance of the setup and hold of dfxtp_1.
