@@ -807,13 +807,5 @@ def run(args) -> int:
         print(f"near-zero finding: {error}")
         return 1
 
-    folder = build / "findings" / "near_zero"
-    written = write_outputs(result, folder, command, source_revision())
-    print("\n".join(report_lines(result)))
-    print("")
-    for path in written:
-        print(f"wrote {path}")
-    if result.holes:
-        print(f"near-zero finding: {len(result.holes)} holes, named above")
-        return 1
-    return 0
+    return report.finish("near-zero", result, build / "findings" / "near_zero", command, write_outputs, report_lines,
+                         source_revision())

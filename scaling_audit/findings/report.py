@@ -212,3 +212,20 @@ def worst_lines(rows: list[Row], indent: str = "") -> list[str]:
             f"{judged.shown:>11} {judged.share:+7.2f}  {row.pair}"
             + ("" if TEMP_LOW <= row.temp <= TEMP_HIGH else "  extrapolated"))
     return lines
+
+
+# ---------------------------------------------------------------------------
+# Command ending
+# ---------------------------------------------------------------------------
+
+def finish(name: str, result, folder: Path, command: str, write_outputs, report_lines, revision: str) -> int:
+    """Write a finding's files, print its report and fail on any hole."""
+    written = write_outputs(result, folder, command, revision)
+    print("\n".join(report_lines(result)))
+    print("")
+    for path in written:
+        print(f"wrote {path}")
+    if result.holes:
+        print(f"{name} finding: {len(result.holes)} holes, named above")
+        return 1
+    return 0

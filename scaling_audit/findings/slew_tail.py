@@ -1137,13 +1137,5 @@ def run(args) -> int:
         print(f"slew-tail finding: {error}")
         return 1
 
-    folder = build / "findings" / "slew_tail"
-    written = write_outputs(result, folder, command, source_revision())
-    print("\n".join(report_lines(result)))
-    print("")
-    for path in written:
-        print(f"wrote {path}")
-    if result.holes:
-        print(f"slew-tail finding: {len(result.holes)} holes, named above")
-        return 1
-    return 0
+    return report.finish("slew-tail", result, build / "findings" / "slew_tail", command, write_outputs, report_lines,
+                         source_revision())

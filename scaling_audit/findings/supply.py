@@ -700,13 +700,5 @@ def run(args) -> int:
         print(f"supply finding: {error}")
         return 1
 
-    folder = build / "findings" / "supply"
-    written = write_outputs(result, folder, command, source_revision())
-    print("\n".join(report_lines(result)))
-    print("")
-    for path in written:
-        print(f"wrote {path}")
-    if result.holes:
-        print(f"supply finding: {len(result.holes)} holes, named above")
-        return 1
-    return 0
+    return report.finish("supply", result, build / "findings" / "supply", command, write_outputs, report_lines,
+                         source_revision())

@@ -955,13 +955,5 @@ def run(args) -> int:
         print(f"temperature finding: {error}")
         return 1
 
-    folder = build / "findings" / "temperature"
-    written = write_outputs(result, folder, command, source_revision())
-    print("\n".join(report_lines(result)))
-    print("")
-    for path in written:
-        print(f"wrote {path}")
-    if result.holes:
-        print(f"temperature finding: {len(result.holes)} holes, named above")
-        return 1
-    return 0
+    return report.finish("temperature", result, build / "findings" / "temperature", command, write_outputs, report_lines,
+                         source_revision())
