@@ -59,12 +59,12 @@ ebufn_4 and the settled start of the flip-flops together take about 560 core-s m
 
 ## 4 Findings added later
 
-The temperature, near-zero and slew-tail findings joined CI after that run. Their CI samples were timed on one machine with other runs beside them, as ngspice CPU time of the command, and two of them again as wall time in the CI run of commit d4ef378 on eight cores, which took 1,855 s in all and ended with `SIGNOFF OPEN` on the same 25 'tool:' items.
+The temperature, near-zero and slew-tail findings joined CI after that run. A second run of `.ci/run` on a clean clone of commit 0f6d969, which holds all three, was started the same way and held to two cores while another CI run used the other six for its first half. It took 2,673 s in all and ended with `SIGNOFF OPEN` on the same 25 'tool:' items. The table gives the three new stages, their allowances, and their ngspice CPU time measured on the command alone.
 
-| stage       | allowance (core-s) | measured (core-s) | wall time at d4ef378 on 8 cores (s) |
+| stage       | allowance (core-s) | measured (core-s) | wall time at 0f6d969 on 2 cores (s) |
 |-------------|-------------------:|------------------:|------------------------------------:|
-| temperature |                300 |               197 |                                  44 |
-| near-zero   |                200 |        145 to 172 |                                  44 |
-| slew-tail   |                300 |               131 |                     not in that run |
+| temperature |                300 |               197 |                                  84 |
+| near-zero   |                200 |        145 to 172 |                                  86 |
+| slew-tail   |                300 |               131 |                                  72 |
 
-Together they add about 500 core-s, about 250 s of wall time on two cores, which brings the two-core run to about 2,850 s of the 3,600 s that CI allows. That leaves about 1,500 core-s, beside the 1,000 core-s allowance of the setup and hold of dfxtp_1.
+In that run the characterisation stages took 627 s (tt_025C_1v80) and 804 s (ss_085C_1v52) and the unit tests 402 s, against 728, 901 and 334 s in the run of section 1, so the two runs differ by a few minutes in either direction with the load on the other cores. The 2,673 s leave 927 s of the 3,600 s, about 1,850 core-s, beside the 1,000 core-s allowance of the setup and hold of dfxtp_1.
