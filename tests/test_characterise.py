@@ -311,3 +311,34 @@ def test_worst_state_of_the_kit_arcs(cell, related, output, reverse):
     edge = "cell_rise" if plan.arc.side_states[worst].sense == "positive" else "cell_fall"
     assert tables.tables[edge][0, 0] == pytest.approx(delays.max() / header.time_unit)
     assert tables.states[edge][0, 0] == worst
+
+
+# ---------------------------------------------------------------------------
+# Slow ramp at ss_100C_1v40
+# ---------------------------------------------------------------------------
+
+def test_mux2i_1_slow_ramp_point_at_ss_100C_1v40(tmp_path):
+    """A1 to Y at slew 8.8604 ns and load 0.062214 pF, the point that stopped with 'Timestep too small'.
+
+    At commit 170c3b7 one transient held both input edges, and its stop time
+    fell 2.5e-21 s past the settled step grid. That last step was too short for
+    the charge of the gates on S to converge, so ngspice cut it to 2.5e-23 s
+    and stopped on the branch of the S side source, in both side states.
+    """
+    kit = open_kit()
+    header, _, plans = plan_corner(kit, parse_corner("ss_100C_1v40"), ["mux2i_1"])
+    plan = next(p for p in plans if p.arc.related_pin == "A1")
+    # Refined points: 5/6 of the last slew interval, 3/4 of the fifth load interval
+    slew = plan.slews[5] + (plan.slews[6] - plan.slews[5]) * 5 / 6
+    load = plan.loads[4] + (plan.loads[5] - plan.loads[4]) * 3 / 4
+    assert slew == pytest.approx(8.8604, abs=1e-4) and load == pytest.approx(0.062214, abs=1e-6)
+    point = replace(plan, slews=np.array([slew]), loads=np.array([load]))
+    assert [state.label for state in point.arc.side_states] == ["A0=0 S=1", "A0=1 S=1"]
+
+    netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
+    result = characterise_arc(ArcTask(point, parse_corner("ss_100C_1v40"), header, netlist, kit.model_library(),
+                                      tmp_path / "run", None, ngspice_version()))
+    assert not result.holes, result.holes
+    assert result.runs == 1
+    assert np.all(np.isfinite(result.delay)) and np.all(result.delay > 0)
+    assert np.all(np.isfinite(result.transition)) and np.all(result.transition > 0)
