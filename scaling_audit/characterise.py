@@ -21,7 +21,7 @@ from .liberty.read import Cell, Header, Thresholds, read_cells, read_header
 from .measure import MeasureError, measure_edge, settled
 from .rawfile import RawFileError, read_raw
 from .refine import Refined, refine
-from .simulate import run_all, run_deck
+from .simulate import Progress, run_all, run_deck, slot
 from .table import Table, lookup
 
 # ---------------------------------------------------------------------------
@@ -88,7 +88,8 @@ class ArcResult:
     holes:      list[str] = field(default_factory=list)
     from_cache: bool = False
     runs:       int = 0
-    seconds:    float = 0.0     # wall time of the arc's ngspice runs and measurement
+    seconds:    float = 0.0     # wall time of the arc's ngspice runs and measurement, summed over decks
+    simulated:  int = 0         # [slew, load] points run in ngspice, not read from the cache
 
 
 @dataclass
@@ -101,6 +102,11 @@ class ArcTables:
 
 def arc_name(arc: Arc) -> str:
     return f"{arc.related_pin}_{arc.output_pin}_{arc.timing_sense}"
+
+
+def edges_per_point(arc: Arc) -> int:
+    """Transients of one side state at one point: both input edges, or the one edge of a three-state arc."""
+    return 1 if arc.timing_type in THREE_STATE_TYPES else 2
 
 
 def output_edge(state: SideState, input_edge: str) -> str:
@@ -261,7 +267,7 @@ class Bench:
 
     @property
     def transients(self) -> int:
-        return 2 * self.sweeps * int(np.count_nonzero(self.wanted))
+        return edges_per_point(self.plan.arc) * self.sweeps * int(np.count_nonzero(self.wanted))
 
     @property
     def load_offset(self) -> float:
@@ -566,28 +572,45 @@ def run_with_rerun(bench: Bench, results: list[ArcResult]) -> None:
 
 @dataclass
 class ArcTask:
-    plan:    ArcPlan
-    corner:  Corner
-    header:  Header
-    netlist: Path
-    model:   Path
-    folder:  Path
-    store:   result_cache.Cache | None    # None runs without the cache
-    version: str
-    wanted:  np.ndarray | None = None    # [slew, load]; None runs the whole grid
+    plan:     ArcPlan
+    corner:   Corner
+    header:   Header
+    netlist:  Path
+    model:    Path
+    folder:   Path
+    store:    result_cache.Cache | None    # None runs without the cache
+    version:  str
+    wanted:   np.ndarray | None = None     # [slew, load]; None runs the whole grid
+    progress: Progress | None = None
 
 
-def characterise_arc(task: ArcTask) -> ArcResult:
+def deck_parts(wanted: np.ndarray, per_point: int, limit: int = DECK_TRANSIENTS) -> list[np.ndarray]:
+    """Wanted [slew, load] points cut in grid order into near-equal decks of at most limit transients."""
+    wanted = np.asarray(wanted, dtype=bool)
+    if per_point > limit:
+        raise CharacteriseError(f"one point takes {per_point} transients, more than {limit}")
+    points = np.argwhere(wanted)
+    if not len(points):
+        raise CharacteriseError("no point to run")
+    fit = limit // per_point
+    parts = []
+    for chunk in np.array_split(points, math.ceil(len(points) / fit)):
+        mask = np.zeros(wanted.shape, dtype=bool)
+        mask[tuple(chunk.T)] = True
+        parts.append(mask)
+    return parts
+
+
+def characterise_deck(task: ArcTask, wanted: np.ndarray, folder: Path) -> ArcResult:
+    """One deck of an arc's points [slew, load], read from the cache where it holds the deck."""
     plan, corner, header = task.plan, task.corner, task.header
     nstates = len(plan.arc.side_states)
     shape = (nstates, 2, len(plan.slews), len(plan.loads))
     result = ArcResult(plan, np.full(shape, np.nan), np.full(shape, np.nan), np.full(shape, np.nan))
 
     windows, steps = expected_windows(plan, header, nstates)
-    wanted = np.ones(windows.shape, dtype=bool)
-    if task.wanted is not None:
-        wanted[:] = np.asarray(task.wanted, dtype=bool)[None, :, :]
-    bench = Bench(plan, corner, header, task.netlist, task.model, task.folder, windows, steps, wanted)
+    points = np.broadcast_to(np.asarray(wanted, dtype=bool)[None, :, :], windows.shape).copy()
+    bench = Bench(plan, corner, header, task.netlist, task.model, folder, windows, steps, points)
     deck = bench_kind(plan.arc)[0](bench)
     key = None
     if task.store is not None:
@@ -596,15 +619,55 @@ def characterise_arc(task: ArcTask) -> ArcResult:
         if stored is not None:
             result.delay, result.transition, result.charge = stored["delay"], stored["transition"], stored["charge"]
             result.from_cache = True
+            if task.progress is not None:
+                task.progress.finish(cached=True)
             return result
 
-    began = time.monotonic()
-    run_with_rerun(bench, [result])
-    result.seconds = time.monotonic() - began
+    with slot():
+        began = time.monotonic()
+        run_with_rerun(bench, [result])
+        result.seconds = time.monotonic() - began
+    result.simulated = int(np.count_nonzero(wanted))
 
     if not result.holes:
         if key is not None:
             task.store.store(key, {"delay": result.delay, "transition": result.transition, "charge": result.charge})
+        shutil.rmtree(folder, ignore_errors=True)
+    if task.progress is not None:
+        task.progress.finish()
+    return result
+
+
+def characterise_arc(task: ArcTask) -> ArcResult:
+    """Wanted points of an arc in decks of at most DECK_TRANSIENTS transients, run side by side."""
+    plan = task.plan
+    nstates = len(plan.arc.side_states)
+    shape = (nstates, 2, len(plan.slews), len(plan.loads))
+    result = ArcResult(plan, np.full(shape, np.nan), np.full(shape, np.nan), np.full(shape, np.nan))
+
+    wanted = np.ones((len(plan.slews), len(plan.loads)), dtype=bool)
+    if task.wanted is not None:
+        wanted = np.asarray(task.wanted, dtype=bool)
+    parts = deck_parts(wanted, nstates * edges_per_point(plan.arc))
+    if task.progress is not None:
+        task.progress.plan(len(parts))
+    if len(parts) == 1:
+        found = [characterise_deck(task, parts[0], task.folder)]
+    else:
+        # Inside a run_all these decks share its slots; called alone they run one at a time
+        found = run_all(list(enumerate(parts)),
+                        lambda part: characterise_deck(task, part[1], task.folder / f"deck_{part[0]}"), workers=1)
+
+    for mask, part in zip(parts, found):
+        for name in ("delay", "transition", "charge"):
+            merged = getattr(result, name)
+            merged[:, :, mask] = getattr(part, name)[:, :, mask]
+        result.holes += part.holes
+        result.runs += part.runs
+        result.seconds += part.seconds
+        result.simulated += part.simulated
+    result.from_cache = all(part.from_cache for part in found)
+    if not result.holes:
         shutil.rmtree(task.folder, ignore_errors=True)
     return result
 
@@ -739,8 +802,7 @@ def refine_arc(task: ArcTask) -> ArcOutcome:
         outcome.runs += result.runs
         outcome.cached += int(result.from_cache)
         outcome.seconds += result.seconds
-        edges = 1 if plan.arc.timing_type in THREE_STATE_TYPES else 2
-        outcome.edge_runs += 0 if result.from_cache else int(wanted.sum()) * len(plan.arc.side_states) * edges
+        outcome.edge_runs += result.simulated * len(plan.arc.side_states) * edges_per_point(plan.arc)
         if result.holes:
             outcome.holes += result.holes
             raise HolesError(result.holes[0])
@@ -774,13 +836,14 @@ def arc_tasks(kit: Kit, corner: Corner, plans: list[ArcPlan], header: Header, ne
     model = kit.model_library()
     store = result_cache.Cache(build / "cache") if use_cache else None
     version = result_cache.ngspice_version()
+    progress = Progress(f"{corner.name} arc decks")
     tasks = []
     for plan in plans:
         netlist = (netlists / f"{plan.cell}.spice").resolve()
         if not netlist.is_file():
             raise CharacteriseError(f"netlist missing: {netlist}")
         folder = build / "runs" / corner.name / f"{plan.cell}__{plan.name}"
-        tasks.append(ArcTask(plan, corner, header, netlist, model, folder, store, version))
+        tasks.append(ArcTask(plan, corner, header, netlist, model, folder, store, version, progress=progress))
     return tasks
 
 

@@ -6,7 +6,9 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor, as_completed
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -64,7 +66,7 @@ def run_deck(deck: Path, expected: list[int]) -> RunResult:
     log = folder / "ngspice.out"
     console = folder / "ngspice.console"
     log.unlink(missing_ok=True)
-    with open(console, "w") as stream:
+    with slot(), open(console, "w") as stream:
         status = subprocess.run(
             [ngspice(), "-b", "-o", log.name, deck.name],
             cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
@@ -102,14 +104,81 @@ def default_workers() -> int:
     return max(1, os.cpu_count() or 1)
 
 
-def run_all(tasks, function, workers: int | None = None, label: str | None = None):
-    """Map function over tasks, one ngspice process a worker thread, in the order of the tasks.
+# ---------------------------------------------------------------------------
+# Process slots
+# ---------------------------------------------------------------------------
 
-    With a label, every finished task is counted on standard output.
+# The outermost run_all sets how many ngspice processes run at once. A task
+# may split its work into decks and map them with a nested run_all, whose
+# threads wait here for a slot, so nesting never raises the count.
+_slots: threading.BoundedSemaphore | None = None
+_held = threading.local()
+
+
+@contextmanager
+def slot():
+    """Hold one ngspice process slot; nested holds in one thread take one slot."""
+    depth = getattr(_held, "depth", 0)
+    gate = _slots if depth == 0 else None
+    if gate is not None:
+        gate.acquire()
+    _held.depth = depth + 1
+    try:
+        yield
+    finally:
+        _held.depth = depth
+        if gate is not None:
+            gate.release()
+
+
+@contextmanager
+def process_limit(workers: int):
+    global _slots
+    if _slots is not None:
+        yield
+        return
+    _slots = threading.BoundedSemaphore(workers)
+    try:
+        yield
+    finally:
+        _slots = None
+
+
+class Progress:
+    """Decks done against those planned so far, printed as each one ends."""
+
+    def __init__(self, label: str):
+        self.label = label
+        self.planned = 0
+        self.done = 0
+        self.cached = 0
+        self._lock = threading.Lock()
+
+    def plan(self, count: int) -> None:
+        with self._lock:
+            self.planned += count
+
+    def finish(self, cached: bool = False) -> None:
+        with self._lock:
+            self.done += 1
+            self.cached += int(cached)
+            print(f"{self.label}: {self.done} of {self.planned} decks planned so far done, "
+                  f"{self.cached} from the cache", flush=True)
+
+
+def run_all(tasks, function, workers: int | None = None, label: str | None = None):
+    """Map function over tasks, one ngspice process a slot, in the order of the tasks.
+
+    The outermost call runs workers threads and sets workers slots. A nested
+    call gives every task a thread, and its tasks share the outer slots. With a
+    label, every finished task is counted on standard output.
     """
     tasks = list(tasks)
+    if not tasks:
+        return []
+    nested = _slots is not None
     workers = workers or default_workers()
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    with process_limit(workers), ThreadPoolExecutor(max_workers=len(tasks) if nested else workers) as pool:
         futures = [pool.submit(function, task) for task in tasks]
         if label:
             for done, _ in enumerate(as_completed(futures), 1):

@@ -16,7 +16,7 @@ from .kit import Kit
 from .liberty.read import read_cells, read_header
 from .refine import BOUND_PERCENT, BOUND_PS
 from .cache import ngspice_version
-from .simulate import run_all
+from .simulate import Progress, run_all
 from .table import lookup
 
 # Fractions of every slew and load interval where the gate runs. They differ from
@@ -180,6 +180,7 @@ def run_gate(kit: Kit, name: str, build: Path, netlists: Path, workers: int | No
     version = ngspice_version()
 
     tasks, compared = [], []
+    progress = Progress(f"unseen {name} decks")
     three_state = [cell.name for cell in library.values() if three_state_outputs(cell)]
     shipped = corner_library(kit, index_source(corner), three_state)[1] if three_state else {}
     for plan, written in gate_plans(library, path, shipped):
@@ -187,7 +188,7 @@ def run_gate(kit: Kit, name: str, build: Path, netlists: Path, workers: int | No
         if not netlist.is_file():
             raise CharacteriseError(f"netlist missing: {netlist}")
         folder = build / "unseen" / name / f"{plan.cell}__{plan.name}"
-        tasks.append(ArcTask(plan, corner, header, netlist, model, folder, None, version))
+        tasks.append(ArcTask(plan, corner, header, netlist, model, folder, None, version, progress=progress))
         compared.append(written)
     if not tasks:
         raise GateError(f"{path}: no arc to check")
