@@ -101,3 +101,64 @@ def test_split_arc_gives_the_values_of_one_deck(monkeypatch):
         assert np.array_equal(getattr(split, name), getattr(whole, name), equal_nan=True)
     assert np.all(np.isnan(split.delay[:, :, 3, 5])) and np.all(np.isfinite(split.delay[:, :, 3, 6]))
     assert split.simulated == whole.simulated == 398
+
+
+# ---------------------------------------------------------------------------
+# Interrupted run picked up from the cache
+# ---------------------------------------------------------------------------
+
+class Stopped(Exception):
+    pass
+
+
+def test_interrupted_run_simulates_only_the_rest(tmp_path, monkeypatch, capsys):
+    """inv_1 on 2 x 2 points, one point a deck: the pool stops after two decks, the second run runs two."""
+    from scaling_audit.cache import Cache, ngspice_version
+    from scaling_audit.simulate import Progress, run_all
+
+    kit = open_kit()
+    corner = parse_corner("tt_025C_1v80")
+    header, _, plans = plan_corner(kit, corner, ["inv_1"])
+    plan = ArcPlan(plans[0].cell, plans[0].arc, np.array([0.05, 0.2]), np.array([0.002, 0.01]),
+                   plans[0].expected)
+    netlist = (Path(__file__).resolve().parent.parent / "netlists" / "extracted" / f"{plan.cell}.spice").resolve()
+
+    def task(folder, progress=None):
+        return ArcTask(plan, corner, header, netlist, kit.model_library(), tmp_path / folder,
+                       Cache(tmp_path / "cache"), ngspice_version(), progress=progress)
+
+    original = characterise.run_with_rerun
+    counted = {"decks": 0, "stop": None}
+
+    def counting(bench, results):
+        counted["decks"] += 1
+        if counted["stop"] is not None and counted["decks"] > counted["stop"]:
+            raise Stopped(f"pool stopped before deck {counted['decks']}")
+        original(bench, results)
+
+    monkeypatch.setattr(characterise, "run_with_rerun", counting)
+    monkeypatch.setattr(characterise, "deck_parts", lambda w, n, limit=2: deck_parts(w, n, limit))
+
+    # First run: stopped once two decks have run
+    counted["stop"] = 2
+    with pytest.raises(Stopped):
+        run_all([task("first", Progress("first run"))], characterise_arc, workers=2)
+    assert counted["decks"] > 2
+
+    # Second run: the two stored decks come from the cache
+    counted.update(decks=0, stop=None)
+    capsys.readouterr()
+    second = run_all([task("second", Progress("second run"))], characterise_arc, workers=2)[0]
+    assert counted["decks"] == 2
+    assert not second.holes and second.simulated == 2 and not second.from_cache
+    assert "second run: 4 of 4 decks planned so far done, 2 from the cache" in capsys.readouterr().out
+
+    # The same four points in one deck, without the cache
+    monkeypatch.setattr(characterise, "deck_parts", lambda w, n, limit=1000: deck_parts(w, n, limit))
+    counted.update(decks=0)
+    whole = characterise_arc(ArcTask(plan, corner, header, netlist, kit.model_library(), tmp_path / "whole",
+                                     None, ngspice_version()))
+    assert counted["decks"] == 1 and not whole.holes
+    assert np.all(np.isfinite(second.delay)) and np.all(np.isfinite(second.transition))
+    assert np.max(np.abs(second.delay - whole.delay)) < 0.01e-12
+    assert np.max(np.abs(second.transition - whole.transition)) < 0.01e-12
