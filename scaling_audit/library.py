@@ -146,6 +146,8 @@ class LibraryRun:
     path:      Path
     result:    CornerResult
     written:   list[str] = field(default_factory=list)
+    arcs:      list[tuple[str, str]] = field(default_factory=list)    # (cell, arc name) written
+    failed:    dict[str, list[str]] = field(default_factory=dict)     # cell to its failed points
     omitted:   list[str] = field(default_factory=list)
     unlisted:  list[str] = field(default_factory=list)
     seconds:   float = 0.0
@@ -170,6 +172,7 @@ def build_library(kit: Kit, name: str, build: Path, netlists: Path, workers: int
             continue
         holes = [hole for outcome in outcomes for hole in outcome.holes]
         if holes:
+            run.failed[full] = holes
             run.omitted.append(f"{full}: {len(holes)} failed points, first: {holes[0]}")
             run.unlisted.append(f"{CELL_KEY}:{name}:{full}")
             continue
@@ -192,6 +195,7 @@ def build_library(kit: Kit, name: str, build: Path, netlists: Path, workers: int
             if outcome.plan.arc.timing_type == "three_state_disable":
                 # A released output has no transition, so the arc carries its delays alone
                 tables = {kind: tables[kind] for kind in ("cell_rise", "cell_fall")}
+            run.arcs.append((full, label))
             arcs.append(WrittenArc(outcome.plan.arc.related_pin, outcome.plan.arc.output_pin,
                                    outcome.plan.arc.timing_sense, refined.slews, refined.loads, tables,
                                    outcome.plan.arc.timing_type))

@@ -1,0 +1,200 @@
+# ---------------------------------------------------------------------------
+# full.py    corners of the full run and their selection
+# ---------------------------------------------------------------------------
+
+import math
+import statistics
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+from .characterise import CornerResult, arc_tasks, characterise_arc, plan_corner, worst_tables
+from .corners import is_shipped, parse_corner
+from .library import LibraryRun, kit_errors
+from .simulate import run_all
+from .table import lookup
+
+# Kit-reference bound on extracted netlists, and the configuration's name in pending keys
+MEDIAN_BOUND = 10.0
+CONFIG       = "full"
+
+
+class FullRunError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Kit medians
+# ---------------------------------------------------------------------------
+
+def median_percent(errors: list[float]) -> float:
+    """Median of the absolute relative errors, in percent; no entry is an error."""
+    if not errors:
+        raise FullRunError("no entry to take a median of")
+    values = [abs(value) * 100.0 for value in errors]
+    if not all(math.isfinite(value) for value in values):
+        raise FullRunError("an error against the kit is not finite")
+    return statistics.median(values)
+
+
+def written_medians(run: LibraryRun) -> tuple[float, float, int]:
+    """Delay and slew medians against the kit over the entries written to the Liberty, and their count.
+
+    The library report takes every refined arc. Here cells and arcs left out of
+    the file are left out too, because signoff judges what the file holds.
+    """
+    written = set(run.arcs)
+    kept = [outcome for outcome in run.result.outcomes
+            if (outcome.plan.cell, outcome.plan.name) in written]
+    errors = kit_errors(replace(run.result, outcomes=kept))
+    return median_percent(errors["delay"]), median_percent(errors["slew"]), len(errors["delay"]) + len(errors["slew"])
+
+
+def attribution_medians(kit, result: CornerResult, cells: list[str], netlists: Path, build: Path,
+                        workers: int | None = None) -> tuple[float, float, int]:
+    """Delay and slew medians of the kit's own grid points run once with the given kit's model library.
+
+    For attribution only: the kit passed in is the one with the older
+    libs.tech/ngspice models. Three-state outputs keep the capacitance written
+    in the main run, and disable arcs are left out as in the kit comparison.
+    """
+    header, _, plans = plan_corner(kit, result.corner, cells, result.outputs)
+    plans = [plan for plan in plans if plan.arc.timing_type != "three_state_disable"]
+    if not plans:
+        raise FullRunError(f"{result.corner.name}: no arc to run for attribution")
+    tasks = arc_tasks(kit, result.corner, plans, header, netlists, build)
+    errors = {"delay": [], "slew": []}
+    for plan, found in zip(plans, run_all(tasks, characterise_arc, workers, f"{result.corner.name} attribution arcs")):
+        if found.holes:
+            raise FullRunError(f"{result.corner.name} attribution: {len(found.holes)} failed points, "
+                               f"first: {found.holes[0]}")
+        tables = worst_tables(found, header)
+        for kind, shipped in plan.expected.items():
+            group = "delay" if kind.startswith("cell_") else "slew"
+            for i, slew in enumerate(plan.slews):
+                for j, load in enumerate(plan.loads):
+                    reference = lookup(shipped, slew, load)
+                    if abs(reference) > 0:
+                        errors[group].append((float(tables.tables[kind][i, j]) - reference) / abs(reference))
+    return median_percent(errors["delay"]), median_percent(errors["slew"]), len(errors["delay"]) + len(errors["slew"])
+
+
+# ---------------------------------------------------------------------------
+# Corner selection
+# ---------------------------------------------------------------------------
+
+@dataclass
+class CornerRun:
+    name:     str
+    liberty:  Path | None = None           # written file; None where none could be written
+    error:    str | None = None            # why no Liberty was written
+    written:  list[str] = field(default_factory=list)
+    failed:   dict[str, str] = field(default_factory=dict)   # cell to its first failed point
+    counts:   dict[str, int] = field(default_factory=dict)   # cell to its number of failed points
+    delay:    float | None = None          # kit median, percent
+    slew:     float | None = None
+    entries:  int = 0
+    older:    tuple[float, float] | None = None    # libs.tech/ngspice medians on the kit grid, percent
+    older_error: str | None = None
+    unseen:   float | None = None          # worst unseen-point share of the bound
+    unseen_passed: bool | None = None
+    core_seconds: float = 0.0
+    wall_seconds: float = 0.0
+
+
+@dataclass
+class Selection:
+    kept:  dict[str, Path]                               # corner to its Liberty
+    rows:  list[tuple[str, str]]                         # pending key and reason of each part left out
+
+
+def corner_key(corner: str) -> str:
+    return f"{CONFIG}:liberty:{corner}/present"
+
+
+def cell_key(cell: str, corner: str) -> str:
+    return f"{CONFIG}:liberty:{cell}/{corner}/present"
+
+
+def older_text(run: CornerRun) -> str:
+    if run.older is not None:
+        return (f"; the kit grid run once with libs.tech/ngspice, for attribution only: "
+                f"{run.older[0]:.1f}% and {run.older[1]:.1f}%")
+    if run.older_error:
+        return f"; no libs.tech/ngspice attribution ({run.older_error})"
+    return ""
+
+
+def select_corners(runs: list[CornerRun], bound: float = MEDIAN_BOUND) -> Selection:
+    """Corners whose Liberty goes to signoff, and a pending row for every corner or cell left out.
+
+    A shipped corner is kept only when its delay and slew medians against the
+    kit both lie at or below the bound. A corner without a Liberty, or whose
+    every cell failed, is left out by name; nothing takes the place of its file.
+    """
+    kept, rows = {}, []
+    for run in sorted(runs, key=lambda item: item.name):
+        if run.name in kept or any(key == corner_key(run.name) for key, _ in rows):
+            raise FullRunError(f"corner {run.name} is listed twice")
+        if run.liberty is None or not run.written:
+            reason = run.error or "every cell has failed points"
+            rows.append((corner_key(run.name), f"no Liberty written at {run.name}: {reason}"))
+            continue
+        if is_shipped(run.name):
+            if run.delay is None or run.slew is None:
+                rows.append((corner_key(run.name), f"no kit median at {run.name}: no written entry was compared "
+                                                   "with the kit's tables"))
+                continue
+            if run.delay > bound or run.slew > bound:
+                failed = "".join(f"; {run.counts.get(cell, 1)} failed points in {cell}, first: {run.failed[cell]}"
+                                 for cell in sorted(run.failed))
+                rows.append((corner_key(run.name),
+                             f"kit median {run.delay:.1f}% (delay) and {run.slew:.1f}% (slew) over {run.entries} "
+                             f"written entries against the {bound:g}% bound{older_text(run)}; "
+                             f"left out of the run's libraries{failed}"))
+                continue
+        kept[run.name] = run.liberty
+        for cell in sorted(run.failed):
+            rows.append((cell_key(cell, run.name), f"{run.counts.get(cell, 1)} failed points at {run.name}, "
+                                                   f"first: {run.failed[cell]}"))
+    return Selection(kept, rows)
+
+
+# ---------------------------------------------------------------------------
+# signoff configuration
+# ---------------------------------------------------------------------------
+
+def relative(path: Path, root: Path) -> str:
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(root.resolve()))
+    except ValueError:
+        return str(path)
+
+
+def signoff_include(cells: list[str], selection: Selection, root: Path, command: str) -> str:
+    """The generated part of signoff/full.toml: the cells and the Liberty of every kept corner."""
+    if not cells:
+        raise FullRunError("no cell to sign off")
+    names = ",\n".join(f'    "{cell}"' for cell in cells)
+    lines = [
+        "# " + "-" * 75,
+        "# signoff.toml    cells and corners of the full run, generated",
+        "# " + "-" * 75,
+        "",
+        f"# Written by {command}; do not edit",
+        "[library]",
+        f"cells   = [\n{names},\n]",
+        'netlist = "netlists/extracted/{cell}.spice"',
+    ]
+    for corner in sorted(selection.kept, key=lambda name: (parse_corner(name).process, name)):
+        lines += ["", "[[corner]]", f'name = "{corner}"', f'lib  = ["{relative(selection.kept[corner], root)}"]']
+    left = [key for key, _ in selection.rows if key.endswith("/present") and key.count("/") == 1]
+    if left:
+        lines += ["", "# Left out, each with its row in the run's pending rows:"]
+        lines += [f"#   {key}" for key in left]
+    return "\n".join(lines) + "\n"
+
+
+def pending_text(selection: Selection) -> str:
+    rows = [f"{key:44s} {reason}" for key, reason in selection.rows]
+    return "\n".join(rows) + ("\n" if rows else "")

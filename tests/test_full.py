@@ -1,0 +1,173 @@
+# ---------------------------------------------------------------------------
+# test_full.py    corner selection of the full run
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from scaling_audit import full
+from scaling_audit.characterise import ArcOutcome, ArcResult, CornerResult, plan_corner
+from scaling_audit.corners import parse_corner
+from scaling_audit.full import (CornerRun, FullRunError, attribution_medians, median_percent, select_corners,
+                                signoff_include, written_medians)
+from scaling_audit.kit import open_kit
+from scaling_audit.library import LibraryRun
+from scaling_audit.refine import Refined
+from scaling_audit.table import lookup
+
+ROOT = Path("/project")
+NETLISTS = Path(__file__).resolve().parent.parent / "netlists" / "extracted"
+
+
+def written(name: str, delay: float | None, slew: float | None, **more) -> CornerRun:
+    return CornerRun(name, ROOT / "build" / "full" / name / "liberty" / f"{name}.lib", written=["inv"],
+                     delay=delay, slew=slew, entries=98, **more)
+
+
+# ---------------------------------------------------------------------------
+# Medians on both sides of the bound
+# ---------------------------------------------------------------------------
+
+MEDIANS = [
+    written("tt_025C_1v80", 9.99, 4.0),      # kept
+    written("tt_100C_1v80", 10.01, 4.0),     # delay just past
+    written("ff_n40C_1v95", 4.0, 10.01),     # slew just past
+    written("ss_n40C_1v60", 10.0, 10.0),     # at the bound: kept
+    written("ss_100C_1v40", 10.02, 9.98, older=(4.1, 3.2)),
+]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_medians_on_both_sides_of_the_bound_in_both_orders(order):
+    selection = select_corners(MEDIANS[::order])
+    assert set(selection.kept) == {"tt_025C_1v80", "ss_n40C_1v60"}
+    keys = [key for key, _ in selection.rows]
+    assert keys == ["full:liberty:ff_n40C_1v95/present", "full:liberty:ss_100C_1v40/present",
+                    "full:liberty:tt_100C_1v80/present"]
+    reasons = dict(selection.rows)
+    assert "10.0% (delay) and 4.0% (slew)" in reasons["full:liberty:tt_100C_1v80/present"]
+    assert "4.0% (delay) and 10.0% (slew)" in reasons["full:liberty:ff_n40C_1v95/present"]
+    assert "libs.tech/ngspice, for attribution only: 4.1% and 3.2%" in reasons["full:liberty:ss_100C_1v40/present"]
+
+
+def test_delay_and_slew_swapped_give_the_same_verdict():
+    first = select_corners([written("tt_100C_1v80", 12.0, 3.0)])
+    second = select_corners([written("tt_100C_1v80", 3.0, 12.0)])
+    assert not first.kept and not second.kept
+    assert [key for key, _ in first.rows] == [key for key, _ in second.rows]
+
+
+def test_operating_point_has_no_kit_median_and_is_kept():
+    selection = select_corners([written("ss_085C_1v52", None, None)])
+    assert list(selection.kept) == ["ss_085C_1v52"] and not selection.rows
+
+
+def test_shipped_corner_without_a_median_is_left_out():
+    selection = select_corners([written("tt_100C_1v80", None, None)])
+    assert not selection.kept
+    assert "no kit median" in selection.rows[0][1]
+
+
+def test_corner_listed_twice_fails():
+    with pytest.raises(FullRunError, match="twice"):
+        select_corners([written("tt_025C_1v80", 1.0, 1.0), written("tt_025C_1v80", 1.0, 1.0)])
+
+
+# ---------------------------------------------------------------------------
+# Failed points
+# ---------------------------------------------------------------------------
+
+def test_corner_whose_liberty_cannot_be_written_is_named_and_never_replaced():
+    failed = CornerRun("ss_100C_1v40", None, error="sky130_fd_sc_hd__mux2i_1: 3 failed points")
+    every_cell = CornerRun("ss_n40C_1v28", ROOT / "x.lib", written=[], failed={"inv": "slew 8.86: ngspice"})
+    selection = select_corners([written("tt_025C_1v80", 5.0, 5.0), failed, every_cell])
+    assert list(selection.kept) == ["tt_025C_1v80"]
+    reasons = dict(selection.rows)
+    assert "mux2i_1: 3 failed points" in reasons["full:liberty:ss_100C_1v40/present"]
+    assert "every cell has failed points" in reasons["full:liberty:ss_n40C_1v28/present"]
+
+    text = signoff_include(["sky130_fd_sc_hd__inv_1"], selection, ROOT, "test")
+    assert 'name = "tt_025C_1v80"' in text and 'lib  = ["build/full/tt_025C_1v80/liberty/tt_025C_1v80.lib"]' in text
+    assert 'name = "ss_100C_1v40"' not in text and 'name = "ss_n40C_1v28"' not in text
+    assert "libs.ref" not in text and "sky130_fd_sc_hd__tt" not in text
+    assert text.count("lib  =") == 1
+
+
+def test_cell_with_failed_points_is_listed_at_a_kept_corner():
+    run = written("tt_100C_1v80", 5.0, 6.0, failed={"sky130_fd_sc_hd__mux2i_1": "A1_Y slew 8.8604: ngspice"},
+                  counts={"sky130_fd_sc_hd__mux2i_1": 3})
+    selection = select_corners([run])
+    assert list(selection.kept) == ["tt_100C_1v80"]
+    assert selection.rows == [("full:liberty:sky130_fd_sc_hd__mux2i_1/tt_100C_1v80/present",
+                               "3 failed points at tt_100C_1v80, first: A1_Y slew 8.8604: ngspice")]
+
+
+def test_no_cell_to_sign_off_fails():
+    with pytest.raises(FullRunError):
+        signoff_include([], select_corners([]), ROOT, "test")
+
+
+# ---------------------------------------------------------------------------
+# Medians by hand
+# ---------------------------------------------------------------------------
+
+def test_median_percent_by_hand():
+    # |-20%|, 5%, 10%: the median is 10%
+    assert median_percent([-0.2, 0.05, 0.1]) == pytest.approx(10.0)
+    assert median_percent([-0.2, 0.05, 0.1, 0.3]) == pytest.approx(15.0)
+    with pytest.raises(FullRunError, match="no entry"):
+        median_percent([])
+    with pytest.raises(FullRunError, match="not finite"):
+        median_percent([0.1, float("nan")])
+
+
+def scaled_outcome(plan, delay_factor: float, slew_factor: float) -> ArcOutcome:
+    known = {}
+    for slew in plan.slews:
+        for load in plan.loads:
+            known[(float(slew), float(load))] = {
+                kind: lookup(table, slew, load) * (delay_factor if kind.startswith("cell_") else slew_factor)
+                for kind, table in plan.expected.items()}
+    refined = Refined(np.array(plan.slews), np.array(plan.loads), {}, known)
+    return ArcOutcome(plan, refined)
+
+
+def test_written_medians_take_only_written_arcs():
+    kit = open_kit()
+    corner = parse_corner("tt_100C_1v80")
+    header, library, plans = plan_corner(kit, corner, ["inv_1", "nand2_1"])
+    inv = next(plan for plan in plans if plan.cell.endswith("inv_1"))
+    nand = next(plan for plan in plans if plan.cell.endswith("nand2_1"))
+    # inv_1 written 8% slow in delay and 12% fast in slew; nand2_1 left out at 50%
+    result = CornerResult(corner, header, library, [scaled_outcome(inv, 1.08, 0.88), scaled_outcome(nand, 1.5, 1.5)])
+    run = LibraryRun("tt_100C_1v80", Path("x.lib"), result, written=[inv.cell], arcs=[(inv.cell, inv.name)])
+    delay, slew, entries = written_medians(run)
+    assert delay == pytest.approx(8.0) and slew == pytest.approx(12.0)
+    assert entries == 2 * 2 * len(inv.slews) * len(inv.loads)
+
+
+def test_attribution_medians_from_the_kit_grid(monkeypatch):
+    """Worst-state tables of a run 10% slow in delay and 20% fast in slew give medians of 10% and 20%."""
+    kit = open_kit()
+    corner = parse_corner("tt_100C_1v80")
+    header, library, plans = plan_corner(kit, corner, ["inv_1"])
+    unit = header.time_unit
+
+    def fake(task):
+        plan = task.plan
+        shape = (1, 2, len(plan.slews), len(plan.loads))
+        delay, transition = np.zeros(shape), np.zeros(shape)
+        grid = np.meshgrid(plan.slews, plan.loads, indexing="ij")
+        # inv_1: the input rise gives the output fall
+        for edge, (cell, slew) in enumerate((("cell_fall", "fall_transition"), ("cell_rise", "rise_transition"))):
+            delay[0, edge] = np.vectorize(lambda s, l: lookup(plan.expected[cell], s, l))(*grid) * 1.1 * unit
+            transition[0, edge] = np.vectorize(lambda s, l: lookup(plan.expected[slew], s, l))(*grid) * 0.8 * unit
+        return ArcResult(plan, delay, transition, np.ones(shape))
+
+    monkeypatch.setattr(full, "characterise_arc", fake)
+    result = CornerResult(corner, header, library, [])
+    delay, slew, entries = attribution_medians(kit, result, ["inv_1"], NETLISTS, Path("/nonexistent"), workers=1)
+    assert delay == pytest.approx(10.0) and slew == pytest.approx(20.0)
+    assert entries == 4 * len(plans[0].slews) * len(plans[0].loads)
