@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import extract, findings, paths, synth, unseen
+from . import extract, findings, full, paths, synth, unseen
 from .extract import peer
 from .cells import CELLS
 from .kit import open_kit
@@ -42,6 +42,13 @@ def unseen_command(args) -> int:
     report.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0 if result.passed else 1
+
+
+def audit_command(args) -> int:
+    if args.full == bool(args.finding):
+        print("audit takes either --finding NAME or --full")
+        return 2
+    return full.run(args) if args.full else findings.run(args)
 
 
 def pending_command(args) -> int:
@@ -86,7 +93,8 @@ def main(argv=None) -> int:
 
     auditing = commands.add_parser("audit", help="compute a finding against direct ngspice runs")
     findings.add_arguments(auditing)
-    auditing.set_defaults(handler=findings.run)
+    full.add_arguments(auditing)
+    auditing.set_defaults(handler=audit_command)
 
     mapping = commands.add_parser("map", help="map the RTL design with a written library and prove it equal")
     synth.add_arguments(mapping)

@@ -4,12 +4,18 @@
 
 import math
 import statistics
+import subprocess
+import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from . import unseen
+from .cells import CELLS, UNBUILT
 from .characterise import CornerResult, arc_tasks, characterise_arc, plan_corner, worst_tables
-from .corners import is_shipped, parse_corner
-from .library import LibraryRun, kit_errors
+from .corners import SHIPPED, is_shipped, parse_corner
+from .findings.near_zero import older_kit
+from .kit import open_kit
+from .library import REPOSITORY, LibraryRun, build_library, kit_errors, report_text, source_revision
 from .simulate import run_all
 from .table import lookup
 
@@ -198,3 +204,157 @@ def signoff_include(cells: list[str], selection: Selection, root: Path, command:
 def pending_text(selection: Selection) -> str:
     rows = [f"{key:44s} {reason}" for key, reason in selection.rows]
     return "\n".join(rows) + ("\n" if rows else "")
+
+
+# ---------------------------------------------------------------------------
+# Run
+# ---------------------------------------------------------------------------
+
+FULL_CORNERS = SHIPPED + ("ss_085C_1v52",)
+FULL_CELLS   = CELLS + UNBUILT
+INCLUDE      = Path("build") / "full" / "signoff.toml"    # named by signoff/full.toml
+
+
+def run_corner(kit, older, name: str, cells: list[str], netlists: Path, folder: Path, workers: int | None,
+               command: str) -> CornerRun:
+    """Liberty, kit medians, attribution and unseen points of one corner under its own folder."""
+    began = time.monotonic()
+    found = CornerRun(name)
+    try:
+        library = build_library(kit, name, folder, netlists, workers, tuple(cells))
+    except Exception as error:   # any failure leaves the corner out by name
+        found.error = f"{type(error).__name__}: {error}"
+        found.wall_seconds = time.monotonic() - began
+        return found
+    reports = folder / "reports"
+    reports.mkdir(parents=True, exist_ok=True)
+    (reports / f"{name}.md").write_text(report_text(library, f"{command} (corner {name})"))
+
+    found.written = list(library.written)
+    found.failed = {cell: holes[0] for cell, holes in library.failed.items()}
+    found.counts = {cell: len(holes) for cell, holes in library.failed.items()}
+    found.core_seconds = sum(outcome.seconds for outcome in library.result.outcomes)
+    if library.written:
+        found.liberty = library.path
+    if is_shipped(name) and library.arcs:
+        found.delay, found.slew, found.entries = written_medians(library)
+        try:
+            older_delay, older_slew, _ = attribution_medians(older, library.result, cells, netlists,
+                                                             folder / "attribution", workers)
+            found.older = (older_delay, older_slew)
+        except Exception as error:   # attribution only: its failure is printed, never a median
+            found.older_error = f"{type(error).__name__}: {error}"
+
+    if library.written:
+        try:
+            gate = unseen.run_gate(kit, name, folder, netlists, workers)
+            (reports / f"{name}_unseen.txt").write_text("\n".join(unseen.report_lines(gate)) + "\n")
+            found.unseen = max((point.ratio for point in gate.points), default=math.nan)
+            found.unseen_passed = gate.passed
+        except Exception as error:
+            found.unseen_passed = False
+            found.error = f"unseen-point gate: {type(error).__name__}: {error}"
+    found.wall_seconds = time.monotonic() - began
+    return found
+
+
+def percent(value: float | None) -> str:
+    return "-" if value is None else f"{value:.1f}"
+
+
+def report_markdown(runs: list[CornerRun], selection: Selection, command: str, revision: str) -> str:
+    lines = [
+        "# Full run",
+        "",
+        f"Made by `{command}` at commit {revision}. Kit medians are the median absolute error of the written "
+        "delay and slew entries against the shipped tables of the same corner. The older columns run the kit's "
+        "own grid once with the libs.tech/ngspice model library, for attribution only.",
+        "",
+        "| corner | cells written | delay median % | slew median % | libs.tech/ngspice delay % | "
+        "libs.tech/ngspice slew % | unseen worst share | Liberty core-s | wall s | in signoff |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for run in runs:
+        older = run.older or (None, None)
+        share = "-" if run.unseen is None else f"{run.unseen:.2f}"
+        if run.unseen_passed is False:
+            share += " FAIL"
+        lines.append(f"| {run.name} | {len(run.written)} | {percent(run.delay)} | {percent(run.slew)} | "
+                     f"{percent(older[0])} | {percent(older[1])} | {share} | {run.core_seconds:.0f} | "
+                     f"{run.wall_seconds:.0f} | {'yes' if run.name in selection.kept else 'no'} |")
+    lines += ["", "## Left out", ""]
+    lines += [f"- `{key}` {reason}" for key, reason in selection.rows] or ["Nothing was left out."]
+    errors = [run for run in runs if run.error or run.older_error]
+    if errors:
+        lines += ["", "## Errors", ""]
+        lines += [f"- {run.name}: {run.error or run.older_error}" for run in errors]
+    return "\n".join(lines) + "\n"
+
+
+def run_signoff(workers: int | None) -> tuple[int, str]:
+    argv = ["signoff", "run", "signoff/full.toml"]
+    if workers:
+        argv += ["-j", str(workers)]
+    print(f"running {' '.join(argv)}", flush=True)
+    try:
+        done = subprocess.run(argv, cwd=REPOSITORY, capture_output=True, text=True)
+    except OSError as error:
+        return 1, f"signoff could not run: {error}"
+    print(done.stdout, end="")
+    print(done.stderr, end="")
+    lines = done.stdout.strip().splitlines()
+    return done.returncode, lines[-1] if lines else "signoff printed nothing"
+
+
+def add_arguments(parser) -> None:
+    parser.add_argument("--full", action="store_true",
+                        help="characterise every corner, run the unseen points and write the signoff include")
+    parser.add_argument("--corners", nargs="+", default=None, help="corners of the full run (default: all 17)")
+    parser.add_argument("--no-signoff", action="store_true", help="write the include but do not run signoff")
+
+
+def run(args) -> int:
+    corners = list(args.corners) if args.corners else list(FULL_CORNERS)
+    cells = list(args.cells) if args.cells else list(FULL_CELLS)
+    command = "scaling-audit audit --full"
+    if args.corners:
+        command += " --corners " + " ".join(corners)
+    if args.cells:
+        command += " --cells " + " ".join(cells)
+    for name in corners:
+        parse_corner(name)
+    if len(set(corners)) != len(corners):
+        print("full run: a corner is named twice")
+        return 1
+    build = Path(args.build) / "full"
+    include = REPOSITORY / INCLUDE
+    if build.resolve() / "signoff.toml" != include.resolve():
+        print(f"note: signoff/full.toml reads {INCLUDE}, not {build / 'signoff.toml'}")
+    kit = open_kit(args.kit)
+    older = older_kit(kit)
+
+    runs = []
+    for number, name in enumerate(corners, 1):
+        print(f"full run: corner {number} of {len(corners)}: {name}", flush=True)
+        runs.append(run_corner(kit, older, name, cells, Path(args.netlists), build / name, args.jobs, command))
+        print(f"full run: {number} of {len(corners)} corners done", flush=True)
+
+    selection = select_corners(runs)
+    build.mkdir(parents=True, exist_ok=True)
+    (build / "signoff.toml").write_text(signoff_include([kit.cell_name(cell) for cell in cells], selection,
+                                                        REPOSITORY, command))
+    (build / "pending_rows").write_text(pending_text(selection))
+    report = build / "report.md"
+    report.write_text(report_markdown(runs, selection, command, source_revision()))
+    print(report.read_text())
+    print(f"wrote {build / 'signoff.toml'}, {build / 'pending_rows'} and {report}")
+
+    status = 0
+    if any(run.error or run.unseen_passed is False for run in runs):
+        status = 1
+    if not args.no_signoff:
+        code, verdict = run_signoff(args.jobs)
+        print(f"full run: signoff ended '{verdict}'")
+        if code != 0 or verdict != "SIGNOFF PASS":
+            status = 1
+    return status

@@ -171,3 +171,20 @@ def test_attribution_medians_from_the_kit_grid(monkeypatch):
     delay, slew, entries = attribution_medians(kit, result, ["inv_1"], NETLISTS, Path("/nonexistent"), workers=1)
     assert delay == pytest.approx(10.0) and slew == pytest.approx(20.0)
     assert entries == 4 * len(plans[0].slews) * len(plans[0].loads)
+
+
+def test_generated_include_validates_with_full_toml(tmp_path):
+    """signoff reads the committed full.toml, the locked limits and a generated include as one configuration."""
+    import shutil
+    import subprocess
+    repository = Path(__file__).resolve().parent.parent
+    (tmp_path / "signoff").mkdir()
+    for name in ("full.toml", "full.limits.toml"):
+        shutil.copy(repository / "signoff" / name, tmp_path / "signoff" / name)
+    selection = select_corners([written("tt_100C_1v80", 5.0, 6.0), CornerRun("ss_100C_1v40", None, error="x")])
+    include = tmp_path / "build" / "full" / "signoff.toml"
+    include.parent.mkdir(parents=True)
+    include.write_text(signoff_include(["sky130_fd_sc_hd__inv_1"], selection, ROOT, "test"))
+    done = subprocess.run(["signoff", "validate", "signoff/full.toml"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "valid" in done.stdout

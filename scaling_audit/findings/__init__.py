@@ -16,8 +16,7 @@ FINDINGS = {
 
 
 def add_arguments(parser: argparse.ArgumentParser) -> None:
-    parser.add_argument("--finding", required=True, choices=sorted(FINDINGS),
-                        help="finding to compute and report")
+    parser.add_argument("--finding", choices=sorted(FINDINGS), help="finding to compute and report")
     supply.add_arguments(parser)
 
 
