@@ -6,7 +6,7 @@ import math
 import statistics
 import subprocess
 import time
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import unseen
@@ -15,7 +15,7 @@ from .characterise import CornerResult, arc_tasks, characterise_arc, plan_corner
 from .corners import SHIPPED, is_shipped, parse_corner
 from .findings.near_zero import older_kit
 from .kit import open_kit
-from .library import REPOSITORY, LibraryRun, build_library, kit_errors, report_text, source_revision
+from .library import REPOSITORY, LibraryRun, build_library, report_text, source_revision
 from .simulate import run_all
 from .table import lookup
 
@@ -42,21 +42,47 @@ def median_percent(errors: list[float]) -> float:
     return statistics.median(values)
 
 
-def written_medians(run: LibraryRun) -> tuple[float, float, int]:
-    """Delay and slew medians against the kit over the entries written to the Liberty, and their count.
+@dataclass(frozen=True)
+class Medians:
+    """Median absolute error against the kit, percent: delays and slews together as signoff gates, and apart."""
+    both:    float
+    delay:   float
+    slew:    float
+    entries: int
 
-    The library report takes every refined arc. Here cells and arcs left out of
-    the file are left out too, because signoff judges what the file holds.
+
+def medians(errors: dict[str, list[float]]) -> Medians:
+    return Medians(median_percent(errors["delay"] + errors["slew"]), median_percent(errors["delay"]),
+                   median_percent(errors["slew"]), len(errors["delay"]) + len(errors["slew"]))
+
+
+def written_medians(run: LibraryRun) -> Medians:
+    """Medians against the kit over every entry of the tables written to the Liberty.
+
+    As signoff's reference check does, each written entry is set against the
+    kit's table of the same corner read at the entry's slew and load, and
+    delays and slews share one median. The library report instead reads the
+    kit's own grid points of every refined arc. Disable arcs are left out,
+    because the kit does not state its definition of that delay.
     """
     written = set(run.arcs)
-    kept = [outcome for outcome in run.result.outcomes
-            if (outcome.plan.cell, outcome.plan.name) in written]
-    errors = kit_errors(replace(run.result, outcomes=kept))
-    return median_percent(errors["delay"]), median_percent(errors["slew"]), len(errors["delay"]) + len(errors["slew"])
+    errors = {"delay": [], "slew": []}
+    for outcome in run.result.outcomes:
+        plan, refined = outcome.plan, outcome.refined
+        if (plan.cell, plan.name) not in written or plan.arc.timing_type == "three_state_disable":
+            continue
+        for kind, shipped in plan.expected.items():
+            group = "delay" if kind.startswith("cell_") else "slew"
+            for i, slew in enumerate(refined.slews):
+                for j, load in enumerate(refined.loads):
+                    reference = lookup(shipped, slew, load)
+                    if abs(reference) > 0:
+                        errors[group].append((float(refined.tables[kind][i, j]) - reference) / abs(reference))
+    return medians(errors)
 
 
 def attribution_medians(kit, result: CornerResult, cells: list[str], netlists: Path, build: Path,
-                        workers: int | None = None) -> tuple[float, float, int]:
+                        workers: int | None = None) -> Medians:
     """Delay and slew medians of the kit's own grid points run once with the given kit's model library.
 
     For attribution only: the kit passed in is the one with the older
@@ -81,7 +107,7 @@ def attribution_medians(kit, result: CornerResult, cells: list[str], netlists: P
                     reference = lookup(shipped, slew, load)
                     if abs(reference) > 0:
                         errors[group].append((float(tables.tables[kind][i, j]) - reference) / abs(reference))
-    return median_percent(errors["delay"]), median_percent(errors["slew"]), len(errors["delay"]) + len(errors["slew"])
+    return medians(errors)
 
 
 # ---------------------------------------------------------------------------
@@ -96,10 +122,8 @@ class CornerRun:
     written:  list[str] = field(default_factory=list)
     failed:   dict[str, str] = field(default_factory=dict)   # cell to its first failed point
     counts:   dict[str, int] = field(default_factory=dict)   # cell to its number of failed points
-    delay:    float | None = None          # kit median, percent
-    slew:     float | None = None
-    entries:  int = 0
-    older:    tuple[float, float] | None = None    # libs.tech/ngspice medians on the kit grid, percent
+    kit:      Medians | None = None        # written entries against the kit
+    older:    Medians | None = None        # the kit grid with libs.tech/ngspice, for attribution only
     older_error: str | None = None
     unseen:   float | None = None          # worst unseen-point share of the bound
     unseen_passed: bool | None = None
@@ -121,10 +145,14 @@ def cell_key(cell: str, corner: str) -> str:
     return f"{CONFIG}:liberty:{cell}/{corner}/present"
 
 
+def median_text(found: Medians) -> str:
+    return f"{found.both:.1f}% (delay {found.delay:.1f}%, slew {found.slew:.1f}%)"
+
+
 def older_text(run: CornerRun) -> str:
     if run.older is not None:
         return (f"; the kit grid run once with libs.tech/ngspice, for attribution only: "
-                f"{run.older[0]:.1f}% and {run.older[1]:.1f}%")
+                f"{median_text(run.older)} over {run.older.entries} entries")
     if run.older_error:
         return f"; no libs.tech/ngspice attribution ({run.older_error})"
     return ""
@@ -133,8 +161,9 @@ def older_text(run: CornerRun) -> str:
 def select_corners(runs: list[CornerRun], bound: float = MEDIAN_BOUND) -> Selection:
     """Corners whose Liberty goes to signoff, and a pending row for every corner or cell left out.
 
-    A shipped corner is kept only when its delay and slew medians against the
-    kit both lie at or below the bound. A corner without a Liberty, or whose
+    A shipped corner is kept only when the median of its written delays and
+    slews against the kit, the figure that signoff gates, lies at or below the
+    bound. A corner without a Liberty, or whose
     every cell failed, is left out by name; nothing takes the place of its file.
     """
     kept, rows = {}, []
@@ -146,16 +175,16 @@ def select_corners(runs: list[CornerRun], bound: float = MEDIAN_BOUND) -> Select
             rows.append((corner_key(run.name), f"no Liberty written at {run.name}: {reason}"))
             continue
         if is_shipped(run.name):
-            if run.delay is None or run.slew is None:
+            if run.kit is None:
                 rows.append((corner_key(run.name), f"no kit median at {run.name}: no written entry was compared "
                                                    "with the kit's tables"))
                 continue
-            if run.delay > bound or run.slew > bound:
+            if run.kit.both > bound:
                 failed = "".join(f"; {run.counts.get(cell, 1)} failed points in {cell}, first: {run.failed[cell]}"
                                  for cell in sorted(run.failed))
                 rows.append((corner_key(run.name),
-                             f"kit median {run.delay:.1f}% (delay) and {run.slew:.1f}% (slew) over {run.entries} "
-                             f"written entries against the {bound:g}% bound{older_text(run)}; "
+                             f"kit median {median_text(run.kit)} over {run.kit.entries} written entries against "
+                             f"the {bound:g}% bound{older_text(run)}; "
                              f"left out of the run's libraries{failed}"))
                 continue
         kept[run.name] = run.liberty
@@ -237,11 +266,10 @@ def run_corner(kit, older, name: str, cells: list[str], netlists: Path, folder: 
     if library.written:
         found.liberty = library.path
     if is_shipped(name) and library.arcs:
-        found.delay, found.slew, found.entries = written_medians(library)
+        found.kit = written_medians(library)
         try:
-            older_delay, older_slew, _ = attribution_medians(older, library.result, cells, netlists,
-                                                             folder / "attribution", workers)
-            found.older = (older_delay, older_slew)
+            found.older = attribution_medians(older, library.result, cells, netlists, folder / "attribution",
+                                              workers)
         except Exception as error:   # attribution only: its failure is printed, never a median
             found.older_error = f"{type(error).__name__}: {error}"
 
@@ -258,30 +286,33 @@ def run_corner(kit, older, name: str, cells: list[str], netlists: Path, folder: 
     return found
 
 
-def percent(value: float | None) -> str:
-    return "-" if value is None else f"{value:.1f}"
+def percent(found: Medians | None, name: str) -> str:
+    return "-" if found is None else f"{getattr(found, name):.1f}"
 
 
 def report_markdown(runs: list[CornerRun], selection: Selection, command: str, revision: str) -> str:
     lines = [
         "# Full run",
         "",
-        f"Made by `{command}` at commit {revision}. Kit medians are the median absolute error of the written "
-        "delay and slew entries against the shipped tables of the same corner. The older columns run the kit's "
-        "own grid once with the libs.tech/ngspice model library, for attribution only.",
+        f"Made by `{command}` at commit {revision}. The kit median is the median absolute error of every "
+        "written delay and slew entry against the shipped table of the same corner read at its slew and load, "
+        f"as signoff gates it at {MEDIAN_BOUND:g}%, with the delay and slew medians beside it. The "
+        "libs.tech/ngspice columns run the kit's own grid once with that older model library, for attribution "
+        "only.",
         "",
-        "| corner | cells written | delay median % | slew median % | libs.tech/ngspice delay % | "
-        "libs.tech/ngspice slew % | unseen worst share | Liberty core-s | wall s | in signoff |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| corner | cells written | kit median % | delay % | slew % | libs.tech/ngspice median % | "
+        "libs.tech/ngspice delay % | libs.tech/ngspice slew % | unseen worst share | Liberty core-s | wall s | "
+        "in signoff |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for run in runs:
-        older = run.older or (None, None)
         share = "-" if run.unseen is None else f"{run.unseen:.2f}"
         if run.unseen_passed is False:
             share += " FAIL"
-        lines.append(f"| {run.name} | {len(run.written)} | {percent(run.delay)} | {percent(run.slew)} | "
-                     f"{percent(older[0])} | {percent(older[1])} | {share} | {run.core_seconds:.0f} | "
-                     f"{run.wall_seconds:.0f} | {'yes' if run.name in selection.kept else 'no'} |")
+        lines.append(f"| {run.name} | {len(run.written)} | {percent(run.kit, 'both')} | {percent(run.kit, 'delay')} | "
+                     f"{percent(run.kit, 'slew')} | {percent(run.older, 'both')} | {percent(run.older, 'delay')} | "
+                     f"{percent(run.older, 'slew')} | {share} | {run.core_seconds:.0f} | {run.wall_seconds:.0f} | "
+                     f"{'yes' if run.name in selection.kept else 'no'} |")
     lines += ["", "## Left out", ""]
     lines += [f"- `{key}` {reason}" for key, reason in selection.rows] or ["Nothing was left out."]
     errors = [run for run in runs if run.error or run.older_error]
