@@ -118,7 +118,7 @@ def attribution_medians(kit, result: CornerResult, cells: list[str], netlists: P
 class CornerRun:
     name:     str
     liberty:  Path | None = None           # written file; None where none could be written
-    error:    str | None = None            # why no Liberty was written
+    error:    str | None = None            # why no Liberty was written, or a later step failed
     written:  list[str] = field(default_factory=list)
     failed:   dict[str, str] = field(default_factory=dict)   # cell to its first failed point
     counts:   dict[str, int] = field(default_factory=dict)   # cell to its number of failed points
@@ -266,7 +266,12 @@ def run_corner(kit, older, name: str, cells: list[str], netlists: Path, folder: 
     if library.written:
         found.liberty = library.path
     if is_shipped(name) and library.arcs:
-        found.kit = written_medians(library)
+        try:
+            found.kit = written_medians(library)
+        except FullRunError as error:
+            found.error = f"kit median: {error}"
+            found.wall_seconds = time.monotonic() - began
+            return found
         try:
             found.older = attribution_medians(older, library.result, cells, netlists, folder / "attribution",
                                               workers)
