@@ -182,6 +182,31 @@ def test_first_pass_picks_the_slower_state(tmp_path, monkeypatch, factors, slowe
                                                      * max(factors), rel=1e-12)
 
 
+class MiddleSupplyDeck(FakeDeck):
+    """Second side state slower than the first at 1.44 V only."""
+
+    def __call__(self, kit, process, temps, supplies, cell, arc, slews, loads, netlists, build, wanted):
+        found = super().__call__(kit, process, temps, supplies, cell, arc, slews, loads, netlists, build, wanted)
+        factor = np.where(np.isclose(np.asarray(found.supplies), 1.44), 1.3, 0.9)
+        found.delay[:, :, 1] *= factor[None, :, None, None, None]
+        return found
+
+
+def test_first_pass_runs_at_the_end_supplies_only(tmp_path, monkeypatch):
+    two_state_corners(monkeypatch)
+    monkeypatch.setitem(temperature.SAMPLES, "three", replace(TEST_SAMPLE, name="three",
+                                                              supplies=(("ss", 1.28), ("ss", 1.44), ("ss", 1.60))))
+    deck = MiddleSupplyDeck(states=(1.0, 1.0))
+    result = finding(tmp_path, deck=deck, sample="three")
+    first = [call for call in deck.calls if call["temps"] == temperature.ENDS]
+    assert [call["supplies"] for call in first] == [(1.28, 1.60)]
+    assert all(call["supplies"] == (1.28, 1.44, 1.60) for call in deck.calls if call not in first)
+
+    # State 1 is slower on the mean over all three supplies, but not at the two ends
+    [run] = result.runs
+    assert run.states[run.mask].tolist() == [0, 0, 0]
+
+
 # ---------------------------------------------------------------------------
 # Slopes against hand calculations
 # ---------------------------------------------------------------------------

@@ -259,10 +259,11 @@ class DeckJob:
     wanted:   np.ndarray             # [state, slew, load]
 
 
-def deck_jobs(run: ArcRun, temps, wanted: np.ndarray) -> list[DeckJob]:
+def deck_jobs(run: ArcRun, temps, wanted: np.ndarray, supplies=None) -> list[DeckJob]:
+    supplies = run.supplies if supplies is None else supplies
     per_sweep = 2 * int(np.count_nonzero(wanted))
     return [DeckJob(run, group_temps, group_supplies, wanted)
-            for group_temps, group_supplies in deck_groups(temps, run.supplies, per_sweep)]
+            for group_temps, group_supplies in deck_groups(temps, supplies, per_sweep)]
 
 
 def all_states(run: ArcRun) -> np.ndarray:
@@ -278,6 +279,11 @@ def chosen_wanted(run: ArcRun) -> np.ndarray:
 
 def first_temps(run: ArcRun) -> list[float]:
     return list(ENDS) if run.nstates > 1 else []
+
+
+def first_supplies(run: ArcRun) -> list[float]:
+    """Lowest and highest supply of the process, where the first pass runs."""
+    return sorted({run.supplies[0], run.supplies[-1]})
 
 
 def second_temps(run: ArcRun) -> list[float]:
@@ -539,7 +545,7 @@ def estimate_seconds(runs: list[ArcRun], short_names: dict[str, str], search: bo
     for run in runs:
         cost = TRANSIENT_COST.get(short_names[run.cell], max(TRANSIENT_COST.values()))
         points = int(np.count_nonzero(run.mask))
-        passes = [(first_temps(run), run.supplies, 2 * points * run.nstates),
+        passes = [(first_temps(run), first_supplies(run), 2 * points * run.nstates),
                   (second_temps(run), run.supplies, 2 * points)]
         if search and len(run.supplies) > 1:
             passes += [([temp for temp in run.temps if in_range(temp)], [run.supplies[0]], 2 * points)] * SEARCH_STEPS
@@ -613,8 +619,9 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, deck=None, cells=
     began = children_seconds()
     counter = result.counter
 
-    # First pass: every side state at the end temperatures
-    jobs = [job for run in result.runs if first_temps(run) for job in deck_jobs(run, first_temps(run), all_states(run))]
+    # First pass: every side state at the end temperatures and supplies
+    jobs = [job for run in result.runs if first_temps(run)
+            for job in deck_jobs(run, first_temps(run), all_states(run), first_supplies(run))]
     run_decks(jobs, deck, kit, netlists, build, workers, "temperature first-pass decks", counter)
     result.first_decks = counter.decks
     for run in result.runs:
@@ -622,7 +629,8 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, deck=None, cells=
             continue
         if first_temps(run):
             ends = [run.temps.index(temp) for temp in ENDS]
-            run.states = slowest_states(run.delay[ends], run.mask)
+            columns = [run.supplies.index(volts) for volts in first_supplies(run)]
+            run.states = slowest_states(run.delay[ends][:, columns], run.mask)
         else:
             run.states = np.where(run.mask, 0, -1)
 
@@ -772,7 +780,7 @@ def report_lines(result: FindingResult) -> list[str]:
         f"inversion: the delay at {ENDS[1]:g} C is lower than at {ENDS[0]:g} C by more than "
         f"{DROP_FLOOR * 1e12:g} ps and {DROP_SHARE * 100:g}%",
         "side state: the one with the largest mean delay over both edges at "
-        f"{ENDS[0]:g} and {ENDS[1]:g} C and every supply of the process, at each point",
+        f"{ENDS[0]:g} and {ENDS[1]:g} C and the lowest and highest supply of the process, at each point",
     ]
     if not result.searched:
         lines.append("sign-change bisection: not run in this sample")
