@@ -8,9 +8,11 @@ from pathlib import Path
 import numpy as np
 
 from .. import characterise, decks
-from ..arcs import build_arcs
-from ..characterise import (EDGES, START, TAIL, WINDOW_DELAY, WINDOW_MIN, WINDOW_SLEW, CharacteriseError,
-                            corner_library, matching_timing, output_edge, subckt_ports, time_step)
+from ..arcs import EDGE_TYPES, build_arcs, three_state_edge
+from ..cells import AUDITED
+from ..characterise import (DATA_STEP, EDGES, START, TAIL, WINDOW_DELAY, WINDOW_MIN, WINDOW_SLEW, CharacteriseError,
+                            clock_period, corner_library, data_alters, liberty_pin_capacitance, matching_timing,
+                            output_edge, subckt_ports, three_state_outputs, time_step)
 from ..corners import CornerError, parse_corner
 from ..kit import KitError, open_kit
 from ..liberty.read import Header, LibertyError
@@ -33,6 +35,8 @@ ARTICLE_PAIR   = (0.4, 0.8)                 # the article's narrower threshold p
 RECEIVER_LOAD  = 5e-15                      # on every receiver output (F)
 WIRE_SETTLE    = 10.0                       # window multiple of the wire's Elmore constant
 RECEIVER_TIME  = 300e-12                    # window added for the receiver (s)
+HOLD_OHMS      = 1000.0                     # hold of a released output at the opposite level
+LET_GO         = 1e-12                      # hold let go over this as the enable ramp begins (s)
 WORST          = 5
 FULL_ALLOWANCE = 10000.0                    # core-s of the full sample
 
@@ -46,14 +50,13 @@ RECEIVERS = {
     "clkbuf_8": ("A", "X", False),
 }
 
-# Audited cells that this finding does not drive, with the reason
-LEFT_OUT = {
-    "ebufn_4":  "left out: a three-state output needs its own capacitance at the corner, which direct runs "
-                "do not measure yet",
-    "sdfxtp_1": "left out: CLK to Q needs the sequential bench (state clocked in, three clock periods, "
-                "0.6 to 0.9 s per edge), which the wire bench does not build",
+DRIVERS = ("a2111oi_2", "mux2i_1", "fa_1", "clkbuf_8", "ebufn_4", "sdfxtp_1")
+
+# Arcs that do not drive the wire, with the reason
+NOT_DRIVING = {
+    "three_state_disable": "a disable arc releases the output, so the wire's edge is set by whatever else holds "
+                           "the net and not by the cell",
 }
-DRIVERS = ("a2111oi_2", "mux2i_1", "fa_1", "clkbuf_8")
 
 # Article figures: supply drop and temperature spread on a lumped load
 SUPPLY_DROP    = 0.05
@@ -80,10 +83,12 @@ class Sample:
     slews: tuple[float, ...]                     # ns
 
 
+# Arcs of the article's figures, one per combinational cell
+FIGURE_ARCS = (("clkbuf_8", "A_X_positive_unate"), ("mux2i_1", "A0_Y_negative_unate"),
+               ("a2111oi_2", "A1_Y_negative_unate"), ("fa_1", "A_COUT_positive_unate"))
+
 SAMPLES = {
-    "ci":   Sample("ci", (("clkbuf_8", "A_X_positive_unate"), ("mux2i_1", "A0_Y_negative_unate"),
-                          ("a2111oi_2", "A1_Y_negative_unate"), ("fa_1", "A_COUT_positive_unate")),
-                   (0.05, 0.5)),
+    "ci":   Sample("ci", FIGURE_ARCS, (0.05, 0.5)),
     "full": Sample("full", None, (0.05, 0.2, 0.8)),
 }
 
@@ -212,16 +217,41 @@ def kit_ladders(kit, lengths=LENGTHS) -> list[Ladder]:
 
 @dataclass
 class ArcPlan:
-    cell:    str            # kit name
-    arc:     object
-    label:   str
-    slews:   tuple          # ns
-    windows: np.ndarray     # [state, length, slew], s
-    steps:   np.ndarray
+    cell:     str            # kit name
+    arc:      object
+    label:    str
+    slews:    tuple          # ns
+    windows:  np.ndarray     # [state, length, slew], s
+    steps:    np.ndarray
+    kind:     str = "combinational"
+    own:      float = 0.0    # shipped capacitance of a three-state output in the lookup load (library units)
+
+    def input_edges(self) -> tuple[str, ...]:
+        """Related pin's edge in each transient of a point."""
+        if self.kind == "clocked":
+            return ("rise", "rise")
+        if self.kind == "enable":
+            return (three_state_edge(self.arc),)
+        return EDGES
+
+    def far_edge(self, state: int, number: int) -> str:
+        """Output edge of a point's transient; a clocked bench clocks data up, then down."""
+        edge = EDGES[number] if self.kind == "clocked" else self.input_edges()[number]
+        return output_edge(self.arc.side_states[state], edge)
 
     @property
     def transients(self) -> int:
-        return 2 * self.windows.size
+        return len(self.input_edges()) * self.windows.size
+
+
+def bench_kind(arc) -> str:
+    if arc.timing_type == "combinational":
+        return "combinational"
+    if arc.timing_type in EDGE_TYPES:
+        return "clocked"
+    if arc.timing_type == "three_state_enable":
+        return "enable"
+    raise FindingError(f"{short(arc.cell)} {arc_label(arc)}: {arc.timing_type} arc has no wire bench")
 
 
 def receiver_capacitance(library: dict, kit, receiver: str) -> float:
@@ -234,13 +264,19 @@ def receiver_capacitance(library: dict, kit, receiver: str) -> float:
 
 def plan_arc(cell, arc, slews, wires: list[Ladder], header: Header, receivers: dict[str, float]) -> ArcPlan:
     """Window and step of every transient, from the shipped tables at the lumped load and the wire's RC."""
+    kind = bench_kind(arc)
     timing = matching_timing(cell, arc)
     unit, farads = header.time_unit, header.capacitance_unit
+
+    # The kit's index of a three-state output counts the pin's own capacitance, so the shipped value joins the
+    # lookup load that sizes the windows; the deck adds nothing, because the extracted netlist already holds it
+    own = liberty_pin_capacitance(cell, arc.output_pin) if arc.output_pin in three_state_outputs(cell) else 0.0
+
     shape = (len(arc.side_states), len(wires), len(slews))
     windows, steps = np.zeros(shape), np.zeros(shape)
     for l, ladder in enumerate(wires):
         receiver = max(receivers.values()) * farads
-        load = (ladder.capacitance + receiver) / farads
+        load = (ladder.capacitance + receiver) / farads + own
         elmore = ladder.resistance * (ladder.capacitance / 2 + receiver)
         for s, slew in enumerate(slews):
             delay = max(lookup(timing.table(kind), slew, load) for kind in ("cell_rise", "cell_fall")) * unit
@@ -248,7 +284,7 @@ def plan_arc(cell, arc, slews, wires: list[Ladder], header: Header, receivers: d
             windows[:, l, s] = max(WINDOW_MIN, WINDOW_DELAY * max(delay, 0.0) + WINDOW_SLEW * max(slews_out)
                                    + WIRE_SETTLE * elmore + RECEIVER_TIME)
             steps[:, l, s] = time_step(min(slews_out))
-    return ArcPlan(cell.name, arc, arc_label(arc), tuple(slews), windows, steps)
+    return ArcPlan(cell.name, arc, arc_label(arc), tuple(slews), windows, steps, kind, own)
 
 
 def check_deck_size(plan: ArcPlan, limit: int = characterise.DECK_TRANSIENTS) -> None:
@@ -306,23 +342,29 @@ def ladder_nodes(receiver: str) -> list[str]:
 
 def render_wire_deck(plan: ArcPlan, wires: list[Ladder], kit, netlists: Path, header: Header,
                      folder: Path) -> Path:
-    """One deck of an arc: every side state, wire length and input slew, both input edges."""
+    """One deck of an arc: every side state, wire length and input slew, each transient of a point."""
     arc = plan.arc
     corner = parse_corner(CORNER)
     driver = netlist_of(netlists, kit, short(plan.cell))
     files = sorted({driver} | {netlist_of(netlists, kit, receiver) for receiver in RECEIVERS})
-    held = sorted({pin for state in arc.side_states for pin in state.assignment})
+
+    # Data pins of a flip-flop toggle inside a transient; every other side pin is held
+    data = sorted({state.toggled for state in arc.side_states if state.toggled})
+    held = sorted({pin for state in arc.side_states for pin in state.assignment} - set(data))
 
     branches, ladder_alters = [], []
     for receiver in RECEIVERS:
         nodes = ladder_nodes(receiver)
         pins = {arc.related_pin: node(arc.related_pin), arc.output_pin: nodes[0]}
-        pins.update({pin: node(pin) for pin in held})
+        pins.update({pin: node(pin) for pin in held + data})
         branches.append(f"* into {receiver}")
         branches.append(instance_line(f"drv_{receiver}", driver, plan.cell, pins))
         branches += [f"rw_{receiver}_{n} {nodes[n]} {nodes[n + 1]} 1" for n in range(SECTIONS)]
         branches += [f"cw_{receiver}_{n} {name} 0 1f" for n, name in enumerate(nodes)]
         branches += receiver_lines(receiver, netlist_of(netlists, kit, receiver), kit, nodes[-1])
+        if plan.kind == "enable":
+            branches.append(f"bhold_{receiver} {nodes[0]} hold i = v({nodes[0]}, hold) * v(let_go) / "
+                            f"{decks.spice_number(HOLD_OHMS)}")
         branches.append("")
         ladder_alters += [f"    alter rw_{receiver}_{n} = $&rnow" for n in range(SECTIONS)]
         ladder_alters += [f"    alter cw_{receiver}_{n} = $&{'cend' if n in (0, SECTIONS) else 'cmid'}"
@@ -331,17 +373,15 @@ def render_wire_deck(plan: ArcPlan, wires: list[Ladder], kit, netlists: Path, he
     rises, falls = ramp_seconds(header, plan.slews)
     nstates, nlengths, nslews = plan.windows.shape
     order = [(s, l, r) for s in range(nstates) for l in range(nlengths) for r in range(nslews)]
-    vectors = [("rises", rises), ("falls", falls),
-               ("windows", [plan.windows[k] for k in order]), ("steps", [plan.steps[k] for k in order]),
+    vectors = [("windows", [plan.windows[k] for k in order]), ("steps", [plan.steps[k] for k in order]),
                ("sections_r", [ladder.section for ladder in wires]),
                ("sections_end", [ladder.ends for ladder in wires]),
                ("sections_inner", [ladder.inner for ladder in wires])]
     vectors += [(f"state_{pin.lower()}", [state.assignment.get(pin, 0) for state in arc.side_states])
-                for pin in held]
+                for pin in held + data]
     side_alters = "\n".join(f"  let level = state_{pin.lower()}[ist] * vnow\n  alter vside_{pin.lower()} dc = $&level"
                             for pin in held)
     saved = " ".join([f"v({node(arc.related_pin)})"] + [f"v(far_{r}) v(out_{r})" for r in RECEIVERS] + ["i(vtherm)"])
-
     values = dict(
         title=f"scaling-audit slew tail {plan.cell} {plan.label} {CORNER}",
         model_library=kit.model_library(), section=corner.process,
@@ -349,12 +389,34 @@ def render_wire_deck(plan: ArcPlan, wires: list[Ladder], kit, netlists: Path, he
         vdd=decks.spice_number(corner.vdd), related_net=node(arc.related_pin),
         side_sources="\n".join(f"vside_{pin.lower()} {node(pin)} 0 0" for pin in held),
         branches="\n".join(branches), temp=decks.spice_number(corner.temp),
-        vectors="\n".join(decks.vector_lines(name, data) for name, data in vectors),
         start=decks.spice_number(START), tail=decks.spice_number(TAIL),
         nstates=nstates, nlengths=nlengths, nslews=nslews, side_alters=side_alters,
         ladder_alters="\n".join(ladder_alters), saved=saved,
     )
-    text = decks.render(decks.template("slew_tail"), values)
+    data_sources = "\n".join(f"vdata_{pin.lower()} {node(pin)} 0 pwl(0 0 1n 0 2n 0)" for pin in data)
+
+    # Bench of each kind of arc
+    if plan.kind == "clocked":
+        vectors += [("rises", rises), ("falls", falls),
+                    ("periods", [clock_period(rises[r], falls[r], plan.windows[s, l, r]) for s, l, r in order])]
+        vectors += [(f"toggle_{pin.lower()}", [int(state.toggled == pin) for state in arc.side_states])
+                    for pin in data]
+        values.update(data_step=decks.spice_number(DATA_STEP), data_sources=data_sources,
+                      data_up=data_alters(data, "0", "$&vnow"), data_down=data_alters(data, "$&vnow", "0"))
+        template = "slew_tail_clocked"
+    elif plan.kind == "enable":
+        edge = three_state_edge(arc)
+        vectors.append(("ramps", rises if edge == "rise" else falls))
+        vectors.append(("holds", [int(plan.far_edge(s, 0) == "fall") for s in range(nstates)]))
+        values.update(let_go=decks.spice_number(START + LET_GO), enabled=int(edge == "rise"),
+                      disabled=int(edge == "fall"))
+        template = "slew_tail_enable"
+    else:
+        vectors += [("rises", rises), ("falls", falls)]
+        template = "slew_tail"
+    values["vectors"] = "\n".join(decks.vector_lines(name, entries) for name, entries in vectors)
+
+    text = decks.render(decks.template(template), values)
     decks.check_control(text)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "deck.sp"
@@ -386,7 +448,7 @@ class Point:
 
     @property
     def key(self) -> tuple:
-        return (short(self.cell), self.arc, self.receiver, self.length, self.slew, self.input_edge)
+        return (short(self.cell), self.arc, self.receiver, self.length, self.slew, self.input_edge, self.tail.edge)
 
     @property
     def hidden(self) -> float:
@@ -428,18 +490,24 @@ def receiver_edge(receiver: str, edge: str) -> str:
 
 def measure_wire_point(raw: Path, plan: ArcPlan, state: int, length: float, slew_index: int, window: float,
                        header: Header, vdd: float) -> list[Point]:
-    """Both input edges of one wire point, into every receiver."""
+    """Every transient of one wire point, into every receiver."""
     arc = plan.arc
     thresholds = header.thresholds
     rises, falls = ramp_seconds(header, plan.slews)
+    inputs = plan.input_edges()
     found = []
-    for number, plot in enumerate(read_plots(raw, 2)):
-        input_edge = EDGES[number]
-        far_edge = output_edge(arc.side_states[state], input_edge)
+    for number, plot in enumerate(read_plots(raw, len(inputs))):
+        input_edge = inputs[number]
+        far_edge = plan.far_edge(state, number)
         time = vector(plot, "time", raw)
         decks.check_temperature(float(vector(plot, "i(vtherm)", raw)[0]), parse_corner(CORNER).temp)
         ramp = rises[slew_index] if input_edge == "rise" else falls[slew_index]
-        start, stop = START, START + ramp + window
+
+        # The clocked bench measures its second clock edge
+        start = START
+        if plan.kind == "clocked":
+            start = START + clock_period(rises[slew_index], falls[slew_index], window)
+        stop = start + ramp + window
         if time[-1] < stop:
             raise MeasureError(f"{raw.name}: transient {number + 1} ends at {time[-1]:.4g} s before {stop:.4g} s")
         v_in = vector(plot, f"v({node(arc.related_pin)})", raw)
@@ -494,7 +562,7 @@ def run_wire_deck(plan: ArcPlan, wires: list[Ladder], kit, netlists: Path, heade
 
 
 def slowest_points(plan: ArcPlan, outcome: WireOutcome) -> tuple[list[Point], list[str]]:
-    """For each receiver, length, slew and input edge, the side state of the latest far-end arrival."""
+    """For each receiver, length, slew, input edge and far edge, the side state of the latest far-end arrival."""
     nstates, nlengths, nslews = plan.windows.shape
     chosen, holes = [], []
     for l in range(nlengths):
@@ -504,10 +572,16 @@ def slowest_points(plan: ArcPlan, outcome: WireOutcome) -> tuple[list[Point], li
                 holes.append(f"{short(plan.cell)} {plan.label} length {l} slew {plan.slews[r]:g} ns: "
                              "a side state failed, so the slowest can't be picked")
                 continue
-            for index in range(len(by_state[0])):
-                candidates = {s: by_state[s][index].arrival for s in range(nstates)}
-                state = max(sorted(candidates), key=lambda s: (candidates[s], -s))
-                chosen.append(by_state[state][index])
+
+            # States of an enable arc drive opposite far edges, so only states of one far edge compete
+            groups: dict[tuple, dict[int, Point]] = {}
+            for s, points in enumerate(by_state):
+                for index, point in enumerate(points):
+                    groups.setdefault((index, point.tail.edge), {})[s] = point
+            for key in sorted(groups):
+                candidates = groups[key]
+                state = max(sorted(candidates), key=lambda s: (candidates[s].arrival, -s))
+                chosen.append(candidates[state])
     return chosen, holes
 
 
@@ -519,7 +593,7 @@ def ramp_groups(points: list[Point]) -> list[dict[str, Point]]:
     """Points of one arc that share a length, slew and input edge, one per receiver."""
     groups: dict[tuple, dict[str, Point]] = {}
     for point in points:
-        groups.setdefault((point.length, point.slew, point.input_edge), {})[point.receiver] = point
+        groups.setdefault((point.length, point.slew, point.input_edge, point.tail.edge), {})[point.receiver] = point
     return [groups[key] for key in sorted(groups)]
 
 
@@ -578,7 +652,8 @@ def run_ramp_deck(groups: list[dict[str, Point]], kit, netlists: Path, header: H
     holes = []
     for k, group in enumerate(groups):
         first = next(iter(group.values()))
-        where = f"{short(first.cell)} {first.arc} {first.length:g} um slew {first.slew:g} ns input {first.input_edge}"
+        where = (f"{short(first.cell)} {first.arc} {first.length:g} um slew {first.slew:g} ns input "
+                 f"{first.input_edge} far {first.tail.edge}")
         reason = result.failure(k)
         if reason is not None:
             holes.append(f"{where} ramp: {reason}")
@@ -721,26 +796,43 @@ class FindingResult:
     transients: int = 0
     core_seconds: float = 0.0
     estimate: float = 0.0
+    cells:    tuple = DRIVERS
+    skipped:  list[str] = field(default_factory=list)    # arcs that do not drive the wire, with the reason
 
 
-def chosen_arcs(kit, sample: Sample, library: dict) -> list[tuple[object, object]]:
-    found = []
-    for name in DRIVERS:
+def check_cells(cells) -> tuple[str, ...]:
+    cells = tuple(cells)
+    unknown = [cell for cell in cells if cell not in DRIVERS]
+    if unknown or not cells:
+        raise FindingError(f"cells {', '.join(unknown) or '(none)'} are not driving cells of this finding "
+                           f"({', '.join(DRIVERS)})")
+    return tuple(cell for cell in DRIVERS if cell in cells)
+
+
+def chosen_arcs(kit, sample: Sample, library: dict, cells=DRIVERS) -> tuple[list[tuple[object, object]], list[str]]:
+    """Arcs of the sample on the given cells, and the arcs left out because they do not drive the wire."""
+    found, skipped = [], []
+    for name in cells:
         cell = library[kit.cell_name(name)]
         for arc in build_arcs(cell):
-            if sample.arcs is None or (name, arc_label(arc)) in sample.arcs:
-                found.append((cell, arc))
+            if sample.arcs is not None and (name, arc_label(arc)) not in sample.arcs:
+                continue
+            if arc.timing_type in NOT_DRIVING:
+                skipped.append(f"{name} {arc_label(arc)} is not run, because {NOT_DRIVING[arc.timing_type]}")
+                continue
+            found.append((cell, arc))
     if sample.arcs is not None:
         labels = {(short(cell.name), arc_label(arc)) for cell, arc in found}
-        missing = [f"{cell} {label}" for cell, label in sample.arcs if (cell, label) not in labels]
+        missing = [f"{cell} {label}" for cell, label in sample.arcs if cell in cells and (cell, label) not in labels]
         if missing:
             raise FindingError(f"sample arcs not found: {', '.join(missing)}")
-    return found
+    return found, skipped
 
 
-def figure_arcs(kit, library: dict) -> list[tuple[object, object]]:
-    """One arc per driving cell, those of the CI sample."""
-    return chosen_arcs(kit, SAMPLES["ci"], library)
+def figure_arcs(kit, library: dict, cells=DRIVERS) -> list[tuple[object, object]]:
+    """One arc per cell of FIGURE_ARCS."""
+    return chosen_arcs(kit, Sample("figures", FIGURE_ARCS, ()), library,
+                       tuple(cell for cell in cells if cell in dict(FIGURE_ARCS)))[0]
 
 
 def estimate_seconds(plans: list[ArcPlan], figure_arcs_: list) -> tuple[int, int, float]:
@@ -760,30 +852,31 @@ def estimate_seconds(plans: list[ArcPlan], figure_arcs_: list) -> tuple[int, int
     return decks_count, transients, seconds
 
 
-def plan_finding(kit, sample: str) -> tuple[FindingResult, Header, list[ArcPlan], list, dict]:
+def plan_finding(kit, sample: str, cells=DRIVERS) -> tuple[FindingResult, Header, list[ArcPlan], list, dict]:
     if sample not in SAMPLES:
         raise FindingError(f"unknown sample '{sample}' (known: {', '.join(SAMPLES)})")
     chosen = SAMPLES[sample]
+    cells = check_cells(cells)
     wires = kit_ladders(kit)
     try:
         header, library = corner_library(kit, CORNER, list(DRIVERS) + [r for r in RECEIVERS if r not in DRIVERS])
     except (LibertyError, KitError) as error:
         raise FindingError(f"shipped corner {CORNER}: {error}") from None
     receivers = {receiver: receiver_capacitance(library, kit, receiver) for receiver in RECEIVERS}
-    plans = [plan_arc(cell, arc, chosen.slews, wires, header, receivers)
-             for cell, arc in chosen_arcs(kit, chosen, library)]
+    arcs, skipped = chosen_arcs(kit, chosen, library, cells)
+    plans = [plan_arc(cell, arc, chosen.slews, wires, header, receivers) for cell, arc in arcs]
     for plan in plans:
         check_deck_size(plan)
-    figures = figure_arcs(kit, library)
+    figures = figure_arcs(kit, library, cells)
     result = FindingResult(sample, wires, chosen.slews, [(short(plan.cell), plan.label) for plan in plans],
-                           thresholds=header.thresholds)
+                           thresholds=header.thresholds, cells=cells, skipped=skipped)
     result.estimate = estimate_seconds(plans, figures)[2]
     return result, header, plans, figures, library
 
 
 def run_finding(kit, sample: str, build: Path, netlists: Path, workers: int | None = None,
-                announce=print) -> FindingResult:
-    result, header, plans, figures, _ = plan_finding(kit, sample)
+                announce=print, cells=DRIVERS) -> FindingResult:
+    result, header, plans, figures, _ = plan_finding(kit, sample, cells)
     decks_count, transients, seconds = estimate_seconds(plans, figures)
     announce(f"slew-tail finding, sample {sample}: {len(plans)} arcs, about {decks_count} decks, {transients} "
              f"transients and {seconds:.0f} core-s estimated before the run")
@@ -843,7 +936,7 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, workers: int | No
     candidates = [point for point in result.points if short(point.cell) == PAIR_DRIVER and point.receiver == "inv_1"
                   and point.tail.edge == "rise" and point.length == max(LENGTHS) and point.slew == max(result.slews)]
     result.pair_point = min(candidates, key=lambda point: point.key) if candidates else None
-    if result.pair_point is None:
+    if result.pair_point is None and PAIR_DRIVER in result.cells:
         result.holes.append(f"no far-end rise of {PAIR_DRIVER} into inv_1 on the longest wire at the slowest input, "
                             "so the article's threshold pair has no waveform")
     for point in result.points:
@@ -952,7 +1045,7 @@ def report_lines(result: FindingResult) -> list[str]:
         f"CPU time, estimated {result.estimate:.0f} core-s before the run",
         f"holes: {len(result.holes)}",
     ] + wire_lines(result) + explanation()
-    lines += [f"{cell} {reason}" for cell, reason in LEFT_OUT.items()]
+    lines += result.skipped
 
     total_tails, total_differences = histograms(result.points)
     lines += ["", "hidden tail at 98%, every point"] + report.histogram_lines(total_tails, "  ", TAIL_LABELS, "hidden")
@@ -991,7 +1084,7 @@ def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
         f"of the latest far-end arrival. The run took {result.decks} decks and {result.transients} transients, with "
         f"{result.core_seconds:.0f} core-s of ngspice CPU time against {result.estimate:.0f} core-s estimated, and "
         f"left {len(result.holes)} holes. "
-        + " ".join(f"{cell} is {reason}." for cell, reason in LEFT_OUT.items()),
+        + " ".join(f"{reason}." for reason in result.skipped),
         "",
         f"The hidden tail is the time from the upper slew threshold to 98% of the swing, less the same time on a "
         f"straight ramp of the measured slew. The receiver is run twice, once on the far-end waveform and once on "
@@ -1126,13 +1219,13 @@ def write_outputs(result: FindingResult, folder: Path, command: str, revision: s
 
 def run(args) -> int:
     command = f"scaling-audit audit --finding slew-tail --sample {args.sample}"
-    if args.cells:
-        print("slew-tail finding: --cells is not taken; the sample names its own arcs")
-        return 1
+    cells = tuple(args.cells) if args.cells else DRIVERS
+    if cells != DRIVERS:
+        command += " --cells " + " ".join(cells)
     build = Path(args.build)
     try:
         kit = open_kit(args.kit)
-        result = run_finding(kit, args.sample, build, Path(args.netlists), workers=args.jobs)
+        result = run_finding(kit, args.sample, build, Path(args.netlists), workers=args.jobs, cells=cells)
     except (KitError, FindingError, CharacteriseError, TableError, CornerError, LibertyError) as error:
         print(f"slew-tail finding: {error}")
         return 1
