@@ -41,7 +41,7 @@ WORST          = 5
 FULL_ALLOWANCE = 10000.0                    # core-s of the full sample
 
 # Cost per wire transient, two drivers, ladders and receivers in one deck (s)
-WIRE_COST = {"clkbuf_8": 0.15, "mux2i_1": 0.15, "a2111oi_2": 0.35, "fa_1": 0.35}
+WIRE_COST = {"clkbuf_8": 0.15, "mux2i_1": 0.15, "a2111oi_2": 0.35, "fa_1": 0.35, "ebufn_4": 0.35, "sdfxtp_1": 1.5}
 RAMP_COST = 0.08
 
 # Receiving cells: input pin, output pin and whether they invert
@@ -797,6 +797,7 @@ class FindingResult:
     core_seconds: float = 0.0
     estimate: float = 0.0
     cells:    tuple = DRIVERS
+    kinds:    dict = field(default_factory=dict)         # (cell, arc) -> bench kind
     skipped:  list[str] = field(default_factory=list)    # arcs that do not drive the wire, with the reason
 
 
@@ -869,7 +870,8 @@ def plan_finding(kit, sample: str, cells=DRIVERS) -> tuple[FindingResult, Header
         check_deck_size(plan)
     figures = figure_arcs(kit, library, cells)
     result = FindingResult(sample, wires, chosen.slews, [(short(plan.cell), plan.label) for plan in plans],
-                           thresholds=header.thresholds, cells=cells, skipped=skipped)
+                           thresholds=header.thresholds, cells=cells, skipped=skipped,
+                           kinds={(short(plan.cell), plan.label): plan.kind for plan in plans})
     result.estimate = estimate_seconds(plans, figures)[2]
     return result, header, plans, figures, library
 
@@ -996,16 +998,30 @@ def wire_lines(result: FindingResult) -> list[str]:
     return lines
 
 
-def explanation() -> list[str]:
+# Bench of each kind of arc, as the reports describe it
+BENCH_NOTES = {
+    "clocked": "a clock-to-output arc runs on the flip-flop bench of the characterisation: the first clock edge "
+               "sets the opposite level, the data pin toggles as the clock falls, and the measured clock edge "
+               "follows at least 5 ns of clock low",
+    "enable":  f"an enable arc starts with the output released and the wire held at the opposite level through "
+               f"{HOLD_OHMS / 1e3:g} kohm, and the hold is let go in {LET_GO * 1e12:g} ps as the enable ramp begins",
+}
+
+
+def bench_notes(result) -> list[str]:
+    return [note for kind, note in BENCH_NOTES.items() if kind in result.kinds.values()]
+
+
+def explanation(result) -> list[str]:
     return [
-        f"corner {CORNER}; every side state runs, and each receiver, wire, input slew and input edge keeps the "
-        "state of the latest far-end arrival at the delay threshold",
+        f"corner {CORNER}; every side state runs, and each receiver, wire, input slew, input edge and far-end edge "
+        "keeps the state of the latest far-end arrival at the delay threshold",
         "slew: far end at the header's slew thresholds over the derate; to 95% and to 98%: time from the threshold "
         "reached last to that share of the swing, measured and on a straight ramp of the same slew",
         "hidden: the measured time to 98% less the ramp's, in ps and as a share of the slew",
         "rx wire and rx ramp: receiver delay driven by the far-end waveform, and by a straight ramp of the "
         "measured slew in a second run; diff is wire less ramp, in ps and in % of the ramp's",
-    ]
+    ] + bench_notes(result)
 
 
 def figure_sweep(result: FindingResult) -> tuple[tuple, tuple]:
@@ -1044,7 +1060,7 @@ def report_lines(result: FindingResult) -> list[str]:
         f"cost: {result.decks} decks, {result.transients} transients, {result.core_seconds:.0f} core-s of ngspice "
         f"CPU time, estimated {result.estimate:.0f} core-s before the run",
         f"holes: {len(result.holes)}",
-    ] + wire_lines(result) + explanation()
+    ] + wire_lines(result) + explanation(result)
     lines += result.skipped
 
     total_tails, total_differences = histograms(result.points)
@@ -1081,7 +1097,9 @@ def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
         "",
         f"The figures below were made by `{command}` at commit {revision}. Each arc drives a {SECTIONS}-section "
         f"{WIRE_LAYER} line into a receiving cell at {CORNER}, over every side state, and each point keeps the state "
-        f"of the latest far-end arrival. The run took {result.decks} decks and {result.transients} transients, with "
+        f"of the latest far-end arrival for its far-end edge. "
+        + "".join(f"{note[0].upper()}{note[1:]}. " for note in bench_notes(result))
+        + f"The run took {result.decks} decks and {result.transients} transients, with "
         f"{result.core_seconds:.0f} core-s of ngspice CPU time against {result.estimate:.0f} core-s estimated, and "
         f"left {len(result.holes)} holes. "
         + " ".join(f"{reason}." for reason in result.skipped),
