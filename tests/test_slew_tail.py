@@ -6,6 +6,7 @@ import math
 import re
 import shutil
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -14,6 +15,7 @@ import pytest
 
 from scaling_audit import characterise
 from scaling_audit.arcs import build_arcs
+from scaling_audit.cells import AUDITED
 from scaling_audit.findings import slew_tail
 from scaling_audit.findings.slew_tail import (Ladder, Point, Tail, FindingResult, SlewFigures, kit_ladders,
                                               line_error, read_plots, tail_figures, worst_differences, worst_tails)
@@ -21,6 +23,7 @@ from scaling_audit.findings.supply import FindingError, arc_label
 from scaling_audit.kit import open_kit
 from scaling_audit.liberty.read import read_header
 from scaling_audit.measure import MeasureError
+from scaling_audit.table import lookup
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 CASES = REPOSITORY / "tests" / "cases"
@@ -265,3 +268,260 @@ def test_wire_deck_over_the_transient_limit_is_refused():
     slew_tail.check_deck_size(plan, 1008)
     with pytest.raises(FindingError, match="1008 transients in one deck, more than 1007"):
         slew_tail.check_deck_size(plan, 1007)
+
+
+# ---------------------------------------------------------------------------
+# Three-state and flip-flop drivers
+# ---------------------------------------------------------------------------
+
+def test_finding_drives_exactly_the_audited_cells():
+    assert sorted(slew_tail.DRIVERS) == sorted(AUDITED)
+    assert "dfxtp_1" not in slew_tail.DRIVERS
+
+
+def test_cells_outside_the_finding_are_refused():
+    assert slew_tail.check_cells(["sdfxtp_1", "ebufn_4"]) == ("ebufn_4", "sdfxtp_1")
+    with pytest.raises(FindingError, match="cells dfxtp_1 are not driving cells of this finding"):
+        slew_tail.check_cells(["ebufn_4", "dfxtp_1"])
+    with pytest.raises(FindingError, match=r"cells \(none\) are not driving cells"):
+        slew_tail.check_cells([])
+
+
+def test_command_refuses_a_cell_outside_the_finding(capsys):
+    args = SimpleNamespace(sample="full", cells=["nokit_cell"], build="/nonexistent", kit="sky130hd",
+                           netlists=str(NETLISTS), jobs=1)
+    assert slew_tail.run(args) == 1
+    assert "nokit_cell are not driving cells" in capsys.readouterr().out
+
+
+def full_plans(cells):
+    kit = open_kit()
+    result, header, plans, figures, library = slew_tail.plan_finding(kit, "full", cells)
+    return kit, result, header, {plan.label: plan for plan in plans}, figures, library
+
+
+def test_ebufn_4_runs_a_to_z_and_the_enable_arc_but_not_the_disable_arc():
+    _, result, _, plans, figures, _ = full_plans(("ebufn_4",))
+    assert {label: plan.kind for label, plan in plans.items()} == {"A_Z_positive_unate": "combinational",
+                                                                   "TE_B_Z_negative_unate": "enable"}
+    assert len(result.skipped) == 1
+    assert result.skipped[0].startswith("ebufn_4 TE_B_Z_positive_unate is not run, because a disable arc releases")
+    assert figures == []
+
+
+def test_three_state_window_lookup_counts_the_shipped_pin_capacitance():
+    kit, result, header, plans, _, library = full_plans(("ebufn_4",))
+    cell = library[kit.cell_name("ebufn_4")]
+    plan = plans["A_Z_positive_unate"]
+    assert plan.own == pytest.approx(0.005204)
+
+    # By hand at the longest wire and the slowest input: wire and receiver plus Z's shipped 5.204 fF
+    ladder, slew = result.wires[-1], plan.slews[-1]
+    receiver = max(slew_tail.receiver_capacitance(library, kit, name) for name in slew_tail.RECEIVERS) * 1e-12
+    load = (ladder.capacitance + receiver) * 1e12 + 0.005204
+    timing = characterise.matching_timing(cell, plan.arc)
+    delay = max(lookup(timing.table(kind), slew, load) for kind in ("cell_rise", "cell_fall")) * 1e-9
+    slews = [lookup(timing.table(kind), slew, load) * 1e-9 for kind in ("rise_transition", "fall_transition")]
+    elmore = ladder.resistance * (ladder.capacitance / 2 + receiver)
+    window = 1.5 * delay + 3.5 * max(slews) + 10 * elmore + 300e-12
+    assert plan.windows[0, -1, -1] == pytest.approx(window, rel=1e-12)
+
+    # Plain gates keep their lookup load
+    _, _, _, others, _, _ = full_plans(("clkbuf_8",))
+    assert others["A_X_positive_unate"].own == 0.0
+
+
+def test_enable_bench_holds_the_wire_at_the_opposite_level(tmp_path):
+    kit, result, header, plans, _, _ = full_plans(("ebufn_4",))
+    plan = plans["TE_B_Z_negative_unate"]
+    assert [state.label for state in plan.arc.side_states] == ["A=0", "A=1"]
+    assert plan.input_edges() == ("fall",)
+    assert [plan.far_edge(s, 0) for s in range(2)] == ["fall", "rise"]
+    assert plan.transients == plan.windows.size
+
+    deck = slew_tail.render_wire_deck(plan, result.wires, kit, NETLISTS, header, tmp_path).read_text()
+    assert "bhold_inv_1 near_inv_1 hold i = v(near_inv_1, hold) * v(let_go) / 1000" in deck
+    assert "vlet let_go 0 pwl(0 1 5e-11 1 5.1e-11 0)" in deck
+    assert "let holds[0] = 1\n" in deck and "let holds[1]" not in deck
+    assert "let von      = 0 * vnow" in deck and "let voff     = 1 * vnow" in deck
+    assert "vside_a n_a 0 0" in deck and deck.count("tran ") == 1
+
+
+def test_clocked_bench_clocks_data_up_then_down(tmp_path):
+    kit, result, header, plans, _, _ = full_plans(("sdfxtp_1",))
+    plan = plans["CLK_Q_non_unate"]
+    assert plan.kind == "clocked" and plan.input_edges() == ("rise", "rise")
+    assert [(plan.far_edge(s, 0), plan.far_edge(s, 1)) for s in range(4)] == [("rise", "fall")] * 4
+    assert plan.transients == 2 * plan.windows.size
+
+    deck = slew_tail.render_wire_deck(plan, result.wires, kit, NETLISTS, header, tmp_path).read_text()
+    assert "vdata_d n_d 0 pwl(0 0 1n 0 2n 0)" in deck and "vdata_scd n_scd 0 pwl(0 0 1n 0 2n 0)" in deck
+    assert "vside_sce n_sce 0 0" in deck and "vside_d " not in deck
+
+    # First point: the clock stays low 5 ns before the measured edge
+    rise, fall = slew_tail.ramp_seconds(header, plan.slews)
+    window = plan.windows[0, 0, 0]
+    period = float(re.search(r"^let periods\[0\] = (\S+)$", deck, re.MULTILINE).group(1))
+    assert period == pytest.approx(rise[0] + window + fall[0] + 5e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("cell, label, plots", [("ebufn_4", "TE_B_Z_negative_unate", 1),
+                                                ("sdfxtp_1", "CLK_Q_non_unate", 2)])
+def test_raw_file_with_the_wrong_plot_count_fails(tmp_path, cell, label, plots):
+    kit, result, header, plans, _, _ = full_plans((cell,))
+    raw = tmp_path / "point_0"
+    shutil.copy(CASES / "rc_raw_binary.raw", raw)
+    with pytest.raises(MeasureError, match=f"point_0: 3 plots, {plots} expected"):
+        slew_tail.measure_wire_point(raw, plans[label], 0, 1000.0, 0, 1e-9, header, VDD)
+
+
+def test_garbled_raw_file_of_the_clocked_bench_fails(tmp_path):
+    kit, result, header, plans, _, _ = full_plans(("sdfxtp_1",))
+    raw = tmp_path / "point_0"
+    good = (CASES / "rc_raw_binary.raw").read_bytes()
+    raw.write_bytes(good[: len(good) // 3])
+    with pytest.raises(MeasureError, match="point_0"):
+        slew_tail.measure_wire_point(raw, plans["CLK_Q_non_unate"], 0, 1000.0, 0, 1e-9, header, VDD)
+
+
+def test_missing_driver_netlist_fails(tmp_path):
+    kit, result, header, plans, _, _ = full_plans(("sdfxtp_1",))
+    with pytest.raises(FindingError, match="netlist missing: .*sky130_fd_sc_hd__sdfxtp_1.spice"):
+        slew_tail.render_wire_deck(plans["CLK_Q_non_unate"], result.wires, kit, tmp_path, header, tmp_path / "deck")
+
+
+def far_point(state: str, edge: str, arrival: float) -> Point:
+    tail = Tail(edge, 0.0, 100 * PS, 50 * PS, 100 * PS, {0.95: 200 * PS, 0.98: 230 * PS},
+                {0.95: 125 * PS, 0.98: 130 * PS, 0.0: -33 * PS, 1.0: 133 * PS}, 100 * PS)
+    return Point("sky130_fd_sc_hd__ebufn_4", "TE_B_Z_negative_unate", "inv_1", 1000.0, 0.05, "fall", state, tail,
+                 arrival, 60 * PS, 30 * PS)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_state_is_picked_within_each_far_edge(order):
+    # Three states: two drive a fall, one a rise that arrives earliest of all
+    states = [("A=0", "fall", 90 * PS), ("A=1", "rise", 40 * PS), ("A=2", "fall", 120 * PS)][::order]
+    plan = SimpleNamespace(windows=np.zeros((3, 1, 1)), cell="sky130_fd_sc_hd__ebufn_4",
+                           label="TE_B_Z_negative_unate", slews=(0.05,))
+    outcome = slew_tail.WireOutcome(points={(s, 0, 0): [far_point(*state)] for s, state in enumerate(states)})
+    chosen, holes = slew_tail.slowest_points(plan, outcome)
+    assert holes == []
+    assert sorted((point.tail.edge, point.state) for point in chosen) == [("fall", "A=2"), ("rise", "A=1")]
+
+
+# ---------------------------------------------------------------------------
+# Second simulation of the clocked and enable benches
+# ---------------------------------------------------------------------------
+
+HAND_DECK = """* slew tail check: {driver_cell} on a ten-section wire into inv_1
+.lib "{models}" tt
+.include "{driver}"
+.include "{inv}"
+vpwr vpwr 0 1.8
+vgnd vgnd 0 0
+{sources}
+xdrv {driver_ports} {driver_cell}
+{ladder}
+xrx {rx_ports} sky130_fd_sc_hd__inv_1
+cout y 0 5e-15
+{initial}
+.temp 25
+.tran 2p {stop}
+.meas tran t_in when v({related})=0.9 {in_edge}={in_count}
+.meas tran t_mid when v(far)=0.9 {far_edge}=1
+.meas tran t_first when v(far)={first} {far_edge}=1
+.meas tran t_last when v(far)={last} {far_edge}=1
+.meas tran t_98 when v(far)={v98} {far_edge}=1
+.control
+set num_threads=1
+run
+.endc
+.end
+"""
+
+
+def bench_point(tmp_path, cell_name: str, label: str, state: int):
+    """Plot 0 into inv_1 of one side state on 1000 um at an input slew of 0.2 ns, from the wire bench."""
+    kit = open_kit()
+    header, library = characterise.corner_library(kit, slew_tail.CORNER, [cell_name, "clkbuf_8", "inv_1"])
+    thresholds = header.thresholds
+    assert (thresholds.slew_lower_rise, thresholds.slew_upper_rise, thresholds.derate) == (0.2, 0.8, 1.0)
+    cell = library[kit.cell_name(cell_name)]
+    arc = next(arc for arc in build_arcs(cell) if arc_label(arc) == label)
+    arc = replace(arc, side_states=(arc.side_states[state],))
+    wires = kit_ladders(kit, (1000.0,))
+    receivers = {name: slew_tail.receiver_capacitance(library, kit, name) for name in slew_tail.RECEIVERS}
+    plan = slew_tail.plan_arc(cell, arc, (0.2,), wires, header, receivers)
+    outcome = slew_tail.run_wire_deck(plan, wires, kit, NETLISTS, header, tmp_path / "bench")
+    assert outcome.holes == []
+    chosen = outcome.points[(0, 0, 0)][0]
+    assert chosen.receiver == "inv_1"
+    return kit, cell, plan, wires[0], chosen
+
+
+def hand_run(tmp_path, kit, cell: str, wire: Ladder, sources: str, pins: dict, initial: str, stop: float,
+             related: str, in_edge: str, in_count: int, far_edge: str) -> dict:
+    driver = (NETLISTS / f"{cell}.spice").resolve()
+    inv = (NETLISTS / "sky130_fd_sc_hd__inv_1.spice").resolve()
+    rails = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+    nodes = ["near"] + [f"w{n}" for n in range(1, 10)] + ["far"]
+    ladder = [f"r{n} {nodes[n]} {nodes[n + 1]} {wire.section}" for n in range(10)]
+    ladder += [f"c{n} {name} 0 {wire.ends if n in (0, 10) else wire.inner}" for n, name in enumerate(nodes)]
+    levels = (0.2, 0.8, 0.98) if far_edge == "rise" else (0.8, 0.2, 0.02)
+    deck = HAND_DECK.format(
+        driver_cell=cell, models=kit.model_library(), driver=driver, inv=inv, sources=sources,
+        driver_ports=" ".join(rails.get(port, pins.get(port)) for port in characterise.subckt_ports(driver, cell)),
+        ladder="\n".join(ladder),
+        rx_ports=" ".join(rails.get(port, {"A": "far", "Y": "y"}.get(port))
+                          for port in characterise.subckt_ports(inv, "sky130_fd_sc_hd__inv_1")),
+        initial=initial, stop=f"{stop:.6e}", related=related, in_edge=in_edge, in_count=in_count,
+        far_edge=far_edge, first=levels[0] * VDD, last=levels[1] * VDD, v98=levels[2] * VDD)
+    (tmp_path / "hand.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = {name: float(value) for name, value in
+             re.findall(r"^(t_\w+)\s*=\s*([-+0-9.eE]+)", run.stdout, re.MULTILINE)}
+    assert set(found) == {"t_in", "t_mid", "t_first", "t_last", "t_98"}, run.stdout[-2000:]
+    return found
+
+
+def check_against_hand(chosen: Point, found: dict):
+    tail = chosen.tail
+    slew = found["t_last"] - found["t_first"]
+    assert tail.slew == pytest.approx(slew, abs=1 * PS)
+    assert tail.beyond(0.98) == pytest.approx(found["t_98"] - found["t_last"], abs=1 * PS)
+    assert chosen.hidden == pytest.approx(found["t_98"] - found["t_last"] - 0.18 / 0.6 * slew, abs=1 * PS)
+    assert chosen.arrival == pytest.approx(found["t_mid"] - found["t_in"], abs=1 * PS)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+def test_clocked_bench_against_a_hand_written_deck(tmp_path):
+    kit, cell, plan, wire, chosen = bench_point(tmp_path, "sdfxtp_1", "CLK_Q_non_unate", 0)
+    assert plan.arc.side_states[0].label == "D toggled, SCD=0 SCE=0"
+    assert (chosen.input_edge, chosen.tail.edge) == ("rise", "rise")
+
+    # Clock high for the window, low for it and 5 ns more; D rises in 50 ps as the clock falls
+    ramp, window = 0.2e-9 / 0.6, plan.windows[0, 0, 0]
+    period = ramp + window + ramp + max(window, 5e-9)
+    toggle = 50e-12 + ramp + window
+    sources = (f"vclk n_clk 0 pulse(0 1.8 50p {ramp:.6e} {ramp:.6e} {window:.6e} {period:.6e})\n"
+               f"vd n_d 0 pwl(0 0 {toggle:.6e} 0 {toggle + 50e-12:.6e} 1.8)\nvscd n_scd 0 0\nvsce n_sce 0 0")
+    pins = {"CLK": "n_clk", "D": "n_d", "SCD": "n_scd", "SCE": "n_sce", "Q": "near"}
+    found = hand_run(tmp_path, kit, cell.name, wire, sources, pins, "", 50e-12 + period + ramp + window,
+                     "n_clk", "rise", 2, "rise")
+    check_against_hand(chosen, found)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+def test_enable_bench_against_a_hand_written_deck(tmp_path):
+    kit, cell, plan, wire, chosen = bench_point(tmp_path, "ebufn_4", "TE_B_Z_negative_unate", 0)
+    assert plan.arc.side_states[0].label == "A=0"
+    assert (chosen.input_edge, chosen.tail.edge) == ("fall", "fall")
+
+    # The wire starts at the supply from an initial condition instead of a hold
+    ramp, window = 0.2e-9 / 0.6, plan.windows[0, 0, 0]
+    sources = f"vte n_te_b 0 pulse(1.8 0 50p {ramp:.6e} {ramp:.6e} 1 2)\nva n_a 0 0"
+    pins = {"A": "n_a", "TE_B": "n_te_b", "Z": "near"}
+    initial = ".ic " + " ".join(f"v({name})=1.8" for name in ["near"] + [f"w{n}" for n in range(1, 10)] + ["far"])
+    found = hand_run(tmp_path, kit, cell.name, wire, sources, pins, initial, 50e-12 + ramp + window,
+                     "n_te_b", "fall", 1, "fall")
+    check_against_hand(chosen, found)

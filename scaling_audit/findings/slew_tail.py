@@ -40,9 +40,12 @@ LET_GO         = 1e-12                      # hold let go over this as the enabl
 WORST          = 5
 FULL_ALLOWANCE = 10000.0                    # core-s of the full sample
 
-# Cost per wire transient, two drivers, ladders and receivers in one deck (s)
-WIRE_COST = {"clkbuf_8": 0.15, "mux2i_1": 0.15, "a2111oi_2": 0.35, "fa_1": 0.35, "ebufn_4": 0.35, "sdfxtp_1": 1.5}
-RAMP_COST = 0.08
+# Cost per wire transient, two drivers, ladders and receivers in one deck, and
+# per ramp transient of the receivers (s); ebufn_4 and sdfxtp_1 from their
+# full sample at d47b3b0
+WIRE_COST = {"clkbuf_8": 0.15, "mux2i_1": 0.15, "a2111oi_2": 0.35, "fa_1": 0.35, "ebufn_4": 0.9, "sdfxtp_1": 2.3}
+RAMP_COST = {"ebufn_4": 1.8, "sdfxtp_1": 0.9}
+RAMP_DEFAULT = 0.08
 
 # Receiving cells: input pin, output pin and whether they invert
 RECEIVERS = {
@@ -88,7 +91,8 @@ FIGURE_ARCS = (("clkbuf_8", "A_X_positive_unate"), ("mux2i_1", "A0_Y_negative_un
                ("a2111oi_2", "A1_Y_negative_unate"), ("fa_1", "A_COUT_positive_unate"))
 
 SAMPLES = {
-    "ci":   Sample("ci", FIGURE_ARCS, (0.05, 0.5)),
+    "ci":   Sample("ci", FIGURE_ARCS + (("ebufn_4", "A_Z_positive_unate"), ("ebufn_4", "TE_B_Z_negative_unate")),
+                   (0.05, 0.5)),
     "full": Sample("full", None, (0.05, 0.2, 0.8)),
 }
 
@@ -843,7 +847,7 @@ def estimate_seconds(plans: list[ArcPlan], figure_arcs_: list) -> tuple[int, int
         ramp_points = plan.windows.shape[1] * plan.windows.shape[2] * 2
         decks_count += 2
         transients += plan.transients + ramp_points
-        seconds += 2 * MODEL_LOAD + plan.transients * cost + ramp_points * RAMP_COST
+        seconds += 2 * MODEL_LOAD + plan.transients * cost + ramp_points * RAMP_COST.get(short(plan.cell), RAMP_DEFAULT)
     sweeps = len(figure_temps()) * len(figure_supplies())
     for cell, arc in figure_arcs_:
         count = 2 * sweeps * len(arc.side_states)
