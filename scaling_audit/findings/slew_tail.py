@@ -91,8 +91,7 @@ FIGURE_ARCS = (("clkbuf_8", "A_X_positive_unate"), ("mux2i_1", "A0_Y_negative_un
                ("a2111oi_2", "A1_Y_negative_unate"), ("fa_1", "A_COUT_positive_unate"))
 
 SAMPLES = {
-    "ci":   Sample("ci", FIGURE_ARCS + (("ebufn_4", "A_Z_positive_unate"), ("ebufn_4", "TE_B_Z_negative_unate")),
-                   (0.05, 0.5)),
+    "ci":   Sample("ci", FIGURE_ARCS + (("ebufn_4", "A_Z_positive_unate"),), (0.05, 0.5)),
     "full": Sample("full", None, (0.05, 0.2, 0.8)),
 }
 
