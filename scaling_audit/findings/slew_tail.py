@@ -9,7 +9,6 @@ import numpy as np
 
 from .. import characterise, decks
 from ..arcs import EDGE_TYPES, build_arcs, three_state_edge
-from ..cells import AUDITED
 from ..characterise import (DATA_STEP, EDGES, START, TAIL, WINDOW_DELAY, WINDOW_MIN, WINDOW_SLEW, CharacteriseError,
                             clock_period, corner_library, data_alters, liberty_pin_capacitance, matching_timing,
                             output_edge, subckt_ports, three_state_outputs, time_step)
@@ -593,7 +592,7 @@ def slowest_points(plan: ArcPlan, outcome: WireOutcome) -> tuple[list[Point], li
 # ---------------------------------------------------------------------------
 
 def ramp_groups(points: list[Point]) -> list[dict[str, Point]]:
-    """Points of one arc that share a length, slew and input edge, one per receiver."""
+    """Points of one arc that share a length, slew, input edge and far edge, one per receiver."""
     groups: dict[tuple, dict[str, Point]] = {}
     for point in points:
         groups.setdefault((point.length, point.slew, point.input_edge, point.tail.edge), {})[point.receiver] = point
@@ -846,7 +845,8 @@ def estimate_seconds(plans: list[ArcPlan], figure_arcs_: list) -> tuple[int, int
         ramp_points = plan.windows.shape[1] * plan.windows.shape[2] * 2
         decks_count += 2
         transients += plan.transients + ramp_points
-        seconds += 2 * MODEL_LOAD + plan.transients * cost + ramp_points * RAMP_COST.get(short(plan.cell), RAMP_DEFAULT)
+        ramp_cost = RAMP_COST.get(short(plan.cell), RAMP_DEFAULT)
+        seconds += 2 * MODEL_LOAD + plan.transients * cost + ramp_points * ramp_cost
     sweeps = len(figure_temps()) * len(figure_supplies())
     for cell, arc in figure_arcs_:
         count = 2 * sweeps * len(arc.side_states)
