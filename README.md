@@ -36,7 +36,7 @@ A build is signed off only when the last line of `signoff run signoff/audit.toml
 
 ## 4 Commands
 
-The command line has eight subcommands, and `audit` computes one finding at a time. Each check fails with a non-zero exit status.
+The command line has eight subcommands, and `audit` computes one finding at a time or, with `--full`, the full run. Each check fails with a non-zero exit status.
 
 | command                           | action                                                                                                                        |
 |-----------------------------------|-------------------------------------------------------------------------------------------------------------------------------|
@@ -48,7 +48,8 @@ The command line has eight subcommands, and `audit` computes one finding at a ti
 | `scaling-audit audit --finding supply [--sample ci\|full]` | compares linear interpolation between shipped supply corners, and the other three columns of the supply finding, with direct runs every 20 mV, and writes text and PNG histograms under `build/findings/supply/` |
 | `scaling-audit audit --finding temperature [--sample ci\|full]` | runs every arc at -40, -20, 0, 25, 55, 85, 100 and 125 C at the shipped supplies, fits the delay slope of each point, sets the kit's two-temperature slope beside it, reports inversion and the supply where the median slope changes sign, and writes text and PNG histograms under `build/findings/temperature/` |
 | `scaling-audit audit --finding near-zero [--sample ci\|full]` | lists every cell_rise and cell_fall entry below 2 ps of the nine cells in the sixteen shipped corners, runs each at its own corner, slew and load on the slowest side state, confirms it within 2 ps or refutes it, runs it again with `libs.tech/ngspice` for attribution, searches the grids for entries that the direct run puts below 2 ps, and writes text and PNG histograms under `build/findings/near_zero/` |
-| `scaling-audit audit --finding slew-tail [--sample ci\|full]` | drives the combinational arcs of a2111oi_2, mux2i_1, fa_1 and clkbuf_8 through ten-section met2 wires of 500, 1000 and 2000 um into inv_1 and clkbuf_8 at tt_025C_1v80, reports the far end's tail past the upper slew threshold against a straight ramp of the same slew and the receivers' delay on the real waveform against that ramp, recomputes the reference article's figures beside its values, and writes text and PNG histograms under `build/findings/slew_tail/` |
+| `scaling-audit audit --finding slew-tail [--sample ci\|full] [--cells CELL ...]` | drives the output arcs of a2111oi_2, mux2i_1, fa_1, clkbuf_8, ebufn_4 (A to Z and the TE_B enable arc) and sdfxtp_1 (CLK to Q), or of the named cells, through ten-section met2 wires of 500, 1000 and 2000 um into inv_1 and clkbuf_8 at tt_025C_1v80, reports the far end's tail past the upper slew threshold against a straight ramp of the same slew and the receivers' delay on the real waveform against that ramp, recomputes the reference article's figures beside its values, and writes text and PNG histograms under `build/findings/slew_tail/` |
+| `scaling-audit audit --full [--corners ...] [--cells ...]` | characterises the nine cells at the sixteen shipped corners and ss_085C_1v52 into `build/full/CORNER`, runs the unseen-point gate at each, keeps each shipped corner whose kit median is at most 10%, writes `build/full/signoff.toml`, `pending_rows` and `report.md`, and runs `signoff run signoff/full.toml` |
 | `scaling-audit peer`              | extracts the nine cells with klayout-pex (after `bash extract/peer_env.sh`) and writes the capacitance per net of both extractors to `build/reports/extraction_peer.md`; it gates nothing |
 | `scaling-audit pending`           | prints `signoff/pending` and fails when an accuracy check stands on it                                                        |
 
@@ -56,7 +57,7 @@ The command line has eight subcommands, and `audit` computes one finding at a ti
 
 ## 5 Table grids
 
-Each written table starts from a kit index (section 7). An axis gains points wherever its interpolation misses a fresh run by more than a quarter of the bound (1.25% or 0.5 ps, whichever is larger). The fresh runs lie at the midpoints of every interval, on the grid lines and on the middle lines between them. On a middle line the axis is judged alone, against the average of its two fresh neighbours, because the two axis errors add at a cell centre. An interval that misses by a ratio r is cut into ceil(sqrt(r)) pieces in one step. An arc that still misses after 16 added points on either axis is left out of the Liberty and listed on the pending list with its measured error.
+Each written table starts from a kit index (section 7). An axis gains points wherever its interpolation misses a fresh run by more than a quarter of the bound (1.25% or 0.5 ps, whichever is larger). The fresh runs lie at the midpoints of every interval, on the grid lines and on the middle lines between them. On a middle line the axis is judged alone, against the average of its two fresh neighbours, because the two axis errors add at a cell centre. An interval that misses by a ratio r is cut into ceil(sqrt(r)) pieces in one step. An arc that still misses after 16 added points on either axis is left out of the Liberty and listed on the pending list with its measured error. No deck of `liberty` or `unseen` holds more than 1,000 transients. Each round's points are cut in grid order into near-equal decks, each cached under its own key and run side by side within `--jobs` processes, so an interrupted run simulates only the decks it had not finished. Each finished deck prints its corner's count of decks done against those planned so far.
 
 The load axis is the total net capacitance, as OpenSTA counts it, so a three-state output's own capacitance is part of every load index value. ebufn_4's Z is measured with the driver off (9.4 fF at tt_025C_1v80 against the kit's 5.2 fF) and written on the pin. Its written index keeps the kit's external loads: each point is the kit's index value less the kit's Z capacitance plus the written one, and the deck's load capacitor is the index value less the written Z capacitance. The kit comparison reads the shipped tables at the written points, and leaves the disable arcs out because the kit does not state its definition of that delay.
 
@@ -70,7 +71,7 @@ The temperature finding sweeps the temperatures inside each deck, and no deck ho
 
 The near-zero finding reads every cell_rise and cell_fall entry, three-state enable entries included, of the six audited cells and of inv_1, nand2_1 and dfxtp_1 in the sixteen shipped corners, and lists every entry below 2 ps. Each listed entry is run at its own corner, slew and load over every side state of its arc, and the slowest state is taken as in the written tables. An entry is confirmed where the direct run lies within 2 ps of it and refuted otherwise, and a missed entry is a grid point that the direct run puts below 2 ps while the shipped table does not. Each listed entry is run once more with the older `libs.tech/ngspice` model library, for attribution only. Its sensitivity is the delay change when the input's switching point moves by 10 mV, which on the deck's straight ramp is the 0 to 100% ramp time times 10 mV over the supply (5.56 ps for a 0.65 ns table slew at 1.95 V). Three-state disable entries are listed apart as not comparable, because the kit does not state its definition of that delay, and ebufn_4's enable entries are listed but not run. The CI sample runs the inv_1 and nand2_1 entries at ff_n40C_1v95, whose whole grids are searched for missed entries, and the two a2111oi_2 D1 entries at tt_025C_1v80. The full sample runs every entry and searches every grid. It is estimated at about 20,700 core-s, twice its allowance, and has not been run.
 
-The slew-tail finding runs at tt_025C_1v80. Each arc drives a met2 line at minimum width, built as ten pi sections from the kit's technology LEF (0.893 ohm and 0.0779 fF per um, so 446, 893 and 1786 ohm and 38.9, 77.9 and 155.8 fF at 500, 1000 and 2000 um). The line ends at inv_1, and a second branch of the same deck ends at clkbuf_8, each receiver loaded with 5 fF. Every side state runs, and each point keeps the state whose far end crosses the delay threshold last. The hidden tail is the time from the upper slew threshold to 98% of the swing, less the same time on a straight ramp of the measured slew. A second deck drives each receiver with that ramp in place of the wire, and the delay difference is the receiver's delay on the real waveform less its delay on the ramp. ebufn_4 and sdfxtp_1 are left out and stand on the pending list. The CI sample runs one arc of each cell at input slews of 0.05 and 0.5 ns, and the full sample runs all 19 arcs at 0.05, 0.2 and 0.8 ns. The reference article's figures are recomputed on the CI arcs with a 0.1 ns input slew into 10 fF and printed beside the article's values. They gate nothing.
+The slew-tail finding runs at tt_025C_1v80. Each arc drives a met2 line at minimum width, built as ten pi sections from the kit's technology LEF (0.893 ohm and 0.0779 fF per um, so 446, 893 and 1786 ohm and 38.9, 77.9 and 155.8 fF at 500, 1000 and 2000 um). The line ends at inv_1, and a second branch of the same deck ends at clkbuf_8, each receiver loaded with 5 fF. Every side state runs, and each point keeps the state whose far end crosses the delay threshold last. The hidden tail is the time from the upper slew threshold to 98% of the swing, less the same time on a straight ramp of the measured slew. A second deck drives each receiver with that ramp in place of the wire, and the delay difference is the receiver's delay on the real waveform less its delay on the ramp. ebufn_4 drives the wire from A with TE_B low, and from its enable arc, which starts with Z released and the wire held at the opposite level through 1 kohm until the enable ramp begins. The disable arc is not run, because it releases Z. The windows of ebufn_4 are sized from the shipped tables at the wire and receiver capacitance plus Z's shipped pin capacitance, which the kit's index counts, and the deck adds nothing for Z, because the extracted netlist holds it. sdfxtp_1 CLK to Q runs on the flip-flop bench of the characterisation. The CI sample runs one arc of each combinational cell and ebufn_4 A to Z at input slews of 0.05 and 0.5 ns, and the full sample runs all 22 driving arcs at 0.05, 0.2 and 0.8 ns. The reference article's figures are recomputed on the CI arcs with a 0.1 ns input slew into 10 fF and printed beside the article's values. They gate nothing.
 
 ## 6 Repository layout
 
@@ -84,7 +85,7 @@ Each folder holds one kind of file.
 | `netlists/extracted/` | extracted netlists, committed with a header naming their generator       |
 | `sta/`                | OpenSTA Tcl that reads every written Liberty, and the timed-path design in `sta/paths/` |
 | `synth/`              | the RTL design that Yosys maps, and the mapping and proof scripts        |
-| `signoff/`            | `audit.toml`, the locked `audit.limits.toml` and `pending`               |
+| `signoff/`            | `audit.toml`, `full.toml`, the locked limits files and `pending`         |
 | `liberty/`            | small committed Liberty samples, each naming the run that made it        |
 | `reports/`            | short committed reports, each naming the run that made it                |
 | `doc/`                | the design review                                                        |
@@ -99,6 +100,8 @@ A corner name follows the kit as `PROCESS_TEMPC_VOLTvMILLI`, and a user's operat
 |--------------|-----------------|---------------------------------------------------------------------------------------------------------------|
 | tt_025C_1v80 | shipped corner  | its own kit index                                                                                             |
 | ss_085C_1v52 | operating point | the index of ss_100C_1v60, clipped to the range shared by ss_n40C_1v40, ss_n40C_1v60, ss_100C_1v40 and ss_100C_1v60 |
+
+The full run signs off every corner of the locked `signoff/full.limits.toml` with `signoff/full.toml`, which includes that file and the generated `build/full/signoff.toml` (the cells and the Liberty of every kept corner). A shipped corner is kept when the median absolute error of all its written delay and slew entries, against the shipped table read at each entry's slew and load, is at most 10%, as `signoff`'s reference check computes it. Any other corner is left out as `full:liberty:CORNER/present` with its medians and those of the kit grid run once with `libs.tech/ngspice`, for attribution only.
 
 ## 8 Pending list
 
