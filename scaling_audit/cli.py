@@ -10,7 +10,7 @@ from . import extract, findings, full, paths, synth, unseen
 from .extract import peer
 from .cells import CELLS
 from .kit import open_kit
-from .library import PENDING, REPOSITORY, accuracy_rows, build_library, read_pending, report_text
+from .library import PENDING, REPOSITORY, accuracy_rows, build_library, read_pending, report_text, source_revision
 
 DEFAULT_POINT = "ss_085C_1v52"
 
@@ -113,6 +113,7 @@ def main(argv=None) -> int:
     pending.set_defaults(handler=pending_command)
 
     args = parser.parse_args(argv)
+    source_revision()
     return args.handler(args)
 
 

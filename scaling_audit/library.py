@@ -2,6 +2,7 @@
 # library.py    one corner from characterisation to Liberty file
 # ---------------------------------------------------------------------------
 
+import functools
 import json
 import statistics
 import subprocess
@@ -128,8 +129,13 @@ def kit_errors(result: CornerResult) -> dict[str, list[float]]:
 # Library
 # ---------------------------------------------------------------------------
 
+@functools.cache
 def source_revision() -> str:
-    """Commit of the checkout, marked when the tree has changes; 'unknown' outside git."""
+    """Commit of the checkout, marked when the tree has changes; 'unknown' outside git.
+
+    The first answer holds for the whole process, because a long run must name
+    the code it started with, not a commit made while it ran.
+    """
     try:
         commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=REPOSITORY,
                                 capture_output=True, text=True, check=True).stdout.strip()

@@ -5,10 +5,12 @@
 import re
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
+from scaling_audit import library
 from scaling_audit.cache import Cache, ngspice_version
 from scaling_audit.characterise import ArcOutcome, ArcTask, characterise_arc, pin_capacitance, point_values
 from scaling_audit.refine import Refined
@@ -221,3 +223,16 @@ def test_select_arcs_of_the_sample_carry_their_states():
     select = {timing.timing_sense: timing.when for timing in cell.timings if timing.related_pin == "S"}
     assert select == {"positive_unate": "(A0&!A1)", "negative_unate": "(!A0&A1)"}
     assert all(timing.when is None for timing in cell.timings if timing.related_pin != "S")
+
+
+def test_source_revision_is_taken_once_a_process(monkeypatch):
+    answers = iter(["aaaaaaaaaaaa\n", "", "bbbbbbbbbbbb\n", ""])
+    monkeypatch.setattr(library.subprocess, "run",
+                        lambda *args, **kwargs: SimpleNamespace(stdout=next(answers)))
+    library.source_revision.cache_clear()
+    try:
+        assert library.source_revision() == "aaaaaaaaaaaa"
+        # A commit made while a run goes on does not rename its code
+        assert library.source_revision() == "aaaaaaaaaaaa"
+    finally:
+        library.source_revision.cache_clear()
