@@ -176,7 +176,7 @@ def test_report_names_its_sections(tmp_path):
     result = FindingResult("ci", [ladder], (0.05,), [("clkbuf_8", "A_X_positive_unate")], [chosen],
                            [SlewFigures("clkbuf_8", "A_X_positive_unate", "rise", "-", (1.71, 1.755, 1.80),
                                         (25.0, 155.0), np.array([[1.1, 1.04, 1.0], [1.2, 1.1, 1.05]]) * 30 * PS)],
-                           chosen, header.thresholds)
+                           [chosen], header.thresholds)
     written = slew_tail.write_outputs(result, tmp_path, "scaling-audit audit --finding slew-tail --sample ci", "abc")
     assert [path.name for path in written] == ["report.txt", "slew_tail.md", "article_figures.md",
                                               "hidden_tail.png", "receiver_delay.png"]
@@ -185,7 +185,7 @@ def test_report_names_its_sections(tmp_path):
     article = (tmp_path / "article_figures.md").read_text()
     assert "155 C extrapolated" in article
     assert "Supply Voltage Variations" in article and "Table 1" in article and "Waveform Shapes" in article
-    assert "| header, 20% to 80% |" in article
+    assert "| clkbuf_8 | A_X_positive_unate | 1000 | 0.05 | 20% to 80% | 100.00 | 100.00 | 0.00 |" in article
     assert "--sample ci` at commit abc" in (tmp_path / "slew_tail.md").read_text()
 
 
@@ -306,7 +306,8 @@ def test_ebufn_4_runs_a_to_z_and_the_enable_arc_but_not_the_disable_arc():
                                                                    "TE_B_Z_negative_unate": "enable"}
     assert len(result.skipped) == 1
     assert result.skipped[0].startswith("ebufn_4 TE_B_Z_positive_unate is not run, because a disable arc releases")
-    assert figures == []
+    assert [arc_label(arc) for _, arc in figures] == ["A_Z_positive_unate"]
+    assert figures[0][1].side_states[0].assignment == {"TE_B": 0}
 
 
 def test_three_state_window_lookup_counts_the_shipped_pin_capacitance():
@@ -525,3 +526,192 @@ def test_enable_bench_against_a_hand_written_deck(tmp_path):
     found = hand_run(tmp_path, kit, cell.name, wire, sources, pins, initial, 50e-12 + ramp + window,
                      "n_te_b", "fall", 1, "fall")
     check_against_hand(chosen, found)
+
+
+# ---------------------------------------------------------------------------
+# Article figures of ebufn_4 and sdfxtp_1
+# ---------------------------------------------------------------------------
+
+def figure_arc(cell_name: str, label: str):
+    kit = open_kit()
+    header, library = characterise.corner_library(kit, slew_tail.CORNER, [cell_name])
+    cell = library[kit.cell_name(cell_name)]
+    return kit, cell, next(arc for arc in build_arcs(cell) if arc_label(arc) == label)
+
+
+def test_new_figure_arcs_run_in_the_full_sample_only():
+    kit = open_kit()
+    assert slew_tail.SAMPLES["ci"].figures == slew_tail.FIGURE_ARCS
+    _, _, _, ci, _ = slew_tail.plan_finding(kit, "ci")
+    assert sorted(short_label(item) for item in ci) == sorted(slew_tail.FIGURE_ARCS)
+    _, _, _, full, _ = slew_tail.plan_finding(kit, "full")
+    assert sorted(short_label(item) for item in full) == sorted(slew_tail.FIGURE_ARCS + slew_tail.FULL_FIGURE_ARCS)
+    assert slew_tail.pair_arcs(slew_tail.SAMPLES["ci"]) == [("clkbuf_8", None)]
+    assert slew_tail.pair_arcs(slew_tail.SAMPLES["full"], ("sdfxtp_1",)) == [("sdfxtp_1", "CLK_Q_non_unate")]
+
+
+def short_label(item) -> tuple[str, str]:
+    cell, arc = item
+    return cell.name.removeprefix("sky130_fd_sc_hd__"), arc_label(arc)
+
+
+def test_three_state_figure_deck_loads_the_figure_load_alone(tmp_path):
+    kit, _, arc = figure_arc("ebufn_4", "A_Z_positive_unate")
+    bench = slew_tail.figure_bench(kit, arc, NETLISTS, tmp_path)
+    assert bench.temperatures == (25.0, 55.0) and len(bench.swept) == 6 and bench.transients == 24
+
+    # By hand: 55 C has no table, so both shipped tt temperatures size the window, each at 10 fF plus its own Z
+    windows = []
+    for corner in ("tt_025C_1v80", "tt_100C_1v80"):
+        shipped = characterise.corner_library(kit, corner, ["ebufn_4"])[1][kit.cell_name("ebufn_4")]
+        load = 0.01 + shipped.pins["Z"].capacitance
+        timing = characterise.matching_timing(shipped, arc)
+        delay = max(lookup(timing.table(kind), 0.1, load) for kind in ("cell_rise", "cell_fall")) * 1e-9
+        slews = [lookup(timing.table(kind), 0.1, load) * 1e-9 for kind in ("rise_transition", "fall_transition")]
+        windows.append(max(100e-12, 1.5 * delay + 3.5 * max(slews)))
+    assert bench.windows[0, 0, 0] == pytest.approx(max(windows), rel=1e-12)
+    assert bench.plan.loads[0] == pytest.approx(0.015204)
+
+    deck = characterise.render_bench(bench).read_text()
+    assert "let loads[0] = 1e-14\n" in deck and "let rises[0] = 1.66666666667e-10\n" in deck
+    assert "let state_te_b = vector(2) * 0\n" in deck and "let state_te_b[0]" not in deck
+
+
+def test_figure_deck_with_a_missing_netlist_fails(tmp_path):
+    kit, _, arc = figure_arc("ebufn_4", "A_Z_positive_unate")
+    with pytest.raises(FindingError, match="netlist missing: .*sky130_fd_sc_hd__ebufn_4.spice"):
+        slew_tail.figure_bench(kit, arc, tmp_path, tmp_path / "build")
+    _, cell, arc = figure_arc("sdfxtp_1", "CLK_Q_non_unate")
+    with pytest.raises(characterise.CharacteriseError, match="netlist missing: .*sky130_fd_sc_hd__sdfxtp_1.spice"):
+        slew_tail.figure_deck(kit, cell, arc, tmp_path, tmp_path / "build")
+
+
+def test_garbled_raw_file_of_the_figure_deck_fails(tmp_path):
+    kit, _, arc = figure_arc("ebufn_4", "A_Z_positive_unate")
+    bench = slew_tail.figure_bench(kit, arc, NETLISTS, tmp_path)
+    raw = tmp_path / "point_0"
+    good = (CASES / "rc_raw_binary.raw").read_bytes()
+    raw.write_bytes(good[: len(good) // 2])
+    with pytest.raises(characterise.RawFileError):
+        characterise.measure_point(raw, bench, 0, 0, 0, VDD)
+
+
+def figure_outcome(arc, delays, holes=()):
+    """Made-up lumped-load outcome: per state, delay in ps of both input edges; slews 10 ps above them."""
+    delay = np.zeros((1, 3, len(delays), 2, 1, 1))
+    for state, pair in enumerate(delays):
+        delay[:, :, state, :, 0, 0] = np.asarray(pair) * PS
+    transition = delay + 10 * PS
+    transition[0, :, :, :, 0, 0] *= np.array([1.1, 1.05, 1.0])[:, None, None]
+    return SimpleNamespace(delay=delay, transition=transition, supplies=(1.71, 1.755, 1.80), temps=(25.0,),
+                           holes=list(holes))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figure_state_is_the_one_of_the_largest_delay_in_both_orders(order):
+    kit, cell, arc = figure_arc("sdfxtp_1", "CLK_Q_non_unate")
+    states = [(300.0, 250.0), (310.0, 240.0)]
+    arc = replace(arc, side_states=tuple(arc.side_states[:2][::order]))
+    figures = slew_tail.slew_figures(figure_outcome(arc, states[::order]), cell.name, arc, kit)
+    assert [figure.edge for figure in figures] == ["rise", "fall"]
+
+    # Rise from plot 0 of the larger 310 ps, fall from plot 1 of the larger 250 ps
+    assert figures[0].slews[0, -1] == pytest.approx(320 * PS)
+    assert figures[1].slews[0, -1] == pytest.approx(260 * PS)
+    assert figures[0].drop == pytest.approx(10.0)
+
+
+def test_figure_outcome_with_a_hole_fails():
+    kit, cell, arc = figure_arc("ebufn_4", "A_Z_positive_unate")
+    outcome = figure_outcome(arc, [(100.0, 90.0)], ["ebufn_4 A_Z 1.710 V: point_0: garbled"])
+    with pytest.raises(FindingError, match="article run: ebufn_4 A_Z 1.710 V: point_0: garbled"):
+        slew_tail.slew_figures(outcome, cell.name, arc, kit)
+
+
+FIGURE_DECK = """* article figure check: {cell} on a lumped 10 fF
+.lib "{models}" tt
+.include "{netlist}"
+vpwr vpwr 0 {vdd}
+vgnd vgnd 0 0
+{sources}
+xdut {ports} {cell}
+cz {output} 0 10f
+.temp 25
+.tran 0.5p {stop}
+.meas tran r_first when v({output})={low} rise=1
+.meas tran r_last when v({output})={high} rise=1
+.meas tran f_first when v({output})={high} fall=1
+.meas tran f_last when v({output})={low} fall=1
+.control
+set num_threads=1
+run
+.endc
+.end
+"""
+
+
+def hand_slews(folder: Path, kit, cell: str, vdd: float, sources: str, pins: dict, output: str, stop: float) -> dict:
+    netlist = (NETLISTS / f"{cell}.spice").resolve()
+    rails = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+    deck = FIGURE_DECK.format(cell=cell, models=kit.model_library(), netlist=netlist, vdd=vdd, sources=sources,
+                              ports=" ".join(rails.get(port, pins.get(port))
+                                             for port in characterise.subckt_ports(netlist, cell)),
+                              output=output, stop=f"{stop:.6e}", low=0.2 * vdd, high=0.8 * vdd)
+    folder.mkdir()
+    (folder / "hand.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True)
+    found = {name: float(value) for name, value in
+             re.findall(r"^([rf]_\w+)\s*=\s*([-+0-9.eE]+)", run.stdout, re.MULTILINE)}
+    assert set(found) == {"r_first", "r_last", "f_first", "f_last"}, run.stdout[-2000:]
+    return {"rise": found["r_last"] - found["r_first"], "fall": found["f_last"] - found["f_first"]}
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+def test_ebufn_4_supply_drop_against_a_hand_written_deck(tmp_path):
+    kit, cell, arc = figure_arc("ebufn_4", "A_Z_positive_unate")
+    bench = slew_tail.figure_bench(kit, arc, NETLISTS, tmp_path, temps=(25.0,), supplies=(1.71, 1.80))
+    outcome = slew_tail.run_figure_bench(bench)
+    assert outcome.holes == []
+    figures = {figure.edge: figure for figure in slew_tail.slew_figures(outcome, cell.name, arc, kit)}
+
+    # A rises at 50 ps and falls at 2 ns, each over 0.1 ns / 0.6, with TE_B low
+    ramp = 0.1e-9 / 0.6
+    hand = {}
+    for vdd in (1.71, 1.80):
+        sources = (f"va n_a 0 pwl(0 0 50p 0 {50e-12 + ramp:.6e} {vdd} 2n {vdd} {2e-9 + ramp:.6e} 0)\n"
+                   "vte n_te_b 0 0")
+        hand[vdd] = hand_slews(tmp_path / f"hand_{vdd:.3f}", kit, cell.name, vdd, sources, {"A": "n_a", "TE_B": "n_te_b", "Z": "n_z"},
+                               "n_z", 4e-9)
+    for edge in ("rise", "fall"):
+        figure = figures[edge]
+        assert figure.slews[0, 0] == pytest.approx(hand[1.71][edge], abs=0.5 * PS)
+        assert figure.slews[0, -1] == pytest.approx(hand[1.80][edge], abs=0.5 * PS)
+        drop = 100.0 * (hand[1.71][edge] / hand[1.80][edge] - 1.0)
+        assert drop > 2.0
+        assert figure.drop == pytest.approx(drop, abs=0.5)
+    assert hand[1.80]["rise"] > 1.2 * hand[1.80]["fall"]
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+def test_sdfxtp_1_figure_slews_against_a_hand_written_deck(tmp_path):
+    kit, cell, arc = figure_arc("sdfxtp_1", "CLK_Q_non_unate")
+    arc = replace(arc, side_states=(arc.side_states[0],))
+    assert arc.side_states[0].label == "D toggled, SCD=0 SCE=0"
+    outcome = characterise.direct_deck(kit, "tt", (25.0,), (1.80,), "sdfxtp_1", arc, [0.1], [0.01], NETLISTS,
+                                       tmp_path)
+    assert outcome.holes == []
+    figures = {figure.edge: figure for figure in slew_tail.slew_figures(outcome, cell.name, arc, kit)}
+
+    # Clock edges at 50 ps and 7.55 ns, low for over 5 ns before the second; D toggles at 3 ns, up for the Q
+    # rise and down for the Q fall
+    ramp = 0.1e-9 / 0.6
+    clock = f"vclk n_clk 0 pulse(0 1.8 50p {ramp:.6e} {ramp:.6e} 1.5n 7.5n)"
+    found = {}
+    for edge, (before, after) in (("rise", (0.0, 1.8)), ("fall", (1.8, 0.0))):
+        sources = f"{clock}\nvd n_d 0 pwl(0 {before} 3n {before} 3.05n {after})\nvscd n_scd 0 0\nvsce n_sce 0 0"
+        slews = hand_slews(tmp_path / edge, kit, cell.name, 1.80, sources,
+                           {"CLK": "n_clk", "D": "n_d", "SCD": "n_scd", "SCE": "n_sce", "Q": "n_q"}, "n_q", 9.5e-9)
+        found[edge] = slews[edge]
+    for edge in ("rise", "fall"):
+        assert figures[edge].slews[0, -1] == pytest.approx(found[edge], abs=0.5 * PS)
+    assert abs(found["rise"] - found["fall"]) > 2 * PS

@@ -2,6 +2,7 @@
 # slew_tail.py    far-end slew tail of cells on RC wires
 # ---------------------------------------------------------------------------
 
+import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -9,10 +10,10 @@ import numpy as np
 
 from .. import characterise, decks
 from ..arcs import EDGE_TYPES, build_arcs, three_state_edge
-from ..characterise import (DATA_STEP, EDGES, START, TAIL, WINDOW_DELAY, WINDOW_MIN, WINDOW_SLEW, CharacteriseError,
-                            clock_period, corner_library, data_alters, liberty_pin_capacitance, matching_timing,
-                            output_edge, subckt_ports, three_state_outputs, time_step)
-from ..corners import CornerError, parse_corner
+from ..characterise import (DATA_STEP, EDGES, START, TABLE_EDGE, TAIL, WINDOW_DELAY, WINDOW_MIN, WINDOW_SLEW,
+                            CharacteriseError, clock_period, corner_library, data_alters, liberty_pin_capacitance,
+                            matching_timing, output_edge, subckt_ports, three_state_outputs, time_step)
+from ..corners import Corner, CornerError, parse_corner
 from ..kit import KitError, open_kit
 from ..liberty.read import Header, LibertyError
 from ..library import source_revision
@@ -68,7 +69,8 @@ FIGURE_SLEW    = 0.1                        # ns
 FIGURE_LOAD    = 0.01                       # pF
 
 # The threshold pair is read on clkbuf_8's far end, because with the strongest
-# driver the wire rather than the cell shapes the waveform, as in the article
+# driver the wire rather than the cell shapes the waveform, as in the article.
+# The figure arcs of ebufn_4 and sdfxtp_1 each give one far-end waveform as well
 PAIR_DRIVER    = "clkbuf_8"
 
 # Histogram bins
@@ -80,18 +82,23 @@ DELAY_LABELS    = report.bin_labels(DELAY_EDGES, "ps")
 
 @dataclass(frozen=True)
 class Sample:
-    name:  str
-    arcs:  tuple[tuple[str, str], ...] | None    # (cell, arc label); None runs every arc of DRIVERS
-    slews: tuple[float, ...]                     # ns
+    name:    str
+    arcs:    tuple[tuple[str, str], ...] | None    # (cell, arc label); None runs every arc of DRIVERS
+    slews:   tuple[float, ...]                     # ns
+    figures: tuple[tuple[str, str], ...] = ()      # (cell, arc label) of the article's figures
 
 
-# Arcs of the article's figures, one per combinational cell
+# Arcs of the article's figures, one per cell
 FIGURE_ARCS = (("clkbuf_8", "A_X_positive_unate"), ("mux2i_1", "A0_Y_negative_unate"),
                ("a2111oi_2", "A1_Y_negative_unate"), ("fa_1", "A_COUT_positive_unate"))
 
+# The figures of ebufn_4 and sdfxtp_1 run in the full sample only, because the
+# CI sample already takes most of its 300 core-s without them
+FULL_FIGURE_ARCS = (("ebufn_4", "A_Z_positive_unate"), ("sdfxtp_1", "CLK_Q_non_unate"))
+
 SAMPLES = {
-    "ci":   Sample("ci", FIGURE_ARCS + (("ebufn_4", "A_Z_positive_unate"),), (0.05, 0.5)),
-    "full": Sample("full", None, (0.05, 0.2, 0.8)),
+    "ci":   Sample("ci", FIGURE_ARCS + (("ebufn_4", "A_Z_positive_unate"),), (0.05, 0.5), FIGURE_ARCS),
+    "full": Sample("full", None, (0.05, 0.2, 0.8), FIGURE_ARCS + FULL_FIGURE_ARCS),
 }
 
 
@@ -762,6 +769,72 @@ def figure_temps() -> tuple[float, ...]:
     return (temp, temp + TEMP_SPREAD)
 
 
+def figure_bench(kit, arc, netlists: Path, build: Path, temps=None, supplies=None) -> characterise.Bench:
+    """Lumped-load bench of an arc into a three-state output, over the figure supplies and temperatures.
+
+    The deck's capacitor is the figure load alone, because the extracted
+    netlist already holds Z's own capacitance. The shipped tables count Z in
+    their load index, so they size the windows at the figure load plus Z's
+    shipped capacitance of each sizing corner.
+    """
+    corner = parse_corner(CORNER)
+    temps = tuple(temps or figure_temps())
+    supplies = tuple(supplies or figure_supplies())
+    name = short(arc.cell)
+    sizing = characterise.sizing_cells(kit, corner.process, temps, min(supplies), name)
+    nstates = len(arc.side_states)
+    windows, steps, plans = None, None, []
+    for header, shipped in sizing:
+        if arc.output_pin not in three_state_outputs(shipped):
+            raise FindingError(f"{shipped.name}: {arc.output_pin} is not a three-state output")
+        own = liberty_pin_capacitance(shipped, arc.output_pin)
+        timing = matching_timing(shipped, arc)
+        plan = characterise.ArcPlan(shipped.name, arc, np.array([FIGURE_SLEW]), np.array([FIGURE_LOAD + own]),
+                                    {kind: timing.table(kind) for kind in TABLE_EDGE}, own)
+        more, finer = characterise.expected_windows(plan, header, nstates)
+        windows = more if windows is None else np.maximum(windows, more)
+        steps = finer if steps is None else np.minimum(steps, finer)
+        plans.append(plan)
+
+    label = "_".join(f"{temp:g}" for temp in temps)
+    folder = Path(build) / "runs" / "slew_tail" / f"{sizing[0][1].name}__{arc_label(arc)}" / "figure"
+    sweep = f"{corner.process}_{min(supplies):.3f}V_to_{max(supplies):.3f}V_{len(supplies)}_at_{label}C"
+    bench_corner = Corner(sweep, corner.process, temps[0], min(supplies))
+    bench = characterise.Bench(plans[0], bench_corner, sizing[0][0], netlist_of(netlists, kit, name),
+                               kit.model_library(), folder, windows, steps, np.ones(windows.shape, dtype=bool),
+                               supplies, temps)
+    if bench.transients > characterise.DECK_TRANSIENTS:
+        raise FindingError(f"{name} {arc_label(arc)}: one figure deck of {bench.transients} transients, more than "
+                           f"{characterise.DECK_TRANSIENTS}")
+    return bench
+
+
+def run_figure_bench(bench: characterise.Bench) -> characterise.DeckResult:
+    plan = bench.plan
+    edges = (len(plan.arc.side_states), 2, 1, 1)
+    results = [characterise.ArcResult(plan, np.full(edges, np.nan), np.full(edges, np.nan), np.full(edges, np.nan))
+               for _ in range(bench.sweeps)]
+    characterise.run_with_rerun(bench, results)
+    shape = (len(bench.temperatures), len(bench.swept)) + edges
+    found = characterise.DeckResult(plan, bench.header, bench.temperatures, bench.swept,
+                                    np.stack([result.delay for result in results]).reshape(shape),
+                                    np.stack([result.transition for result in results]).reshape(shape),
+                                    transients=bench.transients)
+    for result in results:
+        found.holes += result.holes
+    if not found.holes:
+        shutil.rmtree(bench.folder, ignore_errors=True)
+    return found
+
+
+def figure_deck(kit, cell, arc, netlists: Path, build: Path) -> characterise.DeckResult:
+    """Lumped-load runs of one figure arc over the figure supplies and temperatures."""
+    if arc.output_pin in three_state_outputs(cell):
+        return run_figure_bench(figure_bench(kit, arc, netlists, build))
+    return characterise.direct_deck(kit, parse_corner(CORNER).process, figure_temps(), figure_supplies(),
+                                    short(cell.name), arc, [FIGURE_SLEW], [FIGURE_LOAD], netlists, build)
+
+
 def slew_figures(outcome, cell: str, arc, kit) -> list[SlewFigures]:
     """Per output edge, the slews of the side state with the largest delay at the corner itself."""
     if outcome.holes:
@@ -791,7 +864,7 @@ class FindingResult:
     arcs:     list[tuple[str, str]] = field(default_factory=list)
     points:   list[Point] = field(default_factory=list)
     figures:  list[SlewFigures] = field(default_factory=list)
-    pair_point: Point | None = None
+    pair_points: list[Point] = field(default_factory=list)    # far-end waveforms of the threshold pair
     thresholds: object = None
     holes:    list[str] = field(default_factory=list)
     decks:    int = 0
@@ -832,10 +905,25 @@ def chosen_arcs(kit, sample: Sample, library: dict, cells=DRIVERS) -> tuple[list
     return found, skipped
 
 
-def figure_arcs(kit, library: dict, cells=DRIVERS) -> list[tuple[object, object]]:
-    """One arc per cell of FIGURE_ARCS."""
-    return chosen_arcs(kit, Sample("figures", FIGURE_ARCS, ()), library,
-                       tuple(cell for cell in cells if cell in dict(FIGURE_ARCS)))[0]
+def figure_arcs(kit, library: dict, sample: Sample, cells=DRIVERS) -> list[tuple[object, object]]:
+    """The sample's figure arcs on the given cells."""
+    return chosen_arcs(kit, Sample("figures", sample.figures, ()), library,
+                       tuple(cell for cell in cells if cell in dict(sample.figures)))[0]
+
+
+def pair_arcs(sample: Sample, cells=DRIVERS) -> list[tuple[str, str | None]]:
+    """Arcs that give a far-end waveform for the threshold pair; None takes any arc of the cell."""
+    found = [(PAIR_DRIVER, None)] if PAIR_DRIVER in cells else []
+    return found + [(cell, label) for cell, label in FULL_FIGURE_ARCS
+                    if (cell, label) in sample.figures and cell in cells]
+
+
+def pair_point(points: list[Point], cell: str, label: str | None, slews) -> Point | None:
+    """Far-end rise into inv_1 on the longest wire at the slowest input slew."""
+    candidates = [point for point in points if short(point.cell) == cell and label in (None, point.arc)
+                  and point.receiver == "inv_1" and point.tail.edge == "rise" and point.length == max(LENGTHS)
+                  and point.slew == max(slews)]
+    return min(candidates, key=lambda point: point.key) if candidates else None
 
 
 def estimate_seconds(plans: list[ArcPlan], figure_arcs_: list) -> tuple[int, int, float]:
@@ -871,7 +959,7 @@ def plan_finding(kit, sample: str, cells=DRIVERS) -> tuple[FindingResult, Header
     plans = [plan_arc(cell, arc, chosen.slews, wires, header, receivers) for cell, arc in arcs]
     for plan in plans:
         check_deck_size(plan)
-    figures = figure_arcs(kit, library, cells)
+    figures = figure_arcs(kit, library, chosen, cells)
     result = FindingResult(sample, wires, chosen.slews, [(short(plan.cell), plan.label) for plan in plans],
                            thresholds=header.thresholds, cells=cells, skipped=skipped,
                            kinds={(short(plan.cell), plan.label): plan.kind for plan in plans})
@@ -890,7 +978,6 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, workers: int | No
     began = children_seconds()
 
     # Wire decks and the article's lumped-load decks run together
-    corner = parse_corner(CORNER)
     tasks = [("wire", plan) for plan in plans] + [("figure", item) for item in figures]
 
     def one(task):
@@ -898,8 +985,7 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, workers: int | No
         if kind == "wire":
             return run_wire_deck(item, result.wires, kit, netlists, header, build)
         cell, arc = item
-        return characterise.direct_deck(kit, corner.process, figure_temps(), figure_supplies(), short(cell.name),
-                                        arc, [FIGURE_SLEW], [FIGURE_LOAD], netlists, build)
+        return figure_deck(kit, cell, arc, netlists, build)
 
     outcomes = run_all(tasks, one, workers, "slew-tail wire and article decks")
     chosen: dict[str, list[Point]] = {}
@@ -937,15 +1023,17 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, workers: int | No
                 result.points.append(point)
     result.core_seconds = children_seconds() - began
 
-    # One far-end waveform for the article's threshold pair
-    candidates = [point for point in result.points if short(point.cell) == PAIR_DRIVER and point.receiver == "inv_1"
-                  and point.tail.edge == "rise" and point.length == max(LENGTHS) and point.slew == max(result.slews)]
-    result.pair_point = min(candidates, key=lambda point: point.key) if candidates else None
-    if result.pair_point is None and PAIR_DRIVER in result.cells:
-        result.holes.append(f"no far-end rise of {PAIR_DRIVER} into inv_1 on the longest wire at the slowest input, "
-                            "so the article's threshold pair has no waveform")
+    # Far-end waveforms of the article's threshold pair
+    for cell, label in pair_arcs(SAMPLES[sample], result.cells):
+        found = pair_point(result.points, cell, label, result.slews)
+        if found is None:
+            where = " ".join(name for name in (cell, label) if name)
+            result.holes.append(f"no far-end rise of {where} into inv_1 on the longest wire at the slowest input, "
+                                "so the article's threshold pair has no waveform of it")
+        else:
+            result.pair_points.append(found)
     for point in result.points:
-        if point is not result.pair_point:
+        if all(point is not kept for kept in result.pair_points):
             point.waveform = None
     return result
 
@@ -1046,8 +1134,7 @@ def figure_lines(result: FindingResult) -> list[str]:
                      f"{figure.drop:+6.1f}% {figure.fit_error:5.2f}% {figure.spread:+5.1f}%  {figure.state}")
     for key, (value, where) in ARTICLE.items():
         lines.append(f"  article ({where}): {value}")
-    point = result.pair_point
-    if point is not None:
+    for point in result.pair_points:
         lines.append(f"  far-end waveform of {short(point.cell)} {point.arc} on {point.length:g} um into "
                      f"{point.receiver}, input slew {point.slew:g} ns, far-end {point.tail.edge}: slew "
                      f"{ps(point.tail.slew)} ps at the header's pair, {ps(point.tail.narrow)} ps from the "
@@ -1153,6 +1240,23 @@ def header_pair(result: FindingResult, edge: str) -> str:
     return f"{lower:.0%} to {upper:.0%}"
 
 
+def figure_notes(result: FindingResult) -> list[str]:
+    """Sentences on the figure arcs that run on other benches or in the full sample only."""
+    cells = {short(figure.cell) for figure in result.figures}
+    notes = []
+    if "ebufn_4" in cells:
+        notes.append(f"ebufn_4 runs from A with TE_B low. Its load capacitor is the {FIGURE_LOAD:g} pF alone, because "
+                     "the extracted netlist already holds Z's own capacitance, and the shipped tables size its "
+                     "windows at that load plus Z's shipped pin capacitance.")
+    if "sdfxtp_1" in cells:
+        notes.append(f"sdfxtp_1 runs CLK to Q on the flip-flop bench of the characterisation, and "
+                     f"{FIGURE_SLEW:g} ns is its clock slew.")
+    if cells & {cell for cell, _ in FULL_FIGURE_ARCS}:
+        notes.append("The arcs of ebufn_4 and sdfxtp_1 run in the full sample only, to keep the CI sample within "
+                     "its allowance.")
+    return notes
+
+
 def article_markdown(result: FindingResult, command: str, revision: str) -> str:
     supplies, temps = figure_sweep(result)
     lines = banner("article_figures.md", "the reference article's figures on our cells") + [
@@ -1168,7 +1272,8 @@ def article_markdown(result: FindingResult, command: str, revision: str) -> str:
         f"Each arc runs at {CORNER} on a lumped load of {FIGURE_LOAD:g} pF with an input slew of {FIGURE_SLEW:g} ns, "
         f"on the side state of the largest delay at the corner itself. The supplies are "
         f"{', '.join(f'{v:.3f}' for v in supplies)} V at {report.celsius(temps[0])}, and the temperatures are "
-        f"{' and '.join(report.celsius(t) for t in temps)} at {supplies[-1]:.3f} V.",
+        f"{' and '.join(report.celsius(t) for t in temps)} at {supplies[-1]:.3f} V. "
+        + "".join(f"{note} " for note in figure_notes(result)),
         "",
         "## 2 Definitions",
         "",
@@ -1194,16 +1299,21 @@ def article_markdown(result: FindingResult, command: str, revision: str) -> str:
                      f"{ps(figure.slews[0, -1])} | {figure.drop:+.1f}% | {figure.fit_error:.2f}% | "
                      f"{figure.spread:+.1f}% |")
     lines += ["", "## 4 Threshold pair", ""]
-    point = result.pair_point
-    if point is None:
+    if not result.pair_points:
         lines.append("No far-end waveform was measured, so this figure was not computed.")
     else:
-        lines += [f"The waveform is the far end of {short(point.cell)} {point.arc} on {point.length:g} um into "
-                  f"{point.receiver}, with an input slew of {point.slew:g} ns and a far-end {point.tail.edge}.", "",
-                  "| pair | slew (ps) |", "|---|---:|",
-                  f"| header, {header_pair(result, point.tail.edge)} | {ps(point.tail.slew)} |",
-                  f"| article, {ARTICLE_PAIR[0]:.0%} to {ARTICLE_PAIR[1]:.0%}, scaled | {ps(point.tail.narrow)} |",
-                  f"| difference | {ps(point.tail.narrow - point.tail.slew)} |"]
+        first = result.pair_points[0]
+        lines += [f"Each waveform is the far end of one arc on {first.length:g} um of {WIRE_LAYER} into "
+                  f"{first.receiver}, with the slowest input slew of the sample and a far-end rise. The table gives "
+                  f"its slew at the header's pair and at the article's {ARTICLE_PAIR[0]:.0%} to "
+                  f"{ARTICLE_PAIR[1]:.0%} pair scaled to the header's span.", "",
+                  "| cell | arc | wire (um) | input slew (ns) | header pair | header (ps) | article, scaled (ps) | "
+                  "difference (ps) |",
+                  "|---|---|---:|---:|---|---:|---:|---:|"]
+        for point in result.pair_points:
+            lines.append(f"| {short(point.cell)} | {point.arc} | {point.length:g} | {point.slew:g} | "
+                         f"{header_pair(result, point.tail.edge)} | {ps(point.tail.slew)} | {ps(point.tail.narrow)} | "
+                         f"{ps(point.tail.narrow - point.tail.slew)} |")
     lines += ["", "## 5 The article's values", "", "The table quotes the article beside the place it is read from.",
               "", "| figure | article | where |", "|---|---|---|"]
     names = {"drop": "supply drop", "fit": "line error", "spread": "temperature spread", "pair": "threshold pair"}
