@@ -680,8 +680,8 @@ def test_ebufn_4_supply_drop_against_a_hand_written_deck(tmp_path):
     for vdd in (1.71, 1.80):
         sources = (f"va n_a 0 pwl(0 0 50p 0 {50e-12 + ramp:.6e} {vdd} 2n {vdd} {2e-9 + ramp:.6e} 0)\n"
                    "vte n_te_b 0 0")
-        hand[vdd] = hand_slews(tmp_path / f"hand_{vdd:.3f}", kit, cell.name, vdd, sources, {"A": "n_a", "TE_B": "n_te_b", "Z": "n_z"},
-                               "n_z", 4e-9)
+        pins = {"A": "n_a", "TE_B": "n_te_b", "Z": "n_z"}
+        hand[vdd] = hand_slews(tmp_path / f"hand_{vdd:.3f}", kit, cell.name, vdd, sources, pins, "n_z", 4e-9)
     for edge in ("rise", "fall"):
         figure = figures[edge]
         assert figure.slews[0, 0] == pytest.approx(hand[1.71][edge], abs=0.5 * PS)
