@@ -1272,8 +1272,8 @@ def article_markdown(result: FindingResult, command: str, revision: str) -> str:
         f"Each arc runs at {CORNER} on a lumped load of {FIGURE_LOAD:g} pF with an input slew of {FIGURE_SLEW:g} ns, "
         f"on the side state of the largest delay at the corner itself. The supplies are "
         f"{', '.join(f'{v:.3f}' for v in supplies)} V at {report.celsius(temps[0])}, and the temperatures are "
-        f"{' and '.join(report.celsius(t) for t in temps)} at {supplies[-1]:.3f} V. "
-        + "".join(f"{note} " for note in figure_notes(result)),
+        f"{' and '.join(report.celsius(t) for t in temps)} at {supplies[-1]:.3f} V."
+        + "".join(f" {note}" for note in figure_notes(result)),
         "",
         "## 2 Definitions",
         "",
