@@ -715,3 +715,14 @@ def test_sdfxtp_1_figure_slews_against_a_hand_written_deck(tmp_path):
     for edge in ("rise", "fall"):
         assert figures[edge].slews[0, -1] == pytest.approx(found[edge], abs=0.5 * PS)
     assert abs(found["rise"] - found["fall"]) > 2 * PS
+
+
+@pytest.mark.parametrize("sample, expected", [
+    ("ci", "The figure arcs of ebufn_4 and sdfxtp_1 run in the full sample only, to keep the CI sample within its "
+           "allowance, so this run has none of them."),
+    ("full", "The figure arcs of ebufn_4 and sdfxtp_1 run in the full sample only, to keep the CI sample within "
+             "its allowance.")])
+def test_report_says_where_the_new_figure_arcs_run(sample, expected):
+    result = FindingResult(sample, [], (0.05,))
+    assert slew_tail.figure_notes(result) == [expected]
+    assert slew_tail.figure_notes(replace(result, cells=("clkbuf_8",))) == []

@@ -1132,6 +1132,7 @@ def figure_lines(result: FindingResult) -> list[str]:
     for figure in result.figures:
         lines.append(f"  {short(figure.cell):<10} {figure.arc:<24} {figure.edge:<5} {ps(figure.slews[0, -1]):>8} "
                      f"{figure.drop:+6.1f}% {figure.fit_error:5.2f}% {figure.spread:+5.1f}%  {figure.state}")
+    lines += [f"  {note}" for note in figure_notes(result)]
     for key, (value, where) in ARTICLE.items():
         lines.append(f"  article ({where}): {value}")
     for point in result.pair_points:
@@ -1251,9 +1252,12 @@ def figure_notes(result: FindingResult) -> list[str]:
     if "sdfxtp_1" in cells:
         notes.append(f"sdfxtp_1 runs CLK to Q on the flip-flop bench of the characterisation, and "
                      f"{FIGURE_SLEW:g} ns is its clock slew.")
-    if cells & {cell for cell, _ in FULL_FIGURE_ARCS}:
-        notes.append("The arcs of ebufn_4 and sdfxtp_1 run in the full sample only, to keep the CI sample within "
-                     "its allowance.")
+    full_only = [cell for cell, _ in FULL_FIGURE_ARCS if cell in result.cells]
+    if full_only and result.sample in SAMPLES:
+        left = [cell for cell, label in FULL_FIGURE_ARCS
+                if cell in result.cells and (cell, label) not in SAMPLES[result.sample].figures]
+        notes.append(f"The figure arcs of {' and '.join(full_only)} run in the full sample only, to keep the CI "
+                     f"sample within its allowance" + (", so this run has none of them." if left else "."))
     return notes
 
 
