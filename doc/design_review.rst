@@ -419,3 +419,13 @@ failing case as it was measured.
        within 0.5% and independent of the hold within 0.1 ps; CLK to Q of
        dfxtp_1 within 0.1 ps when the period is doubled; a failed operating
        point. Both CI libraries were rebuilt and passed the unseen-point gate.
+   * - F2
+     - A long run named the commit that was checked out when it ended, not
+       the code it ran. The full temperature sample of nand2_1, clkbuf_8 and
+       mux2i_1 ran the code of 763139c for 48 minutes, while other branches
+       were merged, and its summary named 864d74a.
+     - Medium
+     - ``library.source_revision`` keeps its first answer for the whole
+       process, and the command line takes it before any run starts.
+       ``reports/temperature.md`` names the code that ran.
+     - ``tests/test_library.py::test_source_revision_is_taken_once_a_process``.
