@@ -55,7 +55,8 @@ while it < ntemps
 {{side_alters}}
       let il = 0
       while il < nloads
-        let cnow = loads[il]
+        let kload = (it * nsupplies + iv) * nloads + il
+        let cnow = loads[kload]
         alter cload c = $&cnow
         let ir = 0
         while ir < nslews

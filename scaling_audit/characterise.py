@@ -66,15 +66,16 @@ class ArcPlan:
     def name(self) -> str:
         return arc_name(self.arc)
 
-    def deck_loads(self, unit: float) -> np.ndarray:
+    def deck_loads(self, unit: float, offset: float | None = None, where: str = "") -> np.ndarray:
         """Load capacitors of the deck in farads: the index less the output pin's own capacitance."""
-        offset = self.load_offset
+        offset = self.load_offset if offset is None else offset
         if not (math.isfinite(offset) and offset >= 0):
             raise CharacteriseError(f"{self.cell}: output capacitance {offset!r} is not a capacitance")
         loads = np.asarray(self.loads, dtype=float) - offset
         if np.any(loads < 0):
-            raise CharacteriseError(f"{self.cell} {self.name}: load index {float(np.min(self.loads)):g} is below "
-                                    f"the output's own capacitance {offset:g}, so the deck load would be negative")
+            raise CharacteriseError(f"{self.cell} {self.name}{where}: load index {float(np.min(self.loads)):g} is "
+                                    f"below the output's own capacitance {offset:g}, so the deck load would be "
+                                    "negative")
         return loads * unit
 
 
@@ -241,6 +242,7 @@ class Bench:
     wanted:   np.ndarray   # [state, slew, load], bool
     supplies: tuple[float, ...] = ()    # swept in one deck; empty means the corner's own
     temps:    tuple[float, ...] = ()    # swept outside the supplies; empty means the corner's own
+    offsets:  tuple[float, ...] = ()    # output pin capacitance of each sweep; empty means the plan's
 
     @property
     def shape(self) -> tuple[int, int, int]:
@@ -276,6 +278,19 @@ class Bench:
     @property
     def swept(self) -> tuple[float, ...]:
         return self.supplies or (self.corner.vdd,)
+
+    def deck_loads(self) -> np.ndarray:
+        """Load capacitors of every sweep in farads, [sweep, load]."""
+        offsets = self.offsets or (self.plan.load_offset,) * self.sweeps
+        if len(offsets) != self.sweeps:
+            raise CharacteriseError(f"{self.plan.cell} {self.plan.name}: {len(offsets)} output capacitances "
+                                    f"for {self.sweeps} sweeps")
+        unit = self.header.capacitance_unit
+        rows = []
+        for number, offset in enumerate(offsets):
+            temp, vdd = self.sweep(number)
+            rows.append(self.plan.deck_loads(unit, offset, f" at {temp:g} C {vdd:.3f} V"))
+        return np.stack(rows)
 
     def flat(self, state: int, slew: int, load: int, sweep: int = 0) -> int:
         nstates, nslews, nloads = self.shape
@@ -372,7 +387,7 @@ def render_bench(bench: Bench) -> Path:
     side_sources = "\n".join(f"vside_{pin.lower()} {net(pin)} 0 0" for pin in held)
     vectors = [
         ("temps", list(bench.temperatures)), ("supplies", list(bench.swept)),
-        ("loads", plan.deck_loads(bench.header.capacitance_unit)), ("rises", rise), ("falls", fall),
+        ("loads", bench.deck_loads().ravel()), ("rises", rise), ("falls", fall),
         ("windows", windows), ("steps", steps), ("wanted", wanted),
     ]
     if clocked(arc):
@@ -938,6 +953,14 @@ def process_temperatures(process: str) -> list[float]:
 _sizing: dict[tuple[str, str], tuple[Header, Cell]] = {}
 
 
+def shipped_cell(kit: Kit, corner_name: str, cell: str) -> tuple[Header, Cell]:
+    path = str(kit.liberty(corner_name))
+    if (path, cell) not in _sizing:
+        header, library = corner_library(kit, corner_name, [cell])
+        _sizing[(path, cell)] = header, library[kit.cell_name(cell)]
+    return _sizing[(path, cell)]
+
+
 def sizing_cells(kit: Kit, process: str, temps, supply: float, cell: str) -> list[tuple[Header, Cell]]:
     """Shipped header and cell of every corner whose tables size the windows of a sweep.
 
@@ -948,15 +971,54 @@ def sizing_cells(kit: Kit, process: str, temps, supply: float, cell: str) -> lis
     """
     shipped = process_temperatures(process)
     chosen = [temps[0]] if len(temps) == 1 and temps[0] in shipped else shipped
-    found = []
-    for temp in chosen:
-        name = window_corner(process, temp, supply)
-        path = str(kit.liberty(name))
-        if (path, cell) not in _sizing:
-            header, library = corner_library(kit, name, [cell])
-            _sizing[(path, cell)] = header, library[kit.cell_name(cell)]
-        found.append(_sizing[(path, cell)])
-    return found
+    return [shipped_cell(kit, window_corner(process, temp, supply), cell) for temp in chosen]
+
+
+def corner_value(values: dict[tuple[float, float], float], temp: float, supply: float) -> float:
+    """Value at a temperature and supply from its values at the shipped (temperature, supply) corners.
+
+    The value is linear in supply between the shipped corners at each shipped
+    temperature, then linear in temperature between the shipped temperatures,
+    and held at the end value outside the shipped range of either.
+    """
+    if not values:
+        raise CharacteriseError("no shipped corner to interpolate between")
+    for (corner_temp, corner_vdd), value in values.items():
+        if not math.isfinite(value):
+            raise CharacteriseError(f"value {value!r} at {corner_temp:g} C {corner_vdd:.3f} V is not a number")
+    temps = sorted({corner_temp for corner_temp, _ in values})
+    at_temps = []
+    for corner_temp in temps:
+        row = sorted((vdd, value) for (other, vdd), value in values.items() if other == corner_temp)
+        at_temps.append(float(np.interp(supply, [vdd for vdd, _ in row], [value for _, value in row])))
+    return float(np.interp(temp, temps, at_temps))
+
+
+def kit_pin_capacitance(kit: Kit, process: str, cell: str, pin: str, temp: float, supply: float,
+                        unit: float) -> float:
+    """The kit's capacitance of a three-state output at a temperature and supply, in the given unit.
+
+    Read from every shipped corner of the process and taken between them by
+    corner_value's rule.
+    """
+    values = {}
+    for name in SHIPPED:
+        corner = parse_corner(name)
+        if corner.process != process:
+            continue
+        header, shipped = shipped_cell(kit, name, cell)
+        if header.capacitance_unit != unit:
+            raise CharacteriseError(f"{kit.liberty(name)}: capacitance unit {header.capacitance_unit:g} F, "
+                                    f"not {unit:g} F")
+        if pin not in shipped.pins:
+            raise CharacteriseError(f"{kit.liberty(name)}: {shipped.name} has no pin {pin}")
+        try:
+            values[(corner.temp, corner.vdd)] = liberty_pin_capacitance(shipped, pin)
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{kit.liberty(name)}: {error}") from None
+    if not values:
+        raise CharacteriseError(f"no shipped {process} corner")
+    return corner_value(values, temp, supply)
 
 
 def deck_groups(temps, supplies, per_sweep: int, limit: int = DECK_TRANSIENTS) -> list[tuple[tuple, tuple]]:
@@ -1001,15 +1063,16 @@ def direct_deck(kit: Kit, process: str, temps, supplies, cell: str, arc: Arc, sl
         raise CharacteriseError("no temperature or supply to run")
     sizing = sizing_cells(kit, process, temps, min(supplies), cell)
     header, shipped = sizing[0]
-    if arc.output_pin in three_state_outputs(shipped):
-        raise CharacteriseError(f"{shipped.name}: direct runs of three-state pin {arc.output_pin} need its own "
-                                "capacitance at every supply, which they do not measure yet")
     nstates = len(arc.side_states)
     slews, loads = np.asarray(slews, dtype=float), np.asarray(loads, dtype=float)
-    plans = []
-    for _, other in sizing:
-        timing = matching_timing(other, arc)
-        plans.append(ArcPlan(other.name, arc, slews, loads, {kind: timing.table(kind) for kind in TABLE_EDGE}))
+    plans = [ArcPlan(other.name, arc, slews, loads, arc_expected(other, arc)) for _, other in sizing]
+
+    # The kit's index of a three-state output counts the pin's own capacitance, so each
+    # sweep's deck load is the index less the kit's value at that temperature and supply
+    offsets = ()
+    if arc.output_pin in three_state_outputs(shipped):
+        offsets = tuple(kit_pin_capacitance(kit, process, cell, arc.output_pin, temp, vdd, header.capacitance_unit)
+                        for temp in temps for vdd in supplies)
     windows, steps = expected_windows(plans[0], header, nstates)
     for other_plan, (other_header, _) in zip(plans[1:], sizing[1:]):
         more, finer = expected_windows(other_plan, other_header, nstates)
@@ -1029,7 +1092,8 @@ def direct_deck(kit: Kit, process: str, temps, supplies, cell: str, arc: Arc, sl
         raise CharacteriseError(f"netlist missing: {netlist}")
     marks = hashlib.sha256(wanted.tobytes() + repr((slews.tolist(), loads.tolist())).encode()).hexdigest()[:10]
     folder = build / "runs" / "direct" / f"{shipped.name}__{plan.name}" / f"{name}_{marks}"
-    bench = Bench(plan, corner, header, netlist, kit.model_library(), folder, windows, steps, wanted, supplies, temps)
+    bench = Bench(plan, corner, header, netlist, kit.model_library(), folder, windows, steps, wanted, supplies, temps,
+                  offsets)
     if bench.transients > DECK_TRANSIENTS:
         raise CharacteriseError(f"{shipped.name} {plan.name}: one deck of {bench.transients} transients, "
                                 f"more than {DECK_TRANSIENTS}")
@@ -1055,7 +1119,7 @@ def direct_runs(kit: Kit, process: str, temp: float, supplies: list[float], cell
     """Worst-state tables of one arc at every supply of a sweep, in decks of at most DECK_TRANSIENTS transients."""
     if not supplies:
         raise CharacteriseError("no supply to run")
-    per_sweep = 2 * len(arc.side_states) * len(slews) * len(loads)
+    per_sweep = edges_per_point(arc) * len(arc.side_states) * len(slews) * len(loads)
     decks_run = [direct_deck(kit, process, group_temps, group_supplies, cell, arc, slews, loads, netlists, build)
                  for group_temps, group_supplies in deck_groups((temp,), supplies, per_sweep)]
     first = decks_run[0]

@@ -211,7 +211,7 @@ class Fixture:
     high:            np.ndarray   # [state], driven level is the supply
     disable_ohms:    np.ndarray   # [state]
     enable_ohms:     np.ndarray   # [state]
-    deck_loads:      np.ndarray   # [load], F, the index less the output's own capacitance
+    deck_loads:      np.ndarray   # [sweep, load], F, the index less the output's own capacitance
     total_loads:     np.ndarray   # [load], F, the index value
     disable_windows: np.ndarray   # [state, slew, load], s
     disable_steps:   np.ndarray   # [state, slew, load], s
@@ -241,7 +241,7 @@ def fixture(bench) -> Fixture:
     driver = np.array([ohms["cell_rise"] if up else ohms["cell_fall"] for up in high])
 
     total = np.asarray(plan.loads, dtype=float) * header.capacitance_unit
-    deck = plan.deck_loads(header.capacitance_unit)
+    deck = bench.deck_loads()
 
     # Disable first, enable second
     second = enabling_input(arc)
@@ -296,7 +296,7 @@ def render_three_state(bench) -> Path:
         windows, steps, ohms, edge = bench.windows, bench.steps, fixed.enable_ohms, fixed.second
 
     vectors = [
-        ("temps", list(bench.temperatures)), ("supplies", list(bench.swept)), ("loads", fixed.deck_loads),
+        ("temps", list(bench.temperatures)), ("supplies", list(bench.swept)), ("loads", fixed.deck_loads.ravel()),
         ("rises", rise), ("falls", fall),
         ("windows", [windows[s, i, j] for s, i, j in order]),
         ("steps", [steps[s, i, j] for s, i, j in order]),

@@ -269,7 +269,7 @@ def synthetic_bench(loads, offset):
 
 def test_deck_load_just_either_side_of_the_output_capacitance():
     fixed = three_state.fixture(synthetic_bench([0.0051, 0.1], 0.005))
-    assert fixed.deck_loads[0] == pytest.approx(0.0001e-12, rel=1e-6)
+    assert fixed.deck_loads[0, 0] == pytest.approx(0.0001e-12, rel=1e-6)
     with pytest.raises(characterise.CharacteriseError, match="below the output's own capacitance"):
         three_state.fixture(synthetic_bench([0.0049, 0.1], 0.005))
 
@@ -361,7 +361,7 @@ def direct_run(measured, state, load_index):
         f"vte n_te_b 0 pwl(0 0 {start} 0 {start + rise[0]} {vdd})",
         "xdut n_a n_te_b vgnd vgnd vpwr vpwr n_z sky130_fd_sc_hd__ebufn_4",
         "vload n_z n_load 0",
-        f"cload n_load 0 {fixed.deck_loads[load_index]}",
+        f"cload n_load 0 {fixed.deck_loads[0, load_index]}",
         f"rpull n_load pull {fixed.disable_ohms[state]}",
         f"vpull pull 0 {0.0 if high else vdd}",
         ".control",

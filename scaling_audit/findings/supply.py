@@ -35,13 +35,14 @@ class FindingError(Exception):
     pass
 
 
-# Direct runs of a three-state output need its own capacitance at every supply
-# of the sweep, which they do not measure yet
-NO_DIRECT_RUNS = ("ebufn_4",)
+# Arcs listed apart and never compared
+NOT_COMPARED = {
+    "three_state_disable": "not compared, because the kit does not state its definition of the disable delay",
+}
 
 
 def default_cells() -> list[str]:
-    return [cell for cell in AUDITED if cell in CELLS and cell not in NO_DIRECT_RUNS]
+    return [cell for cell in AUDITED if cell in CELLS]
 
 
 # ---------------------------------------------------------------------------
@@ -134,6 +135,7 @@ class ShippedCorner:
     path:   Path
     header: Header
     arcs:   dict[tuple[str, str], ShippedArc]
+    apart:  dict[tuple[str, str], str] = field(default_factory=dict)    # arcs left out, with the reason
 
 
 def _named(path: Path, error: Exception, cell: str | None = None) -> str:
@@ -161,11 +163,14 @@ def read_corner(path, corner_name: str, cells: list[str]) -> ShippedCorner:
         raise FindingError(f"{path}: nom_voltage {header.nom_voltage:g} and nom_temperature "
                            f"{header.nom_temperature:g} are not those of {corner.name}")
 
-    arcs = {}
+    arcs, apart = {}, {}
     for name in cells:
         cell = library[name]
         try:
             for arc in build_arcs(cell):
+                if arc.timing_type in NOT_COMPARED:
+                    apart[(cell.name, f"{arc_label(arc)} ({arc.timing_type})")] = NOT_COMPARED[arc.timing_type]
+                    continue
                 timing = matching_timing(cell, arc)
                 shipped = ShippedArc(cell.name, arc_label(arc), arc,
                                      {kind: timing.table(kind) for kind in TABLE_KINDS})
@@ -175,7 +180,7 @@ def read_corner(path, corner_name: str, cells: list[str]) -> ShippedCorner:
                 arcs[key] = shipped
         except (ArcError, CharacteriseError, LibertyError, FindingError) as error:
             raise FindingError(_named(path, error, cell.name)) from None
-    return ShippedCorner(corner, path, header, arcs)
+    return ShippedCorner(corner, path, header, arcs, apart)
 
 
 def arc_in(corner: ShippedCorner, key: tuple[str, str]) -> ShippedArc:
@@ -461,6 +466,7 @@ class FindingResult:
     blocks:  list[Block] = field(default_factory=list)
     holes:   list[str] = field(default_factory=list)
     calls:   int = 0
+    apart:   dict[tuple[str, str], str] = field(default_factory=dict)
 
 
 def chosen_pairs(sample: Sample) -> list[Pair]:
@@ -519,6 +525,7 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, direct=None, cell
         if family.label not in result.factors:
             result.factors[family.label] = scaling_factor(family, lowest, highest)
 
+        result.apart.update(lower.apart)
         for key in sorted(lower.arcs):
             tasks.append((pair, key, lower, upper, lowest, result.factors[family.label], direct,
                           kit, Path(netlists), Path(build), SAMPLES[sample].reduced))
@@ -593,6 +600,9 @@ def report_lines(result: FindingResult) -> list[str]:
         if tally.rows:
             lines += ["", f"    worst {len(tally.rows)}"] + report.worst_lines(tally.rows, "    ")
 
+    if result.apart:
+        lines += ["", f"arcs listed apart ({len(result.apart)}):"]
+        lines += [f"  {short(cell)} {arc}: {reason}" for (cell, arc), reason in sorted(result.apart.items())]
     if result.holes:
         lines += ["", f"holes ({len(result.holes)}), left out of every column:"]
         lines += [f"  {hole}" for hole in result.holes]
@@ -651,6 +661,10 @@ def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
             point, share = "-", "-"
         lines.append(f"| {short(cell)} | {arc} | {method} | {tally.judged} | {tally.over} | "
                      f"{tally.extrapolated} | {share} | {point} |")
+    if result.apart:
+        lines += ["", "These arcs are listed apart and have no column.", "",
+                  "| cell | arc | reason |", "|---|---|---|"]
+        lines += [f"| {short(cell)} | {arc} | {reason} |" for (cell, arc), reason in sorted(result.apart.items())]
     return "\n".join(lines) + "\n"
 
 

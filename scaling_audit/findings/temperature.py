@@ -11,7 +11,8 @@ import numpy as np
 
 from .. import characterise
 from ..cells import AUDITED
-from ..characterise import EDGES, TABLE_EDGE, CharacteriseError, deck_groups, output_edge
+from ..arcs import THREE_STATE_TYPES, three_state_edge
+from ..characterise import EDGES, TABLE_EDGE, CharacteriseError, deck_groups, edges_per_point, output_edge
 from ..corners import SHIPPED, TEMP_HIGH, TEMP_LOW, CornerError, parse_corner
 from ..kit import KitError, open_kit
 from ..liberty.read import TABLE_KINDS
@@ -36,15 +37,11 @@ FULL_ALLOWANCE = 10000.0           # core-s of the full sample
 # Cells the written library needs for mapping, run beside the audited ones
 MAPPING = ("inv_1", "nand2_1", "dfxtp_1")
 
-# Direct runs of a three-state output need its own capacitance at every supply
-# and temperature of the sweep, which they do not measure yet
-NO_DIRECT_RUNS = ("ebufn_4",)
-
 # Cost estimate: core-s per deck for the model load, and per transient
 MODEL_LOAD = 8.0
 TRANSIENT_COST = {
     "inv_1":     0.05, "nand2_1": 0.05, "clkbuf_8": 0.05, "mux2i_1": 0.05,
-    "a2111oi_2": 0.2,  "fa_1":    0.2,
+    "a2111oi_2": 0.2,  "fa_1":    0.2,  "ebufn_4":  0.2,
     "sdfxtp_1":  0.8,  "dfxtp_1": 0.8,
 }
 
@@ -56,7 +53,7 @@ DIFFERENCE_LABELS = report.bin_labels(DIFFERENCE_EDGES, "%/C")
 
 
 def default_cells() -> list[str]:
-    return [cell for cell in AUDITED + MAPPING if cell not in NO_DIRECT_RUNS]
+    return list(AUDITED + MAPPING)
 
 
 def in_range(temp: float) -> bool:
@@ -157,15 +154,27 @@ def inverts(cold: float, hot: float) -> bool:
     return drop > DROP_FLOOR and drop > DROP_SHARE * abs(cold)
 
 
+def input_edges(arc) -> list[int]:
+    """Input edges that an arc's bench measures; an enable arc holds only its own."""
+    if arc.timing_type in THREE_STATE_TYPES:
+        return [EDGES.index(three_state_edge(arc))]
+    return list(range(len(EDGES)))
+
+
 def kind_sources(arc) -> dict[str, list[tuple[int, int]]]:
     """(side state, input edge) pairs that give each table kind."""
     found = {}
     for kind, edge in TABLE_EDGE.items():
         found[kind] = [(s, e) for s, state in enumerate(arc.side_states)
-                       for e, input_edge in enumerate(EDGES) if output_edge(state, input_edge) == edge]
+                       for e in input_edges(arc) if output_edge(state, EDGES[e]) == edge]
         if not found[kind]:
             raise FindingError(f"{arc.cell}: no side state gives {kind}")
     return found
+
+
+def single_sources(arc) -> bool:
+    """True where each table kind has one source, so every side state runs and none is chosen."""
+    return all(len(sources) == 1 for sources in kind_sources(arc).values())
 
 
 def slowest_states(delay: np.ndarray, mask: np.ndarray) -> np.ndarray:
@@ -250,6 +259,23 @@ class ArcRun:
     def nstates(self) -> int:
         return len(self.shipped.arc.side_states)
 
+    @property
+    def chooses(self) -> bool:
+        """Whether a first pass picks one side state a point."""
+        return not single_sources(self.shipped.arc)
+
+    def source(self, kind: str, i: int, j: int) -> tuple[int, int]:
+        """Side state and input edge that give a kind at a point."""
+        sources = kind_sources(self.shipped.arc)[kind]
+        if not self.chooses:
+            return sources[0]
+        state = int(self.states[i, j])
+        edges = dict(sources)
+        if state not in edges:
+            raise FindingError(f"{self.where}: chosen state {self.shipped.arc.side_states[state].label} "
+                               f"gives no {kind}")
+        return state, edges[state]
+
 
 @dataclass
 class DeckJob:
@@ -261,7 +287,7 @@ class DeckJob:
 
 def deck_jobs(run: ArcRun, temps, wanted: np.ndarray, supplies=None) -> list[DeckJob]:
     supplies = run.supplies if supplies is None else supplies
-    per_sweep = 2 * int(np.count_nonzero(wanted))
+    per_sweep = edges_per_point(run.shipped.arc) * int(np.count_nonzero(wanted))
     return [DeckJob(run, group_temps, group_supplies, wanted)
             for group_temps, group_supplies in deck_groups(temps, supplies, per_sweep)]
 
@@ -271,6 +297,8 @@ def all_states(run: ArcRun) -> np.ndarray:
 
 
 def chosen_wanted(run: ArcRun) -> np.ndarray:
+    if not run.chooses:
+        return all_states(run)
     wanted = np.zeros((run.nstates,) + run.mask.shape, dtype=bool)
     for i, j in zip(*np.nonzero(run.mask)):
         wanted[run.states[i, j], i, j] = True
@@ -278,7 +306,7 @@ def chosen_wanted(run: ArcRun) -> np.ndarray:
 
 
 def first_temps(run: ArcRun) -> list[float]:
-    return list(ENDS) if run.nstates > 1 else []
+    return list(ENDS) if run.chooses else []
 
 
 def first_supplies(run: ArcRun) -> list[float]:
@@ -318,7 +346,7 @@ def take_deck(job: DeckJob, outcome, counter: Counter) -> None:
         values = np.asarray(getattr(outcome, name), dtype=float)
         if values.shape != shape:
             raise FindingError(f"{where}: direct {name} values have shape {values.shape}, not {shape}")
-        inside = np.moveaxis(values, 3, 2)[:, :, :, job.wanted]
+        inside = np.moveaxis(values, 3, 2)[:, :, input_edges(run.shipped.arc)][:, :, :, job.wanted]
         if not holes and not np.all(np.isfinite(inside)):
             raise FindingError(f"{where}: direct runs gave a non-finite {name} but named no hole")
         store = getattr(run, name)
@@ -381,18 +409,14 @@ class Figures:
 
 
 def figures_of(run: ArcRun, kind: str, shipped: dict[str, ShippedCorner], unit: float) -> Figures:
-    sources = dict(kind_sources(run.shipped.arc)[kind])
     source = run.delay if kind.startswith("cell_") else run.transition
     shape = (len(run.supplies), len(run.slews), len(run.loads))
     values = np.full((len(run.temps),) + shape, np.nan)
     labels = []
     for i, j in zip(*np.nonzero(run.mask)):
-        state = int(run.states[i, j])
+        state, edge = run.source(kind, i, j)
         labels.append(run.shipped.arc.side_states[state].label)
-        if state in sources:
-            values[:, :, i, j] = source[:, :, state, sources[state], i, j]
-        else:
-            raise FindingError(f"{run.where}: chosen state {labels[-1]} gives no {kind}")
+        values[:, :, i, j] = source[:, :, state, edge, i, j]
 
     fitted = [k for k, temp in enumerate(run.temps) if in_range(temp)]
     fit_temps = [run.temps[k] for k in fitted]
@@ -528,6 +552,7 @@ class FindingResult:
     first_decks: int = 0
     core_seconds: float = 0.0
     estimate:  float = 0.0
+    apart:     dict[tuple[str, str], str] = field(default_factory=dict)
 
 
 def children_seconds() -> float:
@@ -545,10 +570,12 @@ def estimate_seconds(runs: list[ArcRun], short_names: dict[str, str], search: bo
     for run in runs:
         cost = TRANSIENT_COST.get(short_names[run.cell], max(TRANSIENT_COST.values()))
         points = int(np.count_nonzero(run.mask))
-        passes = [(first_temps(run), first_supplies(run), 2 * points * run.nstates),
-                  (second_temps(run), run.supplies, 2 * points)]
+        edges = edges_per_point(run.shipped.arc)
+        kept = edges * points * (1 if run.chooses else run.nstates)
+        passes = [(first_temps(run), first_supplies(run), edges * points * run.nstates),
+                  (second_temps(run), run.supplies, kept)]
         if search and len(run.supplies) > 1:
-            passes += [([temp for temp in run.temps if in_range(temp)], [run.supplies[0]], 2 * points)] * SEARCH_STEPS
+            passes += [([temp for temp in run.temps if in_range(temp)], [run.supplies[0]], kept)] * SEARCH_STEPS
         for temps, supplies, per_sweep in passes:
             if not temps:
                 continue
@@ -594,6 +621,8 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, deck=None, cells=
 
     # Evaluation points of each arc and process
     result = FindingResult(sample, names, supplies, temps)
+    for corner in shipped.values():
+        result.apart.update(corner.apart)
     for process, values in supplies.items():
         low_name, high_name = point_corners(process)
         low, high = shipped[low_name], shipped[high_name]
@@ -710,12 +739,10 @@ def bisect(run: ArcRun, change: SignChange, deck, kit, netlists: Path, build: Pa
             outcome.holes += probe.holes
             break
         slopes = []
-        sources = kind_sources(run.shipped.arc)
         for kind in DELAY_KINDS:
-            pairs = dict(sources[kind])
             for i, j in zip(*np.nonzero(run.mask)):
-                state = int(run.states[i, j])
-                slopes.append(fitted_slope(fitted, probe.delay[:, 0, state, pairs[state], i, j]))
+                state, edge = run.source(kind, i, j)
+                slopes.append(fitted_slope(fitted, probe.delay[:, 0, state, edge, i, j]))
         slope = float(np.median(slopes))
         change.searched += 1
         if np.sign(slope) == np.sign(change.low_slope):
@@ -780,7 +807,8 @@ def report_lines(result: FindingResult) -> list[str]:
         f"inversion: the delay at {ENDS[1]:g} C is lower than at {ENDS[0]:g} C by more than "
         f"{DROP_FLOOR * 1e12:g} ps and {DROP_SHARE * 100:g}%",
         "side state: the one with the largest mean delay over both edges at "
-        f"{ENDS[0]:g} and {ENDS[1]:g} C and the lowest and highest supply of the process, at each point",
+        f"{ENDS[0]:g} and {ENDS[1]:g} C and the lowest and highest supply of the process, at each point; "
+        "an arc whose states each give other table kinds (an enable arc) runs every state",
     ]
     if not result.searched:
         lines.append("sign-change bisection: not run in this sample")
@@ -792,8 +820,9 @@ def report_lines(result: FindingResult) -> list[str]:
             if (run.cell, run.arc) != key or run.states is None:
                 continue
             for i, j in zip(*np.nonzero(run.mask)):
-                lines.append(f"  {run.process} slew {run.slews[i]:.5g} load {run.loads[j]:.5g}: side state "
-                             f"{run.shipped.arc.side_states[run.states[i, j]].label}")
+                labels = sorted({run.shipped.arc.side_states[run.source(kind, i, j)[0]].label for kind in TABLE_EDGE})
+                lines.append(f"  {run.process} slew {run.slews[i]:.5g} load {run.loads[j]:.5g}: side state"
+                             f"{'s' if len(labels) > 1 else ''} {', '.join(labels)}")
         inverted = inversions(result, key)
         if inverted:
             lines.append("  inverts at: " + "; ".join(f"{process} {vdd:.2f} V ({len(points)} points)"
@@ -827,6 +856,9 @@ def report_lines(result: FindingResult) -> list[str]:
                                                 DIFFERENCE_LABELS, "kit - direct")
                 rows = worst_slopes(slope_rows(figures))
                 lines += ["", f"    worst {len(rows)} against the kit"] + worst_lines(rows, "    ")
+    if result.apart:
+        lines += ["", f"arcs listed apart ({len(result.apart)}):"]
+        lines += [f"  {short(cell)} {arc}: {reason}" for (cell, arc), reason in sorted(result.apart.items())]
     if result.holes:
         lines += ["", f"holes ({len(result.holes)}), left out of every figure:"]
         lines += [f"  {hole}" for hole in result.holes]
@@ -915,6 +947,10 @@ def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
         at = "; ".join(f"{process} {vdd:.2f} V ({len(points)} points)" for (process, vdd), points in inverted.items())
         changes = "; ".join(change_text(result, change) for change in result.changes.get(key, []))
         lines.append(f"| {short(key[0])} | {key[1]} | {at or 'none'} | {changes or 'none'} |")
+    if result.apart:
+        lines += ["", "These arcs are listed apart and have no figure.", "",
+                  "| cell | arc | reason |", "|---|---|---|"]
+        lines += [f"| {short(cell)} | {arc} | {reason} |" for (cell, arc), reason in sorted(result.apart.items())]
     if result.holes:
         lines += ["", "## 4 Holes", "", "These points failed and are left out of every figure.", ""]
         lines += [f"- {hole}" for hole in result.holes]
