@@ -472,3 +472,19 @@ def test_swapped_supply_corners_fault_fails_on_value(tmp_path):
 
     # Swapped, 1.50 V reads 0.35125 + 0.375 x 0.164375 = 0.412890625
     assert "0.412890625" in faulty.stdout
+
+
+def test_ebufn_4_runs_a_to_z_and_enable_and_lists_the_disable_apart(tmp_path):
+    from scaling_audit.kit import open_kit
+    direct = FakeDirect()
+    result = supply.run_finding(open_kit(), "ci", tmp_path / "build", tmp_path / "netlists", direct=direct,
+                                cells=["ebufn_4"])
+    assert sorted((call["arc"].related_pin, call["arc"].timing_type) for call in direct.calls) == \
+        [("A", "combinational"), ("TE_B", "three_state_enable")]
+    assert result.holes == []
+    assert {block.arc for block in result.blocks} == {"A_Z_positive_unate", "TE_B_Z_negative_unate"}
+    [(cell, arc)] = result.apart
+    assert arc == "TE_B_Z_positive_unate (three_state_disable)"
+    assert "kit does not state its definition" in result.apart[(cell, arc)]
+    assert "arcs listed apart (1):" in "\n".join(supply.report_lines(result))
+    assert "| ebufn_4 | TE_B_Z_positive_unate (three_state_disable) |" in supply.summary_markdown(result, "c", "r")

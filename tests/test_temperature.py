@@ -369,3 +369,71 @@ def test_report_and_png(tmp_path):
                                                       "temperature_slope.md"]
     assert (tmp_path / "out" / "slope.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert "at commit abc" in (tmp_path / "out" / "temperature_slope.md").read_text()
+
+
+# ---------------------------------------------------------------------------
+# Three-state output
+# ---------------------------------------------------------------------------
+
+class ThreeStateDeck(FakeDeck):
+    """Enable arcs measure one input edge, and the other slot stays empty as on the real bench."""
+
+    def __call__(self, kit, process, temps, supplies, cell, arc, slews, loads, netlists, build, wanted):
+        found = super().__call__(kit, process, temps, supplies, cell, arc, slews, loads, netlists, build, wanted)
+        self.calls[-1]["arc"] = arc
+        # The output rise (state A=1) is made 10% slower than the fall, so a swapped source shows
+        high = np.array([state.assignment.get("A", 0) for state in arc.side_states], dtype=float)
+        found.delay *= (1.0 + 0.1 * high)[None, None, :, None, None, None]
+        found.transition *= (1.0 + 0.1 * high)[None, None, :, None, None, None]
+        if arc.timing_type == "three_state_enable":
+            found.delay[:, :, :, 0] = np.nan
+            found.transition[:, :, :, 0] = np.nan
+        return found
+
+
+def test_ebufn_4_enable_arc_runs_every_state_and_the_disable_arc_is_listed_apart(tmp_path, monkeypatch):
+    monkeypatch.setitem(temperature.SAMPLES, "ebufn", replace(TEST_SAMPLE, name="ebufn", cells=("ebufn_4",)))
+    deck = ThreeStateDeck()
+    result = finding(tmp_path, kit=open_kit(), deck=deck, sample="ebufn")
+    assert result.holes == []
+    assert {call["arc"].timing_type for call in deck.calls} == {"combinational", "three_state_enable"}
+
+    # No first pass: A to Z has one state, and each enable state gives its own output edge
+    assert all(call["temps"] != temperature.ENDS for call in deck.calls)
+    enable = [call for call in deck.calls if call["arc"].timing_type == "three_state_enable"]
+    assert enable and all(call["wanted"].shape[0] == 2 and call["wanted"][0].sum() == 3
+                          and (call["wanted"][1] == call["wanted"][0]).all() for call in enable)
+
+    run = next(run for run in result.runs if run.arc == "TE_B_Z_negative_unate")
+    assert run.source("cell_rise", 0, 0) == (1, 1) and run.source("cell_fall", 0, 0) == (0, 1)
+    rise = next(found for found in result.figures if found.arc == run.arc and found.kind == "cell_rise")
+    fall = next(found for found in result.figures if found.arc == run.arc and found.kind == "cell_fall")
+    assert set(rise.states) == {"A=1"} and set(fall.states) == {"A=0"}
+    i, j = 0, 0
+    expected = made_up_delay(-40.0, 1.60, rise.slews[i], rise.loads[j])
+    assert rise.values[0, 1, i, j] == pytest.approx(1.1 * expected, rel=1e-12)
+    assert fall.values[0, 1, i, j] == pytest.approx(expected, rel=1e-12)
+
+    # Estimated transients: one edge a state and point for the enable arc
+    decks, transients, _ = temperature.estimate_seconds([run], {run.cell: "ebufn_4"}, False)
+    points = int(run.mask.sum())
+    assert transients == points * 2 * len(run.temps) * len(run.supplies)
+
+    assert list(result.apart) == [(run.cell, "TE_B_Z_positive_unate (three_state_disable)")]
+    text = "\n".join(temperature.report_lines(result))
+    assert "side states A=0, A=1" in text
+    assert "ebufn_4 TE_B_Z_positive_unate (three_state_disable): not compared" in text
+
+
+def test_enable_arc_deck_with_a_missing_enable_value_fails(tmp_path, monkeypatch):
+    monkeypatch.setitem(temperature.SAMPLES, "ebufn", replace(TEST_SAMPLE, name="ebufn", cells=("ebufn_4",)))
+
+    class Missing(ThreeStateDeck):
+        def __call__(self, *args):
+            found = super().__call__(*args)
+            if args[5].timing_type == "three_state_enable":
+                found.delay[0, 0, 0, 1] = np.nan
+            return found
+
+    with pytest.raises(FindingError, match="non-finite delay but named no hole"):
+        finding(tmp_path, kit=open_kit(), deck=Missing(), sample="ebufn")
