@@ -488,3 +488,9 @@ def test_ebufn_4_runs_a_to_z_and_enable_and_lists_the_disable_apart(tmp_path):
     assert "kit does not state its definition" in result.apart[(cell, arc)]
     assert "arcs listed apart (1):" in "\n".join(supply.report_lines(result))
     assert "| ebufn_4 | TE_B_Z_positive_unate (three_state_disable) |" in supply.summary_markdown(result, "c", "r")
+
+
+def test_ci_sample_keeps_its_cells_and_the_full_sample_takes_ebufn_4():
+    assert supply.SAMPLES["ci"].cells == ("mux2i_1", "clkbuf_8")
+    assert supply.SAMPLES["full"].cells is None
+    assert "ebufn_4" in supply.default_cells()

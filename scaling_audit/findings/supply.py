@@ -446,14 +446,15 @@ def compare_arc(pair: Pair, key: tuple[str, str], lower: ShippedCorner, upper: S
 @dataclass(frozen=True)
 class Sample:
     name:     str
+    cells:    tuple[str, ...] | None                  # None takes default_cells()
     families: tuple[tuple[str, float], ...] | None    # None takes every family
     pairs:    tuple[tuple[int, int], ...] | None      # supply pairs in mV; None takes every pair
     reduced:  bool                                    # first, middle and last point on each axis
 
 
 SAMPLES = {
-    "ci":   Sample("ci", (("ss", -40.0),), ((1440, 1600),), True),
-    "full": Sample("full", None, None, False),
+    "ci":   Sample("ci", ("mux2i_1", "clkbuf_8"), (("ss", -40.0),), ((1440, 1600),), True),
+    "full": Sample("full", None, None, None, False),
 }
 
 
@@ -495,7 +496,7 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, direct=None, cell
         direct = getattr(characterise, "direct_runs", None)
         if direct is None:
             raise FindingError("scaling_audit.characterise has no direct_runs, so no direct run can be made")
-    cells = default_cells() if cells is None else list(cells)
+    cells = list(SAMPLES[sample].cells or default_cells()) if cells is None else list(cells)
     if not cells:
         raise FindingError("no cells to audit")
     names = [kit.cell_name(cell) for cell in cells]
@@ -703,8 +704,8 @@ def add_arguments(parser: argparse.ArgumentParser) -> None:
 
 def run(args) -> int:
     command = f"scaling-audit audit --finding supply --sample {args.sample}"
-    cells = list(args.cells) if args.cells else default_cells()
-    if cells != default_cells():
+    cells = list(args.cells) if args.cells else None
+    if cells is not None:
         command += " --cells " + " ".join(cells)
     build = Path(args.build)
     try:
