@@ -930,23 +930,33 @@ class DeckResult:
 
 
 def direct_deck(kit: Kit, process: str, temps, supplies, cell: str, arc: Arc, slews, loads, netlists: Path,
-                build: Path, wanted: np.ndarray | None = None) -> DeckResult:
-    """One deck of an arc over temperatures and supplies, with the wanted [state, slew, load] points."""
+                build: Path, wanted: np.ndarray | None = None, load_offset: float | None = None) -> DeckResult:
+    """One deck of an arc over temperatures and supplies, with the wanted [state, slew, load] points.
+
+    A three-state output runs at one temperature and supply only, with
+    load_offset its own capacitance measured there (library units), which
+    every load index value holds.
+    """
     temps = tuple(float(temp) for temp in temps)
     supplies = tuple(float(volts) for volts in supplies)
     if not temps or not supplies:
         raise CharacteriseError("no temperature or supply to run")
     sizing = sizing_cells(kit, process, temps, min(supplies), cell)
     header, shipped = sizing[0]
+    offset = 0.0
     if arc.output_pin in three_state_outputs(shipped):
-        raise CharacteriseError(f"{shipped.name}: direct runs of three-state pin {arc.output_pin} need its own "
-                                "capacitance at every supply, which they do not measure yet")
+        if load_offset is None or len(temps) > 1 or len(supplies) > 1:
+            raise CharacteriseError(f"{shipped.name}: direct runs of three-state pin {arc.output_pin} need its own "
+                                    "capacitance, measured at their one temperature and supply")
+        offset = float(load_offset)
+    elif load_offset is not None:
+        raise CharacteriseError(f"{shipped.name}: pin {arc.output_pin} is not a three-state output, so it takes "
+                                "no load offset")
     nstates = len(arc.side_states)
     slews, loads = np.asarray(slews, dtype=float), np.asarray(loads, dtype=float)
     plans = []
     for _, other in sizing:
-        timing = matching_timing(other, arc)
-        plans.append(ArcPlan(other.name, arc, slews, loads, {kind: timing.table(kind) for kind in TABLE_EDGE}))
+        plans.append(ArcPlan(other.name, arc, slews, loads, arc_expected(other, arc), offset))
     windows, steps = expected_windows(plans[0], header, nstates)
     for other_plan, (other_header, _) in zip(plans[1:], sizing[1:]):
         more, finer = expected_windows(other_plan, other_header, nstates)

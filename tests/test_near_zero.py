@@ -6,7 +6,7 @@ import os
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -69,33 +69,50 @@ FALLS = {
 
 
 class FakeDeck:
-    def __init__(self, hole_at=None, silent_nan=False):
+    """Direct delays of 100 ps plus 2 ps per fF of load, FALLS where given, 50 ps less with the older library."""
+
+    def __init__(self, hole_at=None, silent_nan=False, falls=None):
         self.calls = []
         self.hole_at = hole_at
         self.silent_nan = silent_nan
+        self.falls = FALLS if falls is None else falls
 
-    def __call__(self, kit, process, temps, supplies, cell, arc, slews, loads, netlists, build, wanted):
-        self.calls.append(dict(kit=kit, cell=cell, slews=list(slews), loads=list(loads), wanted=wanted.copy()))
-        delay = np.full((1, 1, len(arc.side_states), 2, len(slews), len(loads)), 100 * PS)
+    def __call__(self, kit, process, temps, supplies, cell, arc, slews, loads, netlists, build, wanted,
+                 load_offset=None):
+        self.calls.append(dict(kit=kit, cell=cell, slews=list(slews), loads=list(loads), wanted=wanted.copy(),
+                               supplies=tuple(supplies), offset=load_offset))
+        delay = np.full((1, len(supplies), len(arc.side_states), 2, len(slews), len(loads)), np.nan)
         for i, slew in enumerate(slews):
             for j, load in enumerate(loads):
-                delay[0, 0, :, 0, i, j] = FALLS.get((slew, load), 100.0) * PS
+                delay[0, :, :, :, i, j] = (100 + 2000 * load) * PS
+                delay[0, :, :, 0, i, j] = self.falls.get((slew, load), 100 + 2000 * load) * PS
         if kit is OLDER:
             delay -= 50 * PS
-        delay[0, 0][:, :, ~wanted[0]] = np.nan
+        delay[0][:, :, :, ~wanted[0]] = np.nan
         holes = []
         for i, slew in enumerate(slews):
             for j, load in enumerate(loads):
-                if (slew, load) == self.hole_at:
-                    delay[0, 0, :, :, i, j] = np.nan
+                if (slew, load) == self.hole_at and wanted[0, i, j]:
+                    delay[0, :, :, :, i, j] = np.nan
                     if not self.silent_nan:
                         holes.append(f"{cell} slew {slew} load {load}: made-up failure")
-        return Deck(tuple(temps), tuple(supplies), delay, holes, int(2 * wanted.sum()))
+        return Deck(tuple(temps), tuple(supplies), delay, holes, int(2 * wanted.sum() * len(supplies)))
 
 
-def run_case(deck=None, kit=None, corners=(CORNER,)):
+class FakeCapacitance:
+    def __init__(self, value=0.004):
+        self.value = value
+        self.calls = []
+
+    def __call__(self, kit, corner, header, cell, netlist, folder):
+        self.calls.append((kit, corner.name, cell.name))
+        return self.value
+
+
+def run_case(deck=None, kit=None, corners=(CORNER,), capacitance=None):
     return near_zero.run_finding(kit or CaseKit(), "full", Path("/nonexistent"), NETLISTS, deck=deck or FakeDeck(),
-                                 older=OLDER, cells=CELLS, corners=list(corners), announce=lambda text: None)
+                                 older=OLDER, cells=CELLS, corners=list(corners), announce=lambda text: None,
+                                 capacitance=capacitance or FakeCapacitance())
 
 
 def entry(result, kind, slew, load, cell="small_inv", timing_type="combinational"):
@@ -189,7 +206,8 @@ def test_sensitivity_against_hand_calculation():
 
 def test_listing_verdicts_and_missed_entries():
     deck = FakeDeck()
-    result = run_case(deck)
+    capacitance = FakeCapacitance(0.004)
+    result = run_case(deck, capacitance=capacitance)
     assert result.holes == []
 
     assert entry(result, "cell_fall", 0.6, 0.0005).status == "confirmed"
@@ -205,32 +223,186 @@ def test_listing_verdicts_and_missed_entries():
     assert result.misses[0].shipped == pytest.approx(15 * PS)
     assert {(e.slew, e.load) for e in result.negative_direct} == {(0.6, 0.0005), (1.5, 0.0005), (1.5, 0.005)}
 
-    # Three-state entries: disable apart with its reason, enable listed but not run
+    # Three-state entries: disable apart with its reason, enable run with Z's own capacitance taken off the load
     disable = [e for e in result.entries if e.timing_type == "three_state_disable"]
     assert len(disable) == 9 and all(e.status == near_zero.DISABLE_REASON for e in disable)
     assert "does not state its definition" in near_zero.DISABLE_REASON
     enable = entry(result, "cell_rise", 1.5, 0.0055, "small_tbuf", "three_state_enable")
-    assert enable.status == near_zero.NOT_RUN_REASON and not np.isfinite(enable.direct)
-    assert all(call["cell"] == "small_inv" for call in deck.calls)
+    assert enable.status == "refuted" and enable.state == "A=1" and enable.input_edge == "fall"
+    assert enable.direct == pytest.approx((100 + 2000 * 0.0055) * PS)
+    assert enable.older == pytest.approx((50 + 2000 * 0.0055) * PS)
+    tbuf = [call for call in deck.calls if call["cell"] == "small_tbuf"]
+    assert len(tbuf) == 2 and all(call["offset"] == 0.004 and call["loads"] == [0.0055] for call in tbuf)
+    assert sorted(call[0] is OLDER for call in capacitance.calls) == [False, True]
+    assert result.capacitances[(CORNER, "small_tbuf", "combined")] == 0.004
+    assert all(call["offset"] is None for call in deck.calls if call["cell"] == "small_inv")
 
-    # One grid run with the combined library, one run of the listed points with the older one
-    assert [call["kit"] is OLDER for call in deck.calls] == [False, True]
-    assert deck.calls[1]["slews"] == [0.6, 1.5] and deck.calls[1]["loads"] == [0.0005, 0.005]
+    # Walk of the grid in two rounds, one run of the listed points with the older library
+    inv = [call for call in deck.calls if call["cell"] == "small_inv"]
+    older = [call for call in inv if call["kit"] is OLDER]
+    assert len(older) == 1 and older[0]["slews"] == [0.6, 1.5] and older[0]["loads"] == [0.0005, 0.005]
+    walked = [call["wanted"][0] for call in inv if call["kit"] is not OLDER]
+    assert [mask.tolist() for mask in walked] == [[[True, True, False]] * 3, [[False, False, True]] * 3]
+    assert result.rounds == 2 and result.dips == []
+    assert result.walked == [(CORNER, "small_inv", "A_Y_negative_unate", 9, 9)]
 
     count = near_zero.counts(result)[("small_inv", CORNER)]
     assert (count.listed, count.confirmed, count.refuted, count.missed, count.waiting) == (4, 2, 2, 1, 0)
     assert near_zero.counts(result)[("small_tbuf", CORNER)].apart == 9
-    assert near_zero.counts(result)[("small_tbuf", CORNER)].not_run == 1
+    assert near_zero.counts(result)[("small_tbuf", CORNER)].refuted == 1
 
     lines = near_zero.report_lines(result)
     assert any("worst 2 confirmed" in line for line in lines)
     assert any(re.search(r"small_inv\s+ff_n40C_1v95\s+4\s+2\s+2\s+1\s+0", line) for line in lines)
 
 
+def test_enable_entry_below_own_capacitance_is_not_run():
+    deck = FakeDeck()
+    result = run_case(deck, capacitance=FakeCapacitance(0.0056))
+    enable = entry(result, "cell_rise", 1.5, 0.0055, "small_tbuf", "three_state_enable")
+    assert enable.status.startswith("not run: the index load 5.5 fF lies below Z's own capacitance, 5.6 fF")
+    assert not np.isfinite(enable.direct)
+    assert all(call["cell"] == "small_inv" for call in deck.calls)
+    assert near_zero.counts(result)[("small_tbuf", CORNER)].not_run == 1
+
+
+@pytest.mark.parametrize("value", [0.0, float("nan")])
+def test_enable_entry_with_no_capacitance_fails(value):
+    with pytest.raises(FindingError, match="own capacitance"):
+        run_case(capacitance=FakeCapacitance(value))
+
+
+# ---------------------------------------------------------------------------
+# Walk along the load axis
+# ---------------------------------------------------------------------------
+
+NAN = float("nan")
+
+
+def walk_to_end(values):
+    """Loads a row runs, each from the delays known so far, and whether it dipped."""
+    values = np.asarray(values, dtype=float) * PS
+    row = np.full(values.shape, NAN)
+    order = []
+    while True:
+        load, dipped = near_zero.next_load(row)
+        if load is None:
+            return order, dipped
+        order.append(load)
+        row[load] = values[load]
+
+
+@pytest.mark.parametrize("values, loads, dipped", [
+    ([[5, 7], [6, 8], [9, 9], [12, 11]], [0, 1], False),                  # stops after the confirming load
+    ([[7, 5], [8, 6], [9, 9], [11, 12]], [0, 1], False),                  # sources in the other order
+    ([[-3, 4], [1.9, 6], [2.0, 8], [4, 10], [5, 11]], [0, 1, 2, 3], False),   # 2.0 ps is at the limit, 1.9 below
+    ([[4, -3], [6, 1.9], [8, 2.0], [10, 4], [11, 5]], [0, 1, 2, 3], False),
+    ([[5, 7], [4.5, 8], [6, 9], [7, 10]], [0, 1, 2, 3], True),            # a row that dips keeps walking
+    ([[7, 5], [8, 5], [9, 6], [10, 7]], [0, 1, 2, 3], True),              # equal is not a rise
+    ([[-30], [-20], [-10], [1.9]], [0, 1, 2, 3], False),                  # below 2 ps to its last load
+    ([[-30], [-20], [3]], [0, 1, 2], False),                              # at 2 ps only on its last load
+])
+def test_walk_of_one_row(values, loads, dipped):
+    assert walk_to_end(values) == (loads, dipped)
+
+
+def test_walk_stops_on_a_grid_above_two_ps():
+    deck = FakeDeck(falls={})
+    result = run_case(deck)
+    walked = [call["wanted"][0] for call in deck.calls if call["cell"] == "small_inv" and call["kit"] is not OLDER]
+    assert [mask.tolist() for mask in walked] == [[[True, True, False]] * 3]
+    assert result.walked == [(CORNER, "small_inv", "A_Y_negative_unate", 6, 9)]
+    assert result.misses == [] and result.rounds == 1
+
+
+def test_listed_entry_past_the_walk_runs_alone():
+    # A copy of the case file whose small_inv fall at 0.1 ns and 50 fF is 1 ps
+    kit = CaseKit(ff_n40C_1v95=CASES / "near_zero_late_ff_n40C_1v95.lib")
+    deck = FakeDeck(falls={})
+    result = run_case(deck, kit=kit)
+    combined = [call for call in deck.calls if call["cell"] == "small_inv" and call["kit"] is not OLDER]
+    assert len(combined) == 2 and combined[1]["slews"] == [0.1] and combined[1]["loads"] == [0.05]
+    late = entry(result, "cell_fall", 0.1, 0.05)
+    assert late.status == "refuted" and late.direct == pytest.approx(200 * PS)
+    assert result.walked == [(CORNER, "small_inv", "A_Y_negative_unate", 6, 9)] and result.rounds == 2
+
+
+def test_failed_walk_deck_fails_the_search():
+    # The hole sits on the third load, which only the second round runs
+    result = run_case(FakeDeck(hole_at=(1.5, 0.05)))
+    assert result.holes and "made-up failure" in result.holes[0]
+    key = (CORNER, "small_inv", "A_Y_negative_unate")
+    assert key in result.failed and key not in result.searched
+    assert result.misses == [] and result.walked == []
+    lines = near_zero.report_lines(result)
+    assert any("search failed" in line and "small_inv" in line for line in lines)
+    # Entries on the first round's points keep their verdicts
+    assert entry(result, "cell_fall", 1.5, 0.0005).status == "refuted"
+
+
+def test_failed_first_round_ends_no_walk_early():
+    deck = FakeDeck(hole_at=(0.1, 0.0005))
+    result = run_case(deck)
+    key = (CORNER, "small_inv", "A_Y_negative_unate")
+    assert key in result.failed and result.misses == []
+    combined = [call for call in deck.calls if call["cell"] == "small_inv" and call["kit"] is not OLDER]
+    assert combined[0]["wanted"][0].tolist() == [[True, True, False]] * 3
+
+    # No second round of the walk; the listed entries run alone and keep their verdicts
+    assert len(combined) == 2 and combined[1]["slews"] == [0.6, 1.5] and combined[1]["loads"] == [0.0005, 0.005]
+    assert entry(result, "cell_fall", 1.5, 0.0005).status == "refuted"
+
+
+class RaisingDeck(FakeDeck):
+    def __call__(self, kit, process, temps, supplies, cell, arc, slews, loads, netlists, build, wanted,
+                 load_offset=None):
+        if cell == "small_inv" and kit is not OLDER and len(self.calls) > 0:
+            self.calls.append(dict(kit=kit, cell=cell))
+            raise characterise.CharacteriseError("made-up deck failure")
+        return super().__call__(kit, process, temps, supplies, cell, arc, slews, loads, netlists, build, wanted,
+                                load_offset)
+
+
+def test_raising_deck_is_a_hole():
+    result = run_case(RaisingDeck())
+    assert any("deck failed: made-up deck failure" in hole for hole in result.holes)
+    assert (CORNER, "small_inv", "A_Y_negative_unate") in result.failed
+
+
+def test_families_sweep_supplies_in_rising_order():
+    low = near_zero.read_delays(CASES / "near_zero_ff_n40C_1v95.lib", CORNER, ["small_inv"])
+    high = replace(low, corner=replace(low.corner, name="ff_n40C_2v10", vdd=2.1))
+    other = replace(low, corner=replace(low.corner, name="ff_100C_1v95", temp=100.0))
+    arc = ("small_inv", "A_Y_negative_unate")
+    for order in ([high, low, other], [other, low, high]):
+        found = near_zero.families([(corner, corner.arcs[arc]) for corner in order])
+        assert sorted([corner.name for corner, _ in family] for family in found) == \
+            [["ff_100C_1v95"], [CORNER, "ff_n40C_2v10"]]
+    group = near_zero.Walk.of([(low, low.arcs[arc]), (high, high.arcs[arc])]).groups()[0]
+    assert group.supplies == (1.95, 2.1) and group.transients == 2 * 2 * 6
+    outcome = Deck((-40.0,), (1.95,), np.zeros((1, 1, 1, 2, 3, 3)), [])
+    with pytest.raises(FindingError, match="direct runs gave"):
+        near_zero.take_outcome(group, outcome)
+
+
+def test_sparse_rows_are_dropped_from_decks():
+    corner = near_zero.read_delays(CASES / "near_zero_ff_n40C_1v95.lib", CORNER, ["small_inv"])
+    group = near_zero.grid_group(corner, corner.arcs[("small_inv", "A_Y_negative_unate")])
+    group.mask[:] = False
+    group.mask[0, 2] = group.mask[2, 0] = True
+    pieces = near_zero.split_rows(group)
+    assert len(pieces) == 1 and list(pieces[0].slews) == [0.1, 1.5] and pieces[0].transients == 4
+
+
 def test_outputs_are_written(tmp_path):
     written = near_zero.write_outputs(run_case(), tmp_path, "scaling-audit audit --finding near-zero", "abc1234")
     assert {path.name for path in written} == {"report.txt", "near_zero.md", "judged.png", "missed.png"}
-    assert "abc1234" in (tmp_path / "near_zero.md").read_text()
+    summary = (tmp_path / "near_zero.md").read_text()
+    assert "abc1234" in summary and "| libs.tech/ngspice |" in summary and "| ps per 10 mV |" in summary
+    for section in ("## 2 Counts", "## 3 Shipped minus direct", "## 4 Worst entries", "## 6 Search for missed",
+                    "## 7 Not run"):
+        assert section in summary
+    assert "The table gives the worst 2 confirmed entries" in summary
     assert all(path.stat().st_size > 0 for path in written)
 
 
@@ -295,7 +467,7 @@ def negative_entry(tmp_path_factory):
     listed = [e for e in near_zero.listed_entries(corner) if (e.kind, e.slew, e.load) == ("cell_fall", slew, load)]
     assert len(listed) == 1 and listed[0].shipped < 0
     shipped = corner.arcs[(listed[0].cell, listed[0].arc)]
-    group = near_zero.Group(corner, shipped, "combined", np.array([slew]), np.array([load]),
+    group = near_zero.Group([corner], [shipped], "combined", np.array([slew]), np.array([load]),
                             np.ones((1, 1), dtype=bool))
     outcome = characterise.direct_deck(kit, "ff", (100.0,), (1.95,), cell, shipped.arc, group.slews, group.loads,
                                        NETLISTS, tmp_path_factory.mktemp("direct"),
@@ -351,14 +523,16 @@ def test_negative_entry_is_confirmed(negative_entry):
 
 
 def test_ci_sample_plan():
-    result, groups, _ = near_zero.plan_finding(open_kit(), "ci")
+    plan = near_zero.plan_finding(open_kit(), "ci")
+    result = plan.result
     run = {(e.corner, near_zero.short(e.cell), e.arc.split("_")[0])
            for e in result.entries if e.status == "not run in this sample"
            and near_zero.runs_here(near_zero.SAMPLES["ci"], e.corner, e.cell)}
     assert run == {("ff_n40C_1v95", "inv_1", "A"), ("ff_n40C_1v95", "nand2_1", "A"),
                    ("ff_n40C_1v95", "nand2_1", "B"), ("tt_025C_1v80", "a2111oi_2", "D1")}
-    assert len(groups) == 8 and result.estimate < 200
-    assert sum(group.models == near_zero.OLDER_MODELS for group in groups) == 4
+    assert len(plan.walks) == 3 and all([c.name for c in walk.corners] == ["ff_n40C_1v95"] for walk in plan.walks)
+    assert len(plan.groups) == 5 and plan.enables == [] and result.estimate < 200
+    assert sum(group.models == near_zero.OLDER_MODELS for group in plan.groups) == 4
 
 
 def test_decks_are_cut_at_the_transient_limit():

@@ -2,23 +2,27 @@
 # near_zero.py    negative and near-zero delay entries against direct runs
 # ---------------------------------------------------------------------------
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from .. import characterise
-from ..arcs import ArcError, build_arcs, worst_over_states
+from .. import characterise, three_state
+from ..arcs import THREE_STATE_TYPES, ArcError, worst_over_states
 from ..cells import AUDITED
-from ..characterise import DECK_TRANSIENTS, EDGES, CharacteriseError, matching_timing
-from ..corners import SHIPPED, CornerError, parse_corner
+from ..characterise import DECK_TRANSIENTS, EDGES, CharacteriseError
+from ..decks import DeckError
+from ..measure import MeasureError
+from ..rawfile import RawFileError
+from ..simulate import SimulationError
+from ..corners import SHIPPED, CornerError
 from ..kit import Kit, KitError, open_kit
-from ..liberty.read import Header, LibertyError, read_cells, read_header
-from ..library import REPOSITORY, source_revision
+from ..liberty.read import Header
+from ..library import source_revision
 from ..simulate import run_all
 from ..table import TableError
 from . import report
-from .supply import FindingError, arc_label, short
+from .supply import FindingError, ShippedArc, ShippedCorner, read_corner, short
 from .temperature import MAPPING, MODEL_LOAD, TRANSIENT_COST, children_seconds, kind_sources
 
 LIMIT        = 2e-12       # near zero below this, and confirmed within it (s)
@@ -33,10 +37,10 @@ OLDER_LOAD   = 27.0
 
 DISABLE_REASON = "not comparable: the kit does not state its definition of the three-state disable delay"
 
-# Direct runs of a three-state output need its own capacitance at each corner,
-# which they do not measure yet
-NOT_RUN_REASON = ("not run: direct runs of a three-state output need its own capacitance at each corner, "
-                  "which they do not measure yet")
+# ebufn_4's arcs are not searched: every corner would need its own Z capacitance
+# bench and three-state decks, beyond the full sample's allowance
+UNSEARCHED_REASON = ("not searched: a three-state output runs one corner at a time with Z's own capacitance "
+                     "measured there, which the full sample's allowance does not cover")
 
 # Histogram bins of shipped minus direct (ps)
 DIFFERENCE_EDGES  = (-20.0, -10.0, -5.0, -2.0, 0.0, 2.0, 5.0, 10.0, 20.0)
@@ -96,61 +100,21 @@ def sensitivity(header: Header, slew: float, input_edge: str, vdd: float) -> flo
 # Shipped delay tables
 # ---------------------------------------------------------------------------
 
-@dataclass
-class ShippedArc:
-    cell:   str
-    name:   str
-    arc:    object
-    tables: dict          # delay kind to Table; a three-state arc may hold one
-    three_state: bool = False    # the output pin is a three-state one
+DelayCorner = ShippedCorner
 
 
-@dataclass
-class DelayCorner:
-    name:   str
-    path:   Path
-    header: Header
-    arcs:   dict[tuple[str, str], ShippedArc]
-
-    @property
-    def vdd(self) -> float:
-        return parse_corner(self.name).vdd
-
-
-def read_delays(path, corner_name: str, cells: list[str]) -> DelayCorner:
+def read_delays(path, corner_name: str, cells: list[str]) -> ShippedCorner:
     """Delay tables of every arc of the named cells in one shipped file."""
-    path = Path(path)
-    corner = parse_corner(corner_name)
     try:
-        header = read_header(path)
-        library = read_cells(path, cells)
-    except LibertyError as error:
+        corner = read_corner(path, corner_name, cells, DELAY_KINDS, every_kind=False)
+    except FindingError as error:
         raise FindingError(f"shipped corner {corner_name}: {error}") from None
-    if abs(header.nom_voltage - corner.vdd) > 1e-6 or abs(header.nom_temperature - corner.temp) > 1e-6:
-        raise FindingError(f"{path}: nom_voltage {header.nom_voltage:g} and nom_temperature "
-                           f"{header.nom_temperature:g} are not those of {corner.name}")
-
-    arcs = {}
-    for name in cells:
-        cell = library[name]
-        try:
-            for arc in build_arcs(cell):
-                timing = matching_timing(cell, arc)
-                tables = {kind: timing.tables[kind] for kind in DELAY_KINDS if kind in timing.tables}
-                if not tables:
-                    raise FindingError(f"timing {arc.related_pin} -> {arc.output_pin} has no delay table")
-                for kind, table in tables.items():
-                    if table.index_2 is None:
-                        raise FindingError(f"{arc_label(arc)} {kind} has no load index, so its entries "
-                                           "have no slew and load")
-                label = arc_label(arc)
-                if (cell.name, label) in arcs:
-                    raise FindingError(f"arc {label} is found twice")
-                arcs[(cell.name, label)] = ShippedArc(cell.name, label, arc, tables,
-                                                      cell.pins[arc.output_pin].three_state is not None)
-        except (ArcError, CharacteriseError, LibertyError, FindingError) as error:
-            raise FindingError(f"{path}: cell {cell.name}: {error}") from None
-    return DelayCorner(corner_name, path, header, arcs)
+    for (cell, label), shipped in corner.arcs.items():
+        for kind, table in shipped.tables.items():
+            if table.index_2 is None:
+                raise FindingError(f"shipped corner {corner_name}: {corner.path}: cell {cell}: {label} {kind} has "
+                                   "no load index, so its entries have no slew and load")
+    return corner
 
 
 # ---------------------------------------------------------------------------
@@ -184,7 +148,7 @@ class Entry:
         return self.shipped - self.direct
 
 
-def listed_entries(corner: DelayCorner) -> list[Entry]:
+def listed_entries(corner: ShippedCorner) -> list[Entry]:
     """Every delay entry of a corner below 2 ps, negative ones included."""
     unit = corner.header.time_unit
     found = []
@@ -195,8 +159,6 @@ def listed_entries(corner: DelayCorner) -> list[Entry]:
                               float(table.values[i, j]) * unit, shipped.arc.timing_type)
                 if shipped.arc.timing_type == "three_state_disable":
                     entry.status = DISABLE_REASON
-                elif shipped.three_state:
-                    entry.status = NOT_RUN_REASON
                 found.append(entry)
     return found
 
@@ -222,7 +184,7 @@ def slowest(values: dict[int, float]) -> tuple[float, int]:
 class Sample:
     name:   str
     runs:   tuple[tuple[str, str], ...] | None    # (corner, cell) whose listed entries run; None runs all
-    search: tuple[tuple[str, str], ...] | None    # (corner, cell) whose whole grids run; None searches all
+    search: tuple[tuple[str, str], ...] | None    # (corner, cell) searched for missed entries; None searches all
 
 
 # a2111oi_2's D1 grid at tt would take about 60 core-s more, so CI runs its two entries alone
@@ -247,15 +209,36 @@ def searched_here(sample: Sample, corner: str, cell: str) -> bool:
 
 @dataclass
 class Group:
-    """Points of one arc at one corner run in one deck with one model library."""
-    corner:  DelayCorner
-    shipped: ShippedArc
-    models:  str                 # combined or OLDER_MODELS
+    """Points of one arc over corners of one process and temperature, run in one deck with one model library.
+
+    The deck sweeps the corners' supplies, so the model library is loaded once
+    for all of them.
+    """
+    corners: list[ShippedCorner]       # one process and temperature, rising supply
+    arcs:    list[ShippedArc]          # the arc at each corner
+    models:  str                       # combined or OLDER_MODELS
     slews:   np.ndarray
     loads:   np.ndarray
-    mask:    np.ndarray          # [slew, load]
-    delay:   np.ndarray | None = None    # [state, input edge, slew, load], s
+    mask:    np.ndarray                # [slew, load]
+    offset:  float | None = None       # own capacitance of a three-state output, library units
+    delay:   np.ndarray | None = None  # [corner, state, input edge, slew, load], s
     holes:   list[str] = field(default_factory=list)
+
+    @property
+    def shipped(self) -> ShippedArc:
+        return self.arcs[0]
+
+    @property
+    def process(self) -> str:
+        return self.corners[0].corner.process
+
+    @property
+    def temp(self) -> float:
+        return self.corners[0].corner.temp
+
+    @property
+    def supplies(self) -> tuple[float, ...]:
+        return tuple(corner.vdd for corner in self.corners)
 
     @property
     def nstates(self) -> int:
@@ -263,11 +246,16 @@ class Group:
 
     @property
     def transients(self) -> int:
-        return 2 * self.nstates * int(np.count_nonzero(self.mask))
+        return 2 * self.nstates * len(self.corners) * int(np.count_nonzero(self.mask))
+
+    @property
+    def broken(self) -> bool:
+        return bool(self.holes)
 
     @property
     def where(self) -> str:
-        return f"{self.corner.name} {short(self.shipped.cell)} {self.shipped.name} ({self.models})"
+        names = "+".join(corner.name for corner in self.corners)
+        return f"{names} {short(self.shipped.cell)} {self.shipped.name} ({self.models})"
 
 
 def shared_index(shipped: ShippedArc) -> tuple[np.ndarray, np.ndarray]:
@@ -277,59 +265,93 @@ def shared_index(shipped: ShippedArc) -> tuple[np.ndarray, np.ndarray]:
         if not (np.array_equal(table.index_1, first.index_1) and np.array_equal(table.index_2, first.index_2)):
             raise FindingError(f"{short(shipped.cell)} {shipped.name}: cell_rise and cell_fall have different "
                                "indices, so one run can't give both")
-    return first.index_1, first.index_2
+    return np.asarray(first.index_1, dtype=float), np.asarray(first.index_2, dtype=float)
+
+
+def families(members: list[tuple[ShippedCorner, ShippedArc]]) -> list[list[tuple[ShippedCorner, ShippedArc]]]:
+    """Corners of one arc with the same process, temperature and index, in rising supply."""
+    found: dict[tuple, list] = {}
+    for corner, shipped in members:
+        slews, loads = shared_index(shipped)
+        key = (corner.corner.process, corner.corner.temp, tuple(slews), tuple(loads))
+        found.setdefault(key, []).append((corner, shipped))
+    return [sorted(found[key], key=lambda member: member[0].vdd) for key in sorted(found)]
 
 
 def split_rows(group: Group, limit: int = DECK_TRANSIENTS) -> list[Group]:
-    """The group cut by slew rows so that no deck holds more than limit transients."""
-    if group.transients <= limit:
-        return [group]
-    per_row = 2 * group.nstates * len(group.loads)
-    if per_row > limit:
-        raise FindingError(f"{group.where}: one slew row takes {per_row} transients, more than {limit}")
-    rows = max(1, limit // per_row)
-    return [Group(group.corner, group.shipped, group.models, group.slews[n:n + rows], group.loads,
-                  group.mask[n:n + rows]) for n in range(0, len(group.slews), rows)]
+    """The group cut by slew rows so that no deck holds more than limit transients; empty rows are dropped."""
+    per_point = 2 * group.nstates * len(group.corners)
+    pieces, rows, held = [], [], 0
+    for i in range(len(group.slews)):
+        count = per_point * int(np.count_nonzero(group.mask[i]))
+        if count == 0:
+            continue
+        if count > limit:
+            raise FindingError(f"{group.where}: one slew row takes {count} transients, more than {limit}")
+        if held + count > limit:
+            pieces.append(rows)
+            rows, held = [], 0
+        rows.append(i)
+        held += count
+    if rows:
+        pieces.append(rows)
+    return [replace(group, slews=group.slews[rows], mask=group.mask[rows], delay=None, holes=[]) for rows in pieces]
 
 
-def entry_group(corner: DelayCorner, shipped: ShippedArc, models: str, entries: list[Entry]) -> Group:
+def entry_group(corners: list[ShippedCorner], arcs: list[ShippedArc], models: str, entries: list[Entry],
+                offset: float | None = None) -> Group:
     slews = np.array(sorted({entry.slew for entry in entries}))
     loads = np.array(sorted({entry.load for entry in entries}))
     mask = np.zeros((len(slews), len(loads)), dtype=bool)
     for entry in entries:
         mask[np.searchsorted(slews, entry.slew), np.searchsorted(loads, entry.load)] = True
-    return Group(corner, shipped, models, slews, loads, mask)
+    return Group(list(corners), list(arcs), models, slews, loads, mask, offset)
 
 
-def grid_group(corner: DelayCorner, shipped: ShippedArc) -> Group:
+def grid_group(corner: ShippedCorner, shipped: ShippedArc) -> Group:
     slews, loads = shared_index(shipped)
-    return Group(corner, shipped, "combined", np.asarray(slews), np.asarray(loads),
-                 np.ones((len(slews), len(loads)), dtype=bool))
+    return Group([corner], [shipped], "combined", slews, loads, np.ones((len(slews), len(loads)), dtype=bool))
+
+
+def measured_edges(arc) -> list[int]:
+    """Input edges a deck measures: both, or for a three-state enable arc the enabling edge alone."""
+    if arc.timing_type in THREE_STATE_TYPES:
+        return [EDGES.index(three_state.enabling_input(arc))]
+    return list(range(len(EDGES)))
 
 
 def take_outcome(group: Group, outcome) -> None:
-    """Check one deck's result and keep its delays at the group's corner."""
-    corner = parse_corner(group.corner.name)
+    """Check one deck's result and keep its delays at the group's corners."""
     temps = tuple(float(temp) for temp in getattr(outcome, "temps", ()))
     supplies = tuple(float(volts) for volts in getattr(outcome, "supplies", ()))
-    if temps != (corner.temp,) or len(supplies) != 1 or abs(supplies[0] - corner.vdd) > 1e-9:
+    if temps != (group.temp,) or len(supplies) != len(group.supplies) or \
+            any(abs(got - wanted) > 1e-9 for got, wanted in zip(supplies, group.supplies)):
         raise FindingError(f"{group.where}: direct runs gave {temps} C and {supplies} V, "
-                           f"not {corner.temp:g} C and {corner.vdd:g} V")
-    shape = (1, 1, group.nstates, 2, len(group.slews), len(group.loads))
+                           f"not {group.temp:g} C and {group.supplies} V")
+    shape = (1, len(group.corners), group.nstates, 2, len(group.slews), len(group.loads))
     delay = np.asarray(getattr(outcome, "delay", None), dtype=float)
     if delay.shape != shape:
         raise FindingError(f"{group.where}: direct delays have shape {delay.shape}, not {shape}")
     group.holes += [f"{group.where}: {hole}" for hole in getattr(outcome, "holes", [])]
-    inside = np.moveaxis(delay[0, 0], 1, 0)[:, :, group.mask]
+    inside = delay[0][:, :, measured_edges(group.shipped.arc)][..., group.mask]
     if not group.holes and not np.all(np.isfinite(inside)):
         raise FindingError(f"{group.where}: direct runs gave a non-finite delay but named no hole")
-    group.delay = delay[0, 0]
+    group.delay = delay[0]
 
 
-def slowest_at(group: Group, kind: str, i: int, j: int) -> tuple[float, int, str]:
+def sources_of(arc, kind: str) -> list[tuple[int, int]]:
+    """(side state, input edge) pairs that give a kind and that a deck measures."""
+    edges = measured_edges(arc)
+    found = [(state, edge) for state, edge in kind_sources(arc)[kind] if edge in edges]
+    if not found:
+        raise FindingError(f"{arc.cell}: no measured side state gives {kind}")
+    return found
+
+
+def slowest_at(group, kind: str, i: int, j: int, member: int = 0) -> tuple[float, int, str]:
     """Slowest delay of a kind over the arc's side states at one point, its state and input edge."""
-    sources = dict(kind_sources(group.shipped.arc)[kind])
-    values = {state: float(group.delay[state, edge, i, j]) for state, edge in sources.items()}
+    sources = dict(sources_of(group.shipped.arc, kind))
+    values = {state: float(group.delay[member, state, edge, i, j]) for state, edge in sources.items()}
     missing = [group.shipped.arc.side_states[state].label for state, value in values.items()
                if not np.isfinite(value)]
     if missing:
@@ -353,6 +375,161 @@ def older_kit(kit):
 
 
 # ---------------------------------------------------------------------------
+# Search for missed entries
+# ---------------------------------------------------------------------------
+
+def next_load(row: np.ndarray) -> tuple[int | None, bool]:
+    """Next load to run along one slew row, None where the walk ends, and whether the row dipped.
+
+    row holds the delays [load, source] of every state and edge, NaN where not
+    run. The walk goes on while some delay is below 2 ps. The first load where
+    none is needs one more load, and the row ends where every delay rises to
+    it. Where one does not, the row is walked to its last load.
+    """
+    row = np.asarray(row, dtype=float)
+    count = len(row)
+    known = [bool(np.all(np.isfinite(values))) for values in row]
+    for k in range(count):
+        if not known[k]:
+            return k, False
+        if np.any(row[k] < LIMIT):
+            continue
+        if k + 1 == count:
+            return None, False
+        if not known[k + 1]:
+            return k + 1, False
+        if np.all(row[k + 1] > row[k]):
+            return None, False
+        rest = [m for m in range(k + 2, count) if not known[m]]
+        return (rest[0] if rest else None), True
+    return None, False
+
+
+@dataclass
+class Walk:
+    """Search of one arc for missed entries over the corners of one deck family.
+
+    Delay at a fixed slew and side state rises with load, so each slew row
+    runs from its smallest load until next_load ends it, in rounds of decks.
+    """
+    corners: list[ShippedCorner]
+    arcs:    list[ShippedArc]
+    slews:   np.ndarray
+    loads:   np.ndarray
+    delay:   np.ndarray                # [corner, state, input edge, slew, load], s; NaN where not run
+    mask:    np.ndarray                # [slew, load] run
+    holes:   list[str] = field(default_factory=list)
+    models:  str = "combined"
+
+    @classmethod
+    def of(cls, members: list[tuple[ShippedCorner, ShippedArc]]) -> "Walk":
+        corners = [corner for corner, _ in members]
+        arcs = [shipped for _, shipped in members]
+        slews, loads = shared_index(arcs[0])
+        nstates = len(arcs[0].arc.side_states)
+        return cls(corners, arcs, slews, loads, np.full((len(corners), nstates, 2, len(slews), len(loads)), np.nan),
+                   np.zeros((len(slews), len(loads)), dtype=bool))
+
+    shipped = Group.shipped
+    where = Group.where
+
+    @property
+    def broken(self) -> bool:
+        # Only the points of whole decks are kept, so every kept point stands
+        return False
+
+    @property
+    def failed(self) -> bool:
+        return bool(self.holes)
+
+    def row(self, member: int, i: int) -> np.ndarray:
+        """Delays [load, source] of every kind's sources along one slew row."""
+        pairs = sorted({pair for kind in self.shipped.tables for pair in sources_of(self.shipped.arc, kind)})
+        return np.stack([self.delay[member, state, edge, i, :] for state, edge in pairs], axis=1)
+
+    def wanted(self) -> np.ndarray:
+        mask = np.zeros(self.mask.shape, dtype=bool)
+        if self.failed:
+            return mask
+        for member in range(len(self.corners)):
+            for i in range(len(self.slews)):
+                if not self.mask[i].any():
+                    # Every row needs its second load, to go on or to confirm, so the first round takes both
+                    mask[i, :2] = True
+                    continue
+                load, _ = next_load(self.row(member, i))
+                if load is not None:
+                    mask[i, load] = True
+        return mask & ~self.mask
+
+    def groups(self) -> list[Group]:
+        wanted = self.wanted()
+        if not wanted.any():
+            return []
+        return split_rows(Group(self.corners, self.arcs, self.models, self.slews, self.loads, wanted))
+
+    def take(self, group: Group) -> None:
+        if group.holes:
+            self.holes += group.holes
+            return
+        for row, slew in enumerate(group.slews):
+            i = int(np.flatnonzero(self.slews == slew)[0])
+            columns = np.flatnonzero(group.mask[row])
+            self.delay[:, :, :, i, columns] = group.delay[:, :, :, row, columns]
+            self.mask[i, columns] = True
+
+    def dipped(self) -> list[tuple[str, float]]:
+        """(corner, slew) of the rows whose delay did not rise at the confirming load."""
+        return [(corner.name, float(self.slews[i])) for member, corner in enumerate(self.corners)
+                for i in range(len(self.slews)) if self.mask[i].any() and next_load(self.row(member, i))[1]]
+
+
+# ---------------------------------------------------------------------------
+# Three-state enable entries
+# ---------------------------------------------------------------------------
+
+@dataclass
+class EnableJob:
+    """Enable entries of a three-state arc at one corner and model library.
+
+    Z's own capacitance is measured first at the corner, and each deck load is
+    the index load less it, as the written library does.
+    """
+    corner:  ShippedCorner
+    shipped: ShippedArc
+    models:  str
+    entries: list[Entry]
+    capacitance: float = float("nan")   # library units
+    group:   Group | None = None
+    below:   list[Entry] = field(default_factory=list)
+
+    @property
+    def where(self) -> str:
+        return f"{self.corner.name} {short(self.shipped.cell)} {self.shipped.name} ({self.models})"
+
+    @property
+    def transients(self) -> int:
+        return 2 * len(self.shipped.arc.side_states) * len({(entry.slew, entry.load) for entry in self.entries})
+
+
+def below_reason(load: float, capacitance: float) -> str:
+    return (f"not run: the index load {load * 1e3:.4g} fF lies below Z's own capacitance, "
+            f"{capacitance * 1e3:.4g} fF measured at the corner, so the deck load would be negative")
+
+
+def enable_group(job: EnableJob, capacitance: float) -> Group | None:
+    """Group of the entries whose index load holds Z's own capacitance; the others are kept in job.below."""
+    if not (np.isfinite(capacitance) and capacitance > 0):
+        raise FindingError(f"{job.where}: Z's own capacitance {capacitance!r} is not a capacitance")
+    job.capacitance = capacitance
+    job.below = [entry for entry in job.entries if entry.load < capacitance]
+    kept = [entry for entry in job.entries if entry.load >= capacitance]
+    if not kept:
+        return None
+    return entry_group([job.corner], [job.shipped], job.models, kept, capacitance)
+
+
+# ---------------------------------------------------------------------------
 # Whole finding
 # ---------------------------------------------------------------------------
 
@@ -365,26 +542,62 @@ class FindingResult:
     misses:   list[Entry] = field(default_factory=list)
     negative_direct: list[Entry] = field(default_factory=list)   # grid points the direct run puts below zero
     searched: set = field(default_factory=set)     # (corner, cell, arc) searched for missed entries
+    walked:   list = field(default_factory=list)   # (corner, cell, arc, points run, grid points)
+    dips:     list = field(default_factory=list)   # (corner, cell, arc, slew) walked to the last load
+    failed:   list = field(default_factory=list)   # (corner, cell, arc) whose search failed
+    capacitances: dict = field(default_factory=dict)   # (corner, cell, models) to Z's own capacitance
+    unsearched: list = field(default_factory=list)     # (corner, cell, arc, reason) not searched
     holes:    list[str] = field(default_factory=list)
     decks:    int = 0
+    rounds:   int = 0
     transients: int = 0
     core_seconds: float = 0.0
     estimate: float = 0.0
 
 
-def estimate_seconds(groups: list[Group]) -> tuple[int, int, float]:
+@dataclass
+class Plan:
+    result:  FindingResult
+    shipped: dict[str, ShippedCorner]
+    walks:   list[Walk]
+    groups:  list[Group]          # listed entries of arcs not searched, and every one with the older library
+    enables: list[EnableJob]
+    pending: list[Entry]          # listed entries of searched arcs, run alone where the walk does not reach them
+
+
+def estimate_seconds(tasks) -> tuple[int, int, float]:
     decks, transients, seconds = 0, 0, 0.0
-    for group in groups:
-        cost = TRANSIENT_COST.get(short(group.shipped.cell), max(TRANSIENT_COST.values()))
-        load = OLDER_LOAD if group.models == OLDER_MODELS else MODEL_LOAD
-        decks += 1
-        transients += group.transients
-        seconds += load + group.transients * cost
+    for task in tasks:
+        cost = TRANSIENT_COST.get(short(task.shipped.cell), max(TRANSIENT_COST.values()))
+        load = OLDER_LOAD if task.models == OLDER_MODELS else MODEL_LOAD
+        count = 2 if isinstance(task, EnableJob) else 1
+        decks += count
+        transients += task.transients
+        seconds += count * load + task.transients * cost
     return decks, transients, seconds
 
 
-def plan_finding(kit, sample: str, cells=None, corners=None) -> tuple[FindingResult, list[Group], dict]:
-    """Listed entries of every corner read, and the groups a sample runs, with its estimate."""
+def plan_estimate(plan: Plan) -> tuple[int, int, float]:
+    """Estimate of the first round, with two loads a searched row, and of the listed entries past it."""
+    first = [group for walk in plan.walks for group in walk.groups()]
+    reached = {(corner.name, walk.shipped.cell, walk.shipped.name, float(slew), float(load))
+               for walk, group in ((walk, group) for walk in plan.walks for group in walk.groups())
+               for corner in group.corners
+               for i, slew in enumerate(group.slews) for load in group.loads[group.mask[i]]}
+    beyond = [entry for entry in plan.pending
+              if (entry.corner, entry.cell, entry.arc, entry.slew, entry.load) not in reached]
+    late = []
+    by_arc: dict[tuple, list[Entry]] = {}
+    for entry in beyond:
+        by_arc.setdefault((entry.corner, entry.cell, entry.arc), []).append(entry)
+    for (name, cell, label), entries in by_arc.items():
+        corner = plan.shipped[name]
+        late += split_rows(entry_group([corner], [corner.arcs[(cell, label)]], "combined", entries))
+    return estimate_seconds(first + plan.groups + plan.enables + late)
+
+
+def plan_finding(kit, sample: str, cells=None, corners=None) -> Plan:
+    """Listed entries of every corner read, the searches and the groups a sample runs."""
     if sample not in SAMPLES:
         raise FindingError(f"unknown sample '{sample}' (known: {', '.join(SAMPLES)})")
     chosen = SAMPLES[sample]
@@ -396,7 +609,7 @@ def plan_finding(kit, sample: str, cells=None, corners=None) -> tuple[FindingRes
     result = FindingResult(sample, names, corners)
 
     # Shipped entries
-    shipped: dict[str, DelayCorner] = {}
+    shipped: dict[str, ShippedCorner] = {}
     for name in corners:
         try:
             path = kit.liberty(name)
@@ -405,124 +618,259 @@ def plan_finding(kit, sample: str, cells=None, corners=None) -> tuple[FindingRes
         shipped[name] = read_delays(path, name, names)
         result.entries += listed_entries(shipped[name])
 
-    # Groups: the listed entries with each library, and the grids searched for missed entries
-    groups: list[Group] = []
     listed: dict[tuple[str, str, str], list[Entry]] = {}
     for entry in result.entries:
         if entry.status == "not run in this sample" and runs_here(chosen, entry.corner, entry.cell):
             listed.setdefault((entry.corner, entry.cell, entry.arc), []).append(entry)
+
+    # Arcs by cell and arc over the corners
+    members: dict[tuple[str, str], list[tuple[ShippedCorner, ShippedArc]]] = {}
     for name, corner in shipped.items():
-        for (cell, label), arc in sorted(corner.arcs.items()):
-            if arc.three_state:
-                continue
-            key = (name, cell, label)
+        for key, arc in sorted(corner.arcs.items()):
+            members.setdefault(key, []).append((corner, arc))
 
-            # The grid holds every listed point of the arc, so its combined run judges them too
-            if searched_here(chosen, name, cell):
-                groups += split_rows(grid_group(corner, arc))
-                result.searched.add(key)
-            elif key in listed:
-                groups += split_rows(entry_group(corner, arc, "combined", listed[key]))
-            if key in listed:
-                groups += split_rows(entry_group(corner, arc, OLDER_MODELS, listed[key]))
+    walks, groups, enables, pending = [], [], [], []
+    for (cell, label), pairs in sorted(members.items()):
+        three_state_output = pairs[0][1].three_state
+        searched = [(corner, arc) for corner, arc in pairs if searched_here(chosen, corner.name, cell)]
+        if three_state_output:
+            # Three-state outputs run one corner at a time, each with Z's own capacitance measured there
+            for corner, arc in pairs:
+                result.unsearched.append((corner.name, cell, label, UNSEARCHED_REASON))
+                entries = listed.get((corner.name, cell, label), [])
+                if entries and arc.arc.timing_type == "three_state_enable":
+                    enables += [EnableJob(corner, arc, models, entries) for models in ("combined", OLDER_MODELS)]
+            continue
+        for family in families(searched):
+            walks.append(Walk.of(family))
+            for corner, arc in family:
+                pending += listed.get((corner.name, cell, label), [])
+                result.searched.add((corner.name, cell, label))
+        unsearched = [(corner, arc) for corner, arc in pairs if not searched_here(chosen, corner.name, cell)
+                      and (corner.name, cell, label) in listed]
+        for family in families(unsearched):
+            entries = [entry for corner, _ in family for entry in listed[(corner.name, cell, label)]]
+            groups += split_rows(entry_group([corner for corner, _ in family], [arc for _, arc in family],
+                                             "combined", entries))
+        with_entries = [(corner, arc) for corner, arc in pairs if (corner.name, cell, label) in listed]
+        for family in families(with_entries):
+            entries = [entry for corner, _ in family for entry in listed[(corner.name, cell, label)]]
+            groups += split_rows(entry_group([corner for corner, _ in family], [arc for _, arc in family],
+                                             OLDER_MODELS, entries))
 
-    result.estimate = estimate_seconds(groups)[2]
-    return result, groups, shipped
+    plan = Plan(result, shipped, walks, groups, enables, pending)
+    result.estimate = plan_estimate(plan)[2]
+    return plan
+
+
+RUN_ERRORS = (CharacteriseError, DeckError, MeasureError, RawFileError, SimulationError)
+
+
+@dataclass
+class FailedDeck:
+    """Outcome of a deck that raised, so that its points are holes with the reason."""
+    temps:    tuple
+    supplies: tuple
+    delay:    np.ndarray
+    holes:    list[str]
+    transients: int = 0
+
+
+def failed_deck(group: Group, reason: str) -> FailedDeck:
+    shape = (1, len(group.corners), group.nstates, 2, len(group.slews), len(group.loads))
+    return FailedDeck((group.temp,), group.supplies, np.full(shape, np.nan), [f"deck failed: {reason}"])
+
+
+def run_enable(job: EnableJob, kit, deck, capacitance, netlists: Path, build: Path):
+    """Z's own capacitance at the corner, then the enable entries whose index load holds it."""
+    corner = job.corner.corner
+    cell = job.corner.cells[job.shipped.cell]
+    netlist = (Path(netlists) / f"{cell.name}.spice").resolve()
+    folder = Path(build) / "runs" / "z_capacitance" / f"{corner.name}_{'older' if job.models == OLDER_MODELS else 'combined'}"
+    try:
+        measured = capacitance(kit, corner, job.corner.header, cell, netlist, folder)
+    except RUN_ERRORS as error:
+        return None, f"{job.where}: Z's own capacitance: {error}"
+    group = enable_group(job, float(measured))
+    if group is None:
+        return None, None
+    job.group = group
+    wanted = np.broadcast_to(group.mask, (group.nstates,) + group.mask.shape).copy()
+    try:
+        outcome = deck(kit, corner.process, (corner.temp,), (corner.vdd,), short(job.shipped.cell), job.shipped.arc,
+                       group.slews, group.loads, Path(netlists), Path(build), wanted, load_offset=group.offset)
+    except RUN_ERRORS as error:
+        outcome = failed_deck(group, str(error))
+    return outcome, None
 
 
 def run_finding(kit, sample: str, build: Path, netlists: Path, deck=None, older=None, cells=None,
-                corners=None, workers: int | None = None, announce=print) -> FindingResult:
+                corners=None, workers: int | None = None, announce=print, capacitance=None) -> FindingResult:
     if deck is None:
         deck = getattr(characterise, "direct_deck", None)
         if deck is None:
             raise FindingError("scaling_audit.characterise has no direct_deck, so no direct run can be made")
+    capacitance = three_state.z_capacitance if capacitance is None else capacitance
     older = older_kit(kit) if older is None else older
-    result, groups, shipped = plan_finding(kit, sample, cells, corners)
-    corners = result.corners
-    decks, transients, seconds = estimate_seconds(groups)
-    announce(f"near-zero finding, sample {sample}: {len(result.entries)} entries listed in {len(corners)} corners, "
-             f"about {decks} decks, {transients} transients and {seconds:.0f} core-s estimated before the run")
+    plan = plan_finding(kit, sample, cells, corners)
+    result = plan.result
+    decks, transients, seconds = plan_estimate(plan)
+    announce(f"near-zero finding, sample {sample}: {len(result.entries)} entries listed in {len(result.corners)} "
+             f"corners, about {decks} decks, {transients} transients and {seconds:.0f} core-s estimated before the "
+             "run, with two loads a searched slew row")
     if sample == "full" and seconds > FULL_ALLOWANCE:
         announce(f"near-zero finding: the estimate is above the full sample's {FULL_ALLOWANCE:.0f} core-s")
 
-    def one(group: Group):
-        corner = parse_corner(group.corner.name)
-        wanted = np.broadcast_to(group.mask, (group.nstates,) + group.mask.shape).copy()
-        library = older if group.models == OLDER_MODELS else kit
-        folder = Path(build) / ("older" if group.models == OLDER_MODELS else "")
-        return deck(library, corner.process, (corner.temp,), (corner.vdd,), short(group.shipped.cell),
-                    group.shipped.arc, group.slews, group.loads, Path(netlists), folder, wanted)
+    def one(task):
+        library = older if task.models == OLDER_MODELS else kit
+        folder = Path(build) / ("older" if task.models == OLDER_MODELS else "")
+        if isinstance(task, EnableJob):
+            return run_enable(task, library, deck, capacitance, netlists, folder)
+        wanted = np.broadcast_to(task.mask, (task.nstates,) + task.mask.shape).copy()
+        try:
+            return deck(library, task.process, (task.temp,), task.supplies, short(task.shipped.cell),
+                        task.shipped.arc, task.slews, task.loads, Path(netlists), folder, wanted)
+        except RUN_ERRORS as error:
+            return failed_deck(task, str(error))
 
-    began = children_seconds()
-    for group, outcome in zip(groups, run_all(groups, one, workers, "near-zero decks")):
+    def take(group: Group, outcome) -> None:
         take_outcome(group, outcome)
         result.decks += 1
         result.transients += int(getattr(outcome, "transients", 0))
         result.holes += group.holes
+
+    began = children_seconds()
+    done: list[Group] = []
+    owners = {}
+    tasks = list(plan.groups) + list(plan.enables)
+    for walk in plan.walks:
+        for group in walk.groups():
+            owners[id(group)] = walk
+            tasks.append(group)
+
+    # Rounds until every walk has ended
+    while tasks:
+        result.rounds += 1
+        outcomes = run_all(tasks, one, workers, f"near-zero decks, round {result.rounds}")
+        for task, outcome in zip(tasks, outcomes):
+            if isinstance(task, EnableJob):
+                outcome, failure = outcome
+                result.decks += 1
+                result.capacitances[(task.corner.name, task.shipped.cell, task.models)] = task.capacitance
+                if failure:
+                    result.holes.append(failure)
+                elif task.group is not None:
+                    take(task.group, outcome)
+                    done.append(task.group)
+                continue
+            take(task, outcome)
+            if id(task) in owners:
+                owners[id(task)].take(task)
+            else:
+                done.append(task)
+        tasks, owners = [], {}
+        for walk in plan.walks:
+            for group in walk.groups():
+                owners[id(group)] = walk
+                tasks.append(group)
+
+    # Listed entries that no walk reached run as their own groups
+    late = []
+    by_arc: dict[tuple, list[Entry]] = {}
+    for entry in plan.pending:
+        if not any(point_of(walk, entry) for walk in plan.walks):
+            by_arc.setdefault((entry.corner, entry.cell, entry.arc), []).append(entry)
+    for (name, cell, label), entries in sorted(by_arc.items()):
+        corner = plan.shipped[name]
+        late += split_rows(entry_group([corner], [corner.arcs[(cell, label)]], "combined", entries))
+    if late:
+        result.rounds += 1
+        for group, outcome in zip(late, run_all(late, one, workers, "near-zero decks, listed entries past the walk")):
+            take(group, outcome)
+            done.append(group)
     result.core_seconds = children_seconds() - began
 
-    judge_entries(result, groups, shipped)
+    for walk in plan.walks:
+        if walk.failed:
+            for corner in walk.corners:
+                key = (corner.name, walk.shipped.cell, walk.shipped.name)
+                result.searched.discard(key)
+                result.failed.append(key)
+            continue
+        for member, corner in enumerate(walk.corners):
+            result.walked.append((corner.name, walk.shipped.cell, walk.shipped.name, int(walk.mask.sum()),
+                                  walk.mask.size))
+        result.dips += [(name, walk.shipped.cell, walk.shipped.name, slew) for name, slew in walk.dipped()]
+    for job in plan.enables:
+        for entry in job.below:
+            if job.models == "combined":
+                entry.status = below_reason(entry.load, job.capacitance)
+    judge_entries(result, plan.walks + done, plan.shipped)
     return result
 
 
-def point_of(group: Group, entry: Entry) -> tuple[int, int] | None:
-    i = np.flatnonzero(group.slews == entry.slew)
-    j = np.flatnonzero(group.loads == entry.load)
-    if len(i) and len(j) and group.mask[i[0], j[0]]:
-        return int(i[0]), int(j[0])
+def point_of(source, entry: Entry) -> tuple[int, int, int] | None:
+    """Corner, slew and load index of an entry in a group or walk, where it was run."""
+    members = [number for number, corner in enumerate(source.corners) if corner.name == entry.corner]
+    i = np.flatnonzero(source.slews == entry.slew)
+    j = np.flatnonzero(source.loads == entry.load)
+    if members and len(i) and len(j) and source.mask[i[0], j[0]] and \
+            (source.shipped.cell, source.shipped.name) == (entry.cell, entry.arc):
+        return members[0], int(i[0]), int(j[0])
     return None
 
 
-def judge_entries(result: FindingResult, groups: list[Group], shipped: dict[str, DelayCorner]) -> None:
-    """Verdicts of the listed entries, and the missed ones of every searched grid."""
-    by_arc: dict[tuple[str, str, str, str], list[Group]] = {}
-    for group in groups:
-        by_arc.setdefault((group.corner.name, group.shipped.cell, group.shipped.name, group.models), []).append(group)
+def judge_entries(result: FindingResult, sources: list, shipped: dict[str, ShippedCorner]) -> None:
+    """Verdicts of the listed entries, and the missed ones of every finished search."""
+    by_arc: dict[tuple[str, str, str, str], list] = {}
+    for source in sources:
+        for corner in source.corners:
+            by_arc.setdefault((corner.name, source.shipped.cell, source.shipped.name, source.models), []).append(source)
 
     def found(entry: Entry, models: str):
-        for group in by_arc.get((entry.corner, entry.cell, entry.arc, models), []):
-            point = point_of(group, entry)
+        for source in by_arc.get((entry.corner, entry.cell, entry.arc, models), []):
+            point = point_of(source, entry)
             if point is not None:
-                return group, point
+                return source, point
         return None, None
 
     for entry in result.entries:
-        group, point = found(entry, "combined")
-        if group is None:
+        source, point = found(entry, "combined")
+        if source is None:
             continue
-        if group.holes:
+        if source.broken:
             entry.status = "hole: the direct run failed, named under holes"
             continue
-        entry.direct, state, entry.input_edge = slowest_at(group, entry.kind, *point)
-        entry.state = group.shipped.arc.side_states[state].label
+        member, i, j = point
+        entry.direct, state, entry.input_edge = slowest_at(source, entry.kind, i, j, member)
+        entry.state = source.shipped.arc.side_states[state].label
         entry.status = classify(entry.shipped, entry.direct)
         corner = shipped[entry.corner]
         entry.sensitivity = sensitivity(corner.header, entry.slew, entry.input_edge, corner.vdd)
-        group, point = found(entry, OLDER_MODELS)
-        if group is not None and not group.holes:
-            entry.older = slowest_at(group, entry.kind, *point)[0]
+        source, point = found(entry, OLDER_MODELS)
+        if source is not None and not source.broken:
+            member, i, j = point
+            entry.older = slowest_at(source, entry.kind, i, j, member)[0]
 
-    # Missed and negative points of the searched grids
-    for group in groups:
-        if group.models != "combined" or group.holes or \
-                (group.corner.name, group.shipped.cell, group.shipped.name) not in result.searched:
+    # Missed and negative points of the finished searches
+    for walk in sources:
+        if not isinstance(walk, Walk) or walk.failed:
             continue
-        unit = group.corner.header.time_unit
-        for kind, table in sorted(group.shipped.tables.items()):
-            for i, j in zip(*np.nonzero(group.mask)):
-                row = int(np.flatnonzero(table.index_1 == group.slews[i])[0])
-                column = int(np.flatnonzero(table.index_2 == group.loads[j])[0])
-                value = float(table.values[row, column]) * unit
-                direct, state, edge = slowest_at(group, kind, i, j)
-                point = Entry(group.corner.name, group.shipped.cell, group.shipped.name, kind,
-                              float(group.slews[i]), float(group.loads[j]), value, group.shipped.arc.timing_type,
-                              "missed", direct, group.shipped.arc.side_states[state].label, edge)
-                if direct < 0:
-                    result.negative_direct.append(point)
-                if missed(value, direct):
-                    header = group.corner.header
-                    point.sensitivity = sensitivity(header, point.slew, edge, group.corner.vdd)
-                    result.misses.append(point)
+        for member, corner in enumerate(walk.corners):
+            unit = corner.header.time_unit
+            arc = walk.arcs[member]
+            for kind, table in sorted(arc.tables.items()):
+                for i, j in zip(*np.nonzero(walk.mask)):
+                    value = float(table.values[i, j]) * unit
+                    direct, state, edge = slowest_at(walk, kind, i, j, member)
+                    point = Entry(corner.name, arc.cell, arc.name, kind, float(walk.slews[i]), float(walk.loads[j]),
+                                  value, arc.arc.timing_type, "missed", direct, arc.arc.side_states[state].label,
+                                  edge)
+                    if direct < 0:
+                        result.negative_direct.append(point)
+                    if missed(value, direct):
+                        point.sensitivity = sensitivity(corner.header, point.slew, edge, corner.vdd)
+                        result.misses.append(point)
 
     result.misses.sort(key=lambda entry: entry.key)
     result.negative_direct.sort(key=lambda entry: entry.key)
@@ -566,7 +914,7 @@ class Count:
     refuted:   int = 0
     missed:    int = 0
     apart:     int = 0     # three-state disable, not comparable
-    not_run:   int = 0     # three-state outputs, which direct runs can't drive yet
+    not_run:   int = 0     # three-state index loads below Z's own capacitance
     waiting:   int = 0     # outside the sample
     holes:     int = 0
 
@@ -583,7 +931,7 @@ def counts(result: FindingResult) -> dict[tuple[str, str], Count]:
             setattr(count, entry.status, getattr(count, entry.status) + 1)
         elif entry.status.startswith("hole"):
             count.holes += 1
-        elif entry.status == NOT_RUN_REASON:
+        elif entry.status.startswith("not run:"):
             count.not_run += 1
         else:
             count.waiting += 1
@@ -635,7 +983,9 @@ def explanation() -> list[str]:
         "state its definition of that delay",
         f"direct: the slowest side state at the entry's own corner, slew and load, combined model library; "
         f"confirmed within {LIMIT * 1e12:g} ps of the shipped entry, refuted otherwise",
-        f"missed: a grid point that the direct run puts below {LIMIT * 1e12:g} ps while the shipped entry is not",
+        f"missed: a grid point that the direct run puts below {LIMIT * 1e12:g} ps while the shipped entry is not; "
+        f"each slew row is walked from its smallest load while some state is below {LIMIT * 1e12:g} ps, "
+        "and ends one load past the first where none is, if every delay rises to it",
         f"ngspice: the same run with {OLDER_MODELS}, for attribution only",
         f"ps/10mV: delay change when the input's switching point moves by {SWITCH_STEP * 1e3:g} mV, "
         "ramp x 10 mV / VDD on the straight 0 to 100% input ramp",
@@ -643,12 +993,58 @@ def explanation() -> list[str]:
     ]
 
 
+def cost_line(result: FindingResult) -> str:
+    text = (f"{result.decks} decks in {result.rounds} rounds, {result.transients} transients, "
+            f"{result.core_seconds:.0f} core-s of ngspice CPU time, estimated {result.estimate:.0f} core-s "
+            "before the run with two loads a searched slew row")
+    if result.sample == "full":
+        text += f"; the full sample's allowance is {FULL_ALLOWANCE:.0f} core-s"
+    return text
+
+
+def search_summary(result: FindingResult) -> list[tuple[str, str, int, int, int]]:
+    """Cell, corner, arcs walked, points run and grid points of the finished searches."""
+    found: dict[tuple[str, str], list[int]] = {}
+    for corner, cell, _, run, total in result.walked:
+        figures = found.setdefault((short(cell), corner), [0, 0, 0])
+        figures[0] += 1
+        figures[1] += run
+        figures[2] += total
+    order = {name: number for number, name in enumerate(SHIPPED)}
+    return [(cell, corner, *figures) for (cell, corner), figures in
+            sorted(found.items(), key=lambda item: (item[0][0], order.get(item[0][1], len(order))))]
+
+
+def search_lines(result: FindingResult) -> list[str]:
+    lines = ["", "search for missed entries, per cell and corner",
+             f"  {'cell':<10} {'corner':<13} {'arcs':>4} {'run':>5} {'grid':>5} {'skipped':>7}"]
+    for cell, corner, arcs, run, total in search_summary(result):
+        lines.append(f"  {cell:<10} {corner:<13} {arcs:4d} {run:5d} {total:5d} {total - run:7d}")
+    lines.append("  skipped: grid points past the load where every state's delay was at or above "
+                 f"{LIMIT * 1e12:g} ps and rose at the next load")
+    if result.dips:
+        lines.append(f"  rows walked to their last load, because a delay did not rise at the confirming load "
+                     f"({len(result.dips)}):")
+        lines += [f"    {corner} {short(cell)} {arc} slew {slew:.4g}" for corner, cell, arc, slew in result.dips]
+    else:
+        lines.append("  rows walked to their last load, because a delay did not rise at the confirming load: none")
+    for corner, cell, arc in result.failed:
+        lines.append(f"  search failed, no missed entry given: {corner} {short(cell)} {arc} (holes named below)")
+    for reason in sorted({reason for *_, reason in result.unsearched}):
+        held = [(corner, short(cell), arc) for corner, cell, arc, why in result.unsearched if why == reason]
+        arcs = sorted({f"{cell} {arc}" for _, cell, arc in held})
+        lines.append(f"  {', '.join(arcs)} in {len({corner for corner, _, _ in held})} corners {reason}")
+    for (corner, cell, models), value in sorted(result.capacitances.items()):
+        shown = f"{value * 1e3:.3f} fF" if np.isfinite(value) else "not measured"
+        lines.append(f"  Z's own capacitance of {short(cell)} at {corner} with the {models} models: {shown}")
+    return lines
+
+
 def report_lines(result: FindingResult) -> list[str]:
     lines = [
         f"near-zero entries, sample {result.sample}: {len(result.cells)} cells in {len(result.corners)} shipped "
         f"corners, {len(result.entries)} entries below {LIMIT * 1e12:g} ps",
-        f"cost: {result.decks} decks, {result.transients} transients, {result.core_seconds:.0f} core-s of ngspice "
-        f"CPU time, estimated {result.estimate:.0f} core-s before the run",
+        "cost: " + cost_line(result),
         f"holes: {len(result.holes)}",
     ] + explanation()
 
@@ -658,12 +1054,14 @@ def report_lines(result: FindingResult) -> list[str]:
     for (cell, corner), count in counts(result).items():
         lines.append(f"  {cell:<10} {corner:<13} {count.listed:6d} {count.confirmed:9d} {count.refuted:7d} "
                      f"{count.missed:6d} {count.waiting:9d} {count.not_run:7d} {count.holes:5d} {count.apart:7d}")
-    lines.append("  no sample: outside this sample; not run: three-state output; disable: listed apart")
+    lines.append("  no sample: outside this sample; not run: index load below Z's own capacitance; "
+                 "disable: listed apart")
     searched = sorted({(corner, short(cell)) for corner, cell, _ in result.searched})
     lines.append("  missed entries were searched at: " +
                  (", ".join(f"{cell} {corner}" for corner, cell in searched) or "no corner in this sample"))
     if result.sample != "full":
         lines.append("  every other listed entry was not run in this sample")
+    lines += search_lines(result)
 
     lines += ["", "negative delays, per cell and corner"]
     for cell, corner, shipped, direct in negative_regions(result):
@@ -704,8 +1102,21 @@ def report_lines(result: FindingResult) -> list[str]:
     return lines
 
 
+def markdown_entries(entries: list[Entry], verdict: bool = True) -> list[str]:
+    heading = ("| corner | cell | arc | kind | slew (ns) | load (fF) | shipped | direct | shipped - direct | "
+               + ("verdict | " if verdict else "") + f"{OLDER_MODELS} | ps per 10 mV | side state |")
+    lines = [heading, "|---|---|---|---|---:|---:|---:|---:|---:|" + ("---|" if verdict else "") + "---:|---:|---|"]
+    for entry in entries:
+        figure = f"{entry.sensitivity * 1e12:.2f}" if np.isfinite(entry.sensitivity) else "-"
+        lines.append(f"| {entry.corner} | {short(entry.cell)} | {entry.arc} | {entry.kind} | {entry.slew:.4g} | "
+                     f"{entry.load * 1e3:.4g} | {ps(entry.shipped)} | {ps(entry.direct)} | {ps(entry.difference)} | "
+                     + (f"{entry.status} | " if verdict else "") + f"{ps(entry.older)} | {figure} | {entry.state} |")
+    return lines
+
+
 def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
     rule = "-" * 76
+    limit = f"{LIMIT * 1e12:g} ps"
     run = [entry for entry in result.entries if entry.status in STATUSES or entry.status.startswith("hole")]
     lines = [
         f"<!-- {rule}",
@@ -717,25 +1128,31 @@ def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
         "## 1 Run",
         "",
         f"The figures below were made by `{command}` at commit {revision}. It read every cell_rise and cell_fall "
-        f"entry of {', '.join(short(cell) for cell in result.cells)} in {len(result.corners)} shipped corners and "
-        f"listed {len(result.entries)} entries below {LIMIT * 1e12:g} ps. It ran {len(run)} of them and searched "
-        f"{len(result.searched)} arc grids for missed entries, in {result.decks} decks and {result.transients} "
-        f"transients, with {result.core_seconds:.0f} core-s of ngspice CPU time against {result.estimate:.0f} "
-        f"core-s estimated, and left {len(result.holes)} holes.",
+        f"entry, three-state enable and disable entries included, of "
+        f"{', '.join(short(cell) for cell in result.cells)} in {len(result.corners)} shipped corners and listed "
+        f"{len(result.entries)} entries below {limit}. It ran {len(run)} of them and searched "
+        f"{len(result.walked)} arcs of one corner each for missed entries, in {result.decks} decks over "
+        f"{result.rounds} rounds and {result.transients} transients. The ngspice CPU time was "
+        f"{result.core_seconds:.0f} core-s against {result.estimate:.0f} core-s estimated before the run"
+        + (f" and the full sample's allowance of {FULL_ALLOWANCE:.0f} core-s" if result.sample == "full" else "")
+        + f". The run left {len(result.holes)} holes.",
         "",
         f"An entry is confirmed where the slowest side state of a direct run at its own corner, slew and load lies "
-        f"within {LIMIT * 1e12:g} ps of it, and refuted otherwise. A missed entry is a grid point that the direct run "
-        f"puts below {LIMIT * 1e12:g} ps while the shipped table does not. The direct runs use the combined model "
-        f"library. Each listed entry is run again with `{OLDER_MODELS}` for attribution only. The sensitivity is the "
-        f"delay change when the input's switching point moves by {SWITCH_STEP * 1e3:g} mV, which on the straight "
-        "input ramp is the ramp time times 10 mV over VDD. Three-state disable entries are listed apart as not "
-        "comparable, because the kit does not state its definition of that delay.",
+        f"within {limit} of it, and refuted otherwise. A missed entry is a grid point that the direct run "
+        f"puts below {limit} while the shipped table does not. The direct runs use the combined model "
+        f"library. Each listed entry is run again with `{OLDER_MODELS}`, for attribution only, and that column is "
+        f"named `{OLDER_MODELS}` wherever it appears. The sensitivity is the delay change when the input's "
+        f"switching point moves by {SWITCH_STEP * 1e3:g} mV, which on the straight input ramp is the ramp time "
+        "times 10 mV over VDD. Three-state disable entries are listed apart as not comparable, because the kit does "
+        "not state its definition of that delay. A three-state enable entry runs with the deck load equal to its "
+        "index load less Z's own capacitance, measured at the entry's corner with Z released, as the written "
+        "library does.",
         "",
         "## 2 Counts",
         "",
         "The table gives the entries of each cell and corner.",
         "",
-        "| cell | corner | listed | confirmed | refuted | missed | outside the sample | three-state, not run | "
+        "| cell | corner | listed | confirmed | refuted | missed | outside the sample | below Z's own capacitance | "
         "holes | disable, apart |",
         "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|",
     ]
@@ -743,34 +1160,81 @@ def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
         lines.append(f"| {cell} | {corner} | {count.listed} | {count.confirmed} | {count.refuted} | {count.missed} | "
                      f"{count.waiting} | {count.not_run} | {count.holes} | {count.apart} |")
     lines += ["", "The table gives, per cell and corner, the slew and load region of the negative shipped entries "
-              "and of the negative direct delays on the searched grids.", "",
+              "and of the negative direct delays on the searched points.", "",
               "| cell | corner | shipped negative | direct negative |", "|---|---|---|---|"]
     for cell, corner, shipped, direct in negative_regions(result):
         lines.append(f"| {cell} | {corner} | {shipped} | {direct} |")
-    lines += [
-        "",
-        "## 3 Judged entries",
-        "",
-        f"The table gives every judged entry in ps, with the `{OLDER_MODELS}` value for attribution only.",
-        "",
-        "| corner | cell | arc | kind | slew (ns) | load (fF) | shipped | direct | shipped - direct | verdict | "
-        f"{OLDER_MODELS} | ps per 10 mV | side state |",
-        "|---|---|---|---|---:|---:|---:|---:|---:|---|---:|---:|---|",
-    ]
-    for entry in result.entries:
-        if entry.status in STATUSES:
-            lines.append(f"| {entry.corner} | {short(entry.cell)} | {entry.arc} | {entry.kind} | {entry.slew:.4g} | "
-                         f"{entry.load * 1e3:.4g} | {ps(entry.shipped)} | {ps(entry.direct)} | "
-                         f"{ps(entry.difference)} | {entry.status} | {ps(entry.older)} | "
-                         f"{entry.sensitivity * 1e12:.2f} | {entry.state} |")
-    lines += ["", "## 4 Missed entries", "", "The table gives the worst missed entries in ps.", "",
-              "| corner | cell | arc | kind | slew (ns) | load (fF) | shipped | direct | side state |",
-              "|---|---|---|---|---:|---:|---:|---:|---|"]
-    for entry in worst_entries(result.misses):
-        lines.append(f"| {entry.corner} | {short(entry.cell)} | {entry.arc} | {entry.kind} | {entry.slew:.4g} | "
-                     f"{entry.load * 1e3:.4g} | {ps(entry.shipped)} | {ps(entry.direct)} | {entry.state} |")
+
+    judged, missing = differences(result)
+    lines += ["", "## 3 Shipped minus direct", "",
+              "The histograms give shipped minus direct in ps, of the judged entries and of the missed ones, over "
+              "every cell. The PNG histograms beside the text report hold the same counts per cell.", ""]
+    for title, series in (("judged entries", judged), ("missed entries", missing)):
+        total = sum(series.values()) if series else np.zeros(len(DIFFERENCE_LABELS), dtype=int)
+        lines += ["```", title] + report.histogram_lines(total, "  ", DIFFERENCE_LABELS, "shipped - direct") + \
+            ["```", ""]
+
+    lines += ["## 4 Worst entries", ""]
+    for status in ("confirmed", "refuted"):
+        chosen = worst_entries([entry for entry in result.entries if entry.status == status])
+        lines += [f"The table gives the worst {len(chosen)} {status} entries by the size of shipped minus direct, "
+                  "in ps.", ""] + markdown_entries(chosen) + [""]
+    chosen = worst_entries(result.misses)
+    lines += [f"The table gives the worst {len(chosen)} missed entries, in ps. A missed entry is not run with "
+              f"`{OLDER_MODELS}`.", ""] + markdown_entries(chosen, verdict=False) + [""]
+
+    lines += ["## 5 Judged entries", "",
+              f"The table gives every judged entry in ps, with the `{OLDER_MODELS}` value for attribution only.", ""]
+    lines += markdown_entries([entry for entry in result.entries if entry.status in STATUSES])
+
+    lines += ["", "## 6 Search for missed entries", "",
+              f"Delay at a fixed slew and side state rises with load, so each slew row of an arc is walked from its "
+              f"smallest load while some state's direct delay is below {limit}. At the first load where none is, "
+              "one more load is run, and the row ends there if every state's delay rises to it. A row whose delay "
+              "does not rise is walked to its last load and named below. The points past the end of a row are "
+              "skipped, and listed entries that no walk reached were run on their own. The table gives the points "
+              "run and skipped per cell and corner.", "",
+              "| cell | corner | arcs | points run | grid points | skipped |", "|---|---|---:|---:|---:|---:|"]
+    for cell, corner, arcs, points, total in search_summary(result):
+        lines.append(f"| {cell} | {corner} | {arcs} | {points} | {total} | {total - points} |")
+    lines.append("")
+    if result.dips:
+        lines += [f"These {len(result.dips)} rows did not rise at the confirming load and were walked to their last "
+                  "load.", ""]
+        lines += [f"- {corner} {short(cell)} {arc}, slew {slew:.4g} ns" for corner, cell, arc, slew in result.dips]
+    else:
+        lines.append("Every walked row rose at its confirming load, so no row was walked to its last load for a dip.")
+    if result.failed:
+        lines += ["", "The search of these arcs failed, so they give no missed entry.", ""]
+        lines += [f"- {corner} {short(cell)} {arc}" for corner, cell, arc in result.failed]
+
+    lines += ["", "## 7 Not run", ""]
+    apart = [entry for entry in result.entries if entry.status == DISABLE_REASON]
+    if apart:
+        lines.append(f"The {len(apart)} three-state disable entries below {limit} are counted apart in section 2 "
+                     "and not run, because the kit does not state its definition of the disable delay.")
+    for reason in sorted({reason for *_, reason in result.unsearched}):
+        held = [(corner, short(cell), arc) for corner, cell, arc, why in result.unsearched if why == reason]
+        arcs = sorted({f"{cell} {arc}" for _, cell, arc in held})
+        lines += ["", f"{', '.join(arcs)} in {len({corner for corner, _, _ in held})} corners were {reason}."]
+    below = [entry for entry in result.entries if entry.status.startswith("not run:")]
+    if below:
+        lines += ["", "These enable entries were not run, because their index load lies below Z's own capacitance "
+                  "measured at the corner.", ""]
+        lines += [f"- {entry.corner} {short(entry.cell)} {entry.arc} {entry.kind}, slew {entry.slew:.4g} ns, load "
+                  f"{entry.load * 1e3:.4g} fF, shipped {ps(entry.shipped)} ps: {entry.status[len('not run: '):]}"
+                  for entry in below]
+    if result.capacitances:
+        lines += ["", "The table gives Z's own capacitance as measured with each model library.", "",
+                  "| corner | cell | models | capacitance (fF) |", "|---|---|---|---:|"]
+        for (corner, cell, models), value in sorted(result.capacitances.items()):
+            shown = f"{value * 1e3:.3f}" if np.isfinite(value) else "not measured"
+            lines.append(f"| {corner} | {short(cell)} | {models} | {shown} |")
+    waiting = [entry for entry in result.entries if entry.status == "not run in this sample"]
+    if waiting:
+        lines += ["", f"{len(waiting)} listed entries lie outside this sample and were not run."]
     if result.holes:
-        lines += ["", "## 5 Holes", "", "These runs failed, and their entries have no verdict.", ""]
+        lines += ["", "These runs failed, and their entries have no verdict.", ""]
         lines += [f"- {hole}" for hole in result.holes]
     return "\n".join(lines) + "\n"
 

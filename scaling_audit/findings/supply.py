@@ -14,7 +14,7 @@ from ..cells import AUDITED, CELLS
 from ..characterise import CharacteriseError, arc_name, matching_timing
 from ..corners import SHIPPED, Corner, parse_corner
 from ..kit import KitError, open_kit
-from ..liberty.read import TABLE_KINDS, Header, LibertyError, read_cells, read_header
+from ..liberty.read import TABLE_KINDS, Cell, Header, LibertyError, read_cells, read_header
 from ..library import REPOSITORY, source_revision
 from ..simulate import run_all
 from ..table import Table, TableError, lookup_many
@@ -126,6 +126,7 @@ class ShippedArc:
     name:   str
     arc:    Arc
     tables: dict[str, Table]
+    three_state: bool = False    # the output pin is a three-state one
 
 
 @dataclass
@@ -134,6 +135,15 @@ class ShippedCorner:
     path:   Path
     header: Header
     arcs:   dict[tuple[str, str], ShippedArc]
+    cells:  dict[str, Cell] = field(default_factory=dict)
+
+    @property
+    def name(self) -> str:
+        return self.corner.name
+
+    @property
+    def vdd(self) -> float:
+        return self.corner.vdd
 
 
 def _named(path: Path, error: Exception, cell: str | None = None) -> str:
@@ -147,8 +157,12 @@ def arc_label(arc: Arc) -> str:
     return arc_name(arc) + (f" when {arc.when}" if arc.when else "")
 
 
-def read_corner(path, corner_name: str, cells: list[str]) -> ShippedCorner:
-    """Header, arcs and the four tables of every arc of the named cells in one shipped file."""
+def read_corner(path, corner_name: str, cells: list[str], kinds=TABLE_KINDS, every_kind: bool = True) -> ShippedCorner:
+    """Header, arcs and the wanted tables of every arc of the named cells in one shipped file.
+
+    With every_kind false an arc keeps the wanted kinds it holds, at least one;
+    a three-state disable arc may hold a delay table alone.
+    """
     path = Path(path)
     corner = parse_corner(corner_name)
     try:
@@ -167,15 +181,22 @@ def read_corner(path, corner_name: str, cells: list[str]) -> ShippedCorner:
         try:
             for arc in build_arcs(cell):
                 timing = matching_timing(cell, arc)
-                shipped = ShippedArc(cell.name, arc_label(arc), arc,
-                                     {kind: timing.table(kind) for kind in TABLE_KINDS})
+                if every_kind:
+                    tables = {kind: timing.table(kind) for kind in kinds}
+                else:
+                    tables = {kind: timing.tables[kind] for kind in kinds if kind in timing.tables}
+                    if not tables:
+                        raise FindingError(f"timing {arc.related_pin} -> {arc.output_pin} has no "
+                                           f"{' or '.join(kinds)} table")
+                shipped = ShippedArc(cell.name, arc_label(arc), arc, tables,
+                                     cell.pins[arc.output_pin].three_state is not None)
                 key = (cell.name, shipped.name)
                 if key in arcs:
                     raise FindingError(f"arc {shipped.name} is found twice")
                 arcs[key] = shipped
         except (ArcError, CharacteriseError, LibertyError, FindingError) as error:
             raise FindingError(_named(path, error, cell.name)) from None
-    return ShippedCorner(corner, path, header, arcs)
+    return ShippedCorner(corner, path, header, arcs, library)
 
 
 def arc_in(corner: ShippedCorner, key: tuple[str, str]) -> ShippedArc:
