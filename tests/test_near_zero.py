@@ -49,6 +49,13 @@ class CaseKit:
 OLDER = CaseKit()
 
 
+@pytest.fixture(autouse=True)
+def costly_case_cells(monkeypatch):
+    """The made-up cells cost 10 s a transient, so their grids are walked rather than run whole."""
+    monkeypatch.setattr(near_zero, "TRANSIENT_COST", {**near_zero.TRANSIENT_COST, "small_inv": 10.0,
+                                                      "small_tbuf": 10.0})
+
+
 @dataclass
 class Deck:
     temps:      tuple
@@ -383,6 +390,16 @@ def test_families_sweep_supplies_in_rising_order():
     outcome = Deck((-40.0,), (1.95,), np.zeros((1, 1, 1, 2, 3, 3)), [])
     with pytest.raises(FindingError, match="direct runs gave"):
         near_zero.take_outcome(group, outcome)
+
+
+def test_cheap_grid_runs_whole():
+    corner = near_zero.read_delays(CASES / "near_zero_ff_n40C_1v95.lib", CORNER, ["small_inv"])
+    walk = near_zero.Walk.of([(corner, corner.arcs[("small_inv", "A_Y_negative_unate")])])
+    # One slew row past the first two loads is 2 x 3 x 1 = 6 transients; two model loads are 16 s
+    assert near_zero.whole_grid(walk, 16 / 6) and not near_zero.whole_grid(walk, 16 / 6 * 1.01)
+    assert not walk.whole
+    walk.whole = True
+    assert walk.groups()[0].mask.all()
 
 
 def test_sparse_rows_are_dropped_from_decks():

@@ -405,6 +405,17 @@ def next_load(row: np.ndarray) -> tuple[int | None, bool]:
     return None, False
 
 
+def whole_grid(walk, cost: float) -> bool:
+    """True where the grid past the first two loads costs less than two more model loads.
+
+    Such an arc runs its whole grid in one deck, because each further round
+    of the walk loads the model library again.
+    """
+    per_point = 2 * len(walk.arcs[0].arc.side_states) * len(walk.corners)
+    rest = per_point * len(walk.slews) * max(0, len(walk.loads) - 2)
+    return rest * cost <= 2 * MODEL_LOAD
+
+
 @dataclass
 class Walk:
     """Search of one arc for missed entries over the corners of one deck family.
@@ -420,6 +431,7 @@ class Walk:
     mask:    np.ndarray                # [slew, load] run
     holes:   list[str] = field(default_factory=list)
     models:  str = "combined"
+    whole:   bool = False              # the first round runs the whole grid
 
     @classmethod
     def of(cls, members: list[tuple[ShippedCorner, ShippedArc]]) -> "Walk":
@@ -427,8 +439,10 @@ class Walk:
         arcs = [shipped for _, shipped in members]
         slews, loads = shared_index(arcs[0])
         nstates = len(arcs[0].arc.side_states)
-        return cls(corners, arcs, slews, loads, np.full((len(corners), nstates, 2, len(slews), len(loads)), np.nan),
+        walk = cls(corners, arcs, slews, loads, np.full((len(corners), nstates, 2, len(slews), len(loads)), np.nan),
                    np.zeros((len(slews), len(loads)), dtype=bool))
+        walk.whole = whole_grid(walk, TRANSIENT_COST.get(short(walk.shipped.cell), max(TRANSIENT_COST.values())))
+        return walk
 
     shipped = Group.shipped
     where = Group.where
@@ -451,6 +465,8 @@ class Walk:
         mask = np.zeros(self.mask.shape, dtype=bool)
         if self.failed:
             return mask
+        if self.whole and not self.mask.any():
+            return ~mask
         for member in range(len(self.corners)):
             for i in range(len(self.slews)):
                 if not self.mask[i].any():
