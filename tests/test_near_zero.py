@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 
 from scaling_audit import characterise
-from scaling_audit.findings import near_zero
+from scaling_audit.findings import near_zero, supply
 from scaling_audit.findings.supply import FindingError
 from scaling_audit.kit import KitError, open_kit
 from scaling_audit.liberty.read import read_header
@@ -442,6 +442,21 @@ def test_garbled_corner_fails():
         run_case(kit=kit)
 
 
+def test_shared_reader_keeps_the_wanted_kinds():
+    path = CASES / "near_zero_ff_n40C_1v95.lib"
+    corner = supply.read_corner(path, CORNER, CELLS, near_zero.DELAY_KINDS, every_kind=False)
+    inverter = corner.arcs[("small_inv", "A_Y_negative_unate")]
+    assert set(inverter.tables) == {"cell_rise", "cell_fall"} and not inverter.three_state
+    assert corner.arcs[("small_tbuf", "TE_B_Z_negative_unate")].three_state
+    assert corner.name == CORNER and corner.vdd == 1.95 and set(corner.cells) == set(CELLS)
+    assert set(supply.read_corner(path, CORNER, ["small_inv"]).arcs[("small_inv", "A_Y_negative_unate")].tables) \
+        == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+    with pytest.raises(FindingError, match="has no made_up_kind table"):
+        supply.read_corner(path, CORNER, ["small_inv"], ("cell_rise", "made_up_kind"))
+    with pytest.raises(FindingError, match="has no made_up_kind table"):
+        supply.read_corner(path, CORNER, ["small_inv"], ("made_up_kind",), every_kind=False)
+
+
 def test_table_without_index_fails():
     kit = CaseKit(ff_n40C_1v95=CASES / "near_zero_no_index.lib")
     with pytest.raises(FindingError, match="index_1 is neither in the table nor in template"):
@@ -539,6 +554,26 @@ def test_negative_entry_is_confirmed(negative_entry):
     assert near_zero.classify(entry_found.shipped, direct) == "confirmed"
 
 
+def test_direct_deck_takes_an_offset_only_for_one_three_state_corner(tmp_path):
+    kit = open_kit()
+    corner = near_zero.read_delays(kit.liberty("ff_100C_1v95"), "ff_100C_1v95",
+                                   [kit.cell_name("ebufn_4"), kit.cell_name("inv_1")])
+    enable = corner.arcs[(kit.cell_name("ebufn_4"), "TE_B_Z_negative_unate")].arc
+    inverter = corner.arcs[(kit.cell_name("inv_1"), "A_Y_negative_unate")].arc
+    slews, loads = np.array([1.5]), np.array([0.012])
+    with pytest.raises(characterise.CharacteriseError, match="measured at their one temperature and supply"):
+        characterise.direct_deck(kit, "ff", (100.0,), (1.95,), "ebufn_4", enable, slews, loads, NETLISTS, tmp_path)
+    with pytest.raises(characterise.CharacteriseError, match="measured at their one temperature and supply"):
+        characterise.direct_deck(kit, "ff", (100.0,), (1.65, 1.95), "ebufn_4", enable, slews, loads, NETLISTS,
+                                 tmp_path, load_offset=0.010)
+    with pytest.raises(characterise.CharacteriseError, match="takes no load offset"):
+        characterise.direct_deck(kit, "ff", (100.0,), (1.95,), "inv_1", inverter, slews, loads, NETLISTS, tmp_path,
+                                 load_offset=0.010)
+    with pytest.raises(characterise.CharacteriseError, match="the deck load would be negative"):
+        characterise.direct_deck(kit, "ff", (100.0,), (1.95,), "ebufn_4", enable, slews, loads, NETLISTS, tmp_path,
+                                 load_offset=0.0121)
+
+
 def test_ci_sample_plan():
     plan = near_zero.plan_finding(open_kit(), "ci")
     result = plan.result
@@ -550,6 +585,19 @@ def test_ci_sample_plan():
     assert len(plan.walks) == 3 and all([c.name for c in walk.corners] == ["ff_n40C_1v95"] for walk in plan.walks)
     assert len(plan.groups) == 5 and plan.enables == [] and result.estimate < 200
     assert sum(group.models == near_zero.OLDER_MODELS for group in plan.groups) == 4
+
+
+def test_listed_sample_plan():
+    plan = near_zero.plan_finding(open_kit(), "listed")
+    searched = {(corner.name, near_zero.short(walk.shipped.cell)) for walk in plan.walks for corner in walk.corners}
+    assert {cell for _, cell in searched} == set(near_zero.CHEAP_CELLS)
+    assert {corner for corner, _ in searched} == {name for name in near_zero.SHIPPED if not name.startswith("ss_")}
+    assert all(walk.whole for walk in plan.walks)
+    combined = {(e.corner, e.cell, e.arc, e.slew, e.load) for group in plan.groups if group.models == "combined"
+                for e in plan.result.entries if near_zero.point_of(group, e)}
+    runnable = [e for e in plan.result.entries if e.timing_type == "combinational"]
+    assert all((e.corner, e.cell, e.arc, e.slew, e.load) in combined or e in plan.pending for e in runnable)
+    assert len(plan.enables) == 2
 
 
 def test_decks_are_cut_at_the_transient_limit():

@@ -187,11 +187,18 @@ class Sample:
     search: tuple[tuple[str, str], ...] | None    # (corner, cell) searched for missed entries; None searches all
 
 
+# The listed sample runs every listed entry and searches the cheap combinational
+# cells at the ff and tt corners, where the negative entries lie, because the
+# full sample's search is about twice its allowance
+CHEAP_CELLS = ("inv_1", "nand2_1", "mux2i_1", "clkbuf_8")
+LISTED_SEARCH = tuple((corner, cell) for corner in SHIPPED if not corner.startswith("ss_") for cell in CHEAP_CELLS)
+
 # a2111oi_2's D1 grid at tt would take about 60 core-s more, so CI runs its two entries alone
 SAMPLES = {
-    "ci":   Sample("ci", (("ff_n40C_1v95", "inv_1"), ("ff_n40C_1v95", "nand2_1"), ("tt_025C_1v80", "a2111oi_2")),
-                   (("ff_n40C_1v95", "inv_1"), ("ff_n40C_1v95", "nand2_1"))),
-    "full": Sample("full", None, None),
+    "ci":     Sample("ci", (("ff_n40C_1v95", "inv_1"), ("ff_n40C_1v95", "nand2_1"), ("tt_025C_1v80", "a2111oi_2")),
+                     (("ff_n40C_1v95", "inv_1"), ("ff_n40C_1v95", "nand2_1"))),
+    "listed": Sample("listed", None, LISTED_SEARCH),
+    "full":   Sample("full", None, None),
 }
 
 

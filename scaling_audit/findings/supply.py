@@ -699,8 +699,9 @@ def write_outputs(result: FindingResult, folder: Path, command: str, revision: s
 # ---------------------------------------------------------------------------
 
 def add_arguments(parser: argparse.ArgumentParser) -> None:
-    parser.add_argument("--sample", choices=sorted(SAMPLES), default="ci",
-                        help="ci: the finding's fixed CI sample; full: its full sample")
+    parser.add_argument("--sample", choices=("ci", "listed", "full"), default="ci",
+                        help="ci: the finding's fixed CI sample; full: its full sample; listed: the near-zero "
+                             "finding's listed entries with the cheap cells searched at ff and tt")
     parser.add_argument("--kit", default="sky130hd")
     parser.add_argument("--cells", nargs="+", default=None, help="cells to run (default: the finding's own)")
     parser.add_argument("--build", default=str(REPOSITORY / "build"))
