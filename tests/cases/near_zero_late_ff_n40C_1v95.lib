@@ -1,5 +1,5 @@
 /* ---------------------------------------------------------------------------
- * near_zero_ff_n40C_1v95.lib    made-up inverter and three-state buffer
+ * near_zero_late_ff_n40C_1v95.lib    made-up cells, one fall past the walk
  * --------------------------------------------------------------------------- */
 
 library ("near_zero_ff_n40C_1v95") {
