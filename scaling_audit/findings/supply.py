@@ -14,7 +14,7 @@ from ..cells import AUDITED, CELLS
 from ..characterise import CharacteriseError, arc_name, matching_timing
 from ..corners import SHIPPED, Corner, parse_corner
 from ..kit import KitError, open_kit
-from ..liberty.read import TABLE_KINDS, Header, LibertyError, read_cells, read_header
+from ..liberty.read import TABLE_KINDS, Cell, Header, LibertyError, read_cells, read_header
 from ..library import REPOSITORY, source_revision
 from ..simulate import run_all
 from ..table import Table, TableError, lookup_many
@@ -127,6 +127,7 @@ class ShippedArc:
     name:   str
     arc:    Arc
     tables: dict[str, Table]
+    three_state: bool = False    # the output pin is a three-state one
 
 
 @dataclass
@@ -136,6 +137,15 @@ class ShippedCorner:
     header: Header
     arcs:   dict[tuple[str, str], ShippedArc]
     apart:  dict[tuple[str, str], str] = field(default_factory=dict)    # arcs left out, with the reason
+    cells:  dict[str, Cell] = field(default_factory=dict)
+
+    @property
+    def name(self) -> str:
+        return self.corner.name
+
+    @property
+    def vdd(self) -> float:
+        return self.corner.vdd
 
 
 def _named(path: Path, error: Exception, cell: str | None = None) -> str:
@@ -149,8 +159,14 @@ def arc_label(arc: Arc) -> str:
     return arc_name(arc) + (f" when {arc.when}" if arc.when else "")
 
 
-def read_corner(path, corner_name: str, cells: list[str]) -> ShippedCorner:
-    """Header, arcs and the four tables of every arc of the named cells in one shipped file."""
+def read_corner(path, corner_name: str, cells: list[str], kinds=TABLE_KINDS, every_kind: bool = True,
+                compared_only: bool = True) -> ShippedCorner:
+    """Header, arcs and the wanted tables of every arc of the named cells in one shipped file.
+
+    With every_kind false an arc keeps the wanted kinds it holds, at least one;
+    a three-state disable arc may hold a delay table alone. With compared_only
+    the arcs that no direct run compares are set apart with their reason.
+    """
     path = Path(path)
     corner = parse_corner(corner_name)
     try:
@@ -168,19 +184,26 @@ def read_corner(path, corner_name: str, cells: list[str]) -> ShippedCorner:
         cell = library[name]
         try:
             for arc in build_arcs(cell):
-                if arc.timing_type in NOT_COMPARED:
+                if compared_only and arc.timing_type in NOT_COMPARED:
                     apart[(cell.name, f"{arc_label(arc)} ({arc.timing_type})")] = NOT_COMPARED[arc.timing_type]
                     continue
                 timing = matching_timing(cell, arc)
-                shipped = ShippedArc(cell.name, arc_label(arc), arc,
-                                     {kind: timing.table(kind) for kind in TABLE_KINDS})
+                if every_kind:
+                    tables = {kind: timing.table(kind) for kind in kinds}
+                else:
+                    tables = {kind: timing.tables[kind] for kind in kinds if kind in timing.tables}
+                    if not tables:
+                        raise FindingError(f"timing {arc.related_pin} -> {arc.output_pin} has no "
+                                           f"{' or '.join(kinds)} table")
+                shipped = ShippedArc(cell.name, arc_label(arc), arc, tables,
+                                     cell.pins[arc.output_pin].three_state is not None)
                 key = (cell.name, shipped.name)
                 if key in arcs:
                     raise FindingError(f"arc {shipped.name} is found twice")
                 arcs[key] = shipped
         except (ArcError, CharacteriseError, LibertyError, FindingError) as error:
             raise FindingError(_named(path, error, cell.name)) from None
-    return ShippedCorner(corner, path, header, arcs, apart)
+    return ShippedCorner(corner, path, header, arcs, apart, library)
 
 
 def arc_in(corner: ShippedCorner, key: tuple[str, str]) -> ShippedArc:
@@ -693,8 +716,9 @@ def write_outputs(result: FindingResult, folder: Path, command: str, revision: s
 # ---------------------------------------------------------------------------
 
 def add_arguments(parser: argparse.ArgumentParser) -> None:
-    parser.add_argument("--sample", choices=sorted(SAMPLES), default="ci",
-                        help="ci: the finding's fixed CI sample; full: its full sample")
+    parser.add_argument("--sample", choices=("ci", "listed", "full"), default="ci",
+                        help="ci: the finding's fixed CI sample; full: its full sample; listed: the near-zero "
+                             "finding's listed entries with the cheap cells searched at ff and tt")
     parser.add_argument("--kit", default="sky130hd")
     parser.add_argument("--cells", nargs="+", default=None, help="cells to run (default: the finding's own)")
     parser.add_argument("--build", default=str(REPOSITORY / "build"))
