@@ -331,11 +331,18 @@ rules are written into the pending rows of those parts.
        temperature finding. The fix does not reach its allowance: the full
        temperature sample is estimated at about 30,650 core-s against 10,000,
        because the arcs have one to four side states, so choosing one saves
-       little, and it has not been run. Decks of ``scaling-audit liberty`` are
-       not split yet.
-     - ``tests/test_temperature.py::test_large_sweep_is_split_into_decks``
-       and ``test_first_pass_picks_the_slower_state``. The full sample stands
-       as ``unbuilt:finding-temperature`` and ``unbuilt:full-run``.
+       little. It has been run on five of the nine cells. Decks of
+       ``scaling-audit liberty`` and ``unseen`` are split at 1,000
+       transients as well (``characterise.deck_parts``), and share the
+       ``--jobs`` process limit.
+     - ``tests/test_temperature.py::test_large_sweep_is_split_into_decks``,
+       ``test_first_pass_picks_the_slower_state``,
+       ``test_first_pass_runs_at_the_end_supplies_only``,
+       ``tests/test_deck_split.py::test_sweep_over_the_limit_is_split_into_decks_that_give_the_same_points``,
+       ``test_split_arc_gives_the_values_of_one_deck`` and
+       ``test_interrupted_run_simulates_only_the_rest``. The rest of the full
+       sample stands as ``unbuilt:finding-temperature`` and
+       ``unbuilt:full-run``.
    * - R14
      - The CI budget table was out of date. Weighted by the measured costs per
        cell, the tt row was about 3,000 core-s rather than 620, and the
@@ -362,12 +369,13 @@ rules are written into the pending rows of those parts.
      - Each listed entry is also run with ``libs.tech/ngspice`` for
        attribution, with its sensitivity in ps per 10 mV of switching point,
        and the CI sample is taken at ff_n40C_1v95 plus a2111oi_2 D1 at tt.
-       Fixed in the near-zero finding. Its full sample is estimated at about
-       20,700 core-s and has not been run.
+       Fixed in the near-zero finding. Its listed sample ran at bc81d3f
+       (``reports/near_zero.md``). The full search was stopped and stands as
+       ``unbuilt:near-zero-full-search``.
      - ``tests/test_near_zero.py::test_sensitivity_against_hand_calculation``,
-       ``test_negative_entry_by_hand_written_meas_deck`` and the CI stage
-       ``near-zero``. The full sample stands as
-       ``unbuilt:finding-near-zero``.
+       ``test_negative_entry_by_hand_written_meas_deck``,
+       ``test_walk_of_one_row``, ``test_failed_walk_deck_fails_the_search``
+       and the CI stage ``near-zero``.
    * - R17
      - SDF with four decimal digits could fail a 0.1 ps check on rounding
        alone.
