@@ -19,6 +19,10 @@ vin {{related_net}} 0 pulse(0 {{vdd}} 0 1p 1p 1n 2n)
 {{data_sources}}
 {{side_sources}}
 
+* breakpoints of the fine-step zone, set per point
+vzone zone 0 pulse(0 0 1 1p 1p 1p 3p 1)
+rzone zone 0 1k
+
 * cell and load
 xdut {{ports}} {{cell}}
 cload {{output_net}} 0 1f
@@ -78,11 +82,22 @@ while it < ntemps
             let stop = (ceil((start + period + rise + wnow + tail) / hnow) + 0.5) * hnow
             alter @vin[pulse] = [ 0 $&vnow $&start $&rise $&fall $&wnow $&period ]
 
+            * The maximum step is the fine step hnow only where no zone is
+            * set. A zone holds the fine step by breakpoints zone_spacing
+            * apart under the coarse limit, and its pulse source changes no
+            * voltage; without a zone the pulse starts after the stop time
+            let hmax = limits[k]
+            let zfrom = zone_from[k]
+            let zgap = zone_spacing[k]
+            let zperiod = 3 * zgap
+            let zcount = zone_count[k]
+            alter @vzone[pulse] = [ 0 0 $&zfrom $&zgap $&zgap $&zgap $&zperiod $&zcount ]
+
             * Data toggled up from the DC solution
 {{data_up}}
             echo point $&k
             save {{saved}}
-            tran $&hnow $&stop 0 $&hnow
+            tran $&hnow $&stop 0 $&hmax
             write point_$&k {{saved}}
             setplot const
             destroy all
@@ -91,7 +106,7 @@ while it < ntemps
             * second plot
 {{data_down}}
             save {{saved}}
-            tran $&hnow $&stop 0 $&hnow
+            tran $&hnow $&stop 0 $&hmax
             set appendwrite
             write point_$&k {{saved}}
             unset appendwrite

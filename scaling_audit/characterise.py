@@ -18,7 +18,7 @@ from .arcs import EDGE_TYPES, THREE_STATE_TYPES, Arc, SideState, build_arcs, thr
 from .corners import SHIPPED, Corner, bracketing, index_source, is_shipped, parse_corner
 from .kit import Kit
 from .liberty.read import Cell, Header, Thresholds, read_cells, read_header
-from .measure import MeasureError, measure_edge, settled
+from .measure import MeasureError, crossings, levels, measure_edge, settled
 from .rawfile import RawFileError, read_raw
 from .refine import Refined, refine
 from .simulate import run_all, run_deck
@@ -235,6 +235,7 @@ class Bench:
     wanted:   np.ndarray   # [state, slew, load], bool
     supplies: tuple[float, ...] = ()    # swept in one deck; empty means the corner's own
     temps:    tuple[float, ...] = ()    # swept outside the supplies; empty means the corner's own
+    zoned:    bool = True               # flip-flop benches step finely only around the expected edge
 
     @property
     def shape(self) -> tuple[int, int, int]:
@@ -315,6 +316,16 @@ def expected_windows(plan: ArcPlan, header: Header, nstates: int) -> tuple[np.nd
 DATA_STEP    = 50e-12    # 0 to 100% ramp of a toggled data pin (s)
 CLOCK_SETTLE = 5e-9      # least clock low time before the measured edge (s)
 
+# Fine-step zone of a flip-flop bench around the expected output edge
+ZONE_SLEWS    = 2.0      # margin in expected output slews, each side
+ZONE_DELAY    = 0.5      # margin as a fraction of the expected delay, each side
+ZONE_STEPS    = 10       # margin in fine steps, each side
+ZONE_SPACING  = 1.8      # breakpoint spacing in fine steps
+ZONE_COST     = 2.5      # accepted points per fine step inside the zone
+ZONE_OVERHEAD = 1000     # accepted points outside the zone, estimated
+ZONE_GAIN     = 0.7      # zone kept only below this share of the uniform run's points
+ZONE_GUARD    = 2        # breakpoint spacings between a crossing and either end of the zone
+
 
 def clocked(arc: Arc) -> bool:
     return arc.timing_type in EDGE_TYPES
@@ -328,6 +339,45 @@ def clock_period(rise: float, fall: float, window: float) -> float:
     measured edge.
     """
     return rise + window + fall + max(window, CLOCK_SETTLE)
+
+
+def clock_edge_at(rise: float, fall: float, window: float) -> float:
+    """Start of the measured rising clock edge in a flip-flop transient."""
+    return START + clock_period(rise, fall, window)
+
+
+def edge_zone(bench: Bench, state: int, slew: int, load: int) -> tuple[float, float] | None:
+    """Start and end of the fine-step zone of one flip-flop point, or None where a uniform step is cheaper.
+
+    ngspice holds one maximum step over a transient, so the bench sets it to
+    STEP_LIMIT and forces the fine step around the expected output edge with
+    breakpoints ZONE_SPACING fine steps apart. After each breakpoint ngspice
+    cuts the step to a tenth of the one before and at most doubles it, so the
+    longest step between two breakpoints is about 0.53 of their spacing, and
+    the zone costs about ZONE_COST points per fine step.
+    """
+    plan, unit = bench.plan, bench.header.time_unit
+    if not bench.zoned or not clocked(plan.arc):
+        return None
+    step = bench.steps[state, slew, load]
+    if step > STEP_LIMIT / 2:
+        return None
+    x, y = plan.slews[slew], plan.loads[load]
+    delays = [lookup(plan.expected[kind], x, y) * unit for kind in ("cell_rise", "cell_fall")]
+    slews = [lookup(plan.expected[kind], x, y) * unit for kind in ("rise_transition", "fall_transition")]
+    rise, fall = bench.ramps()
+    window = bench.windows[state, slew, load]
+    edge = clock_edge_at(rise[slew], fall[slew], window)
+    margin = ZONE_SLEWS * max(slews) + ZONE_DELAY * max(abs(delay) for delay in delays) + ZONE_STEPS * step
+    middle = bench.header.thresholds.input_rise * rise[slew]
+    start = edge + max(0.0, middle + min(delays) - margin)
+    stop = min(edge + middle + max(delays) + margin, edge + rise[slew] + window)
+
+    # Kept only where it saves enough points over the uniform step
+    length = edge + rise[slew] + window
+    if ZONE_COST * (stop - start) / step + ZONE_OVERHEAD > ZONE_GAIN * length / step:
+        return None
+    return start, stop
 
 
 def data_alters(pins: list[str], before: str, after: str) -> str:
@@ -371,6 +421,15 @@ def render_bench(bench: Bench) -> Path:
     ]
     if clocked(arc):
         vectors.append(("periods", [clock_period(rise[i], fall[i], bench.windows[s, i, j]) for s, i, j in order]))
+        zones = [edge_zone(bench, s, i, j) for s, i, j in order]
+        spacing = [ZONE_SPACING * bench.steps[s, i, j] for s, i, j in order]
+        vectors += [
+            ("zone_from", [zone[0] if zone else 1.0 for zone in zones]),
+            ("zone_spacing", spacing),
+            ("zone_count", [math.ceil((zone[1] - zone[0]) / (3 * gap)) if zone else 1
+                            for zone, gap in zip(zones, spacing)]),
+            ("limits", [STEP_LIMIT if zone else bench.steps[s, i, j] for zone, (s, i, j) in zip(zones, order)]),
+        ]
     vectors += [(f"state_{pin.lower()}", [state.assignment.get(pin, 0) for state in arc.side_states])
                 for pin in held + data_pins]
     vectors += [(f"toggle_{pin.lower()}", [int(state.toggled == pin) for state in arc.side_states])
@@ -424,6 +483,22 @@ class UnsettledError(MeasureError):
     pass
 
 
+class ZoneError(MeasureError):
+    pass
+
+
+def check_zone(time, v_out, vdd: float, thresholds, out_edge: str, start: float, stop: float,
+               zone: tuple[float, float], guard: float) -> None:
+    """Every output crossing of the delay and slew levels lies inside the fine-step zone, guard clear of its ends."""
+    level = levels(thresholds, vdd, "rise", out_edge)
+    low, high = zone[0] + guard, zone[1] - guard
+    for name, volts in (("slew lower", level.lower), ("delay", level.output), ("slew upper", level.upper)):
+        for at, _ in crossings(time, v_out, volts):
+            if start <= at <= stop and not low <= at <= high:
+                raise ZoneError(f"output crosses its {name} level at {at:.6g} s, outside the fine-step zone "
+                                f"{zone[0]:.6g} s to {zone[1]:.6g} s")
+
+
 def measure_point(raw: Path, bench: Bench, state_index: int, slew_index: int, load_index: int,
                   vdd: float) -> PointResult:
     """Both edges of one point, each from its own transient that starts at the DC solution."""
@@ -454,8 +529,7 @@ def measure_point(raw: Path, bench: Bench, state_index: int, slew_index: int, lo
             # Second rising clock edge; the first set the opposite level. The
             # clock fall before it gives the fall capacitance
             input_edge = "rise"
-            period = clock_period(rise[slew_index], fall[slew_index], window)
-            start = START + period
+            start = clock_edge_at(rise[slew_index], fall[slew_index], window)
             stop = start + rise[slew_index] + window
             charge_window = (start, stop) if number == 0 else (START + rise[slew_index] + window, start)
         else:
@@ -476,6 +550,10 @@ def measure_point(raw: Path, bench: Bench, state_index: int, slew_index: int, lo
         if not settled(time, v_out, target, vdd, stop):
             raise UnsettledError(f"output not within 1% of its rail {stop:.4g} s after the {input_edge} input edge")
         edge = measure_edge(time, v_in, v_out, vdd, thresholds, input_edge, out_edge, start, stop)
+        zone = edge_zone(bench, state_index, slew_index, load_index)
+        if zone is not None:
+            guard = ZONE_GUARD * ZONE_SPACING * bench.steps[state_index, slew_index, load_index]
+            check_zone(time, v_out, vdd, thresholds, out_edge, start, stop, zone, guard)
         delays.append(edge.delay)
         transitions.append(edge.slew)
 
@@ -510,11 +588,13 @@ def bench_kind(arc: Arc):
     return render_bench, measure_point
 
 
-def run_bench(bench: Bench, results: list[ArcResult], final: bool, only=None) -> list[tuple[int, int, int, int]]:
+def run_bench(bench: Bench, results: list[ArcResult], final: bool,
+              only=None) -> tuple[list[tuple[int, int, int, int]], list[tuple[int, int, int, int]]]:
     """Run the wanted points of a bench, one result a sweep (temperature, then supply).
 
-    Returns the unsettled points (sweep, state, slew, load) when another run may
-    follow. With only given, just those points are taken from the run.
+    Returns the points (sweep, state, slew, load) to run again when another run
+    may follow: first those whose output edge left the fine-step zone, then the
+    unsettled ones. With only given, just those points are taken from the run.
     """
     render, measure = bench_kind(bench.plan.arc)
     deck = render(bench)
@@ -526,7 +606,7 @@ def run_bench(bench: Bench, results: list[ArcResult], final: bool, only=None) ->
     run = run_deck(deck, [bench.flat(s, i, j, v) for v, s, i, j in points])
     for result in results:
         result.runs += 1
-    again = []
+    outside, again = [], []
     for v, s, i, j in points:
         result = results[v]
         index = bench.flat(s, i, j, v)
@@ -536,6 +616,9 @@ def run_bench(bench: Bench, results: list[ArcResult], final: bool, only=None) ->
                 point = measure(run.points[index], bench.at(v), s, i, j, bench.sweep(v)[1])
             except (MeasureError, RawFileError, decks.DeckError) as error:
                 reason = str(error)
+                if isinstance(error, ZoneError) and not final:
+                    outside.append((v, s, i, j))
+                    continue
                 if isinstance(error, UnsettledError) and not final:
                     again.append((v, s, i, j))
                     continue
@@ -550,17 +633,29 @@ def run_bench(bench: Bench, results: list[ArcResult], final: bool, only=None) ->
         result.holes.append(f"{bench.plan.cell} {bench.plan.name} {where} "
                             f"state {bench.plan.arc.side_states[s].label} "
                             f"slew {bench.plan.slews[i]:.5g} load {bench.plan.loads[j]:.5g}: {reason}")
-    return again
+    return outside, again
 
 
 def run_with_rerun(bench: Bench, results: list[ArcResult]) -> None:
-    """One run, then one more of the unsettled points with twice the window."""
-    again = run_bench(bench, results, final=False)
+    """One run, then one more of the unsettled points with twice the window.
+
+    Points whose output edge left the fine-step zone run again first with the
+    uniform step.
+    """
+    outside, again = run_bench(bench, results, final=False)
+    if outside:
+        wanted = np.zeros(bench.windows.shape, dtype=bool)
+        for _, s, i, j in outside:
+            wanted[s, i, j] = True
+        uniform = replace(bench, folder=bench.folder / "uniform", wanted=wanted, zoned=False)
+        more, later = run_bench(uniform, results, final=False, only=set(outside))
+        again += more + later
     if again:
         wanted = np.zeros(bench.windows.shape, dtype=bool)
         for _, s, i, j in again:
             wanted[s, i, j] = True
-        rerun = replace(bench, folder=bench.folder / "rerun", windows=bench.windows * RERUN_FACTOR, wanted=wanted)
+        rerun = replace(bench, folder=bench.folder / "rerun", windows=bench.windows * RERUN_FACTOR, wanted=wanted,
+                        zoned=False)
         run_bench(rerun, results, final=True, only=set(again))
 
 
