@@ -61,6 +61,7 @@ class ArcPlan:
     loads:   np.ndarray         # library capacitance units
     expected: dict[str, Table]  # shipped tables that size the windows
     load_offset: float = 0.0    # written capacitance of the output pin, part of every load index value
+    charge_point: tuple[float, float] | None = None   # (slew, load) whose charge gives the related pin's capacitance
 
     @property
     def name(self) -> str:
@@ -198,7 +199,9 @@ def plan_corner(kit: Kit, corner: Corner, cells: list[str], offsets: dict[str, d
                 if arc.output_pin not in offsets.get(cell.name, {}):
                     raise CharacteriseError(f"{cell.name}: three-state pin {arc.output_pin} has no written capacitance")
                 offset = offsets[cell.name][arc.output_pin]
-            plans.append(ArcPlan(cell.name, arc, np.asarray(slews), np.asarray(loads) + offset, expected, offset))
+            slews, loads = np.asarray(slews), np.asarray(loads) + offset
+            middle = (float(slews[len(slews) // 2]), float(loads[0]))
+            plans.append(ArcPlan(cell.name, arc, slews, loads, expected, offset, middle))
     return header, shipped, plans
 
 
@@ -317,9 +320,9 @@ DATA_STEP    = 50e-12    # 0 to 100% ramp of a toggled data pin (s)
 CLOCK_SETTLE = 5e-9      # least clock low time before the measured edge (s)
 
 # Fine-step zone of a flip-flop bench around the expected output edge
-ZONE_SLEWS    = 2.0      # margin in expected output slews, each side
-ZONE_DELAY    = 0.5      # margin as a fraction of the expected delay, each side
-ZONE_STEPS    = 10       # margin in fine steps, each side
+ZONE_SLEWS    = 2.0      # margin past the expected edge in output slews
+ZONE_DELAY    = 0.5      # margin past the expected edge as a fraction of the delay
+ZONE_STEPS    = 10       # margin past the expected edge in fine steps
 ZONE_SPACING  = 1.8      # breakpoint spacing in fine steps
 ZONE_COST     = 2.5      # accepted points per fine step inside the zone
 ZONE_OVERHEAD = 1000     # accepted points outside the zone, estimated
@@ -350,19 +353,26 @@ def edge_zone(bench: Bench, state: int, slew: int, load: int) -> tuple[float, fl
     """Start and end of the fine-step zone of one flip-flop point, or None where a uniform step is cheaper.
 
     ngspice holds one maximum step over a transient, so the bench sets it to
-    STEP_LIMIT and forces the fine step around the expected output edge with
-    breakpoints ZONE_SPACING fine steps apart. After each breakpoint ngspice
-    cuts the step to a tenth of the one before and at most doubles it, so the
-    longest step between two breakpoints is about 0.53 of their spacing, and
-    the zone costs about ZONE_COST points per fine step.
+    STEP_LIMIT and forces the fine step from the start of the measured clock
+    edge to past the expected output edge with breakpoints ZONE_SPACING fine
+    steps apart. After each breakpoint ngspice cuts the step to a tenth of the
+    one before and at most doubles it, so the longest step between two
+    breakpoints is about 0.53 of their spacing, and the zone costs about
+    ZONE_COST points per fine step. The zone starts with the clock ramp
+    because the cell's clock buffers switch on it, and a coarse step there
+    moved CLK to Q by up to 1.2 ps.
     """
     plan, unit = bench.plan, bench.header.time_unit
     if not bench.zoned or not clocked(plan.arc):
         return None
     step = bench.steps[state, slew, load]
-    if step > STEP_LIMIT / 2:
-        return None
     x, y = plan.slews[slew], plan.loads[load]
+
+    # The coarse step through the first clock fall moves its charge by up to
+    # 3%, so the point whose charge gives the pin capacitance keeps the
+    # uniform step. The charge of every other point feeds nothing.
+    if step > STEP_LIMIT / 2 or plan.charge_point == (float(x), float(y)):
+        return None
     delays = [lookup(plan.expected[kind], x, y) * unit for kind in ("cell_rise", "cell_fall")]
     slews = [lookup(plan.expected[kind], x, y) * unit for kind in ("rise_transition", "fall_transition")]
     rise, fall = bench.ramps()
@@ -370,14 +380,13 @@ def edge_zone(bench: Bench, state: int, slew: int, load: int) -> tuple[float, fl
     edge = clock_edge_at(rise[slew], fall[slew], window)
     margin = ZONE_SLEWS * max(slews) + ZONE_DELAY * max(abs(delay) for delay in delays) + ZONE_STEPS * step
     middle = bench.header.thresholds.input_rise * rise[slew]
-    start = edge + max(0.0, middle + min(delays) - margin)
     stop = min(edge + middle + max(delays) + margin, edge + rise[slew] + window)
 
     # Kept only where it saves enough points over the uniform step
     length = edge + rise[slew] + window
-    if ZONE_COST * (stop - start) / step + ZONE_OVERHEAD > ZONE_GAIN * length / step:
+    if ZONE_COST * (stop - edge) / step + ZONE_OVERHEAD > ZONE_GAIN * length / step:
         return None
-    return start, stop
+    return edge, stop
 
 
 def data_alters(pins: list[str], before: str, after: str) -> str:
@@ -779,7 +788,7 @@ def pin_capacitance(outcomes: list, pin: str, vdd: float, header: Header) -> tup
         if plan.arc.related_pin != pin:
             continue
         related = True
-        point = (float(plan.slews[len(plan.slews) // 2]), float(plan.loads[0]))
+        point = plan.charge_point or (float(plan.slews[len(plan.slews) // 2]), float(plan.loads[0]))
         values = outcome.known.get(point)
         if values is None:
             raise CharacteriseError(f"{plan.cell} pin {pin}: no capacitance run at slew {point[0]:g}, load {point[1]:g}")

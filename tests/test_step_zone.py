@@ -63,7 +63,7 @@ def test_zone_only_on_flip_flops_with_a_fine_step(tmp_path):
     rise, fall = flop.ramps()
     edge = characterise.clock_edge_at(rise[1], fall[1], flop.windows[0, 1, 0])
     start, stop = edge_zone(flop, 0, 1, 0)
-    assert edge < start < stop <= edge + rise[1] + flop.windows[0, 1, 0]
+    assert edge == start < stop <= edge + rise[1] + flop.windows[0, 1, 0]
     unit = flop.header.time_unit
     expected = edge + 0.5 * rise[1] + flop.plan.expected["cell_rise"].values[-1, 0] * unit
     assert start < expected < stop
@@ -185,3 +185,23 @@ def test_tables_stay_within_a_tenth_of_a_picosecond_of_the_uniform_step(tmp_path
         zoned += sum(edge_zone(bench, 0, i, j) is not None for i in range(3) for j in range(3))
     # The comparison covers zoned and uniform points
     assert 6 <= zoned < 18
+
+
+def test_capacitance_point_keeps_the_uniform_step(tmp_path):
+    kit = open_kit()
+    header, _, plans = plan_corner(kit, parse_corner("tt_025C_1v80"), ["dfxtp_1"])
+    plan = plans[0]
+    assert plan.charge_point == (float(plan.slews[3]), float(plan.loads[0]))
+    windows, steps = expected_windows(plan, header, 1)
+    netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
+    bench = Bench(plan, parse_corner("tt_025C_1v80"), header, netlist, kit.model_library(), tmp_path, windows, steps,
+                  np.ones(windows.shape, dtype=bool))
+    assert edge_zone(bench, 0, 3, 0) is None
+    assert edge_zone(bench, 0, 2, 0) is not None
+    assert edge_zone(bench, 0, 3, 1) is not None
+
+    # A refinement round's grid keeps the point
+    round_plan = replace(plan, slews=plan.slews[2:5], loads=plan.loads[:2])
+    bench = replace(bench, plan=round_plan, windows=windows[:, 2:5, :2], steps=steps[:, 2:5, :2])
+    assert edge_zone(bench, 0, 1, 0) is None
+    assert edge_zone(bench, 0, 0, 0) is not None
