@@ -46,7 +46,7 @@ def phases(bench, raw, s, i, j):
 
 def one(case):
     cell, arc, corner = case
-    folder = f"{WORK}/phases/{corner}/{cell}"
+    folder = f"{WORK}/{label}/{corner}/{cell}"
     bench = bench_for(corner, cell, arc, [0, -1], [0, -1], folder, states=[0])
     result, cpu, points = run(bench)
     out = []
@@ -57,10 +57,13 @@ def one(case):
                         h=float(bench.steps[s, i, j]), window=float(bench.windows[s, i, j]), rows=rows))
     return dict(cell=cell, corner=corner, cpu=cpu, transients=2 * len(points), points=out)
 
-cases = [(c, a, k) for k in CORNERS for c, a in CASES]
-with ThreadPoolExecutor(3) as pool:
+# Arguments: output name, cells to run (default all three), processes (default 3)
+label = sys.argv[1] if len(sys.argv) > 1 else "phases"
+wanted = sys.argv[2].split(",") if len(sys.argv) > 2 else [cell for cell, _ in CASES]
+cases = [(c, a, k) for k in CORNERS for c, a in CASES if c in wanted]
+with ThreadPoolExecutor(int(sys.argv[3]) if len(sys.argv) > 3 else 3) as pool:
     found = list(pool.map(one, cases))
-json.dump(found, open(WORK / "phases.json", "w"), indent=1)
+json.dump(found, open(WORK / f"{label}.json", "w"), indent=1)
 for f in found:
     print(f"{f['corner']} {f['cell']} cpu {f['cpu']:.2f}s for {f['transients']} transients: {1000*f['cpu']/f['transients']:.0f} ms each")
     for p in f["points"]:
