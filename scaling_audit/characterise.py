@@ -320,8 +320,9 @@ DATA_STEP    = 50e-12    # 0 to 100% ramp of a toggled data pin (s)
 CLOCK_SETTLE = 5e-9      # least clock low time before the measured edge (s)
 
 # Fine-step zone of a flip-flop bench around the expected output edge
+ZONE_START    = 0.2      # zone start as a fraction of the measured clock ramp
 ZONE_SLEWS    = 2.0      # margin past the expected edge in output slews
-ZONE_DELAY    = 0.5      # margin past the expected edge as a fraction of the delay
+ZONE_DELAY    = 0.25     # margin past the expected edge as a fraction of the delay
 ZONE_STEPS    = 10       # margin past the expected edge in fine steps
 ZONE_SPACING  = 1.8      # breakpoint spacing in fine steps
 ZONE_COST     = 2.5      # accepted points per fine step inside the zone
@@ -353,14 +354,15 @@ def edge_zone(bench: Bench, state: int, slew: int, load: int) -> tuple[float, fl
     """Start and end of the fine-step zone of one flip-flop point, or None where a uniform step is cheaper.
 
     ngspice holds one maximum step over a transient, so the bench sets it to
-    STEP_LIMIT and forces the fine step from the start of the measured clock
-    edge to past the expected output edge with breakpoints ZONE_SPACING fine
-    steps apart. After each breakpoint ngspice cuts the step to a tenth of the
-    one before and at most doubles it, so the longest step between two
+    STEP_LIMIT and forces the fine step from early in the measured clock ramp
+    to past the expected output edge with breakpoints ZONE_SPACING fine steps
+    apart. After each breakpoint ngspice cuts the step to a tenth of the one
+    before and at most doubles it, so the longest step between two
     breakpoints is about 0.53 of their spacing, and the zone costs about
-    ZONE_COST points per fine step. The zone starts with the clock ramp
-    because the cell's clock buffers switch on it, and a coarse step there
-    moved CLK to Q by up to 1.2 ps.
+    ZONE_COST points per fine step. The zone starts at ZONE_START of the clock
+    ramp, while the clock is still below the nfet threshold, because the
+    cell's clock buffers switch on the ramp and a zone that began only near
+    the expected output edge moved CLK to Q by up to 1.2 ps.
     """
     plan, unit = bench.plan, bench.header.time_unit
     if not bench.zoned or not clocked(plan.arc):
@@ -380,13 +382,14 @@ def edge_zone(bench: Bench, state: int, slew: int, load: int) -> tuple[float, fl
     edge = clock_edge_at(rise[slew], fall[slew], window)
     margin = ZONE_SLEWS * max(slews) + ZONE_DELAY * max(abs(delay) for delay in delays) + ZONE_STEPS * step
     middle = bench.header.thresholds.input_rise * rise[slew]
+    start = edge + ZONE_START * rise[slew]
     stop = min(edge + middle + max(delays) + margin, edge + rise[slew] + window)
 
     # Kept only where it saves enough points over the uniform step
     length = edge + rise[slew] + window
-    if ZONE_COST * (stop - edge) / step + ZONE_OVERHEAD > ZONE_GAIN * length / step:
+    if ZONE_COST * (stop - start) / step + ZONE_OVERHEAD > ZONE_GAIN * length / step:
         return None
-    return edge, stop
+    return start, stop
 
 
 def data_alters(pins: list[str], before: str, after: str) -> str:

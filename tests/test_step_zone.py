@@ -63,7 +63,8 @@ def test_zone_only_on_flip_flops_with_a_fine_step(tmp_path):
     rise, fall = flop.ramps()
     edge = characterise.clock_edge_at(rise[1], fall[1], flop.windows[0, 1, 0])
     start, stop = edge_zone(flop, 0, 1, 0)
-    assert edge == start < stop <= edge + rise[1] + flop.windows[0, 1, 0]
+    assert start == edge + characterise.ZONE_START * rise[1]
+    assert start < stop <= edge + rise[1] + flop.windows[0, 1, 0]
     unit = flop.header.time_unit
     expected = edge + 0.5 * rise[1] + flop.plan.expected["cell_rise"].values[-1, 0] * unit
     assert start < expected < stop
