@@ -102,10 +102,10 @@ def test_guard_passes_just_inside_the_zone():
     check_zone(time, wave, 1.0, THRESHOLDS, "fall", 0.0, 2e-9, (0.96e-9, 1.04e-9), 9.9e-12)
 
 
-@pytest.mark.parametrize("zone", [(0.96e-9, 1.04e-9), (0.9e-9, 1.02e-9)], ids=["early", "late"])
-def test_guard_fails_just_past_either_end(zone):
+@pytest.mark.parametrize("zone, guard", [((0.96e-9, 1.04e-9), 10.1e-12), ((0.9e-9, 1.0401e-9), 10.2e-12)],
+                         ids=["start", "end"])
+def test_guard_fails_just_past_either_end(zone, guard):
     time, wave = falling_output(1e-9)
-    guard = 10.1e-12 if zone[0] == 0.96e-9 else 1e-12
     with pytest.raises(ZoneError, match="outside the fine-step zone"):
         check_zone(time, wave, 1.0, THRESHOLDS, "fall", 0.0, 2e-9, zone, guard)
 
