@@ -18,7 +18,7 @@ from .arcs import EDGE_TYPES, THREE_STATE_TYPES, Arc, SideState, build_arcs, thr
 from .corners import SHIPPED, Corner, bracketing, index_source, is_shipped, parse_corner
 from .kit import Kit
 from .liberty.read import Cell, Header, Thresholds, read_cells, read_header
-from .measure import MeasureError, measure_edge, settled
+from .measure import MeasureError, crossings, levels, measure_edge, settled
 from .rawfile import RawFileError, read_raw
 from .refine import Refined, refine
 from .simulate import Progress, run_all, run_deck, slot
@@ -61,6 +61,7 @@ class ArcPlan:
     loads:   np.ndarray         # library capacitance units
     expected: dict[str, Table]  # shipped tables that size the windows
     load_offset: float = 0.0    # written capacitance of the output pin, part of every load index value
+    charge_point: tuple[float, float] | None = None   # (slew, load) whose charge gives the related pin's capacitance
 
     @property
     def name(self) -> str:
@@ -205,7 +206,9 @@ def plan_corner(kit: Kit, corner: Corner, cells: list[str], offsets: dict[str, d
                 if arc.output_pin not in offsets.get(cell.name, {}):
                     raise CharacteriseError(f"{cell.name}: three-state pin {arc.output_pin} has no written capacitance")
                 offset = offsets[cell.name][arc.output_pin]
-            plans.append(ArcPlan(cell.name, arc, np.asarray(slews), np.asarray(loads) + offset, expected, offset))
+            slews, loads = np.asarray(slews), np.asarray(loads) + offset
+            middle = (float(slews[len(slews) // 2]), float(loads[0]))
+            plans.append(ArcPlan(cell.name, arc, slews, loads, expected, offset, middle))
     return header, shipped, plans
 
 
@@ -243,6 +246,7 @@ class Bench:
     supplies: tuple[float, ...] = ()    # swept in one deck; empty means the corner's own
     temps:    tuple[float, ...] = ()    # swept outside the supplies; empty means the corner's own
     offsets:  tuple[float, ...] = ()    # output pin capacitance of each sweep; empty means the plan's
+    zoned:    bool = True               # flip-flop benches step finely only around the expected edge
 
     @property
     def shape(self) -> tuple[int, int, int]:
@@ -336,6 +340,17 @@ def expected_windows(plan: ArcPlan, header: Header, nstates: int) -> tuple[np.nd
 DATA_STEP    = 50e-12    # 0 to 100% ramp of a toggled data pin (s)
 CLOCK_SETTLE = 5e-9      # least clock low time before the measured edge (s)
 
+# Fine-step zone of a flip-flop bench around the expected output edge
+ZONE_START    = 0.2      # zone start as a fraction of the measured clock ramp
+ZONE_SLEWS    = 2.0      # margin past the expected edge in output slews
+ZONE_DELAY    = 0.25     # margin past the expected edge as a fraction of the delay
+ZONE_STEPS    = 10       # margin past the expected edge in fine steps
+ZONE_SPACING  = 1.8      # breakpoint spacing in fine steps
+ZONE_COST     = 2.5      # accepted points per fine step inside the zone
+ZONE_OVERHEAD = 1000     # accepted points outside the zone, estimated
+ZONE_GAIN     = 0.7      # zone kept only below this share of the uniform run's points
+ZONE_GUARD    = 2        # breakpoint spacings between a crossing and either end of the zone
+
 
 def clocked(arc: Arc) -> bool:
     return arc.timing_type in EDGE_TYPES
@@ -349,6 +364,53 @@ def clock_period(rise: float, fall: float, window: float) -> float:
     measured edge.
     """
     return rise + window + fall + max(window, CLOCK_SETTLE)
+
+
+def clock_edge_at(rise: float, fall: float, window: float) -> float:
+    """Start of the measured rising clock edge in a flip-flop transient."""
+    return START + clock_period(rise, fall, window)
+
+
+def edge_zone(bench: Bench, state: int, slew: int, load: int) -> tuple[float, float] | None:
+    """Start and end of the fine-step zone of one flip-flop point, or None where a uniform step is cheaper.
+
+    ngspice holds one maximum step over a transient, so the bench sets it to
+    STEP_LIMIT and forces the fine step from early in the measured clock ramp
+    to past the expected output edge with breakpoints ZONE_SPACING fine steps
+    apart. After each breakpoint ngspice cuts the step to a tenth of the one
+    before and at most doubles it, so the longest step between two
+    breakpoints is about 0.53 of their spacing, and the zone costs about
+    ZONE_COST points per fine step. The zone starts at ZONE_START of the clock
+    ramp, while the clock is still below the nfet threshold, because the
+    cell's clock buffers switch on the ramp and a zone that began only near
+    the expected output edge moved CLK to Q by up to 1.2 ps.
+    """
+    plan, unit = bench.plan, bench.header.time_unit
+    if not bench.zoned or not clocked(plan.arc):
+        return None
+    step = bench.steps[state, slew, load]
+    x, y = plan.slews[slew], plan.loads[load]
+
+    # The coarse step through the first clock fall moves its charge by up to
+    # 3%, so the point whose charge gives the pin capacitance keeps the
+    # uniform step. The charge of every other point feeds nothing.
+    if step > STEP_LIMIT / 2 or plan.charge_point == (float(x), float(y)):
+        return None
+    delays = [lookup(plan.expected[kind], x, y) * unit for kind in ("cell_rise", "cell_fall")]
+    slews = [lookup(plan.expected[kind], x, y) * unit for kind in ("rise_transition", "fall_transition")]
+    rise, fall = bench.ramps()
+    window = bench.windows[state, slew, load]
+    edge = clock_edge_at(rise[slew], fall[slew], window)
+    margin = ZONE_SLEWS * max(slews) + ZONE_DELAY * max(abs(delay) for delay in delays) + ZONE_STEPS * step
+    middle = bench.header.thresholds.input_rise * rise[slew]
+    start = edge + ZONE_START * rise[slew]
+    stop = min(edge + middle + max(delays) + margin, edge + rise[slew] + window)
+
+    # Kept only where it saves enough points over the uniform step
+    length = edge + rise[slew] + window
+    if ZONE_COST * (stop - start) / step + ZONE_OVERHEAD > ZONE_GAIN * length / step:
+        return None
+    return start, stop
 
 
 def data_alters(pins: list[str], before: str, after: str) -> str:
@@ -392,6 +454,15 @@ def render_bench(bench: Bench) -> Path:
     ]
     if clocked(arc):
         vectors.append(("periods", [clock_period(rise[i], fall[i], bench.windows[s, i, j]) for s, i, j in order]))
+        zones = [edge_zone(bench, s, i, j) for s, i, j in order]
+        spacing = [ZONE_SPACING * bench.steps[s, i, j] for s, i, j in order]
+        vectors += [
+            ("zone_from", [zone[0] if zone else 1.0 for zone in zones]),
+            ("zone_spacing", spacing),
+            ("zone_count", [math.ceil((zone[1] - zone[0]) / (3 * gap)) if zone else 1
+                            for zone, gap in zip(zones, spacing)]),
+            ("limits", [STEP_LIMIT if zone else bench.steps[s, i, j] for zone, (s, i, j) in zip(zones, order)]),
+        ]
     vectors += [(f"state_{pin.lower()}", [state.assignment.get(pin, 0) for state in arc.side_states])
                 for pin in held + data_pins]
     vectors += [(f"toggle_{pin.lower()}", [int(state.toggled == pin) for state in arc.side_states])
@@ -445,6 +516,22 @@ class UnsettledError(MeasureError):
     pass
 
 
+class ZoneError(MeasureError):
+    pass
+
+
+def check_zone(time, v_out, vdd: float, thresholds, out_edge: str, start: float, stop: float,
+               zone: tuple[float, float], guard: float) -> None:
+    """Every output crossing of the delay and slew levels lies inside the fine-step zone, guard clear of its ends."""
+    level = levels(thresholds, vdd, "rise", out_edge)
+    low, high = zone[0] + guard, zone[1] - guard
+    for name, volts in (("slew lower", level.lower), ("delay", level.output), ("slew upper", level.upper)):
+        for at, _ in crossings(time, v_out, volts):
+            if start <= at <= stop and not low <= at <= high:
+                raise ZoneError(f"output crosses its {name} level at {at:.6g} s, outside the fine-step zone "
+                                f"{zone[0]:.6g} s to {zone[1]:.6g} s")
+
+
 def measure_point(raw: Path, bench: Bench, state_index: int, slew_index: int, load_index: int,
                   vdd: float) -> PointResult:
     """Both edges of one point, each from its own transient that starts at the DC solution."""
@@ -475,8 +562,7 @@ def measure_point(raw: Path, bench: Bench, state_index: int, slew_index: int, lo
             # Second rising clock edge; the first set the opposite level. The
             # clock fall before it gives the fall capacitance
             input_edge = "rise"
-            period = clock_period(rise[slew_index], fall[slew_index], window)
-            start = START + period
+            start = clock_edge_at(rise[slew_index], fall[slew_index], window)
             stop = start + rise[slew_index] + window
             charge_window = (start, stop) if number == 0 else (START + rise[slew_index] + window, start)
         else:
@@ -497,6 +583,10 @@ def measure_point(raw: Path, bench: Bench, state_index: int, slew_index: int, lo
         if not settled(time, v_out, target, vdd, stop):
             raise UnsettledError(f"output not within 1% of its rail {stop:.4g} s after the {input_edge} input edge")
         edge = measure_edge(time, v_in, v_out, vdd, thresholds, input_edge, out_edge, start, stop)
+        zone = edge_zone(bench, state_index, slew_index, load_index)
+        if zone is not None:
+            guard = ZONE_GUARD * ZONE_SPACING * bench.steps[state_index, slew_index, load_index]
+            check_zone(time, v_out, vdd, thresholds, out_edge, start, stop, zone, guard)
         delays.append(edge.delay)
         transitions.append(edge.slew)
 
@@ -531,11 +621,13 @@ def bench_kind(arc: Arc):
     return render_bench, measure_point
 
 
-def run_bench(bench: Bench, results: list[ArcResult], final: bool, only=None) -> list[tuple[int, int, int, int]]:
+def run_bench(bench: Bench, results: list[ArcResult], final: bool,
+              only=None) -> tuple[list[tuple[int, int, int, int]], list[tuple[int, int, int, int]]]:
     """Run the wanted points of a bench, one result a sweep (temperature, then supply).
 
-    Returns the unsettled points (sweep, state, slew, load) when another run may
-    follow. With only given, just those points are taken from the run.
+    Returns the points (sweep, state, slew, load) to run again when another run
+    may follow: first those whose output edge left the fine-step zone, then the
+    unsettled ones. With only given, just those points are taken from the run.
     """
     render, measure = bench_kind(bench.plan.arc)
     deck = render(bench)
@@ -547,7 +639,7 @@ def run_bench(bench: Bench, results: list[ArcResult], final: bool, only=None) ->
     run = run_deck(deck, [bench.flat(s, i, j, v) for v, s, i, j in points])
     for result in results:
         result.runs += 1
-    again = []
+    outside, again = [], []
     for v, s, i, j in points:
         result = results[v]
         index = bench.flat(s, i, j, v)
@@ -557,6 +649,9 @@ def run_bench(bench: Bench, results: list[ArcResult], final: bool, only=None) ->
                 point = measure(run.points[index], bench.at(v), s, i, j, bench.sweep(v)[1])
             except (MeasureError, RawFileError, decks.DeckError) as error:
                 reason = str(error)
+                if isinstance(error, ZoneError) and not final:
+                    outside.append((v, s, i, j))
+                    continue
                 if isinstance(error, UnsettledError) and not final:
                     again.append((v, s, i, j))
                     continue
@@ -571,17 +666,29 @@ def run_bench(bench: Bench, results: list[ArcResult], final: bool, only=None) ->
         result.holes.append(f"{bench.plan.cell} {bench.plan.name} {where} "
                             f"state {bench.plan.arc.side_states[s].label} "
                             f"slew {bench.plan.slews[i]:.5g} load {bench.plan.loads[j]:.5g}: {reason}")
-    return again
+    return outside, again
 
 
 def run_with_rerun(bench: Bench, results: list[ArcResult]) -> None:
-    """One run, then one more of the unsettled points with twice the window."""
-    again = run_bench(bench, results, final=False)
+    """One run, then one more of the unsettled points with twice the window.
+
+    Points whose output edge left the fine-step zone run again first with the
+    uniform step.
+    """
+    outside, again = run_bench(bench, results, final=False)
+    if outside:
+        wanted = np.zeros(bench.windows.shape, dtype=bool)
+        for _, s, i, j in outside:
+            wanted[s, i, j] = True
+        uniform = replace(bench, folder=bench.folder / "uniform", wanted=wanted, zoned=False)
+        more, later = run_bench(uniform, results, final=False, only=set(outside))
+        again += more + later
     if again:
         wanted = np.zeros(bench.windows.shape, dtype=bool)
         for _, s, i, j in again:
             wanted[s, i, j] = True
-        rerun = replace(bench, folder=bench.folder / "rerun", windows=bench.windows * RERUN_FACTOR, wanted=wanted)
+        rerun = replace(bench, folder=bench.folder / "rerun", windows=bench.windows * RERUN_FACTOR, wanted=wanted,
+                        zoned=False)
         run_bench(rerun, results, final=True, only=set(again))
 
 
@@ -762,7 +869,7 @@ def pin_capacitance(outcomes: list, pin: str, vdd: float, header: Header) -> tup
         if plan.arc.related_pin != pin:
             continue
         related = True
-        point = (float(plan.slews[len(plan.slews) // 2]), float(plan.loads[0]))
+        point = plan.charge_point or (float(plan.slews[len(plan.slews) // 2]), float(plan.loads[0]))
         values = outcome.known.get(point)
         if values is None:
             raise CharacteriseError(f"{plan.cell} pin {pin}: no capacitance run at slew {point[0]:g}, load {point[1]:g}")
