@@ -334,13 +334,21 @@ rules are written into the pending rows of those parts.
        little. It has been run on five of the nine cells. Decks of
        ``scaling-audit liberty`` and ``unseen`` are split at 1,000
        transients as well (``characterise.deck_parts``), and share the
-       ``--jobs`` process limit.
+       ``--jobs`` process limit. The flip-flop bench holds the fine step
+       only around the measured edge, which halves dfxtp_1's cost per edge
+       at tt_025C_1v80 and cuts it by 30% at ss_085C_1v52 with every written
+       delay and slew within 0.27 of the bound (``reports/step_control.md``).
+       The gate benches are unchanged, because no step control tried met the
+       bound with fewer points.
      - ``tests/test_temperature.py::test_large_sweep_is_split_into_decks``,
        ``test_first_pass_picks_the_slower_state``,
        ``test_first_pass_runs_at_the_end_supplies_only``,
        ``tests/test_deck_split.py::test_sweep_over_the_limit_is_split_into_decks_that_give_the_same_points``,
        ``test_split_arc_gives_the_values_of_one_deck`` and
-       ``test_interrupted_run_simulates_only_the_rest``. The rest of the full
+       ``test_interrupted_run_simulates_only_the_rest``,
+       ``tests/test_step_zone.py::test_tables_stay_within_a_tenth_of_a_picosecond_of_the_uniform_step``,
+       ``test_no_step_inside_the_zone_is_longer_than_the_fine_step`` and
+       ``test_edge_outside_the_zone_runs_again_with_the_uniform_step``. The rest of the full
        sample stands as ``unbuilt:finding-temperature`` and
        ``unbuilt:full-run``.
    * - R14

@@ -61,7 +61,7 @@ Each written table starts from a kit index (section 7). An axis gains points whe
 
 The load axis is the total net capacitance, as OpenSTA counts it, so a three-state output's own capacitance is part of every load index value. ebufn_4's Z is measured with the driver off (9.4 fF at tt_025C_1v80 against the kit's 5.2 fF) and written on the pin. Its written index keeps the kit's external loads: each point is the kit's index value less the kit's Z capacitance plus the written one, and the deck's load capacitor is the index value less the written Z capacitance. The kit comparison reads the shipped tables at the written points, and leaves the disable arcs out because the kit does not state its definition of that delay.
 
-Every measured edge starts from the DC solution of its own starting level, one edge a transient, because the internal nodes of series stacks keep moving for nanoseconds after the output has settled. A delay bench runs an input rise and an input fall as two transients of one point. A flip-flop transient first stores the opposite level, holds the clock low for at least 5 ns and measures the next rising clock edge, so that CLK to Q moves by less than 0.1 ps when that period is doubled. A point whose operating point fails is a failed point with its reason.
+Every measured edge starts from the DC solution of its own starting level, one edge a transient, because the internal nodes of series stacks keep moving for nanoseconds after the output has settled. A delay bench runs an input rise and an input fall as two transients of one point. A flip-flop transient first stores the opposite level, holds the clock low for at least 5 ns and measures the next rising clock edge, so that CLK to Q moves by less than 0.1 ps when that period is doubled. Within that transient ngspice's 20 ps step limit holds except in a zone from a fifth of the measured clock ramp to past the expected output edge, where breakpoints 1.8 fine steps apart keep every step below the fine step. A point whose output edge crosses a threshold outside the zone runs again with the fine step throughout, as does the point whose charge gives the clock pin's capacitance. A point whose operating point fails is a failed point with its reason.
 
 A three-state bench runs one transient a point from the DC solution. The enable transient starts with Z released and held at the far rail by a resistor a hundred times the driver's own resistance. The disable transient starts with Z driven against a resistor equal to the driver's resistance, and the disable delay ends when the channel current of the output stack toward the driven level falls to 10% of its value before the edge. The window of a disable point covers ln 10 times the resistor and the total load. A disable arc carries delay tables and scalar zero transitions.
 
