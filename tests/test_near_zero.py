@@ -15,8 +15,8 @@ import pytest
 from scaling_audit import characterise
 from scaling_audit.findings import near_zero, supply
 from scaling_audit.findings.supply import FindingError
-from scaling_audit.kit import KitError, open_kit
-from scaling_audit.liberty.read import read_header
+from scaling_audit.kit import Kit, KitError, open_kit
+from scaling_audit.liberty.read import read_cells, read_header
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 CASES = REPOSITORY / "tests" / "cases"
@@ -84,10 +84,9 @@ class FakeDeck:
         self.silent_nan = silent_nan
         self.falls = FALLS if falls is None else falls
 
-    def __call__(self, kit, process, temps, supplies, cell, arc, slews, loads, netlists, build, wanted,
-                 load_offset=None):
+    def __call__(self, kit, process, temps, supplies, cell, arc, slews, loads, netlists, build, wanted):
         self.calls.append(dict(kit=kit, cell=cell, slews=list(slews), loads=list(loads), wanted=wanted.copy(),
-                               supplies=tuple(supplies), offset=load_offset))
+                               supplies=tuple(supplies)))
         delay = np.full((1, len(supplies), len(arc.side_states), 2, len(slews), len(loads)), np.nan)
         for i, slew in enumerate(slews):
             for j, load in enumerate(loads):
@@ -106,20 +105,9 @@ class FakeDeck:
         return Deck(tuple(temps), tuple(supplies), delay, holes, int(2 * wanted.sum() * len(supplies)))
 
 
-class FakeCapacitance:
-    def __init__(self, value=0.004):
-        self.value = value
-        self.calls = []
-
-    def __call__(self, kit, corner, header, cell, netlist, folder):
-        self.calls.append((kit, corner.name, cell.name))
-        return self.value
-
-
-def run_case(deck=None, kit=None, corners=(CORNER,), capacitance=None):
+def run_case(deck=None, kit=None, corners=(CORNER,)):
     return near_zero.run_finding(kit or CaseKit(), "full", Path("/nonexistent"), NETLISTS, deck=deck or FakeDeck(),
-                                 older=OLDER, cells=CELLS, corners=list(corners), announce=lambda text: None,
-                                 capacitance=capacitance or FakeCapacitance())
+                                 older=OLDER, cells=CELLS, corners=list(corners), announce=lambda text: None)
 
 
 def entry(result, kind, slew, load, cell="small_inv", timing_type="combinational"):
@@ -213,8 +201,7 @@ def test_sensitivity_against_hand_calculation():
 
 def test_listing_verdicts_and_missed_entries():
     deck = FakeDeck()
-    capacitance = FakeCapacitance(0.004)
-    result = run_case(deck, capacitance=capacitance)
+    result = run_case(deck)
     assert result.holes == []
 
     assert entry(result, "cell_fall", 0.6, 0.0005).status == "confirmed"
@@ -230,7 +217,7 @@ def test_listing_verdicts_and_missed_entries():
     assert result.misses[0].shipped == pytest.approx(15 * PS)
     assert {(e.slew, e.load) for e in result.negative_direct} == {(0.6, 0.0005), (1.5, 0.0005), (1.5, 0.005)}
 
-    # Three-state entries: disable apart with its reason, enable run with Z's own capacitance taken off the load
+    # Three-state entries: disable apart with its reason, enable run at its index load with both model libraries
     disable = [e for e in result.entries if e.timing_type == "three_state_disable"]
     assert len(disable) == 9 and all(e.status == near_zero.DISABLE_REASON for e in disable)
     assert "does not state its definition" in near_zero.DISABLE_REASON
@@ -239,10 +226,8 @@ def test_listing_verdicts_and_missed_entries():
     assert enable.direct == pytest.approx((100 + 2000 * 0.0055) * PS)
     assert enable.older == pytest.approx((50 + 2000 * 0.0055) * PS)
     tbuf = [call for call in deck.calls if call["cell"] == "small_tbuf"]
-    assert len(tbuf) == 2 and all(call["offset"] == 0.004 and call["loads"] == [0.0055] for call in tbuf)
-    assert sorted(call[0] is OLDER for call in capacitance.calls) == [False, True]
-    assert result.capacitances[(CORNER, "small_tbuf", "combined")] == 0.004
-    assert all(call["offset"] is None for call in deck.calls if call["cell"] == "small_inv")
+    assert [call["loads"] for call in tbuf] == [[0.0055]] * 2
+    assert sorted(call["kit"] is OLDER for call in tbuf) == [False, True]
 
     # Walk of the grid in two rounds, one run of the listed points with the older library
     inv = [call for call in deck.calls if call["cell"] == "small_inv"]
@@ -261,22 +246,6 @@ def test_listing_verdicts_and_missed_entries():
     lines = near_zero.report_lines(result)
     assert any("worst 2 confirmed" in line for line in lines)
     assert any(re.search(r"small_inv\s+ff_n40C_1v95\s+4\s+2\s+2\s+1\s+0", line) for line in lines)
-
-
-def test_enable_entry_below_own_capacitance_is_not_run():
-    deck = FakeDeck()
-    result = run_case(deck, capacitance=FakeCapacitance(0.0056))
-    enable = entry(result, "cell_rise", 1.5, 0.0055, "small_tbuf", "three_state_enable")
-    assert enable.status.startswith("not run: the index load 5.5 fF lies below Z's own capacitance, 5.6 fF")
-    assert not np.isfinite(enable.direct)
-    assert all(call["cell"] == "small_inv" for call in deck.calls)
-    assert near_zero.counts(result)[("small_tbuf", CORNER)].not_run == 1
-
-
-@pytest.mark.parametrize("value", [0.0, float("nan")])
-def test_enable_entry_with_no_capacitance_fails(value):
-    with pytest.raises(FindingError, match="own capacitance"):
-        run_case(capacitance=FakeCapacitance(value))
 
 
 # ---------------------------------------------------------------------------
@@ -361,13 +330,11 @@ def test_failed_first_round_ends_no_walk_early():
 
 
 class RaisingDeck(FakeDeck):
-    def __call__(self, kit, process, temps, supplies, cell, arc, slews, loads, netlists, build, wanted,
-                 load_offset=None):
+    def __call__(self, kit, process, temps, supplies, cell, arc, slews, loads, netlists, build, wanted):
         if cell == "small_inv" and kit is not OLDER and len(self.calls) > 0:
             self.calls.append(dict(kit=kit, cell=cell))
             raise characterise.CharacteriseError("made-up deck failure")
-        return super().__call__(kit, process, temps, supplies, cell, arc, slews, loads, netlists, build, wanted,
-                                load_offset)
+        return super().__call__(kit, process, temps, supplies, cell, arc, slews, loads, netlists, build, wanted)
 
 
 def test_raising_deck_is_a_hole():
@@ -554,24 +521,103 @@ def test_negative_entry_is_confirmed(negative_entry):
     assert near_zero.classify(entry_found.shipped, direct) == "confirmed"
 
 
-def test_direct_deck_takes_an_offset_only_for_one_three_state_corner(tmp_path):
+# ---------------------------------------------------------------------------
+# Enable entries on the kit's Z rule
+# ---------------------------------------------------------------------------
+
+# ebufn_4's three listed enable entries: TE_B to Z rise at 1.5 ns
+ENABLE_CORNER = "ff_100C_1v95"
+ENABLE_LOADS  = (0.0057536, 0.00672244, 0.00956856)
+ENABLE_ARC    = "TE_B_Z_negative_unate"
+
+
+def shipped_z(kit, corner: str) -> float:
+    cell = kit.cell_name("ebufn_4")
+    return read_cells(kit.liberty(corner), [cell])[cell].pins["Z"].capacitance
+
+
+def filled_runs(seen: list, delay: float):
+    """Stand-in for the ngspice runs: keeps each bench and gives every point the same delay."""
+    def run(bench, results):
+        seen.append(bench)
+        for result in results:
+            result.delay[:] = delay
+            result.transition[:] = 20 * PS
+    return run
+
+
+def test_direct_deck_places_the_index_less_the_kit_z(tmp_path, monkeypatch):
     kit = open_kit()
-    corner = near_zero.read_delays(kit.liberty("ff_100C_1v95"), "ff_100C_1v95",
-                                   [kit.cell_name("ebufn_4"), kit.cell_name("inv_1")])
-    enable = corner.arcs[(kit.cell_name("ebufn_4"), "TE_B_Z_negative_unate")].arc
-    inverter = corner.arcs[(kit.cell_name("inv_1"), "A_Y_negative_unate")].arc
-    slews, loads = np.array([1.5]), np.array([0.012])
-    with pytest.raises(characterise.CharacteriseError, match="measured at their one temperature and supply"):
-        characterise.direct_deck(kit, "ff", (100.0,), (1.95,), "ebufn_4", enable, slews, loads, NETLISTS, tmp_path)
-    with pytest.raises(characterise.CharacteriseError, match="measured at their one temperature and supply"):
-        characterise.direct_deck(kit, "ff", (100.0,), (1.65, 1.95), "ebufn_4", enable, slews, loads, NETLISTS,
-                                 tmp_path, load_offset=0.010)
-    with pytest.raises(characterise.CharacteriseError, match="takes no load offset"):
-        characterise.direct_deck(kit, "ff", (100.0,), (1.95,), "inv_1", inverter, slews, loads, NETLISTS, tmp_path,
-                                 load_offset=0.010)
+    cells = [kit.cell_name("ebufn_4"), kit.cell_name("inv_1")]
+    corner = near_zero.read_delays(kit.liberty(ENABLE_CORNER), ENABLE_CORNER, cells)
+    enable = corner.arcs[(cells[0], ENABLE_ARC)].arc
+    inverter = corner.arcs[(cells[1], "A_Y_negative_unate")].arc
+    seen = []
+    monkeypatch.setattr(characterise, "run_with_rerun", lambda bench, results: seen.append(bench))
+    for cell, arc, loads in (("ebufn_4", enable, ENABLE_LOADS), ("inv_1", inverter, ENABLE_LOADS),
+                             ("ebufn_4", enable, (0.0052,))):
+        characterise.direct_deck(kit, "ff", (100.0,), (1.95,), cell, arc, [1.5], loads, NETLISTS, tmp_path)
+    z_bench, inverter_bench, short_bench = seen
+
+    # 5.254 fF of Z in the shipped file, and a different value at 1.65 V
+    assert shipped_z(kit, ENABLE_CORNER) == pytest.approx(0.005254, abs=1e-9)
+    assert abs(shipped_z(kit, "ff_100C_1v65") - 0.005254) > 1e-5
+    assert z_bench.deck_loads()[0] * 1e15 == pytest.approx([0.4996, 1.46844, 4.31456], abs=1e-5)
+    assert inverter_bench.deck_loads()[0] == pytest.approx(np.array(ENABLE_LOADS) * 1e-12, rel=1e-12)
     with pytest.raises(characterise.CharacteriseError, match="the deck load would be negative"):
-        characterise.direct_deck(kit, "ff", (100.0,), (1.95,), "ebufn_4", enable, slews, loads, NETLISTS, tmp_path,
-                                 load_offset=0.0121)
+        short_bench.deck_loads()
+    with pytest.raises(TypeError):
+        characterise.direct_deck(kit, "ff", (100.0,), (1.95,), "ebufn_4", enable, [1.5], ENABLE_LOADS, NETLISTS,
+                                 tmp_path, load_offset=0.005)
+
+
+def test_enable_entries_run_on_the_kit_z_with_both_model_libraries(tmp_path, monkeypatch):
+    kit = open_kit()
+    seen = []
+    monkeypatch.setattr(characterise, "run_with_rerun", filled_runs(seen, 50 * PS))
+    result = near_zero.run_finding(kit, "full", tmp_path, NETLISTS, cells=["ebufn_4"], corners=[ENABLE_CORNER],
+                                   announce=lambda text: None)
+    assert result.holes == []
+
+    enables = [e for e in result.entries if e.timing_type == "three_state_enable"]
+    assert [(e.arc, e.kind, e.slew, e.load) for e in enables] == [(ENABLE_ARC, "cell_rise", 1.5, load)
+                                                                  for load in ENABLE_LOADS]
+    assert all(e.status == "refuted" and e.direct == pytest.approx(50 * PS) and e.older == pytest.approx(50 * PS)
+               for e in enables)
+    assert sorted(bench.model.parent.name for bench in seen) == ["combined", "ngspice"]
+    z = shipped_z(kit, ENABLE_CORNER)
+    for bench in seen:
+        assert bench.deck_loads()[0] == pytest.approx((np.array(ENABLE_LOADS) - z) * 1e-12, rel=1e-9)
+    assert near_zero.KIT_Z_RULE in near_zero.summary_markdown(result, "made-up command", "0000000")
+
+
+def test_enable_entry_with_no_kit_z_fails(tmp_path, monkeypatch):
+    kit = open_kit()
+    cell = kit.cell_name("ebufn_4")
+    text = kit.liberty(ENABLE_CORNER).read_text()
+    pin = text.index('pin ("Z")', text.index(f'cell ("{cell}")'))
+    line = text.index("capacitance : 0.0052540000;", pin)
+    assert line - pin < 100
+    copy = tmp_path / f"{kit.library}__{ENABLE_CORNER}.lib"
+    copy.write_text(text[:line] + text[line + len("capacitance : 0.0052540000;"):])
+
+    class NoZ(Kit):
+        def liberty(self, corner: str) -> Path:
+            return copy if corner == ENABLE_CORNER else super().liberty(corner)
+
+    class NoZOlder(NoZ, near_zero.OlderModels):
+        pass
+
+    seen = []
+    monkeypatch.setattr(characterise, "run_with_rerun", filled_runs(seen, 50 * PS))
+    fields = (kit.name, kit.pdk_root, kit.pdk, kit.library)
+    result = near_zero.run_finding(NoZ(*fields), "full", tmp_path / "build", NETLISTS, older=NoZOlder(*fields),
+                                   cells=["ebufn_4"], corners=[ENABLE_CORNER], announce=lambda text: None)
+    assert seen == []
+    assert len(result.holes) == 2
+    assert all(re.search(rf"deck failed: {re.escape(str(copy))}: .*three-state pin Z has no shipped capacitance",
+                         hole) for hole in result.holes)
+    assert near_zero.counts(result)[("ebufn_4", ENABLE_CORNER)].holes == 3
 
 
 def test_ci_sample_plan():
@@ -583,7 +629,8 @@ def test_ci_sample_plan():
     assert run == {("ff_n40C_1v95", "inv_1", "A"), ("ff_n40C_1v95", "nand2_1", "A"),
                    ("ff_n40C_1v95", "nand2_1", "B"), ("tt_025C_1v80", "a2111oi_2", "D1")}
     assert len(plan.walks) == 3 and all([c.name for c in walk.corners] == ["ff_n40C_1v95"] for walk in plan.walks)
-    assert len(plan.groups) == 5 and plan.enables == [] and result.estimate < 200
+    assert len(plan.groups) == 5 and result.estimate < 200
+    assert not any("ebufn_4" in group.shipped.cell for group in plan.groups)
     assert sum(group.models == near_zero.OLDER_MODELS for group in plan.groups) == 4
 
 
@@ -597,7 +644,11 @@ def test_listed_sample_plan():
                 for e in plan.result.entries if near_zero.point_of(group, e)}
     runnable = [e for e in plan.result.entries if e.timing_type == "combinational"]
     assert all((e.corner, e.cell, e.arc, e.slew, e.load) in combined or e in plan.pending for e in runnable)
-    assert len(plan.enables) == 2
+    enables = [group for group in plan.groups if group.shipped.arc.timing_type == "three_state_enable"]
+    assert sorted(group.models for group in enables) == ["combined", near_zero.OLDER_MODELS]
+    for group in enables:
+        assert [corner.name for corner in group.corners] == [ENABLE_CORNER]
+        assert group.loads * 1e3 == pytest.approx([5.754, 6.722, 9.569], abs=0.001)
 
 
 def test_decks_are_cut_at_the_transient_limit():

@@ -37,10 +37,11 @@ OLDER_LOAD   = 27.0
 
 DISABLE_REASON = "not comparable: the kit does not state its definition of the three-state disable delay"
 
-# ebufn_4's arcs are not searched: every corner would need its own Z capacitance
-# bench and three-state decks, beyond the full sample's allowance
-UNSEARCHED_REASON = ("not searched: a three-state output runs one corner at a time with Z's own capacitance "
-                     "measured there, which the full sample's allowance does not cover")
+UNSEARCHED_REASON = ("not searched: three-state outputs are left out of the search, because their disable delay is "
+                     "not comparable and their enable decks were not costed in the full sample's allowance")
+
+KIT_Z_RULE = ("An entry of a three-state output runs with the deck load equal to its index load less the kit's own "
+              "Z capacitance at the entry's corner, the load that the written library's decks place.")
 
 # Histogram bins of shipped minus direct (ps)
 DIFFERENCE_EDGES  = (-20.0, -10.0, -5.0, -2.0, 0.0, 2.0, 5.0, 10.0, 20.0)
@@ -227,7 +228,6 @@ class Group:
     slews:   np.ndarray
     loads:   np.ndarray
     mask:    np.ndarray                # [slew, load]
-    offset:  float | None = None       # own capacitance of a three-state output, library units
     delay:   np.ndarray | None = None  # [corner, state, input edge, slew, load], s
     holes:   list[str] = field(default_factory=list)
 
@@ -305,14 +305,13 @@ def split_rows(group: Group, limit: int = DECK_TRANSIENTS) -> list[Group]:
     return [replace(group, slews=group.slews[rows], mask=group.mask[rows], delay=None, holes=[]) for rows in pieces]
 
 
-def entry_group(corners: list[ShippedCorner], arcs: list[ShippedArc], models: str, entries: list[Entry],
-                offset: float | None = None) -> Group:
+def entry_group(corners: list[ShippedCorner], arcs: list[ShippedArc], models: str, entries: list[Entry]) -> Group:
     slews = np.array(sorted({entry.slew for entry in entries}))
     loads = np.array(sorted({entry.load for entry in entries}))
     mask = np.zeros((len(slews), len(loads)), dtype=bool)
     for entry in entries:
         mask[np.searchsorted(slews, entry.slew), np.searchsorted(loads, entry.load)] = True
-    return Group(list(corners), list(arcs), models, slews, loads, mask, offset)
+    return Group(list(corners), list(arcs), models, slews, loads, mask)
 
 
 def grid_group(corner: ShippedCorner, shipped: ShippedArc) -> Group:
@@ -508,51 +507,6 @@ class Walk:
 
 
 # ---------------------------------------------------------------------------
-# Three-state enable entries
-# ---------------------------------------------------------------------------
-
-@dataclass
-class EnableJob:
-    """Enable entries of a three-state arc at one corner and model library.
-
-    Z's own capacitance is measured first at the corner, and each deck load is
-    the index load less it, as the written library does.
-    """
-    corner:  ShippedCorner
-    shipped: ShippedArc
-    models:  str
-    entries: list[Entry]
-    capacitance: float = float("nan")   # library units
-    group:   Group | None = None
-    below:   list[Entry] = field(default_factory=list)
-
-    @property
-    def where(self) -> str:
-        return f"{self.corner.name} {short(self.shipped.cell)} {self.shipped.name} ({self.models})"
-
-    @property
-    def transients(self) -> int:
-        return 2 * len(self.shipped.arc.side_states) * len({(entry.slew, entry.load) for entry in self.entries})
-
-
-def below_reason(load: float, capacitance: float) -> str:
-    return (f"not run: the index load {load * 1e3:.4g} fF lies below Z's own capacitance, "
-            f"{capacitance * 1e3:.4g} fF measured at the corner, so the deck load would be negative")
-
-
-def enable_group(job: EnableJob, capacitance: float) -> Group | None:
-    """Group of the entries whose index load holds Z's own capacitance; the others are kept in job.below."""
-    if not (np.isfinite(capacitance) and capacitance > 0):
-        raise FindingError(f"{job.where}: Z's own capacitance {capacitance!r} is not a capacitance")
-    job.capacitance = capacitance
-    job.below = [entry for entry in job.entries if entry.load < capacitance]
-    kept = [entry for entry in job.entries if entry.load >= capacitance]
-    if not kept:
-        return None
-    return entry_group([job.corner], [job.shipped], job.models, kept, capacitance)
-
-
-# ---------------------------------------------------------------------------
 # Whole finding
 # ---------------------------------------------------------------------------
 
@@ -568,7 +522,6 @@ class FindingResult:
     walked:   list = field(default_factory=list)   # (corner, cell, arc, points run, grid points)
     dips:     list = field(default_factory=list)   # (corner, cell, arc, slew) walked to the last load
     failed:   list = field(default_factory=list)   # (corner, cell, arc) whose search failed
-    capacitances: dict = field(default_factory=dict)   # (corner, cell, models) to Z's own capacitance
     unsearched: list = field(default_factory=list)     # (corner, cell, arc, reason) not searched
     holes:    list[str] = field(default_factory=list)
     decks:    int = 0
@@ -584,7 +537,6 @@ class Plan:
     shipped: dict[str, ShippedCorner]
     walks:   list[Walk]
     groups:  list[Group]          # listed entries of arcs not searched, and every one with the older library
-    enables: list[EnableJob]
     pending: list[Entry]          # listed entries of searched arcs, run alone where the walk does not reach them
 
 
@@ -593,10 +545,9 @@ def estimate_seconds(tasks) -> tuple[int, int, float]:
     for task in tasks:
         cost = TRANSIENT_COST.get(short(task.shipped.cell), max(TRANSIENT_COST.values()))
         load = OLDER_LOAD if task.models == OLDER_MODELS else MODEL_LOAD
-        count = 2 if isinstance(task, EnableJob) else 1
-        decks += count
+        decks += 1
         transients += task.transients
-        seconds += count * load + task.transients * cost
+        seconds += load + task.transients * cost
     return decks, transients, seconds
 
 
@@ -616,7 +567,7 @@ def plan_estimate(plan: Plan) -> tuple[int, int, float]:
     for (name, cell, label), entries in by_arc.items():
         corner = plan.shipped[name]
         late += split_rows(entry_group([corner], [corner.arcs[(cell, label)]], "combined", entries))
-    return estimate_seconds(first + plan.groups + plan.enables + late)
+    return estimate_seconds(first + plan.groups + late)
 
 
 def plan_finding(kit, sample: str, cells=None, corners=None) -> Plan:
@@ -652,24 +603,20 @@ def plan_finding(kit, sample: str, cells=None, corners=None) -> Plan:
         for key, arc in sorted(corner.arcs.items()):
             members.setdefault(key, []).append((corner, arc))
 
-    walks, groups, enables, pending = [], [], [], []
+    walks, groups, pending = [], [], []
     for (cell, label), pairs in sorted(members.items()):
         three_state_output = pairs[0][1].three_state
-        searched = [(corner, arc) for corner, arc in pairs if searched_here(chosen, corner.name, cell)]
         if three_state_output:
-            # Three-state outputs run one corner at a time, each with Z's own capacitance measured there
-            for corner, arc in pairs:
-                result.unsearched.append((corner.name, cell, label, UNSEARCHED_REASON))
-                entries = listed.get((corner.name, cell, label), [])
-                if entries and arc.arc.timing_type == "three_state_enable":
-                    enables += [EnableJob(corner, arc, models, entries) for models in ("combined", OLDER_MODELS)]
-            continue
+            result.unsearched += [(corner.name, cell, label, UNSEARCHED_REASON) for corner, _ in pairs]
+        searched = [(corner, arc) for corner, arc in pairs
+                    if not three_state_output and searched_here(chosen, corner.name, cell)]
         for family in families(searched):
             walks.append(Walk.of(family))
             for corner, arc in family:
                 pending += listed.get((corner.name, cell, label), [])
                 result.searched.add((corner.name, cell, label))
-        unsearched = [(corner, arc) for corner, arc in pairs if not searched_here(chosen, corner.name, cell)
+        unsearched = [(corner, arc) for corner, arc in pairs
+                      if (three_state_output or not searched_here(chosen, corner.name, cell))
                       and (corner.name, cell, label) in listed]
         for family in families(unsearched):
             entries = [entry for corner, _ in family for entry in listed[(corner.name, cell, label)]]
@@ -681,7 +628,7 @@ def plan_finding(kit, sample: str, cells=None, corners=None) -> Plan:
             groups += split_rows(entry_group([corner for corner, _ in family], [arc for _, arc in family],
                                              OLDER_MODELS, entries))
 
-    plan = Plan(result, shipped, walks, groups, enables, pending)
+    plan = Plan(result, shipped, walks, groups, pending)
     result.estimate = plan_estimate(plan)[2]
     return plan
 
@@ -704,36 +651,12 @@ def failed_deck(group: Group, reason: str) -> FailedDeck:
     return FailedDeck((group.temp,), group.supplies, np.full(shape, np.nan), [f"deck failed: {reason}"])
 
 
-def run_enable(job: EnableJob, kit, deck, capacitance, netlists: Path, build: Path):
-    """Z's own capacitance at the corner, then the enable entries whose index load holds it."""
-    corner = job.corner.corner
-    cell = job.corner.cells[job.shipped.cell]
-    netlist = (Path(netlists) / f"{cell.name}.spice").resolve()
-    folder = Path(build) / "runs" / "z_capacitance" / f"{corner.name}_{'older' if job.models == OLDER_MODELS else 'combined'}"
-    try:
-        measured = capacitance(kit, corner, job.corner.header, cell, netlist, folder)
-    except RUN_ERRORS as error:
-        return None, f"{job.where}: Z's own capacitance: {error}"
-    group = enable_group(job, float(measured))
-    if group is None:
-        return None, None
-    job.group = group
-    wanted = np.broadcast_to(group.mask, (group.nstates,) + group.mask.shape).copy()
-    try:
-        outcome = deck(kit, corner.process, (corner.temp,), (corner.vdd,), short(job.shipped.cell), job.shipped.arc,
-                       group.slews, group.loads, Path(netlists), Path(build), wanted, load_offset=group.offset)
-    except RUN_ERRORS as error:
-        outcome = failed_deck(group, str(error))
-    return outcome, None
-
-
 def run_finding(kit, sample: str, build: Path, netlists: Path, deck=None, older=None, cells=None,
-                corners=None, workers: int | None = None, announce=print, capacitance=None) -> FindingResult:
+                corners=None, workers: int | None = None, announce=print) -> FindingResult:
     if deck is None:
         deck = getattr(characterise, "direct_deck", None)
         if deck is None:
             raise FindingError("scaling_audit.characterise has no direct_deck, so no direct run can be made")
-    capacitance = three_state.z_capacitance if capacitance is None else capacitance
     older = older_kit(kit) if older is None else older
     plan = plan_finding(kit, sample, cells, corners)
     result = plan.result
@@ -747,8 +670,6 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, deck=None, older=
     def one(task):
         library = older if task.models == OLDER_MODELS else kit
         folder = Path(build) / ("older" if task.models == OLDER_MODELS else "")
-        if isinstance(task, EnableJob):
-            return run_enable(task, library, deck, capacitance, netlists, folder)
         wanted = np.broadcast_to(task.mask, (task.nstates,) + task.mask.shape).copy()
         try:
             return deck(library, task.process, (task.temp,), task.supplies, short(task.shipped.cell),
@@ -765,7 +686,7 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, deck=None, older=
     began = children_seconds()
     done: list[Group] = []
     owners = {}
-    tasks = list(plan.groups) + list(plan.enables)
+    tasks = list(plan.groups)
     for walk in plan.walks:
         for group in walk.groups():
             owners[id(group)] = walk
@@ -776,16 +697,6 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, deck=None, older=
         result.rounds += 1
         outcomes = run_all(tasks, one, workers, f"near-zero decks, round {result.rounds}")
         for task, outcome in zip(tasks, outcomes):
-            if isinstance(task, EnableJob):
-                outcome, failure = outcome
-                result.decks += 1
-                result.capacitances[(task.corner.name, task.shipped.cell, task.models)] = task.capacitance
-                if failure:
-                    result.holes.append(failure)
-                elif task.group is not None:
-                    take(task.group, outcome)
-                    done.append(task.group)
-                continue
             take(task, outcome)
             if id(task) in owners:
                 owners[id(task)].take(task)
@@ -824,10 +735,6 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, deck=None, older=
             result.walked.append((corner.name, walk.shipped.cell, walk.shipped.name, int(walk.mask.sum()),
                                   walk.mask.size))
         result.dips += [(name, walk.shipped.cell, walk.shipped.name, slew) for name, slew in walk.dipped()]
-    for job in plan.enables:
-        for entry in job.below:
-            if job.models == "combined":
-                entry.status = below_reason(entry.load, job.capacitance)
     judge_entries(result, plan.walks + done, plan.shipped)
     return result
 
@@ -937,7 +844,6 @@ class Count:
     refuted:   int = 0
     missed:    int = 0
     apart:     int = 0     # three-state disable, not comparable
-    not_run:   int = 0     # three-state index loads below Z's own capacitance
     waiting:   int = 0     # outside the sample
     holes:     int = 0
 
@@ -954,8 +860,6 @@ def counts(result: FindingResult) -> dict[tuple[str, str], Count]:
             setattr(count, entry.status, getattr(count, entry.status) + 1)
         elif entry.status.startswith("hole"):
             count.holes += 1
-        elif entry.status.startswith("not run:"):
-            count.not_run += 1
         else:
             count.waiting += 1
     for entry in result.misses:
@@ -1004,6 +908,8 @@ def explanation() -> list[str]:
         f"listed: every cell_rise and cell_fall entry below {LIMIT * 1e12:g} ps, three-state enable entries "
         "included; three-state disable entries are counted apart as not comparable, because the kit does not "
         "state its definition of that delay",
+        "three-state: the deck load of a three-state output's entry is its index load less the kit's own Z "
+        "capacitance at the entry's corner, the load that the written library's decks place",
         f"direct: the slowest side state at the entry's own corner, slew and load, combined model library; "
         f"confirmed within {LIMIT * 1e12:g} ps of the shipped entry, refuted otherwise",
         f"missed: a grid point that the direct run puts below {LIMIT * 1e12:g} ps while the shipped entry is not; "
@@ -1057,9 +963,6 @@ def search_lines(result: FindingResult) -> list[str]:
         held = [(corner, short(cell), arc) for corner, cell, arc, why in result.unsearched if why == reason]
         arcs = sorted({f"{cell} {arc}" for _, cell, arc in held})
         lines.append(f"  {', '.join(arcs)} in {len({corner for corner, _, _ in held})} corners {reason}")
-    for (corner, cell, models), value in sorted(result.capacitances.items()):
-        shown = f"{value * 1e3:.3f} fF" if np.isfinite(value) else "not measured"
-        lines.append(f"  Z's own capacitance of {short(cell)} at {corner} with the {models} models: {shown}")
     return lines
 
 
@@ -1073,12 +976,11 @@ def report_lines(result: FindingResult) -> list[str]:
 
     lines += ["", "counts per cell and corner",
               f"  {'cell':<10} {'corner':<13} {'listed':>6} {'confirmed':>9} {'refuted':>7} {'missed':>6} "
-              f"{'no sample':>9} {'not run':>7} {'holes':>5} {'disable':>7}"]
+              f"{'no sample':>9} {'holes':>5} {'disable':>7}"]
     for (cell, corner), count in counts(result).items():
         lines.append(f"  {cell:<10} {corner:<13} {count.listed:6d} {count.confirmed:9d} {count.refuted:7d} "
-                     f"{count.missed:6d} {count.waiting:9d} {count.not_run:7d} {count.holes:5d} {count.apart:7d}")
-    lines.append("  no sample: outside this sample; not run: index load below Z's own capacitance; "
-                 "disable: listed apart")
+                     f"{count.missed:6d} {count.waiting:9d} {count.holes:5d} {count.apart:7d}")
+    lines.append("  no sample: outside this sample; disable: listed apart")
     searched = sorted({(corner, short(cell)) for corner, cell, _ in result.searched})
     lines.append("  missed entries were searched at: " +
                  (", ".join(f"{cell} {corner}" for corner, cell in searched) or "no corner in this sample"))
@@ -1111,12 +1013,6 @@ def report_lines(result: FindingResult) -> list[str]:
     lines += ["", f"three-state disable entries ({len(apart)}), {DISABLE_REASON}"]
     lines += [f"  {entry.corner} {short(entry.cell)} {entry.arc} {entry.kind} slew {entry.slew:.4g} "
               f"load {entry.load * 1e3:.4g} fF {ps(entry.shipped)} ps" for entry in apart]
-    reasons = sorted({entry.status for entry in result.entries if entry.status.startswith("not run:")})
-    for reason in reasons:
-        held = [entry for entry in result.entries if entry.status == reason]
-        lines += ["", f"{len(held)} entries {reason}"]
-        lines += [f"  {entry.corner} {short(entry.cell)} {entry.arc} {entry.kind} slew {entry.slew:.4g} "
-                  f"load {entry.load * 1e3:.4g} fF {ps(entry.shipped)} ps" for entry in held]
     waiting = [entry for entry in result.entries if entry.status == "not run in this sample"]
     if waiting:
         lines += ["", f"listed entries not run in this sample ({len(waiting)})"] + entry_lines(waiting, "  ")
@@ -1167,21 +1063,18 @@ def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
         f"named `{OLDER_MODELS}` wherever it appears. The sensitivity is the delay change when the input's "
         f"switching point moves by {SWITCH_STEP * 1e3:g} mV, which on the straight input ramp is the ramp time "
         "times 10 mV over VDD. Three-state disable entries are listed apart as not comparable, because the kit does "
-        "not state its definition of that delay. A three-state enable entry runs with the deck load equal to its "
-        "index load less Z's own capacitance, measured at the entry's corner with Z released, as the written "
-        "library does.",
+        "not state its definition of that delay. " + KIT_Z_RULE,
         "",
         "## 2 Counts",
         "",
         "The table gives the entries of each cell and corner.",
         "",
-        "| cell | corner | listed | confirmed | refuted | missed | outside the sample | below Z's own capacitance | "
-        "holes | disable, apart |",
-        "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|",
+        "| cell | corner | listed | confirmed | refuted | missed | outside the sample | holes | disable, apart |",
+        "|---|---|---:|---:|---:|---:|---:|---:|---:|",
     ]
     for (cell, corner), count in counts(result).items():
         lines.append(f"| {cell} | {corner} | {count.listed} | {count.confirmed} | {count.refuted} | {count.missed} | "
-                     f"{count.waiting} | {count.not_run} | {count.holes} | {count.apart} |")
+                     f"{count.waiting} | {count.holes} | {count.apart} |")
     lines += ["", "The table gives, per cell and corner, the slew and load region of the negative shipped entries "
               "and of the negative direct delays on the searched points.", "",
               "| cell | corner | shipped negative | direct negative |", "|---|---|---|---|"]
@@ -1240,19 +1133,6 @@ def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
         held = [(corner, short(cell), arc) for corner, cell, arc, why in result.unsearched if why == reason]
         arcs = sorted({f"{cell} {arc}" for _, cell, arc in held})
         lines += ["", f"{', '.join(arcs)} in {len({corner for corner, _, _ in held})} corners were {reason}."]
-    below = [entry for entry in result.entries if entry.status.startswith("not run:")]
-    if below:
-        lines += ["", "These enable entries were not run, because their index load lies below Z's own capacitance "
-                  "measured at the corner.", ""]
-        lines += [f"- {entry.corner} {short(entry.cell)} {entry.arc} {entry.kind}, slew {entry.slew:.4g} ns, load "
-                  f"{entry.load * 1e3:.4g} fF, shipped {ps(entry.shipped)} ps: {entry.status[len('not run: '):]}"
-                  for entry in below]
-    if result.capacitances:
-        lines += ["", "The table gives Z's own capacitance as measured with each model library.", "",
-                  "| corner | cell | models | capacitance (fF) |", "|---|---|---|---:|"]
-        for (corner, cell, models), value in sorted(result.capacitances.items()):
-            shown = f"{value * 1e3:.3f}" if np.isfinite(value) else "not measured"
-            lines.append(f"| {corner} | {short(cell)} | {models} | {shown} |")
     waiting = [entry for entry in result.entries if entry.status == "not run in this sample"]
     if waiting:
         lines += ["", f"{len(waiting)} listed entries lie outside this sample and were not run."]
