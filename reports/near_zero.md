@@ -8,7 +8,7 @@
 
 The figures below were made by `scaling-audit audit --finding near-zero --sample listed` at commit bc81d3f2ac02. It read every cell_rise and cell_fall entry, three-state enable and disable entries included, of a2111oi_2, mux2i_1, fa_1, ebufn_4, sdfxtp_1, clkbuf_8, inv_1, nand2_1, dfxtp_1 in 16 shipped corners and listed 443 entries below 2 ps. It ran 188 of them and searched 64 arcs of one corner each for missed entries, in 140 decks over 1 rounds and 9284 transients. The ngspice CPU time was 5076 core-s against 2794 core-s estimated before the run. The run left 0 holes.
 
-An entry is confirmed where the slowest side state of a direct run at its own corner, slew and load lies within 2 ps of it, and refuted otherwise. A missed entry is a grid point that the direct run puts below 2 ps while the shipped table does not. The direct runs use the combined model library. Each listed entry is run again with `libs.tech/ngspice`, for attribution only, and that column is named `libs.tech/ngspice` wherever it appears. The sensitivity is the delay change when the input's switching point moves by 10 mV, which on the straight input ramp is the ramp time times 10 mV over VDD. Three-state disable entries are listed apart as not comparable, because the kit does not state its definition of that delay. A three-state enable entry runs with the deck load equal to its index load less Z's own capacitance, measured at the entry's corner with Z released, as the written library does.
+An entry is confirmed where the slowest side state of a direct run at its own corner, slew and load lies within 2 ps of it, and refuted otherwise. A missed entry is a grid point that the direct run puts below 2 ps while the shipped table does not. The direct runs use the combined model library. Each listed entry is run again with `libs.tech/ngspice`, for attribution only, and that column is named `libs.tech/ngspice` wherever it appears. The sensitivity is the delay change when the input's switching point moves by 10 mV, which on the straight input ramp is the ramp time times 10 mV over VDD. Three-state disable entries are listed apart as not comparable, because the kit does not state its definition of that delay. The run at bc81d3f gave a three-state enable entry a deck load of its index load less Z's own capacitance, measured at the entry's corner with Z released. That is not the load that the written library's decks place. The finding now runs every entry of a three-state output with the deck load equal to its index load less the kit's own Z capacitance at the entry's corner, and section 9 gives ebufn_4's enable entries run that way.
 
 ## 2 Counts
 
@@ -56,6 +56,8 @@ The table gives the entries of each cell and corner.
 | nand2_1 | ff_n40C_1v76 | 6 | 0 | 6 | 0 | 0 | 0 | 0 | 0 |
 | nand2_1 | ff_n40C_1v95 | 10 | 0 | 10 | 0 | 0 | 0 | 0 | 0 |
 | nand2_1 | ff_100C_1v95 | 4 | 0 | 4 | 0 | 0 | 0 | 0 | 0 |
+
+The column of entries below Z's own capacitance comes from the run at bc81d3f, which measured Z at the corner. On the kit's Z rule the three ebufn_4 entries at ff_100C_1v95 were run and refuted, as given in section 9.
 
 The table gives, per cell and corner, the slew and load region of the negative shipped entries and of the negative direct delays on the searched points.
 
@@ -388,15 +390,15 @@ Every walked row rose at its confirming load, so no row was walked to its last l
 
 The 252 three-state disable entries below 2 ps are counted apart in section 2 and not run, because the kit does not state its definition of the disable delay.
 
-ebufn_4 A_Z_positive_unate, ebufn_4 TE_B_Z_negative_unate, ebufn_4 TE_B_Z_positive_unate in 16 corners were not searched: a three-state output runs one corner at a time with Z's own capacitance measured there, which the full sample's allowance does not cover.
+ebufn_4 A_Z_positive_unate, ebufn_4 TE_B_Z_negative_unate, ebufn_4 TE_B_Z_positive_unate in 16 corners were not searched. The run at bc81d3f gave as the reason that a three-state output runs one corner at a time with Z's own capacitance measured there. The finding no longer measures Z, and it now leaves three-state outputs out of the search because their disable delay is not comparable and their enable decks were not costed in the full sample's allowance.
 
-These enable entries were not run, because their index load lies below Z's own capacitance measured at the corner.
+In the run at bc81d3f these enable entries were not run, because their index load lies below Z's own capacitance measured at the corner. They were run on the kit's Z rule afterwards, as given in section 9.
 
 - ff_100C_1v95 ebufn_4 TE_B_Z_negative_unate cell_rise, slew 1.5 ns, load 5.754 fF, shipped -147.44 ps: the index load 5.754 fF lies below Z's own capacitance, 10.23 fF measured at the corner, so the deck load would be negative
 - ff_100C_1v95 ebufn_4 TE_B_Z_negative_unate cell_rise, slew 1.5 ns, load 6.722 fF, shipped -125.20 ps: the index load 6.722 fF lies below Z's own capacitance, 10.23 fF measured at the corner, so the deck load would be negative
 - ff_100C_1v95 ebufn_4 TE_B_Z_negative_unate cell_rise, slew 1.5 ns, load 9.569 fF, shipped -71.75 ps: the index load 9.569 fF lies below Z's own capacitance, 10.23 fF measured at the corner, so the deck load would be negative
 
-The table gives Z's own capacitance as measured with each model library.
+The table gives Z's own capacitance as measured with each model library in the run at bc81d3f. The finding no longer measures it.
 
 | corner | cell | models | capacitance (fF) |
 |---|---|---|---:|
@@ -405,7 +407,7 @@ The table gives Z's own capacitance as measured with each model library.
 
 ## 8 Samples and cost
 
-Sections 1 to 7 are the summary that the command wrote, unchanged. This section is added by hand and gives the samples and the cost of the runs that were made.
+Sections 1 to 7 are the summary that the command wrote at bc81d3f. The sentences about ebufn_4's enable entries were corrected by hand after the kit's Z rule changed them, and each names its run. This section and section 9 are added by hand. This section gives the samples and the cost of the runs that were made.
 
 The listed sample runs every listed entry of every cell and searches only inv_1, nand2_1, mux2i_1 and clkbuf_8, at the six ff and the two tt corners. fa_1, a2111oi_2, sdfxtp_1 and dfxtp_1 were not searched at any corner, and no cell was searched at ss, so their missed count of zero in section 2 means that no search ran. Every searched arc costs less past its first two loads than two model loads, so each ran its whole grid in one deck and the walk skipped no point in this run. The walk with skipping ran in the CI sample at commit 8ae574c (`scaling-audit audit --finding near-zero --sample ci`), before whole grids were taken, in 16 decks over 4 rounds: inv_1 at ff_n40C_1v95 ran 19 of its 49 points and nand2_1 34 of 98, and no row dipped.
 
@@ -419,3 +421,17 @@ The full sample was started as `scaling-audit audit --finding near-zero --sample
 | `--sample ci --jobs 1`, main branch | c99748b | 8 | 161 | 258 | 200 |
 
 The full sample's estimate takes two loads on every searched slew row, the fewest the walk can run, and its 453 decks each load the model library once. At the ratio of measured to estimated cost of the listed sample (1.8) the full sample would take about 19,000 core-s, against its allowance of 10,000 core-s. The CI sample holds the same 8 decks and 350 transients on this branch and on the main branch. It measured 145 to 172 core-s in the CI run of the CI stage times report, section 4, and 258 and 292 core-s here, side by side on the loaded machine.
+
+## 9 Enable entries on the kit's Z rule
+
+ebufn_4's three enable entries were run alone by `scaling-audit audit --finding near-zero --sample listed --cells ebufn_4 --jobs 2` at commit e678e2d. With `--cells ebufn_4` the listed sample runs only these three entries, because ebufn_4's other 252 entries below 2 ps are disable entries, listed apart, and no three-state arc is searched. The run took 2 decks and 12 transients, 63 core-s of ngspice CPU time against 40 core-s estimated, and 60 s of wall time, and left no hole. Each entry ran at ff_100C_1v95 with the combined model library and once more with `libs.tech/ngspice`, both on the kit's Z rule, so the deck load is the index load less the kit's Z of 5.254 fF at that corner.
+
+The table gives the three entries, loads in fF and delays in ps. Every one is TE_B to Z cell_rise (TE_B_Z_negative_unate) at a 1.5 ns slew, and its slowest side state is A=1.
+
+| index load (fF) | deck load (fF) | shipped | direct | shipped - direct | verdict | libs.tech/ngspice | ps per 10 mV |
+|---:|---:|---:|---:|---:|---|---:|---:|
+| 5.754 | 0.500 | -147.44 | -158.27 | +10.83 | refuted | -155.34 | 12.82 |
+| 6.722 | 1.468 | -125.20 | -137.29 | +12.09 | refuted | -136.11 | 12.82 |
+| 9.569 | 4.315 | -71.75 | -84.36 | +12.61 | refuted | -87.87 | 12.82 |
+
+The direct run puts all three entries below zero as the kit does, and about 11 to 13 ps lower, which is close to the delay change of one 10 mV shift of the input switching point. The older model library gives values within 4 ps of the combined one. No hand-written deck was run for an enable entry at this corner.
