@@ -445,3 +445,16 @@ failing case as it was measured.
        process, and the command line takes it before any run starts.
        ``reports/temperature.md`` names the code that ran.
      - ``tests/test_library.py::test_source_revision_is_taken_once_a_process``.
+   * - F3
+     - The near-zero finding measured Z's own capacitance at each ebufn_4
+       enable entry's corner and took it off the index load. At
+       ff_100C_1v95 it measured 10.23 fF, above all three index loads (5.75,
+       6.72 and 9.57 fF), so none of the entries could run.
+     - Medium
+     - The kit's index counts the kit's own Z capacitance, so every direct
+       run compared with a shipped entry places the index less the kit's Z
+       at its temperature and supply, the load that the written library's
+       decks place. The three entries now run and are refuted.
+     - ``tests/test_near_zero.py::test_direct_deck_places_the_index_less_the_kit_z``,
+       ``test_enable_entries_run_on_the_kit_z_with_both_model_libraries`` and
+       ``test_enable_entry_with_no_kit_z_fails``.
