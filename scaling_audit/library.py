@@ -12,9 +12,11 @@ from pathlib import Path
 
 from .cells import CELLS
 from .characterise import CharacteriseError, CornerResult, arc_name, characterise_corner, pin_capacitance
+from .constraints import (GROUPS, KINDS, TABLES, ConstraintOutcome, characterise_constraints, kind_name,
+                          plan_constraints)
 from .corners import is_shipped
 from .kit import Kit
-from .liberty.write import WrittenArc, WrittenCell, conditions, lef_areas, library_text
+from .liberty.write import WrittenArc, WrittenCell, WrittenConstraint, conditions, lef_areas, library_text
 from .table import lookup
 
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -149,6 +151,7 @@ class LibraryRun:
     omitted:   list[str] = field(default_factory=list)
     unlisted:  list[str] = field(default_factory=list)
     seconds:   float = 0.0
+    constraints: list[ConstraintOutcome] = field(default_factory=list)
 
 
 def build_library(kit: Kit, name: str, build: Path, netlists: Path, workers: int | None = None,
@@ -159,6 +162,14 @@ def build_library(kit: Kit, name: str, build: Path, netlists: Path, workers: int
     result = characterise_corner(kit, name, list(cells), netlists, build, workers)
     areas = lef_areas(kit.lef())
     run = LibraryRun(name, build / "liberty" / f"{name}.lib", result)
+
+    # Setup and hold of every flip-flop input whose cell characterised cleanly
+    clean = {outcome.plan.cell for outcome in result.outcomes} - \
+            {outcome.plan.cell for outcome in result.outcomes if outcome.holes} - omitted_cells
+    plans = [plan for plan in plan_constraints(kit, result.corner, result.library,
+                                               [outcome.plan for outcome in result.outcomes])
+             if plan.cell in clean and (plan.cell, plan.name) not in omitted_arcs]
+    run.constraints = characterise_constraints(kit, result.corner, result.header, plans, netlists, build, workers)
 
     written_cells = []
     for short in cells:
@@ -214,7 +225,30 @@ def build_library(kit: Kit, name: str, build: Path, netlists: Path, workers: int
             capacitances[pin] = (value, value)
         if full not in areas:
             raise CharacteriseError(f"{full} has no MACRO in {kit.lef()}")
-        written_cells.append(WrittenCell(cell, areas[full], capacitances, arcs))
+        constraints = []
+        for outcome in run.constraints:
+            if outcome.plan.cell != full:
+                continue
+            label = outcome.plan.name
+            refined = outcome.refined
+            if outcome.error is not None:
+                run.omitted.append(f"{full} {label}: {outcome.error}")
+                run.unlisted.append(f"{ARC_KEY}:{name}:{full}:{label}")
+                continue
+            if not refined.ok:
+                worst = refined.worst()
+                run.omitted.append(f"{full} {label}: {worst.kind} misses by {worst.error / worst.limit:.2f} "
+                                   f"of its limit at clock slew {worst.slew:.5g}, data slew {worst.load:.5g} "
+                                   f"after {len(refined.added_slews)} + {len(refined.added_loads)} added points")
+                run.unlisted.append(f"{ARC_KEY}:{name}:{full}:{label}")
+                continue
+            for group in GROUPS:
+                constraints.append(WrittenConstraint(
+                    outcome.plan.pin, outcome.plan.clock, group, refined.slews, refined.loads,
+                    {TABLES[edge]: refined.tables[kind_name(group, edge)] for edge in TABLES}))
+        if cell.ff and not constraints and not any(outcome.plan.cell == full for outcome in run.constraints):
+            run.omitted.append(f"{full}: no setup or hold characterised")
+        written_cells.append(WrittenCell(cell, areas[full], capacitances, arcs, constraints))
         run.written.append(full)
 
     comments = [
@@ -327,6 +361,9 @@ def report_text(run: LibraryRun, command: str) -> str:
     lines += [f"- written: {cell}" for cell in run.written]
     lines += [f"- left out: {entry}" for entry in run.omitted] or ["- nothing left out"]
 
+    if run.constraints:
+        lines += constraint_report(run)
+
     errors = kit_errors(result)
     lines += ["", "## 3 Against the shipped tables", ""]
     if errors["delay"]:
@@ -340,3 +377,37 @@ def report_text(run: LibraryRun, command: str) -> str:
     else:
         lines.append(f"{run.name} is not a shipped corner, so there is no table to compare with.")
     return "\n".join(lines) + "\n"
+
+
+def constraint_report(run: LibraryRun) -> list[str]:
+    """Cost of each input's setup and hold, and its values at the kit's index points."""
+    lines = ["", "## 2a Setup and hold", "",
+             "Each input's constraints are searched on the pushout of CLK to Q, every search of a round in "
+             "shared decks. Core-s counts ngspice runs and measurement, model loads included.", "",
+             "| cell | input | states | kit grid | written grid | transients | decks | cached | rounds | core-s | "
+             "core-s per transient |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for outcome in run.constraints:
+        plan, cost, refined = outcome.plan, outcome.cost, outcome.refined
+        written = "-" if refined is None else f"{len(refined.slews)}x{len(refined.loads)}"
+        per = f"{cost.seconds / cost.transients:.2f}" if cost.transients else "-"
+        lines.append(f"| {plan.cell} | {plan.pin} | {len(plan.states)} | {len(plan.clock_slews)}x"
+                     f"{len(plan.data_slews)} | {written} | {cost.transients} | {cost.decks} | {cost.cached} | "
+                     f"{cost.rounds} | {cost.seconds:.0f} | {per} |")
+    lines += ["", "Values in ps at the kit's index points, the written table against the shipped one of the "
+              "index corner (clock slew, data slew in library units).", "",
+              "| cell | input | table | clock slew | data slew | written ps | kit ps |", "|---|---|---|---|---|---|---|"]
+    unit = run.result.header.time_unit * 1e12
+    for outcome in run.constraints:
+        if outcome.refined is None:
+            continue
+        plan = outcome.plan
+        for kind in KINDS:
+            for clock in plan.clock_slews:
+                for data in plan.data_slews:
+                    value = outcome.refined.known[(float(clock), float(data))][kind]
+                    kit = float(plan.shipped[kind].values[list(plan.shipped[kind].index_1).index(clock),
+                                                        list(plan.shipped[kind].index_2).index(data)]) \
+                        if clock in plan.shipped[kind].index_1 and data in plan.shipped[kind].index_2 else float("nan")
+                    lines.append(f"| {plan.cell} | {plan.pin} | {kind} | {clock:g} | {data:g} | {value * unit:.2f} | "
+                                 f"{kit * unit:.2f} |")
+    return lines

@@ -80,7 +80,8 @@ def check_points(slews: np.ndarray, loads: np.ndarray) -> list[tuple[float, floa
     return points
 
 
-def axis_checks(slews: np.ndarray, loads: np.ndarray, tables: dict, known: dict, time_unit: float) -> list[Check]:
+def axis_checks(slews: np.ndarray, loads: np.ndarray, tables: dict, known: dict, time_unit: float,
+                kinds=KINDS, floor: float = 0.0) -> list[Check]:
     """Interpolation error of each axis at every midpoint, on grid lines and on middle lines.
 
     On a grid line the table itself is read. On the middle line of an interval
@@ -92,9 +93,9 @@ def axis_checks(slews: np.ndarray, loads: np.ndarray, tables: dict, known: dict,
 
     def add(slew, load, where, kind, estimate):
         fresh = known[(slew, load)][kind]
-        checks.append(Check(slew, load, where, kind, estimate, fresh, axis_limit(fresh, time_unit)))
+        checks.append(Check(slew, load, where, kind, estimate, fresh, max(floor, axis_limit(fresh, time_unit))))
 
-    for kind in KINDS:
+    for kind in kinds:
         for i, slew in enumerate(slew_mid):
             for load in loads:
                 add(float(slew), float(load), "slew", kind, lookup(tables[kind], slew, load))
@@ -143,11 +144,14 @@ def split_points(axis: np.ndarray, misses: list[Check], coordinate: str) -> list
     return sorted(points)
 
 
-def refine(slews, loads, measure, time_unit: float, max_added: int = MAX_ADDED) -> Refined:
+def refine(slews, loads, measure, time_unit: float, max_added: int = MAX_ADDED, kinds=KINDS,
+           floor: float = 0.0) -> Refined:
     """Add index points until the table meets a quarter of the bound at every check point.
 
     measure(points) takes a list of (slew, load) and returns a dict from each
-    point to its values by table kind, in library units.
+    point to its values by table kind, in library units. A miss no larger than
+    floor (library time units) adds no point, which keeps a searched value's
+    own resolution from driving the refinement.
     """
     slews = np.array(sorted(float(s) for s in slews))
     loads = np.array(sorted(float(l) for l in loads))
@@ -171,8 +175,8 @@ def refine(slews, loads, measure, time_unit: float, max_added: int = MAX_ADDED) 
         points = check_points(slews, loads)
         grid = [(float(s), float(l)) for s in slews for l in loads]
         run(grid + points)
-        tables = {kind: Table(slews, loads, grid_values(known, slews, loads, kind)) for kind in KINDS}
-        checks = axis_checks(slews, loads, tables, known, time_unit)
+        tables = {kind: Table(slews, loads, grid_values(known, slews, loads, kind)) for kind in kinds}
+        checks = axis_checks(slews, loads, tables, known, time_unit, kinds, floor)
         result.checked = len(known) - base
         misses = [check for check in checks if check.misses]
 

@@ -109,6 +109,12 @@ TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"
 
+# Setup and hold tables, over clock slew (index_1) and data slew (index_2)
+CONSTRAINT_KINDS    = ("rise_constraint", "fall_constraint")
+CONSTRAINT_TYPES    = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
+RELATED_VARIABLE    = "related_pin_transition"
+CONSTRAINED_VARIABLE = "constrained_pin_transition"
+
 
 # ---------------------------------------------------------------------------
 # Slicing
@@ -431,6 +437,37 @@ def _table(group: Group, header: Header, where: str) -> Table:
         raise LibertyError(f"{where}: {error}") from None
 
 
+def _constraint_table(group: Group, header: Header, where: str) -> Table:
+    """Setup or hold table, returned with the clock slew on index_1 and the data slew on index_2."""
+    template_name = _plain(group.args[0]) if group.args else ""
+    template = header.templates.get(template_name)
+    if template is None:
+        raise LibertyError(f"{where}: template '{template_name}' is not in the library header")
+    order = {(RELATED_VARIABLE, CONSTRAINED_VARIABLE): False, (CONSTRAINED_VARIABLE, RELATED_VARIABLE): True}
+    if template.variables not in order:
+        raise LibertyError(f"{where}: template variables {template.variables} are not the related and "
+                           "constrained pin transitions")
+    indices = []
+    for number in (1, 2):
+        own = _one(group, f"index_{number}", where)
+        index = template.indices[number - 1] if own is None else _index(own, f"index_{number}", where)
+        if index is None:
+            raise LibertyError(f"{where}: index_{number} is neither in the table nor in template '{template_name}'")
+        indices.append(index)
+    raw = _one(group, "values", where)
+    if raw is None:
+        raise LibertyError(f"{where}: values are missing")
+    rows = _rows(raw, "values", where)
+    if len(rows) != len(indices[0]) or any(len(row) != len(indices[1]) for row in rows):
+        raise LibertyError(f"{where}: values are not {len(indices[0])} rows of {len(indices[1])}")
+    try:
+        if order[template.variables]:
+            return Table(indices[1], indices[0], np.array(rows).T)
+        return Table(indices[0], indices[1], np.array(rows))
+    except TableError as error:
+        raise LibertyError(f"{where}: {error}") from None
+
+
 def _scalar(group: Group, where: str) -> float:
     """The one value of a table on Liberty's predefined scalar template."""
     raw = _one(group, "values", where)
@@ -478,6 +515,13 @@ def _timing(group: Group, cell: str, pin: str, header: Header, where: str) -> Ti
             scalars[kind] = _scalar(found[0], f"{where}: {kind}")
         elif found:
             tables[kind] = _table(found[0], header, f"{where}: {kind}")
+    if _optional_string(group, "timing_type", where) in CONSTRAINT_TYPES:
+        for kind in CONSTRAINT_KINDS:
+            found = group.get_groups(kind)
+            if len(found) > 1:
+                raise LibertyError(f"{where}: {kind} is given {len(found)} times")
+            if found:
+                tables[kind] = _constraint_table(found[0], header, f"{where}: {kind}")
     return Timing(
         cell=cell,
         output_pin=pin,

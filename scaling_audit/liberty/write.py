@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -41,11 +41,22 @@ class WrittenArc:
 
 
 @dataclass
+class WrittenConstraint:
+    pin:          str                     # constrained input
+    related_pin:  str                     # clock
+    timing_type:  str                     # setup_rising or hold_rising
+    clock_slews:  np.ndarray              # index_1, related_pin_transition
+    data_slews:   np.ndarray              # index_2, constrained_pin_transition
+    tables:       dict[str, np.ndarray]   # rise_constraint, fall_constraint: [clock slew, data slew]
+
+
+@dataclass
 class WrittenCell:
     cell:         Cell                    # shipped structure: pins, directions, functions
     area:         float                   # from the LEF
     capacitances: dict[str, tuple[float, float]]   # input and three-state pins: rise, fall
     arcs:         list[WrittenArc]
+    constraints:  list[WrittenConstraint] = field(default_factory=list)
 
 
 # ---------------------------------------------------------------------------
@@ -176,10 +187,48 @@ def library_text(name: str, corner: Corner, header: Header, cells: list[WrittenC
         out.line(f"index_2 ({index_text(loads)});")
         out.close()
 
+    # Constraint templates, clock slew first as in the kit
+    for cell in cells:
+        for constraint in cell.constraints:
+            key = ("constraint", tuple(constraint.clock_slews), tuple(constraint.data_slews))
+            if key not in templates:
+                templates[key] = f"constraint_template_{sum(1 for k in templates if k[0] == 'constraint') + 1}"
+                out.open(f'lu_table_template ("{templates[key]}")')
+                out.line('variable_1 : "related_pin_transition";')
+                out.line('variable_2 : "constrained_pin_transition";')
+                out.line(f"index_1 ({index_text(constraint.clock_slews)});")
+                out.line(f"index_2 ({index_text(constraint.data_slews)});")
+                out.close()
+
     for cell in cells:
         cell_text(out, cell, templates)
     out.close()
     return out.text()
+
+
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
+
+def constraint_text(out: Writer, cell: str, constraint: WrittenConstraint, templates: dict) -> None:
+    if constraint.timing_type not in ("setup_rising", "hold_rising"):
+        raise WriteError(f"{cell}: {constraint.timing_type} of {constraint.pin} is not written")
+    template = templates[("constraint", tuple(constraint.clock_slews), tuple(constraint.data_slews))]
+    out.open("timing ()")
+    out.line(f'related_pin : "{constraint.related_pin}";')
+    out.line(f'timing_type : "{constraint.timing_type}";')
+    for kind in CONSTRAINT_TABLES:
+        if kind not in constraint.tables:
+            raise WriteError(f"{cell}: {constraint.timing_type} of {constraint.pin} has no {kind} table")
+        values = np.asarray(constraint.tables[kind], dtype=float)
+        if values.shape != (len(constraint.clock_slews), len(constraint.data_slews)):
+            raise WriteError(f"{cell}: {kind} of {constraint.pin} has shape {values.shape}, not "
+                             f"{len(constraint.clock_slews)} by {len(constraint.data_slews)}")
+        out.open(f'{kind} ("{template}")')
+        out.line(f"index_1 ({index_text(constraint.clock_slews)});")
+        out.line(f"index_2 ({index_text(constraint.data_slews)});")
+        out.line("values (" + ", \\\n".join(index_text(row) for row in values) + ");")
+        out.close()
+    out.close()
 
 
 def cell_text(out: Writer, written: WrittenCell, templates: dict) -> None:
@@ -214,6 +263,9 @@ def cell_text(out: Writer, written: WrittenCell, templates: dict) -> None:
             out.line(f"capacitance : {number((rise + fall) / 2)};")
             out.line(f"rise_capacitance : {number(rise)};")
             out.line(f"fall_capacitance : {number(fall)};")
+            for constraint in written.constraints:
+                if constraint.pin == name:
+                    constraint_text(out, cell.name, constraint, templates)
         if pin.function is not None and pin.direction == "output":
             out.line(f'function : "{pin.function}";')
         if pin.three_state is not None:

@@ -1,0 +1,700 @@
+# ---------------------------------------------------------------------------
+# constraints.py    setup and hold of flip-flop inputs
+# ---------------------------------------------------------------------------
+
+import math
+import shutil
+import time
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import cache as result_cache
+from . import decks
+from .arcs import ArcError, SideState, parse_function, side_states, worst_over_states
+from .characterise import (CLOCK_SETTLE, DATA_STEP, DECK_TRANSIENTS, START, TAIL, WINDOW_MIN, ArcPlan,
+                           CharacteriseError, clipped_index, clock_period, corner_library, expected_windows,
+                           net, subckt_ports)
+from .corners import Corner, bracketing, is_shipped
+from .kit import Kit
+from .liberty.read import Cell, Header, Thresholds
+from .measure import MeasureError, crossings, settled
+from .rawfile import RawFileError, read_raw
+from .refine import Refined, refine
+from .simulate import run_all, run_deck
+from .table import Table, lookup
+
+# ---------------------------------------------------------------------------
+# Definition
+# ---------------------------------------------------------------------------
+
+SHARE        = 0.10        # growth of CLK to Q that marks a constraint
+RESOLUTION   = 0.05e-12    # search resolution (s)
+REFINE_FLOOR = 4 * RESOLUTION
+
+GROUPS = {"setup_rising": "setup", "hold_rising": "hold"}
+EDGES  = ("rise", "fall")
+KINDS  = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
+TABLES = {"rise": "rise_constraint", "fall": "fall_constraint"}
+
+# First round of a search: offsets about the guess, in spans
+FIRST_SPREAD = (-1.0, -1.0 / 3.0, 1.0 / 3.0, 1.0)
+SPAN_LEAST   = 20e-12      # least span (s)
+SPAN_RAMPS   = 0.05        # span share of the data and clock ramps
+EXPAND       = 3.0         # growth of each step outside a search without its bracket
+MAX_ROUNDS   = 40          # rounds of one search before it is given up
+
+CODE_FILES = [Path(__file__), Path(__file__).with_name("measure.py"), Path(__file__).with_name("rawfile.py"),
+              Path(__file__).resolve().parent.parent / "decks" / "constraint.sp"]
+
+
+class ConstraintError(Exception):
+    pass
+
+
+def kind_name(group: str, edge: str) -> str:
+    return f"{GROUPS[group]}_{edge}"
+
+
+# ---------------------------------------------------------------------------
+# Search on the pushout curve
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Search:
+    """Least offset at which CLK to Q stays within the share of its settled value.
+
+    Offsets grow in the safe direction: setup is the time from the data edge to
+    the clock edge, hold the time from the clock edge to the data edge. A
+    probe's pushout is None where Q did not switch cleanly, which counts as
+    beyond the share.
+    """
+    guess:      float
+    span:       float
+    low:        float               # search limits (s)
+    high:       float
+    resolution: float = RESOLUTION
+    share:      float = SHARE
+    tried:      dict = field(default_factory=dict)   # offset -> pushout or None
+    rounds:     int = 0
+    widths:     list = field(default_factory=list)   # bracket width before each round inside it
+
+    def __post_init__(self):
+        if not (self.low < self.high and self.span > 0 and self.resolution > 0):
+            raise ConstraintError(f"search limits {self.low:g} to {self.high:g}, span {self.span:g} "
+                                  f"and resolution {self.resolution:g} are not usable")
+
+    def passes(self, pushout) -> bool:
+        return pushout is not None and math.isfinite(pushout) and pushout <= self.share
+
+    def bracket(self) -> tuple[float | None, float | None]:
+        """Largest failing offset, and the least passing one above every failure."""
+        failing = [x for x, p in self.tried.items() if not self.passes(p)]
+        fail = max(failing) if failing else None
+        passing = [x for x, p in self.tried.items() if self.passes(p) and (fail is None or x > fail)]
+        return fail, (min(passing) if passing else None)
+
+    @property
+    def done(self) -> bool:
+        fail, ok = self.bracket()
+        return fail is not None and ok is not None and ok - fail <= self.resolution
+
+    @property
+    def value(self) -> float:
+        if not self.done:
+            raise ConstraintError("search has not reached its resolution")
+        return self.bracket()[1]
+
+    def record(self, offset: float, pushout) -> None:
+        if pushout is not None and not math.isfinite(pushout):
+            raise ConstraintError(f"pushout at offset {offset:g} is {pushout!r}")
+        self.tried[float(offset)] = pushout
+
+    def next_offsets(self) -> list[float]:
+        """Offsets of the next round; empty once the search is done.
+
+        The first round spreads four probes about the guess. Later rounds probe
+        either side of the crossing that the pushout curve predicts, a little
+        apart, so that an accurate prediction closes the bracket at once. A
+        round that did not halve the bracket is followed by one at its thirds.
+        """
+        if self.done:
+            return []
+        self.rounds += 1
+        if self.rounds > MAX_ROUNDS:
+            raise ConstraintError(f"no bracket of {self.resolution * 1e12:g} ps after {MAX_ROUNDS} rounds")
+        if not self.tried:
+            return sorted({min(self.high, max(self.low, self.guess + self.span * k)) for k in FIRST_SPREAD})
+
+        fail, ok = self.bracket()
+        tried = sorted(self.tried)
+        estimate = self.estimate()
+        if fail is None:
+            # Every probe passes: step down, to the predicted crossing where there is one
+            lowest = tried[0]
+            if lowest <= self.low:
+                raise ConstraintError(f"CLK to Q never grows by {self.share:.0%} down to offset "
+                                      f"{self.low * 1e12:.1f} ps, so the curve never reaches the share")
+            step = self.span * EXPAND ** (self.rounds - 1)
+            if estimate is not None and estimate < lowest:
+                return sorted({max(self.low, estimate - self.span / 4), max(self.low, estimate)})
+            return [max(self.low, lowest - step)]
+        if ok is None:
+            highest = tried[-1]
+            if highest >= self.high:
+                raise ConstraintError(f"CLK to Q stays beyond {self.share:.0%} up to offset "
+                                      f"{self.high * 1e12:.1f} ps")
+            step = self.span * EXPAND ** (self.rounds - 1)
+            if estimate is not None and estimate > highest:
+                return sorted({min(self.high, estimate), min(self.high, estimate + self.span / 4)})
+            return [min(self.high, highest + step)]
+
+        width = ok - fail
+        margin = min(self.resolution / 2.0, width / 3.0)
+        widths = self.widths + [width]
+        self.widths = widths
+        stalled = len(widths) >= 2 and widths[-1] > 0.5 * widths[-2]
+        if estimate is None or not fail < estimate < ok or stalled:
+            return [fail + width / 3.0, fail + 2.0 * width / 3.0]
+        spread = max(self.resolution / 2.0, width / 40.0)
+        low = min(ok - margin, max(fail + margin, estimate - spread))
+        high = min(ok - margin, max(fail + margin, estimate + spread))
+        return sorted({low, high})
+
+    def estimate(self) -> float | None:
+        """Offset where the pushout curve crosses the share, or None.
+
+        The pushout falls about exponentially with the offset, so the crossing
+        is taken on a straight line in log pushout through the two probes
+        nearest the share, one either side where the probes allow.
+        """
+        curve = sorted((x, p) for x, p in self.tried.items() if p is not None and p > 0)
+        if len(curve) < 2:
+            return None
+        target = math.log(self.share)
+        above = [(x, p) for x, p in curve if p > self.share]
+        below = [(x, p) for x, p in curve if p <= self.share]
+        if above and below:
+            pair = [max(above), min(below)]
+        else:
+            pair = sorted(curve, key=lambda point: abs(math.log(point[1]) - target))[:2]
+        (x1, p1), (x2, p2) = sorted(pair)
+        slope = (math.log(p2) - math.log(p1)) / (x2 - x1)
+        if not slope < 0:
+            return None
+        found = x1 + (target - math.log(p1)) / slope
+        return found if math.isfinite(found) else None
+
+
+def run_search(search: Search, pushout) -> float:
+    """Drive a search with a pushout function of the offset (seconds), one probe at a time."""
+    while not search.done:
+        for offset in search.next_offsets():
+            search.record(offset, pushout(offset))
+    return search.value
+
+
+def largest_constraint(values: dict) -> tuple[float, object]:
+    """Largest constraint over side states, and its state."""
+    try:
+        return worst_over_states(values)
+    except ArcError as error:
+        raise ConstraintError(str(error)) from None
+
+
+# ---------------------------------------------------------------------------
+# Plans
+# ---------------------------------------------------------------------------
+
+@dataclass
+class ConstraintPlan:
+    cell:         str
+    pin:          str            # constrained pin
+    clock:        str
+    output:       str
+    next_state:   str
+    states:       tuple[SideState, ...]
+    clock_slews:  np.ndarray     # index_1, library time units
+    data_slews:   np.ndarray     # index_2
+    load:         float          # library capacitance units
+    clock_plan:   ArcPlan        # CLK to Q arc, whose shipped tables size the windows
+    shipped:      dict[str, Table]   # kind -> shipped constraint table, for the first guess
+
+    @property
+    def name(self) -> str:
+        return f"{self.pin}_{self.clock}_constraint"
+
+
+def shipped_constraints(cell: Cell, pin: str) -> dict[str, Table]:
+    found = {}
+    for timing in cell.timings:
+        if timing.output_pin != pin or timing.timing_type not in GROUPS:
+            continue
+        for edge, table in TABLES.items():
+            if table not in timing.tables:
+                raise ConstraintError(f"{cell.name}: {timing.timing_type} of {pin} has no {table} table")
+            found[kind_name(timing.timing_type, edge)] = timing.tables[table]
+    missing = [kind for kind in KINDS if kind not in found]
+    if missing:
+        raise ConstraintError(f"{cell.name}: pin {pin} has no shipped {', '.join(missing)} table")
+    return found
+
+
+def constrained_pins(cell: Cell) -> list[str]:
+    """Inputs that the next state depends on, in the order of the pins."""
+    if not cell.ff:
+        return []
+    function = parse_function(cell.ff["next_state"])
+    return [pin for pin in sorted(cell.pins) if pin in function.inputs]
+
+
+def plan_constraints(kit: Kit, corner: Corner, library: dict[str, Cell], arc_plans: list[ArcPlan],
+                     index_library: dict[str, Cell] | None = None) -> list[ConstraintPlan]:
+    """Constraint plans of every flip-flop input, on the kit's constraint index.
+
+    index_library holds the cells of the corner whose index is written (the
+    corner itself, or the nearest shipped corner of an operating point).
+    """
+    index_library = index_library or library
+    brackets = []
+    if not is_shipped(corner.name):
+        brackets = [corner_library(kit, name, [cell for cell in library])[1] for name in bracketing(corner)]
+    plans = []
+    for cell in library.values():
+        pins = constrained_pins(cell)
+        if not pins:
+            continue
+        clock_plan = next((plan for plan in arc_plans if plan.cell == cell.name and plan.arc.timing_type == "rising_edge"
+                           and all(state.sense == "positive" for state in plan.arc.side_states)), None)
+        if clock_plan is None:
+            raise ConstraintError(f"{cell.name}: no rising-edge arc with a positive output")
+        function = parse_function(cell.ff["next_state"])
+        for pin in pins:
+            shipped = shipped_constraints(index_library[cell.name], pin)
+            table = shipped["setup_rise"]
+            clock_slews, data_slews = table.index_1, table.index_2
+            if brackets:
+                others = [shipped_constraints(bracket[cell.name], pin)["setup_rise"] for bracket in brackets]
+                clock_slews = clipped_index(clock_slews, [other.index_1 for other in others])
+                data_slews = clipped_index(data_slews, [other.index_2 for other in others])
+            states = tuple(side_states(function, pin))
+            plans.append(ConstraintPlan(cell.name, pin, clock_plan.arc.related_pin, clock_plan.arc.output_pin,
+                                        cell.ff["next_state"], states, np.asarray(clock_slews, dtype=float),
+                                        np.asarray(data_slews, dtype=float), float(clock_plan.loads[0]),
+                                        clock_plan, shipped))
+    return plans
+
+
+# ---------------------------------------------------------------------------
+# Probes
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Probe:
+    """One transient: a nominal run (data settled long before) or a data edge at an offset."""
+    state:  int
+    clock:  float            # clock slew, library units
+    data:   float | None     # data slew; None for a nominal run
+    kind:   str              # setup, hold or nominal
+    edge:   str              # data edge; for a nominal run the change from first to second level
+    offset: float = 0.0      # seconds
+
+
+@dataclass(frozen=True)
+class Timing:
+    rise:    float       # clock ramps (s)
+    fall:    float
+    window:  float
+    step:    float
+    period:  float
+    clock_at: float      # clock crossing of the measured edge (s)
+    levels:  tuple[int, int, int]
+    toggle:  float
+    edge_at: float       # start of the probed data ramp (s)
+    ramp:    float
+    stop:    float
+    q_from:  int
+    q_to:    int
+
+
+def ramp(header: Header, slew: float, edge: str) -> float:
+    """0 to 100% ramp of a table slew in seconds."""
+    thresholds = header.thresholds
+    lower, upper = ((thresholds.slew_lower_rise, thresholds.slew_upper_rise) if edge == "rise"
+                    else (thresholds.slew_lower_fall, thresholds.slew_upper_fall))
+    return slew * header.time_unit * thresholds.derate / (upper - lower)
+
+
+def crossing_share(thresholds: Thresholds, edge: str) -> float:
+    """Share of a straight ramp's length at which it crosses the input threshold."""
+    level = thresholds.input_rise if edge == "rise" else thresholds.input_fall
+    return level if edge == "rise" else 1.0 - level
+
+
+class Bench:
+    """Timing of every probe of one constraint plan at one corner."""
+
+    def __init__(self, plan: ConstraintPlan, corner: Corner, header: Header):
+        self.plan, self.corner, self.header = plan, corner, header
+        self.function = parse_function(plan.next_state)
+        sized = replace(plan.clock_plan, slews=plan.clock_slews, loads=np.array([plan.load]))
+        windows, steps = expected_windows(sized, header, 1)
+        self.windows = {float(s): float(windows[0, i, 0]) for i, s in enumerate(plan.clock_slews)}
+        self.steps = {float(s): float(steps[0, i, 0]) for i, s in enumerate(plan.clock_slews)}
+
+    def sized(self, clock: float) -> tuple[float, float]:
+        """Window and step of a clock slew, from the shipped CLK to Q tables."""
+        if clock not in self.windows:
+            sized = replace(self.plan.clock_plan, slews=np.array([clock]), loads=np.array([self.plan.load]))
+            windows, steps = expected_windows(sized, self.header, 1)
+            self.windows[clock], self.steps[clock] = float(windows[0, 0, 0]), float(steps[0, 0, 0])
+        return self.windows[clock], self.steps[clock]
+
+    def captured(self, state: int, level: int) -> int:
+        return self.function.evaluate({**self.plan.states[state].assignment, self.plan.pin: level})
+
+    def levels(self, probe: Probe) -> tuple[int, int, int]:
+        low, high = (0, 1) if probe.edge == "rise" else (1, 0)
+        if probe.kind == "setup":
+            return low, low, high
+        if probe.kind == "hold":
+            return high, low, high
+        if probe.kind == "nominal":
+            return low, high, high
+        raise ConstraintError(f"probe kind '{probe.kind}' is not setup, hold or nominal")
+
+    def clock_timing(self, clock: float) -> tuple[float, float, float, float, float, float]:
+        window, step = self.sized(clock)
+        rise, fall = ramp(self.header, clock, "rise"), ramp(self.header, clock, "fall")
+        period = clock_period(rise, fall, window)
+        clock_at = START + period + crossing_share(self.header.thresholds, "rise") * rise
+        return rise, fall, window, step, period, clock_at
+
+    def limits(self, clock: float, data: float, kind: str, edge: str) -> tuple[float, float]:
+        """Offsets that keep the probed data edge between the clock's fall and the end of the window."""
+        rise, _, window, _, period, clock_at = self.clock_timing(clock)
+        length = ramp(self.header, data, edge)
+        share = crossing_share(self.header.thresholds, edge)
+        toggled = START + rise + window + DATA_STEP
+        earliest = toggled + 0.5 * CLOCK_SETTLE + share * length
+        latest = START + period + rise + window
+        if kind == "setup":
+            return clock_at - latest, clock_at - earliest
+        return earliest - clock_at, latest - clock_at
+
+    def timing(self, probe: Probe) -> Timing:
+        rise, fall, window, step, period, clock_at = self.clock_timing(probe.clock)
+        levels = self.levels(probe)
+        toggle = START + rise + window
+        second = START + period
+        stop = second + rise + window
+        if probe.kind == "nominal":
+            length, edge_at = DATA_STEP, stop + 1e-9
+        else:
+            low, high = self.limits(probe.clock, probe.data, probe.kind, probe.edge)
+            if not low - 1e-15 <= probe.offset <= high + 1e-15:
+                raise ConstraintError(f"offset {probe.offset:g} s lies outside the bench's {low:g} to {high:g} s")
+            length = ramp(self.header, probe.data, probe.edge)
+            crossing = clock_at - probe.offset if probe.kind == "setup" else clock_at + probe.offset
+            edge_at = crossing - crossing_share(self.header.thresholds, probe.edge) * length
+            stop = max(stop, edge_at + length + WINDOW_MIN)
+        # Stop half a step off the step grid, as in the delay benches
+        stop = (math.ceil((stop + TAIL) / step) + 0.5) * step
+        captured = levels[2] if probe.kind == "setup" else levels[1]
+        return Timing(rise, fall, window, step, period, clock_at, levels, toggle, edge_at, length, stop,
+                      self.captured(probe.state, levels[0]), self.captured(probe.state, captured))
+
+
+# ---------------------------------------------------------------------------
+# Deck and measurement
+# ---------------------------------------------------------------------------
+
+def render(bench: Bench, probes: list[Probe], netlist: Path, model: Path, folder: Path) -> Path:
+    plan = bench.plan
+    if not probes:
+        raise ConstraintError("a deck needs at least one probe")
+    if len(probes) > DECK_TRANSIENTS:
+        raise ConstraintError(f"{len(probes)} probes in one deck, more than {DECK_TRANSIENTS}")
+    ports = subckt_ports(netlist, plan.cell)
+    held = sorted({pin for state in plan.states for pin in state.assignment})
+    timings = [bench.timing(probe) for probe in probes]
+    vectors = [
+        ("rises", [t.rise for t in timings]), ("falls", [t.fall for t in timings]),
+        ("windows", [t.window for t in timings]), ("steps", [t.step for t in timings]),
+        ("periods", [t.period for t in timings]), ("stops", [t.stop for t in timings]),
+        ("first", [t.levels[0] for t in timings]), ("second", [t.levels[1] for t in timings]),
+        ("third", [t.levels[2] for t in timings]),
+        ("toggles", [t.toggle for t in timings]), ("toggled", [t.toggle + DATA_STEP for t in timings]),
+        ("edges", [t.edge_at for t in timings]), ("edged", [t.edge_at + t.ramp for t in timings]),
+    ]
+    vectors += [(f"side_{pin.lower()}", [plan.states[probe.state].assignment[pin] for probe in probes])
+                for pin in held]
+    for t in timings:
+        if not t.toggle + DATA_STEP < t.edge_at:
+            raise ConstraintError(f"probed data edge at {t.edge_at:g} s comes before the toggle ends")
+    saved = f"v({net(plan.clock)}) v({net(plan.pin)}) v({net(plan.output)}) i(vtherm)"
+    values = dict(
+        title=f"scaling-audit constraint bench {plan.cell} {plan.pin} {bench.corner.name}",
+        model_library=model, section=bench.corner.process, netlist=netlist,
+        vdd=decks.spice_number(bench.corner.vdd), temp=decks.spice_number(bench.corner.temp),
+        clock_net=net(plan.clock), data_net=net(plan.pin),
+        side_sources="\n".join(f"vside_{pin.lower()} {net(pin)} 0 0" for pin in held),
+        ports=" ".join(net(port) for port in ports), cell=plan.cell, output_net=net(plan.output),
+        load=decks.spice_number(plan.load * bench.header.capacitance_unit),
+        vectors="\n".join(decks.vector_lines(name, data) for name, data in vectors),
+        start=decks.spice_number(START), count=len(probes),
+        side_alters="\n".join(f"  let level = side_{pin.lower()}[k] * vnow\n  alter vside_{pin.lower()} dc = $&level"
+                              for pin in held),
+        saved=saved,
+    )
+    text = decks.render(decks.template("constraint"), values)
+    decks.check_control(text)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "deck.sp"
+    deck.write_text(text)
+    return deck
+
+
+def measure_probe(raw: Path, bench: Bench, probe: Probe) -> float | None:
+    """CLK to Q of one probe in seconds, or None where Q did not switch cleanly.
+
+    A run whose Q is not at its starting level before the clock edge is a
+    broken bench, not a failed capture, and raises.
+    """
+    plan, vdd = bench.plan, bench.corner.vdd
+    timing = bench.timing(probe)
+    plots = read_raw(raw)
+    if len(plots) != 1:
+        raise MeasureError(f"{raw.name}: {len(plots)} plots, one transient was written")
+    plot = plots[0]
+    try:
+        time_axis = np.real(plot["time"])
+        clock = np.real(plot[f"v({net(plan.clock)})"])
+        output = np.real(plot[f"v({net(plan.output)})"])
+        therm = np.real(plot["i(vtherm)"])
+    except KeyError as error:
+        raise MeasureError(f"{raw.name}: vector {error} missing") from None
+    decks.check_temperature(float(therm[0]), bench.corner.temp)
+    second = START + timing.period
+    if time_axis[-1] < timing.stop - timing.step:
+        raise MeasureError(f"{raw.name}: transient ends at {time_axis[-1]:.4g} s before {timing.stop:.4g} s")
+    if timing.q_from == timing.q_to:
+        raise ConstraintError(f"{plan.cell} {plan.pin}: probe {probe} leaves Q at one level")
+    if not settled(time_axis, output, timing.q_from * vdd, vdd, second):
+        raise MeasureError(f"{raw.name}: Q is at {np.interp(second, time_axis, output):.3f} V before the clock "
+                           f"edge, not at {timing.q_from * vdd:.3f} V")
+
+    thresholds = bench.header.thresholds
+    clock_level = thresholds.input_rise * vdd
+    clock_edges = [t for t, way in crossings(time_axis, clock, clock_level) if way == "rise" and t >= second]
+    if not clock_edges:
+        raise MeasureError(f"{raw.name}: the clock never crosses {clock_level:.3f} V after {second:.4g} s")
+    edge = "rise" if timing.q_to else "fall"
+    level = (thresholds.output_rise if edge == "rise" else thresholds.output_fall) * vdd
+    end = time_axis[-1]
+    found = [(t, way) for t, way in crossings(time_axis, output, level) if second <= t <= end]
+    if len(found) != 1 or found[0][1] != edge:
+        return None
+    if not settled(time_axis, output, timing.q_to * vdd, vdd, end):
+        return None
+    return found[0][0] - clock_edges[0]
+
+
+# ---------------------------------------------------------------------------
+# Rounds
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Point:
+    """Searches of one (clock slew, data slew) point, by kind and state."""
+    clock:    float
+    data:     float
+    searches: dict = field(default_factory=dict)    # (kind, state) -> Search
+
+
+@dataclass
+class Cost:
+    transients: int = 0
+    decks:      int = 0
+    cached:     int = 0
+    rounds:     int = 0
+    seconds:    float = 0.0
+
+
+class Runner:
+    """Runs probes in decks of at most DECK_TRANSIENTS, with the cache, and keeps the cost."""
+
+    def __init__(self, bench: Bench, netlist: Path, model: Path, folder: Path, store, version: str,
+                 workers: int | None):
+        self.bench, self.netlist, self.model, self.folder = bench, netlist, model, folder
+        self.store, self.version, self.workers = store, version, workers or 1
+        self.cost = Cost()
+        self.decks = 0
+
+    def settings(self) -> dict:
+        header = self.bench.header
+        return {"thresholds": {name: getattr(header.thresholds, name) for name in Thresholds.__dataclass_fields__},
+                "time_unit": header.time_unit, "capacitance_unit": header.capacitance_unit,
+                "corner": self.bench.corner.name, "share": SHARE}
+
+    def run(self, probes: list[Probe]) -> list[float | None]:
+        """CLK to Q of every probe; a broken run raises with its reason."""
+        if not probes:
+            return []
+        self.cost.rounds += 1
+        count = max(math.ceil(len(probes) / DECK_TRANSIENTS), min(self.workers, math.ceil(len(probes) / 8)))
+        size = math.ceil(len(probes) / count)
+        groups = [probes[n:n + size] for n in range(0, len(probes), size)]
+        folders = []
+        for group in groups:
+            self.decks += 1
+            folders.append(self.folder / f"deck_{self.decks}")
+        label = f"{self.bench.corner.name} {self.bench.plan.cell} {self.bench.plan.pin} round {self.cost.rounds} decks"
+        found = run_all(list(zip(groups, folders)), self.run_deck, self.workers, label)
+        return [value for group in found for value in group]
+
+    def run_deck(self, job) -> list[float | None]:
+        probes, folder = job
+        deck = render(self.bench, probes, self.netlist, self.model, folder)
+        key = None
+        if self.store is not None:
+            key = result_cache.deck_key(deck, self.version, self.settings(), code_files=CODE_FILES)
+            stored = self.store.load(key)
+            if stored is not None and stored["delay"].shape == (len(probes),):
+                self.cost.cached += 1
+                shutil.rmtree(folder, ignore_errors=True)
+                return [None if not captured else float(delay)
+                        for delay, captured in zip(stored["delay"], stored["captured"])]
+        began = time.monotonic()
+        run = run_deck(deck, list(range(len(probes))))
+        values = []
+        for index, probe in enumerate(probes):
+            reason = run.failure(index)
+            if reason is None:
+                try:
+                    values.append(measure_probe(run.points[index], self.bench, probe))
+                    continue
+                except (MeasureError, RawFileError, decks.DeckError) as error:
+                    reason = str(error)
+            raise ConstraintError(f"{self.bench.plan.cell} {self.bench.plan.pin} {self.bench.corner.name} "
+                                  f"probe {probe}: {reason} (run folder {folder})")
+        self.cost.seconds += time.monotonic() - began
+        self.cost.transients += len(probes)
+        self.cost.decks += 1
+        if key is not None:
+            self.store.store(key, {"delay": np.array([np.nan if v is None else v for v in values]),
+                                   "captured": np.array([v is not None for v in values])})
+        shutil.rmtree(folder, ignore_errors=True)
+        return values
+
+
+def guess(plan: ConstraintPlan, kind: str, clock: float, data: float, unit: float) -> float:
+    return float(lookup(plan.shipped[kind], clock, data)) * unit
+
+
+def search_points(runner: Runner, points: list[tuple[float, float]]) -> dict:
+    """Constraint of every kind at every point, the largest over side states, in library units."""
+    bench, plan = runner.bench, runner.bench.plan
+    unit = bench.header.time_unit
+    nstates = len(plan.states)
+
+    # Nominal CLK to Q of each clock slew, state and level change
+    clocks = sorted({clock for clock, _ in points})
+    nominal_probes = [Probe(s, clock, None, "nominal", edge) for clock in clocks for s in range(nstates)
+                      for edge in EDGES]
+    nominal = {}
+    for probe, delay in zip(nominal_probes, runner.run(nominal_probes)):
+        if delay is None or not delay > 0:
+            raise ConstraintError(f"{plan.cell} {plan.pin}: nominal run {probe} gives CLK to Q {delay!r}")
+        nominal[(probe.state, probe.clock, probe.edge)] = delay
+
+    def reference(kind: str, state: int, clock: float, edge: str) -> float:
+        # A setup edge ends at the nominal run's second level, a hold edge starts from it
+        group, change = kind.split("_")[0], edge
+        if group == "hold":
+            change = "fall" if edge == "rise" else "rise"
+        return nominal[(state, clock, change)]
+
+    grid = [Point(clock, data) for clock, data in points]
+    for point in grid:
+        for kind in KINDS:
+            group, edge = kind.split("_")
+            low, high = bench.limits(point.clock, point.data, group, edge)
+            lengths = ramp(bench.header, point.data, edge) + ramp(bench.header, point.clock, "rise")
+            span = max(SPAN_LEAST, SPAN_RAMPS * lengths)
+            start = min(high - span, max(low + span, guess(plan, kind, point.clock, point.data, unit)))
+            for s in range(nstates):
+                point.searches[(kind, s)] = Search(start, span, low, high)
+
+    while True:
+        probes, owners = [], []
+        for point in grid:
+            for (kind, s), search in point.searches.items():
+                try:
+                    offsets = search.next_offsets()
+                except ConstraintError as error:
+                    raise ConstraintError(f"{plan.cell} {plan.pin} {kind} state {plan.states[s].label} at clock "
+                                          f"slew {point.clock:g}, data slew {point.data:g}: {error}") from None
+                group, edge = kind.split("_")
+                for offset in offsets:
+                    probes.append(Probe(s, point.clock, point.data, group, edge, offset))
+                    owners.append((search, reference(kind, s, point.clock, edge)))
+        if not probes:
+            break
+        for probe, (search, settled_delay), delay in zip(probes, owners, runner.run(probes)):
+            search.record(probe.offset, None if delay is None else delay / settled_delay - 1.0)
+
+    found = {}
+    for point in grid:
+        values = {}
+        for kind in KINDS:
+            value, state = largest_constraint({s: point.searches[(kind, s)].value / unit for s in range(nstates)})
+            values[kind] = value
+            values[f"{kind}_state"] = int(state)
+        found[(float(point.clock), float(point.data))] = values
+    return found
+
+
+# ---------------------------------------------------------------------------
+# One input at one corner
+# ---------------------------------------------------------------------------
+
+@dataclass
+class ConstraintOutcome:
+    plan:    ConstraintPlan
+    refined: Refined | None = None
+    error:   str | None = None
+    cost:    Cost = field(default_factory=Cost)
+
+
+def characterise_constraint(plan: ConstraintPlan, corner: Corner, header: Header, netlist: Path, model: Path,
+                            folder: Path, store, version: str, workers: int | None) -> ConstraintOutcome:
+    """Constraint tables of one input, refined where a miss exceeds the quarter bound and four resolutions."""
+    outcome = ConstraintOutcome(plan)
+    runner = Runner(Bench(plan, corner, header), netlist, model, folder, store, version, workers)
+    try:
+        outcome.refined = refine(plan.clock_slews, plan.data_slews, lambda points: search_points(runner, points),
+                                 header.time_unit, kinds=KINDS, floor=REFINE_FLOOR / header.time_unit)
+    except ConstraintError as error:
+        outcome.error = str(error)
+    outcome.cost = runner.cost
+    return outcome
+
+
+def characterise_constraints(kit: Kit, corner: Corner, header: Header, plans: list[ConstraintPlan],
+                             netlists: Path, build: Path, workers: int | None = None,
+                             use_cache: bool = True) -> list[ConstraintOutcome]:
+    model = kit.model_library()
+    store = result_cache.Cache(build / "cache") if use_cache else None
+    version = result_cache.ngspice_version()
+    outcomes = []
+    for plan in plans:
+        netlist = (netlists / f"{plan.cell}.spice").resolve()
+        if not netlist.is_file():
+            raise CharacteriseError(f"netlist missing: {netlist}")
+        folder = build / "runs" / corner.name / f"{plan.cell}__{plan.name}"
+        print(f"{corner.name} constraints of {plan.cell} {plan.pin}", flush=True)
+        outcomes.append(characterise_constraint(plan, corner, header, netlist, model, folder, store, version,
+                                                workers))
+    return outcomes
