@@ -15,7 +15,7 @@ vtherm therm 0 1
 rtherm therm 0 1k tc1=0.001
 
 * clock, constrained pin and held side pins
-vclk {{clock_net}} 0 pulse(0 {{vdd}} 0 1p 1p 1n 2n)
+vclk {{clock_net}} 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0 5n 0)
 vdata {{data_net}} 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0)
 {{side_sources}}
 
@@ -31,19 +31,24 @@ option temp={{temp}}
 * one transient a probe; every vector carries one spare entry at its end
 {{vectors}}
 let vnow  = {{vdd}}
-let start = {{start}}
 let count = {{count}}
 
 let k = 0
 while k < count
 {{side_alters}}
-  let rise   = rises[k]
-  let fall   = falls[k]
-  let wnow   = windows[k]
-  let hnow   = steps[k]
-  let period = periods[k]
-  let stop   = stops[k]
-  alter @vclk[pulse] = [ 0 $&vnow $&start $&rise $&fall $&wnow $&period ]
+  let hnow = steps[k]
+  let stop = stops[k]
+
+  * A quick first edge stores the opposite level, and the measured edge
+  * follows on the table's ramp after the clock has been low for the settling
+  * time
+  let c0 = clock0[k]
+  let c1 = clock1[k]
+  let c2 = clock2[k]
+  let c3 = clock3[k]
+  let c4 = clock4[k]
+  let c5 = clock5[k]
+  alter @vclk[pwl] = [ 0 0 $&c0 0 $&c1 $&vnow $&c2 $&vnow $&c3 0 $&c4 0 $&c5 $&vnow ]
 
   * Level a from the DC solution through the first clock edge, b from the
   * clock's fall, c after the probed edge

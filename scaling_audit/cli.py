@@ -36,6 +36,8 @@ def unseen_command(args) -> int:
     kit = open_kit(args.kit)
     build = Path(args.build)
     result = unseen.run_gate(kit, args.name, build, Path(args.netlists), args.jobs)
+    if args.constraints:
+        unseen.run_constraint_gate(kit, args.name, build, Path(args.netlists), args.jobs, result)
     lines = unseen.report_lines(result)
     report = build / "reports" / f"{args.name}_unseen.txt"
     report.parent.mkdir(parents=True, exist_ok=True)
@@ -82,6 +84,8 @@ def main(argv=None) -> int:
 
     gate = commands.add_parser("unseen", help="check a written library at points no fit used")
     simulation_arguments(gate)
+    gate.add_argument("--constraints", action="store_true",
+                      help="search the setup and hold tables at their gate points too")
     gate.set_defaults(handler=unseen_command)
 
     auditing = commands.add_parser("audit", help="compute a finding against direct ngspice runs")

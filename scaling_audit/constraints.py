@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+import resource
 import shutil
 import time
 from dataclasses import dataclass, field, replace
@@ -14,7 +15,7 @@ from . import cache as result_cache
 from . import decks
 from .arcs import ArcError, SideState, parse_function, side_states, worst_over_states
 from .characterise import (CLOCK_SETTLE, DATA_STEP, DECK_TRANSIENTS, START, TAIL, WINDOW_MIN, ArcPlan,
-                           CharacteriseError, clipped_index, clock_period, corner_library, expected_windows,
+                           CharacteriseError, clipped_index, corner_library, expected_windows,
                            net, subckt_ports)
 from .corners import Corner, bracketing, is_shipped
 from .kit import Kit
@@ -38,8 +39,13 @@ EDGES  = ("rise", "fall")
 KINDS  = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
 TABLES = {"rise": "rise_constraint", "fall": "fall_constraint"}
 
+FIRST_RAMP   = 50e-12      # ramp of the clock edge that stores the opposite level (s)
+
 # First round of a search: offsets about the guess, in spans
 FIRST_SPREAD = (-1.0, -1.0 / 3.0, 1.0 / 3.0, 1.0)
+LOCAL_SPREAD = (-1.0, 1.0)     # about the bilinear value of four searched points
+SPAN_LOCAL   = 2e-12
+SPAN_LOCAL_SHARE = 0.02
 SPAN_LEAST   = 20e-12      # least span (s)
 SPAN_RAMPS   = 0.05        # span share of the data and clock ramps
 EXPAND       = 3.0         # growth of each step outside a search without its bracket
@@ -76,6 +82,7 @@ class Search:
     high:       float
     resolution: float = RESOLUTION
     share:      float = SHARE
+    spread:     tuple = FIRST_SPREAD
     tried:      dict = field(default_factory=dict)   # offset -> pushout or None
     rounds:     int = 0
     widths:     list = field(default_factory=list)   # bracket width before each round inside it
@@ -125,7 +132,7 @@ class Search:
         if self.rounds > MAX_ROUNDS:
             raise ConstraintError(f"no bracket of {self.resolution * 1e12:g} ps after {MAX_ROUNDS} rounds")
         if not self.tried:
-            return sorted({min(self.high, max(self.low, self.guess + self.span * k)) for k in FIRST_SPREAD})
+            return sorted({min(self.high, max(self.low, self.guess + self.span * k)) for k in self.spread})
 
         fail, ok = self.bracket()
         tried = sorted(self.tried)
@@ -303,19 +310,19 @@ class Probe:
 
 @dataclass(frozen=True)
 class Timing:
-    rise:    float       # clock ramps (s)
-    fall:    float
-    window:  float
-    step:    float
-    period:  float
-    clock_at: float      # clock crossing of the measured edge (s)
-    levels:  tuple[int, int, int]
-    toggle:  float
-    edge_at: float       # start of the probed data ramp (s)
-    ramp:    float
-    stop:    float
-    q_from:  int
-    q_to:    int
+    clock:    tuple[float, ...]   # corners of the clock waveform (s)
+    rise:     float       # ramp of the measured clock edge (s)
+    window:   float
+    step:     float
+    second:   float       # start of the measured clock edge (s)
+    clock_at: float       # its threshold crossing (s)
+    levels:   tuple[int, int, int]
+    toggle:   float
+    edge_at:  float       # start of the probed data ramp (s)
+    ramp:     float
+    stop:     float
+    q_from:   int
+    q_to:     int
 
 
 def ramp(header: Header, slew: float, edge: str) -> float:
@@ -364,30 +371,40 @@ class Bench:
             return low, high, high
         raise ConstraintError(f"probe kind '{probe.kind}' is not setup, hold or nominal")
 
-    def clock_timing(self, clock: float) -> tuple[float, float, float, float, float, float]:
+    def clock_timing(self, clock: float) -> tuple[tuple[float, ...], float, float, float, float]:
+        """Clock corners, measured ramp, window, step and threshold crossing of a clock slew.
+
+        The first edge only stores the opposite level, so it and its fall take
+        FIRST_RAMP whatever the table slew. The clock then stays low for at
+        least CLOCK_SETTLE, as in the delay benches, and rises on the table's
+        ramp.
+        """
         window, step = self.sized(clock)
-        rise, fall = ramp(self.header, clock, "rise"), ramp(self.header, clock, "fall")
-        period = clock_period(rise, fall, window)
-        clock_at = START + period + crossing_share(self.header.thresholds, "rise") * rise
-        return rise, fall, window, step, period, clock_at
+        rise = ramp(self.header, clock, "rise")
+        up = START + FIRST_RAMP
+        down = up + window
+        low = down + FIRST_RAMP
+        second = low + max(window, CLOCK_SETTLE)
+        corners = (START, up, down, low, second, second + rise)
+        clock_at = second + crossing_share(self.header.thresholds, "rise") * rise
+        return corners, rise, window, step, clock_at
 
     def limits(self, clock: float, data: float, kind: str, edge: str) -> tuple[float, float]:
         """Offsets that keep the probed data edge between the clock's fall and the end of the window."""
-        rise, _, window, _, period, clock_at = self.clock_timing(clock)
+        corners, rise, window, _, clock_at = self.clock_timing(clock)
         length = ramp(self.header, data, edge)
         share = crossing_share(self.header.thresholds, edge)
-        toggled = START + rise + window + DATA_STEP
-        earliest = toggled + 0.5 * CLOCK_SETTLE + share * length
-        latest = START + period + rise + window
+        earliest = corners[2] + DATA_STEP + 0.5 * CLOCK_SETTLE + share * length
+        latest = corners[4] + rise + window
         if kind == "setup":
             return clock_at - latest, clock_at - earliest
         return earliest - clock_at, latest - clock_at
 
     def timing(self, probe: Probe) -> Timing:
-        rise, fall, window, step, period, clock_at = self.clock_timing(probe.clock)
+        corners, rise, window, step, clock_at = self.clock_timing(probe.clock)
         levels = self.levels(probe)
-        toggle = START + rise + window
-        second = START + period
+        toggle = corners[2]
+        second = corners[4]
         stop = second + rise + window
         if probe.kind == "nominal":
             length, edge_at = DATA_STEP, stop + 1e-9
@@ -402,7 +419,7 @@ class Bench:
         # Stop half a step off the step grid, as in the delay benches
         stop = (math.ceil((stop + TAIL) / step) + 0.5) * step
         captured = levels[2] if probe.kind == "setup" else levels[1]
-        return Timing(rise, fall, window, step, period, clock_at, levels, toggle, edge_at, length, stop,
+        return Timing(corners, rise, window, step, second, clock_at, levels, toggle, edge_at, length, stop,
                       self.captured(probe.state, levels[0]), self.captured(probe.state, captured))
 
 
@@ -419,10 +436,9 @@ def render(bench: Bench, probes: list[Probe], netlist: Path, model: Path, folder
     ports = subckt_ports(netlist, plan.cell)
     held = sorted({pin for state in plan.states for pin in state.assignment})
     timings = [bench.timing(probe) for probe in probes]
-    vectors = [
-        ("rises", [t.rise for t in timings]), ("falls", [t.fall for t in timings]),
-        ("windows", [t.window for t in timings]), ("steps", [t.step for t in timings]),
-        ("periods", [t.period for t in timings]), ("stops", [t.stop for t in timings]),
+    vectors = [(f"clock{n}", [t.clock[n] for t in timings]) for n in range(6)]
+    vectors += [
+        ("steps", [t.step for t in timings]), ("stops", [t.stop for t in timings]),
         ("first", [t.levels[0] for t in timings]), ("second", [t.levels[1] for t in timings]),
         ("third", [t.levels[2] for t in timings]),
         ("toggles", [t.toggle for t in timings]), ("toggled", [t.toggle + DATA_STEP for t in timings]),
@@ -443,7 +459,7 @@ def render(bench: Bench, probes: list[Probe], netlist: Path, model: Path, folder
         ports=" ".join(net(port) for port in ports), cell=plan.cell, output_net=net(plan.output),
         load=decks.spice_number(plan.load * bench.header.capacitance_unit),
         vectors="\n".join(decks.vector_lines(name, data) for name, data in vectors),
-        start=decks.spice_number(START), count=len(probes),
+        count=len(probes),
         side_alters="\n".join(f"  let level = side_{pin.lower()}[k] * vnow\n  alter vside_{pin.lower()} dc = $&level"
                               for pin in held),
         saved=saved,
@@ -476,7 +492,7 @@ def measure_probe(raw: Path, bench: Bench, probe: Probe) -> float | None:
     except KeyError as error:
         raise MeasureError(f"{raw.name}: vector {error} missing") from None
     decks.check_temperature(float(therm[0]), bench.corner.temp)
-    second = START + timing.period
+    second = timing.second
     if time_axis[-1] < timing.stop - timing.step:
         raise MeasureError(f"{raw.name}: transient ends at {time_axis[-1]:.4g} s before {timing.stop:.4g} s")
     if timing.q_from == timing.q_to:
@@ -519,7 +535,8 @@ class Cost:
     decks:      int = 0
     cached:     int = 0
     rounds:     int = 0
-    seconds:    float = 0.0
+    seconds:    float = 0.0     # wall time of the decks, summed over workers
+    cpu:        float = 0.0     # processor time of every ngspice run
 
 
 class Runner:
@@ -531,6 +548,8 @@ class Runner:
         self.store, self.version, self.workers = store, version, workers or 1
         self.cost = Cost()
         self.decks = 0
+        self.nominal: dict = {}     # (state, clock slew, level change) -> CLK to Q (s)
+        self.found: dict = {}       # (clock slew, data slew) -> values by kind, library units
 
     def settings(self) -> dict:
         header = self.bench.header
@@ -593,8 +612,34 @@ def guess(plan: ConstraintPlan, kind: str, clock: float, data: float, unit: floa
     return float(lookup(plan.shipped[kind], clock, data)) * unit
 
 
-def search_points(runner: Runner, points: list[tuple[float, float]]) -> dict:
-    """Constraint of every kind at every point, the largest over side states, in library units."""
+def local_guess(found: dict, point: tuple[float, float], kind: str) -> float | None:
+    """Bilinear value at a point from the four found points around it, or None."""
+    clocks = sorted({clock for clock, _ in found})
+    datas = sorted({data for _, data in found})
+    clock, data = point
+    lower = [c for c in clocks if c <= clock]
+    upper = [c for c in clocks if c >= clock]
+    below = [d for d in datas if d <= data]
+    above = [d for d in datas if d >= data]
+    if not (lower and upper and below and above):
+        return None
+    c0, c1, d0, d1 = lower[-1], upper[0], below[-1], above[0]
+    corners = [(c0, d0), (c0, d1), (c1, d0), (c1, d1)]
+    if point in found or any(corner not in found for corner in corners):
+        return None
+    u = 0.0 if c1 == c0 else (clock - c0) / (c1 - c0)
+    v = 0.0 if d1 == d0 else (data - d0) / (d1 - d0)
+    values = [found[corner][kind] for corner in corners]
+    return ((1 - u) * (1 - v) * values[0] + (1 - u) * v * values[1] + u * (1 - v) * values[2]
+            + u * v * values[3])
+
+
+def search_points(runner: Runner, points: list[tuple[float, float]], kinds=KINDS) -> dict:
+    """Constraint of every kind at every point, the largest over side states, in library units.
+
+    A point with four searched points around it starts from their bilinear
+    value with a narrow span, and any other from the shipped table's value.
+    """
     bench, plan = runner.bench, runner.bench.plan
     unit = bench.header.time_unit
     nstates = len(plan.states)
@@ -602,58 +647,69 @@ def search_points(runner: Runner, points: list[tuple[float, float]]) -> dict:
     # Nominal CLK to Q of each clock slew, state and level change
     clocks = sorted({clock for clock, _ in points})
     nominal_probes = [Probe(s, clock, None, "nominal", edge) for clock in clocks for s in range(nstates)
-                      for edge in EDGES]
-    nominal = {}
+                      for edge in EDGES if (s, clock, edge) not in runner.nominal]
     for probe, delay in zip(nominal_probes, runner.run(nominal_probes)):
         if delay is None or not delay > 0:
             raise ConstraintError(f"{plan.cell} {plan.pin}: nominal run {probe} gives CLK to Q {delay!r}")
-        nominal[(probe.state, probe.clock, probe.edge)] = delay
+        runner.nominal[(probe.state, probe.clock, probe.edge)] = delay
 
     def reference(kind: str, state: int, clock: float, edge: str) -> float:
         # A setup edge ends at the nominal run's second level, a hold edge starts from it
         group, change = kind.split("_")[0], edge
         if group == "hold":
             change = "fall" if edge == "rise" else "rise"
-        return nominal[(state, clock, change)]
+        return runner.nominal[(state, clock, change)]
 
-    grid = [Point(clock, data) for clock, data in points]
-    for point in grid:
-        for kind in KINDS:
-            group, edge = kind.split("_")
-            low, high = bench.limits(point.clock, point.data, group, edge)
-            lengths = ramp(bench.header, point.data, edge) + ramp(bench.header, point.clock, "rise")
-            span = max(SPAN_LEAST, SPAN_RAMPS * lengths)
-            start = min(high - span, max(low + span, guess(plan, kind, point.clock, point.data, unit)))
-            for s in range(nstates):
-                point.searches[(kind, s)] = Search(start, span, low, high)
-
-    while True:
-        probes, owners = [], []
+    def stage(chosen: list[tuple[float, float]]) -> None:
+        # The searches of a stage run their rounds together
+        grid = [Point(clock, data) for clock, data in chosen]
         for point in grid:
-            for (kind, s), search in point.searches.items():
-                try:
-                    offsets = search.next_offsets()
-                except ConstraintError as error:
-                    raise ConstraintError(f"{plan.cell} {plan.pin} {kind} state {plan.states[s].label} at clock "
-                                          f"slew {point.clock:g}, data slew {point.data:g}: {error}") from None
+            for kind in kinds:
                 group, edge = kind.split("_")
-                for offset in offsets:
-                    probes.append(Probe(s, point.clock, point.data, group, edge, offset))
-                    owners.append((search, reference(kind, s, point.clock, edge)))
-        if not probes:
-            break
-        for probe, (search, settled_delay), delay in zip(probes, owners, runner.run(probes)):
-            search.record(probe.offset, None if delay is None else delay / settled_delay - 1.0)
+                low, high = bench.limits(point.clock, point.data, group, edge)
+                near = local_guess(runner.found, (point.clock, point.data), kind)
+                if near is None:
+                    lengths = ramp(bench.header, point.data, edge) + ramp(bench.header, point.clock, "rise")
+                    span = max(SPAN_LEAST, SPAN_RAMPS * lengths)
+                    start, spread = guess(plan, kind, point.clock, point.data, unit), FIRST_SPREAD
+                else:
+                    span = max(SPAN_LOCAL, SPAN_LOCAL_SHARE * abs(near * unit))
+                    start, spread = near * unit, LOCAL_SPREAD
+                start = min(high - span, max(low + span, start))
+                for s in range(nstates):
+                    point.searches[(kind, s)] = Search(start, span, low, high, spread=spread)
 
-    found = {}
-    for point in grid:
-        values = {}
-        for kind in KINDS:
-            value, state = largest_constraint({s: point.searches[(kind, s)].value / unit for s in range(nstates)})
-            values[kind] = value
-            values[f"{kind}_state"] = int(state)
-        found[(float(point.clock), float(point.data))] = values
-    return found
+        while True:
+            probes, owners = [], []
+            for point in grid:
+                for (kind, s), search in point.searches.items():
+                    try:
+                        offsets = search.next_offsets()
+                    except ConstraintError as error:
+                        raise ConstraintError(f"{plan.cell} {plan.pin} {kind} state {plan.states[s].label} at "
+                                              f"clock slew {point.clock:g}, data slew {point.data:g}: "
+                                              f"{error}") from None
+                    group, edge = kind.split("_")
+                    for offset in offsets:
+                        probes.append(Probe(s, point.clock, point.data, group, edge, offset))
+                        owners.append((search, reference(kind, s, point.clock, edge)))
+            if not probes:
+                break
+            for probe, (search, settled_delay), delay in zip(probes, owners, runner.run(probes)):
+                search.record(probe.offset, None if delay is None else delay / settled_delay - 1.0)
+
+        for point in grid:
+            values = {}
+            for kind in kinds:
+                value, state = largest_constraint({s: point.searches[(kind, s)].value / unit
+                                                   for s in range(nstates)})
+                values[kind] = value
+                values[f"{kind}_state"] = int(state)
+            runner.found[(float(point.clock), float(point.data))] = values
+
+    points = [(float(clock), float(data)) for clock, data in points]
+    stage(points)
+    return {point: runner.found[point] for point in points}
 
 
 # ---------------------------------------------------------------------------
@@ -675,7 +731,7 @@ def characterise_constraint(plan: ConstraintPlan, corner: Corner, header: Header
     runner = Runner(Bench(plan, corner, header), netlist, model, folder, store, version, workers)
     try:
         outcome.refined = refine(plan.clock_slews, plan.data_slews, lambda points: search_points(runner, points),
-                                 header.time_unit, kinds=KINDS, floor=REFINE_FLOOR / header.time_unit)
+                                 header.time_unit, kinds=KINDS, floor=REFINE_FLOOR / header.time_unit, staged=True)
     except ConstraintError as error:
         outcome.error = str(error)
     outcome.cost = runner.cost
@@ -695,6 +751,10 @@ def characterise_constraints(kit: Kit, corner: Corner, header: Header, plans: li
             raise CharacteriseError(f"netlist missing: {netlist}")
         folder = build / "runs" / corner.name / f"{plan.cell}__{plan.name}"
         print(f"{corner.name} constraints of {plan.cell} {plan.pin}", flush=True)
-        outcomes.append(characterise_constraint(plan, corner, header, netlist, model, folder, store, version,
-                                                workers))
+        # ngspice's own processor time, which a loaded machine does not inflate
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        outcome = characterise_constraint(plan, corner, header, netlist, model, folder, store, version, workers)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        outcome.cost.cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        outcomes.append(outcome)
     return outcomes

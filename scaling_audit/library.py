@@ -383,16 +383,17 @@ def constraint_report(run: LibraryRun) -> list[str]:
     """Cost of each input's setup and hold, and its values at the kit's index points."""
     lines = ["", "## 2a Setup and hold", "",
              "Each input's constraints are searched on the pushout of CLK to Q, every search of a round in "
-             "shared decks. Core-s counts ngspice runs and measurement, model loads included.", "",
+             "shared decks. Core-s is the wall time of the decks summed over the workers, and CPU s the "
+             "processor time of the ngspice runs, model loads included in both.", "",
              "| cell | input | states | kit grid | written grid | transients | decks | cached | rounds | core-s | "
-             "core-s per transient |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "CPU s | CPU s per transient |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for outcome in run.constraints:
         plan, cost, refined = outcome.plan, outcome.cost, outcome.refined
         written = "-" if refined is None else f"{len(refined.slews)}x{len(refined.loads)}"
-        per = f"{cost.seconds / cost.transients:.2f}" if cost.transients else "-"
+        per = f"{cost.cpu / cost.transients:.2f}" if cost.transients else "-"
         lines.append(f"| {plan.cell} | {plan.pin} | {len(plan.states)} | {len(plan.clock_slews)}x"
                      f"{len(plan.data_slews)} | {written} | {cost.transients} | {cost.decks} | {cost.cached} | "
-                     f"{cost.rounds} | {cost.seconds:.0f} | {per} |")
+                     f"{cost.rounds} | {cost.seconds:.0f} | {cost.cpu:.0f} | {per} |")
     lines += ["", "Values in ps at the kit's index points, the written table against the shipped one of the "
               "index corner (clock slew, data slew in library units).", "",
               "| cell | input | table | clock slew | data slew | written ps | kit ps |", "|---|---|---|---|---|---|---|"]

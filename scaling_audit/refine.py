@@ -145,13 +145,15 @@ def split_points(axis: np.ndarray, misses: list[Check], coordinate: str) -> list
 
 
 def refine(slews, loads, measure, time_unit: float, max_added: int = MAX_ADDED, kinds=KINDS,
-           floor: float = 0.0) -> Refined:
+           floor: float = 0.0, staged: bool = False) -> Refined:
     """Add index points until the table meets a quarter of the bound at every check point.
 
     measure(points) takes a list of (slew, load) and returns a dict from each
     point to its values by table kind, in library units. A miss no larger than
     floor (library time units) adds no point, which keeps a searched value's
-    own resolution from driving the refinement.
+    own resolution from driving the refinement. Staged, each round measures its
+    grid points before its check points, so a search can start the checks from
+    the grid.
     """
     slews = np.array(sorted(float(s) for s in slews))
     loads = np.array(sorted(float(l) for l in loads))
@@ -174,7 +176,11 @@ def refine(slews, loads, measure, time_unit: float, max_added: int = MAX_ADDED, 
         result.rounds += 1
         points = check_points(slews, loads)
         grid = [(float(s), float(l)) for s in slews for l in loads]
-        run(grid + points)
+        if staged:
+            run(grid)
+            run(points)
+        else:
+            run(grid + points)
         tables = {kind: Table(slews, loads, grid_values(known, slews, loads, kind)) for kind in kinds}
         checks = axis_checks(slews, loads, tables, known, time_unit, kinds, floor)
         result.checked = len(known) - base

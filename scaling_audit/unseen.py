@@ -217,3 +217,63 @@ def written_cells(path: Path) -> list[str]:
     if not cells:
         raise GateError(f"{path}: no cell group")
     return cells
+
+
+# ---------------------------------------------------------------------------
+# Setup and hold tables
+# ---------------------------------------------------------------------------
+
+def run_constraint_gate(kit: Kit, name: str, build: Path, netlists: Path, workers: int | None = None,
+                        result: GateResult | None = None) -> GateResult:
+    """Search every written setup and hold table of NAME afresh at its gate points, without the cache.
+
+    The gate points lie at 0.3 of every clock slew interval and 0.7 of every
+    data slew interval, and each search runs to the resolution of the written
+    tables.
+    """
+    from . import constraints
+    from .characterise import plan_corner
+    path = build / "liberty" / f"{name}.lib"
+    if not path.is_file():
+        raise GateError(f"written library missing: {path}")
+    corner = parse_corner(name)
+    header = read_header(path)
+    library = read_cells(path, [kit.cell_name(cell) for cell in written_cells(path)])
+    flops = [cell for cell in library.values() if cell.ff]
+    result = result or GateResult(name)
+    if not flops:
+        raise GateError(f"{path}: no flip-flop to check")
+    shipped_header, shipped, plans = plan_corner(kit, corner, [cell.name for cell in flops])
+    model = kit.model_library()
+    version = ngspice_version()
+    for plan in constraints.plan_constraints(kit, corner, shipped, plans):
+        written = {}
+        for timing in library[plan.cell].timings:
+            if timing.output_pin == plan.pin and timing.timing_type in constraints.GROUPS:
+                for edge, table in constraints.TABLES.items():
+                    if table in timing.tables:
+                        written[constraints.kind_name(timing.timing_type, edge)] = timing.tables[table]
+        missing = [kind for kind in constraints.KINDS if kind not in written]
+        if missing:
+            raise GateError(f"{path}: {plan.cell} pin {plan.pin} has no written {', '.join(missing)} table")
+        clocks = gate_axis(written["setup_rise"].index_1, SLEW_FRACTION)
+        datas = gate_axis(written["setup_rise"].index_2, LOAD_FRACTION)
+        netlist = (netlists / f"{plan.cell}.spice").resolve()
+        if not netlist.is_file():
+            raise CharacteriseError(f"netlist missing: {netlist}")
+        runner = constraints.Runner(constraints.Bench(plan, corner, header), netlist, model,
+                                    build / "unseen" / name / f"{plan.cell}__{plan.name}", None, version, workers)
+        points = [(float(clock), float(data)) for clock in clocks for data in datas]
+        try:
+            found = constraints.search_points(runner, points)
+        except constraints.ConstraintError as error:
+            result.holes.append(str(error))
+            continue
+        for (clock, data), values in found.items():
+            for kind in constraints.KINDS:
+                result.points.append(GatePoint(plan.cell, plan.name, kind, clock, data,
+                                               float(lookup(written[kind], clock, data)), float(values[kind]),
+                                               header.time_unit))
+        print(f"unseen {name} constraints of {plan.cell} {plan.pin}: {runner.cost.transients} transients, "
+              f"{runner.cost.seconds:.0f} core-s", flush=True)
+    return result
