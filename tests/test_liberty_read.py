@@ -60,7 +60,10 @@ def test_shipped_slow_cells_load():
         assert outputs and all(pin.function for pin in outputs)
         assert cell.timings
         for timing in cell.timings:
-            # Constraint groups (setup, hold, pulse width) carry no delay table
+            # Setup and hold carry their two constraint tables, pulse width none
+            if timing.timing_type in ("setup_rising", "hold_rising"):
+                assert sorted(timing.tables) == ["fall_constraint", "rise_constraint"]
+                continue
             if timing.timing_type not in (None, "combinational", "rising_edge", "three_state_enable",
                                           "three_state_disable"):
                 assert not timing.tables
