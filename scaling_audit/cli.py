@@ -18,7 +18,8 @@ DEFAULT_POINT = "ss_085C_1v52"
 def liberty_command(args) -> int:
     kit = open_kit(args.kit)
     build = Path(args.build)
-    run = build_library(kit, args.name, build, Path(args.netlists), args.jobs, tuple(args.cells))
+    run = build_library(kit, args.name, build, Path(args.netlists), args.jobs, tuple(args.cells),
+                        constraints=args.constraints)
     report = build / "reports" / f"{args.name}.md"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(report_text(run, f"scaling-audit liberty {args.name}"))
@@ -76,6 +77,8 @@ def main(argv=None) -> int:
     liberty = commands.add_parser("liberty", help="characterise a corner or operating point and write its Liberty")
     simulation_arguments(liberty)
     liberty.add_argument("--cells", nargs="+", default=list(CELLS))
+    liberty.add_argument("--constraints", action="store_true",
+                         help="characterise the setup and hold of every flip-flop input too")
     liberty.set_defaults(handler=liberty_command)
 
     extracting = commands.add_parser("extract", help="extract the cells from layout and compare with the kit")

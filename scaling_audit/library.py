@@ -155,7 +155,7 @@ class LibraryRun:
 
 
 def build_library(kit: Kit, name: str, build: Path, netlists: Path, workers: int | None = None,
-                  cells=CELLS, pending: Path = PENDING) -> LibraryRun:
+                  cells=CELLS, pending: Path = PENDING, constraints: bool = False) -> LibraryRun:
     began = time.monotonic()
     rows = read_pending(pending)
     omitted_arcs, omitted_cells = left_out(rows, name)
@@ -163,13 +163,16 @@ def build_library(kit: Kit, name: str, build: Path, netlists: Path, workers: int
     areas = lef_areas(kit.lef())
     run = LibraryRun(name, build / "liberty" / f"{name}.lib", result)
 
-    # Setup and hold of every flip-flop input whose cell characterised cleanly
-    clean = {outcome.plan.cell for outcome in result.outcomes} - \
-            {outcome.plan.cell for outcome in result.outcomes if outcome.holes} - omitted_cells
-    plans = [plan for plan in plan_constraints(kit, result.corner, result.library,
-                                               [outcome.plan for outcome in result.outcomes])
-             if plan.cell in clean and (plan.cell, plan.name) not in omitted_arcs]
-    run.constraints = characterise_constraints(kit, result.corner, result.header, plans, netlists, build, workers)
+    # Setup and hold of every flip-flop input whose cell characterised cleanly. They
+    # run only on request, because a refined table costs far more than CI allows
+    if constraints:
+        clean = {outcome.plan.cell for outcome in result.outcomes} - \
+                {outcome.plan.cell for outcome in result.outcomes if outcome.holes} - omitted_cells
+        plans = [plan for plan in plan_constraints(kit, result.corner, result.library,
+                                                   [outcome.plan for outcome in result.outcomes])
+                 if plan.cell in clean and (plan.cell, plan.name) not in omitted_arcs]
+        run.constraints = characterise_constraints(kit, result.corner, result.header, plans, netlists, build,
+                                                   workers)
 
     written_cells = []
     for short in cells:
@@ -225,7 +228,7 @@ def build_library(kit: Kit, name: str, build: Path, netlists: Path, workers: int
             capacitances[pin] = (value, value)
         if full not in areas:
             raise CharacteriseError(f"{full} has no MACRO in {kit.lef()}")
-        constraints = []
+        written_constraints = []
         for outcome in run.constraints:
             if outcome.plan.cell != full:
                 continue
@@ -243,12 +246,13 @@ def build_library(kit: Kit, name: str, build: Path, netlists: Path, workers: int
                 run.unlisted.append(f"{ARC_KEY}:{name}:{full}:{label}")
                 continue
             for group in GROUPS:
-                constraints.append(WrittenConstraint(
+                written_constraints.append(WrittenConstraint(
                     outcome.plan.pin, outcome.plan.clock, group, refined.slews, refined.loads,
                     {TABLES[edge]: refined.tables[kind_name(group, edge)] for edge in TABLES}))
-        if cell.ff and not constraints and not any(outcome.plan.cell == full for outcome in run.constraints):
-            run.omitted.append(f"{full}: no setup or hold characterised")
-        written_cells.append(WrittenCell(cell, areas[full], capacitances, arcs, constraints))
+        if cell.ff and not written_constraints:
+            run.omitted.append(f"{full}: setup and hold not characterised" +
+                               ("" if run.constraints else " (run with --constraints)"))
+        written_cells.append(WrittenCell(cell, areas[full], capacitances, arcs, written_constraints))
         run.written.append(full)
 
     comments = [
