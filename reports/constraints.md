@@ -8,7 +8,7 @@ The table below names each run and what it gave.
 
 | run | command and commit | result |
 |---|---|---|
-| A | `scaling-audit liberty tt_025C_1v80 --jobs 2` at 30235b7 with constraints on by default (feed272 bench) | first refinement round of D: 25 points (kit 3x3 and 16 check points), 4 tables, 1,078 transients in 32 decks and 17 rounds, 55 min on 2 processes; stopped in the second round, whose grid stage alone held 944 probes |
+| A | `scaling-audit liberty tt_025C_1v80 --jobs 2` at feed272, where constraints ran by default | first refinement round of D: 25 points (kit 3x3 and 16 check points), 4 tables, 1,078 transients in 32 decks and 17 rounds, 55 min on 2 processes; stopped in the second round, whose grid stage alone held 944 probes |
 | B | one point (0.01, 0.01 ns) at tt_025C_1v80, one process, feed272 bench | 42 transients in 5 decks, 173 processor s |
 | C | points (0.01, 0.01) and (5, 5 ns) at ss_085C_1v52, one process, 6462eae | 46 transients in 6 decks, 150 processor s; 70 transients in 11 decks, 397 processor s |
 | D | model load alone, dfxtp_1 at tt | 8.7 processor s |
