@@ -8,7 +8,7 @@ The table below names each run and what it gave.
 
 | run | command and commit | result |
 |---|---|---|
-| A | `scaling-audit liberty tt_025C_1v80 --jobs 2` at feed272, where constraints ran by default | first refinement round of D: 25 points (kit 3x3 and 16 check points), 4 tables, 1,078 transients in 32 decks and 17 rounds, 55 min on 2 processes; stopped in the second round, whose grid stage alone held 944 probes |
+| A | `scaling-audit liberty tt_025C_1v80 --jobs 2` at feed272, where constraints ran by default | first refinement round of D: 25 points (kit 3x3 and 16 check points), 4 tables, 1,058 transients in 30 decks and 17 rounds, 55 min on 2 processes; stopped in the second round, whose grid stage alone held 944 probes |
 | B | one point (0.01, 0.01 ns) at tt_025C_1v80, one process, feed272 bench | 42 transients in 5 decks, 173 processor s |
 | C | points (0.01, 0.01) and (5, 5 ns) at ss_085C_1v52, one process, 6462eae | 46 transients in 6 decks, 150 processor s; 70 transients in 11 decks, 397 processor s |
 | D | model load alone, dfxtp_1 at tt | 8.7 processor s |
@@ -36,6 +36,6 @@ The first-round tables were written by a script outside the package, although th
 
 ## 4 Cost against the allowance
 
-The allowance for dfxtp_1's constraints at both CI corners is 1,000 core-s. The first refinement round at tt_025C_1v80 alone takes about 1,078 x 3.1 + 32 x 8.7, or 3,600 processor s, and ss_085C_1v52 about as much, so the kit grid with its check points is about 7 times the allowance before any point is added. Refined to the bound of the delay tables, each table grows to about 10 by 10 points, roughly 25 times the transients of the first round.
+The allowance for dfxtp_1's constraints at both CI corners is 1,000 core-s. The first refinement round at tt_025C_1v80 alone takes about 1,058 x 3.1 + 30 x 8.7, or 3,500 processor s, and ss_085C_1v52 about as much, so the kit grid with its check points is about 7 times the allowance before any point is added. Refined to the bound of the delay tables, each table grows to about 10 by 10 points, roughly 25 times the transients of the first round.
 
 The largest lever is the bound that drives refinement. Setup and hold are judged by `signoff` as working at the stated value and disturbed 30% short of it, and a larger value is safe, so a bound for constraint tables that is one-sided, or wider than a quarter of 5% or 2 ps, would keep the tables near the kit's grid. The next levers are fewer probes a search (first guesses from the searched neighbours, as the check points already have) and a cheaper transient (the 0.68 ps step of a 17 ps Q edge runs through the 5 ns settling time). A trial that limited the fine step to the edges with forced time points took as long as the fixed step (15.9 s in both decks), because ngspice cuts the step after every forced point.
