@@ -237,9 +237,13 @@ must follow.
      - High
      - Setup and hold of D, SCD and SCE of both flip-flops are characterised
        as constraint arcs at every written corner, with their runs in the CI
-       budget. Not built, because the flip-flops are not characterised at
-       all yet.
-     - Unbuilt (``unbuilt:constraints-setup-hold``).
+       budget. The measurement and the groups are built and read back in
+       OpenSTA, and the CI libraries are still without them, because one
+       refinement round of dfxtp_1 costs several times the CI allowance.
+     - ``tests/test_constraints.py::test_constraint_groups_read_back_and_open_in_opensta``
+       and ``test_setup_brackets_direct_runs``. The CI libraries and the
+       register path stand as ``unbuilt:constraints-setup-hold`` and
+       ``unbuilt:timed-path-register``.
    * - S2
      - The unseen-point check proves the library at the cell centres that
        refinement already ran, possibly from the same cache entries. Where
@@ -292,7 +296,7 @@ must follow.
 
 After the first cells had landed, the plan was changed in four places and
 reviewed again by one reviewer with no part in the changes. Table 3 lists its
-faults. R15 concerns a part that is not built yet, and R13 and R16 are built in part. Their
+faults. R13, R15 and R16 are built in part. Their
 rules are written into the pending rows of those parts.
 
 .. list-table:: Table 3. Faults of the review of the first results
@@ -367,9 +371,18 @@ rules are written into the pending rows of those parts.
        refinement threshold of dfxtp_1's constraints, which are all under
        40 ps, and could drive refinement to its cap.
      - Medium
-     - Bisection to 0.05 ps, and refinement of constraint tables only where
-       a miss exceeds four times that resolution. Not built.
-     - Unbuilt (``unbuilt:constraints-setup-hold``).
+     - A bracketed search on the pushout curve to 0.05 ps, and refinement
+       of constraint tables only where a miss exceeds 0.2 ps, four times that
+       resolution. Built (``scaling-audit liberty --constraints``) and not in
+       CI: the kit's 3 by 3 constraint grid of dfxtp_1 at tt_025C_1v80 misses
+       79 of its 80 checks, by up to 41 times the quarter bound, so
+       refinement to the delay bound would cost about 25 times the first
+       round (``reports/constraints.md``).
+     - ``tests/test_constraints.py::test_search_stops_inside_resolution``,
+       ``test_search_done_just_inside_and_outside_resolution``,
+       ``test_refinement_floor_just_past_the_miss`` and
+       ``test_refinement_floor_is_four_resolutions``. The CI libraries stand
+       as ``unbuilt:constraints-setup-hold``.
    * - R16
      - The near-zero finding would measure the model library, and its CI
        sample would be empty at ss.

@@ -40,7 +40,7 @@ The command line has eight subcommands, and `audit` computes one finding at a ti
 
 | command                           | action                                                                                                                        |
 |-----------------------------------|-------------------------------------------------------------------------------------------------------------------------------|
-| `scaling-audit liberty [NAME]`    | characterises the cells at corner or operating point NAME (default ss_085C_1v52) on refined grids and writes `build/liberty/NAME.lib` and `build/reports/NAME.md` |
+| `scaling-audit liberty [NAME]`    | characterises the cells at corner or operating point NAME (default ss_085C_1v52) on refined grids and writes `build/liberty/NAME.lib` and `build/reports/NAME.md`; with `--constraints` it also searches the setup and hold of every flip-flop input |
 | `scaling-audit unseen [NAME]`     | runs every written table of NAME afresh at 0.3 of each slew interval and 0.7 of each load interval, without the cache, and fails when an entry misses the larger of 5% and 2 ps |
 | `scaling-audit paths [NAME]`      | times the paths of `sta/paths/timed_paths.v` in OpenSTA on the written Liberty of NAME with the SPEF wires, again in a fresh process from the SDF it wrote, and in ngspice on the extracted netlists, writes `build/reports/NAME_paths.md`, and fails when a path misses ngspice by more than 10% or the SDF delay misses OpenSTA by more than 0.1 ps |
 | `scaling-audit map [NAME]`        | maps `synth/audit_logic.v` with Yosys onto the written library of NAME and proves the mapped netlist equal to the RTL          |
@@ -62,6 +62,8 @@ Each written table starts from a kit index (section 7). An axis gains points whe
 The load axis is the total net capacitance, as OpenSTA counts it, so a three-state output's own capacitance is part of every load index value. ebufn_4's Z is measured with the driver off (9.4 fF at tt_025C_1v80 against the kit's 5.2 fF) and written on the pin. Its written index keeps the kit's external loads: each point is the kit's index value less the kit's Z capacitance plus the written one, and the deck's load capacitor is the index value less the written Z capacitance. The kit comparison reads the shipped tables at the written points, and leaves the disable arcs out because the kit does not state its definition of that delay.
 
 Every measured edge starts from the DC solution of its own starting level, one edge a transient, because the internal nodes of series stacks keep moving for nanoseconds after the output has settled. A delay bench runs an input rise and an input fall as two transients of one point. A flip-flop transient first stores the opposite level, holds the clock low for at least 5 ns and measures the next rising clock edge, so that CLK to Q moves by less than 0.1 ps when that period is doubled. Within that transient ngspice's 20 ps step limit holds except in a zone from a fifth of the measured clock ramp to past the expected output edge, where breakpoints 1.8 fine steps apart keep every step below the fine step. A point whose output edge crosses a threshold outside the zone runs again with the fine step throughout, as does the point whose charge gives the clock pin's capacitance. A point whose operating point fails is a failed point with its reason.
+
+With `--constraints`, setup_rising and hold_rising groups are written on each input the next state depends on, with rise_constraint and fall_constraint tables over clock slew (index_1) and data slew (index_2) from the kit's constraint index. A constraint is the offset between data and clock edges at the input threshold at which CLK to Q has grown by 10% over its value with the data settled about 5 ns before, found to 0.05 ps. A probe whose Q does not switch once and settle counts as beyond 10%. Each entry is the largest over the side states, with Q loaded by the first load of its CLK to Q index. A transient stores the opposite level on a 50 ps clock edge and measures the next edge after at least 5 ns low. Constraint tables are refined like delay tables, but a miss must also exceed 0.2 ps. CI does not pass the option, because the first refinement round of dfxtp_1 at tt_025C_1v80 alone costs about 3,500 core-s (`reports/constraints.md`).
 
 A three-state bench runs one transient a point from the DC solution. The enable transient starts with Z released and held at the far rail by a resistor a hundred times the driver's own resistance. The disable transient starts with Z driven against a resistor equal to the driver's resistance, and the disable delay ends when the channel current of the output stack toward the driven level falls to 10% of its value before the edge. The window of a disable point covers ln 10 times the resistor and the total load. A disable arc carries delay tables and scalar zero transitions.
 
