@@ -620,6 +620,65 @@ def test_enable_entry_with_no_kit_z_fails(tmp_path, monkeypatch):
     assert near_zero.counts(result)[("ebufn_4", ENABLE_CORNER)].holes == 3
 
 
+def test_enable_entry_by_hand_written_meas_deck(tmp_path):
+    # TE_B fall to Z rise at 1.5 ns and the first load index, the A=1 state
+    kit = open_kit()
+    cell = kit.cell_name("ebufn_4")
+    corner = near_zero.read_delays(kit.liberty(ENABLE_CORNER), ENABLE_CORNER, [cell])
+    arc = corner.arcs[(cell, ENABLE_ARC)].arc
+    rising = [number for number, state in enumerate(arc.side_states)
+              if characterise.output_edge(state, "fall") == "rise"]
+    assert rising == [1] and arc.side_states[1].assignment == {"A": 1}
+    slew, index = 1.5, ENABLE_LOADS[0]
+    wanted = np.array([[[False]], [[True]]])
+    found = characterise.direct_deck(kit, "ff", (100.0,), (1.95,), "ebufn_4", arc, [slew], [index], NETLISTS,
+                                     tmp_path / "build", wanted)
+    assert found.holes == []
+    assert np.isnan(found.delay[0, 0, 1, 0, 0, 0])
+    direct = float(found.delay[0, 0, 1, 1, 0, 0])
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+
+    # Pull resistor: a hundred times the driver's resistance, which is the
+    # slope of the shipped enable cell_rise over the two largest loads at the
+    # smallest slew, the same table the bench reads
+    header = read_header(kit.liberty(ENABLE_CORNER))
+    shipped = read_cells(kit.liberty(ENABLE_CORNER), [cell])[cell]
+    enable = next(timing for timing in shipped.timings
+                  if timing.related_pin == "TE_B" and timing.timing_type == "three_state_enable")
+    table = enable.table("cell_rise")
+    slope = (table.values[0, -1] - table.values[0, -2]) / (table.index_2[-1] - table.index_2[-2])
+    pull = 100 * slope * header.time_unit / header.capacitance_unit
+    assert pull == pytest.approx(309.15e3, rel=1e-3)
+
+    vdd = 1.95
+    thresholds = header.thresholds
+    ramp = slew * header.time_unit * thresholds.derate / (thresholds.slew_upper_fall - thresholds.slew_lower_fall)
+    load = (index - shipped.pins["Z"].capacitance) * header.capacitance_unit
+    fields = {
+        "MODELS": str(kit.model_library()),
+        "NETLIST": str(NETLISTS / f"{cell}.spice"),
+        "RAMP_END": f"{100e-12 + ramp:.6e}",
+        "PULL": f"{pull:.6e}",
+        "TRIG": f"{thresholds.input_fall * vdd:.6f}",
+        "TARG": f"{thresholds.output_rise * vdd:.6f}",
+        "VDD": f"{vdd:.2f}",
+        "TEMP": "100",
+        "LOAD": f"{load:.6e}",
+        "STOP": f"{100e-12 + ramp + 1.5e-9:.6e}",
+    }
+    text = (CASES / "ebufn_4_enable_meas.sp").read_text()
+    for name, value in fields.items():
+        text = text.replace(name, value)
+    (tmp_path / "deck.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         env={**os.environ, "OMP_NUM_THREADS": "1"})
+    result = re.search(r"^result\s+(\S+)\s*$", run.stdout, re.MULTILINE)
+    assert run.returncode == 0 and result, run.stdout[-2000:] + run.stderr[-2000:]
+    hand = float(result.group(1))
+    assert abs(hand - direct) <= 0.5 * PS, f"hand {hand / PS:.3f} ps, project {direct / PS:.3f} ps"
+
+
 def test_ci_sample_plan():
     plan = near_zero.plan_finding(open_kit(), "ci")
     result = plan.result
