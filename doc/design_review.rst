@@ -469,5 +469,7 @@ failing case as it was measured.
        at its temperature and supply, the load that the written library's
        decks place. The three entries now run and are refuted.
      - ``tests/test_near_zero.py::test_direct_deck_places_the_index_less_the_kit_z``,
-       ``test_enable_entries_run_on_the_kit_z_with_both_model_libraries`` and
-       ``test_enable_entry_with_no_kit_z_fails``.
+       ``test_enable_entries_run_on_the_kit_z_with_both_model_libraries``,
+       ``test_enable_entry_with_no_kit_z_fails`` and
+       ``test_enable_entry_by_hand_written_meas_deck`` (-158.270 ps from the
+       bench against -158.336 ps from a hand-written deck at ff_100C_1v95).
