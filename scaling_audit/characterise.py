@@ -582,6 +582,17 @@ class ArcTask:
     version:  str
     wanted:   np.ndarray | None = None     # [slew, load]; None runs the whole grid
     progress: Progress | None = None
+    states:   tuple[int, ...] | None = None  # side states run; None runs every state
+
+    def run_states(self) -> tuple[int, ...]:
+        count = len(self.plan.arc.side_states)
+        if self.states is None:
+            return tuple(range(count))
+        states = tuple(sorted(set(self.states)))
+        if not states or states[0] < 0 or states[-1] >= count:
+            raise CharacteriseError(f"{self.plan.cell} {self.plan.name}: side states {self.states} "
+                                    f"are not among its {count}")
+        return states
 
 
 def deck_parts(wanted: np.ndarray, per_point: int, limit: int = DECK_TRANSIENTS) -> list[np.ndarray]:
@@ -609,7 +620,9 @@ def characterise_deck(task: ArcTask, wanted: np.ndarray, folder: Path) -> ArcRes
     result = ArcResult(plan, np.full(shape, np.nan), np.full(shape, np.nan), np.full(shape, np.nan))
 
     windows, steps = expected_windows(plan, header, nstates)
-    points = np.broadcast_to(np.asarray(wanted, dtype=bool)[None, :, :], windows.shape).copy()
+    chosen = np.zeros(nstates, dtype=bool)
+    chosen[list(task.run_states())] = True
+    points = chosen[:, None, None] & np.asarray(wanted, dtype=bool)[None, :, :]
     bench = Bench(plan, corner, header, task.netlist, task.model, folder, windows, steps, points)
     deck = bench_kind(plan.arc)[0](bench)
     key = None
@@ -648,7 +661,7 @@ def characterise_arc(task: ArcTask) -> ArcResult:
     wanted = np.ones((len(plan.slews), len(plan.loads)), dtype=bool)
     if task.wanted is not None:
         wanted = np.asarray(task.wanted, dtype=bool)
-    parts = deck_parts(wanted, nstates * edges_per_point(plan.arc))
+    parts = deck_parts(wanted, len(task.run_states()) * edges_per_point(plan.arc))
     if task.progress is not None:
         task.progress.plan(len(parts))
     if len(parts) == 1:
@@ -679,8 +692,9 @@ def characterise_arc(task: ArcTask) -> ArcResult:
 TABLE_EDGE = {"cell_rise": "rise", "cell_fall": "fall", "rise_transition": "rise", "fall_transition": "fall"}
 
 
-def worst_tables(result: ArcResult, header: Header, wanted: np.ndarray | None = None) -> ArcTables:
-    """Each entry the largest over side states, delay and slew apart, in library time units.
+def worst_tables(result: ArcResult, header: Header, wanted: np.ndarray | None = None,
+                 run: tuple[int, ...] | None = None) -> ArcTables:
+    """Each entry the largest over the side states run (all by default), delay and slew apart, in library time units.
 
     Points outside wanted stay NaN; a hole inside it is an error.
     """
@@ -695,6 +709,8 @@ def worst_tables(result: ArcResult, header: Header, wanted: np.ndarray | None = 
         source = result.delay if kind.startswith("cell_") else result.transition
         members, rows = [], []
         for s, state in enumerate(states):
+            if run is not None and s not in run:
+                continue
             input_edge = next((e for e in edges if output_edge(state, e) == edge), None)
             if input_edge is not None:
                 members.append(s)
@@ -718,9 +734,9 @@ def largest(values: np.ndarray) -> float:
     return float(np.max(finite)) if finite.size else math.nan
 
 
-def point_values(result: ArcResult, header: Header, wanted: np.ndarray) -> dict:
-    """Worst-state values of every wanted point, keyed by (slew, load) in library units."""
-    tables = worst_tables(result, header, wanted)
+def point_values(result: ArcResult, header: Header, wanted: np.ndarray, run: tuple[int, ...] | None = None) -> dict:
+    """Worst-state values of every wanted point over the states run, keyed by (slew, load) in library units."""
+    tables = worst_tables(result, header, wanted, run)
     charge = result.charge
     points = {}
     for i, slew in enumerate(result.plan.slews):
@@ -773,6 +789,7 @@ class ArcOutcome:
     cached:     int = 0
     seconds:    float = 0.0
     edge_runs:  int = 0
+    states:     tuple[int, ...] | None = None    # side states of refinement and check points; None is every state
 
     @property
     def known(self) -> dict:
@@ -783,13 +800,33 @@ class HolesError(Exception):
     pass
 
 
+def slowest_states(values: dict) -> tuple[int, ...]:
+    """Side states that give some point's largest delay or slew of either edge (point_values entries)."""
+    found = set()
+    for entry in values.values():
+        for kind in TABLE_EDGE:
+            if math.isfinite(entry[kind]):
+                found.add(entry[f"{kind}_state"])
+    if not found:
+        raise CharacteriseError("no measured point names a slowest side state")
+    return tuple(sorted(found))
+
+
 def refine_arc(task: ArcTask) -> ArcOutcome:
-    """Characterise one arc on its kit index and refine every axis."""
+    """Characterise one arc on its kit index over every side state, and refine every axis on the slowest.
+
+    Refinement and check points run only on the side states that are slowest
+    at some kit grid point, for delay or slew of either edge. A pruned state
+    can still be the slowest inside an interval where its curve crosses the
+    leader's and crosses back before the next grid point; the entries refined
+    there are then low by that gap, and only the unseen-point gate, which runs
+    every state, sees it.
+    """
     outcome = ArcOutcome(task.plan)
     plan = task.plan
     rounds = 0
 
-    def measure(points):
+    def measure(points, states=None):
         nonlocal rounds
         rounds += 1
         slews = np.array(sorted({s for s, _ in points}))
@@ -797,19 +834,32 @@ def refine_arc(task: ArcTask) -> ArcOutcome:
         wanted = np.zeros((len(slews), len(loads)), dtype=bool)
         for slew, load in points:
             wanted[np.searchsorted(slews, slew), np.searchsorted(loads, load)] = True
-        sub = replace(plan, slews=slews, loads=loads)
-        result = characterise_arc(replace(task, plan=sub, wanted=wanted, folder=task.folder / f"round_{rounds}"))
+        sub = replace(task, plan=replace(plan, slews=slews, loads=loads), wanted=wanted,
+                      folder=task.folder / f"round_{rounds}", states=states)
+        result = characterise_arc(sub)
         outcome.runs += result.runs
         outcome.cached += int(result.from_cache)
         outcome.seconds += result.seconds
-        outcome.edge_runs += result.simulated * len(plan.arc.side_states) * edges_per_point(plan.arc)
+        outcome.edge_runs += result.simulated * len(sub.run_states()) * edges_per_point(plan.arc)
         if result.holes:
             outcome.holes += result.holes
             raise HolesError(result.holes[0])
-        return point_values(result, task.header, wanted)
+        return point_values(result, task.header, wanted, sub.run_states())
 
     try:
-        outcome.refined = refine(plan.slews, plan.loads, measure, task.header.time_unit)
+        kit_grid = {}
+        if len(plan.arc.side_states) > 1:
+            kit_grid = measure([(float(s), float(l)) for s in plan.slews for l in plan.loads])
+            outcome.states = slowest_states(kit_grid)
+
+        def refinement(points):
+            found = {point: kit_grid[point] for point in points if point in kit_grid}
+            rest = [point for point in points if point not in kit_grid]
+            if rest:
+                found.update(measure(rest, outcome.states))
+            return found
+
+        outcome.refined = refine(plan.slews, plan.loads, refinement, task.header.time_unit)
     except HolesError:
         outcome.refined = None
     return outcome

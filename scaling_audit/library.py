@@ -304,24 +304,27 @@ def report_text(run: LibraryRun, command: str) -> str:
         "",
         "Each arc's cost is given in edge runs (side states times simulated points times the edges of each "
         "point, two for a delay arc and one for an enable or disable arc), with the points that refinement "
-        "added to each axis.",
+        "added to each axis. The kit grid runs every side state, and refinement and check points run only "
+        "the states slowest at some kit grid point (refined states).",
         "",
-        "| cell | arc | states | kit grid | written grid | added slews | added loads | check points | edge runs | "
-        "decks | cached | core-s | core-ms per edge |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| cell | arc | states | refined states | kit grid | written grid | added slews | added loads | check points | "
+        "edge runs | decks | cached | core-s | core-ms per edge |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     total_edges, total_seconds = 0, 0.0
     for outcome in result.outcomes:
         plan = outcome.plan
         refined = outcome.refined
         states = len(plan.arc.side_states)
+        refined_states = states if outcome.states is None else len(outcome.states)
         written = "-" if refined is None else f"{len(refined.slews)}x{len(refined.loads)}"
         added = ("-", "-", "-") if refined is None else (len(refined.added_slews), len(refined.added_loads),
                                                          refined.checked)
         per_edge = f"{1000 * outcome.seconds / outcome.edge_runs:.0f}" if outcome.edge_runs else "-"
         total_edges += outcome.edge_runs
         total_seconds += outcome.seconds
-        lines.append(f"| {plan.cell} | {plan.name} | {states} | {len(plan.slews)}x{len(plan.loads)} | {written} | "
+        lines.append(f"| {plan.cell} | {plan.name} | {states} | {refined_states} | "
+                     f"{len(plan.slews)}x{len(plan.loads)} | {written} | "
                      f"{added[0]} | {added[1]} | {added[2]} | {outcome.edge_runs} | {outcome.runs} | "
                      f"{outcome.cached} | {outcome.seconds:.1f} | {per_edge} |")
     if total_edges:
