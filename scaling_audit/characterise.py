@@ -692,6 +692,30 @@ def characterise_arc(task: ArcTask) -> ArcResult:
 TABLE_EDGE = {"cell_rise": "rise", "cell_fall": "fall", "rise_transition": "rise", "fall_transition": "fall"}
 
 
+def state_inputs(arc: Arc, edge: str) -> list[tuple[int, str]]:
+    """Side states that give an output edge, each with the input edge that gives it."""
+    edges = EDGES
+    if arc.timing_type in THREE_STATE_TYPES:
+        # An enable or disable arc holds only its own edge of the related pin
+        edges = (three_state_edge(arc),)
+    found = []
+    for s, state in enumerate(arc.side_states):
+        input_edge = next((e for e in edges if output_edge(state, e) == edge), None)
+        if input_edge is not None:
+            found.append((s, input_edge))
+    return found
+
+
+def prunable(arc: Arc) -> bool:
+    """Whether some side state gives no output edge alone, so that it may be slowest nowhere."""
+    alone = set()
+    for edge in EDGES:
+        givers = state_inputs(arc, edge)
+        if len(givers) == 1:
+            alone.add(givers[0][0])
+    return any(state not in alone for state in range(len(arc.side_states)))
+
+
 def worst_tables(result: ArcResult, header: Header, wanted: np.ndarray | None = None,
                  run: tuple[int, ...] | None = None) -> ArcTables:
     """Each entry the largest over the side states run (all by default), delay and slew apart, in library time units.
@@ -699,20 +723,12 @@ def worst_tables(result: ArcResult, header: Header, wanted: np.ndarray | None = 
     Points outside wanted stay NaN; a hole inside it is an error.
     """
     plan = result.plan
-    states = plan.arc.side_states
-    edges = EDGES
-    if plan.arc.timing_type in THREE_STATE_TYPES:
-        # An enable or disable arc holds only its own edge of the related pin
-        edges = (three_state_edge(plan.arc),)
     tables, chosen = {}, {}
     for kind, edge in TABLE_EDGE.items():
         source = result.delay if kind.startswith("cell_") else result.transition
         members, rows = [], []
-        for s, state in enumerate(states):
-            if run is not None and s not in run:
-                continue
-            input_edge = next((e for e in edges if output_edge(state, e) == edge), None)
-            if input_edge is not None:
+        for s, input_edge in state_inputs(plan.arc, edge):
+            if run is None or s in run:
                 members.append(s)
                 rows.append(source[s, EDGES.index(input_edge)])
         if not rows:
@@ -848,7 +864,7 @@ def refine_arc(task: ArcTask) -> ArcOutcome:
 
     try:
         kit_grid = {}
-        if len(plan.arc.side_states) > 1:
+        if prunable(plan.arc):
             kit_grid = measure([(float(s), float(l)) for s in plan.slews for l in plan.loads])
             outcome.states = slowest_states(kit_grid)
 

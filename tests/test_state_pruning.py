@@ -11,8 +11,8 @@ import pytest
 import scaling_audit.characterise as characterise
 from scaling_audit import movement, unseen
 from scaling_audit.arcs import Arc, SideState
-from scaling_audit.characterise import (ArcPlan, ArcResult, ArcTask, CharacteriseError, refine_arc, slowest_states,
-                                        worst_tables)
+from scaling_audit.characterise import (ArcPlan, ArcResult, ArcTask, CharacteriseError, prunable, refine_arc,
+                                        slowest_states, worst_tables)
 from scaling_audit.corners import parse_corner
 from scaling_audit.kit import open_kit
 from scaling_audit.liberty.read import read_header
@@ -138,6 +138,17 @@ def test_state_slowest_between_grid_points_is_missed(monkeypatch, tmp_path):
     middle = (0.055, 0.01)
     assert outcome.known[middle]["cell_rise"] == pytest.approx(leader(*middle))
     assert inside(*middle) - leader(*middle) == pytest.approx(0.005, rel=1e-3)
+
+
+def test_states_that_each_give_an_edge_alone_run_together(monkeypatch, tmp_path):
+    # A three-state enable arc with Z driven high in one state and low in the
+    # other: each state is the only one of its edge, so none can be pruned
+    states = (SideState({"A": 1}, "positive"), SideState({"A": 0}, "negative"))
+    arc = Arc("cell", "TE_B", "Z", "negative_unate", "three_state_enable", states)
+    assert not prunable(arc)
+    assert prunable(Arc("cell", "TE_B", "Z", "negative_unate", "three_state_enable", states + (states[0],)))
+    assert not prunable(Arc("cell", "A", "Y", "negative_unate", "combinational", states[1:]))
+    assert prunable(Arc("cell", "A", "Y", "negative_unate", "combinational", (states[1], states[1])))
 
 
 def test_failed_kit_grid_point_leaves_the_arc_unrefined(monkeypatch, tmp_path):
