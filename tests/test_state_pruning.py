@@ -301,3 +301,20 @@ def test_other_time_unit_fails(tmp_path):
     path = moved_copy(tmp_path, 'time_unit : "1ns";', 'time_unit : "1ps";')
     with pytest.raises(movement.MovementError, match="time unit"):
         movement.table_movements(SAMPLE, path, [INV])
+
+
+# ---------------------------------------------------------------------------
+# Controlled runs before and after pruning
+# ---------------------------------------------------------------------------
+
+RUNS = REPOSITORY / "tests" / "cases" / "state_pruning"
+
+
+@pytest.mark.parametrize("corner, cell", [("tt_025C_1v80", "a2111oi_2")])
+def test_pruned_run_keeps_the_tables_of_the_run_before(corner, cell):
+    # Written by the same command at commit 817d72c (every state) and with
+    # pruning, which ran B1, C1 and D1 to Y on one of their three states
+    found = movement.table_movements(RUNS / f"{corner}_before.lib", RUNS / f"{corner}_after.lib",
+                                     [f"sky130_fd_sc_hd__{cell}"])
+    assert len({item.arc for item in found}) == 5
+    assert max(item.ratio for item in found) <= 1.0
