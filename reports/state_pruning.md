@@ -39,7 +39,7 @@ The load of the other sessions fell between the runs (load average about 13 duri
 
 ## 4 Unseen points
 
-The a2111oi_2 part of the pruned library, cut out as above, was placed alone under a build folder and gated with `scaling-audit unseen tt_025C_1v80 --jobs 1` from the export of commit bea6859, with every side state at every gate point. All 2,004 entries passed, and the worst lay at 0.29 of the larger of 5% and 2 ps (A1 to Y cell_fall at slew 0.33758 ns and load 0.021577 pF, 3.1 ps below ngspice). The worst entries of the three pruned arcs lay at 0.28 (B1) and 0.25 (C1). The gate took 419 s of wall time on one process. The other six cells were not gated again, because their tables are the same as those of the run before.
+The a2111oi_2 part of the pruned library, cut out as above, was placed alone under a build folder and gated with `scaling-audit unseen tt_025C_1v80 --jobs 1` from the export of commit bea6859, with every side state at every gate point. All 2,004 entries passed, and the worst lay at 0.29 of the larger of 5% and 2 ps (A1 to Y cell_fall at slew 0.33758 ns and load 0.021577 pF, 3.1 ps below ngspice). B1 and C1 to Y, two of the pruned arcs, came next at 0.28 and 0.25. The gate took 419 s of wall time on one process. The other six cells were not gated again, because their tables are the same as those of the run before.
 
 ## 5 Not done
 
