@@ -310,11 +310,11 @@ def test_other_time_unit_fails(tmp_path):
 RUNS = REPOSITORY / "tests" / "cases" / "state_pruning"
 
 
-@pytest.mark.parametrize("corner, cell", [("tt_025C_1v80", "a2111oi_2")])
-def test_pruned_run_keeps_the_tables_of_the_run_before(corner, cell):
-    # Written by the same command at commit 817d72c (every state) and with
-    # pruning, which ran B1, C1 and D1 to Y on one of their three states
-    found = movement.table_movements(RUNS / f"{corner}_before.lib", RUNS / f"{corner}_after.lib",
+# Written by the same command at commit 817d72c (every state) and with
+# pruning, which ran a2111oi_2's B1, C1 and D1 to Y on one of their three states
+@pytest.mark.parametrize("corner, cell, arcs", [("tt_025C_1v80", "a2111oi_2", 5)])
+def test_pruned_run_keeps_the_tables_of_the_run_before(corner, cell, arcs):
+    found = movement.table_movements(RUNS / f"{corner}_{cell}_before.lib", RUNS / f"{corner}_{cell}_after.lib",
                                      [f"sky130_fd_sc_hd__{cell}"])
-    assert len({item.arc for item in found}) == 5
+    assert len({item.arc for item in found}) == arcs
     assert max(item.ratio for item in found) <= 1.0
