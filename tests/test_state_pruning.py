@@ -312,7 +312,8 @@ RUNS = REPOSITORY / "tests" / "cases" / "state_pruning"
 
 # Written by the same command at commit 817d72c (every state) and with
 # pruning, which ran a2111oi_2's B1, C1 and D1 to Y on one of their three states
-@pytest.mark.parametrize("corner, cell, arcs", [("tt_025C_1v80", "a2111oi_2", 5)])
+# and kept both states of every fa_1 arc
+@pytest.mark.parametrize("corner, cell, arcs", [("tt_025C_1v80", "a2111oi_2", 5), ("tt_025C_1v80", "fa_1", 9)])
 def test_pruned_run_keeps_the_tables_of_the_run_before(corner, cell, arcs):
     found = movement.table_movements(RUNS / f"{corner}_{cell}_before.lib", RUNS / f"{corner}_{cell}_after.lib",
                                      [f"sky130_fd_sc_hd__{cell}"])

@@ -33,9 +33,15 @@ The table below sums the library reports per cell. A transient is one edge run, 
 
 The load of the other sessions fell between the runs (load average about 13 during the first and 5 to 9 during the second), so core-s alone overstates the saving. The twelve arcs whose decks are the same in both runs took 3,683 core-s before and 2,322 after for the same 11,090 transients, a ratio of 0.63. The five arcs that pruning could touch took 5,568 core-s before and 1,515 after, or about 2,400 core-s scaled by that ratio, for 13,196 and 7,656 transients. mux2i_1 kept both states of A0 and A1 to Y, because each is slowest somewhere on the kit grid, so its transients are unchanged and each of the two arcs ran one more deck. a2111oi_2 kept one of three states on B1, C1 and D1 to Y, whose transients fell from 9,192 to 3,652.
 
+fa_1 was run after these, by the same command with `--cells fa_1 --jobs 1` from the same two exports, both runs side by side from 10:25 to 11:03 UTC, so that they shared one load. Each of its nine arcs kept both side states, because each state is slowest at some kit grid point for some table, so pruning saved nothing there and cost one more deck per arc.
+
+| cell | transients before | core-s before | transients after | core-s after |
+|------|------------------:|--------------:|-----------------:|-------------:|
+| fa_1 |             9,204 |         2,203 |            9,204 |        2,241 |
+
 ## 3 Tables
 
-`python3 -m scaling_audit.movement` read both libraries at every index point and every interval midpoint of the earlier run's tables, 30,946 entries over the seven cells, and found no change at all. Both Liberty files and both side-state files are also byte for byte the same (`cmp`). The a2111oi_2 part of both libraries is kept in `tests/cases/state_pruning/`, where a unit test holds them to the larger of 0.1 ps and 0.2%.
+`python3 -m scaling_audit.movement` read both libraries at every index point and every interval midpoint of the earlier run's tables, 30,946 entries over the seven cells and 9,204 over fa_1, and found no change at all. The Liberty files and side-state files of both pairs are also byte for byte the same (`cmp`). The a2111oi_2 and fa_1 tables of both runs are kept in `tests/cases/state_pruning/`, where a unit test holds them to the larger of 0.1 ps and 0.2%.
 
 ## 4 Unseen points
 
@@ -43,4 +49,4 @@ The a2111oi_2 part of the pruned library, cut out as above, was placed alone und
 
 ## 5 Not done
 
-fa_1, whose nine arcs each have two side states, and the other corners were not run, so the saving there is not measured. The refined grid of one corner used as the starting grid of its neighbours was not built.
+No corner other than tt_025C_1v80 was run, and sdfxtp_1, whose CLK to Q has four side states at about 1.6 s an edge, was not run. The refined grid of one corner used as the starting grid of its neighbours was not built.
