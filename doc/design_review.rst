@@ -473,3 +473,14 @@ failing case as it was measured.
        ``test_enable_entry_with_no_kit_z_fails`` and
        ``test_enable_entry_by_hand_written_meas_deck`` (-158.270 ps from the
        bench against -158.336 ps from a hand-written deck at ff_100C_1v95).
+   * - F4
+     - Refinement ran every side state at every check point, so a2111oi_2 at
+       tt_025C_1v80 spent 9,192 transients on B1, C1 and D1 to Y, where one
+       state is the slowest at every kit grid point.
+     - Medium
+     - Check points and added index points run on the states that are the
+       slowest at some kit grid point, and the unseen-point gate keeps every
+       state. The seven-cell libraries before and after are byte for byte
+       the same.
+     - ``tests/test_state_pruning.py`` and ``reports/state_pruning.md``
+       (a2111oi_2 gated on every state, worst at 0.29 of the bound).
