@@ -15,7 +15,7 @@ python3 -m pip install -e . && scaling-audit liberty
 python3 -m pip install -e '.[test]' && python3 -m pytest -q
 ```
 
-The default characterises inv_1, nand2_1, clkbuf_8, mux2i_1, dfxtp_1 and ebufn_4 at the operating point ss_085C_1v52, and writes `build/liberty/ss_085C_1v52.lib` and the short report `build/reports/ss_085C_1v52.md`. CI runs `.ci/run`, which installs the Debian packages it uses, makes a virtual environment `build/venv` inside its clone (an editable install into the shared interpreter would repoint every other clone on the machine), runs the second command in it, re-extracts the cells, compares their capacitance with klayout-pex in its own Python 3.12 environment, writes the Liberty of both corners, has OpenSTA read them, maps the RTL design with each and proves it, runs the unseen-point gate and the timed-path gate at both corners, runs the CI samples of the supply, temperature, near-zero and slew-tail findings, prints the pending list and runs `signoff run signoff/audit.toml`. Everything under `build/` is generated and never committed.
+The tests run spread over every core with pytest-xdist, because many of them wait on one ngspice process each. The default characterises inv_1, nand2_1, clkbuf_8, mux2i_1, dfxtp_1 and ebufn_4 at the operating point ss_085C_1v52, and writes `build/liberty/ss_085C_1v52.lib` and the short report `build/reports/ss_085C_1v52.md`. CI runs `.ci/run`, which installs the Debian packages it uses, makes a virtual environment `build/venv` inside its clone (an editable install into the shared interpreter would repoint every other clone on the machine), runs the second command in it, re-extracts the cells, compares their capacitance with klayout-pex in its own Python 3.12 environment, writes the Liberty of both corners, has OpenSTA read them, maps the RTL design with each and proves it, runs the unseen-point gate and the timed-path gate at both corners, runs the CI samples of the supply, temperature, near-zero and slew-tail findings, prints the pending list and runs `signoff run signoff/audit.toml`. Everything under `build/` is generated and never committed.
 
 ## 3 Tools
 
