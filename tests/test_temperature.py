@@ -198,13 +198,32 @@ def test_first_pass_runs_at_the_end_supplies_only(tmp_path, monkeypatch):
                                                               supplies=(("ss", 1.28), ("ss", 1.44), ("ss", 1.60))))
     deck = MiddleSupplyDeck(states=(1.0, 1.0))
     result = finding(tmp_path, deck=deck, sample="three")
-    first = [call for call in deck.calls if call["temps"] == temperature.ENDS]
+    first = [call for call in deck.calls if call["temps"] == temperature.ENDS and call["wanted"].all(axis=0).any()]
     assert [call["supplies"] for call in first] == [(1.28, 1.60)]
-    assert all(call["supplies"] == (1.28, 1.44, 1.60) for call in deck.calls if call not in first)
+
+    # The middle supply runs the end temperatures on the chosen state in the second pass
+    middle = [call for call in deck.calls if call["temps"] == temperature.ENDS and call not in first]
+    assert [call["supplies"] for call in middle] == [(1.44,)]
+    assert all(call["supplies"] == (1.28, 1.44, 1.60) for call in deck.calls if call not in first + middle)
 
     # State 1 is slower on the mean over all three supplies, but not at the two ends
     [run] = result.runs
     assert run.states[run.mask].tolist() == [0, 0, 0]
+    assert not middle[0]["wanted"][1].any()
+
+    # Every supply has a slope at every point
+    found = figures(result)
+    assert np.isfinite(found.slope[:, found.mask]).all()
+
+
+def test_supply_left_without_end_temperatures_fails(tmp_path, monkeypatch):
+    # Without the second pass at the end temperatures, the middle supply has no run at -40 or 125 C
+    two_state_corners(monkeypatch)
+    monkeypatch.setitem(temperature.SAMPLES, "three", replace(TEST_SAMPLE, name="three",
+                                                              supplies=(("ss", 1.28), ("ss", 1.44), ("ss", 1.60))))
+    monkeypatch.setattr(temperature, "middle_supplies", lambda run: [])
+    with pytest.raises(FindingError, match="at 1.44 V.*no delay at -40 C, 125 C and no hole named"):
+        finding(tmp_path, deck=FakeDeck(states=(1.0, 1.0)), sample="three")
 
 
 # ---------------------------------------------------------------------------

@@ -314,6 +314,13 @@ def first_supplies(run: ArcRun) -> list[float]:
     return sorted({run.supplies[0], run.supplies[-1]})
 
 
+def middle_supplies(run: ArcRun) -> list[float]:
+    """Supplies that the first pass leaves out, which run its temperatures in the second."""
+    if not first_temps(run):
+        return []
+    return [volts for volts in run.supplies if volts not in first_supplies(run)]
+
+
 def second_temps(run: ArcRun) -> list[float]:
     done = first_temps(run)
     return [temp for temp in run.temps if temp not in done]
@@ -428,7 +435,9 @@ def figures_of(run: ArcRun, kind: str, shipped: dict[str, ShippedCorner], unit: 
         for i, j in zip(*np.nonzero(run.mask)):
             delays = values[fitted, v, i, j]
             if not np.all(np.isfinite(delays)):
-                continue
+                missing = [report.celsius(run.temps[k]) for k in fitted if not np.isfinite(values[k, v, i, j])]
+                raise FindingError(f"{run.where} {kind} at {run.supplies[v]:.2f} V, slew {run.slews[i]:.5g}, "
+                                   f"load {run.loads[j]:.5g}: no delay at {', '.join(missing)} and no hole named")
             slope[v, i, j] = fitted_slope(fit_temps, delays)
             percent[v, i, j] = percent_per_degree(slope[v, i, j], delays)
             if kind in DELAY_KINDS:
@@ -573,7 +582,8 @@ def estimate_seconds(runs: list[ArcRun], short_names: dict[str, str], search: bo
         edges = edges_per_point(run.shipped.arc)
         kept = edges * points * (1 if run.chooses else run.nstates)
         passes = [(first_temps(run), first_supplies(run), edges * points * run.nstates),
-                  (second_temps(run), run.supplies, kept)]
+                  (second_temps(run), run.supplies, kept),
+                  (first_temps(run) if middle_supplies(run) else [], middle_supplies(run), kept)]
         if search and len(run.supplies) > 1:
             passes += [([temp for temp in run.temps if in_range(temp)], [run.supplies[0]], kept)] * SEARCH_STEPS
         for temps, supplies, per_sweep in passes:
@@ -663,9 +673,12 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, deck=None, cells=
         else:
             run.states = np.where(run.mask, 0, -1)
 
-    # Second pass: the chosen state at the other temperatures
+    # Second pass: the chosen state at the other temperatures, and at the end
+    # temperatures on the supplies that the first pass left out
     jobs = [job for run in result.runs if not run.holes and second_temps(run)
             for job in deck_jobs(run, second_temps(run), chosen_wanted(run))]
+    jobs += [job for run in result.runs if not run.holes and middle_supplies(run)
+             for job in deck_jobs(run, first_temps(run), chosen_wanted(run), middle_supplies(run))]
     run_decks(jobs, deck, kit, netlists, build, workers, "temperature decks", counter)
 
     unit = next(iter(shipped.values())).header.time_unit
