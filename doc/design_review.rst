@@ -484,3 +484,16 @@ failing case as it was measured.
        the same.
      - ``tests/test_state_pruning.py`` and ``reports/state_pruning.md``
        (a2111oi_2 gated on every state, worst at 0.29 of the bound).
+   * - F5
+     - The temperature finding's first pass ran at the lowest and highest
+       supply only, and its second pass ran the other temperatures, so the
+       supplies between lost their runs at -40 and 125 C on every arc with
+       more than one side state. The slope code passed over such points
+       without a word, and the full run of a2111oi_2 at c30d06e gave its B1,
+       C1 and D1 arcs slopes at the end supplies only.
+     - High
+     - The second pass runs the end temperatures on the supplies the first
+       pass left out, and a point without a delay and without a named hole
+       fails the finding.
+     - ``tests/test_temperature.py::test_first_pass_runs_at_the_end_supplies_only``
+       and ``test_supply_left_without_end_temperatures_fails``.
