@@ -68,3 +68,42 @@ The temperature, near-zero and slew-tail findings joined CI after that run. A se
 | slew-tail   |                300 |               131 |                                  72 |
 
 In that run the characterisation stages took 627 s (tt_025C_1v80) and 804 s (ss_085C_1v52) and the unit tests 402 s, against 728, 901 and 334 s in the run of section 1, so the two runs differ by a few minutes in either direction with the load on the other cores. The 2,673 s leave 927 s of the 3,600 s, about 1,850 core-s, beside the 1,000 core-s allowance of the setup and hold of dfxtp_1.
+
+## 5 Run of c30d06e
+
+A run of `.ci/run` on a clean clone of commit c30d06e, which holds the per-sweep loads of three-state outputs, the split of characterisation decks at 1,000 transients, the fine-step zone of the flip-flop bench and the slew-tail arcs of ebufn_4 and sdfxtp_1, was started the same way and held to two cores by `taskset -c 0,1`. The other six cores ran the full temperature sample of a2111oi_2 and unit-test runs for most of it, so the figures are high. It ended with exit status 0 and `SIGNOFF OPEN` on the same 25 'tool:' items. The table gives each stage's wall time as the script printed it.
+
+| stage        | wall time (s) |
+|--------------|--------------:|
+| install      |             1 |
+| venv         |             7 |
+| unit-tests   |           916 |
+| extract      |            10 |
+| peer-venv    |            19 |
+| peer         |            93 |
+| tt_025C_1v80 |           847 |
+| ss_085C_1v52 |         1,147 |
+| opensta      |             0 |
+| map-tt       |             4 |
+| map-ss       |             2 |
+| unseen-tt    |           207 |
+| unseen-ss    |           271 |
+| paths-tt     |            26 |
+| paths-ss     |            31 |
+| supply       |           130 |
+| temperature  |           128 |
+| near-zero    |           137 |
+| slew-tail    |           129 |
+| pending      |             3 |
+| signoff      |            42 |
+| total        |         4,150 |
+
+The run took 550 s more than the 3,600 s that CI allows on two cores. The unit tests, at 720 tests run one after the other, grew from 402 to 916 s and account for most of it. They now run spread over the cores with pytest-xdist: 752 tests at commit 3590057 took 209 s on six cores and 386 s on four, and an earlier tree took 689 s on two cores shared with the same load, so the gain on two cores is about 230 s and the run stays above the limit by about 300 s on this shared machine. The characterisation of both corners took 3,538 core-s of ngspice time (1,492 and 2,046), against 3,197 at d5e78a8, with dfxtp_1 lower by 127 and 0 core-s and the other cells higher under the heavier load. The setup and hold of dfxtp_1 are not in CI (`reports/constraints.md`). The table gives the findings' ngspice CPU time against their allowances.
+
+| stage       | allowance (core-s) | measured (core-s) |
+|-------------|-------------------:|------------------:|
+| temperature |                300 |               225 |
+| near-zero   |                200 |               234 |
+| slew-tail   |                300 |               228 |
+
+The near-zero sample measured 234 core-s against its 200, on the same 8 decks and 350 transients that measured 145 to 172 core-s at 0f6d969, so the load explains part of it. The two-core time of the final commit was not measured, and the budget stands on the pending list.
