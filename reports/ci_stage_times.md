@@ -98,7 +98,7 @@ A run of `.ci/run` on a clean clone of commit c30d06e, which holds the per-sweep
 | signoff      |            42 |
 | total        |         4,150 |
 
-The run took 550 s more than the 3,600 s that CI allows on two cores. The unit tests, at 720 tests run one after the other, grew from 402 to 916 s and account for most of it. They now run spread over the cores with pytest-xdist: 752 tests at commit 3590057 took 209 s on six cores and 386 s on four, and an earlier tree took 689 s on two cores shared with the same load, so the gain on two cores is about 230 s and the run stays above the limit by about 300 s on this shared machine. The characterisation of both corners took 3,538 core-s of ngspice time (1,492 and 2,046), against 3,197 at d5e78a8, with dfxtp_1 lower by 127 and 0 core-s and the other cells higher under the heavier load. The setup and hold of dfxtp_1 are not in CI (`reports/constraints.md`). The table gives the findings' ngspice CPU time against their allowances.
+The run took 550 s more than the 3,600 s that CI allows on two cores. The unit tests, at 720 tests run one after the other, grew from 402 to 916 s and account for most of it. They now run spread over the cores with pytest-xdist: 752 tests at commit 3590057 took 209 s on six cores and 386 s on four, and an earlier tree took 689 s on two cores shared with the same load, so the gain on two cores is about 230 s and the run stays above the limit by about 300 s on this shared machine. The characterisation of both corners took 3,538 core-s of ngspice time (1,492 and 2,046), against 3,066 at d5e78a8, with dfxtp_1 lower by 127 core-s at tt_025C_1v80 and the same at ss_085C_1v52 and the other cells higher under the heavier load. The setup and hold of dfxtp_1 are not in CI (`reports/constraints.md`). The table gives the findings' ngspice CPU time against their allowances.
 
 | stage       | allowance (core-s) | measured (core-s) |
 |-------------|-------------------:|------------------:|
