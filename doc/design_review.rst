@@ -362,10 +362,15 @@ rules are written into the pending rows of those parts.
      - Medium
      - Section 11 gives the measured run and an allowance for each coming
        part, and every landing that adds a stage records its time.
-     - ``reports/ci_stage_times.md``, renewed with the runs of this landing,
+     - ``reports/ci_stage_times.md``, renewed with the runs of each landing,
        which set ebufn_4, the settled start, the timed paths and the CI
        samples of the temperature, near-zero and slew-tail findings against
-       their allowances.
+       their allowances. Its section 5 gives the run of c30d06e, 4,150 s on
+       two shared cores, which misses the 3,600 s and stands as
+       ``unbuilt:ci-two-core-budget``. The slew-tail sample with ebufn_4 A to
+       Z took 228 core-s against 300, and the article's figures of ebufn_4
+       and sdfxtp_1 run in the full sample only
+       (``tests/test_slew_tail.py::test_new_figure_arcs_run_in_the_full_sample_only``).
    * - R15
      - A setup and hold bisection to 0.5 ps would be as coarse as the
        refinement threshold of dfxtp_1's constraints, which are all under
