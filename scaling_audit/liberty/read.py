@@ -392,16 +392,18 @@ def read_header(path) -> Header:
 # Cells
 # ---------------------------------------------------------------------------
 
-def _table(group: Group, header: Header, where: str) -> Table:
+def _template_of(group: Group, header: Header, where: str):
     template_name = _plain(group.args[0]) if group.args else ""
     template = header.templates.get(template_name)
     if template is None:
         raise LibertyError(f"{where}: template '{template_name}' is not in the library header")
-    if len(template.variables) not in (1, 2):
-        raise LibertyError(f"{where}: template '{template_name}' has {len(template.variables)} variables")
+    return template_name, template
 
+
+def _indices_and_rows(group: Group, template_name: str, template, where: str) -> tuple[list, list]:
+    """Each index of the table, its own or the template's, and its value rows."""
     indices = []
-    for number, variable in enumerate(template.variables, start=1):
+    for number in range(1, len(template.variables) + 1):
         own = _one(group, f"index_{number}", where)
         index = template.indices[number - 1] if own is None else _index(own, f"index_{number}", where)
         if index is None:
@@ -410,7 +412,14 @@ def _table(group: Group, header: Header, where: str) -> Table:
     raw = _one(group, "values", where)
     if raw is None:
         raise LibertyError(f"{where}: values are missing")
-    rows = _rows(raw, "values", where)
+    return indices, _rows(raw, "values", where)
+
+
+def _table(group: Group, header: Header, where: str) -> Table:
+    template_name, template = _template_of(group, header, where)
+    if len(template.variables) not in (1, 2):
+        raise LibertyError(f"{where}: template '{template_name}' has {len(template.variables)} variables")
+    indices, rows = _indices_and_rows(group, template_name, template, where)
 
     try:
         if len(template.variables) == 1:
@@ -439,25 +448,12 @@ def _table(group: Group, header: Header, where: str) -> Table:
 
 def _constraint_table(group: Group, header: Header, where: str) -> Table:
     """Setup or hold table, returned with the clock slew on index_1 and the data slew on index_2."""
-    template_name = _plain(group.args[0]) if group.args else ""
-    template = header.templates.get(template_name)
-    if template is None:
-        raise LibertyError(f"{where}: template '{template_name}' is not in the library header")
+    template_name, template = _template_of(group, header, where)
     order = {(RELATED_VARIABLE, CONSTRAINED_VARIABLE): False, (CONSTRAINED_VARIABLE, RELATED_VARIABLE): True}
     if template.variables not in order:
         raise LibertyError(f"{where}: template variables {template.variables} are not the related and "
                            "constrained pin transitions")
-    indices = []
-    for number in (1, 2):
-        own = _one(group, f"index_{number}", where)
-        index = template.indices[number - 1] if own is None else _index(own, f"index_{number}", where)
-        if index is None:
-            raise LibertyError(f"{where}: index_{number} is neither in the table nor in template '{template_name}'")
-        indices.append(index)
-    raw = _one(group, "values", where)
-    if raw is None:
-        raise LibertyError(f"{where}: values are missing")
-    rows = _rows(raw, "values", where)
+    indices, rows = _indices_and_rows(group, template_name, template, where)
     if len(rows) != len(indices[0]) or any(len(row) != len(indices[1]) for row in rows):
         raise LibertyError(f"{where}: values are not {len(indices[0])} rows of {len(indices[1])}")
     try:
