@@ -162,6 +162,13 @@ class LibraryRun:
     constraints: list[ConstraintOutcome] = field(default_factory=list)
 
 
+def miss_text(refined, limit: str, first: str, second: str) -> str:
+    """Worst miss of a refined table that stays out of the written library."""
+    worst = refined.worst()
+    return (f"{worst.kind} misses by {worst.error / worst.limit:.2f} of {limit} at {first} {worst.slew:.5g}, "
+            f"{second} {worst.load:.5g} after {len(refined.added_slews)} + {len(refined.added_loads)} added points")
+
+
 def build_library(kit: Kit, name: str, build: Path, netlists: Path, workers: int | None = None,
                   cells=CELLS, pending: Path = PENDING, constraints: bool = False) -> LibraryRun:
     began = time.monotonic()
@@ -205,10 +212,7 @@ def build_library(kit: Kit, name: str, build: Path, netlists: Path, workers: int
                 run.omitted.append(f"{full} {label}: left out by the pending list")
                 continue
             if not refined.ok:
-                worst = refined.worst()
-                run.omitted.append(f"{full} {label}: {worst.kind} misses by {worst.error / worst.limit:.2f} "
-                                   f"of the quarter bound at slew {worst.slew:.5g}, load {worst.load:.5g} "
-                                   f"after {len(refined.added_slews)} + {len(refined.added_loads)} added points")
+                run.omitted.append(f"{full} {label}: {miss_text(refined, 'the quarter bound', 'slew', 'load')}")
                 run.unlisted.append(f"{ARC_KEY}:{name}:{full}:{label}")
                 continue
             tables = refined.tables
@@ -249,10 +253,7 @@ def build_library(kit: Kit, name: str, build: Path, netlists: Path, workers: int
                 run.unlisted.append(f"{ARC_KEY}:{name}:{full}:{label}")
                 continue
             if not refined.ok:
-                worst = refined.worst()
-                run.omitted.append(f"{full} {label}: {worst.kind} misses by {worst.error / worst.limit:.2f} "
-                                   f"of its limit at clock slew {worst.slew:.5g}, data slew {worst.load:.5g} "
-                                   f"after {len(refined.added_slews)} + {len(refined.added_loads)} added points")
+                run.omitted.append(f"{full} {label}: {miss_text(refined, 'its limit', 'clock slew', 'data slew')}")
                 run.unlisted.append(f"{ARC_KEY}:{name}:{full}:{label}")
                 continue
             for group in GROUPS:

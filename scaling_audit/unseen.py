@@ -168,14 +168,18 @@ def gate_plans(library: dict, path: Path, shipped: dict | None = None) -> list[t
     return plans
 
 
-def run_gate(kit: Kit, name: str, build: Path, netlists: Path, workers: int | None = None) -> GateResult:
-    """Run every written table of build/liberty/NAME.lib at its gate points, without the cache."""
+def written_library(kit: Kit, name: str, build: Path):
+    """Path, corner, header and cells of build/liberty/NAME.lib."""
     path = build / "liberty" / f"{name}.lib"
     if not path.is_file():
         raise GateError(f"written library missing: {path}")
-    corner = parse_corner(name)
     header = read_header(path)
-    library = read_cells(path, [kit.cell_name(cell) for cell in written_cells(path)])
+    return path, parse_corner(name), header, read_cells(path, [kit.cell_name(cell) for cell in written_cells(path)])
+
+
+def run_gate(kit: Kit, name: str, build: Path, netlists: Path, workers: int | None = None) -> GateResult:
+    """Run every written table of build/liberty/NAME.lib at its gate points, without the cache."""
+    path, corner, header, library = written_library(kit, name, build)
     model = kit.model_library()
     version = ngspice_version()
 
@@ -234,12 +238,7 @@ def run_constraint_gate(kit: Kit, name: str, build: Path, netlists: Path, worker
     """
     from . import constraints
     from .characterise import plan_corner
-    path = build / "liberty" / f"{name}.lib"
-    if not path.is_file():
-        raise GateError(f"written library missing: {path}")
-    corner = parse_corner(name)
-    header = read_header(path)
-    library = read_cells(path, [kit.cell_name(cell) for cell in written_cells(path)])
+    path, corner, header, library = written_library(kit, name, build)
     flops = [cell for cell in library.values() if cell.ff]
     result = result or GateResult(name)
     if not flops:
