@@ -32,10 +32,14 @@ CELLS = ["small_inv", "small_tbuf"]
 # ---------------------------------------------------------------------------
 
 class CaseKit:
-    """Kit whose one shipped corner is a small Liberty file in tests/cases."""
+    """Kit whose one shipped corner is a small Liberty file in tests/cases.
 
-    def __init__(self, **files):
+    Its Z capacitance is the one in that file unless z gives another.
+    """
+
+    def __init__(self, z=None, **files):
         self.files = {CORNER: CASES / "near_zero_ff_n40C_1v95.lib", **files}
+        self.z = z
 
     def liberty(self, corner: str) -> Path:
         if corner not in self.files:
@@ -54,6 +58,22 @@ def costly_case_cells(monkeypatch):
     """The made-up cells cost 10 s a transient, so their grids are walked rather than run whole."""
     monkeypatch.setattr(near_zero, "TRANSIENT_COST", {**near_zero.TRANSIENT_COST, "small_inv": 10.0,
                                                       "small_tbuf": 10.0})
+
+
+@pytest.fixture(autouse=True)
+def case_kit_z(monkeypatch):
+    """The kit's Z of a case kit, read from its one corner, because it has no other corner to interpolate."""
+    kit_pin_capacitance = characterise.kit_pin_capacitance
+
+    def lookup(kit, process, cell, pin, temp, supply, unit):
+        if not isinstance(kit, CaseKit):
+            return kit_pin_capacitance(kit, process, cell, pin, temp, supply, unit)
+        if kit.z is not None:
+            return kit.z
+        shipped = read_cells(kit.liberty(CORNER), [cell])[cell]
+        return characterise.liberty_pin_capacitance(shipped, pin)
+
+    monkeypatch.setattr(characterise, "kit_pin_capacitance", lookup)
 
 
 @dataclass
@@ -108,6 +128,10 @@ class FakeDeck:
 def run_case(deck=None, kit=None, corners=(CORNER,)):
     return near_zero.run_finding(kit or CaseKit(), "full", Path("/nonexistent"), NETLISTS, deck=deck or FakeDeck(),
                                  older=OLDER, cells=CELLS, corners=list(corners), announce=lambda text: None)
+
+
+def inverter_walks(result):
+    return [walk for walk in result.walked if walk[1] == "small_inv"]
 
 
 def entry(result, kind, slew, load, cell="small_inv", timing_type="combinational"):
@@ -225,9 +249,14 @@ def test_listing_verdicts_and_missed_entries():
     assert enable.status == "refuted" and enable.state == "A=1" and enable.input_edge == "fall"
     assert enable.direct == pytest.approx((100 + 2000 * 0.0055) * PS)
     assert enable.older == pytest.approx((50 + 2000 * 0.0055) * PS)
+    # The enable entry is reached by the search of its arc, which starts at the first load above Z's 5 fF
     tbuf = [call for call in deck.calls if call["cell"] == "small_tbuf"]
-    assert [call["loads"] for call in tbuf] == [[0.0055]] * 2
-    assert sorted(call["kit"] is OLDER for call in tbuf) == [False, True]
+    older = [call for call in tbuf if call["kit"] is OLDER]
+    assert len(older) == 1 and older[0]["loads"] == [0.0055] and older[0]["slews"] == [1.5]
+    walked = [call for call in tbuf if call["kit"] is not OLDER]
+    assert len(walked) == 2 and all(call["loads"] == [0.0055, 0.01, 0.055] for call in walked)
+    assert all(call["wanted"][:, :, 2].sum() == 0 for call in walked)
+    assert result.below_z == []
 
     # Walk of the grid in two rounds, one run of the listed points with the older library
     inv = [call for call in deck.calls if call["cell"] == "small_inv"]
@@ -236,7 +265,7 @@ def test_listing_verdicts_and_missed_entries():
     walked = [call["wanted"][0] for call in inv if call["kit"] is not OLDER]
     assert [mask.tolist() for mask in walked] == [[[True, True, False]] * 3, [[False, False, True]] * 3]
     assert result.rounds == 2 and result.dips == []
-    assert result.walked == [(CORNER, "small_inv", "A_Y_negative_unate", 9, 9)]
+    assert inverter_walks(result) == [(CORNER, "small_inv", "A_Y_negative_unate", 9, 9)]
 
     count = near_zero.counts(result)[("small_inv", CORNER)]
     assert (count.listed, count.confirmed, count.refuted, count.missed, count.waiting) == (4, 2, 2, 1, 0)
@@ -287,7 +316,7 @@ def test_walk_stops_on_a_grid_above_two_ps():
     result = run_case(deck)
     walked = [call["wanted"][0] for call in deck.calls if call["cell"] == "small_inv" and call["kit"] is not OLDER]
     assert [mask.tolist() for mask in walked] == [[[True, True, False]] * 3]
-    assert result.walked == [(CORNER, "small_inv", "A_Y_negative_unate", 6, 9)]
+    assert inverter_walks(result) == [(CORNER, "small_inv", "A_Y_negative_unate", 6, 9)]
     assert result.misses == [] and result.rounds == 1
 
 
@@ -300,7 +329,7 @@ def test_listed_entry_past_the_walk_runs_alone():
     assert len(combined) == 2 and combined[1]["slews"] == [0.1] and combined[1]["loads"] == [0.05]
     late = entry(result, "cell_fall", 0.1, 0.05)
     assert late.status == "refuted" and late.direct == pytest.approx(200 * PS)
-    assert result.walked == [(CORNER, "small_inv", "A_Y_negative_unate", 6, 9)] and result.rounds == 2
+    assert inverter_walks(result) == [(CORNER, "small_inv", "A_Y_negative_unate", 6, 9)] and result.rounds == 2
 
 
 def test_failed_walk_deck_fails_the_search():
@@ -309,7 +338,7 @@ def test_failed_walk_deck_fails_the_search():
     assert result.holes and "made-up failure" in result.holes[0]
     key = (CORNER, "small_inv", "A_Y_negative_unate")
     assert key in result.failed and key not in result.searched
-    assert result.misses == [] and result.walked == []
+    assert result.misses == [] and inverter_walks(result) == []
     lines = near_zero.report_lines(result)
     assert any("search failed" in line and "small_inv" in line for line in lines)
     # Entries on the first round's points keep their verdicts
@@ -575,7 +604,8 @@ def test_enable_entries_run_on_the_kit_z_with_both_model_libraries(tmp_path, mon
     kit = open_kit()
     seen = []
     monkeypatch.setattr(characterise, "run_with_rerun", filled_runs(seen, 50 * PS))
-    result = near_zero.run_finding(kit, "full", tmp_path, NETLISTS, cells=["ebufn_4"], corners=[ENABLE_CORNER],
+    # The listed sample runs ebufn_4's listed entries and does not search it
+    result = near_zero.run_finding(kit, "listed", tmp_path, NETLISTS, cells=["ebufn_4"], corners=[ENABLE_CORNER],
                                    announce=lambda text: None)
     assert result.holes == []
 
@@ -611,7 +641,7 @@ def test_enable_entry_with_no_kit_z_fails(tmp_path, monkeypatch):
     seen = []
     monkeypatch.setattr(characterise, "run_with_rerun", filled_runs(seen, 50 * PS))
     fields = (kit.name, kit.pdk_root, kit.pdk, kit.library)
-    result = near_zero.run_finding(NoZ(*fields), "full", tmp_path / "build", NETLISTS, older=NoZOlder(*fields),
+    result = near_zero.run_finding(NoZ(*fields), "listed", tmp_path / "build", NETLISTS, older=NoZOlder(*fields),
                                    cells=["ebufn_4"], corners=[ENABLE_CORNER], announce=lambda text: None)
     assert seen == []
     assert len(result.holes) == 2
@@ -720,3 +750,196 @@ def test_decks_are_cut_at_the_transient_limit():
     assert all(piece.transients <= 12 for piece in pieces)
     with pytest.raises(FindingError, match="one slew row takes 6 transients"):
         near_zero.split_rows(group, limit=5)
+
+
+# ---------------------------------------------------------------------------
+# Search of three-state outputs
+# ---------------------------------------------------------------------------
+
+TBUF_ARCS = ("A_Z_positive_unate", "TE_B_Z_negative_unate")
+
+
+@pytest.mark.parametrize("z, first", [
+    (0.0054999, 0),       # first index load 5.5 fF just above Z
+    (0.0055, 1),          # at Z, so no external load
+    (0.0055001, 1),       # just below Z
+    (0.0099999, 1),
+    (0.0100001, 2),
+])
+def test_three_state_walk_starts_above_the_kit_z(z, first):
+    deck = FakeDeck(falls={})
+    result = run_case(deck, kit=CaseKit(z=z))
+    index = [0.0055, 0.01, 0.055]
+    walked = [call for call in deck.calls if call["cell"] == "small_tbuf" and call["kit"] is not OLDER
+              and len(call["slews"]) == 3]
+    assert len(walked) == 2
+    for call in walked:
+        assert call["loads"] == index[first:]
+        # The first round runs the first two loads above Z of every row
+        assert call["wanted"].any(axis=(0, 1)).tolist() == [True, True, False][:3 - first]
+    assert sorted(result.below_z) == sorted((CORNER, "small_tbuf", arc, load, z)
+                                            for arc in TBUF_ARCS for load in index[:first])
+    assert ("small_tbuf", "TE_B_Z_positive_unate") not in {(cell, arc) for _, cell, arc in result.searched}
+
+    # Skipped loads are named with the reason in both reports
+    lines = "\n".join(near_zero.report_lines(result))
+    summary = near_zero.summary_markdown(result, "made-up command", "0000000")
+    for load in index[:first]:
+        assert f"small_tbuf TE_B_Z_negative_unate load {load * 1e3:.4g} fF, kit Z {z * 1e3:.4g} fF" in lines
+        assert f"- {CORNER} small_tbuf A_Z_positive_unate, load {load * 1e3:.4g} fF" in summary
+    if first:
+        assert "at or below the kit's Z capacitance" in lines
+    else:
+        assert "No searched index load lay at or below the kit's Z" in summary
+
+    # The listed enable entry at 5.5 fF is reached by the walk only where its load is above Z
+    enable = entry(result, "cell_rise", 1.5, 0.0055, "small_tbuf", "three_state_enable")
+    assert enable.direct == pytest.approx((100 + 2000 * 0.0055) * PS)
+    alone = [call for call in deck.calls if call["cell"] == "small_tbuf" and call["kit"] is not OLDER
+             and call["loads"] == [0.0055]]
+    assert len(alone) == (1 if first else 0)
+
+
+def test_three_state_grid_with_no_load_above_z():
+    deck = FakeDeck(falls={})
+    result = run_case(deck, kit=CaseKit(z=0.06))
+    assert not any(call["cell"] == "small_tbuf" and len(call["loads"]) > 1 for call in deck.calls)
+    assert len(result.below_z) == 6
+    walks = [walk for walk in result.walked if walk[1] == "small_tbuf"]
+    assert sorted(walks) == [(CORNER, "small_tbuf", arc, 0, 0) for arc in TBUF_ARCS]
+
+
+class StateDeck(FakeDeck):
+    """small_tbuf's enable arc gives rising Z (state A=1) and falling Z (A=0) their own direct delays (ps)."""
+
+    def __init__(self, rising, falling):
+        super().__init__(falls={})
+        self.rising, self.falling = rising, falling
+
+    def __call__(self, kit, process, temps, supplies, cell, arc, slews, loads, netlists, build, wanted):
+        deck = super().__call__(kit, process, temps, supplies, cell, arc, slews, loads, netlists, build, wanted)
+        if cell == "small_tbuf" and arc.timing_type == "three_state_enable":
+            for number, state in enumerate(arc.side_states):
+                edge = characterise.output_edge(state, "fall")
+                deck.delay[0, :, number, 1] = np.where(wanted[number], (self.rising if edge == "rise"
+                                                                         else self.falling) * PS, np.nan)
+        return deck
+
+
+@pytest.mark.parametrize("rising, falling, kind, shipped", [
+    (1.0, 50.0, "cell_rise", 30.0),      # shipped enable at 0.1 ns and 5.5 fF: cell_rise 30 ps, cell_fall 40 ps
+    (50.0, 1.0, "cell_fall", 40.0),
+])
+def test_enable_search_compares_the_same_edge(rising, falling, kind, shipped):
+    result = run_case(StateDeck(rising, falling))
+    found = [e for e in result.misses if e.cell == "small_tbuf" and (e.slew, e.load) == (0.1, 0.0055)]
+    assert [(e.arc, e.kind) for e in found] == [("TE_B_Z_negative_unate", kind)]
+    assert found[0].shipped == pytest.approx(shipped * PS) and found[0].direct == pytest.approx(1.0 * PS)
+    assert found[0].state == ("A=1" if kind == "cell_rise" else "A=0") and found[0].input_edge == "fall"
+
+    # The other edge at the same point is judged on its own value and is not missed
+    other = "cell_fall" if kind == "cell_rise" else "cell_rise"
+    assert not any(e.kind == other and (e.slew, e.load) == (0.1, 0.0055) for e in result.misses)
+    listed = entry(result, "cell_rise", 1.5, 0.0055, "small_tbuf", "three_state_enable")
+    assert listed.direct == pytest.approx(rising * PS) and listed.state == "A=1"
+
+
+@pytest.mark.parametrize("z", [0.0, float("nan"), -0.001])
+def test_unusable_kit_z_fails_the_plan(z):
+    deck = FakeDeck()
+    with pytest.raises(FindingError, match=r"small_tbuf Z at ff_n40C_1v95: .*(not a positive capacitance|not a "
+                                           r"number)"):
+        run_case(deck, kit=CaseKit(z=z))
+    assert deck.calls == []
+
+
+def kit_with_z(tmp_path, replacement):
+    """The real kit with ebufn_4's Z capacitance line at ff_100C_1v95 replaced."""
+    kit = open_kit()
+    cell = kit.cell_name("ebufn_4")
+    text = kit.liberty(ENABLE_CORNER).read_text()
+    pin = text.index('pin ("Z")', text.index(f'cell ("{cell}")'))
+    line = text.index("capacitance : 0.0052540000;", pin)
+    assert line - pin < 100
+    copy = tmp_path / f"{kit.library}__{ENABLE_CORNER}.lib"
+    copy.write_text(text[:line] + replacement + text[line + len("capacitance : 0.0052540000;"):])
+
+    class Changed(Kit):
+        def liberty(self, corner: str) -> Path:
+            return copy if corner == ENABLE_CORNER else super().liberty(corner)
+
+    return Changed(kit.name, kit.pdk_root, kit.pdk, kit.library), copy
+
+
+@pytest.mark.parametrize("replacement, reason", [
+    ("", "three-state pin Z has no shipped capacitance"),
+    ("capacitance : 0.00525x;", "capacitance"),
+])
+def test_missing_or_garbled_kit_z_fails_the_search(tmp_path, replacement, reason):
+    kit, copy = kit_with_z(tmp_path, replacement)
+    with pytest.raises(FindingError) as error:
+        near_zero.plan_finding(kit, "full", cells=["ebufn_4"], corners=["ff_n40C_1v95"])
+    text = str(error.value)
+    assert text.startswith("ebufn_4 Z at ff_n40C_1v95: no kit Z capacitance, so the search can't place its deck "
+                           "loads: ")
+    assert str(copy) in text and reason in text
+
+
+def test_search_of_ebufn_4_on_the_real_deck(tmp_path, monkeypatch):
+    # A made-up kit Z just above the first index load moves the walk's start to the second load
+    kit = open_kit()
+    z = ENABLE_LOADS[0] + 1e-7
+    monkeypatch.setattr(characterise, "kit_pin_capacitance", lambda *args: z)
+    seen = []
+    filled = filled_runs(seen, 50 * PS)
+
+    def rendered(bench, results):
+        # The deck's load capacitors are placed as the real rendering places them, before any run
+        bench.deck_loads()
+        filled(bench, results)
+
+    monkeypatch.setattr(characterise, "run_with_rerun", rendered)
+    result = near_zero.run_finding(kit, "full", tmp_path, NETLISTS, cells=["ebufn_4"], corners=[ENABLE_CORNER],
+                                   announce=lambda text: None)
+
+    searched = [bench for bench in seen if bench.model.parent.name == "combined" and bench.wanted.shape[2] == 6]
+    assert sorted(bench.plan.name for bench in searched) == list(TBUF_ARCS)
+    for bench in searched:
+        assert bench.deck_loads()[0] == pytest.approx((np.array(bench.plan.loads) - z) * 1e-12, rel=1e-9)
+        assert bench.plan.loads[0] == pytest.approx(ENABLE_LOADS[1], abs=1e-9)
+    assert sorted((arc, load) for _, _, arc, load, _ in result.below_z) == \
+        [(arc, pytest.approx(ENABLE_LOADS[0], abs=1e-9)) for arc in TBUF_ARCS]
+    assert ("ff_100C_1v95", kit.cell_name("ebufn_4"), "TE_B_Z_positive_unate") not in result.searched
+
+    # The listed entry at the first load has no external load, so its own deck fails and gives a hole
+    first = entry(result, "cell_rise", 1.5, ENABLE_LOADS[0], kit.cell_name("ebufn_4"), "three_state_enable")
+    assert first.status.startswith("hole")
+    assert any("the deck load would be negative" in hole for hole in result.holes)
+    second = entry(result, "cell_rise", 1.5, ENABLE_LOADS[1], kit.cell_name("ebufn_4"), "three_state_enable")
+    assert second.status == "refuted" and second.direct == pytest.approx(50 * PS)
+
+
+def test_estimate_counts_the_searched_three_state_arcs():
+    # ebufn_4 at ff_100C_1v95 runs both searched arcs whole, 7 x 7 points of one transient a state, and its
+    # three listed enable entries on two states with the older library
+    plan = near_zero.plan_finding(open_kit(), "full", cells=["ebufn_4"], corners=[ENABLE_CORNER])
+    tasks = sorted((task.shipped.name, task.models, task.transients) for task in near_zero.planned_tasks(plan))
+    assert tasks == [("A_Z_positive_unate", "combined", 98), ("TE_B_Z_negative_unate", "combined", 98),
+                     ("TE_B_Z_negative_unate", near_zero.OLDER_MODELS, 6)]
+    cost = near_zero.TRANSIENT_COST["ebufn_4"]
+    hand = 2 * (near_zero.MODEL_LOAD + 98 * cost) + near_zero.OLDER_LOAD + 6 * cost
+    assert near_zero.plan_estimate(plan) == (3, 202, pytest.approx(hand))
+    assert near_zero.estimate_by_cell(plan) == {"ebufn_4": pytest.approx(hand)}
+    assert all(walk.whole and walk.first == 0 for walk in plan.walks)
+
+
+def test_corners_option(capsys):
+    from argparse import Namespace
+    from scaling_audit import findings
+    args = Namespace(finding="supply", corners=["ff_n40C_1v95"])
+    assert findings.run(args) == 2
+    assert "--corners is not taken" in capsys.readouterr().out
+    args = Namespace(finding="near-zero", sample="full", cells=["ebufn_4"], corners=["ff_n40C_9v99"], kit="sky130hd",
+                     build="/nonexistent", netlists=str(NETLISTS), jobs=1)
+    assert findings.run(args) == 1
+    assert "--corners takes each shipped corner once" in capsys.readouterr().out

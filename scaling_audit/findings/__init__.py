@@ -21,4 +21,8 @@ def add_arguments(parser: argparse.ArgumentParser) -> None:
 
 
 def run(args) -> int:
+    # --corners belongs to the full run and narrows the near-zero finding alone
+    if getattr(args, "corners", None) and args.finding != "near-zero":
+        print(f"{args.finding} finding: --corners is not taken, only the near-zero finding narrows its corners")
+        return 2
     return FINDINGS[args.finding].run(args)

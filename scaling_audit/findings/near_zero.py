@@ -10,14 +10,14 @@ import numpy as np
 from .. import characterise, three_state
 from ..arcs import THREE_STATE_TYPES, ArcError, worst_over_states
 from ..cells import AUDITED
-from ..characterise import DECK_TRANSIENTS, EDGES, CharacteriseError
+from ..characterise import DECK_TRANSIENTS, EDGES, CharacteriseError, edges_per_point
 from ..decks import DeckError
 from ..measure import MeasureError
 from ..rawfile import RawFileError
 from ..simulate import SimulationError
 from ..corners import SHIPPED, CornerError
 from ..kit import Kit, KitError, open_kit
-from ..liberty.read import Header
+from ..liberty.read import Header, LibertyError
 from ..library import source_revision
 from ..simulate import run_all
 from ..table import TableError
@@ -37,8 +37,11 @@ OLDER_LOAD   = 27.0
 
 DISABLE_REASON = "not comparable: the kit does not state its definition of the three-state disable delay"
 
-UNSEARCHED_REASON = ("not searched: three-state outputs are left out of the search, because their disable delay is "
-                     "not comparable and their enable decks were not costed in the full sample's allowance")
+UNSEARCHED_REASON = ("not searched: the kit does not state its definition of the three-state disable delay, so its "
+                     "entries are not comparable")
+
+BELOW_Z_REASON = ("at or below the kit's Z capacitance at the corner, so the deck would hold no external load; the "
+                  "row's walk starts at the first load above it")
 
 KIT_Z_RULE = ("An entry of a three-state output runs with the deck load equal to its index load less the kit's own "
               "Z capacitance at the entry's corner, the load that the written library's decks place.")
@@ -252,8 +255,12 @@ class Group:
         return len(self.shipped.arc.side_states)
 
     @property
+    def per_point(self) -> int:
+        return edges_per_point(self.shipped.arc) * self.nstates * len(self.corners)
+
+    @property
     def transients(self) -> int:
-        return 2 * self.nstates * len(self.corners) * int(np.count_nonzero(self.mask))
+        return self.per_point * int(np.count_nonzero(self.mask))
 
     @property
     def broken(self) -> bool:
@@ -287,7 +294,7 @@ def families(members: list[tuple[ShippedCorner, ShippedArc]]) -> list[list[tuple
 
 def split_rows(group: Group, limit: int = DECK_TRANSIENTS) -> list[Group]:
     """The group cut by slew rows so that no deck holds more than limit transients; empty rows are dropped."""
-    per_point = 2 * group.nstates * len(group.corners)
+    per_point = group.per_point
     pieces, rows, held = [], [], 0
     for i in range(len(group.slews)):
         count = per_point * int(np.count_nonzero(group.mask[i]))
@@ -417,9 +424,30 @@ def whole_grid(walk, cost: float) -> bool:
     Such an arc runs its whole grid in one deck, because each further round
     of the walk loads the model library again.
     """
-    per_point = 2 * len(walk.arcs[0].arc.side_states) * len(walk.corners)
+    per_point = edges_per_point(walk.arcs[0].arc) * len(walk.arcs[0].arc.side_states) * len(walk.corners)
     rest = per_point * len(walk.slews) * max(0, len(walk.loads) - 2)
     return rest * cost <= 2 * MODEL_LOAD
+
+
+def kit_z(kit, corner: ShippedCorner, cell: str, pin: str) -> float:
+    """The kit's capacitance of a three-state output at a shipped corner, in the corner's capacitance unit."""
+    where = f"{short(cell)} {pin} at {corner.name}"
+    try:
+        value = characterise.kit_pin_capacitance(kit, corner.corner.process, short(cell), pin, corner.corner.temp,
+                                                 corner.vdd, corner.header.capacitance_unit)
+    except (CharacteriseError, KitError, LibertyError, TableError, CornerError) as error:
+        raise FindingError(f"{where}: no kit Z capacitance, so the search can't place its deck loads: "
+                           f"{error}") from None
+    if not (np.isfinite(value) and value > 0):
+        raise FindingError(f"{where}: kit Z capacitance {value!r} is not a positive capacitance, so the search "
+                           "can't place its deck loads")
+    return float(value)
+
+
+def first_above(loads: np.ndarray, z: float) -> int:
+    """Column of the first index load above a three-state output's own capacitance, len(loads) where none is."""
+    above = np.flatnonzero(np.asarray(loads, dtype=float) > z)
+    return int(above[0]) if len(above) else len(loads)
 
 
 @dataclass
@@ -438,15 +466,30 @@ class Walk:
     holes:   list[str] = field(default_factory=list)
     models:  str = "combined"
     whole:   bool = False              # the first round runs the whole grid
+    first:   int = 0                   # index column of loads[0]; the columns before it are not run
+    below:   list = field(default_factory=list)    # (corner, index load, kit Z) not run, library units
 
     @classmethod
-    def of(cls, members: list[tuple[ShippedCorner, ShippedArc]]) -> "Walk":
+    def of(cls, members: list[tuple[ShippedCorner, ShippedArc]], zs: list[float] | None = None) -> "Walk":
+        """Walk of one family; zs gives the kit's Z of each member of a three-state output."""
         corners = [corner for corner, _ in members]
         arcs = [shipped for _, shipped in members]
-        slews, loads = shared_index(arcs[0])
+        slews, index = shared_index(arcs[0])
+        first, below = 0, []
+        if zs is not None:
+            if len(zs) != len(members):
+                raise FindingError(f"{short(arcs[0].cell)} {arcs[0].name}: {len(zs)} Z capacitances for "
+                                   f"{len(members)} corners")
+            starts = {first_above(index, z) for z in zs}
+            if len(starts) > 1:
+                raise FindingError(f"{short(arcs[0].cell)} {arcs[0].name}: the corners of one deck start at "
+                                   f"different loads, {sorted(starts)}")
+            first = starts.pop()
+            below = [(corner.name, float(load), float(z)) for corner, z in zip(corners, zs) for load in index[:first]]
+        loads = index[first:]
         nstates = len(arcs[0].arc.side_states)
         walk = cls(corners, arcs, slews, loads, np.full((len(corners), nstates, 2, len(slews), len(loads)), np.nan),
-                   np.zeros((len(slews), len(loads)), dtype=bool))
+                   np.zeros((len(slews), len(loads)), dtype=bool), first=first, below=below)
         walk.whole = whole_grid(walk, TRANSIENT_COST.get(short(walk.shipped.cell), max(TRANSIENT_COST.values())))
         return walk
 
@@ -469,7 +512,7 @@ class Walk:
 
     def wanted(self) -> np.ndarray:
         mask = np.zeros(self.mask.shape, dtype=bool)
-        if self.failed:
+        if self.failed or not len(self.loads):
             return mask
         if self.whole and not self.mask.any():
             return ~mask
@@ -521,6 +564,8 @@ class FindingResult:
     searched: set = field(default_factory=set)     # (corner, cell, arc) searched for missed entries
     walked:   list = field(default_factory=list)   # (corner, cell, arc, points run, grid points)
     dips:     list = field(default_factory=list)   # (corner, cell, arc, slew) walked to the last load
+    below_z:  list = field(default_factory=list)   # (corner, cell, arc, index load, kit Z) not run
+    three_state: set = field(default_factory=set)  # (cell, arc) of three-state outputs searched
     failed:   list = field(default_factory=list)   # (corner, cell, arc) whose search failed
     unsearched: list = field(default_factory=list)     # (corner, cell, arc, reason) not searched
     holes:    list[str] = field(default_factory=list)
@@ -553,6 +598,17 @@ def estimate_seconds(tasks) -> tuple[int, int, float]:
 
 def plan_estimate(plan: Plan) -> tuple[int, int, float]:
     """Estimate of the first round, with two loads a searched row, and of the listed entries past it."""
+    return estimate_seconds(planned_tasks(plan))
+
+
+def estimate_by_cell(plan: Plan) -> dict[str, float]:
+    found: dict[str, list] = {}
+    for task in planned_tasks(plan):
+        found.setdefault(short(task.shipped.cell), []).append(task)
+    return {cell: estimate_seconds(tasks)[2] for cell, tasks in sorted(found.items())}
+
+
+def planned_tasks(plan: Plan) -> list[Group]:
     first = [group for walk in plan.walks for group in walk.groups()]
     reached = {(corner.name, walk.shipped.cell, walk.shipped.name, float(slew), float(load))
                for walk, group in ((walk, group) for walk in plan.walks for group in walk.groups())
@@ -567,7 +623,25 @@ def plan_estimate(plan: Plan) -> tuple[int, int, float]:
     for (name, cell, label), entries in by_arc.items():
         corner = plan.shipped[name]
         late += split_rows(entry_group([corner], [corner.arcs[(cell, label)]], "combined", entries))
-    return estimate_seconds(first + plan.groups + late)
+    return first + plan.groups + late
+
+
+def z_starts(kit, family: list[tuple[ShippedCorner, ShippedArc]]) -> list[tuple[list, list[float] | None]]:
+    """A family cut by the first load above the kit's Z, with each member's Z; whole and None where not three-state.
+
+    The kit's Z moves with supply, so corners of one index can start their
+    walks at different loads and then run in separate decks.
+    """
+    if not family[0][1].three_state:
+        return [(family, None)]
+    pin = family[0][1].arc.output_pin
+    parts: dict[int, tuple[list, list[float]]] = {}
+    for corner, arc in family:
+        z = kit_z(kit, corner, arc.cell, pin)
+        part = parts.setdefault(first_above(shared_index(arc)[1], z), ([], []))
+        part[0].append((corner, arc))
+        part[1].append(z)
+    return [parts[first] for first in sorted(parts)]
 
 
 def plan_finding(kit, sample: str, cells=None, corners=None) -> Plan:
@@ -605,18 +679,20 @@ def plan_finding(kit, sample: str, cells=None, corners=None) -> Plan:
 
     walks, groups, pending = [], [], []
     for (cell, label), pairs in sorted(members.items()):
-        three_state_output = pairs[0][1].three_state
-        if three_state_output:
+        disable = pairs[0][1].arc.timing_type == "three_state_disable"
+        if disable:
             result.unsearched += [(corner.name, cell, label, UNSEARCHED_REASON) for corner, _ in pairs]
-        searched = [(corner, arc) for corner, arc in pairs
-                    if not three_state_output and searched_here(chosen, corner.name, cell)]
+        searched = [(corner, arc) for corner, arc in pairs if not disable and searched_here(chosen, corner.name, cell)]
         for family in families(searched):
-            walks.append(Walk.of(family))
+            for part, zs in z_starts(kit, family):
+                walks.append(Walk.of(part, zs))
+                if zs is not None:
+                    result.three_state.add((cell, label))
             for corner, arc in family:
                 pending += listed.get((corner.name, cell, label), [])
                 result.searched.add((corner.name, cell, label))
         unsearched = [(corner, arc) for corner, arc in pairs
-                      if (three_state_output or not searched_here(chosen, corner.name, cell))
+                      if (disable or not searched_here(chosen, corner.name, cell))
                       and (corner.name, cell, label) in listed]
         for family in families(unsearched):
             entries = [entry for corner, _ in family for entry in listed[(corner.name, cell, label)]]
@@ -664,6 +740,8 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, deck=None, older=
     announce(f"near-zero finding, sample {sample}: {len(result.entries)} entries listed in {len(result.corners)} "
              f"corners, about {decks} decks, {transients} transients and {seconds:.0f} core-s estimated before the "
              "run, with two loads a searched slew row")
+    announce("near-zero finding, estimate per cell: " + ", ".join(
+        f"{cell} {cost:.0f} core-s" for cell, cost in estimate_by_cell(plan).items()))
     if sample == "full" and seconds > FULL_ALLOWANCE:
         announce(f"near-zero finding: the estimate is above the full sample's {FULL_ALLOWANCE:.0f} core-s")
 
@@ -725,6 +803,7 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, deck=None, older=
     result.core_seconds = children_seconds() - began
 
     for walk in plan.walks:
+        result.below_z += [(name, walk.shipped.cell, walk.shipped.name, load, z) for name, load, z in walk.below]
         if walk.failed:
             for corner in walk.corners:
                 key = (corner.name, walk.shipped.cell, walk.shipped.name)
@@ -791,7 +870,7 @@ def judge_entries(result: FindingResult, sources: list, shipped: dict[str, Shipp
             arc = walk.arcs[member]
             for kind, table in sorted(arc.tables.items()):
                 for i, j in zip(*np.nonzero(walk.mask)):
-                    value = float(table.values[i, j]) * unit
+                    value = float(table.values[i, j + walk.first]) * unit
                     direct, state, edge = slowest_at(walk, kind, i, j, member)
                     point = Entry(corner.name, arc.cell, arc.name, kind, float(walk.slews[i]), float(walk.loads[j]),
                                   value, arc.arc.timing_type, "missed", direct, arc.arc.side_states[state].label,
@@ -957,6 +1036,10 @@ def search_lines(result: FindingResult) -> list[str]:
         lines += [f"    {corner} {short(cell)} {arc} slew {slew:.4g}" for corner, cell, arc, slew in result.dips]
     else:
         lines.append("  rows walked to their last load, because a delay did not rise at the confirming load: none")
+    if result.below_z:
+        lines.append(f"  index loads not searched, {BELOW_Z_REASON} ({len(result.below_z)}):")
+        lines += [f"    {corner} {short(cell)} {arc} load {load * 1e3:.4g} fF, kit Z {z * 1e3:.4g} fF"
+                  for corner, cell, arc, load, z in result.below_z]
     for corner, cell, arc in result.failed:
         lines.append(f"  search failed, no missed entry given: {corner} {short(cell)} {arc} (holes named below)")
     for reason in sorted({reason for *_, reason in result.unsearched}):
@@ -1120,6 +1203,17 @@ def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
         lines += [f"- {corner} {short(cell)} {arc}, slew {slew:.4g} ns" for corner, cell, arc, slew in result.dips]
     else:
         lines.append("Every walked row rose at its confirming load, so no row was walked to its last load for a dip.")
+    if any((cell, arc) in result.three_state for _, cell, arc in result.searched):
+        lines += ["", "A three-state output's index load counts the pin's own capacitance, so its deck load is the "
+                  "index load less the kit's Z capacitance at the corner. An index load at or below that Z has no "
+                  "external load to run, and each row's walk then starts at the first load above it."]
+        if result.below_z:
+            lines += [f"These {len(result.below_z)} index loads were not searched for that reason.", ""]
+            lines += [f"- {corner} {short(cell)} {arc}, load {load * 1e3:.4g} fF, kit Z {z * 1e3:.4g} fF"
+                      for corner, cell, arc, load, z in result.below_z]
+        else:
+            lines.append("No searched index load lay at or below the kit's Z, so every load of these arcs was "
+                         "searched.")
     if result.failed:
         lines += ["", "The search of these arcs failed, so they give no missed entry.", ""]
         lines += [f"- {corner} {short(cell)} {arc}" for corner, cell, arc in result.failed]
@@ -1166,10 +1260,18 @@ def run(args) -> int:
     cells = list(args.cells) if args.cells else None
     if cells is not None:
         command += " --cells " + " ".join(cells)
+    corners = list(args.corners) if getattr(args, "corners", None) else None
+    if corners is not None:
+        command += " --corners " + " ".join(corners)
+        unknown = [name for name in corners if name not in SHIPPED]
+        if unknown or len(set(corners)) != len(corners):
+            print(f"near-zero finding: --corners takes each shipped corner once, not {' '.join(corners)}")
+            return 1
     build = Path(args.build)
     try:
         kit = open_kit(args.kit)
-        result = run_finding(kit, args.sample, build, Path(args.netlists), cells=cells, workers=args.jobs)
+        result = run_finding(kit, args.sample, build, Path(args.netlists), cells=cells, corners=corners,
+                             workers=args.jobs)
     except (KitError, FindingError, CharacteriseError, TableError, CornerError) as error:
         print(f"near-zero finding: {error}")
         return 1
