@@ -1204,16 +1204,16 @@ def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
     else:
         lines.append("Every walked row rose at its confirming load, so no row was walked to its last load for a dip.")
     if any((cell, arc) in result.three_state for _, cell, arc in result.searched):
-        lines += ["", "A three-state output's index load counts the pin's own capacitance, so its deck load is the "
-                  "index load less the kit's Z capacitance at the corner. An index load at or below that Z has no "
-                  "external load to run, and each row's walk then starts at the first load above it."]
+        rule = ("A three-state output's index load counts the pin's own capacitance, so its deck load is the "
+                "index load less the kit's Z capacitance at the corner. An index load at or below that Z has no "
+                "external load to run, and each row's walk then starts at the first load above it.")
         if result.below_z:
-            lines += [f"These {len(result.below_z)} index loads were not searched for that reason.", ""]
+            lines += ["", rule + f" These {len(result.below_z)} index loads were not searched for that reason.", ""]
             lines += [f"- {corner} {short(cell)} {arc}, load {load * 1e3:.4g} fF, kit Z {z * 1e3:.4g} fF"
                       for corner, cell, arc, load, z in result.below_z]
         else:
-            lines.append("No searched index load lay at or below the kit's Z, so every load of these arcs was "
-                         "searched.")
+            lines += ["", rule + " No searched index load lay at or below the kit's Z, so every load of these arcs "
+                      "was searched."]
     if result.failed:
         lines += ["", "The search of these arcs failed, so they give no missed entry.", ""]
         lines += [f"- {corner} {short(cell)} {arc}" for corner, cell, arc in result.failed]
