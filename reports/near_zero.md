@@ -438,7 +438,7 @@ The direct run puts all three entries below zero as the kit does, and about 11 t
 
 ## 10 Search of ebufn_4
 
-From commit 3d09b72 the full sample searches ebufn_4's A to Z arc and its enable arc (TE_B_Z_negative_unate) like the combinational arcs, and leaves the disable arc out as not comparable. The deck load is the index load less the kit's Z at the corner. An index load at or below that Z has no external load, so each row's walk starts at the first load above it and the skipped loads are named in the report. In every shipped corner the first index load of ebufn_4 lies 0.5 fF above the kit's Z, so no load is skipped. The listed sample still searches only inv_1, nand2_1, mux2i_1 and clkbuf_8.
+From commit 3d09b72 the full sample searches ebufn_4's A to Z arc and its enable arc (TE_B_Z_negative_unate) like the combinational arcs, and leaves the disable arc out as not comparable. The deck load is the index load less the kit's Z at the corner. An index load at or below that Z has no external load, so each row's walk starts at the first load above it and the skipped loads are named in the report. In every shipped corner the first index load of ebufn_4 lies 0.4995 to 0.5004 fF above the kit's Z, so no load is skipped. The listed sample still searches only inv_1, nand2_1, mux2i_1 and clkbuf_8.
 
 The search was run on ebufn_4 alone at two ff corners by `scaling-audit audit --finding near-zero --sample full --cells ebufn_4 --corners CORNER --jobs 2` at commit 3d09b72. Both grids cost less past their first two loads than two model loads, so each arc ran its whole 7 by 7 grid in one deck. The table gives the runs. The machine was shared with other work, at a load average of about 9.
 
@@ -449,4 +449,4 @@ The search was run on ebufn_4 alone at two ff corners by `scaling-audit audit --
 
 Neither corner has a missed entry. At ff_100C_1v95 the only direct points below 2 ps are the three listed enable entries of section 9, with the same direct values (-158.27, -137.29 and -84.36 ps), and the third deck is their run with `libs.tech/ngspice`. At ff_n40C_1v95 no direct point of either arc lies below 2 ps, and its 21 entries below 2 ps are all disable entries. Taking 8 core-s for each combined model load and 27 core-s for the older one, the runs give 0.19 and 0.33 core-s a transient against the 0.2 core-s of the estimate.
 
-The estimate of the full sample at 3d09b72 is 11,261 core-s in 482 decks, and 10,387 core-s in 450 decks without the search of ebufn_4, whose 32 decks are estimated at 883 core-s. Both lie above the allowance of 10,000 core-s.
+The estimate of the full sample at 3d09b72 is 11,261 core-s in 482 decks. The search of ebufn_4 takes 32 of those decks and 883 core-s, and without it the sample is 10,387 core-s in 451 decks, because ebufn_4's three listed enable entries then run in a deck of their own. Both figures lie above the allowance of 10,000 core-s.
