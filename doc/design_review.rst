@@ -396,12 +396,18 @@ rules are written into the pending rows of those parts.
        attribution, with its sensitivity in ps per 10 mV of switching point,
        and the CI sample is taken at ff_n40C_1v95 plus a2111oi_2 D1 at tt.
        Fixed in the near-zero finding. Its listed sample ran at bc81d3f
-       (``reports/near_zero.md``). The full search was stopped and stands as
-       ``unbuilt:near-zero-full-search``.
+       (``reports/near_zero.md``). The full search, ebufn_4's A to Z and
+       enable arcs now included, is estimated above its allowance and stands
+       as ``unbuilt:near-zero-full-search``.
      - ``tests/test_near_zero.py::test_sensitivity_against_hand_calculation``,
        ``test_negative_entry_by_hand_written_meas_deck``,
-       ``test_walk_of_one_row``, ``test_failed_walk_deck_fails_the_search``
-       and the CI stage ``near-zero``.
+       ``test_walk_of_one_row``, ``test_failed_walk_deck_fails_the_search``,
+       ``test_three_state_walk_starts_above_the_kit_z``,
+       ``test_enable_search_compares_the_same_edge``,
+       ``test_missing_or_garbled_kit_z_fails_the_search``,
+       ``test_search_of_ebufn_4_on_the_real_deck``, the runs of
+       ``reports/near_zero.md``, section 10 (3d09b72), and the CI stage
+       ``near-zero``.
    * - R17
      - SDF with four decimal digits could fail a 0.1 ps check on rounding
        alone.
