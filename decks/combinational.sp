@@ -62,13 +62,14 @@ while it < ntemps
           if wanted[k] > 0
             let rise = rises[ir]
             let fall = falls[ir]
-            let wnow = windows[k]
-            let hnow = steps[k]
 
-            * Input rise from the DC solution at the low level. ngspice steps
-            * on a grid of the maximum step once the output has settled, and a
-            * stop time on that grid can end in 'timestep too small' at its last
-            * step, so the stop is placed half a step off it
+            * Input rise from the DC solution at the low level, on the window
+            * and step of the output edge it gives. ngspice steps on a grid of
+            * the maximum step once the output has settled, and a stop time on
+            * that grid can end in 'timestep too small' at its last step, so the
+            * stop is placed half a step off it
+            let wnow = rise_windows[k]
+            let hnow = rise_steps[k]
             let stop = (ceil((start + rise + wnow + tail) / hnow) + 0.5) * hnow
             alter @vin[pulse] = [ 0 $&vnow $&start $&rise $&fall 1 2 ]
             echo point $&k
@@ -80,6 +81,8 @@ while it < ntemps
 
             * Input fall from the DC solution at the high level, appended as
             * the point's second plot
+            let wnow = fall_windows[k]
+            let hnow = fall_steps[k]
             let stop = (ceil((start + fall + wnow + tail) / hnow) + 0.5) * hnow
             alter @vin[pulse] = [ $&vnow 0 $&start $&fall $&rise 1 2 ]
             save {{saved}}

@@ -69,32 +69,34 @@ while it < ntemps
             let rise = rises[ir]
             let fall = falls[ir]
             let wnow = windows[k]
-            let hnow = steps[k]
             let period = periods[k]
 
             * Two rising clock edges a period apart in each transient. The first
             * clocks in the level opposite to the measured one, and the data pin
-            * toggles as the clock falls, far from either rising edge. ngspice
-            * steps on a grid of the maximum step once the output has settled,
-            * and a stop time on that grid can end in 'timestep too small' at
-            * its last step, so the stop is placed half a step off it
+            * toggles as the clock falls, far from either rising edge. The clock
+            * follows the shared window wnow, and each transient ends on the
+            * window of its own output edge
             let toggle = start + rise + wnow
             let toggled = toggle + dstep
-            let stop = (ceil((start + period + rise + wnow + tail) / hnow) + 0.5) * hnow
             alter @vin[pulse] = [ 0 $&vnow $&start $&rise $&fall $&wnow $&period ]
 
-            * The maximum step is the fine step hnow only where no zone is
-            * set. A zone holds the fine step by breakpoints zone_spacing
+            * The maximum step is the transient's fine step only where no zone
+            * is set. A zone holds the fine step by breakpoints zone_spacing
             * apart under the coarse limit, and its pulse source changes no
             * voltage; without a zone the pulse starts after the stop time
-            let hmax = limits[k]
             let zfrom = zone_from[k]
             let zgap = zone_spacing[k]
             let zperiod = 3 * zgap
             let zcount = zone_count[k]
             alter @vzone[pulse] = [ 0 0 $&zfrom $&zgap $&zgap $&zgap $&zperiod $&zcount ]
 
-            * Data toggled up from the DC solution
+            * Data toggled up from the DC solution. ngspice steps on a grid of
+            * the maximum step once the output has settled, and a stop time on
+            * that grid can end in 'timestep too small' at its last step, so the
+            * stop is placed half a step off it
+            let hnow = rise_steps[k]
+            let hmax = rise_limits[k]
+            let stop = (ceil((start + period + rise + rise_windows[k] + tail) / hnow) + 0.5) * hnow
 {{data_up}}
             echo point $&k
             save {{saved}}
@@ -105,6 +107,9 @@ while it < ntemps
 
             * Data toggled down from the DC solution, appended as the point's
             * second plot
+            let hnow = fall_steps[k]
+            let hmax = fall_limits[k]
+            let stop = (ceil((start + period + rise + fall_windows[k] + tail) / hnow) + 0.5) * hnow
 {{data_down}}
             save {{saved}}
             tran $&hnow $&stop 0 $&hmax

@@ -247,6 +247,9 @@ class Bench:
     temps:    tuple[float, ...] = ()    # swept outside the supplies; empty means the corner's own
     offsets:  tuple[float, ...] = ()    # output pin capacitance of each sweep; empty means the plan's
     zoned:    bool = True               # flip-flop benches step finely only around the expected edge
+    # [sweep, state, input edge, slew, load], s; None runs both edges of every sweep on windows and steps
+    edge_windows: np.ndarray | None = None
+    edge_steps:   np.ndarray | None = None
 
     @property
     def shape(self) -> tuple[int, int, int]:
@@ -265,11 +268,32 @@ class Bench:
         return self.temperatures[number // len(self.swept)], self.swept[number % len(self.swept)]
 
     def at(self, number: int) -> "Bench":
-        """The bench as its measurement sees one sweep, with that sweep's temperature."""
-        temp = self.sweep(number)[0]
-        if temp == self.corner.temp:
-            return self
-        return replace(self, corner=replace(self.corner, temp=temp))
+        """The bench as its measurement sees one sweep, with that sweep's temperature, windows and steps."""
+        temp, vdd = self.sweep(number)
+        if self.sweeps == 1:
+            return self if temp == self.corner.temp else replace(self, corner=replace(self.corner, temp=temp))
+        windows, steps = self.edge_sizing()
+        return replace(self, corner=replace(self.corner, temp=temp), temps=(temp,), supplies=(vdd,),
+                       offsets=self.offsets[number:number + 1], edge_windows=windows[number:number + 1],
+                       edge_steps=steps[number:number + 1])
+
+    def edge_sizing(self) -> tuple[np.ndarray, np.ndarray]:
+        """Window and step of every transient, [sweep, state, input edge, slew, load]."""
+        nstates, nslews, nloads = self.shape
+        shape = (self.sweeps, nstates, 2, nslews, nloads)
+        if self.edge_windows is None and self.edge_steps is None:
+            return (np.broadcast_to(self.windows[None, :, None], shape),
+                    np.broadcast_to(self.steps[None, :, None], shape))
+        for name in ("edge_windows", "edge_steps"):
+            found = getattr(self, name)
+            if found is None or found.shape != shape:
+                raise CharacteriseError(f"{self.plan.cell} {self.plan.name}: {name} has shape "
+                                        f"{None if found is None else found.shape}, not {shape}")
+        return self.edge_windows, self.edge_steps
+
+    def window(self, state: int, edge: int, slew: int, load: int) -> float:
+        """Window of one transient of the first sweep (edge 0 is the input rise)."""
+        return float(self.edge_sizing()[0][0, state, edge, slew, load])
 
     @property
     def transients(self) -> int:
@@ -335,6 +359,37 @@ def expected_windows(plan: ArcPlan, header: Header, nstates: int) -> tuple[np.nd
             windows[:, i, j] = max(WINDOW_MIN, WINDOW_DELAY * max(delay, 0.0) + WINDOW_SLEW * max(slews))
             steps[:, i, j] = time_step(min(slews))
     return windows, steps
+
+
+def edge_windows(plan: ArcPlan, header: Header) -> tuple[np.ndarray, np.ndarray]:
+    """Window and step of each state's input rise and fall, [state, input edge, slew, load].
+
+    Each transient is sized by the shipped delay and slew of the output edge
+    it gives, so a slow rise no longer stretches the fast fall's transient and
+    the fall's fine step no longer slows the rise.
+    """
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        if kind not in plan.expected:
+            raise CharacteriseError(f"{plan.cell} {plan.name}: no shipped {kind} table to size the windows")
+    states = plan.arc.side_states
+    windows = np.zeros((len(states), 2, len(plan.slews), len(plan.loads)))
+    steps = np.zeros_like(windows)
+    unit = header.time_unit
+    for s, state in enumerate(states):
+        for e, input_edge in enumerate(EDGES):
+            out = output_edge(state, input_edge)
+            for i, slew in enumerate(plan.slews):
+                for j, load in enumerate(plan.loads):
+                    delay = lookup(plan.expected[f"cell_{out}"], slew, load) * unit
+                    settle = lookup(plan.expected[f"{out}_transition"], slew, load) * unit
+                    windows[s, e, i, j] = max(WINDOW_MIN, WINDOW_DELAY * max(delay, 0.0) + WINDOW_SLEW * settle)
+                    steps[s, e, i, j] = time_step(settle)
+    return windows, steps
+
+
+def per_edge(arc: Arc) -> bool:
+    """Whether an arc's bench sizes each transient on its own output edge; three-state benches share one window."""
+    return arc.timing_type not in THREE_STATE_TYPES
 
 
 DATA_STEP    = 50e-12    # 0 to 100% ramp of a toggled data pin (s)
@@ -441,28 +496,37 @@ def render_bench(bench: Bench) -> Path:
     held = sorted({pin for state in arc.side_states for pin in state.assignment} - set(data_pins))
 
     # Flat vectors in the deck's loop order: temperature, supply, state, load, slew
-    order = [(s, i, j) for _ in range(bench.sweeps) for s in range(nstates) for j in range(nloads) for i in range(nslews)]
-    windows = [bench.windows[s, i, j] for s, i, j in order]
-    steps = [bench.steps[s, i, j] for s, i, j in order]
-    wanted = [1 if bench.wanted[s, i, j] else 0 for s, i, j in order]
+    order = [(v, s, i, j) for v in range(bench.sweeps) for s in range(nstates) for j in range(nloads)
+             for i in range(nslews)]
+    edge_window, edge_step = bench.edge_sizing()
+    wanted = [1 if bench.wanted[s, i, j] else 0 for _, s, i, j in order]
 
     side_sources = "\n".join(f"vside_{pin.lower()} {net(pin)} 0 0" for pin in held)
     vectors = [
         ("temps", list(bench.temperatures)), ("supplies", list(bench.swept)),
-        ("loads", bench.deck_loads().ravel()), ("rises", rise), ("falls", fall),
-        ("windows", windows), ("steps", steps), ("wanted", wanted),
+        ("loads", bench.deck_loads().ravel()), ("rises", rise), ("falls", fall), ("wanted", wanted),
     ]
+    for e, edge in enumerate(EDGES):
+        vectors += [(f"{edge}_windows", [edge_window[v, s, e, i, j] for v, s, i, j in order]),
+                    (f"{edge}_steps", [edge_step[v, s, e, i, j] for v, s, i, j in order])]
+
+    # The clock period and the fine-step zone keep the shared window and step,
+    # so a flip-flop is clocked as before and only each transient's end and
+    # step outside a zone follow its own edge
     if clocked(arc):
-        vectors.append(("periods", [clock_period(rise[i], fall[i], bench.windows[s, i, j]) for s, i, j in order]))
-        zones = [edge_zone(bench, s, i, j) for s, i, j in order]
-        spacing = [ZONE_SPACING * bench.steps[s, i, j] for s, i, j in order]
+        zones = [edge_zone(bench, s, i, j) for _, s, i, j in order]
+        spacing = [ZONE_SPACING * bench.steps[s, i, j] for _, s, i, j in order]
         vectors += [
+            ("windows", [bench.windows[s, i, j] for _, s, i, j in order]),
+            ("periods", [clock_period(rise[i], fall[i], bench.windows[s, i, j]) for _, s, i, j in order]),
             ("zone_from", [zone[0] if zone else 1.0 for zone in zones]),
             ("zone_spacing", spacing),
             ("zone_count", [math.ceil((zone[1] - zone[0]) / (3 * gap)) if zone else 1
                             for zone, gap in zip(zones, spacing)]),
-            ("limits", [STEP_LIMIT if zone else bench.steps[s, i, j] for zone, (s, i, j) in zip(zones, order)]),
         ]
+        for e, edge in enumerate(EDGES):
+            vectors.append((f"{edge}_limits", [STEP_LIMIT if zone else edge_step[v, s, e, i, j]
+                                               for zone, (v, s, i, j) in zip(zones, order)]))
     vectors += [(f"state_{pin.lower()}", [state.assignment.get(pin, 0) for state in arc.side_states])
                 for pin in held + data_pins]
     vectors += [(f"toggle_{pin.lower()}", [int(state.toggled == pin) for state in arc.side_states])
@@ -563,12 +627,12 @@ def measure_point(raw: Path, bench: Bench, state_index: int, slew_index: int, lo
             # clock fall before it gives the fall capacitance
             input_edge = "rise"
             start = clock_edge_at(rise[slew_index], fall[slew_index], window)
-            stop = start + rise[slew_index] + window
+            stop = start + rise[slew_index] + bench.window(state_index, number, slew_index, load_index)
             charge_window = (start, stop) if number == 0 else (START + rise[slew_index] + window, start)
         else:
             input_edge = EDGES[number]
             ramp = rise[slew_index] if input_edge == "rise" else fall[slew_index]
-            start, stop = START, START + ramp + window
+            start, stop = START, START + ramp + bench.window(state_index, number, slew_index, load_index)
             charge_window = (start, stop)
         if time[-1] < stop:
             raise MeasureError(f"{raw.name}: transient {number + 1} ends at {time[-1]:.4g} s before {stop:.4g} s")
@@ -687,8 +751,9 @@ def run_with_rerun(bench: Bench, results: list[ArcResult]) -> None:
         wanted = np.zeros(bench.windows.shape, dtype=bool)
         for _, s, i, j in again:
             wanted[s, i, j] = True
+        longer = None if bench.edge_windows is None else bench.edge_windows * RERUN_FACTOR
         rerun = replace(bench, folder=bench.folder / "rerun", windows=bench.windows * RERUN_FACTOR, wanted=wanted,
-                        zoned=False)
+                        zoned=False, edge_windows=longer)
         run_bench(rerun, results, final=True, only=set(again))
 
 
@@ -746,6 +811,17 @@ def characterise_deck(task: ArcTask, wanted: np.ndarray, folder: Path) -> ArcRes
     chosen[list(task.run_states())] = True
     points = chosen[:, None, None] & np.asarray(wanted, dtype=bool)[None, :, :]
     bench = Bench(plan, corner, header, task.netlist, task.model, folder, windows, steps, points)
+    if per_edge(plan.arc):
+        windows, edge_steps = edge_windows(plan, header)
+
+        # The charge that gives the pin capacitance is summed over the whole
+        # transient, so its point keeps the shared step on both edges
+        if plan.charge_point is not None:
+            slew, load = plan.charge_point
+            for i in np.flatnonzero(plan.slews == slew):
+                for j in np.flatnonzero(plan.loads == load):
+                    edge_steps[:, :, i, j] = steps[:, None, i, j]
+        bench = replace(bench, edge_windows=windows[None], edge_steps=edge_steps[None])
     deck = bench_kind(plan.arc)[0](bench)
     key = None
     if task.store is not None:
@@ -1116,6 +1192,21 @@ def window_corner(process: str, temp: float, supply: float) -> str:
     return chosen.name
 
 
+def step_corner(process: str, temp: float, supply: float) -> str:
+    """Shipped corner of the same process and temperature whose tables size the steps of a sweep.
+
+    The lowest shipped supply at or above the sweep's is the fastest table that
+    still bounds it; above every shipped supply the highest is taken.
+    """
+    family = [parse_corner(name) for name in SHIPPED if name.startswith(process + "_")]
+    family = [corner for corner in family if corner.temp == temp]
+    if not family:
+        raise CharacteriseError(f"no shipped {process} corner at {temp:g} C")
+    above = [corner for corner in family if corner.vdd >= supply - 1e-9]
+    chosen = min(above, key=lambda c: c.vdd) if above else max(family, key=lambda c: c.vdd)
+    return chosen.name
+
+
 def process_temperatures(process: str) -> list[float]:
     temps = sorted({parse_corner(name).temp for name in SHIPPED if name.startswith(process + "_")})
     if not temps:
@@ -1145,6 +1236,31 @@ def sizing_cells(kit: Kit, process: str, temps, supply: float, cell: str) -> lis
     shipped = process_temperatures(process)
     chosen = [temps[0]] if len(temps) == 1 and temps[0] in shipped else shipped
     return [shipped_cell(kit, window_corner(process, temp, supply), cell) for temp in chosen]
+
+
+def sweep_sizing(kit: Kit, process: str, temp: float, supply: float, cell: str, arc: Arc, slews,
+                 loads) -> tuple[np.ndarray, np.ndarray]:
+    """Window and step of each transient of one sweep, [state, input edge, slew, load].
+
+    Windows come from window_corner and steps from step_corner. A temperature
+    with no shipped corner takes the largest window and the finest step over
+    every shipped temperature of the process.
+    """
+    shipped = process_temperatures(process)
+    chosen = [temp] if temp in shipped else shipped
+    windows, steps = None, None
+    for corner_temp in chosen:
+        sized = []
+        for name in (window_corner(process, corner_temp, supply), step_corner(process, corner_temp, supply)):
+            header, other = shipped_cell(kit, name, cell)
+            try:
+                sized.append(edge_windows(ArcPlan(other.name, arc, slews, loads, arc_expected(other, arc)), header))
+            except CharacteriseError as error:
+                raise CharacteriseError(f"{kit.liberty(name)}: {error}") from None
+        more, finer = sized[0][0], sized[1][1]
+        windows = more if windows is None else np.maximum(windows, more)
+        steps = finer if steps is None else np.minimum(steps, finer)
+    return windows, steps
 
 
 def corner_value(values: dict[tuple[float, float], float], temp: float, supply: float) -> float:
@@ -1265,8 +1381,18 @@ def direct_deck(kit: Kit, process: str, temps, supplies, cell: str, arc: Arc, sl
         raise CharacteriseError(f"netlist missing: {netlist}")
     marks = hashlib.sha256(wanted.tobytes() + repr((slews.tolist(), loads.tolist())).encode()).hexdigest()[:10]
     folder = build / "runs" / "direct" / f"{shipped.name}__{plan.name}" / f"{name}_{marks}"
+    # Each sweep gets its own windows and steps. The shared ones keep the
+    # lowest supply's windows, so a flip-flop is clocked as before, and take
+    # the finest step of any sweep, which three-state benches and fine-step
+    # zones still use
+    sized = [sweep_sizing(kit, process, temp, vdd, cell, arc, slews, loads) for temp in temps for vdd in supplies]
+    edge_window = np.stack([window for window, _ in sized])
+    edge_step = np.stack([step for _, step in sized])
+    steps = np.minimum(steps, np.min(edge_step, axis=(0, 2)))
     bench = Bench(plan, corner, header, netlist, kit.model_library(), folder, windows, steps, wanted, supplies, temps,
                   offsets)
+    if per_edge(arc):
+        bench = replace(bench, edge_windows=edge_window, edge_steps=edge_step)
     if bench.transients > DECK_TRANSIENTS:
         raise CharacteriseError(f"{shipped.name} {plan.name}: one deck of {bench.transients} transients, "
                                 f"more than {DECK_TRANSIENTS}")

@@ -230,13 +230,18 @@ def run_with_window(tmp_path, monkeypatch, window):
     kit, header, plan = small_plan(slews=(0.01,), loads=(0.02,))
     corner = parse_corner("tt_025C_1v80")
     netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
-    original = characterise.expected_windows
+    original, original_edges = characterise.expected_windows, characterise.edge_windows
 
     def fixed(plan, header, nstates):
         windows, steps = original(plan, header, nstates)
         return np.full(windows.shape, window), steps
 
+    def fixed_edges(plan, header):
+        windows, steps = original_edges(plan, header)
+        return np.full(windows.shape, window), steps
+
     monkeypatch.setattr(characterise, "expected_windows", fixed)
+    monkeypatch.setattr(characterise, "edge_windows", fixed_edges)
     return characterise_arc(ArcTask(plan, corner, header, netlist, kit.model_library(), tmp_path / "run",
                                     Cache(tmp_path / "cache"), ngspice_version()))
 
