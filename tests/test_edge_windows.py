@@ -55,9 +55,11 @@ def sized_plan(senses, slow: str) -> ArcPlan:
 
 
 def rule(plan: ArcPlan, out: str, slew: float, load: float, unit: float) -> tuple[float, float]:
+    """Window of one output edge, and the step of the faster edge."""
     delay = lookup(plan.expected[f"cell_{out}"], slew, load) * unit
     settle = lookup(plan.expected[f"{out}_transition"], slew, load) * unit
-    return max(WINDOW_MIN, WINDOW_DELAY * delay + WINDOW_SLEW * settle), time_step(settle)
+    fastest = min(lookup(plan.expected[f"{edge}_transition"], slew, load) for edge in ("rise", "fall")) * unit
+    return max(WINDOW_MIN, WINDOW_DELAY * delay + WINDOW_SLEW * settle), time_step(fastest)
 
 
 @pytest.mark.parametrize("slow", ["rise", "fall"])
@@ -73,10 +75,11 @@ def test_negative_arc_sizes_the_input_rise_on_the_output_fall(slow):
             assert (windows[0, 1, i, j], steps[0, 1, i, j]) == pytest.approx(
                 rule(plan, "rise", slew, load, header.time_unit), rel=1e-12)
 
-    # The input edge that gives the slow output edge has the longer window and the coarser step
+    # The input edge that gives the slow output edge has the longer window, and both keep the fast edge's step
     slow_input = 1 if slow == "rise" else 0
     assert np.all(windows[0, slow_input] > windows[0, 1 - slow_input])
-    assert np.all(steps[0, slow_input] >= steps[0, 1 - slow_input])
+    assert np.array_equal(steps[0, 0], steps[0, 1])
+    assert steps[0, 0, 0, 0] == time_step(table(1.0).values[0, 0] * header.time_unit)
 
 
 @pytest.mark.parametrize("slow", ["rise", "fall"])
@@ -137,17 +140,13 @@ def captured_bench(tmp_path, monkeypatch, cell="inv_1"):
     return captured[0]
 
 
-def test_charge_point_keeps_the_shared_step(tmp_path, monkeypatch):
+def test_corner_bench_keeps_the_shared_step(tmp_path, monkeypatch):
     bench = captured_bench(tmp_path, monkeypatch)
-    plan = bench.plan
-    i = int(np.flatnonzero(plan.slews == plan.charge_point[0])[0])
-    j = int(np.flatnonzero(plan.loads == plan.charge_point[1])[0])
-    assert np.all(bench.edge_steps[0, 0, :, i, j] == bench.steps[0, i, j])
-
-    # Every other point steps each edge on its own slew
-    other = (i + 1) % len(plan.slews)
-    assert bench.edge_steps[0, 0, 0, other, j] != bench.edge_steps[0, 0, 1, other, j]
-    assert min(bench.edge_steps[0, 0, :, other, j]) == bench.steps[0, other, j]
+    assert np.array_equal(bench.edge_steps[0, :, 0], bench.steps)
+    assert np.array_equal(bench.edge_steps[0, :, 1], bench.steps)
+    assert np.array_equal(np.maximum(bench.edge_windows[0, :, 0], bench.edge_windows[0, :, 1]) <= bench.windows,
+                          np.ones(bench.windows.shape, dtype=bool))
+    assert np.any(bench.edge_windows[0, :, 0] != bench.edge_windows[0, :, 1])
 
 
 def test_rerun_doubles_the_window_of_each_edge(tmp_path, monkeypatch):
