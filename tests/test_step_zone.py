@@ -80,8 +80,9 @@ def test_zone_dropped_where_the_uniform_step_is_cheaper(tmp_path, monkeypatch):
 def test_deck_limits_follow_the_zones(tmp_path):
     flop = bench_of("tt_025C_1v80", "dfxtp_1", [0.01], [0.0005, 0.162058], tmp_path)
     text = render_bench(flop).read_text()
-    assert f"let limits[0] = {STEP_LIMIT:.12g}" in text
-    assert f"let limits[1] = {flop.steps[0, 0, 1]:.12g}" in text
+    for edge in ("rise", "fall"):
+        assert f"let {edge}_limits[0] = {STEP_LIMIT:.12g}" in text
+        assert f"let {edge}_limits[1] = {flop.steps[0, 0, 1]:.12g}" in text
     assert "let zone_from[1] = 1\n" in text
     assert text.count("tran $&hnow $&stop 0 $&hmax") == 2
 
