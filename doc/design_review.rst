@@ -508,3 +508,18 @@ failing case as it was measured.
        fails the finding.
      - ``tests/test_temperature.py::test_first_pass_runs_at_the_end_supplies_only``
        and ``test_supply_left_without_end_temperatures_fails``.
+   * - F6
+     - Both transients of a point ran on the larger window of their two
+       edges, and a direct deck sized every sweep from its lowest supply, so
+       the a2111oi_2 temperature sample spent about 4,100 maximum steps a
+       transient, most of them in the long window of the slow rise at the
+       fast fall's step.
+     - Medium
+     - Each transient ends on its own output edge's window, and each sweep
+       of a direct deck is sized on its own corners. The step stays the
+       faster edge's, because a step per edge moved written entries of
+       nand2_1 and mux2i_1 by up to 1.11 ps. The a2111oi_2 first pass fell
+       from 6.60 M to 2.91 M maximum steps, and all 6,030 delay and slew
+       entries of the CI cells at tt_025C_1v80 stayed equal.
+     - ``tests/test_edge_windows.py`` and ``reports/edge_windows.md``,
+       sections 2 and 3.
