@@ -19,6 +19,12 @@ vclk {{clock_net}} 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0 5n 0)
 vdata {{data_net}} 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0)
 {{side_sources}}
 
+* breakpoints of the fine-step zone, set per probe
+vzone zone 0 pulse(0 0 1 1p 1p 1p 3p 1)
+rzone zone 0 1k
+vtoggle toggle 0 pulse(0 0 1 1p 1p 1p 3p 1)
+rtoggle toggle 0 1k
+
 * cell and load
 xdut {{ports}} {{cell}}
 cload {{output_net}} 0 {{load}}
@@ -61,9 +67,22 @@ while k < count
   let t4 = edged[k]
   alter @vdata[pwl] = [ 0 $&a $&t1 $&a $&t2 $&b $&t3 $&b $&t4 $&c ]
 
+  * The fine step hnow holds only inside the zone, whose idle pulse source
+  * sets breakpoints zone_spacing apart; outside it the step may grow to the
+  * limit. Without a zone the pulse starts after the stop time
+  let hmax = limits[k]
+  let zfrom = zone_from[k]
+  let zgap = zone_spacing[k]
+  let zperiod = 3 * zgap
+  let zcount = zone_count[k]
+  alter @vzone[pulse] = [ 0 0 $&zfrom $&zgap $&zgap $&zgap $&zperiod $&zcount ]
+  let tfrom = toggle_from[k]
+  let tcount = toggle_count[k]
+  alter @vtoggle[pulse] = [ 0 0 $&tfrom $&zgap $&zgap $&zgap $&zperiod $&tcount ]
+
   echo point $&k
   save {{saved}}
-  tran $&hnow $&stop 0 $&hnow
+  tran $&hnow $&stop 0 $&hmax
   write point_$&k {{saved}}
   setplot const
   destroy all

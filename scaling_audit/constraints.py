@@ -42,14 +42,28 @@ TABLES = {"rise": "rise_constraint", "fall": "fall_constraint"}
 FIRST_RAMP   = 50e-12      # ramp of the clock edge that stores the opposite level (s)
 
 # First round of a search: offsets about the guess, in spans
-FIRST_SPREAD = (-1.0, -1.0 / 3.0, 1.0 / 3.0, 1.0)
+FIRST_SPREAD = (-1.0, 0.0, 1.0)
 LOCAL_SPREAD = (-1.0, 1.0)     # about the bilinear value of four searched points
 SPAN_LOCAL   = 2e-12
 SPAN_LOCAL_SHARE = 0.02
 SPAN_LEAST   = 20e-12      # least span (s)
 SPAN_RAMPS   = 0.05        # span share of the data and clock ramps
+CLOSE        = 0.98        # least probe spread as a share of half the resolution
+LINE_SPREAD  = 1.0 / 40.0  # probe spread about the line's crossing, in bracket widths
+CURVE_SPREAD = 0.5         # probe spread about the parabola's crossing, in its distance from the line's
 EXPAND       = 3.0         # growth of each step outside a search without its bracket
 MAX_ROUNDS   = 40          # rounds of one search before it is given up
+
+# Fine-step zone of a probe
+STEP_LIMIT   = 20e-12      # largest step outside the zone (s)
+ZONE_START   = 0.3         # zone start on the measured clock ramp
+ZONE_LEAD    = 0.1         # zone start before the data crossing, in data ramps
+ZONE_PUSHOUT = 1.0         # zone end past the expected CLK to Q, as a share of it
+ZONE_SLEWS   = 2.0         # and in expected output slews
+ZONE_STEPS   = 10          # and in fine steps
+ZONE_SPACING = 1.8         # breakpoint spacing in fine steps
+ZONE_GUARD   = 2           # breakpoint spacings between a measured crossing and a zone end
+TOGGLE_ZONE  = 300e-12     # fine step past the clock fall that toggles the data (s)
 
 CODE_FILES = [Path(__file__), Path(__file__).with_name("measure.py"), Path(__file__).with_name("rawfile.py"),
               Path(__file__).resolve().parent.parent / "decks" / "constraint.sp"]
@@ -121,10 +135,12 @@ class Search:
     def next_offsets(self) -> list[float]:
         """Offsets of the next round; empty once the search is done.
 
-        The first round spreads four probes about the guess. Later rounds probe
-        either side of the crossing that the pushout curve predicts, a little
-        apart, so that an accurate prediction closes the bracket at once. A
-        round that did not halve the bracket is followed by one at its thirds.
+        The first round spreads the probes about the guess. Once the crossing
+        is bracketed, a round probes either side of the crossing of a parabola
+        in log pushout through the three probes nearest it, as far apart as
+        that crossing lies from the straight line's, so that an accurate
+        prediction closes the bracket at once. Two rounds in a row that did not
+        halve the bracket are followed by one at its thirds.
         """
         if self.done:
             return []
@@ -136,7 +152,8 @@ class Search:
 
         fail, ok = self.bracket()
         tried = sorted(self.tried)
-        estimate = self.estimate()
+        line, curved = self.estimates()
+        estimate = line if curved is None else curved
         if fail is None:
             # Every probe passes: step down, to the predicted crossing where there is one
             lowest = tried[0]
@@ -161,24 +178,34 @@ class Search:
         margin = min(self.resolution / 2.0, width / 3.0)
         widths = self.widths + [width]
         self.widths = widths
-        stalled = len(widths) >= 2 and widths[-1] > 0.5 * widths[-2]
+        stalled = len(widths) >= 3 and widths[-1] > 0.5 * widths[-2] and widths[-2] > 0.5 * widths[-3]
         if estimate is None or not fail < estimate < ok or stalled:
             return [fail + width / 3.0, fail + 2.0 * width / 3.0]
-        spread = max(self.resolution / 2.0, width / 40.0)
+        least = CLOSE * self.resolution / 2.0
+        if curved is None or line is None:
+            spread = max(least, LINE_SPREAD * width)
+        else:
+            spread = max(least, min(CURVE_SPREAD * abs(curved - line), width / 4.0))
         low = min(ok - margin, max(fail + margin, estimate - spread))
         high = min(ok - margin, max(fail + margin, estimate + spread))
         return sorted({low, high})
 
     def estimate(self) -> float | None:
-        """Offset where the pushout curve crosses the share, or None.
+        """Predicted offset where the pushout crosses the share, or None."""
+        line, curved = self.estimates()
+        return line if curved is None else curved
 
-        The pushout falls about exponentially with the offset, so the crossing
-        is taken on a straight line in log pushout through the two probes
-        nearest the share, one either side where the probes allow.
+    def estimates(self) -> tuple[float | None, float | None]:
+        """Crossings of the share on a straight line and on a parabola in log pushout.
+
+        The pushout falls about exponentially with the offset, so the line
+        runs through the two probes nearest the share, one either side where
+        the probes allow. The parabola adds the probe nearest the pair, and
+        its crossing counts only inside a bracket.
         """
         curve = sorted((x, p) for x, p in self.tried.items() if p is not None and p > 0)
         if len(curve) < 2:
-            return None
+            return None, None
         target = math.log(self.share)
         above = [(x, p) for x, p in curve if p > self.share]
         below = [(x, p) for x, p in curve if p <= self.share]
@@ -188,10 +215,36 @@ class Search:
             pair = sorted(curve, key=lambda point: abs(math.log(point[1]) - target))[:2]
         (x1, p1), (x2, p2) = sorted(pair)
         slope = (math.log(p2) - math.log(p1)) / (x2 - x1)
-        if not slope < 0:
+        line = x1 + (target - math.log(p1)) / slope if slope < 0 else None
+        if line is not None and not math.isfinite(line):
+            line = None
+        others = [point for point in curve if point not in pair]
+        if not (above and below and others):
+            return line, None
+        third = min(others, key=lambda point: min(abs(point[0] - x1), abs(point[0] - x2)))
+        return line, parabola_crossing([(x, math.log(p)) for x, p in sorted(pair + [third])], target, x1, x2)
+
+
+def parabola_crossing(points: list[tuple[float, float]], target: float, low: float, high: float) -> float | None:
+    """The one crossing of target strictly between low and high by the parabola through three points, or None."""
+    (x1, y1), (x2, y2), (x3, y3) = points
+    first = (y2 - y1) / (x2 - x1)
+    second = ((y3 - y2) / (x3 - x2) - first) / (x3 - x1)
+
+    # a x^2 + b x + c = 0 from y1 + first (x - x1) + second (x - x1)(x - x2) = target
+    a = second
+    b = first - second * (x1 + x2)
+    c = y1 - first * x1 + second * x1 * x2 - target
+    if a == 0 or abs(a) * (high - low) < 1e-12 * abs(b):
+        roots = [-c / b] if b else []
+    else:
+        discriminant = b * b - 4 * a * c
+        if discriminant < 0:
             return None
-        found = x1 + (target - math.log(p1)) / slope
-        return found if math.isfinite(found) else None
+        q = -0.5 * (b + math.copysign(math.sqrt(discriminant), b))
+        roots = [q / a] + ([c / q] if q else [])
+    inside = [root for root in roots if low < root < high and math.isfinite(root)]
+    return inside[0] if len(inside) == 1 else None
 
 
 def run_search(search: Search, pushout) -> float:
@@ -323,6 +376,8 @@ class Timing:
     stop:     float
     q_from:   int
     q_to:     int
+    zone:     tuple[float, float] | None = None   # fine-step zone (s); None for a uniform step
+    toggled:  tuple[float, float] | None = None   # fine-step zone of the toggle at the clock fall (s)
 
 
 def ramp(header: Header, slew: float, edge: str) -> float:
@@ -342,8 +397,8 @@ def crossing_share(thresholds: Thresholds, edge: str) -> float:
 class Bench:
     """Timing of every probe of one constraint plan at one corner."""
 
-    def __init__(self, plan: ConstraintPlan, corner: Corner, header: Header):
-        self.plan, self.corner, self.header = plan, corner, header
+    def __init__(self, plan: ConstraintPlan, corner: Corner, header: Header, zoned: bool = True):
+        self.plan, self.corner, self.header, self.zoned = plan, corner, header, zoned
         self.function = parse_function(plan.next_state)
         sized = replace(plan.clock_plan, slews=plan.clock_slews, loads=np.array([plan.load]))
         windows, steps = expected_windows(sized, header, 1)
@@ -371,27 +426,36 @@ class Bench:
             return low, high, high
         raise ConstraintError(f"probe kind '{probe.kind}' is not setup, hold or nominal")
 
-    def clock_timing(self, clock: float) -> tuple[tuple[float, ...], float, float, float, float]:
+    def data_ramp(self, data: float | None) -> float:
+        """Longer of the two data ramps of a data slew (s); zero for a nominal run."""
+        if data is None:
+            return 0.0
+        return max(ramp(self.header, data, edge) for edge in EDGES)
+
+    def clock_timing(self, clock: float, data: float | None = None) -> tuple[tuple[float, ...], float, float, float,
+                                                                              float]:
         """Clock corners, measured ramp, window, step and threshold crossing of a clock slew.
 
         The first edge only stores the opposite level, so it and its fall take
         FIRST_RAMP whatever the table slew. The clock then stays low for at
         least CLOCK_SETTLE, as in the delay benches, and rises on the table's
-        ramp.
+        ramp. A probe's clock stays low one data ramp longer, because a data
+        ramp of 5 ns at ss_085C_1v52 (8.3 ns long) would otherwise leave no
+        offset between the clock's fall and the measured edge.
         """
         window, step = self.sized(clock)
         rise = ramp(self.header, clock, "rise")
         up = START + FIRST_RAMP
         down = up + window
         low = down + FIRST_RAMP
-        second = low + max(window, CLOCK_SETTLE)
+        second = low + max(window, CLOCK_SETTLE) + self.data_ramp(data)
         corners = (START, up, down, low, second, second + rise)
         clock_at = second + crossing_share(self.header.thresholds, "rise") * rise
         return corners, rise, window, step, clock_at
 
     def limits(self, clock: float, data: float, kind: str, edge: str) -> tuple[float, float]:
         """Offsets that keep the probed data edge between the clock's fall and the end of the window."""
-        corners, rise, window, _, clock_at = self.clock_timing(clock)
+        corners, rise, window, _, clock_at = self.clock_timing(clock, data)
         length = ramp(self.header, data, edge)
         share = crossing_share(self.header.thresholds, edge)
         earliest = corners[2] + DATA_STEP + 0.5 * CLOCK_SETTLE + share * length
@@ -400,8 +464,44 @@ class Bench:
             return clock_at - latest, clock_at - earliest
         return earliest - clock_at, latest - clock_at
 
+    def expected(self, clock: float) -> tuple[float, float]:
+        """Larger CLK to Q and output slew of the shipped tables at a clock slew (s)."""
+        tables, unit = self.plan.clock_plan.expected, self.header.time_unit
+        delay = max(lookup(tables[kind], clock, self.plan.load) for kind in ("cell_rise", "cell_fall")) * unit
+        slew = max(lookup(tables[kind], clock, self.plan.load) for kind in ("rise_transition", "fall_transition"))
+        return delay, slew * unit
+
+    def guard(self, clock: float) -> float:
+        return ZONE_GUARD * ZONE_SPACING * self.sized(clock)[1]
+
+    def zone(self, probe: Probe, edge_at: float, length: float) -> tuple[float, float] | None:
+        """Start and end of the fine-step zone of a probe, or None for a uniform step.
+
+        The zone runs from ZONE_START of the measured clock ramp, or from
+        ZONE_LEAD of a data ramp before the data crossing where that comes
+        first, to the expected CLK to Q grown by ZONE_PUSHOUT. A probe whose Q
+        edge comes later is pushed out far beyond the share, and its coarse
+        edge only steers the search.
+        """
+        if not self.zoned:
+            return None
+        corners, rise, window, step, clock_at = self.clock_timing(probe.clock, probe.data)
+        start = corners[4] + ZONE_START * rise
+        if probe.kind != "nominal":
+            crossing = edge_at + crossing_share(self.header.thresholds, probe.edge) * length
+            start = min(start, max(edge_at, crossing - ZONE_LEAD * length))
+        delay, slew = self.expected(probe.clock)
+        stop = clock_at + (1.0 + ZONE_PUSHOUT) * delay + ZONE_SLEWS * slew + ZONE_STEPS * step
+        return start, stop
+
+    def reach(self, clock: float) -> float:
+        """Latest CLK to Q that the zone of a nominal run measures with the fine step (s)."""
+        corners, rise, window, step, clock_at = self.clock_timing(clock)
+        delay, slew = self.expected(clock)
+        return (1.0 + ZONE_PUSHOUT) * delay + ZONE_SLEWS * slew + ZONE_STEPS * step - self.guard(clock)
+
     def timing(self, probe: Probe) -> Timing:
-        corners, rise, window, step, clock_at = self.clock_timing(probe.clock)
+        corners, rise, window, step, clock_at = self.clock_timing(probe.clock, probe.data)
         levels = self.levels(probe)
         toggle = corners[2]
         second = corners[4]
@@ -419,8 +519,17 @@ class Bench:
         # Stop half a step off the step grid, as in the delay benches
         stop = (math.ceil((stop + TAIL) / step) + 0.5) * step
         captured = levels[2] if probe.kind == "setup" else levels[1]
+        zone = self.zone(probe, edge_at, length)
+        toggled = None
+        if zone is not None:
+            zone = (zone[0], min(zone[1], stop))
+            # The clock fall and data toggle of a hold probe or a nominal run
+            # run on the fine step too. With the coarse step there, hold
+            # constraints moved by up to 0.43 ps, and by 0.16 ps with 300 ps
+            # of fine step after the fall (reports/constraint_cost.md)
+            toggled = (corners[2], corners[3] + TOGGLE_ZONE)
         return Timing(corners, rise, window, step, second, clock_at, levels, toggle, edge_at, length, stop,
-                      self.captured(probe.state, levels[0]), self.captured(probe.state, captured))
+                      self.captured(probe.state, levels[0]), self.captured(probe.state, captured), zone, toggled)
 
 
 # ---------------------------------------------------------------------------
@@ -443,6 +552,17 @@ def render(bench: Bench, probes: list[Probe], netlist: Path, model: Path, folder
         ("third", [t.levels[2] for t in timings]),
         ("toggles", [t.toggle for t in timings]), ("toggled", [t.toggle + DATA_STEP for t in timings]),
         ("edges", [t.edge_at for t in timings]), ("edged", [t.edge_at + t.ramp for t in timings]),
+    ]
+    spacing = [ZONE_SPACING * t.step for t in timings]
+    vectors += [
+        ("zone_from", [t.zone[0] if t.zone else t.stop + 1e-9 for t in timings]),
+        ("zone_spacing", spacing),
+        ("zone_count", [math.ceil((t.zone[1] - t.zone[0]) / (3 * gap)) if t.zone else 1
+                        for t, gap in zip(timings, spacing)]),
+        ("limits", [STEP_LIMIT if t.zone else t.step for t in timings]),
+        ("toggle_from", [t.toggled[0] if t.toggled else t.stop + 1e-9 for t in timings]),
+        ("toggle_count", [math.ceil((t.toggled[1] - t.toggled[0]) / (3 * gap)) if t.toggled else 1
+                          for t, gap in zip(timings, spacing)]),
     ]
     vectors += [(f"side_{pin.lower()}", [plan.states[probe.state].assignment[pin] for probe in probes])
                 for pin in held]
@@ -506,6 +626,11 @@ def measure_probe(raw: Path, bench: Bench, probe: Probe) -> float | None:
     clock_edges = [t for t, way in crossings(time_axis, clock, clock_level) if way == "rise" and t >= second]
     if not clock_edges:
         raise MeasureError(f"{raw.name}: the clock never crosses {clock_level:.3f} V after {second:.4g} s")
+    if timing.zone is not None:
+        guard = bench.guard(probe.clock)
+        if not timing.zone[0] + guard <= clock_edges[0] <= timing.zone[1] - guard:
+            raise MeasureError(f"{raw.name}: the clock crosses {clock_level:.3f} V at {clock_edges[0]:.6g} s, "
+                               f"outside the fine-step zone {timing.zone[0]:.6g} s to {timing.zone[1]:.6g} s")
     edge = "rise" if timing.q_to else "fall"
     level = (thresholds.output_rise if edge == "rise" else thresholds.output_fall) * vdd
     end = time_axis[-1]
@@ -651,6 +776,11 @@ def search_points(runner: Runner, points: list[tuple[float, float]], kinds=KINDS
     for probe, delay in zip(nominal_probes, runner.run(nominal_probes)):
         if delay is None or not delay > 0:
             raise ConstraintError(f"{plan.cell} {plan.pin}: nominal run {probe} gives CLK to Q {delay!r}")
+        # Every probe within twice the share must cross inside its fine-step zone
+        if bench.zoned and delay * (1.0 + 2.0 * SHARE) > bench.reach(probe.clock):
+            raise ConstraintError(f"{plan.cell} {plan.pin}: nominal run {probe} gives CLK to Q {delay * 1e12:.2f} ps, "
+                                  f"so the fine-step zone, which reaches {bench.reach(probe.clock) * 1e12:.2f} ps, "
+                                  f"does not hold an edge pushed out by twice the share")
         runner.nominal[(probe.state, probe.clock, probe.edge)] = delay
 
     def reference(kind: str, state: int, clock: float, edge: str) -> float:

@@ -100,6 +100,71 @@ def test_search_limits_must_be_usable():
         Search(0.0, 20 * PS, 1e-9, -1e-9)
 
 
+def bent(root: float, tau: float, bend: float, dead: float):
+    """Pushout whose log falls faster with the offset below the root, as measured CLK to Q curves do."""
+    def pushout(offset):
+        if offset < dead:
+            return None
+        x = offset - root
+        return SHARE * math.exp(-x / tau + (x / bend) ** 2)
+    return pushout
+
+
+@pytest.mark.parametrize("root, tau, bend, dead, guess", [
+    (73.23, 28.0, 40.0, 31.0, 78.0),        # setup of a rising D at (0.01, 0.01) ns
+    (-33.56, 15.0, 20.0, -70.0, -40.0),     # hold of a falling D
+    (254.54, 30.0, 60.0, 150.0, 240.0),
+])
+def test_search_on_a_bent_curve_closes_in_few_probes(root, tau, bend, dead, guess):
+    search = Search(guess * PS, 20 * PS, -2000 * PS, 2000 * PS)
+    value = run_search(search, bent(root * PS, tau * PS, bend * PS, dead * PS))
+    assert 0 <= value - root * PS <= RESOLUTION
+    assert search.rounds <= 4
+    assert len(search.tried) <= 3 + 2 * 3
+
+
+def test_close_round_spans_just_under_the_resolution():
+    # Probes on an exact exponential predict the crossing exactly, so the pair straddles it
+    pushout = exponential(10 * PS, 5 * PS, -100 * PS)
+    search = Search(0.0, 20 * PS, -1e-9, 1e-9)
+    for offset in (8 * PS, 9.9 * PS, 10.4 * PS):
+        search.record(offset, pushout(offset))
+    low, high = search.next_offsets()
+    assert high - low <= RESOLUTION
+    assert high - low == pytest.approx(constraints.CLOSE * RESOLUTION)
+    assert low < 10 * PS < high
+
+
+@pytest.mark.parametrize("shrink, thirds", [(0.51, True), (0.49, False)])
+def test_thirds_after_two_rounds_that_did_not_halve(shrink, thirds):
+    pushout = exponential(10 * PS, 5 * PS, -100 * PS)
+    search = Search(0.0, 20 * PS, -1e-9, 1e-9)
+    for offset in (0.0, 20 * PS):
+        search.record(offset, pushout(offset))
+    width = 20 * PS
+    search.widths = [width / shrink ** 2 * 1.0001, width / shrink]
+    search.rounds = 2
+    offsets = search.next_offsets()
+    assert (offsets == pytest.approx([width / 3, 2 * width / 3], abs=1e-18)) == thirds
+
+
+@pytest.mark.parametrize("points", [
+    [(-1.0, 0.5), (0.5, -0.25), (2.0, 3.5)],
+    [(2.0, 3.5), (-1.0, 0.5), (0.5, -0.25)],
+])
+def test_parabola_crossing_by_hand(points):
+    # y = x^2 - 0.5 crosses 0 at sqrt(0.5) = 0.70711 between 0.5 and 2
+    assert constraints.parabola_crossing(points, 0.0, 0.5, 2.0) == pytest.approx(math.sqrt(0.5), rel=1e-12)
+    # Both crossings inside the interval give no answer, and so does a parabola that never reaches the target
+    assert constraints.parabola_crossing(points, 0.0, -2.0, 2.0) is None
+    assert constraints.parabola_crossing(points, -1.0, 0.5, 2.0) is None
+
+
+def test_parabola_of_three_points_on_a_line():
+    points = [(0.0, 1.0), (1.0, 0.0), (3.0, -2.0)]
+    assert constraints.parabola_crossing(points, 0.5, 0.0, 1.0) == pytest.approx(0.5, rel=1e-12)
+
+
 # ---------------------------------------------------------------------------
 # Largest constraint over side states
 # ---------------------------------------------------------------------------
@@ -203,6 +268,184 @@ def test_probe_outside_the_bench_fails(dfxtp_plan):
         bench.timing(Probe(0, 0.01, 0.01, "setup", "rise", high + 1 * PS))
     with pytest.raises(ConstraintError, match="not setup, hold or nominal"):
         bench.timing(Probe(0, 0.01, 0.01, "recovery", "rise", 0.0))
+
+
+# ---------------------------------------------------------------------------
+# Fine-step zone and clock low time
+# ---------------------------------------------------------------------------
+
+def test_zone_of_a_nominal_run_and_of_a_slow_data_ramp(dfxtp_plan):
+    header, plan = dfxtp_plan
+    bench = Bench(plan, parse_corner(CORNER), header)
+    nominal = bench.timing(Probe(0, 0.5, None, "nominal", "rise"))
+    start, stop = nominal.zone
+    assert start == pytest.approx(nominal.second + constraints.ZONE_START * nominal.rise, abs=1e-18)
+    delay, slew = bench.expected(0.5)
+    assert stop == pytest.approx(nominal.clock_at + (1 + constraints.ZONE_PUSHOUT) * delay
+                                 + constraints.ZONE_SLEWS * slew + constraints.ZONE_STEPS * nominal.step, abs=1e-18)
+    assert stop < nominal.stop
+
+    # A 1.5 ns data ramp (2.5 ns long) 250 ps ahead of the clock opens the zone on the data ramp
+    setup = bench.timing(Probe(0, 0.01, 1.5, "setup", "rise", 250 * PS))
+    crossing = setup.edge_at + 0.5 * setup.ramp
+    assert setup.ramp == pytest.approx(2.5e-9)
+    assert setup.zone[0] == pytest.approx(max(setup.edge_at, crossing - constraints.ZONE_LEAD * setup.ramp), abs=1e-18)
+    assert setup.zone[0] < setup.second
+
+
+def test_toggle_zone_covers_the_clock_fall(dfxtp_plan, tmp_path):
+    header, plan = dfxtp_plan
+    probe = Probe(0, 0.01, 0.01, "hold", "rise", -30 * PS)
+    zoned = Bench(plan, parse_corner(CORNER), header).timing(probe)
+    assert zoned.toggled == (zoned.clock[2], zoned.clock[3] + constraints.TOGGLE_ZONE)
+    assert zoned.clock[2] == zoned.toggle
+    assert zoned.toggled[1] < zoned.zone[0]
+    assert Bench(plan, parse_corner(CORNER), header, zoned=False).timing(probe).toggled is None
+
+
+def test_clock_stays_low_one_data_ramp_longer(dfxtp_plan):
+    header, plan = dfxtp_plan
+    bench = Bench(plan, parse_corner(CORNER), header)
+    nominal = bench.timing(Probe(0, 0.01, None, "nominal", "rise"))
+    slow = bench.timing(Probe(0, 0.01, 1.5, "setup", "fall", 600 * PS))
+    assert slow.second - nominal.second == pytest.approx(2.5e-9, abs=1e-18)
+    assert slow.clock[:4] == nominal.clock[:4]
+
+
+def test_every_ss_kit_point_leaves_room_for_the_shipped_value():
+    # At ss_085C_1v52 a 5 ns data ramp is 8.3 ns long, longer than the clock's settling time
+    from scaling_audit.characterise import plan_corner
+    kit = open_kit()
+    corner = parse_corner("ss_085C_1v52")
+    header, library, plans = plan_corner(kit, corner, ["dfxtp_1"])
+    plan = constraints.plan_constraints(kit, corner, library, plans)[0]
+    bench = Bench(plan, corner, header)
+    for clock in plan.clock_slews:
+        for data in plan.data_slews:
+            for kind in constraints.KINDS:
+                group, edge = kind.split("_")
+                low, high = bench.limits(clock, data, group, edge)
+                shipped = constraints.guess(plan, kind, clock, data, header.time_unit)
+                assert low + 100 * PS < shipped < high - 100 * PS, (clock, data, kind)
+
+
+def test_uniform_bench_writes_no_zone(dfxtp_plan, tmp_path):
+    header, plan = dfxtp_plan
+    netlist = (REPOSITORY / "netlists" / "extracted" / f"{plan.cell}.spice").resolve()
+    probe = Probe(0, 0.01, 0.01, "setup", "rise", 80 * PS)
+    zoned = Bench(plan, parse_corner(CORNER), header)
+    uniform = Bench(plan, parse_corner(CORNER), header, zoned=False)
+    assert uniform.timing(probe).zone is None
+    for bench, limit in ((zoned, constraints.STEP_LIMIT), (uniform, zoned.timing(probe).step)):
+        text = constraints.render(bench, [probe], netlist, open_kit().model_library(), tmp_path / str(limit)).read_text()
+        assert "tran $&hnow $&stop 0 $&hmax" in text
+        assert written_vector(text, "limits")[0] == pytest.approx(limit, rel=1e-6)
+
+
+def written_vector(text: str, name: str) -> list[float]:
+    found = {}
+    for index, value in re.findall(rf"^let {name}\[(\d+)\] = (\S+)$", text, re.MULTILINE):
+        found[int(index)] = float(value)
+    return [found[n] for n in sorted(found)]
+
+
+class CurveRunner:
+    """Stands in for the ngspice runner: CLK to Q grows on a made-up pushout curve of each kind."""
+
+    def __init__(self, bench, delay, roots, tau=20 * PS):
+        self.bench, self.delay, self.roots, self.tau = bench, delay, roots, tau
+        self.nominal, self.found, self.transients = {}, {}, 0
+
+    def run(self, probes):
+        self.transients += len(probes)
+        delays = []
+        for probe in probes:
+            if probe.kind == "nominal":
+                delays.append(self.delay)
+                continue
+            root = self.roots[f"{probe.kind}_{probe.edge}"]
+            x = probe.offset - root
+            delays.append(None if x < -30 * PS else self.delay * (1 + SHARE * math.exp(-x / self.tau + (x / (60 * PS)) ** 2)))
+        return delays
+
+
+def test_search_of_a_point_on_made_up_curves(dfxtp_plan):
+    header, plan = dfxtp_plan
+    bench = Bench(plan, parse_corner(CORNER), header)
+    roots = {"setup_rise": 73.23 * PS, "setup_fall": 113.74 * PS, "hold_rise": -31.53 * PS, "hold_fall": -33.56 * PS}
+    runner = CurveRunner(bench, 272 * PS, roots)
+    found = constraints.search_points(runner, [(0.01, 0.01)])[(0.01, 0.01)]
+    for kind, root in roots.items():
+        assert 0 <= found[kind] * header.time_unit - root <= RESOLUTION
+    assert runner.transients <= 2 + 4 * 9
+
+
+@pytest.mark.parametrize("excess, fails", [(1.001, True), (0.999, False)])
+def test_nominal_edge_must_leave_room_in_the_zone(dfxtp_plan, excess, fails):
+    header, plan = dfxtp_plan
+    bench = Bench(plan, parse_corner(CORNER), header)
+    delay = bench.reach(0.01) / (1 + 2 * SHARE) * excess
+    runner = CurveRunner(bench, delay, {"setup_rise": 73.23 * PS})
+    if fails:
+        with pytest.raises(ConstraintError, match="fine-step zone"):
+            constraints.search_points(runner, [(0.01, 0.01)], kinds=("setup_rise",))
+    else:
+        constraints.search_points(runner, [(0.01, 0.01)], kinds=("setup_rise",))
+
+
+def write_raw(path: Path, names: list[str], columns: list[np.ndarray]) -> None:
+    lines = ["Title: made-up probe", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(columns[0])}", "Variables:"]
+    kinds = {"t": "time", "i": "current", "v": "voltage"}
+    lines += [f"\t{n}\t{name}\t{kinds[name[0]]}" for n, name in enumerate(names)]
+    lines.append("Values:")
+    for row in range(len(columns[0])):
+        lines.append(f" {row}\t{columns[0][row]:.15e}")
+        lines += [f"\t{column[row]:.15e}" for column in columns[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def made_up_probe(bench, probe, delay, path):
+    """Raw file of a probe whose clock follows the bench and whose Q crosses mid-supply delay after the clock."""
+    timing = bench.timing(probe)
+    vdd = bench.corner.vdd
+    time = np.unique(np.concatenate([np.linspace(0, timing.stop, 4001), np.array(timing.clock),
+                                     timing.clock_at + delay + np.array([-1, 0, 1]) * 5 * PS]))
+    clock = np.interp(time, timing.clock, [0, vdd, vdd, 0, 0, vdd])
+    start, finish = timing.q_from * vdd, timing.q_to * vdd
+    q = np.interp(time, [0, timing.clock_at + delay - 5 * PS, timing.clock_at + delay + 5 * PS, timing.stop],
+                  [start, start, finish, finish])
+    current = -1.0 / (1e3 * (1 + 1e-3 * (bench.corner.temp - 27)))
+    names = [f"v({constraints.net(pin)})" for pin in (bench.plan.clock, bench.plan.pin, bench.plan.output)]
+    write_raw(path, ["time"] + names + ["i(vtherm)"],
+              [time, clock, np.zeros_like(time), q, np.full_like(time, current)])
+    return path
+
+
+def test_measure_probe_on_a_made_up_run(dfxtp_plan, tmp_path):
+    header, plan = dfxtp_plan
+    bench = Bench(plan, parse_corner(CORNER), header)
+    probe = Probe(0, 0.01, 0.01, "setup", "rise", 80 * PS)
+    raw = made_up_probe(bench, probe, 283.5 * PS, tmp_path / "probe.raw")
+    assert measure_probe(raw, bench, probe) == pytest.approx(283.5 * PS, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("inside", [0.999, 1.001])
+def test_clock_crossing_must_lie_inside_the_zone(dfxtp_plan, tmp_path, monkeypatch, inside):
+    header, plan = dfxtp_plan
+    bench = Bench(plan, parse_corner(CORNER), header)
+    probe = Probe(0, 0.5, None, "nominal", "rise")
+    timing = bench.timing(probe)
+    raw = made_up_probe(bench, probe, 300 * PS, tmp_path / "probe.raw")
+
+    # Move the zone start so that the clock crossing lies just inside or just outside its guard
+    room = (timing.clock_at - timing.second - bench.guard(0.5)) / timing.rise
+    monkeypatch.setattr(constraints, "ZONE_START", room * inside)
+    if inside < 1:
+        assert measure_probe(raw, bench, probe) == pytest.approx(300 * PS, abs=0.01 * PS)
+    else:
+        with pytest.raises(MeasureError, match="outside the fine-step zone"):
+            measure_probe(raw, bench, probe)
 
 
 def test_missing_raw_vector_fails(dfxtp_plan, tmp_path):
