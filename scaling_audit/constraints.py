@@ -63,6 +63,7 @@ ZONE_SLEWS   = 2.0         # and in expected output slews
 ZONE_STEPS   = 10          # and in fine steps
 ZONE_SPACING = 1.8         # breakpoint spacing in fine steps
 ZONE_GUARD   = 2           # breakpoint spacings between a measured crossing and a zone end
+ZONE_ROOM    = 2.5         # least breakpoint spacings from the zone start to the clock crossing
 TOGGLE_ZONE  = 300e-12     # fine step past the clock fall that toggles the data (s)
 
 CODE_FILES = [Path(__file__), Path(__file__).with_name("measure.py"), Path(__file__).with_name("rawfile.py"),
@@ -477,16 +478,17 @@ class Bench:
     def zone(self, probe: Probe, edge_at: float, length: float) -> tuple[float, float] | None:
         """Start and end of the fine-step zone of a probe, or None for a uniform step.
 
-        The zone runs from ZONE_START of the measured clock ramp, or from
-        ZONE_LEAD of a data ramp before the data crossing where that comes
-        first, to the expected CLK to Q grown by ZONE_PUSHOUT. A probe whose Q
+        The zone runs from ZONE_START of the measured clock ramp (earlier on
+        a ramp too short to leave ZONE_ROOM spacings before the crossing), or
+        from ZONE_LEAD of a data ramp before the data crossing where that
+        comes first, to the expected CLK to Q grown by ZONE_PUSHOUT. A probe whose Q
         edge comes later is pushed out far beyond the share, and its coarse
         edge only steers the search.
         """
         if not self.zoned:
             return None
         corners, rise, window, step, clock_at = self.clock_timing(probe.clock, probe.data)
-        start = corners[4] + ZONE_START * rise
+        start = min(corners[4] + ZONE_START * rise, clock_at - ZONE_ROOM * ZONE_SPACING * step)
         if probe.kind != "nominal":
             crossing = edge_at + crossing_share(self.header.thresholds, probe.edge) * length
             start = min(start, max(edge_at, crossing - ZONE_LEAD * length))
