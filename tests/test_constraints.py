@@ -303,6 +303,22 @@ def test_toggle_zone_covers_the_clock_fall(dfxtp_plan, tmp_path):
     assert Bench(plan, parse_corner(CORNER), header, zoned=False).timing(probe).toggled is None
 
 
+def test_zone_leaves_room_before_a_short_clock_ramp():
+    # At ss_085C_1v52 the guard of a 1.22 ps step is 4.4 ps, more than the 3.3 ps between
+    # 30% and 50% of a 0.01 ns clock ramp, so the zone starts earlier on that ramp
+    from scaling_audit.characterise import plan_corner
+    kit = open_kit()
+    corner = parse_corner("ss_085C_1v52")
+    header, library, plans = plan_corner(kit, corner, ["dfxtp_1"])
+    bench = Bench(constraints.plan_constraints(kit, corner, library, plans)[0], corner, header)
+    short = bench.timing(Probe(0, 0.01, None, "nominal", "rise"))
+    assert short.zone[0] == pytest.approx(short.clock_at - constraints.ZONE_ROOM * constraints.ZONE_SPACING * short.step,
+                                          abs=1e-18)
+    assert short.clock_at - short.zone[0] > bench.guard(0.01)
+    long = bench.timing(Probe(0, 0.255, None, "nominal", "rise"))
+    assert long.zone[0] == pytest.approx(long.second + constraints.ZONE_START * long.rise, abs=1e-18)
+
+
 def test_clock_stays_low_one_data_ramp_longer(dfxtp_plan):
     header, plan = dfxtp_plan
     bench = Bench(plan, parse_corner(CORNER), header)
@@ -441,6 +457,7 @@ def test_clock_crossing_must_lie_inside_the_zone(dfxtp_plan, tmp_path, monkeypat
     # Move the zone start so that the clock crossing lies just inside or just outside its guard
     room = (timing.clock_at - timing.second - bench.guard(0.5)) / timing.rise
     monkeypatch.setattr(constraints, "ZONE_START", room * inside)
+    monkeypatch.setattr(constraints, "ZONE_ROOM", 0.0)
     if inside < 1:
         assert measure_probe(raw, bench, probe) == pytest.approx(300 * PS, abs=0.01 * PS)
     else:
