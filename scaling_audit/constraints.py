@@ -525,10 +525,11 @@ class Bench:
         toggled = None
         if zone is not None:
             zone = (zone[0], min(zone[1], stop))
-            # The clock fall and data toggle of a hold probe or a nominal run
-            # run on the fine step too. With the coarse step there, hold
-            # constraints moved by up to 0.43 ps, and by 0.16 ps with 300 ps
-            # of fine step after the fall (reports/constraint_cost.md)
+            # The clock fall, where a hold probe or a nominal run toggles its
+            # data, runs on the fine step for TOGGLE_ZONE. With 100 ps there,
+            # hold constraints moved by up to 0.43 ps from the uniform step,
+            # and with 300 ps by up to 0.16 ps (Cost of the setup and hold
+            # search, section 2)
             toggled = (corners[2], corners[3] + TOGGLE_ZONE)
         return Timing(corners, rise, window, step, second, clock_at, levels, toggle, edge_at, length, stop,
                       self.captured(probe.state, levels[0]), self.captured(probe.state, captured), zone, toggled)

@@ -23,7 +23,7 @@ from scaling_audit.constraints import Bench, Probe, Runner
 from scaling_audit.corners import parse_corner
 from scaling_audit.kit import open_kit
 
-CHANGES = {"lead": "ZONE_LEAD", "settle": "CLOCK_SETTLE"}
+CHANGES = {"lead": "ZONE_LEAD", "settle": "CLOCK_SETTLE", "start": "ZONE_START", "toggle": "TOGGLE_ZONE"}
 
 
 def main(name, out, variant, specs):
