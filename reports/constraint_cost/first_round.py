@@ -63,7 +63,7 @@ def main(name: str, out: str) -> None:
         "values_ps": {f"{c},{d}": {k: v * unit for k, v in values.items() if "state" not in k}
                       for (c, d), values in result.known.items()},
         "nominal_ps": {f"{k[1]},{k[2]}": v * 1e12 for k, v in runner.nominal.items()},
-        "checks": len(result.misses) if result.misses else 0,
+        "checked": result.checked,
         "misses": len(result.misses),
         "worst": None if worst is None else {"clock": worst.slew, "data": worst.load, "where": worst.where,
                                              "kind": worst.kind, "table_ps": worst.table * unit,
