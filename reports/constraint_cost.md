@@ -6,7 +6,7 @@
 
 ## 1 Design
 
-A searched constraint point is a set of probe transients, each a data edge at one offset from the measured clock edge, and the search brackets the offset at which CLK to Q has grown by 10% to 0.05 ps. Three changes of `scaling_audit/constraints.py` and the constraint bench lower its cost.
+A searched constraint point is a set of probe transients, each a data edge at one offset from the measured clock edge, and the search brackets the offset at which CLK to Q has grown by 10% to 0.05 ps. Two changes of `scaling_audit/constraints.py` and the constraint bench lower its cost, and a third lets every kit point of ss_085C_1v52 run.
 
 The probe transient holds the fine step h only in two zones and lets ngspice grow the step to 20 ps elsewhere. The zones are held by idle pulse sources whose breakpoints lie 1.8 h apart, as in the clock-to-output benches. The table below gives the zones.
 
@@ -62,7 +62,7 @@ The first refinement round of dfxtp_1 D (the kit's 3 by 3 grid, then its 16 chec
 | ss_085C_1v52 | check points |     16 |        587 |    18 |     10 |       1,339 |    744 |
 | both         | first round  |     50 |      1,863 |    63 |     36 |       4,496 |  2,623 |
 
-The same round at ed36433 took 1,058 transients at tt_025C_1v80, about 3,500 processor s (section 4 of Setup and hold of dfxtp_1: first runs and cost), and could not run at ss_085C_1v52 (section 1). At the tt points of section 2, ed36433 spent 224 transients and 730 processor s on four points, 3.3 s a transient with its model loads, against 2.45 s in the round above.
+The same round at feed272 took 1,058 transients at tt_025C_1v80, about 3,500 processor s (Setup and hold of dfxtp_1: first runs and cost, sections 1 and 4), and at ed36433 it cannot run at ss_085C_1v52 (section 1). At the tt points of section 2, ed36433 spent 224 transients and 730 processor s on four points, 3.3 s a transient with its model loads, against 2.45 s in the round above.
 
 The searched values at the kit points that both runs share differ from those of ed36433 as follows. At tt_025C_1v80 the largest change is 0.23 ps (hold of a falling D at (1.5, 1.5) ns, -363.53 then -363.76 ps), the next 0.09 ps, and every value at (0.01, 0.01) ns lies within 0.041 ps (setup of a rising D 73.235 then 73.274 ps). At ss_085C_1v52 the largest change is 0.57 ps (hold of a falling D at (5, 5) ns, -1080.71 then -1081.27 ps), then 0.22 ps (hold of a rising D at the same point) and 0.16 ps (setup of a falling D at (0.01, 0.01) ns, 269.69 then 269.85 ps), and the other values at (0.01, 0.01) ns lie within 0.064 ps. Each change beyond 0.05 ps lies within the resolution plus the changes of the same value in section 2, where the zone accounts for up to 0.16 ps at tt_025C_1v80 and 0.33 ps at ss_085C_1v52, and the longer low time for up to 0.27 ps at ss_085C_1v52 (5, 5) ns.
 
