@@ -481,9 +481,9 @@ class Bench:
         The zone runs from ZONE_START of the measured clock ramp (earlier on
         a ramp too short to leave ZONE_ROOM spacings before the crossing), or
         from ZONE_LEAD of a data ramp before the data crossing where that
-        comes first, to the expected CLK to Q grown by ZONE_PUSHOUT. A probe whose Q
-        edge comes later is pushed out far beyond the share, and its coarse
-        edge only steers the search.
+        comes first, to the expected CLK to Q grown by ZONE_PUSHOUT. A probe
+        whose Q edge comes later is pushed out far beyond the share, and its
+        coarse edge only steers the search.
         """
         if not self.zoned:
             return None
@@ -498,7 +498,7 @@ class Bench:
 
     def reach(self, clock: float) -> float:
         """Latest CLK to Q that the zone of a nominal run measures with the fine step (s)."""
-        corners, rise, window, step, clock_at = self.clock_timing(clock)
+        step = self.sized(clock)[1]
         delay, slew = self.expected(clock)
         return (1.0 + ZONE_PUSHOUT) * delay + ZONE_SLEWS * slew + ZONE_STEPS * step - self.guard(clock)
 
