@@ -20,7 +20,8 @@ from .kit import Kit
 from .liberty.read import Cell, Header, Thresholds, read_cells, read_header
 from .measure import MeasureError, crossings, levels, measure_edge, settled
 from .rawfile import RawFileError, read_raw
-from .refine import Refined, refine
+from .neighbour import seeds as neighbour_seeds
+from .refine import Refined, refine_seeded
 from .simulate import Progress, run_all, run_deck, slot
 from .table import Table, lookup
 
@@ -705,6 +706,7 @@ class ArcTask:
     wanted:   np.ndarray | None = None     # [slew, load]; None runs the whole grid
     progress: Progress | None = None
     states:   tuple[int, ...] | None = None  # side states run; None runs every state
+    seeds:    tuple[list[float], list[float]] | None = None   # points added to the index before refinement
 
     def run_states(self) -> tuple[int, ...]:
         count = len(self.plan.arc.side_states)
@@ -997,7 +999,7 @@ def refine_arc(task: ArcTask) -> ArcOutcome:
                 found.update(measure(rest, outcome.states))
             return found
 
-        outcome.refined = refine(plan.slews, plan.loads, refinement, task.header.time_unit)
+        outcome.refined = refine_seeded(plan.slews, plan.loads, refinement, task.header.time_unit, task.seeds)
     except HolesError:
         outcome.refined = None
     return outcome
@@ -1056,12 +1058,15 @@ def output_capacitances(kit: Kit, corner: Corner, header: Header, library: dict[
 
 
 def characterise_corner(kit: Kit, corner_name: str, cells: list[str], netlists: Path, build: Path,
-                        workers: int | None = None) -> CornerResult:
+                        workers: int | None = None, neighbour: dict | None = None) -> CornerResult:
     corner = parse_corner(corner_name)
     header, library = corner_library(kit, index_source(corner), cells)
     outputs = output_capacitances(kit, corner, header, library, netlists, build, workers)
     header, library, plans = plan_corner(kit, corner, cells, outputs, (header, library))
     tasks = arc_tasks(kit, corner, plans, header, netlists, build)
+    if neighbour:
+        for task in tasks:
+            task.seeds = neighbour_seeds(task.plan, neighbour)
     outcomes = run_all(tasks, refine_arc, workers, f"{corner.name} arcs")
     result = CornerResult(corner, header, library, outcomes, outputs=outputs)
 

@@ -163,11 +163,12 @@ class LibraryRun:
 
 
 def build_library(kit: Kit, name: str, build: Path, netlists: Path, workers: int | None = None,
-                  cells=CELLS, pending: Path = PENDING, constraints: bool = False) -> LibraryRun:
+                  cells=CELLS, pending: Path = PENDING, constraints: bool = False,
+                  neighbour: dict | None = None) -> LibraryRun:
     began = time.monotonic()
     rows = read_pending(pending)
     omitted_arcs, omitted_cells = left_out(rows, name)
-    result = characterise_corner(kit, name, list(cells), netlists, build, workers)
+    result = characterise_corner(kit, name, list(cells), netlists, build, workers, neighbour)
     areas = lef_areas(kit.lef())
     run = LibraryRun(name, build / "liberty" / f"{name}.lib", result)
 
@@ -349,11 +350,12 @@ def report_text(run: LibraryRun, command: str) -> str:
         "Each arc's cost is given in edge runs (side states times simulated points times the edges of each "
         "point, two for a delay arc and one for an enable or disable arc), with the points that refinement "
         "added to each axis. The kit grid runs every side state, and refinement and check points run only "
-        "the states slowest at some kit grid point (refined states).",
+        "the states slowest at some kit grid point (refined states). Seeds are the points of a neighbouring "
+        "corner's written grid placed on the kit index before the first round, and count as added.",
         "",
-        "| cell | arc | states | refined states | kit grid | written grid | added slews | added loads | check points | "
-        "edge runs | decks | cached | core-s | core-ms per edge |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| cell | arc | states | refined states | kit grid | written grid | seeds | added slews | added loads | "
+        "rounds | check points | edge runs | decks | cached | core-s | core-ms per edge |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     total_edges, total_seconds = 0, 0.0
     for outcome in result.outcomes:
@@ -364,12 +366,14 @@ def report_text(run: LibraryRun, command: str) -> str:
         written = "-" if refined is None else f"{len(refined.slews)}x{len(refined.loads)}"
         added = ("-", "-", "-") if refined is None else (len(refined.added_slews), len(refined.added_loads),
                                                          refined.checked)
+        seeded = "-" if refined is None else f"{refined.seeded}{' restarted' if refined.restarted else ''}"
+        rounds = "-" if refined is None else refined.rounds
         per_edge = f"{1000 * outcome.seconds / outcome.edge_runs:.0f}" if outcome.edge_runs else "-"
         total_edges += outcome.edge_runs
         total_seconds += outcome.seconds
         lines.append(f"| {plan.cell} | {plan.name} | {states} | {refined_states} | "
-                     f"{len(plan.slews)}x{len(plan.loads)} | {written} | "
-                     f"{added[0]} | {added[1]} | {added[2]} | {outcome.edge_runs} | {outcome.runs} | "
+                     f"{len(plan.slews)}x{len(plan.loads)} | {written} | {seeded} | "
+                     f"{added[0]} | {added[1]} | {rounds} | {added[2]} | {outcome.edge_runs} | {outcome.runs} | "
                      f"{outcome.cached} | {outcome.seconds:.1f} | {per_edge} |")
     if total_edges:
         lines += ["", f"Simulated {total_edges} edge runs in {total_seconds:.0f} core-s, "

@@ -55,6 +55,14 @@ def fixed_points(axis) -> np.ndarray:
     return np.sort(np.concatenate([axis, (axis[:-1] + axis[1:]) / 2.0]))
 
 
+def shared_points(first, second) -> np.ndarray:
+    """Index values that two axes both hold; fewer than one is an error."""
+    found = np.intersect1d(np.asarray(first, dtype=float), np.asarray(second, dtype=float))
+    if not len(found):
+        raise MovementError("the two tables share no index value")
+    return found
+
+
 def timing_label(timing) -> str:
     parts = [timing.related_pin, timing.output_pin, timing.timing_sense or "-", timing.timing_type or "combinational"]
     if timing.when:
@@ -72,11 +80,12 @@ def timings_by_label(cell, path: Path) -> dict:
     return found
 
 
-def table_movements(before: Path, after: Path, cells: list[str]) -> list[Movement]:
+def table_movements(before: Path, after: Path, cells: list[str], shared: bool = False) -> list[Movement]:
     """Both runs' tables read at the index points and interval midpoints of the earlier run's tables.
 
     Every arc and table of the earlier run must be in the later one, and the
-    later run may hold no other.
+    later run may hold no other. Shared compares only the index points that
+    both tables hold, where two runs on different grids ran the same deck.
     """
     header = read_header(before)
     if not math.isclose(read_header(after).time_unit, header.time_unit):
@@ -96,10 +105,15 @@ def table_movements(before: Path, after: Path, cells: list[str]) -> list[Movemen
             for kind, table in timing.tables.items():
                 if table.index_2 is None:
                     raise MovementError(f"{name} {label} {kind}: table has one axis")
-                for slew in fixed_points(table.index_1):
-                    for load in fixed_points(table.index_2):
+                other = new[label].tables[kind]
+                slews, loads = fixed_points(table.index_1), fixed_points(table.index_2)
+                if shared:
+                    slews, loads = shared_points(table.index_1, other.index_1), shared_points(table.index_2,
+                                                                                              other.index_2)
+                for slew in slews:
+                    for load in loads:
                         movements.append(Movement(name, label, kind, float(slew), float(load),
-                                                  lookup(table, slew, load), lookup(new[label].tables[kind], slew, load),
+                                                  lookup(table, slew, load), lookup(other, slew, load),
                                                   header.time_unit))
     if not movements:
         raise MovementError(f"{before}: no table to compare")
@@ -124,8 +138,9 @@ def main(argv=None) -> int:
     parser.add_argument("before")
     parser.add_argument("after")
     parser.add_argument("--cells", nargs="+", required=True, help="full cell names")
+    parser.add_argument("--shared", action="store_true", help="compare only the index points both tables hold")
     args = parser.parse_args(argv)
-    movements = table_movements(Path(args.before), Path(args.after), args.cells)
+    movements = table_movements(Path(args.before), Path(args.after), args.cells, args.shared)
     print("\n".join(report_lines(movements)))
     return 0 if all(movement.ratio <= 1.0 for movement in movements) else 1
 
