@@ -79,3 +79,53 @@ def seeds(plan, grids: dict) -> tuple[list[float], list[float]] | None:
         return (placed(grid.kit_slews, grid.slews, plan.slews), placed(grid.kit_loads, grid.loads, plan.loads))
     except NeighbourError as error:
         raise NeighbourError(f"{plan.cell} {plan.name} from {grid.corner}: {error}") from None
+
+
+# ---------------------------------------------------------------------------
+# Cost of one corner after its neighbour
+# ---------------------------------------------------------------------------
+
+def main(argv=None) -> int:
+    import argparse
+    import os
+    import time
+    from pathlib import Path
+
+    from .kit import open_kit
+    from .library import REPOSITORY, build_library
+
+    parser = argparse.ArgumentParser(prog="python3 -m scaling_audit.neighbour")
+    parser.add_argument("first", help="corner characterised first")
+    parser.add_argument("second", help="corner whose cost is measured")
+    parser.add_argument("--cells", nargs="+", required=True)
+    parser.add_argument("--build", required=True)
+    parser.add_argument("--netlists", default=str(REPOSITORY / "netlists" / "extracted"))
+    parser.add_argument("--kit-start", action="store_true", help="start the second corner from its kit index")
+    args = parser.parse_args(argv)
+    kit, build, netlists = open_kit(), Path(args.build), Path(args.netlists)
+
+    # One ngspice process throughout, so that its children's processor time is the runs' own
+    first = build_library(kit, args.first, build / args.first, netlists, 1, tuple(args.cells))
+    grids = None if args.kit_start else corner_grids(args.first, first.result.outcomes)
+    before, began = os.times(), time.monotonic()
+    second = build_library(kit, args.second, build / args.second, netlists, 1, tuple(args.cells), neighbour=grids)
+    after, wall = os.times(), time.monotonic() - began
+    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+
+    print(f"{args.second} after {args.first}, {'kit index' if grids is None else 'seeded'}:")
+    print(f"  {'cell':28s} {'arc':24s} {'seeds':>5s} {'rounds':>6s} {'grid':>6s} {'edge runs':>9s} {'decks':>5s} "
+          f"{'core-s':>7s}")
+    for outcome in second.result.outcomes:
+        refined = outcome.refined
+        grid = "-" if refined is None else f"{len(refined.slews)}x{len(refined.loads)}"
+        print(f"  {outcome.plan.cell:28s} {outcome.plan.name:24s} {refined.seeded if refined else '-':>5} "
+              f"{refined.rounds if refined else '-':>6} {grid:>6s} {outcome.edge_runs:9d} {outcome.runs:5d} "
+              f"{outcome.seconds:7.1f}")
+    edges = sum(outcome.edge_runs for outcome in second.result.outcomes)
+    print(f"  {edges} edge runs, {wall:.0f} s wall, {cpu:.0f} s ngspice processor time")
+    return 0 if not second.unlisted else 1
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())
