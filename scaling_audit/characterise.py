@@ -361,11 +361,10 @@ def clock_period(rise: float, fall: float, window: float) -> float:
     """Clock period of a flip-flop bench, from the first rising edge to the measured one.
 
     Nodes that float inside the latches after the first edge drift for
-    nanoseconds, so the clock stays low for CLOCK_SETTLE before the measured
-    edge. The output of the first edge has settled within the window while the
-    clock is high, so the low time does not grow with the window.
+    nanoseconds, so the clock stays low for at least CLOCK_SETTLE before the
+    measured edge.
     """
-    return rise + window + fall + CLOCK_SETTLE
+    return rise + window + fall + max(window, CLOCK_SETTLE)
 
 
 def clock_edge_at(rise: float, fall: float, window: float) -> float:
