@@ -379,14 +379,17 @@ def run(args) -> int:
     kit = open_kit(args.kit)
     older = older_kit(kit)
 
-    runs, last = [], {}
+    # Each process's first corner that starts from the kit index seeds the rest. A
+    # seeded corner never seeds another, because its grid would carry every
+    # earlier corner's points down the chain.
+    runs, seeds = [], {}
     for number, name in enumerate(corners, 1):
         process = parse_corner(name).process
         print(f"full run: corner {number} of {len(corners)}: {name}", flush=True)
         runs.append(run_corner(kit, older, name, cells, Path(args.netlists), build / name, args.jobs, command,
-                               last.get(process)))
-        if runs[-1].grids:
-            last[process] = runs[-1]
+                               seeds.get(process)))
+        if runs[-1].grids and runs[-1].seeded_from is None:
+            seeds.setdefault(process, runs[-1])
         print(f"full run: {number} of {len(corners)} corners done", flush=True)
 
     selection = select_corners(runs)

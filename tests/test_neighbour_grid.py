@@ -156,26 +156,28 @@ def test_no_seed_is_the_plain_refinement():
 # Full run order
 # ---------------------------------------------------------------------------
 
-def test_each_corner_is_seeded_by_the_last_corner_of_its_process(monkeypatch, tmp_path):
+def test_each_corner_is_seeded_by_the_first_unseeded_corner_of_its_process(monkeypatch, tmp_path):
     seen = []
 
     def run_corner(kit, older, name, cells, netlists, folder, workers, command, seed=None):
         seen.append((name, None if seed is None else seed.name))
         grids = {} if name == "ff_n40C_1v56" else {("cell", "arc", "combinational"): "grid"}
-        return full.CornerRun(name, grids=grids)
+        return full.CornerRun(name, grids=grids, seeded_from=None if seed is None else seed.name)
 
     monkeypatch.setattr(full, "run_corner", run_corner)
     monkeypatch.setattr(full, "open_kit", lambda name: SimpleNamespace(cell_name=lambda cell: cell))
     monkeypatch.setattr(full, "older_kit", lambda kit: None)
     monkeypatch.setattr(full, "source_revision", lambda: "test")
     monkeypatch.setattr(full, "REPOSITORY", tmp_path)
-    corners = ["tt_025C_1v80", "ff_n40C_1v56", "ss_n40C_1v28", "tt_100C_1v80", "ff_n40C_1v65", "ss_085C_1v52"]
+    corners = ["tt_025C_1v80", "ff_n40C_1v56", "ss_n40C_1v28", "tt_100C_1v80", "ff_n40C_1v65", "ff_n40C_1v76",
+               "ff_n40C_1v95", "ss_085C_1v52"]
     args = SimpleNamespace(corners=corners, cells=["inv_1"], build=str(tmp_path / "build"), kit="sky130hd",
                            netlists=str(tmp_path), jobs=1, no_signoff=True)
     full.run(args)
-    # ff_n40C_1v56 wrote no grid, so it seeds nothing
+    # ff_n40C_1v56 wrote no grid, so ff_n40C_1v65 starts from its kit index and seeds the later ff corners
     assert seen == [("tt_025C_1v80", None), ("ff_n40C_1v56", None), ("ss_n40C_1v28", None),
-                    ("tt_100C_1v80", "tt_025C_1v80"), ("ff_n40C_1v65", None), ("ss_085C_1v52", "ss_n40C_1v28")]
+                    ("tt_100C_1v80", "tt_025C_1v80"), ("ff_n40C_1v65", None), ("ff_n40C_1v76", "ff_n40C_1v65"),
+                    ("ff_n40C_1v95", "ff_n40C_1v65"), ("ss_085C_1v52", "ss_n40C_1v28")]
 
 
 # ---------------------------------------------------------------------------
@@ -218,3 +220,42 @@ def test_seeded_arc_keeps_the_values_of_the_kit_index_points(tmp_path):
             move = Movement("inv_1", "A_Y", kind, *point, found["cold"].known[point][kind],
                             found["seeded"].known[point][kind], header.time_unit)
             assert move.ratio <= 1.0, (point, kind, move.change_ps)
+
+
+# ---------------------------------------------------------------------------
+# Controlled runs from the kit index and seeded
+# ---------------------------------------------------------------------------
+
+RUNS = Path(__file__).resolve().parent / "cases" / "neighbour_grid"
+SAMPLE = Path(__file__).resolve().parent.parent / "liberty" / "ss_085C_1v52.lib"
+CELLS = [f"sky130_fd_sc_hd__{cell}" for cell in ("inv_1", "nand2_1", "mux2i_1")]
+
+
+# Written side by side at commit 9abd513 by python3 -m scaling_audit.neighbour
+# tt_025C_1v80 tt_100C_1v80 --cells inv_1 nand2_1 mux2i_1, with and without --kit-start
+def test_seeded_corner_keeps_every_entry_that_both_grids_hold():
+    from scaling_audit import movement
+
+    found = movement.table_movements(RUNS / "tt_100C_1v80_kit.lib", RUNS / "tt_100C_1v80_seeded.lib", CELLS,
+                                     shared=True)
+    assert len(found) == 3676 and len({(item.cell, item.arc) for item in found}) == 7
+    assert max(item.ratio for item in found) <= 1.0
+
+
+def test_shared_comparison_catches_an_entry_just_past_the_limit(tmp_path):
+    from scaling_audit import movement
+
+    text = SAMPLE.read_text()
+    assert text.count("0.04016541") == 1
+    for new, beyond in (("0.04026651", True), ("0.04026441", False)):
+        path = tmp_path / "after.lib"
+        path.write_text(text.replace("0.04016541", new))
+        found = movement.table_movements(SAMPLE, path, ["sky130_fd_sc_hd__inv_1"], shared=True)
+        assert (max(item.ratio for item in found) > 1.0) == beyond
+
+
+def test_tables_without_a_shared_index_value_fail():
+    from scaling_audit import movement
+
+    with pytest.raises(movement.MovementError, match="share no index value"):
+        movement.shared_points([0.1, 0.2], [0.15, 0.3])
