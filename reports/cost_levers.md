@@ -29,7 +29,7 @@ The table below gives the tt_100C_1v80 arcs of both runs, summed per cell, from 
 | mux2i_1 |            5,168 |           5,320 |           15 |           8 |            11 |            4 |           471 |          351 |
 | total   |            9,576 |          10,522 |           24 |           18 |            20 |           10 |           586 |          523 |
 
-tt_025C_1v80 ran the same 10,368 edge runs in 24 decks in both runs, with 539 core-s in the first and 628 in the second, which shows how far the shared load moved the core-s. The seeded grids are finer than those the corner reaches alone in inv_1 (16x18 against 15x18), nand2_1 (15x15 and 14x13 against 13x12 twice) and mux2i_1 A1 (14x10 against 13x10), because tt_025C_1v80 needed more points there, and every interval of a finer grid is checked. The seeds save the check points of the earlier rounds and most model loads, and they cost the check points of the intervals that this corner does not need.
+tt_025C_1v80 ran the same 10,368 edge runs in 24 decks in both runs, with 539 core-s in the first and 628 in the second, which shows how far the shared load moved the core-s. The seeded grids end finer than those the corner reaches alone in nand2_1 (15x15 and 14x13 against 13x12 twice) and mux2i_1 A1 (14x10 against 13x10), because tt_025C_1v80 needed more points there, and in inv_1 (16x18 against 15x18), where one slew was added to the seeded 15x18 grid. Every interval of a finer grid is checked. The seeds save the check points of the earlier rounds and most model loads, and they cost the check points of the intervals that this corner does not need.
 
 The table below compares the two tt_100C_1v80 libraries and their unseen-point gates.
 
@@ -42,7 +42,7 @@ The table below compares the two tt_100C_1v80 libraries and their unseen-point g
 | kit median of the written entries, delay and slew                  | 6.3%          | 6.4%          |
 | Liberty, attribution and unseen points, wall time                  | 706 s         | 530 s         |
 
-Every shared point ran the same deck line and gave the same value to the last printed digit. The kit median moves because it is taken over every written entry, and the seeded grid holds more of them.
+Every shared point ran the same transient and gave the same value to the last printed digit. The kit median moves because it is taken over every written entry, and the seeded grid holds more of them.
 
 ### 2.2 Side by side
 
@@ -82,6 +82,6 @@ The table below gives the cost of each run and the largest change of a written e
 | tt_025C_1v80 |       390 |           268 |          263 |       -0.04 ps | cell_rise, slew 0.01 ns, load 0.162 pF       |               0.01 |
 | ss_085C_1v52 |       442 |           397 |          402 |       -0.33 ps | cell_fall, slew 0.01 ns, load 0.263 pF       |               0.09 |
 
-Both grids were the same before and after. The shorter low time saves nothing that the shared load lets one see, because outside the fine-step zone the bench runs on the 20 ps step limit and ngspice's own step control, so a quiet clock low costs few points. It only shortens the points whose window exceeds 5 ns (the two largest kit loads at ss_085C_1v52 and the largest at tt_025C_1v80). At ss_085C_1v52 it moved CLK to Q by 0.33 ps where the low time fell from about 18 ns to 5 ns, within the table limit of 3.9 ps at that 1.95 ns entry but more than the 0.1 ps that a doubled period may move the measured edge (architecture, section 5). The lever was therefore reverted (commit 9abd513).
+Both grids were the same before and after. The shorter low time saved nothing that the shared load lets one see. Outside the fine-step zone the bench runs on the 20 ps step limit and ngspice's own step control, so a quiet low clock probably costs few points, but the points of that phase were not counted. The lever only shortens the points whose window exceeds 5 ns (the two largest kit loads at ss_085C_1v52 and the largest at tt_025C_1v80). At ss_085C_1v52 it moved CLK to Q by 0.33 ps where the low time fell from about 18 ns to 5 ns, within the table limit of 3.9 ps at that 1.95 ns entry but more than the 0.1 ps that a doubled period may move the measured edge (architecture, section 5, Decks and simulation). The lever was therefore reverted (commit 9abd513).
 
 A first clock edge on a fixed fast ramp, with a fixed high time, would also remove the two slow clock ramps of the first period at the largest slews. It needs a PWL clock in the sequential deck in place of the pulse source, and was not built. Counted in simulated time over the kit grid points of dfxtp_1, it would shorten the transients to 0.73 of today's at tt_025C_1v80 and 0.54 at ss_085C_1v52, but the points that the quiet parts cost, and so the saving in core-s, were not measured.
