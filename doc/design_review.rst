@@ -342,8 +342,12 @@ rules are written into the pending rows of those parts.
        only around the measured edge, which halves dfxtp_1's cost per edge
        at tt_025C_1v80 and cuts it by 30% at ss_085C_1v52 with every written
        delay and slew within 0.27 of the bound (``reports/step_control.md``).
-       The gate benches are unchanged, because no step control tried met the
-       bound with fewer points.
+       The gate benches keep one step a point, because a step per edge moved
+       written entries by up to 1.11 ps (F6). The full run seeds the later
+       corners of each process with the written grid of its first corner,
+       which saved 5% of the processor time at tt_100C_1v80
+       (``reports/cost_levers.md``). A 5 ns low time alone in the flip-flop
+       benches saved nothing, moved CLK to Q by 0.33 ps and was reverted.
      - ``tests/test_temperature.py::test_large_sweep_is_split_into_decks``,
        ``test_first_pass_picks_the_slower_state``,
        ``test_first_pass_runs_at_the_end_supplies_only``,
@@ -352,7 +356,10 @@ rules are written into the pending rows of those parts.
        ``test_interrupted_run_simulates_only_the_rest``,
        ``tests/test_step_zone.py::test_tables_stay_within_a_tenth_of_a_picosecond_of_the_uniform_step``,
        ``test_no_step_inside_the_zone_is_longer_than_the_fine_step`` and
-       ``test_edge_outside_the_zone_runs_again_with_the_uniform_step``. The rest of the full
+       ``test_edge_outside_the_zone_runs_again_with_the_uniform_step``,
+       ``tests/test_neighbour_grid.py::test_seeded_arc_keeps_the_values_of_the_kit_index_points``,
+       ``test_seeded_corner_keeps_every_entry_that_both_grids_hold`` and
+       ``test_each_corner_is_seeded_by_the_first_unseeded_corner_of_its_process``. The rest of the full
        sample stands as ``unbuilt:finding-temperature`` and
        ``unbuilt:full-run``.
    * - R14

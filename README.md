@@ -57,7 +57,7 @@ The command line has eight subcommands, and `audit` computes one finding at a ti
 
 ## 5 Table grids
 
-Each written table starts from a kit index (section 7). An axis gains points wherever its interpolation misses a fresh run by more than a quarter of the bound (1.25% or 0.5 ps, whichever is larger). The fresh runs lie at the midpoints of every interval, on the grid lines and on the middle lines between them. On a middle line the axis is judged alone, against the average of its two fresh neighbours, because the two axis errors add at a cell centre. An interval that misses by a ratio r is cut into ceil(sqrt(r)) pieces in one step. An arc that still misses after 16 added points on either axis is left out of the Liberty and listed on the pending list with its measured error. The kit grid of an arc runs every side state. Its check points and added index points run only on the states that give the largest delay or slew of either edge at some kit grid point, unless every state is the only one to give some output edge. The unseen-point gate runs every state, so a pruned state that is slowest between grid points fails it there. No deck of `liberty` or `unseen` holds more than 1,000 transients. Each round's points are cut in grid order into near-equal decks, each cached under its own key and run side by side within `--jobs` processes, so an interrupted run simulates only the decks it had not finished. Each finished deck prints its corner's count of decks done against those planned so far.
+Each written table starts from a kit index (section 7). An axis gains points wherever its interpolation misses a fresh run by more than a quarter of the bound (1.25% or 0.5 ps, whichever is larger). The fresh runs lie at the midpoints of every interval, on the grid lines and on the middle lines between them. On a middle line the axis is judged alone, against the average of its two fresh neighbours, because the two axis errors add at a cell centre. An interval that misses by a ratio r is cut into ceil(sqrt(r)) pieces in one step. An arc that still misses after 16 added points on either axis is left out of the Liberty and listed on the pending list with its measured error. In the full run, the first corner of each process that starts from its kit index seeds every later corner of that process. Each point that it added is placed at the same fraction of the matching interval of the later corner's kit index. Seeds count as added points, and an arc that gives up on a seeded grid is refined again from its kit index. An operating point whose clipped index differs in length starts from its kit index. At tt_100C_1v80 seeded from tt_025C_1v80 this saved about 5% of the processor time of inv_1, nand2_1 and mux2i_1, and no value changed at the index points that both grids hold (`reports/cost_levers.md`). The kit grid of an arc runs every side state. Its check points and added index points run only on the states that give the largest delay or slew of either edge at some kit grid point, unless every state is the only one to give some output edge. The unseen-point gate runs every state, so a pruned state that is slowest between grid points fails it there. No deck of `liberty` or `unseen` holds more than 1,000 transients. Each round's points are cut in grid order into near-equal decks, each cached under its own key and run side by side within `--jobs` processes, so an interrupted run simulates only the decks it had not finished. Each finished deck prints its corner's count of decks done against those planned so far.
 
 The load axis is the total net capacitance, as OpenSTA counts it, so a three-state output's own capacitance is part of every load index value. ebufn_4's Z is measured with the driver off (9.4 fF at tt_025C_1v80 against the kit's 5.2 fF) and written on the pin. Its written index keeps the kit's external loads: each point is the kit's index value less the kit's Z capacitance plus the written one, and the deck's load capacitor is the index value less the written Z capacitance. The kit comparison reads the shipped tables at the written points, and leaves the disable arcs out because the kit does not state its definition of that delay.
 
