@@ -18,6 +18,10 @@ rtherm therm 0 1k tc1=0.001
 vin {{related_net}} 0 pulse(0 {{vdd}} 0 1p 1p 1n 1)
 {{side_sources}}
 
+* breakpoints of the fine-step zone, set per transient
+vzone zone 0 pulse(0 0 1 1p 1p 1p 3p 1)
+rzone zone 0 1k
+
 * cell and load
 xdut {{ports}} {{cell}}
 cload {{output_net}} 0 1f
@@ -64,17 +68,26 @@ while it < ntemps
             let fall = falls[ir]
 
             * Input rise from the DC solution at the low level, on the window
-            * and step of the output edge it gives. ngspice steps on a grid of
-            * the maximum step once the output has settled, and a stop time on
-            * that grid can end in 'timestep too small' at its last step, so the
-            * stop is placed half a step off it
+            * of the output edge it gives. A transient with a zone runs on its
+            * own edge's step and holds the point's fine step by breakpoints
+            * zone spacing apart; the zone's pulse source changes no voltage, and
+            * without a zone it starts after the stop time. ngspice steps on a
+            * grid of the maximum step once the output has settled, and a stop
+            * time on that grid can end in 'timestep too small' at its last
+            * step, so the stop is placed half a step off it
             let wnow = rise_windows[k]
             let hnow = rise_steps[k]
-            let stop = (ceil((start + rise + wnow + tail) / hnow) + 0.5) * hnow
+            let hmax = rise_limits[k]
+            let zfrom = rise_zone_from[k]
+            let zgap = rise_zone_spacing[k]
+            let zperiod = 3 * zgap
+            let zcount = rise_zone_count[k]
+            alter @vzone[pulse] = [ 0 0 $&zfrom $&zgap $&zgap $&zgap $&zperiod $&zcount ]
+            let stop = (ceil((start + rise + wnow + tail) / hmax) + 0.5) * hmax
             alter @vin[pulse] = [ 0 $&vnow $&start $&rise $&fall 1 2 ]
             echo point $&k
             save {{saved}}
-            tran $&hnow $&stop 0 $&hnow
+            tran $&hnow $&stop 0 $&hmax
             write point_$&k {{saved}}
             setplot const
             destroy all
@@ -83,10 +96,16 @@ while it < ntemps
             * the point's second plot
             let wnow = fall_windows[k]
             let hnow = fall_steps[k]
-            let stop = (ceil((start + fall + wnow + tail) / hnow) + 0.5) * hnow
+            let hmax = fall_limits[k]
+            let zfrom = fall_zone_from[k]
+            let zgap = fall_zone_spacing[k]
+            let zperiod = 3 * zgap
+            let zcount = fall_zone_count[k]
+            alter @vzone[pulse] = [ 0 0 $&zfrom $&zgap $&zgap $&zgap $&zperiod $&zcount ]
+            let stop = (ceil((start + fall + wnow + tail) / hmax) + 0.5) * hmax
             alter @vin[pulse] = [ $&vnow 0 $&start $&fall $&rise 1 2 ]
             save {{saved}}
-            tran $&hnow $&stop 0 $&hnow
+            tran $&hnow $&stop 0 $&hmax
             set appendwrite
             write point_$&k {{saved}}
             unset appendwrite

@@ -250,6 +250,9 @@ class Bench:
     # [sweep, state, input edge, slew, load], s; None runs both edges of every sweep on windows and steps
     edge_windows: np.ndarray | None = None
     edge_steps:   np.ndarray | None = None
+    # [sweep, state, input edge, slew, load], s; step of each transient's own output edge outside a gate zone,
+    # None keeps the fine step over every gate transient
+    own_steps:    np.ndarray | None = None
 
     @property
     def shape(self) -> tuple[int, int, int]:
@@ -273,9 +276,10 @@ class Bench:
         if self.sweeps == 1:
             return self if temp == self.corner.temp else replace(self, corner=replace(self.corner, temp=temp))
         windows, steps = self.edge_sizing()
+        own = None if self.own_steps is None else self.own_steps[number:number + 1]
         return replace(self, corner=replace(self.corner, temp=temp), temps=(temp,), supplies=(vdd,),
                        offsets=self.offsets[number:number + 1], edge_windows=windows[number:number + 1],
-                       edge_steps=steps[number:number + 1])
+                       edge_steps=steps[number:number + 1], own_steps=own)
 
     def edge_sizing(self) -> tuple[np.ndarray, np.ndarray]:
         """Window and step of every transient, [sweep, state, input edge, slew, load]."""
@@ -394,6 +398,19 @@ def edge_windows(plan: ArcPlan, header: Header) -> tuple[np.ndarray, np.ndarray]
     return windows, steps
 
 
+def own_steps(plan: ArcPlan, header: Header) -> np.ndarray:
+    """Step of the output edge each transient gives, [state, input edge, slew, load]."""
+    states = plan.arc.side_states
+    steps = np.zeros((len(states), 2, len(plan.slews), len(plan.loads)))
+    for s, state in enumerate(states):
+        for e, input_edge in enumerate(EDGES):
+            table = plan.expected[f"{output_edge(state, input_edge)}_transition"]
+            for i, slew in enumerate(plan.slews):
+                for j, load in enumerate(plan.loads):
+                    steps[s, e, i, j] = time_step(lookup(table, slew, load) * header.time_unit)
+    return steps
+
+
 def per_edge(arc: Arc) -> bool:
     """Whether an arc's bench sizes each transient on its own output edge; three-state benches share one window."""
     return arc.timing_type not in THREE_STATE_TYPES
@@ -475,6 +492,48 @@ def edge_zone(bench: Bench, state: int, slew: int, load: int) -> tuple[float, fl
     return start, stop
 
 
+# Fine-step zone of a gate bench over the input ramp and the cell's internal stages
+GATE_ZONE_SLEWS = 2.0    # margin past the expected fast edge in its output slews
+GATE_ZONE_GAIN  = 0.7    # zone kept only below this share of the uniform run's maximum steps
+
+
+def gate_zone(bench: Bench, sweep: int, state: int, edge: int, slew: int, load: int) -> tuple[float, float] | None:
+    """Start and end of the fine-step zone of one gate transient, or None where it runs on the fine step throughout.
+
+    A transient whose own output edge is slower than the point's faster edge
+    runs on its own edge's step, and holds the point's fine step by
+    breakpoints, as in the flip-flop bench, from ZONE_START of the input ramp
+    to past the end of the ramp plus the expected delay of the faster edge.
+    The internal stages of a cell switch as fast as its fast edge whichever
+    edge the output makes, and they switch inside that zone.
+    """
+    plan, unit = bench.plan, bench.header.time_unit
+    if not bench.zoned or bench.own_steps is None or clocked(plan.arc) or not per_edge(plan.arc):
+        return None
+    windows, steps = bench.edge_sizing()
+    step = steps[sweep, state, edge, slew, load]
+    own = bench.own_steps[sweep, state, edge, slew, load]
+    x, y = plan.slews[slew], plan.loads[load]
+
+    # The point whose charge gives the pin capacitance keeps the uniform step
+    if own <= step or plan.charge_point == (float(x), float(y)):
+        return None
+    fast = min(EDGES, key=lambda out: lookup(plan.expected[f"{out}_transition"], x, y))
+    delay = max(lookup(plan.expected[f"cell_{fast}"], x, y) * unit, 0.0)
+    settle = lookup(plan.expected[f"{fast}_transition"], x, y) * unit
+    ramp = bench.ramps()[edge][slew]
+    length = START + ramp + windows[sweep, state, edge, slew, load] + TAIL
+    start = START + ZONE_START * ramp
+    margin = GATE_ZONE_SLEWS * settle + ZONE_DELAY * delay + ZONE_STEPS * step
+    stop = min(START + ramp + delay + margin, length)
+
+    # Kept only where it saves enough maximum steps over the uniform step
+    zoned = (length - stop + start) / own + ZONE_COST * (stop - start) / step
+    if zoned > GATE_ZONE_GAIN * length / step:
+        return None
+    return start, stop
+
+
 def data_alters(pins: list[str], before: str, after: str) -> str:
     """Control lines that toggle the state's data pin and hold every other one."""
     lines = []
@@ -534,6 +593,18 @@ def render_bench(bench: Bench) -> Path:
         for e, edge in enumerate(EDGES):
             vectors.append((f"{edge}_limits", [STEP_LIMIT if zone else edge_step[v, s, e, i, j]
                                                for zone, (v, s, i, j) in zip(zones, order)]))
+    else:
+        for e, edge in enumerate(EDGES):
+            zones = [gate_zone(bench, v, s, e, i, j) for v, s, i, j in order]
+            spacing = [ZONE_SPACING * edge_step[v, s, e, i, j] for v, s, i, j in order]
+            vectors += [
+                (f"{edge}_limits", [bench.own_steps[v, s, e, i, j] if zone else edge_step[v, s, e, i, j]
+                                    for zone, (v, s, i, j) in zip(zones, order)]),
+                (f"{edge}_zone_from", [zone[0] if zone else 1.0 for zone in zones]),
+                (f"{edge}_zone_spacing", spacing),
+                (f"{edge}_zone_count", [math.ceil((zone[1] - zone[0]) / (3 * gap)) if zone else 1
+                                        for zone, gap in zip(zones, spacing)]),
+            ]
     vectors += [(f"state_{pin.lower()}", [state.assignment.get(pin, 0) for state in arc.side_states])
                 for pin in held + data_pins]
     vectors += [(f"toggle_{pin.lower()}", [int(state.toggled == pin) for state in arc.side_states])
@@ -658,6 +729,13 @@ def measure_point(raw: Path, bench: Bench, state_index: int, slew_index: int, lo
         if zone is not None:
             guard = ZONE_GUARD * ZONE_SPACING * bench.steps[state_index, slew_index, load_index]
             check_zone(time, v_out, vdd, thresholds, out_edge, start, stop, zone, guard)
+
+        # A gate's slow edge ends on its own step past the zone, so only an
+        # output that moves before the zone starts leaves it
+        zone = gate_zone(bench, 0, state_index, number, slew_index, load_index)
+        if zone is not None:
+            guard = ZONE_GUARD * ZONE_SPACING * bench.edge_sizing()[1][0, state_index, number, slew_index, load_index]
+            check_zone(time, v_out, vdd, thresholds, out_edge, start, stop, (zone[0], math.inf), guard)
         delays.append(edge.delay)
         transitions.append(edge.slew)
 
@@ -820,7 +898,8 @@ def characterise_deck(task: ArcTask, wanted: np.ndarray, folder: Path) -> ArcRes
     bench = Bench(plan, corner, header, task.netlist, task.model, folder, windows, steps, points)
     if per_edge(plan.arc):
         windows, edge_steps = edge_windows(plan, header)
-        bench = replace(bench, edge_windows=windows[None], edge_steps=edge_steps[None])
+        bench = replace(bench, edge_windows=windows[None], edge_steps=edge_steps[None],
+                        own_steps=own_steps(plan, header)[None])
     deck = bench_kind(plan.arc)[0](bench)
     key = None
     if task.store is not None:
@@ -1262,6 +1341,19 @@ def sweep_sizing(kit: Kit, process: str, temp: float, supply: float, cell: str, 
     return windows, steps
 
 
+def sweep_own_steps(kit: Kit, process: str, temp: float, supply: float, cell: str, arc: Arc, slews,
+                    loads) -> np.ndarray:
+    """Step of each transient's own output edge in one sweep, from step_corner as in sweep_sizing."""
+    shipped = process_temperatures(process)
+    steps = None
+    for corner_temp in ([temp] if temp in shipped else shipped):
+        name = step_corner(process, corner_temp, supply)
+        header, other = shipped_cell(kit, name, cell)
+        found = own_steps(ArcPlan(other.name, arc, slews, loads, arc_expected(other, arc)), header)
+        steps = found if steps is None else np.minimum(steps, found)
+    return steps
+
+
 def corner_value(values: dict[tuple[float, float], float], temp: float, supply: float) -> float:
     """Value at a temperature and supply from its values at the shipped (temperature, supply) corners.
 
@@ -1391,7 +1483,9 @@ def direct_deck(kit: Kit, process: str, temps, supplies, cell: str, arc: Arc, sl
     bench = Bench(plan, corner, header, netlist, kit.model_library(), folder, windows, steps, wanted, supplies, temps,
                   offsets)
     if per_edge(arc):
-        bench = replace(bench, edge_windows=edge_window, edge_steps=edge_step)
+        own = np.stack([sweep_own_steps(kit, process, temp, vdd, cell, arc, slews, loads)
+                        for temp in temps for vdd in supplies])
+        bench = replace(bench, edge_windows=edge_window, edge_steps=edge_step, own_steps=own)
     if bench.transients > DECK_TRANSIENTS:
         raise CharacteriseError(f"{shipped.name} {plan.name}: one deck of {bench.transients} transients, "
                                 f"more than {DECK_TRANSIENTS}")

@@ -30,9 +30,15 @@ for plan in plans:
     plan = replace(plan, slews=np.array([slew]), loads=np.array([load]))
     netlist = (Path("netlists/extracted") / f"{plan.cell}.spice").resolve()
     found = {}
-    for name, step, edge in (("shared", original_step, lambda arc: False), ("per-edge", original_step, original_edge),
-                             ("fine", lambda settle: fine, lambda arc: False)):
+    # The zone row holds a gate zone on every transient that can take one, whatever it saves
+    modes = [("shared", original_step, lambda arc: False, 0.0), ("per-edge", original_step, original_edge, 0.0),
+             ("fine", lambda settle: fine, lambda arc: False, 0.0)]
+    if hasattr(ch, "gate_zone"):
+        modes = [modes[0], ("zone", original_step, original_edge, 1e9), modes[2]]
+    for name, step, edge, gain in modes:
         ch.time_step, ch.per_edge = step, edge
+        if hasattr(ch, "gate_zone"):
+            ch.GATE_ZONE_GAIN = gain
         result = ch.characterise_arc(ch.ArcTask(plan, corner, header, netlist, kit.model_library(),
                                                 folder / plan.name / name, None, ngspice_version()))
         assert not result.holes, result.holes
@@ -42,5 +48,5 @@ for plan in plans:
         values = {name: float(tables[name][kind][0, 0]) * header.time_unit * 1e12 for name in found}
         print(f"{cell} {plan.name} {kind} slew {slew:g} load {load:g}: "
               + ", ".join(f"{name} {value:.4f} ps" for name, value in values.items())
-              + f"; shared - fine {values['shared'] - values['fine']:+.4f} ps, "
-                f"per-edge - fine {values['per-edge'] - values['fine']:+.4f} ps")
+              + "; " + ", ".join(f"{name} - fine {values[name] - values['fine']:+.4f} ps"
+                                 for name in found if name != "fine"))

@@ -39,8 +39,15 @@ def bench_steps(bench) -> tuple[float, int]:
                 stop = ch.START + ramp + windows[v, s, e, i, j] + ch.TAIL
                 if ch.clocked(bench.plan.arc):
                     stop += ch.clock_period(rise[i], fall[i], bench.windows[s, i, j])
-                total += stop / steps[v, s, e, i, j]
                 count += 1
+
+                # A gate zone holds the fine step, its own edge's step runs elsewhere
+                zone = ch.gate_zone(bench, v, s, e, i, j) if hasattr(ch, "gate_zone") else None
+                if zone is not None:
+                    inside = zone[1] - zone[0]
+                    total += inside / steps[v, s, e, i, j] + (stop - inside) / bench.own_steps[v, s, e, i, j]
+                    continue
+                total += stop / steps[v, s, e, i, j]
     return total, count
 
 
