@@ -400,6 +400,9 @@ def edge_windows(plan: ArcPlan, header: Header) -> tuple[np.ndarray, np.ndarray]
 
 def own_steps(plan: ArcPlan, header: Header) -> np.ndarray:
     """Step of the output edge each transient gives, [state, input edge, slew, load]."""
+    for kind in ("rise_transition", "fall_transition"):
+        if kind not in plan.expected:
+            raise CharacteriseError(f"{plan.cell} {plan.name}: no shipped {kind} table to size the steps")
     states = plan.arc.side_states
     steps = np.zeros((len(states), 2, len(plan.slews), len(plan.loads)))
     for s, state in enumerate(states):
@@ -511,6 +514,9 @@ def gate_zone(bench: Bench, sweep: int, state: int, edge: int, slew: int, load: 
     if not bench.zoned or bench.own_steps is None or clocked(plan.arc) or not per_edge(plan.arc):
         return None
     windows, steps = bench.edge_sizing()
+    if bench.own_steps.shape != steps.shape:
+        raise CharacteriseError(f"{plan.cell} {plan.name}: own_steps has shape {bench.own_steps.shape}, "
+                                f"not {steps.shape}")
     step = steps[sweep, state, edge, slew, load]
     own = bench.own_steps[sweep, state, edge, slew, load]
     x, y = plan.slews[slew], plan.loads[load]

@@ -89,6 +89,31 @@ def test_zone_only_where_it_can_apply(tmp_path):
     assert gate_zone(flop, 0, 0, 0, 0, 0) is None
 
 
+def test_zone_follows_the_faster_edge_in_either_order(tmp_path):
+    bench = bench_of("tt_025C_1v80", "a2111oi_2", "B1", tmp_path)
+    plan = bench.plan
+    swap = {"cell_rise": "cell_fall", "cell_fall": "cell_rise", "rise_transition": "fall_transition",
+            "fall_transition": "rise_transition"}
+    swapped = replace(plan, expected={kind: plan.expected[swap[kind]] for kind in swap})
+    edge_window, edge_step = edge_windows(swapped, bench.header)
+    other = replace(bench, plan=swapped, edge_windows=edge_window[None], edge_steps=edge_step[None],
+                    own_steps=own_steps(swapped, bench.header)[None])
+
+    # The input rise now gives the slow edge, and its zone is the input fall's before
+    assert gate_zone(other, 0, 0, 1, 0, 0) is None
+    assert gate_zone(other, 0, 0, 0, 0, 0) == pytest.approx(gate_zone(bench, 0, 0, 1, 0, 0), rel=1e-12)
+
+
+def test_garbled_sizing_fails_clearly(tmp_path):
+    bench = bench_of("tt_025C_1v80", "a2111oi_2", "B1", tmp_path)
+    with pytest.raises(characterise.CharacteriseError, match="own_steps has shape"):
+        gate_zone(replace(bench, own_steps=bench.own_steps[:, :, :, :2]), 0, 0, 1, 0, 0)
+    plan = replace(bench.plan, expected={kind: table for kind, table in bench.plan.expected.items()
+                                         if kind != "rise_transition"})
+    with pytest.raises(characterise.CharacteriseError, match="no shipped rise_transition table"):
+        own_steps(plan, bench.header)
+
+
 @pytest.mark.parametrize("factor, kept", [(1.0001, True), (0.9999, False)], ids=["inside", "past"])
 def test_zone_kept_only_below_the_gain_limit(tmp_path, monkeypatch, factor, kept):
     bench = bench_of("tt_025C_1v80", "a2111oi_2", "B1", tmp_path)
@@ -190,3 +215,29 @@ def test_tables_stay_within_the_bound_of_the_uniform_step(tmp_path, monkeypatch,
     for kind in ("delay", "transition"):
         new, old = getattr(zone, kind), getattr(uniform, kind)
         assert np.all(within(new, old)), (kind, np.max(np.abs(new - old)))
+
+
+# ---------------------------------------------------------------------------
+# Swept decks
+# ---------------------------------------------------------------------------
+
+def own_at(kit, corner: str, arc, slews, loads):
+    header, cell = characterise.shipped_cell(kit, corner, "a2111oi_2")
+    return own_steps(ArcPlan(cell.name, arc, slews, loads, characterise.arc_expected(cell, arc)), header)
+
+
+def test_sweep_own_steps_come_from_the_step_corners():
+    kit = open_kit()
+    _, _, plan = plan_of("ss_n40C_1v28", "a2111oi_2", "B1")
+    arc, slews, loads = plan.arc, np.array([0.01, 0.5]), np.array([0.001, 0.02])
+    found = characterise.sweep_own_steps(kit, "ss", -40.0, 1.50, "a2111oi_2", arc, slews, loads)
+    assert np.array_equal(found, own_at(kit, "ss_n40C_1v60", arc, slews, loads))
+    _, fine = characterise.sweep_sizing(kit, "ss", -40.0, 1.50, "a2111oi_2", arc, slews, loads)
+    assert np.all(found >= fine)
+    assert np.any(found > 2 * fine)
+
+    # Between shipped temperatures the finest of every one
+    found = characterise.sweep_own_steps(kit, "ss", 0.0, 1.50, "a2111oi_2", arc, slews, loads)
+    cold, hot = own_at(kit, "ss_n40C_1v60", arc, slews, loads), own_at(kit, "ss_100C_1v60", arc, slews, loads)
+    assert np.array_equal(found, np.minimum(cold, hot))
+    assert not np.array_equal(cold, hot)
