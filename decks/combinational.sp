@@ -71,18 +71,24 @@ while it < ntemps
             * of the output edge it gives. A transient with a zone runs on its
             * own edge's step and holds the point's fine step by breakpoints
             * zone spacing apart; the zone's pulse source changes no voltage, and
-            * without a zone it starts after the stop time. ngspice steps on a
-            * grid of the maximum step once the output has settled, and a stop
-            * time on that grid can end in 'timestep too small' at its last
-            * step, so the stop is placed half a step off it
+            * without a zone it starts after the stop time and the fine step
+            * holds throughout. ngspice steps on a grid of the maximum step once
+            * the output has settled, and a stop time on that grid can end in
+            * 'timestep too small' at its last step, so the stop is placed half
+            * a step off it
             let wnow = rise_windows[k]
             let hnow = rise_steps[k]
-            let hmax = rise_limits[k]
-            let zfrom = rise_zone_from[k]
-            let zgap = rise_zone_spacing[k]
-            let zperiod = 3 * zgap
-            let zcount = rise_zone_count[k]
-            alter @vzone[pulse] = [ 0 0 $&zfrom $&zgap $&zgap $&zgap $&zperiod $&zcount ]
+            if rise_zone_count[k] > 0
+              let hmax = rise_limits[k]
+              let zfrom = rise_zone_from[k]
+              let zgap = rise_zone_spacing[k]
+              let zperiod = 3 * zgap
+              let zcount = rise_zone_count[k]
+              alter @vzone[pulse] = [ 0 0 $&zfrom $&zgap $&zgap $&zgap $&zperiod $&zcount ]
+            else
+              let hmax = hnow
+              alter @vzone[pulse] = [ 0 0 1 1e-12 1e-12 1e-12 3e-12 1 ]
+            end
             let stop = (ceil((start + rise + wnow + tail) / hmax) + 0.5) * hmax
             alter @vin[pulse] = [ 0 $&vnow $&start $&rise $&fall 1 2 ]
             echo point $&k
@@ -96,12 +102,17 @@ while it < ntemps
             * the point's second plot
             let wnow = fall_windows[k]
             let hnow = fall_steps[k]
-            let hmax = fall_limits[k]
-            let zfrom = fall_zone_from[k]
-            let zgap = fall_zone_spacing[k]
-            let zperiod = 3 * zgap
-            let zcount = fall_zone_count[k]
-            alter @vzone[pulse] = [ 0 0 $&zfrom $&zgap $&zgap $&zgap $&zperiod $&zcount ]
+            if fall_zone_count[k] > 0
+              let hmax = fall_limits[k]
+              let zfrom = fall_zone_from[k]
+              let zgap = fall_zone_spacing[k]
+              let zperiod = 3 * zgap
+              let zcount = fall_zone_count[k]
+              alter @vzone[pulse] = [ 0 0 $&zfrom $&zgap $&zgap $&zgap $&zperiod $&zcount ]
+            else
+              let hmax = hnow
+              alter @vzone[pulse] = [ 0 0 1 1e-12 1e-12 1e-12 3e-12 1 ]
+            end
             let stop = (ceil((start + fall + wnow + tail) / hmax) + 0.5) * hmax
             alter @vin[pulse] = [ $&vnow 0 $&start $&fall $&rise 1 2 ]
             save {{saved}}

@@ -600,15 +600,18 @@ def render_bench(bench: Bench) -> Path:
             vectors.append((f"{edge}_limits", [STEP_LIMIT if zone else edge_step[v, s, e, i, j]
                                                for zone, (v, s, i, j) in zip(zones, order)]))
     else:
+        # Zero marks a transient without a zone, and a zero entry takes no
+        # line of the deck, so a deck without zones stays as short as before
         for e, edge in enumerate(EDGES):
             zones = [gate_zone(bench, v, s, e, i, j) for v, s, i, j in order]
-            spacing = [ZONE_SPACING * edge_step[v, s, e, i, j] for v, s, i, j in order]
+            spacing = [ZONE_SPACING * edge_step[v, s, e, i, j] if zone else 0.0
+                       for zone, (v, s, i, j) in zip(zones, order)]
             vectors += [
-                (f"{edge}_limits", [bench.own_steps[v, s, e, i, j] if zone else edge_step[v, s, e, i, j]
+                (f"{edge}_limits", [bench.own_steps[v, s, e, i, j] if zone else 0.0
                                     for zone, (v, s, i, j) in zip(zones, order)]),
-                (f"{edge}_zone_from", [zone[0] if zone else 1.0 for zone in zones]),
+                (f"{edge}_zone_from", [zone[0] if zone else 0.0 for zone in zones]),
                 (f"{edge}_zone_spacing", spacing),
-                (f"{edge}_zone_count", [math.ceil((zone[1] - zone[0]) / (3 * gap)) if zone else 1
+                (f"{edge}_zone_count", [math.ceil((zone[1] - zone[0]) / (3 * gap)) if zone else 0
                                         for zone, gap in zip(zones, spacing)]),
             ]
     vectors += [(f"state_{pin.lower()}", [state.assignment.get(pin, 0) for state in arc.side_states])

@@ -132,10 +132,13 @@ def test_deck_limits_follow_the_zones(tmp_path):
     assert zones[0] is not None and zones[1] is None
     text = render_bench(bench).read_text()
     assert f"let fall_limits[0] = {bench.own_steps[0, 0, 1, 0, 0]:.12g}" in text
-    assert f"let fall_limits[1] = {bench.edge_steps[0, 0, 1, 1, 0]:.12g}" in text
-    assert f"let rise_limits[0] = {bench.edge_steps[0, 0, 0, 0, 0]:.12g}" in text
-    assert "let fall_zone_from[1] = 1\n" in text
-    assert "let rise_zone_from[0] = 1\n" in text
+    assert f"let fall_zone_from[0] = {zones[0][0]:.12g}" in text
+    assert "let fall_zone_count[0] = " in text
+
+    # A transient without a zone takes no line of the zone vectors
+    for edge, k in (("fall", 1), ("rise", 0), ("rise", 1)):
+        for name in ("limits", "zone_from", "zone_spacing", "zone_count"):
+            assert f"let {edge}_{name}[{k}] =" not in text
     assert text.count("tran $&hnow $&stop 0 $&hmax") == 2
 
 
