@@ -67,7 +67,7 @@ With a zone on every transient that can take one the a2111oi_2 first pass would 
 
 ## 5 Runs
 
-The scripts are in `reports/gate_zone/` and `reports/edge_windows/`, and each runs from the source tree in the current directory. Commit 48c72fd made the zone, and commit fe89333 leaves out the zone vectors of transients without a zone, which shortens such decks back to their former size and changes no setting of any transient. The table lists the runs, made on this machine with at most two ngspice processes.
+The scripts are in `reports/gate_zone/` and `reports/edge_windows/`, and each runs from the source tree in the current directory. Commit 48c72fd made the zone, and commit fe89333 leaves out the zone vectors of transients without a zone, which brings such decks back near their former size (21,847 against 20,193 bytes for the deck of section 4) and changes no setting of any transient. The table lists the runs, made on this machine with at most two ngspice processes.
 
 | run                                   | command                                                                                   | commit  |
 |---------------------------------------|-------------------------------------------------------------------------------------------|---------|
