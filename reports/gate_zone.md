@@ -50,7 +50,7 @@ Each comparison below ran the same points once on the fine step throughout and o
 | a2111oi_2 A2, B1, C1 and D1 at ss_085C_1v52, 4 by 4 points          |   136 of 320     | 0.781 ps (0.26)      | 0.194 ps (0.43)     |              0 |
 | inv_1, nand2_1, clkbuf_8 and mux2i_1 at tt_025C_1v80, 3 by 3 points, every possible zone | 50 of 180 | 0.066 ps (0.32) | 0.024 ps (0.21) | 0 |
 
-The liberty rows wrote the same grids and the same input capacitances before and after. The 3 by 3 points are the first, fourth and seventh kit slew and load, and the 4 by 4 points the first four kit slews and the first, fourth, fifth and sixth kit load.
+The liberty rows wrote the same grids and the same input capacitances before and after, and the tt_025C_1v80 run of commit fe89333 gave the same figures as that of 48c72fd. The 3 by 3 points are the first, fourth and seventh kit slew and load, and the 4 by 4 points the first four kit slews and the first, fourth, fifth and sixth kit load.
 
 ## 4 Cost
 
@@ -61,9 +61,10 @@ Maximum steps are the stop time over the maximum step summed over the transients
 | temperature full sample, a2111oi_2 first pass (10 decks)            |      9,920 |        7,711,550 |       4,292,071 |               |              |
 | B1 to Y at ss (-40 and 125 C, 1.28 and 1.76 V), one deck a supply  |        384 |                  |                 |           101 |           70 |
 | `scaling-audit liberty tt_025C_1v80`, CI cells                      |     13,654 |        7,042,881 |       7,042,881 |         1,313 |        1,224 |
+| the same at commit fe89333                                          |     13,654 |        7,042,881 |       7,042,881 |         1,313 |        1,202 |
 | `scaling-audit liberty ss_085C_1v52`, CI cells, side by side        |     16,868 |                  |                 |         1,620 |        1,705 |
 
-With a zone on every transient that can take one the a2111oi_2 first pass would take 3,679,997 maximum steps, and with each edge's own step and no zone 3,040,617. The first-pass sample of the temperature finding has grown since the figures of Windows and steps of each edge and sweep, section 2, which counted 2,880 transients. The temperature deck ran both versions on two processes each, one after the other, with 69 and 45 s of wall time. The liberty core-s are the user and system time of the command and its children from `/usr/bin/time` (839 and 698 s wall). No transient of the CI cells takes a zone, so the tt_025C_1v80 difference comes from the machine's load, which was not held equal (load average 8.4 as the first run started and 2.9 just after the second ended). The two ss_085C_1v52 runs ran side by side with one process each (1,627 and 1,712 s wall). Their difference of 5% lies within the spread of repeated runs of one deck under the same load, which for mux2i_1 A0 to Y at ss_085C_1v52 (196 transients) took 15.7 to 20.5 core-s before and 17.0 to 21.1 core-s after.
+With a zone on every transient that can take one the a2111oi_2 first pass would take 3,679,997 maximum steps, and with each edge's own step and no zone 3,040,617. The first-pass sample of the temperature finding has grown since the figures of Windows and steps of each edge and sweep, section 2, which counted 2,880 transients. The temperature deck ran both versions on two processes each, one after the other, with 69 and 45 s of wall time. The liberty core-s are the user and system time of the command and its children from `/usr/bin/time` (839, 698 and 681 s wall). No transient of the CI cells takes a zone, so the tt_025C_1v80 difference comes from the machine's load, which was not held equal (load average 8.4 as the first run started and 2.9 just after the second ended). The two ss_085C_1v52 runs ran side by side with one process each (1,627 and 1,712 s wall). Their difference of 5% lies within the spread of repeated runs of one deck under the same load, which for mux2i_1 A0 to Y at ss_085C_1v52 (196 transients) took 15.7 to 20.5 core-s before and 17.0 to 21.1 core-s after.
 
 ## 5 Runs
 
