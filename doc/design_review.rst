@@ -342,8 +342,15 @@ rules are written into the pending rows of those parts.
        only around the measured edge, which halves dfxtp_1's cost per edge
        at tt_025C_1v80 and cuts it by 30% at ss_085C_1v52 with every written
        delay and slew within 0.27 of the bound (``reports/step_control.md``).
-       The gate benches keep one step a point, because a step per edge moved
-       written entries by up to 1.11 ps (F6). The full run seeds the later
+       A gate transient whose own edge is slower than the point's faster
+       edge runs on its own edge's step and holds the fine step only in a
+       zone over the input ramp, where that saves points, because a step per
+       edge alone moved written entries by up to 1.11 ps (F6). This cuts the
+       maximum steps of the a2111oi_2 temperature first pass from 7.71 M to
+       4.29 M and the core-s of its B1 to Y deck at ss from 101 to 70, with
+       every delay and slew within 0.60 of the bound
+       (``reports/gate_zone.md``). No transient of the CI cells takes a
+       zone. The full run seeds the later
        corners of each process with the written grid of its first corner,
        which saved 5% of the processor time at tt_100C_1v80
        (``reports/cost_levers.md``). A 5 ns low time alone in the flip-flop
@@ -357,6 +364,9 @@ rules are written into the pending rows of those parts.
        ``tests/test_step_zone.py::test_tables_stay_within_a_tenth_of_a_picosecond_of_the_uniform_step``,
        ``test_no_step_inside_the_zone_is_longer_than_the_fine_step`` and
        ``test_edge_outside_the_zone_runs_again_with_the_uniform_step``,
+       ``tests/test_gate_zone.py::test_no_step_inside_the_zone_is_longer_than_the_fine_step``,
+       ``test_edge_outside_the_zone_runs_again_with_the_uniform_step``,
+       ``test_tables_stay_within_the_bound_of_the_uniform_step``,
        ``tests/test_neighbour_grid.py::test_seeded_arc_keeps_the_values_of_the_kit_index_points``,
        ``test_seeded_corner_keeps_every_entry_that_both_grids_hold`` and
        ``test_each_corner_is_seeded_by_the_first_unseeded_corner_of_its_process``. The rest of the full
@@ -525,7 +535,8 @@ failing case as it was measured.
      - Each transient ends on its own output edge's window, and each sweep
        of a direct deck is sized on its own corners. The step stays the
        faster edge's, because a step per edge moved written entries of
-       nand2_1 and mux2i_1 by up to 1.11 ps. The a2111oi_2 first pass fell
+       nand2_1 and mux2i_1 by up to 1.11 ps, except outside a fine-step zone
+       over the input ramp where that zone saves points (R13). The a2111oi_2 first pass fell
        from 6.60 M to 2.91 M maximum steps, and all 6,030 delay and slew
        entries of the CI cells at tt_025C_1v80 stayed equal.
      - ``tests/test_edge_windows.py`` and ``reports/edge_windows.md``,

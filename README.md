@@ -61,7 +61,7 @@ Each written table starts from a kit index (section 7). An axis gains points whe
 
 The load axis is the total net capacitance, as OpenSTA counts it, so a three-state output's own capacitance is part of every load index value. ebufn_4's Z is measured with the driver off (9.4 fF at tt_025C_1v80 against the kit's 5.2 fF) and written on the pin. Its written index keeps the kit's external loads: each point is the kit's index value less the kit's Z capacitance plus the written one, and the deck's load capacitor is the index value less the written Z capacitance. The kit comparison reads the shipped tables at the written points, and leaves the disable arcs out because the kit does not state its definition of that delay.
 
-Every measured edge starts from the DC solution of its own starting level, one edge a transient, because the internal nodes of series stacks keep moving for nanoseconds after the output has settled. A delay bench runs an input rise and an input fall as two transients of one point. Each transient ends on the window of the output edge it gives (1.5 times that edge's shipped delay plus 3.5 times its shipped slew, at least 100 ps), and both keep the step of the point's faster output edge, because a cell's internal stage switches as fast as its fast edge whichever edge the output makes. A flip-flop bench keeps the larger window of the two for its clock period and fine-step zone, and a three-state bench one window a point. A deck swept over temperature and supply sizes each sweep on its own, its windows from the shipped corner at or below its supply and its steps from the one at or above, over every shipped temperature of the process where its own temperature has none (`reports/edge_windows.md`). A flip-flop transient first stores the opposite level, holds the clock low for at least 5 ns and measures the next rising clock edge, so that CLK to Q moves by less than 0.1 ps when that period is doubled. Within that transient ngspice's 20 ps step limit holds except in a zone from a fifth of the measured clock ramp to past the expected output edge, where breakpoints 1.8 fine steps apart keep every step below the fine step. A point whose output edge crosses a threshold outside the zone runs again with the fine step throughout, as does the point whose charge gives the clock pin's capacitance. A point whose operating point fails is a failed point with its reason.
+Every measured edge starts from the DC solution of its own starting level, one edge a transient, because the internal nodes of series stacks keep moving for nanoseconds after the output has settled. A delay bench runs an input rise and an input fall as two transients of one point. Each transient ends on the window of the output edge it gives (1.5 times that edge's shipped delay plus 3.5 times its shipped slew, at least 100 ps), and both take the step of the point's faster output edge, because a cell's internal stage switches as fast as its fast edge whichever edge the output makes. A flip-flop bench keeps the larger window of the two for its clock period and fine-step zone, and a three-state bench one window a point. A deck swept over temperature and supply sizes each sweep on its own, its windows from the shipped corner at or below its supply and its steps from the one at or above, over every shipped temperature of the process where its own temperature has none (`reports/edge_windows.md`). A flip-flop transient first stores the opposite level, holds the clock low for at least 5 ns and measures the next rising clock edge, so that CLK to Q moves by less than 0.1 ps when that period is doubled. Within that transient ngspice's 20 ps step limit holds except in a zone from a fifth of the measured clock ramp to past the expected output edge, where breakpoints 1.8 fine steps apart keep every step below the fine step. A point whose output edge crosses a threshold outside the zone runs again with the fine step throughout, as does the point whose charge gives the clock pin's capacitance. A gate transient whose output edge is slower than the point's other edge runs on the step of its own edge, and holds the faster edge's step only in a zone from a fifth of the input ramp to past the end of the ramp plus the faster edge's expected delay, two of its slews, a quarter of its delay and ten fine steps. The zone is kept only where its estimated points, 2.5 per fine step inside it, stay below 0.7 of the uniform run's maximum steps, which no transient of the CI cells meets at either CI corner. A point whose output crosses a delay or slew level before the zone starts runs again with the fine step throughout, as does the point whose charge gives the related pin's capacitance (`reports/gate_zone.md`). A point whose operating point fails is a failed point with its reason.
 
 With `--constraints`, setup_rising and hold_rising groups are written on each input the next state depends on, with rise_constraint and fall_constraint tables over clock slew (index_1) and data slew (index_2) from the kit's constraint index. A constraint is the offset between data and clock edges at the input threshold at which CLK to Q has grown by 10% over its value with the data settled about 5 ns before, found to 0.05 ps. A probe whose Q does not switch once and settle counts as beyond 10%. Each entry is the largest over the side states, with Q loaded by the first load of its CLK to Q index. A transient stores the opposite level on a 50 ps clock edge and measures the next edge after the clock has been low for 5 ns and one data ramp. Within a probe ngspice's 20 ps step limit holds except from 30% of the measured clock ramp, or 10% of a data ramp before the data crossing if that is earlier, to twice the expected CLK to Q past the clock crossing, and for 300 ps from the first clock fall. Constraint tables are refined like delay tables, but a miss must also exceed 0.2 ps. CI does not pass the option, because the first refinement round of dfxtp_1 costs 2,098 core-s at tt_025C_1v80 and 2,398 at ss_085C_1v52 (`reports/constraint_cost.md`, section 5).
 
