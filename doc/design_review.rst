@@ -413,9 +413,9 @@ rules are written into the pending rows of those parts.
        attribution, with its sensitivity in ps per 10 mV of switching point,
        and the CI sample is taken at ff_n40C_1v95 plus a2111oi_2 D1 at tt.
        Fixed in the near-zero finding. Its listed sample ran at bc81d3f
-       (``reports/near_zero.md``). The full search, ebufn_4's A to Z and
-       enable arcs now included, is estimated above its allowance and stands
-       as ``unbuilt:near-zero-full-search``.
+       (``reports/near_zero.md``). The full sample, ebufn_4's A to Z and
+       enable arcs included, ran at bb68873 in 14,743 core-s against its
+       10,000 and stands as ``unbuilt:near-zero-full-allowance``.
      - ``tests/test_near_zero.py::test_sensitivity_against_hand_calculation``,
        ``test_negative_entry_by_hand_written_meas_deck``,
        ``test_walk_of_one_row``, ``test_failed_walk_deck_fails_the_search``,

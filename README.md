@@ -73,7 +73,7 @@ The temperature finding sweeps the temperatures inside each deck, and no deck ho
 
 The supply and temperature findings run ebufn_4 from A with TE_B low and from its enable arc. The disable arc is listed apart, because the kit does not state its definition of that delay. Each state of the enable arc gives its own output edge, so every state runs and no first pass picks one. A direct run compared with a shipped entry at load index L places L less the kit's Z capacitance at the run's temperature and supply, because the kit's index counts Z and the extracted netlist already holds the cell's own Z. This is the load that the written library's decks place. The kit's Z is read from every shipped Liberty file of the process and runs from 4.661 fF at ss_n40C_1v28 to 5.313 fF at ff_n40C_1v95. Between shipped corners it is linear in supply between the shipped corners of the process at each shipped temperature, then linear in temperature between the shipped temperatures, and held at the end value outside the shipped range. Every temperature and supply of a deck therefore has its own load capacitors.
 
-The near-zero finding reads every cell_rise and cell_fall entry, three-state enable entries included, of the six audited cells and of inv_1, nand2_1 and dfxtp_1 in the sixteen shipped corners, and lists every entry below 2 ps. Each listed entry is run at its own corner, slew and load over every side state of its arc, and the slowest state is taken as in the written tables. An entry is confirmed where the direct run lies within 2 ps of it and refuted otherwise, and a missed entry is a grid point that the direct run puts below 2 ps while the shipped table does not. Each listed entry is run once more with the older `libs.tech/ngspice` model library, for attribution only. Its sensitivity is the delay change when the input's switching point moves by 10 mV, which on the deck's straight ramp is the 0 to 100% ramp time times 10 mV over the supply (5.56 ps for a 0.65 ns table slew at 1.95 V). Three-state disable entries are listed apart as not comparable, because the kit does not state its definition of that delay, and an entry of ebufn_4's three-state output runs with the deck load equal to its index load less the kit's own Z capacitance at the entry's corner, the load that the written library's decks place. ebufn_4's A to Z and enable arcs are searched like the others. An index load at or below the kit's Z at the corner has no external load, so each row's walk starts at the first load above it and the skipped loads are named in the report. The CI sample runs the inv_1 and nand2_1 entries at ff_n40C_1v95, whose whole grids are searched for missed entries, and the two a2111oi_2 D1 entries at tt_025C_1v80. Missed entries are searched along each slew row from its smallest load while some side state is below 2 ps, and one load past the first where none is. The row ends there if every delay rises, and is otherwise walked to its last load and named. An arc whose grid past its first two loads costs less than two model loads runs whole in one deck. The listed sample runs every listed entry and searches inv_1, nand2_1, mux2i_1 and clkbuf_8 at the ff and tt corners (`reports/near_zero.md`). The full sample searches every arc but the three-state disable arc in every corner. At 3d09b72 it was estimated at 11,261 core-s, 883 core-s of them for ebufn_4. Its first decks at 27187e9 cost about twice their estimate, and it was stopped.
+The near-zero finding reads every cell_rise and cell_fall entry, three-state enable entries included, of the six audited cells and of inv_1, nand2_1 and dfxtp_1 in the sixteen shipped corners, and lists every entry below 2 ps. Each listed entry is run at its own corner, slew and load over every side state of its arc, and the slowest state is taken as in the written tables. An entry is confirmed where the direct run lies within 2 ps of it and refuted otherwise, and a missed entry is a grid point that the direct run puts below 2 ps while the shipped table does not. Each listed entry is run once more with the older `libs.tech/ngspice` model library, for attribution only. Its sensitivity is the delay change when the input's switching point moves by 10 mV, which on the deck's straight ramp is the 0 to 100% ramp time times 10 mV over the supply (5.56 ps for a 0.65 ns table slew at 1.95 V). Three-state disable entries are listed apart as not comparable, because the kit does not state its definition of that delay, and an entry of ebufn_4's three-state output runs with the deck load equal to its index load less the kit's own Z capacitance at the entry's corner, the load that the written library's decks place. ebufn_4's A to Z and enable arcs are searched like the others. An index load at or below the kit's Z at the corner has no external load, so each row's walk starts at the first load above it and the skipped loads are named in the report. The CI sample runs the inv_1 and nand2_1 entries at ff_n40C_1v95, whose whole grids are searched for missed entries, and the two a2111oi_2 D1 entries at tt_025C_1v80. Missed entries are searched along each slew row from its smallest load while some side state is below 2 ps, and one load past the first where none is. The row ends there if every delay rises, and is otherwise walked to its last load and named. An arc whose grid past its first two loads costs less than two model loads runs whole in one deck. The listed sample runs every listed entry and searches inv_1, nand2_1, mux2i_1 and clkbuf_8 at the ff and tt corners. The full sample searches every arc but the three-state disable arc in every corner. It ran at bb68873 in 14,743 core-s against 11,261 core-s estimated and its allowance of 10,000 core-s, found no confirmed entry among the 191 run and four missed entries, all inv_1 A to Y cell_fall at the smallest load (`reports/near_zero.md`).
 
 The slew-tail finding runs at tt_025C_1v80. Each arc drives a met2 line at minimum width, built as ten pi sections from the kit's technology LEF (0.893 ohm and 0.0779 fF per um, so 446, 893 and 1786 ohm and 38.9, 77.9 and 155.8 fF at 500, 1000 and 2000 um). The line ends at inv_1, and a second branch of the same deck ends at clkbuf_8, each receiver loaded with 5 fF. Every side state runs, and each point keeps the state whose far end crosses the delay threshold last. The hidden tail is the time from the upper slew threshold to 98% of the swing, less the same time on a straight ramp of the measured slew. A second deck drives each receiver with that ramp in place of the wire, and the delay difference is the receiver's delay on the real waveform less its delay on the ramp. ebufn_4 drives the wire from A with TE_B low, and from its enable arc, which starts with Z released and the wire held at the opposite level through 1 kohm until the enable ramp begins. The disable arc is not run, because it releases Z. The windows of ebufn_4 are sized from the shipped tables at the wire and receiver capacitance plus Z's shipped pin capacitance, which the kit's index counts, and the deck adds nothing for Z, because the extracted netlist holds it. sdfxtp_1 CLK to Q runs on the flip-flop bench of the characterisation. The CI sample runs one arc of each combinational cell and ebufn_4 A to Z at input slews of 0.05 and 0.5 ns, and the full sample runs all 22 driving arcs at 0.05, 0.2 and 0.8 ns. The reference article's figures are recomputed with a 0.1 ns input slew into a 10 fF capacitor on one arc of each combinational cell in both samples, and in the full sample also on ebufn_4 A to Z with TE_B low and sdfxtp_1 CLK to Q, whose input slew is the clock's. ebufn_4's capacitor is the 10 fF alone, because the extracted netlist holds Z's own capacitance, and Z's shipped capacitance enters only the table lookup that sizes the windows. The threshold pair is read on one far-end waveform of clkbuf_8 and, in the full sample, of each of the two added arcs. The figures are printed beside the article's values and gate nothing.
 

@@ -6,73 +6,86 @@
 
 ## 1 Run
 
-The figures below were made by `scaling-audit audit --finding near-zero --sample listed` at commit bc81d3f2ac02. It read every cell_rise and cell_fall entry, three-state enable and disable entries included, of a2111oi_2, mux2i_1, fa_1, ebufn_4, sdfxtp_1, clkbuf_8, inv_1, nand2_1, dfxtp_1 in 16 shipped corners and listed 443 entries below 2 ps. It ran 188 of them and searched 64 arcs of one corner each for missed entries, in 140 decks over 1 rounds and 9284 transients. The ngspice CPU time was 5076 core-s against 2794 core-s estimated before the run. The run left 0 holes.
+The figures below were made by `scaling-audit audit --finding near-zero --sample full` at commit bb68873325c4. It read every cell_rise and cell_fall entry, three-state enable and disable entries included, of a2111oi_2, mux2i_1, fa_1, ebufn_4, sdfxtp_1, clkbuf_8, inv_1, nand2_1, dfxtp_1 in 16 shipped corners and listed 443 entries below 2 ps. It ran 191 of them and searched 416 arcs of one corner each for missed entries, in 503 decks over 6 rounds and 37392 transients. The ngspice CPU time was 14743 core-s against 11261 core-s estimated before the run and the full sample's allowance of 10000 core-s. The run left 0 holes.
 
-An entry is confirmed where the slowest side state of a direct run at its own corner, slew and load lies within 2 ps of it, and refuted otherwise. A missed entry is a grid point that the direct run puts below 2 ps while the shipped table does not. The direct runs use the combined model library. Each listed entry is run again with `libs.tech/ngspice`, for attribution only, and that column is named `libs.tech/ngspice` wherever it appears. The sensitivity is the delay change when the input's switching point moves by 10 mV, which on the straight input ramp is the ramp time times 10 mV over VDD. Three-state disable entries are listed apart as not comparable, because the kit does not state its definition of that delay. The run at bc81d3f gave a three-state enable entry a deck load of its index load less Z's own capacitance, measured at the entry's corner with Z released. That is not the load that the written library's decks place. The finding now runs every entry of a three-state output with the deck load equal to its index load less the kit's own Z capacitance at the entry's corner, and section 9 gives ebufn_4's enable entries run that way.
+An entry is confirmed where the slowest side state of a direct run at its own corner, slew and load lies within 2 ps of it, and refuted otherwise. A missed entry is a grid point that the direct run puts below 2 ps while the shipped table does not. The direct runs use the combined model library. Each listed entry is run again with `libs.tech/ngspice`, for attribution only, and that column is named `libs.tech/ngspice` wherever it appears. The sensitivity is the delay change when the input's switching point moves by 10 mV, which on the straight input ramp is the ramp time times 10 mV over VDD. Three-state disable entries are listed apart as not comparable, because the kit does not state its definition of that delay. An entry of a three-state output runs with the deck load equal to its index load less the kit's own Z capacitance at the entry's corner, the load that the written library's decks place.
 
 ## 2 Counts
 
 The table gives the entries of each cell and corner.
 
-| cell | corner | listed | confirmed | refuted | missed | outside the sample | below Z's own capacitance | holes | disable, apart |
-|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| a2111oi_2 | tt_025C_1v80 | 2 | 0 | 2 | 0 | 0 | 0 | 0 | 0 |
-| a2111oi_2 | tt_100C_1v80 | 2 | 0 | 2 | 0 | 0 | 0 | 0 | 0 |
-| a2111oi_2 | ff_n40C_1v56 | 3 | 0 | 3 | 0 | 0 | 0 | 0 | 0 |
-| a2111oi_2 | ff_n40C_1v65 | 9 | 0 | 9 | 0 | 0 | 0 | 0 | 0 |
-| a2111oi_2 | ff_n40C_1v76 | 17 | 0 | 17 | 0 | 0 | 0 | 0 | 0 |
-| a2111oi_2 | ff_n40C_1v95 | 35 | 0 | 35 | 0 | 0 | 0 | 0 | 0 |
-| a2111oi_2 | ff_100C_1v65 | 13 | 0 | 13 | 0 | 0 | 0 | 0 | 0 |
-| a2111oi_2 | ff_100C_1v95 | 32 | 0 | 32 | 0 | 0 | 0 | 0 | 0 |
-| ebufn_4 | ss_n40C_1v28 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 21 |
-| ebufn_4 | ss_n40C_1v35 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 21 |
-| ebufn_4 | ss_n40C_1v40 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 21 |
-| ebufn_4 | ss_n40C_1v44 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 21 |
-| ebufn_4 | ss_n40C_1v60 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 21 |
-| ebufn_4 | ss_n40C_1v76 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 14 |
-| ebufn_4 | ss_100C_1v40 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 21 |
-| ebufn_4 | ss_100C_1v60 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 14 |
-| ebufn_4 | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 14 |
-| ebufn_4 | ff_n40C_1v56 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 21 |
-| ebufn_4 | ff_n40C_1v65 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 21 |
-| ebufn_4 | ff_n40C_1v76 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 21 |
-| ebufn_4 | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 21 |
-| ebufn_4 | ff_100C_1v95 | 3 | 0 | 0 | 0 | 0 | 3 | 0 | 0 |
-| fa_1 | ff_100C_1v95 | 2 | 0 | 2 | 0 | 0 | 0 | 0 | 0 |
-| inv_1 | tt_025C_1v80 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 |
-| inv_1 | tt_100C_1v80 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 |
-| inv_1 | ff_n40C_1v56 | 1 | 0 | 1 | 0 | 0 | 0 | 0 | 0 |
-| inv_1 | ff_n40C_1v65 | 2 | 0 | 2 | 0 | 0 | 0 | 0 | 0 |
-| inv_1 | ff_n40C_1v76 | 4 | 0 | 4 | 0 | 0 | 0 | 0 | 0 |
-| inv_1 | ff_n40C_1v95 | 6 | 0 | 6 | 0 | 0 | 0 | 0 | 0 |
-| inv_1 | ff_100C_1v95 | 3 | 0 | 3 | 1 | 0 | 0 | 0 | 0 |
-| mux2i_1 | ff_n40C_1v65 | 4 | 0 | 4 | 0 | 0 | 0 | 0 | 0 |
-| mux2i_1 | ff_n40C_1v76 | 8 | 0 | 8 | 0 | 0 | 0 | 0 | 0 |
-| mux2i_1 | ff_n40C_1v95 | 13 | 0 | 13 | 0 | 0 | 0 | 0 | 0 |
-| mux2i_1 | ff_100C_1v65 | 1 | 0 | 1 | 0 | 0 | 0 | 0 | 0 |
-| mux2i_1 | ff_100C_1v95 | 7 | 0 | 7 | 0 | 0 | 0 | 0 | 0 |
-| nand2_1 | ff_n40C_1v56 | 1 | 0 | 1 | 0 | 0 | 0 | 0 | 0 |
-| nand2_1 | ff_n40C_1v65 | 3 | 0 | 3 | 0 | 0 | 0 | 0 | 0 |
-| nand2_1 | ff_n40C_1v76 | 6 | 0 | 6 | 0 | 0 | 0 | 0 | 0 |
-| nand2_1 | ff_n40C_1v95 | 10 | 0 | 10 | 0 | 0 | 0 | 0 | 0 |
-| nand2_1 | ff_100C_1v95 | 4 | 0 | 4 | 0 | 0 | 0 | 0 | 0 |
-
-The column of entries below Z's own capacitance comes from the run at bc81d3f, which measured Z at the corner. On the kit's Z rule the three ebufn_4 entries at ff_100C_1v95 were run and refuted, as given in section 9.
+| cell | corner | listed | confirmed | refuted | missed | outside the sample | holes | disable, apart |
+|---|---|---:|---:|---:|---:|---:|---:|---:|
+| a2111oi_2 | tt_025C_1v80 | 2 | 0 | 2 | 0 | 0 | 0 | 0 |
+| a2111oi_2 | tt_100C_1v80 | 2 | 0 | 2 | 0 | 0 | 0 | 0 |
+| a2111oi_2 | ff_n40C_1v56 | 3 | 0 | 3 | 0 | 0 | 0 | 0 |
+| a2111oi_2 | ff_n40C_1v65 | 9 | 0 | 9 | 0 | 0 | 0 | 0 |
+| a2111oi_2 | ff_n40C_1v76 | 17 | 0 | 17 | 0 | 0 | 0 | 0 |
+| a2111oi_2 | ff_n40C_1v95 | 35 | 0 | 35 | 0 | 0 | 0 | 0 |
+| a2111oi_2 | ff_100C_1v65 | 13 | 0 | 13 | 0 | 0 | 0 | 0 |
+| a2111oi_2 | ff_100C_1v95 | 32 | 0 | 32 | 0 | 0 | 0 | 0 |
+| ebufn_4 | ss_n40C_1v28 | 0 | 0 | 0 | 0 | 0 | 0 | 21 |
+| ebufn_4 | ss_n40C_1v35 | 0 | 0 | 0 | 0 | 0 | 0 | 21 |
+| ebufn_4 | ss_n40C_1v40 | 0 | 0 | 0 | 0 | 0 | 0 | 21 |
+| ebufn_4 | ss_n40C_1v44 | 0 | 0 | 0 | 0 | 0 | 0 | 21 |
+| ebufn_4 | ss_n40C_1v60 | 0 | 0 | 0 | 0 | 0 | 0 | 21 |
+| ebufn_4 | ss_n40C_1v76 | 0 | 0 | 0 | 0 | 0 | 0 | 14 |
+| ebufn_4 | ss_100C_1v40 | 0 | 0 | 0 | 0 | 0 | 0 | 21 |
+| ebufn_4 | ss_100C_1v60 | 0 | 0 | 0 | 0 | 0 | 0 | 14 |
+| ebufn_4 | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | 0 | 14 |
+| ebufn_4 | ff_n40C_1v56 | 0 | 0 | 0 | 0 | 0 | 0 | 21 |
+| ebufn_4 | ff_n40C_1v65 | 0 | 0 | 0 | 0 | 0 | 0 | 21 |
+| ebufn_4 | ff_n40C_1v76 | 0 | 0 | 0 | 0 | 0 | 0 | 21 |
+| ebufn_4 | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | 21 |
+| ebufn_4 | ff_100C_1v95 | 3 | 0 | 3 | 0 | 0 | 0 | 0 |
+| fa_1 | ff_100C_1v95 | 2 | 0 | 2 | 0 | 0 | 0 | 0 |
+| inv_1 | ss_100C_1v60 | 0 | 0 | 0 | 1 | 0 | 0 | 0 |
+| inv_1 | tt_025C_1v80 | 0 | 0 | 0 | 1 | 0 | 0 | 0 |
+| inv_1 | tt_100C_1v80 | 0 | 0 | 0 | 1 | 0 | 0 | 0 |
+| inv_1 | ff_n40C_1v56 | 1 | 0 | 1 | 0 | 0 | 0 | 0 |
+| inv_1 | ff_n40C_1v65 | 2 | 0 | 2 | 0 | 0 | 0 | 0 |
+| inv_1 | ff_n40C_1v76 | 4 | 0 | 4 | 0 | 0 | 0 | 0 |
+| inv_1 | ff_n40C_1v95 | 6 | 0 | 6 | 0 | 0 | 0 | 0 |
+| inv_1 | ff_100C_1v95 | 3 | 0 | 3 | 1 | 0 | 0 | 0 |
+| mux2i_1 | ff_n40C_1v65 | 4 | 0 | 4 | 0 | 0 | 0 | 0 |
+| mux2i_1 | ff_n40C_1v76 | 8 | 0 | 8 | 0 | 0 | 0 | 0 |
+| mux2i_1 | ff_n40C_1v95 | 13 | 0 | 13 | 0 | 0 | 0 | 0 |
+| mux2i_1 | ff_100C_1v65 | 1 | 0 | 1 | 0 | 0 | 0 | 0 |
+| mux2i_1 | ff_100C_1v95 | 7 | 0 | 7 | 0 | 0 | 0 | 0 |
+| nand2_1 | ff_n40C_1v56 | 1 | 0 | 1 | 0 | 0 | 0 | 0 |
+| nand2_1 | ff_n40C_1v65 | 3 | 0 | 3 | 0 | 0 | 0 | 0 |
+| nand2_1 | ff_n40C_1v76 | 6 | 0 | 6 | 0 | 0 | 0 | 0 |
+| nand2_1 | ff_n40C_1v95 | 10 | 0 | 10 | 0 | 0 | 0 | 0 |
+| nand2_1 | ff_100C_1v95 | 4 | 0 | 4 | 0 | 0 | 0 | 0 |
 
 The table gives, per cell and corner, the slew and load region of the negative shipped entries and of the negative direct delays on the searched points.
 
 | cell | corner | shipped negative | direct negative |
 |---|---|---|---|
-| a2111oi_2 | tt_025C_1v80 | 2 at slew 1.5 to 1.5 ns, load 0.5 to 1.1 fF | not searched |
-| a2111oi_2 | tt_100C_1v80 | 2 at slew 1.5 to 1.5 ns, load 0.5 to 1.109 fF | not searched |
-| a2111oi_2 | ff_n40C_1v56 | 3 at slew 1.5 to 1.5 ns, load 0.5 to 2.283 fF | not searched |
-| a2111oi_2 | ff_n40C_1v65 | 9 at slew 1.5 to 1.5 ns, load 0.5 to 5.328 fF | not searched |
-| a2111oi_2 | ff_n40C_1v76 | 17 at slew 0.6507 to 1.5 ns, load 0.5 to 13.07 fF | not searched |
-| a2111oi_2 | ff_n40C_1v95 | 33 at slew 0.2823 to 1.5 ns, load 0.5 to 15.03 fF | not searched |
-| a2111oi_2 | ff_100C_1v65 | 13 at slew 0.6507 to 1.5 ns, load 0.5 to 5.86 fF | not searched |
-| a2111oi_2 | ff_100C_1v95 | 31 at slew 0.6507 to 1.5 ns, load 0.5 to 15.8 fF | not searched |
-| ebufn_4 | ff_100C_1v95 | 3 at slew 1.5 to 1.5 ns, load 5.754 to 9.569 fF | not searched |
-| fa_1 | ff_100C_1v95 | 2 at slew 1.5 to 1.5 ns, load 0.5 to 1.378 fF | not searched |
+| a2111oi_2 | tt_025C_1v80 | 2 at slew 1.5 to 1.5 ns, load 0.5 to 1.1 fF | none |
+| a2111oi_2 | tt_100C_1v80 | 2 at slew 1.5 to 1.5 ns, load 0.5 to 1.109 fF | none |
+| a2111oi_2 | ff_n40C_1v56 | 3 at slew 1.5 to 1.5 ns, load 0.5 to 2.283 fF | none |
+| a2111oi_2 | ff_n40C_1v65 | 9 at slew 1.5 to 1.5 ns, load 0.5 to 5.328 fF | none |
+| a2111oi_2 | ff_n40C_1v76 | 17 at slew 0.6507 to 1.5 ns, load 0.5 to 13.07 fF | 2 at slew 1.5 to 1.5 ns, load 0.5 to 1.131 fF |
+| a2111oi_2 | ff_n40C_1v95 | 33 at slew 0.2823 to 1.5 ns, load 0.5 to 15.03 fF | 13 at slew 0.6507 to 1.5 ns, load 0.5 to 6.419 fF |
+| a2111oi_2 | ff_100C_1v65 | 13 at slew 0.6507 to 1.5 ns, load 0.5 to 5.86 fF | none |
+| a2111oi_2 | ff_100C_1v95 | 31 at slew 0.6507 to 1.5 ns, load 0.5 to 15.8 fF | 11 at slew 0.6507 to 1.5 ns, load 0.5 to 6.664 fF |
+| ebufn_4 | ss_n40C_1v28 | none | none |
+| ebufn_4 | ss_n40C_1v35 | none | none |
+| ebufn_4 | ss_n40C_1v40 | none | none |
+| ebufn_4 | ss_n40C_1v44 | none | none |
+| ebufn_4 | ss_n40C_1v60 | none | none |
+| ebufn_4 | ss_n40C_1v76 | none | none |
+| ebufn_4 | ss_100C_1v40 | none | none |
+| ebufn_4 | ss_100C_1v60 | none | none |
+| ebufn_4 | tt_025C_1v80 | none | none |
+| ebufn_4 | ff_n40C_1v56 | none | none |
+| ebufn_4 | ff_n40C_1v65 | none | none |
+| ebufn_4 | ff_n40C_1v76 | none | none |
+| ebufn_4 | ff_n40C_1v95 | none | none |
+| ebufn_4 | ff_100C_1v95 | 3 at slew 1.5 to 1.5 ns, load 5.754 to 9.569 fF | 3 at slew 1.5 to 1.5 ns, load 5.754 to 9.569 fF |
+| fa_1 | ff_100C_1v95 | 2 at slew 1.5 to 1.5 ns, load 0.5 to 1.378 fF | none |
+| inv_1 | ss_100C_1v60 | none | 1 at slew 5 to 5 ns, load 0.5 to 0.5 fF |
 | inv_1 | tt_025C_1v80 | none | 1 at slew 1.5 to 1.5 ns, load 0.5 to 0.5 fF |
 | inv_1 | tt_100C_1v80 | none | 1 at slew 1.5 to 1.5 ns, load 0.5 to 0.5 fF |
 | inv_1 | ff_n40C_1v56 | none | none |
@@ -106,7 +119,7 @@ judged entries
   0 to 2                  0  
   2 to 5                  1  #
   5 to 10                 0  
-  10 to 20                2  #
+  10 to 20                5  ##
   above 20 ps             0  
 ```
 
@@ -120,9 +133,9 @@ missed entries
   -2 to 0                 0  
   0 to 2                  0  
   2 to 5                  0  
-  5 to 10                 1  ####################
+  5 to 10                 1  ##############
   10 to 20                0  
-  above 20 ps             2  ########################################
+  above 20 ps             3  ########################################
 ```
 
 ## 4 Worst entries
@@ -142,10 +155,11 @@ The table gives the worst 5 refuted entries by the size of shipped minus direct,
 | ff_n40C_1v65 | mux2i_1 | A1_Y_negative_unate | cell_fall | 1.5 | 1.136 | -18.70 | +134.19 | -152.89 | refuted | -5.12 | 15.15 | A0=0 S=1 |
 | ff_n40C_1v56 | a2111oi_2 | D1_Y_negative_unate | cell_fall | 1.5 | 2.283 | -4.90 | +138.80 | -143.70 | refuted | +4.92 | 16.03 | A1=1 A2=0 B1=0 C1=0 |
 
-The table gives the worst 3 missed entries, in ps. A missed entry is not run with `libs.tech/ngspice`.
+The table gives the worst 4 missed entries, in ps. A missed entry is not run with `libs.tech/ngspice`.
 
 | corner | cell | arc | kind | slew (ns) | load (fF) | shipped | direct | shipped - direct | libs.tech/ngspice | ps per 10 mV | side state |
 |---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---|
+| ss_100C_1v60 | inv_1 | A_Y_negative_unate | cell_fall | 5 | 0.5 | +526.38 | -7.02 | +533.40 | - | 52.08 | - |
 | tt_100C_1v80 | inv_1 | A_Y_negative_unate | cell_fall | 1.5 | 0.5 | +56.94 | -5.32 | +62.26 | - | 13.89 | - |
 | tt_025C_1v80 | inv_1 | A_Y_negative_unate | cell_fall | 1.5 | 0.5 | +31.75 | -22.40 | +54.15 | - | 13.89 | - |
 | ff_100C_1v95 | inv_1 | A_Y_negative_unate | cell_fall | 1.5 | 3.963 | +4.65 | -2.42 | +7.07 | - | 12.82 | - |
@@ -328,6 +342,9 @@ The table gives every judged entry in ps, with the `libs.tech/ngspice` value for
 | ff_100C_1v95 | a2111oi_2 | D1_Y_negative_unate | cell_fall | 1.5 | 2.811 | -192.28 | -66.07 | -126.21 | refuted | -165.39 | 12.82 | A1=1 A2=0 B1=0 C1=0 |
 | ff_100C_1v95 | a2111oi_2 | D1_Y_negative_unate | cell_fall | 1.5 | 6.664 | -155.36 | -30.64 | -124.72 | refuted | -135.18 | 12.82 | A1=1 A2=0 B1=0 C1=0 |
 | ff_100C_1v95 | a2111oi_2 | D1_Y_negative_unate | cell_fall | 1.5 | 15.8 | -86.03 | +38.53 | -124.56 | refuted | -75.28 | 12.82 | A1=1 A2=0 B1=0 C1=0 |
+| ff_100C_1v95 | ebufn_4 | TE_B_Z_negative_unate | cell_rise | 1.5 | 5.754 | -147.44 | -158.27 | +10.83 | refuted | -155.34 | 12.82 | A=1 |
+| ff_100C_1v95 | ebufn_4 | TE_B_Z_negative_unate | cell_rise | 1.5 | 6.722 | -125.20 | -137.29 | +12.09 | refuted | -136.11 | 12.82 | A=1 |
+| ff_100C_1v95 | ebufn_4 | TE_B_Z_negative_unate | cell_rise | 1.5 | 9.569 | -71.75 | -84.36 | +12.61 | refuted | -87.87 | 12.82 | A=1 |
 | ff_100C_1v95 | fa_1 | CIN_SUM_positive_unate | cell_rise | 1.5 | 0.5 | -14.76 | +188.21 | -202.97 | refuted | +138.84 | 12.82 | A=1 B=1 |
 | ff_100C_1v95 | fa_1 | CIN_SUM_positive_unate | cell_rise | 1.5 | 1.378 | -5.92 | +199.16 | -205.08 | refuted | +146.89 | 12.82 | A=1 B=1 |
 | ff_100C_1v95 | inv_1 | A_Y_negative_unate | cell_fall | 0.6507 | 0.5 | -4.72 | -7.72 | +3.00 | refuted | -44.13 | 5.56 | - |
@@ -351,6 +368,30 @@ Delay at a fixed slew and side state rises with load, so each slew row of an arc
 
 | cell | corner | arcs | points run | grid points | skipped |
 |---|---|---:|---:|---:|---:|
+| a2111oi_2 | ss_n40C_1v28 | 5 | 140 | 245 | 105 |
+| a2111oi_2 | ss_n40C_1v35 | 5 | 140 | 245 | 105 |
+| a2111oi_2 | ss_n40C_1v40 | 5 | 140 | 245 | 105 |
+| a2111oi_2 | ss_n40C_1v44 | 5 | 140 | 245 | 105 |
+| a2111oi_2 | ss_n40C_1v60 | 5 | 140 | 245 | 105 |
+| a2111oi_2 | ss_n40C_1v76 | 5 | 140 | 245 | 105 |
+| a2111oi_2 | ss_100C_1v40 | 5 | 140 | 245 | 105 |
+| a2111oi_2 | ss_100C_1v60 | 5 | 140 | 245 | 105 |
+| a2111oi_2 | tt_025C_1v80 | 5 | 140 | 245 | 105 |
+| a2111oi_2 | tt_100C_1v80 | 5 | 140 | 245 | 105 |
+| a2111oi_2 | ff_n40C_1v56 | 5 | 140 | 245 | 105 |
+| a2111oi_2 | ff_n40C_1v65 | 5 | 140 | 245 | 105 |
+| a2111oi_2 | ff_n40C_1v76 | 5 | 142 | 245 | 103 |
+| a2111oi_2 | ff_n40C_1v95 | 5 | 153 | 245 | 92 |
+| a2111oi_2 | ff_100C_1v65 | 5 | 140 | 245 | 105 |
+| a2111oi_2 | ff_100C_1v95 | 5 | 153 | 245 | 92 |
+| clkbuf_8 | ss_n40C_1v28 | 1 | 49 | 49 | 0 |
+| clkbuf_8 | ss_n40C_1v35 | 1 | 49 | 49 | 0 |
+| clkbuf_8 | ss_n40C_1v40 | 1 | 49 | 49 | 0 |
+| clkbuf_8 | ss_n40C_1v44 | 1 | 49 | 49 | 0 |
+| clkbuf_8 | ss_n40C_1v60 | 1 | 49 | 49 | 0 |
+| clkbuf_8 | ss_n40C_1v76 | 1 | 49 | 49 | 0 |
+| clkbuf_8 | ss_100C_1v40 | 1 | 49 | 49 | 0 |
+| clkbuf_8 | ss_100C_1v60 | 1 | 49 | 49 | 0 |
 | clkbuf_8 | tt_025C_1v80 | 1 | 49 | 49 | 0 |
 | clkbuf_8 | tt_100C_1v80 | 1 | 49 | 49 | 0 |
 | clkbuf_8 | ff_n40C_1v56 | 1 | 49 | 49 | 0 |
@@ -359,6 +400,62 @@ Delay at a fixed slew and side state rises with load, so each slew row of an arc
 | clkbuf_8 | ff_n40C_1v95 | 1 | 49 | 49 | 0 |
 | clkbuf_8 | ff_100C_1v65 | 1 | 49 | 49 | 0 |
 | clkbuf_8 | ff_100C_1v95 | 1 | 49 | 49 | 0 |
+| dfxtp_1 | ss_n40C_1v28 | 1 | 14 | 49 | 35 |
+| dfxtp_1 | ss_n40C_1v35 | 1 | 14 | 49 | 35 |
+| dfxtp_1 | ss_n40C_1v40 | 1 | 14 | 49 | 35 |
+| dfxtp_1 | ss_n40C_1v44 | 1 | 14 | 49 | 35 |
+| dfxtp_1 | ss_n40C_1v60 | 1 | 14 | 49 | 35 |
+| dfxtp_1 | ss_n40C_1v76 | 1 | 14 | 49 | 35 |
+| dfxtp_1 | ss_100C_1v40 | 1 | 14 | 49 | 35 |
+| dfxtp_1 | ss_100C_1v60 | 1 | 14 | 49 | 35 |
+| dfxtp_1 | tt_025C_1v80 | 1 | 14 | 49 | 35 |
+| dfxtp_1 | tt_100C_1v80 | 1 | 14 | 49 | 35 |
+| dfxtp_1 | ff_n40C_1v56 | 1 | 14 | 49 | 35 |
+| dfxtp_1 | ff_n40C_1v65 | 1 | 14 | 49 | 35 |
+| dfxtp_1 | ff_n40C_1v76 | 1 | 14 | 49 | 35 |
+| dfxtp_1 | ff_n40C_1v95 | 1 | 14 | 49 | 35 |
+| dfxtp_1 | ff_100C_1v65 | 1 | 14 | 49 | 35 |
+| dfxtp_1 | ff_100C_1v95 | 1 | 14 | 49 | 35 |
+| ebufn_4 | ss_n40C_1v28 | 2 | 98 | 98 | 0 |
+| ebufn_4 | ss_n40C_1v35 | 2 | 98 | 98 | 0 |
+| ebufn_4 | ss_n40C_1v40 | 2 | 98 | 98 | 0 |
+| ebufn_4 | ss_n40C_1v44 | 2 | 98 | 98 | 0 |
+| ebufn_4 | ss_n40C_1v60 | 2 | 98 | 98 | 0 |
+| ebufn_4 | ss_n40C_1v76 | 2 | 98 | 98 | 0 |
+| ebufn_4 | ss_100C_1v40 | 2 | 98 | 98 | 0 |
+| ebufn_4 | ss_100C_1v60 | 2 | 98 | 98 | 0 |
+| ebufn_4 | tt_025C_1v80 | 2 | 98 | 98 | 0 |
+| ebufn_4 | tt_100C_1v80 | 2 | 98 | 98 | 0 |
+| ebufn_4 | ff_n40C_1v56 | 2 | 98 | 98 | 0 |
+| ebufn_4 | ff_n40C_1v65 | 2 | 98 | 98 | 0 |
+| ebufn_4 | ff_n40C_1v76 | 2 | 98 | 98 | 0 |
+| ebufn_4 | ff_n40C_1v95 | 2 | 98 | 98 | 0 |
+| ebufn_4 | ff_100C_1v65 | 2 | 98 | 98 | 0 |
+| ebufn_4 | ff_100C_1v95 | 2 | 98 | 98 | 0 |
+| fa_1 | ss_n40C_1v28 | 9 | 126 | 441 | 315 |
+| fa_1 | ss_n40C_1v35 | 9 | 126 | 441 | 315 |
+| fa_1 | ss_n40C_1v40 | 9 | 126 | 441 | 315 |
+| fa_1 | ss_n40C_1v44 | 9 | 126 | 441 | 315 |
+| fa_1 | ss_n40C_1v60 | 9 | 126 | 441 | 315 |
+| fa_1 | ss_n40C_1v76 | 9 | 126 | 441 | 315 |
+| fa_1 | ss_100C_1v40 | 9 | 126 | 441 | 315 |
+| fa_1 | ss_100C_1v60 | 9 | 126 | 441 | 315 |
+| fa_1 | tt_025C_1v80 | 9 | 126 | 441 | 315 |
+| fa_1 | tt_100C_1v80 | 9 | 126 | 441 | 315 |
+| fa_1 | ff_n40C_1v56 | 9 | 126 | 441 | 315 |
+| fa_1 | ff_n40C_1v65 | 9 | 126 | 441 | 315 |
+| fa_1 | ff_n40C_1v76 | 9 | 126 | 441 | 315 |
+| fa_1 | ff_n40C_1v95 | 9 | 126 | 441 | 315 |
+| fa_1 | ff_100C_1v65 | 9 | 126 | 441 | 315 |
+| fa_1 | ff_100C_1v95 | 9 | 126 | 441 | 315 |
+| inv_1 | ss_n40C_1v28 | 1 | 49 | 49 | 0 |
+| inv_1 | ss_n40C_1v35 | 1 | 49 | 49 | 0 |
+| inv_1 | ss_n40C_1v40 | 1 | 49 | 49 | 0 |
+| inv_1 | ss_n40C_1v44 | 1 | 49 | 49 | 0 |
+| inv_1 | ss_n40C_1v60 | 1 | 49 | 49 | 0 |
+| inv_1 | ss_n40C_1v76 | 1 | 49 | 49 | 0 |
+| inv_1 | ss_100C_1v40 | 1 | 49 | 49 | 0 |
+| inv_1 | ss_100C_1v60 | 1 | 49 | 49 | 0 |
 | inv_1 | tt_025C_1v80 | 1 | 49 | 49 | 0 |
 | inv_1 | tt_100C_1v80 | 1 | 49 | 49 | 0 |
 | inv_1 | ff_n40C_1v56 | 1 | 49 | 49 | 0 |
@@ -367,6 +464,14 @@ Delay at a fixed slew and side state rises with load, so each slew row of an arc
 | inv_1 | ff_n40C_1v95 | 1 | 49 | 49 | 0 |
 | inv_1 | ff_100C_1v65 | 1 | 49 | 49 | 0 |
 | inv_1 | ff_100C_1v95 | 1 | 49 | 49 | 0 |
+| mux2i_1 | ss_n40C_1v28 | 4 | 196 | 196 | 0 |
+| mux2i_1 | ss_n40C_1v35 | 4 | 196 | 196 | 0 |
+| mux2i_1 | ss_n40C_1v40 | 4 | 196 | 196 | 0 |
+| mux2i_1 | ss_n40C_1v44 | 4 | 196 | 196 | 0 |
+| mux2i_1 | ss_n40C_1v60 | 4 | 196 | 196 | 0 |
+| mux2i_1 | ss_n40C_1v76 | 4 | 196 | 196 | 0 |
+| mux2i_1 | ss_100C_1v40 | 4 | 196 | 196 | 0 |
+| mux2i_1 | ss_100C_1v60 | 4 | 196 | 196 | 0 |
 | mux2i_1 | tt_025C_1v80 | 4 | 196 | 196 | 0 |
 | mux2i_1 | tt_100C_1v80 | 4 | 196 | 196 | 0 |
 | mux2i_1 | ff_n40C_1v56 | 4 | 196 | 196 | 0 |
@@ -375,6 +480,14 @@ Delay at a fixed slew and side state rises with load, so each slew row of an arc
 | mux2i_1 | ff_n40C_1v95 | 4 | 196 | 196 | 0 |
 | mux2i_1 | ff_100C_1v65 | 4 | 196 | 196 | 0 |
 | mux2i_1 | ff_100C_1v95 | 4 | 196 | 196 | 0 |
+| nand2_1 | ss_n40C_1v28 | 2 | 98 | 98 | 0 |
+| nand2_1 | ss_n40C_1v35 | 2 | 98 | 98 | 0 |
+| nand2_1 | ss_n40C_1v40 | 2 | 98 | 98 | 0 |
+| nand2_1 | ss_n40C_1v44 | 2 | 98 | 98 | 0 |
+| nand2_1 | ss_n40C_1v60 | 2 | 98 | 98 | 0 |
+| nand2_1 | ss_n40C_1v76 | 2 | 98 | 98 | 0 |
+| nand2_1 | ss_100C_1v40 | 2 | 98 | 98 | 0 |
+| nand2_1 | ss_100C_1v60 | 2 | 98 | 98 | 0 |
 | nand2_1 | tt_025C_1v80 | 2 | 98 | 98 | 0 |
 | nand2_1 | tt_100C_1v80 | 2 | 98 | 98 | 0 |
 | nand2_1 | ff_n40C_1v56 | 2 | 98 | 98 | 0 |
@@ -383,44 +496,49 @@ Delay at a fixed slew and side state rises with load, so each slew row of an arc
 | nand2_1 | ff_n40C_1v95 | 2 | 98 | 98 | 0 |
 | nand2_1 | ff_100C_1v65 | 2 | 98 | 98 | 0 |
 | nand2_1 | ff_100C_1v95 | 2 | 98 | 98 | 0 |
+| sdfxtp_1 | ss_n40C_1v28 | 1 | 14 | 49 | 35 |
+| sdfxtp_1 | ss_n40C_1v35 | 1 | 14 | 49 | 35 |
+| sdfxtp_1 | ss_n40C_1v40 | 1 | 14 | 49 | 35 |
+| sdfxtp_1 | ss_n40C_1v44 | 1 | 14 | 49 | 35 |
+| sdfxtp_1 | ss_n40C_1v60 | 1 | 14 | 49 | 35 |
+| sdfxtp_1 | ss_n40C_1v76 | 1 | 14 | 49 | 35 |
+| sdfxtp_1 | ss_100C_1v40 | 1 | 14 | 49 | 35 |
+| sdfxtp_1 | ss_100C_1v60 | 1 | 14 | 49 | 35 |
+| sdfxtp_1 | tt_025C_1v80 | 1 | 14 | 49 | 35 |
+| sdfxtp_1 | tt_100C_1v80 | 1 | 14 | 49 | 35 |
+| sdfxtp_1 | ff_n40C_1v56 | 1 | 14 | 49 | 35 |
+| sdfxtp_1 | ff_n40C_1v65 | 1 | 14 | 49 | 35 |
+| sdfxtp_1 | ff_n40C_1v76 | 1 | 14 | 49 | 35 |
+| sdfxtp_1 | ff_n40C_1v95 | 1 | 14 | 49 | 35 |
+| sdfxtp_1 | ff_100C_1v65 | 1 | 14 | 49 | 35 |
+| sdfxtp_1 | ff_100C_1v95 | 1 | 14 | 49 | 35 |
 
 Every walked row rose at its confirming load, so no row was walked to its last load for a dip.
+
+A three-state output's index load counts the pin's own capacitance, so its deck load is the index load less the kit's Z capacitance at the corner. An index load at or below that Z has no external load to run, and each row's walk then starts at the first load above it. No searched index load lay at or below the kit's Z, so every load of these arcs was searched.
 
 ## 7 Not run
 
 The 252 three-state disable entries below 2 ps are counted apart in section 2 and not run, because the kit does not state its definition of the disable delay.
 
-ebufn_4 A_Z_positive_unate, ebufn_4 TE_B_Z_negative_unate, ebufn_4 TE_B_Z_positive_unate in 16 corners were not searched. The run at bc81d3f gave as the reason that a three-state output runs one corner at a time with Z's own capacitance measured there. The finding no longer measures Z, and it now leaves three-state outputs out of the search because their disable delay is not comparable and their enable decks were not costed in the full sample's allowance.
-
-In the run at bc81d3f these enable entries were not run, because their index load lies below Z's own capacitance measured at the corner. They were run on the kit's Z rule afterwards, as given in section 9.
-
-- ff_100C_1v95 ebufn_4 TE_B_Z_negative_unate cell_rise, slew 1.5 ns, load 5.754 fF, shipped -147.44 ps: the index load 5.754 fF lies below Z's own capacitance, 10.23 fF measured at the corner, so the deck load would be negative
-- ff_100C_1v95 ebufn_4 TE_B_Z_negative_unate cell_rise, slew 1.5 ns, load 6.722 fF, shipped -125.20 ps: the index load 6.722 fF lies below Z's own capacitance, 10.23 fF measured at the corner, so the deck load would be negative
-- ff_100C_1v95 ebufn_4 TE_B_Z_negative_unate cell_rise, slew 1.5 ns, load 9.569 fF, shipped -71.75 ps: the index load 9.569 fF lies below Z's own capacitance, 10.23 fF measured at the corner, so the deck load would be negative
-
-The table gives Z's own capacitance as measured with each model library in the run at bc81d3f. The finding no longer measures it.
-
-| corner | cell | models | capacitance (fF) |
-|---|---|---|---:|
-| ff_100C_1v95 | ebufn_4 | combined | 10.230 |
-| ff_100C_1v95 | ebufn_4 | libs.tech/ngspice | 10.357 |
+ebufn_4 TE_B_Z_positive_unate in 16 corners were not searched: the kit does not state its definition of the three-state disable delay, so its entries are not comparable.
 
 ## 8 Samples and cost
 
-Sections 1 to 7 are the summary that the command wrote at bc81d3f. The sentences about ebufn_4's enable entries were corrected by hand after the kit's Z rule changed them, and each names its run. This section and section 9 are added by hand. This section gives the samples and the cost of the runs that were made.
+Sections 1 to 7 are the summary that `scaling-audit audit --finding near-zero --sample full --jobs 3` wrote at commit bb68873, copied unchanged. This section and the two after it are added by hand, and each names its run.
 
-The listed sample runs every listed entry of every cell and searches only inv_1, nand2_1, mux2i_1 and clkbuf_8, at the six ff and the two tt corners. fa_1, a2111oi_2, sdfxtp_1 and dfxtp_1 were not searched at any corner, and no cell was searched at ss, so their missed count of zero in section 2 means that no search ran. Every searched arc costs less past its first two loads than two model loads, so each ran its whole grid in one deck and the walk skipped no point in this run. The walk with skipping ran in the CI sample at commit 8ae574c (`scaling-audit audit --finding near-zero --sample ci`), before whole grids were taken, in 16 decks over 4 rounds: inv_1 at ff_n40C_1v95 ran 19 of its 49 points and nand2_1 34 of 98, and no row dipped.
+The full sample lists every entry below 2 ps of the nine cells in the sixteen shipped corners, runs each listed entry with both model libraries, and searches every arc but ebufn_4's disable arc in every corner. It took 503 decks over 6 rounds and 37,392 transients, 14,743 core-s of ngspice CPU time against 11,261 core-s estimated and the allowance of 10,000 core-s, and left no hole. It is 1.47 times its allowance, and stands on the pending list for that. Its run began on a machine shared with the temperature finding's full sample and helpers' runs, at a load average of 8 to 16 on 8 cores, and was held stopped for 20 minutes while other work ran. CPU time does not count the stop, but a loaded machine raises it, so the figure is an upper value for a quiet machine rather than a measurement of one. The gate benches sized each transient on its own output edge (`reports/edge_windows.md`), and the fine-step zone of gate benches (`reports/gate_zone.md`) was not yet in this commit.
 
-The full sample was started as `scaling-audit audit --finding near-zero --sample full --jobs 4` at commit 27187e9 and stopped after 20 minutes, because at its rate it could not end within the session. Its first decks, the `libs.tech/ngspice` runs, had cost about twice their estimate. The table gives the runs and their ngspice CPU time. The machine was shared with other work throughout, at a load average of 11 to 15 on its 8 cores.
+The table gives the runs of this finding and their ngspice CPU time.
 
 | run | commit | decks | estimated (core-s) | measured (core-s) | allowance (core-s) |
 |---|---|---:|---:|---:|---:|
+| `--sample full --jobs 3` | bb68873 | 503 | 11,261 | 14,743 | 10,000 |
 | `--sample listed --jobs 4` | bc81d3f | 140 | 2,794 | 5,076 | none |
 | `--sample full --jobs 4`, stopped | 27187e9 | 32 of 453 | 10,438 for all | 1,999 for the 32 | 10,000 |
 | `--sample ci --jobs 1` | bc81d3f | 8 | 161 | 292 | 200 |
-| `--sample ci --jobs 1`, main branch | c99748b | 8 | 161 | 258 | 200 |
 
-The full sample's estimate takes two loads on every searched slew row, the fewest the walk can run, and its 453 decks each load the model library once. At the ratio of measured to estimated cost of the listed sample (1.8) the full sample would take about 19,000 core-s, against its allowance of 10,000 core-s. The CI sample holds the same 8 decks and 350 transients on this branch and on the main branch. It measured 145 to 172 core-s in the CI run of the CI stage times report, section 4, and 258 and 292 core-s here, side by side on the loaded machine.
+No listed entry is confirmed. All 191 entries that were run lie more than 2 ps from the direct run, and for 178 of them the direct run lies more than 20 ps above the shipped entry, so the kit's near-zero and negative entries do not stand against the extracted cells. The search found four missed entries, all inv_1 A to Y cell_fall at the smallest load, where the direct run is negative and the shipped table is not. Among them is the case of the specification at tt_025C_1v80 (1.5 ns, 0.5 fF), 31.75 ps in the shipped table and -22.40 ps in the direct run.
 
 ## 9 Enable entries on the kit's Z rule
 
@@ -438,7 +556,7 @@ The direct run puts all three entries below zero as the kit does, and about 11 t
 
 ## 10 Search of ebufn_4
 
-From commit 3d09b72 the full sample searches ebufn_4's A to Z arc and its enable arc (TE_B_Z_negative_unate) like the combinational arcs, and leaves the disable arc out as not comparable. The deck load is the index load less the kit's Z at the corner. An index load at or below that Z has no external load, so each row's walk starts at the first load above it and the skipped loads are named in the report. In every shipped corner the first index load of ebufn_4 lies 0.4995 to 0.5004 fF above the kit's Z, so no load is skipped. The listed sample still searches only inv_1, nand2_1, mux2i_1 and clkbuf_8.
+From commit 3d09b72 the full sample searches ebufn_4's A to Z arc and its enable arc (TE_B_Z_negative_unate) like the combinational arcs, and leaves the disable arc out as not comparable. The deck load is the index load less the kit's Z at the corner. An index load at or below that Z has no external load, so each row's walk starts at the first load above it and the skipped loads are named in the report. In every shipped corner the first index load of ebufn_4 lies 0.4995 to 0.5004 fF above the kit's Z, so no load is skipped. The listed sample still searches only inv_1, nand2_1, mux2i_1 and clkbuf_8. The full sample at bb68873 searched ebufn_4 in all sixteen corners (section 6).
 
 The search was run on ebufn_4 alone at two ff corners by `scaling-audit audit --finding near-zero --sample full --cells ebufn_4 --corners CORNER --jobs 2` at commit 3d09b72. Both grids cost less past their first two loads than two model loads, so each arc ran its whole 7 by 7 grid in one deck. The table gives the runs. The machine was shared with other work, at a load average of about 9.
 
