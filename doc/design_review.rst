@@ -333,9 +333,9 @@ rules are written into the pending rows of those parts.
        state of each point on a 4 by 4 subset (section 11). Built for the
        direct runs of the findings (``characterise.deck_groups``) and for the
        temperature finding. The fix does not reach its allowance: the full
-       temperature sample is estimated at about 30,650 core-s against 10,000,
-       because the arcs have one to four side states, so choosing one saves
-       little. It has been run on five of the nine cells. Decks of
+       temperature sample of the six audited cells ran at f1be74d in 20,492
+       core-s against 10,000, because the arcs have one to four side states,
+       so choosing one saves little. Decks of
        ``scaling-audit liberty`` and ``unseen`` are split at 1,000
        transients as well (``characterise.deck_parts``), and share the
        ``--jobs`` process limit. The flip-flop bench holds the fine step

@@ -69,7 +69,7 @@ A three-state bench runs one transient a point from the DC solution. The enable 
 
 The timed-path design holds five paths, each timed from both edges at its start: two inv_1, nand2_1, mux2i_1 and clkbuf_8 chains (through A0 and through S) into four inv_1 inputs, dfxtp_1 CLK to Q through inv_1 and mux2i_1 to a second D, clkbuf_8 into 2 mm of met2 in 20 sections, and ebufn_4 A to Z into about 3.2 fF outside Z. The wire figures come from the kit's technology LEF, and `scaling-audit paths --write-spef` regenerates the SPEF. `scaling-audit liberty` writes `NAME.states.json` beside each Liberty with the side state of every table entry, and each path deck sets a stage's side inputs to the state of the entry nearest to the slew and load that OpenSTA reports. Where two arcs share a pin pair, as mux2i_1's S to Y in both senses, each is written with its side states as `when` and `sdf_cond`, so that the SDF holds two COND lines and OpenSTA's read-back keeps the arcs apart.
 
-The temperature finding sweeps the temperatures inside each deck, and no deck holds more than 1,000 transients. A first pass runs every side state at -40 and 125 C at the lowest and highest supply of each process, and each evaluation point then runs the state with the largest mean delay over both edges there, which the report names. A slope is the least-squares fit over -40 to 125 C, in ps/C and in %/C of the mean delay. Where the kit ships two temperatures at one supply (ss 1.40 and 1.60 V, tt 1.80 V, ff 1.65 and 1.95 V), both shipped tables are read at the point with OpenSTA's rule, and the kit slope is set beside the direct slope over the same two temperatures. A point inverts where its delay at 125 C lies below that at -40 C by more than 2 ps and 1%. Every temperature outside -40 to 125 C is printed with the flag `extrapolated` and left out of every slope. The CI sample covers inv_1, mux2i_1 and clkbuf_8 at ss 1.40 and 1.60 V and tt 1.80 V on three points per arc. The full sample covers a 4 by 4 subset of points of the other cells too, adds -55 and 150 C and narrows each sign change of the median slope with up to three bisection decks. It has been run on inv_1, nand2_1, clkbuf_8, mux2i_1 and a2111oi_2 (`reports/temperature.md`), and the rest is estimated at about 25,000 core-s, so the whole sample is about four times its allowance. The full sample of ebufn_4 was run on its own (`reports/temperature_ebufn_4.md`, 1,941 core-s, `scaling-audit audit --finding temperature --sample full --cells ebufn_4` at commit ab0ad10). Neither CI sample holds ebufn_4, because it would add about 94 core-s to the temperature stage and 137 core-s to the supply stage.
+The temperature finding sweeps the temperatures inside each deck, and no deck holds more than 1,000 transients. A first pass runs every side state at -40 and 125 C at the lowest and highest supply of each process, and each evaluation point then runs the state with the largest mean delay over both edges there, which the report names. A slope is the least-squares fit over -40 to 125 C, in ps/C and in %/C of the mean delay. Where the kit ships two temperatures at one supply (ss 1.40 and 1.60 V, tt 1.80 V, ff 1.65 and 1.95 V), both shipped tables are read at the point with OpenSTA's rule, and the kit slope is set beside the direct slope over the same two temperatures. A point inverts where its delay at 125 C lies below that at -40 C by more than 2 ps and 1%. Every temperature outside -40 to 125 C is printed with the flag `extrapolated` and left out of every slope. The CI sample covers inv_1, mux2i_1 and clkbuf_8 at ss 1.40 and 1.60 V and tt 1.80 V on three points per arc. The full sample covers a 4 by 4 subset of points of the other cells too, adds -55 and 150 C and narrows each sign change of the median slope with up to three bisection decks. On the six audited cells it ran at f1be74d in 20,492 core-s, about twice its allowance, with five holes (`reports/temperature.md`). Neither CI sample holds ebufn_4, because it would add about 94 core-s to the temperature stage and 137 core-s to the supply stage.
 
 The supply and temperature findings run ebufn_4 from A with TE_B low and from its enable arc. The disable arc is listed apart, because the kit does not state its definition of that delay. Each state of the enable arc gives its own output edge, so every state runs and no first pass picks one. A direct run compared with a shipped entry at load index L places L less the kit's Z capacitance at the run's temperature and supply, because the kit's index counts Z and the extracted netlist already holds the cell's own Z. This is the load that the written library's decks place. The kit's Z is read from every shipped Liberty file of the process and runs from 4.661 fF at ss_n40C_1v28 to 5.313 fF at ff_n40C_1v95. Between shipped corners it is linear in supply between the shipped corners of the process at each shipped temperature, then linear in temperature between the shipped temperatures, and held at the end value outside the shipped range. Every temperature and supply of a deck therefore has its own load capacitors.
 
