@@ -107,3 +107,27 @@ The run took 550 s more than the 3,600 s that CI allows on two cores. The unit t
 | slew-tail   |                300 |               228 |
 
 The near-zero sample measured 234 core-s against its 200, on the same 8 decks and 350 transients that measured 145 to 172 core-s at 0f6d969, so the load explains part of it. The two-core time of the final commit was not measured, and the budget stands on the pending list.
+
+## 6 Run of fe27464
+
+A run of `.ci/run` on a clean clone of commit fe27464, with an empty HOME and no PYENV_ROOT and not held to fewer cores, shared the machine with the temperature finding's full sample on eight processes and the near-zero finding's on three (load average 13 to 17 on 8 cores). It ended with `SIGNOFF OPEN` on the 25 ebufn_4 'tool:' items (arcs 173 of 198, faults 4 of 4). This commit holds the windows per edge and per sweep, the cheaper constraint probes, the neighbour grid and the fine-step zone of gate benches, none of which adds a CI stage. The table gives each stage's wall time as the script printed it.
+
+| stage        | wall time (s) |
+|--------------|--------------:|
+| unit-tests   |           406 |
+| peer         |            71 |
+| tt_025C_1v80 |           638 |
+| ss_085C_1v52 |           838 |
+| unseen-tt    |           136 |
+| unseen-ss    |           168 |
+| paths-tt     |            33 |
+| paths-ss     |            27 |
+| supply       |            84 |
+| temperature  |            98 |
+| near-zero    |            99 |
+| slew-tail    |            64 |
+| signoff      |            52 |
+| other stages |            68 |
+| total        |         2,782 |
+
+The load makes these times an upper value for eight free cores. A two-core run of commit 12f9fe4 (`taskset -c 0,1`) was started beside it and had not ended when this section was written, so the two-core budget stays on the pending list.
