@@ -399,8 +399,18 @@ rules are written into the pending rows of those parts.
        CI: the kit's 3 by 3 constraint grid of dfxtp_1 at tt_025C_1v80 misses
        79 of its 80 checks, by up to 41 times the quarter bound, so
        refinement to the delay bound would cost about 25 times the first
-       round (``reports/constraints.md``).
-     - ``tests/test_constraints.py::test_search_stops_inside_resolution``,
+       round (``reports/constraints.md``). Probes now step finely only in
+       zones and close on a parabola of the pushout curve. At 4f39c94 the
+       first round costs 4,496 core-s at both CI corners, and refinement is
+       projected at about 115,000 (``reports/constraint_cost.md``, sections
+       5 and 6).
+     - ``tests/test_constraints.py::test_search_on_a_bent_curve_closes_in_few_probes``,
+       ``test_search_of_a_point_on_made_up_curves``,
+       ``test_nominal_edge_must_leave_room_in_the_zone``,
+       ``test_clock_crossing_must_lie_inside_the_zone``,
+       ``test_every_ss_kit_point_leaves_room_for_the_shipped_value``,
+       ``test_setup_brackets_direct_runs``,
+       ``test_search_stops_inside_resolution``,
        ``test_search_done_just_inside_and_outside_resolution``,
        ``test_refinement_floor_just_past_the_miss`` and
        ``test_refinement_floor_is_four_resolutions``. The CI libraries stand
