@@ -14,7 +14,7 @@ The table gives the run's cost against the allowance of the full sample.
 |---:|---:|---:|---:|---:|---:|
 | 194 | 84,736 | 20,492 | 25,784 | 10,000 | 5 |
 
-The run took about 95 minutes of wall time on a machine shared with the near-zero finding's full sample, a CI run and helpers' runs (load average 8 to 16 on 8 cores), so its CPU time is an upper value for a quiet machine. It is about twice the allowance, and stands on the pending list for that. The command's own summary and text report (`build/findings/temperature/`) were read for the tables below, which `reports/temperature/compact.py` prints from the summary.
+The run took about 95 minutes of wall time on a machine shared with the near-zero finding's full sample, a CI run and helpers' runs (load average 8 to 16 on 8 cores), so its CPU time is an upper value for a quiet machine. It is about twice the allowance, and stands on the pending list for that. The command's own summary and text report, written to `findings/temperature/` under its build folder, were read for the tables below, which `reports/temperature/compact.py` prints from the summary.
 
 ## 2 Slopes against the kit
 
