@@ -16,25 +16,16 @@ from pathlib import Path
 
 sys.path.insert(0, os.environ["SOURCE_ROOT"])
 
+from bench import dfxtp_runner
 from scaling_audit import constraints
-from scaling_audit.cache import ngspice_version
-from scaling_audit.characterise import plan_corner
-from scaling_audit.constraints import Bench, Runner, search_points
-from scaling_audit.corners import parse_corner
-from scaling_audit.kit import open_kit
+from scaling_audit.constraints import search_points
 from scaling_audit.refine import refine, split_points
 
 JOBS = int(os.environ.get("JOBS", "2"))
 
 
 def main(name: str, out: str) -> None:
-    kit = open_kit()
-    corner = parse_corner(name)
-    header, library, plans = plan_corner(kit, corner, ["dfxtp_1"])
-    plan = constraints.plan_constraints(kit, corner, library, plans)[0]
-    netlist = (Path(os.environ["SOURCE_ROOT"]) / "netlists" / "extracted" / f"{plan.cell}.spice").resolve()
-    folder = Path(os.environ.get("WORK", "/tmp/c-build/work")) / f"{name}_{Path(out).stem}"
-    runner = Runner(Bench(plan, corner, header), netlist, kit.model_library(), folder, None, ngspice_version(), JOBS)
+    plan, corner, header, runner = dfxtp_runner(name, out, JOBS)
 
     # cost of each stage: kit grid, then check points
     stages = []

@@ -16,12 +16,9 @@ from pathlib import Path
 
 sys.path.insert(0, os.environ["SOURCE_ROOT"])
 
+from bench import dfxtp_runner
 from scaling_audit import constraints
-from scaling_audit.cache import ngspice_version
-from scaling_audit.characterise import plan_corner
-from scaling_audit.constraints import Bench, Probe, Runner
-from scaling_audit.corners import parse_corner
-from scaling_audit.kit import open_kit
+from scaling_audit.constraints import Probe
 
 CHANGES = {"lead": "ZONE_LEAD", "settle": "CLOCK_SETTLE", "start": "ZONE_START", "toggle": "TOGGLE_ZONE"}
 
@@ -30,14 +27,7 @@ def main(name, out, variant, specs):
     for change in variant.split("+")[1:]:
         key, value = change.split("=")
         setattr(constraints, CHANGES[key], float(value))
-    kit = open_kit()
-    corner = parse_corner(name)
-    header, library, plans = plan_corner(kit, corner, ["dfxtp_1"])
-    plan = constraints.plan_constraints(kit, corner, library, plans)[0]
-    netlist = (Path(os.environ["SOURCE_ROOT"]) / "netlists" / "extracted" / f"{plan.cell}.spice").resolve()
-    folder = Path(os.environ.get("WORK", "/tmp/c-build/work")) / f"{name}_{Path(out).stem}"
-    bench = Bench(plan, corner, header, zoned=not variant.startswith("uniform"))
-    runner = Runner(bench, netlist, kit.model_library(), folder, None, ngspice_version(), 1)
+    plan, corner, header, runner = dfxtp_runner(name, out, 1, zoned=not variant.startswith("uniform"))
     chosen = [spec.split(",") for spec in specs]
     clocks = sorted({float(clock) for _, clock, _, _ in chosen})
     probes = [Probe(0, clock, None, "nominal", edge) for clock in clocks for edge in constraints.EDGES]

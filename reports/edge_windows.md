@@ -52,13 +52,13 @@ Both liberty runs wrote every cell_rise, cell_fall, rise_transition and fall_tra
 
 ## 4 Runs
 
-Every figure above comes from the runs below, on this machine with at most three ngspice processes.
+Every figure above comes from the runs below, on this machine with at most three ngspice processes. FOLDER stands for a fresh build folder of each run.
 
 | run                           | command                                                                       | commit  |
 |-------------------------------|-------------------------------------------------------------------------------|---------|
-| liberty before                | `scaling-audit liberty tt_025C_1v80 --build /tmp/A-before-tt --jobs 3`        | ed36433 |
-| liberty after                 | `step_count.py liberty tt_025C_1v80 --build /tmp/A-after2-tt --jobs 3`        | f3f7d20 |
-| liberty, per-edge step        | `step_count.py liberty tt_025C_1v80 --build /tmp/A-after-tt --jobs 3`         | 687d34e |
+| liberty before                | `scaling-audit liberty tt_025C_1v80 --build FOLDER --jobs 3`        | ed36433 |
+| liberty after                 | `step_count.py liberty tt_025C_1v80 --build FOLDER --jobs 3`        | f3f7d20 |
+| liberty, per-edge step        | `step_count.py liberty tt_025C_1v80 --build FOLDER --jobs 3`         | 687d34e |
 | step counts                   | `step_count.py temperature a2111oi_2`                                         | ed36433, 687d34e, f3f7d20 |
 | a2111oi_2 deck                | `temperature_deck.py`                                                         | ed36433, f3f7d20 |
 | mux2i_1 reference point       | `reference_point.py mux2i_1 S 0.01 0.00958505`                                | 687d34e |

@@ -68,12 +68,12 @@ With a zone on every transient that can take one the a2111oi_2 first pass would 
 
 ## 5 Runs
 
-The scripts are in `reports/gate_zone/` and `reports/edge_windows/`, and each runs from the source tree in the current directory. Commit 48c72fd made the zone, and commit fe89333 leaves out the zone vectors of transients without a zone, which brings such decks back near their former size (21,847 against 20,193 bytes for the deck of section 4) and changes no setting of any transient. The table lists the runs, made on this machine with at most two ngspice processes.
+The scripts are in `reports/gate_zone/` and `reports/edge_windows/`, and each runs from the source tree in the current directory. Commit 48c72fd made the zone, and commit fe89333 leaves out the zone vectors of transients without a zone, which brings such decks back near their former size (21,847 against 20,193 bytes for the deck of section 4) and changes no setting of any transient. The table lists the runs, made on this machine with at most two ngspice processes. FOLDER stands for a fresh build folder of each run.
 
 | run                                   | command                                                                                   | commit  |
 |---------------------------------------|-------------------------------------------------------------------------------------------|---------|
-| liberty before                        | `step_count.py liberty tt_025C_1v80 --build /tmp/E-before-tt --jobs 2`                    | bb68873 |
-| liberty after                         | `step_count.py liberty tt_025C_1v80 --build /tmp/E-after-tt --jobs 2`                     | 48c72fd |
+| liberty before                        | `step_count.py liberty tt_025C_1v80 --build FOLDER --jobs 2`                    | bb68873 |
+| liberty after                         | `step_count.py liberty tt_025C_1v80 --build FOLDER --jobs 2`                     | 48c72fd |
 | liberty before and after, ss          | `scaling-audit liberty ss_085C_1v52 --build BUILD --jobs 1`, side by side                 | bb68873, 48c72fd |
 | table moves                           | `compare_tables.py BEFORE AFTER`                                                          | 48c72fd |
 | step counts                           | `step_count.py temperature a2111oi_2`                                                     | bb68873, 48c72fd |
@@ -82,4 +82,4 @@ The scripts are in `reports/gate_zone/` and `reports/edge_windows/`, and each ru
 | accepted points                       | `points.py ss_085C_1v52 a2111oi_2 B1 0,...,6 0,...,6 1e9`, and the same for mux2i_1 A0 and inv_1 A at tt_025C_1v80 | 48c72fd |
 | mux2i_1 reference point               | `reference_point.py mux2i_1 S 0.01 0.00958505`                                            | 48c72fd |
 | one deck's spread                     | `deck_cost.py ss_085C_1v52 mux2i_1 A0 OUT`, four runs before and four after, two at a time| bb68873, 48c72fd, fe89333 |
-| liberty after, final                  | `step_count.py liberty tt_025C_1v80 --build /tmp/E-after3-tt --jobs 2`                    | fe89333 |
+| liberty after, final                  | `step_count.py liberty tt_025C_1v80 --build FOLDER --jobs 2`                    | fe89333 |
