@@ -130,6 +130,9 @@ proc extract_cell {} {
     file mkdir $work
     cd $work
 
+    # The layout view is only read. With file locking on, a second extraction
+    # of the same cell at the same time opens it read-only with no edit cell
+    locking disable
     load $mag
     if {[cellname list self] ne $cell} {
         error "$mag holds [cellname list self], expected $cell"
