@@ -10,7 +10,10 @@ from . import extract, findings, full, paths, synth, unseen
 from .extract import peer
 from .cells import CELLS
 from .kit import open_kit
-from .library import PENDING, REPOSITORY, accuracy_rows, build_library, read_pending, report_text, source_revision
+from .library import build_library
+from .library_report import report_text
+from .pending import PENDING, accuracy_rows, read_pending
+from .repository import REPOSITORY, source_revision
 
 DEFAULT_POINT = "ss_085C_1v52"
 

@@ -11,18 +11,18 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cache as result_cache
-from . import decks
+from . import cache as result_cache, decks
 from .arcs import ArcError, SideState, parse_function, side_states, worst_over_states
-from .characterise import (CLOCK_SETTLE, DATA_STEP, DECK_TRANSIENTS, START, TAIL, WINDOW_MIN, ArcPlan,
-                           CharacteriseError, clipped_index, corner_library, expected_windows,
-                           net, subckt_ports)
+from .benches.bench import ArcPlan, CharacteriseError, expected_windows, net, subckt_ports
+from .benches.settings import CLOCK_SETTLE, DATA_STEP, DECK_TRANSIENTS, START, TAIL, WINDOW_MIN
+from .characterise import code_files
 from .corners import Corner, bracketing, is_shipped
 from .kit import Kit
 from .liberty.read import Cell, Header, Thresholds
 from .measure import MeasureError, crossings, settled
 from .rawfile import RawFileError, read_raw
 from .refine import Refined, refine
+from .shipped_tables import clipped_index, corner_library
 from .simulate import run_all, run_deck
 from .table import Table, lookup
 
@@ -66,8 +66,8 @@ ZONE_GUARD   = 2           # breakpoint spacings between a measured crossing and
 ZONE_ROOM    = 2.5         # least breakpoint spacings from the zone start to the clock crossing
 TOGGLE_ZONE  = 300e-12     # fine step past the clock fall that toggles the data (s)
 
-CODE_FILES = [Path(__file__), Path(__file__).with_name("measure.py"), Path(__file__).with_name("rawfile.py"),
-              Path(__file__).resolve().parent.parent / "decks" / "constraint.sp"]
+# The search itself and its deck template join the benches' code in every key
+CODE_FILES = [Path(__file__), Path(__file__).resolve().parent.parent / "decks" / "constraint.sp"]
 
 
 class ConstraintError(Exception):
@@ -706,7 +706,7 @@ class Runner:
         deck = render(self.bench, probes, self.netlist, self.model, folder)
         key = None
         if self.store is not None:
-            key = result_cache.deck_key(deck, self.version, self.settings(), code_files=CODE_FILES)
+            key = result_cache.deck_key(deck, self.version, self.settings(), code_files=code_files() + CODE_FILES)
             stored = self.store.load(key)
             if stored is not None and stored["delay"].shape == (len(probes),):
                 self.cost.cached += 1

@@ -9,13 +9,16 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import neighbour, unseen
+from . import unseen
 from .cells import CELLS, UNBUILT
-from .characterise import CornerResult, arc_tasks, characterise_arc, plan_corner, worst_tables
+from .characterise import characterise_arc, worst_tables
 from .corners import SHIPPED, is_shipped, parse_corner
 from .findings.near_zero import older_kit
 from .kit import open_kit
-from .library import REPOSITORY, LibraryRun, build_library, report_text, source_revision
+from .library import LibraryRun, build_library
+from .library_report import report_text
+from .planning import CornerResult, arc_tasks, plan_corner
+from .repository import REPOSITORY, source_revision
 from .simulate import run_all
 from .table import lookup
 
@@ -129,8 +132,6 @@ class CornerRun:
     unseen_passed: bool | None = None
     core_seconds: float = 0.0
     wall_seconds: float = 0.0
-    seeded_from: str | None = None         # corner whose written grids seeded this one
-    grids:    dict = field(default_factory=dict, repr=False)     # written grid of every arc that met the bound
 
 
 @dataclass
@@ -247,19 +248,12 @@ INCLUDE      = Path("build") / "full" / "signoff.toml"    # named by signoff/ful
 
 
 def run_corner(kit, older, name: str, cells: list[str], netlists: Path, folder: Path, workers: int | None,
-               command: str, seed: CornerRun | None = None) -> CornerRun:
-    """Liberty, kit medians, attribution and unseen points of one corner under its own folder.
-
-    With seed, each arc starts its refinement from that corner's written grid
-    placed on this corner's kit index.
-    """
+               command: str) -> CornerRun:
+    """Liberty, kit medians, attribution and unseen points of one corner under its own folder."""
     began = time.monotonic()
     found = CornerRun(name)
-    grids = None
-    if seed is not None and seed.grids:
-        found.seeded_from, grids = seed.name, seed.grids
     try:
-        library = build_library(kit, name, folder, netlists, workers, tuple(cells), neighbour=grids)
+        library = build_library(kit, name, folder, netlists, workers, tuple(cells))
     except Exception as error:   # any failure leaves the corner out by name
         found.error = f"{type(error).__name__}: {error}"
         found.wall_seconds = time.monotonic() - began
@@ -272,7 +266,6 @@ def run_corner(kit, older, name: str, cells: list[str], netlists: Path, folder: 
     found.failed = {cell: holes[0] for cell, holes in library.failed.items()}
     found.counts = {cell: len(holes) for cell, holes in library.failed.items()}
     found.core_seconds = sum(outcome.seconds for outcome in library.result.outcomes)
-    found.grids = neighbour.corner_grids(name, library.result.outcomes)
     if library.written:
         found.liberty = library.path
     if is_shipped(name) and library.arcs:
@@ -313,18 +306,18 @@ def report_markdown(runs: list[CornerRun], selection: Selection, command: str, r
         "written delay and slew entry against the shipped table of the same corner read at its slew and load, "
         f"as signoff gates it at {MEDIAN_BOUND:g}%, with the delay and slew medians beside it. The "
         "libs.tech/ngspice columns run the kit's own grid once with that older model library, for attribution "
-        "only. The start grid names the corner whose written grids seeded the refinement, or the kit's index.",
+        "only.",
         "",
-        "| corner | start grid | cells written | kit median % | delay % | slew % | libs.tech/ngspice median % | "
+        "| corner | cells written | kit median % | delay % | slew % | libs.tech/ngspice median % | "
         "libs.tech/ngspice delay % | libs.tech/ngspice slew % | unseen worst share | Liberty core-s | wall s | "
         "in signoff |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for run in runs:
         share = "-" if run.unseen is None else f"{run.unseen:.2f}"
         if run.unseen_passed is False:
             share += " FAIL"
-        lines.append(f"| {run.name} | {run.seeded_from or 'kit'} | {len(run.written)} | {percent(run.kit, 'both')} | "
+        lines.append(f"| {run.name} | {len(run.written)} | {percent(run.kit, 'both')} | "
                      f"{percent(run.kit, 'delay')} | {percent(run.kit, 'slew')} | {percent(run.older, 'both')} | {percent(run.older, 'delay')} | "
                      f"{percent(run.older, 'slew')} | {share} | {run.core_seconds:.0f} | {run.wall_seconds:.0f} | "
                      f"{'yes' if run.name in selection.kept else 'no'} |")
@@ -379,17 +372,10 @@ def run(args) -> int:
     kit = open_kit(args.kit)
     older = older_kit(kit)
 
-    # Each process's first corner that starts from the kit index seeds the rest. A
-    # seeded corner never seeds another, because its grid would carry every
-    # earlier corner's points down the chain.
-    runs, seeds = [], {}
+    runs = []
     for number, name in enumerate(corners, 1):
-        process = parse_corner(name).process
         print(f"full run: corner {number} of {len(corners)}: {name}", flush=True)
-        runs.append(run_corner(kit, older, name, cells, Path(args.netlists), build / name, args.jobs, command,
-                               seeds.get(process)))
-        if runs[-1].grids and runs[-1].seeded_from is None:
-            seeds.setdefault(process, runs[-1])
+        runs.append(run_corner(kit, older, name, cells, Path(args.netlists), build / name, args.jobs, command))
         print(f"full run: {number} of {len(corners)} corners done", flush=True)
 
     selection = select_corners(runs)

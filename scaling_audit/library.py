@@ -2,101 +2,23 @@
 # library.py    one corner from characterisation to Liberty file
 # ---------------------------------------------------------------------------
 
-import functools
 import json
-import statistics
-import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-
+from .benches.bench import CharacteriseError, arc_name
 from .cells import CELLS
-from .characterise import CharacteriseError, CornerResult, arc_name, characterise_corner, pin_capacitance
-from .constraints import (GROUPS, KINDS, TABLES, ConstraintOutcome, characterise_constraints, kind_name,
+from .characterise import pin_capacitance
+from .constraints import (GROUPS, TABLES, ConstraintOutcome, characterise_constraints, kind_name,
                           plan_constraints)
 from .corners import is_shipped
 from .kit import Kit
 from .liberty.write import WrittenArc, WrittenCell, WrittenConstraint, conditions, lef_areas, library_text
+from .pending import ARC_KEY, CELL_KEY, PENDING, left_out, read_pending
+from .planning import CornerResult, characterise_corner
+from .repository import source_revision
 from .table import lookup
-
-REPOSITORY = Path(__file__).resolve().parent.parent
-PENDING = REPOSITORY / "signoff" / "pending"
-
-# Pending keys of arcs and cells left out of a written library
-ARC_KEY  = "left-out-arc"
-CELL_KEY = "left-out-cell"
-
-
-class PendingError(Exception):
-    pass
-
-
-# ---------------------------------------------------------------------------
-# Pending list
-# ---------------------------------------------------------------------------
-
-def read_pending(path: Path = PENDING) -> list[tuple[str, str]]:
-    """Rows of the pending list as (key, reason); a row without a reason is an error."""
-    if not path.is_file():
-        raise PendingError(f"pending list missing: {path}")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        parts = text.split(None, 1)
-        if len(parts) < 2:
-            raise PendingError(f"{path}:{number}: row '{text}' has no reason")
-        rows.append((parts[0], parts[1]))
-    return rows
-
-
-# signoff checks that judge accuracy, and the project's own accuracy gates
-ACCURACY_CHECKS = ("reference", "arcs", "unseen-points", "timed-paths", "kit-median")
-
-
-# Reason that marks a signoff arcs item failed by signoff's own deck
-TOOL_PREFIX = "tool:"
-
-
-def accuracy_rows(rows) -> list[str]:
-    """Rows that hold an accuracy check open, which the pending list must never do.
-
-    The one row allowed is a signoff arcs item whose reason starts with 'tool:',
-    where signoff's own deck is wrong for the design and the project's own
-    checks stand in.
-    """
-    found = []
-    for key, reason in rows:
-        parts = key.split(":")
-        if parts[0] in ("unbuilt", ARC_KEY, CELL_KEY):
-            continue
-        if len(parts) >= 3 and parts[1] == "arcs" and reason.startswith(TOOL_PREFIX):
-            continue
-        if len(parts) >= 2 and (parts[1] in ACCURACY_CHECKS or parts[0] in ACCURACY_CHECKS):
-            found.append(key)
-        elif parts[0] == "gate":
-            found.append(key)
-    return found
-
-
-def left_out(rows, corner: str) -> tuple[set[tuple[str, str]], set[str]]:
-    """Arcs (cell, arc name) and cells that the pending list leaves out at a corner."""
-    arcs, cells = set(), set()
-    for key, _ in rows:
-        parts = key.split(":")
-        if parts[0] == ARC_KEY:
-            if len(parts) != 4:
-                raise PendingError(f"pending key '{key}' is not {ARC_KEY}:CORNER:CELL:ARC")
-            if parts[1] == corner:
-                arcs.add((parts[2], parts[3]))
-        elif parts[0] == CELL_KEY:
-            if len(parts) != 3:
-                raise PendingError(f"pending key '{key}' is not {CELL_KEY}:CORNER:CELL")
-            if parts[1] == corner:
-                cells.add(parts[2])
-    return arcs, cells
 
 
 # ---------------------------------------------------------------------------
@@ -131,23 +53,6 @@ def kit_errors(result: CornerResult) -> dict[str, list[float]]:
 # Library
 # ---------------------------------------------------------------------------
 
-@functools.cache
-def source_revision() -> str:
-    """Commit of the checkout, marked when the tree has changes; 'unknown' outside git.
-
-    The first answer holds for the whole process, because a long run must name
-    the code it started with, not a commit made while it ran.
-    """
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=REPOSITORY,
-                                capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=REPOSITORY,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return commit + (" with local changes" if dirty else "")
-
-
 @dataclass
 class LibraryRun:
     name:      str
@@ -170,12 +75,11 @@ def miss_text(refined, limit: str, first: str, second: str) -> str:
 
 
 def build_library(kit: Kit, name: str, build: Path, netlists: Path, workers: int | None = None,
-                  cells=CELLS, pending: Path = PENDING, constraints: bool = False,
-                  neighbour: dict | None = None) -> LibraryRun:
+                  cells=CELLS, pending: Path = PENDING, constraints: bool = False) -> LibraryRun:
     began = time.monotonic()
     rows = read_pending(pending)
     omitted_arcs, omitted_cells = left_out(rows, name)
-    result = characterise_corner(kit, name, list(cells), netlists, build, workers, neighbour)
+    result = characterise_corner(kit, name, list(cells), netlists, build, workers)
     areas = lef_areas(kit.lef())
     run = LibraryRun(name, build / "liberty" / f"{name}.lib", result)
 
@@ -328,109 +232,3 @@ def states_text(liberty_name: str, written_cells: list[WrittenCell], outcomes) -
         "cells": cells,
     }
     return json.dumps(document, indent=1) + "\n"
-
-
-# ---------------------------------------------------------------------------
-# Report
-# ---------------------------------------------------------------------------
-
-def report_text(run: LibraryRun, command: str) -> str:
-    result = run.result
-    lines = [
-        f"# Library {run.name}",
-        "",
-        f"Made by `{command}` in {run.seconds:.0f} s of wall time.",
-        "",
-    ]
-    if result.corner.extrapolated:
-        lines += [f"{run.name} lies outside -40 to 125 C, so every table in it is extrapolated beyond the kit's "
-                  "characterised temperatures.", ""]
-    lines += [
-        "## 1 Arcs",
-        "",
-        "Each arc's cost is given in edge runs (side states times simulated points times the edges of each "
-        "point, two for a delay arc and one for an enable or disable arc), with the points that refinement "
-        "added to each axis. The kit grid runs every side state, and refinement and check points run only "
-        "the states slowest at some kit grid point (refined states). Seeds are the points of a neighbouring "
-        "corner's written grid placed on the kit index before the first round, and count as added.",
-        "",
-        "| cell | arc | states | refined states | kit grid | written grid | seeds | added slews | added loads | "
-        "rounds | check points | edge runs | decks | cached | core-s | core-ms per edge |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
-    ]
-    total_edges, total_seconds = 0, 0.0
-    for outcome in result.outcomes:
-        plan = outcome.plan
-        refined = outcome.refined
-        states = len(plan.arc.side_states)
-        refined_states = states if outcome.states is None else len(outcome.states)
-        written = "-" if refined is None else f"{len(refined.slews)}x{len(refined.loads)}"
-        added = ("-", "-", "-") if refined is None else (len(refined.added_slews), len(refined.added_loads),
-                                                         refined.checked)
-        seeded = "-" if refined is None else f"{refined.seeded}{' restarted' if refined.restarted else ''}"
-        rounds = "-" if refined is None else refined.rounds
-        per_edge = f"{1000 * outcome.seconds / outcome.edge_runs:.0f}" if outcome.edge_runs else "-"
-        total_edges += outcome.edge_runs
-        total_seconds += outcome.seconds
-        lines.append(f"| {plan.cell} | {plan.name} | {states} | {refined_states} | "
-                     f"{len(plan.slews)}x{len(plan.loads)} | {written} | {seeded} | "
-                     f"{added[0]} | {added[1]} | {rounds} | {added[2]} | {outcome.edge_runs} | {outcome.runs} | "
-                     f"{outcome.cached} | {outcome.seconds:.1f} | {per_edge} |")
-    if total_edges:
-        lines += ["", f"Simulated {total_edges} edge runs in {total_seconds:.0f} core-s, "
-                      f"{1000 * total_seconds / total_edges:.0f} core-ms per edge run, model loads included."]
-    lines += ["", "## 2 Written and left out", ""]
-    lines += [f"- written: {cell}" for cell in run.written]
-    lines += [f"- left out: {entry}" for entry in run.omitted] or ["- nothing left out"]
-
-    if run.constraints:
-        lines += constraint_report(run)
-
-    errors = kit_errors(result)
-    lines += ["", "## 3 Against the shipped tables", ""]
-    if errors["delay"]:
-        lines.append("Relative error of every written entry against the shipped table of this corner, "
-                     "read at the same index point.")
-        lines += ["", "| group | entries | median abs % | worst % |", "|---|---|---|---|"]
-        for group, values in errors.items():
-            magnitudes = [abs(v) * 100 for v in values]
-            worst = max(values, key=abs) * 100
-            lines.append(f"| {group} | {len(values)} | {statistics.median(magnitudes):.1f} | {worst:+.1f} |")
-    else:
-        lines.append(f"{run.name} is not a shipped corner, so there is no table to compare with.")
-    return "\n".join(lines) + "\n"
-
-
-def constraint_report(run: LibraryRun) -> list[str]:
-    """Cost of each input's setup and hold, and its values at the kit's index points."""
-    lines = ["", "## 2a Setup and hold", "",
-             "Each input's constraints are searched on the pushout of CLK to Q, every search of a round in "
-             "shared decks. Core-s is the wall time of the decks summed over the workers, and CPU s the "
-             "processor time of the ngspice runs, model loads included in both.", "",
-             "| cell | input | states | kit grid | written grid | transients | decks | cached | rounds | core-s | "
-             "CPU s | CPU s per transient |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for outcome in run.constraints:
-        plan, cost, refined = outcome.plan, outcome.cost, outcome.refined
-        written = "-" if refined is None else f"{len(refined.slews)}x{len(refined.loads)}"
-        per = f"{cost.cpu / cost.transients:.2f}" if cost.transients else "-"
-        lines.append(f"| {plan.cell} | {plan.pin} | {len(plan.states)} | {len(plan.clock_slews)}x"
-                     f"{len(plan.data_slews)} | {written} | {cost.transients} | {cost.decks} | {cost.cached} | "
-                     f"{cost.rounds} | {cost.seconds:.0f} | {cost.cpu:.0f} | {per} |")
-    lines += ["", "Values in ps at the kit's index points, the written table against the shipped one of the "
-              "index corner (clock slew, data slew in library units).", "",
-              "| cell | input | table | clock slew | data slew | written ps | kit ps |", "|---|---|---|---|---|---|---|"]
-    unit = run.result.header.time_unit * 1e12
-    for outcome in run.constraints:
-        if outcome.refined is None:
-            continue
-        plan = outcome.plan
-        for kind in KINDS:
-            for clock in plan.clock_slews:
-                for data in plan.data_slews:
-                    value = outcome.refined.known[(float(clock), float(data))][kind]
-                    kit = float(plan.shipped[kind].values[list(plan.shipped[kind].index_1).index(clock),
-                                                        list(plan.shipped[kind].index_2).index(data)]) \
-                        if clock in plan.shipped[kind].index_1 and data in plan.shipped[kind].index_2 else float("nan")
-                    lines.append(f"| {plan.cell} | {plan.pin} | {kind} | {clock:g} | {data:g} | {value * unit:.2f} | "
-                                 f"{kit * unit:.2f} |")
-    return lines

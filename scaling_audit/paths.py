@@ -15,11 +15,13 @@ from pathlib import Path
 import numpy as np
 
 from . import decks
-from .characterise import (DATA_STEP, START, TAIL, WINDOW_DELAY, WINDOW_MIN, WINDOW_SLEW,
-                           clock_period, subckt_ports, time_step)
+from .benches.bench import subckt_ports
+from .benches.sequential import clock_period
+from .benches.settings import DATA_STEP, START, TAIL, WINDOW_DELAY, WINDOW_MIN, WINDOW_SLEW, time_step
 from .corners import parse_corner
-from .kit import Kit
-from .library import REPOSITORY, states_path
+from .kit import Kit, open_kit
+from .library import states_path
+from .repository import REPOSITORY
 from .liberty.read import Header, read_header
 from .measure import MeasureError, crossings, settled
 from .rawfile import RawFileError, read_raw
@@ -934,7 +936,6 @@ def add_arguments(parser) -> None:
 
 
 def run(args) -> int:
-    from .kit import open_kit
     kit = open_kit(args.kit)
     if args.write_spef:
         SPEF.write_text(design_spef(kit, read_verilog(DESIGN)))

@@ -54,8 +54,6 @@ class Refined:
     rounds:       int = 0
     checked:      int = 0
     misses:       list[Check] = field(default_factory=list)
-    seeded:       int = 0        # seed points placed before the first round
-    restarted:    bool = False   # the seeded grid gave up, and the kit index ran again
 
     @property
     def ok(self) -> bool:
@@ -146,20 +144,8 @@ def split_points(axis: np.ndarray, misses: list[Check], coordinate: str) -> list
     return sorted(points)
 
 
-def inner_points(axis: np.ndarray, points, name: str) -> list[float]:
-    """Seed points strictly inside an axis and not on it; a point outside its range is an error."""
-    found = set()
-    for point in points:
-        point = float(point)
-        if not (math.isfinite(point) and axis[0] <= point <= axis[-1]):
-            raise RefineError(f"seed {name} {point!r} lies outside {axis[0]:g} to {axis[-1]:g}")
-        if point not in axis:
-            found.add(point)
-    return sorted(found)
-
-
 def refine(slews, loads, measure, time_unit: float, max_added: int = MAX_ADDED, kinds=KINDS,
-           floor: float = 0.0, staged: bool = False, seeds=None) -> Refined:
+           floor: float = 0.0, staged: bool = False) -> Refined:
     """Add index points until the table meets a quarter of the bound at every check point.
 
     measure(points) takes a list of (slew, load) and returns a dict from each
@@ -167,8 +153,7 @@ def refine(slews, loads, measure, time_unit: float, max_added: int = MAX_ADDED, 
     floor (library time units) adds no point, which keeps a searched value's
     own resolution from driving the refinement. Staged, each round measures its
     grid points before its check points, so a search can start the checks from
-    the grid. Seeds (slews, loads) join the axes before the first round and
-    count as added points.
+    the grid.
     """
     slews = np.array(sorted(float(s) for s in slews))
     loads = np.array(sorted(float(l) for l in loads))
@@ -188,17 +173,6 @@ def refine(slews, loads, measure, time_unit: float, max_added: int = MAX_ADDED, 
     base = len(slews) * len(loads)
     result = Refined(slews, loads, {}, known)
 
-    # Seed points
-    if seeds is not None:
-        seed_slews, seed_loads = (inner_points(axis, points, name) for axis, points, name
-                                  in ((slews, seeds[0], "slew"), (loads, seeds[1], "load")))
-        if len(seed_slews) > max_added or len(seed_loads) > max_added:
-            raise RefineError(f"{len(seed_slews)} + {len(seed_loads)} seed points exceed the {max_added} "
-                              "added points allowed on each axis")
-        result.added_slews, result.added_loads = list(seed_slews), list(seed_loads)
-        result.seeded = len(seed_slews) + len(seed_loads)
-        slews = np.array(sorted(set(slews.tolist()) | set(seed_slews)))
-        loads = np.array(sorted(set(loads.tolist()) | set(seed_loads)))
     while True:
         result.rounds += 1
         points = check_points(slews, loads)
@@ -226,21 +200,3 @@ def refine(slews, loads, measure, time_unit: float, max_added: int = MAX_ADDED, 
         result.added_loads += new_loads
         slews = np.array(sorted(set(slews.tolist()) | set(new_slews)))
         loads = np.array(sorted(set(loads.tolist()) | set(new_loads)))
-
-
-def refine_seeded(slews, loads, measure, time_unit: float, seeds=None, **options) -> Refined:
-    """refine() from a seeded grid, and again from the bare axes where the seeded grid gives up.
-
-    A seed never decides that an arc is left out: seeds count against the limit
-    on added points, so an arc that gives up on a seeded grid runs once more
-    without them.
-    """
-    if seeds is None or not (len(seeds[0]) or len(seeds[1])):
-        return refine(slews, loads, measure, time_unit, **options)
-    first = refine(slews, loads, measure, time_unit, seeds=seeds, **options)
-    if first.ok or not first.seeded:
-        return first
-    again = refine(slews, loads, measure, time_unit, **options)
-    again.rounds += first.rounds
-    again.restarted = True
-    return again

@@ -9,13 +9,16 @@ from pathlib import Path
 import numpy as np
 
 from .arcs import build_arcs
-from .characterise import (ArcPlan, ArcTask, CharacteriseError, arc_expected, arc_name, characterise_arc,
-                           corner_library, liberty_pin_capacitance, three_state_outputs, worst_tables)
+from . import constraints
+from .benches.bench import ArcPlan, CharacteriseError, arc_name
+from .characterise import ArcTask, characterise_arc, worst_tables
 from .corners import index_source, parse_corner
 from .kit import Kit
 from .liberty.read import read_cells, read_header
+from .planning import plan_corner
 from .refine import BOUND_PERCENT, BOUND_PS
 from .cache import ngspice_version
+from .shipped_tables import arc_expected, corner_library, liberty_pin_capacitance, three_state_outputs
 from .simulate import Progress, run_all
 from .table import lookup
 
@@ -236,8 +239,6 @@ def run_constraint_gate(kit: Kit, name: str, build: Path, netlists: Path, worker
     data slew interval, and each search runs to the resolution of the written
     tables.
     """
-    from . import constraints
-    from .characterise import plan_corner
     path, corner, header, library = written_library(kit, name, build)
     flops = [cell for cell in library.values() if cell.ff]
     result = result or GateResult(name)

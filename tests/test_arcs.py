@@ -9,7 +9,7 @@ import pytest
 
 from scaling_audit.arcs import (ArcError, build_arcs, edge_count, parse_function, side_states,
                                 three_state_edge, worst_over_states)
-from scaling_audit.characterise import output_edge
+from scaling_audit.benches.bench import output_edge
 from scaling_audit.cells import CELLS
 from scaling_audit.kit import open_kit
 from scaling_audit.liberty.read import Cell, Pin, Timing, read_library

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import os
+import shutil
 import zipfile
 from pathlib import Path
 
@@ -10,7 +11,9 @@ import numpy as np
 import pytest
 
 from scaling_audit import cache as cache_module
+from scaling_audit.benches.bench import CharacteriseError
 from scaling_audit.cache import Cache, CacheError, deck_key, expand_deck, ngspice_version
+from scaling_audit.characterise import code_files
 from scaling_audit.kit import open_kit
 from scaling_audit.liberty.read import read_header
 
@@ -148,6 +151,43 @@ def test_default_code_files_are_in_key(deck, tmp_path, monkeypatch):
     files = tuple(copy if path.name == "measure.py" else path for path in cache_module.CODE_FILES)
     monkeypatch.setattr(cache_module, "CODE_FILES", files)
     assert key(deck) != before
+
+
+def measuring_copy(tmp_path) -> Path:
+    """The package's bench modules, deck templates and measuring modules copied into a folder of their own."""
+    source = Path(cache_module.__file__).resolve().parent
+    package = tmp_path / "scaling_audit"
+    shutil.copytree(source / "benches", package / "benches")
+    shutil.copytree(source.parent / "decks", tmp_path / "decks")
+    for name in ("characterise.py", "decks.py"):
+        shutil.copy(source / name, package / name)
+    return package
+
+
+def test_bench_module_edit_changes_key(deck, tmp_path):
+    package = measuring_copy(tmp_path)
+    files = code_files(package)
+    assert {path.name for path in (package / "benches").glob("*.py")} <= {path.name for path in files}
+    assert {"combinational.sp", "sequential.sp", "three_state.sp"} <= {path.name for path in files}
+    before = key(deck, code_files=files)
+    assert key(deck, code_files=code_files(package)) == before
+
+    # An edit of one bench module, then a bench module that is new
+    with open(package / "benches" / "sequential.py", "a") as handle:
+        handle.write("\n# edited\n")
+    edited = key(deck, code_files=code_files(package))
+    assert edited != before
+    (package / "benches" / "wider.py").write_text("LIMIT = 1\n")
+    assert key(deck, code_files=code_files(package)) not in (before, edited)
+
+
+def test_code_files_without_benches_or_with_one_missing_fail(deck, tmp_path):
+    with pytest.raises(CharacteriseError, match="no bench module"):
+        code_files(tmp_path / "scaling_audit")
+    package = measuring_copy(tmp_path)
+    (package / "decks.py").unlink()
+    with pytest.raises(CacheError, match="decks.py"):
+        key(deck, code_files=code_files(package))
 
 
 def test_kit_model_library(tmp_path):

@@ -13,9 +13,11 @@ import pytest
 from scaling_audit import decks
 from scaling_audit.arcs import Arc, SideState
 from scaling_audit.cache import Cache, ngspice_version
-from scaling_audit.characterise import (ArcPlan, ArcResult, ArcTask, Bench, CharacteriseError, characterise_arc,
-                                        clipped_index, expected_windows, plan_corner, render_bench,
-                                        worst_tables)
+from scaling_audit.benches.bench import ArcPlan, ArcResult, Bench, CharacteriseError, expected_windows
+from scaling_audit.benches.run import render_bench
+from scaling_audit.characterise import ArcTask, characterise_arc, worst_tables
+from scaling_audit.planning import plan_corner
+from scaling_audit.shipped_tables import clipped_index
 from scaling_audit.corners import parse_corner
 from scaling_audit.kit import open_kit
 from scaling_audit.liberty.read import Header, Thresholds, read_header
@@ -193,7 +195,7 @@ def test_delay_against_ngspice_meas(tmp_path):
 # ---------------------------------------------------------------------------
 
 def test_time_step_limits():
-    from scaling_audit.characterise import EDGE_SAMPLES, STEP_LIMIT, time_step
+    from scaling_audit.benches.settings import EDGE_SAMPLES, STEP_LIMIT, time_step
     # 20 ps edge: sqrt(8 x 0.1 ps x 14.4 ps) = 3.39 ps, 20 / 25 = 0.8 ps, so 0.8 ps
     assert time_step(20e-12) == pytest.approx(20e-12 / EDGE_SAMPLES)
     # Just past 40 ps the coarse resolution applies, and the edge limit still binds
@@ -203,7 +205,7 @@ def test_time_step_limits():
 
 def test_fast_edge_resolved_to_a_tenth_of_a_picosecond(tmp_path, monkeypatch):
     """inv_1 at the least slew and load, with the chosen step and with a 0.02 ps step."""
-    import scaling_audit.characterise as characterise
+    from scaling_audit.benches import bench as bench_module
     kit, header, plan = small_plan(slews=(0.01,), loads=(0.0005,))
     corner = parse_corner("tt_025C_1v80")
     netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
@@ -213,7 +215,7 @@ def test_fast_edge_resolved_to_a_tenth_of_a_picosecond(tmp_path, monkeypatch):
                                         Cache(tmp_path / f"{folder}_cache"), ngspice_version()))
 
     chosen = run("chosen")
-    monkeypatch.setattr(characterise, "time_step", lambda slew: 0.02e-12)
+    monkeypatch.setattr(bench_module, "time_step", lambda slew: 0.02e-12)
     fine = run("fine")
     assert not chosen.holes and not fine.holes
     assert np.max(chosen.transition) < 40e-12

@@ -225,7 +225,7 @@ CORNER = "tt_025C_1v80"
 
 @pytest.fixture(scope="module")
 def dfxtp_plan():
-    from scaling_audit.characterise import plan_corner
+    from scaling_audit.planning import plan_corner
     kit = open_kit()
     corner = parse_corner(CORNER)
     header, library, plans = plan_corner(kit, corner, ["dfxtp_1"])
@@ -306,7 +306,7 @@ def test_toggle_zone_covers_the_clock_fall(dfxtp_plan, tmp_path):
 def test_zone_leaves_room_before_a_short_clock_ramp():
     # At ss_085C_1v52 the guard of a 1.22 ps step is 4.4 ps, more than the 3.3 ps between
     # 30% and 50% of a 0.01 ns clock ramp, so the zone starts earlier on that ramp
-    from scaling_audit.characterise import plan_corner
+    from scaling_audit.planning import plan_corner
     kit = open_kit()
     corner = parse_corner("ss_085C_1v52")
     header, library, plans = plan_corner(kit, corner, ["dfxtp_1"])
@@ -330,7 +330,7 @@ def test_clock_stays_low_one_data_ramp_longer(dfxtp_plan):
 
 def test_every_ss_kit_point_leaves_room_for_the_shipped_value():
     # At ss_085C_1v52 a 5 ns data ramp is 8.3 ns long, longer than the clock's settling time
-    from scaling_audit.characterise import plan_corner
+    from scaling_audit.planning import plan_corner
     kit = open_kit()
     corner = parse_corner("ss_085C_1v52")
     header, library, plans = plan_corner(kit, corner, ["dfxtp_1"])

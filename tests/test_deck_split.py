@@ -8,11 +8,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from scaling_audit import characterise
-from scaling_audit.characterise import (DECK_TRANSIENTS, ArcPlan, ArcResult, ArcTask, CharacteriseError,
-                                        characterise_arc, deck_parts, plan_corner)
+import scaling_audit.characterise as characterise
+from scaling_audit.benches.bench import ArcPlan, ArcResult, CharacteriseError
+from scaling_audit.benches.settings import DECK_TRANSIENTS
+from scaling_audit.characterise import ArcTask, characterise_arc, deck_parts
+from scaling_audit.planning import plan_corner
 from scaling_audit.corners import parse_corner
 from scaling_audit.kit import open_kit
+from scaling_audit.benches.run import run_with_rerun
 
 # ---------------------------------------------------------------------------
 # Parts of a sweep
@@ -127,7 +130,7 @@ def test_interrupted_run_simulates_only_the_rest(tmp_path, monkeypatch, capsys):
         return ArcTask(plan, corner, header, netlist, kit.model_library(), tmp_path / folder,
                        Cache(tmp_path / "cache"), ngspice_version(), progress=progress)
 
-    original = characterise.run_with_rerun
+    original = run_with_rerun
     counted = {"decks": 0, "stop": None}
 
     def counting(bench, results):

@@ -9,12 +9,17 @@ import numpy as np
 import pytest
 
 import scaling_audit.characterise as characterise
+from scaling_audit import decks, sweeps
+from scaling_audit.benches import run
 from scaling_audit.arcs import Arc, SideState
 from scaling_audit.cache import Cache, ngspice_version
-from scaling_audit.characterise import (WINDOW_DELAY, WINDOW_MIN, WINDOW_SLEW, ArcPlan, ArcTask, Bench,
-                                        CharacteriseError, characterise_arc, edge_windows, plan_corner,
-                                        render_bench, shipped_cell, step_corner, sweep_sizing, time_step,
-                                        window_corner)
+from scaling_audit.benches.bench import ArcPlan, Bench, CharacteriseError, edge_windows
+from scaling_audit.benches.run import render_bench, run_with_rerun
+from scaling_audit.benches.settings import RERUN_FACTOR, WINDOW_DELAY, WINDOW_MIN, WINDOW_SLEW, time_step
+from scaling_audit.characterise import ArcTask, characterise_arc
+from scaling_audit.planning import plan_corner
+from scaling_audit.shipped_tables import arc_expected, shipped_cell, step_corner, window_corner
+from scaling_audit.sweeps import sweep_sizing
 from scaling_audit.corners import parse_corner
 from scaling_audit.kit import open_kit
 from scaling_audit.liberty.read import read_header
@@ -158,10 +163,10 @@ def test_rerun_doubles_the_window_of_each_edge(tmp_path, monkeypatch):
         runs.append(bench)
         return [], ([] if final else [(0, 0, 1, 1)])
 
-    monkeypatch.setattr(characterise, "run_bench", run_bench)
-    characterise.run_with_rerun(bench, [])
+    monkeypatch.setattr(run, "run_bench", run_bench)
+    run_with_rerun(bench, [])
     assert len(runs) == 2
-    assert np.array_equal(runs[1].edge_windows, characterise.RERUN_FACTOR * bench.edge_windows)
+    assert np.array_equal(runs[1].edge_windows, RERUN_FACTOR * bench.edge_windows)
     assert np.array_equal(runs[1].edge_steps, bench.edge_steps)
     assert runs[1].wanted.sum() == 1 and runs[1].wanted[0, 1, 1]
 
@@ -195,7 +200,7 @@ def kit_arc(cell="inv_1"):
 
 def sized_at(kit, corner: str, arc, slews, loads):
     header, cell = shipped_cell(kit, corner, "inv_1")
-    plan = ArcPlan(cell.name, arc, slews, loads, characterise.arc_expected(cell, arc))
+    plan = ArcPlan(cell.name, arc, slews, loads, arc_expected(cell, arc))
     return edge_windows(plan, header)
 
 
@@ -238,9 +243,9 @@ def test_direct_deck_measures_each_sweep_on_its_own_windows(tmp_path, monkeypatc
         captured.append(bench)
         raise KeyError("captured")
 
-    monkeypatch.setattr(characterise, "run_with_rerun", capture)
+    monkeypatch.setattr(sweeps, "run_with_rerun", capture)
     with pytest.raises(KeyError):
-        characterise.direct_deck(kit, "ss", (-40.0,), (1.28, 1.76), "inv_1", arc, slews, loads, NETLISTS, tmp_path)
+        sweeps.direct_deck(kit, "ss", (-40.0,), (1.28, 1.76), "inv_1", arc, slews, loads, NETLISTS, tmp_path)
     bench = captured[0]
     for number, supply in enumerate((1.28, 1.76)):
         windows, steps = sweep_sizing(kit, "ss", -40.0, supply, "inv_1", arc, slews, loads)
@@ -256,7 +261,7 @@ def test_direct_deck_measures_each_sweep_on_its_own_windows(tmp_path, monkeypatc
     # Its transients read that sweep's values from the deck
     deck = render_bench(bench).read_text()
     last = bench.flat(0, 1, 1, sweep=1)
-    assert f"let fall_windows[{last}] = {characterise.decks.spice_number(bench.edge_windows[1, 0, 1, 1, 1])}" in deck
+    assert f"let fall_windows[{last}] = {decks.spice_number(bench.edge_windows[1, 0, 1, 1, 1])}" in deck
 
 
 # ---------------------------------------------------------------------------

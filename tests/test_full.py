@@ -8,7 +8,9 @@ import numpy as np
 import pytest
 
 from scaling_audit import full
-from scaling_audit.characterise import ArcOutcome, ArcResult, CornerResult, plan_corner
+from scaling_audit.benches.bench import ArcResult
+from scaling_audit.characterise import ArcOutcome
+from scaling_audit.planning import CornerResult, plan_corner
 from scaling_audit.corners import parse_corner
 from scaling_audit.full import (CornerRun, FullRunError, Medians, attribution_medians, median_percent,
                                 select_corners, signoff_include, written_medians)

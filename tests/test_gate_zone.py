@@ -8,13 +8,19 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import scaling_audit.characterise as characterise
-from scaling_audit.characterise import (START, ArcPlan, ArcTask, Bench, characterise_arc, edge_windows,
-                                        expected_windows, gate_zone, own_steps, plan_corner, render_bench)
+from scaling_audit.benches import combinational
+from scaling_audit.benches.bench import ArcPlan, Bench, CharacteriseError, edge_windows, expected_windows, own_steps
+from scaling_audit.benches.combinational import gate_zone
+from scaling_audit.benches.run import render_bench
+from scaling_audit.benches.settings import START, TAIL, ZONE_COST
+from scaling_audit.characterise import ArcTask, characterise_arc
+from scaling_audit.planning import plan_corner
 from scaling_audit.corners import parse_corner
 from scaling_audit.kit import open_kit
 from scaling_audit.rawfile import read_raw
 from scaling_audit.simulate import run_deck
+from scaling_audit.shipped_tables import arc_expected, shipped_cell
+from scaling_audit.sweeps import sweep_own_steps, sweep_sizing
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 NETLISTS = REPOSITORY / "netlists" / "extracted"
@@ -106,11 +112,11 @@ def test_zone_follows_the_faster_edge_in_either_order(tmp_path):
 
 def test_garbled_sizing_fails_clearly(tmp_path):
     bench = bench_of("tt_025C_1v80", "a2111oi_2", "B1", tmp_path)
-    with pytest.raises(characterise.CharacteriseError, match="own_steps has shape"):
+    with pytest.raises(CharacteriseError, match="own_steps has shape"):
         gate_zone(replace(bench, own_steps=bench.own_steps[:, :, :, :2]), 0, 0, 1, 0, 0)
     plan = replace(bench.plan, expected={kind: table for kind, table in bench.plan.expected.items()
                                          if kind != "rise_transition"})
-    with pytest.raises(characterise.CharacteriseError, match="no shipped rise_transition table"):
+    with pytest.raises(CharacteriseError, match="no shipped rise_transition table"):
         own_steps(plan, bench.header)
 
 
@@ -119,10 +125,10 @@ def test_zone_kept_only_below_the_gain_limit(tmp_path, monkeypatch, factor, kept
     bench = bench_of("tt_025C_1v80", "a2111oi_2", "B1", tmp_path)
     start, stop = gate_zone(bench, 0, 0, 1, 0, 0)
     step, own = bench.edge_steps[0, 0, 1, 0, 0], bench.own_steps[0, 0, 1, 0, 0]
-    length = START + bench.ramps()[1][0] + bench.window(0, 1, 0, 0) + characterise.TAIL
-    share = ((length - stop + start) / own + characterise.ZONE_COST * (stop - start) / step) / (length / step)
+    length = START + bench.ramps()[1][0] + bench.window(0, 1, 0, 0) + TAIL
+    share = ((length - stop + start) / own + ZONE_COST * (stop - start) / step) / (length / step)
     assert 0.3 < share < 0.45
-    monkeypatch.setattr(characterise, "GATE_ZONE_GAIN", share * factor)
+    monkeypatch.setattr(combinational, "GATE_ZONE_GAIN", share * factor)
     assert (gate_zone(bench, 0, 0, 1, 0, 0) is not None) == kept
 
 
@@ -181,19 +187,19 @@ def test_no_step_inside_the_zone_is_longer_than_the_fine_step(tmp_path):
 
 def test_edge_outside_the_zone_runs_again_with_the_uniform_step(tmp_path, monkeypatch):
     task = task_of("tt_025C_1v80", "a2111oi_2", "B1", tmp_path / "late", [0.01], [0.0005])
-    original = characterise.gate_zone
+    original = gate_zone
 
     def late(bench, sweep, state, edge, slew, load):
         zone = original(bench, sweep, state, edge, slew, load)
         return None if zone is None else (zone[1] + 200e-12, zone[1] + 300e-12)
 
-    monkeypatch.setattr(characterise, "gate_zone", late)
+    monkeypatch.setattr(combinational, "gate_zone", late)
     result = characterise_arc(task)
     assert not result.holes, result.holes
     assert result.runs == 2
 
-    monkeypatch.setattr(characterise, "gate_zone", original)
-    monkeypatch.setattr(characterise, "GATE_ZONE_GAIN", 0.0)
+    monkeypatch.setattr(combinational, "gate_zone", original)
+    monkeypatch.setattr(combinational, "GATE_ZONE_GAIN", 0.0)
     uniform = characterise_arc(replace(task, folder=tmp_path / "uniform"))
     assert uniform.runs == 1
     assert np.array_equal(result.delay, uniform.delay)
@@ -206,13 +212,13 @@ def test_tables_stay_within_the_bound_of_the_uniform_step(tmp_path, monkeypatch,
     _, _, plan = plan_of("tt_025C_1v80", cell, pin, sense=sense)
     slews, loads = plan.slews[[0, 2]], plan.loads[[1, 4]]
     task = task_of("tt_025C_1v80", cell, pin, tmp_path / "zone", slews, loads, sense)
-    monkeypatch.setattr(characterise, "GATE_ZONE_GAIN", 1e9)
+    monkeypatch.setattr(combinational, "GATE_ZONE_GAIN", 1e9)
     bench = bench_of("tt_025C_1v80", cell, pin, tmp_path, slews, loads)
     zoned = sum(gate_zone(bench, 0, s, e, i, j) is not None for s in range(len(plan.arc.side_states))
                 for e in range(2) for i in range(2) for j in range(2))
     assert zoned >= 4
     zone = characterise_arc(task)
-    monkeypatch.setattr(characterise, "GATE_ZONE_GAIN", 0.0)
+    monkeypatch.setattr(combinational, "GATE_ZONE_GAIN", 0.0)
     uniform = characterise_arc(replace(task, folder=tmp_path / "uniform"))
     assert not zone.holes and not uniform.holes
     for kind in ("delay", "transition"):
@@ -225,22 +231,22 @@ def test_tables_stay_within_the_bound_of_the_uniform_step(tmp_path, monkeypatch,
 # ---------------------------------------------------------------------------
 
 def own_at(kit, corner: str, arc, slews, loads):
-    header, cell = characterise.shipped_cell(kit, corner, "a2111oi_2")
-    return own_steps(ArcPlan(cell.name, arc, slews, loads, characterise.arc_expected(cell, arc)), header)
+    header, cell = shipped_cell(kit, corner, "a2111oi_2")
+    return own_steps(ArcPlan(cell.name, arc, slews, loads, arc_expected(cell, arc)), header)
 
 
 def test_sweep_own_steps_come_from_the_step_corners():
     kit = open_kit()
     _, _, plan = plan_of("ss_n40C_1v28", "a2111oi_2", "B1")
     arc, slews, loads = plan.arc, np.array([0.01, 0.5]), np.array([0.001, 0.02])
-    found = characterise.sweep_own_steps(kit, "ss", -40.0, 1.50, "a2111oi_2", arc, slews, loads)
+    found = sweep_own_steps(kit, "ss", -40.0, 1.50, "a2111oi_2", arc, slews, loads)
     assert np.array_equal(found, own_at(kit, "ss_n40C_1v60", arc, slews, loads))
-    _, fine = characterise.sweep_sizing(kit, "ss", -40.0, 1.50, "a2111oi_2", arc, slews, loads)
+    _, fine = sweep_sizing(kit, "ss", -40.0, 1.50, "a2111oi_2", arc, slews, loads)
     assert np.all(found >= fine)
     assert np.any(found > 2 * fine)
 
     # Between shipped temperatures the finest of every one
-    found = characterise.sweep_own_steps(kit, "ss", 0.0, 1.50, "a2111oi_2", arc, slews, loads)
+    found = sweep_own_steps(kit, "ss", 0.0, 1.50, "a2111oi_2", arc, slews, loads)
     cold, hot = own_at(kit, "ss_n40C_1v60", arc, slews, loads), own_at(kit, "ss_100C_1v60", arc, slews, loads)
     assert np.array_equal(found, np.minimum(cold, hot))
     assert not np.array_equal(cold, hot)

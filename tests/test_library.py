@@ -10,7 +10,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from scaling_audit import library
+from scaling_audit import repository
 from scaling_audit.cache import Cache, ngspice_version
 from scaling_audit.characterise import ArcOutcome, ArcTask, characterise_arc, pin_capacitance, point_values
 from scaling_audit.refine import Refined
@@ -18,8 +18,9 @@ from scaling_audit.corners import parse_corner
 from scaling_audit.kit import open_kit
 from scaling_audit.liberty.read import read_cells, read_header
 from scaling_audit.liberty.write import WriteError, WrittenArc, WrittenCell, conditions, lef_areas, library_text
-from scaling_audit.library import PendingError, accuracy_rows, left_out, read_pending
+from scaling_audit.pending import PendingError, accuracy_rows, left_out, read_pending
 from test_characterise import NETLISTS, small_plan
+from scaling_audit.repository import source_revision
 
 # ---------------------------------------------------------------------------
 # Pending list
@@ -227,12 +228,12 @@ def test_select_arcs_of_the_sample_carry_their_states():
 
 def test_source_revision_is_taken_once_a_process(monkeypatch):
     answers = iter(["aaaaaaaaaaaa\n", "", "bbbbbbbbbbbb\n", ""])
-    monkeypatch.setattr(library.subprocess, "run",
+    monkeypatch.setattr(repository.subprocess, "run",
                         lambda *args, **kwargs: SimpleNamespace(stdout=next(answers)))
-    library.source_revision.cache_clear()
+    source_revision.cache_clear()
     try:
-        assert library.source_revision() == "aaaaaaaaaaaa"
+        assert source_revision() == "aaaaaaaaaaaa"
         # A commit made while a run goes on does not rename its code
-        assert library.source_revision() == "aaaaaaaaaaaa"
+        assert source_revision() == "aaaaaaaaaaaa"
     finally:
-        library.source_revision.cache_clear()
+        source_revision.cache_clear()

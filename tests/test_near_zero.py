@@ -12,11 +12,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from scaling_audit import characterise
+from scaling_audit import shipped_tables, sweeps
 from scaling_audit.findings import near_zero, supply
 from scaling_audit.findings.supply import FindingError
 from scaling_audit.kit import Kit, KitError, open_kit
 from scaling_audit.liberty.read import read_cells, read_header
+from scaling_audit.benches.bench import CharacteriseError, output_edge
+from scaling_audit.shipped_tables import liberty_pin_capacitance
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 CASES = REPOSITORY / "tests" / "cases"
@@ -63,7 +65,7 @@ def costly_case_cells(monkeypatch):
 @pytest.fixture(autouse=True)
 def case_kit_z(monkeypatch):
     """The kit's Z of a case kit, read from its one corner, because it has no other corner to interpolate."""
-    kit_pin_capacitance = characterise.kit_pin_capacitance
+    kit_pin_capacitance = shipped_tables.kit_pin_capacitance
 
     def lookup(kit, process, cell, pin, temp, supply, unit):
         if not isinstance(kit, CaseKit):
@@ -71,9 +73,9 @@ def case_kit_z(monkeypatch):
         if kit.z is not None:
             return kit.z
         shipped = read_cells(kit.liberty(CORNER), [cell])[cell]
-        return characterise.liberty_pin_capacitance(shipped, pin)
+        return liberty_pin_capacitance(shipped, pin)
 
-    monkeypatch.setattr(characterise, "kit_pin_capacitance", lookup)
+    monkeypatch.setattr(shipped_tables, "kit_pin_capacitance", lookup)
 
 
 @dataclass
@@ -362,7 +364,7 @@ class RaisingDeck(FakeDeck):
     def __call__(self, kit, process, temps, supplies, cell, arc, slews, loads, netlists, build, wanted):
         if cell == "small_inv" and kit is not OLDER and len(self.calls) > 0:
             self.calls.append(dict(kit=kit, cell=cell))
-            raise characterise.CharacteriseError("made-up deck failure")
+            raise CharacteriseError("made-up deck failure")
         return super().__call__(kit, process, temps, supplies, cell, arc, slews, loads, netlists, build, wanted)
 
 
@@ -497,7 +499,7 @@ def negative_entry(tmp_path_factory):
     shipped = corner.arcs[(listed[0].cell, listed[0].arc)]
     group = near_zero.Group([corner], [shipped], "combined", np.array([slew]), np.array([load]),
                             np.ones((1, 1), dtype=bool))
-    outcome = characterise.direct_deck(kit, "ff", (100.0,), (1.95,), cell, shipped.arc, group.slews, group.loads,
+    outcome = sweeps.direct_deck(kit, "ff", (100.0,), (1.95,), cell, shipped.arc, group.slews, group.loads,
                                        NETLISTS, tmp_path_factory.mktemp("direct"),
                                        np.ones((group.nstates, 1, 1), dtype=bool))
     near_zero.take_outcome(group, outcome)
@@ -582,10 +584,10 @@ def test_direct_deck_places_the_index_less_the_kit_z(tmp_path, monkeypatch):
     enable = corner.arcs[(cells[0], ENABLE_ARC)].arc
     inverter = corner.arcs[(cells[1], "A_Y_negative_unate")].arc
     seen = []
-    monkeypatch.setattr(characterise, "run_with_rerun", lambda bench, results: seen.append(bench))
+    monkeypatch.setattr(sweeps, "run_with_rerun", lambda bench, results: seen.append(bench))
     for cell, arc, loads in (("ebufn_4", enable, ENABLE_LOADS), ("inv_1", inverter, ENABLE_LOADS),
                              ("ebufn_4", enable, (0.0052,))):
-        characterise.direct_deck(kit, "ff", (100.0,), (1.95,), cell, arc, [1.5], loads, NETLISTS, tmp_path)
+        sweeps.direct_deck(kit, "ff", (100.0,), (1.95,), cell, arc, [1.5], loads, NETLISTS, tmp_path)
     z_bench, inverter_bench, short_bench = seen
 
     # 5.254 fF of Z in the shipped file, and a different value at 1.65 V
@@ -593,17 +595,17 @@ def test_direct_deck_places_the_index_less_the_kit_z(tmp_path, monkeypatch):
     assert abs(shipped_z(kit, "ff_100C_1v65") - 0.005254) > 1e-5
     assert z_bench.deck_loads()[0] * 1e15 == pytest.approx([0.4996, 1.46844, 4.31456], abs=1e-5)
     assert inverter_bench.deck_loads()[0] == pytest.approx(np.array(ENABLE_LOADS) * 1e-12, rel=1e-12)
-    with pytest.raises(characterise.CharacteriseError, match="the deck load would be negative"):
+    with pytest.raises(CharacteriseError, match="the deck load would be negative"):
         short_bench.deck_loads()
     with pytest.raises(TypeError):
-        characterise.direct_deck(kit, "ff", (100.0,), (1.95,), "ebufn_4", enable, [1.5], ENABLE_LOADS, NETLISTS,
+        sweeps.direct_deck(kit, "ff", (100.0,), (1.95,), "ebufn_4", enable, [1.5], ENABLE_LOADS, NETLISTS,
                                  tmp_path, load_offset=0.005)
 
 
 def test_enable_entries_run_on_the_kit_z_with_both_model_libraries(tmp_path, monkeypatch):
     kit = open_kit()
     seen = []
-    monkeypatch.setattr(characterise, "run_with_rerun", filled_runs(seen, 50 * PS))
+    monkeypatch.setattr(sweeps, "run_with_rerun", filled_runs(seen, 50 * PS))
     # The listed sample runs ebufn_4's listed entries and does not search it
     result = near_zero.run_finding(kit, "listed", tmp_path, NETLISTS, cells=["ebufn_4"], corners=[ENABLE_CORNER],
                                    announce=lambda text: None)
@@ -639,7 +641,7 @@ def test_enable_entry_with_no_kit_z_fails(tmp_path, monkeypatch):
         pass
 
     seen = []
-    monkeypatch.setattr(characterise, "run_with_rerun", filled_runs(seen, 50 * PS))
+    monkeypatch.setattr(sweeps, "run_with_rerun", filled_runs(seen, 50 * PS))
     fields = (kit.name, kit.pdk_root, kit.pdk, kit.library)
     result = near_zero.run_finding(NoZ(*fields), "listed", tmp_path / "build", NETLISTS, older=NoZOlder(*fields),
                                    cells=["ebufn_4"], corners=[ENABLE_CORNER], announce=lambda text: None)
@@ -657,11 +659,11 @@ def test_enable_entry_by_hand_written_meas_deck(tmp_path):
     corner = near_zero.read_delays(kit.liberty(ENABLE_CORNER), ENABLE_CORNER, [cell])
     arc = corner.arcs[(cell, ENABLE_ARC)].arc
     rising = [number for number, state in enumerate(arc.side_states)
-              if characterise.output_edge(state, "fall") == "rise"]
+              if output_edge(state, "fall") == "rise"]
     assert rising == [1] and arc.side_states[1].assignment == {"A": 1}
     slew, index = 1.5, ENABLE_LOADS[0]
     wanted = np.array([[[False]], [[True]]])
-    found = characterise.direct_deck(kit, "ff", (100.0,), (1.95,), "ebufn_4", arc, [slew], [index], NETLISTS,
+    found = sweeps.direct_deck(kit, "ff", (100.0,), (1.95,), "ebufn_4", arc, [slew], [index], NETLISTS,
                                      tmp_path / "build", wanted)
     assert found.holes == []
     assert np.isnan(found.delay[0, 0, 1, 0, 0, 0])
@@ -820,7 +822,7 @@ class StateDeck(FakeDeck):
         deck = super().__call__(kit, process, temps, supplies, cell, arc, slews, loads, netlists, build, wanted)
         if cell == "small_tbuf" and arc.timing_type == "three_state_enable":
             for number, state in enumerate(arc.side_states):
-                edge = characterise.output_edge(state, "fall")
+                edge = output_edge(state, "fall")
                 deck.delay[0, :, number, 1] = np.where(wanted[number], (self.rising if edge == "rise"
                                                                          else self.falling) * PS, np.nan)
         return deck
@@ -889,7 +891,7 @@ def test_search_of_ebufn_4_on_the_real_deck(tmp_path, monkeypatch):
     # A made-up kit Z just above the first index load moves the walk's start to the second load
     kit = open_kit()
     z = ENABLE_LOADS[0] + 1e-7
-    monkeypatch.setattr(characterise, "kit_pin_capacitance", lambda *args: z)
+    monkeypatch.setattr(shipped_tables, "kit_pin_capacitance", lambda *args: z)
     seen = []
     filled = filled_runs(seen, 50 * PS)
 
@@ -898,7 +900,7 @@ def test_search_of_ebufn_4_on_the_real_deck(tmp_path, monkeypatch):
         bench.deck_loads()
         filled(bench, results)
 
-    monkeypatch.setattr(characterise, "run_with_rerun", rendered)
+    monkeypatch.setattr(sweeps, "run_with_rerun", rendered)
     result = near_zero.run_finding(kit, "full", tmp_path, NETLISTS, cells=["ebufn_4"], corners=[ENABLE_CORNER],
                                    announce=lambda text: None)
 

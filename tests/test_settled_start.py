@@ -10,12 +10,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import scaling_audit.characterise as characterise
-from scaling_audit.characterise import (ArcPlan, ArcResult, ArcTask, Bench, characterise_arc, expected_windows,
-                                        measure_point, plan_corner, render_bench, run_with_rerun)
+from scaling_audit.benches import bench, combinational, sequential, settings
+from scaling_audit.benches.bench import ArcPlan, ArcResult, Bench, expected_windows
+from scaling_audit.benches.run import measure_point, render_bench, run_with_rerun
+from scaling_audit.characterise import ArcTask, characterise_arc
+from scaling_audit.planning import plan_corner
 from scaling_audit.corners import parse_corner
 from scaling_audit.kit import open_kit
 from scaling_audit.simulate import run_deck
+from scaling_audit.benches.sequential import clock_period
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 NETLISTS = REPOSITORY / "netlists" / "extracted"
@@ -121,11 +124,12 @@ def test_edge_from_dc_matches_a_hand_deck_and_ignores_the_hold(tmp_path, monkeyp
                                                                input_edge, ramp, load):
     kit, header, plan = one_point_plan(cell.split("__")[1], related, assignment, ramp, load * 1e12)
     short = bench_point(tmp_path / "short", kit, header, plan)
-    monkeypatch.setattr(characterise, "START", LONG_START)
+    for module in (bench, combinational):
+        monkeypatch.setattr(module, "START", LONG_START)
     long = bench_point(tmp_path / "long", kit, header, plan)
     hand = hand_slew(tmp_path / "hand", kit, header, plan, input_edge, ramp, load)
 
-    edge = characterise.EDGES.index(input_edge)
+    edge = settings.EDGES.index(input_edge)
     assert short.transition[edge] == pytest.approx(hand, rel=0.005)
     for number in range(2):
         assert abs(short.transition[number] - long.transition[number]) < 0.1e-12
@@ -179,8 +183,8 @@ def test_clock_to_q_ignores_a_doubled_period(tmp_path, monkeypatch):
                                         tmp_path / folder, None, "ngspice"))
 
     single = run("single")
-    original = characterise.clock_period
-    monkeypatch.setattr(characterise, "clock_period", lambda rise, fall, window: 2 * original(rise, fall, window))
+    original = clock_period
+    monkeypatch.setattr(sequential, "clock_period", lambda rise, fall, window: 2 * original(rise, fall, window))
     double = run("double")
     assert not single.holes and not double.holes, single.holes + double.holes
     assert np.max(np.abs(single.delay - double.delay)) < 0.1e-12

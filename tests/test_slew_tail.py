@@ -13,7 +13,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from scaling_audit import characterise
+from scaling_audit.rawfile import RawFileError
 from scaling_audit.arcs import build_arcs
 from scaling_audit.cells import AUDITED
 from scaling_audit.findings import slew_tail
@@ -24,6 +24,10 @@ from scaling_audit.kit import open_kit
 from scaling_audit.liberty.read import read_header
 from scaling_audit.measure import MeasureError
 from scaling_audit.table import lookup
+from scaling_audit import sweeps
+from scaling_audit.benches.bench import CharacteriseError, subckt_ports
+from scaling_audit.benches.run import measure_point, render_bench
+from scaling_audit.shipped_tables import corner_library, matching_timing
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 CASES = REPOSITORY / "tests" / "cases"
@@ -218,7 +222,7 @@ run
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_receiver_delay_difference_against_a_meas_deck(tmp_path):
     kit = open_kit()
-    header, library = characterise.corner_library(kit, slew_tail.CORNER, ["clkbuf_8", "inv_1"])
+    header, library = corner_library(kit, slew_tail.CORNER, ["clkbuf_8", "inv_1"])
     cell = library[kit.cell_name("clkbuf_8")]
     arc = next(arc for arc in build_arcs(cell) if arc_label(arc) == "A_X_positive_unate")
     wires = kit_ladders(kit, (1000.0,))
@@ -239,7 +243,7 @@ def test_receiver_delay_difference_against_a_meas_deck(tmp_path):
     begin = tail.ramp[0.0]
     ramp = f"0 {VDD} {begin:.6e} {VDD} {begin + tail.ramp_length():.6e} 0"
     inv = (NETLISTS / "sky130_fd_sc_hd__inv_1.spice").resolve()
-    ports = characterise.subckt_ports(inv, "sky130_fd_sc_hd__inv_1")
+    ports = subckt_ports(inv, "sky130_fd_sc_hd__inv_1")
     nodes = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
     thresholds = header.thresholds
     deck = MEAS_DECK.format(
@@ -320,7 +324,7 @@ def test_three_state_window_lookup_counts_the_shipped_pin_capacitance():
     ladder, slew = result.wires[-1], plan.slews[-1]
     receiver = max(slew_tail.receiver_capacitance(library, kit, name) for name in slew_tail.RECEIVERS) * 1e-12
     load = (ladder.capacitance + receiver) * 1e12 + 0.005204
-    timing = characterise.matching_timing(cell, plan.arc)
+    timing = matching_timing(cell, plan.arc)
     delay = max(lookup(timing.table(kind), slew, load) for kind in ("cell_rise", "cell_fall")) * 1e-9
     slews = [lookup(timing.table(kind), slew, load) * 1e-9 for kind in ("rise_transition", "fall_transition")]
     elmore = ladder.resistance * (ladder.capacitance / 2 + receiver)
@@ -444,7 +448,7 @@ run
 def bench_point(tmp_path, cell_name: str, label: str, state: int):
     """Plot 0 into inv_1 of one side state on 1000 um at an input slew of 0.2 ns, from the wire bench."""
     kit = open_kit()
-    header, library = characterise.corner_library(kit, slew_tail.CORNER, [cell_name, "clkbuf_8", "inv_1"])
+    header, library = corner_library(kit, slew_tail.CORNER, [cell_name, "clkbuf_8", "inv_1"])
     thresholds = header.thresholds
     assert (thresholds.slew_lower_rise, thresholds.slew_upper_rise, thresholds.derate) == (0.2, 0.8, 1.0)
     cell = library[kit.cell_name(cell_name)]
@@ -471,10 +475,10 @@ def hand_run(tmp_path, kit, cell: str, wire: Ladder, sources: str, pins: dict, i
     levels = (0.2, 0.8, 0.98) if far_edge == "rise" else (0.8, 0.2, 0.02)
     deck = HAND_DECK.format(
         driver_cell=cell, models=kit.model_library(), driver=driver, inv=inv, sources=sources,
-        driver_ports=" ".join(rails.get(port, pins.get(port)) for port in characterise.subckt_ports(driver, cell)),
+        driver_ports=" ".join(rails.get(port, pins.get(port)) for port in subckt_ports(driver, cell)),
         ladder="\n".join(ladder),
         rx_ports=" ".join(rails.get(port, {"A": "far", "Y": "y"}.get(port))
-                          for port in characterise.subckt_ports(inv, "sky130_fd_sc_hd__inv_1")),
+                          for port in subckt_ports(inv, "sky130_fd_sc_hd__inv_1")),
         initial=initial, stop=f"{stop:.6e}", related=related, in_edge=in_edge, in_count=in_count,
         far_edge=far_edge, first=levels[0] * VDD, last=levels[1] * VDD, v98=levels[2] * VDD)
     (tmp_path / "hand.sp").write_text(deck)
@@ -534,7 +538,7 @@ def test_enable_bench_against_a_hand_written_deck(tmp_path):
 
 def figure_arc(cell_name: str, label: str):
     kit = open_kit()
-    header, library = characterise.corner_library(kit, slew_tail.CORNER, [cell_name])
+    header, library = corner_library(kit, slew_tail.CORNER, [cell_name])
     cell = library[kit.cell_name(cell_name)]
     return kit, cell, next(arc for arc in build_arcs(cell) if arc_label(arc) == label)
 
@@ -563,16 +567,16 @@ def test_three_state_figure_deck_loads_the_figure_load_alone(tmp_path):
     # By hand: 55 C has no table, so both shipped tt temperatures size the window, each at 10 fF plus its own Z
     windows = []
     for corner in ("tt_025C_1v80", "tt_100C_1v80"):
-        shipped = characterise.corner_library(kit, corner, ["ebufn_4"])[1][kit.cell_name("ebufn_4")]
+        shipped = corner_library(kit, corner, ["ebufn_4"])[1][kit.cell_name("ebufn_4")]
         load = 0.01 + shipped.pins["Z"].capacitance
-        timing = characterise.matching_timing(shipped, arc)
+        timing = matching_timing(shipped, arc)
         delay = max(lookup(timing.table(kind), 0.1, load) for kind in ("cell_rise", "cell_fall")) * 1e-9
         slews = [lookup(timing.table(kind), 0.1, load) * 1e-9 for kind in ("rise_transition", "fall_transition")]
         windows.append(max(100e-12, 1.5 * delay + 3.5 * max(slews)))
     assert bench.windows[0, 0, 0] == pytest.approx(max(windows), rel=1e-12)
     assert bench.plan.loads[0] == pytest.approx(0.015204)
 
-    deck = characterise.render_bench(bench).read_text()
+    deck = render_bench(bench).read_text()
     assert "let loads[0] = 1e-14\n" in deck and "let rises[0] = 1.66666666667e-10\n" in deck
     assert "let state_te_b = vector(2) * 0\n" in deck and "let state_te_b[0]" not in deck
 
@@ -582,7 +586,7 @@ def test_figure_deck_with_a_missing_netlist_fails(tmp_path):
     with pytest.raises(FindingError, match="netlist missing: .*sky130_fd_sc_hd__ebufn_4.spice"):
         slew_tail.figure_bench(kit, arc, tmp_path, tmp_path / "build")
     _, cell, arc = figure_arc("sdfxtp_1", "CLK_Q_non_unate")
-    with pytest.raises(characterise.CharacteriseError, match="netlist missing: .*sky130_fd_sc_hd__sdfxtp_1.spice"):
+    with pytest.raises(CharacteriseError, match="netlist missing: .*sky130_fd_sc_hd__sdfxtp_1.spice"):
         slew_tail.figure_deck(kit, cell, arc, tmp_path, tmp_path / "build")
 
 
@@ -592,8 +596,8 @@ def test_garbled_raw_file_of_the_figure_deck_fails(tmp_path):
     raw = tmp_path / "point_0"
     good = (CASES / "rc_raw_binary.raw").read_bytes()
     raw.write_bytes(good[: len(good) // 2])
-    with pytest.raises(characterise.RawFileError):
-        characterise.measure_point(raw, bench, 0, 0, 0, VDD)
+    with pytest.raises(RawFileError):
+        measure_point(raw, bench, 0, 0, 0, VDD)
 
 
 def figure_outcome(arc, delays, holes=()):
@@ -655,7 +659,7 @@ def hand_slews(folder: Path, kit, cell: str, vdd: float, sources: str, pins: dic
     rails = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
     deck = FIGURE_DECK.format(cell=cell, models=kit.model_library(), netlist=netlist, vdd=vdd, sources=sources,
                               ports=" ".join(rails.get(port, pins.get(port))
-                                             for port in characterise.subckt_ports(netlist, cell)),
+                                             for port in subckt_ports(netlist, cell)),
                               output=output, stop=f"{stop:.6e}", low=0.2 * vdd, high=0.8 * vdd)
     folder.mkdir()
     (folder / "hand.sp").write_text(deck)
@@ -697,7 +701,7 @@ def test_sdfxtp_1_figure_slews_against_a_hand_written_deck(tmp_path):
     kit, cell, arc = figure_arc("sdfxtp_1", "CLK_Q_non_unate")
     arc = replace(arc, side_states=(arc.side_states[0],))
     assert arc.side_states[0].label == "D toggled, SCD=0 SCE=0"
-    outcome = characterise.direct_deck(kit, "tt", (25.0,), (1.80,), "sdfxtp_1", arc, [0.1], [0.01], NETLISTS,
+    outcome = sweeps.direct_deck(kit, "tt", (25.0,), (1.80,), "sdfxtp_1", arc, [0.1], [0.01], NETLISTS,
                                        tmp_path)
     assert outcome.holes == []
     figures = {figure.edge: figure for figure in slew_tail.slew_figures(outcome, cell.name, arc, kit)}

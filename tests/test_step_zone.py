@@ -10,10 +10,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import scaling_audit.characterise as characterise
-from scaling_audit.characterise import (STEP_LIMIT, ArcPlan, ArcTask, Bench, ZoneError,
-                                        characterise_arc, check_zone, edge_zone, expected_windows, plan_corner,
-                                        render_bench)
+from scaling_audit.benches import sequential
+from scaling_audit.benches.bench import ArcPlan, Bench, ZoneError, check_zone, expected_windows
+from scaling_audit.benches.run import render_bench
+from scaling_audit.benches.sequential import clock_edge_at, edge_zone
+from scaling_audit.benches.settings import STEP_LIMIT, ZONE_START
+from scaling_audit.characterise import ArcTask, characterise_arc
+from scaling_audit.planning import plan_corner
 from scaling_audit.corners import parse_corner
 from scaling_audit.kit import open_kit
 from scaling_audit.liberty.read import Thresholds
@@ -61,9 +64,9 @@ def test_zone_only_on_flip_flops_with_a_fine_step(tmp_path):
 
     # The zone lies inside the measured window and holds the expected edge
     rise, fall = flop.ramps()
-    edge = characterise.clock_edge_at(rise[1], fall[1], flop.windows[0, 1, 0])
+    edge = clock_edge_at(rise[1], fall[1], flop.windows[0, 1, 0])
     start, stop = edge_zone(flop, 0, 1, 0)
-    assert start == edge + characterise.ZONE_START * rise[1]
+    assert start == edge + ZONE_START * rise[1]
     assert start < stop <= edge + rise[1] + flop.windows[0, 1, 0]
     unit = flop.header.time_unit
     expected = edge + 0.5 * rise[1] + flop.plan.expected["cell_rise"].values[-1, 0] * unit
@@ -73,7 +76,7 @@ def test_zone_only_on_flip_flops_with_a_fine_step(tmp_path):
 def test_zone_dropped_where_the_uniform_step_is_cheaper(tmp_path, monkeypatch):
     flop = bench_of("tt_025C_1v80", "dfxtp_1", [0.01], [0.0005], tmp_path)
     assert edge_zone(flop, 0, 0, 0) is not None
-    monkeypatch.setattr(characterise, "ZONE_OVERHEAD", 1e6)
+    monkeypatch.setattr(sequential, "ZONE_OVERHEAD", 1e6)
     assert edge_zone(flop, 0, 0, 0) is None
 
 
@@ -142,13 +145,13 @@ def test_edge_outside_the_zone_runs_again_with_the_uniform_step(tmp_path, monkey
     netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
     task = ArcTask(plan, parse_corner("tt_025C_1v80"), header, netlist, kit.model_library(), tmp_path / "run",
                    None, "ngspice")
-    original = characterise.edge_zone
+    original = edge_zone
 
     def early(bench, state, slew, load):
         zone = original(bench, state, slew, load)
         return None if zone is None else (zone[0] - 2e-9, zone[0] - 1.5e-9)
 
-    monkeypatch.setattr(characterise, "edge_zone", early)
+    monkeypatch.setattr(sequential, "edge_zone", early)
     result = characterise_arc(task)
     assert not result.holes, result.holes
     assert result.runs == 2

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from scaling_audit import characterise
+from scaling_audit import sweeps
 from scaling_audit.corners import parse_corner
 from scaling_audit.findings import report, supply
 from scaling_audit.findings.supply import FindingError
@@ -418,19 +418,19 @@ def command_args(tmp_path, **changed):
 
 def test_command_fails_on_a_hole_and_takes_direct_runs_at_call_time(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(supply, "open_kit", lambda name: case_kit())
-    monkeypatch.setattr(characterise, "direct_runs", FakeDirect(hole=(0, 0, 0)), raising=False)
+    monkeypatch.setattr(sweeps, "direct_runs", FakeDirect(hole=(0, 0, 0)), raising=False)
     assert supply.run(command_args(tmp_path)) == 1
     printed = capsys.readouterr().out
     assert "output did not settle" in printed and "1 holes" in printed
     assert (tmp_path / "build" / "findings" / "supply" / "flow.png").is_file()
 
-    monkeypatch.setattr(characterise, "direct_runs", FakeDirect(), raising=False)
+    monkeypatch.setattr(sweeps, "direct_runs", FakeDirect(), raising=False)
     assert supply.run(command_args(tmp_path)) == 0
 
 
 def test_command_fails_on_a_missing_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(supply, "open_kit", lambda name: case_kit(ss_n40C_1v76=None))
-    monkeypatch.setattr(characterise, "direct_runs", FakeDirect(), raising=False)
+    monkeypatch.setattr(sweeps, "direct_runs", FakeDirect(), raising=False)
     assert supply.run(command_args(tmp_path)) == 1
     assert "supply_ss_n40C_1v76.lib" in capsys.readouterr().out
 

@@ -9,13 +9,18 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from scaling_audit import characterise, library
-from scaling_audit.arcs import SideState
+from scaling_audit.arcs import SideState, build_arcs
 from scaling_audit.corners import parse_corner
 from scaling_audit.findings import temperature
 from scaling_audit.findings.supply import FindingError
 from scaling_audit.kit import KitError, open_kit
 from scaling_audit.table import lookup
+from scaling_audit import sweeps
+from scaling_audit.benches.bench import CharacteriseError
+from scaling_audit.library import LibraryRun
+from scaling_audit.library_report import report_text
+from scaling_audit.shipped_tables import corner_library
+from scaling_audit.sweeps import deck_groups
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 CASES = REPOSITORY / "tests" / "cases"
@@ -296,12 +301,12 @@ def test_beyond_temperatures_are_flagged_and_left_out_of_slopes(tmp_path):
 
 def test_extrapolated_operating_point_is_said_in_the_liberty_report():
     corner = parse_corner("ss_150C_1v60")
-    run = library.LibraryRun("ss_150C_1v60", Path("x.lib"), SimpleNamespace(corner=corner, outcomes=[]))
+    run = LibraryRun("ss_150C_1v60", Path("x.lib"), SimpleNamespace(corner=corner, outcomes=[]))
     assert "ss_150C_1v60 lies outside -40 to 125 C, so every table in it is extrapolated" in \
-        library.report_text(run, "scaling-audit liberty ss_150C_1v60")
-    inside = library.LibraryRun("ss_085C_1v52", Path("x.lib"),
+        report_text(run, "scaling-audit liberty ss_150C_1v60")
+    inside = LibraryRun("ss_085C_1v52", Path("x.lib"),
                                 SimpleNamespace(corner=parse_corner("ss_085C_1v52"), outcomes=[]))
-    assert "extrapolated" not in library.report_text(inside, "scaling-audit liberty ss_085C_1v52")
+    assert "extrapolated" not in report_text(inside, "scaling-audit liberty ss_085C_1v52")
 
 
 # ---------------------------------------------------------------------------
@@ -343,26 +348,26 @@ def test_unnamed_hole_fails(tmp_path):
 
 def test_large_sweep_is_split_into_decks():
     supplies = (1.28, 1.35, 1.40, 1.44, 1.60, 1.76)
-    groups = characterise.deck_groups(temperature.TEMPS, supplies, 200)
+    groups = deck_groups(temperature.TEMPS, supplies, 200)
     # 9,600 transients in all: each temperature takes two decks, five supplies and one
     assert [(len(temps), len(volts)) for temps, volts in groups] == [(1, 5), (1, 1)] * 8
     covered = sorted((temp, vdd) for temps, volts in groups for temp in temps for vdd in volts)
     assert covered == sorted((temp, vdd) for temp in temperature.TEMPS for vdd in supplies)
 
-    groups = characterise.deck_groups(temperature.TEMPS, supplies, 50)
+    groups = deck_groups(temperature.TEMPS, supplies, 50)
     assert [len(temps) for temps, _ in groups] == [3, 3, 2]
     assert all(50 * len(temps) * len(volts) <= 1000 for temps, volts in groups)
 
-    with pytest.raises(characterise.CharacteriseError, match="more than 1000"):
-        characterise.deck_groups(temperature.TEMPS, supplies, 1002)
+    with pytest.raises(CharacteriseError, match="more than 1000"):
+        deck_groups(temperature.TEMPS, supplies, 1002)
 
 
 def test_direct_deck_sweeps_temperatures_in_one_deck(tmp_path):
     kit = open_kit("sky130hd")
     cell = kit.cell_name("inv_1")
-    _, shipped = characterise.corner_library(kit, "tt_025C_1v80", ["inv_1"])
-    [arc] = characterise.build_arcs(shipped[cell])
-    found = characterise.direct_deck(kit, "tt", (-40.0, 125.0), (1.80,), "inv_1", arc, [0.05], [0.005],
+    _, shipped = corner_library(kit, "tt_025C_1v80", ["inv_1"])
+    [arc] = build_arcs(shipped[cell])
+    found = sweeps.direct_deck(kit, "tt", (-40.0, 125.0), (1.80,), "inv_1", arc, [0.05], [0.005],
                                      REPOSITORY / "netlists" / "extracted", tmp_path)
     assert found.holes == []
     assert found.delay.shape == (2, 1, 1, 2, 1, 1) and found.transients == 4

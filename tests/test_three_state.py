@@ -12,9 +12,9 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from scaling_audit import characterise, three_state
+from scaling_audit.benches import three_state
 from scaling_audit.arcs import build_arcs
-from scaling_audit.characterise import ArcPlan, Bench, UnsettledError, expected_windows
+from scaling_audit.benches.bench import ArcPlan, Bench, CharacteriseError, UnsettledError, expected_windows
 from scaling_audit.corners import parse_corner
 from scaling_audit.kit import open_kit
 from scaling_audit.liberty import read
@@ -23,6 +23,9 @@ from scaling_audit.measure import MeasureError, crossings
 from scaling_audit.rawfile import RawFileError, read_raw
 from scaling_audit.simulate import run_deck
 from scaling_audit.table import Table
+from scaling_audit.benches.run import render_bench
+from scaling_audit.benches.settings import START
+from scaling_audit.shipped_tables import arc_expected
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 NETLIST = REPOSITORY / "netlists" / "extracted" / "sky130_fd_sc_hd__ebufn_4.spice"
@@ -270,7 +273,7 @@ def synthetic_bench(loads, offset):
 def test_deck_load_just_either_side_of_the_output_capacitance():
     fixed = three_state.fixture(synthetic_bench([0.0051, 0.1], 0.005))
     assert fixed.deck_loads[0, 0] == pytest.approx(0.0001e-12, rel=1e-6)
-    with pytest.raises(characterise.CharacteriseError, match="below the output's own capacitance"):
+    with pytest.raises(CharacteriseError, match="below the output's own capacitance"):
         three_state.fixture(synthetic_bench([0.0049, 0.1], 0.005))
 
 
@@ -348,7 +351,7 @@ def direct_run(measured, state, load_index):
     rail = "VPWR" if high else "VGND"
     sensors = [f"i(v.xdut.vsense_{device.name.lower()})" for device in devices if device.rail == rail]
     rise, _ = bench.ramps()
-    start = characterise.START
+    start = START
     vdd = bench.corner.vdd
     saved = " ".join(["v(n_te_b)", "v(n_z)", "i(vload)"] + sensors)
     deck = "\n".join([
@@ -415,11 +418,11 @@ def test_deck_load_plus_z_capacitance_is_the_index(measured):
 
     # The A to Z bench loads Z the same way
     arc = next(arc for arc in build_arcs(measured["cell"]) if arc.related_pin == "A")
-    plan = replace(bench.plan, arc=arc, expected=characterise.arc_expected(measured["cell"], arc))
+    plan = replace(bench.plan, arc=arc, expected=arc_expected(measured["cell"], arc))
     windows, steps = expected_windows(plan, bench.header, len(arc.side_states))
     combinational = replace(bench, plan=plan, folder=measured["folder"] / "a_to_z", windows=windows, steps=steps,
                             wanted=np.ones(windows.shape, dtype=bool))
-    text = characterise.render_bench(combinational).read_text()
+    text = render_bench(combinational).read_text()
     assert float(re.search(r"^let loads\[0\] = (\S+)$", text, re.MULTILINE).group(1)) == pytest.approx(deck_load)
 
 

@@ -10,12 +10,16 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from scaling_audit import characterise, three_state
+from scaling_audit import shipped_tables, sweeps
+from scaling_audit.benches import three_state
 from scaling_audit.arcs import build_arcs
-from scaling_audit.characterise import ArcPlan, Bench, CharacteriseError, corner_value, kit_pin_capacitance
+from scaling_audit.benches.bench import ArcPlan, Bench, CharacteriseError
+from scaling_audit.shipped_tables import (arc_expected, corner_library, corner_value, kit_pin_capacitance,
+                                          matching_timing)
 from scaling_audit.corners import SHIPPED, parse_corner
 from scaling_audit.kit import open_kit
 from scaling_audit.liberty.read import read_cells, read_header
+from scaling_audit.benches.run import render_bench
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 CASES = REPOSITORY / "tests" / "cases"
@@ -126,7 +130,7 @@ def ss_values() -> dict[str, float]:
 
 
 def test_kit_pin_capacitance_reads_each_shipped_file(tmp_path):
-    characterise._sizing.clear()
+    shipped_tables._sizing.clear()
     values = ss_values()
     kit = TriKit(tmp_path, values)
     corners = {(parse_corner(name).temp, parse_corner(name).vdd): value for name, value in values.items()}
@@ -138,7 +142,7 @@ def test_kit_pin_capacitance_reads_each_shipped_file(tmp_path):
 
 
 def test_missing_z_capacitance_in_a_shipped_file_fails(tmp_path):
-    characterise._sizing.clear()
+    shipped_tables._sizing.clear()
     values = {**ss_values(), "ss_100C_1v60": None}
     kit = TriKit(tmp_path, values)
     with pytest.raises(CharacteriseError, match=r"ss_100C_1v60\.lib.*has no shipped capacitance"):
@@ -160,10 +164,10 @@ def test_kit_z_capacitance_of_ebufn_4_lies_between_its_corners():
 
 def ebufn_bench(tmp_path, arc_type, loads, offsets, temps=(-40.0, 100.0), supplies=(1.44, 1.60)):
     kit = open_kit()
-    header, library = characterise.corner_library(kit, "ss_n40C_1v44", ["ebufn_4"])
+    header, library = corner_library(kit, "ss_n40C_1v44", ["ebufn_4"])
     cell = library[kit.cell_name("ebufn_4")]
     arc = next(arc for arc in build_arcs(cell) if arc.timing_type == arc_type)
-    plan = ArcPlan(cell.name, arc, np.array([0.05]), np.asarray(loads), characterise.arc_expected(cell, arc))
+    plan = ArcPlan(cell.name, arc, np.array([0.05]), np.asarray(loads), arc_expected(cell, arc))
     shape = (len(arc.side_states), 1, len(loads))
     corner = parse_corner("ss_n40C_1v44")
     return Bench(plan, corner, header, NETLISTS / f"{cell.name}.spice", kit.model_library(), tmp_path / arc_type,
@@ -178,7 +182,7 @@ def deck_vector(text: str, name: str) -> list[float]:
     return values[:-1]
 
 
-@pytest.mark.parametrize("arc_type, render", [("combinational", characterise.render_bench),
+@pytest.mark.parametrize("arc_type, render", [("combinational", render_bench),
                                               ("three_state_enable", three_state.render_three_state)])
 def test_every_sweep_has_its_own_loads(tmp_path, arc_type, render):
     # Sweeps in deck order: -40 C 1.44 V, -40 C 1.60 V, 100 C 1.44 V, 100 C 1.60 V
@@ -210,12 +214,12 @@ def test_a_deck_load_below_zero_fails(tmp_path):
 def test_direct_deck_loads_each_sweep_with_the_kit_z_there(tmp_path, monkeypatch):
     kit = open_kit()
     cell = kit.cell_name("ebufn_4")
-    _, library = characterise.corner_library(kit, "ss_n40C_1v44", ["ebufn_4"])
+    _, library = corner_library(kit, "ss_n40C_1v44", ["ebufn_4"])
     arc = next(arc for arc in build_arcs(library[cell]) if arc.timing_type == "three_state_enable")
     seen = []
-    monkeypatch.setattr(characterise, "run_with_rerun", lambda bench, results: seen.append(bench))
+    monkeypatch.setattr(sweeps, "run_with_rerun", lambda bench, results: seen.append(bench))
     temps, supplies = (-40.0, 25.0), (1.44, 1.52)
-    characterise.direct_deck(kit, "ss", temps, supplies, "ebufn_4", arc, [0.05], [0.008], NETLISTS, tmp_path)
+    sweeps.direct_deck(kit, "ss", temps, supplies, "ebufn_4", arc, [0.05], [0.008], NETLISTS, tmp_path)
     [bench] = seen
     z = {(temp, vdd): kit_pin_capacitance(kit, "ss", "ebufn_4", "Z", temp, vdd, 1e-12)
          for temp in temps for vdd in supplies}
@@ -238,9 +242,9 @@ def test_a_to_z_against_a_hand_written_meas_deck(tmp_path):
     lower = read_cells(kit.liberty("ss_n40C_1v44"), [cell])[cell]
     upper = read_cells(kit.liberty("ss_n40C_1v60"), [cell])[cell]
     arc = next(arc for arc in build_arcs(lower) if arc.related_pin == "A")
-    index = float(characterise.matching_timing(lower, arc).table("cell_rise").index_2[1])
+    index = float(matching_timing(lower, arc).table("cell_rise").index_2[1])
     slew = 0.05
-    found = characterise.direct_deck(kit, "ss", (-40.0,), (1.52,), "ebufn_4", arc, [slew], [index], NETLISTS,
+    found = sweeps.direct_deck(kit, "ss", (-40.0,), (1.52,), "ebufn_4", arc, [slew], [index], NETLISTS,
                                      tmp_path / "build")
     assert found.holes == []
     direct = float(found.delay[0, 0, 0, 0, 0, 0])

@@ -7,19 +7,20 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import characterise, three_state
+from ..benches import three_state
 from ..arcs import THREE_STATE_TYPES, ArcError, worst_over_states
 from ..cells import AUDITED
-from ..characterise import DECK_TRANSIENTS, EDGES, CharacteriseError, edges_per_point
+from ..benches.bench import CharacteriseError, edges_per_point
+from ..benches.settings import DECK_TRANSIENTS, EDGES
 from ..decks import DeckError
 from ..measure import MeasureError
 from ..rawfile import RawFileError
-from ..simulate import SimulationError
+from ..simulate import SimulationError, run_all
 from ..corners import SHIPPED, CornerError
 from ..kit import Kit, KitError, open_kit
 from ..liberty.read import Header, LibertyError
-from ..library import source_revision
-from ..simulate import run_all
+from .. import shipped_tables, sweeps
+from ..repository import source_revision
 from ..table import TableError
 from . import report
 from .supply import FindingError, ShippedArc, ShippedCorner, read_corner, short
@@ -433,7 +434,7 @@ def kit_z(kit, corner: ShippedCorner, cell: str, pin: str) -> float:
     """The kit's capacitance of a three-state output at a shipped corner, in the corner's capacitance unit."""
     where = f"{short(cell)} {pin} at {corner.name}"
     try:
-        value = characterise.kit_pin_capacitance(kit, corner.corner.process, short(cell), pin, corner.corner.temp,
+        value = shipped_tables.kit_pin_capacitance(kit, corner.corner.process, short(cell), pin, corner.corner.temp,
                                                  corner.vdd, corner.header.capacitance_unit)
     except (CharacteriseError, KitError, LibertyError, TableError, CornerError) as error:
         raise FindingError(f"{where}: no kit Z capacitance, so the search can't place its deck loads: "
@@ -730,9 +731,7 @@ def failed_deck(group: Group, reason: str) -> FailedDeck:
 def run_finding(kit, sample: str, build: Path, netlists: Path, deck=None, older=None, cells=None,
                 corners=None, workers: int | None = None, announce=print) -> FindingResult:
     if deck is None:
-        deck = getattr(characterise, "direct_deck", None)
-        if deck is None:
-            raise FindingError("scaling_audit.characterise has no direct_deck, so no direct run can be made")
+        deck = sweeps.direct_deck
     older = older_kit(kit) if older is None else older
     plan = plan_finding(kit, sample, cells, corners)
     result = plan.result

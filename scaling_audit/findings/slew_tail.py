@@ -8,20 +8,26 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import characterise, decks
+from .. import decks, sweeps
 from ..arcs import EDGE_TYPES, build_arcs, three_state_edge
-from ..characterise import (DATA_STEP, EDGES, START, TABLE_EDGE, TAIL, WINDOW_DELAY, WINDOW_MIN, WINDOW_SLEW,
-                            CharacteriseError, clock_period, corner_library, data_alters, liberty_pin_capacitance,
-                            matching_timing, output_edge, subckt_ports, three_state_outputs, time_step)
+from ..benches.bench import (SUPPLY_NETS, ArcPlan as BenchPlan, ArcResult, Bench, CharacteriseError, expected_windows,
+                             net, output_edge, subckt_ports)
+from ..benches.run import run_with_rerun
+from ..benches.sequential import clock_period, data_alters
+from ..benches.settings import (DATA_STEP, DECK_TRANSIENTS, EDGES, START, TAIL, WINDOW_DELAY, WINDOW_MIN,
+                                WINDOW_SLEW, time_step)
+from ..characterise import TABLE_EDGE
+from ..shipped_tables import corner_library, liberty_pin_capacitance, matching_timing, three_state_outputs
 from ..corners import Corner, CornerError, parse_corner
 from ..kit import KitError, open_kit
 from ..liberty.read import Header, LibertyError
-from ..library import source_revision
+from ..repository import source_revision
 from ..measure import MeasureError, crossings, measure_edge, settled
 from ..paths import WIRE_LAYER, wire_layer
 from ..rawfile import RawFileError, read_raw
 from ..simulate import run_all, run_deck
 from ..spef import SpefError, Wire, wire_elements
+from ..sweeps import DeckResult, sizing_cells
 from ..table import TableError, lookup
 from . import report
 from .supply import FindingError, arc_label, short
@@ -296,7 +302,7 @@ def plan_arc(cell, arc, slews, wires: list[Ladder], header: Header, receivers: d
     return ArcPlan(cell.name, arc, arc_label(arc), tuple(slews), windows, steps, kind, own)
 
 
-def check_deck_size(plan: ArcPlan, limit: int = characterise.DECK_TRANSIENTS) -> None:
+def check_deck_size(plan: ArcPlan, limit: int = DECK_TRANSIENTS) -> None:
     """Refuse an arc whose wire deck would hold more than limit transients."""
     if plan.transients > limit:
         raise FindingError(f"{short(plan.cell)} {plan.label}: {plan.transients} transients in one deck, "
@@ -315,7 +321,7 @@ def ramp_seconds(header: Header, slews) -> tuple[np.ndarray, np.ndarray]:
 # ---------------------------------------------------------------------------
 
 def node(pin: str) -> str:
-    return characterise.net(pin)
+    return net(pin)
 
 
 def netlist_of(netlists: Path, kit, cell: str) -> Path:
@@ -328,8 +334,8 @@ def netlist_of(netlists: Path, kit, cell: str) -> Path:
 def instance_line(name: str, netlist: Path, cell: str, nodes: dict[str, str]) -> str:
     ports = []
     for port in subckt_ports(netlist, cell):
-        if port in characterise.SUPPLY_NETS:
-            ports.append(characterise.SUPPLY_NETS[port])
+        if port in SUPPLY_NETS:
+            ports.append(SUPPLY_NETS[port])
         elif port in nodes:
             ports.append(nodes[port])
         else:
@@ -769,7 +775,7 @@ def figure_temps() -> tuple[float, ...]:
     return (temp, temp + TEMP_SPREAD)
 
 
-def figure_bench(kit, arc, netlists: Path, build: Path, temps=None, supplies=None) -> characterise.Bench:
+def figure_bench(kit, arc, netlists: Path, build: Path, temps=None, supplies=None) -> Bench:
     """Lumped-load bench of an arc into a three-state output, over the figure supplies and temperatures.
 
     The deck's capacitor is the figure load alone, because the extracted
@@ -781,7 +787,7 @@ def figure_bench(kit, arc, netlists: Path, build: Path, temps=None, supplies=Non
     temps = tuple(temps or figure_temps())
     supplies = tuple(supplies or figure_supplies())
     name = short(arc.cell)
-    sizing = characterise.sizing_cells(kit, corner.process, temps, min(supplies), name)
+    sizing = sizing_cells(kit, corner.process, temps, min(supplies), name)
     nstates = len(arc.side_states)
     windows, steps, plans = None, None, []
     for header, shipped in sizing:
@@ -789,9 +795,9 @@ def figure_bench(kit, arc, netlists: Path, build: Path, temps=None, supplies=Non
             raise FindingError(f"{shipped.name}: {arc.output_pin} is not a three-state output")
         own = liberty_pin_capacitance(shipped, arc.output_pin)
         timing = matching_timing(shipped, arc)
-        plan = characterise.ArcPlan(shipped.name, arc, np.array([FIGURE_SLEW]), np.array([FIGURE_LOAD + own]),
-                                    {kind: timing.table(kind) for kind in TABLE_EDGE}, own)
-        more, finer = characterise.expected_windows(plan, header, nstates)
+        plan = BenchPlan(shipped.name, arc, np.array([FIGURE_SLEW]), np.array([FIGURE_LOAD + own]),
+                         {kind: timing.table(kind) for kind in TABLE_EDGE}, own)
+        more, finer = expected_windows(plan, header, nstates)
         windows = more if windows is None else np.maximum(windows, more)
         steps = finer if steps is None else np.minimum(steps, finer)
         plans.append(plan)
@@ -800,23 +806,23 @@ def figure_bench(kit, arc, netlists: Path, build: Path, temps=None, supplies=Non
     folder = Path(build) / "runs" / "slew_tail" / f"{sizing[0][1].name}__{arc_label(arc)}" / "figure"
     sweep = f"{corner.process}_{min(supplies):.3f}V_to_{max(supplies):.3f}V_{len(supplies)}_at_{label}C"
     bench_corner = Corner(sweep, corner.process, temps[0], min(supplies))
-    bench = characterise.Bench(plans[0], bench_corner, sizing[0][0], netlist_of(netlists, kit, name),
+    bench = Bench(plans[0], bench_corner, sizing[0][0], netlist_of(netlists, kit, name),
                                kit.model_library(), folder, windows, steps, np.ones(windows.shape, dtype=bool),
                                supplies, temps)
-    if bench.transients > characterise.DECK_TRANSIENTS:
+    if bench.transients > DECK_TRANSIENTS:
         raise FindingError(f"{name} {arc_label(arc)}: one figure deck of {bench.transients} transients, more than "
-                           f"{characterise.DECK_TRANSIENTS}")
+                           f"{DECK_TRANSIENTS}")
     return bench
 
 
-def run_figure_bench(bench: characterise.Bench) -> characterise.DeckResult:
+def run_figure_bench(bench: Bench) -> DeckResult:
     plan = bench.plan
     edges = (len(plan.arc.side_states), 2, 1, 1)
-    results = [characterise.ArcResult(plan, np.full(edges, np.nan), np.full(edges, np.nan), np.full(edges, np.nan))
+    results = [ArcResult(plan, np.full(edges, np.nan), np.full(edges, np.nan), np.full(edges, np.nan))
                for _ in range(bench.sweeps)]
-    characterise.run_with_rerun(bench, results)
+    run_with_rerun(bench, results)
     shape = (len(bench.temperatures), len(bench.swept)) + edges
-    found = characterise.DeckResult(plan, bench.header, bench.temperatures, bench.swept,
+    found = DeckResult(plan, bench.header, bench.temperatures, bench.swept,
                                     np.stack([result.delay for result in results]).reshape(shape),
                                     np.stack([result.transition for result in results]).reshape(shape),
                                     transients=bench.transients)
@@ -827,11 +833,11 @@ def run_figure_bench(bench: characterise.Bench) -> characterise.DeckResult:
     return found
 
 
-def figure_deck(kit, cell, arc, netlists: Path, build: Path) -> characterise.DeckResult:
+def figure_deck(kit, cell, arc, netlists: Path, build: Path) -> DeckResult:
     """Lumped-load runs of one figure arc over the figure supplies and temperatures."""
     if arc.output_pin in three_state_outputs(cell):
         return run_figure_bench(figure_bench(kit, arc, netlists, build))
-    return characterise.direct_deck(kit, parse_corner(CORNER).process, figure_temps(), figure_supplies(),
+    return sweeps.direct_deck(kit, parse_corner(CORNER).process, figure_temps(), figure_supplies(),
                                     short(cell.name), arc, [FIGURE_SLEW], [FIGURE_LOAD], netlists, build)
 
 

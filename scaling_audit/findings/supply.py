@@ -8,14 +8,15 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import characterise
 from ..arcs import Arc, ArcError, build_arcs
 from ..cells import AUDITED, CELLS
-from ..characterise import CharacteriseError, arc_name, matching_timing
+from ..benches.bench import CharacteriseError, arc_name
+from ..shipped_tables import matching_timing
 from ..corners import SHIPPED, Corner, parse_corner
 from ..kit import KitError, open_kit
 from ..liberty.read import TABLE_KINDS, Cell, Header, LibertyError, read_cells, read_header
-from ..library import REPOSITORY, source_revision
+from .. import sweeps
+from ..repository import REPOSITORY, source_revision
 from ..simulate import run_all
 from ..table import Table, TableError, lookup_many
 from . import report
@@ -516,9 +517,7 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, direct=None, cell
     if sample not in SAMPLES:
         raise FindingError(f"unknown sample '{sample}' (known: {', '.join(SAMPLES)})")
     if direct is None:
-        direct = getattr(characterise, "direct_runs", None)
-        if direct is None:
-            raise FindingError("scaling_audit.characterise has no direct_runs, so no direct run can be made")
+        direct = sweeps.direct_runs
     cells = list(SAMPLES[sample].cells or default_cells()) if cells is None else list(cells)
     if not cells:
         raise FindingError("no cells to audit")

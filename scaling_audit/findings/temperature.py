@@ -9,14 +9,17 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import characterise
 from ..cells import AUDITED
 from ..arcs import THREE_STATE_TYPES, three_state_edge
-from ..characterise import EDGES, TABLE_EDGE, CharacteriseError, deck_groups, edges_per_point, output_edge
+from ..benches.bench import CharacteriseError, edges_per_point, output_edge
+from ..benches.settings import EDGES
+from ..characterise import TABLE_EDGE
+from ..sweeps import deck_groups
 from ..corners import SHIPPED, TEMP_HIGH, TEMP_LOW, CornerError, parse_corner
 from ..kit import KitError, open_kit
 from ..liberty.read import TABLE_KINDS
-from ..library import REPOSITORY, source_revision
+from .. import sweeps
+from ..repository import REPOSITORY, source_revision
 from ..simulate import run_all
 from ..table import TableError
 from . import report
@@ -602,9 +605,7 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, deck=None, cells=
         raise FindingError(f"unknown sample '{sample}' (known: {', '.join(SAMPLES)})")
     chosen = SAMPLES[sample]
     if deck is None:
-        deck = getattr(characterise, "direct_deck", None)
-        if deck is None:
-            raise FindingError("scaling_audit.characterise has no direct_deck, so no direct run can be made")
+        deck = sweeps.direct_deck
     cells = list(chosen.cells or default_cells()) if cells is None else list(cells)
     if not cells:
         raise FindingError("no cells to audit")

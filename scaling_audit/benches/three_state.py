@@ -10,16 +10,17 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise
-from . import decks
-from .arcs import THREE_STATE_TYPES, Arc, ArcError, parse_function, three_state_edge
-from .corners import Corner
-from .kit import Kit
-from .liberty.read import Cell, Header
-from .measure import MeasureError, crossings, measure_edge, settled
-from .rawfile import read_raw
-from .simulate import run_deck
-from .table import Table
+from .. import decks
+from ..arcs import THREE_STATE_TYPES, Arc, ArcError, parse_function, three_state_edge
+from ..corners import Corner
+from ..kit import Kit
+from ..liberty.read import Cell, Header
+from ..measure import MeasureError, crossings, measure_edge, settled
+from ..rawfile import read_raw
+from ..simulate import run_deck
+from ..table import Table
+from .bench import CharacteriseError, PointResult, UnsettledError, net, output_edge, subckt_ports
+from .settings import CAPACITANCE_SETTLE, START, TAIL, time_step
 
 # ---------------------------------------------------------------------------
 # Fixture settings
@@ -36,7 +37,7 @@ RAILS = ("VPWR", "VGND")
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-class ThreeStateError(characterise.CharacteriseError):
+class ThreeStateError(CharacteriseError):
     pass
 
 
@@ -203,7 +204,7 @@ def enabling_input(arc: Arc) -> str:
 
 def driven_high(arc: Arc, state_index: int) -> bool:
     """Whether a state drives the output high, from the output edge of the enabling edge."""
-    return characterise.output_edge(arc.side_states[state_index], enabling_input(arc)) == "rise"
+    return output_edge(arc.side_states[state_index], enabling_input(arc)) == "rise"
 
 
 @dataclass
@@ -252,7 +253,7 @@ def fixture(bench) -> Fixture:
     ramps = dict(zip(("rise", "fall"), bench.ramps()))[first]
     release = RELEASE * disable_ohms[:, None, None] * total[None, None, :]
     windows = np.maximum(bench.windows, release)
-    steps = np.minimum(bench.steps, np.array([characterise.time_step(ramp) for ramp in ramps])[None, :, None])
+    steps = np.minimum(bench.steps, np.array([time_step(ramp) for ramp in ramps])[None, :, None])
     return Fixture(high, disable_ohms, ENABLE_RATIO * driver, deck, total, windows, steps, first, second)
 
 
@@ -262,7 +263,7 @@ def fixture(bench) -> Fixture:
 
 def saved_vectors(bench, devices: list[Device]) -> str:
     arc = bench.plan.arc
-    names = [f"v({characterise.net(arc.related_pin)})", f"v({characterise.net(arc.output_pin)})",
+    names = [f"v({net(arc.related_pin)})", f"v({net(arc.output_pin)})",
              "i(vtherm)", "i(vin)"]
     for device in devices:
         names += device.saved
@@ -284,7 +285,7 @@ def render_three_state(bench) -> Path:
     arc = plan.arc
     fixed = fixture(bench)
     devices = output_stack(bench.netlist, plan.cell, arc.output_pin)
-    ports = characterise.subckt_ports(bench.netlist, plan.cell)
+    ports = subckt_ports(bench.netlist, plan.cell)
     rise, fall = bench.ramps()
     nstates, nslews, nloads = bench.shape
 
@@ -316,13 +317,13 @@ def render_three_state(bench) -> Path:
         title=f"scaling-audit three-state {action} bench {plan.cell} {arc.related_pin} to {arc.output_pin} "
               f"{bench.corner.name}",
         model_library=bench.model, section=bench.corner.process, netlist=bench.netlist,
-        vdd=decks.spice_number(bench.corner.vdd), related_net=characterise.net(arc.related_pin),
-        side_sources="\n".join(f"vside_{pin.lower()} {characterise.net(pin)} 0 0" for pin in held),
-        ports=" ".join(characterise.net(port) for port in ports), cell=plan.cell,
-        output_net=characterise.net(arc.output_pin),
+        vdd=decks.spice_number(bench.corner.vdd), related_net=net(arc.related_pin),
+        side_sources="\n".join(f"vside_{pin.lower()} {net(pin)} 0 0" for pin in held),
+        ports=" ".join(net(port) for port in ports), cell=plan.cell,
+        output_net=net(arc.output_pin),
         vectors="\n".join(decks.vector_lines(name, data) for name, data in vectors),
         side_alters=side_alters,
-        start=decks.spice_number(characterise.START), tail=decks.spice_number(characterise.TAIL),
+        start=decks.spice_number(START), tail=decks.spice_number(TAIL),
         ntemps=len(bench.temperatures), nsupplies=len(bench.swept), nstates=nstates, nloads=nloads, nslews=nslews,
         saved=saved_vectors(bench, devices),
         edge_from=levels[0], edge_to=levels[1], edge_ramp=levels[2], edge_other=levels[3],
@@ -341,15 +342,15 @@ def render_three_state(bench) -> Path:
 
 def _waves(plot, arc: Arc, label: str):
     try:
-        return (np.real(plot["time"]), np.real(plot[f"v({characterise.net(arc.related_pin)})"]),
-                np.real(plot[f"v({characterise.net(arc.output_pin)})"]), np.real(plot["i(vtherm)"]),
+        return (np.real(plot["time"]), np.real(plot[f"v({net(arc.related_pin)})"]),
+                np.real(plot[f"v({net(arc.output_pin)})"]), np.real(plot["i(vtherm)"]),
                 np.real(plot["i(vin)"]))
     except KeyError as error:
         raise MeasureError(f"{label}: vector {error} missing") from None
 
 
 def _stop(time: np.ndarray, ramp: float, window: float, label: str) -> float:
-    stop = characterise.START + ramp + window
+    stop = START + ramp + window
     if time[-1] < stop:
         raise MeasureError(f"{label}: transient ends at {time[-1]:.4g} s before {stop:.4g} s")
     return stop
@@ -369,7 +370,7 @@ def release_time(time, current, start: float, stop: float, label: str) -> tuple[
     level = CURRENT_FRACTION * before
     at_stop = float(np.interp(stop, time, current))
     if at_stop >= level:
-        raise characterise.UnsettledError(f"{label}: driver current is still {at_stop / before:.1%} of its value "
+        raise UnsettledError(f"{label}: driver current is still {at_stop / before:.1%} of its value "
                                           f"before the edge at {stop:.4g} s")
     falls = [t for t, edge in crossings(time, current, level) if start <= t <= stop and edge == "fall"]
     if not falls:
@@ -389,7 +390,7 @@ def check_fixture(driver: float, resistor: float, label: str) -> None:
 def check_released(before: float, after: float, far: float, label: str) -> None:
     """The released output must have moved its share of the way to the resistor's rail."""
     if abs(after - far) > (1.0 - RELEASED_SHARE) * abs(before - far):
-        raise characterise.UnsettledError(f"{label}: output at {after:.3f} V has not been released toward "
+        raise UnsettledError(f"{label}: output at {after:.3f} V has not been released toward "
                                           f"{far:.3f} V from {before:.3f} V")
 
 
@@ -412,7 +413,7 @@ def measure_three_state(raw: Path, bench, state_index: int, slew_index: int, loa
     rail, far = (vdd, 0.0) if high else (0.0, vdd)
     rise, fall = bench.ramps()
     ramps = {"rise": rise[slew_index], "fall": fall[slew_index]}
-    start = characterise.START
+    start = START
 
     plots = read_raw(raw)
     if len(plots) != 1:
@@ -447,15 +448,15 @@ def measure_three_state(raw: Path, bench, state_index: int, slew_index: int, loa
             raise MeasureError(f"{label}: output is at {np.interp(start, time, v_out):.3f} V before the edge, "
                                f"not at {far:.3f} V")
         if not settled(time, v_out, rail, vdd, stop):
-            raise characterise.UnsettledError(f"{label}: output not within 1% of {rail:.3f} V at {stop:.4g} s")
-        out_edge = characterise.output_edge(state, fixed.second)
+            raise UnsettledError(f"{label}: output not within 1% of {rail:.3f} V at {stop:.4g} s")
+        out_edge = output_edge(state, fixed.second)
         edge = measure_edge(time, v_in, v_out, vdd, thresholds, fixed.second, out_edge, start, stop)
         value = (edge.delay, edge.slew, _charge(time, i_in, start, stop, fixed.second == "rise"))
         edge_name = fixed.second
 
     empty = (math.nan, math.nan, math.nan)
     rising, falling = (value, empty) if edge_name == "rise" else (empty, value)
-    return characterise.PointResult((rising[0], falling[0]), (rising[1], falling[1]), (rising[2], falling[2]))
+    return PointResult((rising[0], falling[0]), (rising[1], falling[1]), (rising[2], falling[2]))
 
 
 # ---------------------------------------------------------------------------
@@ -517,12 +518,12 @@ def z_capacitance(kit: Kit, corner: Corner, header: Header, cell: Cell, netlist:
     thresholds = header.thresholds
     ramp = middle_slew(cell, output) * header.time_unit * thresholds.derate / \
         (thresholds.slew_upper_rise - thresholds.slew_lower_rise)
-    rise_at = characterise.START
-    fall_at = rise_at + ramp + characterise.CAPACITANCE_SETTLE
-    stop = fall_at + ramp + characterise.CAPACITANCE_SETTLE
-    step = characterise.time_step(ramp)
+    rise_at = START
+    fall_at = rise_at + ramp + CAPACITANCE_SETTLE
+    stop = fall_at + ramp + CAPACITANCE_SETTLE
+    step = time_step(ramp)
     number = decks.spice_number
-    saved = f"v({characterise.net(output)}) i(vout) i(vtherm)"
+    saved = f"v({net(output)}) i(vout) i(vtherm)"
 
     runs = []
     for index, state in enumerate(states):
@@ -541,9 +542,9 @@ def z_capacitance(kit: Kit, corner: Corner, header: Header, cell: Cell, netlist:
         title=f"scaling-audit output capacitance bench {cell.name} {output} {corner.name}",
         model_library=kit.model_library(), section=corner.process, netlist=netlist,
         vdd=number(corner.vdd), temp=number(corner.temp),
-        sources="\n".join(f"vpin_{pin.lower()} {characterise.net(pin)} 0 0" for pin in inputs),
-        output_net=characterise.net(output),
-        ports=" ".join(characterise.net(port) for port in characterise.subckt_ports(netlist, cell.name)),
+        sources="\n".join(f"vpin_{pin.lower()} {net(pin)} 0 0" for pin in inputs),
+        output_net=net(output),
+        ports=" ".join(net(port) for port in subckt_ports(netlist, cell.name)),
         cell=cell.name, runs="\n".join(runs),
     )
     text = decks.render(decks.template("output_capacitance"), values)
