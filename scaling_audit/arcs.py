@@ -204,6 +204,16 @@ class Arc:
 SENSES = {"positive_unate": ("positive",), "negative_unate": ("negative",), "non_unate": ("positive", "negative")}
 
 
+def timing_when(timing, where: str):
+    """Parsed when condition of a timing group, or None where it has none."""
+    if timing.when is None:
+        return None
+    try:
+        return parse_function(timing.when)
+    except ArcError as error:
+        raise ArcError(f"{where}: {error}") from None
+
+
 def side_states(function: Function, related_pin: str, when: Function | None = None) -> list[SideState]:
     """Assignments of the other inputs under which the output follows related_pin."""
     if related_pin not in function.inputs:
@@ -374,12 +384,7 @@ def _three_state_arc(cell: Cell, timing, function: Function, three_state: Functi
         raise ArcError(f"{where}: {timing.timing_type} with timing_sense '{timing.timing_sense}' is not handled")
     if len(timing.related_pin.split()) != 1:
         raise ArcError(f"{where}: a three-state group must name one related pin")
-    when = None
-    if timing.when is not None:
-        try:
-            when = parse_function(timing.when)
-        except ArcError as error:
-            raise ArcError(f"{where}: {error}") from None
+    when = timing_when(timing, where)
     try:
         edge, _ = enabling_edge(three_state, timing.related_pin)
         states = three_state_states(function, three_state, timing.related_pin, when)
@@ -467,12 +472,7 @@ def build_arcs(cell: Cell) -> list[Arc]:
         if timing.timing_sense not in SENSES:
             raise ArcError(f"{where}: timing_sense '{timing.timing_sense}' is not one of {sorted(SENSES)}")
         allowed = SENSES[timing.timing_sense]
-        when = None
-        if timing.when is not None:
-            try:
-                when = parse_function(timing.when)
-            except ArcError as error:
-                raise ArcError(f"{where}: {error}") from None
+        when = timing_when(timing, where)
 
         for related in timing.related_pin.split():
             at = f"{cell.name}: timing {related} -> {timing.output_pin}"

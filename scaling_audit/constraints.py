@@ -13,7 +13,7 @@ import numpy as np
 
 from . import cache as result_cache, decks
 from .arcs import ArcError, SideState, parse_function, side_states, worst_over_states
-from .benches.bench import ArcPlan, CharacteriseError, expected_windows, net, subckt_ports
+from .benches.bench import ArcPlan, cell_netlist, expected_windows, net, subckt_ports
 from .benches.settings import CLOCK_SETTLE, DATA_STEP, DECK_TRANSIENTS, START, TAIL, WINDOW_MIN
 from .characterise import code_files
 from .corners import Corner, bracketing, is_shipped
@@ -587,12 +587,7 @@ def render(bench: Bench, probes: list[Probe], netlist: Path, model: Path, folder
                               for pin in held),
         saved=saved,
     )
-    text = decks.render(decks.template("constraint"), values)
-    decks.check_control(text)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "deck.sp"
-    deck.write_text(text)
-    return deck
+    return decks.write_deck(folder, "constraint", values)
 
 
 def measure_probe(raw: Path, bench: Bench, probe: Probe) -> float | None:
@@ -879,9 +874,7 @@ def characterise_constraints(kit: Kit, corner: Corner, header: Header, plans: li
     version = result_cache.ngspice_version()
     outcomes = []
     for plan in plans:
-        netlist = (netlists / f"{plan.cell}.spice").resolve()
-        if not netlist.is_file():
-            raise CharacteriseError(f"netlist missing: {netlist}")
+        netlist = cell_netlist(netlists, plan.cell)
         folder = build / "runs" / corner.name / f"{plan.cell}__{plan.name}"
         print(f"{corner.name} constraints of {plan.cell} {plan.pin}", flush=True)
         # ngspice's own processor time, which a loaded machine does not inflate

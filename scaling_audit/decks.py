@@ -94,3 +94,13 @@ def check_control(text: str) -> None:
     model_loads = [line for line in lines if line.startswith(".lib ")]
     if len(model_loads) != 1:
         raise DeckError(f"deck must load the model library exactly once, found {len(model_loads)} .lib lines")
+
+
+def write_deck(folder: Path, name: str, values: dict) -> Path:
+    """Template NAME rendered with values, checked and written as folder/deck.sp."""
+    text = render(template(name), values)
+    check_control(text)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "deck.sp"
+    deck.write_text(text)
+    return deck

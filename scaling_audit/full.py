@@ -15,12 +15,11 @@ from .characterise import characterise_arc, worst_tables
 from .corners import SHIPPED, is_shipped, parse_corner
 from .findings.near_zero import older_kit
 from .kit import open_kit
-from .library import LibraryRun, build_library
+from .library import LibraryRun, add_kit_errors, build_library
 from .library_report import report_text
 from .planning import CornerResult, arc_tasks, plan_corner
 from .repository import REPOSITORY, source_revision
 from .simulate import run_all
-from .table import lookup
 
 # Kit-reference bound on extracted netlists, and the configuration's name in pending keys
 MEDIAN_BOUND = 10.0
@@ -74,13 +73,8 @@ def written_medians(run: LibraryRun) -> Medians:
         plan, refined = outcome.plan, outcome.refined
         if (plan.cell, plan.name) not in written or plan.arc.timing_type == "three_state_disable":
             continue
-        for kind, shipped in plan.expected.items():
-            group = "delay" if kind.startswith("cell_") else "slew"
-            for i, slew in enumerate(refined.slews):
-                for j, load in enumerate(refined.loads):
-                    reference = lookup(shipped, slew, load)
-                    if abs(reference) > 0:
-                        errors[group].append((float(refined.tables[kind][i, j]) - reference) / abs(reference))
+        add_kit_errors(errors, plan.expected, refined.slews, refined.loads,
+                       lambda kind, i, j: float(refined.tables[kind][i, j]))
     return medians(errors)
 
 
@@ -102,14 +96,8 @@ def attribution_medians(kit, result: CornerResult, cells: list[str], netlists: P
         if found.holes:
             raise FullRunError(f"{result.corner.name} attribution: {len(found.holes)} failed points, "
                                f"first: {found.holes[0]}")
-        tables = worst_tables(found, header)
-        for kind, shipped in plan.expected.items():
-            group = "delay" if kind.startswith("cell_") else "slew"
-            for i, slew in enumerate(plan.slews):
-                for j, load in enumerate(plan.loads):
-                    reference = lookup(shipped, slew, load)
-                    if abs(reference) > 0:
-                        errors[group].append((float(tables.tables[kind][i, j]) - reference) / abs(reference))
+        tables = worst_tables(found, header).tables
+        add_kit_errors(errors, plan.expected, plan.slews, plan.loads, lambda kind, i, j: float(tables[kind][i, j]))
     return medians(errors)
 
 

@@ -25,6 +25,18 @@ from .table import lookup
 # Kit comparison
 # ---------------------------------------------------------------------------
 
+def add_kit_errors(errors: dict[str, list[float]], expected: dict, slews, loads, value) -> None:
+    """Relative error of each entry, value(kind, slew index, load index), against the shipped table read at its
+    slew and load, delay and slew apart."""
+    for kind, shipped in expected.items():
+        group = "delay" if kind.startswith("cell_") else "slew"
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                reference = lookup(shipped, slew, load)
+                if abs(reference) > 0:
+                    errors[group].append((value(kind, i, j) - reference) / abs(reference))
+
+
 def kit_errors(result: CornerResult) -> dict[str, list[float]]:
     """Relative error of every written entry against the shipped table of the same corner.
 
@@ -37,15 +49,9 @@ def kit_errors(result: CornerResult) -> dict[str, list[float]]:
     for outcome in result.outcomes:
         if outcome.refined is None or outcome.plan.arc.timing_type == "three_state_disable":
             continue
-        plan = outcome.plan
-        for kind, shipped in plan.expected.items():
-            group = "delay" if kind.startswith("cell_") else "slew"
-            for slew in plan.slews:
-                for load in plan.loads:
-                    reference = lookup(shipped, slew, load)
-                    if abs(reference) > 0:
-                        value = outcome.known[(float(slew), float(load))][kind]
-                        errors[group].append((value - reference) / abs(reference))
+        plan, known = outcome.plan, outcome.known
+        add_kit_errors(errors, plan.expected, plan.slews, plan.loads,
+                       lambda kind, i, j: known[(float(plan.slews[i]), float(plan.loads[j]))][kind])
     return errors
 
 
@@ -72,6 +78,12 @@ def miss_text(refined, limit: str, first: str, second: str) -> str:
     worst = refined.worst()
     return (f"{worst.kind} misses by {worst.error / worst.limit:.2f} of {limit} at {first} {worst.slew:.5g}, "
             f"{second} {worst.load:.5g} after {len(refined.added_slews)} + {len(refined.added_loads)} added points")
+
+
+def leave_out(run: LibraryRun, cell: str, label: str, reason: str) -> None:
+    """An arc left out of the written library, listed for the pending list by its key."""
+    run.omitted.append(f"{cell} {label}: {reason}")
+    run.unlisted.append(f"{ARC_KEY}:{run.name}:{cell}:{label}")
 
 
 def build_library(kit: Kit, name: str, build: Path, netlists: Path, workers: int | None = None,
@@ -117,8 +129,7 @@ def build_library(kit: Kit, name: str, build: Path, netlists: Path, workers: int
                 run.omitted.append(f"{full} {label}: left out by the pending list")
                 continue
             if not refined.ok:
-                run.omitted.append(f"{full} {label}: {miss_text(refined, 'the quarter bound', 'slew', 'load')}")
-                run.unlisted.append(f"{ARC_KEY}:{name}:{full}:{label}")
+                leave_out(run, full, label, miss_text(refined, "the quarter bound", "slew", "load"))
                 continue
             tables = refined.tables
             if outcome.plan.arc.timing_type == "three_state_disable":
@@ -154,12 +165,10 @@ def build_library(kit: Kit, name: str, build: Path, netlists: Path, workers: int
             label = outcome.plan.name
             refined = outcome.refined
             if outcome.error is not None:
-                run.omitted.append(f"{full} {label}: {outcome.error}")
-                run.unlisted.append(f"{ARC_KEY}:{name}:{full}:{label}")
+                leave_out(run, full, label, outcome.error)
                 continue
             if not refined.ok:
-                run.omitted.append(f"{full} {label}: {miss_text(refined, 'its limit', 'clock slew', 'data slew')}")
-                run.unlisted.append(f"{ARC_KEY}:{name}:{full}:{label}")
+                leave_out(run, full, label, miss_text(refined, "its limit", "clock slew", "data slew"))
                 continue
             for group in GROUPS:
                 written_constraints.append(WrittenConstraint(

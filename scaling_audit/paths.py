@@ -655,10 +655,7 @@ def render_deck(group: str, paths: list[TimedPath], plans: dict, netlist: Netlis
         vdd=number(vdd), temp=number(corner.temp), sources="\n".join(sources),
         circuit="\n".join(circuit.lines), runs="\n".join(runs),
     )
-    text = decks.render(decks.template("timed_path"), values)
-    decks.check_control(text)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
+    text = decks.write_deck(folder, "timed_path", values).read_text()
     return Deck(group, paths, text, transients, saved_nodes)
 
 

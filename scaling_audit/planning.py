@@ -10,7 +10,7 @@ import numpy as np
 from . import cache as result_cache
 from .arcs import build_arcs
 from .benches import three_state
-from .benches.bench import ArcPlan, CharacteriseError
+from .benches.bench import ArcPlan, CharacteriseError, cell_netlist
 from .benches.capacitance import capacitance_bench
 from .characterise import ArcOutcome, ArcTask, refine_arc
 from .corners import Corner, bracketing, index_source, is_shipped, parse_corner
@@ -85,9 +85,7 @@ def arc_tasks(kit: Kit, corner: Corner, plans: list[ArcPlan], header: Header, ne
     progress = Progress(f"{corner.name} arc decks")
     tasks = []
     for plan in plans:
-        netlist = (netlists / f"{plan.cell}.spice").resolve()
-        if not netlist.is_file():
-            raise CharacteriseError(f"netlist missing: {netlist}")
+        netlist = cell_netlist(netlists, plan.cell)
         folder = build / "runs" / corner.name / f"{plan.cell}__{plan.name}"
         tasks.append(ArcTask(plan, corner, header, netlist, model, folder, store, version, progress=progress))
     return tasks
@@ -99,9 +97,7 @@ def output_capacitances(kit: Kit, corner: Corner, header: Header, library: dict[
     cells = [cell for cell in library.values() if three_state_outputs(cell)]
 
     def bench(cell):
-        netlist = (netlists / f"{cell.name}.spice").resolve()
-        if not netlist.is_file():
-            raise CharacteriseError(f"netlist missing: {netlist}")
+        netlist = cell_netlist(netlists, cell.name)
         pin = three_state_outputs(cell)[0]
         folder = build / "runs" / corner.name / f"{cell.name}__{pin}_capacitance"
         return cell.name, pin, three_state.z_capacitance(kit, corner, header, cell, netlist, folder)

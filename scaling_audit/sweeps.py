@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from .arcs import Arc
-from .benches.bench import ArcPlan, ArcResult, Bench, CharacteriseError, edge_windows, edges_per_point, \
-    expected_windows, own_steps, per_edge
+from .benches.bench import (ArcPlan, ArcResult, Bench, CharacteriseError, cell_netlist, edge_windows,
+                            edges_per_point, expected_windows, own_steps, per_edge)
 from .benches.run import run_with_rerun
 from .benches.settings import DECK_TRANSIENTS
 from .characterise import TABLE_EDGE, worst_tables
@@ -152,9 +152,7 @@ def direct_deck(kit: Kit, process: str, temps, supplies, cell: str, arc: Arc, sl
     label = "_".join(f"{temp:g}" for temp in temps)
     name = f"{process}_{min(supplies):.3f}V_to_{max(supplies):.3f}V_{len(supplies)}_at_{label}C"
     corner = Corner(name, process, temps[0], min(supplies))
-    netlist = (netlists / f"{shipped.name}.spice").resolve()
-    if not netlist.is_file():
-        raise CharacteriseError(f"netlist missing: {netlist}")
+    netlist = cell_netlist(netlists, shipped.name)
     marks = hashlib.sha256(wanted.tobytes() + repr((slews.tolist(), loads.tolist())).encode()).hexdigest()[:10]
     folder = build / "runs" / "direct" / f"{shipped.name}__{plan.name}" / f"{name}_{marks}"
     # Each sweep gets its own windows and steps. The shared ones keep the

@@ -10,7 +10,7 @@ import numpy as np
 
 from .arcs import build_arcs
 from . import constraints
-from .benches.bench import ArcPlan, CharacteriseError, arc_name
+from .benches.bench import ArcPlan, arc_name, cell_netlist
 from .characterise import ArcTask, characterise_arc, worst_tables
 from .corners import index_source, parse_corner
 from .kit import Kit
@@ -191,9 +191,7 @@ def run_gate(kit: Kit, name: str, build: Path, netlists: Path, workers: int | No
     three_state = [cell.name for cell in library.values() if three_state_outputs(cell)]
     shipped = corner_library(kit, index_source(corner), three_state)[1] if three_state else {}
     for plan, written in gate_plans(library, path, shipped):
-        netlist = (netlists / f"{plan.cell}.spice").resolve()
-        if not netlist.is_file():
-            raise CharacteriseError(f"netlist missing: {netlist}")
+        netlist = cell_netlist(netlists, plan.cell)
         folder = build / "unseen" / name / f"{plan.cell}__{plan.name}"
         tasks.append(ArcTask(plan, corner, header, netlist, model, folder, None, version, progress=progress))
         compared.append(written)
@@ -259,9 +257,7 @@ def run_constraint_gate(kit: Kit, name: str, build: Path, netlists: Path, worker
             raise GateError(f"{path}: {plan.cell} pin {plan.pin} has no written {', '.join(missing)} table")
         clocks = gate_axis(written["setup_rise"].index_1, SLEW_FRACTION)
         datas = gate_axis(written["setup_rise"].index_2, LOAD_FRACTION)
-        netlist = (netlists / f"{plan.cell}.spice").resolve()
-        if not netlist.is_file():
-            raise CharacteriseError(f"netlist missing: {netlist}")
+        netlist = cell_netlist(netlists, plan.cell)
         runner = constraints.Runner(constraints.Bench(plan, corner, header), netlist, model,
                                     build / "unseen" / name / f"{plan.cell}__{plan.name}", None, version, workers)
         points = [(float(clock), float(data)) for clock in clocks for data in datas]

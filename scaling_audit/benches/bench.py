@@ -109,6 +109,14 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
     raise CharacteriseError(f"{netlist}: no .subckt {cell}")
 
 
+def cell_netlist(netlists: Path, cell: str) -> Path:
+    """Extracted netlist of a cell; a missing one is an error."""
+    netlist = (netlists / f"{cell}.spice").resolve()
+    if not netlist.is_file():
+        raise CharacteriseError(f"netlist missing: {netlist}")
+    return netlist
+
+
 SUPPLY_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 
 
@@ -349,12 +357,7 @@ def render_arc_deck(bench: Bench, template: str, kind_vectors: list, kind_values
         nstates=nstates, nloads=nloads, nslews=nslews, saved=saved,
     )
     values.update(kind_values)
-    text = decks.render(decks.template(template), values)
-    decks.check_control(text)
-    bench.folder.mkdir(parents=True, exist_ok=True)
-    deck = bench.folder / "deck.sp"
-    deck.write_text(text)
-    return deck
+    return decks.write_deck(bench.folder, template, values)
 
 
 # ---------------------------------------------------------------------------

@@ -54,11 +54,7 @@ def capacitance_bench(kit: Kit, corner: Corner, header: Header, cell: Cell, pins
         sources="\n".join(f"vpin_{pin.lower()} {net(pin)} 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0)" for pin in inputs),
         ports=" ".join(net(port) for port in ports), cell=cell.name, runs="\n".join(runs),
     )
-    text = decks.render(decks.template("capacitance"), values)
-    decks.check_control(text)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "deck.sp"
-    deck.write_text(text)
+    deck = decks.write_deck(folder, "capacitance", values)
     run = run_deck(deck, list(range(len(pins))))
 
     found = {}

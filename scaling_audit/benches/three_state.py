@@ -328,12 +328,7 @@ def render_three_state(bench) -> Path:
         saved=saved_vectors(bench, devices),
         edge_from=levels[0], edge_to=levels[1], edge_ramp=levels[2], edge_other=levels[3],
     )
-    text = decks.render(decks.template("three_state"), values)
-    decks.check_control(text)
-    bench.folder.mkdir(parents=True, exist_ok=True)
-    deck = bench.folder / "deck.sp"
-    deck.write_text(text)
-    return deck
+    return decks.write_deck(bench.folder, "three_state", values)
 
 
 # ---------------------------------------------------------------------------
@@ -547,11 +542,7 @@ def z_capacitance(kit: Kit, corner: Corner, header: Header, cell: Cell, netlist:
         ports=" ".join(net(port) for port in subckt_ports(netlist, cell.name)),
         cell=cell.name, runs="\n".join(runs),
     )
-    text = decks.render(decks.template("output_capacitance"), values)
-    decks.check_control(text)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "deck.sp"
-    deck.write_text(text)
+    deck = decks.write_deck(folder, "output_capacitance", values)
     run = run_deck(deck, list(range(len(states))))
 
     found = {}
