@@ -229,6 +229,7 @@ def test_empty_version(deck):
 # ngspice version
 # ---------------------------------------------------------------------------
 
+@pytest.mark.ngspice
 def test_ngspice_version():
     assert "ngspice-" in ngspice_version()
 

@@ -104,6 +104,7 @@ def test_thermometer_reading():
     decks.check_temperature(-1.0 / 1098.0, 124.95)
 
 
+@pytest.mark.ngspice
 def test_reset_after_option_temp_is_refused(tmp_path):
     kit = open_kit()
     text = "\n".join([
@@ -151,6 +152,7 @@ def test_template_value_missing_or_unused_fails():
 # Second simulation
 # ---------------------------------------------------------------------------
 
+@pytest.mark.ngspice
 def test_delay_against_ngspice_meas(tmp_path):
     """One inv_1 point measured from the raw file and by ngspice's own meas on the same deck."""
     kit, header, plan = small_plan()
@@ -201,6 +203,7 @@ def test_time_step_limits():
     assert time_step(5e-9) == STEP_LIMIT
 
 
+@pytest.mark.ngspice
 def test_fast_edge_resolved_to_a_tenth_of_a_picosecond(tmp_path, monkeypatch):
     """inv_1 at the least slew and load, with the chosen step and with a 0.02 ps step."""
     import scaling_audit.characterise as characterise
@@ -246,6 +249,7 @@ def run_with_window(tmp_path, monkeypatch, window):
                                     Cache(tmp_path / "cache"), ngspice_version()))
 
 
+@pytest.mark.ngspice
 def test_unsettled_point_is_run_again_with_twice_the_window(tmp_path, monkeypatch):
     # inv_1 into 20 fF has a rise slew near 200 ps and needs about 2.8 slews past
     # its 50% crossing to come within 1% of the rail, so 500 ps is short and 1 ns is not
@@ -255,6 +259,7 @@ def test_unsettled_point_is_run_again_with_twice_the_window(tmp_path, monkeypatc
     assert np.all(np.isfinite(result.delay))
 
 
+@pytest.mark.ngspice
 def test_point_still_unsettled_after_the_rerun_is_a_hole(tmp_path, monkeypatch):
     result = run_with_window(tmp_path, monkeypatch, 30e-12)
     assert result.runs == 2
@@ -266,6 +271,7 @@ def test_point_still_unsettled_after_the_rerun_is_a_hole(tmp_path, monkeypatch):
 # Flip-flop clock arcs
 # ---------------------------------------------------------------------------
 
+@pytest.mark.ngspice
 def test_clock_to_q_at_one_point(tmp_path):
     """dfxtp_1 CLK to Q: each Q edge comes from its own transient and lands near the kit's table."""
     kit, header, plan = small_plan(cell="dfxtp_1", slews=(0.1,), loads=(0.005,))
@@ -281,6 +287,7 @@ def test_clock_to_q_at_one_point(tmp_path):
         assert tables.tables[kind][0, 0] == pytest.approx(lookup(shipped, 0.1, 0.005), rel=0.25)
 
 
+@pytest.mark.ngspice
 def test_clock_to_q_without_a_q_edge_is_refused(tmp_path):
     """D held low instead of toggled: Q never rises at the measured edge, so the point is a hole."""
     kit, header, plan = small_plan(cell="dfxtp_1", slews=(0.1,), loads=(0.005,))
@@ -322,6 +329,7 @@ def test_worst_state_of_the_kit_arcs(cell, related, output, reverse):
 # Slow ramp at ss_100C_1v40
 # ---------------------------------------------------------------------------
 
+@pytest.mark.ngspice
 def test_mux2i_1_slow_ramp_point_at_ss_100C_1v40(tmp_path):
     """A1 to Y at slew 8.8604 ns and load 0.062214 pF, the point that stopped with 'Timestep too small'.
 

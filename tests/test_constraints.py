@@ -616,6 +616,7 @@ def hand_clock_to_q(folder: Path, ramp: float, offsets: list[float | None]) -> l
     return found
 
 
+@pytest.mark.ngspice
 def test_setup_brackets_direct_runs(dfxtp_plan, tmp_path):
     from scaling_audit.cache import ngspice_version
     header, plan = dfxtp_plan
@@ -649,6 +650,7 @@ def test_deck_of_more_than_a_thousand_probes_is_refused(dfxtp_plan, tmp_path):
     assert "let count = 3" in text
 
 
+@pytest.mark.ngspice
 def test_gate_refuses_a_library_without_hold(tmp_path):
     from scaling_audit.unseen import GateError, run_constraint_gate
     path, _ = written_flop(tmp_path)

@@ -111,6 +111,7 @@ class Stopped(Exception):
     pass
 
 
+@pytest.mark.ngspice
 def test_interrupted_run_simulates_only_the_rest(tmp_path, monkeypatch, capsys):
     """inv_1 on 2 x 2 points, one point a deck: the pool stops after two decks, the second run runs two."""
     from scaling_audit.cache import Cache, ngspice_version

@@ -282,6 +282,7 @@ def shared_and_per_edge(tmp_path, monkeypatch, cell: str, pin: str, corner: str 
     return shared, per_edge
 
 
+@pytest.mark.ngspice
 @pytest.mark.parametrize("cell, pin", [("inv_1", "A"), ("mux2i_1", "S"), ("a2111oi_2", "B1")])
 def test_per_edge_windows_do_not_move_the_tables(tmp_path, monkeypatch, cell, pin):
     shared, per_edge = shared_and_per_edge(tmp_path, monkeypatch, cell, pin)

@@ -140,6 +140,7 @@ def test_missing_magic_fails(kit, tmp_path, monkeypatch):
         extract_cell(kit, "inv_1", tmp_path)
 
 
+@pytest.mark.ngspice
 def test_extracted_inverter_switches_in_ngspice(kit, tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     deck = tmp_path / "inverter.sp"
@@ -219,6 +220,7 @@ def switching_run(kit, tmp_path_factory):
     return values
 
 
+@pytest.mark.ngspice
 @pytest.mark.parametrize("case", SWITCHING)
 def test_later_cells_switch_in_ngspice(switching_run, case):
     index = list(SWITCHING).index(case)

@@ -159,6 +159,7 @@ def test_written_medians_match_signoff_on_a_mixed_list():
     assert found.both == pytest.approx(7.5) and found.entries == 8
 
 
+@pytest.mark.ngspice
 def test_attribution_medians_from_the_kit_grid(monkeypatch):
     """Worst-state tables of a run 10% slow in delay and 20% fast in slew give medians of 10% and 20%."""
     kit = open_kit()

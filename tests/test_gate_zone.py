@@ -154,6 +154,7 @@ def test_swept_bench_slices_its_own_steps(tmp_path):
 # ngspice runs
 # ---------------------------------------------------------------------------
 
+@pytest.mark.ngspice
 def test_no_step_inside_the_zone_is_longer_than_the_fine_step(tmp_path):
     bench = bench_of("tt_025C_1v80", "a2111oi_2", "B1", tmp_path, [0.01], [0.0005])
     start, stop = gate_zone(bench, 0, 0, 1, 0, 0)
@@ -179,6 +180,7 @@ def test_no_step_inside_the_zone_is_longer_than_the_fine_step(tmp_path):
     assert np.max(np.diff(time)) <= step * 1.001
 
 
+@pytest.mark.ngspice
 def test_edge_outside_the_zone_runs_again_with_the_uniform_step(tmp_path, monkeypatch):
     task = task_of("tt_025C_1v80", "a2111oi_2", "B1", tmp_path / "late", [0.01], [0.0005])
     original = characterise.gate_zone
@@ -200,6 +202,7 @@ def test_edge_outside_the_zone_runs_again_with_the_uniform_step(tmp_path, monkey
     assert np.array_equal(result.transition, uniform.transition)
 
 
+@pytest.mark.ngspice
 @pytest.mark.parametrize("cell, pin, sense", [("inv_1", "A", None), ("mux2i_1", "S", "positive_unate")])
 def test_tables_stay_within_the_bound_of_the_uniform_step(tmp_path, monkeypatch, cell, pin, sense):
     """Zones on every transient that can take one, against the uniform step, at 2 by 2 points."""

@@ -120,6 +120,7 @@ def test_written_library_reads_back(tmp_path):
 # Pin capacitance against a second simulation
 # ---------------------------------------------------------------------------
 
+@pytest.mark.ngspice
 def test_capacitance_against_ngspice_integral(tmp_path):
     """inv_1 input charge at one point, from the bench and from ngspice's own integral."""
     kit, header, plan = small_plan(slews=(0.1,), loads=(0.005,))

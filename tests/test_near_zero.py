@@ -506,6 +506,7 @@ def negative_entry(tmp_path_factory):
     return kit, corner, listed[0], direct, edge
 
 
+@pytest.mark.ngspice
 def test_negative_entry_by_hand_written_meas_deck(negative_entry, tmp_path):
     kit, corner, entry_found, direct, edge = negative_entry
     assert direct < 0 and edge == "rise"
@@ -543,6 +544,7 @@ def test_negative_entry_by_hand_written_meas_deck(negative_entry, tmp_path):
     assert figure == pytest.approx(5.56 * PS, abs=0.01 * PS)
 
 
+@pytest.mark.ngspice
 @pytest.mark.xfail(strict=True, reason="no negative entry run so far is confirmed: the nearest, inv_1 A to Y fall at "
                                        "ff_100C_1v95, 0.6507 ns and 0.5 fF, is -4.72 ps shipped against -7.72 ps direct")
 def test_negative_entry_is_confirmed(negative_entry):
@@ -650,6 +652,7 @@ def test_enable_entry_with_no_kit_z_fails(tmp_path, monkeypatch):
     assert near_zero.counts(result)[("ebufn_4", ENABLE_CORNER)].holes == 3
 
 
+@pytest.mark.ngspice
 def test_enable_entry_by_hand_written_meas_deck(tmp_path):
     # TE_B fall to Z rise at 1.5 ns and the first load index, the A=1 state
     kit = open_kit()

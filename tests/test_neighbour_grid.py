@@ -184,6 +184,7 @@ def test_each_corner_is_seeded_by_the_first_unseeded_corner_of_its_process(monke
 # Same deck, same value
 # ---------------------------------------------------------------------------
 
+@pytest.mark.ngspice
 def test_seeded_arc_keeps_the_values_of_the_kit_index_points(tmp_path):
     """inv_1 A to Y at tt_100C_1v80 on three kit points an axis, refined from the bare index and seeded.
 

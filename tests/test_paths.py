@@ -283,6 +283,7 @@ ELMORE_DRIVER = 5000.0     # ohm
 ELMORE_LOAD   = 50e-15     # F
 
 
+@pytest.mark.ngspice
 def test_converted_wire_matches_elmore_by_hand(tmp_path):
     # The ngspice 50% delay of a step through a driver resistance is compared
     # with ln 2 x Elmore. The uniform ladder's Elmore delay at its far end is

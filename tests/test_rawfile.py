@@ -61,6 +61,7 @@ def test_ascii_and_binary_agree():
             assert np.allclose(ascii_plot[name], binary_plot[name], rtol=1e-14, atol=0)
 
 
+@pytest.mark.ngspice
 def test_committed_files_match_their_deck(tmp_path):
     shutil.copy(CASES / "rc_raw.sp", tmp_path)
     subprocess.run(["ngspice", "-b", "rc_raw.sp"], cwd=tmp_path, check=True, capture_output=True)

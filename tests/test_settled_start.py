@@ -17,6 +17,8 @@ from scaling_audit.corners import parse_corner
 from scaling_audit.kit import open_kit
 from scaling_audit.simulate import run_deck
 
+pytestmark = pytest.mark.ngspice
+
 REPOSITORY = Path(__file__).resolve().parent.parent
 NETLISTS = REPOSITORY / "netlists" / "extracted"
 CORNER = "tt_025C_1v80"

@@ -215,6 +215,7 @@ run
 """
 
 
+@pytest.mark.ngspice
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_receiver_delay_difference_against_a_meas_deck(tmp_path):
     kit = open_kit()
@@ -494,6 +495,7 @@ def check_against_hand(chosen: Point, found: dict):
     assert chosen.arrival == pytest.approx(found["t_mid"] - found["t_in"], abs=1 * PS)
 
 
+@pytest.mark.ngspice
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_clocked_bench_against_a_hand_written_deck(tmp_path):
     kit, cell, plan, wire, chosen = bench_point(tmp_path, "sdfxtp_1", "CLK_Q_non_unate", 0)
@@ -512,6 +514,7 @@ def test_clocked_bench_against_a_hand_written_deck(tmp_path):
     check_against_hand(chosen, found)
 
 
+@pytest.mark.ngspice
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_enable_bench_against_a_hand_written_deck(tmp_path):
     kit, cell, plan, wire, chosen = bench_point(tmp_path, "ebufn_4", "TE_B_Z_negative_unate", 0)
@@ -666,6 +669,7 @@ def hand_slews(folder: Path, kit, cell: str, vdd: float, sources: str, pins: dic
     return {"rise": found["r_last"] - found["r_first"], "fall": found["f_last"] - found["f_first"]}
 
 
+@pytest.mark.ngspice
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_ebufn_4_supply_drop_against_a_hand_written_deck(tmp_path):
     kit, cell, arc = figure_arc("ebufn_4", "A_Z_positive_unate")
@@ -692,6 +696,7 @@ def test_ebufn_4_supply_drop_against_a_hand_written_deck(tmp_path):
     assert hand[1.80]["rise"] > 1.2 * hand[1.80]["fall"]
 
 
+@pytest.mark.ngspice
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_sdfxtp_1_figure_slews_against_a_hand_written_deck(tmp_path):
     kit, cell, arc = figure_arc("sdfxtp_1", "CLK_Q_non_unate")

@@ -228,6 +228,7 @@ class Stop(Exception):
     pass
 
 
+@pytest.mark.ngspice
 def test_unseen_gate_runs_every_state(monkeypatch, tmp_path):
     (tmp_path / "liberty").mkdir()
     shutil.copy(SAMPLE, tmp_path / "liberty" / SAMPLE.name)

@@ -120,6 +120,7 @@ def test_guard_ignores_crossings_outside_the_measured_window():
 # ngspice runs
 # ---------------------------------------------------------------------------
 
+@pytest.mark.ngspice
 def test_no_step_inside_the_zone_is_longer_than_the_fine_step(tmp_path):
     flop = bench_of("tt_025C_1v80", "dfxtp_1", [1.5], [0.0005], tmp_path)
     start, stop = edge_zone(flop, 0, 0, 0)
@@ -137,6 +138,7 @@ def test_no_step_inside_the_zone_is_longer_than_the_fine_step(tmp_path):
         assert np.max(np.diff(time)) > 4 * step
 
 
+@pytest.mark.ngspice
 def test_edge_outside_the_zone_runs_again_with_the_uniform_step(tmp_path, monkeypatch):
     kit, header, plan = plan_of("tt_025C_1v80", "dfxtp_1", [0.01], [0.0005])
     netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
@@ -160,6 +162,7 @@ def test_edge_outside_the_zone_runs_again_with_the_uniform_step(tmp_path, monkey
     assert np.allclose(result.transition[0, :, 0, 0], uniform["transition"][0][0], rtol=0, atol=1e-15)
 
 
+@pytest.mark.ngspice
 def test_tables_stay_within_a_tenth_of_a_picosecond_of_the_uniform_step(tmp_path):
     """dfxtp_1 CLK to Q on a 3 by 3 grid at both CI corners against the uniform-step values of commit 763139c."""
     uniform = json.loads(UNIFORM.read_text())

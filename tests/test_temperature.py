@@ -357,6 +357,7 @@ def test_large_sweep_is_split_into_decks():
         characterise.deck_groups(temperature.TEMPS, supplies, 1002)
 
 
+@pytest.mark.ngspice
 def test_direct_deck_sweeps_temperatures_in_one_deck(tmp_path):
     kit = open_kit("sky130hd")
     cell = kit.cell_name("inv_1")

@@ -389,6 +389,7 @@ def direct_run(measured, state, load_index):
     return delay(stack), delay(sign * np.real(plot["i(vload)"]))
 
 
+@pytest.mark.ngspice
 def test_disable_against_the_direct_current_at_the_smallest_load(measured):
     # A=0: the n-channel side, whose enable transistors switch behind an
     # inverter, so the TE_B ramp's coupling into the sensed source terminals is
@@ -405,6 +406,7 @@ def test_disable_against_the_direct_current_at_the_smallest_load(measured):
     assert abs(load - stack) > bound
 
 
+@pytest.mark.ngspice
 def test_deck_load_plus_z_capacitance_is_the_index(measured):
     bench = measured["bench"]
     match = re.search(r"^let loads\[0\] = (\S+)$", measured["deck"].read_text(), re.MULTILINE)
@@ -423,6 +425,7 @@ def test_deck_load_plus_z_capacitance_is_the_index(measured):
     assert float(re.search(r"^let loads\[0\] = (\S+)$", text, re.MULTILINE).group(1)) == pytest.approx(deck_load)
 
 
+@pytest.mark.ngspice
 def test_disable_does_not_grow_with_the_output_capacitance_share(measured):
     # Z's own capacitance is about nine tenths of the smallest load and a small
     # share of the largest, which a sensor fooled by its discharge would show
@@ -438,6 +441,7 @@ def test_disable_does_not_grow_with_the_output_capacitance_share(measured):
         assert measured["enabled"][state, 0, 1].delay[1] > 2 * measured["enabled"][state, 0, 0].delay[1]
 
 
+@pytest.mark.ngspice
 def test_each_bench_measures_its_own_edge(measured):
     # TE_B rises to disable and falls to enable; the other slot stays empty
     for state in range(2):
@@ -447,6 +451,7 @@ def test_each_bench_measures_its_own_edge(measured):
         assert enabled.transition[1] > 0 and enabled.charge[1] > 0
 
 
+@pytest.mark.ngspice
 def test_a_missing_vector_fails(measured, tmp_path):
     wanted = np.zeros(measured["bench"].shape, dtype=bool)
     wanted[0, 0, 0] = True
@@ -464,6 +469,7 @@ def test_a_missing_vector_fails(measured, tmp_path):
         three_state.measure_three_state(run.points[index], bench, 0, 0, 0, bench.corner.vdd)
 
 
+@pytest.mark.ngspice
 def test_a_garbled_raw_file_fails(measured, tmp_path):
     bench = measured["bench"]
     index = bench.flat(0, 0, 0)

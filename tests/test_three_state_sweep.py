@@ -229,6 +229,7 @@ def test_direct_deck_loads_each_sweep_with_the_kit_z_there(tmp_path, monkeypatch
 # Second simulation of one A to Z point
 # ---------------------------------------------------------------------------
 
+@pytest.mark.ngspice
 def test_a_to_z_against_a_hand_written_meas_deck(tmp_path):
     # ss, -40 C, 1.52 V, between the shipped 1.44 and 1.60 V corners; the load
     # index is the second point of ss_n40C_1v44, and the deck places the index
