@@ -20,6 +20,8 @@ from scaling_audit.kit import open_kit
 from scaling_audit.simulate import run_deck
 from scaling_audit.benches.sequential import clock_period
 
+pytestmark = pytest.mark.ngspice
+
 REPOSITORY = Path(__file__).resolve().parent.parent
 NETLISTS = REPOSITORY / "netlists" / "extracted"
 CORNER = "tt_025C_1v80"
