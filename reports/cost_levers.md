@@ -85,3 +85,7 @@ The table below gives the cost of each run and the largest change of a written e
 Both grids were the same before and after. The shorter low time saved nothing that the shared load lets one see. Outside the fine-step zone the bench runs on the 20 ps step limit and ngspice's own step control, so a quiet low clock probably costs few points, but the points of that phase were not counted. The lever only shortens the points whose window exceeds 5 ns (the two largest kit loads at ss_085C_1v52 and the largest at tt_025C_1v80). At ss_085C_1v52 it moved CLK to Q by 0.33 ps where the low time fell from about 18 ns to 5 ns, within the table limit of 3.9 ps at that 1.95 ns entry but more than the 0.1 ps that a doubled period may move the measured edge (architecture, section 5, Decks and simulation). The lever was therefore reverted (commit 9abd513).
 
 A first clock edge on a fixed fast ramp, with a fixed high time, would also remove the two slow clock ramps of the first period at the largest slews. It needs a PWL clock in the sequential deck in place of the pulse source, and was not built. Counted in simulated time over the kit grid points of dfxtp_1, it would shorten the transients to 0.73 of today's at tt_025C_1v80 and 0.54 at ss_085C_1v52, but the points that the quiet parts cost, and so the saving in core-s, were not measured.
+
+## 4 Seeds removed
+
+The neighbour grid seeds and their cost-study command (`python3 -m scaling_audit.neighbour`) left the product at this change. Their gain of about 5% of processor time at the one pair of corners measured (section 2.3) lies below the 10% that a lever must show where it is used (Characterisation method, section 15), so every corner of the full run starts from its kit index. The code stands in the history at commit b239669 (`scaling_audit/neighbour.py`).
