@@ -350,10 +350,11 @@ rules are written into the pending rows of those parts.
        4.29 M and the core-s of its B1 to Y deck at ss from 101 to 70, with
        every delay and slew within 0.60 of the bound
        (``reports/gate_zone.md``). No transient of the CI cells takes a
-       zone. The full run seeds the later
-       corners of each process with the written grid of its first corner,
-       which saved 5% of the processor time at tt_100C_1v80
-       (``reports/cost_levers.md``). A 5 ns low time alone in the flip-flop
+       zone. Seeding the later corners of each process with the written
+       grid of its first corner saved 5% of the processor time at
+       tt_100C_1v80 (``reports/cost_levers.md``), below the 10% a lever must
+       show where it is used, so it left the product with its tests after
+       commit b239669. A 5 ns low time alone in the flip-flop
        benches saved nothing, moved CLK to Q by 0.33 ps and was reverted.
      - ``tests/test_temperature.py::test_large_sweep_is_split_into_decks``,
        ``test_first_pass_picks_the_slower_state``,
@@ -366,10 +367,7 @@ rules are written into the pending rows of those parts.
        ``test_edge_outside_the_zone_runs_again_with_the_uniform_step``,
        ``tests/test_gate_zone.py::test_no_step_inside_the_zone_is_longer_than_the_fine_step``,
        ``test_edge_outside_the_zone_runs_again_with_the_uniform_step``,
-       ``test_tables_stay_within_the_bound_of_the_uniform_step``,
-       ``tests/test_neighbour_grid.py::test_seeded_arc_keeps_the_values_of_the_kit_index_points``,
-       ``test_seeded_corner_keeps_every_entry_that_both_grids_hold`` and
-       ``test_each_corner_is_seeded_by_the_first_unseeded_corner_of_its_process``. The rest of the full
+       ``test_tables_stay_within_the_bound_of_the_uniform_step``. The rest of the full
        sample stands as ``unbuilt:finding-temperature`` and
        ``unbuilt:full-run``.
    * - R14
