@@ -54,7 +54,7 @@ The tools below must be on the PATH.
 | OpenSTA (`sta`)        | 3.1            | reading every written Liberty, timing paths, SPEF and SDF      |
 | Yosys                  | 0.69           | mapping a design with a written library                        |
 | sky130A PDK            | `$PDK_ROOT`    | the kit files of section 2                                     |
-| Python                 | 3.11           | the package, with numpy and liberty-parser                     |
+| Python                 | 3.11 or later  | the package, with numpy and liberty-parser                     |
 | `signoff`              | as installed   | the machine's sign-off command                                 |
 
 A build is signed off only when the last line of `signoff run signoff/audit.toml` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, and such a build is not signed off. Today the run ends `SIGNOFF OPEN`, because the pending list holds the 'tool:' rows of section 8 and parts of the specification that are not built yet.
@@ -102,6 +102,28 @@ Each folder holds one kind of file.
 | `doc/`                | the design review and the characterisation method datasheet              |
 | `tests/`              | unit tests, with `cases/` for inputs written here, `fixtures/` for files taken from elsewhere and `faults/` for deliberate-bug patches |
 | `.ci/`                | `run`, the CI script                                                     |
+
+The package is laid out as the method reads, from the benches up. In the table below, a module imports only modules listed below it, never one above, and no finding imports another.
+
+| module                                        | holds                                                                        |
+|-----------------------------------------------|------------------------------------------------------------------------------|
+| `cli.py`                                      | the command line                                                             |
+| `full.py`                                     | the full run over every shipped corner                                       |
+| `findings/`                                   | one module per finding, with `shipped.py` (shipped tables by kind), `scaffold.py` (the run of a finding) and `report.py` (histograms and worst points) |
+| `paths.py`, `unseen.py`, `synth.py`           | the timed-path, unseen-point and mapping gates                               |
+| `library.py`, `library_report.py`             | one corner from characterisation to Liberty file, and its short report       |
+| `constraints.py`                              | setup and hold searched on the pushout of CLK to Q                           |
+| `planning.py`                                 | the arcs and index grids of a corner, and the corner's characterisation      |
+| `sweeps.py`                                   | direct runs over temperature and supply sweeps, for the findings             |
+| `characterise.py`                             | one arc on its grid: decks through the cache, worst side state, refinement   |
+| `shipped_tables.py`                           | the shipped tables that size windows, steps and deck loads                   |
+| `benches/run.py`                              | one bench run with its re-runs                                               |
+| `benches/combinational.py`, `sequential.py`, `three_state.py`, `capacitance.py`, `wire.py` | one bench kind each: deck rendering and the measurement of one point |
+| `benches/bench.py`                            | the arc plan and bench record every kind shares, nets and ports, window and step sizing |
+| `benches/settings.py`                         | windows, steps, zones and limits of every bench                              |
+| `refine.py`, `arcs.py`, `liberty/`, `extract/`, `spef.py`, `movement.py` | refinement, arcs and side states, Liberty reading and writing, extraction, SPEF, and the table comparison of two runs |
+| `cache.py`, `simulate.py`, `rawfile.py`, `measure.py`, `decks.py`, `table.py`, `corners.py`, `kit.py`, `cells.py` | result cache, ngspice runs, raw files, threshold crossings, deck templates, interpolation, corner names, kit paths and cell lists |
+| `repository.py`, `pending.py`                 | the checkout and its commit, and the pending list                            |
 
 ## 7 Corners
 

@@ -10,18 +10,7 @@ Every arc of a cell is characterised at one corner in ngspice on the cell's extr
 
 Two limits recur below. The bound of a written entry is the larger of 5% and 2 ps, as the unseen-point gate applies it. The movement limit is the larger of 0.1 ps and 0.2%, and no change of method, a cost lever included, may move a written entry by more than that.
 
-The method is placed in the modules below.
-
-| module                                      | holds                                                                     |
-|---------------------------------------------|---------------------------------------------------------------------------|
-| `scaling_audit/benches/settings.py`         | windows, steps, zones and limits (transients a deck, re-run factor)       |
-| `scaling_audit/benches/bench.py`            | the arc plan and bench record of every bench kind, window and step sizing |
-| `scaling_audit/benches/combinational.py`, `sequential.py`, `three_state.py`, `capacitance.py`, `wire.py` | deck rendering and measurement of one point, one bench kind each |
-| `scaling_audit/benches/run.py`              | one bench run with its re-runs                                            |
-| `scaling_audit/characterise.py`             | one arc on its grid, with the cache, the worst side state and refinement  |
-| `scaling_audit/planning.py`                 | the arcs and index grids of a corner, and the corner's characterisation   |
-| `scaling_audit/sweeps.py`                   | direct runs over temperature and supply sweeps for the findings           |
-| `scaling_audit/shipped.py`                  | the shipped tables that size windows and steps                            |
+The modules that hold the method are listed in the scaling-audit README, section 6.
 
 ## 2 Index grids and refinement
 
@@ -231,4 +220,4 @@ A lever that no CI transient takes is exercised only by its unit tests. The test
 
 No CI transient takes a gate zone (section 6), and CI does not search constraints (section 8), so `tests/test_gate_zone.py` and `tests/test_constraints.py` are the only checks of those levers in CI. dfxtp_1 takes the flip-flop zone at both CI corners.
 
-The neighbour grid seeds left the product at this change, because their measured gain was about 5% of processor time at the one pair of corners measured (tt_025C_1v80 seeding tt_100C_1v80), below the 10% that a lever must show where it is used.
+The neighbour grid seeds left the product after commit b239669, because their measured gain was about 5% of processor time at the one pair of corners measured (tt_025C_1v80 seeding tt_100C_1v80), below the 10% that a lever must show where it is used.

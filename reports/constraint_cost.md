@@ -78,7 +78,7 @@ A decision is needed on what CI carries. Either the CI libraries carry the searc
 
 ## 7 Runs
 
-The scripts are in `reports/constraint_cost/` and run on the source tree named by `SOURCE_ROOT`. The table lists the runs behind the figures.
+The scripts are in `reports/constraint_cost/` and run on the source tree named by `SOURCE_ROOT`. They import the package as it stood at the commits in the table, before its modules were laid out anew after commit b239669, and do not run against a later tree. The table lists the runs behind the figures.
 
 | run                               | commit  | command                                                                                      |
 |-----------------------------------|---------|----------------------------------------------------------------------------------------------|

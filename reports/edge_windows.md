@@ -52,7 +52,7 @@ Both liberty runs wrote every cell_rise, cell_fall, rise_transition and fall_tra
 
 ## 4 Runs
 
-Every figure above comes from the runs below, on this machine with at most three ngspice processes. FOLDER stands for a fresh build folder of each run.
+Every figure above comes from the runs below, on this machine with at most three ngspice processes. FOLDER stands for a fresh build folder of each run. The scripts in `reports/edge_windows/` import the package as it stood at the commits in the table, before its modules were laid out anew after commit b239669, and do not run against a later tree.
 
 | run                           | command                                                                       | commit  |
 |-------------------------------|-------------------------------------------------------------------------------|---------|

@@ -68,7 +68,7 @@ With a zone on every transient that can take one the a2111oi_2 first pass would 
 
 ## 5 Runs
 
-The scripts are in `reports/gate_zone/` and `reports/edge_windows/`, and each runs from the source tree in the current directory. Commit 48c72fd made the zone, and commit fe89333 leaves out the zone vectors of transients without a zone, which brings such decks back near their former size (21,847 against 20,193 bytes for the deck of section 4) and changes no setting of any transient. The table lists the runs, made on this machine with at most two ngspice processes. FOLDER stands for a fresh build folder of each run.
+The scripts are in `reports/gate_zone/` and `reports/edge_windows/`, and each runs from the source tree in the current directory. They import the package as it stood at the commits in the table, before its modules were laid out anew after commit b239669, and do not run against a later tree. Commit 48c72fd made the zone, and commit fe89333 leaves out the zone vectors of transients without a zone, which brings such decks back near their former size (21,847 against 20,193 bytes for the deck of section 4) and changes no setting of any transient. The table lists the runs, made on this machine with at most two ngspice processes. FOLDER stands for a fresh build folder of each run.
 
 | run                                   | command                                                                                   | commit  |
 |---------------------------------------|-------------------------------------------------------------------------------------------|---------|

@@ -97,7 +97,7 @@ The figures count the CPU time of every ngspice run, including one model load of
 
 ## 6 Runs
 
-The scripts behind the figures are in `reports/step_control/`, and each runs on the source tree named by `SOURCE_ROOT`. The table lists the runs.
+The scripts behind the figures are in `reports/step_control/`, and each runs on the source tree named by `SOURCE_ROOT`. They import the package as it stood at the commits in the table, before its modules were laid out anew after commit b239669, and do not run against a later tree. The table lists the runs.
 
 | run                                                     | commit            | command                                                                                          |
 |---------------------------------------------------------|-------------------|--------------------------------------------------------------------------------------------------|
