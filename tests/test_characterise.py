@@ -23,16 +23,9 @@ from scaling_audit.kit import open_kit
 from scaling_audit.liberty.read import Header, Thresholds, read_header
 from scaling_audit.table import Table
 
-REPOSITORY = Path(__file__).resolve().parent.parent
-NETLISTS = REPOSITORY / "netlists" / "extracted"
-HEADER_40PCT = REPOSITORY / "tests" / "cases" / "header_40pct.lib"
+from conftest import NETLISTS, small_plan
 
-
-def small_plan(cell="inv_1", corner="tt_025C_1v80", slews=(0.1,), loads=(0.005,)):
-    kit = open_kit()
-    header, _, plans = plan_corner(kit, parse_corner(corner), [cell])
-    plan = plans[0]
-    return kit, header, ArcPlan(plan.cell, plan.arc, np.array(slews), np.array(loads), plan.expected)
+HEADER_40PCT = Path(__file__).resolve().parent / "cases" / "header_40pct.lib"
 
 
 # ---------------------------------------------------------------------------

@@ -15,10 +15,12 @@ from scaling_audit.constraints import (RESOLUTION, SHARE, Bench, ConstraintError
                                        measure_probe, run_search)
 from scaling_audit.corners import parse_corner
 from scaling_audit.kit import open_kit
-from scaling_audit.liberty.read import LibertyError, read_cells, read_header
-from scaling_audit.liberty.write import WriteError, WrittenArc, WrittenCell, WrittenConstraint, lef_areas, library_text
+from scaling_audit.liberty.read import LibertyError, read_cells
+from scaling_audit.liberty.write import WriteError, WrittenArc, WrittenCell, WrittenConstraint, lef_areas
 from scaling_audit.measure import MeasureError
 from scaling_audit.refine import refine
+
+from conftest import assert_opensta_reads, typical_cell, write_sample
 
 PS = 1e-12
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -480,9 +482,7 @@ def test_missing_raw_vector_fails(dfxtp_plan, tmp_path):
 
 def written_flop(tmp_path, constraint_tables=None):
     kit = open_kit()
-    header = read_header(kit.liberty(CORNER))
-    name = "sky130_fd_sc_hd__dfxtp_1"
-    cell = read_cells(kit.liberty(CORNER), [name])[name]
+    header, cell = typical_cell(kit, "sky130_fd_sc_hd__dfxtp_1")
     slews, loads = np.array([0.01, 0.1, 1.0]), np.array([0.001, 0.01, 0.1])
     values = np.arange(9, dtype=float).reshape(3, 3) / 100 + 0.1
     tables = {"cell_rise": values, "cell_fall": values * 2, "rise_transition": values / 3, "fall_transition": values / 4}
@@ -493,12 +493,9 @@ def written_flop(tmp_path, constraint_tables=None):
     written = [WrittenConstraint("D", "CLK", "setup_rising", clock_slews, data_slews, tables),
                WrittenConstraint("D", "CLK", "hold_rising", clock_slews, data_slews,
                                  {kind: -values for kind, values in tables.items()})]
-    area = lef_areas(kit.lef())[name]
+    area = lef_areas(kit.lef())[cell.name]
     flop = WrittenCell(cell, area, {"CLK": (0.0017, 0.0018), "D": (0.0016, 0.0017)}, [arc], written)
-    text = library_text("sample", parse_corner(CORNER), header, [flop], ["test library"])
-    path = tmp_path / "flop.lib"
-    path.write_text(text)
-    return path, setup
+    return write_sample(tmp_path / "flop.lib", CORNER, header, [flop]), setup
 
 
 def test_constraint_groups_read_back_and_open_in_opensta(tmp_path):
@@ -516,11 +513,7 @@ def test_constraint_groups_read_back_and_open_in_opensta(tmp_path):
     assert np.allclose(table.values, setup)
     assert np.allclose(timing["hold_rising"].tables["fall_constraint"].values, -2 * setup)
 
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nexit 0\n")
-    output = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
-    assert output.returncode == 0
-    assert not re.search(r"warning|error", output.stdout + output.stderr, re.IGNORECASE), output.stdout
+    assert_opensta_reads(path)
 
 
 def test_constraint_table_of_wrong_shape_is_refused(tmp_path):

@@ -72,6 +72,13 @@ class LayoutKit(SetupKit):
         return self._mag
 
 
+@pytest.fixture
+def setup_kit(kit, monkeypatch):
+    """The kit with a setup file of the cases, which sources the kit's own setup first."""
+    monkeypatch.setenv("EXTRACT_TEST_KIT_SETUP", str(kit.netgen_setup()))
+    return lambda name: SetupKit(kit, CASES / name)
+
+
 # ---------------------------------------------------------------------------
 # Extraction
 # ---------------------------------------------------------------------------
@@ -337,25 +344,22 @@ def test_missing_netgen_fails(kit, inv_copy, tmp_path, monkeypatch):
         compare_cell(kit, "inv_1", inv_copy, tmp_path / "netgen")
 
 
-def test_loose_kit_tolerance_is_tightened(kit, inv_copy, tmp_path, monkeypatch):
-    monkeypatch.setenv("EXTRACT_TEST_KIT_SETUP", str(kit.netgen_setup()))
-    loose = SetupKit(kit, CASES / "extract_loose_setup.tcl")
+def test_loose_kit_tolerance_is_tightened(setup_kit, inv_copy, tmp_path):
+    loose = setup_kit("extract_loose_setup.tcl")
     scale_pulldown(inv_copy, "l", 1.03)
     with pytest.raises(ExtractError, match="L of sky130_fd_pr__nfet_01v8"):
         compare_cell(loose, "inv_1", inv_copy, tmp_path / "netgen")
 
 
-def test_tighter_kit_tolerance_is_kept(kit, inv_copy, tmp_path, monkeypatch):
-    monkeypatch.setenv("EXTRACT_TEST_KIT_SETUP", str(kit.netgen_setup()))
-    tight = SetupKit(kit, CASES / "extract_tight_setup.tcl")
+def test_tighter_kit_tolerance_is_kept(setup_kit, inv_copy, tmp_path):
+    tight = setup_kit("extract_tight_setup.tcl")
     scale_pulldown(inv_copy, "l", 1.008)
     with pytest.raises(ExtractError, match="L of sky130_fd_pr__nfet_01v8"):
         compare_cell(tight, "inv_1", inv_copy, tmp_path / "netgen")
 
 
-def test_setup_error_fails(kit, inv_copy, tmp_path, monkeypatch):
-    monkeypatch.setenv("EXTRACT_TEST_KIT_SETUP", str(kit.netgen_setup()))
-    broken = SetupKit(kit, CASES / "extract_broken_setup.tcl")
+def test_setup_error_fails(setup_kit, inv_copy, tmp_path):
+    broken = setup_kit("extract_broken_setup.tcl")
     with pytest.raises(ExtractError, match="setup raised errors"):
         compare_cell(broken, "inv_1", inv_copy, tmp_path / "netgen")
 

@@ -22,8 +22,7 @@ from scaling_audit.simulate import run_deck
 from scaling_audit.shipped_tables import arc_expected, shipped_cell
 from scaling_audit.sweeps import sweep_own_steps, sweep_sizing
 
-REPOSITORY = Path(__file__).resolve().parent.parent
-NETLISTS = REPOSITORY / "netlists" / "extracted"
+from conftest import NETLISTS, within
 
 
 def plan_of(corner: str, cell: str, pin: str, slews=None, loads=None, sense: str | None = None):
@@ -50,10 +49,6 @@ def task_of(corner: str, cell: str, pin: str, folder: Path, slews, loads, sense:
     kit, header, plan = plan_of(corner, cell, pin, slews, loads, sense)
     netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
     return ArcTask(plan, parse_corner(corner), header, netlist, kit.model_library(), folder, None, "ngspice")
-
-
-def within(new, old) -> np.ndarray:
-    return np.abs(new - old) <= np.maximum(0.1e-12, 0.002 * np.abs(old))
 
 
 # ---------------------------------------------------------------------------

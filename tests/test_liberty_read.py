@@ -17,14 +17,6 @@ GOOD = CASES / "header_good.lib"
 SMALL = CASES / "liberty_cells.lib"
 
 
-def variant(tmp_path: Path, old: str, new: str) -> Path:
-    text = GOOD.read_text()
-    assert text.count(old) == 1
-    path = tmp_path / "header_variant.lib"
-    path.write_text(text.replace(old, new))
-    return path
-
-
 # ---------------------------------------------------------------------------
 # Shipped library
 # ---------------------------------------------------------------------------
@@ -148,29 +140,29 @@ def test_header_missing_attribute(tmp_path, attribute):
     ('capacitive_load_unit(1.0, "ff");', 'capacitive_load_unit(1.0, "fH");', "capacitive_load_unit has unknown unit"),
     ("nom_voltage : 1500.0;", "nom_voltage : 1.5x;", "nom_voltage is not a number"),
 ])
-def test_header_garbled_units(tmp_path, old, new, message):
+def test_header_garbled_units(edited_copy, old, new, message):
     with pytest.raises(LibertyError, match=message):
-        read_header(variant(tmp_path, old, new))
+        read_header(edited_copy(GOOD, old, new))
 
 
-def test_header_threshold_limits(tmp_path):
+def test_header_threshold_limits(edited_copy):
     # 0 < percent < 100, lower slew threshold below upper, derate above 0
     with pytest.raises(LibertyError, match="input_threshold_pct_rise = 100.0 is outside"):
-        read_header(variant(tmp_path, "input_threshold_pct_rise : 45.0;", "input_threshold_pct_rise : 100.0;"))
+        read_header(edited_copy(GOOD, "input_threshold_pct_rise : 45.0;", "input_threshold_pct_rise : 100.0;"))
     with pytest.raises(LibertyError, match="output_threshold_pct_rise = 0.0 is outside"):
-        read_header(variant(tmp_path, "output_threshold_pct_rise : 40.0;", "output_threshold_pct_rise : 0.0;"))
+        read_header(edited_copy(GOOD, "output_threshold_pct_rise : 40.0;", "output_threshold_pct_rise : 0.0;"))
     with pytest.raises(LibertyError, match="slew_lower_threshold_pct_fall is not below"):
-        read_header(variant(tmp_path, "slew_lower_threshold_pct_fall : 30.0;", "slew_lower_threshold_pct_fall : 70.0;"))
+        read_header(edited_copy(GOOD, "slew_lower_threshold_pct_fall : 30.0;", "slew_lower_threshold_pct_fall : 70.0;"))
     with pytest.raises(LibertyError, match="slew_derate_from_library = 0.0 is not positive"):
-        read_header(variant(tmp_path, "slew_derate_from_library : 0.5;", "slew_derate_from_library : 0.0;"))
+        read_header(edited_copy(GOOD, "slew_derate_from_library : 0.5;", "slew_derate_from_library : 0.0;"))
 
     # Just inside each limit
-    header = read_header(variant(tmp_path, "slew_lower_threshold_pct_fall : 30.0;", "slew_lower_threshold_pct_fall : 69.9;"))
+    header = read_header(edited_copy(GOOD, "slew_lower_threshold_pct_fall : 30.0;", "slew_lower_threshold_pct_fall : 69.9;"))
     assert header.thresholds.slew_lower_fall == pytest.approx(0.699)
 
 
-def test_header_repeated_attribute(tmp_path):
-    path = variant(tmp_path, "nom_process : 1.0;", "nom_process : 1.0;\n    nom_process : 2.0;")
+def test_header_repeated_attribute(edited_copy):
+    path = edited_copy(GOOD, "nom_process : 1.0;", "nom_process : 1.0;\n    nom_process : 2.0;")
     with pytest.raises(LibertyError, match="nom_process is given 2 times"):
         read_header(path)
 
@@ -187,9 +179,9 @@ def test_unbalanced_braces(tmp_path):
         read_header(path)
 
 
-def test_unterminated_string(tmp_path):
+def test_unterminated_string(edited_copy):
     with pytest.raises(LibertyError, match="unterminated string"):
-        read_header(variant(tmp_path, 'voltage_unit : "1mV";', 'voltage_unit : "1mV;'))
+        read_header(edited_copy(GOOD, 'voltage_unit : "1mV";', 'voltage_unit : "1mV;'))
 
 
 # ---------------------------------------------------------------------------
@@ -282,9 +274,9 @@ def test_cell_parse_error_names_line(tmp_path):
         read_cells(path, ["small_inv"])
 
 
-def test_unterminated_comment(tmp_path):
+def test_unterminated_comment(edited_copy):
     with pytest.raises(LibertyError, match="unterminated string or comment"):
-        read_header(variant(tmp_path, "nom_process : 1.0;", "nom_process : 1.0; /* left open"))
+        read_header(edited_copy(GOOD, "nom_process : 1.0;", "nom_process : 1.0; /* left open"))
 
 
 def scalar_cell(values: str) -> str:

@@ -17,10 +17,12 @@ from scaling_audit.refine import Refined
 from scaling_audit.corners import parse_corner
 from scaling_audit.kit import open_kit
 from scaling_audit.liberty.read import read_cells, read_header
-from scaling_audit.liberty.write import WriteError, WrittenArc, WrittenCell, conditions, lef_areas, library_text
+from scaling_audit.liberty.write import WriteError, WrittenArc, WrittenCell, conditions, lef_areas
 from scaling_audit.pending import PendingError, accuracy_rows, left_out, read_pending
-from test_characterise import NETLISTS, small_plan
 from scaling_audit.repository import source_revision
+
+from conftest import (NETLISTS, assert_opensta_reads, made_up_tables, small_plan, typical_cell, write_ebufn,
+                      write_sample)
 
 # ---------------------------------------------------------------------------
 # Pending list
@@ -87,34 +89,25 @@ def test_other_accuracy_rows_are_refused(key, reason):
 
 def test_written_library_reads_back(tmp_path):
     kit = open_kit()
-    header = read_header(kit.liberty("tt_025C_1v80"))
-    cell = read_cells(kit.liberty("tt_025C_1v80"), ["sky130_fd_sc_hd__inv_1"])["sky130_fd_sc_hd__inv_1"]
+    header, cell = typical_cell(kit, "sky130_fd_sc_hd__inv_1")
     slews, loads = np.array([0.01, 0.1, 1.0]), np.array([0.001, 0.01, 0.1])
-    values = np.arange(9, dtype=float).reshape(3, 3) / 100 + 0.01
-    tables = {"cell_rise": values, "cell_fall": values * 2, "rise_transition": values * 3, "fall_transition": values * 4}
+    tables = made_up_tables()
     arc = WrittenArc("A", "Y", "negative_unate", slews, loads, tables)
     area = lef_areas(kit.lef())["sky130_fd_sc_hd__inv_1"]
     written = WrittenCell(cell, area, {"A": (0.0021, 0.0023)}, [arc])
-    text = library_text("sample", parse_corner("ss_085C_1v52"), header, [written], ["test library"])
-    path = tmp_path / "sample.lib"
-    path.write_text(text)
+    path = write_sample(tmp_path / "sample.lib", "ss_085C_1v52", header, [written])
 
     back = read_cells(path, ["sky130_fd_sc_hd__inv_1"])["sky130_fd_sc_hd__inv_1"]
     assert back.area == pytest.approx(1.38 * 2.72)
     assert back.pins["A"].rise_capacitance == pytest.approx(0.0021)
     assert back.pins["A"].fall_capacitance == pytest.approx(0.0023)
     timing = back.timings[0]
-    assert np.allclose(timing.tables["cell_fall"].values, values * 2)
+    assert np.allclose(timing.tables["cell_fall"].values, tables["cell_fall"])
     assert np.allclose(timing.tables["fall_transition"].index_2, loads)
     assert read_header(path).thresholds == header.thresholds
 
     # OpenSTA reads it without a word
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nexit 0\n")
-    output = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                            capture_output=True, text=True)
-    assert output.returncode == 0
-    assert not re.search(r"warning|error", output.stdout + output.stderr, re.IGNORECASE), output.stdout
+    assert_opensta_reads(path)
 
 
 # ---------------------------------------------------------------------------
@@ -165,44 +158,16 @@ def test_capacitance_against_ngspice_integral(tmp_path):
     assert 0.001 < rise < 0.005
 
 
-def write_ebufn(folder, capacitances=None):
-    """A written ebufn_4 on a small grid, its Z at 9.4 fF."""
-    kit = open_kit()
-    header = read_header(kit.liberty("tt_025C_1v80"))
-    cell = read_cells(kit.liberty("tt_025C_1v80"), ["sky130_fd_sc_hd__ebufn_4"])["sky130_fd_sc_hd__ebufn_4"]
-    slews, loads = np.array([0.01, 0.1, 1.0]), np.array([0.01, 0.05, 0.2])
-    values = np.arange(9, dtype=float).reshape(3, 3) / 100 + 0.01
-    tables = {"cell_rise": values, "cell_fall": values * 2, "rise_transition": values * 3, "fall_transition": values * 4}
-    arcs = [WrittenArc("A", "Z", "positive_unate", slews, loads, tables),
-            WrittenArc("TE_B", "Z", "negative_unate", slews, loads, tables, "three_state_enable"),
-            WrittenArc("TE_B", "Z", "positive_unate", slews, loads,
-                       {kind: tables[kind] for kind in ("cell_rise", "cell_fall")}, "three_state_disable")]
-    if capacitances is None:
-        capacitances = {"A": (0.0025, 0.0024), "TE_B": (0.0075, 0.0063), "Z": (0.0094, 0.0094)}
-    written = WrittenCell(cell, lef_areas(kit.lef())[cell.name], capacitances, arcs)
-    path = folder / "ebufn.lib"
-    path.write_text(library_text("sample", parse_corner("tt_025C_1v80"), header, [written], ["test library"]))
-    return path
-
-
 def test_three_state_pin_is_written(tmp_path):
     path = write_ebufn(tmp_path)
-    cell = read_cells(path, ["sky130_fd_sc_hd__ebufn_4"])["sky130_fd_sc_hd__ebufn_4"]
-    values = np.arange(9, dtype=float).reshape(3, 3) / 100 + 0.01
-
-    back = cell
+    back = read_cells(path, ["sky130_fd_sc_hd__ebufn_4"])["sky130_fd_sc_hd__ebufn_4"]
     assert back.pins["Z"].three_state == "(TE_B)"
     assert back.pins["Z"].capacitance == pytest.approx(0.0094)
     disable = next(timing for timing in back.timings if timing.timing_type == "three_state_disable")
     assert sorted(disable.tables) == ["cell_fall", "cell_rise"]
     assert disable.scalars == {"rise_transition": 0.0, "fall_transition": 0.0}
-    assert np.allclose(disable.tables["cell_fall"].values, values * 2)
-
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nexit 0\n")
-    output = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
-    assert output.returncode == 0
-    assert not re.search(r"warning|error", output.stdout + output.stderr, re.IGNORECASE), output.stdout
+    assert np.allclose(disable.tables["cell_fall"].values, made_up_tables()["cell_fall"])
+    assert_opensta_reads(path)
 
     # A three-state pin with no measured capacitance is refused
     with pytest.raises(WriteError, match="three-state pin Z"):

@@ -27,14 +27,6 @@ def kpex():
     return read_circuit(KPEX, "peer_cell")
 
 
-def edited(tmp_path: Path, source: Path, old: str, new: str) -> Path:
-    text = source.read_text()
-    assert old in text
-    path = tmp_path / source.name
-    path.write_text(text.replace(old, new, 1))
-    return path
-
-
 # ---------------------------------------------------------------------------
 # Reading and summing
 # ---------------------------------------------------------------------------
@@ -65,8 +57,8 @@ def test_kpex_totals_join_lines_and_unescape(kpex):
                                               "Y": 0.9, "VPB": 1.5, "VPWR": 1.5})
 
 
-def test_net_without_capacitor_totals_zero(tmp_path):
-    path = edited(tmp_path, MAGIC, "C4 VPB VPWR 2f\n", "")
+def test_net_without_capacitor_totals_zero(edited_copy):
+    path = edited_copy(MAGIC, "C4 VPB VPWR 2f\n", "")
     totals = net_totals(read_circuit(path, "peer_cell"))
     assert totals["VPB"] == 0.0 and totals["VPWR"] == 0.0
 
@@ -82,9 +74,9 @@ def test_net_without_capacitor_totals_zero(tmp_path):
     (".subckt peer_cell", ".subckt other_cell", "expected peer_cell"),
     (".ends\n", ".ends\nC9 A Y 1f\n", "outside the .subckt"),
 ])
-def test_garbled_netlist_fails(tmp_path, old, new, message):
+def test_garbled_netlist_fails(edited_copy, old, new, message):
     with pytest.raises(PeerError, match=message):
-        read_circuit(edited(tmp_path, MAGIC, old, new), "peer_cell")
+        read_circuit(edited_copy(MAGIC, old, new), "peer_cell")
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -123,8 +115,8 @@ def test_comparison_rows(magic, kpex):
     assert result.peer_total == pytest.approx(3.0)
 
 
-def test_net_in_one_netlist_is_listed(tmp_path, magic):
-    kpex = read_circuit(edited(tmp_path, KPEX, "Cext_5 VPB VPWR 1.5f", "Cext_5 VPB VPWR 1.5f\nCext_6 \\$9 VGND 0.3f"),
+def test_net_in_one_netlist_is_listed(edited_copy, magic):
+    kpex = read_circuit(edited_copy(KPEX, "Cext_5 VPB VPWR 1.5f", "Cext_5 VPB VPWR 1.5f\nCext_6 \\$9 VGND 0.3f"),
                         "peer_cell")
     result = compare_circuits(magic, kpex)
     lonely = [row for row in result.rows if not row.magic]
@@ -132,8 +124,8 @@ def test_net_in_one_netlist_is_listed(tmp_path, magic):
     assert next(row for row in result.rows if row.magic == ["VGND"]).peer_fF == pytest.approx(0.7)
 
 
-def test_changed_device_leaves_its_nets_unpaired(tmp_path, magic):
-    kpex = read_circuit(edited(tmp_path, KPEX, "l=0.15 w=0.36", "l=0.15 w=0.5"), "peer_cell")
+def test_changed_device_leaves_its_nets_unpaired(edited_copy, magic):
+    kpex = read_circuit(edited_copy(KPEX, "l=0.15 w=0.36", "l=0.15 w=0.5"), "peer_cell")
     pairs, only_magic, only_peer = pair_nets(magic, kpex)
     assert "a_10_20#" in only_magic and "$7" in only_peer
     assert (["A"], ["A"]) in pairs
@@ -213,8 +205,8 @@ def test_missing_magic_netlist_is_named(fake_kpex, tmp_path, monkeypatch, capsys
     assert result.error is not None and "netlist missing" in result.error
 
 
-def test_unpaired_net_is_reported(fake_kpex, tmp_path, monkeypatch, capsys):
-    netlist = edited(tmp_path, CASES / "peer_inv_1_kpex.spice", "Cext_4", "Cext_5 \\$3 VGND 0.5f\nCext_4")
+def test_unpaired_net_is_reported(fake_kpex, edited_copy, tmp_path, monkeypatch, capsys):
+    netlist = edited_copy(CASES / "peer_inv_1_kpex.spice", "Cext_4", "Cext_5 \\$3 VGND 0.5f\nCext_4")
     monkeypatch.setenv("PEER_FAKE_MODE", "ok")
     monkeypatch.setenv("PEER_FAKE_NETLIST", str(netlist))
     report = tmp_path / "peer.md"

@@ -256,14 +256,6 @@ INV = "sky130_fd_sc_hd__inv_1"
 MUX = "sky130_fd_sc_hd__mux2i_1"
 
 
-def moved_copy(tmp_path, old: str, new: str) -> Path:
-    text = SAMPLE.read_text()
-    assert text.count(old) == 1
-    path = tmp_path / "after.lib"
-    path.write_text(text.replace(old, new))
-    return path
-
-
 def test_same_library_does_not_move():
     found = movement.table_movements(SAMPLE, SAMPLE, [INV, MUX])
     assert found and all(item.ratio == 0.0 for item in found)
@@ -279,27 +271,27 @@ def test_fixed_points_hold_the_index_and_midpoints():
     ("0.04016541", "0.04026441", False), ("0.04016541", "0.04006641", False),
     ("6.555069", "6.568190", True), ("6.555069", "6.541948", True),
     ("6.555069", "6.568150", False), ("6.555069", "6.541988", False)])
-def test_entry_just_past_the_movement_limit(tmp_path, old, new, beyond):
-    found = movement.table_movements(SAMPLE, moved_copy(tmp_path, old, new), [INV])
+def test_entry_just_past_the_movement_limit(edited_copy, old, new, beyond):
+    found = movement.table_movements(SAMPLE, edited_copy(SAMPLE, old, new), [INV])
     worst = max(found, key=lambda item: item.ratio)
     assert (worst.ratio > 1.0) == beyond
     assert worst.kind == "cell_rise"
     assert abs(worst.change_ps) == pytest.approx(abs(float(new) - float(old)) * 1000, rel=1e-6)
 
 
-def test_arc_missing_from_the_later_run_fails(tmp_path):
-    path = moved_copy(tmp_path, 'related_pin : "A";\n        timing_sense : "negative_unate";\n'
-                                '        timing_type : "combinational";\n        cell_rise ("delay_template_1") {\n'
-                                '          index_1 ("0.01, 0.0281727',
-                      'related_pin : "B";\n        timing_sense : "negative_unate";\n'
-                      '        timing_type : "combinational";\n        cell_rise ("delay_template_1") {\n'
-                      '          index_1 ("0.01, 0.0281727')
+def test_arc_missing_from_the_later_run_fails(edited_copy):
+    path = edited_copy(SAMPLE, 'related_pin : "A";\n        timing_sense : "negative_unate";\n'
+                               '        timing_type : "combinational";\n        cell_rise ("delay_template_1") {\n'
+                               '          index_1 ("0.01, 0.0281727',
+                       'related_pin : "B";\n        timing_sense : "negative_unate";\n'
+                       '        timing_type : "combinational";\n        cell_rise ("delay_template_1") {\n'
+                       '          index_1 ("0.01, 0.0281727')
     with pytest.raises(movement.MovementError, match="one run only"):
         movement.table_movements(SAMPLE, path, [INV])
 
 
-def test_other_time_unit_fails(tmp_path):
-    path = moved_copy(tmp_path, 'time_unit : "1ns";', 'time_unit : "1ps";')
+def test_other_time_unit_fails(edited_copy):
+    path = edited_copy(SAMPLE, 'time_unit : "1ns";', 'time_unit : "1ps";')
     with pytest.raises(movement.MovementError, match="time unit"):
         movement.table_movements(SAMPLE, path, [INV])
 

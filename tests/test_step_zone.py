@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from scaling_audit.benches import sequential
-from scaling_audit.benches.bench import ArcPlan, Bench, ZoneError, check_zone, expected_windows
+from scaling_audit.benches.bench import Bench, ZoneError, check_zone, expected_windows
 from scaling_audit.benches.run import render_bench
 from scaling_audit.benches.sequential import clock_edge_at, edge_zone
 from scaling_audit.benches.settings import STEP_LIMIT, ZONE_START
@@ -23,30 +23,18 @@ from scaling_audit.liberty.read import Thresholds
 from scaling_audit.rawfile import read_raw
 from scaling_audit.simulate import run_deck
 
-REPOSITORY = Path(__file__).resolve().parent.parent
-NETLISTS = REPOSITORY / "netlists" / "extracted"
+from conftest import NETLISTS, small_plan, within
+
 UNIFORM = Path(__file__).resolve().parent / "cases" / "sequential_uniform_step.json"
 THRESHOLDS = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
 
 
-def plan_of(corner: str, cell: str, slews, loads):
-    kit = open_kit()
-    header, _, plans = plan_corner(kit, parse_corner(corner), [cell])
-    plan = plans[0]
-    return kit, header, ArcPlan(plan.cell, plan.arc, np.asarray(slews, dtype=float), np.asarray(loads, dtype=float),
-                                plan.expected)
-
-
 def bench_of(corner: str, cell: str, slews, loads, folder: Path, zoned: bool = True) -> Bench:
-    kit, header, plan = plan_of(corner, cell, slews, loads)
+    kit, header, plan = small_plan(cell, corner, slews, loads)
     windows, steps = expected_windows(plan, header, len(plan.arc.side_states))
     netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
     return Bench(plan, parse_corner(corner), header, netlist, kit.model_library(), folder, windows, steps,
                  np.ones(windows.shape, dtype=bool), zoned=zoned)
-
-
-def within(new, old) -> np.ndarray:
-    return np.abs(new - old) <= np.maximum(0.1e-12, 0.002 * np.abs(old))
 
 
 # ---------------------------------------------------------------------------
@@ -143,7 +131,7 @@ def test_no_step_inside_the_zone_is_longer_than_the_fine_step(tmp_path):
 
 @pytest.mark.ngspice
 def test_edge_outside_the_zone_runs_again_with_the_uniform_step(tmp_path, monkeypatch):
-    kit, header, plan = plan_of("tt_025C_1v80", "dfxtp_1", [0.01], [0.0005])
+    kit, header, plan = small_plan("dfxtp_1", "tt_025C_1v80", [0.01], [0.0005])
     netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
     task = ArcTask(plan, parse_corner("tt_025C_1v80"), header, netlist, kit.model_library(), tmp_path / "run",
                    None, "ngspice")
@@ -172,7 +160,7 @@ def test_tables_stay_within_a_tenth_of_a_picosecond_of_the_uniform_step(tmp_path
 
     def run(corner):
         values = uniform["corners"][corner]
-        kit, header, plan = plan_of(corner, "dfxtp_1", values["slews"], values["loads"])
+        kit, header, plan = small_plan("dfxtp_1", corner, values["slews"], values["loads"])
         netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
         task = ArcTask(plan, parse_corner(corner), header, netlist, kit.model_library(), tmp_path / corner, None,
                        "ngspice")

@@ -9,7 +9,8 @@ from scaling_audit.kit import open_kit
 from scaling_audit.liberty.read import read_cells
 from scaling_audit.unseen import (GateError, GatePoint, GateResult, gate_axis, gate_plans, report_lines,
                                   worst_points)
-from test_library import write_ebufn
+
+from conftest import write_ebufn
 
 NS = 1e-9
 
