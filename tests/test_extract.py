@@ -5,6 +5,7 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -415,7 +416,7 @@ def copy_tree(destination: Path) -> Path:
 
 
 def compare_fa_1(tree: Path) -> subprocess.CompletedProcess:
-    return subprocess.run(["python3", "-m", "scaling_audit.cli", "extract", "--compare-only", "--cells", "fa_1"],
+    return subprocess.run([sys.executable, "-m", "scaling_audit.cli", "extract", "--compare-only", "--cells", "fa_1"],
                           cwd=tree, capture_output=True, text=True)
 
 
