@@ -13,7 +13,7 @@ from . import neighbour, unseen
 from .cells import CELLS, UNBUILT
 from .characterise import CornerResult, arc_tasks, characterise_arc, plan_corner, worst_tables
 from .corners import SHIPPED, is_shipped, parse_corner
-from .findings.near_zero import older_kit
+from .kit import older_kit
 from .kit import open_kit
 from .library import REPOSITORY, LibraryRun, build_library, report_text, source_revision
 from .simulate import run_all

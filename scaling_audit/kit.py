@@ -16,6 +16,9 @@ KITS = {
     "sky130hd": ("sky130A", "sky130_fd_sc_hd"),
 }
 
+# The older library carries its own ss, tt and ff fits
+OLDER_MODELS = "libs.tech/ngspice"
+
 
 @dataclass(frozen=True)
 class Kit:
@@ -74,3 +77,21 @@ def open_kit(name: str = "sky130hd") -> Kit:
     if not (pdk_root / pdk).is_dir():
         raise KitError(f"kit '{name}' needs {pdk_root / pdk}, which is missing")
     return Kit(name, pdk_root, pdk, library)
+
+
+class OlderModels(Kit):
+    """The kit with the older libs.tech/ngspice model library in place of the combined one."""
+
+    def model_library(self) -> Path:
+        return self._existing(self.tech / "ngspice" / "sky130.lib.spice")
+
+
+def older_kit(kit):
+    if not isinstance(kit, Kit):
+        raise KitError(f"kit {kit!r} has no model library to swap")
+    return OlderModels(kit.name, kit.pdk_root, kit.pdk, kit.library)
+
+
+def short(cell: str) -> str:
+    """A cell's name without the library prefix."""
+    return cell.split("__", 1)[-1]

@@ -13,9 +13,10 @@ import numpy as np
 import pytest
 
 from scaling_audit import characterise
-from scaling_audit.findings import near_zero, supply
-from scaling_audit.findings.supply import FindingError
-from scaling_audit.kit import Kit, KitError, open_kit
+from scaling_audit.findings import near_zero, scaffold
+from scaling_audit.findings.scaffold import FindingError
+from scaling_audit.findings.shipped import DELAY_KINDS, read_corner, read_delays
+from scaling_audit.kit import OLDER_MODELS, Kit, KitError, OlderModels, open_kit, short
 from scaling_audit.liberty.read import read_cells, read_header
 
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -373,7 +374,7 @@ def test_raising_deck_is_a_hole():
 
 
 def test_families_sweep_supplies_in_rising_order():
-    low = near_zero.read_delays(CASES / "near_zero_ff_n40C_1v95.lib", CORNER, ["small_inv"])
+    low = read_delays(CASES / "near_zero_ff_n40C_1v95.lib", CORNER, ["small_inv"])
     high = replace(low, corner=replace(low.corner, name="ff_n40C_2v10", vdd=2.1))
     other = replace(low, corner=replace(low.corner, name="ff_100C_1v95", temp=100.0))
     arc = ("small_inv", "A_Y_negative_unate")
@@ -389,7 +390,7 @@ def test_families_sweep_supplies_in_rising_order():
 
 
 def test_cheap_grid_runs_whole():
-    corner = near_zero.read_delays(CASES / "near_zero_ff_n40C_1v95.lib", CORNER, ["small_inv"])
+    corner = read_delays(CASES / "near_zero_ff_n40C_1v95.lib", CORNER, ["small_inv"])
     walk = near_zero.Walk.of([(corner, corner.arcs[("small_inv", "A_Y_negative_unate")])])
     # One slew row past the first two loads is 2 x 3 x 1 = 6 transients; two model loads are 16 s
     assert near_zero.whole_grid(walk, 16 / 6) and not near_zero.whole_grid(walk, 16 / 6 * 1.01)
@@ -399,7 +400,7 @@ def test_cheap_grid_runs_whole():
 
 
 def test_sparse_rows_are_dropped_from_decks():
-    corner = near_zero.read_delays(CASES / "near_zero_ff_n40C_1v95.lib", CORNER, ["small_inv"])
+    corner = read_delays(CASES / "near_zero_ff_n40C_1v95.lib", CORNER, ["small_inv"])
     group = near_zero.grid_group(corner, corner.arcs[("small_inv", "A_Y_negative_unate")])
     group.mask[:] = False
     group.mask[0, 2] = group.mask[2, 0] = True
@@ -440,17 +441,17 @@ def test_garbled_corner_fails():
 
 def test_shared_reader_keeps_the_wanted_kinds():
     path = CASES / "near_zero_ff_n40C_1v95.lib"
-    corner = supply.read_corner(path, CORNER, CELLS, near_zero.DELAY_KINDS, every_kind=False)
+    corner = read_corner(path, CORNER, CELLS, DELAY_KINDS, every_kind=False)
     inverter = corner.arcs[("small_inv", "A_Y_negative_unate")]
     assert set(inverter.tables) == {"cell_rise", "cell_fall"} and not inverter.three_state
     assert corner.arcs[("small_tbuf", "TE_B_Z_negative_unate")].three_state
     assert corner.name == CORNER and corner.vdd == 1.95 and set(corner.cells) == set(CELLS)
-    assert set(supply.read_corner(path, CORNER, ["small_inv"]).arcs[("small_inv", "A_Y_negative_unate")].tables) \
+    assert set(read_corner(path, CORNER, ["small_inv"]).arcs[("small_inv", "A_Y_negative_unate")].tables) \
         == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
     with pytest.raises(FindingError, match="has no made_up_kind table"):
-        supply.read_corner(path, CORNER, ["small_inv"], ("cell_rise", "made_up_kind"))
+        read_corner(path, CORNER, ["small_inv"], ("cell_rise", "made_up_kind"))
     with pytest.raises(FindingError, match="has no made_up_kind table"):
-        supply.read_corner(path, CORNER, ["small_inv"], ("made_up_kind",), every_kind=False)
+        read_corner(path, CORNER, ["small_inv"], ("made_up_kind",), every_kind=False)
 
 
 def test_table_without_index_fails():
@@ -491,7 +492,7 @@ def negative_entry(tmp_path_factory):
     """Shipped entry, its direct run through the project's decks and the kit's header."""
     kit = open_kit()
     corner_name, cell, slew, load = MEASURED
-    corner = near_zero.read_delays(kit.liberty(corner_name), corner_name, [kit.cell_name(cell)])
+    corner = read_delays(kit.liberty(corner_name), corner_name, [kit.cell_name(cell)])
     listed = [e for e in near_zero.listed_entries(corner) if (e.kind, e.slew, e.load) == ("cell_fall", slew, load)]
     assert len(listed) == 1 and listed[0].shipped < 0
     shipped = corner.arcs[(listed[0].cell, listed[0].arc)]
@@ -578,7 +579,7 @@ def filled_runs(seen: list, delay: float):
 def test_direct_deck_places_the_index_less_the_kit_z(tmp_path, monkeypatch):
     kit = open_kit()
     cells = [kit.cell_name("ebufn_4"), kit.cell_name("inv_1")]
-    corner = near_zero.read_delays(kit.liberty(ENABLE_CORNER), ENABLE_CORNER, cells)
+    corner = read_delays(kit.liberty(ENABLE_CORNER), ENABLE_CORNER, cells)
     enable = corner.arcs[(cells[0], ENABLE_ARC)].arc
     inverter = corner.arcs[(cells[1], "A_Y_negative_unate")].arc
     seen = []
@@ -635,7 +636,7 @@ def test_enable_entry_with_no_kit_z_fails(tmp_path, monkeypatch):
         def liberty(self, corner: str) -> Path:
             return copy if corner == ENABLE_CORNER else super().liberty(corner)
 
-    class NoZOlder(NoZ, near_zero.OlderModels):
+    class NoZOlder(NoZ, OlderModels):
         pass
 
     seen = []
@@ -654,7 +655,7 @@ def test_enable_entry_by_hand_written_meas_deck(tmp_path):
     # TE_B fall to Z rise at 1.5 ns and the first load index, the A=1 state
     kit = open_kit()
     cell = kit.cell_name("ebufn_4")
-    corner = near_zero.read_delays(kit.liberty(ENABLE_CORNER), ENABLE_CORNER, [cell])
+    corner = read_delays(kit.liberty(ENABLE_CORNER), ENABLE_CORNER, [cell])
     arc = corner.arcs[(cell, ENABLE_ARC)].arc
     rising = [number for number, state in enumerate(arc.side_states)
               if characterise.output_edge(state, "fall") == "rise"]
@@ -712,7 +713,7 @@ def test_enable_entry_by_hand_written_meas_deck(tmp_path):
 def test_ci_sample_plan():
     plan = near_zero.plan_finding(open_kit(), "ci")
     result = plan.result
-    run = {(e.corner, near_zero.short(e.cell), e.arc.split("_")[0])
+    run = {(e.corner, short(e.cell), e.arc.split("_")[0])
            for e in result.entries if e.status == "not run in this sample"
            and near_zero.runs_here(near_zero.SAMPLES["ci"], e.corner, e.cell)}
     assert run == {("ff_n40C_1v95", "inv_1", "A"), ("ff_n40C_1v95", "nand2_1", "A"),
@@ -720,12 +721,12 @@ def test_ci_sample_plan():
     assert len(plan.walks) == 3 and all([c.name for c in walk.corners] == ["ff_n40C_1v95"] for walk in plan.walks)
     assert len(plan.groups) == 5 and result.estimate < 200
     assert not any("ebufn_4" in group.shipped.cell for group in plan.groups)
-    assert sum(group.models == near_zero.OLDER_MODELS for group in plan.groups) == 4
+    assert sum(group.models == OLDER_MODELS for group in plan.groups) == 4
 
 
 def test_listed_sample_plan():
     plan = near_zero.plan_finding(open_kit(), "listed")
-    searched = {(corner.name, near_zero.short(walk.shipped.cell)) for walk in plan.walks for corner in walk.corners}
+    searched = {(corner.name, short(walk.shipped.cell)) for walk in plan.walks for corner in walk.corners}
     assert {cell for _, cell in searched} == set(near_zero.CHEAP_CELLS)
     assert {corner for corner, _ in searched} == {name for name in near_zero.SHIPPED if not name.startswith("ss_")}
     assert all(walk.whole for walk in plan.walks)
@@ -734,14 +735,14 @@ def test_listed_sample_plan():
     runnable = [e for e in plan.result.entries if e.timing_type == "combinational"]
     assert all((e.corner, e.cell, e.arc, e.slew, e.load) in combined or e in plan.pending for e in runnable)
     enables = [group for group in plan.groups if group.shipped.arc.timing_type == "three_state_enable"]
-    assert sorted(group.models for group in enables) == ["combined", near_zero.OLDER_MODELS]
+    assert sorted(group.models for group in enables) == ["combined", OLDER_MODELS]
     for group in enables:
         assert [corner.name for corner in group.corners] == [ENABLE_CORNER]
         assert group.loads * 1e3 == pytest.approx([5.754, 6.722, 9.569], abs=0.001)
 
 
 def test_decks_are_cut_at_the_transient_limit():
-    corner = near_zero.read_delays(CASES / "near_zero_ff_n40C_1v95.lib", CORNER, ["small_inv"])
+    corner = read_delays(CASES / "near_zero_ff_n40C_1v95.lib", CORNER, ["small_inv"])
     arc = corner.arcs[("small_inv", "A_Y_negative_unate")]
     group = near_zero.grid_group(corner, arc)
     assert group.transients == 18
@@ -925,9 +926,9 @@ def test_estimate_counts_the_searched_three_state_arcs():
     plan = near_zero.plan_finding(open_kit(), "full", cells=["ebufn_4"], corners=[ENABLE_CORNER])
     tasks = sorted((task.shipped.name, task.models, task.transients) for task in near_zero.planned_tasks(plan))
     assert tasks == [("A_Z_positive_unate", "combined", 98), ("TE_B_Z_negative_unate", "combined", 98),
-                     ("TE_B_Z_negative_unate", near_zero.OLDER_MODELS, 6)]
+                     ("TE_B_Z_negative_unate", OLDER_MODELS, 6)]
     cost = near_zero.TRANSIENT_COST["ebufn_4"]
-    hand = 2 * (near_zero.MODEL_LOAD + 98 * cost) + near_zero.OLDER_LOAD + 6 * cost
+    hand = 2 * (scaffold.MODEL_LOAD + 98 * cost) + near_zero.OLDER_LOAD + 6 * cost
     assert near_zero.plan_estimate(plan) == (3, 202, pytest.approx(hand))
     assert near_zero.estimate_by_cell(plan) == {"ebufn_4": pytest.approx(hand)}
     assert all(walk.whole and walk.first == 0 for walk in plan.walks)

@@ -16,10 +16,11 @@ import pytest
 from scaling_audit import characterise
 from scaling_audit.arcs import build_arcs
 from scaling_audit.cells import AUDITED
+from scaling_audit.benches import wire
+from scaling_audit.benches.wire import Ladder, Point, Tail, WireError, kit_ladders, read_plots, tail_figures
 from scaling_audit.findings import slew_tail
-from scaling_audit.findings.slew_tail import (Ladder, Point, Tail, FindingResult, SlewFigures, kit_ladders,
-                                              line_error, read_plots, tail_figures, worst_differences, worst_tails)
-from scaling_audit.findings.supply import FindingError, arc_label
+from scaling_audit.findings.scaffold import FindingError, arc_label
+from scaling_audit.findings.slew_tail import FindingResult, SlewFigures, line_error, worst_differences, worst_tails
 from scaling_audit.kit import open_kit
 from scaling_audit.liberty.read import read_header
 from scaling_audit.measure import MeasureError
@@ -35,7 +36,7 @@ TAU = 100e-12
 
 
 def kit_header():
-    return read_header(open_kit().liberty(slew_tail.CORNER))
+    return read_header(open_kit().liberty(wire.CORNER))
 
 
 # ---------------------------------------------------------------------------
@@ -105,14 +106,14 @@ def test_garbled_raw_file_fails(tmp_path):
 
 def test_missing_wire_figure_fails():
     kit = SimpleNamespace(reference=CASES / "slew_tail_kit")
-    with pytest.raises(FindingError, match="met2 has no EDGECAPACITANCE"):
+    with pytest.raises(WireError, match="met2 has no EDGECAPACITANCE"):
         kit_ladders(kit)
 
 
 def test_ladder_holds_the_layer_figures():
     layer = SimpleNamespace(name="met2", source="made up", width=0.2, sheet=0.1, area=1e-5, edge=2e-5,
                             ohms_per_um=0.5, farads_per_um=6e-17)
-    ladder = slew_tail.ladders(layer, (1000.0,))[0]
+    ladder = wire.ladders(layer, (1000.0,))[0]
     assert ladder.resistance == pytest.approx(500.0)
     assert ladder.capacitance == pytest.approx(60e-15)
     assert ladder.ends == pytest.approx(3e-15)
@@ -218,18 +219,18 @@ run
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_receiver_delay_difference_against_a_meas_deck(tmp_path):
     kit = open_kit()
-    header, library = characterise.corner_library(kit, slew_tail.CORNER, ["clkbuf_8", "inv_1"])
+    header, library = characterise.corner_library(kit, wire.CORNER, ["clkbuf_8", "inv_1"])
     cell = library[kit.cell_name("clkbuf_8")]
     arc = next(arc for arc in build_arcs(cell) if arc_label(arc) == "A_X_positive_unate")
     wires = kit_ladders(kit, (1000.0,))
-    receivers = {name: slew_tail.receiver_capacitance(library, kit, name) for name in slew_tail.RECEIVERS}
+    receivers = {name: slew_tail.receiver_capacitance(library, kit, name) for name in wire.RECEIVERS}
     plan = slew_tail.plan_arc(cell, arc, (0.05,), wires, header, receivers)
-    outcome = slew_tail.run_wire_deck(plan, wires, kit, NETLISTS, header, tmp_path)
+    outcome = wire.run_wire_deck(plan, wires, kit, NETLISTS, header, tmp_path)
     assert outcome.holes == []
     points, holes = slew_tail.slowest_points(plan, outcome)
     assert holes == []
-    groups = slew_tail.ramp_groups(points)
-    assert slew_tail.run_ramp_deck(groups, kit, NETLISTS, header, tmp_path / "ramp", "check") == []
+    groups = wire.ramp_groups(points)
+    assert wire.run_ramp_deck(groups, kit, NETLISTS, header, tmp_path / "ramp", "check") == []
 
     # Far-end fall into inv_1, the point of the larger difference
     chosen = next(p for p in points if p.receiver == "inv_1" and p.input_edge == "fall")
@@ -243,7 +244,7 @@ def test_receiver_delay_difference_against_a_meas_deck(tmp_path):
     nodes = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
     thresholds = header.thresholds
     deck = MEAS_DECK.format(
-        models=kit.model_library(), inv=inv, vdd=VDD, load=slew_tail.RECEIVER_LOAD,
+        models=kit.model_library(), inv=inv, vdd=VDD, load=wire.RECEIVER_LOAD,
         wire=" ".join(f"{t:.6e} {v:.6f}" for t, v in zip(time, wave)), ramp=ramp,
         wire_ports=" ".join(nodes.get(p, {"A": "a_wire", "Y": "y_wire"}.get(p)) for p in ports),
         ramp_ports=" ".join(nodes.get(p, {"A": "a_ramp", "Y": "y_ramp"}.get(p)) for p in ports),
@@ -263,7 +264,7 @@ def test_receiver_delay_difference_against_a_meas_deck(tmp_path):
 
 def test_wire_deck_over_the_transient_limit_is_refused():
     windows = np.ones((3, 3, 56))
-    plan = slew_tail.ArcPlan("sky130_fd_sc_hd__a2111oi_2", None, "B1_Y_negative_unate", tuple(range(56)),
+    plan = wire.ArcPlan("sky130_fd_sc_hd__a2111oi_2", None, "B1_Y_negative_unate", tuple(range(56)),
                              windows, windows)
     slew_tail.check_deck_size(plan, 1008)
     with pytest.raises(FindingError, match="1008 transients in one deck, more than 1007"):
@@ -318,7 +319,7 @@ def test_three_state_window_lookup_counts_the_shipped_pin_capacitance():
 
     # By hand at the longest wire and the slowest input: wire and receiver plus Z's shipped 5.204 fF
     ladder, slew = result.wires[-1], plan.slews[-1]
-    receiver = max(slew_tail.receiver_capacitance(library, kit, name) for name in slew_tail.RECEIVERS) * 1e-12
+    receiver = max(slew_tail.receiver_capacitance(library, kit, name) for name in wire.RECEIVERS) * 1e-12
     load = (ladder.capacitance + receiver) * 1e12 + 0.005204
     timing = characterise.matching_timing(cell, plan.arc)
     delay = max(lookup(timing.table(kind), slew, load) for kind in ("cell_rise", "cell_fall")) * 1e-9
@@ -340,7 +341,7 @@ def test_enable_bench_holds_the_wire_at_the_opposite_level(tmp_path):
     assert [plan.far_edge(s, 0) for s in range(2)] == ["fall", "rise"]
     assert plan.transients == plan.windows.size
 
-    deck = slew_tail.render_wire_deck(plan, result.wires, kit, NETLISTS, header, tmp_path).read_text()
+    deck = wire.render_wire_deck(plan, result.wires, kit, NETLISTS, header, tmp_path).read_text()
     assert "bhold_inv_1 near_inv_1 hold i = v(near_inv_1, hold) * v(let_go) / 1000" in deck
     assert "vlet let_go 0 pwl(0 1 5e-11 1 5.1e-11 0)" in deck
     assert "let holds[0] = 1\n" in deck and "let holds[1]" not in deck
@@ -355,12 +356,12 @@ def test_clocked_bench_clocks_data_up_then_down(tmp_path):
     assert [(plan.far_edge(s, 0), plan.far_edge(s, 1)) for s in range(4)] == [("rise", "fall")] * 4
     assert plan.transients == 2 * plan.windows.size
 
-    deck = slew_tail.render_wire_deck(plan, result.wires, kit, NETLISTS, header, tmp_path).read_text()
+    deck = wire.render_wire_deck(plan, result.wires, kit, NETLISTS, header, tmp_path).read_text()
     assert "vdata_d n_d 0 pwl(0 0 1n 0 2n 0)" in deck and "vdata_scd n_scd 0 pwl(0 0 1n 0 2n 0)" in deck
     assert "vside_sce n_sce 0 0" in deck and "vside_d " not in deck
 
     # First point: the clock stays low 5 ns before the measured edge
-    rise, fall = slew_tail.ramp_seconds(header, plan.slews)
+    rise, fall = wire.ramp_seconds(header, plan.slews)
     window = plan.windows[0, 0, 0]
     period = float(re.search(r"^let periods\[0\] = (\S+)$", deck, re.MULTILINE).group(1))
     assert period == pytest.approx(rise[0] + window + fall[0] + 5e-9, rel=1e-9)
@@ -373,7 +374,7 @@ def test_raw_file_with_the_wrong_plot_count_fails(tmp_path, cell, label, plots):
     raw = tmp_path / "point_0"
     shutil.copy(CASES / "rc_raw_binary.raw", raw)
     with pytest.raises(MeasureError, match=f"point_0: 3 plots, {plots} expected"):
-        slew_tail.measure_wire_point(raw, plans[label], 0, 1000.0, 0, 1e-9, header, VDD)
+        wire.measure_wire_point(raw, plans[label], 0, 1000.0, 0, 1e-9, header, VDD)
 
 
 def test_garbled_raw_file_of_the_clocked_bench_fails(tmp_path):
@@ -382,13 +383,13 @@ def test_garbled_raw_file_of_the_clocked_bench_fails(tmp_path):
     good = (CASES / "rc_raw_binary.raw").read_bytes()
     raw.write_bytes(good[: len(good) // 3])
     with pytest.raises(MeasureError, match="point_0"):
-        slew_tail.measure_wire_point(raw, plans["CLK_Q_non_unate"], 0, 1000.0, 0, 1e-9, header, VDD)
+        wire.measure_wire_point(raw, plans["CLK_Q_non_unate"], 0, 1000.0, 0, 1e-9, header, VDD)
 
 
 def test_missing_driver_netlist_fails(tmp_path):
     kit, result, header, plans, _, _ = full_plans(("sdfxtp_1",))
-    with pytest.raises(FindingError, match="netlist missing: .*sky130_fd_sc_hd__sdfxtp_1.spice"):
-        slew_tail.render_wire_deck(plans["CLK_Q_non_unate"], result.wires, kit, tmp_path, header, tmp_path / "deck")
+    with pytest.raises(WireError, match="netlist missing: .*sky130_fd_sc_hd__sdfxtp_1.spice"):
+        wire.render_wire_deck(plans["CLK_Q_non_unate"], result.wires, kit, tmp_path, header, tmp_path / "deck")
 
 
 def far_point(state: str, edge: str, arrival: float) -> Point:
@@ -404,7 +405,7 @@ def test_slowest_state_is_picked_within_each_far_edge(order):
     states = [("A=0", "fall", 90 * PS), ("A=1", "rise", 40 * PS), ("A=2", "fall", 120 * PS)][::order]
     plan = SimpleNamespace(windows=np.zeros((3, 1, 1)), cell="sky130_fd_sc_hd__ebufn_4",
                            label="TE_B_Z_negative_unate", slews=(0.05,))
-    outcome = slew_tail.WireOutcome(points={(s, 0, 0): [far_point(*state)] for s, state in enumerate(states)})
+    outcome = wire.WireOutcome(points={(s, 0, 0): [far_point(*state)] for s, state in enumerate(states)})
     chosen, holes = slew_tail.slowest_points(plan, outcome)
     assert holes == []
     assert sorted((point.tail.edge, point.state) for point in chosen) == [("fall", "A=2"), ("rise", "A=1")]
@@ -444,16 +445,16 @@ run
 def bench_point(tmp_path, cell_name: str, label: str, state: int):
     """Plot 0 into inv_1 of one side state on 1000 um at an input slew of 0.2 ns, from the wire bench."""
     kit = open_kit()
-    header, library = characterise.corner_library(kit, slew_tail.CORNER, [cell_name, "clkbuf_8", "inv_1"])
+    header, library = characterise.corner_library(kit, wire.CORNER, [cell_name, "clkbuf_8", "inv_1"])
     thresholds = header.thresholds
     assert (thresholds.slew_lower_rise, thresholds.slew_upper_rise, thresholds.derate) == (0.2, 0.8, 1.0)
     cell = library[kit.cell_name(cell_name)]
     arc = next(arc for arc in build_arcs(cell) if arc_label(arc) == label)
     arc = replace(arc, side_states=(arc.side_states[state],))
     wires = kit_ladders(kit, (1000.0,))
-    receivers = {name: slew_tail.receiver_capacitance(library, kit, name) for name in slew_tail.RECEIVERS}
+    receivers = {name: slew_tail.receiver_capacitance(library, kit, name) for name in wire.RECEIVERS}
     plan = slew_tail.plan_arc(cell, arc, (0.2,), wires, header, receivers)
-    outcome = slew_tail.run_wire_deck(plan, wires, kit, NETLISTS, header, tmp_path / "bench")
+    outcome = wire.run_wire_deck(plan, wires, kit, NETLISTS, header, tmp_path / "bench")
     assert outcome.holes == []
     chosen = outcome.points[(0, 0, 0)][0]
     assert chosen.receiver == "inv_1"
@@ -534,7 +535,7 @@ def test_enable_bench_against_a_hand_written_deck(tmp_path):
 
 def figure_arc(cell_name: str, label: str):
     kit = open_kit()
-    header, library = characterise.corner_library(kit, slew_tail.CORNER, [cell_name])
+    header, library = characterise.corner_library(kit, wire.CORNER, [cell_name])
     cell = library[kit.cell_name(cell_name)]
     return kit, cell, next(arc for arc in build_arcs(cell) if arc_label(arc) == label)
 
@@ -579,7 +580,7 @@ def test_three_state_figure_deck_loads_the_figure_load_alone(tmp_path):
 
 def test_figure_deck_with_a_missing_netlist_fails(tmp_path):
     kit, _, arc = figure_arc("ebufn_4", "A_Z_positive_unate")
-    with pytest.raises(FindingError, match="netlist missing: .*sky130_fd_sc_hd__ebufn_4.spice"):
+    with pytest.raises(WireError, match="netlist missing: .*sky130_fd_sc_hd__ebufn_4.spice"):
         slew_tail.figure_bench(kit, arc, tmp_path, tmp_path / "build")
     _, cell, arc = figure_arc("sdfxtp_1", "CLK_Q_non_unate")
     with pytest.raises(characterise.CharacteriseError, match="netlist missing: .*sky130_fd_sc_hd__sdfxtp_1.spice"):

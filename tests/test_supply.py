@@ -16,8 +16,8 @@ import pytest
 
 from scaling_audit import characterise
 from scaling_audit.corners import parse_corner
-from scaling_audit.findings import report, supply
-from scaling_audit.findings.supply import FindingError
+from scaling_audit.findings import report, scaffold, shipped, supply
+from scaling_audit.findings.scaffold import FindingError
 from scaling_audit.kit import KitError
 from scaling_audit.liberty.read import TABLE_KINDS
 from scaling_audit.table import Table, lookup
@@ -130,7 +130,7 @@ def test_families_and_neighbouring_pairs():
 def test_evaluation_points_from_lower_index_inside_upper():
     lower = Table([0.01, 0.1, 1.0], [0.001, 0.01, 0.1], np.ones((3, 3)))
     upper = Table([0.01, 0.2, 0.8], [0.001, 0.02, 0.06], np.ones((3, 3)))
-    slews, loads = supply.evaluation_points(lower, upper)
+    slews, loads = shipped.evaluation_points(lower, upper)
     assert slews == pytest.approx([0.01, math.sqrt(0.01 * 0.1), 0.1], rel=1e-12)
     assert loads == pytest.approx([0.001, math.sqrt(0.001 * 0.01), 0.01], rel=1e-12)
 
@@ -139,20 +139,20 @@ def test_evaluation_points_need_an_overlap():
     lower = Table([0.01, 0.1], [0.5, 0.9], np.ones((2, 2)))
     upper = Table([0.01, 0.1], [0.001, 0.2], np.ones((2, 2)))
     with pytest.raises(FindingError, match="lies inside"):
-        supply.evaluation_points(lower, upper)
+        shipped.evaluation_points(lower, upper)
 
 
 def test_outside_flags_each_axis():
     table = Table([0.1, 1.0], [0.01, 0.1], np.ones((2, 2)))
-    flags = supply.outside(table, [0.05, 0.1, 1.0, 1.01], [0.01, 0.1, 0.2])
+    flags = shipped.outside(table, [0.05, 0.1, 1.0, 1.01], [0.01, 0.1, 0.2])
     assert flags.tolist() == [[True, True, True], [False, False, True], [False, False, True], [True, True, True]]
 
 
 def test_sample_positions_first_middle_last():
-    assert supply.sample_positions(13) == [0, 5, 12]
-    assert supply.sample_positions(5) == [0, 1, 4]
-    assert supply.sample_positions(3) == [0, 1, 2]
-    assert supply.sample_positions(1) == [0]
+    assert shipped.sample_positions(13) == [0, 5, 12]
+    assert shipped.sample_positions(5) == [0, 1, 4]
+    assert shipped.sample_positions(3) == [0, 1, 2]
+    assert shipped.sample_positions(1) == [0]
 
 
 # ---------------------------------------------------------------------------
@@ -181,8 +181,8 @@ def test_flow_interpolation_off_grid():
 
 def test_flow_reads_both_tables_at_the_same_points_when_load_axes_differ(tmp_path):
     result = finding(tmp_path)
-    lower = supply.read_corner(CASES / "supply_ss_n40C_1v44.lib", "ss_n40C_1v44", ["small_buf"])
-    upper = supply.read_corner(CASES / "supply_ss_n40C_1v60.lib", "ss_n40C_1v60", ["small_buf"])
+    lower = shipped.read_corner(CASES / "supply_ss_n40C_1v44.lib", "ss_n40C_1v44", ["small_buf"])
+    upper = shipped.read_corner(CASES / "supply_ss_n40C_1v60.lib", "ss_n40C_1v60", ["small_buf"])
     key = ("small_buf", "A_X_positive_unate")
     assert lower.arcs[key].tables["cell_rise"].index_2.tolist() != upper.arcs[key].tables["cell_rise"].index_2.tolist()
 
@@ -221,11 +221,11 @@ def test_kit_column_only_at_corner_supplies(tmp_path):
     assert kit.predicted == pytest.approx(flow.predicted[[0, -1]], rel=1e-12)
 
 
-def scaled_corner(name: str, factor: float, first=0.2) -> supply.ShippedCorner:
+def scaled_corner(name: str, factor: float, first=0.2) -> shipped.ShippedCorner:
     values = np.array([[first, 0.3], [0.4, 0.5]])
     tables = {kind: Table([0.1, 1.0], [0.01, 0.1], values * factor) for kind in TABLE_KINDS}
-    arc = supply.ShippedArc("cell", "A_X_positive_unate", None, tables)
-    return supply.ShippedCorner(parse_corner(name), Path(f"{name}.lib"), None, {("cell", arc.name): arc})
+    arc = shipped.ShippedArc("cell", "A_X_positive_unate", None, tables)
+    return shipped.ShippedCorner(parse_corner(name), Path(f"{name}.lib"), None, {("cell", arc.name): arc})
 
 
 def test_scaling_factor_definition():
@@ -341,7 +341,7 @@ def test_ci_sample_calls(tmp_path):
 
 def test_garbled_table_names_file_and_cell(tmp_path):
     with pytest.raises(FindingError) as caught:
-        supply.read_corner(GARBLED, "ss_n40C_1v44", ["small_buf"])
+        shipped.read_corner(GARBLED, "ss_n40C_1v44", ["small_buf"])
     assert str(GARBLED) in str(caught.value)
     assert "cell small_buf" in str(caught.value)
     assert "value row 2 has 2 entries" in str(caught.value)
@@ -409,7 +409,7 @@ def test_unknown_sample_fails(tmp_path):
 
 def command_args(tmp_path, **changed):
     parser = argparse.ArgumentParser()
-    supply.add_arguments(parser)
+    scaffold.add_arguments(parser)
     args = parser.parse_args(["--cells", "small_buf", "--build", str(tmp_path / "build")])
     for name, value in changed.items():
         setattr(args, name, value)
@@ -417,7 +417,7 @@ def command_args(tmp_path, **changed):
 
 
 def test_command_fails_on_a_hole_and_takes_direct_runs_at_call_time(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(supply, "open_kit", lambda name: case_kit())
+    monkeypatch.setattr(scaffold, "open_kit", lambda name: case_kit())
     monkeypatch.setattr(characterise, "direct_runs", FakeDirect(hole=(0, 0, 0)), raising=False)
     assert supply.run(command_args(tmp_path)) == 1
     printed = capsys.readouterr().out
@@ -429,7 +429,7 @@ def test_command_fails_on_a_hole_and_takes_direct_runs_at_call_time(tmp_path, mo
 
 
 def test_command_fails_on_a_missing_file(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(supply, "open_kit", lambda name: case_kit(ss_n40C_1v76=None))
+    monkeypatch.setattr(scaffold, "open_kit", lambda name: case_kit(ss_n40C_1v76=None))
     monkeypatch.setattr(characterise, "direct_runs", FakeDirect(), raising=False)
     assert supply.run(command_args(tmp_path)) == 1
     assert "supply_ss_n40C_1v76.lib" in capsys.readouterr().out

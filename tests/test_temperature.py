@@ -13,7 +13,7 @@ from scaling_audit import characterise, library
 from scaling_audit.arcs import SideState
 from scaling_audit.corners import parse_corner
 from scaling_audit.findings import temperature
-from scaling_audit.findings.supply import FindingError
+from scaling_audit.findings.scaffold import FindingError
 from scaling_audit.kit import KitError, open_kit
 from scaling_audit.table import lookup
 

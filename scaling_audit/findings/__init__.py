@@ -4,7 +4,7 @@
 
 import argparse
 
-from . import near_zero, slew_tail, supply, temperature
+from . import near_zero, scaffold, slew_tail, supply, temperature
 
 # Findings that the audit command can run
 FINDINGS = {
@@ -17,7 +17,7 @@ FINDINGS = {
 
 def add_arguments(parser: argparse.ArgumentParser) -> None:
     parser.add_argument("--finding", choices=sorted(FINDINGS), help="finding to compute and report")
-    supply.add_arguments(parser)
+    scaffold.add_arguments(parser)
 
 
 def run(args) -> int:

@@ -16,23 +16,21 @@ from ..measure import MeasureError
 from ..rawfile import RawFileError
 from ..simulate import SimulationError
 from ..corners import SHIPPED, CornerError
-from ..kit import Kit, KitError, open_kit
+from ..kit import OLDER_MODELS, KitError, older_kit, short
 from ..liberty.read import Header, LibertyError
-from ..library import source_revision
 from ..simulate import run_all
 from ..table import TableError
 from . import report
-from .supply import FindingError, ShippedArc, ShippedCorner, read_corner, short
-from .temperature import MAPPING, MODEL_LOAD, TRANSIENT_COST, children_seconds, kind_sources
+from .scaffold import (COMMAND_ERRORS, MAPPING, MODEL_LOAD, TRANSIENT_COST, FindingError, banner, children_seconds,
+                       command_text, kind_sources, run_command, write_reports)
+from .shipped import ShippedArc, ShippedCorner, read_delays, shipped_file
 
 LIMIT        = 2e-12       # near zero below this, and confirmed within it (s)
 SWITCH_STEP  = 0.010       # shift of the input switching point (V)
-DELAY_KINDS  = ("cell_rise", "cell_fall")
 WORST        = 5
 FULL_ALLOWANCE = 10000.0   # core-s of the full sample
 
-# The older library carries its own ss, tt and ff fits and loads in about 27 s
-OLDER_MODELS = "libs.tech/ngspice"
+# The older library loads in about 27 s
 OLDER_LOAD   = 27.0
 
 DISABLE_REASON = "not comparable: the kit does not state its definition of the three-state disable delay"
@@ -98,27 +96,6 @@ def sensitivity(header: Header, slew: float, input_edge: str, vdd: float) -> flo
     if not vdd > 0:
         raise FindingError(f"supply {vdd!r} V is not positive")
     return ramp_seconds(header, slew, input_edge) * SWITCH_STEP / vdd
-
-
-# ---------------------------------------------------------------------------
-# Shipped delay tables
-# ---------------------------------------------------------------------------
-
-DelayCorner = ShippedCorner
-
-
-def read_delays(path, corner_name: str, cells: list[str]) -> ShippedCorner:
-    """Delay tables of every arc of the named cells in one shipped file."""
-    try:
-        corner = read_corner(path, corner_name, cells, DELAY_KINDS, every_kind=False, compared_only=False)
-    except FindingError as error:
-        raise FindingError(f"shipped corner {corner_name}: {error}") from None
-    for (cell, label), shipped in corner.arcs.items():
-        for kind, table in shipped.tables.items():
-            if table.index_2 is None:
-                raise FindingError(f"shipped corner {corner_name}: {corner.path}: cell {cell}: {label} {kind} has "
-                                   "no load index, so its entries have no slew and load")
-    return corner
 
 
 # ---------------------------------------------------------------------------
@@ -372,19 +349,6 @@ def slowest_at(group, kind: str, i: int, j: int, member: int = 0) -> tuple[float
                            f"for side state {', '.join(missing)}")
     value, state = slowest(values)
     return value, state, EDGES[sources[state]]
-
-
-class OlderModels(Kit):
-    """The kit with the older libs.tech/ngspice model library in place of the combined one."""
-
-    def model_library(self) -> Path:
-        return self._existing(self.tech / "ngspice" / "sky130.lib.spice")
-
-
-def older_kit(kit):
-    if not isinstance(kit, Kit):
-        raise FindingError(f"kit {kit!r} has no model library to swap")
-    return OlderModels(kit.name, kit.pdk_root, kit.pdk, kit.library)
 
 
 # ---------------------------------------------------------------------------
@@ -659,11 +623,7 @@ def plan_finding(kit, sample: str, cells=None, corners=None) -> Plan:
     # Shipped entries
     shipped: dict[str, ShippedCorner] = {}
     for name in corners:
-        try:
-            path = kit.liberty(name)
-        except KitError as error:
-            raise FindingError(f"shipped corner {name}: {error}") from None
-        shipped[name] = read_delays(path, name, names)
+        shipped[name] = read_delays(shipped_file(kit, name), name, names)
         result.entries += listed_entries(shipped[name])
 
     listed: dict[tuple[str, str, str], list[Entry]] = {}
@@ -1117,14 +1077,9 @@ def markdown_entries(entries: list[Entry], verdict: bool = True) -> list[str]:
 
 
 def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
-    rule = "-" * 76
     limit = f"{LIMIT * 1e12:g} ps"
     run = [entry for entry in result.entries if entry.status in STATUSES or entry.status.startswith("hole")]
-    lines = [
-        f"<!-- {rule}",
-        "  near_zero.md    negative and near-zero entries against direct runs",
-        f"{rule} -->",
-        "",
+    lines = banner("near_zero.md", "negative and near-zero entries against direct runs") + [
         "# Negative and near-zero entries",
         "",
         "## 1 Run",
@@ -1238,11 +1193,7 @@ def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
 
 def write_outputs(result: FindingResult, folder: Path, command: str, revision: str) -> list[Path]:
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    text = folder / "report.txt"
-    text.write_text("\n".join(report_lines(result)) + "\n")
-    summary = folder / "near_zero.md"
-    summary.write_text(summary_markdown(result, command, revision))
+    text, summary = write_reports(result, folder, command, revision, report_lines, "near_zero.md", summary_markdown)
     judged, missing = differences(result)
     return [text, summary,
             report.write_histogram_png(folder / "judged.png", f"near-zero entries, sample {result.sample}", judged,
@@ -1256,25 +1207,18 @@ def write_outputs(result: FindingResult, folder: Path, command: str, revision: s
 # ---------------------------------------------------------------------------
 
 def run(args) -> int:
-    command = f"scaling-audit audit --finding near-zero --sample {args.sample}"
     cells = list(args.cells) if args.cells else None
-    if cells is not None:
-        command += " --cells " + " ".join(cells)
     corners = list(args.corners) if getattr(args, "corners", None) else None
+    command = command_text("near-zero", args.sample, cells, corners)
     if corners is not None:
-        command += " --corners " + " ".join(corners)
         unknown = [name for name in corners if name not in SHIPPED]
         if unknown or len(set(corners)) != len(corners):
             print(f"near-zero finding: --corners takes each shipped corner once, not {' '.join(corners)}")
             return 1
-    build = Path(args.build)
-    try:
-        kit = open_kit(args.kit)
-        result = run_finding(kit, args.sample, build, Path(args.netlists), cells=cells, corners=corners,
-                             workers=args.jobs)
-    except (KitError, FindingError, CharacteriseError, TableError, CornerError) as error:
-        print(f"near-zero finding: {error}")
-        return 1
 
-    return report.finish("near-zero", result, build / "findings" / "near_zero", command, write_outputs, report_lines,
-                         source_revision())
+    def compute(kit, build):
+        return run_finding(kit, args.sample, build, Path(args.netlists), cells=cells, corners=corners,
+                           workers=args.jobs)
+
+    return run_command("near-zero", args, command, compute, COMMAND_ERRORS + (CornerError,), write_outputs,
+                       report_lines)

@@ -2,23 +2,23 @@
 # supply.py    supply interpolation between shipped corners
 # ---------------------------------------------------------------------------
 
-import argparse
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from .. import characterise
-from ..arcs import Arc, ArcError, build_arcs
 from ..cells import AUDITED, CELLS
-from ..characterise import CharacteriseError, arc_name, matching_timing
 from ..corners import SHIPPED, Corner, parse_corner
-from ..kit import KitError, open_kit
-from ..liberty.read import TABLE_KINDS, Cell, Header, LibertyError, read_cells, read_header
-from ..library import REPOSITORY, source_revision
+from ..kit import short
+from ..liberty.read import TABLE_KINDS
 from ..simulate import run_all
-from ..table import Table, TableError, lookup_many
+from ..table import Table
 from . import report
+from .scaffold import (COMMAND_ERRORS, FindingError, banner, closing_lines, command_text, run_command,
+                       write_reports)
+from .shipped import (ShippedCorner, arc_in, evaluation_points, outside, read_at, read_corner, sample_positions,
+                      shipped_file)
 
 STEP_MV = 20       # direct-run supply step (mV)
 WORST   = 5        # worst points listed per arc and method
@@ -28,16 +28,6 @@ METHODS = {
     "nonlinear": "direct runs at the corner supplies, linear in supply",
     "kit":       "shipped table against the direct run at its own supply",
     "factor":    "one scaling factor per family from its end corners",
-}
-
-
-class FindingError(Exception):
-    pass
-
-
-# Arcs listed apart and never compared
-NOT_COMPARED = {
-    "three_state_disable": "not compared, because the kit does not state its definition of the disable delay",
 }
 
 
@@ -115,155 +105,6 @@ def supply_steps(low_mv: int, high_mv: int, step: int = STEP_MV) -> list[int]:
         raise FindingError(f"supply pair {low_mv} to {high_mv} mV is not two rising whole millivolts")
     first = (low_mv // step + 1) * step
     return [low_mv] + list(range(first, high_mv, step)) + [high_mv]
-
-
-# ---------------------------------------------------------------------------
-# Shipped tables
-# ---------------------------------------------------------------------------
-
-@dataclass
-class ShippedArc:
-    cell:   str
-    name:   str
-    arc:    Arc
-    tables: dict[str, Table]
-    three_state: bool = False    # the output pin is a three-state one
-
-
-@dataclass
-class ShippedCorner:
-    corner: Corner
-    path:   Path
-    header: Header
-    arcs:   dict[tuple[str, str], ShippedArc]
-    apart:  dict[tuple[str, str], str] = field(default_factory=dict)    # arcs left out, with the reason
-    cells:  dict[str, Cell] = field(default_factory=dict)
-
-    @property
-    def name(self) -> str:
-        return self.corner.name
-
-    @property
-    def vdd(self) -> float:
-        return self.corner.vdd
-
-
-def _named(path: Path, error: Exception, cell: str | None = None) -> str:
-    message = str(error)
-    if str(path) in message:
-        return message
-    return f"{path}: cell {cell}: {message}" if cell else f"{path}: {message}"
-
-
-def arc_label(arc: Arc) -> str:
-    return arc_name(arc) + (f" when {arc.when}" if arc.when else "")
-
-
-def read_corner(path, corner_name: str, cells: list[str], kinds=TABLE_KINDS, every_kind: bool = True,
-                compared_only: bool = True) -> ShippedCorner:
-    """Header, arcs and the wanted tables of every arc of the named cells in one shipped file.
-
-    With every_kind false an arc keeps the wanted kinds it holds, at least one;
-    a three-state disable arc may hold a delay table alone. With compared_only
-    the arcs that no direct run compares are set apart with their reason.
-    """
-    path = Path(path)
-    corner = parse_corner(corner_name)
-    try:
-        header = read_header(path)
-        library = read_cells(path, cells)
-    except LibertyError as error:
-        raise FindingError(_named(path, error)) from None
-
-    if abs(header.nom_voltage - corner.vdd) > 1e-6 or abs(header.nom_temperature - corner.temp) > 1e-6:
-        raise FindingError(f"{path}: nom_voltage {header.nom_voltage:g} and nom_temperature "
-                           f"{header.nom_temperature:g} are not those of {corner.name}")
-
-    arcs, apart = {}, {}
-    for name in cells:
-        cell = library[name]
-        try:
-            for arc in build_arcs(cell):
-                if compared_only and arc.timing_type in NOT_COMPARED:
-                    apart[(cell.name, f"{arc_label(arc)} ({arc.timing_type})")] = NOT_COMPARED[arc.timing_type]
-                    continue
-                timing = matching_timing(cell, arc)
-                if every_kind:
-                    tables = {kind: timing.table(kind) for kind in kinds}
-                else:
-                    tables = {kind: timing.tables[kind] for kind in kinds if kind in timing.tables}
-                    if not tables:
-                        raise FindingError(f"timing {arc.related_pin} -> {arc.output_pin} has no "
-                                           f"{' or '.join(kinds)} table")
-                shipped = ShippedArc(cell.name, arc_label(arc), arc, tables,
-                                     cell.pins[arc.output_pin].three_state is not None)
-                key = (cell.name, shipped.name)
-                if key in arcs:
-                    raise FindingError(f"arc {shipped.name} is found twice")
-                arcs[key] = shipped
-        except (ArcError, CharacteriseError, LibertyError, FindingError) as error:
-            raise FindingError(_named(path, error, cell.name)) from None
-    return ShippedCorner(corner, path, header, arcs, apart, library)
-
-
-def arc_in(corner: ShippedCorner, key: tuple[str, str]) -> ShippedArc:
-    if key not in corner.arcs:
-        raise FindingError(f"{corner.path}: cell {key[0]}: no arc {key[1]}")
-    return corner.arcs[key]
-
-
-# ---------------------------------------------------------------------------
-# Evaluation points
-# ---------------------------------------------------------------------------
-
-def evaluation_axis(lower, upper) -> np.ndarray:
-    """Lower index points inside the upper index's range, with the geometric midpoints between them."""
-    lower = np.asarray(lower, dtype=float)
-    upper = np.asarray(upper, dtype=float)
-    kept = lower[(lower >= upper[0]) & (lower <= upper[-1])]
-    if len(kept) == 0:
-        raise FindingError(f"no index point of {lower.tolist()} lies inside {upper[0]:g} to {upper[-1]:g}")
-    if np.any(kept <= 0):
-        raise FindingError(f"index {kept.tolist()} has a point at or below zero, so it has no geometric midpoint")
-    axis = np.empty(2 * len(kept) - 1)
-    axis[0::2] = kept
-    axis[1::2] = np.sqrt(kept[:-1] * kept[1:])
-    return axis
-
-
-def evaluation_points(lower: Table, upper: Table) -> tuple[np.ndarray, np.ndarray]:
-    """Slew and load axes of the product grid on which both corner tables are compared."""
-    if lower.index_2 is None or upper.index_2 is None:
-        raise FindingError("evaluation points need tables over slew and load")
-    return evaluation_axis(lower.index_1, upper.index_1), evaluation_axis(lower.index_2, upper.index_2)
-
-
-def sample_positions(count: int) -> list[int]:
-    """First and last point and the geometric midpoint nearest the middle."""
-    if count < 3:
-        return list(range(count))
-    middle = count // 2
-    if middle % 2 == 0:
-        middle -= 1
-    return [0, middle, count - 1]
-
-
-def read_at(table: Table, slews, loads) -> np.ndarray:
-    """Table read with OpenSTA's rule on the product grid, [slew, load]."""
-    return lookup_many(table, np.asarray(slews, dtype=float)[:, None], np.asarray(loads, dtype=float)[None, :])
-
-
-def outside(table: Table, slews, loads) -> np.ndarray:
-    """Grid points outside the table's own index, [slew, load]."""
-    slews = np.asarray(slews, dtype=float)[:, None]
-    loads = np.asarray(loads, dtype=float)[None, :]
-    shape = (slews.shape[0], loads.shape[1])
-    if table.index_2 is None:
-        points = slews if table.axis == "slew" else loads
-        return np.broadcast_to((points < table.index_1[0]) | (points > table.index_1[-1]), shape)
-    slew_out = (slews < table.index_1[0]) | (slews > table.index_1[-1])
-    load_out = (loads < table.index_2[0]) | (loads > table.index_2[-1])
-    return slew_out | load_out
 
 
 # ---------------------------------------------------------------------------
@@ -529,11 +370,7 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, direct=None, cell
 
     def corner(name: str) -> ShippedCorner:
         if name not in shipped:
-            try:
-                path = kit.liberty(name)
-            except KitError as error:
-                raise FindingError(f"shipped corner {name}: {error}") from None
-            shipped[name] = read_corner(path, name, names)
+            shipped[name] = read_corner(shipped_file(kit, name), name, names)
         return shipped[name]
 
     result = FindingResult(sample, names, pairs, {})
@@ -596,10 +433,6 @@ def tallies(result: FindingResult) -> dict[tuple[str, str, str], Tally]:
     return dict(sorted(found.items(), key=lambda item: (item[0][0], item[0][1], order[item[0][2]])))
 
 
-def short(cell: str) -> str:
-    return cell.split("__", 1)[-1]
-
-
 def report_lines(result: FindingResult) -> list[str]:
     lines = [f"supply interpolation, sample {result.sample}: {len(result.pairs)} supply pairs, "
              f"{len(result.cells)} cells, {result.calls} direct-run calls, {len(result.holes)} holes",
@@ -624,22 +457,11 @@ def report_lines(result: FindingResult) -> list[str]:
         if tally.rows:
             lines += ["", f"    worst {len(tally.rows)}"] + report.worst_lines(tally.rows, "    ")
 
-    if result.apart:
-        lines += ["", f"arcs listed apart ({len(result.apart)}):"]
-        lines += [f"  {short(cell)} {arc}: {reason}" for (cell, arc), reason in sorted(result.apart.items())]
-    if result.holes:
-        lines += ["", f"holes ({len(result.holes)}), left out of every column:"]
-        lines += [f"  {hole}" for hole in result.holes]
-    return lines
+    return lines + closing_lines(result, "left out of every column")
 
 
 def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
-    rule = "-" * 76
-    lines = [
-        f"<!-- {rule}",
-        "  supply_interpolation.md    shipped supply corners against direct runs",
-        f"{rule} -->",
-        "",
+    lines = banner("supply_interpolation.md", "shipped supply corners against direct runs") + [
         "# Supply interpolation",
         "",
         "## 1 Run",
@@ -694,14 +516,8 @@ def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
 
 def write_outputs(result: FindingResult, folder: Path, command: str, revision: str) -> list[Path]:
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    written = []
-    text = folder / "report.txt"
-    text.write_text("\n".join(report_lines(result)) + "\n")
-    written.append(text)
-    summary = folder / "supply_interpolation.md"
-    summary.write_text(summary_markdown(result, command, revision))
-    written.append(summary)
+    written = list(write_reports(result, folder, command, revision, report_lines, "supply_interpolation.md",
+                                 summary_markdown))
 
     found = tallies(result)
     for method, description in METHODS.items():
@@ -715,29 +531,11 @@ def write_outputs(result: FindingResult, folder: Path, command: str, revision: s
 # Command
 # ---------------------------------------------------------------------------
 
-def add_arguments(parser: argparse.ArgumentParser) -> None:
-    parser.add_argument("--sample", choices=("ci", "listed", "full"), default="ci",
-                        help="ci: the finding's fixed CI sample; full: its full sample; listed: the near-zero "
-                             "finding's listed entries with the cheap cells searched at ff and tt")
-    parser.add_argument("--kit", default="sky130hd")
-    parser.add_argument("--cells", nargs="+", default=None, help="cells to run (default: the finding's own)")
-    parser.add_argument("--build", default=str(REPOSITORY / "build"))
-    parser.add_argument("--netlists", default=str(REPOSITORY / "netlists" / "extracted"))
-    parser.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
-
-
 def run(args) -> int:
-    command = f"scaling-audit audit --finding supply --sample {args.sample}"
     cells = list(args.cells) if args.cells else None
-    if cells is not None:
-        command += " --cells " + " ".join(cells)
-    build = Path(args.build)
-    try:
-        kit = open_kit(args.kit)
-        result = run_finding(kit, args.sample, build, Path(args.netlists), cells=cells, workers=args.jobs)
-    except (KitError, FindingError, CharacteriseError, TableError) as error:
-        print(f"supply finding: {error}")
-        return 1
 
-    return report.finish("supply", result, build / "findings" / "supply", command, write_outputs, report_lines,
-                         source_revision())
+    def compute(kit, build):
+        return run_finding(kit, args.sample, build, Path(args.netlists), cells=cells, workers=args.jobs)
+
+    return run_command("supply", args, command_text("supply", args.sample, cells), compute, COMMAND_ERRORS,
+                       write_outputs, report_lines)

@@ -2,8 +2,6 @@
 # temperature.py    temperature slope and inversion of every arc
 # ---------------------------------------------------------------------------
 
-import argparse
-import resource
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -11,39 +9,26 @@ import numpy as np
 
 from .. import characterise
 from ..cells import AUDITED
-from ..arcs import THREE_STATE_TYPES, three_state_edge
-from ..characterise import EDGES, TABLE_EDGE, CharacteriseError, deck_groups, edges_per_point, output_edge
+from ..characterise import TABLE_EDGE, deck_groups, edges_per_point
 from ..corners import SHIPPED, TEMP_HIGH, TEMP_LOW, CornerError, parse_corner
-from ..kit import KitError, open_kit
+from ..kit import short
 from ..liberty.read import TABLE_KINDS
-from ..library import REPOSITORY, source_revision
 from ..simulate import run_all
-from ..table import TableError
 from . import report
-from .supply import FindingError, ShippedCorner, arc_in, evaluation_points, outside, read_at, read_corner, \
-    sample_positions, short
+from .scaffold import (COMMAND_ERRORS, MAPPING, MODEL_LOAD, TRANSIENT_COST, FindingError, banner, children_seconds,
+                       closing_lines, command_text, input_edges, kind_sources, run_command, write_reports)
+from .shipped import (DELAY_KINDS, ShippedCorner, arc_in, evaluation_points, outside, read_at, read_corner,
+                      sample_positions, shipped_file)
 
 TEMPS        = (-40.0, -20.0, 0.0, 25.0, 55.0, 85.0, 100.0, 125.0)    # fitted (C)
 ENDS         = (-40.0, 125.0)      # first pass, and the inversion's coldest and hottest
 BEYOND       = (-55.0, 150.0)      # run by the full sample, flagged extrapolated (C)
-DELAY_KINDS  = ("cell_rise", "cell_fall")
 DROP_FLOOR   = 2e-12               # inversion needs a fall of more than this (s)
 DROP_SHARE   = 0.01                # and more than this share of the cold delay
 SEARCH_STEPS = 3                   # decks of each sign-change bisection
 SEARCH_STEP_MV = 10                # bisection supplies are whole multiples of this
 WORST        = 5
 FULL_ALLOWANCE = 10000.0           # core-s of the full sample
-
-# Cells the written library needs for mapping, run beside the audited ones
-MAPPING = ("inv_1", "nand2_1", "dfxtp_1")
-
-# Cost estimate: core-s per deck for the model load, and per transient
-MODEL_LOAD = 8.0
-TRANSIENT_COST = {
-    "inv_1":     0.05, "nand2_1": 0.05, "clkbuf_8": 0.05, "mux2i_1": 0.05,
-    "a2111oi_2": 0.2,  "fa_1":    0.2,  "ebufn_4":  0.2,
-    "sdfxtp_1":  0.8,  "dfxtp_1": 0.8,
-}
 
 # Histogram bins (%/C)
 SLOPE_EDGES      = (-0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2, 0.4)
@@ -152,24 +137,6 @@ def inverts(cold: float, hot: float) -> bool:
         raise FindingError(f"inversion of a missing delay ({cold!r}, {hot!r})")
     drop = cold - hot
     return drop > DROP_FLOOR and drop > DROP_SHARE * abs(cold)
-
-
-def input_edges(arc) -> list[int]:
-    """Input edges that an arc's bench measures; an enable arc holds only its own."""
-    if arc.timing_type in THREE_STATE_TYPES:
-        return [EDGES.index(three_state_edge(arc))]
-    return list(range(len(EDGES)))
-
-
-def kind_sources(arc) -> dict[str, list[tuple[int, int]]]:
-    """(side state, input edge) pairs that give each table kind."""
-    found = {}
-    for kind, edge in TABLE_EDGE.items():
-        found[kind] = [(s, e) for s, state in enumerate(arc.side_states)
-                       for e in input_edges(arc) if output_edge(state, EDGES[e]) == edge]
-        if not found[kind]:
-            raise FindingError(f"{arc.cell}: no side state gives {kind}")
-    return found
 
 
 def single_sources(arc) -> bool:
@@ -564,11 +531,6 @@ class FindingResult:
     apart:     dict[tuple[str, str], str] = field(default_factory=dict)
 
 
-def children_seconds() -> float:
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def estimate_seconds(runs: list[ArcRun], short_names: dict[str, str], search: bool) -> tuple[int, int, float]:
     """Decks, transients and core-s of a plan, with one side state a point after the first pass.
 
@@ -620,11 +582,7 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, deck=None, cells=
         wanted_corners += list(point_corners(process))
         wanted_corners += [name for vdd in values for name in kit_pairs(process).get(vdd, ())]
     for name in dict.fromkeys(wanted_corners):
-        try:
-            path = kit.liberty(name)
-        except KitError as error:
-            raise FindingError(f"shipped corner {name}: {error}") from None
-        shipped[name] = read_corner(path, name, names)
+        shipped[name] = read_corner(shipped_file(kit, name), name, names)
     units = {(corner.header.time_unit, corner.header.capacitance_unit) for corner in shipped.values()}
     if len(units) != 1:
         raise FindingError(f"shipped corners differ in time or capacitance unit: {sorted(units)}")
@@ -869,13 +827,7 @@ def report_lines(result: FindingResult) -> list[str]:
                                                 DIFFERENCE_LABELS, "kit - direct")
                 rows = worst_slopes(slope_rows(figures))
                 lines += ["", f"    worst {len(rows)} against the kit"] + worst_lines(rows, "    ")
-    if result.apart:
-        lines += ["", f"arcs listed apart ({len(result.apart)}):"]
-        lines += [f"  {short(cell)} {arc}: {reason}" for (cell, arc), reason in sorted(result.apart.items())]
-    if result.holes:
-        lines += ["", f"holes ({len(result.holes)}), left out of every figure:"]
-        lines += [f"  {hole}" for hole in result.holes]
-    return lines
+    return lines + closing_lines(result, "left out of every figure")
 
 
 WORST_HEADING = (f"{'supply':>7} {'slew':>9} {'load':>9} {'temps':>11} {'kit ps/C':>9} {'direct':>9} "
@@ -897,15 +849,10 @@ def worst_lines(rows: list[SlopeRow], indent: str = "") -> list[str]:
 
 
 def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
-    rule = "-" * 76
     counter = result.counter
     fitted = [temp for temp in result.temps if in_range(temp)]
     flagged = [report.celsius(temp) for temp in result.temps if not in_range(temp)]
-    lines = [
-        f"<!-- {rule}",
-        "  temperature_slope.md    temperature slope and inversion against the kit",
-        f"{rule} -->",
-        "",
+    lines = banner("temperature_slope.md", "temperature slope and inversion against the kit") + [
         "# Temperature slope",
         "",
         "## 1 Run",
@@ -972,11 +919,8 @@ def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
 
 def write_outputs(result: FindingResult, folder: Path, command: str, revision: str) -> list[Path]:
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    text = folder / "report.txt"
-    text.write_text("\n".join(report_lines(result)) + "\n")
-    summary = folder / "temperature_slope.md"
-    summary.write_text(summary_markdown(result, command, revision))
+    text, summary = write_reports(result, folder, command, revision, report_lines, "temperature_slope.md",
+                                  summary_markdown)
 
     slopes: dict[str, np.ndarray] = {}
     differences: dict[str, np.ndarray] = {}
@@ -1000,17 +944,10 @@ def write_outputs(result: FindingResult, folder: Path, command: str, revision: s
 # ---------------------------------------------------------------------------
 
 def run(args) -> int:
-    command = f"scaling-audit audit --finding temperature --sample {args.sample}"
     cells = list(args.cells) if args.cells else None
-    if cells is not None:
-        command += " --cells " + " ".join(cells)
-    build = Path(args.build)
-    try:
-        kit = open_kit(args.kit)
-        result = run_finding(kit, args.sample, build, Path(args.netlists), cells=cells, workers=args.jobs)
-    except (KitError, FindingError, CharacteriseError, TableError, CornerError) as error:
-        print(f"temperature finding: {error}")
-        return 1
 
-    return report.finish("temperature", result, build / "findings" / "temperature", command, write_outputs, report_lines,
-                         source_revision())
+    def compute(kit, build):
+        return run_finding(kit, args.sample, build, Path(args.netlists), cells=cells, workers=args.jobs)
+
+    return run_command("temperature", args, command_text("temperature", args.sample, cells), compute,
+                       COMMAND_ERRORS + (CornerError,), write_outputs, report_lines)
