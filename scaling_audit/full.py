@@ -13,7 +13,7 @@ from . import unseen
 from .cells import CELLS, UNBUILT
 from .characterise import characterise_arc, worst_tables
 from .corners import SHIPPED, is_shipped, parse_corner
-from .findings.near_zero import older_kit
+from .kit import older_kit
 from .kit import open_kit
 from .library import LibraryRun, add_kit_errors, build_library
 from .library_report import report_text

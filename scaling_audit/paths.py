@@ -26,7 +26,8 @@ from .liberty.read import Header, read_header
 from .measure import MeasureError, crossings, settled
 from .rawfile import RawFileError, read_raw
 from .simulate import run_all, run_deck
-from .spef import Parasitics, SpefError, Wire, read_layer, read_spef, spef_text, spice_lines
+from .spef import (WIRE_LAYER, WIRE_LEF, Parasitics, SpefError, Wire, read_spef, spef_text, spice_lines,
+                   wire_layer)
 
 DESIGN_DIR = REPOSITORY / "sta" / "paths"
 DESIGN     = DESIGN_DIR / "timed_paths.v"
@@ -38,11 +39,6 @@ TOP        = "timed_paths"
 # The specification's bound over whole timed paths, and the SDF read-back bound
 BOUND            = 0.10
 SDF_BOUND        = 0.1e-12    # s
-
-# Wire layer: OpenLane's DATA_WIRE_RC_LAYER for sky130A, at minimum width
-WIRE_LAYER       = "met2"
-WIRE_LEF         = "sky130_fd_sc_hd__nom.tlef"
-
 
 class PathsError(Exception):
     pass
@@ -177,10 +173,6 @@ def read_verilog(path: Path) -> Netlist:
 # ---------------------------------------------------------------------------
 # SPEF of the design
 # ---------------------------------------------------------------------------
-
-def wire_layer(kit: Kit):
-    return read_layer(kit.reference / "techlef" / WIRE_LEF, WIRE_LAYER)
-
 
 def design_spef(kit: Kit, netlist: Netlist) -> str:
     layer = wire_layer(kit)

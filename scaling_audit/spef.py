@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .decks import spice_number
+from .kit import Kit
 
 
 class SpefError(Exception):
@@ -34,6 +35,15 @@ class Layer:
     @property
     def farads_per_um(self) -> float:
         return (self.area * self.width + 2.0 * self.edge) * 1e-12
+
+
+# Wire layer: OpenLane's DATA_WIRE_RC_LAYER for sky130A, at minimum width
+WIRE_LAYER = "met2"
+WIRE_LEF   = "sky130_fd_sc_hd__nom.tlef"
+
+
+def wire_layer(kit: Kit):
+    return read_layer(kit.reference / "techlef" / WIRE_LEF, WIRE_LAYER)
 
 
 def read_layer(lef: Path, name: str) -> Layer:

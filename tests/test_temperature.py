@@ -12,7 +12,7 @@ import pytest
 from scaling_audit.arcs import SideState, build_arcs
 from scaling_audit.corners import parse_corner
 from scaling_audit.findings import temperature
-from scaling_audit.findings.supply import FindingError
+from scaling_audit.findings.scaffold import FindingError
 from scaling_audit.kit import KitError, open_kit
 from scaling_audit.table import lookup
 from scaling_audit import sweeps
