@@ -26,7 +26,7 @@ python3 -m pip install -e . && scaling-audit liberty
 python3 -m pip install -e '.[test]' && python3 -m pytest -q
 ```
 
-The default characterises inv_1, nand2_1, clkbuf_8, mux2i_1, dfxtp_1 and ebufn_4 at the operating point ss_085C_1v52, and writes `build/liberty/ss_085C_1v52.lib` and the short report `build/reports/ss_085C_1v52.md`. On 8 cores it takes DEFAULT_SECONDS s of wall time (commit DEFAULT_COMMIT). A first check of the set-up characterises one cell.
+The default characterises inv_1, nand2_1, clkbuf_8, mux2i_1, dfxtp_1 and ebufn_4 at the operating point ss_085C_1v52, and writes `build/liberty/ss_085C_1v52.lib` and the short report `build/reports/ss_085C_1v52.md`. At commit b239669 it took 757 s of wall time on 8 cores shared with other runs, as the ss_085C_1v52 stage of a `.ci/run`. A first check of the set-up characterises one cell.
 
 ```
 scaling-audit liberty tt_025C_1v80 --cells inv_1 --build build/smoke --jobs 2
@@ -34,7 +34,7 @@ scaling-audit liberty tt_025C_1v80 --cells inv_1 --build build/smoke --jobs 2
 
 At commit b239669 this took 44 s of wall time on a shared 8-core machine (load average about 5), for 2,080 edge runs of inv_1 on a 15 by 18 written grid.
 
-The tests of the fourth command run spread over every core with pytest-xdist, because many of them wait on one ngspice process each. The unit tests that need no ngspice run in about a minute (FAST_SECONDS s) with the command below.
+The tests of the fourth command run spread over every core with pytest-xdist, because many of them wait on one ngspice process each. The unit tests that need no ngspice run in about a minute with the command below (772 tests in 37 s on 8 cores at commit 7602304).
 
 ```
 python3 -m pytest -m "not ngspice"
