@@ -2,8 +2,11 @@
 # conftest.py    fixtures shared by the unit tests
 # ---------------------------------------------------------------------------
 
+import os
 import re
+import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -11,12 +14,14 @@ import pytest
 
 from scaling_audit.benches.bench import ArcPlan
 from scaling_audit.corners import parse_corner
-from scaling_audit.kit import open_kit
+from scaling_audit.kit import KitError, open_kit
 from scaling_audit.liberty.read import read_cells, read_header
 from scaling_audit.liberty.write import WrittenArc, WrittenCell, lef_areas, library_text
 from scaling_audit.planning import plan_corner
 
-NETLISTS = Path(__file__).resolve().parent.parent / "netlists" / "extracted"
+REPOSITORY = Path(__file__).resolve().parent.parent
+NETLISTS = REPOSITORY / "netlists" / "extracted"
+CASES = REPOSITORY / "tests" / "cases"
 
 
 # ---------------------------------------------------------------------------
@@ -96,3 +101,67 @@ def assert_opensta_reads(path: Path) -> None:
     output = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
     assert output.returncode == 0
     assert not re.search(r"warning|error", output.stdout + output.stderr, re.IGNORECASE), output.stdout
+
+
+# ---------------------------------------------------------------------------
+# Kits of case files
+# ---------------------------------------------------------------------------
+
+class FileKit:
+    """Kit whose shipped corners are the given Liberty files, corner to path."""
+
+    def __init__(self, files: dict[str, Path]):
+        self.files = dict(files)
+
+    def missing(self, corner: str) -> str:
+        return f"kit file missing for {corner}"
+
+    def liberty(self, corner: str) -> Path:
+        if corner not in self.files:
+            raise KitError(self.missing(corner))
+        return self.files[corner]
+
+    def cell_name(self, cell: str) -> str:
+        return cell
+
+
+# ---------------------------------------------------------------------------
+# Hand-written decks
+# ---------------------------------------------------------------------------
+
+def hand_deck(folder: Path, case: str, fields: dict[str, str]) -> list[float]:
+    """Values of the result line of a deck in tests/cases, each placeholder replaced, run in one ngspice thread."""
+    text = (CASES / case).read_text()
+    for name, value in fields.items():
+        text = text.replace(name, value)
+    (folder / "deck.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                         env={**os.environ, "OMP_NUM_THREADS": "1"})
+    found = re.search(r"^result((?:[ \t]+\S+)+)[ \t]*$", run.stdout, re.MULTILINE)
+    assert run.returncode == 0 and found, run.stdout[-2000:] + run.stderr[-2000:]
+    return [float(value) for value in found.group(1).split()]
+
+
+# ---------------------------------------------------------------------------
+# Deliberate-bug patches on a copy of the tree
+# ---------------------------------------------------------------------------
+
+def tree_copy(folder: Path) -> Path:
+    """The package and its tests copied into folder, without caches."""
+    ignore = shutil.ignore_patterns("__pycache__", ".pytest_cache")
+    shutil.copytree(REPOSITORY / "scaling_audit", folder / "scaling_audit", ignore=ignore)
+    shutil.copytree(REPOSITORY / "tests", folder / "tests", ignore=ignore)
+    return folder
+
+
+def copy_test(folder: Path, test_file: str, selection: str) -> subprocess.CompletedProcess:
+    """One selection of a test file run on the copy in folder, in a fresh interpreter."""
+    environment = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
+    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", test_file, "-k", selection],
+                          cwd=folder, env=environment, capture_output=True, text=True)
+
+
+def apply_fault(folder: Path, patch: Path) -> None:
+    patched = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)],
+                             cwd=folder, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr

@@ -20,8 +20,7 @@ from scaling_audit.planning import plan_corner
 from scaling_audit.shipped_tables import clipped_index
 from scaling_audit.corners import parse_corner
 from scaling_audit.kit import open_kit
-from scaling_audit.liberty.read import Header, Thresholds, read_header
-from scaling_audit.table import Table
+from scaling_audit.liberty.read import read_header
 
 from conftest import NETLISTS, small_plan
 

@@ -2,8 +2,6 @@
 # test_measure.py    crossing, delay, slew and settling tests
 # ---------------------------------------------------------------------------
 
-import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +11,7 @@ import pytest
 
 from scaling_audit.liberty.read import Thresholds, read_header
 from scaling_audit.measure import MeasureError, crossings, levels, measure_edge, settled
+from conftest import apply_fault, copy_test, tree_copy
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 HEADER_40PCT = REPOSITORY / "tests" / "cases" / "header_40pct.lib"
@@ -297,17 +296,11 @@ def test_settled_outside_simulation():
 # ---------------------------------------------------------------------------
 
 def _run_header_test(folder: Path) -> subprocess.CompletedProcess:
-    environment = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
-    return subprocess.run(
-        [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_measure.py", "-k", "header_40pct"],
-        cwd=folder, env=environment, capture_output=True, text=True,
-    )
+    return copy_test(folder, "tests/test_measure.py", "header_40pct")
 
 
 def test_fixed_half_threshold_fault_fails_on_value(tmp_path):
-    ignore = shutil.ignore_patterns("__pycache__", ".pytest_cache")
-    shutil.copytree(REPOSITORY / "scaling_audit", tmp_path / "scaling_audit", ignore=ignore)
-    shutil.copytree(REPOSITORY / "tests", tmp_path / "tests", ignore=ignore)
+    tree_copy(tmp_path)
 
     # The copy, not the working tree, must be the package under test
     where = subprocess.run([sys.executable, "-c", "import scaling_audit.measure as m; print(m.__file__)"],
@@ -318,9 +311,7 @@ def test_fixed_half_threshold_fault_fails_on_value(tmp_path):
     assert clean.returncode == 0, clean.stdout + clean.stderr
     assert "1 passed" in clean.stdout
 
-    patched = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(FAULT)],
-                             cwd=tmp_path, capture_output=True, text=True)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
+    apply_fault(tmp_path, FAULT)
 
     faulty = _run_header_test(tmp_path)
     assert faulty.returncode == 1, faulty.stdout + faulty.stderr

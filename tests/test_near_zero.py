@@ -2,10 +2,8 @@
 # test_near_zero.py    negative and near-zero entry finding
 # ---------------------------------------------------------------------------
 
-import os
 import re
 import shutil
-import subprocess
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -20,6 +18,7 @@ from scaling_audit.kit import OLDER_MODELS, Kit, KitError, OlderModels, open_kit
 from scaling_audit.liberty.read import read_cells, read_header
 from scaling_audit.benches.bench import CharacteriseError, output_edge
 from scaling_audit.shipped_tables import liberty_pin_capacitance
+from conftest import FileKit, hand_deck
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 CASES = REPOSITORY / "tests" / "cases"
@@ -34,23 +33,15 @@ CELLS = ["small_inv", "small_tbuf"]
 # Fakes
 # ---------------------------------------------------------------------------
 
-class CaseKit:
+class CaseKit(FileKit):
     """Kit whose one shipped corner is a small Liberty file in tests/cases.
 
     Its Z capacitance is the one in that file unless z gives another.
     """
 
     def __init__(self, z=None, **files):
-        self.files = {CORNER: CASES / "near_zero_ff_n40C_1v95.lib", **files}
+        super().__init__({CORNER: CASES / "near_zero_ff_n40C_1v95.lib", **files})
         self.z = z
-
-    def liberty(self, corner: str) -> Path:
-        if corner not in self.files:
-            raise KitError(f"kit file missing for {corner}")
-        return self.files[corner]
-
-    def cell_name(self, cell: str) -> str:
-        return cell
 
 
 OLDER = CaseKit()
@@ -529,15 +520,7 @@ def test_negative_entry_by_hand_written_meas_deck(negative_entry, tmp_path):
         "LOAD": f"{entry_found.load * 1e-12:.6e}",
         "STOP": f"{100e-12 + ramp + 1e-9:.6e}",
     }
-    text = (CASES / "near_zero_inv_1_meas.sp").read_text()
-    for name, value in fields.items():
-        text = text.replace(name, value)
-    (tmp_path / "deck.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         env={**os.environ, "OMP_NUM_THREADS": "1"})
-    found = re.search(r"^result\s+(\S+)\s+(\S+)\s*$", run.stdout, re.MULTILINE)
-    assert run.returncode == 0 and found, run.stdout[-2000:] + run.stderr[-2000:]
-    hand, shifted = float(found.group(1)), float(found.group(2))
+    hand, shifted = hand_deck(tmp_path, "near_zero_inv_1_meas.sp", fields)
 
     assert abs(hand - direct) <= 0.5 * PS, f"hand {hand / PS:.3f} ps, project {direct / PS:.3f} ps"
 
@@ -627,26 +610,15 @@ def test_enable_entries_run_on_the_kit_z_with_both_model_libraries(tmp_path, mon
 
 
 def test_enable_entry_with_no_kit_z_fails(tmp_path, monkeypatch):
-    kit = open_kit()
-    cell = kit.cell_name("ebufn_4")
-    text = kit.liberty(ENABLE_CORNER).read_text()
-    pin = text.index('pin ("Z")', text.index(f'cell ("{cell}")'))
-    line = text.index("capacitance : 0.0052540000;", pin)
-    assert line - pin < 100
-    copy = tmp_path / f"{kit.library}__{ENABLE_CORNER}.lib"
-    copy.write_text(text[:line] + text[line + len("capacitance : 0.0052540000;"):])
+    no_z, copy = kit_with_z(tmp_path, "")
 
-    class NoZ(Kit):
-        def liberty(self, corner: str) -> Path:
-            return copy if corner == ENABLE_CORNER else super().liberty(corner)
-
-    class NoZOlder(NoZ, OlderModels):
+    class NoZOlder(type(no_z), OlderModels):
         pass
 
     seen = []
     monkeypatch.setattr(sweeps, "run_with_rerun", filled_runs(seen, 50 * PS))
-    fields = (kit.name, kit.pdk_root, kit.pdk, kit.library)
-    result = near_zero.run_finding(NoZ(*fields), "listed", tmp_path / "build", NETLISTS, older=NoZOlder(*fields),
+    fields = (no_z.name, no_z.pdk_root, no_z.pdk, no_z.library)
+    result = near_zero.run_finding(no_z, "listed", tmp_path / "build", NETLISTS, older=NoZOlder(*fields),
                                    cells=["ebufn_4"], corners=[ENABLE_CORNER], announce=lambda text: None)
     assert seen == []
     assert len(result.holes) == 2
@@ -703,15 +675,7 @@ def test_enable_entry_by_hand_written_meas_deck(tmp_path):
         "LOAD": f"{load:.6e}",
         "STOP": f"{100e-12 + ramp + 1.5e-9:.6e}",
     }
-    text = (CASES / "ebufn_4_enable_meas.sp").read_text()
-    for name, value in fields.items():
-        text = text.replace(name, value)
-    (tmp_path / "deck.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         env={**os.environ, "OMP_NUM_THREADS": "1"})
-    result = re.search(r"^result\s+(\S+)\s*$", run.stdout, re.MULTILINE)
-    assert run.returncode == 0 and result, run.stdout[-2000:] + run.stderr[-2000:]
-    hand = float(result.group(1))
+    [hand] = hand_deck(tmp_path, "ebufn_4_enable_meas.sp", fields)
     assert abs(hand - direct) <= 0.5 * PS, f"hand {hand / PS:.3f} ps, project {direct / PS:.3f} ps"
 
 

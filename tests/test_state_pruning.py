@@ -12,7 +12,7 @@ import scaling_audit.characterise as characterise
 from scaling_audit import movement, unseen
 from scaling_audit.arcs import Arc, SideState
 from scaling_audit.benches.bench import ArcPlan, ArcResult, CharacteriseError
-from scaling_audit.characterise import ArcTask, characterise_arc, prunable, refine_arc, slowest_states, worst_tables
+from scaling_audit.characterise import ArcTask, prunable, refine_arc, slowest_states, worst_tables
 from scaling_audit.corners import parse_corner
 from scaling_audit.kit import open_kit
 from scaling_audit.liberty.read import read_header

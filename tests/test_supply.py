@@ -4,8 +4,6 @@
 
 import argparse
 import math
-import os
-import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -18,9 +16,9 @@ from scaling_audit import sweeps
 from scaling_audit.corners import parse_corner
 from scaling_audit.findings import report, scaffold, shipped, supply
 from scaling_audit.findings.scaffold import FindingError
-from scaling_audit.kit import KitError
 from scaling_audit.liberty.read import TABLE_KINDS
 from scaling_audit.table import Table, lookup
+from conftest import FileKit, apply_fault, copy_test, tree_copy
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 CASES = REPOSITORY / "tests" / "cases"
@@ -35,19 +33,11 @@ CORNERS = ("ss_n40C_1v28", "ss_n40C_1v44", "ss_n40C_1v60", "ss_n40C_1v76")
 # Fakes
 # ---------------------------------------------------------------------------
 
-class CaseKit:
+class CaseKit(FileKit):
     """Kit whose shipped corners are the small Liberty files in tests/cases."""
 
-    def __init__(self, files: dict[str, Path]):
-        self.files = files
-
-    def liberty(self, corner: str) -> Path:
-        if corner not in self.files:
-            raise KitError(f"kit file missing: {CASES / f'supply_{corner}.lib'}")
-        return self.files[corner]
-
-    def cell_name(self, cell: str) -> str:
-        return cell
+    def missing(self, corner: str) -> str:
+        return f"kit file missing: {CASES / f'supply_{corner}.lib'}"
 
 
 def case_kit(**replaced) -> CaseKit:
@@ -445,26 +435,17 @@ def test_command_fails_on_an_unknown_kit(tmp_path, capsys):
 # ---------------------------------------------------------------------------
 
 def _run_flow_test(folder: Path) -> subprocess.CompletedProcess:
-    environment = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
-    return subprocess.run(
-        [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_supply.py",
-         "-k", "test_flow_interpolation_off_grid"],
-        cwd=folder, env=environment, capture_output=True, text=True,
-    )
+    return copy_test(folder, "tests/test_supply.py", "test_flow_interpolation_off_grid")
 
 
 def test_swapped_supply_corners_fault_fails_on_value(tmp_path):
-    ignore = shutil.ignore_patterns("__pycache__", ".pytest_cache")
-    shutil.copytree(REPOSITORY / "scaling_audit", tmp_path / "scaling_audit", ignore=ignore)
-    shutil.copytree(REPOSITORY / "tests", tmp_path / "tests", ignore=ignore)
+    tree_copy(tmp_path)
 
     clean = _run_flow_test(tmp_path)
     assert clean.returncode == 0, clean.stdout + clean.stderr
     assert "1 passed" in clean.stdout
 
-    patched = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(FAULT)],
-                             cwd=tmp_path, capture_output=True, text=True)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
+    apply_fault(tmp_path, FAULT)
 
     faulty = _run_flow_test(tmp_path)
     assert faulty.returncode == 1, faulty.stdout + faulty.stderr

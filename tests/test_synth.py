@@ -11,9 +11,7 @@ from pathlib import Path
 import pytest
 
 from scaling_audit import synth
-from scaling_audit.synth import (LibraryCell, SynthError, add_arguments, check_cells, is_inverter,
-                                 library_cells, map_and_prove, map_netlist, prove, read_statistics,
-                                 run, run_script, temporary_base)
+from scaling_audit.synth import LibraryCell, SynthError, add_arguments, check_cells, is_inverter, library_cells, map_and_prove, prove, read_statistics, run, run_script, temporary_base
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 SAMPLE = REPOSITORY / "liberty" / "ss_085C_1v52.lib"

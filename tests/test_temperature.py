@@ -13,7 +13,7 @@ from scaling_audit.arcs import SideState, build_arcs
 from scaling_audit.corners import parse_corner
 from scaling_audit.findings import temperature
 from scaling_audit.findings.scaffold import FindingError
-from scaling_audit.kit import KitError, open_kit
+from scaling_audit.kit import open_kit
 from scaling_audit.table import lookup
 from scaling_audit import sweeps
 from scaling_audit.benches.bench import CharacteriseError
@@ -21,6 +21,7 @@ from scaling_audit.library import LibraryRun
 from scaling_audit.library_report import report_text
 from scaling_audit.shipped_tables import corner_library
 from scaling_audit.sweeps import deck_groups
+from conftest import FileKit
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 CASES = REPOSITORY / "tests" / "cases"
@@ -33,22 +34,14 @@ KEY = ("small_buf", "A_X_positive_unate")
 # Fakes
 # ---------------------------------------------------------------------------
 
-class CaseKit:
+class CaseKit(FileKit):
     """Kit whose shipped ss corners are the small Liberty files in tests/cases."""
 
     def __init__(self, **replaced):
-        self.files = {name: CASES / f"supply_{name}.lib"
-                      for name in ("ss_n40C_1v28", "ss_n40C_1v44", "ss_n40C_1v60", "ss_n40C_1v76")}
+        super().__init__({name: CASES / f"supply_{name}.lib"
+                          for name in ("ss_n40C_1v28", "ss_n40C_1v44", "ss_n40C_1v60", "ss_n40C_1v76")})
         self.files["ss_100C_1v60"] = CASES / "temperature_ss_100C_1v60.lib"
         self.files.update(replaced)
-
-    def liberty(self, corner: str) -> Path:
-        if corner not in self.files:
-            raise KitError(f"kit file missing for {corner}")
-        return self.files[corner]
-
-    def cell_name(self, cell: str) -> str:
-        return cell
 
 
 @dataclass

@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import re
-import shutil
 import subprocess
 from dataclasses import replace
 from pathlib import Path

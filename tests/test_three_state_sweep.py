@@ -2,9 +2,7 @@
 # test_three_state_sweep.py    kit Z capacitance and loads of direct sweeps
 # ---------------------------------------------------------------------------
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +18,7 @@ from scaling_audit.corners import SHIPPED, parse_corner
 from scaling_audit.kit import open_kit
 from scaling_audit.liberty.read import read_cells, read_header
 from scaling_audit.benches.run import render_bench
+from conftest import hand_deck
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 CASES = REPOSITORY / "tests" / "cases"
@@ -259,13 +258,5 @@ def test_a_to_z_against_a_hand_written_meas_deck(tmp_path):
         "RAMP_END": f"{100e-12 + ramp:.6e}", "HALF": "0.76", "VDD": "1.52", "TEMP": "-40",
         "LOAD": f"{load:.6e}", "STOP": f"{100e-12 + ramp + 1.5e-9:.6e}",
     }
-    text = (CASES / "ebufn_4_meas.sp").read_text()
-    for name, value in fields.items():
-        text = text.replace(name, value)
-    (tmp_path / "deck.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         env={**os.environ, "OMP_NUM_THREADS": "1"})
-    result = re.search(r"^result\s+(\S+)\s*$", run.stdout, re.MULTILINE)
-    assert run.returncode == 0 and result, run.stdout[-2000:] + run.stderr[-2000:]
-    hand = float(result.group(1))
+    [hand] = hand_deck(tmp_path, "ebufn_4_meas.sp", fields)
     assert abs(hand - direct) <= 0.5 * PS, f"hand {hand / PS:.3f} ps, project {direct / PS:.3f} ps"
