@@ -26,7 +26,7 @@ python3 -m pip install -e . && scaling-audit liberty
 python3 -m pip install -e '.[test]' && python3 -m pytest -q
 ```
 
-The default characterises inv_1, nand2_1, clkbuf_8, mux2i_1, dfxtp_1 and ebufn_4 at the operating point ss_085C_1v52, and writes `build/liberty/ss_085C_1v52.lib` and the short report `build/reports/ss_085C_1v52.md`. At commit b239669 it took 757 s of wall time on 8 cores shared with other runs, as the ss_085C_1v52 stage of a `.ci/run`. A first check of the set-up characterises one cell.
+The default characterises inv_1, nand2_1, clkbuf_8, mux2i_1, dfxtp_1 and ebufn_4 at the operating point ss_085C_1v52, and writes `build/liberty/ss_085C_1v52.lib` and the short report `build/reports/ss_085C_1v52.md`. At commit d7cff43 it took 508 s of wall time on 8 cores, as the ss_085C_1v52 stage of a `.ci/run` (CI stage times, section 7). A first check of the set-up characterises one cell.
 
 ```
 scaling-audit liberty tt_025C_1v80 --cells inv_1 --build build/smoke --jobs 2

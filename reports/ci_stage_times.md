@@ -131,3 +131,27 @@ A run of `.ci/run` on a clean clone of commit fe27464, with an empty HOME and no
 | total        |         2,782 |
 
 The load makes these times an upper value for eight free cores. A two-core run of commit 12f9fe4 (`taskset -c 0,1`) was started beside it and had not ended when this section was written, so the two-core budget stays on the pending list.
+
+## 7 Runs of b239669 and d7cff43
+
+The package was laid out anew between these two commits, with no change of method (Package layout, section 3). Both runs of `.ci/run` were made on clean clones with an empty HOME and no PYENV_ROOT, on eight cores, and both ended with exit status 0 and `SIGNOFF OPEN` on the 25 ebufn_4 'tool:' items (arcs 173 of 198, faults 4 of 4). The run of b239669 shared the machine with unit-test runs of other work (load average up to 15), and the run of d7cff43 shared it only with a few short test runs of two processes, so the gap between them is mostly load. The table gives each stage's wall time as the script printed it, beside the run of section 6.
+
+| stage        | fe27464 (s) | b239669 (s) | d7cff43 (s) |
+|--------------|------------:|------------:|------------:|
+| unit-tests   |         406 |         276 |         213 |
+| peer         |          71 |          45 |          32 |
+| tt_025C_1v80 |         638 |         419 |         361 |
+| ss_085C_1v52 |         838 |         757 |         508 |
+| unseen-tt    |         136 |          74 |          72 |
+| unseen-ss    |         168 |         104 |         101 |
+| paths-tt     |          33 |          24 |          26 |
+| paths-ss     |          27 |          21 |          24 |
+| supply       |          84 |          51 |          58 |
+| temperature  |          98 |          55 |          63 |
+| near-zero    |          99 |          56 |          53 |
+| slew-tail    |          64 |          44 |          40 |
+| signoff      |          52 |          40 |          39 |
+| other stages |          68 |          49 |          37 |
+| total        |       2,782 |       2,014 |       1,627 |
+
+Every stage of d7cff43 is at or below its time at fe27464. Against b239669, the supply and temperature stages took 7 and 8 s longer. The supply sample's 936 transients took 205 core-s of ngspice CPU time at d7cff43 against 193 at b239669, a spread that repeated runs of one deck also show. The unit tests of d7cff43 number 828 against 845, because the 19 tests of the neighbour seeds left with them and two cache-key tests joined. The two-core time was not measured, and the budget stays on the pending list.

@@ -88,4 +88,4 @@ A first clock edge on a fixed fast ramp, with a fixed high time, would also remo
 
 ## 4 Seeds removed
 
-The neighbour grid seeds and their cost-study command (`python3 -m scaling_audit.neighbour`) left the product at this change. Their gain of about 5% of processor time at the one pair of corners measured (section 2.3) lies below the 10% that a lever must show where it is used (Characterisation method, section 15), so every corner of the full run starts from its kit index. The code stands in the history at commit b239669 (`scaling_audit/neighbour.py`).
+The neighbour grid seeds and their cost-study command (`python3 -m scaling_audit.neighbour`) left the product after commit b239669. Their gain of about 5% of processor time at the one pair of corners measured (section 2.3) lies below the 10% that a lever must show where it is used (Characterisation method, section 15), so every corner of the full run starts from its kit index. The code stands in the history at commit b239669 (`scaling_audit/neighbour.py`).
