@@ -12,7 +12,7 @@ import numpy as np
 
 from . import cache as result_cache
 from .arcs import THREE_STATE_TYPES, Arc, three_state_edge
-from .benches.bench import (ArcPlan, ArcResult, ArcTables, Bench, CharacteriseError, edge_windows, edges_per_point,
+from .benches.bench import (ArcPlan, ArcResult, Bench, CharacteriseError, edge_windows, edges_per_point,
                             expected_windows, output_edge, own_steps, per_edge)
 from .benches.run import render_bench, run_with_rerun
 from .benches.settings import DECK_TRANSIENTS, EDGES
@@ -173,6 +173,14 @@ def characterise_arc(task: ArcTask) -> ArcResult:
 # ---------------------------------------------------------------------------
 # Tables
 # ---------------------------------------------------------------------------
+
+@dataclass
+class ArcTables:
+    """Worst-over-state tables of one arc in library units, with the state of each entry."""
+    plan:   ArcPlan
+    tables: dict[str, np.ndarray]
+    states: dict[str, np.ndarray]
+
 
 TABLE_EDGE = {"cell_rise": "rise", "cell_fall": "fall", "rise_transition": "rise", "fall_transition": "fall"}
 

@@ -66,8 +66,8 @@ ZONE_GUARD   = 2           # breakpoint spacings between a measured crossing and
 ZONE_ROOM    = 2.5         # least breakpoint spacings from the zone start to the clock crossing
 TOGGLE_ZONE  = 300e-12     # fine step past the clock fall that toggles the data (s)
 
-# The search itself and its deck template join the benches' code in every key
-CODE_FILES = [Path(__file__), Path(__file__).resolve().parent.parent / "decks" / "constraint.sp"]
+# The search itself joins the benches' code, deck templates included, in every key
+CODE_FILES = [Path(__file__)]
 
 
 class ConstraintError(Exception):

@@ -126,7 +126,7 @@ def characterise_corner(kit: Kit, corner_name: str, cells: list[str], netlists: 
         if pins:
             cell_plans = [plan for plan in plans if plan.cell == cell.name]
             slew = float(cell_plans[0].slews[len(cell_plans[0].slews) // 2])
-            netlist = (netlists / f"{cell.name}.spice").resolve()
+            netlist = cell_netlist(netlists, cell.name)
             jobs.append((cell, pins, slew, netlist))
 
     def bench(job):

@@ -392,7 +392,7 @@ def test_garbled_raw_file_of_the_clocked_bench_fails(tmp_path):
 
 def test_missing_driver_netlist_fails(tmp_path):
     kit, result, header, plans, _, _ = full_plans(("sdfxtp_1",))
-    with pytest.raises(WireError, match="netlist missing: .*sky130_fd_sc_hd__sdfxtp_1.spice"):
+    with pytest.raises(CharacteriseError, match="netlist missing: .*sky130_fd_sc_hd__sdfxtp_1.spice"):
         wire.render_wire_deck(plans["CLK_Q_non_unate"], result.wires, kit, tmp_path, header, tmp_path / "deck")
 
 
@@ -584,7 +584,7 @@ def test_three_state_figure_deck_loads_the_figure_load_alone(tmp_path):
 
 def test_figure_deck_with_a_missing_netlist_fails(tmp_path):
     kit, _, arc = figure_arc("ebufn_4", "A_Z_positive_unate")
-    with pytest.raises(WireError, match="netlist missing: .*sky130_fd_sc_hd__ebufn_4.spice"):
+    with pytest.raises(CharacteriseError, match="netlist missing: .*sky130_fd_sc_hd__ebufn_4.spice"):
         slew_tail.figure_bench(kit, arc, tmp_path, tmp_path / "build")
     _, cell, arc = figure_arc("sdfxtp_1", "CLK_Q_non_unate")
     with pytest.raises(CharacteriseError, match="netlist missing: .*sky130_fd_sc_hd__sdfxtp_1.spice"):

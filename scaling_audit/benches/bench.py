@@ -64,14 +64,6 @@ class ArcResult:
     simulated:  int = 0         # [slew, load] points run in ngspice, not read from the cache
 
 
-@dataclass
-class ArcTables:
-    """Worst-over-state tables of one arc in library units, with the state of each entry."""
-    plan:   ArcPlan
-    tables: dict[str, np.ndarray]
-    states: dict[str, np.ndarray]
-
-
 def arc_name(arc: Arc) -> str:
     return f"{arc.related_pin}_{arc.output_pin}_{arc.timing_sense}"
 
@@ -111,7 +103,7 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
 
 def cell_netlist(netlists: Path, cell: str) -> Path:
     """Extracted netlist of a cell; a missing one is an error."""
-    netlist = (netlists / f"{cell}.spice").resolve()
+    netlist = (Path(netlists) / f"{cell}.spice").resolve()
     if not netlist.is_file():
         raise CharacteriseError(f"netlist missing: {netlist}")
     return netlist

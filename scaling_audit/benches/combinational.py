@@ -56,7 +56,7 @@ def render(bench: Bench):
     edge_step = bench.edge_sizing()[1]
 
     # Zero marks a transient without a zone, and a zero entry takes no line of
-    # the deck, so a deck without zones stays as short as one with none
+    # the deck, so a deck whose transients take no zone stays short
     vectors = []
     for e, edge in enumerate(EDGES):
         zones = [gate_zone(bench, v, s, e, i, j) for v, s, i, j in order]

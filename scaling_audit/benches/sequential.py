@@ -4,12 +4,12 @@
 
 import math
 
+from .. import decks
 from ..table import lookup
 from .bench import (Bench, PointResult, check_zone, clocked, deck_order, deck_pins, measure_edges, net,
                     render_arc_deck)
 from .settings import (CLOCK_SETTLE, DATA_STEP, EDGES, START, STEP_LIMIT, ZONE_COST, ZONE_DELAY, ZONE_GAIN,
                        ZONE_GUARD, ZONE_OVERHEAD, ZONE_SLEWS, ZONE_SPACING, ZONE_START, ZONE_STEPS)
-from .. import decks
 
 
 def clock_period(rise: float, fall: float, window: float) -> float:

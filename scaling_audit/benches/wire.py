@@ -16,7 +16,7 @@ from ..measure import MeasureError, crossings, measure_edge, settled
 from ..rawfile import RawFileError, read_raw
 from ..simulate import run_deck
 from ..spef import WIRE_LAYER, SpefError, Wire, wire_elements, wire_layer
-from .bench import SUPPLY_NETS, net, output_edge, subckt_ports
+from .bench import SUPPLY_NETS, cell_netlist, net, output_edge, subckt_ports
 from .sequential import clock_period, data_alters
 from .settings import DATA_STEP, EDGES, START, TAIL, WINDOW_DELAY, WINDOW_MIN, WINDOW_SLEW, time_step
 
@@ -206,13 +206,6 @@ def node(pin: str) -> str:
     return net(pin)
 
 
-def netlist_of(netlists: Path, kit, cell: str) -> Path:
-    path = (Path(netlists) / f"{kit.cell_name(cell)}.spice").resolve()
-    if not path.is_file():
-        raise WireError(f"netlist missing: {path}")
-    return path
-
-
 def instance_line(name: str, netlist: Path, cell: str, nodes: dict[str, str]) -> str:
     ports = []
     for port in subckt_ports(netlist, cell):
@@ -241,8 +234,8 @@ def render_wire_deck(plan: WirePlan, wires: list[Ladder], kit, netlists: Path, h
     """One deck of an arc: every side state, wire length and input slew, each transient of a point."""
     arc = plan.arc
     corner = parse_corner(CORNER)
-    driver = netlist_of(netlists, kit, short(plan.cell))
-    files = sorted({driver} | {netlist_of(netlists, kit, receiver) for receiver in RECEIVERS})
+    driver = cell_netlist(netlists, plan.cell)
+    files = sorted({driver} | {cell_netlist(netlists, kit.cell_name(receiver)) for receiver in RECEIVERS})
 
     # Data pins of a flip-flop toggle inside a transient; every other side pin is held
     data = sorted({state.toggled for state in arc.side_states if state.toggled})
@@ -257,7 +250,7 @@ def render_wire_deck(plan: WirePlan, wires: list[Ladder], kit, netlists: Path, h
         branches.append(instance_line(f"drv_{receiver}", driver, plan.cell, pins))
         branches += [f"rw_{receiver}_{n} {nodes[n]} {nodes[n + 1]} 1" for n in range(SECTIONS)]
         branches += [f"cw_{receiver}_{n} {name} 0 1f" for n, name in enumerate(nodes)]
-        branches += receiver_lines(receiver, netlist_of(netlists, kit, receiver), kit, nodes[-1])
+        branches += receiver_lines(receiver, cell_netlist(netlists, kit.cell_name(receiver)), kit, nodes[-1])
         if plan.kind == "enable":
             branches.append(f"bhold_{receiver} {nodes[0]} hold i = v({nodes[0]}, hold) * v(let_go) / "
                             f"{decks.spice_number(HOLD_OHMS)}")
@@ -473,11 +466,12 @@ def render_ramp_deck(groups: list[dict[str, Point]], kit, netlists: Path, folder
                      title: str) -> tuple[Path, list[float]]:
     corner = parse_corner(CORNER)
     vdd = corner.vdd
-    files = sorted({netlist_of(netlists, kit, receiver) for receiver in RECEIVERS})
+    files = sorted({cell_netlist(netlists, kit.cell_name(receiver)) for receiver in RECEIVERS})
     branches, alters = [], []
     for receiver in RECEIVERS:
         branches.append(f"vramp_{receiver} in_{receiver} 0 pulse(0 {decks.spice_number(vdd)} 0 1p 1p 1n 1)")
-        branches += receiver_lines(receiver, netlist_of(netlists, kit, receiver), kit, f"in_{receiver}")
+        netlist = cell_netlist(netlists, kit.cell_name(receiver))
+        branches += receiver_lines(receiver, netlist, kit, f"in_{receiver}")
         alters += [f"  let tr = ramp_{receiver}[k]",
                    f"  alter @vramp_{receiver}[pulse] = [ $&from $&to $&start $&tr $&tr 1 2 ]"]
 

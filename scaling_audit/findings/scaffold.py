@@ -7,9 +7,9 @@ import resource
 from pathlib import Path
 
 from ..arcs import THREE_STATE_TYPES, Arc, three_state_edge
-from ..benches.bench import CharacteriseError, arc_name, output_edge
+from ..benches.bench import CharacteriseError, arc_name
 from ..benches.settings import EDGES
-from ..characterise import TABLE_EDGE
+from ..characterise import TABLE_EDGE, state_inputs
 from ..kit import KitError, open_kit, short
 from ..repository import REPOSITORY, source_revision
 from ..table import TableError
@@ -59,8 +59,7 @@ def kind_sources(arc) -> dict[str, list[tuple[int, int]]]:
     """(side state, input edge) pairs that give each table kind."""
     found = {}
     for kind, edge in TABLE_EDGE.items():
-        found[kind] = [(s, e) for s, state in enumerate(arc.side_states)
-                       for e in input_edges(arc) if output_edge(state, EDGES[e]) == edge]
+        found[kind] = [(s, EDGES.index(input_edge)) for s, input_edge in state_inputs(arc, edge)]
         if not found[kind]:
             raise FindingError(f"{arc.cell}: no side state gives {kind}")
     return found

@@ -10,12 +10,12 @@ import numpy as np
 
 from .. import sweeps
 from ..arcs import EDGE_TYPES, build_arcs
-from ..benches.bench import ArcPlan, ArcResult, Bench, expected_windows
+from ..benches.bench import ArcPlan, ArcResult, Bench, cell_netlist, expected_windows
 from ..benches.run import run_with_rerun
 from ..benches.settings import DECK_TRANSIENTS, WINDOW_DELAY, WINDOW_MIN, WINDOW_SLEW, time_step
 from ..benches.wire import (ARTICLE_PAIR, CORNER, HOLD_OHMS, LENGTHS, LET_GO, RECEIVERS, RECEIVER_LOAD, SECTIONS,
-                            Ladder, Point, WireError, WireOutcome, WirePlan, kit_ladders, netlist_of, ramp_groups,
-                            run_ramp_deck, run_wire_deck)
+                            Ladder, Point, WireError, WireOutcome, WirePlan, kit_ladders, ramp_groups, run_ramp_deck,
+                            run_wire_deck)
 from ..characterise import TABLE_EDGE
 from ..corners import Corner, CornerError, parse_corner
 from ..kit import KitError, short
@@ -285,7 +285,7 @@ def figure_bench(kit, arc, netlists: Path, build: Path, temps=None, supplies=Non
     folder = Path(build) / "runs" / "slew_tail" / f"{sizing[0][1].name}__{arc_label(arc)}" / "figure"
     sweep = f"{corner.process}_{min(supplies):.3f}V_to_{max(supplies):.3f}V_{len(supplies)}_at_{label}C"
     bench_corner = Corner(sweep, corner.process, temps[0], min(supplies))
-    bench = Bench(plans[0], bench_corner, sizing[0][0], netlist_of(netlists, kit, name),
+    bench = Bench(plans[0], bench_corner, sizing[0][0], cell_netlist(netlists, kit.cell_name(name)),
                                kit.model_library(), folder, windows, steps, np.ones(windows.shape, dtype=bool),
                                supplies, temps)
     if bench.transients > DECK_TRANSIENTS:
