@@ -2,6 +2,7 @@
 # decks.py    SPICE deck rendering from the templates in decks/
 # ---------------------------------------------------------------------------
 
+import math
 import re
 from pathlib import Path
 
@@ -51,6 +52,41 @@ def vector_lines(name: str, values) -> str:
     lines = [f"let {name} = vector({len(values)}) * 0"]
     lines += [f"let {name}[{index}] = {spice_number(value)}" for index, value in enumerate(values) if value != 0]
     return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# Stop time
+# ---------------------------------------------------------------------------
+
+PRINTED_DIGITS = 6        # significant digits of a value that $& hands to ngspice
+STOP_CLEARANCE = 0.25     # largest shift of a stop by that rounding, in maximum steps
+
+
+def printed(value: float) -> float:
+    """A value as a control block's $& substitution hands it to ngspice."""
+    return float(f"{value:.{PRINTED_DIGITS}g}")
+
+
+def stop_time(last: float, end: float, step: float) -> float:
+    """Stop of a transient: whole maximum steps past its last breakpoint, at or after end.
+
+    ngspice 45 ends a transient only on a step that lands within 100 ulps of
+    the stop, and takes any rest as one more step. A rest of round-off size
+    (1e-22 s) does not converge and ends in 'timestep too small'. A circuit
+    that is quiet at a breakpoint is stepped 0.1, 0.2, 0.4 and 0.8 maximum
+    steps past it and then whole steps, so a stop a whole number of steps past
+    the last breakpoint lies half a step off that grid. The stop is handed to
+    ngspice to six digits, which must not move it by more than STOP_CLEARANCE
+    of a step.
+    """
+    if not (math.isfinite(last) and math.isfinite(end) and math.isfinite(step) and step > 0):
+        raise DeckError(f"no stop time from last breakpoint {last!r}, end {end!r} and step {step!r}")
+    exact = last + max(1, math.ceil((end - last) / step)) * step
+    stop = printed(exact)
+    if abs(stop - exact) > STOP_CLEARANCE * step:
+        raise DeckError(f"stop {exact:.9g} s printed to {PRINTED_DIGITS} digits moves by {abs(stop - exact):.3g} s, "
+                        f"more than {STOP_CLEARANCE:g} of the {step:.3g} s maximum step")
+    return stop
 
 
 # ---------------------------------------------------------------------------
