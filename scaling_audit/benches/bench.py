@@ -13,7 +13,7 @@ from .. import decks
 from ..arcs import EDGE_TYPES, THREE_STATE_TYPES, Arc, SideState
 from ..corners import Corner
 from ..liberty.read import Header
-from ..measure import MeasureError, crossings, levels, measure_edge, settled
+from ..measure import SETTLE_BAND, MeasureError, crossings, levels, measure_edge, settled
 from ..rawfile import read_raw
 from ..table import Table, lookup
 from .settings import EDGES, START, TAIL, WINDOW_DELAY, WINDOW_MIN, WINDOW_SLEW, time_step
@@ -369,6 +369,31 @@ class UnsettledError(MeasureError):
 
 class ZoneError(MeasureError):
     pass
+
+
+class StartError(MeasureError):
+    pass
+
+
+def check_start(plot, wanted: list[tuple[str, float]], vdd: float, where: str) -> None:
+    """Every named node starts within SETTLE_BAND of the supply of its wanted level.
+
+    A flip-flop's DC solution lands on the latch's metastable point where its
+    storage nodes are not steered, so a node away from its rail is a failed
+    start, never a value.
+    """
+    if not vdd > 0:
+        raise MeasureError(f"{where}: supply {vdd} V is not positive")
+    for name, volts in wanted:
+        try:
+            trace = np.real(plot[name])
+        except KeyError:
+            raise MeasureError(f"{where}: vector {name} missing") from None
+        if len(trace) == 0 or not np.isfinite(trace[0]):
+            raise MeasureError(f"{where}: vector {name} has no first value")
+        if abs(float(trace[0]) - volts) > SETTLE_BAND * vdd:
+            raise StartError(f"{where}: {name} starts at {float(trace[0]):.4f} V, not within "
+                             f"{100 * SETTLE_BAND:g}% of {volts:.4f} V")
 
 
 def check_zone(time, v_out, vdd: float, thresholds, out_edge: str, start: float, stop: float,
