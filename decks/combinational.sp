@@ -36,7 +36,6 @@ set filetype=binary
 * (a single value would make a scalar, which can't be indexed)
 {{vectors}}
 let start     = {{start}}
-let tail      = {{tail}}
 let ntemps    = {{ntemps}}
 let nsupplies = {{nsupplies}}
 let nstates   = {{nstates}}
@@ -72,11 +71,10 @@ while it < ntemps
             * own edge's step and holds the point's fine step by breakpoints
             * zone spacing apart; the zone's pulse source changes no voltage, and
             * without a zone it starts after the stop time and the fine step
-            * holds throughout. ngspice steps on a grid of the maximum step once
-            * the output has settled, and a stop time on that grid can end in
-            * 'timestep too small' at its last step, so the stop is placed half
-            * a step off it
-            let wnow = rise_windows[k]
+            * holds throughout. The stop is set by the bench a whole number of
+            * maximum steps past the last breakpoint, half a step off the grid
+            * that ngspice settles on, because a last step of round-off length
+            * ends in 'timestep too small'
             let hnow = rise_steps[k]
             if rise_zone_count[k] > 0
               let hmax = rise_limits[k]
@@ -89,7 +87,7 @@ while it < ntemps
               let hmax = hnow
               alter @vzone[pulse] = [ 0 0 1 1e-12 1e-12 1e-12 3e-12 1 ]
             end
-            let stop = (ceil((start + rise + wnow + tail) / hmax) + 0.5) * hmax
+            let stop = rise_stops[k]
             alter @vin[pulse] = [ 0 $&vnow $&start $&rise $&fall 1 2 ]
             echo point $&k
             save {{saved}}
@@ -100,7 +98,6 @@ while it < ntemps
 
             * Input fall from the DC solution at the high level, appended as
             * the point's second plot
-            let wnow = fall_windows[k]
             let hnow = fall_steps[k]
             if fall_zone_count[k] > 0
               let hmax = fall_limits[k]
@@ -113,7 +110,7 @@ while it < ntemps
               let hmax = hnow
               alter @vzone[pulse] = [ 0 0 1 1e-12 1e-12 1e-12 3e-12 1 ]
             end
-            let stop = (ceil((start + fall + wnow + tail) / hmax) + 0.5) * hmax
+            let stop = fall_stops[k]
             alter @vin[pulse] = [ $&vnow 0 $&start $&fall $&rise 1 2 ]
             save {{saved}}
             tran $&hnow $&stop 0 $&hmax

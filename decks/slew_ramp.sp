@@ -25,19 +25,17 @@ option temp={{temp}}
 * ramp values
 {{vectors}}
 let start   = {{start}}
-let tail    = {{tail}}
 let vnow    = {{vdd}}
 let npoints = {{npoints}}
 
 * one transient a point, each from its own DC solution
 let k = 0
 while k < npoints
-  let wnow = windows[k]
   let hnow = steps[k]
+  let stop = stops[k]
   let from = levels_from[k]
   let to   = levels_to[k]
 {{ramp_alters}}
-  let stop = (ceil((start + longest[k] + wnow + tail) / hnow) + 0.5) * hnow
   echo point $&k
   save {{saved}}
   tran $&hnow $&stop 0 $&hnow

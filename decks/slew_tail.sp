@@ -29,7 +29,6 @@ option temp={{temp}}
 * sweep values
 {{vectors}}
 let start    = {{start}}
-let tail     = {{tail}}
 let vnow     = {{vdd}}
 let nstates  = {{nstates}}
 let nlengths = {{nlengths}}
@@ -50,12 +49,13 @@ while ist < nstates
       let k = (ist * nlengths + il) * nslews + ir
       let rise = rises[ir]
       let fall = falls[ir]
-      let wnow = windows[k]
       let hnow = steps[k]
 
-      * Each edge starts from its own DC solution. The stop lies half a step
-      * off the step grid to avoid 'timestep too small' at the last step
-      let stop = (ceil((start + rise + wnow + tail) / hnow) + 0.5) * hnow
+      * Each edge starts from its own DC solution. The stop is set by the
+      * bench a whole number of maximum steps past the end of the ramp, half
+      * a step off the grid that ngspice settles on, because a last step of
+      * round-off length ends in 'timestep too small'
+      let stop = rise_stops[k]
       alter @vin[pulse] = [ 0 $&vnow $&start $&rise $&fall 1 2 ]
       echo point $&k
       save {{saved}}
@@ -64,7 +64,7 @@ while ist < nstates
       setplot const
       destroy all
 
-      let stop = (ceil((start + fall + wnow + tail) / hnow) + 0.5) * hnow
+      let stop = fall_stops[k]
       alter @vin[pulse] = [ $&vnow 0 $&start $&fall $&rise 1 2 ]
       save {{saved}}
       tran $&hnow $&stop 0 $&hnow

@@ -36,7 +36,6 @@ option temp={{temp}}
 * sweep values
 {{vectors}}
 let start    = {{start}}
-let tail     = {{tail}}
 let vnow     = {{vdd}}
 let von      = {{enabled}} * vnow
 let voff     = {{disabled}} * vnow
@@ -60,12 +59,13 @@ while ist < nstates
     while ir < nslews
       let k = (ist * nlengths + il) * nslews + ir
       let ramp = ramps[ir]
-      let wnow = windows[k]
       let hnow = steps[k]
 
-      * The stop lies half a step off the step grid to avoid 'timestep too
-      * small' at the last step
-      let stop = (ceil((start + ramp + wnow + tail) / hnow) + 0.5) * hnow
+      * The stop is set by the bench a whole number of maximum steps past
+      * the last corner of the enable ramp and the hold, half a step off the
+      * grid that ngspice settles on, because a last step of round-off
+      * length ends in 'timestep too small'
+      let stop = stops[k]
       alter @vin[pulse] = [ $&voff $&von $&start $&ramp $&ramp 1 2 ]
       echo point $&k
       save {{saved}}

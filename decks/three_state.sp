@@ -34,7 +34,6 @@ set filetype=binary
 * (a single value would make a scalar, which can't be indexed)
 {{vectors}}
 let start     = {{start}}
-let tail      = {{tail}}
 let ntemps    = {{ntemps}}
 let nsupplies = {{nsupplies}}
 let nstates   = {{nstates}}
@@ -69,12 +68,12 @@ while it < ntemps
             let rise = rises[ir]
             let fall = falls[ir]
 
-            * ngspice steps on a grid of the maximum step once the output has
-            * settled, and a stop time on that grid can end in 'timestep too
-            * small' at its last step, so the stop is placed half a step off it
-            let wnow = windows[k]
+            * The stop is set by the bench a whole number of maximum steps past
+            * the end of the ramp, half a step off the grid that ngspice
+            * settles on, because a last step of round-off length ends in
+            * 'timestep too small'
             let hnow = steps[k]
-            let stop = (ceil((start + {{edge_ramp}} + wnow + tail) / hnow) + 0.5) * hnow
+            let stop = stops[k]
             alter @vin[pulse] = [ {{edge_from}} {{edge_to}} $&start $&{{edge_ramp}} $&{{edge_other}} 1 2 ]
             echo point $&k
             save {{saved}}

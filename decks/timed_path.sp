@@ -25,9 +25,10 @@ set num_threads=1
 set filetype=binary
 option temp={{temp}}
 
-* One transient per start edge. ngspice steps on a grid of the maximum step
-* once the paths have settled, and a stop time on that grid can end in
-* 'timestep too small', so each stop lies half a step off it
+* One transient per start edge. Each stop lies a whole number of maximum
+* steps past the last corner of any source, half a step off the grid that
+* ngspice settles on, because a last step of round-off length ends in
+* 'timestep too small'
 {{runs}}
 quit
 .endc

@@ -60,6 +60,7 @@ def vector_lines(name: str, values) -> str:
 
 PRINTED_DIGITS = 6        # significant digits of a value that $& hands to ngspice
 STOP_CLEARANCE = 0.25     # largest shift of a stop by that rounding, in maximum steps
+STEP_ROUNDING  = 1e-9     # share of a step that counts as round-off when the steps to an end are counted
 
 
 def printed(value: float) -> float:
@@ -73,15 +74,18 @@ def stop_time(last: float, end: float, step: float) -> float:
     ngspice 45 ends a transient only on a step that lands within 100 ulps of
     the stop, and takes any rest as one more step. A rest of round-off size
     (1e-22 s) does not converge and ends in 'timestep too small'. A circuit
-    that is quiet at a breakpoint is stepped 0.1, 0.2, 0.4 and 0.8 maximum
-    steps past it and then whole steps, so a stop a whole number of steps past
-    the last breakpoint lies half a step off that grid. The stop is handed to
-    ngspice to six digits, which must not move it by more than STOP_CLEARANCE
-    of a step.
+    that reaches a breakpoint on the maximum step and is quiet there is
+    stepped 0.1, 0.2, 0.4 and 0.8 maximum steps past it and then whole steps,
+    so a stop a whole number of steps past the last breakpoint lies half a
+    step off that grid. ngspice scales the first of those steps by the step
+    it had to cut to meet the breakpoint, so a shorter step there moves the
+    grid. The stop is handed to ngspice to six digits, which must not move
+    it by more than STOP_CLEARANCE of a step.
     """
     if not (math.isfinite(last) and math.isfinite(end) and math.isfinite(step) and step > 0):
         raise DeckError(f"no stop time from last breakpoint {last!r}, end {end!r} and step {step!r}")
-    exact = last + max(1, math.ceil((end - last) / step)) * step
+    # An end a whole number of steps past last comes out a few ulps over it, which must not add a step
+    exact = last + max(1, math.ceil((end - last) / step - STEP_ROUNDING)) * step
     stop = printed(exact)
     if abs(stop - exact) > STOP_CLEARANCE * step:
         raise DeckError(f"stop {exact:.9g} s printed to {PRINTED_DIGITS} digits moves by {abs(stop - exact):.3g} s, "

@@ -554,6 +554,28 @@ def side_levels(netlist: Netlist, stages: list[Stage], states: list[StageState])
     return levels
 
 
+def read(value: float) -> float:
+    """A value as ngspice reads it from the deck, written to twelve digits."""
+    return float(decks.spice_number(value))
+
+
+def pulse_corners(delay: float, rise: float, fall: float, width: float, period: float, count: int) -> list[float]:
+    """Breakpoints of a pulse source over its first count periods, from the values written to the deck."""
+    delay, rise, fall, width, period = (read(value) for value in (delay, rise, fall, width, period))
+    return [delay + number * period + offset for number in range(count)
+            for offset in (0.0, rise, rise + width, rise + width + fall)]
+
+
+def path_stop(corners: list[float], end: float, step: float) -> float:
+    """Stop at or after end, whole maximum steps past the last breakpoint of any source before it."""
+    last = max(corner for corner in corners if corner <= end)
+    stop = decks.stop_time(last, end, step)
+    while any(last < corner < stop for corner in corners):
+        last = max(corner for corner in corners if corner < stop)
+        stop = decks.stop_time(last, end, step)
+    return stop
+
+
 def render_deck(group: str, paths: list[TimedPath], plans: dict, netlist: Netlist, circuit: Circuit,
                 header: Header, corner, kit: Kit, folder: Path) -> Deck:
     """One deck for a group of paths, one transient per start edge, every edge from its DC solution."""
@@ -589,6 +611,7 @@ def render_deck(group: str, paths: list[TimedPath], plans: dict, netlist: Netlis
         transient = Transient(index, edge, 0.0, step)
         lines = []
         held = {}
+        corners = []
         for timed in paths:
             plan = plans[(timed.name, edge)]
             for port, level in plan.levels.items():
@@ -612,6 +635,8 @@ def render_deck(group: str, paths: list[TimedPath], plans: dict, netlist: Netlis
                     f"alter @v{data.lower()}[pwl] = [ 0 {number(before)} {number(toggle)} {number(before)} "
                     f"{number(toggle + DATA_STEP)} {number(after)} ]",
                 ]
+                corners += pulse_corners(START, rise, fall, plan.window, period, 3)
+                corners += [read(toggle), read(toggle + DATA_STEP)]
                 begin = START + period
             else:
                 port = netlist.instance(timed.start.split("/")[0]).connections[timed.start.split("/")[1]]
@@ -619,6 +644,7 @@ def render_deck(group: str, paths: list[TimedPath], plans: dict, netlist: Netlis
                 other = ramp_length(plan.slew, header, "fall" if edge == "rise" else "rise")
                 lines.append(f"alter @v{port.lower()}[pulse] = [ {number(low)} {number(high)} {number(START)} "
                              f"{number(plan.ramp)} {number(other)} 1 2 ]")
+                corners += pulse_corners(START, plan.ramp, other, 1.0, 2.0, 1)
                 begin = START
             transient.windows[timed.name] = (begin, begin + plan.ramp + plan.window)
         # Held ports that no stage of this edge names go back to ground
@@ -627,8 +653,8 @@ def render_deck(group: str, paths: list[TimedPath], plans: dict, netlist: Netlis
         unheld = set(held) - {port for port in circuit.ports if drive.get(port, "held") == "held"}
         if unheld:
             raise PathsError(f"side states need ports {', '.join(sorted(unheld))}, which the deck drives otherwise")
-        last = max(stop for _, stop in transient.windows.values())
-        transient.stop = (math.ceil((last + TAIL) / step) + 0.5) * step
+        end = max(stop for _, stop in transient.windows.values()) + TAIL
+        transient.stop = path_stop(corners, end, read(step))
         runs += lines + [
             f"echo point {index}",
             f"save {saved}",

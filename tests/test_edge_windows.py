@@ -2,6 +2,7 @@
 # test_edge_windows.py    windows and steps of each edge and sweep
 # ---------------------------------------------------------------------------
 
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -9,13 +10,14 @@ import numpy as np
 import pytest
 
 import scaling_audit.characterise as characterise
-from scaling_audit import decks, sweeps
+from scaling_audit import sweeps
 from scaling_audit.benches import run
 from scaling_audit.arcs import Arc, SideState
 from scaling_audit.cache import Cache, ngspice_version
 from scaling_audit.benches.bench import ArcPlan, Bench, CharacteriseError, edge_windows
 from scaling_audit.benches.run import render_bench, run_with_rerun
-from scaling_audit.benches.settings import RERUN_FACTOR, WINDOW_DELAY, WINDOW_MIN, WINDOW_SLEW, time_step
+from scaling_audit.benches.settings import (RERUN_FACTOR, START, TAIL, WINDOW_DELAY, WINDOW_MIN, WINDOW_SLEW,
+                                            time_step)
 from scaling_audit.characterise import ArcTask, characterise_arc
 from scaling_audit.planning import plan_corner
 from scaling_audit.shipped_tables import arc_expected, shipped_cell, step_corner, window_corner
@@ -258,10 +260,13 @@ def test_direct_deck_measures_each_sweep_on_its_own_windows(tmp_path, monkeypatc
     # The 1.76 V sweep runs shorter windows than the 1.28 V one
     assert np.all(bench.edge_windows[1] < bench.edge_windows[0])
 
-    # Its transients read that sweep's values from the deck
+    # Its transients stop on that sweep's windows
     deck = render_bench(bench).read_text()
     last = bench.flat(0, 1, 1, sweep=1)
-    assert f"let fall_windows[{last}] = {decks.spice_number(bench.edge_windows[1, 0, 1, 1, 1])}" in deck
+    found = re.search(rf"^let fall_stops\[{last}\] = (\S+)$", deck, re.MULTILINE)
+    assert found, f"fall_stops[{last}] missing from the deck"
+    end = START + bench.ramps()[1][1] + bench.edge_windows[1, 0, 1, 1, 1] + TAIL
+    assert float(found.group(1)) == pytest.approx(end, abs=bench.edge_steps[1, 0, 1, 1, 1])
 
 
 # ---------------------------------------------------------------------------

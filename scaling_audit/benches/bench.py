@@ -306,8 +306,13 @@ def deck_order(bench: Bench) -> list[tuple[int, int, int, int]]:
             for i in range(nslews)]
 
 
-def render_arc_deck(bench: Bench, template: str, kind_vectors: list, kind_values: dict) -> Path:
-    """Deck of a gate or flip-flop bench, with the vectors and values of its kind."""
+def render_arc_deck(bench: Bench, template: str, kind_vectors: list, kind_values: dict,
+                    own_stops: bool = False) -> Path:
+    """Deck of a gate or flip-flop bench, with the vectors and values of its kind.
+
+    A kind with own_stops hands every transient's stop to the deck, which then
+    needs neither the windows nor the tail.
+    """
     plan = bench.plan
     arc = plan.arc
     ports = subckt_ports(bench.netlist, plan.cell)
@@ -324,8 +329,9 @@ def render_arc_deck(bench: Bench, template: str, kind_vectors: list, kind_values
         ("loads", bench.deck_loads().ravel()), ("rises", rise), ("falls", fall), ("wanted", wanted),
     ]
     for e, edge in enumerate(EDGES):
-        vectors += [(f"{edge}_windows", [edge_window[v, s, e, i, j] for v, s, i, j in order]),
-                    (f"{edge}_steps", [edge_step[v, s, e, i, j] for v, s, i, j in order])]
+        if not own_stops:
+            vectors.append((f"{edge}_windows", [edge_window[v, s, e, i, j] for v, s, i, j in order]))
+        vectors.append((f"{edge}_steps", [edge_step[v, s, e, i, j] for v, s, i, j in order]))
     vectors += kind_vectors
     vectors += [(f"state_{pin.lower()}", [state.assignment.get(pin, 0) for state in arc.side_states])
                 for pin in held + data_pins]
@@ -344,10 +350,11 @@ def render_arc_deck(bench: Bench, template: str, kind_vectors: list, kind_values
         ports=" ".join(net(port) for port in ports), cell=plan.cell, output_net=net(arc.output_pin),
         vectors="\n".join(decks.vector_lines(name, data) for name, data in vectors),
         side_alters=side_alters,
-        start=decks.spice_number(START), tail=decks.spice_number(TAIL), ntemps=len(bench.temperatures),
-        nsupplies=len(bench.swept),
+        start=decks.spice_number(START), ntemps=len(bench.temperatures), nsupplies=len(bench.swept),
         nstates=nstates, nloads=nloads, nslews=nslews, saved=saved,
     )
+    if not own_stops:
+        values["tail"] = decks.spice_number(TAIL)
     values.update(kind_values)
     return decks.write_deck(bench.folder, template, values)
 

@@ -29,8 +29,9 @@ def capacitance_bench(kit: Kit, corner: Corner, header: Header, cell: Cell, pins
     inputs = sorted(name for name, pin in cell.pins.items() if pin.direction == "input")
     ports = subckt_ports(netlist, cell.name)
     rise_at, fall_at = START, START + ramp + CAPACITANCE_SETTLE
-    stop = fall_at + ramp + CAPACITANCE_SETTLE
+    end = fall_at + ramp + CAPACITANCE_SETTLE
     step = time_step(ramp)
+    stop = decks.stop_time(fall_at + ramp, end, step)
 
     runs = []
     for index, pin in enumerate(pins):
@@ -67,7 +68,7 @@ def capacitance_bench(kit: Kit, corner: Corner, header: Header, cell: Cell, pins
         decks.check_temperature(float(np.real(plot["i(vtherm)"])[0]), corner.temp)
         current = np.real(plot[f"i(vpin_{pin.lower()})"])
         rising = (time_axis >= rise_at) & (time_axis <= fall_at)
-        falling = (time_axis >= fall_at) & (time_axis <= stop)
+        falling = (time_axis >= fall_at) & (time_axis <= end)
         charge_rise = -np.trapezoid(current[rising], time_axis[rising])
         charge_fall = np.trapezoid(current[falling], time_axis[falling])
         scale = corner.vdd * header.capacitance_unit

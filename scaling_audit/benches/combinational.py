@@ -4,6 +4,7 @@
 
 import math
 
+from .. import decks
 from ..table import lookup
 from .bench import (Bench, CharacteriseError, PointResult, check_zone, clocked, deck_order, measure_edges, per_edge,
                     render_arc_deck)
@@ -51,6 +52,26 @@ def gate_zone(bench: Bench, sweep: int, state: int, edge: int, slew: int, load: 
     return start, stop
 
 
+def transient_stop(bench: Bench, sweep: int, state: int, edge: int, slew: int, load: int,
+                   zone: tuple[float, float] | None) -> float:
+    """Stop of one gate transient, on the breakpoints and maximum step that the deck hands to ngspice."""
+    windows, steps = bench.edge_sizing()
+    ramp = bench.ramps()[edge][slew]
+    last = decks.printed(START) + decks.printed(ramp)
+    limit = steps[sweep, state, edge, slew, load]
+    if zone is not None:
+        limit = bench.own_steps[sweep, state, edge, slew, load]
+        gap = ZONE_SPACING * steps[sweep, state, edge, slew, load]
+        count = zone_count(zone, gap)
+        last = max(last, decks.printed(zone[0]) + (count - 1) * decks.printed(3 * gap) + 3 * decks.printed(gap))
+    end = START + ramp + windows[sweep, state, edge, slew, load] + TAIL
+    return decks.stop_time(last, end, decks.printed(limit))
+
+
+def zone_count(zone: tuple[float, float], gap: float) -> int:
+    return math.ceil((zone[1] - zone[0]) / (3 * gap))
+
+
 def render(bench: Bench):
     order = deck_order(bench)
     edge_step = bench.edge_sizing()[1]
@@ -67,10 +88,11 @@ def render(bench: Bench):
                                 for zone, (v, s, i, j) in zip(zones, order)]),
             (f"{edge}_zone_from", [zone[0] if zone else 0.0 for zone in zones]),
             (f"{edge}_zone_spacing", spacing),
-            (f"{edge}_zone_count", [math.ceil((zone[1] - zone[0]) / (3 * gap)) if zone else 0
-                                    for zone, gap in zip(zones, spacing)]),
+            (f"{edge}_zone_count", [zone_count(zone, gap) if zone else 0 for zone, gap in zip(zones, spacing)]),
+            (f"{edge}_stops", [transient_stop(bench, v, s, e, i, j, zone) if bench.wanted[s, i, j] else 0.0
+                               for zone, (v, s, i, j) in zip(zones, order)]),
         ]
-    return render_arc_deck(bench, "combinational", vectors, {})
+    return render_arc_deck(bench, "combinational", vectors, {}, own_stops=True)
 
 
 def edge_timing(bench: Bench, number: int, state: int, slew: int, load: int):

@@ -296,11 +296,13 @@ def render_three_state(bench) -> Path:
     else:
         windows, steps, ohms, edge = bench.windows, bench.steps, fixed.enable_ohms, fixed.second
 
+    ramps = rise if edge == "rise" else fall
+    stops = [decks.stop_time(decks.printed(START) + decks.printed(ramps[i]), START + ramps[i] + windows[s, i, j] + TAIL,
+                             decks.printed(steps[s, i, j])) if bench.wanted[s, i, j] else 0.0
+             for s, i, j in order]
     vectors = [
         ("temps", list(bench.temperatures)), ("supplies", list(bench.swept)), ("loads", fixed.deck_loads.ravel()),
-        ("rises", rise), ("falls", fall),
-        ("windows", [windows[s, i, j] for s, i, j in order]),
-        ("steps", [steps[s, i, j] for s, i, j in order]),
+        ("rises", rise), ("falls", fall), ("steps", [steps[s, i, j] for s, i, j in order]), ("stops", stops),
         ("wanted", [1 if bench.wanted[s, i, j] else 0 for s, i, j in order]),
         ("pulls", [0 if up else 1 for up in fixed.high]),
         ("pull_ohms", ohms),
@@ -323,8 +325,8 @@ def render_three_state(bench) -> Path:
         output_net=net(arc.output_pin),
         vectors="\n".join(decks.vector_lines(name, data) for name, data in vectors),
         side_alters=side_alters,
-        start=decks.spice_number(START), tail=decks.spice_number(TAIL),
-        ntemps=len(bench.temperatures), nsupplies=len(bench.swept), nstates=nstates, nloads=nloads, nslews=nslews,
+        start=decks.spice_number(START), ntemps=len(bench.temperatures), nsupplies=len(bench.swept),
+        nstates=nstates, nloads=nloads, nslews=nslews,
         saved=saved_vectors(bench, devices),
         edge_from=levels[0], edge_to=levels[1], edge_ramp=levels[2], edge_other=levels[3],
     )
@@ -515,8 +517,9 @@ def z_capacitance(kit: Kit, corner: Corner, header: Header, cell: Cell, netlist:
         (thresholds.slew_upper_rise - thresholds.slew_lower_rise)
     rise_at = START
     fall_at = rise_at + ramp + CAPACITANCE_SETTLE
-    stop = fall_at + ramp + CAPACITANCE_SETTLE
+    end = fall_at + ramp + CAPACITANCE_SETTLE
     step = time_step(ramp)
+    stop = decks.stop_time(fall_at + ramp, end, step)
     number = decks.spice_number
     saved = f"v({net(output)}) i(vout) i(vtherm)"
 
@@ -565,7 +568,7 @@ def z_capacitance(kit: Kit, corner: Corner, header: Header, cell: Cell, netlist:
         if time[-1] < stop * (1 - 1e-9):
             raise ThreeStateError(f"{cell.name} pin {output} capacitance, {label}: transient ends at {time[-1]:.4g} s")
         rising = (time >= rise_at) & (time <= fall_at)
-        falling = (time >= fall_at) & (time <= stop)
+        falling = (time >= fall_at) & (time <= end)
         found[label] = (float(-np.trapezoid(current[rising], time[rising]) / scale),
                         float(np.trapezoid(current[falling], time[falling]) / scale))
     capacitance = pick_capacitance(found)

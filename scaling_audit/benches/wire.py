@@ -229,6 +229,13 @@ def ladder_nodes(receiver: str) -> list[str]:
     return [f"near_{receiver}"] + [f"w_{receiver}_{n}" for n in range(1, SECTIONS)] + [f"far_{receiver}"]
 
 
+def wire_stops(plan: WirePlan, ramps, order, corner: float = 0.0) -> list[float]:
+    """Stop of every transient of an edge, past the end of its input ramp or a later corner of another source."""
+    return [decks.stop_time(max(corner, decks.printed(START) + decks.printed(ramps[r])),
+                            START + ramps[r] + plan.windows[s, l, r] + TAIL, decks.printed(plan.steps[s, l, r]))
+            for s, l, r in order]
+
+
 def render_wire_deck(plan: WirePlan, wires: list[Ladder], kit, netlists: Path, header: Header,
                      folder: Path) -> Path:
     """One deck of an arc: every side state, wire length and input slew, each transient of a point."""
@@ -262,7 +269,7 @@ def render_wire_deck(plan: WirePlan, wires: list[Ladder], kit, netlists: Path, h
     rises, falls = ramp_seconds(header, plan.slews)
     nstates, nlengths, nslews = plan.windows.shape
     order = [(s, l, r) for s in range(nstates) for l in range(nlengths) for r in range(nslews)]
-    vectors = [("windows", [plan.windows[k] for k in order]), ("steps", [plan.steps[k] for k in order]),
+    vectors = [("steps", [plan.steps[k] for k in order]),
                ("sections_r", [ladder.section for ladder in wires]),
                ("sections_end", [ladder.ends for ladder in wires]),
                ("sections_inner", [ladder.inner for ladder in wires])]
@@ -278,30 +285,32 @@ def render_wire_deck(plan: WirePlan, wires: list[Ladder], kit, netlists: Path, h
         vdd=decks.spice_number(corner.vdd), related_net=node(arc.related_pin),
         side_sources="\n".join(f"vside_{pin.lower()} {node(pin)} 0 0" for pin in held),
         branches="\n".join(branches), temp=decks.spice_number(corner.temp),
-        start=decks.spice_number(START), tail=decks.spice_number(TAIL),
-        nstates=nstates, nlengths=nlengths, nslews=nslews, side_alters=side_alters,
+        start=decks.spice_number(START), nstates=nstates, nlengths=nlengths, nslews=nslews, side_alters=side_alters,
         ladder_alters="\n".join(ladder_alters), saved=saved,
     )
     data_sources = "\n".join(f"vdata_{pin.lower()} {node(pin)} 0 pwl(0 0 1n 0 2n 0)" for pin in data)
 
     # Bench of each kind of arc
     if plan.kind == "clocked":
-        vectors += [("rises", rises), ("falls", falls),
+        vectors += [("windows", [plan.windows[k] for k in order]), ("rises", rises), ("falls", falls),
                     ("periods", [clock_period(rises[r], falls[r], plan.windows[s, l, r]) for s, l, r in order])]
         vectors += [(f"toggle_{pin.lower()}", [int(state.toggled == pin) for state in arc.side_states])
                     for pin in data]
-        values.update(data_step=decks.spice_number(DATA_STEP), data_sources=data_sources,
-                      data_up=data_alters(data, "0", "$&vnow"), data_down=data_alters(data, "$&vnow", "0"))
+        values.update(data_step=decks.spice_number(DATA_STEP), tail=decks.spice_number(TAIL),
+                      data_sources=data_sources, data_up=data_alters(data, "0", "$&vnow"),
+                      data_down=data_alters(data, "$&vnow", "0"))
         template = "slew_tail_clocked"
     elif plan.kind == "enable":
         edge = three_state_edge(arc)
-        vectors.append(("ramps", rises if edge == "rise" else falls))
+        ramps = rises if edge == "rise" else falls
+        vectors += [("ramps", ramps), ("stops", wire_stops(plan, ramps, order, START + LET_GO))]
         vectors.append(("holds", [int(plan.far_edge(s, 0) == "fall") for s in range(nstates)]))
         values.update(let_go=decks.spice_number(START + LET_GO), enabled=int(edge == "rise"),
                       disabled=int(edge == "fall"))
         template = "slew_tail_enable"
     else:
-        vectors += [("rises", rises), ("falls", falls)]
+        vectors += [("rises", rises), ("falls", falls), ("rise_stops", wire_stops(plan, rises, order)),
+                    ("fall_stops", wire_stops(plan, falls, order))]
         template = "slew_tail"
     values["vectors"] = "\n".join(decks.vector_lines(name, entries) for name, entries in vectors)
 
@@ -490,16 +499,20 @@ def render_ramp_deck(groups: list[dict[str, Point]], kit, netlists: Path, folder
         windows.append(max(WINDOW_MIN, max(WINDOW_DELAY * abs(point.wire_delay) + WINDOW_SLEW * point.wire_slew
                                            for point in group.values())))
         steps.append(time_step(min(point.wire_slew for point in group.values())))
-    vectors = [("windows", windows), ("steps", steps), ("longest", longest), ("levels_from", starts),
-               ("levels_to", ends)] + [(f"ramp_{receiver}", ramps[receiver]) for receiver in RECEIVERS]
+
+    # Every receiver's ramp ends on a breakpoint, and the longest ends last
+    stops = [decks.stop_time(decks.printed(START) + max(decks.printed(ramps[receiver][k]) for receiver in RECEIVERS),
+                             START + longest[k] + windows[k] + TAIL, decks.printed(steps[k]))
+             for k in range(len(groups))]
+    vectors = [("steps", steps), ("stops", stops), ("levels_from", starts), ("levels_to", ends)]
+    vectors += [(f"ramp_{receiver}", ramps[receiver]) for receiver in RECEIVERS]
     saved = " ".join(f"v(in_{r}) v(out_{r})" for r in RECEIVERS) + " i(vtherm)"
     values = dict(
         title=title, model_library=kit.model_library(), section=corner.process,
         includes="\n".join(f'.include "{path}"' for path in files), vdd=decks.spice_number(vdd),
         branches="\n".join(branches), temp=decks.spice_number(corner.temp),
         vectors="\n".join(decks.vector_lines(name, data) for name, data in vectors),
-        start=decks.spice_number(START), tail=decks.spice_number(TAIL), npoints=len(groups),
-        ramp_alters="\n".join(alters), saved=saved,
+        start=decks.spice_number(START), npoints=len(groups), ramp_alters="\n".join(alters), saved=saved,
     )
     text = decks.render(decks.template("slew_ramp"), values)
     decks.check_control(text)
