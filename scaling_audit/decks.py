@@ -58,9 +58,10 @@ def vector_lines(name: str, values) -> str:
 # Stop time
 # ---------------------------------------------------------------------------
 
-PRINTED_DIGITS = 6        # significant digits of a value that $& hands to ngspice
-STOP_CLEARANCE = 0.25     # largest shift of a stop by that rounding, in maximum steps
-STEP_ROUNDING  = 1e-9     # share of a step that counts as round-off when the steps to an end are counted
+PRINTED_DIGITS = 6              # significant digits of a value that $& hands to ngspice
+STOP_FRACTION  = 0.6180339887   # share of a maximum step past whole steps from the last breakpoint
+STOP_CLEARANCE = 0.1            # largest shift of a stop by that rounding, in maximum steps
+STEP_ROUNDING  = 1e-9           # share of a step that counts as round-off when the steps to an end are counted
 
 
 def printed(value: float) -> float:
@@ -69,23 +70,28 @@ def printed(value: float) -> float:
 
 
 def stop_time(last: float, end: float, step: float) -> float:
-    """Stop of a transient: whole maximum steps past its last breakpoint, at or after end.
+    """Stop of a transient at or after end, STOP_FRACTION of a step off whole maximum steps past its last breakpoint.
 
     ngspice 45 ends a transient only on a step that lands within 100 ulps of
-    the stop, and takes any rest as one more step. A rest of round-off size
-    (1e-22 s) does not converge and ends in 'timestep too small'. A circuit
-    that reaches a breakpoint on the maximum step and is quiet there is
-    stepped 0.1, 0.2, 0.4 and 0.8 maximum steps past it and then whole steps,
-    so a stop a whole number of steps past the last breakpoint lies half a
-    step off that grid. ngspice scales the first of those steps by the step
-    it had to cut to meet the breakpoint, so a shorter step there moves the
-    grid. The stop is handed to ngspice to six digits, which must not move
-    it by more than STOP_CLEARANCE of a step.
+    the stop, and takes any rest as one more step. A rest of 6e-23 to 1e-19 s
+    does not converge and ends in 'timestep too small'. Where the maximum
+    step is fine enough that the truncation error never limits it, ngspice's
+    steps are set by its breakpoints alone: past a breakpoint it steps a tenth
+    of the step it had to cut there, doubles up to the maximum step and then
+    takes whole steps. Its grid then lies 0.1 r (2^k - 1) of a step off whole
+    steps past the breakpoint, r being the cut step over the maximum one:
+    half a step where the breakpoint is met on a full step, and whole steps
+    after a 16.67 ps ramp under a 20 ps limit (r = 2/3). The golden share of
+    a step is reached by no such ratio of short decimals, so the stop keeps
+    clear of the grid. The stop is handed to ngspice to six digits, which
+    must not move it by more than STOP_CLEARANCE of a step, less than its
+    distance from the half-step grid.
     """
     if not (math.isfinite(last) and math.isfinite(end) and math.isfinite(step) and step > 0):
         raise DeckError(f"no stop time from last breakpoint {last!r}, end {end!r} and step {step!r}")
-    # An end a whole number of steps past last comes out a few ulps over it, which must not add a step
-    exact = last + max(1, math.ceil((end - last) / step - STEP_ROUNDING)) * step
+    # An end that lies on a stop comes out a few ulps over it, which must not add a step
+    count = max(0, math.ceil((end - last) / step - STOP_FRACTION - STEP_ROUNDING))
+    exact = last + (count + STOP_FRACTION) * step
     stop = printed(exact)
     if abs(stop - exact) > STOP_CLEARANCE * step:
         raise DeckError(f"stop {exact:.9g} s printed to {PRINTED_DIGITS} digits moves by {abs(stop - exact):.3g} s, "

@@ -38,31 +38,34 @@ def last_step_share(time: np.ndarray, stop: float, step: float) -> float:
 # Rule
 # ---------------------------------------------------------------------------
 
-def test_stop_lies_whole_steps_past_the_last_breakpoint():
+def test_stop_lies_a_golden_share_off_whole_steps_past_the_last_breakpoint():
     last = decks.printed(START) + decks.printed(HOLE_RAMP)
     end = START + HOLE_RAMP + HOLE_WINDOW + TAIL
     stop = decks.stop_time(last, end, HOLE_STEP)
     assert stop == decks.printed(stop)
-    assert end - HOLE_STEP / 4 <= stop < end + HOLE_STEP
+    assert end - HOLE_STEP / 10 <= stop < end + HOLE_STEP
     steps = (stop - last) / HOLE_STEP
-    assert abs(steps - round(steps)) < 0.01
+    assert abs(steps - np.floor(steps) - decks.STOP_FRACTION) < 0.01
 
 
-def test_end_one_step_past_the_last_breakpoint():
+def test_end_on_a_stop_and_just_past_it():
     last = decks.printed(START) + decks.printed(HOLE_RAMP)
-    assert decks.stop_time(last, last + HOLE_STEP, HOLE_STEP) == decks.printed(last + HOLE_STEP)
-    assert decks.stop_time(last, last + 1.000001 * HOLE_STEP, HOLE_STEP) == decks.printed(last + 2 * HOLE_STEP)
+    on = last + (1 + decks.STOP_FRACTION) * HOLE_STEP
+    assert decks.stop_time(last, on, HOLE_STEP) == decks.printed(on)
+    assert decks.stop_time(last, on + 1e-6 * HOLE_STEP, HOLE_STEP) == decks.printed(on + HOLE_STEP)
+    assert decks.stop_time(last, last, HOLE_STEP) == decks.printed(last + decks.STOP_FRACTION * HOLE_STEP)
 
 
-@pytest.mark.parametrize("step, fails", [(1.62e-12, False), (1.58e-12, True)])
-def test_six_digit_print_within_a_quarter_step(step, fails):
-    # 1.0000004 us prints as 1 us, 0.4 ps early: 0.247 of the first step, 0.253 of the second
+@pytest.mark.parametrize("step, fails", [(4.1e-12, False), (3.9e-12, True)])
+def test_six_digit_print_within_a_tenth_of_a_step(step, fails):
+    # 1.0000004 us prints as 1 us, 0.4 ps early: 0.098 of the first step, 0.103 of the second
     exact = 1.0000004e-6
+    last = exact - decks.STOP_FRACTION * step
     if fails:
-        with pytest.raises(decks.DeckError, match="more than 0.25"):
-            decks.stop_time(exact - step, exact - step / 2, step)
+        with pytest.raises(decks.DeckError, match="more than 0.1"):
+            decks.stop_time(last, last, step)
     else:
-        assert decks.stop_time(exact - step, exact - step / 2, step) == 1e-6
+        assert decks.stop_time(last, last, step) == 1e-6
 
 
 @pytest.mark.parametrize("step", [float("nan"), 0.0, -1e-12])
@@ -100,7 +103,7 @@ def test_hole_runs_to_a_stop_past_the_ramp_end(tmp_path):
     run = hole_run(tmp_path / "new", stop)
     assert run.failure(0) is None, run.failure(0)
     time = np.real(read_raw(run.points[0])[0]["time"])
-    assert 0.25 <= last_step_share(time, stop, HOLE_STEP) <= 0.75
+    assert 0.05 <= last_step_share(time, stop, HOLE_STEP) <= 1.0
 
 
 @pytest.mark.ngspice
@@ -155,4 +158,36 @@ def test_mux2i_1_slow_ramp_transients_reach_their_stops(tmp_path):
             step = decks.printed(limit[0, state, edge, 0, 0])
             stop = transient_stop(bench, 0, state, edge, 0, 0, zone)
             share = last_step_share(np.real(plot["time"]), stop, step)
-            assert 0.25 <= share <= 0.75, f"state {state} input {EDGES[edge]}: last step {share:.3f} of the maximum"
+            assert 0.05 <= share <= 1.0, f"state {state} input {EDGES[edge]}: last step {share:.3f} of the maximum"
+
+
+@pytest.mark.ngspice
+def test_short_ramp_under_the_step_limit_keeps_its_last_step(tmp_path):
+    """mux2i_1 S to Y at tt_025C_1v80 on a 16.67 ps ramp, where ngspice's grid falls on whole steps past the ramp."""
+    kit = open_kit()
+    corner = parse_corner("tt_025C_1v80")
+    header, _, plans = plan_corner(kit, corner, ["mux2i_1"])
+    plan = next(p for p in plans if p.arc.related_pin == "S")
+    plan = replace(plan, slews=np.array([0.01]))
+    nstates = len(plan.arc.side_states)
+    windows, steps = expected_windows(plan, header, nstates)
+    edge_window, edge_step = edge_windows(plan, header)
+    netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
+    bench = Bench(plan, corner, header, netlist, kit.model_library(), tmp_path, windows, steps,
+                  np.ones(windows.shape, dtype=bool), edge_windows=edge_window[None], edge_steps=edge_step[None],
+                  own_steps=own_steps(plan, header)[None])
+    indices = [bench.flat(s, 0, j) for s in range(nstates) for j in range(len(plan.loads))]
+    run = run_deck(render_bench(bench), indices)
+    shares = []
+    for state in range(nstates):
+        for load in range(len(plan.loads)):
+            index = bench.flat(state, 0, load)
+            assert run.failure(index) is None, run.failure(index)
+            for edge, plot in enumerate(read_raw(run.points[index])):
+                zone = gate_zone(bench, 0, state, edge, 0, load)
+                limit = bench.own_steps if zone else bench.edge_steps
+                step = decks.printed(limit[0, state, edge, 0, load])
+                stop = transient_stop(bench, 0, state, edge, 0, load, zone)
+                shares.append(last_step_share(np.real(plot["time"]), stop, step))
+    assert len(shares) == 2 * nstates * len(plan.loads)
+    assert min(shares) >= 0.05, sorted(shares)[:4]
