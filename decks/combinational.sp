@@ -80,7 +80,7 @@ while it < ntemps
               let hmax = rise_limits[k]
               let zfrom = rise_zone_from[k]
               let zgap = rise_zone_spacing[k]
-              let zperiod = 3 * zgap
+              let zperiod = 4 * zgap
               let zcount = rise_zone_count[k]
               alter @vzone[pulse] = [ 0 0 $&zfrom $&zgap $&zgap $&zgap $&zperiod $&zcount ]
             else
@@ -103,7 +103,7 @@ while it < ntemps
               let hmax = fall_limits[k]
               let zfrom = fall_zone_from[k]
               let zgap = fall_zone_spacing[k]
-              let zperiod = 3 * zgap
+              let zperiod = 4 * zgap
               let zcount = fall_zone_count[k]
               alter @vzone[pulse] = [ 0 0 $&zfrom $&zgap $&zgap $&zgap $&zperiod $&zcount ]
             else

@@ -73,7 +73,7 @@ while k < count
   let hmax = limits[k]
   let zfrom = zone_from[k]
   let zgap = zone_spacing[k]
-  let zperiod = 3 * zgap
+  let zperiod = 4 * zgap
   let zcount = zone_count[k]
   alter @vzone[pulse] = [ 0 0 $&zfrom $&zgap $&zgap $&zgap $&zperiod $&zcount ]
   let tfrom = toggle_from[k]

@@ -27,6 +27,11 @@ rzone zone 0 1k
 xdut {{ports}} {{cell}}
 cload {{output_net}} 0 1f
 
+* Stored level at the DC solution, the one that the first clock edge stores.
+* With the clock low the slave latch holds, so its two storage nodes are
+* set; a nodeset on Q alone steers nothing
+{{nodeset}}
+
 .control
 set num_threads=1
 set filetype=binary
@@ -38,7 +43,6 @@ set filetype=binary
 {{vectors}}
 let start     = {{start}}
 let dstep     = {{data_step}}
-let tail      = {{tail}}
 let ntemps    = {{ntemps}}
 let nsupplies = {{nsupplies}}
 let nstates   = {{nstates}}
@@ -72,10 +76,11 @@ while it < ntemps
             let period = periods[k]
 
             * Two rising clock edges a period apart in each transient. The first
-            * clocks in the level opposite to the measured one, and the data pin
-            * toggles as the clock falls, far from either rising edge. The clock
-            * follows the shared window wnow, and each transient ends on the
-            * window of its own output edge
+            * clocks in the stored level again, so Q keeps it, and every
+            * internal node of both latches has seen a clock cycle before the
+            * measured edge. The data pin toggles as the clock falls, far from
+            * either rising edge. The clock follows the shared window wnow, and
+            * each transient ends on the window of its own output edge
             let toggle = start + rise + wnow
             let toggled = toggle + dstep
             alter @vin[pulse] = [ 0 $&vnow $&start $&rise $&fall $&wnow $&period ]
@@ -86,36 +91,20 @@ while it < ntemps
             * voltage; without a zone the pulse starts after the stop time
             let zfrom = zone_from[k]
             let zgap = zone_spacing[k]
-            let zperiod = 3 * zgap
+            let zperiod = 4 * zgap
             let zcount = zone_count[k]
             alter @vzone[pulse] = [ 0 0 $&zfrom $&zgap $&zgap $&zgap $&zperiod $&zcount ]
 
-            * Data toggled up from the DC solution. ngspice steps on a grid of
-            * the maximum step once the output has settled, and a stop time on
-            * that grid can end in 'timestep too small' at its last step, so the
-            * stop is placed half a step off it
-            let hnow = rise_steps[k]
-            let hmax = rise_limits[k]
-            let stop = (ceil((start + period + rise + rise_windows[k] + tail) / hnow) + 0.5) * hnow
-{{data_up}}
+            * The data pin takes the level that the measured edge captures
+            * while the clock is low
+            let hnow = steps[k]
+            let hmax = limits[k]
+            let stop = stops[k]
+{{data_alters}}
             echo point $&k
             save {{saved}}
             tran $&hnow $&stop 0 $&hmax
             write point_$&k {{saved}}
-            setplot const
-            destroy all
-
-            * Data toggled down from the DC solution, appended as the point's
-            * second plot
-            let hnow = fall_steps[k]
-            let hmax = fall_limits[k]
-            let stop = (ceil((start + period + rise + fall_windows[k] + tail) / hnow) + 0.5) * hnow
-{{data_down}}
-            save {{saved}}
-            tran $&hnow $&stop 0 $&hmax
-            set appendwrite
-            write point_$&k {{saved}}
-            unset appendwrite
             setplot const
             destroy all
           end

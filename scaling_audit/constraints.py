@@ -518,19 +518,30 @@ class Bench:
             crossing = clock_at - probe.offset if probe.kind == "setup" else clock_at + probe.offset
             edge_at = crossing - crossing_share(self.header.thresholds, probe.edge) * length
             stop = max(stop, edge_at + length + WINDOW_MIN)
-        # Stop half a step off the step grid, as in the delay benches
-        stop = (math.ceil((stop + TAIL) / step) + 0.5) * step
+        end = stop + TAIL
         captured = levels[2] if probe.kind == "setup" else levels[1]
         zone = self.zone(probe, edge_at, length)
         toggled = None
         if zone is not None:
-            zone = (zone[0], min(zone[1], stop))
+            zone = (zone[0], min(zone[1], end))
             # The clock fall, where a hold probe or a nominal run toggles its
             # data, runs on the fine step for TOGGLE_ZONE. With 100 ps there,
             # hold constraints moved by up to 0.43 ps from the uniform step,
             # and with 300 ps by up to 0.16 ps (Cost of the setup and hold
             # search, section 2)
             toggled = (corners[2], corners[3] + TOGGLE_ZONE)
+
+        # Every corner of the clock, the data and the zones' pulses, as ngspice sees them
+        printed = decks.printed
+        breakpoints = [printed(corner) for corner in corners]
+        breakpoints += [printed(toggle), printed(toggle + DATA_STEP), printed(edge_at), printed(edge_at + length)]
+        gap = ZONE_SPACING * step
+        for span in (zone, toggled):
+            if span is not None:
+                period = printed(4 * gap)
+                breakpoints += [printed(span[0]) + cycle * period + offset * printed(gap)
+                                for cycle in range(zone_count(span, gap)) for offset in range(4)]
+        stop = decks.stop_past(breakpoints, end, printed(STEP_LIMIT if zone else step))
         return Timing(corners, rise, window, step, second, clock_at, levels, toggle, edge_at, length, stop,
                       self.captured(probe.state, levels[0]), self.captured(probe.state, captured), zone, toggled)
 
@@ -538,6 +549,11 @@ class Bench:
 # ---------------------------------------------------------------------------
 # Deck and measurement
 # ---------------------------------------------------------------------------
+
+def zone_count(span: tuple[float, float], gap: float) -> int:
+    """Periods of a zone's pulse source, each of three corners a gap apart and a gap to the next."""
+    return math.ceil((span[1] - span[0]) / (4 * gap))
+
 
 def render(bench: Bench, probes: list[Probe], netlist: Path, model: Path, folder: Path) -> Path:
     plan = bench.plan
@@ -560,11 +576,11 @@ def render(bench: Bench, probes: list[Probe], netlist: Path, model: Path, folder
     vectors += [
         ("zone_from", [t.zone[0] if t.zone else t.stop + 1e-9 for t in timings]),
         ("zone_spacing", spacing),
-        ("zone_count", [math.ceil((t.zone[1] - t.zone[0]) / (3 * gap)) if t.zone else 1
+        ("zone_count", [zone_count(t.zone, gap) if t.zone else 1
                         for t, gap in zip(timings, spacing)]),
         ("limits", [STEP_LIMIT if t.zone else t.step for t in timings]),
         ("toggle_from", [t.toggled[0] if t.toggled else t.stop + 1e-9 for t in timings]),
-        ("toggle_count", [math.ceil((t.toggled[1] - t.toggled[0]) / (3 * gap)) if t.toggled else 1
+        ("toggle_count", [zone_count(t.toggled, gap) if t.toggled else 1
                           for t, gap in zip(timings, spacing)]),
     ]
     vectors += [(f"side_{pin.lower()}", [plan.states[probe.state].assignment[pin] for probe in probes])

@@ -99,6 +99,19 @@ def stop_time(last: float, end: float, step: float) -> float:
     return stop
 
 
+def stop_past(corners: list[float], end: float, step: float) -> float:
+    """Stop at or after end, placed by stop_time from the last breakpoint of any source before it."""
+    before = [corner for corner in corners if corner <= end]
+    if not before:
+        raise DeckError(f"no breakpoint before the end {end:.6g} s")
+    last = max(before)
+    stop = stop_time(last, end, step)
+    while any(last < corner <= stop for corner in corners):
+        last = max(corner for corner in corners if corner <= stop)
+        stop = stop_time(last, end, step)
+    return stop
+
+
 # ---------------------------------------------------------------------------
 # Thermometer
 # ---------------------------------------------------------------------------

@@ -566,16 +566,6 @@ def pulse_corners(delay: float, rise: float, fall: float, width: float, period: 
             for offset in (0.0, rise, rise + width, rise + width + fall)]
 
 
-def path_stop(corners: list[float], end: float, step: float) -> float:
-    """Stop at or after end, whole maximum steps past the last breakpoint of any source before it."""
-    last = max(corner for corner in corners if corner <= end)
-    stop = decks.stop_time(last, end, step)
-    while any(last < corner < stop for corner in corners):
-        last = max(corner for corner in corners if corner < stop)
-        stop = decks.stop_time(last, end, step)
-    return stop
-
-
 def render_deck(group: str, paths: list[TimedPath], plans: dict, netlist: Netlist, circuit: Circuit,
                 header: Header, corner, kit: Kit, folder: Path) -> Deck:
     """One deck for a group of paths, one transient per start edge, every edge from its DC solution."""
@@ -654,7 +644,7 @@ def render_deck(group: str, paths: list[TimedPath], plans: dict, netlist: Netlis
         if unheld:
             raise PathsError(f"side states need ports {', '.join(sorted(unheld))}, which the deck drives otherwise")
         end = max(stop for _, stop in transient.windows.values()) + TAIL
-        transient.stop = path_stop(corners, end, read(step))
+        transient.stop = decks.stop_past(corners, end, read(step))
         runs += lines + [
             f"echo point {index}",
             f"save {saved}",

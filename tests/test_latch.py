@@ -193,3 +193,11 @@ def test_nodeset_on_q_alone_leaves_the_latch_metastable(tmp_path, data):
     railed = [f"{path} at {found[path]:.4f} V" for path in probes
               if min(found[path], vdd - found[path]) <= METASTABLE_BAND * vdd]
     assert not railed, "\n".join(railed)
+
+
+def test_start_holds_the_low_node_and_guesses_the_high_one():
+    nodes = storage_nodes(NETLISTS / "sky130_fd_sc_hd__dfxtp_1.spice", "sky130_fd_sc_hd__dfxtp_1", "Q")
+    assert nodes.start("xdut", 1, 1.56).splitlines() == [".ic v(xdut.a_1059_315#)=0",
+                                                         ".nodeset v(xdut.a_891_413#)=1.56"]
+    assert nodes.start("xdut", 0, 1.56).splitlines() == [".nodeset v(xdut.a_1059_315#)=1.56",
+                                                         ".ic v(xdut.a_891_413#)=0"]

@@ -2,7 +2,6 @@
 # test_step_zone.py    fine-step zone of the flip-flop bench
 # ---------------------------------------------------------------------------
 
-import json
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
@@ -12,7 +11,7 @@ import pytest
 
 from scaling_audit.benches import sequential
 from scaling_audit.benches.bench import Bench, ZoneError, check_zone, expected_windows
-from scaling_audit.benches.run import render_bench
+from scaling_audit.benches.run import render_bench, run_levels
 from scaling_audit.benches.sequential import clock_edge_at, edge_zone
 from scaling_audit.benches.settings import STEP_LIMIT, ZONE_START
 from scaling_audit.characterise import ArcTask, characterise_arc
@@ -21,11 +20,9 @@ from scaling_audit.corners import parse_corner
 from scaling_audit.kit import open_kit
 from scaling_audit.liberty.read import Thresholds
 from scaling_audit.rawfile import read_raw
-from scaling_audit.simulate import run_deck
 
 from conftest import NETLISTS, small_plan, within
 
-UNIFORM = Path(__file__).resolve().parent / "cases" / "sequential_uniform_step.json"
 THRESHOLDS = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
 
 
@@ -70,12 +67,12 @@ def test_zone_dropped_where_the_uniform_step_is_cheaper(tmp_path, monkeypatch):
 
 def test_deck_limits_follow_the_zones(tmp_path):
     flop = bench_of("tt_025C_1v80", "dfxtp_1", [0.01], [0.0005, 0.162058], tmp_path)
-    text = render_bench(flop).read_text()
-    for edge in ("rise", "fall"):
-        assert f"let {edge}_limits[0] = {STEP_LIMIT:.12g}" in text
-        assert f"let {edge}_limits[1] = {flop.steps[0, 0, 1]:.12g}" in text
-    assert "let zone_from[1] = 1\n" in text
-    assert text.count("tran $&hnow $&stop 0 $&hmax") == 2
+    for number, deck in enumerate(render_bench(flop)):
+        text = deck.read_text()
+        assert f"let limits[0] = {STEP_LIMIT:.12g}" in text
+        assert f"let limits[1] = {flop.steps[0, 0, 1]:.12g}" in text
+        assert "let zone_from[1] = 1\n" in text
+        assert text.count("tran $&hnow $&stop 0 $&hmax") == 1
 
 
 # ---------------------------------------------------------------------------
@@ -116,7 +113,7 @@ def test_no_step_inside_the_zone_is_longer_than_the_fine_step(tmp_path):
     flop = bench_of("tt_025C_1v80", "dfxtp_1", [1.5], [0.0005], tmp_path)
     start, stop = edge_zone(flop, 0, 0, 0)
     step = flop.steps[0, 0, 0]
-    run = run_deck(render_bench(flop), [0])
+    run = run_levels(render_bench(flop), [0], tmp_path)
     assert run.failure(0) is None, run.failure(0)
     plots = read_raw(run.points[0])
     assert len(plots) == 2
@@ -129,12 +126,23 @@ def test_no_step_inside_the_zone_is_longer_than_the_fine_step(tmp_path):
         assert np.max(np.diff(time)) > 4 * step
 
 
+def uniform_run(monkeypatch, task):
+    """One run of a task with no zone anywhere."""
+    with monkeypatch.context() as patch:
+        patch.setattr(sequential, "edge_zone", lambda *args: None)
+        return characterise_arc(task)
+
+
 @pytest.mark.ngspice
 def test_edge_outside_the_zone_runs_again_with_the_uniform_step(tmp_path, monkeypatch):
     kit, header, plan = small_plan("dfxtp_1", "tt_025C_1v80", [0.01], [0.0005])
     netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
-    task = ArcTask(plan, parse_corner("tt_025C_1v80"), header, netlist, kit.model_library(), tmp_path / "run",
-                   None, "ngspice")
+
+    def task(folder):
+        return ArcTask(plan, parse_corner("tt_025C_1v80"), header, netlist, kit.model_library(), tmp_path / folder,
+                       None, "ngspice")
+
+    uniform = uniform_run(monkeypatch, task("uniform"))
     original = edge_zone
 
     def early(bench, state, slew, load):
@@ -142,45 +150,46 @@ def test_edge_outside_the_zone_runs_again_with_the_uniform_step(tmp_path, monkey
         return None if zone is None else (zone[0] - 2e-9, zone[0] - 1.5e-9)
 
     monkeypatch.setattr(sequential, "edge_zone", early)
-    result = characterise_arc(task)
-    assert not result.holes, result.holes
+    result = characterise_arc(task("run"))
+    assert not result.holes and not uniform.holes, result.holes + uniform.holes
     assert result.runs == 2
 
-    # The zone's idle source and its resistor add a node, so the uniform run
-    # matches the one of commit 763139c to round-off, not bit for bit
-    uniform = json.loads(UNIFORM.read_text())["corners"]["tt_025C_1v80"]
-    assert np.allclose(result.delay[0, :, 0, 0], uniform["delay"][0][0], rtol=0, atol=1e-15)
-    assert np.allclose(result.transition[0, :, 0, 0], uniform["transition"][0][0], rtol=0, atol=1e-15)
+    # The re-run holds the idle zone source that the uniform run also holds
+    assert np.allclose(result.delay, uniform.delay, rtol=0, atol=1e-15)
+    assert np.allclose(result.transition, uniform.transition, rtol=0, atol=1e-15)
 
 
 @pytest.mark.ngspice
-def test_tables_stay_within_a_tenth_of_a_picosecond_of_the_uniform_step(tmp_path):
-    """dfxtp_1 CLK to Q on a 3 by 3 grid at both CI corners against the uniform-step values of commit 763139c."""
-    uniform = json.loads(UNIFORM.read_text())
+def test_tables_stay_within_a_tenth_of_a_picosecond_of_the_uniform_step(tmp_path, monkeypatch):
+    """dfxtp_1 CLK to Q on a 3 by 3 grid at both CI corners, zoned against the uniform step."""
+    slews = {"tt_025C_1v80": [0.01, 0.122474, 1.5], "ss_085C_1v52": [0.01, 0.223607, 5.0]}
+    loads = {"tt_025C_1v80": [0.0005, 0.00900162, 0.162058], "ss_085C_1v52": [0.0005, 0.0131603, 0.263224]}
 
-    def run(corner):
-        values = uniform["corners"][corner]
-        kit, header, plan = small_plan("dfxtp_1", corner, values["slews"], values["loads"])
+    def task(corner, folder):
+        kit, header, plan = small_plan("dfxtp_1", corner, slews[corner], loads[corner])
         netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
-        task = ArcTask(plan, parse_corner(corner), header, netlist, kit.model_library(), tmp_path / corner, None,
-                       "ngspice")
-        return characterise_arc(task)
+        return ArcTask(plan, parse_corner(corner), header, netlist, kit.model_library(), tmp_path / folder / corner,
+                       None, "ngspice")
 
+    corners = list(slews)
     with ThreadPoolExecutor(2) as pool:
-        results = dict(zip(uniform["corners"], pool.map(run, uniform["corners"])))
-    zoned = 0
-    for corner, result in results.items():
-        assert not result.holes, result.holes
-        values = uniform["corners"][corner]
+        zoned = dict(zip(corners, pool.map(lambda corner: characterise_arc(task(corner, "zoned")), corners)))
+    with monkeypatch.context() as patch:
+        patch.setattr(sequential, "edge_zone", lambda *args: None)
+        with ThreadPoolExecutor(2) as pool:
+            uniform = dict(zip(corners, pool.map(lambda corner: characterise_arc(task(corner, "uniform")), corners)))
+
+    count = 0
+    for corner in corners:
+        new, old = zoned[corner], uniform[corner]
+        assert not new.holes and not old.holes, new.holes + old.holes
         for kind in ("delay", "transition"):
-            new = getattr(result, kind)[0].transpose(1, 2, 0)
-            old = np.array(values[kind])
-            assert new.shape == old.shape
-            assert np.all(within(new, old)), (corner, kind, np.max(np.abs(new - old)))
-        bench = bench_of(corner, "dfxtp_1", values["slews"], values["loads"], tmp_path)
-        zoned += sum(edge_zone(bench, 0, i, j) is not None for i in range(3) for j in range(3))
+            assert np.all(within(getattr(new, kind), getattr(old, kind))), \
+                (corner, kind, np.max(np.abs(getattr(new, kind) - getattr(old, kind))))
+        bench = bench_of(corner, "dfxtp_1", slews[corner], loads[corner], tmp_path)
+        count += sum(edge_zone(bench, 0, i, j) is not None for i in range(3) for j in range(3))
     # The comparison covers zoned and uniform points
-    assert 6 <= zoned < 18
+    assert 6 <= count < 18
 
 
 def test_capacitance_point_keeps_the_uniform_step(tmp_path):

@@ -68,6 +68,20 @@ def test_six_digit_print_within_a_tenth_of_a_step(step, fails):
         assert decks.stop_time(last, last, step) == 1e-6
 
 
+def test_corner_between_the_end_and_the_stop_moves_the_last_breakpoint():
+    step = 20e-12
+    stop = decks.stop_past([50e-12, 66.6667e-12], 1e-9, step)
+    late = stop - 0.2 * step
+    moved = decks.stop_past([50e-12, 66.6667e-12, late], 1e-9, step)
+    assert moved == decks.stop_time(late, 1e-9, step) and moved > stop
+    assert not any(late < corner <= moved for corner in [50e-12, 66.6667e-12, late])
+
+
+def test_no_breakpoint_before_the_end_fails():
+    with pytest.raises(decks.DeckError, match="no breakpoint"):
+        decks.stop_past([2e-9], 1e-9, 20e-12)
+
+
 @pytest.mark.parametrize("step", [float("nan"), 0.0, -1e-12])
 def test_step_that_is_no_step_fails(step):
     with pytest.raises(decks.DeckError):

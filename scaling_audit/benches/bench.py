@@ -416,14 +416,16 @@ def check_zone(time, v_out, vdd: float, thresholds, out_edge: str, start: float,
 
 
 def measure_edges(raw: Path, bench: Bench, state_index: int, slew_index: int, load_index: int, vdd: float,
-                  timing, check_zones) -> PointResult:
+                  timing, check_zones, check_starts=None) -> PointResult:
     """Both edges of one point, each from its own transient that starts at the DC solution.
 
     timing(bench, number, state, slew, load) gives the input edge, the start
     and stop of the measured edge and the window of the related pin's charge of
     transient number; check_zones(bench, number, time, output, vdd, output
     edge, start, stop, state, slew, load) refuses an output that left its
-    bench's fine-step zone.
+    bench's fine-step zone. check_starts(plots, bench, state, vdd, where),
+    where given, refuses a transient whose stored state did not start at its
+    rails.
     """
     plan = bench.plan
     arc = plan.arc
@@ -433,6 +435,8 @@ def measure_edges(raw: Path, bench: Bench, state_index: int, slew_index: int, lo
     plots = read_raw(raw)
     if len(plots) != 2:
         raise MeasureError(f"{raw.name}: {len(plots)} plots, an input rise and an input fall transient were written")
+    if check_starts is not None:
+        check_starts(plots, bench, state_index, vdd, raw.name)
 
     delays, transitions, charges = [], [], []
     for number, plot in enumerate(plots):
@@ -457,6 +461,8 @@ def measure_edges(raw: Path, bench: Bench, state_index: int, slew_index: int, lo
         if not settled(time, v_out, initial, vdd, start):
             raise MeasureError(f"{raw.name}: output is at {np.interp(start, time, v_out):.3f} V before the "
                                f"{out_edge} edge, not at {initial:.3f} V")
+        if settled(time, v_out, initial, vdd, stop):
+            raise MeasureError(f"output does not change at the {input_edge} input edge")
         if not settled(time, v_out, target, vdd, stop):
             raise UnsettledError(f"output not within 1% of its rail {stop:.4g} s after the {input_edge} input edge")
         edge = measure_edge(time, v_in, v_out, vdd, thresholds, input_edge, out_edge, start, stop)

@@ -63,13 +63,14 @@ def transient_stop(bench: Bench, sweep: int, state: int, edge: int, slew: int, l
         limit = bench.own_steps[sweep, state, edge, slew, load]
         gap = ZONE_SPACING * steps[sweep, state, edge, slew, load]
         count = zone_count(zone, gap)
-        last = max(last, decks.printed(zone[0]) + (count - 1) * decks.printed(3 * gap) + 3 * decks.printed(gap))
+        last = max(last, decks.printed(zone[0]) + (count - 1) * decks.printed(4 * gap) + 3 * decks.printed(gap))
     end = START + ramp + windows[sweep, state, edge, slew, load] + TAIL
     return decks.stop_time(last, end, decks.printed(limit))
 
 
 def zone_count(zone: tuple[float, float], gap: float) -> int:
-    return math.ceil((zone[1] - zone[0]) / (3 * gap))
+    """Periods of a zone's pulse source, each of three corners a gap apart and a gap to the next."""
+    return math.ceil((zone[1] - zone[0]) / (4 * gap))
 
 
 def render(bench: Bench):

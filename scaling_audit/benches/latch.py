@@ -43,6 +43,21 @@ class StorageNodes:
         pairs = zip(self.paths(instance), self.levels(level, vdd))
         return ".nodeset " + " ".join(f"v({path})={decks.spice_number(volts)}" for path, (_, volts) in pairs)
 
+    def start(self, instance: str, level: int, vdd: float) -> str:
+        """Lines that set the stored level for every DC solution of a deck: .ic on the low node, .nodeset on the high.
+
+        A nodeset is only the first guess. Where the direct solution fails,
+        ngspice falls back on gmin stepping, which gave up the nodeset and
+        landed on the other level (sdfxtp_1 at ff, -40 C, with SCE high and D
+        high). An .ic holds its node through the whole operating point and
+        lets it go at the start of the transient, and 0 V is the low rail at
+        every supply that a deck sweeps.
+        """
+        lines = []
+        for path, (_, volts) in zip(self.paths(instance), self.levels(level, vdd)):
+            lines.append(f".ic v({path})=0" if volts == 0 else f".nodeset v({path})={decks.spice_number(volts)}")
+        return "\n".join(lines)
+
 
 # ---------------------------------------------------------------------------
 # Netlist

@@ -3,13 +3,14 @@
 # ---------------------------------------------------------------------------
 
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 
 from .. import decks
 from ..measure import MeasureError
 from ..rawfile import RawFileError
-from ..simulate import run_deck
+from ..simulate import RunResult, run_deck
 from . import combinational, sequential, three_state
 from .bench import ArcResult, Bench, UnsettledError, ZoneError, clocked
 from .settings import RERUN_FACTOR
@@ -34,6 +35,26 @@ def measure_point(raw, bench: Bench, state: int, slew: int, load: int, vdd: floa
     return bench_kind(bench.plan.arc)[1](raw, bench, state, slew, load, vdd)
 
 
+def run_levels(level_decks: list[Path], expected: list[int], folder: Path) -> RunResult:
+    """Decks of one bench that each write one transient a point, joined into one raw file a point.
+
+    Every deck runs in its own folder. A point fails where any of its decks
+    failed it, and its raw file holds the decks' plots in their order.
+    """
+    runs = [run_deck(deck, expected) for deck in level_decks]
+    joined = RunResult(level_decks[0], folder, max(run.status for run in runs),
+                       [error for run in runs for error in run.errors])
+    for index in expected:
+        reasons = [reason for run in runs if (reason := run.failure(index)) is not None]
+        if reasons:
+            joined.point_errors[index] = reasons
+            continue
+        raw = folder / f"point_{index}"
+        raw.write_bytes(b"".join(run.points[index].read_bytes() for run in runs))
+        joined.points[index] = raw
+    return joined
+
+
 def run_bench(bench: Bench, results: list[ArcResult], final: bool,
               only=None) -> tuple[list[tuple[int, int, int, int]], list[tuple[int, int, int, int]]]:
     """Run the wanted points of a bench, one result a sweep (temperature, then supply).
@@ -49,7 +70,8 @@ def run_bench(bench: Bench, results: list[ArcResult], final: bool,
               for i in range(nslews) for j in range(nloads) if bench.wanted[s, i, j]]
     if only is not None:
         points = [point for point in points if point in only]
-    run = run_deck(deck, [bench.flat(s, i, j, v) for v, s, i, j in points])
+    indices = [bench.flat(s, i, j, v) for v, s, i, j in points]
+    run = run_deck(deck, indices) if isinstance(deck, Path) else run_levels(deck, indices, bench.folder)
     for result in results:
         result.runs += 1
     outside, again = [], []

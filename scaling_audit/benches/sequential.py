@@ -1,14 +1,16 @@
 # ---------------------------------------------------------------------------
-# sequential.py    flip-flop bench, CLK to Q at both stored levels
+# sequential.py    flip-flop bench, CLK to Q from a set stored level
 # ---------------------------------------------------------------------------
 
 import math
+from dataclasses import replace
 
 from .. import decks
 from ..table import lookup
-from .bench import (Bench, PointResult, check_zone, clocked, deck_order, deck_pins, measure_edges, net,
-                    render_arc_deck)
-from .settings import (CLOCK_SETTLE, DATA_STEP, EDGES, START, STEP_LIMIT, ZONE_COST, ZONE_DELAY, ZONE_GAIN,
+from .bench import (Bench, CharacteriseError, PointResult, check_start, check_zone, clocked, deck_order, deck_pins,
+                    measure_edges, net, output_edge, render_arc_deck)
+from .latch import StorageNodes, storage_nodes
+from .settings import (CLOCK_SETTLE, DATA_STEP, EDGES, START, STEP_LIMIT, TAIL, ZONE_COST, ZONE_DELAY, ZONE_GAIN,
                        ZONE_GUARD, ZONE_OVERHEAD, ZONE_SLEWS, ZONE_SPACING, ZONE_START, ZONE_STEPS)
 
 
@@ -85,7 +87,50 @@ def data_alters(pins: list[str], before: str, after: str) -> str:
     return "\n".join(lines)
 
 
-def render(bench: Bench):
+INSTANCE = "xdut"
+FOLDERS  = ("q_rise", "q_fall")    # one deck a stored level, in the order of the transients
+
+
+def stored_level(bench: Bench, state: int, number: int) -> int:
+    """Level that the output holds from the DC solution to the measured clock edge of transient number."""
+    return 0 if output_edge(bench.plan.arc.side_states[state], EDGES[number]) == "rise" else 1
+
+
+def latch_nodes(bench: Bench) -> StorageNodes:
+    return storage_nodes(bench.netlist, bench.plan.cell, bench.plan.arc.output_pin)
+
+
+def transient_stop(bench: Bench, sweep: int, state: int, number: int, slew: int, load: int) -> float:
+    """Stop of one transient, clear of the step grid that follows its last breakpoint as ngspice sees it."""
+    rise, fall = bench.ramps()
+    edge_window, edge_step = bench.edge_sizing()
+    ramp, down = decks.printed(rise[slew]), decks.printed(fall[slew])
+    window = decks.printed(bench.windows[state, slew, load])
+    period = decks.printed(clock_period(rise[slew], fall[slew], bench.windows[state, slew, load]))
+    toggle = decks.printed(START + ramp + window)
+    corners = [START + cycle * period + offset for cycle in (0, 1)
+               for offset in (0.0, ramp, ramp + window, ramp + window + down)]
+    corners += [toggle, decks.printed(toggle + DATA_STEP)]
+    zone = edge_zone(bench, state, slew, load)
+    step = edge_step[sweep, state, number, slew, load]
+    if zone is not None:
+        gap = decks.printed(ZONE_SPACING * bench.steps[state, slew, load])
+        start = decks.printed(zone[0])
+        pulse = decks.printed(4 * gap)
+        corners += [start + cycle * pulse + offset * gap for cycle in range(zone_count(zone, gap))
+                    for offset in range(4)]
+        step = STEP_LIMIT
+    end = START + period + ramp + edge_window[sweep, state, number, slew, load] + TAIL
+    return decks.stop_past(corners, end, decks.printed(step))
+
+
+def zone_count(zone: tuple[float, float], gap: float) -> int:
+    """Periods of a zone's pulse source, each of three corners a gap apart and a gap to the next."""
+    return math.ceil((zone[1] - zone[0]) / (4 * gap))
+
+
+def render_level(bench: Bench, number: int, nodes: StorageNodes):
+    """Deck of the transients of one stored level, one a point."""
     rise, fall = bench.ramps()
     order = deck_order(bench)
     edge_step = bench.edge_sizing()[1]
@@ -100,21 +145,37 @@ def render(bench: Bench):
         ("periods", [clock_period(rise[i], fall[i], bench.windows[s, i, j]) for _, s, i, j in order]),
         ("zone_from", [zone[0] if zone else 1.0 for zone in zones]),
         ("zone_spacing", spacing),
-        ("zone_count", [math.ceil((zone[1] - zone[0]) / (3 * gap)) if zone else 1
-                        for zone, gap in zip(zones, spacing)]),
+        ("zone_count", [zone_count(zone, gap) if zone else 1 for zone, gap in zip(zones, spacing)]),
+        ("steps", [edge_step[v, s, number, i, j] for v, s, i, j in order]),
+        ("limits", [STEP_LIMIT if zone else edge_step[v, s, number, i, j] for zone, (v, s, i, j) in zip(zones, order)]),
+        ("stops", [transient_stop(bench, v, s, number, i, j) if bench.wanted[s, i, j] else 0.0
+                   for v, s, i, j in order]),
     ]
-    for e, edge in enumerate(EDGES):
-        vectors.append((f"{edge}_limits", [STEP_LIMIT if zone else edge_step[v, s, e, i, j]
-                                           for zone, (v, s, i, j) in zip(zones, order)]))
 
+    # Every state of a deck stores the same output level
+    stored = {stored_level(bench, s, number) for s in range(bench.shape[0])}
+    if len(stored) != 1:
+        raise CharacteriseError(f"{bench.plan.cell} {bench.plan.name}: side states store different levels")
+    level = stored.pop()
     data_pins = deck_pins(bench.plan.arc)[1]
+    before, after = ("0", "$&vnow") if EDGES[number] == "rise" else ("$&vnow", "0")
+    saved = " ".join([f"v({net(bench.plan.arc.related_pin)})", f"v({net(bench.plan.arc.output_pin)})", "i(vtherm)",
+                      "i(vin)"] + [f"v({path})" for path in nodes.paths(INSTANCE)])
     values = dict(
         data_step=decks.spice_number(DATA_STEP),
         data_sources="\n".join(f"vdata_{pin.lower()} {net(pin)} 0 pwl(0 0 1n 0 2n 0)" for pin in data_pins),
-        data_up=data_alters(data_pins, "0", "$&vnow"),
-        data_down=data_alters(data_pins, "$&vnow", "0"),
+        data_alters=data_alters(data_pins, before, after),
+        nodeset=nodes.start(INSTANCE, level, bench.corner.vdd), saved=saved,
     )
-    return render_arc_deck(bench, "sequential", vectors, values)
+    folder = bench.folder / FOLDERS[number]
+    folder.mkdir(parents=True, exist_ok=True)
+    return render_arc_deck(replace(bench, folder=folder), "sequential", vectors, values, own_stops=True)
+
+
+def render(bench: Bench) -> list:
+    """One deck a stored level, because a nodeset is a netlist line."""
+    nodes = latch_nodes(bench)
+    return [render_level(bench, number, nodes) for number in range(len(EDGES))]
 
 
 def edge_timing(bench: Bench, number: int, state: int, slew: int, load: int):
@@ -136,5 +197,16 @@ def check_zones(bench: Bench, number: int, time, v_out, vdd: float, out_edge: st
         check_zone(time, v_out, vdd, bench.header.thresholds, out_edge, start, stop, zone, guard)
 
 
+def check_start_levels(plots, bench: Bench, state: int, vdd: float, where: str) -> None:
+    """Q and both storage nodes at the rails of the stored level before the first clock edge."""
+    nodes = latch_nodes(bench)
+    output = f"v({net(bench.plan.arc.output_pin)})"
+    for number, plot in enumerate(plots):
+        level = stored_level(bench, state, number)
+        wanted = [(output, level * vdd)] + [(f"v({path})", volts) for path, (_, volts)
+                                            in zip(nodes.paths(INSTANCE), nodes.levels(level, vdd))]
+        check_start(plot, wanted, vdd, f"{where} transient {number + 1}")
+
+
 def measure(raw, bench: Bench, state: int, slew: int, load: int, vdd: float) -> PointResult:
-    return measure_edges(raw, bench, state, slew, load, vdd, edge_timing, check_zones)
+    return measure_edges(raw, bench, state, slew, load, vdd, edge_timing, check_zones, check_start_levels)

@@ -66,7 +66,7 @@ The maximum step of a transient is set from the expected output slew S of an edg
 
 Both transients of a gate point take the faster edge's step, because a cell's internal stage switches as fast as its fast edge whichever edge the output makes. A step taken from each edge's own slew moved cell_rise of nand2_1 and mux2i_1 at tt_025C_1v80 by up to 1.11 ps (Windows and steps of each edge and sweep, section 1).
 
-A fine-step zone holds h over part of a transient and leaves the rest to a coarser limit. It is held by an idle pulse source, which changes no voltage and sets breakpoints 1.8 h apart. After each breakpoint ngspice cuts the step to a tenth of the one before and at most doubles it, so the longest step inside the zone is 0.53 of the spacing (0.96 h), at about 2.5 accepted points per h.
+A fine-step zone holds h over part of a transient and leaves the rest to a coarser limit. It is held by an idle pulse source, which changes no voltage and sets breakpoints 1.8 h apart. Each period of the pulse holds three corners a spacing apart and ends a spacing before the next, because a period of three spacings, printed to six digits apart from the spacing, left the end of one period and the start of the next 2e-18 s apart. ngspice then stepped a tenth of that and stopped with 'timestep too small' (sdfxtp_1 CLK to Q at ff, -40 C, 1.56 V, `tests/test_sequential.py`, `test_temperature_holes_of_sdfxtp_1_at_ff_run`). After each breakpoint ngspice cuts the step to a tenth of the one before and at most doubles it, so the longest step inside the zone is 0.53 of the spacing (0.96 h), at about 2.5 accepted points per h.
 
 A gate transient whose own output edge is slower than the point's faster edge runs on its own edge's step and holds the faster edge's h in a zone. The zone rests on the internal stages switching while the input ramps or soon after, no later than the faster output edge would. Its rules are listed below.
 
