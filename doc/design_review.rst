@@ -549,3 +549,49 @@ failing case as it was measured.
        entries of the CI cells at tt_025C_1v80 stayed equal.
      - ``tests/test_edge_windows.py`` and ``reports/edge_windows.md``,
        sections 2 and 3.
+
+
+5  Review of the second results
+===============================
+
+The review of the second results reported the faults of Table 5 against the
+flip-flop benches, power, the CI share of setup and hold and the full run.
+Rows that are not listed are open, and their parts stand on the pending list.
+
+.. list-table:: Table 5. Faults of the review of the second results
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R18
+     - A nodeset on Q does not set a flip-flop's stored state. Q is driven
+       by an inverter and feeds nothing back into the slave latch, so with
+       D low at ss_n40C_1v28 a nodeset on Q alone left dfxtp_1's storage
+       nodes at the latch's metastable point (0.56 and 0.54 V).
+     - High
+     - The flip-flop bench sets the slave's two storage nodes, traced back
+       from Q through its output inverter in the extracted netlist: the low
+       one by ``.ic`` at 0 V, which holds through gmin stepping, the other by
+       ``.nodeset``, one deck a stored level. Q and both nodes must start
+       within 1% of their rails, and Q must leave its rail at the measured
+       edge, or the point fails with that reason. The first clock edge stays,
+       because the DC solution leaves the clocked inverters' inner nodes at
+       leakage values that no clock cycle gives, and CLK to Q from it missed
+       the 50 ns reference by up to 2.0 ps. The master loop for clock-high
+       leakage states belongs to the power work and is not built.
+     - ``tests/test_latch.py::test_storage_nodes_of_flip_flops``,
+       ``test_renamed_nets_give_renamed_nodes``,
+       ``test_broken_latch_is_an_error``,
+       ``test_nodeset_holds_each_stored_level`` (dfxtp_1 and sdfxtp_1 with
+       SCE high and low at ss_n40C_1v28 and ss_085C_1v52),
+       ``test_nodeset_on_q_alone_leaves_the_latch_metastable``,
+       ``test_start_holds_the_low_node_and_guesses_the_high_one``;
+       ``tests/test_sequential.py::test_q_and_storage_nodes_start_at_each_stored_level``,
+       ``test_nodeset_of_the_captured_level_is_a_failed_point``,
+       ``test_metastable_start_is_refused``,
+       ``test_temperature_holes_of_sdfxtp_1_at_ff_run`` and
+       ``test_clock_to_q_within_the_long_low_reference``.

@@ -141,6 +141,36 @@ def test_temperature_first_pass_at_the_hole(tmp_path):
     assert np.all(np.isfinite(found.delay[:, :, :, :, 0, 1]))
 
 
+def gate_bench(kit, corner, header, plan, folder) -> Bench:
+    nstates = len(plan.arc.side_states)
+    windows, steps = expected_windows(plan, header, nstates)
+    edge_window, edge_step = edge_windows(plan, header)
+    netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
+    return Bench(plan, corner, header, netlist, kit.model_library(), folder, windows, steps,
+                 np.ones(windows.shape, dtype=bool), edge_windows=edge_window[None], edge_steps=edge_step[None],
+                 own_steps=own_steps(plan, header)[None])
+
+
+def last_step_shares(bench: Bench, slew: int, loads) -> list[float]:
+    """Last step of every transient at the given points, in maximum steps, after one run of the bench's deck."""
+    nstates = len(bench.plan.arc.side_states)
+    run = run_deck(render_bench(bench), [bench.flat(s, slew, j) for s in range(nstates) for j in loads])
+    shares = []
+    for state in range(nstates):
+        for load in loads:
+            index = bench.flat(state, slew, load)
+            assert run.failure(index) is None, run.failure(index)
+            plots = read_raw(run.points[index])
+            assert len(plots) == len(EDGES)
+            for edge, plot in enumerate(plots):
+                zone = gate_zone(bench, 0, state, edge, slew, load)
+                limit = bench.own_steps if zone else bench.edge_steps
+                step = decks.printed(limit[0, state, edge, slew, load])
+                stop = transient_stop(bench, 0, state, edge, slew, load, zone)
+                shares.append(last_step_share(np.real(plot["time"]), stop, step))
+    return shares
+
+
 @pytest.mark.ngspice
 def test_mux2i_1_slow_ramp_transients_reach_their_stops(tmp_path):
     # A1 to Y at ss_100C_1v40, slew 8.8604 ns and load 0.062214 pF
@@ -151,28 +181,9 @@ def test_mux2i_1_slow_ramp_transients_reach_their_stops(tmp_path):
     slew = plan.slews[5] + (plan.slews[6] - plan.slews[5]) * 5 / 6
     load = plan.loads[4] + (plan.loads[5] - plan.loads[4]) * 3 / 4
     plan = replace(plan, slews=np.array([slew]), loads=np.array([load]))
-
-    nstates = len(plan.arc.side_states)
-    windows, steps = expected_windows(plan, header, nstates)
-    edge_window, edge_step = edge_windows(plan, header)
-    netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
-    bench = Bench(plan, corner, header, netlist, kit.model_library(), tmp_path, windows, steps,
-                  np.ones(windows.shape, dtype=bool), edge_windows=edge_window[None], edge_steps=edge_step[None],
-                  own_steps=own_steps(plan, header)[None])
-    run = run_deck(render_bench(bench), [bench.flat(s, 0, 0) for s in range(nstates)])
-
-    for state in range(nstates):
-        index = bench.flat(state, 0, 0)
-        assert run.failure(index) is None, run.failure(index)
-        plots = read_raw(run.points[index])
-        assert len(plots) == len(EDGES)
-        for edge, plot in enumerate(plots):
-            zone = gate_zone(bench, 0, state, edge, 0, 0)
-            limit = bench.own_steps if zone else bench.edge_steps
-            step = decks.printed(limit[0, state, edge, 0, 0])
-            stop = transient_stop(bench, 0, state, edge, 0, 0, zone)
-            share = last_step_share(np.real(plot["time"]), stop, step)
-            assert 0.05 <= share <= 1.0, f"state {state} input {EDGES[edge]}: last step {share:.3f} of the maximum"
+    shares = last_step_shares(gate_bench(kit, corner, header, plan, tmp_path), 0, [0])
+    assert len(shares) == 2 * len(plan.arc.side_states)
+    assert min(shares) >= 0.05 and max(shares) <= 1.0, shares
 
 
 @pytest.mark.ngspice
@@ -183,25 +194,6 @@ def test_short_ramp_under_the_step_limit_keeps_its_last_step(tmp_path):
     header, _, plans = plan_corner(kit, corner, ["mux2i_1"])
     plan = next(p for p in plans if p.arc.related_pin == "S")
     plan = replace(plan, slews=np.array([0.01]))
-    nstates = len(plan.arc.side_states)
-    windows, steps = expected_windows(plan, header, nstates)
-    edge_window, edge_step = edge_windows(plan, header)
-    netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
-    bench = Bench(plan, corner, header, netlist, kit.model_library(), tmp_path, windows, steps,
-                  np.ones(windows.shape, dtype=bool), edge_windows=edge_window[None], edge_steps=edge_step[None],
-                  own_steps=own_steps(plan, header)[None])
-    indices = [bench.flat(s, 0, j) for s in range(nstates) for j in range(len(plan.loads))]
-    run = run_deck(render_bench(bench), indices)
-    shares = []
-    for state in range(nstates):
-        for load in range(len(plan.loads)):
-            index = bench.flat(state, 0, load)
-            assert run.failure(index) is None, run.failure(index)
-            for edge, plot in enumerate(read_raw(run.points[index])):
-                zone = gate_zone(bench, 0, state, edge, 0, load)
-                limit = bench.own_steps if zone else bench.edge_steps
-                step = decks.printed(limit[0, state, edge, 0, load])
-                stop = transient_stop(bench, 0, state, edge, 0, load, zone)
-                shares.append(last_step_share(np.real(plot["time"]), stop, step))
-    assert len(shares) == 2 * nstates * len(plan.loads)
+    shares = last_step_shares(gate_bench(kit, corner, header, plan, tmp_path), 0, range(len(plan.loads)))
+    assert len(shares) == 2 * len(plan.arc.side_states) * len(plan.loads)
     assert min(shares) >= 0.05, sorted(shares)[:4]

@@ -7,8 +7,9 @@
 #                         middle and last clock slew and load of the shipped
 #                         table that sizes the bench, and adds the records to
 #                         RECORDS under NAME
-# fixture RECORDS NAME    writes the records of NAME as the test fixture
-#                         tests/cases/sequential_reference.json
+# fixture RECORDS NAME RUN  writes the records of NAME as the test fixture
+#                         tests/cases/sequential_reference.json, with RUN
+#                         saying which tree and setting made them
 # table RECORDS NEW OLD   prints the comparison tables of the report
 
 import argparse
@@ -119,7 +120,7 @@ def grid_of(points: list[dict], key: str) -> list:
     return values.tolist()
 
 
-def fixture(records: Path, name: str) -> None:
+def fixture(records: Path, name: str, run: str) -> None:
     data = json.loads(records.read_text())
     chosen = [point for point in data["points"] if point["bench"] == name]
     cells: dict = {}
@@ -134,7 +135,8 @@ def fixture(records: Path, name: str) -> None:
                 "slews": [first[i] for i in range(3)], "loads": [loads[j] for j in range(3)],
                 "delay": grid_of(points, "delay_s"), "transition": grid_of(points, "transition_s"),
             }
-    text = json.dumps({"generator": "reports/flip_flop_start/reference.py", "bench": name, "cells": cells}, indent=1)
+    text = json.dumps({"generator": "reports/flip_flop_start/reference.py", "bench": name, "run": run, "cells": cells},
+                      indent=1)
     FIXTURE.write_text(text + "\n")
 
 
@@ -143,9 +145,9 @@ def table(records: Path, new: str, old: str) -> None:
     key = lambda point: (point["cell"], point["corner"], point["state"], point["q_edge"], point["slew_index"],
                          point["load_index"])
     benches = {name: {key(p): p for p in data["points"] if p["bench"] == name} for name in (new, old)}
-    print("| cell | corner | edges | largest CLK to Q difference (ps) | at (Q edge, slew, load) | limit there (ps) "
-          "| largest slew difference (ps) |")
-    print("|---|---|---:|---:|---|---:|---:|")
+    print("| cell | corner | edges | edges beyond the limit | largest CLK to Q difference (ps) | at (Q edge, slew, load) "
+          "| limit there (ps) | largest slew difference (ps) |")
+    print("|---|---|---:|---:|---:|---|---:|---:|")
     for cell in CELLS:
         for corner in CORNERS:
             keys = [k for k in benches[old] if k[:2] == (cell, corner)]
@@ -153,7 +155,9 @@ def table(records: Path, new: str, old: str) -> None:
             reference = benches[old][where]["delay_s"]
             slew = max(abs(benches[new][k]["transition_s"] - benches[old][k]["transition_s"]) for k in keys)
             point = benches[old][where]
-            print(f"| {cell} | {corner} | {len(keys)} | {worst * 1e12:.3f} | Q {where[3]}, "
+            beyond = sum(abs(benches[new][k]["delay_s"] - benches[old][k]["delay_s"])
+                         > max(0.1e-12, 0.002 * abs(benches[old][k]["delay_s"])) for k in keys)
+            print(f"| {cell} | {corner} | {len(keys)} | {beyond} | {worst * 1e12:.3f} | Q {where[3]}, "
                   f"{point['slew_ns']:g} ns, {point['load_pf']:g} pF | {max(0.1, 0.002 * reference * 1e12):.2f} "
                   f"| {slew * 1e12:.3f} |")
     print()
@@ -177,6 +181,7 @@ def main() -> None:
     two = commands.add_parser("fixture")
     two.add_argument("records", type=Path)
     two.add_argument("name")
+    two.add_argument("run")
     three = commands.add_parser("table")
     three.add_argument("records", type=Path)
     three.add_argument("new")
@@ -185,7 +190,7 @@ def main() -> None:
     if arguments.command == "run":
         run(arguments.tree, arguments.name, arguments.records)
     elif arguments.command == "fixture":
-        fixture(arguments.records, arguments.name)
+        fixture(arguments.records, arguments.name, arguments.run)
     else:
         table(arguments.records, arguments.new, arguments.old)
 

@@ -101,6 +101,31 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
     raise CharacteriseError(f"{netlist}: no .subckt {cell}")
 
 
+def subckt_lines(netlist: Path, cell: str) -> tuple[list[str], list[str]]:
+    """Ports and body lines of one subcircuit, continuation lines joined; a missing one is an error."""
+    if not netlist.is_file():
+        raise CharacteriseError(f"netlist missing: {netlist}")
+    ports, lines, inside = None, [], False
+    for raw in netlist.read_text().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if inside and lines:
+                lines[-1] += " " + line[1:].strip()
+            elif inside and ports is not None:
+                ports += line[1:].split()
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports, inside = words[2:], True
+        elif inside and words[0].lower() == ".ends":
+            return ports, lines
+        elif inside:
+            lines.append(line)
+    raise CharacteriseError(f"{netlist}: no complete .subckt {cell}")
+
+
 def cell_netlist(netlists: Path, cell: str) -> Path:
     """Extracted netlist of a cell; a missing one is an error."""
     netlist = (Path(netlists) / f"{cell}.spice").resolve()

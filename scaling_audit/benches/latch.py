@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import decks
+from . import bench
 
 HIGH_RAILS = ("VPWR", "VPB")
 LOW_RAILS  = ("VGND", "VNB")
@@ -77,28 +78,10 @@ class Transistor:
 
 
 def subckt_lines(netlist: Path, cell: str) -> tuple[list[str], list[str]]:
-    """Ports and body lines of one subcircuit, continuation lines joined."""
-    if not netlist.is_file():
-        raise LatchError(f"netlist missing: {netlist}")
-    ports, lines, inside = None, [], False
-    for raw in netlist.read_text().splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if inside and lines:
-                lines[-1] += " " + line[1:].strip()
-            elif inside and ports is not None:
-                ports += line[1:].split()
-            continue
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
-            ports, inside = words[2:], True
-        elif inside and words[0].lower() == ".ends":
-            return ports, lines
-        elif inside:
-            lines.append(line)
-    raise LatchError(f"{netlist}: no complete .subckt {cell}")
+    try:
+        return bench.subckt_lines(netlist, cell)
+    except bench.CharacteriseError as error:
+        raise LatchError(str(error)) from None
 
 
 def transistors(netlist: Path, cell: str) -> tuple[list[str], list[Transistor]]:

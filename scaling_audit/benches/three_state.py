@@ -19,7 +19,7 @@ from ..measure import MeasureError, crossings, measure_edge, settled
 from ..rawfile import read_raw
 from ..simulate import run_deck
 from ..table import Table
-from .bench import CharacteriseError, PointResult, UnsettledError, net, output_edge, subckt_ports
+from .bench import CharacteriseError, PointResult, UnsettledError, net, output_edge, subckt_lines, subckt_ports
 from .settings import CAPACITANCE_SETTLE, START, TAIL, time_step
 
 # ---------------------------------------------------------------------------
@@ -69,25 +69,10 @@ class Device:
 
 
 def subckt_body(netlist: Path, cell: str) -> list[str]:
-    """Lines of one subcircuit, continuation lines joined."""
-    lines, inside = [], False
-    for raw in netlist.read_text().splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if inside and lines:
-                lines[-1] += " " + line[1:].strip()
-            continue
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
-            inside = True
-            continue
-        if inside and words[0].lower() == ".ends":
-            return lines
-        if inside:
-            lines.append(line)
-    raise ThreeStateError(f"{netlist}: no complete .subckt {cell}")
+    try:
+        return subckt_lines(netlist, cell)[1]
+    except CharacteriseError as error:
+        raise ThreeStateError(str(error)) from None
 
 
 def output_stack(netlist: Path, cell: str, output: str) -> list[Device]:

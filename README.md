@@ -121,6 +121,7 @@ The package is laid out as the method reads, from the benches up. In the table b
 | `benches/combinational.py`, `sequential.py`, `three_state.py`, `capacitance.py`, `wire.py` | one bench kind each: deck rendering and the measurement of one point |
 | `benches/bench.py`                            | the arc plan and bench record every kind shares, nets and ports, window and step sizing |
 | `benches/settings.py`                         | windows, steps, zones and limits of every bench                              |
+| `benches/latch.py`                            | the storage nodes of a flip-flop's slave latch, traced back from its output, and the lines that set them |
 | `refine.py`, `arcs.py`, `liberty/`, `extract/`, `spef.py`, `movement.py` | refinement, arcs and side states, Liberty reading and writing, extraction, SPEF, and the table comparison of two runs |
 | `cache.py`, `simulate.py`, `rawfile.py`, `measure.py`, `decks.py`, `table.py`, `corners.py`, `kit.py`, `cells.py` | result cache, ngspice runs, raw files, threshold crossings, deck templates, interpolation, corner names, kit paths and cell lists |
 | `repository.py`, `pending.py`                 | the checkout and its commit, and the pending list                            |

@@ -66,6 +66,8 @@ The maximum step of a transient is set from the expected output slew S of an edg
 
 Both transients of a gate point take the faster edge's step, because a cell's internal stage switches as fast as its fast edge whichever edge the output makes. A step taken from each edge's own slew moved cell_rise of nand2_1 and mux2i_1 at tt_025C_1v80 by up to 1.11 ps (Windows and steps of each edge and sweep, section 1).
 
+A transient stops a whole number of maximum steps and 0.618 of a step past its last breakpoint, the last corner of any of its sources, at or after the end of its window plus 5 ps. ngspice 45 ends a transient only on a step that lands within 100 ulps of the stop and takes any rest as one more step, and a rest of 6e-23 to 1e-19 s did not converge ('timestep too small'). Where the maximum step is fine enough that the truncation error never limits it, ngspice's steps follow its breakpoints alone: past a breakpoint it steps a tenth of the step it had to cut there and doubles up to the maximum step. Its grid then lies at fractions 0.1 r (2^k - 1) of a step past whole steps, r being the cut step over the maximum one: half a step where the breakpoint is met on a full step, and whole steps after a 16.67 ps ramp under a 20 ps limit. The golden share of a step is reached by no such ratio of short decimals. Every value that a control block hands to ngspice through `$&` is printed to six significant digits, so the stop is computed from printed values, and a stop that printing would move by more than a tenth of a step is refused. The earlier placement, half a step off a grid counted from zero, fell within round-off of ngspice's grid at a2111oi_2 C1 to Y at ss, -40 C, 1.76 V in the temperature finding's first pass, and whole steps past the last breakpoint left a last step of 0.00016 of the maximum one on mux2i_1 S to Y at tt_025C_1v80 (`tests/test_stop_time.py`). A transient whose output still moves at its last breakpoint starts its step grid at a time of its own, so its stop can still fall within 1e-18 s of a step by chance, with a probability of about 1e-18 s over the maximum step.
+
 A fine-step zone holds h over part of a transient and leaves the rest to a coarser limit. It is held by an idle pulse source, which changes no voltage and sets breakpoints 1.8 h apart. Each period of the pulse holds three corners a spacing apart and ends a spacing before the next, because a period of three spacings, printed to six digits apart from the spacing, left the end of one period and the start of the next 2e-18 s apart. ngspice then stepped a tenth of that and stopped with 'timestep too small' (sdfxtp_1 CLK to Q at ff, -40 C, 1.56 V, `tests/test_sequential.py`, `test_temperature_holes_of_sdfxtp_1_at_ff_run`). After each breakpoint ngspice cuts the step to a tenth of the one before and at most doubles it, so the longest step inside the zone is 0.53 of the spacing (0.96 h), at about 2.5 accepted points per h.
 
 A gate transient whose own output edge is slower than the point's faster edge runs on its own edge's step and holds the faster edge's h in a zone. The zone rests on the internal stages switching while the input ramps or soon after, no later than the faster output edge would. Its rules are listed below.
@@ -82,7 +84,11 @@ A crossing after the zone needs no guard, because the step there resolves the tr
 
 ## 7 Flip-flop benches
 
-A flip-flop transient first stores the opposite level on a clock edge, then holds the clock low for the larger of 5 ns and the point's window and measures the next rising clock edge. With that low time CLK to Q moves by less than 0.1 ps when the period is doubled.
+A flip-flop transient starts from the DC solution with the clock low, the data input at the level opposite to the one the measured edge captures and the slave latch holding that level. A first clock edge stores the same level again, so Q keeps it, and every internal node of both latches has seen a clock cycle. The data input then takes the captured level while the clock is low, the clock stays low for the larger of 5 ns and the point's window, and the next rising clock edge is measured. The two stored levels are set in decks of their own, because the lines that set them are netlist lines.
+
+The stored level is set on the slave's two storage nodes, traced in the extracted netlist and never named (`benches/latch.py`). The output inverter is the nfet and pfet that join Q to the rails with one shared gate, the first node. The first node must be driven by an inverter, whose gate is the second node, and must feed back into the second through a stage that it gates. A break in that chain is an error. For dfxtp_1 the nodes are a_1059_315# (inverted from Q) and a_891_413# (the level of Q). A nodeset on Q alone steers nothing, because Q's inverter feeds nothing back: at ss_n40C_1v28 with D low it left dfxtp_1's storage nodes at the latch's metastable point (0.56 and 0.54 V). The node at the low level is held by `.ic` at 0 V through the whole operating point and the other is given a `.nodeset` at the supply. A nodeset alone is only a first guess, and where the direct solution failed ngspice's gmin stepping gave it up and landed on the other level (sdfxtp_1 at ff, -40 C, SCE and D high). Q and both storage nodes must start within 1% of the supply of their rails, and Q must leave its rail at the measured edge, or the point fails with that reason.
+
+The DC solution alone does not give the state of a clocked flip-flop. Nodes between the series devices of the clocked inverters are cut off from both rails with the clock low, so their DC voltages are set by leakage, while a clock cycle leaves them at other voltages for tens of microseconds (a_561_413# of dfxtp_1 at 1.80 V in the DC solution and at 1.09 V 50 ns after a clock cycle). A bench that measured the clock edge straight from the DC solution gave CLK to Q up to 2.0 ps faster than the first-edge bench run with a 50 ns low time, at 22 of 180 edges of dfxtp_1 and sdfxtp_1 at ss_085C_1v52 beyond the larger of 0.1 ps and 0.2%, and searched constraints of dfxtp_1 up to 8.7 ps smaller. It was not adopted (Flip-flop start state, sections 2 to 4). With the first edge, CLK to Q lies within that limit of the 50 ns run at every edge of both CI corners (`tests/test_sequential.py`, `test_clock_to_q_within_the_long_low_reference`).
 
 The transient runs under ngspice's 20 ps step limit and holds h only in a zone around the measured edge. Outside the zone ngspice's own truncation-error control chooses the step with the default tolerances. The zone follows the rules below.
 
