@@ -162,9 +162,13 @@ def test_clock_to_q_against_a_long_low_clock(tmp_path):
 
 @pytest.mark.ngspice
 def test_clock_to_q_within_the_long_low_reference(tmp_path):
-    """dfxtp_1 and sdfxtp_1 at both CI corners against the bench of commit 93fef0f run with a 50 ns low clock."""
+    """dfxtp_1 at both CI corners against the first-edge bench of commit cd8fc29 run with a 50 ns low time.
+
+    The fixture also holds sdfxtp_1, whose four side states cost four times
+    as much; its comparison stands in the report on the flip-flop start state.
+    """
     reference = json.loads(REFERENCE.read_text())
-    jobs = [(cell, corner) for cell in reference["cells"] for corner in reference["cells"][cell]]
+    jobs = [("dfxtp_1", corner) for corner in reference["cells"]["dfxtp_1"]]
 
     def run(job):
         cell, corner = job

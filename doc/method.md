@@ -88,7 +88,7 @@ A flip-flop transient starts from the DC solution with the clock low, the data i
 
 The stored level is set on the slave's two storage nodes, traced in the extracted netlist and never named (`benches/latch.py`). The output inverter is the nfet and pfet that join Q to the rails with one shared gate, the first node. The first node must be driven by an inverter, whose gate is the second node, and must feed back into the second through a stage that it gates. A break in that chain is an error. For dfxtp_1 the nodes are a_1059_315# (inverted from Q) and a_891_413# (the level of Q). A nodeset on Q alone steers nothing, because Q's inverter feeds nothing back: at ss_n40C_1v28 with D low it left dfxtp_1's storage nodes at the latch's metastable point (0.56 and 0.54 V). The node at the low level is held by `.ic` at 0 V through the whole operating point and the other is given a `.nodeset` at the supply. A nodeset alone is only a first guess, and where the direct solution failed ngspice's gmin stepping gave it up and landed on the other level (sdfxtp_1 at ff, -40 C, SCE and D high). Q and both storage nodes must start within 1% of the supply of their rails, and Q must leave its rail at the measured edge, or the point fails with that reason.
 
-The DC solution alone does not give the state of a clocked flip-flop. Nodes between the series devices of the clocked inverters are cut off from both rails with the clock low, so their DC voltages are set by leakage, while a clock cycle leaves them at other voltages for tens of microseconds (a_561_413# of dfxtp_1 at 1.80 V in the DC solution and at 1.09 V 50 ns after a clock cycle). A bench that measured the clock edge straight from the DC solution gave CLK to Q up to 2.0 ps faster than the first-edge bench run with a 50 ns low time, at 22 of 180 edges of dfxtp_1 and sdfxtp_1 at ss_085C_1v52 beyond the larger of 0.1 ps and 0.2%, and searched constraints of dfxtp_1 up to 8.7 ps smaller. It was not adopted (Flip-flop start state, sections 2 to 4). With the first edge, CLK to Q lies within that limit of the 50 ns run at every edge of both CI corners (`tests/test_sequential.py`, `test_clock_to_q_within_the_long_low_reference`).
+The DC solution alone does not give the state of a clocked flip-flop. Nodes between the series devices of the clocked inverters are cut off from both rails with the clock low, so their DC voltages are set by leakage, while a clock cycle leaves them at other voltages for tens of microseconds (a_561_413# of dfxtp_1 at 1.80 V in the DC solution and at 1.09 V 50 ns after a clock cycle). A bench that measured the clock edge straight from the DC solution gave CLK to Q up to 2.0 ps faster than the first-edge bench run with a 50 ns low time, beyond the larger of 0.1 ps and 0.2% at 22 of 180 edges of dfxtp_1 and sdfxtp_1 at the CI corners, 20 of them at ss_085C_1v52, and searched constraints of dfxtp_1 up to 8.7 ps smaller. It was not adopted (Flip-flop start state, sections 2 to 4). With the first edge, CLK to Q of both cells lies within that limit of the 50 ns run at every edge of both CI corners (Flip-flop start state, section 2), and `tests/test_sequential.py`, `test_clock_to_q_within_the_long_low_reference`, checks dfxtp_1 against it in CI.
 
 The transient runs under ngspice's 20 ps step limit and holds h only in a zone around the measured edge. Outside the zone ngspice's own truncation-error control chooses the step with the default tolerances. The zone follows the rules below.
 
