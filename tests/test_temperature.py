@@ -2,6 +2,7 @@
 # test_temperature.py    temperature slope and inversion finding
 # ---------------------------------------------------------------------------
 
+import json
 from dataclasses import dataclass, replace
 from pathlib import Path
 from types import SimpleNamespace
@@ -121,6 +122,72 @@ def test_inversion_on_a_falling_and_a_rising_pair():
 ])
 def test_inversion_limits(cold, hot, inverted):
     assert temperature.inverts(cold * PS, hot * PS) is inverted
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_worst_temperature_both_orders(order):
+    temps = np.array([-40.0, 25.0, 125.0])
+    # [temperature, point]: three points peak at -40 C and one at 125 C
+    delays = np.array([[90.0, 61.0, 40.0, 20.0],
+                       [80.0, 60.0, 39.0, 25.0],
+                       [70.0, 55.0, 38.0, 30.0]]) * PS
+    worst = temperature.worst_temperature(temps[order], delays[order])
+    assert (worst.temps, worst.peaks, worst.points) == ((-40.0,), 3, 4)
+    assert temperature.worst_text(worst) == "-40 C (3 of 4 points)"
+
+    # Two points each at -40 and 125 C: both are named
+    tied = np.array([[2.0, 1.0, 2.0, 1.0],
+                     [1.0, 2.0, 1.0, 0.0],
+                     [0.0, 3.0, 0.0, 2.0]]) * PS
+    tied = temperature.worst_temperature(temps[order], tied[order])
+    assert temperature.worst_text(tied) == "-40 and 125 C (2 of 4 points each)"
+    spread = temperature.worst_temperature(temps[order], (1.0 + np.eye(3))[order] * PS)
+    assert temperature.worst_text(spread) == "-40, 25 and 125 C (1 of 3 points each)"
+
+
+def kind_changes(kind, supplies, slopes):
+    """Sign changes of one kind whose points have the given slopes (ps/C) at each supply."""
+    found = SimpleNamespace(slope=np.asarray(slopes, dtype=float)[:, None, :] * PS,
+                            mask=np.ones((1, len(slopes[0])), dtype=bool))
+    medians = [temperature.median_slope(found, v) for v in range(len(supplies))]
+    return temperature.sign_changes("ff", kind, supplies, medians)
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_sign_change_per_kind_both_orders(order):
+    supplies = [1.65, 1.95]
+    rise = [[-3.0, -2.0], [-1.0, -0.5]]
+    fall = [[1.0, 2.0], [3.0, 4.0]]
+
+    # Pooled, the median turns from -0.5 to +1.25 ps/C, which neither kind does
+    pooled = [np.median(rise[v] + fall[v]) for v in range(2)]
+    assert pooled == [-0.5, 1.25]
+    assert kind_changes("cell_rise", supplies[order], rise[order]) == []
+    assert kind_changes("cell_fall", supplies[order], fall[order]) == []
+
+    # A fall slope that does turn is found between the same supplies in either order
+    turning = [[-0.2, -0.1], [0.3, 0.4]]
+    [change] = kind_changes("cell_fall", supplies[order], turning[order])
+    assert (change.kind, change.low, change.high) == ("cell_fall", 1.65, 1.95)
+    assert (change.low_slope / PS, change.high_slope / PS) == (pytest.approx(-0.15), pytest.approx(0.35))
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_kit_ratio_by_hand(order):
+    # Medians 0.21 and 0.10 ps/C
+    kit = np.array([0.30, 0.12, 0.21])[order]
+    direct = np.array([0.10, 0.07, 0.14])[order]
+    assert temperature.kit_ratio(kit, direct)[0] == pytest.approx(2.1)
+    assert temperature.ratio_text(kit, direct) == "2.10"
+
+    # A direct median of zero gives a dash and the reason
+    flat = np.array([-0.1, 0.0, 0.2])[order]
+    assert temperature.kit_ratio(kit, flat) == (None, "direct median zero")
+    assert temperature.ratio_text(kit, flat) == "- (direct median zero)"
+    assert temperature.ratio_text([], []) == "-"
+
+    # A point without a kit pair, as the per-point file writes it, is left out
+    assert temperature.ratio_text([0.30, None], [0.10, None]) == "3.00"
 
 
 def slope_row(kit_percent, slew):
@@ -380,13 +447,84 @@ def test_report_and_png(tmp_path):
     result = finding(tmp_path)
     text = "\n".join(temperature.report_lines(result))
     assert "worst 3 against the kit" in text
-    assert "inverts at: ss 1.44 V" in text
-    assert "median slope changes sign: ss between 1.440 and 1.600 V" in text
+    for kind in ("cell_rise", "cell_fall"):
+        assert f"ss {kind}: inverts at 1.44 V (3 points); median slope changes sign: between 1.440 and 1.600 V" in text
+    assert "worst temperature: 1.44 V -40 C (3 of 3 points); 1.60 V 125 C (3 of 3 points)" in text
     written = temperature.write_outputs(result, tmp_path / "out", "scaling-audit audit --finding temperature", "abc")
     assert sorted(path.name for path in written) == ["kit_difference.png", "report.txt", "slope.png",
-                                                      "temperature_slope.md"]
+                                                      "temperature_points.json", "temperature_slope.md"]
     assert (tmp_path / "out" / "slope.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
-    assert "at commit abc" in (tmp_path / "out" / "temperature_slope.md").read_text()
+    summary = (tmp_path / "out" / "temperature_slope.md").read_text()
+    assert "at commit abc" in summary
+    assert "| small_buf | A_X_positive_unate | ss | 1.44 | -40 C (3 of 3 points) | -40 C (3 of 3 points) |" in summary
+
+    # The kit ratio of the cell_rise row by hand: only 1.60 V ships two temperatures, -40 and 100 C
+    found = figures(result)
+    v = found.supplies.index(1.60)
+    cold = temperature.read_corner(CASES / "supply_ss_n40C_1v60.lib", "ss_n40C_1v60", ["small_buf"])
+    hot = temperature.read_corner(CASES / "temperature_ss_100C_1v60.lib", "ss_100C_1v60", ["small_buf"])
+    points = [(found.slews[i], found.loads[j]) for i, j in zip(*np.nonzero(found.mask))]
+    kit = [(lookup(hot.arcs[KEY].tables["cell_rise"], slew, load)
+            - lookup(cold.arcs[KEY].tables["cell_rise"], slew, load)) * 1e-9 / 140.0 for slew, load in points]
+    direct = [(made_up_delay(100.0, 1.60, slew, load) - made_up_delay(-40.0, 1.60, slew, load)) / 140.0
+              for slew, load in points]
+    ratio = np.median(kit) / np.median(direct)
+    assert 1.5 < ratio < 2.5
+    [row] = [line for line in summary.splitlines() if "| ss | cell_rise | 6 |" in line]
+    assert f"| {ratio:.2f} |" in row
+
+    # The per-point file remakes the figures without ngspice
+    record = json.loads((tmp_path / "out" / "temperature_points.json").read_text())
+    [point_row] = [row for row in record["rows"] if row["kind"] == "cell_rise" and row["supply"] == 1.60]
+    remade = temperature.worst_temperature(record["temperatures"], np.transpose(point_row["values"]))
+    assert remade == temperature.worst_temperatures(found)[1.60]
+    assert temperature.ratio_text(point_row["kit"], point_row["direct"]) == f"{ratio:.2f}"
+    assert point_row["slopes"] == pytest.approx(found.slope[v][found.mask] / PS, rel=1e-5)
+
+
+def test_bisection_narrows_each_kind(tmp_path, monkeypatch):
+    monkeypatch.setitem(temperature.SAMPLES, "search", replace(TEST_SAMPLE, name="search", search=True))
+    deck = FakeDeck()
+    result = finding(tmp_path, deck=deck, sample="search")
+
+    # The made-up slope of both kinds is zero at 1.52 V, so each kind probes 1.52, 1.48 and 1.50 V
+    probes = [call["supplies"] for call in deck.calls if len(call["supplies"]) == 1]
+    assert sorted(probes) == sorted([(1.52,), (1.48,), (1.50,)] * 2)
+    [run] = result.runs
+    for kind in ("cell_rise", "cell_fall"):
+        [change] = result.changes[(run.cell, run.arc, "ss", kind)]
+        assert (change.kind, change.low, change.high, change.searched) == (kind, 1.50, 1.52, 3)
+
+
+class HoledDeck(FakeDeck):
+    """Every run fails and names its hole, as a stopped transient does."""
+
+    def __call__(self, *args):
+        found = super().__call__(*args)
+        found.delay[:] = np.nan
+        found.transition[:] = np.nan
+        found.holes = ["ss -40 C 1.60 V slew 0.01 load 0.002: Timestep too small"]
+        return found
+
+
+def test_row_without_data_prints_a_dash(tmp_path, monkeypatch):
+    # A hole in the first pass leaves the arc without a chosen side state on that process
+    two_state_corners(monkeypatch)
+    deck = HoledDeck()
+    result = finding(tmp_path, deck=deck)
+    assert [call["temps"] for call in deck.calls] == [temperature.ENDS]
+    assert result.holes and not result.figures
+    summary = temperature.summary_markdown(result, "scaling-audit audit --finding temperature", "abc")
+    rows = [line for line in summary.splitlines() if line.startswith("| small_buf |")]
+    assert len(rows) == 4 + 2 + 2
+    for row in rows:
+        cells = [cell.strip() for cell in row.strip("|").split("|")][3:]
+        assert "0" not in cells and "none" not in cells
+        assert set(cells) - {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "1.44", "1.60"} == {"-"}
+    assert "ss: no figures, because the arc has a hole on this process" in "\n".join(temperature.report_lines(result))
+    record = temperature.points_record(result, "", "")
+    assert record["rows"] == [] and record["without_figures"] == [{"cell": "small_buf", "arc": KEY[1],
+                                                                    "process": "ss"}]
 
 
 # ---------------------------------------------------------------------------

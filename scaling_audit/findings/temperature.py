@@ -2,6 +2,7 @@
 # temperature.py    temperature slope and inversion of every arc
 # ---------------------------------------------------------------------------
 
+import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -443,19 +444,10 @@ def figures_of(run: ArcRun, kind: str, shipped: dict[str, ShippedCorner], unit: 
                    inverted, kit_temps)
 
 
-def median_slope(figures: list[Figures], supply_index: int) -> float:
-    """Median fitted slope over the delay points of an arc at one supply."""
-    pooled = []
-    for found in figures:
-        if found.kind in DELAY_KINDS:
-            values = found.slope[supply_index][found.mask]
-            pooled += values[np.isfinite(values)].tolist()
-    return float(np.median(pooled)) if pooled else float("nan")
-
-
 @dataclass
 class SignChange:
     process:  str
+    kind:     str
     low:      float     # V
     high:     float
     low_slope:  float   # s/C
@@ -512,6 +504,98 @@ def slope_rows(found: Figures) -> list[SlopeRow]:
 
 
 # ---------------------------------------------------------------------------
+# Figures of one kind
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class WorstTemperature:
+    temps:  tuple[float, ...]        # tied temperatures, coldest first
+    peaks:  int                      # points that peak at each of them
+    points: int
+
+
+def worst_temperature(temps, delays) -> WorstTemperature:
+    """Temperature at which most points of one arc, kind and supply reach their largest delay.
+
+    delays is [temperature, point]. Each point peaks at the temperature of its
+    largest delay, the coldest of equal ones. The arc is worst at the
+    temperature where the most points peak, which is the corner to sign it off
+    at, and the count of those points tells how far the others agree. Every
+    temperature that ties for the most points is given.
+    """
+    temps = np.asarray(temps, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 2 or delays.shape[0] != len(temps) or delays.shape[1] == 0:
+        raise FindingError(f"a worst temperature needs a delay at each of {len(temps)} temperatures for one or more "
+                           f"points, got shape {delays.shape}")
+    if not np.all(np.isfinite(delays)):
+        raise FindingError("a worst temperature over a missing delay")
+    order = np.argsort(temps, kind="stable")
+    temps, delays = temps[order], delays[order]
+    peaks = np.bincount(np.argmax(delays, axis=0), minlength=len(temps))
+    most = int(peaks.max())
+    return WorstTemperature(tuple(float(temp) for temp in temps[peaks == most]), most, delays.shape[1])
+
+
+def worst_temperatures(found: Figures) -> dict[float, WorstTemperature]:
+    """Supply to the worst fitted temperature of one figure set."""
+    fitted = [k for k, temp in enumerate(found.temps) if in_range(temp)]
+    temps = [found.temps[k] for k in fitted]
+    return {vdd: worst_temperature(temps, found.values[fitted, v][:, found.mask])
+            for v, vdd in enumerate(found.supplies)}
+
+
+def median_slope(found: Figures, supply_index: int) -> float:
+    """Median fitted slope over the points of one figure set at one supply."""
+    values = found.slope[supply_index][found.mask]
+    values = values[np.isfinite(values)]
+    return float(np.median(values)) if values.size else float("nan")
+
+
+def sign_changes(process: str, kind: str, supplies, medians) -> list[SignChange]:
+    """Neighbouring supplies between which the median slope of one kind changes sign, lowest first."""
+    pairs = sorted(zip((float(volts) for volts in supplies), (float(median) for median in medians)),
+                   key=lambda pair: pair[0])
+    found = []
+    for (low, low_slope), (high, high_slope) in zip(pairs, pairs[1:]):
+        if np.isfinite(low_slope) and np.isfinite(high_slope) and np.sign(low_slope) != np.sign(high_slope):
+            found.append(SignChange(process, kind, low, high, low_slope, high_slope))
+    return found
+
+
+def kit_ratio(kit, direct) -> tuple[float | None, str]:
+    """Median kit slope over median direct slope of the same points, or None and the reason.
+
+    A point missing either slope (None or NaN) is not beside the kit and is left out.
+    """
+    kit = np.asarray(kit, dtype=float)
+    direct = np.asarray(direct, dtype=float)
+    if kit.shape != direct.shape:
+        raise FindingError(f"kit ratio over {kit.size} kit and {direct.size} direct slopes")
+    both = np.isfinite(kit) & np.isfinite(direct)
+    kit, direct = kit[both], direct[both]
+    if kit.size == 0:
+        return None, "no kit pair"
+    below = float(np.median(direct))
+    if below == 0:
+        return None, "direct median zero"
+    return float(np.median(kit)) / below, ""
+
+
+def ratio_text(kit, direct) -> str:
+    ratio, reason = kit_ratio(kit, direct)
+    if ratio is not None:
+        return f"{ratio:.2f}"
+    return "-" if reason == "no kit pair" else f"- ({reason})"
+
+
+def inverted_at(found: Figures) -> list[tuple[float, int]]:
+    """Supplies with inverted points of one figure set, and the count at each."""
+    counts = found.inverted.sum(axis=(1, 2))
+    return [(vdd, int(count)) for vdd, count in zip(found.supplies, counts) if count]
+
+
+# ---------------------------------------------------------------------------
 # Whole finding
 # ---------------------------------------------------------------------------
 
@@ -523,7 +607,8 @@ class FindingResult:
     temps:     list[float]
     runs:      list[ArcRun] = field(default_factory=list)
     figures:   list[Figures] = field(default_factory=list)
-    changes:   dict[tuple[str, str], list[SignChange]] = field(default_factory=dict)
+    # (cell, arc, process, kind) of every delay figure set, empty where the median keeps its sign
+    changes:   dict[tuple[str, str, str, str], list[SignChange]] = field(default_factory=dict)
     searched:  bool = False
     holes:     list[str] = field(default_factory=list)
     counter:   Counter = field(default_factory=Counter)
@@ -646,23 +731,18 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, deck=None, cells=
             continue
         result.figures += [figures_of(run, kind, shipped, unit) for kind in TABLE_KINDS]
 
-    # Sign changes of the median slope between neighbouring supplies
+    # Sign changes of each delay kind's median slope between neighbouring supplies
     result.searched = chosen.search
     searches = []
-    for run in result.runs:
-        if run.holes:
+    runs = {(run.cell, run.arc, run.process): run for run in result.runs}
+    for found in result.figures:
+        if found.kind not in DELAY_KINDS:
             continue
-        own = [found for found in result.figures if (found.cell, found.arc, found.process) ==
-               (run.cell, run.arc, run.process)]
-        medians = [median_slope(own, v) for v in range(len(run.supplies))]
-        changes = result.changes.setdefault((run.cell, run.arc), [])
-        for v in range(len(run.supplies) - 1):
-            if np.isfinite(medians[v]) and np.isfinite(medians[v + 1]) and \
-                    np.sign(medians[v]) != np.sign(medians[v + 1]):
-                change = SignChange(run.process, run.supplies[v], run.supplies[v + 1], medians[v], medians[v + 1])
-                changes.append(change)
-                if chosen.search:
-                    searches.append((run, change))
+        medians = [median_slope(found, v) for v in range(len(found.supplies))]
+        changes = sign_changes(found.process, found.kind, found.supplies, medians)
+        result.changes[(found.cell, found.arc, found.process, found.kind)] = changes
+        if chosen.search:
+            searches += [(runs[(found.cell, found.arc, found.process)], change) for change in changes]
 
     def search(item):
         run, change = item
@@ -686,8 +766,16 @@ class SearchOutcome:
     seconds:    float = 0.0
 
 
+def kind_wanted(run: ArcRun, kind: str) -> np.ndarray:
+    """[state, slew, load] of the side state that gives one kind at each point."""
+    wanted = np.zeros((run.nstates,) + run.mask.shape, dtype=bool)
+    for i, j in zip(*np.nonzero(run.mask)):
+        wanted[run.source(kind, i, j)[0], i, j] = True
+    return wanted
+
+
 def bisect(run: ArcRun, change: SignChange, deck, kit, netlists: Path, build: Path, shipped, unit) -> SearchOutcome:
-    """Narrow a sign change of the median slope by direct runs at supplies between, a fixed number of decks."""
+    """Narrow a sign change of one kind's median slope by direct runs at supplies between, a fixed number of decks."""
     outcome = SearchOutcome()
     fitted = [temp for temp in run.temps if in_range(temp)]
     for _ in range(SEARCH_STEPS):
@@ -700,7 +788,7 @@ def bisect(run: ArcRun, change: SignChange, deck, kit, netlists: Path, build: Pa
                        np.full((len(fitted), 1) + run.delay.shape[2:], np.nan),
                        np.full((len(fitted), 1) + run.delay.shape[2:], np.nan))
         counter = Counter()
-        for job in deck_jobs(probe, fitted, chosen_wanted(probe)):
+        for job in deck_jobs(probe, fitted, kind_wanted(probe, change.kind)):
             take_deck(job, deck(kit, run.process, job.temps, job.supplies, run.cell, run.shipped.arc, run.slews,
                                 run.loads, netlists, build, job.wanted), counter)
         outcome.decks += counter.decks
@@ -710,10 +798,9 @@ def bisect(run: ArcRun, change: SignChange, deck, kit, netlists: Path, build: Pa
             outcome.holes += probe.holes
             break
         slopes = []
-        for kind in DELAY_KINDS:
-            for i, j in zip(*np.nonzero(run.mask)):
-                state, edge = run.source(kind, i, j)
-                slopes.append(fitted_slope(fitted, probe.delay[:, 0, state, edge, i, j]))
+        for i, j in zip(*np.nonzero(run.mask)):
+            state, edge = run.source(change.kind, i, j)
+            slopes.append(fitted_slope(fitted, probe.delay[:, 0, state, edge, i, j]))
         slope = float(np.median(slopes))
         change.searched += 1
         if np.sign(slope) == np.sign(change.low_slope):
@@ -751,11 +838,50 @@ def inversions(result: FindingResult, key) -> dict[tuple[str, float], list[tuple
 
 
 def change_text(result: FindingResult, change: SignChange) -> str:
-    text = (f"{change.process} between {change.low:.3f} and {change.high:.3f} V "
+    text = (f"between {change.low:.3f} and {change.high:.3f} V "
             f"({change.low_slope * 1e12:+.4f} and {change.high_slope * 1e12:+.4f} ps/C)")
     if result.searched:
         return text + f", {change.searched} bisection decks"
     return text + ", between shipped supplies (no bisection in this sample)"
+
+
+def changes_text(result: FindingResult, key) -> str:
+    """Sign changes of one arc, process and delay kind; a dash where it has no figures."""
+    if key not in result.changes:
+        return "-"
+    return "; ".join(change_text(result, change) for change in result.changes[key]) or "none"
+
+
+def points_text(count: int) -> str:
+    return f"{count} point" + ("" if count == 1 else "s")
+
+
+def inverted_text(found: Figures | None) -> str:
+    if found is None:
+        return "-"
+    return "; ".join(f"{vdd:.2f} V ({points_text(count)})" for vdd, count in inverted_at(found)) or "none"
+
+
+def worst_text(worst: WorstTemperature) -> str:
+    names = [f"{temp:g}" for temp in worst.temps]
+    temps = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    each = " each" if len(names) > 1 else ""
+    return f"{temps} C ({worst.peaks} of {points_text(worst.points)}{each})"
+
+
+def ordered_runs(result: FindingResult) -> list[ArcRun]:
+    processes = list(result.supplies)
+    return sorted(result.runs, key=lambda run: (short(run.cell), run.arc, processes.index(run.process)))
+
+
+def run_figures(result: FindingResult, run: ArcRun) -> dict[str, Figures]:
+    return {found.kind: found for found in result.figures
+            if (found.cell, found.arc, found.process) == (run.cell, run.arc, run.process)}
+
+
+def compared_slopes(found: Figures) -> tuple[np.ndarray, np.ndarray]:
+    """Kit and direct slopes of the points beside the kit, s/C."""
+    return found.kit[found.compared], found.direct[found.compared]
 
 
 def report_lines(result: FindingResult) -> list[str]:
@@ -774,9 +900,13 @@ def report_lines(result: FindingResult) -> list[str]:
         f"holes: {len(result.holes)}",
         "slope: least squares over the fitted temperatures, in ps/C and in %/C of the mean delay over them",
         "kit: (hot table - cold table) / (hot - cold temperature), both read at the point with OpenSTA's rule, "
-        "beside the direct slope over the same two temperatures",
+        "beside the direct slope over the same two temperatures; kit / direct is the median kit slope over the "
+        "median direct slope of those points",
         f"inversion: the delay at {ENDS[1]:g} C is lower than at {ENDS[0]:g} C by more than "
         f"{DROP_FLOOR * 1e12:g} ps and {DROP_SHARE * 100:g}%",
+        "worst temperature: the fitted temperature at which most points of a delay kind and supply reach their "
+        "largest delay, with the count of those points",
+        "sign change: the median slope of each delay kind apart, between neighbouring supplies",
         "side state: the one with the largest mean delay over both edges at "
         f"{ENDS[0]:g} and {ENDS[1]:g} C and the lowest and highest supply of the process, at each point; "
         "an arc whose states each give other table kinds (an enable arc) runs every state",
@@ -786,28 +916,41 @@ def report_lines(result: FindingResult) -> list[str]:
 
     for key in arc_keys(result):
         cell, arc = key
+        runs = [run for run in ordered_runs(result) if (run.cell, run.arc) == key]
         lines += ["", f"{short(cell)} {arc}"]
-        for run in result.runs:
-            if (run.cell, run.arc) != key or run.states is None:
+        for run in runs:
+            if run.states is None:
                 continue
             for i, j in zip(*np.nonzero(run.mask)):
                 labels = sorted({run.shipped.arc.side_states[run.source(kind, i, j)[0]].label for kind in TABLE_EDGE})
                 lines.append(f"  {run.process} slew {run.slews[i]:.5g} load {run.loads[j]:.5g}: side state"
                              f"{'s' if len(labels) > 1 else ''} {', '.join(labels)}")
+
+        # Delay kinds apart
+        for run in runs:
+            own = run_figures(result, run)
+            if not own:
+                lines.append(f"  {run.process}: no figures, because the arc has a hole on this process")
+                continue
+            for kind in DELAY_KINDS:
+                found = own.get(kind)
+                if found is None:
+                    lines.append(f"  {run.process} {kind}: no figures")
+                    continue
+                change = changes_text(result, (run.cell, run.arc, run.process, kind))
+                lines.append(f"  {run.process} {kind}: inverts at {inverted_text(found)}; "
+                             f"median slope changes sign: {change}")
+                lines.append("    worst temperature: " + "; ".join(
+                    f"{vdd:.2f} V {worst_text(worst)}" for vdd, worst in worst_temperatures(found).items()))
+
         inverted = inversions(result, key)
-        if inverted:
-            lines.append("  inverts at: " + "; ".join(f"{process} {vdd:.2f} V ({len(points)} points)"
-                                                      for (process, vdd), points in inverted.items()))
-            steepest = sorted(((process, vdd) + point for (process, vdd), points in inverted.items()
-                               for point in points), key=lambda row: -(row[5] - row[6]))[:WORST]
-            for process, vdd, kind, slew, load, cold, hot in steepest:
-                lines.append(f"    {process} {vdd:.2f} V {kind} slew {slew:.5g} load {load:.5g}: "
-                             f"{cold * 1e12:.1f} ps at {ENDS[0]:g} C, {hot * 1e12:.1f} ps at {ENDS[1]:g} C")
-        else:
-            lines.append("  inverts at: no supply run")
-        changes = result.changes.get(key, [])
-        lines.append("  median slope changes sign: " +
-                     ("; ".join(change_text(result, change) for change in changes) if changes else "nowhere in the supplies run"))
+        steepest = sorted(((process, vdd) + point for (process, vdd), points in inverted.items()
+                           for point in points), key=lambda row: -(row[5] - row[6]))[:WORST]
+        if steepest:
+            lines.append(f"  steepest {len(steepest)} inversions")
+        for process, vdd, kind, slew, load, cold, hot in steepest:
+            lines.append(f"    {process} {vdd:.2f} V {kind} slew {slew:.5g} load {load:.5g}: "
+                         f"{cold * 1e12:.1f} ps at {ENDS[0]:g} C, {hot * 1e12:.1f} ps at {ENDS[1]:g} C")
 
         for figures in [found for found in result.figures if (found.cell, found.arc) == key]:
             slopes = figures.percent[figures.fitted]
@@ -825,6 +968,9 @@ def report_lines(result: FindingResult) -> list[str]:
                 difference = figures.kit_percent[compared] - figures.direct_percent[compared]
                 lines += report.histogram_lines(report.binned(difference, DIFFERENCE_EDGES), "    ",
                                                 DIFFERENCE_LABELS, "kit - direct")
+                kit, direct = compared_slopes(figures)
+                lines.append(f"    kit / direct {ratio_text(kit, direct)}: median kit {np.median(kit) * 1e12:+.4f} "
+                             f"ps/C, median direct {np.median(direct) * 1e12:+.4f} ps/C")
                 rows = worst_slopes(slope_rows(figures))
                 lines += ["", f"    worst {len(rows)} against the kit"] + worst_lines(rows, "    ")
     return lines + closing_lines(result, "left out of every figure")
@@ -848,6 +994,23 @@ def worst_lines(rows: list[SlopeRow], indent: str = "") -> list[str]:
     return lines
 
 
+def arc_row(found: Figures | None) -> list[str]:
+    """Points, median slope, kit difference, kit ratio and worst point of one figure set, dashes without one."""
+    if found is None or not found.fitted.any():
+        return ["-"] * 6
+    compared = found.compared
+    difference, ratio, worst = "-", "-", "-"
+    if compared.any():
+        difference = f"{np.median(found.kit_percent[compared] - found.direct_percent[compared]):+.4f}"
+        ratio = ratio_text(*compared_slopes(found))
+        row = worst_slopes(slope_rows(found), 1)[0]
+        worst = (f"{row.supply:.2f} V, slew {row.slew:.4g} ns, load {row.load:.4g} pF, "
+                 f"kit {row.kit_percent:+.4f} against {row.direct_percent:+.4f} %/C")
+    fitted = found.fitted
+    return [str(int(fitted.sum())), f"{np.median(found.slope[fitted]) * 1e12:+.4f}",
+            f"{np.median(found.percent[fitted]):+.4f}", difference, ratio, worst]
+
+
 def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
     counter = result.counter
     fitted = [temp for temp in result.temps if in_range(temp)]
@@ -868,59 +1031,125 @@ def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
         "side state that is slowest at the point, and %/C is taken of the mean delay over those temperatures. "
         + (f"The runs at {', '.join(flagged)} are left out of every slope. " if flagged else "")
         + "The kit slope is read from the two shipped tables at one supply, and the direct slope beside it is taken "
-        f"over the same two temperatures. A point inverts where its delay at {ENDS[1]:g} C is lower than at "
-        f"{ENDS[0]:g} C by more than {DROP_FLOOR * 1e12:g} ps and {DROP_SHARE * 100:g}%.",
+        "over the same two temperatures. The kit ratio is the median kit slope over the median direct slope of the "
+        f"same points. A point inverts where its delay at {ENDS[1]:g} C is lower than at {ENDS[0]:g} C by more "
+        f"than {DROP_FLOOR * 1e12:g} ps and {DROP_SHARE * 100:g}%.",
+        "",
+        "Every delay kind is judged apart, because the rise and fall delays of one arc often move with heat in "
+        "opposite directions. A dash marks a figure without data, where the arc has a hole on that process. "
+        f"The per-point slopes and delays behind these tables are written beside this summary as `{POINTS_FILE}`.",
         "",
         "## 2 Arcs",
         "",
         "The table gives, per arc and table kind, the fitted points, the median slope, the median difference of the "
-        "kit slope from the direct one and the worst such point.",
+        "kit slope from the direct one, the kit ratio and the worst point against the kit.",
         "",
-        "| cell | arc | process | kind | points | median ps/C | median %/C | kit - direct median %/C | worst point |",
-        "|---|---|---|---|---:|---:|---:|---:|---|",
+        "| cell | arc | process | kind | points | median ps/C | median %/C | kit - direct median %/C | kit / direct "
+        "| worst point |",
+        "|---|---|---|---|---:|---:|---:|---:|---:|---|",
     ]
-    for found in result.figures:
-        fitted_points = found.fitted
-        if not fitted_points.any():
-            continue
-        compared = found.compared
-        difference, worst = "-", "-"
-        if compared.any():
-            difference = f"{np.median(found.kit_percent[compared] - found.direct_percent[compared]):+.4f}"
-            row = worst_slopes(slope_rows(found), 1)[0]
-            worst = (f"{row.supply:.2f} V, slew {row.slew:.4g} ns, load {row.load:.4g} pF, "
-                     f"kit {row.kit_percent:+.4f} against {row.direct_percent:+.4f} %/C")
-        lines.append(f"| {short(found.cell)} | {found.arc} | {found.process} | {found.kind} | "
-                     f"{int(fitted_points.sum())} | {np.median(found.slope[fitted_points]) * 1e12:+.4f} | "
-                     f"{np.median(found.percent[fitted_points]):+.4f} | {difference} | {worst} |")
+    for run in ordered_runs(result):
+        own = run_figures(result, run)
+        for kind in TABLE_KINDS:
+            lines.append(f"| {short(run.cell)} | {run.arc} | {run.process} | {kind} | "
+                         + " | ".join(arc_row(own.get(kind))) + " |")
     lines += [
         "",
-        "## 3 Inversion",
+        "## 3 Worst temperature",
         "",
-        "The table gives the supplies at which each arc inverts and where its median delay slope changes sign.",
+        f"An arc is worst at the temperature, of {', '.join(f'{temp:g}' for temp in fitted)} C, at which most of "
+        "its points reach their largest delay, and the count of those points follows it. The table gives it per "
+        "arc, supply and delay kind.",
         "",
-        "| cell | arc | inverts at | median slope changes sign |",
-        "|---|---|---|---|",
+        "| cell | arc | process | supply (V) | " + " | ".join(DELAY_KINDS) + " |",
+        "|---|---|---|---:|" + "---|" * len(DELAY_KINDS),
     ]
-    for key in arc_keys(result):
-        inverted = inversions(result, key)
-        at = "; ".join(f"{process} {vdd:.2f} V ({len(points)} points)" for (process, vdd), points in inverted.items())
-        changes = "; ".join(change_text(result, change) for change in result.changes.get(key, []))
-        lines.append(f"| {short(key[0])} | {key[1]} | {at or 'none'} | {changes or 'none'} |")
+    for run in ordered_runs(result):
+        own = run_figures(result, run)
+        worst = {kind: worst_temperatures(own[kind]) for kind in DELAY_KINDS if kind in own}
+        for vdd in run.supplies:
+            cells = [worst_text(worst[kind][vdd]) if kind in worst else "-" for kind in DELAY_KINDS]
+            lines.append(f"| {short(run.cell)} | {run.arc} | {run.process} | {vdd:.2f} | " + " | ".join(cells) + " |")
+    lines += [
+        "",
+        "## 4 Inversion",
+        "",
+        "The table gives, per arc, process and delay kind, the supplies with inverted points and the supplies "
+        "between which the median slope of that kind changes sign.",
+        "",
+        "| cell | arc | process | kind | inverts at | median slope changes sign |",
+        "|---|---|---|---|---|---|",
+    ]
+    for run in ordered_runs(result):
+        own = run_figures(result, run)
+        for kind in DELAY_KINDS:
+            change = changes_text(result, (run.cell, run.arc, run.process, kind))
+            lines.append(f"| {short(run.cell)} | {run.arc} | {run.process} | {kind} | "
+                         f"{inverted_text(own.get(kind))} | {change} |")
     if result.apart:
         lines += ["", "These arcs are listed apart and have no figure.", "",
                   "| cell | arc | reason |", "|---|---|---|"]
         lines += [f"| {short(cell)} | {arc} | {reason} |" for (cell, arc), reason in sorted(result.apart.items())]
     if result.holes:
-        lines += ["", "## 4 Holes", "", "These points failed and are left out of every figure.", ""]
+        lines += ["", "## 5 Holes", "", "These points failed and are left out of every figure.", ""]
         lines += [f"- {hole}" for hole in result.holes]
     return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Per-point file
+# ---------------------------------------------------------------------------
+
+POINTS_FILE = "temperature_points.json"
+
+
+def rounded(values) -> list:
+    """Six significant digits, None for a missing value."""
+    return [float(f"{value:.6g}") if np.isfinite(value) else None for value in np.ravel(values)]
+
+
+def points_record(result: FindingResult, command: str, revision: str) -> dict:
+    """Per-point figures of every arc, kind, process and supply, in ps, ps/C, ns and pF.
+
+    Each row holds its points' delays (or slews) at the fitted temperatures,
+    their slopes, and at a supply the kit ships at two temperatures the kit and
+    direct slopes of the points beside the kit, None elsewhere. That is enough
+    to remake the worst temperature, the sign changes and the kit ratio.
+    """
+    fitted = [temp for temp in result.temps if in_range(temp)]
+    rows, without = [], []
+    for run in ordered_runs(result):
+        own = run_figures(result, run)
+        if not own:
+            without.append({"cell": short(run.cell), "arc": run.arc, "process": run.process})
+            continue
+        for kind in TABLE_KINDS:
+            found = own[kind]
+            rows_at = [k for k, temp in enumerate(found.temps) if in_range(temp)]
+            points = list(zip(*np.nonzero(found.mask)))
+            for v, vdd in enumerate(found.supplies):
+                row = {"cell": short(run.cell), "arc": run.arc, "process": run.process, "kind": kind, "supply": vdd,
+                       "points": [rounded([found.slews[i], found.loads[j]]) for i, j in points],
+                       "states": found.states,
+                       "values": [rounded(found.values[rows_at, v, i, j] * 1e12) for i, j in points],
+                       "slopes": rounded(found.slope[v][found.mask] * 1e12)}
+                if vdd in found.kit_temps:
+                    compared = found.compared[v][found.mask]
+                    row["kit_temperatures"] = list(found.kit_temps[vdd])
+                    row["kit"] = rounded(np.where(compared, found.kit[v][found.mask], np.nan) * 1e12)
+                    row["direct"] = rounded(np.where(compared, found.direct[v][found.mask], np.nan) * 1e12)
+                rows.append(row)
+    return {"command": command, "revision": revision, "sample": result.sample,
+            "units": {"slew": "ns", "load": "pF", "values": "ps", "slopes": "ps/C"},
+            "temperatures": fitted, "rows": rows, "without_figures": without}
 
 
 def write_outputs(result: FindingResult, folder: Path, command: str, revision: str) -> list[Path]:
     folder = Path(folder)
     text, summary = write_reports(result, folder, command, revision, report_lines, "temperature_slope.md",
                                   summary_markdown)
+    points = folder / POINTS_FILE
+    points.write_text(json.dumps(points_record(result, command, revision), separators=(",", ":")) + "\n")
 
     slopes: dict[str, np.ndarray] = {}
     differences: dict[str, np.ndarray] = {}
@@ -931,7 +1160,7 @@ def write_outputs(result: FindingResult, folder: Path, command: str, revision: s
         compared = found.compared
         counts = report.binned(found.kit_percent[compared] - found.direct_percent[compared], DIFFERENCE_EDGES)
         differences[label] = differences.get(label, 0) + counts
-    return [text, summary,
+    return [text, summary, points,
             report.write_histogram_png(folder / "slope.png", f"temperature slope, sample {result.sample}", slopes,
                                        SLOPE_LABELS, "least-squares slope over -40 to 125 C (%/C of the mean delay)"),
             report.write_histogram_png(folder / "kit_difference.png",

@@ -142,6 +142,8 @@ The temperature finding sweeps the temperatures inside each deck, and no deck ho
 
 Where the kit ships two temperatures at one supply (ss 1.40 and 1.60 V, tt 1.80 V, ff 1.65 and 1.95 V), both shipped tables are read at the point with OpenSTA's rule. The kit slope is set beside the direct slope over the same two temperatures. A point inverts where its delay at 125 C lies below that at -40 C by more than 2 ps and 1%. Every temperature outside -40 to 125 C is printed with the flag `extrapolated` and left out of every slope.
 
+Rise and fall delays are judged apart, because on one arc they often move with heat in opposite directions. The worst temperature of an arc, delay kind and supply is the fitted temperature at which most of its points reach their largest delay, given with the count of those points, and temperatures that tie are all named. The sign change of the median slope is sought per kind, and its bisection decks run only the side states that give that kind. The kit ratio is the median kit slope over the median direct slope of the same points, and a direct median of zero gives a dash with the reason. A dash also stands for every figure of an arc and process that a hole leaves without data. Beside its summary the finding writes `temperature_points.json` with, per arc, kind, process and supply, the points' values at the fitted temperatures, their slopes and their kit and direct slopes, so that a later summary needs no ngspice run.
+
 The two samples are set out below.
 
 | sample | cells and points                                                                                      |

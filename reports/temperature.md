@@ -14,7 +14,7 @@ The table gives the run's cost against the allowance of the full sample.
 |---:|---:|---:|---:|---:|---:|
 | 194 | 84,736 | 20,492 | 25,784 | 10,000 | 5 |
 
-The run took about 95 minutes of wall time on a machine shared with the near-zero finding's full sample, a CI run and helpers' runs (load average 8 to 16 on 8 cores), so its CPU time is an upper value for a quiet machine. It is about twice the allowance, and stands on the pending list for that. The command's own summary and text report, written to `findings/temperature/` under its build folder, were read for the tables below, which `reports/temperature/compact.py` prints from the summary.
+The run took about 95 minutes of wall time on a machine shared with the near-zero finding's full sample, a CI run and helpers' runs (load average 8 to 16 on 8 cores), so its CPU time is an upper value for a quiet machine. It is about twice the allowance, and stands on the pending list for that. The command's own summary and text report, written to `findings/temperature/` under its build folder, were read for the tables below, which `reports/temperature/compact.py` printed from that summary at commit 646c35c. That summary pooled the rise and fall delays in its sign change and gave neither a worst temperature nor the kit ratio. The finding now gives all three per delay kind, and they wait for the next run of the full sample.
 
 ## 2 Slopes against the kit
 
@@ -87,18 +87,18 @@ A slope is the least-squares fit of the delay over -40 to 125 C on the side stat
 | sdfxtp_1 | CLK_Q_non_unate | ss | -2.1444 | -0.1990 | +0.0101 | -1.4562 | -0.1560 | +0.0743 |
 | sdfxtp_1 | CLK_Q_non_unate | tt | -0.2609 | -0.0525 | +0.0191 | -0.0374 | -0.0120 | +0.0271 |
 
-The kit's two-temperature slopes follow the direct ones closely. No median difference exceeds 0.085 %/C, and the largest sit on the cell_fall delays at ss. The median slope of the rise delays is negative on every arc and process, and the cell_fall delays of sdfxtp_1 CLK to Q at ss fall with heat as well.
+No median difference of the kit slope from the direct one exceeds 0.085 %/C, but on the cell_fall delays at ss that is as large as the slope itself. On mux2i_1 A1 to Y at ss the fitted cell_fall slope is +0.0827 %/C and the kit's lies 0.0845 %/C above the direct one, so the kit's slope is about twice the direct one there, and A0 to Y is alike. The median slope of the rise delays is negative on every arc and process, and the cell_fall delays of sdfxtp_1 CLK to Q at ss fall with heat as well.
 
 ## 3 Inversion
 
-A point inverts where its delay at 125 C lies below that at -40 C by more than 2 ps and 1%. The table gives, per arc, the number of supplies of each process with at least one inverted point, out of six at ss, one at tt and four at ff, and the supply where the median delay slope over all points of the arc changes sign, narrowed by three bisection decks.
+A point inverts where its delay at 125 C lies below that at -40 C by more than 2 ps and 1%. The table gives, per arc, the number of supplies of each process with at least one inverted point, out of six at ss, one at tt and four at ff, with a dash where the process has no figures. It also gives the supply where the median delay slope over all points of the arc, rise and fall pooled, changes sign, narrowed by three bisection decks.
 
-| cell | arc | supplies with inverted points | median slope changes sign |
+| cell | arc | supplies with inverted points | pooled median slope changes sign |
 |---|---|---|---|
 | a2111oi_2 | A1_Y_negative_unate | ss 6, tt 1, ff 4 | ff between 1.900 and 1.920 V (-0.0026 and +0.0009 ps/C), 3 bisection decks |
 | a2111oi_2 | A2_Y_negative_unate | ss 6, tt 1, ff 4 | none |
 | a2111oi_2 | B1_Y_negative_unate | ss 6, tt 1, ff 4 | none |
-| a2111oi_2 | C1_Y_negative_unate | ss 0, tt 1, ff 4 | none |
+| a2111oi_2 | C1_Y_negative_unate | ss -, tt 1, ff 4 | none |
 | a2111oi_2 | D1_Y_negative_unate | ss 6, tt 1, ff 4 | none |
 | clkbuf_8 | A_X_positive_unate | ss 6, tt 1, ff 4 | ff between 1.760 and 1.790 V (-0.0133 and +0.0003 ps/C), 3 bisection decks |
 | ebufn_4 | A_Z_positive_unate | ss 6, tt 1, ff 4 | ff between 1.810 and 1.840 V (-0.0054 and +0.0054 ps/C), 3 bisection decks |
@@ -116,9 +116,9 @@ A point inverts where its delay at 125 C lies below that at -40 C by more than 2
 | mux2i_1 | A1_Y_negative_unate | ss 6, tt 1, ff 4 | none |
 | mux2i_1 | S_Y_negative_unate | ss 6, tt 1, ff 4 | ff between 1.790 and 1.810 V (-0.0029 and +0.0004 ps/C), 3 bisection decks |
 | mux2i_1 | S_Y_positive_unate | ss 6, tt 1, ff 4 | none |
-| sdfxtp_1 | CLK_Q_non_unate | ss 6, tt 1, ff 0 | none |
+| sdfxtp_1 | CLK_Q_non_unate | ss 6, tt 1, ff - | none |
 
-Every arc with figures has inverted points at every supply run. The zero counts of a2111oi_2 C1 to Y at ss and sdfxtp_1 CLK to Q at ff mean no figures, because their first pass holds the holes of section 4. fa_1 A to COUT, the known candidate at 1.60 V, inverts at 26 of its 32 point and kind pairs there. At ss and tt the median slope stays negative over the whole range, and at ff it turns positive at the upper supplies for five of the 22 arcs, where the rising fall delays outweigh the falling rise delays in the pooled median.
+Every arc with figures has inverted points at every supply run. a2111oi_2 C1 to Y at ss and sdfxtp_1 CLK to Q at ff have no figures, because their first pass holds the holes of section 4. fa_1 A to COUT, the known candidate at 1.60 V, inverts at 26 of its 32 point and kind pairs there. At ss and tt the pooled median slope stays negative over the whole range. At ff it turns positive at the upper supplies for five of the 22 arcs, but the medians on either side are at most 0.0133 ps/C in size and come from rise and fall slopes of opposite sign, so the pooled change is no crossover of either delay kind. Whether a kind changes sign on its own is not known from this run.
 
 ## 4 Holes
 
