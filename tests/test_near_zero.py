@@ -200,6 +200,86 @@ def test_worst_five_in_both_orders():
 
 
 # ---------------------------------------------------------------------------
+# Legal range and pads
+# ---------------------------------------------------------------------------
+
+CASE = CASES / "near_zero_ff_n40C_1v95.lib"
+
+
+def marks(path) -> dict[tuple[float, float], str]:
+    corner = read_delays(path, CORNER, ["small_inv"])
+    return {(e.slew, e.load): e.outside for e in near_zero.listed_entries(corner)}
+
+
+@pytest.mark.parametrize("limit, outside", [("1.5001", ""), ("1.5", ""), ("1.4999", "slew")])
+def test_legal_range_at_max_transition(edited_copy, limit, outside):
+    # small_inv A carries its own max_transition, which the entries at 1.5 ns meet
+    path = edited_copy(CASE, "            max_transition : 1.5;", f"            max_transition : {limit};")
+    assert marks(path) == {(0.6, 0.0005): "", (0.6, 0.005): "", (1.5, 0.0005): outside, (1.5, 0.005): outside}
+
+
+@pytest.mark.parametrize("limit, outside", [("0.0050001", ""), ("0.005", ""), ("0.0049999", "load")])
+def test_legal_range_at_max_capacitance(edited_copy, limit, outside):
+    path = edited_copy(CASE, "max_capacitance : 0.05;", f"max_capacitance : {limit};")
+    assert marks(path) == {(0.6, 0.0005): "", (0.6, 0.005): outside, (1.5, 0.0005): "", (1.5, 0.005): outside}
+
+
+def test_legal_range_past_both_limits(edited_copy):
+    pins = ('max_transition : 1.5;\n        }\n        pin ("Y") {\n            direction : "output";\n'
+            '            function : "(!A)";\n            max_capacitance : 0.05;')
+    path = edited_copy(CASE, pins, pins.replace("1.5;", "1.4;").replace("0.05;", "0.004;"))
+    assert marks(path) == {(0.6, 0.0005): "", (0.6, 0.005): "load", (1.5, 0.0005): "slew",
+                           (1.5, 0.005): "slew, load"}
+
+
+def test_pad_takes_the_largest_refuted_entry_inside_the_range():
+    small, large = made_up(-10, 15, 0.001), made_up(-10, -40, 0.002)
+    beyond = made_up(-10, 90, 0.003)
+    beyond.outside = "slew"
+    confirmed = made_up(-10, -9, 0.004)
+    confirmed.status = "confirmed"
+    lone = replace(made_up(-10, 80, 0.001), arc="B_Y_negative_unate", outside="load")
+    disable = replace(made_up(-10, 200, 0.001), arc="TE_B_Z_positive_unate", status=near_zero.DISABLE_REASON)
+    for entries in ([small, large, beyond, confirmed, lone, disable], [disable, lone, confirmed, beyond, large, small]):
+        result = near_zero.FindingResult("full", ["small_inv"], [CORNER], entries=entries)
+        assert near_zero.pads(result) == [("small_inv", "A_Y_negative_unate", large, 1),
+                                          ("small_inv", "B_Y_negative_unate", None, 1)]
+        summary = near_zero.summary_markdown(result, "made-up command", "0000000")
+        assert "| small_inv | A_Y_negative_unate | 30.00 | ff_n40C_1v95 | cell_fall | 1.5 | 2 | -10.00 | -40.00 | 1 |" \
+            in summary
+        assert "| small_inv | B_Y_negative_unate | - | - | - | - | - | - | - | 1 |" in summary
+        assert "TE_B_Z_positive_unate | " not in summary.split("## 4")[1].split("## 5")[0]
+
+
+def test_pad_leaves_out_the_entries_past_max_transition(edited_copy):
+    # With the limit below 1.5 ns the 20 ps refuted entry lies outside, so the 2.5 ps one sets the pad
+    path = edited_copy(CASE, "            max_transition : 1.5;", "            max_transition : 1.4999;")
+    result = run_case(kit=CaseKit(ff_n40C_1v95=path))
+    (pad,) = [row for row in near_zero.pads(result) if row[0] == "small_inv"]
+    assert (pad[2].slew, pad[2].load, pad[3]) == (0.6, 0.005, 1)
+    assert abs(pad[2].difference) == pytest.approx(2.5 * PS)
+    lines = near_zero.report_lines(result)
+    assert any(re.search(r"cell_fall +1\.5 +0\.5 .* outside \(slew\) ", line) for line in lines)
+    assert any(re.search(r"small_inv +A_Y_negative_unate +2\.50 +1 +ff_n40C_1v95 cell_fall slew 0\.6", line)
+               for line in lines)
+    assert any(re.search(r"small_inv +ff_n40C_1v95( +\d+){7} +2 +0$", line) for line in lines)
+
+
+@pytest.mark.parametrize("old, named", [
+    ("    default_max_transition : 1.5;\n",
+     "small_tbuf A_Z_positive_unate: the legal range can't be read: .*pin A: no max_transition, and the library "
+     "has no default_max_transition"),
+    ("            max_capacitance : 0.05;\n",
+     "small_inv A_Y_negative_unate: the legal range can't be read: .*pin Y: no max_capacitance"),
+])
+def test_missing_limit_fails_by_name(edited_copy, old, named):
+    deck = FakeDeck()
+    with pytest.raises(FindingError, match=f"shipped corner {CORNER}: {named}"):
+        run_case(deck, kit=CaseKit(ff_n40C_1v95=edited_copy(CASE, old, "")))
+    assert deck.calls == []
+
+
+# ---------------------------------------------------------------------------
 # Sensitivity
 # ---------------------------------------------------------------------------
 
@@ -410,6 +490,9 @@ def test_outputs_are_written(tmp_path):
                     "## 7 Not run"):
         assert section in summary
     assert "The table gives the worst 2 confirmed entries" in summary
+    assert "| legal range |" in summary and "| inside |" in summary
+    assert "| small_inv | A_Y_negative_unate | 20.00 | ff_n40C_1v95 | cell_fall | 1.5 | 0.5 | -120.00 | -100.00 | 0 |" \
+        in summary
     assert all(path.stat().st_size > 0 for path in written)
 
 

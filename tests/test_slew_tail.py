@@ -181,7 +181,7 @@ def test_report_names_its_sections(tmp_path):
     result = FindingResult("ci", [ladder], (0.05,), [("clkbuf_8", "A_X_positive_unate")], [chosen],
                            [SlewFigures("clkbuf_8", "A_X_positive_unate", "rise", "-", (1.71, 1.755, 1.80),
                                         (25.0, 155.0), np.array([[1.1, 1.04, 1.0], [1.2, 1.1, 1.05]]) * 30 * PS)],
-                           [chosen], header.thresholds)
+                           [chosen], header.thresholds, max_transitions=LIMITS)
     written = slew_tail.write_outputs(result, tmp_path, "scaling-audit audit --finding slew-tail --sample ci", "abc")
     assert [path.name for path in written] == ["report.txt", "slew_tail.md", "article_figures.md",
                                               "hidden_tail.png", "receiver_delay.png"]
@@ -192,6 +192,60 @@ def test_report_names_its_sections(tmp_path):
     assert "Supply Voltage Variations" in article and "Table 1" in article and "Waveform Shapes" in article
     assert "| clkbuf_8 | A_X_positive_unate | 1000 | 0.05 | 20% to 80% | 100.00 | 100.00 | 0.00 |" in article
     assert "--sample ci` at commit abc" in (tmp_path / "slew_tail.md").read_text()
+
+
+# Receivers' max_transition in the made-up reports (s)
+LIMITS = {"inv_1": 100 * PS, "clkbuf_8": 1500 * PS}
+
+
+@pytest.mark.parametrize("ramp, shown", [
+    (39.99, "+2.00 ps"),
+    (-39.99, "+2.00 ps"),
+    (40.0, "+5.00 %"),
+    (80.0, "+2.50 %"),
+])
+def test_delay_difference_in_ps_below_40_ps_and_in_percent_from_it(ramp, shown):
+    chosen = replace(point("inv_1", 10 * PS, 0.0), wire_delay=(ramp + 2) * PS, ramp_delay=ramp * PS)
+    assert slew_tail.difference_text(chosen) == shown
+    result = FindingResult("ci", [Ladder(1000.0, 89.3, 3.9e-15, 7.8e-15, "made up")], (0.05,),
+                           [("clkbuf_8", "A_X_positive_unate")], [chosen], max_transitions=LIMITS)
+    summary = slew_tail.summary_markdown(result, "made-up command", "abc")
+    assert f"| clkbuf_8 | A_X_positive_unate | 1 | 0 | 10.00 | 10% | {shown} | {ramp:.2f} |" in summary
+    assert f"2.00 {shown:>10}" in "\n".join(slew_tail.report_lines(result))
+
+
+@pytest.mark.parametrize("slew, above", [(99.99, False), (100.0, False), (100.01, True)])
+def test_far_end_slew_flagged_past_the_receiver_max_transition(slew, above):
+    chosen = point("inv_1", 10 * PS, 0.0)
+    chosen.tail = replace(chosen.tail, slew=slew * PS)
+    assert slew_tail.above_limit(chosen, LIMITS) is above
+    result = FindingResult("ci", [Ladder(1000.0, 89.3, 3.9e-15, 7.8e-15, "made up")], (0.05,),
+                           [("clkbuf_8", "A_X_positive_unate")], [chosen], max_transitions=LIMITS)
+    summary = slew_tail.summary_markdown(result, "made-up command", "abc")
+    assert f"| clkbuf_8 | A_X_positive_unate | 1 | {int(above)} |" in summary
+    assert f"| inv_1 | 1000 | 0.05 | rise | {slew:.2f} | {'yes' if above else 'no'} |" in summary
+    lines = slew_tail.report_lines(result)
+    assert any(re.search(rf"inv_1 +1000 +0\.05 rise rise +{slew:.2f} {'above' if above else '- '}", line)
+               for line in lines)
+    with pytest.raises(FindingError, match="receiver inv_1 has no max_transition"):
+        slew_tail.above_limit(chosen, {"clkbuf_8": 1500 * PS})
+
+
+def test_receiver_max_transition_from_the_shipped_corner():
+    kit = open_kit()
+    header, library = corner_library(kit, wire.CORNER, list(wire.RECEIVERS))
+    for receiver in wire.RECEIVERS:
+        assert slew_tail.receiver_max_transition(library, kit, receiver, header) == pytest.approx(1.5e-9)
+
+    # Without the pin's own value the library default is taken, and without both the receiver is named
+    name = kit.cell_name("inv_1")
+    bare = {name: replace(library[name], pins={**library[name].pins,
+                                               "A": replace(library[name].pins["A"], max_transition=None)})}
+    assert slew_tail.receiver_max_transition(bare, kit, "inv_1", replace(header, default_max_transition=0.75)) \
+        == pytest.approx(0.75e-9)
+    with pytest.raises(FindingError, match="receiver inv_1: .*pin A: no max_transition, and the library has no "
+                                           "default_max_transition"):
+        slew_tail.receiver_max_transition(bare, kit, "inv_1", replace(header, default_max_transition=None))
 
 
 # ---------------------------------------------------------------------------

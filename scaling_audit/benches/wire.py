@@ -360,10 +360,6 @@ class Point:
     def difference(self) -> float:
         return self.wire_delay - self.ramp_delay
 
-    @property
-    def difference_share(self) -> float:
-        return self.difference / self.ramp_delay
-
 
 def read_plots(raw: Path, count: int) -> list:
     try:

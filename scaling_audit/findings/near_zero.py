@@ -16,7 +16,7 @@ from ..cells import AUDITED
 from ..corners import SHIPPED, CornerError
 from ..decks import DeckError
 from ..kit import OLDER_MODELS, KitError, older_kit, short
-from ..liberty.read import Header, LibertyError
+from ..liberty.read import Header, LibertyError, max_capacitance, max_transition
 from ..measure import MeasureError
 from ..rawfile import RawFileError
 from ..simulate import SimulationError, run_all
@@ -100,6 +100,37 @@ def sensitivity(header: Header, slew: float, input_edge: str, vdd: float) -> flo
 
 
 # ---------------------------------------------------------------------------
+# Legal range
+# ---------------------------------------------------------------------------
+
+def legal_limits(corner: ShippedCorner, shipped: ShippedArc) -> tuple[float, float]:
+    """Largest slew and load of an arc's legal range at a corner, in library units."""
+    arc = shipped.arc
+    try:
+        cell = corner.cells[shipped.cell]
+        return (max_transition(corner.header, cell, arc.related_pin),
+                max_capacitance(corner.header, cell, arc.output_pin))
+    except (KeyError, LibertyError) as error:
+        raise FindingError(f"shipped corner {corner.name}: {short(shipped.cell)} {shipped.name}: the legal range "
+                           f"can't be read: {error}") from None
+
+
+def outside_range(slew: float, load: float, limits: tuple[float, float]) -> str:
+    """The limits a point lies past, empty where it is inside; a point exactly at a limit is inside."""
+    slew_limit, load_limit = limits
+    past = []
+    if slew > slew_limit:
+        past.append("slew")
+    if load > load_limit:
+        past.append("load")
+    return ", ".join(past)
+
+
+def range_mark(entry) -> str:
+    return f"outside ({entry.outside})" if entry.outside else "inside"
+
+
+# ---------------------------------------------------------------------------
 # Entries
 # ---------------------------------------------------------------------------
 
@@ -120,6 +151,7 @@ class Entry:
     input_edge: str = ""
     older:   float = float("nan")
     sensitivity: float = float("nan")
+    outside: str = ""                  # limits the entry lies past, empty inside the legal range
 
     @property
     def key(self) -> tuple:
@@ -131,14 +163,16 @@ class Entry:
 
 
 def listed_entries(corner: ShippedCorner) -> list[Entry]:
-    """Every delay entry of a corner below 2 ps, negative ones included."""
+    """Every delay entry of a corner below 2 ps, negative ones included, marked against the legal range."""
     unit = corner.header.time_unit
     found = []
     for (cell, label), shipped in sorted(corner.arcs.items()):
+        limits = legal_limits(corner, shipped)
         for kind, table in sorted(shipped.tables.items()):
             for i, j in zip(*np.nonzero(table.values * unit < LIMIT)):
                 entry = Entry(corner.name, cell, label, kind, float(table.index_1[i]), float(table.index_2[j]),
                               float(table.values[i, j]) * unit, shipped.arc.timing_type)
+                entry.outside = outside_range(entry.slew, entry.load, limits)
                 if shipped.arc.timing_type == "three_state_disable":
                     entry.status = DISABLE_REASON
                 found.append(entry)
@@ -148,6 +182,22 @@ def listed_entries(corner: ShippedCorner) -> list[Entry]:
 def worst_entries(entries, count: int = WORST) -> list[Entry]:
     """Entries of largest shipped minus direct in magnitude; ties go to the smaller key."""
     return sorted(entries, key=lambda entry: (-abs(entry.difference), entry.key))[:count]
+
+
+def pads(result) -> list[tuple[str, str, Entry | None, int]]:
+    """Refuted entry of largest |direct - shipped| inside the legal range of each arc, None where there is none.
+
+    Each row also counts the arc's refuted entries outside the range. Disable
+    arcs are left out as not comparable.
+    """
+    found = []
+    arcs = sorted({(entry.cell, entry.arc) for entry in result.entries if entry.status != DISABLE_REASON})
+    for cell, arc in arcs:
+        refuted = [entry for entry in result.entries if (entry.cell, entry.arc) == (cell, arc)
+                   and entry.status == "refuted"]
+        inside = worst_entries([entry for entry in refuted if not entry.outside], 1)
+        found.append((cell, arc, inside[0] if inside else None, sum(bool(entry.outside) for entry in refuted)))
+    return found
 
 
 def slowest(values: dict[int, float]) -> tuple[float, int]:
@@ -827,6 +877,7 @@ def judge_entries(result: FindingResult, sources: list, shipped: dict[str, Shipp
         for member, corner in enumerate(walk.corners):
             unit = corner.header.time_unit
             arc = walk.arcs[member]
+            limits = legal_limits(corner, arc)
             for kind, table in sorted(arc.tables.items()):
                 for i, j in zip(*np.nonzero(walk.mask)):
                     value = float(table.values[i, j + walk.first]) * unit
@@ -838,6 +889,7 @@ def judge_entries(result: FindingResult, sources: list, shipped: dict[str, Shipp
                         result.negative_direct.append(point)
                     if missed(value, direct):
                         point.sensitivity = sensitivity(corner.header, point.slew, edge, corner.vdd)
+                        point.outside = outside_range(point.slew, point.load, limits)
                         result.misses.append(point)
 
     result.misses.sort(key=lambda entry: entry.key)
@@ -884,6 +936,8 @@ class Count:
     apart:     int = 0     # three-state disable, not comparable
     waiting:   int = 0     # outside the sample
     holes:     int = 0
+    listed_outside: int = 0     # comparable listed entries outside the legal range
+    missed_outside: int = 0
 
 
 def counts(result: FindingResult) -> dict[tuple[str, str], Count]:
@@ -894,6 +948,7 @@ def counts(result: FindingResult) -> dict[tuple[str, str], Count]:
             count.apart += 1
             continue
         count.listed += 1
+        count.listed_outside += bool(entry.outside)
         if entry.status in STATUSES:
             setattr(count, entry.status, getattr(count, entry.status) + 1)
         elif entry.status.startswith("hole"):
@@ -901,7 +956,9 @@ def counts(result: FindingResult) -> dict[tuple[str, str], Count]:
         else:
             count.waiting += 1
     for entry in result.misses:
-        found.setdefault((short(entry.cell), entry.corner), Count()).missed += 1
+        count = found.setdefault((short(entry.cell), entry.corner), Count())
+        count.missed += 1
+        count.missed_outside += bool(entry.outside)
     order = {name: number for number, name in enumerate(SHIPPED)}
     return dict(sorted(found.items(), key=lambda item: (item[0][0], order.get(item[0][1], len(order)))))
 
@@ -911,7 +968,8 @@ def ps(value: float) -> str:
 
 
 ENTRY_HEADING = (f"{'corner':<13} {'cell':<10} {'arc':<26} {'kind':<9} {'slew':>8} {'load fF':>8} "
-                 f"{'shipped':>9} {'direct':>9} {'signs':>5} {'diff':>8} {'ngspice':>9} {'ps/10mV':>7}  side state")
+                 f"{'shipped':>9} {'direct':>9} {'signs':>5} {'diff':>8} {'ngspice':>9} {'ps/10mV':>7}  "
+                 f"{'range':<21} side state")
 
 
 def entry_lines(entries: list[Entry], indent: str = "") -> list[str]:
@@ -923,7 +981,7 @@ def entry_lines(entries: list[Entry], indent: str = "") -> list[str]:
                      f"{entry.slew:8.4g} {entry.load * 1e3:8.4g} {ps(entry.shipped):>9} {ps(entry.direct):>9} "
                      f"{signs:>5} {difference:>8} {ps(entry.older):>9} "
                      f"{'-' if not np.isfinite(entry.sensitivity) else f'{entry.sensitivity * 1e12:.2f}':>7}  "
-                     f"{entry.state or '-'}")
+                     f"{range_mark(entry):<21} {entry.state or '-'}")
     return lines
 
 
@@ -957,6 +1015,10 @@ def explanation() -> list[str]:
         f"ps/10mV: delay change when the input's switching point moves by {SWITCH_STEP * 1e3:g} mV, "
         "ramp x 10 mV / VDD on the straight 0 to 100% input ramp",
         "diff: shipped - direct, in ps; signs: shipped/direct",
+        "range: outside where the slew lies above the related input pin's max_transition (the library's "
+        "default_max_transition where the pin has none) or the load above the output pin's max_capacitance, as "
+        "the corner's shipped Liberty gives them; a point exactly at a limit is inside",
+        "pad: per arc, the largest |direct - shipped| over its refuted entries inside the legal range",
     ]
 
 
@@ -1008,6 +1070,21 @@ def search_lines(result: FindingResult) -> list[str]:
     return lines
 
 
+def pad_text(entry: Entry | None) -> str:
+    return "-" if entry is None else f"{abs(entry.difference) * 1e12:.2f}"
+
+
+def pad_lines(result: FindingResult, indent: str = "") -> list[str]:
+    lines = [indent + f"{'cell':<10} {'arc':<26} {'pad ps':>8}  {'out':>3}  worst refuted entry inside"]
+    for cell, arc, worst, outside in pads(result):
+        where = "-" if worst is None else (f"{worst.corner} {worst.kind} slew {worst.slew:.4g} load "
+                                           f"{worst.load * 1e3:.4g} fF, shipped {ps(worst.shipped)} direct "
+                                           f"{ps(worst.direct)}")
+        lines.append(f"{indent}{short(cell):<10} {arc:<26} {pad_text(worst):>8}  {outside:3d}  {where}")
+    lines.append(f"{indent}out: refuted entries of the arc outside the legal range, left out of the pad")
+    return lines
+
+
 def report_lines(result: FindingResult) -> list[str]:
     lines = [
         f"near-zero entries, sample {result.sample}: {len(result.cells)} cells in {len(result.corners)} shipped "
@@ -1018,11 +1095,13 @@ def report_lines(result: FindingResult) -> list[str]:
 
     lines += ["", "counts per cell and corner",
               f"  {'cell':<10} {'corner':<13} {'listed':>6} {'confirmed':>9} {'refuted':>7} {'missed':>6} "
-              f"{'no sample':>9} {'holes':>5} {'disable':>7}"]
+              f"{'no sample':>9} {'holes':>5} {'disable':>7} {'out listed':>10} {'out missed':>10}"]
     for (cell, corner), count in counts(result).items():
         lines.append(f"  {cell:<10} {corner:<13} {count.listed:6d} {count.confirmed:9d} {count.refuted:7d} "
-                     f"{count.missed:6d} {count.waiting:9d} {count.holes:5d} {count.apart:7d}")
-    lines.append("  no sample: outside this sample; disable: listed apart")
+                     f"{count.missed:6d} {count.waiting:9d} {count.holes:5d} {count.apart:7d} "
+                     f"{count.listed_outside:10d} {count.missed_outside:10d}")
+    lines.append("  no sample: outside this sample; disable: listed apart; out: listed or missed entries outside "
+                 "the legal range")
     searched = sorted({(corner, short(cell)) for corner, cell, _ in result.searched})
     lines.append("  missed entries were searched at: " +
                  (", ".join(f"{cell} {corner}" for corner, cell in searched) or "no corner in this sample"))
@@ -1045,6 +1124,7 @@ def report_lines(result: FindingResult) -> list[str]:
         lines += ["", f"worst {len(chosen)} {status}"] + entry_lines(chosen, "  ")
     chosen = worst_entries(result.misses)
     lines += ["", f"worst {len(chosen)} missed"] + entry_lines(chosen, "  ")
+    lines += ["", "pad per arc, refuted entries inside the legal range"] + pad_lines(result, "  ")
 
     judged_entries = [entry for entry in result.entries if entry.status in STATUSES]
     if judged_entries:
@@ -1054,7 +1134,7 @@ def report_lines(result: FindingResult) -> list[str]:
     apart = [entry for entry in result.entries if entry.status == DISABLE_REASON]
     lines += ["", f"three-state disable entries ({len(apart)}), {DISABLE_REASON}"]
     lines += [f"  {entry.corner} {short(entry.cell)} {entry.arc} {entry.kind} slew {entry.slew:.4g} "
-              f"load {entry.load * 1e3:.4g} fF {ps(entry.shipped)} ps" for entry in apart]
+              f"load {entry.load * 1e3:.4g} fF {ps(entry.shipped)} ps {range_mark(entry)}" for entry in apart]
     waiting = [entry for entry in result.entries if entry.status == "not run in this sample"]
     if waiting:
         lines += ["", f"listed entries not run in this sample ({len(waiting)})"] + entry_lines(waiting, "  ")
@@ -1065,13 +1145,15 @@ def report_lines(result: FindingResult) -> list[str]:
 
 def markdown_entries(entries: list[Entry], verdict: bool = True) -> list[str]:
     heading = ("| corner | cell | arc | kind | slew (ns) | load (fF) | shipped | direct | shipped - direct | "
-               + ("verdict | " if verdict else "") + f"{OLDER_MODELS} | ps per 10 mV | side state |")
-    lines = [heading, "|---|---|---|---|---:|---:|---:|---:|---:|" + ("---|" if verdict else "") + "---:|---:|---|"]
+               + ("verdict | " if verdict else "") + f"{OLDER_MODELS} | ps per 10 mV | legal range | side state |")
+    lines = [heading, "|---|---|---|---|---:|---:|---:|---:|---:|" + ("---|" if verdict else "")
+             + "---:|---:|---|---|"]
     for entry in entries:
         figure = f"{entry.sensitivity * 1e12:.2f}" if np.isfinite(entry.sensitivity) else "-"
         lines.append(f"| {entry.corner} | {short(entry.cell)} | {entry.arc} | {entry.kind} | {entry.slew:.4g} | "
                      f"{entry.load * 1e3:.4g} | {ps(entry.shipped)} | {ps(entry.direct)} | {ps(entry.difference)} | "
-                     + (f"{entry.status} | " if verdict else "") + f"{ps(entry.older)} | {figure} | {entry.state} |")
+                     + (f"{entry.status} | " if verdict else "")
+                     + f"{ps(entry.older)} | {figure} | {range_mark(entry)} | {entry.state} |")
     return lines
 
 
@@ -1102,16 +1184,25 @@ def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
         "times 10 mV over VDD. Three-state disable entries are listed apart as not comparable, because the kit does "
         "not state its definition of that delay. " + KIT_Z_RULE,
         "",
+        "An entry lies outside the legal range where its slew is above the max_transition of the arc's related "
+        "input pin, or above the library's default_max_transition where that pin has none, or where its load is "
+        "above the max_capacitance of the output pin, each as the corner's shipped Liberty gives it. An entry "
+        "exactly at a limit is inside. No legal path reads an entry outside the range, so such entries are marked "
+        "in every table and left out of the pads of section 4.",
+        "",
         "## 2 Counts",
         "",
-        "The table gives the entries of each cell and corner.",
+        "The table gives the entries of each cell and corner. The last two columns count the listed and the missed "
+        "entries that lie outside the legal range.",
         "",
-        "| cell | corner | listed | confirmed | refuted | missed | outside the sample | holes | disable, apart |",
-        "|---|---|---:|---:|---:|---:|---:|---:|---:|",
+        "| cell | corner | listed | confirmed | refuted | missed | outside the sample | holes | disable, apart | "
+        "listed, outside the range | missed, outside the range |",
+        "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|",
     ]
     for (cell, corner), count in counts(result).items():
         lines.append(f"| {cell} | {corner} | {count.listed} | {count.confirmed} | {count.refuted} | {count.missed} | "
-                     f"{count.waiting} | {count.holes} | {count.apart} |")
+                     f"{count.waiting} | {count.holes} | {count.apart} | {count.listed_outside} | "
+                     f"{count.missed_outside} |")
     lines += ["", "The table gives, per cell and corner, the slew and load region of the negative shipped entries "
               "and of the negative direct delays on the searched points.", "",
               "| cell | corner | shipped negative | direct negative |", "|---|---|---|---|"]
@@ -1127,7 +1218,7 @@ def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
         lines += ["```", title] + report.histogram_lines(total, "  ", DIFFERENCE_LABELS, "shipped - direct") + \
             ["```", ""]
 
-    lines += ["## 4 Worst entries", ""]
+    lines += ["## 4 Worst entries and pads", ""]
     for status in ("confirmed", "refuted"):
         chosen = worst_entries([entry for entry in result.entries if entry.status == status])
         lines += [f"The table gives the worst {len(chosen)} {status} entries by the size of shipped minus direct, "
@@ -1135,6 +1226,21 @@ def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
     chosen = worst_entries(result.misses)
     lines += [f"The table gives the worst {len(chosen)} missed entries, in ps. A missed entry is not run with "
               f"`{OLDER_MODELS}`.", ""] + markdown_entries(chosen, verdict=False) + [""]
+    lines += ["The table gives, per arc, the pad that covers its worst refuted entry inside the legal range, which "
+              "is the largest |direct - shipped| over those entries, in ps, and the entry that sets it. A dash marks "
+              "an arc with no refuted entry inside the range in this run. The last column counts the refuted "
+              "entries outside the range, which the pad leaves out.", "",
+              "| cell | arc | pad (ps) | corner | kind | slew (ns) | load (fF) | shipped | direct | "
+              "refuted, outside the range |",
+              "|---|---|---:|---|---|---:|---:|---:|---:|---:|"]
+    for cell, arc, worst, outside in pads(result):
+        if worst is None:
+            lines.append(f"| {short(cell)} | {arc} | - | - | - | - | - | - | - | {outside} |")
+            continue
+        lines.append(f"| {short(cell)} | {arc} | {pad_text(worst)} | {worst.corner} | {worst.kind} | "
+                     f"{worst.slew:.4g} | {worst.load * 1e3:.4g} | {ps(worst.shipped)} | {ps(worst.direct)} | "
+                     f"{outside} |")
+    lines.append("")
 
     lines += ["## 5 Judged entries", "",
               f"The table gives every judged entry in ps, with the `{OLDER_MODELS}` value for attribution only.", ""]

@@ -19,7 +19,7 @@ from ..benches.wire import (ARTICLE_PAIR, CORNER, HOLD_OHMS, LENGTHS, LET_GO, RE
 from ..characterise import TABLE_EDGE
 from ..corners import Corner, CornerError, parse_corner
 from ..kit import KitError, short
-from ..liberty.read import Header, LibertyError
+from ..liberty.read import Header, LibertyError, max_transition
 from ..shipped_tables import corner_library, liberty_pin_capacitance, matching_timing, three_state_outputs
 from ..simulate import run_all
 from ..spef import WIRE_LAYER
@@ -110,6 +110,14 @@ def receiver_capacitance(library: dict, kit, receiver: str) -> float:
     if value is None:
         raise FindingError(f"{receiver} has no capacitance on pin {RECEIVERS[receiver][0]}")
     return float(value)
+
+
+def receiver_max_transition(library: dict, kit, receiver: str, header: Header) -> float:
+    """max_transition of the receiving pin, or the library default, in seconds."""
+    try:
+        return max_transition(header, library[kit.cell_name(receiver)], RECEIVERS[receiver][0]) * header.time_unit
+    except LibertyError as error:
+        raise FindingError(f"receiver {receiver}: no max_transition to flag far-end slews against: {error}") from None
 
 
 def plan_arc(cell, arc, slews, wires: list[Ladder], header: Header, receivers: dict[str, float]) -> WirePlan:
@@ -359,6 +367,7 @@ class FindingResult:
     cells:    tuple = DRIVERS
     kinds:    dict = field(default_factory=dict)         # (cell, arc) -> bench kind
     skipped:  list[str] = field(default_factory=list)    # arcs that do not drive the wire, with the reason
+    max_transitions: dict = field(default_factory=dict)  # receiver -> max_transition of its input pin (s)
 
 
 def check_cells(cells) -> tuple[str, ...]:
@@ -440,6 +449,7 @@ def plan_finding(kit, sample: str, cells=DRIVERS) -> tuple[FindingResult, Header
     except (LibertyError, KitError) as error:
         raise FindingError(f"shipped corner {CORNER}: {error}") from None
     receivers = {receiver: receiver_capacitance(library, kit, receiver) for receiver in RECEIVERS}
+    limits = {receiver: receiver_max_transition(library, kit, receiver, header) for receiver in RECEIVERS}
     arcs, skipped = chosen_arcs(kit, chosen, library, cells)
     plans = [plan_arc(cell, arc, chosen.slews, wires, header, receivers) for cell, arc in arcs]
     for plan in plans:
@@ -447,7 +457,8 @@ def plan_finding(kit, sample: str, cells=DRIVERS) -> tuple[FindingResult, Header
     figures = figure_arcs(kit, library, chosen, cells)
     result = FindingResult(sample, wires, chosen.slews, [(short(plan.cell), plan.label) for plan in plans],
                            thresholds=header.thresholds, cells=cells, skipped=skipped,
-                           kinds={(short(plan.cell), plan.label): plan.kind for plan in plans})
+                           kinds={(short(plan.cell), plan.label): plan.kind for plan in plans},
+                           max_transitions=limits)
     result.estimate = estimate_seconds(plans, figures)[2]
     return result, header, plans, figures, library
 
@@ -531,6 +542,18 @@ def ps(value: float) -> str:
     return "-" if not np.isfinite(value) else f"{value * 1e12:.2f}"
 
 
+def above_limit(point: Point, limits: dict) -> bool:
+    """True where the far-end slew lies above the receiver's max_transition; a slew exactly at it is inside."""
+    if point.receiver not in limits:
+        raise FindingError(f"receiver {point.receiver} has no max_transition, so its far-end slews can't be flagged")
+    return point.tail.slew > limits[point.receiver]
+
+
+def difference_text(point: Point) -> str:
+    """Receiver delay difference in ps where the ramp's delay is under 40 ps in magnitude, else in % of it."""
+    return report.shown_error(point.wire_delay, point.ramp_delay)
+
+
 def arc_points(result: FindingResult) -> dict[tuple[str, str], list[Point]]:
     found = {key: [] for key in result.arcs}
     for point in result.points:
@@ -546,21 +569,22 @@ def histograms(points: list[Point]) -> tuple[np.ndarray, np.ndarray]:
     return tails, differences
 
 
-POINT_HEADING = (f"{'receiver':<9} {'wire um':>7} {'slew ns':>7} {'in':<4} {'far':<4} {'slew':>8} "
+POINT_HEADING = (f"{'receiver':<9} {'wire um':>7} {'slew ns':>7} {'in':<4} {'far':<4} {'slew':>8} {'max_tr':<6} "
                  f"{'to 95%':>8} {'ramp':>8} {'to 98%':>8} {'ramp':>8} {'hidden':>8} {'share':>6} "
-                 f"{'rx wire':>8} {'rx ramp':>8} {'diff':>7} {'diff %':>7} {'slew w':>8} {'slew r':>8}  side state")
+                 f"{'rx wire':>8} {'rx ramp':>8} {'diff':>7} {'shown':>10} {'slew w':>8} {'slew r':>8}  side state")
 
 
-def point_lines(points: list[Point], indent: str = "") -> list[str]:
+def point_lines(points: list[Point], limits: dict, indent: str = "") -> list[str]:
     lines = [indent + POINT_HEADING]
     for point in points:
         tail = point.tail
+        flag = "above" if above_limit(point, limits) else "-"
         lines.append(
             f"{indent}{point.receiver:<9} {point.length:7g} {point.slew:7g} {point.input_edge:<4} {tail.edge:<4} "
-            f"{ps(tail.slew):>8} {ps(tail.beyond(0.95)):>8} {ps(tail.ramp[0.95] - tail.far):>8} "
+            f"{ps(tail.slew):>8} {flag:<6} {ps(tail.beyond(0.95)):>8} {ps(tail.ramp[0.95] - tail.far):>8} "
             f"{ps(tail.beyond(0.98)):>8} {ps(tail.ramp[0.98] - tail.far):>8} {ps(point.hidden):>8} "
             f"{100 * point.hidden_share:5.0f}% {ps(point.wire_delay):>8} {ps(point.ramp_delay):>8} "
-            f"{ps(point.difference):>7} {100 * point.difference_share:+6.1f}% {ps(point.wire_slew):>8} "
+            f"{ps(point.difference):>7} {difference_text(point):>10} {ps(point.wire_slew):>8} "
             f"{ps(point.ramp_slew):>8}  {point.state}")
     return lines
 
@@ -588,6 +612,11 @@ def bench_notes(result) -> list[str]:
     return [note for kind, note in BENCH_NOTES.items() if kind in result.kinds.values()]
 
 
+def limit_text(result) -> str:
+    return ", ".join(f"{receiver} {RECEIVERS[receiver][0]} {ps(limit)} ps"
+                     for receiver, limit in result.max_transitions.items())
+
+
 def explanation(result) -> list[str]:
     return [
         f"corner {CORNER}; every side state runs, and each receiver, wire, input slew, input edge and far-end edge "
@@ -596,7 +625,10 @@ def explanation(result) -> list[str]:
         "reached last to that share of the swing, measured and on a straight ramp of the same slew",
         "hidden: the measured time to 98% less the ramp's, in ps and as a share of the slew",
         "rx wire and rx ramp: receiver delay driven by the far-end waveform, and by a straight ramp of the "
-        "measured slew in a second run; diff is wire less ramp, in ps and in % of the ramp's",
+        "measured slew in a second run; diff is wire less ramp in ps, and shown gives it in ps where the ramp's "
+        f"delay is under {report.PS_BELOW * 1e12:g} ps in magnitude, else in % of the ramp's",
+        "max_tr: above where the far-end slew lies above the max_transition of the receiver's input pin ("
+        + limit_text(result) + "); a slew exactly at it is inside",
     ] + bench_notes(result)
 
 
@@ -644,17 +676,20 @@ def report_lines(result: FindingResult) -> list[str]:
     lines += ["", "receiver delay difference, every point"] + \
         report.histogram_lines(total_differences, "  ", DELAY_LABELS, "wire - ramp")
 
+    limits = result.max_transitions
     for (cell, label), points in arc_points(result).items():
         tails, differences = histograms(points)
-        lines += ["", f"{cell} {label}: {len(points)} points"]
+        above = sum(above_limit(point, limits) for point in points)
+        lines += ["", f"{cell} {label}: {len(points)} points, {above} far-end slews above the receiver's "
+                      "max_transition"]
         lines += report.histogram_lines(tails, "  ", TAIL_LABELS, "hidden")
         lines += report.histogram_lines(differences, "  ", DELAY_LABELS, "wire - ramp")
-        lines += ["  worst hidden tails"] + point_lines(worst_tails(points), "    ")
-        lines += ["  worst receiver delay differences"] + point_lines(worst_differences(points), "    ")
+        lines += ["  worst hidden tails"] + point_lines(worst_tails(points), limits, "    ")
+        lines += ["  worst receiver delay differences"] + point_lines(worst_differences(points), limits, "    ")
 
     lines += [""] + figure_lines(result)
     if result.points:
-        lines += ["", "every point"] + point_lines(sorted(result.points, key=lambda point: point.key), "  ")
+        lines += ["", "every point"] + point_lines(sorted(result.points, key=lambda point: point.key), limits, "  ")
     if result.holes:
         lines += ["", f"holes ({len(result.holes)}), no figure given:"] + [f"  {hole}" for hole in result.holes]
     return lines
@@ -677,7 +712,12 @@ def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
         "",
         f"The hidden tail is the time from the upper slew threshold to 98% of the swing, less the same time on a "
         f"straight ramp of the measured slew. The receiver is run twice, once on the far-end waveform and once on "
-        f"that ramp in place of the wire, and the delay difference is the first less the second.",
+        f"that ramp in place of the wire, and the delay difference is the first less the second. The difference is "
+        f"given in % of the ramp's receiver delay where that delay is at least {report.PS_BELOW * 1e12:g} ps in "
+        f"magnitude, and in ps elsewhere, because a percentage of a near-zero delay means nothing.",
+        "",
+        f"A far-end slew above the max_transition of the receiver's input pin at {CORNER} ({limit_text(result)}) "
+        "is flagged, because no legal path drives the receiver with it. A slew exactly at the limit is inside.",
         "",
         "## 2 Wires",
         "",
@@ -689,26 +729,31 @@ def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
     ]
     lines += [f"| {ladder.length:g} | {ladder.resistance:.1f} | {ladder.capacitance * 1e15:.2f} |"
               for ladder in result.wires]
+    limits = result.max_transitions
     lines += ["", "## 3 Arcs", "",
               "The table gives, per arc, the largest hidden tail and the largest receiver delay difference in "
-              "magnitude over its points.", "",
-              "| cell | arc | points | hidden tail (ps) | share of slew | delay difference (ps) | % |",
-              "|---|---|---:|---:|---:|---:|---:|"]
+              "magnitude over its points, with the ramp's receiver delay at that point, and the number of far-end "
+              "slews above the receiver's max_transition.", "",
+              "| cell | arc | points | slews above max_transition | hidden tail (ps) | share of slew | "
+              "delay difference | receiver ramp (ps) |",
+              "|---|---|---:|---:|---:|---:|---:|---:|"]
     for (cell, label), points in arc_points(result).items():
         if not points:
-            lines.append(f"| {cell} | {label} | 0 | - | - | - | - |")
+            lines.append(f"| {cell} | {label} | 0 | - | - | - | - | - |")
             continue
         tail, difference = worst_tails(points, 1)[0], worst_differences(points, 1)[0]
-        lines.append(f"| {cell} | {label} | {len(points)} | {ps(tail.hidden)} | {100 * tail.hidden_share:.0f}% | "
-                     f"{ps(difference.difference)} | {100 * difference.difference_share:+.1f} |")
+        above = sum(above_limit(point, limits) for point in points)
+        lines.append(f"| {cell} | {label} | {len(points)} | {above} | {ps(tail.hidden)} | "
+                     f"{100 * tail.hidden_share:.0f}% | {difference_text(difference)} | "
+                     f"{ps(difference.ramp_delay)} |")
     lines += ["", "## 4 Worst points", "", "The table gives the five largest hidden tails over every arc.", "",
-              "| cell | arc | receiver | wire (um) | input slew (ns) | far edge | slew (ps) | hidden (ps) | "
-              "receiver wire (ps) | receiver ramp (ps) |",
-              "|---|---|---|---:|---:|---|---:|---:|---:|---:|"]
+              "| cell | arc | receiver | wire (um) | input slew (ns) | far edge | slew (ps) | above max_transition | "
+              "hidden (ps) | receiver wire (ps) | receiver ramp (ps) |",
+              "|---|---|---|---:|---:|---|---:|---|---:|---:|---:|"]
     for point in worst_tails(result.points):
         lines.append(f"| {short(point.cell)} | {point.arc} | {point.receiver} | {point.length:g} | {point.slew:g} | "
-                     f"{point.tail.edge} | {ps(point.tail.slew)} | {ps(point.hidden)} | {ps(point.wire_delay)} | "
-                     f"{ps(point.ramp_delay)} |")
+                     f"{point.tail.edge} | {ps(point.tail.slew)} | {'yes' if above_limit(point, limits) else 'no'} | "
+                     f"{ps(point.hidden)} | {ps(point.wire_delay)} | {ps(point.ramp_delay)} |")
     if result.holes:
         lines += ["", "## 5 Holes", "", "These runs failed, and their points have no figure.", ""]
         lines += [f"- {hole}" for hole in result.holes]

@@ -57,6 +57,7 @@ class Header:
     nom_voltage:             float
     nom_temperature:         float
     nom_process:             float
+    default_max_transition:  float | None = None
     templates:               dict[str, Template] = field(default_factory=dict, compare=False, repr=False)
 
 
@@ -376,6 +377,7 @@ def _header(path: Path, library: Group) -> Header:
         nom_voltage=_required_number(library, "nom_voltage", where),
         nom_temperature=_required_number(library, "nom_temperature", where),
         nom_process=_required_number(library, "nom_process", where),
+        default_max_transition=_optional_number(library, "default_max_transition", where),
         templates=templates,
     )
 
@@ -602,3 +604,39 @@ def read_cells(path, cells: list[str]) -> dict[str, Cell]:
 def read_library(kit, corner: str, cells) -> tuple[Header, dict[str, Cell]]:
     names = [kit.cell_name(cell) for cell in ([cells] if isinstance(cells, str) else cells)]
     return _read(kit.liberty(corner), names)
+
+
+# ---------------------------------------------------------------------------
+# Design limits
+# ---------------------------------------------------------------------------
+
+def _limit_pin(header: Header, cell: Cell, pin: str) -> Pin:
+    if pin not in cell.pins:
+        raise LibertyError(f"{header.path}: cell {cell.name}: pin {pin} is not in the cell")
+    return cell.pins[pin]
+
+
+def _positive(value: float, name: str, where: str) -> float:
+    if not value > 0:
+        raise LibertyError(f"{where}: {name} {value:g} is not positive")
+    return value
+
+
+def max_transition(header: Header, cell: Cell, pin: str) -> float:
+    """A pin's max_transition, else the library's default_max_transition, in the library's time unit."""
+    found = _limit_pin(header, cell, pin)
+    where = f"{header.path}: cell {cell.name}: pin {pin}"
+    if found.max_transition is not None:
+        return _positive(found.max_transition, "max_transition", where)
+    if header.default_max_transition is None:
+        raise LibertyError(f"{where}: no max_transition, and the library has no default_max_transition")
+    return _positive(header.default_max_transition, "default_max_transition", where)
+
+
+def max_capacitance(header: Header, cell: Cell, pin: str) -> float:
+    """A pin's own max_capacitance, in the library's capacitance unit."""
+    found = _limit_pin(header, cell, pin)
+    where = f"{header.path}: cell {cell.name}: pin {pin}"
+    if found.max_capacitance is None:
+        raise LibertyError(f"{where}: no max_capacitance")
+    return _positive(found.max_capacitance, "max_capacitance", where)

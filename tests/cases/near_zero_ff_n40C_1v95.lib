@@ -21,6 +21,7 @@ library ("near_zero_ff_n40C_1v95") {
     nom_process : 1.0;
     nom_temperature : -40.0;
     nom_voltage : 1.95;
+    default_max_transition : 1.5;
     lu_table_template ("grid_3_3") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
@@ -33,10 +34,12 @@ library ("near_zero_ff_n40C_1v95") {
         pin ("A") {
             direction : "input";
             capacitance : 0.002;
+            max_transition : 1.5;
         }
         pin ("Y") {
             direction : "output";
             function : "(!A)";
+            max_capacitance : 0.05;
             timing () {
                 related_pin : "A";
                 timing_sense : "negative_unate";
@@ -88,6 +91,7 @@ library ("near_zero_ff_n40C_1v95") {
             function : "(A)";
             three_state : "(TE_B)";
             capacitance : 0.005;
+            max_capacitance : 0.01;
             timing () {
                 related_pin : "A";
                 timing_sense : "positive_unate";

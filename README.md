@@ -72,8 +72,8 @@ The command line has eight subcommands, and `audit` computes one finding at a ti
 | `scaling-audit extract [--check]` | extracts the cells into `netlists/extracted/` and compares each with the kit's schematic, or with `--check` re-extracts into `build/extract/` and fails on any difference from the committed netlists |
 | `scaling-audit audit --finding supply [--sample ci\|full]` | compares linear interpolation between shipped supply corners, and the other three columns of the supply finding, with direct runs every 20 mV, and writes text and PNG histograms under `build/findings/supply/` |
 | `scaling-audit audit --finding temperature [--sample ci\|full]` | runs every arc at -40, -20, 0, 25, 55, 85, 100 and 125 C at the shipped supplies, fits the delay slope of each point, sets the kit's two-temperature slope beside it, reports inversion and the supply where the median slope changes sign, and writes text and PNG histograms under `build/findings/temperature/` |
-| `scaling-audit audit --finding near-zero [--sample ci\|listed\|full]` | lists every cell_rise and cell_fall entry below 2 ps of the nine cells in the sixteen shipped corners, runs each at its own corner, slew and load on the slowest side state, confirms it within 2 ps or refutes it, runs it again with `libs.tech/ngspice` for attribution, walks each slew row of the searched grids for entries that the direct run puts below 2 ps, and writes text and PNG histograms under `build/findings/near_zero/`; `--corners` narrows it to the named shipped corners |
-| `scaling-audit audit --finding slew-tail [--sample ci\|full] [--cells CELL ...]` | drives the output arcs of a2111oi_2, mux2i_1, fa_1, clkbuf_8, ebufn_4 (A to Z and the TE_B enable arc) and sdfxtp_1 (CLK to Q), or of the named cells, through ten-section met2 wires of 500, 1000 and 2000 um into inv_1 and clkbuf_8 at tt_025C_1v80, reports the far end's tail past the upper slew threshold against a straight ramp of the same slew and the receivers' delay on the real waveform against that ramp, recomputes the reference article's figures beside its values, and writes text and PNG histograms under `build/findings/slew_tail/` |
+| `scaling-audit audit --finding near-zero [--sample ci\|listed\|full]` | lists every cell_rise and cell_fall entry below 2 ps of the nine cells in the sixteen shipped corners, runs each at its own corner, slew and load on the slowest side state, confirms it within 2 ps or refutes it, runs it again with `libs.tech/ngspice` for attribution, walks each slew row of the searched grids for entries that the direct run puts below 2 ps, marks the entries outside the max_transition and max_capacitance of the shipped corner, gives each arc the pad that covers its worst refuted entry inside them, and writes text and PNG histograms under `build/findings/near_zero/`; `--corners` narrows it to the named shipped corners |
+| `scaling-audit audit --finding slew-tail [--sample ci\|full] [--cells CELL ...]` | drives the output arcs of a2111oi_2, mux2i_1, fa_1, clkbuf_8, ebufn_4 (A to Z and the TE_B enable arc) and sdfxtp_1 (CLK to Q), or of the named cells, through ten-section met2 wires of 500, 1000 and 2000 um into inv_1 and clkbuf_8 at tt_025C_1v80, reports the far end's tail past the upper slew threshold against a straight ramp of the same slew, flags far-end slews above the receiver's max_transition, and gives the receivers' delay on the real waveform against that ramp, recomputes the reference article's figures beside its values, and writes text and PNG histograms under `build/findings/slew_tail/` |
 | `scaling-audit audit --full [--corners ...] [--cells ...]` | characterises the nine cells at the sixteen shipped corners and ss_085C_1v52 into `build/full/CORNER`, runs the unseen-point gate at each, keeps each shipped corner whose kit median is at most 10%, writes `build/full/signoff.toml`, `pending_rows` and `report.md`, and runs `signoff run signoff/full.toml` |
 | `scaling-audit peer`              | extracts the nine cells with klayout-pex (after `bash extract/peer_env.sh`) and writes the capacitance per net of both extractors to `build/reports/extraction_peer.md`; it gates nothing |
 | `scaling-audit pending`           | prints `signoff/pending` and fails when an accuracy check stands on it                                                        |

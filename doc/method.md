@@ -165,6 +165,8 @@ Each listed entry is run once more with the older `libs.tech/ngspice` model libr
 
 Three-state disable entries are listed apart as not comparable, because the kit does not state its definition of that delay. An entry of ebufn_4's three-state output runs with the deck load equal to its index load less the kit's own Z capacitance at the entry's corner (section 12). ebufn_4's A to Z and enable arcs are searched like the others. An index load at or below the kit's Z at the corner has no external load, so each row's walk starts at the first load above it, and the report names the skipped loads.
 
+Every listed and missed entry is marked against the legal range of its arc at its corner. It lies outside where its slew is above the max_transition of the related input pin, or above the library's default_max_transition where that pin has none, or where its load is above the max_capacitance of the output pin, each read from the corner's shipped Liberty. An entry exactly at a limit is inside. A limit that cannot be read stops the finding before any deck runs, with the corner, arc and pin named. The pad of an arc is the largest |direct - shipped| over its refuted entries inside the range, given in ps with the entry that sets it, because no legal path reads an entry outside the range.
+
 Missed entries are searched along each slew row from its smallest load while some side state is below 2 ps, and one load past the first where none is. The row ends there if every delay rises, and is otherwise walked to its last load and named. An arc whose grid past its first two loads costs less than two model loads runs whole in one deck. The samples are set out below.
 
 | sample | listed entries run                                         | searched for missed entries                                    |
@@ -185,7 +187,7 @@ The slew-tail finding runs at tt_025C_1v80. Each arc drives a met2 line at minim
 |        1000 |              893 |             77.9 |
 |        2000 |             1786 |            155.8 |
 
-These follow from 0.893 ohm and 0.0779 fF per um. The line ends at inv_1, and a second branch of the same deck ends at clkbuf_8, each receiver loaded with 5 fF. Every side state runs, and each point keeps the state whose far end crosses the delay threshold last. The hidden tail is the time from the upper slew threshold to 98% of the swing, less the same time on a straight ramp of the measured slew. A second deck drives each receiver with that ramp in place of the wire, and the delay difference is the receiver's delay on the real waveform less its delay on the ramp.
+These follow from 0.893 ohm and 0.0779 fF per um. The line ends at inv_1, and a second branch of the same deck ends at clkbuf_8, each receiver loaded with 5 fF. Every side state runs, and each point keeps the state whose far end crosses the delay threshold last. The hidden tail is the time from the upper slew threshold to 98% of the swing, less the same time on a straight ramp of the measured slew. A second deck drives each receiver with that ramp in place of the wire, and the delay difference is the receiver's delay on the real waveform less its delay on the ramp. The difference is given in % of the ramp's delay where that delay is at least 40 ps in magnitude, and in ps elsewhere. A far-end slew above the max_transition of the receiver's input pin (1.5 ns on A of both receivers at tt_025C_1v80) is flagged, because no legal path drives the receiver with it.
 
 ebufn_4 drives the wire from A with TE_B low, and from its enable arc. The enable arc starts with Z released and the wire held at the opposite level through 1 kohm until the enable ramp begins. The disable arc is not run, because it releases Z. The windows of ebufn_4 are sized from the shipped tables at the wire and receiver capacitance plus Z's shipped pin capacitance, which the kit's index counts. The deck adds nothing for Z, because the extracted netlist holds it. sdfxtp_1 CLK to Q runs on the flip-flop bench of the characterisation.
 
