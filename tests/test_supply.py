@@ -471,6 +471,110 @@ def test_ebufn_4_runs_a_to_z_and_enable_and_lists_the_disable_apart(tmp_path):
     assert "| ebufn_4 | TE_B_Z_positive_unate (three_state_disable) |" in supply.summary_markdown(result, "c", "r")
 
 
+# ---------------------------------------------------------------------------
+# Derates
+# ---------------------------------------------------------------------------
+
+def point(supply_mv: int, kind: str = "cell_rise") -> supply.Point:
+    return supply.Point("small_buf", "A_X_positive_unate", kind, 0.2, 0.004, supply_mv)
+
+
+def test_derate_picks_largest_and_smallest_both_orders():
+    predicted = np.array([100.0, 80.0, 50.0]) * PS
+    direct = np.array([95.0, 92.0, 51.0]) * PS
+    points = [point(1460), point(1480), point(1500)]
+    for order in ([0, 1, 2], [2, 1, 0]):
+        bounds = supply.derate(predicted[order], direct[order], [points[n] for n in order])
+        assert bounds.late == pytest.approx(92.0 / 80.0, rel=1e-12)
+        assert bounds.late_at.supply_mv == 1480 and bounds.setup == "optimistic"
+        assert bounds.early == pytest.approx(0.95, rel=1e-12)
+        assert bounds.early_at.supply_mv == 1460 and bounds.hold == "optimistic"
+
+    # Direct below predicted everywhere: no setup risk, and the early derate is the one to apply
+    bounds = supply.derate(predicted, predicted * np.array([0.9, 0.7, 0.8]), points)
+    assert (bounds.late, bounds.setup) == (pytest.approx(0.9), "pessimistic")
+    assert (bounds.early, bounds.hold) == (pytest.approx(0.7), "optimistic")
+
+
+@pytest.mark.parametrize("value", [0.0, -1.5 * PS])
+def test_derate_fails_on_a_predicted_delay_at_or_below_zero(value):
+    predicted = np.array([40.0 * PS, value, 30.0 * PS])
+    points = [point(1460), point(1480, "cell_fall"), point(1500)]
+    with pytest.raises(FindingError) as caught:
+        supply.derate(predicted, np.full(3, 35.0 * PS), points)
+    assert "small_buf A_X_positive_unate cell_fall, slew 0.2 ns, load 0.004 pF, 1.48 V" in str(caught.value)
+    assert "at or below zero" in str(caught.value)
+
+
+def test_flow_derate_by_hand():
+    low_table = Table([0.1, 1.0], [0.01, 0.09], [[0.11, 0.23], [0.37, 0.52]])
+    high_table = Table([0.1, 1.0], [0.01, 0.09], [[0.08, 0.17], [0.26, 0.39]])
+    family = next(family for family in supply.families() if family.label == "ss -40 C")
+    pair = supply.Pair(family, parse_corner("ss_n40C_1v44"), parse_corner("ss_n40C_1v60"))
+
+    # Entries 0.37 ns at 1.44 V and 0.26 ns at 1.60 V; flow at 1.48 V is 0.37 - 0.25 x 0.11 = 0.3425 ns
+    # and at 1.56 V 0.37 - 0.75 x 0.11 = 0.2875 ns, against direct runs of 0.36 and 0.27 ns
+    supplies = np.array([1480, 1560])
+    predicted = supply.flow_prediction(low_table, high_table, 1440, 1600, [1.0], [0.01], supplies) * 1e-9
+    direct = np.array([0.36, 0.27]).reshape(2, 1, 1) * 1e-9
+
+    def block(kind, truth):
+        return supply.Block("flow", "small_buf", "A_X_positive_unate", kind, pair, supplies, np.array([1.0]),
+                            np.array([0.01]), predicted, truth, np.zeros(predicted.shape, dtype=bool))
+
+    # A transition block far off the prediction must not move a delay derate
+    result = supply.FindingResult("ci", ["small_buf"], [pair], {},
+                                  [block("cell_rise", direct), block("rise_transition", 10 * direct)])
+    [found] = supply.family_derates(result)["ss -40 C"]
+    assert (found.method, found.points) == ("flow", 2)
+    assert found.derate.late == pytest.approx(0.36 / 0.3425, rel=1e-12)
+    assert found.derate.late_at == supply.Point("small_buf", "A_X_positive_unate", "cell_rise", 1.0, 0.01, 1480)
+    assert found.derate.early == pytest.approx(0.27 / 0.2875, rel=1e-12)
+    assert found.derate.early_at.supply_mv == 1560
+    assert (found.derate.setup, found.derate.hold) == ("optimistic", "optimistic")
+
+    markdown = supply.summary_markdown(result, "c", "r")
+    assert "| small_buf | A_X_positive_unate | flow | 2 | 1.0511 | cell_rise, slew 1 ns, load 0.01 pF, 1.48 V | " \
+           "optimistic | 0.9391 | cell_rise, slew 1 ns, load 0.01 pF, 1.56 V | optimistic |" in markdown
+    assert "## 3 Errors" in markdown and "### 4.1 ss -40 C" in markdown
+    assert "derates ss -40 C, 1.44 to 1.60 V" in "\n".join(supply.report_lines(result))
+
+
+def test_full_sample_families_cells_and_points(tmp_path):
+    from scaling_audit.kit import open_kit
+    full = supply.SAMPLES["full"]
+    shipped_supplies = {}
+    for pair in supply.chosen_pairs(full):
+        found = shipped_supplies.setdefault(pair.family.label, [pair.low_mv])
+        found.append(pair.high_mv)
+    assert shipped_supplies == {"ss -40 C": [1280, 1350, 1400, 1440, 1600, 1760], "ss 100 C": [1400, 1600],
+                                "ff -40 C": [1560, 1650, 1760, 1950], "ff 100 C": [1650, 1950]}
+    assert full.cells is None
+    assert supply.default_cells() == ["a2111oi_2", "mux2i_1", "fa_1", "ebufn_4", "sdfxtp_1", "clkbuf_8"]
+
+    direct = FakeDirect()
+    result = supply.run_finding(open_kit(), "full", tmp_path / "build", tmp_path / "netlists", direct=direct,
+                                cells=["clkbuf_8"])
+    assert len(direct.calls) == 10
+    assert all(len(call["slews"]) == 4 and len(call["loads"]) == 4 for call in direct.calls)
+    assert {tuple(round(volts * 1000) for volts in call["supplies"]) for call in direct.calls} == \
+        {tuple(pair.supplies_mv) for pair in supply.chosen_pairs(full)}
+    derates = supply.family_derates(result)
+    assert list(derates) == ["ss -40 C", "ss 100 C", "ff -40 C", "ff 100 C"]
+    assert [[row.method for row in rows] for rows in derates.values()] == [["flow", "factor"]] * 4
+
+
+def test_full_sample_fails_before_any_run_on_a_shipped_delay_below_zero(tmp_path):
+    from scaling_audit.kit import open_kit
+    # The ff 100 C tables of the ebufn_4 enable arc fall below zero at the 1.5 ns slew
+    direct = FakeDirect()
+    with pytest.raises(FindingError, match=r"ff 100 C flow derate: ebufn_4 TE_B_Z_negative_unate cell_rise, "
+                                           r"slew 1\.5 ns, .* at or below zero"):
+        supply.run_finding(open_kit(), "full", tmp_path / "build", tmp_path / "netlists", direct=direct,
+                           cells=["ebufn_4"])
+    assert direct.calls == []
+
+
 def test_ci_sample_keeps_its_cells_and_the_full_sample_takes_ebufn_4():
     assert supply.SAMPLES["ci"].cells == ("mux2i_1", "clkbuf_8")
     assert supply.SAMPLES["full"].cells is None

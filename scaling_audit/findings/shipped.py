@@ -173,6 +173,11 @@ def sample_positions(count: int) -> list[int]:
     return [0, middle, count - 1]
 
 
+def spread_positions(count: int, wanted: int) -> list[int]:
+    """Up to wanted positions spread evenly from the first to the last."""
+    return sorted({int(round(position)) for position in np.linspace(0, count - 1, wanted)})
+
+
 def read_at(table: Table, slews, loads) -> np.ndarray:
     """Table read with OpenSTA's rule on the product grid, [slew, load]."""
     return lookup_many(table, np.asarray(slews, dtype=float)[:, None], np.asarray(loads, dtype=float)[None, :])

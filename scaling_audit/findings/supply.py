@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import sweeps
-from ..cells import AUDITED, CELLS
+from ..cells import AUDITED
 from ..corners import SHIPPED, Corner, parse_corner
 from ..kit import short
 from ..liberty.read import TABLE_KINDS
@@ -16,11 +16,12 @@ from ..simulate import run_all
 from ..table import Table
 from . import report
 from .scaffold import COMMAND_ERRORS, FindingError, banner, closing_lines, command_text, run_command, write_reports
-from .shipped import (ShippedCorner, arc_in, evaluation_points, outside, read_at, read_corner, sample_positions,
-                      shipped_file)
+from .shipped import (DELAY_KINDS, ShippedCorner, arc_in, evaluation_points, outside, read_at, read_corner,
+                      sample_positions, shipped_file, spread_positions)
 
 STEP_MV = 20       # direct-run supply step (mV)
 WORST   = 5        # worst points listed per arc and method
+GRID    = 4        # points per axis of the grid layout
 
 METHODS = {
     "flow":      "shipped tables read at the point, linear in supply",
@@ -31,7 +32,7 @@ METHODS = {
 
 
 def default_cells() -> list[str]:
-    return [cell for cell in AUDITED if cell in CELLS]
+    return list(AUDITED)
 
 
 # ---------------------------------------------------------------------------
@@ -230,21 +231,38 @@ def _direct_values(outcome, kind: str, shape: tuple, where: str) -> np.ndarray:
     return array
 
 
+def arc_axes(pair: Pair, key: tuple[str, str], lower: ShippedCorner, upper: ShippedCorner,
+             layout: str) -> tuple[np.ndarray, np.ndarray]:
+    """Slews and loads at which one arc of a pair is run."""
+    try:
+        slews, loads = evaluation_points(arc_in(lower, key).tables["cell_rise"],
+                                         arc_in(upper, key).tables["cell_rise"])
+    except FindingError as error:
+        raise FindingError(f"{pair.label}: {key[0]} {key[1]}: {error}") from None
+    return chosen_axes(slews, loads, layout)
+
+
+def shipped_predictions(pair: Pair, key: tuple[str, str], lower: ShippedCorner, upper: ShippedCorner,
+                        lowest: ShippedCorner, factor: Factor, kind: str, slews, loads,
+                        supplies) -> dict[str, tuple[np.ndarray, np.ndarray]]:
+    """Flow and factor values of one table kind in library units, with their extrapolated points."""
+    lower_table = arc_in(lower, key).tables[kind]
+    upper_table = arc_in(upper, key).tables[kind]
+    lowest_table = arc_in(lowest, key).tables[kind]
+    flow = flow_prediction(lower_table, upper_table, pair.low_mv, pair.high_mv, slews, loads, supplies)
+    scaled = factor.predict(read_at(lowest_table, slews, loads), supplies)
+    return {"flow":   (flow, (outside(lower_table, slews, loads) | outside(upper_table, slews, loads))[None]),
+            "factor": (scaled, outside(lowest_table, slews, loads)[None])}
+
+
 def compare_arc(pair: Pair, key: tuple[str, str], lower: ShippedCorner, upper: ShippedCorner,
                 lowest: ShippedCorner, factor: Factor, direct, kit, netlists: Path, build: Path,
-                reduced: bool) -> tuple[list[Block], list[str]]:
+                layout: str) -> tuple[list[Block], list[str]]:
     """Direct runs of one arc over a pair's supplies and the four methods' predictions."""
     low_arc = arc_in(lower, key)
     high_arc = arc_in(upper, key)
-    lowest_arc = arc_in(lowest, key)
     where = f"{pair.label}: {key[0]} {key[1]}"
-    try:
-        slews, loads = evaluation_points(low_arc.tables["cell_rise"], high_arc.tables["cell_rise"])
-    except FindingError as error:
-        raise FindingError(f"{where}: {error}") from None
-    if reduced:
-        slews = slews[sample_positions(len(slews))]
-        loads = loads[sample_positions(len(loads))]
+    slews, loads = arc_axes(pair, key, lower, upper, layout)
 
     supplies = np.array(pair.supplies_mv)
     outcome = direct(kit, pair.family.process, pair.family.temp, [int(mv) / 1000.0 for mv in supplies],
@@ -274,7 +292,6 @@ def compare_arc(pair: Pair, key: tuple[str, str], lower: ShippedCorner, upper: S
         truth = measured[kind] * unit
         lower_table = low_arc.tables[kind]
         upper_table = high_arc.tables[kind]
-        lowest_table = lowest_arc.tables[kind]
         lower_out = outside(lower_table, slews, loads)
         upper_out = outside(upper_table, slews, loads)
 
@@ -284,8 +301,9 @@ def compare_arc(pair: Pair, key: tuple[str, str], lower: ShippedCorner, upper: S
                          predicted, truth[chosen], full)
 
         everywhere = np.arange(len(supplies))
-        flow = flow_prediction(lower_table, upper_table, pair.low_mv, pair.high_mv, slews, loads, supplies) * unit
-        blocks.append(block("flow", everywhere, flow, (lower_out | upper_out)[None]))
+        shipped = shipped_predictions(pair, key, lower, upper, lowest, factor, kind, slews, loads, supplies)
+        flow, flow_out = shipped["flow"]
+        blocks.append(block("flow", everywhere, flow * unit, flow_out))
 
         # Both ends equal the direct runs by construction, so only the supplies between are judged
         inner = np.arange(1, len(supplies) - 1)
@@ -297,8 +315,8 @@ def compare_arc(pair: Pair, key: tuple[str, str], lower: ShippedCorner, upper: S
         kit_values = np.stack([read_at(lower_table, slews, loads), read_at(upper_table, slews, loads)]) * unit
         blocks.append(block("kit", corners, kit_values, np.stack([lower_out, upper_out])))
 
-        scaled = factor.predict(read_at(lowest_table, slews, loads), supplies) * unit
-        blocks.append(block("factor", everywhere, scaled, outside(lowest_table, slews, loads)[None]))
+        scaled, scaled_out = shipped["factor"]
+        blocks.append(block("factor", everywhere, scaled * unit, scaled_out))
     return blocks, holes
 
 
@@ -312,13 +330,24 @@ class Sample:
     cells:    tuple[str, ...] | None                  # None takes default_cells()
     families: tuple[tuple[str, float], ...] | None    # None takes every family
     pairs:    tuple[tuple[int, int], ...] | None      # supply pairs in mV; None takes every pair
-    reduced:  bool                                    # first, middle and last point on each axis
+    layout:   str                                     # three: first, middle and last; grid: 4 by 4
 
 
 SAMPLES = {
-    "ci":   Sample("ci", ("mux2i_1", "clkbuf_8"), (("ss", -40.0),), ((1440, 1600),), True),
-    "full": Sample("full", None, None, None, False),
+    "ci":   Sample("ci", ("mux2i_1", "clkbuf_8"), (("ss", -40.0),), ((1440, 1600),), "three"),
+    "full": Sample("full", None, None, None, "grid"),
 }
+
+
+def chosen_axes(slews, loads, layout: str) -> tuple[np.ndarray, np.ndarray]:
+    """Slews and loads of the evaluation points that a sample runs."""
+    if layout == "three":
+        rows, columns = sample_positions(len(slews)), sample_positions(len(loads))
+    elif layout == "grid":
+        rows, columns = spread_positions(len(slews), GRID), spread_positions(len(loads), GRID)
+    else:
+        raise FindingError(f"unknown point layout '{layout}'")
+    return np.asarray(slews)[rows], np.asarray(loads)[columns]
 
 
 @dataclass
@@ -386,7 +415,12 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, direct=None, cell
         result.apart.update(lower.apart)
         for key in sorted(lower.arcs):
             tasks.append((pair, key, lower, upper, lowest, result.factors[family.label], direct,
-                          kit, Path(netlists), Path(build), SAMPLES[sample].reduced))
+                          kit, Path(netlists), Path(build), SAMPLES[sample].layout))
+
+    # Flow and factor delays come from the shipped tables alone, so a derate that would
+    # fail on one at or below zero fails here, before any deck is run
+    for pair, key, lower, upper, lowest, factor, *_, layout in tasks:
+        check_derated(pair, key, lower, upper, lowest, factor, layout)
 
     # One deck per call, so calls run side by side like the characterisation's decks
     for blocks, holes in run_all(tasks, lambda task: compare_arc(*task), workers, "supply decks"):
@@ -394,6 +428,175 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, direct=None, cell
         result.blocks += blocks
         result.holes += holes
     return result
+
+
+# ---------------------------------------------------------------------------
+# Derates
+# ---------------------------------------------------------------------------
+
+DERATED = ("flow", "factor")
+
+
+@dataclass(frozen=True)
+class Point:
+    """One delay point; slew and load in library units."""
+    cell:      str
+    arc:       str
+    kind:      str
+    slew:      float
+    load:      float
+    supply_mv: int
+
+    @property
+    def place(self) -> str:
+        return f"{self.kind}, slew {self.slew:.4g} ns, load {self.load:.4g} pF, {self.supply_mv / 1000:.2f} V"
+
+    def __str__(self) -> str:
+        return f"{short(self.cell)} {self.arc} {self.place}"
+
+
+def verdict(ratio: float, optimistic_above: bool) -> str:
+    if ratio == 1.0:
+        return "exact"
+    return "optimistic" if (ratio > 1.0) == optimistic_above else "pessimistic"
+
+
+@dataclass(frozen=True)
+class Derate:
+    """Largest (late) and smallest (early) direct over predicted delay, with their points."""
+    late:     float
+    late_at:  Point
+    early:    float
+    early_at: Point
+
+    @property
+    def setup(self) -> str:
+        return verdict(self.late, optimistic_above=True)
+
+    @property
+    def hold(self) -> str:
+        return verdict(self.early, optimistic_above=False)
+
+
+def delay_points(cell: str, arc: str, kind: str, slews, loads, supplies_mv, chosen: np.ndarray) -> list[Point]:
+    """Points of the chosen [supply, slew, load] entries, in the order of a boolean index."""
+    return [Point(cell, arc, kind, float(slews[i]), float(loads[j]), int(supplies_mv[s]))
+            for s, i, j in zip(*np.nonzero(chosen))]
+
+
+def positive(predicted, points) -> None:
+    """Fail on the first predicted delay at or below zero, where direct over predicted means nothing."""
+    bad = np.flatnonzero(np.asarray(predicted, dtype=float).ravel() <= 0)
+    if len(bad):
+        raise FindingError(f"{points[bad[0]]}: predicted delay {float(np.ravel(predicted)[bad[0]]) * 1e12:.4g} ps "
+                           "is at or below zero, so direct over predicted means nothing")
+
+
+def derate(predicted, direct, points) -> Derate:
+    """Late and early derate over matching predicted and direct delays in seconds; ties go to the first point."""
+    predicted = np.asarray(predicted, dtype=float).ravel()
+    direct = np.asarray(direct, dtype=float).ravel()
+    if predicted.shape != direct.shape or len(points) != predicted.size:
+        raise FindingError(f"a derate over {predicted.size} predicted delays, {direct.size} direct delays "
+                           f"and {len(points)} points")
+    if predicted.size == 0:
+        raise FindingError("a derate needs at least one point")
+
+    for name, values in (("predicted", predicted), ("direct", direct)):
+        bad = np.flatnonzero(~np.isfinite(values))
+        if len(bad):
+            raise FindingError(f"{points[bad[0]]}: {name} delay is {values[bad[0]]!r}, so it has no ratio")
+    positive(predicted, points)
+
+    ratio = direct / predicted
+    late, early = int(np.argmax(ratio)), int(np.argmin(ratio))
+    return Derate(float(ratio[late]), points[late], float(ratio[early]), points[early])
+
+
+@dataclass(frozen=True)
+class ArcDerate:
+    cell:   str
+    arc:    str
+    method: str
+    points: int
+    derate: Derate
+
+
+def family_derates(result: FindingResult) -> dict[str, list[ArcDerate]]:
+    """Derates of the flow and the factor per family, cell and arc over every judged delay point."""
+    gathered: dict[tuple[str, str, str, str], tuple[list, list, list]] = {}
+    for block in result.blocks:
+        if block.method not in DERATED or block.kind not in DELAY_KINDS:
+            continue
+        usable = block.usable
+        predicted, direct, points = gathered.setdefault(
+            (block.pair.family.label, block.cell, block.arc, block.method), ([], [], []))
+        predicted.append(block.predicted[usable])
+        direct.append(block.direct[usable])
+        points += delay_points(block.cell, block.arc, block.kind, block.slews, block.loads, block.supplies_mv, usable)
+
+    labels = list(dict.fromkeys(pair.family.label for pair in result.pairs))
+    order = {method: number for number, method in enumerate(DERATED)}
+    found: dict[str, list[ArcDerate]] = {}
+    for (family, cell, arc, method) in sorted(gathered, key=lambda key: (labels.index(key[0]), key[1], key[2],
+                                                                          order[key[3]])):
+        predicted, direct, points = gathered[(family, cell, arc, method)]
+        if not points:
+            raise FindingError(f"{family} {method} derate of {short(cell)} {arc}: no judged delay point")
+        try:
+            bounds = derate(np.concatenate(predicted), np.concatenate(direct), points)
+        except FindingError as error:
+            raise FindingError(f"{family} {method} derate: {error}") from None
+        found.setdefault(family, []).append(ArcDerate(cell, arc, method, len(points), bounds))
+    return found
+
+
+def check_derated(pair: Pair, key: tuple[str, str], lower: ShippedCorner, upper: ShippedCorner,
+                  lowest: ShippedCorner, factor: Factor, layout: str) -> None:
+    """Flow and factor delays of one arc must lie above zero wherever a derate takes them."""
+    slews, loads = arc_axes(pair, key, lower, upper, layout)
+    supplies = np.array(pair.supplies_mv)
+    unit = lower.header.time_unit
+    for kind in DELAY_KINDS:
+        shipped = shipped_predictions(pair, key, lower, upper, lowest, factor, kind, slews, loads, supplies)
+        for method, (predicted, extrapolated) in shipped.items():
+            kept = ~np.broadcast_to(extrapolated, predicted.shape)
+            points = delay_points(key[0], key[1], kind, slews, loads, supplies, kept)
+            try:
+                positive(predicted[kept] * unit, points)
+            except FindingError as error:
+                raise FindingError(f"{pair.family.label} {method} derate: {error}") from None
+
+
+def family_span(result: FindingResult, label: str) -> str:
+    family = next(pair.family for pair in result.pairs if pair.family.label == label)
+    chosen = [pair for pair in result.pairs if pair.family is family]
+    return f"{chosen[0].low_mv / 1000:.2f} to {chosen[-1].high_mv / 1000:.2f} V"
+
+
+def derate_lines(result: FindingResult) -> list[str]:
+    found = family_derates(result)
+    lines = ["", "derates: direct over predicted cell_rise and cell_fall delay at every judged point of a family, "
+                 "corner supplies included",
+             "late above 1 under-predicts (optimistic for setup), early below 1 over-predicts (optimistic for hold)"]
+    if not found:
+        return lines + ["  no delay point was judged, so there is no derate"]
+
+    heading = ("cell", "arc", "method", "points", "bound", "ratio", "verdict", "point")
+    for label, rows in found.items():
+        table = []
+        for row in rows:
+            bounds = row.derate
+            table.append((short(row.cell), row.arc, row.method, str(row.points), "late", f"{bounds.late:.4f}",
+                          bounds.setup, bounds.late_at.place))
+            table.append(("", "", "", "", "early", f"{bounds.early:.4f}", bounds.hold, bounds.early_at.place))
+        widths = [max(len(entry[column]) for entry in [heading] + table) for column in range(len(heading))]
+        lines += ["", f"derates {label}, {family_span(result, label)}"]
+        for entry in [heading] + table:
+            cells = [text.rjust(width) if column in (3, 5) else text.ljust(width)
+                     for column, (text, width) in enumerate(zip(entry, widths))]
+            lines.append(("  " + "  ".join(cells)).rstrip())
+    return lines
 
 
 # ---------------------------------------------------------------------------
@@ -454,6 +657,7 @@ def report_lines(result: FindingResult) -> list[str]:
         if tally.rows:
             lines += ["", f"    worst {len(tally.rows)}"] + report.worst_lines(tally.rows, "    ")
 
+    lines += derate_lines(result)
     return lines + closing_lines(result, "left out of every column")
 
 
@@ -508,6 +712,35 @@ def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
         lines += ["", "These arcs are listed apart and have no column.", "",
                   "| cell | arc | reason |", "|---|---|---|"]
         lines += [f"| {short(cell)} | {arc} | {reason} |" for (cell, arc), reason in sorted(result.apart.items())]
+
+    lines += [
+        "",
+        "## 4 Derates",
+        "",
+        "A derate is the direct delay over the predicted one. It is taken over every judged cell_rise and "
+        "cell_fall point of a family at every supply run, the corner supplies included. "
+        "The late derate is the largest ratio. Above 1 the method under-predicts the delay there, which is "
+        "optimistic for setup, so the late derate must be applied to its delays. The early derate is the "
+        "smallest ratio. Below 1 the method over-predicts the delay, which is optimistic for hold.",
+    ]
+    found = family_derates(result)
+    if not found:
+        lines += ["", "No delay point was judged, so there is no derate."]
+    for number, (label, rows) in enumerate(found.items(), start=1):
+        lines += [
+            "",
+            f"### 4.{number} {label}",
+            "",
+            f"The table gives the derates of {label} from {family_span(result, label)}.",
+            "",
+            "| cell | arc | method | points | late | late point | setup | early | early point | hold |",
+            "|---|---|---|---:|---:|---|---|---:|---|---|",
+        ]
+        for row in rows:
+            bounds = row.derate
+            lines.append(f"| {short(row.cell)} | {row.arc} | {row.method} | {row.points} | {bounds.late:.4f} | "
+                         f"{bounds.late_at.place} | {bounds.setup} | {bounds.early:.4f} | "
+                         f"{bounds.early_at.place} | {bounds.hold} |")
     return "\n".join(lines) + "\n"
 
 
@@ -532,7 +765,12 @@ def run(args) -> int:
     cells = list(args.cells) if args.cells else None
 
     def compute(kit, build):
-        return run_finding(kit, args.sample, build, Path(args.netlists), cells=cells, workers=args.jobs)
+        result = run_finding(kit, args.sample, build, Path(args.netlists), cells=cells, workers=args.jobs)
+
+        # Derates are taken once here, so a failing one is reported by the command
+        # before any file is written instead of breaking off the reports
+        family_derates(result)
+        return result
 
     return run_command("supply", args, command_text("supply", args.sample, cells), compute, COMMAND_ERRORS,
                        write_outputs, report_lines)

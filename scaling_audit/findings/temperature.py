@@ -20,7 +20,7 @@ from . import report
 from .scaffold import (COMMAND_ERRORS, MAPPING, MODEL_LOAD, TRANSIENT_COST, FindingError, banner, children_seconds,
                        closing_lines, command_text, input_edges, kind_sources, run_command, write_reports)
 from .shipped import (DELAY_KINDS, ShippedCorner, arc_in, evaluation_points, outside, read_at, read_corner,
-                      sample_positions, shipped_file)
+                      sample_positions, shipped_file, spread_positions)
 
 TEMPS        = (-40.0, -20.0, 0.0, 25.0, 55.0, 85.0, 100.0, 125.0)    # fitted (C)
 ENDS         = (-40.0, 125.0)      # first pass, and the inversion's coldest and hottest
@@ -91,10 +91,6 @@ def point_corners(process: str) -> tuple[str, str]:
     return family[0].name, other[0].name
 
 
-def spread(count: int, wanted: int) -> list[int]:
-    return sorted({int(round(position)) for position in np.linspace(0, count - 1, wanted)})
-
-
 def chosen_points(slews, loads, layout: str) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     """Slews, loads and the [slew, load] mask of the points a sample runs."""
     if layout == "diagonal":
@@ -103,7 +99,7 @@ def chosen_points(slews, loads, layout: str) -> tuple[np.ndarray, np.ndarray, np
         for k in range(max(len(rows), len(columns))):
             mask[min(k, len(rows) - 1), min(k, len(columns) - 1)] = True
     elif layout == "grid":
-        rows, columns = spread(len(slews), 4), spread(len(loads), 4)
+        rows, columns = spread_positions(len(slews), 4), spread_positions(len(loads), 4)
         mask = np.ones((len(rows), len(columns)), dtype=bool)
     else:
         raise FindingError(f"unknown point layout '{layout}'")
