@@ -564,15 +564,17 @@ def test_full_sample_families_cells_and_points(tmp_path):
     assert [[row.method for row in rows] for rows in derates.values()] == [["flow", "factor"]] * 4
 
 
-def test_full_sample_fails_before_any_run_on_a_shipped_delay_below_zero(tmp_path):
-    from scaling_audit.kit import open_kit
-    # The ff 100 C tables of the ebufn_4 enable arc fall below zero at the 1.5 ns slew
-    direct = FakeDirect()
-    with pytest.raises(FindingError, match=r"ff 100 C flow derate: ebufn_4 TE_B_Z_negative_unate cell_rise, "
-                                           r"slew 1\.5 ns, .* at or below zero"):
-        supply.run_finding(open_kit(), "full", tmp_path / "build", tmp_path / "netlists", direct=direct,
-                           cells=["ebufn_4"])
-    assert direct.calls == []
+def test_pad_below_the_ratio_floor_and_ratio_above_it():
+    points = [supply.Point("cell", "A_Y", "cell_fall", 1.5, 0.0005, 1950 + 20 * n) for n in range(4)]
+    # Below 40 ps a negative shipped entry takes a pad, never a ratio
+    pads = supply.pad([-137e-12, 5e-12], [-120e-12, 2e-12], points[:2])
+    assert pads.late == pytest.approx(17e-12) and pads.late_at == points[0]
+    assert pads.early == pytest.approx(-3e-12) and pads.early_at == points[1]
+    swapped = supply.pad([5e-12, -137e-12], [2e-12, -120e-12], points[:2][::-1])
+    assert swapped.late_at == points[0] and swapped.early_at == points[1]
+    # At and above it a shipped delay at or below zero fails with its point
+    with pytest.raises(supply.FindingError, match="1.95 V: predicted delay 0 ps"):
+        supply.derate([0.0, 50e-12], [40e-12, 60e-12], points[:2])
 
 
 def test_ci_sample_keeps_its_cells_and_the_full_sample_takes_ebufn_4():

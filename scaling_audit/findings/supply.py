@@ -20,6 +20,7 @@ from .shipped import (DELAY_KINDS, ShippedCorner, arc_in, evaluation_points, out
                       sample_positions, shipped_file, spread_positions)
 
 STEP_MV = 20       # direct-run supply step (mV)
+RATIO_FLOOR = 40e-12   # least direct delay of a derate's ratio; below it the pad is in ps (s)
 WORST   = 5        # worst points listed per arc and method
 GRID    = 4        # points per axis of the grid layout
 
@@ -417,11 +418,6 @@ def run_finding(kit, sample: str, build: Path, netlists: Path, direct=None, cell
             tasks.append((pair, key, lower, upper, lowest, result.factors[family.label], direct,
                           kit, Path(netlists), Path(build), SAMPLES[sample].layout))
 
-    # Flow and factor delays come from the shipped tables alone, so a derate that would
-    # fail on one at or below zero fails here, before any deck is run
-    for pair, key, lower, upper, lowest, factor, *_, layout in tasks:
-        check_derated(pair, key, lower, upper, lowest, factor, layout)
-
     # One deck per call, so calls run side by side like the characterisation's decks
     for blocks, holes in run_all(tasks, lambda task: compare_arc(*task), workers, "supply decks"):
         result.calls += 1
@@ -514,12 +510,34 @@ def derate(predicted, direct, points) -> Derate:
 
 
 @dataclass(frozen=True)
+class Pad:
+    """Largest (late) and smallest (early) direct less predicted delay in seconds, with their points."""
+    late:     float
+    late_at:  Point
+    early:    float
+    early_at: Point
+
+
+def pad(predicted, direct, points) -> Pad:
+    """Late and early pad over matching predicted and direct delays in seconds; ties go to the first point."""
+    difference = np.asarray(direct, dtype=float).ravel() - np.asarray(predicted, dtype=float).ravel()
+    if len(points) != difference.size or difference.size == 0:
+        raise FindingError(f"a pad over {difference.size} delays and {len(points)} points")
+    bad = np.flatnonzero(~np.isfinite(difference))
+    if len(bad):
+        raise FindingError(f"{points[bad[0]]}: delay difference is {difference[bad[0]]!r}")
+    late, early = int(np.argmax(difference)), int(np.argmin(difference))
+    return Pad(float(difference[late]), points[late], float(difference[early]), points[early])
+
+
+@dataclass(frozen=True)
 class ArcDerate:
-    cell:   str
-    arc:    str
-    method: str
-    points: int
-    derate: Derate
+    cell:    str
+    arc:     str
+    method:  str
+    points:  int
+    derate:  Derate | None     # over the points whose direct delay is at least RATIO_FLOOR
+    pads:    Pad | None        # over the rest, in seconds
 
 
 def family_derates(result: FindingResult) -> dict[str, list[ArcDerate]]:
@@ -543,29 +561,20 @@ def family_derates(result: FindingResult) -> dict[str, list[ArcDerate]]:
         predicted, direct, points = gathered[(family, cell, arc, method)]
         if not points:
             raise FindingError(f"{family} {method} derate of {short(cell)} {arc}: no judged delay point")
+        predicted, direct = np.concatenate(predicted), np.concatenate(direct)
+
+        # A ratio to a delay of a few picoseconds means nothing, so points whose
+        # direct delay lies below RATIO_FLOOR get a pad in ps instead
+        ratio = direct >= RATIO_FLOOR
+        inside = [point for point, kept in zip(points, ratio) if kept]
+        outside = [point for point, kept in zip(points, ratio) if not kept]
         try:
-            bounds = derate(np.concatenate(predicted), np.concatenate(direct), points)
+            bounds = derate(predicted[ratio], direct[ratio], inside) if inside else None
+            pads = pad(predicted[~ratio], direct[~ratio], outside) if outside else None
         except FindingError as error:
             raise FindingError(f"{family} {method} derate: {error}") from None
-        found.setdefault(family, []).append(ArcDerate(cell, arc, method, len(points), bounds))
+        found.setdefault(family, []).append(ArcDerate(cell, arc, method, len(points), bounds, pads))
     return found
-
-
-def check_derated(pair: Pair, key: tuple[str, str], lower: ShippedCorner, upper: ShippedCorner,
-                  lowest: ShippedCorner, factor: Factor, layout: str) -> None:
-    """Flow and factor delays of one arc must lie above zero wherever a derate takes them."""
-    slews, loads = arc_axes(pair, key, lower, upper, layout)
-    supplies = np.array(pair.supplies_mv)
-    unit = lower.header.time_unit
-    for kind in DELAY_KINDS:
-        shipped = shipped_predictions(pair, key, lower, upper, lowest, factor, kind, slews, loads, supplies)
-        for method, (predicted, extrapolated) in shipped.items():
-            kept = ~np.broadcast_to(extrapolated, predicted.shape)
-            points = delay_points(key[0], key[1], kind, slews, loads, supplies, kept)
-            try:
-                positive(predicted[kept] * unit, points)
-            except FindingError as error:
-                raise FindingError(f"{pair.family.label} {method} derate: {error}") from None
 
 
 def family_span(result: FindingResult, label: str) -> str:
@@ -586,10 +595,17 @@ def derate_lines(result: FindingResult) -> list[str]:
     for label, rows in found.items():
         table = []
         for row in rows:
-            bounds = row.derate
-            table.append((short(row.cell), row.arc, row.method, str(row.points), "late", f"{bounds.late:.4f}",
-                          bounds.setup, bounds.late_at.place))
-            table.append(("", "", "", "", "early", f"{bounds.early:.4f}", bounds.hold, bounds.early_at.place))
+            bounds, pads = row.derate, row.pads
+            if bounds is not None:
+                table.append((short(row.cell), row.arc, row.method, str(row.points), "late", f"{bounds.late:.4f}",
+                              bounds.setup, bounds.late_at.place))
+                table.append(("", "", "", "", "early", f"{bounds.early:.4f}", bounds.hold, bounds.early_at.place))
+            if pads is not None:
+                first = bounds is None
+                table.append((short(row.cell) if first else "", row.arc if first else "", row.method if first else "",
+                              str(row.points) if first else "", "late pad", f"{pads.late * 1e12:+.2f} ps", "",
+                              pads.late_at.place))
+                table.append(("", "", "", "", "early pad", f"{pads.early * 1e12:+.2f} ps", "", pads.early_at.place))
         widths = [max(len(entry[column]) for entry in [heading] + table) for column in range(len(heading))]
         lines += ["", f"derates {label}, {family_span(result, label)}"]
         for entry in [heading] + table:
@@ -721,7 +737,10 @@ def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
         "cell_fall point of a family at every supply run, the corner supplies included. "
         "The late derate is the largest ratio. Above 1 the method under-predicts the delay there, which is "
         "optimistic for setup, so the late derate must be applied to its delays. The early derate is the "
-        "smallest ratio. Below 1 the method over-predicts the delay, which is optimistic for hold.",
+        "smallest ratio. Below 1 the method over-predicts the delay, which is optimistic for hold. "
+        "A ratio is taken only where the direct delay is at least 40 ps. Below that the pad is the direct "
+        "delay less the predicted one in ps, late the largest and early the smallest, because a ratio to a "
+        "delay of a few picoseconds, or to a negative shipped entry, means nothing.",
     ]
     found = family_derates(result)
     if not found:
@@ -733,14 +752,17 @@ def summary_markdown(result: FindingResult, command: str, revision: str) -> str:
             "",
             f"The table gives the derates of {label} from {family_span(result, label)}.",
             "",
-            "| cell | arc | method | points | late | late point | setup | early | early point | hold |",
-            "|---|---|---|---:|---:|---|---|---:|---|---|",
+            "| cell | arc | method | points | late | late point | setup | early | early point | hold "
+            "| late pad (ps) | late pad point | early pad (ps) | early pad point |",
+            "|---|---|---|---:|---:|---|---|---:|---|---|---:|---|---:|---|",
         ]
         for row in rows:
-            bounds = row.derate
-            lines.append(f"| {short(row.cell)} | {row.arc} | {row.method} | {row.points} | {bounds.late:.4f} | "
-                         f"{bounds.late_at.place} | {bounds.setup} | {bounds.early:.4f} | "
-                         f"{bounds.early_at.place} | {bounds.hold} |")
+            bounds, pads = row.derate, row.pads
+            ratios = (f"{bounds.late:.4f} | {bounds.late_at.place} | {bounds.setup} | {bounds.early:.4f} | "
+                      f"{bounds.early_at.place} | {bounds.hold}") if bounds else "- | - | - | - | - | -"
+            padded = (f"{pads.late * 1e12:+.2f} | {pads.late_at.place} | {pads.early * 1e12:+.2f} | "
+                      f"{pads.early_at.place}") if pads else "- | - | - | -"
+            lines.append(f"| {short(row.cell)} | {row.arc} | {row.method} | {row.points} | {ratios} | {padded} |")
     return "\n".join(lines) + "\n"
 
 
