@@ -92,6 +92,15 @@ def _expand(path: Path, chain: tuple[Path, ...]) -> list[str]:
     return lines
 
 
+def deck_text(decks) -> str:
+    """Expanded text of one deck, or of the decks of one bench in their order."""
+    if isinstance(decks, (list, tuple)):
+        if not decks:
+            raise CacheError("no deck to key")
+        return "".join(f"* deck {number + 1} of {len(decks)}\n" + expand_deck(deck) for number, deck in enumerate(decks))
+    return expand_deck(decks)
+
+
 def expand_deck(deck_path) -> str:
     path = Path(deck_path).resolve()
     if not path.is_file():
@@ -229,7 +238,7 @@ def deck_key(deck_path, ngspice_version: str, settings, code_files=None) -> str:
     if not ngspice_version:
         raise CacheError("ngspice version string is empty")
     document = {
-        "deck":     expand_deck(deck_path),
+        "deck":     deck_text(deck_path),
         "ngspice":  ngspice_version,
         "settings": settings_text(settings),
         "code":     _code_digests(code_files),

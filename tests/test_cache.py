@@ -75,6 +75,16 @@ def test_includes_are_expanded(deck):
     assert f".lib {(deck.parent / 'models' / 'library.spice').resolve()} tt * sha256 " in text
 
 
+def test_decks_of_one_bench_key_in_their_order(deck):
+    other = deck.parent / "other.sp"
+    other.write_text(deck.read_text().replace("x1 in out", "x1 in2 out"))
+    pair = key([deck, other])
+    assert pair == key([deck, other])
+    assert pair not in (key(deck), key(other), key([other, deck]))
+    with pytest.raises(CacheError, match="no deck"):
+        key([])
+
+
 def test_nested_include_line_changes_key(deck):
     before = key(deck)
     parasitics = deck.parent / "cells" / "parasitics.spice"

@@ -14,6 +14,7 @@ from scaling_audit.benches import sequential
 from scaling_audit.benches.bench import ArcResult, Bench, StartError, check_start, edge_windows, expected_windows, own_steps
 from scaling_audit.benches.settings import STEP_LIMIT, TAIL
 from scaling_audit.benches.run import render_bench, run_bench, run_levels
+from scaling_audit.cache import Cache, ngspice_version
 from scaling_audit.characterise import ArcTask, characterise_arc
 from scaling_audit.corners import parse_corner
 from scaling_audit.findings import temperature
@@ -205,3 +206,20 @@ def test_temperature_holes_of_sdfxtp_1_at_ff_run(tmp_path):
                                NETLISTS, tmp_path, wanted)
     assert not found.holes, found.holes
     assert np.all(np.isfinite(found.delay[:, :, :, :, 1, 0]))
+
+
+@pytest.mark.ngspice
+def test_flip_flop_point_from_the_cache(tmp_path):
+    """Both decks of a bench make one cache key, and the second run reads the first one's values."""
+    kit, header, plan = small_plan("dfxtp_1", "tt_025C_1v80", [0.01], [0.0005])
+    netlist = (NETLISTS / f"{plan.cell}.spice").resolve()
+    store = Cache(tmp_path / "cache")
+
+    def run(folder):
+        return characterise_arc(ArcTask(plan, parse_corner("tt_025C_1v80"), header, netlist, kit.model_library(),
+                                        tmp_path / folder, store, ngspice_version()))
+
+    first, second = run("first"), run("second")
+    assert not first.holes and not first.from_cache
+    assert second.from_cache
+    assert np.array_equal(first.delay, second.delay) and np.array_equal(first.transition, second.transition)
