@@ -8,6 +8,7 @@ from pathlib import Path
 
 from . import extract, findings, full, paths, synth, unseen
 from .extract import peer
+from .findings import summary
 from .cells import CELLS
 from .kit import open_kit
 from .library import build_library
@@ -51,9 +52,17 @@ def unseen_command(args) -> int:
 
 
 def audit_command(args) -> int:
-    if args.full == bool(args.finding):
-        print("audit takes either --finding NAME or --full")
+    if [bool(args.finding), args.full, args.summary].count(True) != 1:
+        print("audit takes one of --finding NAME, --full and --summary")
         return 2
+    if args.revision and not args.summary:
+        print("audit takes --revision with --summary alone")
+        return 2
+    if args.summary:
+        if args.cells or args.corners:
+            print("audit --summary takes no --cells or --corners, because it runs nothing")
+            return 2
+        return summary.run(args)
     return full.run(args) if args.full else findings.run(args)
 
 
@@ -101,9 +110,10 @@ def main(argv=None) -> int:
                       help="search the setup and hold tables at their gate points too")
     gate.set_defaults(handler=unseen_command)
 
-    auditing = commands.add_parser("audit", help="compute a finding against direct ngspice runs")
+    auditing = commands.add_parser("audit", help="compute a finding against direct ngspice runs, or summarise all four")
     findings.add_arguments(auditing)
     full.add_arguments(auditing)
+    summary.add_arguments(auditing)
     auditing.set_defaults(handler=audit_command)
 
     mapping = commands.add_parser("map", help="map the RTL design with a written library and prove it equal")

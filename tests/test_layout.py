@@ -98,6 +98,15 @@ def test_no_finding_imports_another():
         assert not graph[name] & findings, f"{name} imports {sorted(graph[name] & findings)}"
 
 
+def test_summary_and_findings_import_nothing_of_each_other():
+    graph = import_graph(PACKAGE)
+    summary = "scaling_audit.findings.summary"
+    findings = {f"scaling_audit.findings.{name}" for name in FINDINGS}
+    assert not graph[summary] & findings, f"{summary} imports {sorted(graph[summary] & findings)}"
+    for name in findings:
+        assert summary not in graph[name], f"{name} imports {summary}"
+
+
 def test_benches_import_nothing_above_them():
     graph = import_graph(PACKAGE)
     benches = {name for name in graph if name.startswith("scaling_audit.benches")}

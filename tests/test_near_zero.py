@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from scaling_audit import shipped_tables, sweeps
-from scaling_audit.findings import near_zero, scaffold
+from scaling_audit.findings import near_zero, scaffold, summary as audit_summary
 from scaling_audit.findings.scaffold import FindingError
 from scaling_audit.findings.shipped import DELAY_KINDS, read_corner, read_delays
 from scaling_audit.kit import OLDER_MODELS, Kit, KitError, OlderModels, open_kit, short
@@ -486,6 +486,10 @@ def test_outputs_are_written(tmp_path):
     assert {path.name for path in written} == {"report.txt", "near_zero.md", "judged.png", "missed.png"}
     summary = (tmp_path / "near_zero.md").read_text()
     assert "abc1234" in summary and "| libs.tech/ngspice |" in summary and "| ps per 10 mV |" in summary
+    source = audit_summary.read_source("near-zero", tmp_path / audit_summary.SOURCES["near-zero"].name, "abc1234")
+    assert audit_summary.near_zero_figures(source) == {
+        ("small_inv", "A_Y_negative_unate"): {"confirmed": 2, "refuted": 2, "pad": "20.00"},
+        ("small_tbuf", "TE_B_Z_negative_unate"): {"confirmed": 0, "refuted": 1, "pad": "110.00"}}
     for section in ("## 2 Counts", "## 3 Shipped minus direct", "## 4 Worst entries", "## 6 Search for missed",
                     "## 7 Not run"):
         assert section in summary

@@ -18,7 +18,7 @@ from scaling_audit.arcs import build_arcs
 from scaling_audit.cells import AUDITED
 from scaling_audit.benches import wire
 from scaling_audit.benches.wire import Ladder, Point, Tail, WireError, kit_ladders, read_plots, tail_figures
-from scaling_audit.findings import slew_tail
+from scaling_audit.findings import slew_tail, summary
 from scaling_audit.findings.scaffold import FindingError, arc_label
 from scaling_audit.findings.slew_tail import FindingResult, SlewFigures, line_error, worst_differences, worst_tails
 from scaling_audit.kit import open_kit
@@ -192,6 +192,8 @@ def test_report_names_its_sections(tmp_path):
     assert "Supply Voltage Variations" in article and "Table 1" in article and "Waveform Shapes" in article
     assert "| clkbuf_8 | A_X_positive_unate | 1000 | 0.05 | 20% to 80% | 100.00 | 100.00 | 0.00 |" in article
     assert "--sample ci` at commit abc" in (tmp_path / "slew_tail.md").read_text()
+    source = summary.read_source("slew-tail", tmp_path / summary.SOURCES["slew-tail"].name, "abc")
+    assert summary.slew_tail_figures(source) == {("clkbuf_8", "A_X_positive_unate"): ("40.00", "+3.33 %")}
 
 
 # Receivers' max_transition in the made-up reports (s)

@@ -14,7 +14,7 @@ import pytest
 
 from scaling_audit import sweeps
 from scaling_audit.corners import parse_corner
-from scaling_audit.findings import report, scaffold, shipped, supply
+from scaling_audit.findings import report, scaffold, shipped, summary, supply
 from scaling_audit.findings.scaffold import FindingError
 from scaling_audit.liberty.read import TABLE_KINDS
 from scaling_audit.table import Table, lookup
@@ -310,6 +310,11 @@ def test_report_and_png(tmp_path):
     assert names == ["factor.png", "flow.png", "kit.png", "nonlinear.png", "report.txt", "supply_interpolation.md"]
     assert (tmp_path / "out" / "flow.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert "at commit abc123" in (tmp_path / "out" / "supply_interpolation.md").read_text()
+    source = summary.read_source("supply", tmp_path / "out" / summary.SOURCES["supply"].name, "abc123")
+    flow, derates = summary.supply_figures(source)
+    assert flow == {("small_buf", "A_X_positive_unate"): ("+10.82", "+54.09 %")}
+    assert [(family, row["method"], row["late"]) for family, row in derates[("small_buf", "A_X_positive_unate")]] == \
+        [("ss -40 C", "flow", "0.9449"), ("ss -40 C", "factor", "0.8099")]
 
 
 # ---------------------------------------------------------------------------

@@ -12,7 +12,7 @@ import pytest
 
 from scaling_audit.arcs import SideState, build_arcs
 from scaling_audit.corners import parse_corner
-from scaling_audit.findings import temperature
+from scaling_audit.findings import summary as audit_summary, temperature
 from scaling_audit.findings.scaffold import FindingError
 from scaling_audit.kit import open_kit
 from scaling_audit.table import lookup
@@ -456,6 +456,11 @@ def test_report_and_png(tmp_path):
     assert (tmp_path / "out" / "slope.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     summary = (tmp_path / "out" / "temperature_slope.md").read_text()
     assert "at commit abc" in summary
+    path = tmp_path / "out" / audit_summary.SOURCES["temperature"].name
+    slopes, processes = audit_summary.temperature_figures(audit_summary.read_source("temperature", path, "abc"))
+    assert processes == ["ss"]
+    assert slopes == {("small_buf", "A_X_positive_unate"): {("ss", "cell_rise"): "-0.0002",
+                                                            ("ss", "cell_fall"): "-0.0002"}}
     assert "| small_buf | A_X_positive_unate | ss | 1.44 | -40 C (3 of 3 points) | -40 C (3 of 3 points) |" in summary
 
     # The kit ratio of the cell_rise row by hand: only 1.60 V ships two temperatures, -40 and 100 C

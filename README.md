@@ -61,7 +61,7 @@ A build is signed off only when the last line of `signoff run signoff/audit.toml
 
 ## 4 Commands
 
-The command line has eight subcommands, and `audit` computes one finding at a time or, with `--full`, the full run. Each check fails with a non-zero exit status.
+The command line has eight subcommands, and `audit` computes one finding at a time, the full run with `--full`, or with `--summary` one page of the four findings. Each check fails with a non-zero exit status.
 
 | command                           | action                                                                                                                        |
 |-----------------------------------|-------------------------------------------------------------------------------------------------------------------------------|
@@ -75,6 +75,7 @@ The command line has eight subcommands, and `audit` computes one finding at a ti
 | `scaling-audit audit --finding near-zero [--sample ci\|listed\|full]` | lists every cell_rise and cell_fall entry below 2 ps of the nine cells in the sixteen shipped corners, runs each at its own corner, slew and load on the slowest side state, confirms it within 2 ps or refutes it, runs it again with `libs.tech/ngspice` for attribution, walks each slew row of the searched grids for entries that the direct run puts below 2 ps, marks the entries outside the max_transition and max_capacitance of the shipped corner, gives each arc the pad that covers its worst refuted entry inside them, and writes text and PNG histograms under `build/findings/near_zero/`; `--corners` narrows it to the named shipped corners |
 | `scaling-audit audit --finding slew-tail [--sample ci\|full] [--cells CELL ...]` | drives the output arcs of a2111oi_2, mux2i_1, fa_1, clkbuf_8, ebufn_4 (A to Z and the TE_B enable arc) and sdfxtp_1 (CLK to Q), or of the named cells, through ten-section met2 wires of 500, 1000 and 2000 um into inv_1 and clkbuf_8 at tt_025C_1v80, reports the far end's tail past the upper slew threshold against a straight ramp of the same slew, flags far-end slews above the receiver's max_transition, and gives the receivers' delay on the real waveform against that ramp, recomputes the reference article's figures beside its values, and writes text and PNG histograms under `build/findings/slew_tail/` |
 | `scaling-audit audit --full [--corners ...] [--cells ...]` | characterises the nine cells at the sixteen shipped corners and ss_085C_1v52 into `build/full/CORNER`, runs the unseen-point gate at each, keeps each shipped corner whose kit median is at most 10%, writes `build/full/signoff.toml`, `pending_rows` and `report.md`, and runs `signoff run signoff/full.toml` |
+| `scaling-audit audit --summary [--revision COMMIT]` | reads the summaries of the four findings under `build/findings/`, refuses one that is missing or was made at another commit than COMMIT (default: the checkout's), and writes `build/findings/summary.md` with one row of headline figures per cell and arc and the supply derates of each arc |
 | `scaling-audit peer`              | extracts the nine cells with klayout-pex (after `bash extract/peer_env.sh`) and writes the capacitance per net of both extractors to `build/reports/extraction_peer.md`; it gates nothing |
 | `scaling-audit pending`           | prints `signoff/pending` and fails when an accuracy check stands on it                                                        |
 
@@ -109,7 +110,7 @@ The package is laid out as the method reads, from the benches up. In the table b
 |-----------------------------------------------|------------------------------------------------------------------------------|
 | `cli.py`                                      | the command line                                                             |
 | `full.py`                                     | the full run over every shipped corner                                       |
-| `findings/`                                   | one module per finding, with `shipped.py` (shipped tables by kind), `scaffold.py` (the run of a finding) and `report.py` (histograms and worst points) |
+| `findings/`                                   | one module per finding, with `shipped.py` (shipped tables by kind), `scaffold.py` (the run of a finding), `report.py` (histograms and worst points) and `summary.py` (one page of the four findings) |
 | `paths.py`, `unseen.py`, `synth.py`           | the timed-path, unseen-point and mapping gates                               |
 | `library.py`, `library_report.py`             | one corner from characterisation to Liberty file, and its short report       |
 | `constraints.py`                              | setup and hold searched on the pushout of CLK to Q                           |
