@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import json
+import threading
 from dataclasses import dataclass, replace
 from pathlib import Path
 from types import SimpleNamespace
@@ -539,9 +540,13 @@ def test_row_without_data_prints_a_dash(tmp_path, monkeypatch):
 class ThreeStateDeck(FakeDeck):
     """Enable arcs measure one input edge, and the other slot stays empty as on the real bench."""
 
+    lock = threading.Lock()
+
     def __call__(self, kit, process, temps, supplies, cell, arc, slews, loads, netlists, build, wanted):
-        found = super().__call__(kit, process, temps, supplies, cell, arc, slews, loads, netlists, build, wanted)
-        self.calls[-1]["arc"] = arc
+        # Decks run on threads, so the call just recorded is this one's only while the lock is held
+        with self.lock:
+            found = super().__call__(kit, process, temps, supplies, cell, arc, slews, loads, netlists, build, wanted)
+            self.calls[-1]["arc"] = arc
         # The output rise (state A=1) is made 10% slower than the fall, so a swapped source shows
         high = np.array([state.assignment.get("A", 0) for state in arc.side_states], dtype=float)
         found.delay *= (1.0 + 0.1 * high)[None, None, :, None, None, None]
