@@ -13,7 +13,7 @@ import numpy as np
 
 from . import cache as result_cache, decks
 from .arcs import ArcError, SideState, parse_function, side_states, worst_over_states
-from .benches.bench import ArcPlan, cell_netlist, expected_windows, net, subckt_ports
+from .benches.bench import ArcPlan, cell_netlist, expected_windows, net, subckt_ports, zone_corners, zone_count
 from .benches.settings import CLOCK_SETTLE, DATA_STEP, DECK_TRANSIENTS, START, TAIL, WINDOW_MIN
 from .characterise import code_files
 from .corners import Corner, bracketing, is_shipped
@@ -535,12 +535,9 @@ class Bench:
         printed = decks.printed
         breakpoints = [printed(corner) for corner in corners]
         breakpoints += [printed(toggle), printed(toggle + DATA_STEP), printed(edge_at), printed(edge_at + length)]
-        gap = ZONE_SPACING * step
         for span in (zone, toggled):
             if span is not None:
-                period = printed(4 * gap)
-                breakpoints += [printed(span[0]) + cycle * period + offset * printed(gap)
-                                for cycle in range(zone_count(span, gap)) for offset in range(4)]
+                breakpoints += zone_corners(span, ZONE_SPACING * step)
         stop = decks.stop_past(breakpoints, end, printed(STEP_LIMIT if zone else step))
         return Timing(corners, rise, window, step, second, clock_at, levels, toggle, edge_at, length, stop,
                       self.captured(probe.state, levels[0]), self.captured(probe.state, captured), zone, toggled)
@@ -549,11 +546,6 @@ class Bench:
 # ---------------------------------------------------------------------------
 # Deck and measurement
 # ---------------------------------------------------------------------------
-
-def zone_count(span: tuple[float, float], gap: float) -> int:
-    """Periods of a zone's pulse source, each of three corners a gap apart and a gap to the next."""
-    return math.ceil((span[1] - span[0]) / (4 * gap))
-
 
 def render(bench: Bench, probes: list[Probe], netlist: Path, model: Path, folder: Path) -> Path:
     plan = bench.plan

@@ -314,6 +314,21 @@ def own_steps(plan: ArcPlan, header: Header) -> np.ndarray:
 
 
 # ---------------------------------------------------------------------------
+# Fine-step zone pulse
+# ---------------------------------------------------------------------------
+
+def zone_count(zone: tuple[float, float], gap: float) -> int:
+    """Periods of a zone's pulse source, each of three corners a gap apart and a gap to the next."""
+    return math.ceil((zone[1] - zone[0]) / (4 * gap))
+
+
+def zone_corners(zone: tuple[float, float], gap: float) -> list[float]:
+    """Breakpoints of a zone's pulse source, from the six-digit values that the deck hands to ngspice."""
+    start, spacing, period = decks.printed(zone[0]), decks.printed(gap), decks.printed(4 * gap)
+    return [start + cycle * period + offset * spacing for cycle in range(zone_count(zone, gap)) for offset in range(4)]
+
+
+# ---------------------------------------------------------------------------
 # Deck frame
 # ---------------------------------------------------------------------------
 

@@ -7,7 +7,7 @@ import math
 from .. import decks
 from ..table import lookup
 from .bench import (Bench, CharacteriseError, PointResult, check_zone, clocked, deck_order, measure_edges, per_edge,
-                    render_arc_deck)
+                    render_arc_deck, zone_corners, zone_count)
 from .settings import (EDGES, GATE_ZONE_GAIN, GATE_ZONE_SLEWS, START, TAIL, ZONE_COST, ZONE_DELAY, ZONE_GUARD,
                        ZONE_SPACING, ZONE_START, ZONE_STEPS)
 
@@ -62,15 +62,9 @@ def transient_stop(bench: Bench, sweep: int, state: int, edge: int, slew: int, l
     if zone is not None:
         limit = bench.own_steps[sweep, state, edge, slew, load]
         gap = ZONE_SPACING * steps[sweep, state, edge, slew, load]
-        count = zone_count(zone, gap)
-        last = max(last, decks.printed(zone[0]) + (count - 1) * decks.printed(4 * gap) + 3 * decks.printed(gap))
+        last = max(last, zone_corners(zone, gap)[-1])
     end = START + ramp + windows[sweep, state, edge, slew, load] + TAIL
     return decks.stop_time(last, end, decks.printed(limit))
-
-
-def zone_count(zone: tuple[float, float], gap: float) -> int:
-    """Periods of a zone's pulse source, each of three corners a gap apart and a gap to the next."""
-    return math.ceil((zone[1] - zone[0]) / (4 * gap))
 
 
 def render(bench: Bench):

@@ -2,13 +2,12 @@
 # sequential.py    flip-flop bench, CLK to Q from a set stored level
 # ---------------------------------------------------------------------------
 
-import math
 from dataclasses import replace
 
 from .. import decks
 from ..table import lookup
 from .bench import (Bench, CharacteriseError, PointResult, check_start, check_zone, clocked, deck_order, deck_pins,
-                    measure_edges, net, output_edge, render_arc_deck)
+                    measure_edges, net, output_edge, render_arc_deck, zone_corners, zone_count)
 from .latch import StorageNodes, storage_nodes
 from .settings import (CLOCK_SETTLE, DATA_STEP, EDGES, START, STEP_LIMIT, TAIL, ZONE_COST, ZONE_DELAY, ZONE_GAIN,
                        ZONE_GUARD, ZONE_OVERHEAD, ZONE_SLEWS, ZONE_SPACING, ZONE_START, ZONE_STEPS)
@@ -114,19 +113,10 @@ def transient_stop(bench: Bench, sweep: int, state: int, number: int, slew: int,
     zone = edge_zone(bench, state, slew, load)
     step = edge_step[sweep, state, number, slew, load]
     if zone is not None:
-        gap = decks.printed(ZONE_SPACING * bench.steps[state, slew, load])
-        start = decks.printed(zone[0])
-        pulse = decks.printed(4 * gap)
-        corners += [start + cycle * pulse + offset * gap for cycle in range(zone_count(zone, gap))
-                    for offset in range(4)]
+        corners += zone_corners(zone, ZONE_SPACING * bench.steps[state, slew, load])
         step = STEP_LIMIT
     end = START + period + ramp + edge_window[sweep, state, number, slew, load] + TAIL
     return decks.stop_past(corners, end, decks.printed(step))
-
-
-def zone_count(zone: tuple[float, float], gap: float) -> int:
-    """Periods of a zone's pulse source, each of three corners a gap apart and a gap to the next."""
-    return math.ceil((zone[1] - zone[0]) / (4 * gap))
 
 
 def render_level(bench: Bench, number: int, nodes: StorageNodes):

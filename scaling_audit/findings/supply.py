@@ -503,10 +503,13 @@ def derate(predicted, direct, points) -> Derate:
         if len(bad):
             raise FindingError(f"{points[bad[0]]}: {name} delay is {values[bad[0]]!r}, so it has no ratio")
     positive(predicted, points)
+    return Derate(*extremes(direct / predicted, points))
 
-    ratio = direct / predicted
-    late, early = int(np.argmax(ratio)), int(np.argmin(ratio))
-    return Derate(float(ratio[late]), points[late], float(ratio[early]), points[early])
+
+def extremes(values: np.ndarray, points) -> tuple[float, object, float, object]:
+    """Largest value and its point, then smallest and its point; ties go to the first point."""
+    late, early = int(np.argmax(values)), int(np.argmin(values))
+    return float(values[late]), points[late], float(values[early]), points[early]
 
 
 @dataclass(frozen=True)
@@ -526,8 +529,7 @@ def pad(predicted, direct, points) -> Pad:
     bad = np.flatnonzero(~np.isfinite(difference))
     if len(bad):
         raise FindingError(f"{points[bad[0]]}: delay difference is {difference[bad[0]]!r}")
-    late, early = int(np.argmax(difference)), int(np.argmin(difference))
-    return Pad(float(difference[late]), points[late], float(difference[early]), points[early])
+    return Pad(*extremes(difference, points))
 
 
 @dataclass(frozen=True)
