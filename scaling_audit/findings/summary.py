@@ -265,9 +265,12 @@ def summary_markdown(build: Path, revision: str, command: str) -> str:
         "The flow share is the worst error of the user's flow over the arc's points as a share of the larger of "
         "2 ps and 5% of the direct run, with the error itself beside it. The slopes are the median cell_rise and "
         "cell_fall slopes of each process. The near-zero columns count the arc's confirmed and refuted entries "
-        "and give the pad that covers its worst refuted entry inside the legal range. The slew-tail columns give "
-        "the arc's largest hidden tail and receiver delay difference. A dash marks a figure that a finding does "
-        "not give for the arc. The table gives one row per cell and arc.",
+        "and give the pad that covers its worst refuted entry inside the legal range, over the corners of the "
+        "sample named in section 1. The CI sample runs inv_1 and nand2_1 at ff_n40C_1v95 and the two a2111oi_2 "
+        "D1 entries at tt_025C_1v80 only, and the full sample (Negative and near-zero entries, section 5) refutes "
+        "larger differences at other corners. The slew-tail columns give the arc's largest hidden tail and "
+        "receiver delay difference. A dash marks a figure that a finding does not give for the arc. The table "
+        "gives one row per cell and arc.",
         "",
         "| cell | arc | flow worst share | flow worst error | " + " | ".join(slope_columns)
         + (" | " if slope_columns else "") + "near-zero confirmed | near-zero refuted | near-zero pad (ps) "
