@@ -136,6 +136,8 @@ def test_one_row_per_arc_with_dashes(tmp_path):
     assert "| ss -40 C | kit | 36 | 1.0410 |" in derates
     assert derates.count("The supply finding gives no derate for this arc.") == 3
     assert f"at commit {REVISION}" in text
+    assert "inside the legal range, over the entries that the sample named in section 1 judged, at ff_n40C_1v95 " \
+        "only." in text
 
 
 def test_sources_sit_in_their_finding_folders():

@@ -487,9 +487,9 @@ def test_outputs_are_written(tmp_path):
     summary = (tmp_path / "near_zero.md").read_text()
     assert "abc1234" in summary and "| libs.tech/ngspice |" in summary and "| ps per 10 mV |" in summary
     source = audit_summary.read_source("near-zero", tmp_path / audit_summary.SOURCES["near-zero"].name, "abc1234")
-    assert audit_summary.near_zero_figures(source) == {
+    assert audit_summary.near_zero_figures(source) == ({
         ("small_inv", "A_Y_negative_unate"): {"confirmed": 2, "refuted": 2, "pad": "20.00"},
-        ("small_tbuf", "TE_B_Z_negative_unate"): {"confirmed": 0, "refuted": 1, "pad": "110.00"}}
+        ("small_tbuf", "TE_B_Z_negative_unate"): {"confirmed": 0, "refuted": 1, "pad": "110.00"}}, [CORNER])
     for section in ("## 2 Counts", "## 3 Shipped minus direct", "## 4 Worst entries", "## 6 Search for missed",
                     "## 7 Not run"):
         assert section in summary

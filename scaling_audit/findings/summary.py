@@ -204,20 +204,20 @@ def temperature_figures(source: Source) -> tuple[dict, list[str]]:
     return found, processes
 
 
-def near_zero_figures(source: Source) -> dict:
-    """Confirmed and refuted counts and the pad of every arc with a listed entry."""
+def near_zero_figures(source: Source) -> tuple[dict, list[str]]:
+    """Confirmed and refuted counts and the pad of every arc with a listed entry, and the corners judged."""
     first, lines = source.section("4")
     pads = unique(source, source.table(first, lines, NEAR_ZERO_PADS, {"cell": NAME, "arc": NAME,
                                                                       "pad (ps)": NUMBER}, "section 4"),
                   lambda row: row.key)
     first, lines = source.section("5")
-    entries = source.table(first, lines, NEAR_ZERO_ENTRIES, {"cell": NAME, "arc": NAME, "verdict": VERDICT},
-                           "section 5")
+    entries = source.table(first, lines, NEAR_ZERO_ENTRIES,
+                           {"corner": NAME, "cell": NAME, "arc": NAME, "verdict": VERDICT}, "section 5")
     found = {key: {"confirmed": 0, "refuted": 0, "pad": row["pad (ps)"]} for key, row in pads.items()}
     for row in entries:
         counts = found.setdefault(row.key, {"confirmed": 0, "refuted": 0, "pad": DASH})
         counts[row["verdict"]] += 1
-    return found
+    return found, list(dict.fromkeys(row["corner"] for row in entries))
 
 
 def slew_tail_figures(source: Source) -> dict:
@@ -239,7 +239,7 @@ def summary_markdown(build: Path, revision: str, command: str) -> str:
                for finding, name in SOURCES.items()}
     flow, derates = supply_figures(sources["supply"])
     slopes, processes = temperature_figures(sources["temperature"])
-    near_zero = near_zero_figures(sources["near-zero"])
+    near_zero, judged = near_zero_figures(sources["near-zero"])
     tails = slew_tail_figures(sources["slew-tail"])
     arcs = sorted(set(flow) | set(derates) | set(slopes) | set(near_zero) | set(tails))
 
@@ -265,10 +265,10 @@ def summary_markdown(build: Path, revision: str, command: str) -> str:
         "The flow share is the worst error of the user's flow over the arc's points as a share of the larger of "
         "2 ps and 5% of the direct run, with the error itself beside it. The slopes are the median cell_rise and "
         "cell_fall slopes of each process. The near-zero columns count the arc's confirmed and refuted entries "
-        "and give the pad that covers its worst refuted entry inside the legal range, over the corners of the "
-        "sample named in section 1. The CI sample runs inv_1 and nand2_1 at ff_n40C_1v95 and the two a2111oi_2 "
-        "D1 entries at tt_025C_1v80 only, and the full sample (Negative and near-zero entries, section 5) refutes "
-        "larger differences at other corners. The slew-tail columns give the arc's largest hidden tail and "
+        "and give the pad that covers its worst refuted entry inside the legal range, over the entries that the "
+        f"sample named in section 1 judged, at {', '.join(judged) or 'no corner'} only. The full sample "
+        "(Negative and near-zero entries, section 5) refutes larger differences at corners that the CI sample "
+        "does not run. The slew-tail columns give the arc's largest hidden tail and "
         "receiver delay difference. A dash marks a figure that a finding does not give for the arc. The table "
         "gives one row per cell and arc.",
         "",

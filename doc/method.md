@@ -35,7 +35,7 @@ The unseen-point gate runs every state. A pruned state that overtakes the leader
 
 The load axis is the total net capacitance, as OpenSTA counts it, so a three-state output's own capacitance is part of every load index value. ebufn_4's Z is measured with the driver off (9.4 fF at tt_025C_1v80 against the kit's 5.2 fF) and written on the pin. The written index keeps the kit's external loads. Each written point is the kit's index value less the kit's Z capacitance plus the written one, and the deck's load capacitor is the index value less the written Z capacitance. The kit comparison reads the shipped tables at the written points and leaves the disable arcs out, because the kit does not state its definition of that delay.
 
-A three-state bench runs one transient a point from the DC solution. The enable transient starts with Z released and held at the far rail by a resistor of a hundred times the driver's own resistance. The disable transient starts with Z driven against a resistor equal to the driver's resistance, the slope of the shipped enable delay table of the driven edge at the index corner (the shipped corner whose index seeds the corner's tables) over its two largest loads at its smallest slew. The disable delay ends when the channel current of the output stack's transistors on the driving rail falls to 10% of its value before the edge, and the window of a disable point covers ln 10 times the resistor and the total load. A disable arc carries delay tables and scalar zero transitions.
+A three-state bench runs one transient a point from the DC solution. The enable transient starts with Z released and held at the far rail by a resistor of a hundred times the driver's own resistance. The disable transient starts with Z driven against a resistor equal to the driver's resistance, the slope of the shipped enable delay table of the driven edge, at the corner whose kit index the tables start from (section 2), over its two largest loads at its smallest slew. The disable delay ends when the channel current of the output stack's transistors on the driving rail falls to 10% of its value before the edge, and the window of a disable point covers ln 10 times the resistor and the total load. A disable arc carries delay tables and scalar zero transitions.
 
 ## 5 Settled start and windows
 
