@@ -6,7 +6,7 @@
 
 ## 1 Run
 
-This page was made by `scaling-audit audit --summary` at commit 3ff1fe7d4088 from the summaries of the four findings, every one made at that commit. The table gives the command behind each summary.
+This page was made by `scaling-audit audit --summary` at commit 488839be7d47 from the summaries of the four findings, every one made at that commit. The table gives the command behind each summary.
 
 | finding | summary | command |
 |---|---|---|
@@ -17,7 +17,7 @@ This page was made by `scaling-audit audit --summary` at commit 3ff1fe7d4088 fro
 
 ## 2 Headline figures
 
-The flow share is the worst error of the user's flow over the arc's points as a share of the larger of 2 ps and 5% of the direct run, with the error itself beside it. The slopes are the median cell_rise and cell_fall slopes of each process. The near-zero columns count the arc's confirmed and refuted entries and give the pad that covers its worst refuted entry inside the legal range, over the entries that the sample named in section 1 judged, at ff_n40C_1v95, tt_025C_1v80 only. The full sample (Negative and near-zero entries, section 5) refutes larger differences at corners that the CI sample does not run. The slew-tail columns give the arc's largest hidden tail and receiver delay difference. A dash marks a figure that a finding does not give for the arc. The table gives one row per cell and arc.
+The flow share is the worst error of the user's flow over the arc's points as a share of the larger of 2 ps and 5% of the direct run, with the error itself beside it. The slopes are the median cell_rise and cell_fall slopes of each process. The near-zero columns count the arc's confirmed and refuted entries and give the pad that covers its worst refuted entry inside the legal range, over the entries that the sample named in section 1 judged, at tt_025C_1v80, ff_n40C_1v95 only. The full sample (Negative and near-zero entries, section 5) refutes larger differences at corners that the CI sample does not run. The slew-tail columns give the arc's largest hidden tail and receiver delay difference. A dash marks a figure that a finding does not give for the arc. The table gives one row per cell and arc.
 
 | cell | arc | flow worst share | flow worst error | ss cell_rise %/C | ss cell_fall %/C | tt cell_rise %/C | tt cell_fall %/C | near-zero confirmed | near-zero refuted | near-zero pad (ps) | hidden tail (ps) | receiver delay difference |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
